@@ -1,0 +1,50 @@
+# posring: build, run and test. `make loop` runs the main job (the locked loop at the typical corner);
+# `make test` passes the tests (what .ci/run calls). Both do their own set-up first (`make deps`).
+SHELL := bash
+.ONESHELL:
+.SHELLFLAGS := -eu -o pipefail -c
+CORNER ?= tt_025C_1v80
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COSIM := build/cosim/posring_cosim.so
+
+.PHONY: deps cosim loop ring detector standby test own-tests signoff ring-sweep plots clean
+
+# Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
+deps:
+	bash scripts/deps.sh
+
+cosim: $(COSIM)
+$(COSIM): $(wildcard rtl/*.sv rtl/*.svh benches/cosim/*)
+	bash benches/cosim/build.sh
+
+# The main job: the closed loop on transistors, locked at N = 24, at the typical corner.
+loop: deps cosim
+	signoff sim signoff/posring.toml loop --corner $(CORNER)
+
+ring detector standby: deps cosim
+	signoff sim signoff/posring.toml $@ --corner $(CORNER)
+
+# The tests: the project's own checks, then sign-off, whole, on every configuration; then the open items.
+test: deps cosim own-tests signoff
+
+own-tests:
+	bash tests/run.sh
+
+signoff:
+	signoff lock
+	status=0
+	for c in $(CONFIGS); do signoff run $$c || status=1; done
+	echo "---- signoff/pending (open items) ----"
+	cat signoff/pending
+	exit $$status
+
+# Every code of every band at a corner, recorded (review R2, R11): not part of CI.
+ring-sweep: deps
+	python3 scripts/ring_table.py $(CORNER)
+
+plots: deps
+	python3 -m pip install --quiet matplotlib
+	python3 scripts/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+# posring: ports, nodes and the control-line map
+
+This page fixes the names that the blocks, the logic and the benches share. The block list and port order
+are those of the architecture (section "Blocks"); this page adds what the architecture leaves to the design.
+
+## Ring nodes and taps (`posring_dco`)
+
+- Ring nodes `S1`..`S5` inside the block: stage k (k = 1..4) is an AOI222 from `S(k-1)` to `Sk`, with `S0 = S5`;
+  stage 5 is `S5 = NAND3(S4, EN, INJN)`.
+- `TAPk` is the output of the tap inverter on `Sk`, so `TAPk = NOT Sk`. Every node has one identical tap inverter.
+  `TAP5` drives `posring_outbuf`, `TAP2` drives `posring_div8`, `TAP4` drives `posring_bbpd`; `TAP1` and `TAP3`
+  carry a dummy load equal to the bbpd input so the five nodes stay alike.
+- At rest (`EN` = 0): `S5` high, `S1` low, `S2` high, `S3` low, `S4` high.
+- The free-running edge is `S4` falling. Injection is `INJN` falling while `S4` is still high: it makes `S5`
+  rise early. The phase error e of a reference period is t(`S4` falls) − t(`INJN` falls), both at 50% of the
+  supply at the NAND3's inputs; e = 0 when both inputs move together.
+
+## Control lines `C0`..`C23`
+
+| lines | meaning |
+|---|---|
+| `C(4s+j)`, s = 0..3, j = 0..3 | enable of tri-state j of stage s+1 (high = driving) |
+| `C(16+2s)` | AOI line `VA` of stage s+1 |
+| `C(17+2s)` | AOI line `VB` of stage s+1 |
+
+- Band b (0..16) enables the tri-states t = 0..b-1 in thermometer order; tri-state t sits in stage (t mod 4)+1
+  as its number j = t div 4, that is on line `C(4·(t mod 4) + t div 4)`.
+- The eight AOI lines carry the fine code. Fine rank r (0 = smallest weight, 7 = largest) is line `C(16+r)`:
+  rank 0 and 1 are `VA` and `VB` of stage 1, ranks 6 and 7 those of stage 4. A line high makes the ring faster.
+- Every control line is a static CMOS level from the logic's output cells; the ring makes the tri-states'
+  complementary enables itself.
+
+## Logic signals (`posring_ctrl`)
+
+| signal | dir | meaning |
+|---|---|---|
+| `clk_ref` | in | `REFB`, the buffered reference, 25 MHz |
+| `clk_pre` | in | `posring_div8.Q`, fout/8 |
+| `late` | in | `posring_bbpd.LATE`; 1 when the free-running edge came after the threshold. It changes just after each `REFB` rise and is captured on the falling edge of `clk_ref` |
+| `ctrl[23:0]` | out | `C0`..`C23` |
+| `inj_en`, `det_en`, `run` | out | `posring_pulsegen.INJ_EN`, `DET_EN`, `RUN` |
+| `div_rstn` | out | `posring_div8.RSTN` |
+| `lock` | out | LOCK |
