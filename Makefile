@@ -48,3 +48,4 @@ plots: deps
 
 clean:
 	rm -rf build
+include benches/cosim/cosim.mk

@@ -53,18 +53,18 @@ def main():
     if data.ndim != 2 or data.shape[0] < 1000:
         fail("too few points in loop.txt")
     col = {n.lower(): i for i, n in enumerate(names)}
-    need = ["time", "v(clkout)", "v(refb)", "v(injn)", "v(s4)", "v(lock)", "v(fine)", "v(vddsense)"]
-    for n in need + ["i(vdda)", "i(vddd)"]:
+    need = ["time", "vclkout", "vrefb", "vinjn", "vs4", "vlockd", "vfine", "vsup"]
+    for n in need + ["ivdda", "ivddd"]:
         if n not in col:
             fail(f"loop.txt has no column {n}: {names}")
     t = data[:, col["time"]]
-    vdd = float(np.median(data[:, col["v(vddsense)"]]))
+    vdd = float(np.median(data[:, col["vsup"]]))
     half = vdd / 2
-    ref = crossings(t, data[:, col["v(refb)"]], half, True)
-    injn = crossings(t, data[:, col["v(injn)"]], half, False)
-    injr = crossings(t, data[:, col["v(injn)"]], half, True)
-    s4 = crossings(t, data[:, col["v(s4)"]], half, False)
-    clk = crossings(t, data[:, col["v(clkout)"]], half, True)
+    ref = crossings(t, data[:, col["vrefb"]], half, True)
+    injn = crossings(t, data[:, col["vinjn"]], half, False)
+    injr = crossings(t, data[:, col["vinjn"]], half, True)
+    s4 = crossings(t, data[:, col["vs4"]], half, False)
+    clk = crossings(t, data[:, col["vclkout"]], half, True)
     if len(injn) < LAST + 2 or len(s4) < 10:
         fail(f"too few injections ({len(injn)}) or ring edges ({len(s4)}): the ring did not run or injection is off")
     tout = 1.0 / (N * FREF)
@@ -106,7 +106,7 @@ def main():
     count_error = max(abs(c - N) for c in counts)
     # LOCK over the last ten periods
     win = t >= rows[-LAST, 0]
-    lock_ok = bool(np.all(data[win, col["v(lock)"]] > half))
+    lock_ok = bool(np.all(data[win, col["vlockd"]] > half))
     inj_ok = bool(np.all((e_last > 0) & (e_last < wp_last)))
     trend = abs(np.mean(e_last[:5]) - np.mean(e_last[5:]))
     settled = trend <= SETTLE_PS
@@ -119,7 +119,7 @@ def main():
         a = b - LAST / FREF
     fs = 1 / 5e-12
     ts = np.arange(a, b, 1 / fs)
-    x = np.interp(ts, t, data[:, col["v(clkout)"]])
+    x = np.interp(ts, t, data[:, col["vclkout"]])
     x = x - np.mean(x)
     X = np.abs(np.fft.rfft(x)) / len(x)
     f = np.fft.rfftfreq(len(x), 1 / fs)
@@ -131,9 +131,9 @@ def main():
     spur = max(mag(f0 - FREF), mag(f0 + FREF))
     spur_dbc = 20 * math.log10(spur / carrier)
     # power of the analog blocks over the last ten periods
-    p = -(data[win, col["i(vdda)"]] + data[win, col["i(vddd)"]]) * vdd
+    p = -(data[win, col["ivdda"]] + data[win, col["ivddd"]]) * vdd
     power_mw = float(np.trapezoid(p, t[win]) / (t[win][-1] - t[win][0])) * 1e3
-    fine = data[:, col["v(fine)"]]
+    fine = data[:, col["vfine"]]
     fine_moves = int(np.sum(np.abs(np.diff(np.round(fine))) > 0.5))
     with open(os.path.join(d, "loop_periods.csv"), "w") as out:
         out.write("# written by benches/loop_post.py: one row a reference period of the loop run\n")

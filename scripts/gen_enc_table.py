@@ -2,27 +2,51 @@
 """Writes the encoder's per-band branch weights: rtl/posring_enc_table.json and rtl/posring_enc_table.svh.
 
 --ideal: the design weights, radix 1.7 in every band (a first table, before measurement).
-Measured weights (from ring-bench runs at a corner) are added to this generator by --measured.
+--measured CORNER: weights measured on posring_dco at that corner. For every band, ngspice runs (the
+  ring bench's, benches/ring/ringsim.py: one deck a band, the codes in sequence, six periods each)
+  measure the period with all eight AOI lines low (twice), with each line alone high, and with each
+  stage's two lines high together (14 codes a band). A band's period is then
+  taken as T = T0 - sum over stages of that stage's measured reduction for its two lines (exact within a
+  stage, additive across stages: each stage adds its own delay, Jong and Lee, eq. 1). The weights are
+  integers in fine-word LSBs with sum <= 255: the search starts from the single-line reductions over a
+  per-band LSB and moves one weight at a time to lower the largest step |f(F+1) - f(F)| / f of the
+  greedy conversion over every fine word of the band, a step against the fine word (f falling) counting
+  the same, and at equal steps to use more of the word (a finer LSB).
+  It prints, per band, that predicted largest step and whether the word is monotonic; the ring bench
+  then measures every transition on the transistors.
+  Headers: --header/--netlist take a signoff run's header.spice and cells.spice (the mismatch-free run
+  folder of `signoff sim signoff/posring.toml ring --corner CORNER`); without them a header of our own
+  loads the kit's .lib section for the corner (12 s a process) and the netlist is cells/posring_dco.sp.
 """
 import argparse
 import json
 import os
+import random
 import sys
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BANDS, RANKS, FINE_BITS = 17, 8, 8
+# The fine ranks each stage's AOI carries (VA, VB), as cells/posring_dco.sp wires them; the model of a
+# band's period is exact within a stage, so the generator must know which two ranks share one.
+STAGE_RANKS = [(3, 4), (2, 5), (1, 6), (0, 7)]
+FMAX_WORD = 2 ** FINE_BITS - 1
 
 
 def ideal():
     return [[round(2 * 1.7 ** r) for r in range(RANKS)] for _ in range(BANDS)]
 
 
-def write(weights, how, corner):
+def write(weights, how, corner, extra=None):
     for row in weights:
-        if sum(row) > 2 ** FINE_BITS - 1:
+        if sum(row) > FMAX_WORD:
             sys.exit(f"weights {row} exceed the {FINE_BITS}-bit fine word")
+        if min(row) < 1:
+            sys.exit(f"weights {row}: every weight must be at least 1")
     table = {"generator": "scripts/gen_enc_table.py", "how": how, "corner": corner,
              "fine_bits": FINE_BITS, "weights": weights}
+    if extra:
+        table.update(extra)
     with open(os.path.join(ROOT, "rtl", "posring_enc_table.json"), "w") as f:
         json.dump(table, f, indent=1)
         f.write("\n")
@@ -34,13 +58,150 @@ def write(weights, how, corner):
         f.write(f"localparam logic [7:0] ENC_W [0:{BANDS - 1}][0:{RANKS - 1}] = '{{\n{rows}\n}};\n")
 
 
+# ---- measured weights ----
+
+def greedy(w, F):
+    lines, rest = [0] * RANKS, F
+    for r in reversed(range(RANKS)):
+        if rest >= w[r]:
+            lines[r], rest = 1, rest - w[r]
+    return lines
+
+
+class BandModel:
+    """A band's period from its measurements: T0 less each stage's reduction for its line pair."""
+
+    def __init__(self, t0, single, pair, stage_ranks):
+        self.t0 = t0
+        self.sr = stage_ranks
+        # red[s][(va, vb)]: period reduction of stage s+1 with its two lines (ranks stage_ranks[s])
+        self.red = [{(0, 0): 0.0, (1, 0): t0 - single[a], (0, 1): t0 - single[b],
+                     (1, 1): t0 - pair[s]} for s, (a, b) in enumerate(stage_ranks)]
+        self.red1 = [None] * RANKS
+        for s, (a, b) in enumerate(stage_ranks):
+            self.red1[a], self.red1[b] = self.red[s][(1, 0)], self.red[s][(0, 1)]
+
+    def period(self, lines):
+        return self.t0 - sum(self.red[s][(lines[a], lines[b])] for s, (a, b) in enumerate(self.sr))
+
+    def sweep(self, w):
+        """(largest |step| / f, least signed step / f) of the greedy conversion over 0..sum(w)."""
+        f = [1.0 / self.period(greedy(w, F)) for F in range(sum(w) + 1)]
+        d = [(f[i + 1] - f[i]) / f[i + 1] for i in range(len(f) - 1)]
+        return max(abs(x) for x in d), min(d)
+
+
+def choose_weights(model, seed):
+    """Integer weights (sum <= 255) that keep the band's largest greedy step small."""
+    rng = random.Random(seed)
+    red1 = list(model.red1)
+    # a line too weak to measure (within the runs' noise, or against the fine word) gets weight 1
+    floor = 1e-4 * model.t0
+    red1 = [max(x, floor) for x in red1]
+
+    def cost(w):
+        s, _ = model.sweep(w)
+        return (round(s, 6), -sum(w))
+
+    best = None
+    for total in (255, 230, 200, 170, 140, 110):
+        lsb = sum(red1) / total
+        w = [max(1, round(x / lsb)) for x in red1]
+        while sum(w) > FMAX_WORD:
+            lsb *= 1.01
+            w = [max(1, round(x / lsb)) for x in red1]
+        c = cost(w)
+        if best is None or c < best[0]:
+            best = (c, w)
+    c, w = best
+    for _ in range(1500):
+        y = list(w)
+        r = rng.randrange(RANKS)
+        y[r] = max(1, y[r] + rng.choice((-3, -2, -1, 1, 2, 3)))
+        if sum(y) > FMAX_WORD:
+            continue
+        cy = cost(y)
+        if cy <= c:
+            c, w = cy, y
+    return w
+
+
+def measure(corner, header, netlist, work, procs, stage_ranks):
+    sys.path.insert(0, os.path.join(ROOT, "benches", "ring"))
+    import ringsim
+    enc = ringsim.lib_path()
+    _, _, vdd = ringsim.parse_corner(corner)
+    if header is None:
+        header = os.path.join(work, "header.spice")
+        ringsim.own_header(corner, header)
+    netlist = netlist or os.path.join(ROOT, "cells", "posring_dco.sp")
+    table = {"weights": [[1] * RANKS] * BANDS, "fine_bits": FINE_BITS}
+    f0 = {"tt": 170e6, "ss": 120e6, "ff": 220e6}[corner[:2]]
+    pats = [("base", [])] + [(f"r{r}", [r]) for r in range(RANKS)] + \
+           [(f"s{s}", list(stage_ranks[s])) for s in range(4)] + [("base2", [])]
+    jobs = []
+    for b in range(BANDS):
+        en = enc.ctrl_lines(table, b, 0)[:16]
+        fines = [[1 if r in ranks else 0 for r in range(RANKS)] for _, ranks in pats]
+        jobs.append((en, fines, [1.0 / (f0 * 1.115 ** b)] * len(pats)))
+    res = ringsim.band_periods(header, netlist, jobs, vdd, work, procs=procs, tag="w", nper=6)
+    P, bad = {}, []
+    for b in range(BANDS):
+        for (name, _), p in zip(pats, res[b]):
+            if p is None:
+                bad.append((b, name))
+            P[(b, name)] = p
+    if bad:
+        sys.exit(f"gen_enc_table: runs failed at {bad}")
+    for b in range(BANDS):   # the base code twice, at the start and at the end: its mean
+        P[(b, "base")] = (P[(b, "base")] + P.pop((b, "base2"))) / 2
+    return P
+
+
 def main():
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--ideal", action="store_true", help="write the design weights (radix 1.7)")
+    ap.add_argument("--measured", metavar="CORNER", help="measure the weights at CORNER (e.g. tt_025C_1v80)")
+    ap.add_argument("--header", help="a signoff header.spice (default: a .lib header of our own)")
+    ap.add_argument("--netlist", help="the cell's netlist (default: cells/posring_dco.sp)")
+    ap.add_argument("--work", help="folder for the runs (default: a new temporary folder)")
+    ap.add_argument("--procs", type=int, default=4, help="parallel one-thread ngspice runs (at most 4)")
+    ap.add_argument("--data", help="also write the measured periods to this JSON file")
+    ap.add_argument("--stage-ranks", help='ranks of stages 1..4, as "0,1 2,3 4,5 6,7" (default: the cell\'s)')
+    ap.add_argument("--from-data", help="take the measured periods from such a JSON file (no runs)")
     a = ap.parse_args()
-    if not a.ideal:
-        sys.exit("give --ideal (measured weights are not built yet)")
-    write(ideal(), "ideal radix-1.7 design weights", "none")
+    if a.ideal:
+        write(ideal(), "ideal radix-1.7 design weights", "none")
+        return
+    if not a.measured:
+        sys.exit("give --ideal or --measured CORNER")
+    procs = max(1, min(4, a.procs))
+    sr = STAGE_RANKS
+    if a.stage_ranks:
+        sr = [tuple(int(x) for x in p.split(",")) for p in a.stage_ranks.split()]
+    work = a.work or tempfile.mkdtemp(prefix="gen_enc_")
+    os.makedirs(work, exist_ok=True)
+    if a.from_data:
+        with open(a.from_data) as f:
+            P = {(int(k.split(":")[0]), k.split(":")[1]): v for k, v in json.load(f).items()}
+    else:
+        P = measure(a.measured, a.header, a.netlist, work, procs, sr)
+    if a.data:
+        with open(a.data, "w") as f:
+            json.dump({f"{b}:{n}": p for (b, n), p in P.items()}, f, indent=0)
+    weights, pred = [], []
+    for b in range(BANDS):
+        model = BandModel(P[(b, "base")], [P[(b, f"r{r}")] for r in range(RANKS)],
+                          [P[(b, f"s{s}")] for s in range(4)], sr)
+        w = choose_weights(model, seed=b)
+        s, lo = model.sweep(w)
+        weights.append(w)
+        pred.append(round(100 * s, 4))
+        mono = "monotonic" if lo >= 0 else f"not monotonic (least step {100 * lo:.3f}%)"
+        print(f"band {b:2d}: f0 {1e-6 / P[(b, 'base')]:8.2f} MHz, weights {w} (sum {sum(w)}), "
+              f"predicted largest step {100 * s:.3f}%, {mono}")
+    write(weights, "measured: per-stage line reductions, greedy steps minimised", a.measured,
+          {"predicted_step_pct": pred})
 
 
 if __name__ == "__main__":

@@ -1,0 +1,512 @@
+#!/usr/bin/env python3
+"""posring detector bench: the bang-bang detector's threshold, with injection on (review R4).
+
+A command bench (signoff/posring.toml, bench "detector"; cells posring_refbuf, posring_pulsegen,
+posring_dco, posring_bbpd). It runs once per corner and mismatch sample, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, in $SIGNOFF_DIR, and prints `threshold_ps = X` once for each of the ring codes that
+hold N = 12, 18 and 24 (300, 450 and 600 MHz) at that corner.
+
+The deck: REF from a source with 1.5 ns edges (10-90 %) through 50 ohm into posring_refbuf; REFB into
+posring_pulsegen; INJN and EN into posring_dco; SCLK and TAP4 into posring_bbpd. RUN, INJ_EN, DET_EN
+and the 24 control lines come from tb_drv cells (benches/lib/drivers.sp) fed by DC levels. The wire
+loads between the blocks are those of cells/posring_top.sp; TAP2 and TAP5 carry the input stage of
+their next block and LATE a logic input (benches/detector/loads.sp).
+
+1. Codes. For each N a short search at this corner: bisection over the band (fine word 0) for the
+   highest band whose slow end is at or under N x 25 MHz, then bisection over the fine word for the
+   highest word still at or under it. Injection and detector are off; the EN latch starts the ring
+   at the first reference edge, and its frequency is that of stage 4's falling edges after the
+   first cycle (50 time steps a cycle).
+2. Calibration. With injection and detector on, the first reference edge starts the ring from the
+   EN latch at a known phase (the end of its first pulse). One run to past the stage-4 fall that
+   the second injection will meet (the first one at least 2.5 ring periods after the start and
+   late enough for the reference's own edges) gives the free-running edges, the REF-to-INJN
+   latency, and every node's voltage at a time point t_c just before the earliest second edge.
+3. Phase runs. Each starts at t_c from those voltages (.ic on every node; the mismatch draws are
+   those of the same netlist), so it is the calibration run continued with the second reference
+   edge placed for the wanted e. e = t(S4 falls) - t(INJN falls) at the second injection, both at
+   half the supply at the NAND3's inputs (docs/ports.md), is measured in each run. A first phase
+   run with no second edge must repeat the calibration run's stage-4 and stage-5 edges (within
+   RESTART_TOL_PS): it checks the restart and gives stage 5's free-running delay d_free.
+4. Flip point: bisection on the second edge's time, FLIP_STEPS steps, for the e where LATE (read
+   after the second decision) turns from 0 to 1.
+5. Start of injection: bisection, START_STEPS steps, for the e where stage 5's rise departs from
+   its free-running time: d = t(S5 rises) - t(S4 falls) shorter than d_free by DEPART_PS.
+threshold_ps is the flip point less the start of injection, each the mean of the measured e at the
+last bracket's two ends. Every run goes to 200 time steps a ring cycle, trap. ngspice runs one
+thread a process in pipe mode (one netlist, many runs), at most MAX_PAR processes at a time; the
+bench exits non-zero when a run fails or a bracket does not hold its answer.
+"""
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import posring_enc  # noqa: E402
+
+FREF = 25e6
+NS = (12, 18, 24)
+EDGE = 1.5e-9                 # REF 10-90 % edge
+RAMP = EDGE / 0.8             # the same edge as a 0-100 % ramp
+RSRC = 50.0                   # REF source resistance
+MAX_PAR = 2                   # ngspice processes at a time
+DEPART_PS = 1.0               # how far stage 5's rise must move to count as moved
+FLIP_SPAN = (-100.0, 200.0)   # flip bracket, ps, about e = -d (INJN as stage 5 crosses half)
+START_SPAN = (-30.0, 50.0)    # start-of-injection bracket, ps, about the same e
+FLIP_STEPS = 8                # 300 ps / 2^8 = 1.2 ps
+START_STEPS = 6               # 80 ps / 2^6 = 1.25 ps
+BAND_STEPS = 5                # bands 0..16
+FINE_STEPS = 5                # fine word to 1/32 of the band's range
+STEPS_F = 50                  # time steps a cycle, frequency runs
+STEPS_T = 200                 # time steps a cycle, timing runs
+RESTART_TOL_PS = 0.5
+T_R1 = 0.1e-9                 # the first REF rise starts here
+T_F1 = T_R1 + RAMP + 0.3e-9   # and REF falls after it: REFB stays high about 2.2 ns
+REF_LOW = 0.8e-9              # least time REF stays low before the second edge
+E_MAX = 350e-12               # the latest second edge a phase run may ask for, as e
+STARTUP = 2.5                 # ring periods between the ring's start and the sampled edge
+SETTLE = 0.6e-9               # a phase run ends this long after its later edge (S4 or INJN)
+
+HEADER = os.environ.get("SIGNOFF_HEADER")
+NETLIST = os.environ.get("SIGNOFF_NETLIST")
+WORK = os.environ.get("SIGNOFF_DIR")
+CORNER = os.environ.get("SIGNOFF_CORNER", "corner")
+VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+PROBES = ["injn", "late", "xdco.s4", "xdco.s5", "sclk", "tap4"]
+SOURCED = {"vdda", "hi", "lo", "refs", "inji", "deti"} | {f"ci{i}" for i in range(24)}
+
+_slots = threading.BoundedSemaphore(MAX_PAR)
+_print_lock = threading.Lock()
+_stats = {"runs": 0, "procs": 0}
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(msg):
+    with _print_lock:
+        print(msg, flush=True)
+
+
+def cross(t, v, th, edge):
+    """Times where v crosses th going up ('r') or down ('f'), by linear interpolation."""
+    s = v - th
+    if edge == "r":
+        i = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        i = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def deck(ref, ics):
+    """The bench's netlist. ref: the REF source's waveform; ics: .ic lines."""
+    drivers = "\n".join(f"Vci{i} ci{i} 0 0\nXdc{i} ci{i} c{i} vdda 0 tb_drv" for i in range(24))
+    cnames = " ".join(f"c{i}" for i in range(24))
+    return f"""* posring detector bench ({CORNER})
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/benches/lib/drivers.sp
+.include {HERE}/loads.sp
+Vdd vdda 0 {{vdd}}
+Vhi hi 0 {{vdd}}
+Vlo lo 0 0
+* the reference: 1.5 ns edges through a 50 ohm source
+Vref refs 0 {ref}
+Rsrc refs ref {RSRC:g}
+Xrefbuf ref refb vdda 0 posring_refbuf
+Xpulse refb inj det run injn sclk en vdda 0 posring_pulsegen
+Xdco en injn {cnames} tap1 tap2 tap3 tap4 tap5 vdda 0 posring_dco
+Xbbpd sclk tap4 det late vdda 0 posring_bbpd
+* RUN, INJ_EN, DET_EN and the control lines, from the logic's output cells (levels set per run)
+Xdrun hi run vdda 0 tb_drv
+Vinji inji 0 0
+Xdinj inji inj vdda 0 tb_drv
+Vdeti deti 0 0
+Xddet deti det vdda 0 tb_drv
+{drivers}
+* next stages: div8 on TAP2, outbuf on TAP5, a logic input on LATE
+Xl2 tap2 vdda 0 tb_load_div8
+Xl5 tap5 vdda 0 tb_load_outbuf
+Xll late vdda 0 tb_load_logic
+* wire loads between the blocks, as in cells/posring_top.sp
+cw_refb refb 0 4f
+cw_injn injn 0 3f
+cw_sclk sclk 0 2f
+cw_en en 0 2f
+cw_tap1 tap1 0 2f
+cw_tap2 tap2 0 2f
+cw_tap3 tap3 0 2f
+cw_tap4 tap4 0 2f
+cw_tap5 tap5 0 2f
+cw_late late 0 3f
+{ics}
+.options method=trap
+.end
+"""
+
+
+class Spice:
+    """One ngspice process in pipe mode: one netlist, many runs. Holds a slot while alive."""
+
+    def __init__(self, name, text):
+        self.dir = os.path.join(WORK, name)
+        os.makedirs(self.dir, exist_ok=True)
+        with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
+            f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        with open(os.path.join(self.dir, "bench.sp"), "w") as f:
+            f.write(text)
+        self.log = open(os.path.join(self.dir, "ngspice.log"), "w")
+        _slots.acquire()
+        _stats["procs"] += 1
+        self.p = subprocess.Popen(["ngspice", "-p", "bench.sp"], cwd=self.dir,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True)
+        self.n = 0
+        self.runs = 0
+        self.t0 = time.time()
+        self._talk([])                            # the netlist's own messages
+
+    def _talk(self, cmds):
+        self.n += 1
+        mark = f"@@done{self.n}"
+        self.p.stdin.write("\n".join(cmds + [f"echo {mark}"]) + "\n")
+        self.p.stdin.flush()
+        out = []
+        while True:
+            ln = self.p.stdout.readline()
+            if not ln:
+                raise BenchError(f"ngspice in {self.dir} stopped")
+            if ln.strip() == mark:
+                break
+            out.append(ln)
+            self.log.write(ln)
+        bad = [ln.strip() for ln in out
+               if re.search(r"\berror\b|aborted|timestep too small|singular", ln, re.I)]
+        if bad:
+            raise BenchError(f"ngspice in {self.dir}: {bad[0]}")
+        return out
+
+    def set(self, **levels):
+        self._talk([f"alter {k} = {v:.6g}" for k, v in levels.items()])
+
+    def tran(self, tstop, tmax, raw=False):
+        """One transient from 0 to tstop; returns (t, {probe: v})."""
+        _stats["runs"] += 1
+        self.runs += 1
+        wav = os.path.join(self.dir, "wave.txt")
+        if os.path.exists(wav):
+            os.remove(wav)
+        cmds = [f"tran {tmax:.5e} {tstop:.5e} 0 {tmax:.5e}",
+                "wrdata wave.txt " + " ".join(f"v({p})" for p in PROBES)]
+        if raw:
+            cmds.append("write snap.raw")
+        cmds.append("destroy all")
+        self._talk(cmds)
+        if not os.path.exists(wav):
+            raise BenchError(f"ngspice in {self.dir}: no waveform written")
+        a = np.loadtxt(wav)
+        return a[:, 0], {pr: a[:, 2 * i + 1] for i, pr in enumerate(PROBES)}
+
+    def close(self):
+        try:
+            self.p.stdin.write("quit\n")
+            self.p.stdin.flush()
+            self.p.wait(timeout=60)
+        finally:
+            self.log.write(f"@@ {self.runs} runs in {time.time() - self.t0:.1f} s\n")
+            self.log.close()
+            _slots.release()
+
+
+def read_raw(path):
+    """An ngspice binary raw file: (names, data[points, vars])."""
+    raw = open(path, "rb").read()
+    i = raw.index(b"Binary:\n")
+    hdr = raw[:i].decode()
+    nv = int(re.search(r"No. Variables: (\d+)", hdr).group(1))
+    npt = int(re.search(r"No. Points: (\d+)", hdr).group(1))
+    names = [ln.split()[1] for ln in hdr.split("Variables:\n")[1].splitlines()
+             if len(ln.split()) >= 3]
+    data = np.frombuffer(raw[i + 8:], dtype=np.float64, count=nv * npt).reshape(npt, nv)
+    return names, data
+
+
+def ctrl_levels(table, band, fine):
+    return {f"vci{i}": VDD * c for i, c in enumerate(posring_enc.ctrl_lines(table, band, fine))}
+
+
+# ---------------------------------------------------------------- 1, 2: codes and calibration
+
+FIRST_EDGE = (f"pwl(0 0 {T_R1:.6e} 0 {T_R1 + RAMP:.6e} {VDD:g} {T_F1:.6e} {VDD:g} "
+              f"{T_F1 + RAMP:.6e} 0)")
+
+
+class Code:
+    def __init__(self, table, nref):
+        self.table, self.nref = table, nref
+        self.target = nref * FREF
+        self._f = {}
+        self.given = None
+
+    def freq(self, sp, band, fine):
+        """Free-running frequency at (band, fine), injection and detector off."""
+        if (band, fine) in self._f:
+            return self._f[(band, fine)]
+        sp.set(vinji=0, vdeti=0, **ctrl_levels(self.table, band, fine))
+        tstop = 1.6e-9 + 3.6 / self.target      # three stage-4 falls after the start at target
+        t, w = sp.tran(tstop, 1.0 / (STEPS_F * self.target))
+        s4 = cross(t, w["xdco.s4"], VDD / 2, "f")
+        if len(s4) >= 3:
+            f = 1.0 / np.diff(s4[1:]).mean()
+        elif len(s4) == 2:
+            f = 1.0 / (s4[1] - s4[0])
+        else:
+            f = 1.0 / tstop      # slower than the run can show: far under the target
+        self._f[(band, fine)] = f
+        return f
+
+    def search(self, sp):
+        if self.given:
+            band, fine = self.given
+            self.band, self.fine, self.f = band, fine, self.freq(sp, band, fine)
+            self.ctrl = ctrl_levels(self.table, band, fine)
+            self.tmax = 1.0 / (STEPS_T * self.f)
+            return
+        if self.freq(sp, 0, 0) > self.target:
+            raise BenchError(f"N={self.nref}: band 0 fine 0 runs over {self.target/1e6:.0f} MHz")
+        lo, hi = 0, posring_enc.BANDS - 1        # highest band with f(b, 0) <= target
+        if self.freq(sp, hi, 0) <= self.target:
+            lo = hi
+        for _ in range(BAND_STEPS):
+            if hi - lo <= 1:
+                break
+            mid = (lo + hi) // 2
+            if self.freq(sp, mid, 0) <= self.target:
+                lo = mid
+            else:
+                hi = mid
+        band = lo
+        a, b = 0, posring_enc.fine_max(self.table, band)   # highest fine word with f <= target
+        if self.freq(sp, band, b) <= self.target:
+            a = b
+        for _ in range(FINE_STEPS):
+            if b - a <= 1:
+                break
+            mid = (a + b) // 2
+            if self.freq(sp, band, mid) <= self.target:
+                a = mid
+            else:
+                b = mid
+        self.band, self.fine, self.f = band, a, self.freq(sp, band, a)
+        self.ctrl = ctrl_levels(self.table, band, a)
+        self.tmax = 1.0 / (STEPS_T * self.f)
+
+    def calibrate(self, sp):
+        per = 1.0 / self.f
+        sp.set(vinji=VDD, vdeti=VDD, **self.ctrl)
+        t2_min = T_F1 + RAMP + REF_LOW
+        # a first guess of the lat, for the length: refbuf and pulsegen take well under 2.5 ns
+        tstop = max(T_R1 + 2.5e-9 + (STARTUP + 2) * per, t2_min + 2.5e-9 + E_MAX + per)
+        t, w = sp.tran(tstop, self.tmax, raw=True)
+        h = VDD / 2
+        inj = cross(t, w["injn"], h, "f")
+        injr = cross(t, w["injn"], h, "r")
+        s4 = cross(t, w["xdco.s4"], h, "f")
+        if not len(inj) or not len(injr) or len(s4) < 2:
+            raise BenchError(f"N={self.nref}: the calibration run shows no pulse or no ring")
+        self.lat = inj[0] - T_R1                  # REF's ramp start to INJN's fall
+        self.wp = injr[0] - inj[0]
+        need = max(injr[0] + STARTUP * per, t2_min + self.lat + E_MAX)
+        ks = np.where(s4 >= need)[0]
+        if not len(ks) or s4[ks[0]] + 0.4e-9 > t[-1]:
+            raise BenchError(f"N={self.nref}: the calibration run is too short")
+        self.t_s4 = s4[ks[0]]
+        s5 = cross(t, w["xdco.s5"], h, "r")
+        s5 = s5[s5 > self.t_s4]
+        if not len(s5):
+            raise BenchError(f"N={self.nref}: the calibration run is too short")
+        self.d_cal = (s5[0] - self.t_s4) * 1e12   # stage 5's free delay: centres the brackets
+        names, data = read_raw(os.path.join(sp.dir, "snap.raw"))
+        e_top = -self.d_cal * 1e-12 + FLIP_SPAN[1] * 1e-12 + 0.1e-9   # the latest edge asked for
+        j = int(np.where(data[:, 0] <= self.t_s4 - self.lat - min(E_MAX, e_top))[0][-1])
+        self.t_c = data[j, 0]
+        ics = []
+        for k, n in enumerate(names):
+            m = re.fullmatch(r"v\((.+)\)", n)
+            if m and "#" not in n and m.group(1) not in SOURCED:
+                ics.append(f".ic {n}={data[j, k]:.10e}")
+        self.ics = "\n".join(ics)
+        say(f"N={self.nref}: band {self.band} fine {self.fine}, free-running "
+            f"{self.f/1e6:.2f} MHz; REF to INJN {self.lat*1e12:.1f} ps, INJN pulse "
+            f"{self.wp*1e12:.1f} ps; second injection at stage-4 edge {ks[0]} "
+            f"({self.t_s4*1e9:.3f} ns), phase runs from {self.t_c*1e9:.3f} ns")
+
+    # ------------------------------------------------------------ 3..5: phase runs
+
+    def restart_deck(self):
+        far = 1.0                                 # a second edge that never comes
+        return deck(f"pulse(0 {VDD:g} {far} {RAMP:.6e} {RAMP:.6e} 1e-6 2)", self.ics)
+
+    def phase_run(self, sp, e_ps):
+        """A run from t_c with the second edge placed for e_ps (None: no second edge)."""
+        if e_ps is None:
+            td = 1.0
+        else:
+            td = self.t_s4 - self.lat - e_ps * 1e-12 - self.t_c
+            if td < 0:
+                raise BenchError(f"N={self.nref}: e={e_ps} ps asks for an edge before t_c")
+        sp._talk([f"alter @vref[pulse] = [ 0 {VDD:g} {td:.6e} {RAMP:.6e} {RAMP:.6e} 1e-6 2 ]"])
+        # past stage 5's edge and the decision: both follow the later of S4 and INJN
+        tstop = self.t_s4 - self.t_c + max(0.0, -(e_ps or 0.0) * 1e-12) + SETTLE
+        t, w = sp.tran(tstop, self.tmax)
+        t = t + self.t_c
+        h = VDD / 2
+        s4 = cross(t, w["xdco.s4"], h, "f")
+        s5 = cross(t, w["xdco.s5"], h, "r")
+        inj = cross(t, w["injn"], h, "f")
+        near = s4[np.abs(s4 - self.t_s4) < 0.25 / self.f]
+        if len(near) != 1:
+            raise BenchError(f"N={self.nref}: the sampled stage-4 edge is missing")
+        ts4 = near[0]
+        if e_ps is None:
+            e, t0 = None, ts4
+        else:
+            if len(inj) != 1:
+                raise BenchError(f"N={self.nref}: the second injection is missing")
+            e, t0 = (ts4 - inj[0]) * 1e12, min(ts4, inj[0])
+        later = s5[s5 > t0 - 5e-12]
+        if not len(later):
+            raise BenchError(f"N={self.nref}: the stage-5 edge is missing")
+        late_v = w["late"][-1]
+        if 0.2 * VDD < late_v < 0.8 * VDD:
+            raise BenchError(f"N={self.nref}: LATE unsettled at the run's end ({late_v:.2f} V)")
+        return dict(e=e, late=late_v > h, d=(later[0] - ts4) * 1e12, ts4=ts4)
+
+    def check_restart(self, sp):
+        r = self.phase_run(sp, None)
+        err = (r["ts4"] - self.t_s4) * 1e12
+        if abs(err) > RESTART_TOL_PS:
+            raise BenchError(f"N={self.nref}: the restarted run's stage-4 edge is {err:.2f} ps "
+                             "off the calibration run's")
+        self.d_free = r["d"]
+        self.restart_err = err
+
+    def bisect(self, sp, span, steps, test):
+        """Bisection on the wanted e over span (about -d_cal); returns the mean measured e of the
+        last bracket. test(run) is True on the high side."""
+        lo, hi = -self.d_cal + span[0], -self.d_cal + span[1]
+        r_lo = r_hi = None
+        for _ in range(steps):
+            mid = 0.5 * (lo + hi)
+            r = self.phase_run(sp, mid)
+            if test(r):
+                hi, r_hi = mid, r
+            else:
+                lo, r_lo = mid, r
+        # an end never tried must hold its side, or the answer lies outside the span
+        if r_lo is None:
+            r_lo = self.phase_run(sp, lo)
+            if test(r_lo):
+                raise BenchError(f"N={self.nref}: the answer lies under e={r_lo['e']:.1f} ps")
+        if r_hi is None:
+            r_hi = self.phase_run(sp, hi)
+            if not test(r_hi):
+                raise BenchError(f"N={self.nref}: the answer lies over e={r_hi['e']:.1f} ps")
+        return 0.5 * (r_lo["e"] + r_hi["e"])
+
+    def flip(self, sp):
+        self.e_flip = self.bisect(sp, FLIP_SPAN, FLIP_STEPS, lambda r: r["late"])
+
+    def start(self, sp):
+        self.e_start = self.bisect(sp, START_SPAN, START_STEPS,
+                                   lambda r: self.d_free - r["d"] >= DEPART_PS)
+
+
+def in_thread(fn, *args):
+    box = {}
+
+    def go():
+        try:
+            box["r"] = fn(*args)
+        except BaseException as err:   # noqa: BLE001  (handed to the caller)
+            box["err"] = err
+    th = threading.Thread(target=go)
+    th.start()
+    return th, box
+
+
+def join(jobs):
+    for th, _ in jobs:
+        th.join()
+    for _, box in jobs:
+        if "err" in box:
+            raise box["err"]
+
+
+def chain(code):
+    sp = Spice(f"n{code.nref}_code", deck(FIRST_EDGE, ".ic v(xpulse.enbi)={vdd}"))
+    try:
+        code.search(sp)
+        code.calibrate(sp)
+    finally:
+        sp.close()
+    # the flip and the start searches, each in its own process from the same snapshot
+    text = code.restart_deck()
+    join([in_thread(_search, code, text, "flip"), in_thread(_search, code, text, "start")])
+
+
+def _search(code, text, kind):
+    s = Spice(f"n{code.nref}_{kind}", text)
+    try:
+        s.set(vinji=VDD, vdeti=VDD, **code.ctrl)
+        if kind == "flip":
+            code.flip(s)
+        else:
+            code.check_restart(s)     # also gives d_free for the start criterion
+            code.start(s)
+    finally:
+        s.close()
+
+
+def main():
+    for v, n in ((HEADER, "SIGNOFF_HEADER"), (NETLIST, "SIGNOFF_NETLIST"), (WORK, "SIGNOFF_DIR")):
+        if not v:
+            print(f"detector: {n} is not set (run it through signoff)", file=sys.stderr)
+            return 2
+    t0 = time.time()
+    table = posring_enc.load_table()
+    codes = [Code(table, n) for n in NS]
+    # DETECTOR_CODES="12:3:42,18:7:18,24:10:12" (N:band:fine) skips the code search, for reruns by hand
+    for item in filter(None, os.environ.get("DETECTOR_CODES", "").split(",")):
+        n, b, f = (int(x) for x in item.split(":"))
+        for c in codes:
+            if c.nref == n:
+                c.given = (b, f)
+    try:
+        join([in_thread(chain, c) for c in codes])
+    except BenchError as err:
+        print(f"detector: FAILED: {err}", file=sys.stderr)
+        return 1
+    for c in codes:
+        say(f"N={c.nref} ({c.f/1e6:.2f} MHz, band {c.band} fine {c.fine}): LATE flips at e "
+            f"{c.e_flip:.2f} ps; stage 5 starts to move at e {c.e_start:.2f} ps (its free "
+            f"delay {c.d_free:.1f} ps); INJN pulse {c.wp*1e12:.1f} ps; restart off by "
+            f"{c.restart_err:.2f} ps")
+    for c in codes:
+        print(f"threshold_ps = {c.e_flip - c.e_start:.2f}")
+    say(f"detector: {_stats['runs']} runs in {_stats['procs']} ngspice processes, "
+        f"{time.time() - t0:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

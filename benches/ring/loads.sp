@@ -1,0 +1,33 @@
+* What each of the ring's taps drives: the input devices of the next stage, as kit MOSFETs (not the IP).
+* Each load is the gate of the next block's input devices with their drains on a 1 fF stub, so the tap
+* sees gate, overlap and Miller charge as it will in posring_top; the wire from the ring to the block
+* is posring_top's cw_tap* (2 fF), added in the bench beside these.
+
+* TAP5 -> posring_outbuf: its first inverter (cells/posring_outbuf.sp, XMN1 0.42 um, XMP1 0.84 um).
+.subckt ld_outbuf IN VDD VSS
+XMN1 n1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outbuf XMN1
+XMP1 n1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ outbuf XMP1
+cw_n1 n1 VSS 1f $ the first stage's output stub
+.ends ld_outbuf
+
+* TAP2 -> posring_div8: the four devices that CLK gates in its first TSPC stage (cells/posring_div8.sp:
+* XM2_1 PMOS 0.84 um, XM4_1 PMOS 0.42 um, XM6_1 NMOS 0.64 um, XM8_1 NMOS 0.64 um).
+.subckt ld_div8 IN VDD VSS
+XM2 x1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ div8 XM2_1
+XM4 y1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div8 XM4_1
+XM6 y1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ div8 XM6_1
+XM8 x1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ div8 XM8_1
+cw_x1 x1 VSS 1f $ stage 1's nodes
+cw_y1 y1 VSS 1f
+.ends ld_div8
+
+* TAP4 -> posring_bbpd, and the dummies on TAP1 and TAP3 (docs/ports.md): the bbpd is not written yet, so
+* this is an estimate: the StrongARM's input device (NMOS 1.0 um) and the inverter at the latch that
+* makes TAP4's complement (0.42 / 0.84 um), about 4 fF of gate. Replace by its real input devices.
+.subckt ld_bbpd IN VDD VSS
+XMIN tail IN VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ estimate: StrongARM input
+XMNI nb IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ estimate: complement inverter
+XMPI nb IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ estimate: complement inverter
+cw_tail tail VSS 1f $ the latch's tail node
+cw_nb nb VSS 1f $ the complement's stub
+.ends ld_bbpd

@@ -1,0 +1,227 @@
+"""Free-running frequency of posring_dco at given control words, in one-thread ngspice runs.
+
+Used by the ring bench (benches/ring/ring.py), by scripts/gen_enc_table.py --measured and by
+scripts/ring_table.py. Each run is one deck holding a list of codes: for each code the 24 control
+lines are set as DC levels (alter), each through a tb_drv output cell; EN rises through its own tb_drv
+0.2 ns into the run and stays high, INJN is held high, the taps carry their next stages' inputs
+(loads.sp) and posring_top's 2 fF tap wires. The period is that of TAP5 (rising, at VDDA/2), averaged
+over its rising edges 3 to 8, after the start-up lap; trap integration, at most 1/50 period a step.
+The codes are split over the processes by a fixed rule (code i goes to process i mod procs).
+"""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+DRIVERS = os.path.join(ROOT, "benches", "lib", "drivers.sp")
+LOADS = os.path.join(HERE, "loads.sp")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+EDGE_A, EDGE_B = 3, 8          # TAP5 rising edges that bound the measured periods
+T_EN = 0.2e-9                  # EN starts to rise here
+PDK_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined",
+                       "sky130.lib.spice")
+
+
+def parse_corner(name):
+    """('tt', 25.0, 1.8) from 'tt_025C_1v80' (also ss_125C_1v71, ff_n40C_1v89)."""
+    m = re.fullmatch(r"([a-z]{2})_(n?)(\d+)C_(\d)v(\d+)", name)
+    if not m:
+        raise ValueError(f"corner name {name!r} is not like tt_025C_1v80")
+    temp = float(m.group(3)) * (-1 if m.group(2) else 1)
+    return m.group(1), temp, float(f"{m.group(4)}.{m.group(5)}")
+
+
+def own_header(corner, path):
+    """A header of our own for runs outside signoff: the kit's .lib section, temperature and vdd."""
+    proc, temp, vdd = parse_corner(corner)
+    with open(path, "w") as f:
+        f.write(f"* {corner}, header written by benches/ring/ringsim.py\n"
+                f".lib {PDK_LIB} {proc}\n.temp {temp:g}\n.param vdd={vdd:g}\n")
+    return vdd
+
+
+def _deck(header, netlist, codes, periods, vdd):
+    L = ["* posring_dco free-running frequency (benches/ring/ringsim.py)",
+         f".include {header}", f".include {netlist}", f".include {DRIVERS}", f".include {LOADS}",
+         ".options method=trap",
+         "Vdda VDDA 0 {vdd}",
+         # EN: a logic edge from the pulse generator's latch, modelled by a tb_drv; INJN held high
+         f"Ven en_i 0 PWL(0 0 {T_EN:g} 0 {T_EN + 60e-12:g} {{vdd}})",
+         "xen en_i EN VDDA 0 tb_drv",
+         "Vinj inj_i 0 {vdd}",
+         "xinj inj_i INJN VDDA 0 tb_drv"]
+    for i in range(24):
+        L += [f"Vc{i} c{i}_i 0 0", f"xc{i} c{i}_i C{i} VDDA 0 tb_drv"]
+    L.append("xdut EN INJN " + " ".join(f"C{i}" for i in range(24))
+             + " TAP1 TAP2 TAP3 TAP4 TAP5 VDDA 0 posring_dco")
+    # next stages on the taps (loads.sp) and posring_top's tap wires (cw_tap*, 2 fF each)
+    L += ["xl1 TAP1 VDDA 0 ld_bbpd", "xl2 TAP2 VDDA 0 ld_div8", "xl3 TAP3 VDDA 0 ld_bbpd",
+          "xl4 TAP4 VDDA 0 ld_bbpd", "xl5 TAP5 VDDA 0 ld_outbuf"]
+    L += [f"cw_tap{k} TAP{k} 0 2f" for k in range(1, 6)]
+    L.append(".control")
+    vh = vdd / 2
+    for n, (code, per) in enumerate(zip(codes, periods)):
+        for i, v in enumerate(code):
+            L.append(f"alter vc{i} dc = {vdd if v else 0:g}")
+        tstop = T_EN + (EDGE_B + 1.5) * per
+        L.append(f"tran {per / 50:.4g} {tstop:.4g}")
+        L.append(f"meas tran ta when v(tap5)={vh:g} rise={EDGE_A}")
+        L.append(f"meas tran tb when v(tap5)={vh:g} rise={EDGE_B}")
+        L.append(f"echo RES {n} $&ta $&tb")
+        L.append("destroy all")
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def _one(work, tag, header, netlist, codes, periods, vdd):
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    deck = os.path.join(work, f"{tag}.sp")
+    with open(deck, "w") as f:
+        f.write(_deck(header, netlist, codes, periods, vdd))
+    r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=work,
+                       capture_output=True, text=True)
+    with open(os.path.join(work, f"{tag}.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    out = [None] * len(codes)
+    for m in re.finditer(r"^RES (\d+) (\S+) (\S+)\s*$", r.stdout, re.M):
+        try:
+            ta, tb = float(m.group(2)), float(m.group(3))
+        except ValueError:
+            continue
+        n = int(m.group(1))
+        if T_EN < ta < tb:
+            out[n] = (tb - ta) / (EDGE_B - EDGE_A)
+    return out
+
+
+def periods(header, netlist, codes, guesses, vdd, work, procs=4, tag="run"):
+    """Measured period (s) of each code; guesses are periods (s) that set each run's length.
+    A code whose edges did not all fall in its run is run again once, three times as long.
+    Returns a list with None where a code still failed."""
+    res = [None] * len(codes)
+    todo = list(range(len(codes)))
+    for attempt, stretch in enumerate((1.0, 3.0)):
+        if not todo:
+            break
+        groups = [todo[g::procs] for g in range(procs)]
+        def job(g):
+            idx = groups[g]
+            if not idx:
+                return []
+            return list(zip(idx, _one(work, f"{tag}{attempt}_{g}", header, netlist,
+                                      [codes[i] for i in idx],
+                                      [guesses[i] * stretch for i in idx], vdd)))
+        with ThreadPoolExecutor(procs) as ex:
+            for part in ex.map(job, range(procs)):
+                for i, p in part:
+                    res[i] = p
+        todo = [i for i in todo if res[i] is None]
+    return res
+
+
+
+# ---- chained runs: one deck per band, the fine lines stepping from code to code ----
+SETTLE, NPER, SPARE = 1.0, 3, 1.3   # periods: settle after a change, measured periods, margin
+FIRST = 2.5                          # periods of start-up before the first code's window
+
+
+def _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper=NPER, edge=60e-12):
+    """One band: the enable lines static (two tb_drv, one holding the high lines, one the low ones:
+    static levels, so a shared output cell is the same as one a line), the eight fine lines each
+    through its own tb_drv, stepping at the segment starts."""
+    L = ["* posring_dco free-running frequency, one band, codes in sequence (benches/ring/ringsim.py)",
+         f".include {header}", f".include {netlist}", f".include {DRIVERS}", f".include {LOADS}",
+         ".options method=trap", "Vdda VDDA 0 {vdd}",
+         f"Ven en_i 0 PWL(0 0 {T_EN:g} 0 {T_EN + edge:g} {{vdd}})", "xen en_i EN VDDA 0 tb_drv",
+         "Vinj inj_i 0 {vdd}", "xinj inj_i INJN VDDA 0 tb_drv",
+         "Vhi hi_i 0 {vdd}", "xhi hi_i CHI VDDA 0 tb_drv", "Vlo lo_i 0 0", "xlo lo_i CLO VDDA 0 tb_drv"]
+    starts, windows = [], []
+    t = T_EN
+    for k, g in enumerate(guesses):
+        starts.append(t)
+        settle = FIRST if k == 0 else SETTLE
+        windows.append(t + settle * g)
+        t += (settle + nper + SPARE) * g
+    tstop = t
+    for r in range(8):
+        pts = [(0.0, fines[0][r])]
+        for k in range(1, len(fines)):
+            if fines[k][r] != fines[k - 1][r]:
+                pts += [(starts[k], fines[k - 1][r]), (starts[k] + edge, fines[k][r])]
+        pwl = " ".join(f"{tt:.6g} {vdd * v:g}" for tt, v in pts)
+        L += [f"Vf{r} f{r}_i 0 PWL({pwl})", f"xf{r} f{r}_i C{16 + r} VDDA 0 tb_drv"]
+    en = ["CHI" if e else "CLO" for e in band_enables]
+    L.append("xdut EN INJN " + " ".join(en) + " " + " ".join(f"C{16 + r}" for r in range(8))
+             + " TAP1 TAP2 TAP3 TAP4 TAP5 VDDA 0 posring_dco")
+    L += ["xl1 TAP1 VDDA 0 ld_bbpd", "xl2 TAP2 VDDA 0 ld_div8", "xl3 TAP3 VDDA 0 ld_bbpd",
+          "xl4 TAP4 VDDA 0 ld_bbpd", "xl5 TAP5 VDDA 0 ld_outbuf"]
+    L += [f"cw_tap{k} TAP{k} 0 2f" for k in range(1, 6)]
+    L += [".control", "save v(tap5)", f"tran {min(guesses) / 50:.4g} {tstop:.6g}"]
+    vh = vdd / 2
+    for k, w in enumerate(windows):
+        L.append(f"meas tran ta{k} when v(tap5)={vh:g} rise=1 td={w:.6g}")
+        L.append(f"meas tran tb{k} when v(tap5)={vh:g} rise={nper + 1} td={w:.6g}")
+        L.append(f"echo RES {k} $&ta{k} $&tb{k}")
+    L += [".endc", ".end"]
+    ends = starts[1:] + [tstop]
+    return "\n".join(L) + "\n", windows, ends
+
+
+def _chain_one(work, tag, header, netlist, band_enables, fines, guesses, vdd, nper=NPER):
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    text, windows, ends = _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper)
+    deck = os.path.join(work, f"{tag}.sp")
+    with open(deck, "w") as f:
+        f.write(text)
+    r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=work,
+                       capture_output=True, text=True)
+    with open(os.path.join(work, f"{tag}.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    out = [None] * len(fines)
+    for m in re.finditer(r"^RES (\d+) (\S+) (\S+)\s*$", r.stdout, re.M):
+        try:
+            ta, tb = float(m.group(2)), float(m.group(3))
+        except ValueError:
+            continue
+        k = int(m.group(1))
+        if windows[k] < ta < tb < ends[k]:
+            out[k] = (tb - ta) / nper
+    return out
+
+
+def band_periods(header, netlist, jobs, vdd, work, procs=4, tag="band", nper=NPER):
+    """jobs: list of (band_enables[16], [fine lines (8) per code], [period guesses]). Job j runs on
+    worker j mod procs, each job one deck whose codes follow each other in one transient; a code whose
+    window failed (its period far from its guess) is measured again alone (periods()).
+    Returns one list of periods (s) per job, None where a code still failed."""
+    def worker(g):
+        out = []
+        for j in range(g, len(jobs), procs):
+            en, fines, guesses = jobs[j]
+            out.append((j, _chain_one(work, f"{tag}{j}", header, netlist, en, fines, guesses, vdd, nper)))
+        return out
+    res = [None] * len(jobs)
+    with ThreadPoolExecutor(procs) as ex:
+        for part in ex.map(worker, range(procs)):
+            for j, p in part:
+                res[j] = p
+    redo = [(j, k) for j in range(len(jobs)) for k in range(len(res[j])) if res[j][k] is None]
+    if redo:
+        codes = [list(jobs[j][0]) + list(jobs[j][1][k]) for j, k in redo]
+        again = periods(header, netlist, codes, [jobs[j][2][k] * 1.5 for j, k in redo], vdd, work,
+                        procs=procs, tag=f"{tag}_redo")
+        for (j, k), p in zip(redo, again):
+            res[j][k] = p
+    return res
+
+def lib_path():
+    sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+    import posring_enc  # noqa: E402
+    return posring_enc

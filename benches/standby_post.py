@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Figures of the standby run (benches/standby.sp), from $SIGNOFF_DIR/standby.txt.
+
+  power_uw           mean power from VDDA and VDD over the last three reference periods (290 to 410 ns),
+                     all blocks in standby, the reference running
+  standby_toggles    CLKOUT edges after 260 ns (none once in standby)
+  min_pulse_t        the narrowest CLKOUT pulse, high or low, over the whole run (entry included), as a
+                     share of the output period at N = 24 (review R8 asks for no pulse under 0.45 T)
+"""
+import os
+import sys
+
+import numpy as np
+
+T_OUT = 1 / 600e6
+
+
+def fail(msg):
+    print(f"standby_post: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def crossings(t, v, level):
+    s = v - level
+    idx = np.nonzero(np.sign(s[:-1]) * np.sign(s[1:]) < 0)[0]
+    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
+    return t0 + (t1 - t0) * (-s0) / (s1 - s0)
+
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(d, "standby.txt")
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    with open(path) as f:
+        names = [n.lower() for n in f.readline().split()]
+    data = np.loadtxt(path, skiprows=1)
+    col = {n: i for i, n in enumerate(names)}
+    for n in ("time", "vclkout", "ivdda", "ivddd", "vsup"):
+        if n not in col:
+            fail(f"standby.txt has no column {n}: {names}")
+    t = data[:, col["time"]]
+    if t[-1] < 400e-9:
+        fail("the run ended before 400 ns")
+    vdd = float(np.median(data[:, col["vsup"]]))
+    w = t >= 290e-9
+    p = -(data[w, col["ivdda"]] + data[w, col["ivddd"]]) * vdd
+    power_uw = float(np.trapezoid(p, t[w]) / (t[w][-1] - t[w][0])) * 1e6
+    edges = crossings(t, data[:, col["vclkout"]], vdd / 2)
+    if len(edges) < 20:
+        fail("CLKOUT hardly ran before standby: the ring did not start")
+    toggles = int(np.sum(edges > 260e-9))
+    widths = np.diff(edges)
+    min_pulse = float(np.min(widths)) / T_OUT
+    print(f"power_uw = {power_uw:.2f}")
+    print(f"standby_toggles = {toggles}")
+    print(f"min_pulse_t = {min_pulse:.3f}")
+
+
+if __name__ == "__main__":
+    main()

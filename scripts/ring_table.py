@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+"""Tuning table of posring_dco at one corner: data/ring_CORNER.csv, data/ring_fit_CORNER.csv and a
+tuning-curve plot data/ring_CORNER.png.
+
+  python3 scripts/ring_table.py tt_025C_1v80 [--header H --netlist N] [--work DIR]
+
+f(band, fine) is measured by the ring bench's decks (benches/ring/ringsim.py: control lines as DC levels
+through tb_drv, taps loaded by their next stages, period of TAP5) at every band, on every fine word of
+the bands that hold 600 MHz (at tt: bands 6..10) and on every 8th fine word (and the fine maximum)
+elsewhere. The encoder is benches/lib/posring_enc.py with the committed table rtl/posring_enc_table.json.
+It then prints the loop's preset codes: for N = 12..24 the code that free-runs nearest 0.2% under
+N x 25 MHz, in the band where that code sits farthest from the band's rails, with the fine step there
+(its two neighbours' frequencies) and LSB_e = 40 ns x relative step. The behavioural fit is a period
+linear in the fine word in each band, T(b, F) = T0(b) - S(b) F, with its rms and largest residual.
+"""
+import argparse
+import os
+import sys
+import tempfile
+import zlib
+import struct
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "ring"))
+import ringsim  # noqa: E402
+
+enc = ringsim.lib_path()
+FREF = 25e6
+T_REF = 1 / FREF
+UNDER = 0.002              # the preset free-runs 0.2% under N x fref
+
+
+def grid(table, corner, full):
+    out = []
+    for b in range(enc.BANDS):
+        fm = enc.fine_max(table, b)
+        words = range(fm + 1) if b in full else sorted(set(list(range(0, fm + 1, 8)) + [fm]))
+        out += [(b, F) for F in words]
+    return out
+
+
+def measure(keys, table, header, netlist, vdd, work, guess_f0):
+    codes = [enc.ctrl_lines(table, b, F) for b, F in keys]
+    guess = [1.0 / (guess_f0 * 1.115 ** b) for b, F in keys]
+    per = ringsim.periods(header, netlist, codes, guess, vdd, work, tag="tab")
+    bad = [k for k, p in zip(keys, per) if p is None]
+    if bad:
+        sys.exit(f"ring_table: runs failed at {bad[:10]}")
+    return {k: 1.0 / p for k, p in zip(keys, per)}
+
+
+def fit(f, table):
+    rows = []
+    for b in range(enc.BANDS):
+        pts = sorted((F, 1.0 / v) for (bb, F), v in f.items() if bb == b)
+        n = len(pts)
+        sx = sum(x for x, _ in pts); sy = sum(y for _, y in pts)
+        sxx = sum(x * x for x, _ in pts); sxy = sum(x * y for x, y in pts)
+        slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+        t0 = (sy - slope * sx) / n
+        res = [y - (t0 + slope * x) for x, y in pts]
+        rms = (sum(r * r for r in res) / n) ** 0.5
+        rows.append((b, t0, -slope, rms, max(abs(r) for r in res), enc.fine_max(table, b)))
+    return rows
+
+
+def presets(f, table, full):
+    """For N = 12..24: (N, band, fine, f, f_below, f_above) nearest the target, far from the rails."""
+    out = []
+    for N in range(12, 25):
+        target = N * FREF * (1 - UNDER)
+        best = None
+        for b in range(enc.BANDS):
+            pts = sorted((F, v) for (bb, F), v in f.items() if bb == b)
+            lo, hi = pts[0][1], pts[-1][1]
+            if not lo <= target <= hi:
+                continue
+            F, v = min(pts, key=lambda p: abs(p[1] - target))
+            margin = min(v - lo, hi - v) / (hi - lo)        # distance from the nearer rail
+            if best is None or margin > best[0]:
+                best = (margin, b, F, v)
+        if best is None:
+            out.append((N, None, None, None, None, None, target))
+            continue
+        _, b, F, v = best
+        below = f.get((b, F - 1)); above = f.get((b, F + 1))
+        out.append((N, b, F, v, below, above, target))
+    return out
+
+
+# ---- a small PNG plot (no plotting package needed) ----
+FONT = {  # 3x5 digits and a few letters
+    "0": "111101101101111", "1": "010110010010111", "2": "111001111100111", "3": "111001111001111",
+    "4": "101101111001001", "5": "111100111001111", "6": "111100111101111", "7": "111001001001001",
+    "8": "111101111101111", "9": "111101111001111", "M": "101111111101101", "H": "101101111101101",
+    "z": "000111001010111", "b": "100100111101111", "a": "000111011101111", "n": "000110101101101",
+    "d": "001001111101111", "f": "011100110100100", "i": "010000010010010", "e": "000111111100111",
+    " ": "000000000000000", ".": "000000000000010", "-": "000000111000000", "w": "000101101111101",
+    "o": "000111101101111", "r": "000110100100100", "t": "010111010010011", "c": "000111100100111",
+    "u": "000101101101111", "s": "000011010001110", "p": "000111101111100", "g": "000111101111001",
+}
+
+
+def png(path, width, height, draw):
+    img = [[(255, 255, 255)] * width for _ in range(height)]
+
+    def px(x, y, c):
+        if 0 <= x < width and 0 <= y < height:
+            img[y][x] = c
+
+    def line(x0, y0, x1, y1, c):
+        n = max(abs(x1 - x0), abs(y1 - y0), 1)
+        for i in range(n + 1):
+            px(round(x0 + (x1 - x0) * i / n), round(y0 + (y1 - y0) * i / n), c)
+
+    def text(x, y, s, c=(0, 0, 0), k=2):
+        for ch in s:
+            g = FONT.get(ch, FONT[" "])
+            for i, bit in enumerate(g):
+                if bit == "1":
+                    for dx in range(k):
+                        for dy in range(k):
+                            px(x + (i % 3) * k + dx, y + (i // 3) * k + dy, c)
+            x += 4 * k
+
+    draw(px, line, text)
+    raw = b"".join(b"\x00" + bytes(v for p in row for v in p) for row in img)
+
+    def chunk(t, d):
+        return struct.pack(">I", len(d)) + t + d + struct.pack(">I", zlib.crc32(t + d) & 0xffffffff)
+    with open(path, "wb") as fh:
+        fh.write(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0))
+                 + chunk(b"IDAT", zlib.compress(raw, 9)) + chunk(b"IEND", b""))
+
+
+def plot(path, f, table, corner):
+    W, H, L, R, T, B = 720, 480, 70, 20, 30, 50
+    fmax = max(f.values()) / 1e6
+    top = (int(fmax / 100) + 1) * 100
+
+    def X(u):
+        return round(L + (W - L - R) * u)
+
+    def Y(mhz):
+        return round(H - B - (H - T - B) * mhz / top)
+
+    def draw(px, line, text):
+        for m in range(0, top + 1, 100):
+            line(L, Y(m), W - R, Y(m), (225, 225, 225))
+            text(L - 8 - 8 * len(str(m)), Y(m) - 5, str(m))
+        for m in (300, 600):
+            line(L, Y(m), W - R, Y(m), (240, 150, 150))
+        line(L, H - B, W - R, H - B, (0, 0, 0)); line(L, T, L, H - B, (0, 0, 0))
+        text(L, H - B + 12, "0")
+        text(W - R - 60, H - B + 12, "fine max")
+        text(L + 200, H - B + 30, "fine word in each band")
+        text(8, 8, "MHz  " + corner.replace("_", " "))
+        for b in range(enc.BANDS):
+            fm = enc.fine_max(table, b)
+            pts = sorted((F, v / 1e6) for (bb, F), v in f.items() if bb == b)
+            c = (30, 60 + 10 * b, 200 - 10 * b) if b % 2 else (200 - 10 * b, 40, 30 + 10 * b)
+            for (F0, v0), (F1, v1) in zip(pts, pts[1:]):
+                line(X(F0 / fm), Y(v0), X(F1 / fm), Y(v1), c)
+            text(W - R - 4 - 8 * len(str(b)), Y(pts[-1][1]) - 12, str(b), c)
+    png(path, W, H, draw)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("corner")
+    ap.add_argument("--header"); ap.add_argument("--netlist"); ap.add_argument("--work")
+    a = ap.parse_args()
+    proc, temp, vdd = ringsim.parse_corner(a.corner)
+    work = a.work or tempfile.mkdtemp(prefix="ring_table_")
+    os.makedirs(work, exist_ok=True)
+    header = a.header or os.path.join(work, "header.spice")
+    if not a.header:
+        ringsim.own_header(a.corner, header)
+    netlist = a.netlist or os.path.join(ROOT, "cells", "posring_dco.sp")
+    table = enc.load_table()
+    g0 = {"tt": 170e6, "ss": 120e6, "ff": 220e6}[proc]
+    # first every 8th word everywhere; then every word of the bands that hold 600 MHz
+    keys = grid(table, a.corner, set())
+    f = measure(keys, table, header, netlist, vdd, work, g0)
+    if proc == "tt":
+        full = set(range(6, 11))
+    else:
+        full = set()
+        for b in range(enc.BANDS):
+            v = [x for (bb, F), x in f.items() if bb == b]
+            if min(v) <= 600e6 <= max(v):
+                full.add(b)
+    more = [k for k in grid(table, a.corner, full) if k not in f]
+    f.update(measure(more, table, header, netlist, vdd, work, g0))
+    data = os.path.join(ROOT, "data")
+    os.makedirs(data, exist_ok=True)
+    src = f"cells/posring_dco.sp, rtl/posring_enc_table.json ({table.get('how')}, {table.get('corner')})"
+    with open(os.path.join(data, f"ring_{a.corner}.csv"), "w") as fh:
+        fh.write(f"# generated by scripts/ring_table.py {a.corner}: ngspice runs of {src}; "
+                 f"free-running frequency of TAP5 (schematic with wire loads, transistors)\n")
+        fh.write("band,fine,lines_c16_c23,f_mhz\n")
+        for (b, F) in sorted(f):
+            lines = "".join(str(x) for x in enc.fine_lines(table, b, F))
+            fh.write(f"{b},{F},{lines},{f[(b, F)] / 1e6:.4f}\n")
+    rows = fit(f, table)
+    with open(os.path.join(data, f"ring_fit_{a.corner}.csv"), "w") as fh:
+        fh.write(f"# generated by scripts/ring_table.py {a.corner}: behavioural ring, period linear in the "
+                 f"fine word per band, T = t0 - s*F, fitted to data/ring_{a.corner}.csv\n")
+        fh.write("band,t0_ps,s_ps_per_lsb,rms_residual_ps,max_residual_ps,fine_max\n")
+        for b, t0, s, rms, mx, fm in rows:
+            fh.write(f"{b},{t0 * 1e12:.3f},{s * 1e12:.5f},{rms * 1e12:.3f},{mx * 1e12:.3f},{fm}\n")
+    plot(os.path.join(data, f"ring_{a.corner}.png"), f, table, a.corner)
+    print(f"{len(f)} codes measured at {a.corner}")
+    print("preset codes (0.2% under N x 25 MHz):")
+    print("  N  target_MHz band fine  f_MHz   step_down% step_up%  LSB_e_ps(up)")
+    for N, b, F, v, below, above, target in presets(f, table, full):
+        if b is None:
+            print(f" {N:2d}  {target / 1e6:8.2f}  no band holds it")
+            continue
+        dn = (v - below) / v * 100 if below else float("nan")
+        up = (above - v) / v * 100 if above else float("nan")
+        lsb = T_REF * abs(up) / 100 * 1e12 if above else float("nan")
+        print(f" {N:2d}  {target / 1e6:8.2f}  {b:4d} {F:4d}  {v / 1e6:8.3f}  {dn:8.4f}  {up:8.4f}  {lsb:8.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,197 @@
+* cosim_check: posring_ctrl (build/cosim/posring_cosim.so) inside ngspice through d_cosim.
+* Logic-level inputs come from sources through tb_drv (a kit-sized buffer: real edges from a real
+* source impedance) and enter the logic through adc_bridge; the logic's outputs leave through
+* dac_bridge (the ideal level of the logic's output) and tb_drv (its output cell), each line
+* loaded with 5 fF for the next stage's gate and wire. Every bridge and the d_cosim have their
+* delays given. tests/rtl/cosim_check.py runs this deck in build/cosim/check/ (it writes env.sp
+* with the kit's models, .param vdd and .temp, and links posring_cosim.so there), then samples the
+* lines 5 ns before each rising edge of clk_ref and holds them to a model of the logic.
+*
+* Schedule (clk_ref 25 MHz, rising edges at 10 ns + 40 ns * i):
+*   rst_n rises at 115 ns; preset = 1, preset_band = 10, preset_fine = 100, shift_k = 0 (k = 4)
+*   late = 1 until 2 ns after edge 57, then 0 until 2 ns after edge 121, then it toggles 2 ns
+*   after each edge for 24 edges and stays 0: the fine word steps up, then down, then LOCK rises.
+
+.include env.sp
+
+Vdd vdd 0 {vdd}
+
+* ---- inputs: sources, bench drivers, bridges ----
+Vclk_ref clk_ref_s 0 PULSE(0 {vdd} 10n 200p 200p 19.8n 40n)
+Vclk_pre clk_pre_s 0 PULSE(0 {vdd} 3n 100p 100p 6.567n 13.333n)
+Vrst_n rst_n_s 0 PWL(0 0 115n 0 115.2n {vdd})
+Vlate late_s 0 PWL(
++ 0n {vdd} 2292n {vdd} 2292.1n 0 4852n 0 4852.1n {vdd} 4892n {vdd}
++ 4892.1n 0 4932n 0 4932.1n {vdd} 4972n {vdd} 4972.1n 0 5012n 0
++ 5012.1n {vdd} 5052n {vdd} 5052.1n 0 5092n 0 5092.1n {vdd} 5132n {vdd}
++ 5132.1n 0 5172n 0 5172.1n {vdd} 5212n {vdd} 5212.1n 0 5252n 0
++ 5252.1n {vdd} 5292n {vdd} 5292.1n 0 5332n 0 5332.1n {vdd} 5372n {vdd}
++ 5372.1n 0 5412n 0 5412.1n {vdd} 5452n {vdd} 5452.1n 0 5492n 0
++ 5492.1n {vdd} 5532n {vdd} 5532.1n 0 5572n 0 5572.1n {vdd} 5612n {vdd}
++ 5612.1n 0 5652n 0 5652.1n {vdd} 5692n {vdd} 5692.1n 0 5732n 0
++ 5732.1n {vdd} 5772n {vdd} 5772.1n 0)
+Vpreset preset_s 0 {vdd}
+Vpb4 pb4_s 0 0
+Vpb3 pb3_s 0 {vdd}
+Vpb2 pb2_s 0 0
+Vpb1 pb1_s 0 {vdd}
+Vpb0 pb0_s 0 0
+Vpf7 pf7_s 0 0
+Vpf6 pf6_s 0 {vdd}
+Vpf5 pf5_s 0 {vdd}
+Vpf4 pf4_s 0 0
+Vpf3 pf3_s 0 0
+Vpf2 pf2_s 0 {vdd}
+Vpf1 pf1_s 0 0
+Vpf0 pf0_s 0 0
+Vsk2 sk2_s 0 0
+Vsk1 sk1_s 0 0
+Vsk0 sk0_s 0 0
+
+Xd_clk_ref clk_ref_s clk_ref vdd 0 tb_drv
+Xd_clk_pre clk_pre_s clk_pre vdd 0 tb_drv
+Xd_rst_n rst_n_s rst_n vdd 0 tb_drv
+Xd_late late_s late vdd 0 tb_drv
+Xd_preset preset_s preset vdd 0 tb_drv
+Xd_pb4 pb4_s pb4 vdd 0 tb_drv
+Xd_pb3 pb3_s pb3 vdd 0 tb_drv
+Xd_pb2 pb2_s pb2 vdd 0 tb_drv
+Xd_pb1 pb1_s pb1 vdd 0 tb_drv
+Xd_pb0 pb0_s pb0 vdd 0 tb_drv
+Xd_pf7 pf7_s pf7 vdd 0 tb_drv
+Xd_pf6 pf6_s pf6 vdd 0 tb_drv
+Xd_pf5 pf5_s pf5 vdd 0 tb_drv
+Xd_pf4 pf4_s pf4 vdd 0 tb_drv
+Xd_pf3 pf3_s pf3 vdd 0 tb_drv
+Xd_pf2 pf2_s pf2 vdd 0 tb_drv
+Xd_pf1 pf1_s pf1 vdd 0 tb_drv
+Xd_pf0 pf0_s pf0 vdd 0 tb_drv
+Xd_sk2 sk2_s sk2 vdd 0 tb_drv
+Xd_sk1 sk1_s sk1 vdd 0 tb_drv
+Xd_sk0 sk0_s sk0 vdd 0 tb_drv
+
+Aadc [
++ clk_ref clk_pre rst_n late preset pb4 pb3 pb2 pb1 pb0 pf7 pf6
++ pf5 pf4 pf3 pf2 pf1 pf0 sk2 sk1 sk0 ]
++ [
++ clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf7_d pf6_d
++ pf5_d pf4_d pf3_d pf2_d pf1_d pf0_d sk2_d sk1_d sk0_d ] adc_logic
+.model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+
+* ---- the logic: din = {clk_ref, clk_pre, rst_n, late, preset, preset_band, preset_fine, shift_k}
+*                dout = {ctrl[23:0], inj_en, det_en, run, div_rstn, lock, band, fine}
+Alogic [
++ clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf7_d pf6_d
++ pf5_d pf4_d pf3_d pf2_d pf1_d pf0_d sk2_d sk1_d sk0_d ]
++ [
++ c23_q c22_q c21_q c20_q c19_q c18_q c17_q c16_q c15_q c14_q c13_q c12_q
++ c11_q c10_q c9_q c8_q c7_q c6_q c5_q c4_q c3_q c2_q c1_q c0_q
++ inj_en_q det_en_q run_q div_rstn_q lock_q b4_q b3_q b2_q b1_q b0_q f7_q f6_q
++ f5_q f4_q f3_q f2_q f1_q f0_q ] posring_logic
+.model posring_logic d_cosim simulation="./posring_cosim.so" delay=300p
+
+* ---- outputs: bridges, the logic's output cells, loads ----
+Adac [
++ c23_q c22_q c21_q c20_q c19_q c18_q c17_q c16_q c15_q c14_q c13_q c12_q
++ c11_q c10_q c9_q c8_q c7_q c6_q c5_q c4_q c3_q c2_q c1_q c0_q
++ inj_en_q det_en_q run_q div_rstn_q lock_q b4_q b3_q b2_q b1_q b0_q f7_q f6_q
++ f5_q f4_q f3_q f2_q f1_q f0_q ]
++ [
++ c23_i c22_i c21_i c20_i c19_i c18_i c17_i c16_i c15_i c14_i c13_i c12_i
++ c11_i c10_i c9_i c8_i c7_i c6_i c5_i c4_i c3_i c2_i c1_i c0_i
++ inj_en_i det_en_i run_i div_rstn_i lock_i b4_i b3_i b2_i b1_i b0_i f7_i f6_i
++ f5_i f4_i f3_i f2_i f1_i f0_i ] dac_logic
+.model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
+Xo_c23 c23_i c23 vdd 0 tb_drv
+Xo_c22 c22_i c22 vdd 0 tb_drv
+Xo_c21 c21_i c21 vdd 0 tb_drv
+Xo_c20 c20_i c20 vdd 0 tb_drv
+Xo_c19 c19_i c19 vdd 0 tb_drv
+Xo_c18 c18_i c18 vdd 0 tb_drv
+Xo_c17 c17_i c17 vdd 0 tb_drv
+Xo_c16 c16_i c16 vdd 0 tb_drv
+Xo_c15 c15_i c15 vdd 0 tb_drv
+Xo_c14 c14_i c14 vdd 0 tb_drv
+Xo_c13 c13_i c13 vdd 0 tb_drv
+Xo_c12 c12_i c12 vdd 0 tb_drv
+Xo_c11 c11_i c11 vdd 0 tb_drv
+Xo_c10 c10_i c10 vdd 0 tb_drv
+Xo_c9 c9_i c9 vdd 0 tb_drv
+Xo_c8 c8_i c8 vdd 0 tb_drv
+Xo_c7 c7_i c7 vdd 0 tb_drv
+Xo_c6 c6_i c6 vdd 0 tb_drv
+Xo_c5 c5_i c5 vdd 0 tb_drv
+Xo_c4 c4_i c4 vdd 0 tb_drv
+Xo_c3 c3_i c3 vdd 0 tb_drv
+Xo_c2 c2_i c2 vdd 0 tb_drv
+Xo_c1 c1_i c1 vdd 0 tb_drv
+Xo_c0 c0_i c0 vdd 0 tb_drv
+Xo_inj_en inj_en_i inj_en vdd 0 tb_drv
+Xo_det_en det_en_i det_en vdd 0 tb_drv
+Xo_run run_i run vdd 0 tb_drv
+Xo_div_rstn div_rstn_i div_rstn vdd 0 tb_drv
+Xo_lock lock_i lock vdd 0 tb_drv
+Xo_b4 b4_i b4 vdd 0 tb_drv
+Xo_b3 b3_i b3 vdd 0 tb_drv
+Xo_b2 b2_i b2 vdd 0 tb_drv
+Xo_b1 b1_i b1 vdd 0 tb_drv
+Xo_b0 b0_i b0 vdd 0 tb_drv
+Xo_f7 f7_i f7 vdd 0 tb_drv
+Xo_f6 f6_i f6 vdd 0 tb_drv
+Xo_f5 f5_i f5 vdd 0 tb_drv
+Xo_f4 f4_i f4 vdd 0 tb_drv
+Xo_f3 f3_i f3 vdd 0 tb_drv
+Xo_f2 f2_i f2 vdd 0 tb_drv
+Xo_f1 f1_i f1 vdd 0 tb_drv
+Xo_f0 f0_i f0 vdd 0 tb_drv
+Cl_c23 c23 0 5f
+Cl_c22 c22 0 5f
+Cl_c21 c21 0 5f
+Cl_c20 c20 0 5f
+Cl_c19 c19 0 5f
+Cl_c18 c18 0 5f
+Cl_c17 c17 0 5f
+Cl_c16 c16 0 5f
+Cl_c15 c15 0 5f
+Cl_c14 c14 0 5f
+Cl_c13 c13 0 5f
+Cl_c12 c12 0 5f
+Cl_c11 c11 0 5f
+Cl_c10 c10 0 5f
+Cl_c9 c9 0 5f
+Cl_c8 c8 0 5f
+Cl_c7 c7 0 5f
+Cl_c6 c6 0 5f
+Cl_c5 c5 0 5f
+Cl_c4 c4 0 5f
+Cl_c3 c3 0 5f
+Cl_c2 c2 0 5f
+Cl_c1 c1 0 5f
+Cl_c0 c0 0 5f
+Cl_inj_en inj_en 0 5f
+Cl_det_en det_en 0 5f
+Cl_run run 0 5f
+Cl_div_rstn div_rstn 0 5f
+Cl_lock lock 0 5f
+Cl_b4 b4 0 5f
+Cl_b3 b3 0 5f
+Cl_b2 b2 0 5f
+Cl_b1 b1 0 5f
+Cl_b0 b0 0 5f
+Cl_f7 f7 0 5f
+Cl_f6 f6 0 5f
+Cl_f5 f5 0 5f
+Cl_f4 f4 0 5f
+Cl_f3 f3 0 5f
+Cl_f2 f2 0 5f
+Cl_f1 f1 0 5f
+Cl_f0 f0 0 5f
+
+.options method=trap
+.control
+tran 1n 6010n
+linearize
+wrdata cosim_check.dat clk_ref late c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 inj_en det_en run div_rstn lock b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0
+quit
+.endc
+.end

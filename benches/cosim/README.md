@@ -1,0 +1,37 @@
+# benches/cosim: posring_ctrl for ngspice's d_cosim
+
+`posring_cosim.sv` wraps `rtl/posring_ctrl.sv` in one input and one output vector (vlnggen takes
+ports in Verilator's order, not the source's). `build.sh` (`make cosim`) builds
+`build/cosim/posring_cosim.so`; it takes about 10 s. The build uses a copy of ngspice's Verilator
+shim with 64-bit bit masks (`notes/rtl-cosim-shim-64bit.md`). `cosim.mk` adds `make rtl-test`
+(tests/rtl/run.sh) and `make cosim-check` (tests/rtl/cosim_check.py).
+
+## Bit map (d_cosim lists each vector from its top bit down)
+
+| d_cosim input (in order) | din bit | | d_cosim output (in order) | dout bit |
+|---|---|---|---|---|
+| clk_ref | 20 | | C23 .. C0 (ctrl[23:0]) | 41 .. 18 |
+| clk_pre | 19 | | inj_en | 17 |
+| rst_n | 18 | | det_en | 16 |
+| late | 17 | | run | 15 |
+| preset | 16 | | div_rstn | 14 |
+| preset_band[4] .. [0] | 15 .. 11 | | lock | 13 |
+| preset_fine[7] .. [0] | 10 .. 3 | | band[4] .. [0] | 12 .. 8 |
+| shift_k[2] .. [0] | 2 .. 0 | | fine[7] .. [0] | 7 .. 0 |
+
+## Lines that ran (tests/rtl/cosim_check.sp, ngspice 45, tt 1.8 V)
+
+    Aadc [clk_ref clk_pre rst_n late preset pb4 pb3 pb2 pb1 pb0 pf7 pf6 pf5 pf4 pf3 pf2 pf1 pf0
+    + sk2 sk1 sk0] [clk_ref_d clk_pre_d ... sk0_d] adc_logic
+    .model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+    Alogic [clk_ref_d clk_pre_d ... sk0_d] [c23_q ... c0_q inj_en_q det_en_q run_q div_rstn_q
+    + lock_q b4_q ... b0_q f7_q ... f0_q] posring_logic
+    .model posring_logic d_cosim simulation="./posring_cosim.so" delay=300p
+    Adac [c23_q ... f0_q] [c23_i ... f0_i] dac_logic
+    .model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
+    + t_rise=100p t_fall=100p)
+
+Inputs reach the adc_bridge through `tb_drv` (benches/lib/drivers.sp); each dac_bridge output
+drives a `tb_drv`, the logic's output cell. In a signoff deck, name the library
+`simulation="$ROOT/build/cosim/posring_cosim.so"` (signoff puts the project's root for `$ROOT`).
+Only one instance of the library a deck: the shim keeps its output state in a static.
