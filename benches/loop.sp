@@ -138,6 +138,8 @@ Cpre clkpre 0 3f
 Cload clkout 0 200f
 
 * 200 time steps a 600 MHz cycle, trap
+* keep only what the post script reads
+.save v(clkout) v(refb) v(xtop.injn) v(xtop.xdco.s4) v(vlock) v(fine) i(vdda) i(vddd) v(vdda)
 .options method=trap
 .tran 8.33p {tstop} 0 8.33p
 .control

@@ -86,6 +86,8 @@ Cpre clkpre 0 3f
 * CLKOUT's load, as the specification gives it
 Cload clkout 0 200f
 
+* keep only what the post script reads
+.save v(clkout) v(refb) v(xtop.xdco.s5) i(vdda) i(vddd) v(vdda)
 .options method=trap
 .tran 8.33p 410n 0 8.33p
 .control

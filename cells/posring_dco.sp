@@ -19,7 +19,10 @@
 *   wide for the large ranks, long for the small ones.
 * - Tri-states: tri-state j is identical across stages; j = 0..3 grow about 1.5x a group, so that the four
 *   band groups step alike (a near-geometric ladder, 8 to 15% a band) instead of 30% down to 5%.
-* - Ladder at tt: about 190 MHz (band 0, fine 0) to 1070 MHz (band 16, fine max).
+* - Ladder (ring bench, 50 steps a period): band 0 fine 0 to band 16 fine max is 193.6 to 1115 MHz at
+*   tt, 252.0 to 1500 MHz at ff_n40C_1v89, 145.6 to 817.8 MHz at ss_125C_1v71. Stage 5 is 13.6% of the
+*   period at band 16 (tt). The fine step is not met (2.2% at tt): notes/ring-fine-interplay.md.
+*   Supply at the N = 24 code (tt, about 600 MHz): 0.50 mW, taps included.
 * - Lengths: the AOI's always-on branch C is at twice minimum length (flicker); its PMOS (a 3-high stack)
 *   and the large fine branches are at minimum length, where L=0.3 would double their gate load.
 * Every MOSFET: ad = as = 0.29*W, pd = ps = 2*(W + 0.29) (one finger). Wire loads cw_*: 3 fF on each ring
@@ -31,10 +34,10 @@
 * ---- stage 1: AOI222 S5 -> S1, VA = C19 (fine rank 3), VB = C20 (fine rank 4) ----
 XMNC1_1 S1 S5 nc1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ branch C, always on: with C2 sets the band-0 fall; L=0.3 for flicker
 XMNC2_1 nc1 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ branch C, second device, as C1
-XMNA1_1 S1 S5 na1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A signal device (rank 3): minimum W, L=0.6 sets about 1% of the period at band 8
-XMNA2_1 na1 C19 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A control at the rail: as its signal device
-XMNB1_1 S1 S5 nb1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch B signal device (rank 4): minimum W, L=0.25: about 1.1x rank 3
-XMNB2_1 nb1 C20 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch B control at the rail: as its signal device
+XMNA1_1 S1 S5 na1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A signal device, rank 3: minimum W, L=0.3: 1.1% of the period alone at band 9, tt
+XMNA2_1 na1 C19 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A control at the rail: same size as its signal device
+XMNB1_1 S1 S5 nb1 VSS sky130_fd_pr__nfet_01v8 W=0.55 L=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ branch B signal device, rank 4: W=0.55, minimum L: 1.4% at band 9
+XMNB2_1 nb1 C20 VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ branch B control at the rail: same size as its signal device
 XMPA1_1 pa1 S5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up pair A signal device: one of a 3-high stack; sets the band-0 rise
 XMPA2_1 pa1 C19 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pair A control (VA): weak, L=4, so VA high slows the rise by little
 XMPB1_1 pb1 S5 pa1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair B signal device, as A1
@@ -90,10 +93,10 @@ cw_tp13 tp13 VSS 1f $ stack node
 * ---- stage 2: AOI222 S1 -> S2, VA = C18 (fine rank 2), VB = C21 (fine rank 5) ----
 XMNC1_2 S2 S1 nc2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ branch C, always on: with C2 sets the band-0 fall; L=0.3 for flicker
 XMNC2_2 nc2 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ branch C, second device, as C1
-XMNA1_2 S2 S1 na2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A signal device (rank 2): minimum W, L=0.75: about 0.75x rank 3
-XMNA2_2 na2 C18 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A control at the rail: as its signal device
-XMNB1_2 S2 S1 nb2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch B signal device (rank 5): minimum device: about 1.5x rank 4
-XMNB2_2 nb2 C21 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch B control at the rail: as its signal device
+XMNA1_2 S2 S1 na2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A signal device, rank 2: minimum W, L=0.75: 0.8% at band 9
+XMNA2_2 na2 C18 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A control at the rail: same size as its signal device
+XMNB1_2 S2 S1 nb2 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ branch B signal device, rank 5: W=0.7, minimum L: 3.2% at band 9
+XMNB2_2 nb2 C21 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ branch B control at the rail: same size as its signal device
 XMPA1_2 pa2 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up pair A signal device: one of a 3-high stack; sets the band-0 rise
 XMPA2_2 pa2 C18 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pair A control (VA): weak, L=4, so VA high slows the rise by little
 XMPB1_2 pb2 S1 pa2 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair B signal device, as A1
@@ -149,10 +152,10 @@ cw_tp23 tp23 VSS 1f $ stack node
 * ---- stage 3: AOI222 S2 -> S3, VA = C17 (fine rank 1), VB = C22 (fine rank 6) ----
 XMNC1_3 S3 S2 nc3 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ branch C, always on: with C2 sets the band-0 fall; L=0.3 for flicker
 XMNC2_3 nc3 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ branch C, second device, as C1
-XMNA1_3 S3 S2 na3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A signal device (rank 1): minimum W, L=1: about 0.4% at band 8
-XMNA2_3 na3 C17 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A control at the rail: as its signal device
-XMNB1_3 S3 S2 nb3 VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ branch B signal device (rank 6): W=0.85: about 2x rank 5
-XMNB2_3 nb3 C22 VSS VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ branch B control at the rail: as its signal device
+XMNA1_3 S3 S2 na3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A signal device, rank 1: minimum W, L=1: 0.45% at band 9
+XMNA2_3 na3 C17 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A control at the rail: same size as its signal device
+XMNB1_3 S3 S2 nb3 VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ branch B signal device, rank 6: W=0.85, minimum L: 4.1% at band 9
+XMNB2_3 nb3 C22 VSS VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ branch B control at the rail: same size as its signal device
 XMPA1_3 pa3 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up pair A signal device: one of a 3-high stack; sets the band-0 rise
 XMPA2_3 pa3 C17 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pair A control (VA): weak, L=4, so VA high slows the rise by little
 XMPB1_3 pb3 S2 pa3 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair B signal device, as A1
@@ -208,10 +211,10 @@ cw_tp33 tp33 VSS 1f $ stack node
 * ---- stage 4: AOI222 S3 -> S4, VA = C16 (fine rank 0), VB = C23 (fine rank 7) ----
 XMNC1_4 S4 S3 nc4 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ branch C, always on: with C2 sets the band-0 fall; L=0.3 for flicker
 XMNC2_4 nc4 S3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ branch C, second device, as C1
-XMNA1_4 S4 S3 na4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A signal device (rank 0): minimum W, L=1.2: the smallest weight (fades above band 10)
-XMNA2_4 na4 C16 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A control at the rail: as its signal device
-XMNB1_4 S4 S3 nb4 VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ branch B signal device (rank 7): W=1.6: the largest weight, about 1.3x rank 6
-XMNB2_4 nb4 C23 VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ branch B control at the rail: as its signal device
+XMNA1_4 S4 S3 na4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A signal device, rank 0: minimum W, L=0.9: the smallest, 0.4% at band 9
+XMNA2_4 na4 C16 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ branch A control at the rail: same size as its signal device
+XMNB1_4 S4 S3 nb4 VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ branch B signal device, rank 7: W=1.6, minimum L: the largest, 5.5% at band 9
+XMNB2_4 nb4 C23 VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ branch B control at the rail: same size as its signal device
 XMPA1_4 pa4 S3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up pair A signal device: one of a 3-high stack; sets the band-0 rise
 XMPA2_4 pa4 C16 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pair A control (VA): weak, L=4, so VA high slows the rise by little
 XMPB1_4 pb4 S3 pa4 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair B signal device, as A1

@@ -1,9 +1,16 @@
 * posring_pulsegen: the injection pulse generator, the detector's sampling clock and the ring's enable latch.
-* REFB rise -> INJN low for Wp (a poly-resistor/MIM delay and a NAND) when INJ_EN is high.
-* SCLK: INJN through a replica of the ring's stage 5 and its tap inverter, gated by DET_EN.
-* EN: RUN through a latch open only during the pulse, so EN moves only while INJN holds stage 5 high.
-* RUN, INJ_EN and DET_EN are first latched while REFB is low, so nothing they do can start, cut or
-* add a pulse; with INJ_EN low and EN equal to RUN the delay chain does not run at all.
+* INJN: low for Wp after each REFB rise while INJ_EN is high: a poly-resistor/MIM delay and a NAND, then a
+*   tapered driver into the ring's NAND3 (6 um nfet + 4.5 um pfet of gate). Wp (benches/blocks/pulsegen.sp):
+*   about 350 ps at tt, 425 at ss_125C_1v71, 275 at ff_n40C_1v89 (limits: >= 250 at ff, <= 500 at ss).
+* SCLK: the bang-bang detector's clock, high for about Wp from a fixed delay after the pulse starts; low
+*   unless DET_EN and INJ_EN are both high. That delay sets the detector's threshold; its trim is XCt
+*   (about 3 ps/fF at tt; 18.9 fF puts the threshold at 27 to 30 ps at tt, benches/detector).
+*   It is not INJN through a replica of stage 5: that samples 2 x t(stage 5) too late (notes/detector-sclk-replica.md).
+* EN: RUN through a latch that opens only while the pulse holds stage 5 high (INJN low): the ring stops
+*   and starts at a known phase, without a runt, on entry to and exit from standby (review R8).
+* RUN, INJ_EN and DET_EN are first latched while REFB is low, so no change of theirs can start, cut or add
+* a pulse. The delay chain runs only while injecting, or once when EN must follow RUN; with both enables
+* low and EN = RUN nothing toggles but the input latches' clock gates on REFB.
 .subckt posring_pulsegen REFB INJ_EN DET_EN RUN INJN SCLK EN VDDA VSS
 * ---- REFB complement for the three input latches (they are open while REFB is low)
 XMrbn refbb REFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: drives six latch clock gates
@@ -78,9 +85,10 @@ XMxp x xb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd
 cw_xb xb VSS 1.5f
 cw_xb1 xb1 VSS 0.5f
 cw_x x VSS 1f
-* ---- the delay: xb through the poly resistor into the MIM cap. The RC sets most of Wp; xhigh_po's
-* temperature coefficient (-0.25 %/K) offsets its process corner (ss: +15 % and hot; ff: -15 % and cold),
-* so the RC moves about 10 % across the corners where inverter delays move 2x.
+* ---- the delay: xb through the poly resistor into the MIM cap. The RC sets most of Wp and moves with
+* the res/cap corner only (about +28 % at ss, -24 % at ff in this kit's ngspice model, where xhigh_po shows
+* no temperature coefficient), so Wp spreads less across the corners than an inverter chain's delay
+* (notes/pulsegen-wp-corners.md)
 XRd xb rc VSS sky130_fd_pr__res_xhigh_po_0p35 l=1  $ about 7.0 kohm: RC near 0.4 ns with the cap
 XCd rc VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1  $ about 9 fF
 cw_rc rc VSS 1f
@@ -100,8 +108,7 @@ XMpp p gn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.
 cw_gn gn VSS 1f
 cw_g1 g1 VSS 0.5f
 cw_p p VSS 1.5f
-* ---- INJN = not(p and injl), through a tapered driver: a sharp fall into the ring's NAND3. The two
-* inverters also put INJN's fall two gates behind SCLK's rise (the detector samples ahead of INJN)
+* ---- INJN = not(p and injl), through a tapered driver: a sharp fall into the ring's NAND3
 XMj1n ij1 p j1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ p next to the output: the moving input
 XMj2n j1 injl VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static while the pulse runs
 XMj1p ij1 p VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the nfets: balanced NAND2
@@ -113,25 +120,34 @@ XMi1p INJN ij2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=1
 cw_ij1 ij1 VSS 1f
 cw_j1 j1 VSS 0.5f
 cw_ij2 ij2 VSS 1.5f
-* ---- EN latch: RUN (latched) -> EN, open only while p is high, i.e. while INJN holds stage 5 high
-XMe1p e1p gn VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ min: clock side, on while the pulse runs
+* ---- EN latch: RUN (latched) -> EN, open only while pd2 is high: p delayed by two inverters, so EN
+* moves only after INJN has fallen (stage 5 is held high) and is still before INJN rises again
+XMk1n pd1 p VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: delays the latch's clock past INJN's fall
+XMk1p pd1 p VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMk2n pd2 pd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min
+XMk2p pd2 pd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+cw_pd1 pd1 VSS 1f
+cw_pd2 pd2 VSS 1f
+XMe1p e1p pd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ min: clock side, on while the pulse runs
 XMe2p enbi runl e1p VDDA sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ min: data side
 XMe2n enbi runl e1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: data side
-XMe1n e1n p VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: clock side
+XMe1n e1n pd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: clock side
 XMe3n eni enbi VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: forward inverter
 XMe3p eni enbi VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ min
-XMe4p e4p p VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak: feedback, on outside the pulse
+XMe4p e4p pd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak: feedback, on outside the pulse
 XMe5p enbi eni e4p VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
 XMe5n enbi eni e4n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
-XMe4n e4n gn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
-XMeon EN enbi VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the ring's NAND3 EN gate
+XMe4n e4n pd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
+XMeon EN enbi VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the ring's NAND3 EN gate (~8 fF)
 XMeop EN enbi VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x the nfet
 cw_enbi enbi VSS 1f
 cw_eni eni VSS 1f
 cw_e1p e1p VSS 0.5f
 cw_e1n e1n VSS 0.5f
-* ---- SCLK = nor(gn, dsb), dsb = nand(detl, injl): rises with p, one gate ahead of INJN's fall;
-* low unless both enables (latched) are high
+* ---- SCLK: sc0 = nor(gn, dsb), dsb = nand(detl, injl), then a delay of six inverters and the trim cap
+* (three fingers of minimum width each: at minimum size their mismatch moved the threshold by up to 29 ps,
+* and single wide devices slowed less at ss than the ring does; notes/detector-mismatch.md);
+* SCLK is low unless both enables (latched) are high
 XMq1n dsb detl q1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: a static level
 XMq2n q1 injl VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min
 XMq1p dsb detl VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min
@@ -144,19 +160,40 @@ XMs1p s1p dsb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 XMs2p sc0 gn s1p VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the sampling edge starts here
 cw_s1p s1p VSS 0.5f
 cw_sc0 sc0 VSS 1f
-XMs3n sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: with the trim cap, the delay that sets the sampling instant
-XMs3p sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMs3na sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ with the trim cap, sets the sampling instant; 3 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
+XMs3nb sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 3
+XMs3nc sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 3
+XMs3pa sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMs3pb sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 3
+XMs3pc sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 3
 cw_sc1 sc1 VSS 1f
-XMd0n sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: a delay stage
-XMd0p sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMd1n sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: a delay stage
-XMd1p sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XCt sc1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.775 l=5.33  $ the trim: about 18.9 fF puts the threshold at 27 to 30 ps at tt
+XMdl0na sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 3 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
+XMdl0nb sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 3
+XMdl0nc sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 3
+XMdl0pa sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMdl0pb sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 3
+XMdl0pc sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 3
+XMdl1na sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage
+XMdl1nb sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 3
+XMdl1nc sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 3
+XMdl1pa sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMdl1pb sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 3
+XMdl1pc sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 3
 cw_sd0 sd0 VSS 1f
 cw_sd1 sd1 VSS 1f
-XMd2n sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: a delay stage
-XMd2p sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMd3n sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: a delay stage
-XMd3p sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMdl2na sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 3 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
+XMdl2nb sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 3
+XMdl2nc sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 3
+XMdl2pa sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMdl2pb sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 3
+XMdl2pc sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 3
+XMdl3na sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage
+XMdl3nb sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 3
+XMdl3nc sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 3
+XMdl3pa sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMdl3pb sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 3
+XMdl3pc sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 3
 cw_sd2 sd2 VSS 1f
 cw_sd3 sd3 VSS 1f
 XMs4n SCLK sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the bbpd's tail and precharge gates

@@ -9,9 +9,9 @@
   taken as T = T0 - sum over stages of that stage's measured reduction for its two lines (exact within a
   stage, additive across stages: each stage adds its own delay, Jong and Lee, eq. 1). The weights are
   integers in fine-word LSBs with sum <= 255: the search starts from the single-line reductions over a
-  per-band LSB and moves one weight at a time to lower the largest step |f(F+1) - f(F)| / f of the
-  greedy conversion over every fine word of the band, a step against the fine word (f falling) counting
-  the same, and at equal steps to use more of the word (a finer LSB).
+  per-band LSB and moves one or two weights at a time to lower the largest step |f(F+1) - f(F)| / f of
+  the greedy conversion over every fine word of the band, a step against the fine word (f falling)
+  counting four times its size, and at equal cost to use more of the word (a finer LSB).
   It prints, per band, that predicted largest step and whether the word is monotonic; the ring bench
   then measures every transition on the transistors.
   Headers: --header/--netlist take a signoff run's header.spice and cells.spice (the mismatch-free run
@@ -100,8 +100,10 @@ def choose_weights(model, seed):
     red1 = [max(x, floor) for x in red1]
 
     def cost(w):
-        s, _ = model.sweep(w)
-        return (round(s, 6), -sum(w))
+        # a step against the fine word counts four times: the tracking loop needs the word monotonic
+        # more than it needs the largest step small
+        s, lo = model.sweep(w)
+        return (round(max(s, -4 * lo), 6), -sum(w))
 
     best = None
     for total in (255, 230, 200, 170, 140, 110):
@@ -114,10 +116,13 @@ def choose_weights(model, seed):
         if best is None or c < best[0]:
             best = (c, w)
     c, w = best
-    for _ in range(1500):
+    for it in range(3000):
         y = list(w)
         r = rng.randrange(RANKS)
-        y[r] = max(1, y[r] + rng.choice((-3, -2, -1, 1, 2, 3)))
+        y[r] = max(1, y[r] + rng.choice((-6, -3, -2, -1, 1, 2, 3, 6)))
+        if it % 3 == 0:
+            q = rng.randrange(RANKS)
+            y[q] = max(1, y[q] + rng.choice((-2, -1, 1, 2)))
         if sum(y) > FMAX_WORD:
             continue
         cy = cost(y)
@@ -136,14 +141,15 @@ def measure(corner, header, netlist, work, procs, stage_ranks):
         ringsim.own_header(corner, header)
     netlist = netlist or os.path.join(ROOT, "cells", "posring_dco.sp")
     table = {"weights": [[1] * RANKS] * BANDS, "fine_bits": FINE_BITS}
-    f0 = {"tt": 170e6, "ss": 120e6, "ff": 220e6}[corner[:2]]
+    f0 = ringsim.F0_EST[corner[:2]]
     pats = [("base", [])] + [(f"r{r}", [r]) for r in range(RANKS)] + \
            [(f"s{s}", list(stage_ranks[s])) for s in range(4)] + [("base2", [])]
     jobs = []
     for b in range(BANDS):
         en = enc.ctrl_lines(table, b, 0)[:16]
         fines = [[1 if r in ranks else 0 for r in range(RANKS)] for _, ranks in pats]
-        jobs.append((en, fines, [1.0 / (f0 * 1.115 ** b)] * len(pats)))
+        fe = f0 * ringsim.LADDER ** b
+        jobs.append((en, fines, [1.0 / (0.85 * fe)] * len(pats), 1.0 / (1.4 * fe)))
     res = ringsim.band_periods(header, netlist, jobs, vdd, work, procs=procs, tag="w", nper=6)
     P, bad = {}, []
     for b in range(BANDS):

@@ -39,14 +39,33 @@ def grid(table, corner, full):
     return out
 
 
-def measure(keys, table, header, netlist, vdd, work, guess_f0):
-    codes = [enc.ctrl_lines(table, b, F) for b, F in keys]
-    guess = [1.0 / (guess_f0 * 1.115 ** b) for b, F in keys]
-    per = ringsim.periods(header, netlist, codes, guess, vdd, work, tag="tab")
-    bad = [k for k, p in zip(keys, per) if p is None]
-    if bad:
-        sys.exit(f"ring_table: runs failed at {bad[:10]}")
-    return {k: 1.0 / p for k, p in zip(keys, per)}
+def measure(keys, table, header, netlist, vdd, work, f0, ends=None, tag="tab"):
+    """One chained run a band (benches/ring/ringsim.py band_periods), codes in rising F."""
+    jobs, jk = [], []
+    for b in range(enc.BANDS):
+        Fs = sorted(F for bb, F in keys if bb == b)
+        if not Fs:
+            continue
+        fm = enc.fine_max(table, b)
+        if ends:
+            lo, hi = ends[b]
+            guesses = [1.08 / (lo + (hi - lo) * F / fm) for F in Fs]
+            fast = 1.0 / hi
+        else:
+            fe = f0 * ringsim.LADDER ** b
+            guesses = [1.0 / (0.8 * fe)] * len(Fs)
+            fast = 1.0 / (1.45 * fe)
+        jobs.append((enc.ctrl_lines(table, b, 0)[:16], [enc.ctrl_lines(table, b, F)[16:] for F in Fs],
+                     guesses, fast))
+        jk.append([(b, F) for F in Fs])
+    res = ringsim.band_periods(header, netlist, jobs, vdd, work, tag=tag, nper=3)
+    out = {}
+    for ks, ps in zip(jk, res):
+        for k, p in zip(ks, ps):
+            if p is None:
+                sys.exit(f"ring_table: no steady oscillation at (band, fine) {k}")
+            out[k] = 1.0 / p
+    return out
 
 
 def fit(f, table):
@@ -95,7 +114,8 @@ FONT = {  # 3x5 digits and a few letters
     "8": "111101111101111", "9": "111101111001111", "M": "101111111101101", "H": "101101111101101",
     "z": "000111001010111", "b": "100100111101111", "a": "000111011101111", "n": "000110101101101",
     "d": "001001111101111", "f": "011100110100100", "i": "010000010010010", "e": "000111111100111",
-    " ": "000000000000000", ".": "000000000000010", "-": "000000111000000", "w": "000101101111101",
+    " ": "000000000000000", "h": "100100111101101", "m": "000111111101101", "x": "000101010101101",
+    "C": "111100100100111", "v": "000101101101010", "N": "111101101101101", "S": "111100111001111", ".": "000000000000010", "-": "000000111000000", "w": "000101101111101",
     "o": "000111101101111", "r": "000110100100100", "t": "010111010010011", "c": "000111100100111",
     "u": "000101101101111", "s": "000011010001110", "p": "000111101111100", "g": "000111101111001",
 }
@@ -154,7 +174,7 @@ def plot(path, f, table, corner):
         text(L, H - B + 12, "0")
         text(W - R - 60, H - B + 12, "fine max")
         text(L + 200, H - B + 30, "fine word in each band")
-        text(8, 8, "MHz  " + corner.replace("_", " "))
+        text(8, 8, "MHz   " + corner.replace("_", " ") + "   band 0 to 16")
         for b in range(enc.BANDS):
             fm = enc.fine_max(table, b)
             pts = sorted((F, v / 1e6) for (bb, F), v in f.items() if bb == b)
@@ -165,10 +185,37 @@ def plot(path, f, table, corner):
     png(path, W, H, draw)
 
 
+def refine(b, F, table, header, netlist, vdd, work, f, target, span=(-40, 16)):
+    """The words around (b, F) again, at 200 time steps a period (the loop bench's), four chained
+    runs of consecutive words: the 50-step runs read a 600 MHz ring about 0.4% slow."""
+    fm = enc.fine_max(table, b)
+    Fs = list(range(max(0, F + span[0]), min(fm, F + span[1]) + 1))
+    parts = [Fs[i::4] for i in range(4)]
+    hi = max(v for (bb, FF), v in f.items() if bb == b)
+    jobs = [(enc.ctrl_lines(table, b, 0)[:16], [enc.ctrl_lines(table, b, x)[16:] for x in part],
+             [1.1 / f[(b, x)] for x in part], 1.0 / (hi * 1.01)) for part in parts if part]
+    old = ringsim.STEPS
+    ringsim.STEPS = 200
+    try:
+        res = ringsim.band_periods(header, netlist, jobs, vdd, work, tag="refine", nper=4)
+    finally:
+        ringsim.STEPS = old
+    g = {}
+    for part, ps in zip([p for p in parts if p], res):
+        for x, p in zip(part, ps):
+            if p is None:
+                sys.exit(f"ring_table: refine failed at ({b}, {x})")
+            g[x] = 1.0 / p
+    best = min(g, key=lambda x: abs(g[x] - target))
+    return best, g
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("corner")
     ap.add_argument("--header"); ap.add_argument("--netlist"); ap.add_argument("--work")
+    ap.add_argument("--no-refine", action="store_true", help="skip the 200-step runs around N = 24")
+    ap.add_argument("--from-csv", help="take f(band, fine) from an earlier data/ring_CORNER.csv (no runs)")
     a = ap.parse_args()
     proc, temp, vdd = ringsim.parse_corner(a.corner)
     work = a.work or tempfile.mkdtemp(prefix="ring_table_")
@@ -178,10 +225,19 @@ def main():
         ringsim.own_header(a.corner, header)
     netlist = a.netlist or os.path.join(ROOT, "cells", "posring_dco.sp")
     table = enc.load_table()
-    g0 = {"tt": 170e6, "ss": 120e6, "ff": 220e6}[proc]
-    # first every 8th word everywhere; then every word of the bands that hold 600 MHz
-    keys = grid(table, a.corner, set())
-    f = measure(keys, table, header, netlist, vdd, work, g0)
+    g0 = ringsim.F0_EST[proc]
+    if a.from_csv:
+        f = {}
+        with open(a.from_csv) as fh:
+            for line in fh:
+                if line[0].isdigit():
+                    b, F, _, v = line.strip().split(",")
+                    f[(int(b), int(F))] = float(v) * 1e6
+    else:
+        # first every 8th word everywhere; then every word of the bands that hold 600 MHz
+        keys = grid(table, a.corner, set())
+        f = measure(keys, table, header, netlist, vdd, work, g0, tag="grid")
+    ends = {b: (f[(b, 0)], f[(b, enc.fine_max(table, b))]) for b in range(enc.BANDS)}
     if proc == "tt":
         full = set(range(6, 11))
     else:
@@ -191,13 +247,16 @@ def main():
             if min(v) <= 600e6 <= max(v):
                 full.add(b)
     more = [k for k in grid(table, a.corner, full) if k not in f]
-    f.update(measure(more, table, header, netlist, vdd, work, g0))
+    if more:
+        f.update(measure(more, table, header, netlist, vdd, work, g0, ends, tag="full"))
     data = os.path.join(ROOT, "data")
     os.makedirs(data, exist_ok=True)
     src = f"cells/posring_dco.sp, rtl/posring_enc_table.json ({table.get('how')}, {table.get('corner')})"
     with open(os.path.join(data, f"ring_{a.corner}.csv"), "w") as fh:
         fh.write(f"# generated by scripts/ring_table.py {a.corner}: ngspice runs of {src}; "
-                 f"free-running frequency of TAP5 (schematic with wire loads, transistors)\n")
+                 f"free-running frequency of TAP5 at 50 time steps a period, as the ring bench "
+                 f"(at 600 MHz it reads about 0.4% under a 200-step run; schematic with wire loads, "
+                 f"transistors)\n")
         fh.write("band,fine,lines_c16_c23,f_mhz\n")
         for (b, F) in sorted(f):
             lines = "".join(str(x) for x in enc.fine_lines(table, b, F))
@@ -205,7 +264,9 @@ def main():
     rows = fit(f, table)
     with open(os.path.join(data, f"ring_fit_{a.corner}.csv"), "w") as fh:
         fh.write(f"# generated by scripts/ring_table.py {a.corner}: behavioural ring, period linear in the "
-                 f"fine word per band, T = t0 - s*F, fitted to data/ring_{a.corner}.csv\n")
+                 f"fine word per band, T = t0 - s*F, fitted to data/ring_{a.corner}.csv; the residuals are "
+                 f"the fine word's departures from a line (steps, flats and reversals): a model that must "
+                 f"follow them reads data/ring_{a.corner}.csv itself\n")
         fh.write("band,t0_ps,s_ps_per_lsb,rms_residual_ps,max_residual_ps,fine_max\n")
         for b, t0, s, rms, mx, fm in rows:
             fh.write(f"{b},{t0 * 1e12:.3f},{s * 1e12:.5f},{rms * 1e12:.3f},{mx * 1e12:.3f},{fm}\n")
@@ -221,6 +282,29 @@ def main():
         up = (above - v) / v * 100 if above else float("nan")
         lsb = T_REF * abs(up) / 100 * 1e12 if above else float("nan")
         print(f" {N:2d}  {target / 1e6:8.2f}  {b:4d} {F:4d}  {v / 1e6:8.3f}  {dn:8.4f}  {up:8.4f}  {lsb:8.2f}")
+        if N == 24 and not a.no_refine:
+            best, g = refine(b, F, table, header, netlist, vdd, work, f, target)
+            path = os.path.join(data, f"ring_n24_{a.corner}.csv")
+            with open(path, "w") as fh:
+                fh.write(f"# generated by scripts/ring_table.py {a.corner}: band {b} around the N = 24 "
+                         f"preset, ngspice at 200 time steps a period (the loop bench's) beside 50\n")
+                fh.write("band,fine,lines_c16_c23,f_mhz_200steps,f_mhz_50steps\n")
+                for x in sorted(g):
+                    l50 = f"{f[(b, x)] / 1e6:.4f}" if (b, x) in f else ""
+                    lines = "".join(str(y) for y in enc.fine_lines(table, b, x))
+                    fh.write(f"{b},{x},{lines},{g[x] / 1e6:.4f},{l50}\n")
+            xs = sorted(g)
+            steps = [abs(g[xs[i + 1]] - g[xs[i]]) / g[xs[i + 1]] for i in range(len(xs) - 1)]
+            nz = [x for x in steps if x > 2e-5]
+            print(f"     N = 24 at 200 steps a period: band {b} fine {best}: {g[best] / 1e6:.3f} MHz "
+                  f"(same code at 50 steps: {f.get((b, best), float('nan')) / 1e6:.3f} MHz)")
+            print(f"     words {xs[0]}..{xs[-1]} at 200 steps: largest step {100 * max(steps):.3f}%, "
+                  f"mean of the steps that move f {100 * sum(nz) / max(1, len(nz)):.3f}% "
+                  f"(LSB_e {T_REF * sum(nz) / max(1, len(nz)) * 1e12:.1f} ps over 40 ns), "
+                  f"{len(steps) - len(nz)} of {len(steps)} steps leave f alone")
+            for x in range(best - 3, best + 4):
+                if x in g:
+                    print(f"       fine {x:3d}: {g[x] / 1e6:9.3f} MHz")
 
 
 if __name__ == "__main__":

@@ -12,11 +12,13 @@ and the 24 control lines come from tb_drv cells (benches/lib/drivers.sp) fed by 
 loads between the blocks are those of cells/posring_top.sp; TAP2 and TAP5 carry the input stage of
 their next block and LATE a logic input (benches/detector/loads.sp).
 
-1. Codes. For each N a short search at this corner: bisection over the band (fine word 0) for the
-   highest band whose slow end is at or under N x 25 MHz, then bisection over the fine word for the
-   highest word still at or under it. Injection and detector are off; the EN latch starts the ring
-   at the first reference edge, and its frequency is that of stage 4's falling edges after the
-   first cycle (50 time steps a cycle).
+1. Codes. The highest band whose slow end (fine word 0) is at or under N x 25 MHz, and in it the
+   fastest code at or under N x 25 MHz: from the ring's tuning table at this corner,
+   data/ring_CORNER.csv (scripts/ring_table.py), when there is one and the calibration run below
+   finds its code within TABLE_TOL of the target; otherwise a short search here: bisection over the
+   band, then over the fine word (injection and detector off, the EN latch starting the ring at the
+   first reference edge, the frequency from stage 4's falling edges after the first cycle, 50 time
+   steps a cycle).
 2. Calibration. With injection and detector on, the first reference edge starts the ring from the
    EN latch at a known phase (the end of its first pulse). One run to past the stage-4 fall that
    the second injection will meet (the first one at least 2.5 ring periods after the start and
@@ -25,9 +27,11 @@ their next block and LATE a logic input (benches/detector/loads.sp).
 3. Phase runs. Each starts at t_c from those voltages (.ic on every node; the mismatch draws are
    those of the same netlist), so it is the calibration run continued with the second reference
    edge placed for the wanted e. e = t(S4 falls) - t(INJN falls) at the second injection, both at
-   half the supply at the NAND3's inputs (docs/ports.md), is measured in each run. A first phase
-   run with no second edge must repeat the calibration run's stage-4 and stage-5 edges (within
-   RESTART_TOL_PS): it checks the restart and gives stage 5's free-running delay d_free.
+   half the supply at the NAND3's inputs (docs/ports.md), is measured in each run, which ends
+   SETTLE after the pulse (and SCLK) has ended, when LATE is final. A first phase run with no
+   second edge must repeat the calibration run's sampled stage-4 edge within RESTART_TOL_PS (a
+   wrong restart, not the ~2 ps that two time grids differ by at ff: notes/detector-bench-hang.md);
+   it also gives stage 5's free-running delay d_free.
 4. Flip point: bisection on the second edge's time, FLIP_STEPS steps, for the e where LATE (read
    after the second decision) turns from 0 to 1.
 5. Start of injection: bisection, START_STEPS steps, for the e where stage 5's rise departs from
@@ -35,7 +39,8 @@ their next block and LATE a logic input (benches/detector/loads.sp).
 threshold_ps is the flip point less the start of injection, each the mean of the measured e at the
 last bracket's two ends. Every run goes to 200 time steps a ring cycle, trap. ngspice runs one
 thread a process in pipe mode (one netlist, many runs), at most MAX_PAR processes at a time; the
-bench exits non-zero when a run fails or a bracket does not hold its answer.
+bench exits non-zero when a run fails or a bracket does not hold its answer. signoff runs the
+mismatch samples of a corner side by side (up to 8 at once here), each with its own MAX_PAR processes.
 """
 import os
 import re
@@ -66,13 +71,14 @@ BAND_STEPS = 5                # bands 0..16
 FINE_STEPS = 5                # fine word to 1/32 of the band's range
 STEPS_F = 50                  # time steps a cycle, frequency runs
 STEPS_T = 200                 # time steps a cycle, timing runs
-RESTART_TOL_PS = 0.5
-T_R1 = 0.1e-9                 # the first REF rise starts here
+RESTART_TOL_PS = 3.0
+TABLE_TOL = 0.03              # a table code must run within 3 % of N x 25 MHz here, or the bench searches
+T_R1 = 0.1037e-9              # the first REF rise starts here (off any time-step grid)
 T_F1 = T_R1 + RAMP + 0.3e-9   # and REF falls after it: REFB stays high about 2.2 ns
 REF_LOW = 0.8e-9              # least time REF stays low before the second edge
 E_MAX = 350e-12               # the latest second edge a phase run may ask for, as e
 STARTUP = 2.5                 # ring periods between the ring's start and the sampled edge
-SETTLE = 0.6e-9               # a phase run ends this long after its later edge (S4 or INJN)
+SETTLE = 0.8e-9               # a phase run ends this long after the pulse (and SCLK) has ended
 
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
@@ -84,6 +90,7 @@ PROBES = ["injn", "late", "xdco.s4", "xdco.s5", "sclk", "tap4"]
 SOURCED = {"vdda", "hi", "lo", "refs", "inji", "deti"} | {f"ci{i}" for i in range(24)}
 
 _slots = threading.BoundedSemaphore(MAX_PAR)
+_abort = threading.Event()
 _print_lock = threading.Lock()
 _stats = {"runs": 0, "procs": 0}
 
@@ -165,7 +172,10 @@ class Spice:
         with open(os.path.join(self.dir, "bench.sp"), "w") as f:
             f.write(text)
         self.log = open(os.path.join(self.dir, "ngspice.log"), "w")
-        _slots.acquire()
+        while not _slots.acquire(timeout=1.0):    # wait for a slot, unless the bench has failed
+            if _abort.is_set():
+                self.log.close()
+                raise BenchError("stopped: another run failed")
         _stats["procs"] += 1
         self.p = subprocess.Popen(["ngspice", "-p", "bench.sp"], cwd=self.dir,
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -173,9 +183,15 @@ class Spice:
         self.n = 0
         self.runs = 0
         self.t0 = time.time()
-        self._talk([])                            # the netlist's own messages
+        try:
+            self._talk([])                        # the netlist's own messages
+        except BaseException:
+            self.close()
+            raise
 
     def _talk(self, cmds):
+        if _abort.is_set():
+            raise BenchError("stopped: another run failed")
         self.n += 1
         mark = f"@@done{self.n}"
         self.p.stdin.write("\n".join(cmds + [f"echo {mark}"]) + "\n")
@@ -221,6 +237,9 @@ class Spice:
             self.p.stdin.write("quit\n")
             self.p.stdin.flush()
             self.p.wait(timeout=60)
+        except (OSError, subprocess.TimeoutExpired):
+            self.p.kill()
+            self.p.wait()
         finally:
             self.log.write(f"@@ {self.runs} runs in {time.time() - self.t0:.1f} s\n")
             self.log.close()
@@ -274,7 +293,51 @@ class Code:
         self._f[(band, fine)] = f
         return f
 
+    def from_table(self):
+        """The code from the ring's committed tuning table at this corner (data/ring_CORNER.csv, written by
+        scripts/ring_table.py), if there is one: the highest band whose slow end is at or under the target,
+        then that band's fastest listed code at or under it. The calibration run checks its frequency."""
+        path = os.path.join(ROOT, "data", f"ring_{CORNER}.csv")
+        if not os.path.exists(path):
+            return False
+        rows = []
+        with open(path) as f:
+            lines = [ln for ln in f if not ln.startswith("#")]
+        head = lines[0].strip().split(",")
+        try:
+            ib, iff, il, im = (head.index(k) for k in ("band", "fine", "lines_c16_c23", "f_mhz"))
+        except ValueError:
+            return False
+        for ln in lines[1:]:
+            c = ln.strip().split(",")
+            if len(c) == len(head):
+                rows.append((int(c[ib]), int(c[iff]), c[il], float(c[im]) * 1e6))
+        t = self.target
+        slow = {}
+        for b, fw, _, f in rows:
+            if fw == 0:
+                slow[b] = f
+        under = [b for b, f in slow.items() if f <= t]
+        if not under:
+            return False
+        band = max(under)
+        cands = [(f, fw, li) for b, fw, li, f in rows if b == band and f <= t]
+        if not cands:
+            return False
+        f, fw, li = max(cands)
+        ctrl = [0] * 24
+        for k in range(band):
+            ctrl[4 * (k % 4) + k // 4] = 1
+        for r, ch in enumerate(li):
+            ctrl[16 + r] = 1 if ch == "1" else 0
+        self.band, self.fine, self.f = band, fw, f
+        self.ctrl = {f"vci{i}": VDD * c for i, c in enumerate(ctrl)}
+        self.tmax = 1.0 / (STEPS_T * self.f)
+        self.source = "data/" + os.path.basename(path)
+        return True
+
     def search(self, sp):
+        self.source = "search"
         if self.given:
             band, fine = self.given
             self.band, self.fine, self.f = band, fine, self.freq(sp, band, fine)
@@ -282,7 +345,7 @@ class Code:
             self.tmax = 1.0 / (STEPS_T * self.f)
             return
         if self.freq(sp, 0, 0) > self.target:
-            raise BenchError(f"N={self.nref}: band 0 fine 0 runs over {self.target/1e6:.0f} MHz")
+            raise BenchError(f"N {self.nref}: band 0 fine 0 runs over {self.target/1e6:.0f} MHz")
         lo, hi = 0, posring_enc.BANDS - 1        # highest band with f(b, 0) <= target
         if self.freq(sp, hi, 0) <= self.target:
             lo = hi
@@ -322,20 +385,22 @@ class Code:
         injr = cross(t, w["injn"], h, "r")
         s4 = cross(t, w["xdco.s4"], h, "f")
         if not len(inj) or not len(injr) or len(s4) < 2:
-            raise BenchError(f"N={self.nref}: the calibration run shows no pulse or no ring")
+            raise BenchError(f"N {self.nref}: the calibration run shows no pulse or no ring")
         self.lat = inj[0] - T_R1                  # REF's ramp start to INJN's fall
         self.wp = injr[0] - inj[0]
         need = max(injr[0] + STARTUP * per, t2_min + self.lat + E_MAX)
         ks = np.where(s4 >= need)[0]
         if not len(ks) or s4[ks[0]] + 0.4e-9 > t[-1]:
-            raise BenchError(f"N={self.nref}: the calibration run is too short")
+            raise BenchError(f"N {self.nref}: the calibration run is too short")
         self.t_s4 = s4[ks[0]]
+        self.f_cal = (ks[0] - 1) / (s4[ks[0]] - s4[1])   # free-running, after the first cycle
         s5 = cross(t, w["xdco.s5"], h, "r")
         s5 = s5[s5 > self.t_s4]
         if not len(s5):
-            raise BenchError(f"N={self.nref}: the calibration run is too short")
+            raise BenchError(f"N {self.nref}: the calibration run is too short")
         self.d_cal = (s5[0] - self.t_s4) * 1e12   # stage 5's free delay: centres the brackets
         names, data = read_raw(os.path.join(sp.dir, "snap.raw"))
+        os.remove(os.path.join(sp.dir, "snap.raw"))     # ~20 MB: every node at every point
         e_top = -self.d_cal * 1e-12 + FLIP_SPAN[1] * 1e-12 + 0.1e-9   # the latest edge asked for
         j = int(np.where(data[:, 0] <= self.t_s4 - self.lat - min(E_MAX, e_top))[0][-1])
         self.t_c = data[j, 0]
@@ -345,8 +410,8 @@ class Code:
             if m and "#" not in n and m.group(1) not in SOURCED:
                 ics.append(f".ic {n}={data[j, k]:.10e}")
         self.ics = "\n".join(ics)
-        say(f"N={self.nref}: band {self.band} fine {self.fine}, free-running "
-            f"{self.f/1e6:.2f} MHz; REF to INJN {self.lat*1e12:.1f} ps, INJN pulse "
+        say(f"N {self.nref} ({self.source}): band {self.band} fine {self.fine}, free-running "
+            f"{self.f_cal/1e6:.2f} MHz; REF to INJN {self.lat*1e12:.1f} ps, INJN pulse "
             f"{self.wp*1e12:.1f} ps; second injection at stage-4 edge {ks[0]} "
             f"({self.t_s4*1e9:.3f} ns), phase runs from {self.t_c*1e9:.3f} ns")
 
@@ -363,10 +428,11 @@ class Code:
         else:
             td = self.t_s4 - self.lat - e_ps * 1e-12 - self.t_c
             if td < 0:
-                raise BenchError(f"N={self.nref}: e={e_ps} ps asks for an edge before t_c")
+                raise BenchError(f"N {self.nref}: e {e_ps} ps asks for an edge before t_c")
         sp._talk([f"alter @vref[pulse] = [ 0 {VDD:g} {td:.6e} {RAMP:.6e} {RAMP:.6e} 1e-6 2 ]"])
-        # past stage 5's edge and the decision: both follow the later of S4 and INJN
-        tstop = self.t_s4 - self.t_c + max(0.0, -(e_ps or 0.0) * 1e-12) + SETTLE
+        # past stage 5's edge, and past the pulse's end, when SCLK falls and the decision is final
+        t_inj = self.t_s4 - (e_ps or 0.0) * 1e-12
+        tstop = max(self.t_s4 + 0.3e-9, t_inj + self.wp + SETTLE) - self.t_c
         t, w = sp.tran(tstop, self.tmax)
         t = t + self.t_c
         h = VDD / 2
@@ -375,27 +441,27 @@ class Code:
         inj = cross(t, w["injn"], h, "f")
         near = s4[np.abs(s4 - self.t_s4) < 0.25 / self.f]
         if len(near) != 1:
-            raise BenchError(f"N={self.nref}: the sampled stage-4 edge is missing")
+            raise BenchError(f"N {self.nref}: the sampled stage-4 edge is missing")
         ts4 = near[0]
         if e_ps is None:
             e, t0 = None, ts4
         else:
             if len(inj) != 1:
-                raise BenchError(f"N={self.nref}: the second injection is missing")
+                raise BenchError(f"N {self.nref}: the second injection is missing")
             e, t0 = (ts4 - inj[0]) * 1e12, min(ts4, inj[0])
         later = s5[s5 > t0 - 5e-12]
         if not len(later):
-            raise BenchError(f"N={self.nref}: the stage-5 edge is missing")
+            raise BenchError(f"N {self.nref}: the stage-5 edge is missing")
         late_v = w["late"][-1]
         if 0.2 * VDD < late_v < 0.8 * VDD:
-            raise BenchError(f"N={self.nref}: LATE unsettled at the run's end ({late_v:.2f} V)")
+            raise BenchError(f"N {self.nref}: LATE unsettled at the run's end ({late_v:.2f} V)")
         return dict(e=e, late=late_v > h, d=(later[0] - ts4) * 1e12, ts4=ts4)
 
     def check_restart(self, sp):
         r = self.phase_run(sp, None)
         err = (r["ts4"] - self.t_s4) * 1e12
         if abs(err) > RESTART_TOL_PS:
-            raise BenchError(f"N={self.nref}: the restarted run's stage-4 edge is {err:.2f} ps "
+            raise BenchError(f"N {self.nref}: the restarted run's stage-4 edge is {err:.2f} ps "
                              "off the calibration run's")
         self.d_free = r["d"]
         self.restart_err = err
@@ -416,11 +482,11 @@ class Code:
         if r_lo is None:
             r_lo = self.phase_run(sp, lo)
             if test(r_lo):
-                raise BenchError(f"N={self.nref}: the answer lies under e={r_lo['e']:.1f} ps")
+                raise BenchError(f"N {self.nref}: the answer lies under e {r_lo['e']:.1f} ps")
         if r_hi is None:
             r_hi = self.phase_run(sp, hi)
             if not test(r_hi):
-                raise BenchError(f"N={self.nref}: the answer lies over e={r_hi['e']:.1f} ps")
+                raise BenchError(f"N {self.nref}: the answer lies over e {r_hi['e']:.1f} ps")
         return 0.5 * (r_lo["e"] + r_hi["e"])
 
     def flip(self, sp):
@@ -439,6 +505,7 @@ def in_thread(fn, *args):
             box["r"] = fn(*args)
         except BaseException as err:   # noqa: BLE001  (handed to the caller)
             box["err"] = err
+            _abort.set()
     th = threading.Thread(target=go)
     th.start()
     return th, box
@@ -447,16 +514,24 @@ def in_thread(fn, *args):
 def join(jobs):
     for th, _ in jobs:
         th.join()
-    for _, box in jobs:
-        if "err" in box:
-            raise box["err"]
+    errs = [box["err"] for _, box in jobs if "err" in box]
+    first = [e for e in errs if not str(e).startswith("stopped:")]
+    if errs:
+        raise (first or errs)[0]
 
 
 def chain(code):
     sp = Spice(f"n{code.nref}_code", deck(FIRST_EDGE, ".ic v(xpulse.enbi)={vdd}"))
     try:
-        code.search(sp)
-        code.calibrate(sp)
+        if not code.given and code.from_table():
+            code.calibrate(sp)
+            if abs(code.f_cal / code.target - 1) > TABLE_TOL:
+                say(f"N {code.nref}: the table's code runs at {code.f_cal/1e6:.2f} MHz here: searching")
+                code.search(sp)
+                code.calibrate(sp)
+        else:
+            code.search(sp)
+            code.calibrate(sp)
     finally:
         sp.close()
     # the flip and the start searches, each in its own process from the same snapshot
@@ -497,7 +572,7 @@ def main():
         print(f"detector: FAILED: {err}", file=sys.stderr)
         return 1
     for c in codes:
-        say(f"N={c.nref} ({c.f/1e6:.2f} MHz, band {c.band} fine {c.fine}): LATE flips at e "
+        say(f"N {c.nref} ({c.f_cal/1e6:.2f} MHz, band {c.band} fine {c.fine}): LATE flips at e "
             f"{c.e_flip:.2f} ps; stage 5 starts to move at e {c.e_start:.2f} ps (its free "
             f"delay {c.d_free:.1f} ps); INJN pulse {c.wp*1e12:.1f} ps; restart off by "
             f"{c.restart_err:.2f} ps")

@@ -21,13 +21,14 @@ cw_x1 x1 VSS 1f $ stage 1's nodes
 cw_y1 y1 VSS 1f
 .ends ld_div8
 
-* TAP4 -> posring_bbpd, and the dummies on TAP1 and TAP3 (docs/ports.md): the bbpd is not written yet, so
-* this is an estimate: the StrongARM's input device (NMOS 1.0 um) and the inverter at the latch that
-* makes TAP4's complement (0.42 / 0.84 um), about 4 fF of gate. Replace by its real input devices.
+* TAP4 -> posring_bbpd, and the dummies on TAP1 and TAP3 (docs/ports.md): the gate that D drives in
+* cells/posring_bbpd.sp, a = nand(D, DET_EN) with DET_EN high (XMa1n lvt 0.42/0.33 um over XMa2n, XMa1p
+* 3/0.15 um, XMa2p off), about 4 fF.
 .subckt ld_bbpd IN VDD VSS
-XMIN tail IN VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ estimate: StrongARM input
-XMNI nb IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ estimate: complement inverter
-XMPI nb IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ estimate: complement inverter
-cw_tail tail VSS 1f $ the latch's tail node
-cw_nb nb VSS 1f $ the complement's stub
+XMa1n a IN a1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd XMa1n
+XMa2n a1 VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd XMa2n, DET_EN high
+XMa1p a IN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bbpd XMa1p
+XMa2p a VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bbpd XMa2p, off
+cw_a a VSS 1f $ the gate's output stub
+cw_a1 a1 VSS 0.5f $ its stack node
 .ends ld_bbpd

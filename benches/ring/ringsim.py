@@ -1,12 +1,21 @@
 """Free-running frequency of posring_dco at given control words, in one-thread ngspice runs.
 
 Used by the ring bench (benches/ring/ring.py), by scripts/gen_enc_table.py --measured and by
-scripts/ring_table.py. Each run is one deck holding a list of codes: for each code the 24 control
-lines are set as DC levels (alter), each through a tb_drv output cell; EN rises through its own tb_drv
-0.2 ns into the run and stays high, INJN is held high, the taps carry their next stages' inputs
-(loads.sp) and posring_top's 2 fF tap wires. The period is that of TAP5 (rising, at VDDA/2), averaged
-over its rising edges 3 to 8, after the start-up lap; trap integration, at most 1/50 period a step.
-The codes are split over the processes by a fixed rule (code i goes to process i mod procs).
+scripts/ring_table.py. Two kinds of run, both through the header and netlist they are given:
+- periods(): each code a run of its own from the ring at rest. The 24 control lines are DC levels
+  (alter), each through a tb_drv output cell; EN rises through its own tb_drv 0.2 ns into the run and
+  stays high; INJN is held high through a tb_drv. Period of TAP5 (rising, at VDDA/2) averaged over
+  its rising edges 3 to 8, after the start-up lap.
+- band_periods(): one run a band, its codes following each other in one transient: the eight fine
+  lines step from code to code through their own tb_drv (60 ps edges into the cell's own logic), the
+  16 enables stay static on two shared tb_drv outputs (one holding the high lines, one the low); each
+  code gets one period to settle and then a set number of periods measured.
+Both: the taps carry their next stages' inputs (loads.sp) and posring_top's 2 fF tap wires; trap
+integration at most a 50th of the shortest period a run can meet a step (one step for a whole band's
+run); the period is the printed difference of two crossing times (6 digits of itself). The work is
+split over the processes by a fixed rule (code or band i goes to process i mod procs).
+At 50 steps a period the ring reads about 0.4% slow at 600 MHz against 200 or more steps
+(notes/ring-bench-timestep.md): steps between neighbouring codes are integrated alike and hold.
 """
 import os
 import re
@@ -20,7 +29,12 @@ DRIVERS = os.path.join(ROOT, "benches", "lib", "drivers.sp")
 LOADS = os.path.join(HERE, "loads.sp")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 EDGE_A, EDGE_B = 3, 8          # TAP5 rising edges that bound the measured periods
+STEPS = 50                     # time steps a period at most (tmax = period / STEPS): 50 for frequency
 T_EN = 0.2e-9                  # EN starts to rise here
+# rough band-0 frequency (fine 0) of posring_dco at each process corner and its ladder's ratio a band:
+# they only set the runs' lengths and first time steps, never a figure
+F0_EST = {"tt": 190e6, "ss": 139e6, "ff": 246e6}
+LADDER = 1.115
 PDK_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined",
                        "sky130.lib.spice")
 
@@ -43,7 +57,7 @@ def own_header(corner, path):
     return vdd
 
 
-def _deck(header, netlist, codes, periods, vdd):
+def _deck(header, netlist, codes, periods, vdd, fast=None):
     L = ["* posring_dco free-running frequency (benches/ring/ringsim.py)",
          f".include {header}", f".include {netlist}", f".include {DRIVERS}", f".include {LOADS}",
          ".options method=trap",
@@ -61,48 +75,54 @@ def _deck(header, netlist, codes, periods, vdd):
     L += ["xl1 TAP1 VDDA 0 ld_bbpd", "xl2 TAP2 VDDA 0 ld_div8", "xl3 TAP3 VDDA 0 ld_bbpd",
           "xl4 TAP4 VDDA 0 ld_bbpd", "xl5 TAP5 VDDA 0 ld_outbuf"]
     L += [f"cw_tap{k} TAP{k} 0 2f" for k in range(1, 6)]
-    L.append(".control")
+    L += [".control", "save v(tap5)"]
     vh = vdd / 2
-    for n, (code, per) in enumerate(zip(codes, periods)):
+    fast = fast or periods
+    for n, (code, per, pf) in enumerate(zip(codes, periods, fast)):
         for i, v in enumerate(code):
             L.append(f"alter vc{i} dc = {vdd if v else 0:g}")
         tstop = T_EN + (EDGE_B + 1.5) * per
-        L.append(f"tran {per / 50:.4g} {tstop:.4g}")
+        L.append(f"tran {pf / STEPS:.4g} {tstop:.4g}")
         L.append(f"meas tran ta when v(tap5)={vh:g} rise={EDGE_A}")
         L.append(f"meas tran tb when v(tap5)={vh:g} rise={EDGE_B}")
-        L.append(f"echo RES {n} $&ta $&tb")
+        L.append("let dt = tb - ta")
+        L.append(f"echo RES {n} $&ta $&tb $&dt")
         L.append("destroy all")
     L += [".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
-def _one(work, tag, header, netlist, codes, periods, vdd):
+def _one(work, tag, header, netlist, codes, periods, vdd, fast=None):
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
     deck = os.path.join(work, f"{tag}.sp")
     with open(deck, "w") as f:
-        f.write(_deck(header, netlist, codes, periods, vdd))
+        f.write(_deck(header, netlist, codes, periods, vdd, fast))
     r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=work,
                        capture_output=True, text=True)
     with open(os.path.join(work, f"{tag}.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     out = [None] * len(codes)
-    for m in re.finditer(r"^RES (\d+) (\S+) (\S+)\s*$", r.stdout, re.M):
+    # ta and tb print to 6 digits, enough to check them; the period comes from dt, their difference
+    for m in re.finditer(r"^RES (\d+) (\S+) (\S+) (\S+)\s*$", r.stdout, re.M):
         try:
-            ta, tb = float(m.group(2)), float(m.group(3))
+            ta, tb, dt = float(m.group(2)), float(m.group(3)), float(m.group(4))
         except ValueError:
             continue
         n = int(m.group(1))
-        if T_EN < ta < tb:
-            out[n] = (tb - ta) / (EDGE_B - EDGE_A)
+        if T_EN < ta < tb and abs(dt - (tb - ta)) < 1e-3 * dt:
+            out[n] = dt / (EDGE_B - EDGE_A)
     return out
 
 
-def periods(header, netlist, codes, guesses, vdd, work, procs=4, tag="run"):
-    """Measured period (s) of each code; guesses are periods (s) that set each run's length.
+def periods(header, netlist, codes, guesses, vdd, work, procs=2, tag="run", fast=None):
+    """Measured period (s) of each code, each code a run of its own from the ring at rest.
+    guesses: periods (s), at least the true one, that set each run's length; fast: periods (s), at
+    most the true one, that set the time step (a 50th of it; default: the guesses).
     A code whose edges did not all fall in its run is run again once, three times as long.
     Returns a list with None where a code still failed."""
+    fast = fast or guesses
     res = [None] * len(codes)
     todo = list(range(len(codes)))
     for attempt, stretch in enumerate((1.0, 3.0)):
@@ -115,7 +135,8 @@ def periods(header, netlist, codes, guesses, vdd, work, procs=4, tag="run"):
                 return []
             return list(zip(idx, _one(work, f"{tag}{attempt}_{g}", header, netlist,
                                       [codes[i] for i in idx],
-                                      [guesses[i] * stretch for i in idx], vdd)))
+                                      [guesses[i] * stretch for i in idx], vdd,
+                                      [fast[i] for i in idx])))
         with ThreadPoolExecutor(procs) as ex:
             for part in ex.map(job, range(procs)):
                 for i, p in part:
@@ -130,7 +151,7 @@ SETTLE, NPER, SPARE = 1.0, 3, 1.3   # periods: settle after a change, measured p
 FIRST = 2.5                          # periods of start-up before the first code's window
 
 
-def _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper=NPER, edge=60e-12):
+def _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper=NPER, fast=None, edge=60e-12):
     """One band: the enable lines static (two tb_drv, one holding the high lines, one the low ones:
     static levels, so a shared output cell is the same as one a line), the eight fine lines each
     through its own tb_drv, stepping at the segment starts."""
@@ -161,22 +182,23 @@ def _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper=NPER, e
     L += ["xl1 TAP1 VDDA 0 ld_bbpd", "xl2 TAP2 VDDA 0 ld_div8", "xl3 TAP3 VDDA 0 ld_bbpd",
           "xl4 TAP4 VDDA 0 ld_bbpd", "xl5 TAP5 VDDA 0 ld_outbuf"]
     L += [f"cw_tap{k} TAP{k} 0 2f" for k in range(1, 6)]
-    L += [".control", "save v(tap5)", f"tran {min(guesses) / 50:.4g} {tstop:.6g}"]
+    L += [".control", "save v(tap5)", f"tran {(fast or min(guesses)) / STEPS:.4g} {tstop:.6g}"]
     vh = vdd / 2
     for k, w in enumerate(windows):
         L.append(f"meas tran ta{k} when v(tap5)={vh:g} rise=1 td={w:.6g}")
         L.append(f"meas tran tb{k} when v(tap5)={vh:g} rise={nper + 1} td={w:.6g}")
-        L.append(f"echo RES {k} $&ta{k} $&tb{k}")
+        L.append(f"let dt{k} = tb{k} - ta{k}")
+        L.append(f"echo RES {k} $&ta{k} $&tb{k} $&dt{k}")
     L += [".endc", ".end"]
     ends = starts[1:] + [tstop]
     return "\n".join(L) + "\n", windows, ends
 
 
-def _chain_one(work, tag, header, netlist, band_enables, fines, guesses, vdd, nper=NPER):
+def _chain_one(work, tag, header, netlist, band_enables, fines, guesses, vdd, nper=NPER, fast=None):
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
-    text, windows, ends = _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper)
+    text, windows, ends = _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper, fast)
     deck = os.path.join(work, f"{tag}.sp")
     with open(deck, "w") as f:
         f.write(text)
@@ -185,27 +207,34 @@ def _chain_one(work, tag, header, netlist, band_enables, fines, guesses, vdd, np
     with open(os.path.join(work, f"{tag}.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     out = [None] * len(fines)
-    for m in re.finditer(r"^RES (\d+) (\S+) (\S+)\s*$", r.stdout, re.M):
+    # ta and tb print to 6 digits (1 ps late in a long run): they place the window to within that;
+    # the period comes from dt, their difference, printed to 6 digits of itself
+    for m in re.finditer(r"^RES (\d+) (\S+) (\S+) (\S+)\s*$", r.stdout, re.M):
         try:
-            ta, tb = float(m.group(2)), float(m.group(3))
+            ta, tb, dt = float(m.group(2)), float(m.group(3)), float(m.group(4))
         except ValueError:
             continue
         k = int(m.group(1))
-        if windows[k] < ta < tb < ends[k]:
-            out[k] = (tb - ta) / nper
+        slack = 2e-12
+        if windows[k] - slack < ta < tb < ends[k] + slack and abs(dt - (tb - ta)) < 1e-3 * dt:
+            out[k] = dt / nper
     return out
 
 
-def band_periods(header, netlist, jobs, vdd, work, procs=4, tag="band", nper=NPER):
-    """jobs: list of (band_enables[16], [fine lines (8) per code], [period guesses]). Job j runs on
-    worker j mod procs, each job one deck whose codes follow each other in one transient; a code whose
-    window failed (its period far from its guess) is measured again alone (periods()).
+def band_periods(header, netlist, jobs, vdd, work, procs=2, tag="band", nper=NPER):
+    """jobs: list of (band_enables[16], [fine lines (8) per code], [period guesses], fast), the
+    guesses at least each code's true period (they set the segments' lengths), fast at most the
+    band's shortest period (a 50th of it is the deck's time step, one step for the whole band, so
+    that the codes of a band are integrated alike). Job j runs on worker j mod procs, each job one
+    deck whose codes follow each other in one transient; a code whose window failed (its period
+    longer than its guess) is measured again alone (periods()).
     Returns one list of periods (s) per job, None where a code still failed."""
     def worker(g):
         out = []
         for j in range(g, len(jobs), procs):
-            en, fines, guesses = jobs[j]
-            out.append((j, _chain_one(work, f"{tag}{j}", header, netlist, en, fines, guesses, vdd, nper)))
+            en, fines, guesses, fast = jobs[j]
+            out.append((j, _chain_one(work, f"{tag}{j}", header, netlist, en, fines, guesses, vdd,
+                                      nper, fast)))
         return out
     res = [None] * len(jobs)
     with ThreadPoolExecutor(procs) as ex:
@@ -216,7 +245,7 @@ def band_periods(header, netlist, jobs, vdd, work, procs=4, tag="band", nper=NPE
     if redo:
         codes = [list(jobs[j][0]) + list(jobs[j][1][k]) for j, k in redo]
         again = periods(header, netlist, codes, [jobs[j][2][k] * 1.5 for j, k in redo], vdd, work,
-                        procs=procs, tag=f"{tag}_redo")
+                        procs=procs, tag=f"{tag}_redo", fast=[jobs[j][3] for j, k in redo])
         for (j, k), p in zip(redo, again):
             res[j][k] = p
     return res

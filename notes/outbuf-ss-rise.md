@@ -1,7 +1,9 @@
 # outbuf: rising edge too slow at ss_125C_1v71 (first cut)
 
 **Seen.** The first cut of `posring_outbuf` (stages N/P 0.42/0.84, 1/2, 3/6, 10/20 um, all L = 0.15, a 2:1
-PMOS ratio throughout) gave OUT edges into 200 fF, 600 MHz, from the tap-inverter replica:
+PMOS ratio throughout) gave these OUT edges into 200 fF at 600 MHz. The drive came from a tap-inverter replica of
+NMOS 1 um / PMOS 2 um, the size first planned. posring_dco's tap is 0.42/0.84 um, and the deck now uses
+that; on the final design the change moved the figures by under 1 ps.
 
 | corner | rise 10-90 | fall 10-90 | power |
 |---|---|---|---|
@@ -22,7 +24,7 @@ keeps the taper near 3.4 a stage. Measured with `benches/blocks/outbuf.sp`:
 |---|---|---|---|
 | ss_125C_1v71 | 108 ps | 104 ps | 0.59 mW |
 | tt_025C_1v80 | 90 ps | 77 ps | 0.65 mW |
-| ff_n40C_1v89 | 75 ps | 58 ps | 0.70 mW |
+| ff_n40C_1v89 | 75 ps | 59 ps | 0.70 mW |
 
 Power at tt rose by 0.07 mW and stays under half of the 1.5 mW budget. The 108 ps at ss leaves about 40 ps
 for what layout adds: the drawn output wire, and shared diffusion that the schematic's one-finger junction

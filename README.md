@@ -1,0 +1,53 @@
+# posring
+
+posring is an injection-locked clock multiplier IP for SKY130 at 1.8 V (±5%, -40 to 125 °C): a 25 MHz
+reference in, N = 12..24 times that out (300 to 600 MHz in 25 MHz steps). Every reference edge injects into a
+five-stage digitally controlled ring (four AOI222 stages with tri-state band drivers, and a NAND3 stage that
+takes the injection pulse), so no divide-by-N sits in the loop; a sense-amplifier bang-bang detector and a slow
+drift-tracking loop in the logic hold the ring's free-running frequency just under N·fref. A TSPC divide-by-8
+clocks the logic, and a tapered buffer drives the 200 fF output. Every analog block is hand-written SPICE on
+the kit's devices; the logic is synthesisable SystemVerilog, co-simulated inside ngspice.
+
+```
+          always on                        stopped in standby
+REF ──►[refbuf]──REFB──┬──►[pulsegen]──INJN, EN────────►┌───────────────┐──TAP5──►[outbuf]──► CLKOUT
+ 25 MHz                │      ▲    └──SCLK──►[bbpd]◄──TAP4─│  posring_dco  │                     (200 fF)
+                       │      │ inj_en det_en run  │ LATE  │  4 × AOI222   │──TAP2──►[div8]──┐
+                       ▼      │                    ▼       │ + tri-states  │                 │ clk_pre
+             ┌────────────────┴────────────────────────┐   │  NAND3 stage  │                 │ (fout/8)
+             │ posring_ctrl (SystemVerilog)             │══►└───────────────┘ ctrl[23:0]      │
+             │ preset · encoder · track · lockdet       │◄────────────────────────────────────┘
+             └──────────────────────────────────────────┘──► LOCK
+```
+
+## Results
+
+RESULTS_TABLE
+
+Whole CI run (`.ci/run` on a clean clone, 8 cores): CI_TIME.
+
+## Set-up and the two commands
+
+posring needs the machine's sign-off command, `signoff`: it is the project's sign-off, and its last line is the
+verdict; only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failing item stands in
+`signoff/pending`). It also needs ngspice 45 (with d_cosim and `vlnggen`), Verilator, Icarus Verilog, Yosys,
+Python 3 with NumPy, and the SKY130 kit under `$PDK_ROOT`. Each command below does its own set-up first
+(`make deps`: installs what is missing from Debian's packages or PyPI, and stops if a tool can't be had).
+
+    make loop     # the main job: the closed loop on transistors, N = 24, locked, at the typical corner
+    make test     # the tests: the logic's own tests, then signoff run on every configuration (what .ci/run calls)
+
+Other targets: `make ring`, `make detector`, `make standby` (one bench at `CORNER=tt_025C_1v80`, the default),
+`make ring-sweep` (every code of every band at a corner, recorded), `make plots`.
+
+## Where things are
+
+| path | what |
+|---|---|
+| `cells/` | the six blocks, one subcircuit a file, and `posring_top.sp`, which wires them (included by decks) |
+| `rtl/` | the logic: `posring_ctrl` (sequencer, decision capture), `posring_enc` (band/fine encoder), `posring_track` (drift tracking), `posring_lockdet`; the encoder table and its generator `scripts/gen_enc_table.py` |
+| `benches/` | `loop.sp` (+ `loop_post.py`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `cosim/` (the d_cosim wrapper and its build), `behavioural/` (ring and divider for the two-run method), `blocks/` (unit decks) |
+| `signoff/` | `posring.toml` (cells, benches), `posring.limits.toml` (the locked rows, copied, never edited), `pending` |
+| `docs/` | `ports.md` (node names and the control-line map), `review.md` (the review findings R1 to R12 and their tests) |
+| `notes/` | each design failure met, its cause and its fix |
+| `data/` | generated tuning tables and plots, each with its generator named in its header |
