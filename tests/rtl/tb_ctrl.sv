@@ -250,7 +250,7 @@ module tb_ctrl;
     #7 rst_n = 1'b0;              // checked 0.5 ns later by the reset monitor
     late = 1'bx;
     preset_band = 5'd23;          // acts as 16
-    preset_fine = 8'd250;         // above band 16's rail: loads the rail
+    preset_fine = 8'd255;         // the largest word: at or above band 16's rail (a table sums to 255 at most), loads the rail
     shift_k = 3'd5;               // acts as k = 7
     #200;
     @(negedge clk_ref);
@@ -259,7 +259,7 @@ module tb_ctrl;
     decide(1'b0, 8);
     alternate(80);
     expect_eq("band from preset 23", band, 16);
-    expect_eq("fine from preset 250", fine, exp_max[16]);
+    expect_eq("fine from preset 255", fine, exp_max[16]);
     expect_eq("no lock at the rail", lock, 0);
     decide(1'b0, 200);            // leaves the rail after 2^(k-1)+1 = 65 early decisions
     alternate(40);
