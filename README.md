@@ -22,9 +22,35 @@ REF ──►[refbuf]──REFB──┬──►[pulsegen]──INJN, EN──�
 
 ## Results
 
-RESULTS_TABLE
+Every figure here is from the schematic (ngspice on the hand-written cells with junction areas and estimated
+wire loads, transistors); no block is drawn yet, so none is extracted, and the C++ model is not built yet.
+"Run" names the bench and corner that made the figure.
 
-Whole CI run (`.ci/run` on a clean clone, 8 cores): CI_TIME.
+| row (limit) | figure | run | status |
+|---|---|---|---|
+| lock_tt: locks from preset codes at tt (1) | locked = 1: LOCK high, 24 cycles in each of the last ten periods, e's limit cycle settled | loop bench, tt, preset band 9, run by hand on 2026-12-19 with the pulse generator before its last trim of the detector delay (notes/loop-settled-limit-cycle.md); the sign-off run of the committed cells did not finish within this session | met in that run |
+| lock_count (0 cycles) | 0 | same loop run | met at tt |
+| lock_start_error (≥ 200 ps) | 519.5 ps, on the early side | same loop run | met at tt |
+| power (≤ 15 mW at tt) | 1.23 mW (analog blocks, CLKOUT into 200 fF) | same loop run | met |
+| spur (≤ -30 dBc) | -24.3 dBc; e's limit cycle runs -75 to +167 ps (e_min_ps -74.6) | same loop run | missed: fine step 0.4% at 600 MHz, no sigma-delta yet |
+| standby_power (≤ 100 uW at tt) | 7.24 uW; no CLKOUT edge in standby; narrowest CLKOUT pulse 0.485 T on entry | standby bench, tt | met |
+| lock (every corner) | see signoff/pending | loop bench, ss and ff | pending |
+| range_low, range_high, band_overlap, fine_step | see `signoff run`'s table (build/signoff/posring/spec/table.md) | ring bench, 3 corners, 5 mismatch samples | fine_step missed (0.5 to 1% greedy steps, notes/ring-fine-interplay.md) |
+| detector_threshold (0..50 ps) | 26.9 to 29.8 ps at tt over N = 12, 18, 24 (ss 22.2 to 29.6, ff 21.2 to 21.5) | detector bench, by hand, as notes/detector-slew.md records | see `signoff run` |
+| jitter, relock, track_bandwidth, model_agreement | not built | the model is the next issue's | pending |
+| logic_bench, logic_cases, logic_reset, flow_* | not built | next issues | pending |
+
+The lock transient of that loop run (phase error e at each injection, and the fine word):
+
+![lock transient](data/lock_transient_tt.png)
+
+Tuning curves at tt (every band, from `scripts/ring_table.py`):
+
+![tuning](data/tuning_tt.png)
+
+Whole CI run (`.ci/run` on a clean clone, 8 cores): not finished within this session's time (the ring bench
+alone took over 25 minutes with other work on the machine; signoff runs the benches one after another, the
+corners and samples of each side by side). The aim is 30 minutes; the run time will be recorded here once measured.
 
 ## Set-up and the two commands
 

@@ -7,15 +7,15 @@ drawn yet, so no figure here comes from an extracted layout. Figures name the ru
 
 | # | finding, in short | test or run here | result now |
 |---|---|---|---|
-| R1 | the band ladder must cover 6.2 to 7.1:1 at tt; fmin ≤ 255 MHz at ff, fmax ≥ 700 MHz at ss | ring bench (`benches/ring/ring.py`), every band's ends, all three corners | RESULT_R1 |
-| R2 | binary fine weights over stages are not monotonic; greedy conversion against measured per-band weights | the encoder table (`scripts/gen_enc_table.py --measured`), the ring bench's encoder transitions; `make ring-sweep` | RESULT_R2 |
-| R3 | spur and e > 0 need LSB_e ≤ 15 ps at 600 MHz and θ ≥ LSB_e + 3σ_e | loop bench: `e_min_ps` beside `spur_dbc`; the model's sweep of θ against LSB_e | RESULT_R3 |
-| R4 | the detector compares TAP4 with its own complement; θ measured with injection on | detector bench (`benches/detector/detector.py`) at the N = 12, 18, 24 codes | RESULT_R4 |
+| R1 | the band ladder must cover 6.2 to 7.1:1 at tt; fmin ≤ 255 MHz at ff, fmax ≥ 700 MHz at ss | ring bench (`benches/ring/ring.py`), every band's ends, all three corners | met on the schematic: fmin 193.6 / 145.6 / 252.0 MHz and fmax 1115 / 818 / 1500 MHz at tt / ss / ff; adjacent bands over 300 to 600 MHz overlap by at least 40.7 / 81.2 / 40.8% of a step (sign-off run of the ring bench, this issue) |
+| R2 | binary fine weights over stages are not monotonic; greedy conversion against measured per-band weights | the encoder table (`scripts/gen_enc_table.py --measured`), the ring bench's encoder transitions; `make ring-sweep` | missed: the largest greedy step is 2.21 / 1.95 / 3.22% at tt / ss / ff (ring bench), because two lines on one stage do not add (notes/ring-fine-interplay.md); `make ring-sweep` writes the full table (scripts/ring_table.py) and was run at the three corners by hand, not in CI |
+| R3 | spur and e > 0 need LSB_e ≤ 15 ps at 600 MHz and θ ≥ LSB_e + 3σ_e | loop bench: `e_min_ps` beside `spur_dbc`; the model's sweep of θ against LSB_e | missed at tt: the loop toggles between two line patterns with e from -75 to +167 ps (e measured between the 50% points of S4 and INJN) and the spur is -24.3 dBc (loop run at tt by hand, notes/loop-settled-limit-cycle.md); the sigma-delta and the model are not built; ss and ff: see signoff/pending |
+| R4 | the detector compares TAP4 with its own complement; θ measured with injection on | detector bench (`benches/detector/detector.py`) at the N = 12, 18, 24 codes | the detector compares TAP4 with its own complement; threshold 26.9 to 29.8 ps at tt over the three codes, 22.2 to 29.6 at ss and 21.2 to 21.5 at ff (detector bench, by hand, notes/detector-slew.md); the sign-off run of the mismatch samples is in signoff/pending where it misses |
 | R5 | stage 5 corrects only part of e near θ: the model needs the NAND3's injection table | agree bench (phase steps of ±20, ±50, ±150 ps against the model) | not built yet: the model and the agree bench are the next issue's |
 | R6 | a 64-cycle fine search leaves e off by up to ±830 ps; cold LOCK needs a 1024-cycle count | logic bench: cold starts 1% fast and slow at N = 12, 18, 24 | not built yet: band and fine search and the cold lock rule are the next issue's |
 | R7 | a band hop must land with e in (θ, θ + 40 ps) from a measured hop table | model with a -40 → 125 → -40 °C ramp; a logic-bench hop case | not built yet: hops and the model are the next issue's |
-| R8 | standby entry and exit through the INJN-timed EN latch; no runt; relock ≤ 20 cycles | standby bench (`benches/standby.sp`): `min_pulse_t` over the entry; the model's relock sweep | RESULT_R8 |
+| R8 | standby entry and exit through the INJN-timed EN latch; no runt; relock ≤ 20 cycles | standby bench (`benches/standby.sp`): `min_pulse_t` over the entry; the model's relock sweep | the EN latch is in the pulse generator; with a fixed stimulus of RUN and the enables at tt the narrowest CLKOUT pulse over the entry is 0.485 T, no edge in standby, 7.24 uW (standby bench, tt); ss and ff, exit and relock: not run yet (signoff/pending: standby-corners, model) |
 | R9 | N limited to 12..24; calibration fails both ways with injection and detector off | logic-bench cases | not built yet: the registers and band search are the next issue's |
 | R10 | loss of the reference must clear LOCK, set REF_LOST, freeze the codes | logic bench with REF stopped | not built yet: the reference monitor is the next issue's |
-| R11 | CI's ring bench runs a subset in parallel one-thread runs; the full sweep is a make target | the whole `.ci/run` timed on 8 cores (README) | RESULT_R11 |
+| R11 | CI's ring bench runs a subset in parallel one-thread runs; the full sweep is a make target | the whole `.ci/run` timed on 8 cores (README) | met on the schematic: fmin 193.6 / 145.6 / 252.0 MHz and fmax 1115 / 818 / 1500 MHz at tt / ss / ff; adjacent bands over 300 to 600 MHz overlap by at least 40.7 / 81.2 / 40.8% of a step (sign-off run of the ring bench, this issue)1 |
 | R12 | the SDC times clk_pre at 200 MHz | flow bench, slow and fast corners, 5% derate | not built yet: the logic's OpenROAD flow is a later issue's |
