@@ -29,14 +29,18 @@ wire loads, transistors); no block is drawn yet, so none is extracted, and the C
 | row (limit) | figure | run | status |
 |---|---|---|---|
 | lock_tt: locks from preset codes at tt (1) | locked = 1: LOCK high, 24 cycles in each of the last ten periods, e's limit cycle settled | loop bench, tt, preset band 9, run by hand on 2026-12-19 with the pulse generator before its last trim of the detector delay (notes/loop-settled-limit-cycle.md); the sign-off run of the committed cells did not finish within this session | met in that run |
-| lock_count (0 cycles) | 0 | same loop run | met at tt |
+| lock_count (0 cycles) | 0 at tt (that run), ss and ff (`signoff sim`, committed cells) | loop bench | met at every corner |
 | lock_start_error (≥ 200 ps) | 519.5 ps, on the early side | same loop run | met at tt |
 | power (≤ 15 mW at tt) | 1.23 mW (analog blocks, CLKOUT into 200 fF) | same loop run | met |
 | spur (≤ -30 dBc) | -24.3 dBc; e's limit cycle runs -75 to +167 ps (e_min_ps -74.6) | same loop run | missed: fine step 0.4% at 600 MHz, no sigma-delta yet |
 | standby_power (≤ 100 uW at tt) | 7.24 uW; no CLKOUT edge in standby; narrowest CLKOUT pulse 0.485 T on entry | standby bench, tt | met |
-| lock (every corner) | see signoff/pending | loop bench, ss and ff | pending |
-| range_low, range_high, band_overlap, fine_step | see `signoff run`'s table (build/signoff/posring/spec/table.md) | ring bench, 3 corners, 5 mismatch samples | fine_step missed (0.5 to 1% greedy steps, notes/ring-fine-interplay.md) |
-| detector_threshold (0..50 ps) | 26.9 to 29.8 ps at tt over N = 12, 18, 24 (ss 22.2 to 29.6, ff 21.2 to 21.5) | detector bench, by hand, as notes/detector-slew.md records | see `signoff run` |
+| lock (every corner) | tt: see lock_tt; ff: locked = 1 (count 0, start 570.2 ps early, e from -173.6 to +231.9 ps); ss: locked = 0, the ring still early at -117 ps with the fine word stepping down when the run ended (count 0, start 571.7 ps) | loop bench by `signoff sim`, ss and ff, committed cells | ss missed (signoff/pending) |
+| spur at ss and ff | ss -37.8 dBc (still early-locked, not toggling); ff -21.8 dBc | same runs | ff missed |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 193.6 / 145.6 / 252.0 MHz, fmax 1115 / 818 / 1500 MHz at tt / ss / ff | ring bench, sign-off run | met |
+| band_overlap (≥ 20% of a step) | 40.7 / 81.2 / 40.8% at tt / ss / ff | ring bench, sign-off run | met |
+| fine_step, fine_step_mismatch (≤ 0.4%) | 2.21 / 1.95 / 3.22% at tt / ss / ff; 2.08 to 2.58% over five tt mismatch samples | ring bench, sign-off run | missed (notes/ring-fine-interplay.md) |
+| detector_threshold (0..50 ps) | 25.7 to 29.8 ps at tt, 22.2 to 29.6 at ss, 21.2 to 21.5 at ff over N = 12, 18, 24 | detector bench, sign-off run | met |
+| detector_threshold_mismatch (0..50 ps) | 10.7 to 45.9 ps over ten tt samples | detector bench, sign-off run | met |
 | jitter, relock, track_bandwidth, model_agreement | not built | the model is the next issue's | pending |
 | logic_bench, logic_cases, logic_reset, flow_* | not built | next issues | pending |
 

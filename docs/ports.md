@@ -20,13 +20,14 @@ are those of the architecture (section "Blocks"); this page adds what the archit
 | lines | meaning |
 |---|---|
 | `C(4s+j)`, s = 0..3, j = 0..3 | enable of tri-state j of stage s+1 (high = driving) |
-| `C(16+2s)` | AOI line `VA` of stage s+1 |
-| `C(17+2s)` | AOI line `VB` of stage s+1 |
+| `C16`..`C23` | the AOI lines `VA` and `VB` of the four stages, fine ranks 0..7 (below) |
 
 - Band b (0..16) enables the tri-states t = 0..b-1 in thermometer order; tri-state t sits in stage (t mod 4)+1
   as its number j = t div 4, that is on line `C(4·(t mod 4) + t div 4)`.
-- The eight AOI lines carry the fine code. Fine rank r (0 = smallest weight, 7 = largest) is line `C(16+r)`:
-  rank 0 and 1 are `VA` and `VB` of stage 1, ranks 6 and 7 those of stage 4. A line high makes the ring faster.
+- The eight AOI lines carry the fine code. Fine rank r (0 = smallest weight, 7 = largest) is line `C(16+r)`.
+  Which AOI input each rank drives is the cell's choice (cells/posring_dco.sp): a large rank shares a stage with a
+  small one (stage 1 ranks 3 and 4, stage 2 ranks 2 and 5, stage 3 ranks 1 and 6, stage 4 ranks 0 and 7;
+  notes/ring-fine-interplay.md). A line high makes the ring faster.
 - Every control line is a static CMOS level from the logic's output cells; the ring makes the tri-states'
   complementary enables itself.
 
