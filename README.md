@@ -28,11 +28,11 @@ wire loads, transistors); no block is drawn yet, so none is extracted, and the C
 
 | row (limit) | figure | run | status |
 |---|---|---|---|
-| lock_tt: locks from preset codes at tt (1) | locked = 1: LOCK high, 24 cycles in each of the last ten periods, e's limit cycle settled | loop bench, tt, preset band 9, run by hand on 2026-12-19 with the pulse generator before its last trim of the detector delay (notes/loop-settled-limit-cycle.md); the sign-off run of the committed cells did not finish within this session | met in that run |
+| lock_tt: locks from preset codes at tt (1) | locked = 1: LOCK high, 24 cycles in each of the last ten periods, e's limit cycle settled (-74.6 to +167.4 ps), fine word moved 12 times | loop bench at tt in the sign-off run of a clean clone (this issue; the run's other benches had not all ended when the session did) | met |
 | lock_count (0 cycles) | 0 at tt (that run), ss and ff (`signoff sim`, committed cells) | loop bench | met at every corner |
-| lock_start_error (≥ 200 ps) | 519.5 ps, on the early side | same loop run | met at tt |
-| power (≤ 15 mW at tt) | 1.23 mW (analog blocks, CLKOUT into 200 fF) | same loop run | met |
-| spur (≤ -30 dBc) | -24.3 dBc; e's limit cycle runs -75 to +167 ps (e_min_ps -74.6) | same loop run | missed: fine step 0.4% at 600 MHz, no sigma-delta yet |
+| lock_start_error (≥ 200 ps) | 520.4 ps at tt, 571.7 at ss, 570.2 at ff, all on the early side | loop bench, sign-off run (tt), signoff sim (ss, ff) | met |
+| power (≤ 15 mW at tt) | 1.233 mW (analog blocks, CLKOUT into 200 fF) | loop bench at tt, sign-off run | met |
+| spur (≤ -30 dBc) | -27.7 dBc at tt; e's limit cycle runs -74.6 to +167.4 ps | loop bench at tt, sign-off run | missed: fine step 0.4% at 600 MHz, no sigma-delta yet |
 | standby_power (≤ 100 uW at tt) | 7.24 uW; no CLKOUT edge in standby; narrowest CLKOUT pulse 0.485 T on entry | standby bench, tt | met |
 | lock (every corner) | tt: see lock_tt; ff: locked = 1 (count 0, start 570.2 ps early, e from -173.6 to +231.9 ps); ss: locked = 0, the ring still early at -117 ps with the fine word stepping down when the run ended (count 0, start 571.7 ps) | loop bench by `signoff sim`, ss and ff, committed cells | ss missed (signoff/pending) |
 | spur at ss and ff | ss -37.8 dBc (still early-locked, not toggling); ff -21.8 dBc | same runs | ff missed |
@@ -44,7 +44,7 @@ wire loads, transistors); no block is drawn yet, so none is extracted, and the C
 | jitter, relock, track_bandwidth, model_agreement | not built | the model is the next issue's | pending |
 | logic_bench, logic_cases, logic_reset, flow_* | not built | next issues | pending |
 
-The lock transient of that loop run (phase error e at each injection, and the fine word):
+The lock transient of a loop run at tt by hand with the same codes (before the pulse generator's last trim; the sign-off run's e ran over the same values) (phase error e at each injection, and the fine word):
 
 ![lock transient](data/lock_transient_tt.png)
 
