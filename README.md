@@ -52,9 +52,10 @@ Tuning curves at tt (every band, from `scripts/ring_table.py`):
 
 ![tuning](data/tuning_tt.png)
 
-Whole CI run (`.ci/run` on a clean clone, 8 cores): not finished within this session's time (the ring bench
-alone took over 25 minutes with other work on the machine; signoff runs the benches one after another, the
-corners and samples of each side by side). The aim is 30 minutes; the run time will be recorded here once measured.
+Whole CI run (`.ci/run` on a clean clone of commit 28bc201, 8 cores, with other work on the machine): 3878 s
+(65 minutes; signoff's spec check 3719 s). Its verdict was SIGNOFF FAIL only through five rows of the pending
+list that the runs then met (range_low, range_high, band_overlap, lock_count, lock_start_error); the list has
+lost them since, with no bench or cell changed. The aim is 30 minutes.
 
 ## Set-up and the two commands
 
