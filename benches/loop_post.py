@@ -23,6 +23,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+from waves import crossings  # noqa: E402
+
 N = int(os.environ.get("POSRING_N", "24"))
 FREF = 25e6
 SETTLE_PS = 10.0
@@ -34,14 +37,6 @@ def fail(msg):
     sys.exit(1)
 
 
-def crossings(t, v, level, rising):
-    s = v - level
-    if rising:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
-    return t0 + (t1 - t0) * (-s0) / (s1 - s0)
 
 
 def main():

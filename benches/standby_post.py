@@ -12,6 +12,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+from waves import crossings  # noqa: E402
+
 T_OUT = 1 / 600e6
 
 
@@ -20,11 +23,6 @@ def fail(msg):
     sys.exit(1)
 
 
-def crossings(t, v, level):
-    s = v - level
-    idx = np.nonzero(np.sign(s[:-1]) * np.sign(s[1:]) < 0)[0]
-    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
-    return t0 + (t1 - t0) * (-s0) / (s1 - s0)
 
 
 def main():
