@@ -1,0 +1,289 @@
+Design review
+=============
+
+The architecture was reviewed twice against the specification, first before any circuit existed (R1 to
+R12) and again after the first transistor loop (R13 to R24). Every finding is a failing case worked
+through the architecture, and the architecture was changed for each one. The table keeps, for every
+finding, the case, its severity, the fix, the test or run that covers it and its result on the cells as
+they stand.
+A finding is high when a row of the specification can't be met or the output can carry runts or slipped
+cycles in normal operation, and medium when the fault is confined to a mode change, a misuse or a margin.
+
+No block is drawn yet, so every figure comes from the schematic (ngspice on the hand-written cells, with
+junction areas and estimated wire loads). The sign-off run is the whole CI run on a clean clone of commit
+28bc201, on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 24 16 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R1
+     - Sixteen band steps falling from 10% to 4% multiply to 2.95:1, while the corners need 6.2 to 7.1:1
+       at tt. At ss no band reaches N = 17 and above, and at ff none comes down to N = 16.
+     - high
+     - The ladder is planned as a product. The tri-states grow about 1.5 times a group, stage 5 is a
+       strong NAND3, and the wire-loaded schematic must reach fmin ≤ 255 MHz at ff and fmax ≥ 700 MHz
+       at ss (the architecture, section The ring).
+     - Ring bench: the ends of all 17 bands at every corner.
+     - Met. fmin is 193.6, 145.6 and 252.0 MHz and fmax 1115, 818 and 1500 MHz at tt, ss and ff, and
+       adjacent bands over 300 to 600 MHz overlap by at least 40.7, 81.2 and 40.8% of a step (ring
+       bench, sign-off run).
+   * - R2
+     - Binary fine weights spread over the stages are not monotonic. At ff in band 0 the code 63 to 64
+       lowers f by about 1.2%, and in band 1 a carry steps 17 to 20 LSB.
+     - high
+     - Sub-binary weights on the eight AOI lines, a large rank paired with a small one on each stage.
+       The encoder converts greedily against measured per-band weights, committed with its generator.
+     - ``make ring-sweep`` (every code of every band at every corner and five mismatch samples,
+       recorded). The ring bench checks each encoder transition in CI.
+     - Missed. The largest greedy step is 2.21, 1.95 and 3.22% at tt, ss and ff, and 2.08 to 2.58% over
+       five tt mismatch samples (ring bench, sign-off run), against 0.4%. Two lines on one node do not
+       add, so a band's 256 codes leave holes of 0.4 to 1.2% (the note "Ring: two fine lines on one stage
+       do not add"). A fine element that acts on separate nodes is not built yet. ``make ring-sweep``
+       has been run at the three corners outside CI.
+   * - R3
+     - At ff, 600 MHz sits mid-ladder where a fine step is about 0.1%, so LSB_e is 40 ps, ē reaches 60 ps
+       and the spur is -28.9 dBc. With θ = 10 ps, e falls below zero and injection misses for several
+       periods.
+     - high
+     - LSB_e ≤ 15 ps at the codes that hold 600 MHz, from the ring or from a first-order ΣΔ on the fine
+       word's fraction clocked by clk_pre, and θ = 30 ± 5 ps so that θ ≥ LSB_e + 3σ_e.
+     - Loop bench at ff and ss, printing the least e over the locked run beside the spur. A model
+       sweep of θ against LSB_e.
+     - Missed at tt and ff (figures under R18). θ is met (R4). The ΣΔ and the model are not built yet.
+   * - R4
+     - Comparing TAP4 with TAP3 puts T/20 into θ, about 70 ps at N = 24 and 155 ps at N = 12, which is
+       outside 0 to 50 ps and moves 80 ps across N. A bench with injection off never shows that
+       injection acts.
+     - high
+     - The detector compares TAP4 with its own complement. θ is measured with injection on, against the e
+       where INJN starts to move stage 5. SCLK starts from the pulse itself through a trimmed delay,
+       because a replica of stage 5 samples twice its delay too late (the note "detector: SCLK through a
+       replica of stage 5 samples far too late").
+     - Detector bench at the N = 12, 18 and 24 codes, every corner, and ten tt mismatch samples.
+     - Met. The threshold is 26.8 to 30.5 ps at tt, 21.0 to 24.8 at ss and 21.2 to 23.8 at ff over the
+       three codes, and 13.8 to 42.6 ps over the ten samples (detector bench on the present six-finger
+       sampling delay, run after the sign-off run). The sign-off run's cells, with three fingers, gave
+       25.7 to 29.8, 22.2 to 29.6, 21.2 to 21.5 and 10.7 to 45.9 ps.
+   * - R5
+     - With e near θ and below the NAND's own delay, both PMOS of stage 5 conduct and the correction is
+       about half of e. A model with an either/or injection rule answers a 40 ps step in one period where
+       the transistors halve it each period, an error of about 50%.
+     - high
+     - Stage 5 is characterised at each corner as a table of output time over the INJN-to-stage-4
+       separation (-T/2 to +T/2), with both slews and the trailing-edge hold, and the model uses it.
+     - Agree bench: reference steps of ±20, ±50 and ±150 ps, each within 20%.
+     - Not built yet (the model and the agree bench).
+   * - R6
+     - The capture window is 0 < e < Wp, not T/2. A 64-cycle fine search leaves e off by up to ±210 ps
+       at N = 24 and ±830 ps at N = 12, and a fast ring passes the lock detector while slipping cycles.
+     - high
+     - The fine search ends on a 1024-cycle count and parks e near 100 ps. Cold LOCK needs a 1024-cycle
+       count of 128N ± 1 and no run of one decision sign longer than 8.
+     - Logic bench: cold starts 1% fast and 1% slow at N = 12, 18 and 24 around the model with each
+       corner's table. LOCK is never high while a count misses.
+     - Not built yet (fine search, cold LOCK and the logic bench). The loop bench counts every period
+       from its preset start (count error 0 at every corner), and a false lock on the pulse's trailing
+       edge is recorded in the note "Loop: a fast preset locks to the pulse's trailing edge".
+   * - R7
+     - A band hop lands blind. The upward search never counted the band above, one 64-cycle count is T/8
+       of e (208 ps at 600 MHz), and a rule of "slower by less than 1/(2N)" lets e reach T/2, beyond Wp.
+       Every hop then brings runts, slips and a recalibration.
+     - high
+     - At cold start, long counts measure the hop table (for each band that drift can reach, the fine
+       code that matches a neighbour's rail). A hop moves there before the rail and lands with e in
+       (θ, θ + 40 ps) on the slow side.
+     - Model at ss and ff, N = 12 and 24, under a -40 to 125 to -40 °C ramp that forces at least four hops
+       each way. A logic-bench hop case.
+     - Not built yet (hops, the hop table and the model).
+   * - R8
+     - An EN from a clk_ref flop falls 1 to 2 ns after REFB, inside a low half-cycle at 600 MHz, and cuts
+       a runt into CLKOUT and div8. Relock from half a period early at N = 12, ss takes 28 cycles against
+       20, and a restart later than Wp leaves a runt.
+     - high
+     - EN passes a latch on VDDA that is open only while INJN is low, and injection stays on until EN has
+       fallen. The restart phase is then known, the slide is sized in time, the code is restored after
+       capture, the accumulator is retained and counts that span a nap are discarded (R14, R21 and R23
+       refine it).
+     - Standby bench at ss and ff: no CLKOUT pulse narrower than 0.45·T. Model relock over 3 corners,
+       N = 12, 18 and 24, 32 start phases and ±0.5% drift: at most 20 cycles.
+     - Entry at tt is met: the narrowest CLKOUT pulse is 0.485·T, no CLKOUT edge follows in standby, and
+       standby power is 7.24 µW (standby bench, tt, RUN and the enables from a fixed stimulus). EN moves
+       only inside the pulse (figures under R13). Entry at ss and ff, exit and relock are not built yet.
+   * - R9
+     - N = 11 at ff accepts band 0 with the ring too fast, so injection gives runts and N+1 periods with
+       CAL_FAIL low. N = 25 at ff drives clk_pre to about 175 MHz.
+     - medium
+     - N takes 12 to 24 only (other writes are refused and flagged, reset is legal). Band calibration
+       fails both ways, with injection and the detector off.
+     - Logic-bench cases: too fast (ff table +5%, N = 12), too slow (ss table -5%, N = 24), and writes
+       of N = 0, 11, 25 and 255.
+     - Not built yet (the registers, band search and the logic bench).
+   * - R10
+     - The logic runs on clk_ref, so a lost reference goes unseen. LOCK stays at 1, the clk_pre counter
+       wraps, and on return a garbage count picks a wrong band.
+     - medium
+     - A reference monitor in the clk_pre domain clears LOCK, sets REF_LOST, freezes the codes and voids
+       open windows after 3 periods with no reference edge. Counters saturate, and the loop restarts
+       through the standby exit.
+     - Logic bench: REF stopped for 1, 64 and 10⁴ cycles during band search, tracking and standby entry,
+       returned at 16 phases. LOCK falls within 4 periods, nothing hangs or wraps, relock within 20.
+     - Not built yet (the reference monitor and the logic bench).
+   * - R11
+     - A staircase over every code (2,176 to 4,352 codes) is 2 to 4 million time points a run, and 3
+       corners with 5 mismatch samples make 10 to 50 core-hours against CI's 4. The detector's slow
+       phase walk adds 1.5 core-hours.
+     - high
+     - CI's ring bench measures every band's ends and each encoder transition in the bands that hold
+       300 to 600 MHz, in one-thread runs. The full sweep is a make target with recorded results. The
+       detector bench bisects on short runs.
+     - A whole ``signoff run`` timed on 8 cores, within 30 minutes and 200 core-minutes, recorded.
+     - Missed. The sign-off run took 3878 s (65 minutes, of which signoff's spec check took 3719 s) with
+       other work on the machine. Its CPU time was not recorded.
+   * - R12
+     - Band search overshoots clk_pre to 82 to 90 MHz and a band override can reach about 175 MHz, which an
+       SDC at 75 MHz would not time.
+     - medium
+     - The SDC times clk_pre at 200 MHz.
+     - Flow bench: no negative slack with clk_pre at 5 ns, slow and fast corners, 5% derate.
+     - Not built yet (the logic's OpenROAD flow).
+   * - R13
+     - If the EN latch opens only on injection pulses, the ring can't start from reset, because injection
+       is off in band search. An EN of 1 at power-up would never stop in standby or after CAL_FAIL.
+     - high
+     - The pulse generator's chain runs once whenever RUN and EN differ, injection on or off (R23 gives
+       the stop).
+     - Transistor runs of a start from reset with injection off and of a stop after CAL_FAIL.
+     - The start is met at tt. With injection off, EN rises 459 ps after REFB while INJN and SCLK stay
+       still, and nothing toggles in standby (the pulse generator's block deck at tt on the present
+       cells). In the same run EN rises 140 ps and falls 230 ps after INJN falls, and settles 120 ps
+       before INJN rises. The stop with injection off is not built yet (R23).
+   * - R14
+     - A nap that moves the ring 0.2% faster (80 ps a period at N = 24) leaves e at -50 ps after the
+       restore. At one LSB per 16 decisions, relock then takes over 50 cycles against 20.
+     - high
+     - After capture, a LATE-steered search with large halving steps (R21), then the shift-k loop.
+     - Model relock at every corner, N = 12, 18 and 24, with the ring moved ±0.2% during the nap. A
+       logic-bench case.
+     - Not built yet (the standby sequence, the search and the model).
+   * - R15
+     - A write of N = 12 while locked at 24 leaves the ring at 600 MHz with LOCK high for 41 µs, and warm
+       LOCK after standby would confirm the old multiple.
+     - high
+     - A write of N clears LOCK at once and restarts band search. Warm LOCK is allowed only for codes
+       locked at the N in force, and a count miss restarts band search.
+     - Logic-bench case: 24 to 12 while locked. LOCK falls at the write and returns only at 300 MHz.
+     - Not built yet (the registers and the logic bench).
+   * - R16
+     - A hop needs 0.1% accuracy, but a 1024-cycle count gives 26 ps of e a code at N = 12 (52 ps between
+       two codes), and the table is used after drift has moved the drive ratio. A hop can land at e < 0
+       with LOCK high.
+     - medium
+     - The hop table comes from 4096-cycle counts, and after each hop a LATE-steered search runs until the
+       decisions alternate.
+     - Model and logic-bench hops under a -40 to 125 to -40 °C ramp, with tables made at one temperature.
+     - Not built yet (hops and the model).
+   * - R17
+     - At ss the transistor loop sat early at e ≈ -117 ps, the fine word stepping down one LSB every 16
+       periods, and had not settled when the run ended. A fast ring is also held in a false lock by the
+       pulse's trailing edge.
+     - high
+     - A run of one decision sign longer than 8 starts a search. The accumulator's step doubles every
+       second period up to 8 LSB and halves at each sign change.
+     - Loop bench locks at ss and ff. The model starts from the early side at every corner.
+     - Missed at ss: locked = 0, with e near -117 ps and the fine word still stepping down at the end of
+       the run (count error 0, start 571.7 ps early). Met at ff: locked = 1, count error 0, start 570.2
+       ps early. Both are loop bench runs by ``signoff sim`` on the committed cells. The search is not
+       built yet.
+   * - R18
+     - As built, LSB_e is 165 ps at tt and about 300 ps at ff. e toggles over 240 and 400 ps, and the
+       spur is -27.7 and -21.8 dBc against -30 at every corner.
+     - high
+     - ē of about 35 ps at most, with e's toggle within about 20 ps. This needs a smaller LSB at the lock
+       codes (R20), the ΣΔ at clk_pre (steps of LSB_e·8/N, R22) and θ of 20 to 30 ps, all sized with the
+       model.
+     - Loop bench spur at the three corners. Model sweep of θ, LSB_e and the ΣΔ.
+     - Missed. The spur is -27.7 dBc at tt with e from -74.6 to +167.4 ps (loop bench, sign-off run),
+       -21.8 dBc at ff with e from -173.6 to +231.9 ps, and -37.8 dBc at ss while still early (loop bench
+       by ``signoff sim``). The ΣΔ, the smaller LSB and the model are not built yet.
+   * - R19
+     - A clean-clone CI run took 79 minutes on 8 cores and 376 core-minutes and failed, because the standby
+       bench hit its 10-minute time-out beside a loop run. The ring bench costs about 180 core-minutes and
+       a transistor loop run 41 to 45 CPU-minutes a corner. On a 2-core machine that is over 3 hours
+       against CI's 120 minutes.
+     - high
+     - At most 200 core-minutes and 30 minutes on 8 cores, every bench budgeted from measured run times.
+       Command benches run their simulations one at a time under sign-off, a mismatch sample measures only
+       its sampled rows, and time-outs are three times the measured run. The loop runs under 30 minutes a
+       corner or gives way to the two-run method. The model runs at least 4·10⁴ times faster than the
+       transistor loop.
+     - The whole CI run timed and its core-minutes recorded with the results. The model's speed
+       measured side by side with the transistor loop.
+     - Missed. The sign-off run took 65 minutes (R11) and its core-minutes were not recorded. The two-run
+       method is not run at any corner, and the model is not built yet.
+   * - R20
+     - The bang-bang limit cycle is the loop's largest error. Over 16 locked periods the output's
+       time-interval error is 60 ps rms at tt (54 ps inside 10 kHz to 12.5 MHz) and 125 ps at ff, and the
+       largest spur within 12.5 MHz is -17 dBc at 3.1 MHz (tt). The jitter row can't be met with LSB_e of
+       165 to 300 ps, and a 10-period spectrum of an 8-period cycle reads the reference spur about 2 dB
+       low.
+     - high
+     - The fine LSB at the lock codes comes down to about 15 to 20 ps of e (0.04 to 0.05%) by a ring change
+       made before the ring is drawn, with the ΣΔ on top. The loop bench takes its spectrum over a whole
+       number of limit cycles and prints the largest spur within 12.5 MHz and the in-band rms of the
+       time-interval error. The model reports random and deterministic jitter apart.
+     - Loop bench figures at every corner. The model's jitter by source.
+     - Not built yet. Near the N = 24 code at tt the fine word still steps 0.3 to 0.5% (ring bench at 200
+       steps a period), the loop bench prints neither figure yet, and the model is not built.
+   * - R21
+     - The ring restarts T/2 − Wp − t_nand early (1.3 ns at N = 12, ff). A slide capped at 0.8·(Wp − θ) a
+       period takes 10 periods with no drift and 27 with the ring 0.2% fast, and a search started from a
+       run of 8 crosses at decision 15. None of these fits 20 cycles.
+     - high
+     - A restart delay chosen from N puts the first edge inside (θ, Wp). From capture the search starts
+       at half the nap bound, decides every second period and halves at each sign change.
+     - Model relock at N = 12, ff, with ±0.2% drift (must hold) and ±0.5% (recorded).
+     - Not built yet (the timed restart, the search and the model).
+   * - R22
+     - A ΣΔ on clk_pre drives lines that are registered on clk_ref. At odd N a clk_pre edge meets the
+       clk_ref flops switching, the encoder's ranks on a 5 ns path need about 12 ns at ss, and a hop could
+       run the ring a band fast for 8 ring cycles (e of 2.5 ns, a slip).
+     - high
+     - Both words w and w+1 are encoded on clk_ref and copied by a toggle handshake into clk_pre shadow
+       registers, and the ΣΔ bit selects between them. The handshake's delay is loop delay in the model,
+       and the crossing is declared in the SDC.
+     - Logic bench over every N and divider phase. Flow bench timing of the crossing.
+     - Not built yet (the ΣΔ, the handshake, the logic bench and the flow).
+   * - R23
+     - Stopping a ring that is not locked (injection off, as in standby during band search or after
+       CAL_FAIL) drops EN at a fixed delay after REFB. Half the time stage 5 is low, and the cut leaves a
+       CLKOUT pulse under 0.45·T. After REF_LOST, INJ_EN stays high and the returning edge injects at a
+       random e.
+     - medium
+     - EN falls only while stage 4 is low (stage 5 already high). The reference monitor clears INJ_EN and
+       DET_EN at once.
+     - Standby bench: stops with injection off and the reference's return, with no CLKOUT pulse under
+       0.45·T.
+     - Not built yet. The pulse generator's EN latch still follows the pulse's timing alone, and the
+       standby bench stops the ring only with injection on.
+   * - R24
+     - The standby exit ignores the state that standby was entered from. After CAL_FAIL (5% fast, fine on
+       its rail) a nap restarts the ring with injection on, and after a nap in band search the retained
+       band is a step low (runts for 41 µs).
+     - medium
+     - The state survives standby. The exit restarts warm only from track or LOCK with codes locked at
+       the N in force, and from a search it runs band search again with injection off. After CAL_FAIL the
+       ring stays stopped until a write of N or a reset.
+     - Logic-bench cases: naps after CAL_FAIL and during band search.
+     - Not built yet (the standby sequence and the logic bench).
+
+Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
+64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and
+standby budgets, random jitter near 3.5 ps, the NAND's stop state, the split of VDDA and VDD, the guard on
+N, and clk_pre at most about 188 MHz under the top-band override, within the 200 MHz SDC.

@@ -1,7 +1,7 @@
 # posring: ports, nodes and the control-line map
 
-This page fixes the names that the blocks, the logic and the benches share. The block list and port order
-are those of the architecture (section "Blocks"); this page adds what the architecture leaves to the design.
+The blocks, the logic and the benches share the names below. The block list and the port order are the
+architecture's (section "Blocks"), and the node names and the control-line map are the design's own.
 
 ## Ring nodes and taps (`posring_dco`)
 
@@ -25,9 +25,10 @@ are those of the architecture (section "Blocks"); this page adds what the archit
 - Band b (0..16) enables the tri-states t = 0..b-1 in thermometer order; tri-state t sits in stage (t mod 4)+1
   as its number j = t div 4, that is on line `C(4·(t mod 4) + t div 4)`.
 - The eight AOI lines carry the fine code. Fine rank r (0 = smallest weight, 7 = largest) is line `C(16+r)`.
-  Which AOI input each rank drives is the cell's choice (cells/posring_dco.sp): a large rank shares a stage with a
-  small one (stage 1 ranks 3 and 4, stage 2 ranks 2 and 5, stage 3 ranks 1 and 6, stage 4 ranks 0 and 7;
-  notes/ring-fine-interplay.md). A line high makes the ring faster.
+  Which AOI input each rank drives is the cell's choice. A large rank shares a stage with a small one
+  (stage 1 ranks 3 and 4, stage 2 ranks 2 and 5, stage 3 ranks 1 and 6, stage 4 ranks 0 and 7), because two
+  lines on one node do not add (the note "Ring: two fine lines on one stage do not add"). A line high makes
+  the ring faster.
 - Every control line is a static CMOS level from the logic's output cells; the ring makes the tri-states'
   complementary enables itself.
 
