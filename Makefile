@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/posring_cosim.so
 
-.PHONY: deps cosim loop ring detector standby test own-tests signoff ring-sweep plots clean
+.PHONY: deps cosim loop ring detector standby stops logic test own-tests signoff ring-sweep plots clean
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -21,11 +21,19 @@ $(COSIM): $(wildcard rtl/*.sv rtl/*.svh benches/cosim/*)
 loop: deps cosim
 	signoff sim signoff/posring.toml loop --corner $(CORNER)
 
-ring detector standby: deps cosim
+ring detector standby logic: deps cosim
 	signoff sim signoff/posring.toml $@ --corner $(CORNER)
 
+# Starts and stops with injection off and the reference's return, at the three corners (review R13, R23):
+# about 30 CPU-minutes, not part of CI
+STOP_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+stops: deps
+	for c in $(STOP_CORNERS); do for b in start_noinj stop_noinj refloss; do
+	  signoff sim signoff/posring.toml $$b --corner $$c --out build/signoff/stops/$$c.$$b
+	done; done
+
 # The tests: the project's own checks, then sign-off, whole, on every configuration; then the open items.
-test: deps cosim own-tests signoff
+test: deps cosim model own-tests signoff
 
 own-tests:
 	bash tests/run.sh
@@ -49,3 +57,4 @@ plots: deps
 clean:
 	rm -rf build
 include benches/cosim/cosim.mk
+include model/model.mk

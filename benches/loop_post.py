@@ -9,13 +9,23 @@ half the supply (docs/ports.md). Then, over the last ten reference periods of th
                   largest e over the last ten periods lie within SETTLE_PS of those over the ten before
   count_error     largest |cycles in a period - N|
   start_error_ps  size of e at the first injection after the ring started (it starts early)
-  spur_dbc        largest reference spur (f0 +- fref) of CLKOUT's spectrum, relative to the carrier
   power_mw        mean power from VDDA and VDD (the analog blocks, CLKOUT into 200 fF)
   e_min_ps        least e over the last ten periods (review R3). e is measured between the 50% points of
                   S4 and INJN at the NAND3, so injection still acts a little below 0 (the two inputs' edges
                   overlap); e_max_ps is the largest
   fine_moves      how many times the fine word changed during the run (the tracking loop acted)
-It also writes loop_periods.csv (one row a reference period) beside the waveforms.
+The spectrum and the time-interval error are taken over a whole number of the loop's limit cycles: the
+shortest period P (in reference periods, at most ten) with which e and the fine word repeat over the last
+twenty periods, and as many whole cycles as fit in the last nineteen periods, ending at the last
+injection. A loop that does not repeat so is not locked; its spectrum is then taken over the last ten
+periods, and the comment line says so.
+  spur_dbc        reference spur (f0 +- fref) of CLKOUT's spectrum, the larger side, against the carrier
+  spur_inband_dbc largest line of that spectrum within 12.5 MHz of the carrier (the limit cycle's own)
+  tie_rms_ps      rms of CLKOUT's rising-edge time-interval error against an ideal N x fref clock, over
+                  10 kHz to 12.5 MHz. The run has no device noise, so this is the deterministic part of
+                  the jitter (the limit cycle), not random jitter.
+It also writes loop_periods.csv (one row a reference period) beside the waveforms. A run whose logic
+library did not load (run.log) fails with that cause.
 """
 import math
 import os
@@ -24,73 +34,148 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+from runlog import logic_message, logic_not_loaded  # noqa: E402
 from waves import crossings  # noqa: E402
 
 N = int(os.environ.get("POSRING_N", "24"))
 FREF = 25e6
 SETTLE_PS = 10.0
 LAST = 10
+CYCLE_TOL_PS = 3.0          # e repeats to within the time grid's interpolation error
+SPAN = 2 * LAST - 1         # reference periods that the spectrum's whole cycles may fill
+INBAND_HZ = 12.5e6
+TIE_BAND_HZ = (10e3, 12.5e6)
+FS = 200e9                  # CLKOUT resampled at 5 ps for the spectrum
+COLUMNS = ["time", "vclkout", "vrefb", "vinjn", "vs4", "vlockd", "vfine", "ivdda", "ivddd", "vsup"]
 
 
-def fail(msg):
-    print(f"loop_post: {msg}", file=sys.stderr)
-    sys.exit(1)
+class PostError(Exception):
+    pass
 
 
-
-
-def main():
-    d = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(d, "loop.txt")
+def read_waves(path):
+    """Columns of loop.txt by name; PostError when the file is missing, garbled or short."""
     if not os.path.exists(path):
-        fail(f"{path} is missing: the deck did not write its waveforms")
+        raise PostError(f"{path} is missing: the deck did not write its waveforms")
     with open(path) as f:
-        names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[0] < 1000:
-        fail("too few points in loop.txt")
-    col = {n.lower(): i for i, n in enumerate(names)}
-    need = ["time", "vclkout", "vrefb", "vinjn", "vs4", "vlockd", "vfine", "vsup"]
-    for n in need + ["ivdda", "ivddd"]:
-        if n not in col:
-            fail(f"loop.txt has no column {n}: {names}")
-    t = data[:, col["time"]]
-    vdd = float(np.median(data[:, col["vsup"]]))
+        names = [n.lower() for n in f.readline().split()]
+    missing = [n for n in COLUMNS if n not in names]
+    if missing:
+        raise PostError(f"{os.path.basename(path)} has no column {missing[0]}: {names}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as err:
+        raise PostError(f"{os.path.basename(path)} does not parse: {err}") from None
+    if data.shape[1] != len(names):
+        raise PostError(f"{os.path.basename(path)} has {data.shape[1]} columns under {len(names)} names")
+    if data.shape[0] < 1000 or not np.all(np.isfinite(data)):
+        raise PostError(f"{os.path.basename(path)}: too few points or values that are not numbers")
+    if np.any(np.diff(data[:, names.index("time")]) <= 0):
+        raise PostError(f"{os.path.basename(path)}: time does not rise")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def limit_cycle(e_ps, fine, longest=LAST, tol_ps=CYCLE_TOL_PS):
+    """Shortest P <= longest with which e (ps) and the fine word repeat over the given periods: the
+    periods a multiple of P apart hold one fine word and e within tol_ps, so a slow drift is no cycle."""
+    e_ps, fine = np.asarray(e_ps, float), np.round(np.asarray(fine, float))
+    for p in range(1, min(longest, len(e_ps) // 2) + 1):
+        if all(np.ptp(e_ps[r::p]) <= tol_ps and np.ptp(fine[r::p]) == 0 for r in range(p)):
+            return p
+    return None
+
+
+def spectrum(t, v, a, b, fs=FS):
+    """Magnitude spectrum of v resampled evenly on [a, b): bins exactly 1 / (b - a) apart."""
+    n = int(round((b - a) * fs))
+    ts = a + np.arange(n) * (b - a) / n
+    x = np.interp(ts, t, v)
+    x = x - np.mean(x)
+    mag = np.abs(np.fft.rfft(x)) / n
+    return np.arange(len(mag)) / (b - a), mag
+
+
+def spur_figures(f, mag, f0, fref=FREF, inband=INBAND_HZ):
+    """(reference spur, largest line within inband of f0), each in dB against the carrier."""
+    df = f[1] - f[0]
+
+    def at(fr):
+        return mag[int(round(fr / df))]
+
+    carrier = at(f0)
+    spur = max(at(f0 - fref), at(f0 + fref))
+    near = (np.abs(f - f0) <= inband + df / 2) & (np.abs(f - f0) > df / 2)
+    if not np.any(near):
+        raise PostError("the spectrum's window is too short to resolve lines near the carrier")
+    return 20 * math.log10(spur / carrier), 20 * math.log10(np.max(mag[near]) / carrier)
+
+
+def tie_rms(edges, a, b, period, band=TIE_BAND_HZ):
+    """rms (s) over band of the time-interval error of the edges in a window of length b - a (a whole
+    number of periods) against an ideal clock of the given period. The window's ends are moved
+    forward, by less than a period, into the widest gap of the edges' phase, so no edge sits on one."""
+    edges = np.asarray(edges)
+    inside = edges[(edges >= a) & (edges < b)]
+    if len(inside) < 2:
+        raise PostError("no output edges in the time-interval error's window")
+    phase = np.sort(np.mod(inside - a, period))
+    gaps = np.diff(np.concatenate([phase, [phase[0] + period]]))
+    g = int(np.argmax(gaps))
+    shift = (phase[g] + gaps[g] / 2) % period
+    # a loop that slips has more or fewer edges than periods: its error then grows along the window
+    x = edges[(edges >= a + shift) & (edges < b + shift)]
+    m = len(x)
+    tie = x - period * np.arange(m)
+    tie = tie - np.mean(tie)
+    spec = np.fft.rfft(tie) / m
+    fk = np.arange(len(spec)) / (m * period)
+    keep = (fk >= band[0]) & (fk <= band[1] * (1 + 1e-9)) & (np.arange(len(spec)) > 0)
+    if not np.any(keep):
+        raise PostError("the time-interval error's window is too short for its band")
+    return float(np.sqrt(np.sum(2 * np.abs(spec[keep]) ** 2)))
+
+
+def figures(w):
+    """Every figure of the run from its waveforms (read_waves), with the periods' table and a note."""
+    t = w["time"]
+    vdd = float(np.median(w["vsup"]))
     half = vdd / 2
-    ref = crossings(t, data[:, col["vrefb"]], half, True)
-    injn = crossings(t, data[:, col["vinjn"]], half, False)
-    injr = crossings(t, data[:, col["vinjn"]], half, True)
-    s4 = crossings(t, data[:, col["vs4"]], half, False)
-    clk = crossings(t, data[:, col["vclkout"]], half, True)
+    injn = crossings(t, w["vinjn"], half, False)
+    injr = crossings(t, w["vinjn"], half, True)
+    s4 = crossings(t, w["vs4"], half, False)
+    clk = crossings(t, w["vclkout"], half, True)
     if len(injn) < LAST + 2 or len(s4) < 10:
-        fail(f"too few injections ({len(injn)}) or ring edges ({len(s4)}): the ring did not run or injection is off")
+        raise PostError(f"too few injections ({len(injn)}) or ring edges ({len(s4)}): "
+                        "the ring did not run or injection is off")
     tout = 1.0 / (N * FREF)
     rows = []
-    for k, ti in enumerate(injn):
-        # the pulse width of this injection
+    for ti in injn:
         ends = injr[injr > ti]
         wp = ends[0] - ti if len(ends) else float("nan")
         near = s4[np.abs(s4 - ti) < tout / 2]
         e = near[0] - ti if len(near) else float("nan")
         rows.append((ti, e, wp))
     rows = np.array(rows)
+
     # the ring runs once its edges exist; the first injection with a ring edge near it is the start
     started = np.nonzero(~np.isnan(rows[:, 1]))[0]
     if len(started) < LAST + 1:
-        fail("the ring ran for fewer than eleven injections")
+        raise PostError("the ring ran for fewer than eleven injections")
     first = started[0]
-    start_error_ps = abs(rows[first, 1]) * 1e12
+    out = {"start_error_ps": abs(rows[first, 1]) * 1e12}
     start_sign = "early" if rows[first, 1] < 0 else "late"
     last = rows[-LAST:]
     if np.any(np.isnan(last[:, 1])):
-        fail("a ring edge is missing near one of the last ten injections")
+        raise PostError("a ring edge is missing near one of the last ten injections")
     e_last = last[:, 1] * 1e12
     wp_last = last[:, 2] * 1e12
+
     # cycles a period: windows of one reference period, their boundary put in the widest gap of the
     # output edges' phase, so no edge sits on a boundary
-    t_end = t[-1]
-    t_begin = t_end - (LAST + 0.5) / FREF
+    t_begin = t[-1] - (LAST + 0.5) / FREF
     edges = clk[clk > t_begin]
+    if len(edges) < 2:
+        raise PostError("CLKOUT has no edges in the last ten periods")
     phase = np.sort(np.mod(edges - rows[-1, 0], 1 / FREF))
     gaps = np.diff(np.concatenate([phase, [phase[0] + 1 / FREF]]))
     g = int(np.argmax(gaps))
@@ -98,63 +183,83 @@ def main():
     counts = []
     for k in range(LAST):
         a = rows[-1, 0] + offset - (LAST - k) / FREF
-        b = a + 1 / FREF
-        counts.append(int(np.sum((clk >= a) & (clk < b))))
-    count_error = max(abs(c - N) for c in counts)
-    # LOCK over the last ten periods
+        counts.append(int(np.sum((clk >= a) & (clk < a + 1 / FREF))))
+    out["count_error"] = max(abs(c - N) for c in counts)
+
+    # lock and settling over the last ten periods against the ten before
     win = t >= rows[-LAST, 0]
-    lock_ok = bool(np.all(data[win, col["vlockd"]] > half))
+    lock_ok = bool(np.all(w["vlockd"][win] > half))
     before = rows[-2 * LAST:-LAST]
     if len(rows) - first < 2 * LAST or np.any(np.isnan(before[:, 1])):
-        fail("the ring ran for fewer than twenty injections, or a ring edge is missing in the ten before the last")
+        raise PostError("the ring ran for fewer than twenty injections, or a ring edge is missing in "
+                        "the ten before the last")
     e_before = before[:, 1] * 1e12
     trend = max(abs(np.min(e_last) - np.min(e_before)), abs(np.max(e_last) - np.max(e_before)))
-    settled = trend <= SETTLE_PS
-    runts = int(np.sum(e_last >= wp_last))
-    locked = int(lock_ok and count_error == 0 and settled)
-    # spectrum of CLKOUT over the last ten reference periods, sampled evenly
-    a = rows[-LAST, 0]
-    b = a + LAST / FREF
-    if b > t_end:
-        b = t_end
+    out["locked"] = int(lock_ok and out["count_error"] == 0 and trend <= SETTLE_PS)
+
+    # spectrum and time-interval error over whole limit cycles, ending at the last injection
+    fine = w["vfine"]
+    fine_at = np.interp(rows[:, 0], t, fine)
+    cycle = limit_cycle(rows[-2 * LAST:, 1] * 1e12, fine_at[-2 * LAST:])
+    b = rows[-1, 0]
+    if cycle is None:
         a = b - LAST / FREF
-    fs = 1 / 5e-12
-    ts = np.arange(a, b, 1 / fs)
-    x = np.interp(ts, t, data[:, col["vclkout"]])
-    x = x - np.mean(x)
-    X = np.abs(np.fft.rfft(x)) / len(x)
-    f = np.fft.rfftfreq(len(x), 1 / fs)
-    f0 = N * FREF
-    def mag(fr):
-        i = int(round(fr / (f[1] - f[0])))
-        return np.max(X[max(i - 1, 0):i + 2])
-    carrier = mag(f0)
-    spur = max(mag(f0 - FREF), mag(f0 + FREF))
-    spur_dbc = 20 * math.log10(spur / carrier)
+        note = "no limit cycle of ten periods or less repeats: spectrum over the last ten periods"
+    else:
+        whole = SPAN // cycle
+        a = b - whole * cycle / FREF
+        note = f"limit cycle of {cycle} periods: spectrum over {whole} of them"
+    if a < t[0]:
+        raise PostError("the run is shorter than the spectrum's window")
+    f, mag = spectrum(t, w["vclkout"], a, b)
+    out["spur_dbc"], out["spur_inband_dbc"] = spur_figures(f, mag, N * FREF)
+    out["tie_rms_ps"] = tie_rms(clk, a, b, tout) * 1e12
+
     # power of the analog blocks over the last ten periods
-    p = -(data[win, col["ivdda"]] + data[win, col["ivddd"]]) * vdd
-    power_mw = float(np.trapezoid(p, t[win]) / (t[win][-1] - t[win][0])) * 1e3
-    fine = data[:, col["vfine"]]
-    fine_moves = int(np.sum(np.abs(np.diff(np.round(fine))) > 0.5))
-    with open(os.path.join(d, "loop_periods.csv"), "w") as out:
-        out.write("# written by benches/loop_post.py: one row a reference period of the loop run\n")
-        out.write("t_inj_ns,e_ps,wp_ps,fine\n")
-        for ti, e, wp in rows:
-            fv = float(np.interp(ti, t, fine))
-            out.write(f"{ti * 1e9:.4f},{e * 1e12:.2f},{wp * 1e12:.2f},{fv:.0f}\n")
-    print(f"# loop: N {N}, {len(rows)} injections, ring started at injection {first} ({start_sign});"
-          f" cycles in the last ten periods {counts}; e over the last ten {np.round(e_last, 1).tolist()} ps")
-    print(f"locked = {locked}")
-    print(f"count_error = {count_error}")
-    print(f"start_error_ps = {start_error_ps:.1f}")
-    print(f"spur_dbc = {spur_dbc:.2f}")
-    print(f"power_mw = {power_mw:.3f}")
-    print(f"e_min_ps = {float(np.min(e_last)):.1f}")
-    print(f"e_max_ps = {float(np.max(e_last)):.1f}")
-    print(f"e_envelope_move_ps = {trend:.1f}")
-    print(f"late_past_pulse = {runts}")
-    print(f"fine_moves = {fine_moves}")
+    p = -(w["ivdda"][win] + w["ivddd"][win]) * vdd
+    out["power_mw"] = float(np.trapezoid(p, t[win]) / (t[win][-1] - t[win][0])) * 1e3
+    out["e_min_ps"] = float(np.min(e_last))
+    out["e_max_ps"] = float(np.max(e_last))
+    out["e_envelope_move_ps"] = trend
+    out["late_past_pulse"] = int(np.sum(e_last >= wp_last))
+    out["fine_moves"] = int(np.sum(np.abs(np.diff(np.round(fine))) > 0.5))
+    periods = [(ti, e, wp, fv) for (ti, e, wp), fv in zip(rows, fine_at)]
+    comment = (f"# loop: N {N}, {len(rows)} injections, ring started at injection {first} ({start_sign});"
+               f" cycles in the last ten periods {counts}; e over the last ten "
+               f"{np.round(e_last, 1).tolist()} ps; {note}")
+    return out, periods, comment
+
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        library = logic_not_loaded(d)
+        if library:
+            raise PostError(logic_message(library))
+        out, periods, comment = figures(read_waves(os.path.join(d, "loop.txt")))
+    except PostError as err:
+        print(f"loop_post: {err}", file=sys.stderr)
+        return 1
+    with open(os.path.join(d, "loop_periods.csv"), "w") as f:
+        f.write("# written by benches/loop_post.py: one row a reference period of the loop run\n")
+        f.write("t_inj_ns,e_ps,wp_ps,fine\n")
+        for ti, e, wp, fv in periods:
+            f.write(f"{ti * 1e9:.4f},{e * 1e12:.2f},{wp * 1e12:.2f},{fv:.0f}\n")
+    print(comment)
+    print(f"locked = {out['locked']}")
+    print(f"count_error = {out['count_error']}")
+    print(f"start_error_ps = {out['start_error_ps']:.1f}")
+    print(f"spur_dbc = {out['spur_dbc']:.2f}")
+    print(f"spur_inband_dbc = {out['spur_inband_dbc']:.2f}")
+    print(f"tie_rms_ps = {out['tie_rms_ps']:.1f}")
+    print(f"power_mw = {out['power_mw']:.3f}")
+    print(f"e_min_ps = {out['e_min_ps']:.1f}")
+    print(f"e_max_ps = {out['e_max_ps']:.1f}")
+    print(f"e_envelope_move_ps = {out['e_envelope_move_ps']:.1f}")
+    print(f"late_past_pulse = {out['late_past_pulse']}")
+    print(f"fine_moves = {out['fine_moves']}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

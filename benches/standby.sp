@@ -88,7 +88,9 @@ Cload clkout 0 200f
 
 * keep only what the post script reads
 .save v(clkout) v(refb) v(xtop.xdco.s5) i(vdda) i(vddd) v(vdda)
-.options method=trap
+* the EN latch powers up holding EN low, as after reset, so the solver can't pick the other state
+.ic v(xtop.xpulse.enbi)={vdd}
+.options method=trap klu
 .tran 8.33p 410n 0 8.33p
 .control
 run

@@ -6,6 +6,7 @@
   standby_toggles    CLKOUT edges after 260 ns (none once in standby)
   min_pulse_t        the narrowest CLKOUT pulse, high or low, over the whole run (entry included), as a
                      share of the output period at N = 24 (review R8 asks for no pulse under 0.45 T)
+A run whose logic library did not load (run.log) fails with that cause.
 """
 import os
 import sys
@@ -13,6 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+from runlog import logic_message, logic_not_loaded  # noqa: E402
 from waves import crossings  # noqa: E402
 
 T_OUT = 1 / 600e6
@@ -23,16 +25,23 @@ def fail(msg):
     sys.exit(1)
 
 
-
-
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
+    library = logic_not_loaded(d)
+    if library:
+        fail(logic_message(library))
     path = os.path.join(d, "standby.txt")
     if not os.path.exists(path):
         fail(f"{path} is missing")
     with open(path) as f:
         names = [n.lower() for n in f.readline().split()]
-    data = np.loadtxt(path, skiprows=1)
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as err:
+        fail(f"standby.txt does not parse: {err}")
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        fail(f"standby.txt has {data.shape[1]} columns under {len(names)} names, or values that "
+             "are not numbers")
     col = {n: i for i, n in enumerate(names)}
     for n in ("time", "vclkout", "ivdda", "ivddd", "vsup"):
         if n not in col:

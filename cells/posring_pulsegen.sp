@@ -1,22 +1,11 @@
 * posring_pulsegen: the injection pulse generator, the detector's sampling clock and the ring's enable latch.
-* INJN: low for Wp after each REFB rise while INJ_EN is high: a poly-resistor/MIM delay and a NAND, then a
-*   tapered driver into the ring's NAND3 (6 um nfet + 4.5 um pfet of gate). Wp (benches/blocks/pulsegen.sp):
-*   about 350 ps at tt, 425 at ss_125C_1v71, 275 at ff_n40C_1v89 (limits: >= 250 at ff, <= 500 at ss).
-* SCLK: the bang-bang detector's clock, high for about Wp from a fixed delay after the pulse starts; low
-*   unless DET_EN and INJ_EN are both high. That delay sets the detector's threshold; its trim is XCt
-*   (about 3 ps/fF at tt; 18.9 fF puts the threshold at 27 to 30 ps at tt, benches/detector).
-*   It is not INJN through a replica of stage 5: that samples 2 x t(stage 5) too late (notes/detector-sclk-replica.md).
-* EN: RUN through a latch that opens only while the pulse holds stage 5 high (INJN low): the ring stops
-*   and starts at a known phase, without a runt, on entry to and exit from standby (review R8).
-* RUN, INJ_EN and DET_EN are first latched while REFB is low, so no change of theirs can start, cut or add
-* a pulse. The delay chain runs only while injecting, or once when EN must follow RUN; with both enables
-* low and EN = RUN nothing toggles but the input latches' clock gates on REFB.
-.subckt posring_pulsegen REFB INJ_EN DET_EN RUN INJN SCLK EN VDDA VSS
-* ---- REFB complement for the three input latches (they are open while REFB is low)
+.subckt posring_pulsegen REFB INJ_EN DET_EN RUN INJN SCLK EN TAP1 VDDA VSS
+* RUN, INJ_EN and DET_EN are latched while REFB is low, so no change of theirs can start, cut or add a pulse
+* REFB complement for the three input latches
 XMrbn refbb REFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: drives six latch clock gates
 XMrbp refbb REFB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet for a balanced edge
 cw_refbb refbb VSS 1.5f
-* ---- latch RUN -> runl (and runb = not runl), open while REFB is low; static, min size: it settles in REFB's low half
+* latch RUN -> runl (runb = not runl), static and minimum: it settles in REFB's low half
 XMrun1p run1p REFB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ min pfet: clock side of the input clocked inverter
 XMrun2p runb RUN run1p VDDA sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ min pfet: data side
 XMrun2n runb RUN run1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min nfet: data side
@@ -29,7 +18,11 @@ XMrun5n runb runl run4n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 XMrun4n run4n REFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak: feedback
 cw_runb runb VSS 1f
 cw_runl runl VSS 1f
-* ---- latch INJ_EN -> injl (and injb = not injl), open while REFB is low; static, min size: it settles in REFB's low half
+cw_run1p run1p VSS 0.5f
+cw_run1n run1n VSS 0.5f
+cw_run4p run4p VSS 0.5f
+cw_run4n run4n VSS 0.5f
+* latch INJ_EN -> injl (injb = not injl), as the RUN latch
 XMinj1p inj1p REFB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ min pfet: clock side of the input clocked inverter
 XMinj2p injb INJ_EN inj1p VDDA sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ min pfet: data side
 XMinj2n injb INJ_EN inj1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min nfet: data side
@@ -42,7 +35,11 @@ XMinj5n injb injl inj4n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 XMinj4n inj4n REFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak: feedback
 cw_injb injb VSS 1f
 cw_injl injl VSS 1f
-* ---- latch DET_EN -> detl (and detb = not detl), open while REFB is low; static, min size: it settles in REFB's low half
+cw_inj1p inj1p VSS 0.5f
+cw_inj1n inj1n VSS 0.5f
+cw_inj4p inj4p VSS 0.5f
+cw_inj4n inj4n VSS 0.5f
+* latch DET_EN -> detl (detb = not detl), as the RUN latch
 XMdet1p det1p REFB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ min pfet: clock side of the input clocked inverter
 XMdet2p detb DET_EN det1p VDDA sky130_fd_pr__pfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ min pfet: data side
 XMdet2n detb DET_EN det1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min nfet: data side
@@ -55,7 +52,12 @@ XMdet5n detb detl det4n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 XMdet4n det4n REFB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak: feedback
 cw_detb detb VSS 1f
 cw_detl detl VSS 1f
-* ---- pe = injl + (runl xor en): the chain runs when injecting, or once when EN must follow RUN
+cw_det1p det1p VSS 0.5f
+cw_det1n det1n VSS 0.5f
+cw_det4p det4p VSS 0.5f
+cw_det4n det4n VSS 0.5f
+* pe = injl + (runl xor en): the chain runs when injecting, or once when EN must follow RUN, so the ring
+* starts and stops with injection off too
 * peb = AOI221: not(injl + runl.enbi + runb.eni)
 XMpe1n peb injl VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: a static level, settled before REFB rises
 XMpe2n peb runl pe2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min
@@ -75,7 +77,7 @@ cw_pe2 pe2 VSS 0.5f
 cw_pe4 pe4 VSS 0.5f
 cw_pe1p pe1p VSS 0.5f
 cw_pe2p pe2p VSS 0.5f
-* ---- xb = nand(REFB, pe): the edge that starts the pulse and the delay
+* xb = nand(REFB, pe) starts the pulse and the delay
 XMxb1n xb REFB xb1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ REFB next to the output: the late input
 XMxb2n xb1 pe VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as its partner
 XMxb1p xb REFB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ rise only resets the chain: not fast
@@ -85,11 +87,11 @@ XMxp x xb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd
 cw_xb xb VSS 1.5f
 cw_xb1 xb1 VSS 0.5f
 cw_x x VSS 1f
-* ---- the delay: xb through the poly resistor into the MIM cap. The RC sets most of Wp and moves with
-* the res/cap corner only (about +28 % at ss, -24 % at ff in this kit's ngspice model, where xhigh_po shows
-* no temperature coefficient), so Wp spreads less across the corners than an inverter chain's delay
+* delay: xb through the poly resistor into the MIM cap
+* xhigh_po shows no temperature coefficient in this kit's ngspice model, so the RC moves with the
+* res/cap corner only (+28 % at ss, -24 % at ff) and Wp spreads less than an inverter chain would
 * (notes/pulsegen-wp-corners.md)
-XRd xb rc VSS sky130_fd_pr__res_xhigh_po_0p35 l=1  $ about 7.0 kohm: RC near 0.4 ns with the cap
+XRd xb rc VSS sky130_fd_pr__res_xhigh_po_0p35 l=1  $ about 7 kohm: with the 9 fF cap and the reader's gate, about half of Wp
 XCd rc VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1  $ about 9 fF
 cw_rc rc VSS 1f
 XMd2n d2 rc VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, long: reads the slow ramp with little crowbar current
@@ -98,7 +100,7 @@ XMd3n xdb d2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.1885 as=0.1885 p
 XMd3p xdb d2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 2x the nfet
 cw_d2 d2 VSS 1f
 cw_xdb xdb VSS 1f
-* ---- gn = nand(x, xdb): low from REFB rise until the delayed edge; p = not gn
+* gn = nand(x, xdb), low from REFB's rise until the delayed edge, and p = not gn
 XMg1n gn x g1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the pulse's start
 XMg2n g1 xdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as its partner
 XMg1p gn x VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unused edge (x falls 20 ns later)
@@ -108,7 +110,7 @@ XMpp p gn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.
 cw_gn gn VSS 1f
 cw_g1 g1 VSS 0.5f
 cw_p p VSS 1.5f
-* ---- INJN = not(p and injl), through a tapered driver: a sharp fall into the ring's NAND3
+* INJN = not(p and injl), a tapered driver into the ring's NAND3
 XMj1n ij1 p j1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ p next to the output: the moving input
 XMj2n j1 injl VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static while the pulse runs
 XMj1p ij1 p VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the nfets: balanced NAND2
@@ -120,8 +122,8 @@ XMi1p INJN ij2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=1
 cw_ij1 ij1 VSS 1f
 cw_j1 j1 VSS 0.5f
 cw_ij2 ij2 VSS 1.5f
-* ---- EN latch: RUN (latched) -> EN, open only while pd2 is high: p delayed by two inverters, so EN
-* moves only after INJN has fallen (stage 5 is held high) and is still before INJN rises again
+* EN latch: runl -> EN, open only while pd2 (p delayed by two inverters) is high, so EN moves only after
+* INJN has fallen and holds stage 5 high, and settles before INJN rises again (review R8)
 XMk1n pd1 p VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: delays the latch's clock past INJN's fall
 XMk1p pd1 p VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
 XMk2n pd2 pd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min
@@ -138,16 +140,78 @@ XMe4p e4p pd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMe5p enbi eni e4p VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
 XMe5n enbi eni e4n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
 XMe4n e4n pd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
-XMeon EN enbi VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the ring's NAND3 EN gate (~8 fF)
-XMeop EN enbi VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x the nfet
 cw_enbi enbi VSS 1f
 cw_eni eni VSS 1f
 cw_e1p e1p VSS 0.5f
 cw_e1n e1n VSS 0.5f
-* ---- SCLK: sc0 = nor(gn, dsb), dsb = nand(detl, injl), then a delay of six inverters and the trim cap
-* (three fingers of minimum width each: at minimum size their mismatch moved the threshold by up to 29 ps,
-* and single wide devices slowed less at ss than the ring does; notes/detector-mismatch.md);
-* SCLK is low unless both enables (latched) are high
+cw_e4p e4p VSS 0.5f
+cw_e4n e4n VSS 0.5f
+* stop latch: with injection off, EN falls only just after TAP1 rises, so the stop leaves the last cycle
+* whole. Stage 1 falls two stages after stage 4 (stage 5 already high, and high for three stages more).
+* TAP1 and not TAP4 clocks it because a gate on TAP4 slowed the detector's input and moved its threshold
+* by 17 to 28 ps. A master-slave latch on TAP1 samples eni at that edge, and the slave's sb holds EN high
+* until then. With injection on, sb stays high and EN = eni. t1b = nor(TAP1, injl) and t1 clock the two
+* halves, and they stand still with injection on, so the latch costs no power in lock
+XMt1n t1b TAP1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: the only gate on TAP1; its fall starts the stop
+XMt3n t1b injl VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: static
+XMt3p t3p injl VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: static
+XMt1p t1b TAP1 t3p VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, not 2x: less load on TAP1; t1b's slow rise only opens the master
+cw_t3p t3p VSS 0.5f
+XMt2n t1 t1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min
+XMt2p t1 t1b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+cw_t1b t1b VSS 1f
+cw_t1 t1 VSS 1f
+* master: mb = not eni while TAP1 is low, m = not(mb or injl)
+XMm1p m1p t1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: clock side
+XMm2p mb eni m1p VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: data side
+XMm2n mb eni m1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: data side
+XMm1n m1n t1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: clock side
+XMm3n m mb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: NOR
+XMm4n m injl VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: injection on holds m low
+XMm4p m4p injl VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ min for a two-high stack
+XMm3p m mb m4p VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ min
+XMm5p m5p t1b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak: feedback, on while TAP1 is high
+XMm6p mb m m5p VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
+XMm6n mb m m5n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
+XMm5n m5n t1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
+cw_mb mb VSS 1f
+cw_m m VSS 1f
+cw_m1p m1p VSS 0.5f
+cw_m1n m1n VSS 0.5f
+cw_m4p m4p VSS 0.5f
+cw_m5p m5p VSS 0.5f
+cw_m5n m5n VSS 0.5f
+* slave: sb = not m while TAP1 is high; its rise through t1b starts EN's fall on a stop
+XMl1p l1p t1b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clock side of the stop path: 2x min, as its partner
+XMl2p sb m l1p VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ data side of the stop path
+XMl2n sb m l1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: data side
+XMl1n l1n t1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: clock side
+XMl3n hold sb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: the slave's forward inverter
+XMl3p hold sb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ min
+XMl4p l4p t1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak: feedback, on while TAP1 is low
+XMl5p sb hold l4p VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
+XMl5n sb hold l4n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
+XMl4n l4n t1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, weak
+cw_sb sb VSS 1f
+cw_hold hold VSS 0.5f
+cw_l1p l1p VSS 0.5f
+cw_l1n l1n VSS 0.5f
+cw_l4p l4p VSS 0.5f
+cw_l4n l4n VSS 0.5f
+* EN = not(enbi and (sb or injl)), an OAI21 into the ring's NAND3
+XMo1n EN enbi o1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two high, so 2x: falls into the NAND3 EN gate (~8 fF) as one 1 um nfet would
+XMo2n o1 injl VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the fall with injection on, as XMo1n
+XMo3n o1 sb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the fall on a stop with injection off, as XMo1n
+XMo1p EN enbi VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ EN's rise: one device, 2x the nfet pair's 1 um
+XMo2p o2p injl VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ holds EN high until the stop edge: static, so small
+XMo3p EN sb o2p VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as XMo2p
+cw_o1 o1 VSS 1f
+cw_o2p o2p VSS 0.5f
+* SCLK: sc0 = nor(gn, dsb), dsb = nand(detl, injl), then eight inverters and the trim cap
+* SCLK starts from the pulse itself. INJN through a replica of stage 5 would sample twice stage 5's delay
+* too late (notes/detector-sclk-replica.md). Each delay device is six fingers of minimum width, because
+* minimum devices matched too poorly and single wide ones slowed less at ss than the ring
+* (notes/detector-mismatch.md).
 XMq1n dsb detl q1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: a static level
 XMq2n q1 injl VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min
 XMq1p dsb detl VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min
@@ -156,46 +220,102 @@ cw_dsb dsb VSS 1f
 cw_q1 q1 VSS 0.5f
 XMs1n sc0 gn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: resets the clock at the pulse's end
 XMs2n sc0 dsb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: holds SCLK low with the detector off
-XMs1p s1p dsb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static
-XMs2p sc0 gn s1p VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the sampling edge starts here
+XMs1p s1p dsb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static, as wide as its partner
+XMs2p sc0 gn s1p VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the sampling edge starts here: drives the six-finger stage
 cw_s1p s1p VSS 0.5f
 cw_sc0 sc0 VSS 1f
-XMs3na sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ with the trim cap, sets the sampling instant; 3 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
-XMs3nb sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 3
-XMs3nc sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 3
+XMs3na sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ with the trim cap, sets the sampling instant; 6 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
+XMs3nb sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
+XMs3nc sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
+XMs3nd sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
+XMs3ne sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
+XMs3nf sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
 XMs3pa sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMs3pb sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 3
-XMs3pc sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 3
+XMs3pb sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
+XMs3pc sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
+XMs3pd sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
+XMs3pe sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
+XMs3pf sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
 cw_sc1 sc1 VSS 1f
-XCt sc1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.775 l=5.33  $ the trim: about 18.9 fF puts the threshold at 27 to 30 ps at tt
-XMdl0na sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 3 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
-XMdl0nb sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 3
-XMdl0nc sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 3
+XCt sc1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.37 l=8.22  $ the trim, about 1.5 ps/fF: 22.5 fF puts the threshold at 27 to 30 ps at tt
+XMdl0na sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 6 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
+XMdl0nb sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
+XMdl0nc sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
+XMdl0nd sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
+XMdl0ne sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
+XMdl0nf sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
 XMdl0pa sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMdl0pb sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 3
-XMdl0pc sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 3
+XMdl0pb sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
+XMdl0pc sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
+XMdl0pd sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
+XMdl0pe sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
+XMdl0pf sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
 XMdl1na sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage
-XMdl1nb sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 3
-XMdl1nc sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 3
+XMdl1nb sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
+XMdl1nc sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
+XMdl1nd sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
+XMdl1ne sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
+XMdl1nf sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
 XMdl1pa sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMdl1pb sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 3
-XMdl1pc sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 3
+XMdl1pb sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
+XMdl1pc sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
+XMdl1pd sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
+XMdl1pe sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
+XMdl1pf sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
 cw_sd0 sd0 VSS 1f
 cw_sd1 sd1 VSS 1f
-XMdl2na sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 3 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
-XMdl2nb sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 3
-XMdl2nc sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 3
+XMdl2na sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 6 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
+XMdl2nb sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
+XMdl2nc sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
+XMdl2nd sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
+XMdl2ne sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
+XMdl2nf sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
 XMdl2pa sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMdl2pb sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 3
-XMdl2pc sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 3
+XMdl2pb sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
+XMdl2pc sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
+XMdl2pd sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
+XMdl2pe sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
+XMdl2pf sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
 XMdl3na sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage
-XMdl3nb sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 3
-XMdl3nc sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 3
+XMdl3nb sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
+XMdl3nc sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
+XMdl3nd sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
+XMdl3ne sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
+XMdl3nf sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
 XMdl3pa sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMdl3pb sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 3
-XMdl3pc sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 3
+XMdl3pb sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
+XMdl3pc sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
+XMdl3pd sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
+XMdl3pe sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
+XMdl3pf sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
 cw_sd2 sd2 VSS 1f
 cw_sd3 sd3 VSS 1f
-XMs4n SCLK sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the bbpd's tail and precharge gates
-XMs4p SCLK sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x the nfet: the sampling edge
+XMdl4na sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 6 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
+XMdl4nb sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
+XMdl4nc sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
+XMdl4nd sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
+XMdl4ne sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
+XMdl4nf sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
+XMdl4pa sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMdl4pb sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
+XMdl4pc sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
+XMdl4pd sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
+XMdl4pe sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
+XMdl4pf sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
+XMdl5na sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage
+XMdl5nb sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
+XMdl5nc sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
+XMdl5nd sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
+XMdl5ne sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
+XMdl5nf sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
+XMdl5pa sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMdl5pb sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
+XMdl5pc sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
+XMdl5pd sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
+XMdl5pe sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
+XMdl5pf sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
+cw_sd4 sd4 VSS 1f
+cw_sd5 sd5 VSS 1f
+XMs4n SCLK sd5 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the bbpd's tail and precharge gates
+XMs4p SCLK sd5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x the nfet: the sampling edge
 .ends posring_pulsegen

@@ -1,68 +1,176 @@
 `timescale 1ns / 1ps
-// posring_ctrl: posring's logic, for now the part that acts in the loop.
-//
-// What it holds now: a reset synchroniser, the start-up sequencer in preset mode, the capture
-// of the detector's decision, the drift-tracking loop (posring_track), the warm lock detector
-// (posring_lockdet) and the band/fine encoder (posring_enc) with registered control lines.
-// Band search, fine search, standby, the reference monitor and the APB3 registers come in the
-// next issue; the sequencer's IDLE state is where the band search will start, and clk_pre (the
-// prescaler's fout/8) is kept as an input for its counters.
-//
-// Reset: rst_n clears every flop at once (asynchronous, active low); its release passes two
-// clk_ref flops, so the logic leaves reset on the second rising edge after rst_n rises. From
-// reset every output is 0: ctrl = 0 (band 0, fine 0), ring, injection, detector and divider
-// stopped (div_rstn = 0), LOCK low.
-//
-// Preset mode (preset = 1), counted in rising edges of clk_ref from the first one out of reset:
-//   edge 0    IDLE -> LOADED   band <= preset_band (16 at most), acc <= preset fine
-//                              (posring_track), ctrl <= the codes: they load at once
-//   edge 1.5  (LOADED -> DIVON at edge 1) div_rstn rises on the falling edge after edge 1
-//   edge 2.5  (DIVON -> START1 at edge 2) run, inj_en, det_en rise together on the falling edge
-//             after edge 2; the pulse generator's latch lets the ring start at the next
-//             injection pulse (edge 3)
-//   edge 3    START1 -> START2 the decision of edge 3 comes from the ring's start: not counted
-//   edge 4    START2 -> TRACK  tracking on: the decisions of edge 4 on are counted
-//   edge 5 on                  each edge applies the decision made just after the edge before
-// With preset = 0 the logic waits in IDLE with everything stopped (the band search's place).
-//
-// The decision: LATE changes just after each rising edge of clk_ref (the detector decides at
-// the injection); it is captured on the falling edge, and the tracking loop and the lock
-// detector use it at the next rising edge.
-//
-// The control lines ctrl[23:0] are flops loaded from the encoder of the next band and fine word,
-// so they change once, just after a rising edge, with no glitch from the encoder's logic; the
-// loop's delay stays two reference periods (a decision made at edge n moves the codes at edge
-// n+1, and the decision of edge n+2 sees them).
 module posring_ctrl (
-    input  logic        clk_ref,      // REFB, 25 MHz
-    input  logic        clk_pre,      // posring_div8.Q, fout/8 (for the next issue's counters)
-    input  logic        rst_n,        // asynchronous, active low
-    input  logic        late,         // posring_bbpd.LATE
-    input  logic        preset,       // 1: start from preset codes (the loop bench)
-    input  logic [4:0]  preset_band,  // preset band, 0..16
-    input  logic [7:0]  preset_fine,  // preset fine word
-    input  logic [2:0]  shift_k,      // tracking loop shift, k = 4 + shift_k (at most 7)
-    output logic [23:0] ctrl,         // C0..C23
-    output logic        inj_en,       // posring_pulsegen.INJ_EN
-    output logic        det_en,       // posring_pulsegen.DET_EN
-    output logic        run,          // posring_pulsegen.RUN
-    output logic        div_rstn,     // posring_div8.RSTN
-    output logic        lock,         // LOCK
-    output logic [4:0]  band,         // band in force (observation)
-    output logic [7:0]  fine          // fine word in force (observation)
+    input  logic        clk_ref,      // REFB, never gated here
+    input  logic        clk_pre,      // div8 output, fout/8
+    input  logic        rst_n,
+    input  logic        late,
+    input  logic        standby,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+    output logic [23:0] ctrl,
+    output logic        inj_en,
+    output logic        det_en,
+    output logic        run,
+    output logic        div_rstn,
+    output logic        lock,
+    output logic        cal_fail,
+    output logic        ref_lost,
+    output logic [4:0]  band,
+    output logic [7:0]  fine
 );
 
-  // ---- reset synchroniser: asynchronous assertion, release on clk_ref ----
+  localparam logic [7:0] A_CTRL     = 8'h00;
+  localparam logic [7:0] A_N        = 8'h04;
+  localparam logic [7:0] A_TRACK    = 8'h08;
+  localparam logic [7:0] A_LOCKWIN  = 8'h0c;
+  localparam logic [7:0] A_OVERRIDE = 8'h10;
+  localparam logic [7:0] A_STATUS   = 8'h14;
+  localparam logic [7:0] A_COUNT    = 8'h18;
+  localparam logic [7:0] A_HOP      = 8'h1c;
+
+  // reset release on clk_ref
   logic [1:0] rst_sync;
   logic       rst_s_n;
 
+  logic       ready;
+
+  // ready copies the last stage so that pready is not the reset net itself
   always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n) rst_sync <= 2'b00;
-    else        rst_sync <= {rst_sync[0], 1'b1};
+    if (!rst_n) begin
+      rst_sync <= 2'b00;
+      ready    <= 1'b0;
+    end else begin
+      rst_sync <= {rst_sync[0], 1'b1};
+      ready    <= rst_sync[0];
+    end
   end
   assign rst_s_n = rst_sync[1];
 
-  // ---- the decision, captured on the falling edge ----
+  // registers
+  logic       run_bit, sd_bit, freeze_bit, preset_bit;
+  logic [4:0] n_reg, override_band;
+  logic [7:0] override_fine, margin;
+  logic [2:0] shift_k, relock_exp;
+  logic       n_err, lost_flag, n_pending;
+  logic       wr, rd, n_legal, addr_known;
+
+  logic       napping, lost_s;
+  logic [4:0] seq_state;
+  logic [1:0] cal_stage;
+  logic       lock_q, searching, cal_fail_q;
+  logic [15:0] last_count;
+  logic       up_valid, down_valid;
+  logic [7:0] up_code, down_code;
+  logic [3:0] status_state;
+
+  assign wr         = psel && penable && pwrite && pready;
+  assign rd         = psel && !pwrite;
+  assign n_legal    = (pwdata[31:5] == '0) && (pwdata[4:0] >= 5'd12) && (pwdata[4:0] <= 5'd24);
+  assign addr_known = (paddr[7:5] == 3'd0) && (paddr[1:0] == 2'd0);
+  // wait states until the reset has been released on clk_ref
+  assign pready     = ready;
+  assign pslverr    = psel && penable && pready &&
+                      (!addr_known || (pwrite && paddr == A_N && !n_legal));
+
+  always_ff @(posedge clk_ref or negedge rst_s_n) begin
+    if (!rst_s_n) begin
+      run_bit       <= 1'b0;
+      sd_bit        <= 1'b1;
+      freeze_bit    <= 1'b0;
+      n_reg         <= 5'd24;
+      shift_k       <= 3'd0;
+      relock_exp    <= 3'd1;
+      margin        <= 8'd4;
+      override_band <= 5'd0;
+      override_fine <= 8'd0;
+      preset_bit    <= 1'b0;
+      n_err         <= 1'b0;
+      lost_flag     <= 1'b0;
+      n_pending     <= 1'b0;
+    end else begin
+      // the sequencer takes a write of N at its next clock edge, after a nap at the latest
+      if (!napping) n_pending <= 1'b0;
+      if (lost_s) lost_flag <= 1'b1;
+      if (wr) begin
+        case (paddr)
+          A_CTRL: begin
+            run_bit    <= pwdata[0];
+            sd_bit     <= pwdata[1];
+            freeze_bit <= pwdata[2];
+          end
+          A_N: begin
+            if (n_legal) begin
+              n_reg     <= pwdata[4:0];
+              n_pending <= 1'b1;
+            end else begin
+              n_err <= 1'b1;
+            end
+          end
+          A_TRACK: begin
+            shift_k    <= pwdata[2:0];
+            relock_exp <= pwdata[6:4];
+          end
+          A_LOCKWIN: margin <= pwdata[7:0];
+          A_OVERRIDE: begin
+            override_band <= pwdata[4:0];
+            override_fine <= pwdata[15:8];
+            preset_bit    <= pwdata[16];
+          end
+          A_STATUS: begin
+            if (pwdata[6]) lost_flag <= lost_s;
+            if (pwdata[7]) n_err <= 1'b0;
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  always_comb begin
+    prdata = '0;
+    if (rd) begin
+      case (paddr)
+        A_CTRL:     prdata = {29'd0, freeze_bit, sd_bit, run_bit};
+        A_N:        prdata = {27'd0, n_reg};
+        A_TRACK:    prdata = {25'd0, relock_exp, 1'b0, shift_k};
+        A_LOCKWIN:  prdata = {24'd0, margin};
+        A_OVERRIDE: prdata = {15'd0, preset_bit, override_fine, 3'd0, override_band};
+        A_STATUS:   prdata = {8'd0, fine, 3'd0, band, n_err, lost_flag, cal_fail, lock, status_state};
+        A_COUNT:    prdata = {16'd0, last_count};
+        A_HOP:      prdata = {7'd0, down_valid, down_code, 7'd0, up_valid, up_code};
+        default:    prdata = '0;
+      endcase
+    end
+  end
+
+  // standby and the clock gate
+  logic stop_run, stop_all, clock_on, hold, wake, gclk;
+
+  posring_standby u_standby (
+      .clk      (clk_ref),
+      .rst_n    (rst_s_n),
+      .standby  (standby),
+      .stop_run (stop_run),
+      .stop_all (stop_all),
+      .clock_on (clock_on),
+      .hold     (hold),
+      .wake     (wake),
+      .napping  (napping)
+  );
+
+  posring_cg u_cg (
+      .clk  (clk_ref),
+      .en   (clock_on),
+      .gclk (gclk)
+  );
+
+  // decision, captured on the falling edge
   logic late_q;
 
   always_ff @(negedge clk_ref or negedge rst_s_n) begin
@@ -70,123 +178,248 @@ module posring_ctrl (
     else          late_q <= late;
   end
 
-  // ---- sequencer ----
-  typedef enum logic [2:0] {
-    S_IDLE   = 3'd0,   // after reset; the band search will start here
-    S_LOADED = 3'd1,   // codes loaded, divider still in reset
-    S_DIVON  = 3'd2,   // divider released
-    S_START1 = 3'd3,   // ring, injection and detector on; ring starts at the next injection
-    S_START2 = 3'd4,   // first decision of the running ring
-    S_TRACK  = 3'd5    // tracking and lock detection
-  } state_t;
-
-  state_t state_q, state_d;
-  logic   load;
-
-  always_comb begin
-    state_d = state_q;
-    load    = 1'b0;
-    case (state_q)
-      S_IDLE:   if (preset) begin state_d = S_LOADED; load = 1'b1; end
-      S_LOADED: state_d = S_DIVON;
-      S_DIVON:  state_d = S_START1;
-      S_START1: state_d = S_START2;
-      S_START2: state_d = S_TRACK;
-      S_TRACK:  state_d = S_TRACK;
-      default:  state_d = S_IDLE;
-    endcase
-  end
-
-  // The enables and div_rstn are decoded from the next state on the rising edge and launched to
-  // the analog blocks on the falling edge, half a reference period from any injection pulse:
-  // RUN then never changes while the pulse generator's latch is open, and INJ_EN never cuts or
-  // starts a pulse, whatever the delay of the logic's output cells.
-  logic div_on_d, ring_on_d, track_d, track_q, div_on_q, ring_on_q;
-  assign div_on_d  = (state_d == S_DIVON) || (state_d == S_START1) || (state_d == S_START2) ||
-                     (state_d == S_TRACK);
-  assign ring_on_d = (state_d == S_START1) || (state_d == S_START2) || (state_d == S_TRACK);
-  assign track_d   = (state_d == S_TRACK);
+  // reference monitor crossing: a 2-bit Gray count on each edge of clk_ref
+  logic [1:0] gray_rise, gray_fall;
+  logic       lost_pre;
+  logic [1:0] lost_sync;
 
   always_ff @(posedge clk_ref or negedge rst_s_n) begin
     if (!rst_s_n) begin
-      state_q   <= S_IDLE;
-      div_on_q  <= 1'b0;
-      ring_on_q <= 1'b0;
-      track_q   <= 1'b0;
+      gray_rise <= '0;
+      lost_sync <= '0;
     end else begin
-      state_q   <= state_d;
-      div_on_q  <= div_on_d;
-      ring_on_q <= ring_on_d;
-      track_q   <= track_d;
+      gray_rise <= {gray_rise[0], ~gray_rise[1]};
+      lost_sync <= {lost_sync[0], lost_pre};
     end
   end
 
   always_ff @(negedge clk_ref or negedge rst_s_n) begin
-    if (!rst_s_n) begin
-      div_rstn <= 1'b0;
-      run      <= 1'b0;
-      inj_en   <= 1'b0;
-      det_en   <= 1'b0;
-    end else begin
-      div_rstn <= div_on_q;
-      run      <= ring_on_q;
-      inj_en   <= ring_on_q;
-      det_en   <= ring_on_q;
-    end
+    if (!rst_s_n) gray_fall <= '0;
+    else          gray_fall <= {gray_fall[0], ~gray_fall[1]};
   end
 
-  // ---- band register ----
-  logic [4:0] band_d;
-  assign band_d = load ? ((preset_band > 5'd16) ? 5'd16 : preset_band) : band;
+  assign lost_s = lost_sync[1];
 
-  always_ff @(posedge clk_ref or negedge rst_s_n) begin
-    if (!rst_s_n) band <= 5'd0;
-    else          band <= band_d;
+  // clk_pre reset: asserted with the divider's reset, released on clk_pre
+  logic       pre_arm_n, pre_rst_n;
+  logic [1:0] pre_sync;
+
+  assign pre_arm_n = rst_s_n & div_rstn;
+
+  always_ff @(posedge clk_pre or negedge pre_arm_n) begin
+    if (!pre_arm_n) pre_sync <= 2'b00;
+    else            pre_sync <= {pre_sync[0], 1'b1};
   end
+  assign pre_rst_n = pre_sync[1];
 
-  // ---- encoder of the next codes, its rail, and the tracking loop ----
-  logic [7:0]  fine_d, fine_max_d;
-  logic [23:0] ctrl_d;
-  logic        rail;
+  posring_refmon u_refmon (
+      .clk_pre    (clk_pre),
+      .pre_rst_n  (pre_rst_n),
+      .ref_gray   ({gray_fall, gray_rise}),
+      .n          (n_reg),
+      .lost       (lost_pre)
+  );
 
-  posring_enc u_enc (
-      .band     (band_d),
-      .fine     (fine_d),
-      .ctrl     (ctrl_d),
-      .fine_max (fine_max_d)
+  // sequencer, calibration, tracking, lock
+  logic       cal_start, cal_abort, lock_count, cal_done, fail_fast, fail_slow;
+  logic [4:0] cal_band, seq_band, band_d, code_band;
+  logic [7:0] cal_fine, load_fine, fine_d, fine_q, code_fine, fine_hi, fine_max;
+  logic       lock_done, lock_ok;
+  logic       load, load_half, load_search, relock, step, rail_lo, rail_hi;
+  logic       lock_clear, count_used, decide, warm_arm, warm_ok, fall, captured;
+  logic       use_cal, div_req, run_req, inj_req, det_req;
+  logic [6:0] frac_d;
+  logic       fine_ok;
+
+  posring_seq u_seq (
+      .clk           (gclk),
+      .rst_n         (rst_s_n),
+      .run_bit       (run_bit),
+      .preset        (preset_bit),
+      .freeze        (freeze_bit),
+      .override_band (override_band),
+      .override_fine (override_fine),
+      .n_write       (n_pending),
+      .lost          (lost_s),
+      .hold          (hold),
+      .wake          (wake),
+      .cal_start     (cal_start),
+      .cal_abort     (cal_abort),
+      .lock_count    (lock_count),
+      .cal_done      (cal_done),
+      .cal_fail_fast (fail_fast),
+      .cal_fail_slow (fail_slow),
+      .cal_band      (cal_band),
+      .cal_fine      (cal_fine),
+      .up_valid      (up_valid),
+      .up_code       (up_code),
+      .down_valid    (down_valid),
+      .down_code     (down_code),
+      .lock_done     (lock_done),
+      .lock_ok       (lock_ok),
+      .load          (load),
+      .load_fine     (load_fine),
+      .load_half     (load_half),
+      .load_search   (load_search),
+      .relock        (relock),
+      .step          (step),
+      .rail_lo       (rail_lo),
+      .rail_hi       (rail_hi),
+      .lock_clear    (lock_clear),
+      .count_used    (count_used),
+      .decide        (decide),
+      .warm_arm      (warm_arm),
+      .warm_ok       (warm_ok),
+      .fall          (fall),
+      .lock          (lock_q),
+      .captured      (captured),
+      .use_cal       (use_cal),
+      .band_d        (band_d),
+      .band          (seq_band),
+      .div_req       (div_req),
+      .run_req       (run_req),
+      .inj_req       (inj_req),
+      .det_req       (det_req),
+      .cal_fail      (cal_fail_q),
+      .state         (seq_state)
+  );
+
+  posring_bandcal u_bandcal (
+      .clk        (gclk),
+      .rst_n      (rst_s_n),
+      .clk_pre    (clk_pre),
+      .pre_rst_n  (pre_rst_n),
+      .n          (n_reg),
+      .start      (cal_start),
+      .abort      (cal_abort),
+      .fine_max   (fine_max),
+      .lock_count (lock_count),
+      .done       (cal_done),
+      .fail_fast  (fail_fast),
+      .fail_slow  (fail_slow),
+      .band       (cal_band),
+      .fine       (cal_fine),
+      .up_valid   (up_valid),
+      .up_code    (up_code),
+      .down_valid (down_valid),
+      .down_code  (down_code),
+      .lock_done  (lock_done),
+      .lock_ok    (lock_ok),
+      .last_count (last_count),
+      .stage      (cal_stage)
   );
 
   posring_track u_track (
-      .clk       (clk_ref),
-      .rst_n     (rst_s_n),
-      .load      (load),
-      .fine_load (preset_fine),
-      .step      (track_q),
-      .late      (late_q),
-      .shift_k   (shift_k),
-      .fine_max  (fine_max_d),
-      .fine_d    (fine_d),
-      .fine_q    (fine),
-      .rail      (rail)
+      .clk         (gclk),
+      .rst_n       (rst_s_n),
+      .load        (load),
+      .load_fine   (load_fine),
+      .load_half   (load_half),
+      .load_search (load_search),
+      .relock      (relock),
+      .relock_exp  (relock_exp),
+      .step        (step),
+      .late        (late_q),
+      .shift_k     (shift_k),
+      .fine_max    (fine_max),
+      .fine_d      (fine_d),
+      .frac_d      (frac_d),
+      .fine_q      (fine_q),
+      .rail_lo     (rail_lo),
+      .rail_hi     (rail_hi),
+      .searching   (searching)
   );
 
-  always_ff @(posedge clk_ref or negedge rst_s_n) begin
-    if (!rst_s_n) ctrl <= 24'd0;
-    else          ctrl <= ctrl_d;
+  assign fine_ok = (fine_q >= margin) && ({1'b0, fine_q} + {1'b0, margin} <= {1'b0, fine_max});
+
+  posring_lockdet u_lockdet (
+      .clk         (gclk),
+      .rst_n       (rst_s_n),
+      .clear       (lock_clear),
+      .decide      (decide),
+      .late        (late_q),
+      .count_start (lock_done),
+      .count_end   (count_used),
+      .count_ok    (lock_ok),
+      .fine_ok     (fine_ok),
+      .warm_arm    (warm_arm),
+      .warm_ok     (warm_ok),
+      .fall        (fall),
+      .lock        (lock_q),
+      .captured    (captured)
+  );
+
+  // codes: the calibration's while it runs, else the next band and fine word
+  logic [23:0] word_lo, word_hi;
+  logic [7:0]  fine_max_hi;
+
+  assign code_band = use_cal ? cal_band : band_d;
+  assign code_fine = use_cal ? cal_fine : fine_d;
+  assign fine_hi   = (code_fine >= fine_max_hi) ? fine_max_hi : code_fine + 8'd1;
+
+  posring_enc u_enc_lo (
+      .band     (code_band),
+      .fine     (code_fine),
+      .ctrl     (word_lo),
+      .fine_max (fine_max)
+  );
+
+  posring_enc u_enc_hi (
+      .band     (code_band),
+      .fine     (fine_hi),
+      .ctrl     (word_hi),
+      .fine_max (fine_max_hi)
+  );
+
+  // the fraction means nothing while a search steps by more than one unit, so the lines then
+  // carry w alone
+  posring_lines u_lines (
+      .clk       (gclk),
+      .rst_n     (rst_s_n),
+      .word_lo   (word_lo),
+      .word_hi   (word_hi),
+      .frac      ((sd_bit && !use_cal && !searching) ? frac_d : 7'd0),
+      .clk_pre   (clk_pre),
+      .pre_rst_n (pre_rst_n),
+      .freeze    (lost_pre),
+      .ctrl      (ctrl)
+  );
+
+  // enables launched on the falling edge, half a period from any injection pulse
+  logic run_q, inj_q, det_q;
+
+  always_ff @(negedge clk_ref or negedge rst_s_n) begin
+    if (!rst_s_n) begin
+      div_rstn <= 1'b0;
+      run_q    <= 1'b0;
+      inj_q    <= 1'b0;
+      det_q    <= 1'b0;
+    end else begin
+      div_rstn <= div_req && !stop_all;
+      run_q    <= run_req && !stop_run;
+      inj_q    <= inj_req && !stop_all;
+      det_q    <= det_req && !stop_all;
+    end
   end
 
-  // ---- lock ----
-  posring_lockdet u_lockdet (
-      .clk   (clk_ref),
-      .rst_n (rst_s_n),
-      .en    (track_q),
-      .late  (late_q),
-      .rail  (rail),
-      .lock  (lock)
-  );
+  // a lost reference stops injection and detection without waiting for clk_ref
+  assign run      = run_q;
+  assign inj_en   = inj_q && !lost_pre;
+  assign det_en   = det_q && !lost_pre;
+  assign lock     = lock_q && !lost_pre && !n_pending;
+  assign cal_fail = cal_fail_q;
+  assign ref_lost = lost_flag;
+  assign band     = use_cal ? cal_band : seq_band;
+  assign fine     = use_cal ? cal_fine : fine_q;
 
-  // clk_pre has no load yet: the band search's counters come in the next issue.
-  logic unused_clk_pre;
-  assign unused_clk_pre = clk_pre;
+  always_comb begin
+    if (napping)                       status_state = 4'd6;
+    else if (seq_state == 5'd17)       status_state = 4'd7;
+    else if (seq_state == 5'd4)        status_state = {2'b00, cal_stage};
+    else if (seq_state == 5'd7)        status_state = lock_q ? 4'd5 : (searching ? 4'd10 : 4'd4);
+    else if (seq_state == 5'd0)        status_state = 4'd0;
+    else if (seq_state >= 5'd14)       status_state = 4'd9;
+    else                               status_state = 4'd8;
+  end
 
 endmodule

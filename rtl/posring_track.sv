@@ -1,73 +1,145 @@
 `timescale 1ns / 1ps
-// posring_track: the drift-tracking loop.
-//
-// An accumulator acc holds the fine word with k fraction bits: fine = acc >> k, k = 4 + shift_k
-// (4..7; shift_k above 3 is taken as 3, k = 7). Each reference period with step high, the
-// detector's decision adds +1 (late = 1: the ring's edge came late, make it faster) or -1
-// (early). The bandwidth is about 9.5 MHz / 2^k (architecture, "How it locks").
-//
-// acc saturates so that the fine word stays within 0..fine_max, the band's rail:
-//   top = (fine_max << k) + 2^k - 1;  late at acc >= top leaves top;  early at acc = 0 leaves 0.
-// A load sets acc = (fine_load << k) + 2^(k-1), the middle of the preset code's LSB, with
-// fine_load taken as fine_max where it is above it. The fine word is also clamped to fine_max,
-// so that a later band or k cannot lift it above the rail.
-//
-// fine_d is the fine word from the next rising edge on, fine_q the one in force; the top
-// registers its control lines from fine_d so that they change once, just after the edge.
-// `late` comes from the top's falling-edge capture; this block updates on the rising edge.
-// Reset (asynchronous, active low) clears acc: fine word 0.
 module posring_track (
-    input  logic       clk,         // clk_ref (rising edge)
-    input  logic       rst_n,       // asynchronous, active low
-    input  logic       load,        // load acc from fine_load at this edge
-    input  logic [7:0] fine_load,   // preset fine word
-    input  logic       step,        // count this period's decision
-    input  logic       late,        // this period's decision, 1 = late
-    input  logic [2:0] shift_k,     // k = 4 + shift_k, at most 7
-    input  logic [7:0] fine_max,    // rail of the band in force from this edge
-    output logic [7:0] fine_d,      // fine word from the next edge
-    output logic [7:0] fine_q,      // fine word in force
-    output logic       rail         // fine_q at 0 or at fine_max
+    input  logic       clk,           // clk_ref (gated)
+    input  logic       rst_n,
+    input  logic       load,
+    input  logic [7:0] load_fine,
+    input  logic       load_half,     // fraction at half an LSB, else 0
+    input  logic       load_search,   // a hop: search from the landing code
+    input  logic       relock,        // start the relock search
+    input  logic [2:0] relock_exp,    // its first step, 2^relock_exp LSB
+    input  logic       step,          // this period's decision counts
+    input  logic       late,
+    input  logic [2:0] shift_k,
+    input  logic [7:0] fine_max,
+    output logic [7:0] fine_d,
+    output logic [6:0] frac_d,
+    output logic [7:0] fine_q,
+    output logic       rail_lo,
+    output logic       rail_hi,
+    output logic       searching
 );
 
-  localparam int KMAX = 7;
-  localparam int AW = 8 + KMAX;     // acc width: 8 integer bits, up to 7 fraction bits
+  localparam int AW = 15;             // 8 integer bits, up to 7 fraction bits
 
-  logic [AW-1:0] acc_q, acc_d;
-  logic [2:0]    k;                 // k - 4, 0..3
-  logic [AW-1:0] one_lsb;           // 2^k
-  logic [AW-1:0] top;               // largest acc whose fine word is fine_max
-  logic [7:0]    load_fine;
-  logic [AW-1:0] shifted;
+  logic [AW-1:0] acc_q, acc_d, top, unit_mask, load_acc;
+  logic [AW:0]   up;
+  logic [3:0]    k, step_exp_q, step_exp_d, exp_max;
+  logic [7:0]    load_clamped;
+  logic [AW-1:0] delta, shifted;
+  logic [4:0]    run_q, run_d;
+  logic          last_q, have_last_q, odd_q, relock_q, skip_q, armed_q;
+  logic          take, same;
+  logic          last_d, have_last_d, odd_d, relock_d, skip_d, armed_d;
 
-  assign k       = (shift_k > 3'd3) ? 3'd3 : shift_k;
-  assign one_lsb = AW'(1) << (4 + k);
-  assign top     = ((AW'(fine_max) << (4 + k)) | (one_lsb - AW'(1)));
-  assign load_fine = (fine_load > fine_max) ? fine_max : fine_load;
+  assign k         = 4'd4 + ((shift_k > 3'd3) ? 4'd3 : {1'b0, shift_k});
+  assign exp_max   = k + 4'd3;
+  assign unit_mask = (AW'(1) << k) - AW'(1);
+  assign top       = (AW'(fine_max) << k) | unit_mask;
+  assign load_clamped = (load_fine > fine_max) ? fine_max : load_fine;
+  assign load_acc  = (AW'(load_clamped) << k) | (load_half ? (AW'(1) << (k - 4'd1)) : AW'(0));
+
+  // relock decides every second period while its step is above one unit
+  assign take = step && !(relock_q && skip_q);
+  assign same = have_last_q && (late == last_q);
 
   always_comb begin
-    acc_d = acc_q;
-    if (load)
-      acc_d = (AW'(load_fine) << (4 + k)) | (one_lsb >> 1);
-    else if (step && late)
-      acc_d = (acc_q >= top) ? top : acc_q + AW'(1);
-    else if (step)
-      acc_d = (acc_q == '0) ? '0 : acc_q - AW'(1);
+    acc_d       = acc_q;
+    step_exp_d  = step_exp_q;
+    run_d       = run_q;
+    last_d      = last_q;
+    have_last_d = have_last_q;
+    odd_d       = odd_q;
+    relock_d    = relock_q;
+    armed_d     = armed_q;
+    skip_d      = step ? ~skip_q : skip_q;
+    delta       = '0;
+    up          = '0;
+
+    if (load) begin
+      acc_d       = load_acc;
+      step_exp_d  = '0;
+      relock_d    = 1'b0;
+      skip_d      = 1'b0;
+      odd_d       = 1'b1;
+      // a hop lands on the slow side: the next late decision already counts as a long run
+      run_d       = load_search ? 5'd8 : 5'd0;
+      last_d      = 1'b1;
+      have_last_d = load_search;
+      armed_d     = 1'b1;
+    end else if (relock) begin
+      step_exp_d  = ({1'b0, relock_exp} + k > exp_max) ? exp_max : {1'b0, relock_exp} + k;
+      relock_d    = 1'b1;
+      skip_d      = 1'b0;
+      run_d       = '0;
+      have_last_d = 1'b0;
+      odd_d       = 1'b1;
+      armed_d     = 1'b1;
+    end else if (take) begin
+      run_d = same ? ((run_q == 5'd31) ? run_q : run_q + 5'd1) : 5'd1;
+
+      // halve at each turn of sign, double every second decision of a run longer than 8. The search
+      // is armed by a load (start, hop) or a relock and disarmed at the turn that brings it back to
+      // one unit: in steady tracking the ring's coarse words hold e on one side for more than eight
+      // periods, and a search there overshoots by words and never settles.
+      if (have_last_q && !same) begin
+        step_exp_d = (step_exp_q == '0) ? '0 : step_exp_q - 4'd1;
+        odd_d      = 1'b1;
+        if (step_exp_d == '0) armed_d = 1'b0;
+      end else if (run_d > 5'd8 && armed_q) begin
+        if (odd_q && step_exp_q < exp_max) step_exp_d = step_exp_q + 4'd1;
+        odd_d = ~odd_q;
+      end
+      if (step_exp_d == '0) relock_d = 1'b0;
+
+      delta = AW'(1) << step_exp_d;
+      if (late) begin
+        up    = {1'b0, acc_q} + {1'b0, delta};
+        acc_d = (up > {1'b0, top}) ? top : up[AW-1:0];
+      end else begin
+        acc_d = (acc_q < delta) ? '0 : acc_q - delta;
+      end
+      last_d      = late;
+      have_last_d = 1'b1;
+    end
+    if (acc_d > top) acc_d = top;
   end
 
-  assign shifted = acc_d >> (4 + k);
+  assign shifted = acc_d >> k;
   assign fine_d  = (shifted > AW'(fine_max)) ? fine_max : shifted[7:0];
+  assign frac_d  = 7'((acc_d & unit_mask) << (4'd7 - k));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc_q  <= '0;
-      fine_q <= '0;
+      acc_q       <= '0;
+      fine_q      <= '0;
+      step_exp_q  <= '0;
+      run_q       <= '0;
+      last_q      <= 1'b0;
+      have_last_q <= 1'b0;
+      odd_q       <= 1'b1;
+      relock_q    <= 1'b0;
+      skip_q      <= 1'b0;
+      armed_q     <= 1'b0;
+      rail_lo     <= 1'b1;
+      rail_hi     <= 1'b0;
     end else begin
-      acc_q  <= acc_d;
-      fine_q <= fine_d;
+      acc_q       <= acc_d;
+      fine_q      <= fine_d;
+      step_exp_q  <= step_exp_d;
+      run_q       <= run_d;
+      last_q      <= last_d;
+      have_last_q <= have_last_d;
+      odd_q       <= odd_d;
+      relock_q    <= relock_d;
+      skip_q      <= skip_d;
+      armed_q     <= armed_d;
+      // the rails of the band in force from this edge
+      rail_lo     <= (fine_d == 8'd0);
+      rail_hi     <= (fine_d >= fine_max);
     end
   end
 
-  assign rail = (fine_q == 8'd0) || (fine_q >= fine_max);
+  assign searching = relock_q || (step_exp_q != '0);
 
 endmodule

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import posring_enc as enc  # noqa: E402
 
-PRESETS = {"ss": (13, 83), "ff": (6, 146), "tt": (9, 122)}   # as benches/presets.sp
+PRESETS = {"ss": (13, 82), "ff": (6, 145), "tt": (9, 121)}   # as benches/presets.sp
 
 
 def main():

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# posring's own tests (the part of `make test` before sign-off): the logic's lint, synthesis and
-# self-checking benches (tests/rtl/run.sh), and the co-simulated logic inside ngspice
-# (tests/rtl/cosim_check.py). Prints "tests: N passed, M failed" and fails on any failure.
+# posring's own tests, the part of `make test` before sign-off. Prints "tests: N passed, M failed".
 set -u
 cd "$(dirname "$0")/.."
 passed=0
@@ -14,5 +12,7 @@ run() {  # name, command...
 mkdir -p build/tests
 run rtl sh tests/rtl/run.sh
 run cosim_check python3 tests/rtl/cosim_check.py
+run bench_measures python3 -m unittest discover -s tests/bench
+run model_tests python3 model/tests/run.py
 echo "tests: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

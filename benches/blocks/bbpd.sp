@@ -1,6 +1,7 @@
 * posring_bbpd unit check: decision point, decision time, power, and DET_EN holding the block still.
 * Run by hand from the project's root:  ngspice -b benches/blocks/bbpd.sp        (tt; under a minute)
 * Another corner: change the .lib section, .temp and vdd together (ss: 125 and 1.71; ff: -40 and 1.89).
+* The kit's .lib ss and ff sections keep resistance and capacitance nominal, unlike signoff's corners.
 *
 * D is driven as in the ring: a stage-4-like node (300 ps ramps through 1 kohm at 600 MHz) into a tap
 * inverter of the ring's sizes (0.42/0.84 um), with posring_top's 2 fF of wire on TAP4. SCLK comes from

@@ -1,6 +1,8 @@
 * posring_pulsegen unit check: pulse width, EN timing on standby entry and exit, and standby stillness.
-* Run by hand from the project's root:  ngspice -b benches/blocks/pulsegen.sp     (tt; about a minute)
+* Run by hand from the project's root:  ngspice -b benches/blocks/pulsegen.sp     (tt; about two minutes)
 * Another corner: change the .lib section, .temp and vdd together (ss: 125 and 1.71; ff: -40 and 1.89).
+* The kit's .lib ss and ff sections keep resistance and capacitance nominal; signoff's ss_125C_1v71 and
+* ff_n40C_1v89 also take them high and low, and Wp follows (the detector bench prints it at those).
 *
 * REF: 25 MHz from a source with 1.5 ns edges (10-90 %) through 50 ohm into posring_refbuf. RUN, INJ_EN
 * and DET_EN come from tb_drv cells whose inputs change 1.5 ns after REF's rising ramp starts (as a
@@ -41,7 +43,7 @@ Vdet deti 0 pwl(0 0 1.6n 0 1.65n {vdd} 121.6n {vdd} 121.65n 0)
 Xdrun runi run vdda 0 tb_drv
 Xdinj inji inj vdda 0 tb_drv
 Xddet deti det vdda 0 tb_drv
-Xdut refb inj det run injn sclk en vpg 0 posring_pulsegen
+Xdut refb inj det run injn sclk en tap1 vpg 0 posring_pulsegen
 * the ring at band 0, fine 0: every control line low through its driver
 Vlo lo 0 0
 Xdc lo clo vdda 0 tb_drv
@@ -54,8 +56,8 @@ cw_sclk sclk 0 2f
 cw_en en 0 2f
 cw_tap4 tap4 0 2f
 cw_late late 0 3f
-* the EN latch starts low (the ring at rest)
-.ic v(xdut.enbi)={vdd}
+* the EN latch and the stop latch start low (the ring at rest)
+.ic v(xdut.enbi)={vdd} v(xdut.sb)={vdd}
 .tran 9.7p 222n 0 9.7p
 .control
 set num_threads=1

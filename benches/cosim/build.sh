@@ -36,8 +36,7 @@ ln -s "$SHIM_DIR/ngspice" "$WORK/ngspice"
 # vlnggen names its library after the first *.v argument (NAME.so) and ignores *.sv names, so the
 # wrapper goes first under a .v link; Verilator reads every file as SystemVerilog all the same.
 ln -s "$ROOT/benches/cosim/posring_cosim.sv" "$WORK/posring_cosim.v"
-SRCS="posring_cosim.v $ROOT/rtl/posring_ctrl.sv $ROOT/rtl/posring_enc.sv
-      $ROOT/rtl/posring_track.sv $ROOT/rtl/posring_lockdet.sv"
+SRCS="posring_cosim.v $(ls "$ROOT"/rtl/posring_*.sv | tr '\n' ' ')"
 
 cd "$WORK"
 # --: what follows goes to Verilator, not to ngspice. Verilator's warnings stay fatal.

@@ -1,46 +1,94 @@
 `timescale 1ns / 1ps
-// posring_cosim: posring_ctrl for ngspice's d_cosim, with one input and one output vector.
-//
-// ngspice's Verilator shim (vlnggen) takes the ports in the order that Verilator lists them,
-// which is not the order of the source, so every signal travels in one vector each way.
-// d_cosim's port list takes each vector from its top bit down: the first node of the input
-// list is din[20], the first of the output list is dout[41].
-//
-//   din  bit   signal            dout bit   signal
-//   20         clk_ref           41..18     ctrl[23:0] (C23 at bit 41 .. C0 at bit 18)
-//   19         clk_pre           17         inj_en
-//   18         rst_n             16         det_en
-//   17         late              15         run
-//   16         preset            14         div_rstn
-//   15..11     preset_band[4:0]  13         lock
-//   10..3      preset_fine[7:0]  12..8      band[4:0]
-//   2..0       shift_k[2:0]      7..0       fine[7:0]
-//
-// So the d_cosim instance reads, in order:
-//   [clk_ref clk_pre rst_n late preset pb4 pb3 pb2 pb1 pb0 pf7 .. pf0 sk2 sk1 sk0]
-//   [c23 c22 .. c0 inj_en det_en run div_rstn lock b4 .. b0 f7 .. f0]
+// The d_cosim shim takes ports in Verilator's order, so every signal travels in one vector each way,
+// and d_cosim lists a vector from its top bit down. The preset pins become APB writes after reset:
+// the override register (its PRESET bit from the preset pin), the shift k when it is not the reset
+// value, then RUN. W_OVERRIDE is encoded 0 because Verilator starts every variable at 0 and the
+// loop deck releases rst_n before the first clk_ref edge.
 module posring_cosim (
-    input  logic [20:0] din,
-    output logic [41:0] dout
+    input  logic [20:0] din,          // clk_ref clk_pre rst_n late preset band[4:0] fine[7:0] shift_k[2:0]
+    output logic [41:0] dout          // ctrl[23:0] inj_en det_en run div_rstn lock band[4:0] fine[7:0]
 );
 
+  logic        clk_ref, rst_n, preset;
+  logic [4:0]  preset_band;
+  logic [7:0]  preset_fine;
+  logic [2:0]  shift_k;
+
+  assign clk_ref     = din[20];
+  assign rst_n       = din[18];
+  assign preset      = din[16];
+  assign preset_band = din[15:11];
+  assign preset_fine = din[10:3];
+  assign shift_k     = din[2:0];
+
+  // APB master: setup, access (held while pready is low, as it is in reset), next write
+  typedef enum logic [2:0] {W_OVERRIDE, W_TRACK, W_RUN, W_DONE} write_t;
+
+  write_t      write;
+  logic        access;
+  logic        psel, penable, pready, pslverr, cal_fail, ref_lost;
+  logic [7:0]  paddr;
+  logic [31:0] pwdata, prdata;
+
+  always_comb begin
+    case (write)
+      W_OVERRIDE: begin paddr = 8'h10; pwdata = {15'd0, preset, preset_fine, 3'd0, preset_band}; end
+      W_TRACK:    begin paddr = 8'h08; pwdata = {29'd0, shift_k} | 32'h10; end
+      W_RUN:      begin paddr = 8'h00; pwdata = 32'h3; end
+      default:    begin paddr = 8'h00; pwdata = 32'h3; end
+    endcase
+  end
+
+  assign psel    = (write != W_DONE);
+  assign penable = access;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      write  <= W_OVERRIDE;
+      access <= 1'b0;
+    end else if (write != W_DONE) begin
+      if (!access) begin
+        access <= 1'b1;
+      end else if (pready) begin
+        access <= 1'b0;
+        case (write)
+          W_OVERRIDE: if (shift_k != 3'd0) write <= W_TRACK;
+                      else                 write <= W_RUN;
+          W_TRACK:    write <= W_RUN;
+          default:    write <= W_DONE;
+        endcase
+      end
+    end
+  end
+
   posring_ctrl u_ctrl (
-      .clk_ref     (din[20]),
-      .clk_pre     (din[19]),
-      .rst_n       (din[18]),
-      .late        (din[17]),
-      .preset      (din[16]),
-      .preset_band (din[15:11]),
-      .preset_fine (din[10:3]),
-      .shift_k     (din[2:0]),
-      .ctrl        (dout[41:18]),
-      .inj_en      (dout[17]),
-      .det_en      (dout[16]),
-      .run         (dout[15]),
-      .div_rstn    (dout[14]),
-      .lock        (dout[13]),
-      .band        (dout[12:8]),
-      .fine        (dout[7:0])
+      .clk_ref  (clk_ref),
+      .clk_pre  (din[19]),
+      .rst_n    (rst_n),
+      .late     (din[17]),
+      .standby  (1'b0),
+      .psel     (psel),
+      .penable  (penable),
+      .pwrite   (1'b1),
+      .paddr    (paddr),
+      .pwdata   (pwdata),
+      .prdata   (prdata),
+      .pready   (pready),
+      .pslverr  (pslverr),
+      .ctrl     (dout[41:18]),
+      .inj_en   (dout[17]),
+      .det_en   (dout[16]),
+      .run      (dout[15]),
+      .div_rstn (dout[14]),
+      .lock     (dout[13]),
+      .cal_fail (cal_fail),
+      .ref_lost (ref_lost),
+      .band     (dout[12:8]),
+      .fine     (dout[7:0])
   );
+
+  // the deck's pin list has no place for these
+  logic unused_outputs;
+  assign unused_outputs = ^{prdata, pslverr, cal_fail, ref_lost};
 
 endmodule

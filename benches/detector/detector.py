@@ -38,15 +38,15 @@ their next block and LATE a logic input (benches/detector/loads.sp).
    its free-running time: d = t(S5 rises) - t(S4 falls) shorter than d_free by DEPART_PS.
 threshold_ps is the flip point less the start of injection, each the mean of the measured e at the
 last bracket's two ends. Every run goes to 200 time steps a ring cycle, trap. ngspice runs one
-thread a process in pipe mode (one netlist, many runs), at most MAX_PAR processes at a time; the
-bench exits non-zero when a run fails or a bracket does not hold its answer. signoff runs the
-mismatch samples of a corner side by side (up to 8 at once here), each with its own MAX_PAR processes.
+thread a process in pipe mode (one netlist, many runs), one process at a time and two a code (the
+code and calibration, then the phase runs), because signoff counts the bench as one core. The bench
+exits non-zero when a run fails or a bracket does not hold its answer. A mismatch sample measures
+the same three thresholds (its row holds each of them).
 """
 import os
 import re
 import subprocess
 import sys
-import threading
 import time
 
 import numpy as np
@@ -61,7 +61,6 @@ NS = (12, 18, 24)
 EDGE = 1.5e-9                 # REF 10-90 % edge
 RAMP = EDGE / 0.8             # the same edge as a 0-100 % ramp
 RSRC = 50.0                   # REF source resistance
-MAX_PAR = 2                   # ngspice processes at a time
 DEPART_PS = 1.0               # how far stage 5's rise must move to count as moved
 FLIP_SPAN = (-100.0, 200.0)   # flip bracket, ps, about e = -d (INJN as stage 5 crosses half)
 START_SPAN = (-30.0, 50.0)    # start-of-injection bracket, ps, about the same e
@@ -72,6 +71,7 @@ FINE_STEPS = 5                # fine word to 1/32 of the band's range
 STEPS_F = 50                  # time steps a cycle, frequency runs
 STEPS_T = 200                 # time steps a cycle, timing runs
 RESTART_TOL_PS = 3.0
+MAX_RESTARTS = 2              # ngspice processes that die are started again, at most this often each
 TABLE_TOL = 0.03              # a table code must run within 3 % of N x 25 MHz here, or the bench searches
 T_R1 = 0.1037e-9              # the first REF rise starts here (off any time-step grid)
 T_F1 = T_R1 + RAMP + 0.3e-9   # and REF falls after it: REFB stays high about 2.2 ns
@@ -89,19 +89,19 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 PROBES = ["injn", "late", "xdco.s4", "xdco.s5", "sclk", "tap4"]
 SOURCED = {"vdda", "hi", "lo", "refs", "inji", "deti"} | {f"ci{i}" for i in range(24)}
 
-_slots = threading.BoundedSemaphore(MAX_PAR)
-_abort = threading.Event()
-_print_lock = threading.Lock()
-_stats = {"runs": 0, "procs": 0}
+_stats = {"runs": 0, "procs": 0, "restarts": 0}
 
 
 class BenchError(Exception):
     pass
 
 
+class SpiceDied(BenchError):
+    pass
+
+
 def say(msg):
-    with _print_lock:
-        print(msg, flush=True)
+    print(msg, flush=True)
 
 
 def cross(t, v, th, edge):
@@ -130,7 +130,7 @@ Vlo lo 0 0
 Vref refs 0 {ref}
 Rsrc refs ref {RSRC:g}
 Xrefbuf ref refb vdda 0 posring_refbuf
-Xpulse refb inj det run injn sclk en vdda 0 posring_pulsegen
+Xpulse refb inj det run injn sclk en tap1 vdda 0 posring_pulsegen
 Xdco en injn {cnames} tap1 tap2 tap3 tap4 tap5 vdda 0 posring_dco
 Xbbpd sclk tap4 det late vdda 0 posring_bbpd
 * RUN, INJ_EN, DET_EN and the control lines, from the logic's output cells (levels set per run)
@@ -149,7 +149,7 @@ cw_refb refb 0 4f
 cw_injn injn 0 3f
 cw_sclk sclk 0 2f
 cw_en en 0 2f
-cw_tap1 tap1 0 2f
+cw_tap1 tap1 0 3f
 cw_tap2 tap2 0 2f
 cw_tap3 tap3 0 2f
 cw_tap4 tap4 0 2f
@@ -162,7 +162,7 @@ cw_late late 0 3f
 
 
 class Spice:
-    """One ngspice process in pipe mode: one netlist, many runs. Holds a slot while alive."""
+    """One ngspice process in pipe mode: one netlist, many runs."""
 
     def __init__(self, name, text):
         self.dir = os.path.join(WORK, name)
@@ -172,26 +172,41 @@ class Spice:
         with open(os.path.join(self.dir, "bench.sp"), "w") as f:
             f.write(text)
         self.log = open(os.path.join(self.dir, "ngspice.log"), "w")
-        while not _slots.acquire(timeout=1.0):    # wait for a slot, unless the bench has failed
-            if _abort.is_set():
-                self.log.close()
-                raise BenchError("stopped: another run failed")
         _stats["procs"] += 1
-        self.p = subprocess.Popen(["ngspice", "-p", "bench.sp"], cwd=self.dir,
-                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, text=True)
         self.n = 0
         self.runs = 0
+        self.restarts = 0
+        self.state = {}                           # every alter so far, to replay after a restart
         self.t0 = time.time()
         try:
-            self._talk([])                        # the netlist's own messages
+            self._start()
         except BaseException:
             self.close()
             raise
 
+    def _start(self):
+        self.p = subprocess.Popen(["ngspice", "-p", "bench.sp"], cwd=self.dir,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True)
+        self._talk([])                            # the netlist's own messages
+        if self.state:
+            self._talk([f"alter {k} = {v}" for k, v in self.state.items()])
+
+    def _restart(self):
+        """ngspice itself has died (it does, now and then, after many runs in one process): start it
+        again on the same netlist and alters. A run is a function of the netlist, the alters and the
+        deck's .ic, so the repeated run is the same run."""
+        self.restarts += 1
+        _stats["restarts"] = _stats.get("restarts", 0) + 1
+        self.log.write(f"@@ ngspice died (rc {self.p.poll()}); restarted\n")
+        try:
+            self.p.kill()
+        except OSError:
+            pass
+        self.p.wait()
+        self._start()
+
     def _talk(self, cmds):
-        if _abort.is_set():
-            raise BenchError("stopped: another run failed")
         self.n += 1
         mark = f"@@done{self.n}"
         self.p.stdin.write("\n".join(cmds + [f"echo {mark}"]) + "\n")
@@ -200,7 +215,7 @@ class Spice:
         while True:
             ln = self.p.stdout.readline()
             if not ln:
-                raise BenchError(f"ngspice in {self.dir} stopped")
+                raise SpiceDied(f"ngspice in {self.dir} stopped (rc {self.p.wait()})")
             if ln.strip() == mark:
                 break
             out.append(ln)
@@ -211,8 +226,19 @@ class Spice:
             raise BenchError(f"ngspice in {self.dir}: {bad[0]}")
         return out
 
+    def alter(self, **vals):
+        """alter name = value (value a number or a '[ ... ]' vector); kept for a restart."""
+        items = {k.replace("__", "@", 1) if k.startswith("__") else k: v for k, v in vals.items()}
+        for k, v in items.items():
+            self.state[k] = v if isinstance(v, str) else f"{v:.6g}"
+        self._talk([f"alter {k} = {self.state[k]}" for k in items])
+
     def set(self, **levels):
-        self._talk([f"alter {k} = {v:.6g}" for k, v in levels.items()])
+        self.alter(**levels)
+
+    def set_ref(self, vec):
+        self.state["@vref[pulse]"] = vec
+        self._talk([f"alter @vref[pulse] = {vec}"])
 
     def tran(self, tstop, tmax, raw=False):
         """One transient from 0 to tstop; returns (t, {probe: v})."""
@@ -226,7 +252,13 @@ class Spice:
         if raw:
             cmds.append("write snap.raw")
         cmds.append("destroy all")
-        self._talk(cmds)
+        try:
+            self._talk(cmds)
+        except SpiceDied:
+            if self.restarts >= MAX_RESTARTS:
+                raise
+            self._restart()
+            self._talk(cmds)
         if not os.path.exists(wav):
             raise BenchError(f"ngspice in {self.dir}: no waveform written")
         a = np.loadtxt(wav)
@@ -243,7 +275,6 @@ class Spice:
         finally:
             self.log.write(f"@@ {self.runs} runs in {time.time() - self.t0:.1f} s\n")
             self.log.close()
-            _slots.release()
 
 
 def read_raw(path):
@@ -429,7 +460,7 @@ class Code:
             td = self.t_s4 - self.lat - e_ps * 1e-12 - self.t_c
             if td < 0:
                 raise BenchError(f"N {self.nref}: e {e_ps} ps asks for an edge before t_c")
-        sp._talk([f"alter @vref[pulse] = [ 0 {VDD:g} {td:.6e} {RAMP:.6e} {RAMP:.6e} 1e-6 2 ]"])
+        sp.set_ref(f"[ 0 {VDD:g} {td:.6e} {RAMP:.6e} {RAMP:.6e} 1e-6 2 ]")
         # past stage 5's edge, and past the pulse's end, when SCLK falls and the decision is final
         t_inj = self.t_s4 - (e_ps or 0.0) * 1e-12
         tstop = max(self.t_s4 + 0.3e-9, t_inj + self.wp + SETTLE) - self.t_c
@@ -497,31 +528,8 @@ class Code:
                                    lambda r: self.d_free - r["d"] >= DEPART_PS)
 
 
-def in_thread(fn, *args):
-    box = {}
-
-    def go():
-        try:
-            box["r"] = fn(*args)
-        except BaseException as err:   # noqa: BLE001  (handed to the caller)
-            box["err"] = err
-            _abort.set()
-    th = threading.Thread(target=go)
-    th.start()
-    return th, box
-
-
-def join(jobs):
-    for th, _ in jobs:
-        th.join()
-    errs = [box["err"] for _, box in jobs if "err" in box]
-    first = [e for e in errs if not str(e).startswith("stopped:")]
-    if errs:
-        raise (first or errs)[0]
-
-
 def chain(code):
-    sp = Spice(f"n{code.nref}_code", deck(FIRST_EDGE, ".ic v(xpulse.enbi)={vdd}"))
+    sp = Spice(f"n{code.nref}_code", deck(FIRST_EDGE, ".ic v(xpulse.enbi)={vdd} v(xpulse.sb)={vdd}"))
     try:
         if not code.given and code.from_table():
             code.calibrate(sp)
@@ -534,22 +542,15 @@ def chain(code):
             code.calibrate(sp)
     finally:
         sp.close()
-    # the flip and the start searches, each in its own process from the same snapshot
-    text = code.restart_deck()
-    join([in_thread(_search, code, text, "flip"), in_thread(_search, code, text, "start")])
-
-
-def _search(code, text, kind):
-    s = Spice(f"n{code.nref}_{kind}", text)
+    # the phase runs, all from the calibration run's snapshot
+    sp = Spice(f"n{code.nref}_phase", code.restart_deck())
     try:
-        s.set(vinji=VDD, vdeti=VDD, **code.ctrl)
-        if kind == "flip":
-            code.flip(s)
-        else:
-            code.check_restart(s)     # also gives d_free for the start criterion
-            code.start(s)
+        sp.set(vinji=VDD, vdeti=VDD, **code.ctrl)
+        code.check_restart(sp)     # also gives d_free for the start criterion
+        code.start(sp)
+        code.flip(sp)
     finally:
-        s.close()
+        sp.close()
 
 
 def main():
@@ -567,7 +568,8 @@ def main():
             if c.nref == n:
                 c.given = (b, f)
     try:
-        join([in_thread(chain, c) for c in codes])
+        for c in codes:
+            chain(c)
     except BenchError as err:
         print(f"detector: FAILED: {err}", file=sys.stderr)
         return 1
@@ -578,8 +580,8 @@ def main():
             f"{c.restart_err:.2f} ps")
     for c in codes:
         print(f"threshold_ps = {c.e_flip - c.e_start:.2f}")
-    say(f"detector: {_stats['runs']} runs in {_stats['procs']} ngspice processes, "
-        f"{time.time() - t0:.0f} s")
+    say(f"detector: {_stats['runs']} runs in {_stats['procs']} ngspice processes "
+        f"({_stats['restarts']} restarted after ngspice died), {time.time() - t0:.0f} s")
     return 0
 
 

@@ -3,19 +3,23 @@
 and resolution at one corner (transistors: the wire-loaded schematic, or the extracted ring once drawn).
 
 It reads $SIGNOFF_HEADER (models, temperature, vdd, the sample's mismatch) and $SIGNOFF_NETLIST (the
-cell) and measures, in at most four one-thread ngspice runs at a time (benches/ring/ringsim.py):
-  1. every band's ends: fine word 0 and the band's fine maximum (17 x 2 codes);
+cell) and runs one one-thread ngspice process at a time (benches/ring/ringsim.py), because signoff
+counts the bench as one core:
+  1. band ends: one run a band from rest, fine word 0 and then the band's fine maximum;
   2. in each band whose range holds part of 300..600 MHz at this corner, each transition of the
      encoder (benches/lib/posring_enc.py `transitions`, the table in rtl/posring_enc_table.json):
-     the codes F and F+1 of every carry, where a step can be largest; one run a band, its codes
-     following each other (the fine lines stepping through their tb_drv), two periods each.
-It prints, each from those runs:
+     the codes F and F+1 of every carry, where a step can be largest; one run a band, its distinct
+     line patterns following each other (the fine lines stepping through their tb_drv), two
+     periods each.
+The nominal run prints
   fmin_mhz       lowest frequency of band 0 (fine word 0)
   fmax_mhz       highest frequency of band 16 (its fine maximum)
   overlap_pct    least overlap of adjacent bands whose seam lies in 300..600 MHz, as % of the band step:
                  (fhigh(b) - flow(b+1)) / (flow(b+1) - flow(b)) * 100
   fine_step_pct  largest |f(F+1) - f(F)| / f(F+1) over the measured transitions, in %
-and exits non-zero if any run fails.
+A mismatch sample ($SIGNOFF_SEED set) feeds only the row fine_step_mismatch, so it measures the ends
+of the bands near 300..600 MHz alone (to choose the bands) and prints fine_step_pct alone.
+The bench exits non-zero if any run fails.
 """
 import os
 import sys
@@ -28,7 +32,61 @@ import ringsim  # noqa: E402
 enc = ringsim.lib_path()
 
 F_LO, F_HI = 300e6, 600e6
-NPER = 2          # periods measured a code in the transition runs: the runs' noise is about 0.02% of f
+NPER = 2          # periods measured a code in the transition runs
+NPER_ENDS = 5     # periods measured at each band end (the range and overlap figures)
+GUESS = 1.03      # a code's run length: this times the period linear in f between the band's ends
+SPARE = 1.1       # periods of margin a code (ringsim), so a period up to 6% over the linear one fits
+# bounds on a band's ends against the ladder estimate (F0_EST, LADDER), wider than any corner's table
+# in data/: they set the end runs' lengths and time step, and the bands a sample measures
+LO_MIN, HI_MIN, HI_MAX = 0.85, 0.95, 1.55
+
+
+def in_range(lo, hi):
+    return hi >= F_LO and lo <= F_HI
+
+
+def band_ends(header, netlist, bands, f0, vdd, work, nper, tag):
+    """{band: (f at fine 0, f at the fine maximum)}, one chained run a band. The time step is a 50th
+    of the shortest period the ladder allows; a band that ran faster than that is run again with
+    the step from its own measured maximum, so every code gets 50 steps a period."""
+    table = enc.load_table()
+    jobs = []
+    for b in bands:
+        fe = f0 * ringsim.LADDER ** b
+        codes = [enc.ctrl_lines(table, b, F) for F in (0, enc.fine_max(table, b))]
+        jobs.append((codes[0][:16], [c[16:] for c in codes],
+                     [1.0 / (LO_MIN * fe), 1.0 / (HI_MIN * fe)], 1.0 / (HI_MAX * fe)))
+    res = ringsim.band_periods(header, netlist, jobs, vdd, work, procs=1, tag=tag, nper=nper,
+                               spare=SPARE)
+    out = {}
+    for b, job, per in zip(bands, jobs, res):
+        if None in per:
+            raise RuntimeError(f"no steady oscillation at band {b}'s ends")
+        if min(per) < job[3] * 1.001:
+            en, fines, guesses, _ = job
+            again = ringsim.band_periods(header, netlist, [(en, fines, guesses, min(per) * 0.99)],
+                                         vdd, work, procs=1, tag=f"{tag}_fast{b}", nper=nper,
+                                         spare=SPARE)[0]
+            if None in again:
+                raise RuntimeError(f"no steady oscillation at band {b}'s ends")
+            per = again
+        out[b] = (1.0 / per[0], 1.0 / per[1])
+    return out
+
+
+def sample_bands(header, netlist, f0, vdd, work):
+    """Ends of the bands that may hold part of 300..600 MHz, widened until the measured set is
+    bounded by a band outside the range (or the ladder's end) on either side."""
+    fe = [f0 * ringsim.LADDER ** b for b in range(enc.BANDS)]
+    todo = [b for b in range(enc.BANDS) if in_range(LO_MIN * fe[b], HI_MAX * fe[b])]
+    ends = {}
+    while todo:
+        ends.update(band_ends(header, netlist, todo, f0, vdd, work, NPER, f"ends{len(ends)}_"))
+        hit = [b for b in ends if in_range(*ends[b])]
+        if not hit:
+            raise RuntimeError("no band holds part of 300..600 MHz")
+        todo = [b for b in (min(hit) - 1, max(hit) + 1) if 0 <= b < enc.BANDS and b not in ends]
+    return ends
 
 
 def main():
@@ -38,86 +96,94 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     proc = os.environ.get("SIGNOFF_PROCESS", corner[:2])
+    sample = os.environ.get("SIGNOFF_SEED", "").strip() != ""
     table = enc.load_table()
     t0 = time.time()
-
-    # 1. band ends: each code a run of its own, from the ring at rest
-    codes, slow, fast, keys = [], [], [], []
     f0 = ringsim.F0_EST.get(proc, 120e6)
-    for b in range(enc.BANDS):
-        fe = f0 * ringsim.LADDER ** b
-        for fine in (0, enc.fine_max(table, b)):
-            codes.append(enc.ctrl_lines(table, b, fine))
-            slow.append(1.0 / (0.8 * fe))
-            fast.append(1.0 / (1.45 * fe))
-            keys.append((b, fine))
-    per = ringsim.periods(header, netlist, codes, slow, vdd, work, tag="ends", fast=fast)
-    bad = [k for k, p in zip(keys, per) if p is None]
-    if bad:
-        print(f"ring: no steady oscillation at (band, fine) {bad}", file=sys.stderr)
-        return 1
-    f = {k: 1.0 / p for k, p in zip(keys, per)}
-    lo = [f[(b, 0)] for b in range(enc.BANDS)]
-    hi = [f[(b, enc.fine_max(table, b))] for b in range(enc.BANDS)]
-    for b in range(enc.BANDS):
-        print(f"band {b:2d}: {lo[b] / 1e6:8.2f} .. {hi[b] / 1e6:8.2f} MHz")
 
-    # overlap over the seams that lie in 300..600 MHz
-    ov = []
-    for b in range(enc.BANDS - 1):
-        seam_lo, seam_hi = min(lo[b + 1], hi[b]), max(lo[b + 1], hi[b])
-        if seam_hi >= F_LO and seam_lo <= F_HI:
-            ov.append(((hi[b] - lo[b + 1]) / (lo[b + 1] - lo[b]) * 100, b))
-    if not ov:
-        print("ring: no band seam lies in 300..600 MHz", file=sys.stderr)
+    # 1. band ends
+    try:
+        if sample:
+            ends = sample_bands(header, netlist, f0, vdd, work)
+        else:
+            ends = band_ends(header, netlist, list(range(enc.BANDS)), f0, vdd, work, NPER_ENDS, "ends")
+    except RuntimeError as err:
+        print(f"ring: {err}", file=sys.stderr)
         return 1
+    for b in sorted(ends):
+        print(f"band {b:2d}: {ends[b][0] / 1e6:8.2f} .. {ends[b][1] / 1e6:8.2f} MHz")
+    if not sample:
+        lo = [ends[b][0] for b in range(enc.BANDS)]
+        hi = [ends[b][1] for b in range(enc.BANDS)]
+        ov = []
+        for b in range(enc.BANDS - 1):
+            if in_range(min(lo[b + 1], hi[b]), max(lo[b + 1], hi[b])):
+                ov.append(((hi[b] - lo[b + 1]) / (lo[b + 1] - lo[b]) * 100, b))
+        if not ov:
+            print("ring: no band seam lies in 300..600 MHz", file=sys.stderr)
+            return 1
 
-    # 2. encoder transitions in the bands that hold part of 300..600 MHz: one run a band, its codes
-    #    (F and F+1 of each transition, in rising F) following each other, one time step for the band
-    bands = [b for b in range(enc.BANDS) if hi[b] >= F_LO and lo[b] <= F_HI]
+    # 2. encoder transitions in the bands that hold part of 300..600 MHz: one run a band, each
+    #    distinct line pattern once (several words share a pattern), in rising F
+    bands = [b for b in sorted(ends) if in_range(*ends[b])]
     jobs, keys = [], []
     for b in bands:
+        lo_b, hi_b = ends[b]
         fm = enc.fine_max(table, b)
         want = set()
         for F in enc.transitions(table, b):
             want.update((F, F + 1))
-        Fs = sorted(want)
+        first = {}
+        for F in sorted(want):
+            first.setdefault(tuple(enc.ctrl_lines(table, b, F)[16:]), F)
+        Fs = sorted(first.values())
         en = enc.ctrl_lines(table, b, 0)[:16]
         fines = [enc.ctrl_lines(table, b, F)[16:] for F in Fs]
-        guesses = [1.08 / (lo[b] + (hi[b] - lo[b]) * F / fm) for F in Fs]
-        jobs.append((en, fines, guesses, 1.0 / max(hi[b], lo[b])))
-        keys.append([(b, F) for F in Fs])
-    res = ringsim.band_periods(header, netlist, jobs, vdd, work, tag="steps", nper=NPER)
-    ncodes = 0
-    for ks, ps in zip(keys, res):
-        bad = [k for k, p in zip(ks, ps) if p is None]
+        guesses = [GUESS / (lo_b + (hi_b - lo_b) * F / fm) for F in Fs]
+        jobs.append((en, fines, guesses, 1.0 / max(hi_b, lo_b)))
+        keys.append((b, Fs, first))
+    try:
+        res = ringsim.band_periods(header, netlist, jobs, vdd, work, procs=1, tag="steps", nper=NPER,
+                                   spare=SPARE)
+    except RuntimeError as err:
+        print(f"ring: {err}", file=sys.stderr)
+        return 1
+    f = {}
+    npat = 0
+    for (b, Fs, first), ps in zip(keys, res):
+        bad = [F for F, p in zip(Fs, ps) if p is None]
         if bad:
-            print(f"ring: no steady oscillation at (band, fine) {bad[:10]}", file=sys.stderr)
+            print(f"ring: no steady oscillation at band {b}, fine {bad[:10]}", file=sys.stderr)
             return 1
-        f.update({k: 1.0 / p for k, p in zip(ks, ps)})
-        ncodes += len(ks)
+        fp = {F: 1.0 / p for F, p in zip(Fs, ps)}
+        for pattern, F in first.items():
+            f[(b, pattern)] = fp[F]
+        npat += len(Fs)
+
+    def freq(b, F):
+        return f[(b, tuple(enc.ctrl_lines(table, b, F)[16:]))]
+
     steps = []
     for b in bands:
         for F in enc.transitions(table, b):
-            s = abs(f[(b, F + 1)] - f[(b, F)]) / f[(b, F + 1)] * 100
-            steps.append((s, b, F))
+            steps.append((abs(freq(b, F + 1) - freq(b, F)) / freq(b, F + 1) * 100, b, F))
     if not steps:
         print("ring: the bands over 300..600 MHz have no encoder transition", file=sys.stderr)
         return 1
     worst = max(steps)
-    least = min(ov)
     for b in bands:
-        sb = max((x for x in steps if x[1] == b), default=None)
-        if sb is None:
-            continue
+        sb = max(x for x in steps if x[1] == b)
         print(f"band {b:2d}: largest step {sb[0]:.3f}% at fine {sb[2]} -> {sb[2] + 1}")
-    print(f"bands measured for steps: {bands}; {len(steps)} transitions, {ncodes} codes")
-    print(f"least overlap at the seam of bands {least[1]} and {least[1] + 1}")
+    print(f"bands measured for steps: {bands}; {len(steps)} transitions, {npat} line patterns")
+    if not sample:
+        least = min(ov)
+        print(f"least overlap at the seam of bands {least[1]} and {least[1] + 1}")
     print(f"largest step at band {worst[1]}, fine {worst[2]} -> {worst[2] + 1}")
-    print(f"run time {time.time() - t0:.0f} s (wall, up to 4 ngspice processes)")
-    print(f"fmin_mhz = {lo[0] / 1e6:.2f}")
-    print(f"fmax_mhz = {hi[-1] / 1e6:.2f}")
-    print(f"overlap_pct = {least[0]:.1f}")
+    print(f"run time {time.time() - t0:.0f} s (wall, one ngspice process at a time)")
+    if not sample:
+        print(f"fmin_mhz = {lo[0] / 1e6:.2f}")
+        print(f"fmax_mhz = {hi[-1] / 1e6:.2f}")
+        print(f"overlap_pct = {least[0]:.1f}")
     print(f"fine_step_pct = {worst[0]:.3f}")
     return 0
 

@@ -9,11 +9,13 @@ scripts/ring_table.py. Two kinds of run, both through the header and netlist the
 - band_periods(): one run a band, its codes following each other in one transient: the eight fine
   lines step from code to code through their own tb_drv (60 ps edges into the cell's own logic), the
   16 enables stay static on two shared tb_drv outputs (one holding the high lines, one the low); each
-  code gets one period to settle and then a set number of periods measured.
+  code gets one period to settle and then a set number of periods measured, from TAP5's rising
+  crossings in the written waveform (linear interpolation, as meas).
 Both: the taps carry their next stages' inputs (loads.sp) and posring_top's 2 fF tap wires; trap
 integration at most a 50th of the shortest period a run can meet a step (one step for a whole band's
-run); the period is the printed difference of two crossing times (6 digits of itself). The work is
-split over the processes by a fixed rule (code or band i goes to process i mod procs).
+run); KLU as the solver (the same periods as SPARSE to six digits, in less time). The work is split
+over the processes by a fixed rule (code or band i goes to process i mod procs); the ring bench runs
+one process.
 At 50 steps a period the ring reads about 0.4% slow at 600 MHz against 200 or more steps
 (notes/ring-bench-timestep.md): steps between neighbouring codes are integrated alike and hold.
 """
@@ -23,8 +25,13 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+from waves import crossings  # noqa: E402
+
 DRIVERS = os.path.join(ROOT, "benches", "lib", "drivers.sp")
 LOADS = os.path.join(HERE, "loads.sp")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -60,7 +67,7 @@ def own_header(corner, path):
 def _deck(header, netlist, codes, periods, vdd, fast=None):
     L = ["* posring_dco free-running frequency (benches/ring/ringsim.py)",
          f".include {header}", f".include {netlist}", f".include {DRIVERS}", f".include {LOADS}",
-         ".options method=trap",
+         ".options method=trap klu",
          "Vdda VDDA 0 {vdd}",
          # EN: a logic edge from the pulse generator's latch, modelled by a tb_drv; INJN held high
          f"Ven en_i 0 PWL(0 0 {T_EN:g} 0 {T_EN + 60e-12:g} {{vdd}})",
@@ -151,13 +158,14 @@ SETTLE, NPER, SPARE = 1.0, 3, 1.3   # periods: settle after a change, measured p
 FIRST = 2.5                          # periods of start-up before the first code's window
 
 
-def _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper=NPER, fast=None, edge=60e-12):
+def _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper=NPER, fast=None, edge=60e-12,
+                spare=SPARE):
     """One band: the enable lines static (two tb_drv, one holding the high lines, one the low ones:
     static levels, so a shared output cell is the same as one a line), the eight fine lines each
     through its own tb_drv, stepping at the segment starts."""
     L = ["* posring_dco free-running frequency, one band, codes in sequence (benches/ring/ringsim.py)",
          f".include {header}", f".include {netlist}", f".include {DRIVERS}", f".include {LOADS}",
-         ".options method=trap", "Vdda VDDA 0 {vdd}",
+         ".options method=trap klu", "Vdda VDDA 0 {vdd}",
          f"Ven en_i 0 PWL(0 0 {T_EN:g} 0 {T_EN + edge:g} {{vdd}})", "xen en_i EN VDDA 0 tb_drv",
          "Vinj inj_i 0 {vdd}", "xinj inj_i INJN VDDA 0 tb_drv",
          "Vhi hi_i 0 {vdd}", "xhi hi_i CHI VDDA 0 tb_drv", "Vlo lo_i 0 0", "xlo lo_i CLO VDDA 0 tb_drv"]
@@ -167,7 +175,7 @@ def _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper=NPER, f
         starts.append(t)
         settle = FIRST if k == 0 else SETTLE
         windows.append(t + settle * g)
-        t += (settle + nper + SPARE) * g
+        t += (settle + nper + spare) * g
     tstop = t
     for r in range(8):
         pts = [(0.0, fines[0][r])]
@@ -182,46 +190,47 @@ def _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper=NPER, f
     L += ["xl1 TAP1 VDDA 0 ld_bbpd", "xl2 TAP2 VDDA 0 ld_div8", "xl3 TAP3 VDDA 0 ld_bbpd",
           "xl4 TAP4 VDDA 0 ld_bbpd", "xl5 TAP5 VDDA 0 ld_outbuf"]
     L += [f"cw_tap{k} TAP{k} 0 2f" for k in range(1, 6)]
-    L += [".control", "save v(tap5)", f"tran {(fast or min(guesses)) / STEPS:.4g} {tstop:.6g}"]
-    vh = vdd / 2
-    for k, w in enumerate(windows):
-        L.append(f"meas tran ta{k} when v(tap5)={vh:g} rise=1 td={w:.6g}")
-        L.append(f"meas tran tb{k} when v(tap5)={vh:g} rise={nper + 1} td={w:.6g}")
-        L.append(f"let dt{k} = tb{k} - ta{k}")
-        L.append(f"echo RES {k} $&ta{k} $&tb{k} $&dt{k}")
-    L += [".endc", ".end"]
+    # the crossings are found here from the waveform: ngspice's meas with td can return a crossing
+    # time before td, off by up to a time step, when the crossing falls in the step that holds td
+    L += [".control", "save v(tap5)", f"tran {(fast or min(guesses)) / STEPS:.4g} {tstop:.6g}",
+          "wrdata tap5.txt v(tap5)", ".endc", ".end"]
     ends = starts[1:] + [tstop]
     return "\n".join(L) + "\n", windows, ends
 
 
-def _chain_one(work, tag, header, netlist, band_enables, fines, guesses, vdd, nper=NPER, fast=None):
+def _chain_one(work, tag, header, netlist, band_enables, fines, guesses, vdd, nper=NPER, fast=None,
+               spare=SPARE):
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
-    text, windows, ends = _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper, fast)
+    text, windows, ends = _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper, fast,
+                                      spare=spare)
+    text = text.replace("wrdata tap5.txt", f"wrdata {tag}.txt")
     deck = os.path.join(work, f"{tag}.sp")
     with open(deck, "w") as f:
         f.write(text)
+    wave = os.path.join(work, f"{tag}.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
     r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=work,
                        capture_output=True, text=True)
     with open(os.path.join(work, f"{tag}.log"), "w") as f:
         f.write(r.stdout + r.stderr)
+    if r.returncode != 0 or not os.path.exists(wave):
+        raise RuntimeError(f"ngspice failed on {deck} (its log is {tag}.log)")
     out = [None] * len(fines)
-    # ta and tb print to 6 digits (1 ps late in a long run): they place the window to within that;
-    # the period comes from dt, their difference, printed to 6 digits of itself
-    for m in re.finditer(r"^RES (\d+) (\S+) (\S+) (\S+)\s*$", r.stdout, re.M):
-        try:
-            ta, tb, dt = float(m.group(2)), float(m.group(3)), float(m.group(4))
-        except ValueError:
-            continue
-        k = int(m.group(1))
-        slack = 2e-12
-        if windows[k] - slack < ta < tb < ends[k] + slack and abs(dt - (tb - ta)) < 1e-3 * dt:
-            out[k] = dt / nper
+    a = np.loadtxt(wave, ndmin=2)
+    rises = crossings(a[:, 0], a[:, 1], vdd / 2, True)
+    # nper periods from the first rising edge of each code's window, all inside its segment
+    for k, (w, end) in enumerate(zip(windows, ends)):
+        after = rises[rises > w]
+        if len(after) > nper and after[nper] <= end:
+            out[k] = (after[nper] - after[0]) / nper
+    os.remove(wave)
     return out
 
 
-def band_periods(header, netlist, jobs, vdd, work, procs=2, tag="band", nper=NPER):
+def band_periods(header, netlist, jobs, vdd, work, procs=2, tag="band", nper=NPER, spare=SPARE):
     """jobs: list of (band_enables[16], [fine lines (8) per code], [period guesses], fast), the
     guesses at least each code's true period (they set the segments' lengths), fast at most the
     band's shortest period (a 50th of it is the deck's time step, one step for the whole band, so
@@ -234,7 +243,7 @@ def band_periods(header, netlist, jobs, vdd, work, procs=2, tag="band", nper=NPE
         for j in range(g, len(jobs), procs):
             en, fines, guesses, fast = jobs[j]
             out.append((j, _chain_one(work, f"{tag}{j}", header, netlist, en, fines, guesses, vdd,
-                                      nper, fast)))
+                                      nper, fast, spare)))
         return out
     res = [None] * len(jobs)
     with ThreadPoolExecutor(procs) as ex:

@@ -1,20 +1,8 @@
 #!/usr/bin/env python3
-"""Runs tests/rtl/cosim_check.sp: posring_ctrl in ngspice through d_cosim, and checks it.
-
-It builds build/cosim/posring_cosim.so when it is missing or older than its sources
-(benches/cosim/build.sh), sets up build/cosim/check/ (the deck, a .spiceinit, env.sp with the
-kit's models at tt, 1.8 V, 25 C, and a link to the library), runs ngspice once (one thread), and
-samples every logic line 5 ns before each rising edge of clk_ref. Each sample is held to a model
-of the logic written here from its documented behaviour (rtl/posring_ctrl.sv's header), with
-the encoder of benches/lib/posring_enc.py, and five named checks follow:
-  preset_codes     the preset band and fine word, as posring_enc.py encodes them, appear on C0..C23
-  fine_steps_up    the fine word rises under late = 1 (100 -> 103)
-  fine_steps_down  and falls under late = 0 (-> 99)
-  lock_rises       LOCK is low after more than 16 decisions of one sign, and is high after the
-                   alternation (by the rule it also rises for a while at the late-to-early turn)
-  edge_timing      the codes appear within 3 ns after the rising edge that loads them, and RUN
-                   rises within 3 ns after the falling edge that launches it
-Prints "cosim_check: N checks, M failures"; exits non-zero on any failure or simulation error.
+"""Runs tests/rtl/cosim_check.sp (posring_ctrl inside ngspice through d_cosim) and holds every
+logic line, sampled 5 ns before each rising edge of clk_ref, to the same stimulus run on the RTL in
+Icarus (tests/rtl/tb_cosim_golden.sv). Named checks on the sampled lines follow. Prints
+"cosim_check: N checks, M failures"; exits non-zero on any failure or simulation error.
 """
 import os
 import shutil
@@ -28,35 +16,22 @@ import posring_enc  # noqa: E402
 DECK = os.path.join(ROOT, "tests", "rtl", "cosim_check.sp")
 LIB = os.path.join(ROOT, "build", "cosim", "posring_cosim.so")
 WORK = os.path.join(ROOT, "build", "cosim", "check")
-SOURCES = [os.path.join(ROOT, p) for p in (
-    "benches/cosim/posring_cosim.sv", "benches/cosim/build.sh", "rtl/posring_ctrl.sv",
-    "rtl/posring_enc.sv", "rtl/posring_track.sv", "rtl/posring_lockdet.sv",
-    "rtl/posring_enc_table.svh")]
+RTL = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
+             if f.startswith("posring_") and f.endswith(".sv"))
+SOURCES = RTL + [os.path.join(ROOT, p) for p in (
+    "benches/cosim/posring_cosim.sv", "benches/cosim/build.sh", "rtl/posring_enc_table.svh")]
+GOLDEN = os.path.join(ROOT, "tests", "rtl", "tb_cosim_golden.sv")
 
 VDD = 1.8
 T_NS, E0_NS = 40.0, 10.0          # clk_ref period and first rising edge (the deck's Vclk_ref)
-RST_NS = 115.0                    # rst_n rises (the deck's Vrst_n)
 N_EDGES = 150
-PRESET_BAND, PRESET_FINE, SHIFT_K = 10, 100, 0
+PRESET_BAND, PRESET_FINE = 10, 100
 OUTS = ([f"c{i}" for i in range(23, -1, -1)] + ["inj_en", "det_en", "run", "div_rstn", "lock"]
         + [f"b{i}" for i in (4, 3, 2, 1, 0)] + [f"f{i}" for i in range(7, -1, -1)])
 
 
 def edge(i):
     return E0_NS + T_NS * i
-
-
-def late_at(t_ns):
-    """The deck's Vlate: 1 until edge 57 + 2 ns, 0 until edge 121 + 2 ns, then it toggles 2 ns
-    after each of 24 edges (first to 1) and stays 0."""
-    if t_ns < edge(57) + 2:
-        return 1
-    if t_ns < edge(121) + 2:
-        return 0
-    k = int((t_ns - (edge(121) + 2)) // T_NS)
-    if k >= 24:
-        return 0
-    return 1 if k % 2 == 0 else 0
 
 
 def build_if_needed():
@@ -127,57 +102,33 @@ def sample(time, cols, t_ns):
     return out
 
 
-def ctrl_at(time, cols, t_ns):
-    v = sample(time, cols, t_ns)
-    return [v[f"c{j}"] for j in range(24)]
-
-
-def model(table):
-    """The logic's outputs after each rising edge i (0..N_EDGES-1), from posring_ctrl's header."""
-    k = 4 + min(SHIFT_K, 3)
-    states = []
-    r = 0
-    idle, s = True, 0
-    band = fine = acc = 0
-    div = run = track = lock = 0
-    hist, n_late = [], 0
-    late_q = 0
-    for i in range(N_EDGES):
-        t = edge(i)
-        if t > RST_NS:
-            r += 1
-        if r >= 3:
-            fmax = posring_enc.fine_max(table, band)
-            if track:                       # the lock detector, on the decision captured
-                hist.append(late_q)
-                n_late += late_q
-                w = hist[-8:]
-                both = len(hist) >= 8 and 0 in w and 1 in w
-                run_len = 0
-                while run_len < len(hist) and hist[-1 - run_len] == late_q:
-                    run_len += 1
-                if run_len > 16 or fine == 0 or fine >= fmax:
-                    lock = 0
-                elif n_late >= 2 and both:
-                    lock = 1
-            else:
-                hist, n_late, lock = [], 0, 0
-            if idle:
-                idle, s = False, 0
-                band = min(PRESET_BAND, 16)
-                fmax = posring_enc.fine_max(table, band)
-                acc = (min(PRESET_FINE, fmax) << k) + (1 << (k - 1))
-            else:
-                s += 1
-                if track:
-                    top = (fmax << k) + (1 << k) - 1
-                    acc = min(acc + 1, top) if late_q else max(acc - 1, 0)
-            fine = min(acc >> k, posring_enc.fine_max(table, band))
-            div, run, track = int(s >= 1), int(s >= 2), int(s >= 4)
-        ctrl = posring_enc.ctrl_lines(table, band, fine) if r >= 3 else [0] * 24
-        states.append(dict(band=band, fine=fine, ctrl=ctrl, div=div, run=run, lock=lock))
-        if t + T_NS / 2 > RST_NS and r >= 2:    # falling edge after this rising edge
-            late_q = late_at(t + T_NS / 2)
+def golden():
+    """The RTL's lines after each rising edge i, from Icarus on the deck's stimulus."""
+    work = os.path.join(WORK, "golden")
+    os.makedirs(os.path.join(work, "inc"))
+    with open(os.path.join(ROOT, "rtl", "posring_enc_table.svh")) as f:
+        table = f.read()
+    # Icarus 13 reads no array parameter: the table's one declaration becomes a variable
+    fixed = table.replace("\nlocalparam logic [7:0] ENC_W ", "\nlogic [7:0] ENC_W ")
+    if fixed == table:
+        sys.exit("cosim_check: the table's ENC_W declaration has a new form")
+    with open(os.path.join(work, "inc", "posring_enc_table.svh"), "w") as f:
+        f.write(fixed)
+    vvp = os.path.join(work, "golden.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-I" + os.path.join(work, "inc"), "-I" + os.path.join(ROOT, "rtl"),
+                        "-s", "tb_cosim_golden", "-o", vvp, GOLDEN,
+                        os.path.join(ROOT, "benches", "cosim", "posring_cosim.sv")] + RTL,
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        sys.exit("cosim_check: the Icarus reference did not build\n" + r.stdout + r.stderr)
+    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
+    states = {}
+    for line in r.stdout.splitlines():
+        v = line.split()
+        if len(v) == 2 and v[0].isdigit() and len(v[1]) == 42:
+            states[int(v[0])] = v[1]
+    if r.returncode != 0 or len(states) != N_EDGES - 1:
+        sys.exit(f"cosim_check: the Icarus reference gave {len(states)} of {N_EDGES - 1} samples")
     return states
 
 
@@ -185,9 +136,9 @@ def main():
     build_if_needed()
     table = posring_enc.load_table()
     time, cols = read_dat(run_deck())
-    states = model(table)
+    ref = golden()
     checks = fails = 0
-    got_fine, got_lock = [], []
+    got_fine, got_lock, got_band, got_ctrl = [], [], [], []
 
     def expect(what, got, want):
         nonlocal checks, fails
@@ -200,48 +151,36 @@ def main():
     for i in range(N_EDGES - 1):
         t = edge(i + 1) - 5.0           # the state after edge i, before edge i + 1
         v = sample(time, cols, t)
-        m = states[i]
-        bits = [v[f"c{j}"] for j in range(24)]
-        band = sum((v[f"b{j}"] or 0) << j for j in range(5))
-        fine = sum((v[f"f{j}"] or 0) << j for j in range(8))
         at = f"t={t:.0f} ns"
         expect(f"{at} lines settled", None in v.values(), False)
-        expect(f"{at} C0..C23", bits, m["ctrl"])
-        expect(f"{at} band", band, m["band"])
-        expect(f"{at} fine", fine, m["fine"])
-        expect(f"{at} div_rstn", v["div_rstn"], m["div"])
-        expect(f"{at} run inj_en det_en", (v["run"], v["inj_en"], v["det_en"]), (m["run"],) * 3)
-        expect(f"{at} lock", v["lock"], m["lock"])
-        got_fine.append(fine)
+        bits = "".join(str(v[n] or 0) for n in OUTS)
+        expect(f"{at} lines against the RTL", bits, ref[i])
+        got_ctrl.append([v[f"c{j}"] for j in range(24)])
+        got_band.append(sum((v[f"b{j}"] or 0) << j for j in range(5)))
+        got_fine.append(sum((v[f"f{j}"] or 0) << j for j in range(8)))
         got_lock.append(v["lock"])
 
-    # The four named checks, from what the lines showed.
-    preset_ctrl = posring_enc.ctrl_lines(table, PRESET_BAND, PRESET_FINE)
-    first = next((i for i in range(N_EDGES - 1)
-                  if [sample(time, cols, edge(i + 1) - 5.0)[f"c{j}"] for j in range(24)] == preset_ctrl),
-                 None)
+    # the preset codes (w or w + 1 by the sigma-delta), the search each way, LOCK, and RUN's edge
+    first = next((i for i in range(N_EDGES - 1) if got_band[i] == PRESET_BAND and got_fine[i] == PRESET_FINE), None)
+    codes = (posring_enc.ctrl_lines(table, PRESET_BAND, PRESET_FINE),
+             posring_enc.ctrl_lines(table, PRESET_BAND, PRESET_FINE + 1))
+    run_edge = next((i for i in range(N_EDGES - 1) if sample(time, cols, edge(i + 1) - 5.0)["run"]), None)
     named = {
-        "preset_codes": first is not None and first <= 6,
-        "fine_steps_up": got_fine[10] == 100 and max(got_fine[:60]) == 103
-                         and got_fine[:60] == sorted(got_fine[:60]),
-        "fine_steps_down": min(got_fine[60:121]) == 99
-                           and got_fine[60:121] == sorted(got_fine[60:121], reverse=True),
-        # low once 17 decisions of one sign have passed, high at the end of the alternation
-        "lock_rises": not any(got_lock[40:58]) and not any(got_lock[80:122])
-                      and all(got_lock[135:146]),
-        # the codes change just after a rising edge (edge 5), RUN just after a falling edge
-        "edge_timing": ctrl_at(time, cols, edge(5) - 1) == [0] * 24
-                       and ctrl_at(time, cols, edge(5) + 3) == preset_ctrl
-                       and sample(time, cols, edge(7) + 19)["run"] == 0
-                       and sample(time, cols, edge(7) + 23)["run"] == 1,
+        "preset_codes": first is not None and first <= 8 and got_ctrl[first] in codes,
+        "fine_steps_up": got_fine[56] > got_fine[14] and got_fine[14:57] == sorted(got_fine[14:57]),
+        "fine_steps_down": got_fine[120] < got_fine[58]
+                           and got_fine[58:121] == sorted(got_fine[58:121], reverse=True),
+        "lock_rises": any(got_lock[122:148]),
+        "run_edge_timing": run_edge is not None
+                           and sample(time, cols, edge(run_edge) + 19)["run"] == 0
+                           and sample(time, cols, edge(run_edge) + 23)["run"] == 1,
     }
     for name, ok in named.items():
         checks += 1
         fails += 0 if ok else 1
         print(f"cosim_check: {name}: {'pass' if ok else 'FAIL'}")
-    print(f"cosim_check: fine word at edges 10, 59, 122: {got_fine[10]}, {got_fine[59]}, "
-          f"{got_fine[122]}; LOCK first high after edge "
-          f"{next((i for i, x in enumerate(got_lock) if x), None)}")
+    print(f"cosim_check: fine word at edges 14, 56, 120: {got_fine[14]}, {got_fine[56]}, {got_fine[120]};"
+          f" RUN first high after edge {run_edge}")
     print(f"cosim_check: {checks} checks, {fails} failures")
     sys.exit(1 if fails else 0)
 

@@ -5,12 +5,13 @@
 * loaded with 5 fF for the next stage's gate and wire. Every bridge and the d_cosim have their
 * delays given. tests/rtl/cosim_check.py runs this deck in build/cosim/check/ (it writes env.sp
 * with the kit's models, .param vdd and .temp, and links posring_cosim.so there), then samples the
-* lines 5 ns before each rising edge of clk_ref and holds them to a model of the logic.
+* lines 5 ns before each rising edge of clk_ref and holds them to the RTL run on the same stimulus.
 *
 * Schedule (clk_ref 25 MHz, rising edges at 10 ns + 40 ns * i):
 *   rst_n rises at 115 ns; preset = 1, preset_band = 10, preset_fine = 100, shift_k = 0 (k = 4)
 *   late = 1 until 2 ns after edge 57, then 0 until 2 ns after edge 121, then it toggles 2 ns
-*   after each edge for 24 edges and stays 0: the fine word steps up, then down, then LOCK rises.
+*   after each edge for 24 edges and stays 0: the early-run search takes the fine word to its top
+*   rail, then to 0, and LOCK rises in the alternation.
 
 .include env.sp
 

@@ -3,7 +3,7 @@
 and every fine word (0..255), from the table in rtl/posring_enc_table.json.
 
 One row a case after a header line: band, fine word, C23..C0 as six hex digits, fine_max.
-tests/rtl/tb_enc.sv holds rtl/posring_enc.sv to these rows; tb_ctrl.sv reads them as its encoder.
+tests/rtl/tb_enc.sv holds rtl/posring_enc.sv to these rows.
 """
 import os
 import sys

@@ -1,32 +1,23 @@
 #!/bin/sh
-# The logic's own tests: lint, a synthesis check for latches, and the self-checking benches.
-#   lint      Verilator -Wall on rtl/ and the d_cosim wrapper
-#   synth     Yosys (read_slang): posring_ctrl synthesises with no latch and no warning
-#   tb_enc    rtl/posring_enc.sv against benches/lib/posring_enc.py, every band and fine word,
-#             in Verilator (the table as committed) and in Icarus
-#   tb_track, tb_lockdet, tb_ctrl   in Icarus (4-state: tb_ctrl fails on any unknown output)
-# Icarus 13 cannot read the table's unpacked localparam array (notes/rtl-icarus.md): its runs
-# read a copy in build/rtl/ivl_inc/ in which that one declaration is a variable with the same
-# initialiser, made here from rtl/posring_enc_table.svh by sed; the numbers are not touched.
 # Prints one line a test and then "rtl: N passed, M failed"; exits non-zero on any failure.
 # Usage: tests/rtl/run.sh   (from anywhere; writes under build/rtl/)
 set -u
 
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 B=$ROOT/build/rtl
-RTL="$ROOT/rtl/posring_ctrl.sv $ROOT/rtl/posring_enc.sv $ROOT/rtl/posring_track.sv $ROOT/rtl/posring_lockdet.sv"
+RTL=$(ls "$ROOT"/rtl/posring_*.sv | tr '\n' ' ')
 CASES=$ROOT/tests/cases/enc_vectors.txt
 mkdir -p "$B/ivl_inc"
 cd "$ROOT"
 
 passed=0
 failed=0
-result() {   # name, status (0 = pass), detail
+result() {   # name, status (0 = pass), detail, log
     if [ "$2" -eq 0 ]; then passed=$((passed + 1)); echo "PASS $1: $3"
     else failed=$((failed + 1)); echo "FAIL $1: $3 (log: ${4:-})"; fi
 }
 
-# A bench passes when it ran to its summary line and that line counts no failure.
+# a bench passes when it ran to its summary line and that line counts no failure
 bench_status() {   # log, name
     line=$(grep "^$2: [0-9]* checks, [0-9]* failures" "$1" | tail -1)
     case $line in
@@ -38,26 +29,29 @@ bench_status() {   # log, name
 python3 tests/rtl/gen_enc_cases.py > "$B/gen_enc_cases.log" 2>&1
 result gen_enc_cases $? "$(tail -1 "$B/gen_enc_cases.log")" "$B/gen_enc_cases.log"
 
+# Icarus 13 reads no array parameter (notes/rtl-icarus.md): its runs read a copy of the table in
+# which the one declaration is a variable with the same initialiser
 sed 's/^localparam logic \[7:0\] ENC_W /logic [7:0] ENC_W /' rtl/posring_enc_table.svh > "$B/ivl_inc/posring_enc_table.svh"
 if ! grep -q '^logic \[7:0\] ENC_W ' "$B/ivl_inc/posring_enc_table.svh"; then
     result icarus_table 1 "the table's ENC_W declaration has a new form" "$B/ivl_inc/posring_enc_table.svh"
 fi
 
-# ---- lint ----
+# lint
 verilator --lint-only -Wall -Irtl --top-module posring_cosim benches/cosim/posring_cosim.sv $RTL \
     > "$B/lint.log" 2>&1
 result lint $? "verilator -Wall, posring_cosim and rtl/" "$B/lint.log"
 
-# ---- synthesis: no latch ----
-yosys -q -p "read_slang -I rtl $RTL --top posring_ctrl; synth -top posring_ctrl; \
-    select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr t:\$_DLATCH_* t:\$_DLATCHSR_*; \
+# synthesis: the clock gate's latch and no other
+yosys -q -p "read_slang --keep-hierarchy -I rtl $RTL --top posring_ctrl; synth -top posring_ctrl; \
+    select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr t:\$_DLATCH_* t:\$_DLATCHSR_* %u %u %u %u posring_cg*/* %d; \
+    select -assert-count 1 posring_cg*/t:\$_DLATCH_*; \
     tee -o $B/synth_stat.txt stat" > "$B/synth.log" 2>&1
 st=$?
-# slang turns an incomplete always_comb into a loop rather than a latch: any warning fails.
+# slang turns an incomplete always_comb into a loop rather than a latch: any warning fails
 if grep -qi 'warning' "$B/synth.log"; then st=1; fi
-result synth $st "yosys synth of posring_ctrl, no latch, no warning" "$B/synth.log"
+result synth $st "yosys synth of posring_ctrl, one latch (posring_cg), no warning" "$B/synth.log"
 
-# ---- tb_enc in Verilator, on the committed table ----
+# tb_enc in Verilator, on the committed table
 rm -rf "$B/vl_enc"
 if verilator --binary --timing -j 2 -Irtl --top-module tb_enc -Mdir "$B/vl_enc" -o tb_enc \
         tests/rtl/tb_enc.sv rtl/posring_enc.sv > "$B/vl_enc.log" 2>&1; then
@@ -68,10 +62,10 @@ else
     result tb_enc_verilator 1 "did not build" "$B/vl_enc.log"
 fi
 
-# ---- Icarus benches ----
+# Icarus benches
 ivl() {   # name, sources...
     name=$1; shift
-    if iverilog -g2012 -Wall -I"$B/ivl_inc" -Irtl -o "$B/$name.vvp" "$@" > "$B/${name}_icarus_build.log" 2>&1; then
+    if iverilog -g2012 -I"$B/ivl_inc" -Irtl -s "$name" -o "$B/$name.vvp" "$@" > "$B/${name}_icarus_build.log" 2>&1; then
         vvp -n "$B/$name.vvp" +cases="$CASES" > "$B/${name}_icarus.log" 2>&1
         result "${name}_icarus" "$(bench_status "$B/${name}_icarus.log" "$name")" \
             "$(grep "^$name: [0-9]* checks" "$B/${name}_icarus.log")" "$B/${name}_icarus.log"
@@ -82,7 +76,26 @@ ivl() {   # name, sources...
 ivl tb_enc     tests/rtl/tb_enc.sv rtl/posring_enc.sv
 ivl tb_track   tests/rtl/tb_track.sv rtl/posring_track.sv
 ivl tb_lockdet tests/rtl/tb_lockdet.sv rtl/posring_lockdet.sv
+ivl tb_lines   tests/rtl/tb_lines.sv rtl/posring_lines.sv
 ivl tb_ctrl    tests/rtl/tb_ctrl.sv $RTL
+
+# the reset test of the whole logic, then the same test on a copy with one reset planted unknown
+out=$(sh tests/rtl/reset_test.sh 2>&1)
+st=$?
+case $out in "reset_unknowns = 0") ;; *) st=1 ;; esac
+result reset_test "$st" "$out" "$B/reset/rtl/run.log"
+
+P=$B/planted
+rm -rf "$P" && mkdir -p "$P" && cp rtl/posring_* "$P/"
+sed -i "s/^      band        <= '0;/      band        <= 'x;/" "$P/posring_seq.sv"
+if grep -q "^      band        <= 'x;" "$P/posring_seq.sv"; then
+    out=$(sh tests/rtl/reset_test.sh "$P" 2>&1)
+    st=$?
+    case $out in "reset_unknowns = 0"|"") st=1 ;; "reset_unknowns = "*) ;; *) st=1 ;; esac
+    result reset_test_counts "$st" "planted unknown band register: $out" "$B/reset/planted/run.log"
+else
+    result reset_test_counts 1 "the planted patch no longer applies to rtl/posring_seq.sv" "$P/posring_seq.sv"
+fi
 
 echo "rtl: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -1,143 +1,92 @@
 `timescale 1ns / 1ps
-// tb_lockdet: rtl/posring_lockdet.sv against its rule, modelled here from the whole history of
-// decisions since en rose: LOCK rises with two late decisions seen, both signs in the last 8 and
-// the fine word off the rails; it falls on a run longer than 16, on a rail, or with en low.
-// Part 1, directed: the exact decision at which LOCK rises and falls. Part 2: 60,000 periods of
-// random patterns (alternation, random, runs of 1 to 25, constant), en and rail from a fixed
-// seed. Prints "tb_lockdet: N checks, M failures".
 module tb_lockdet;
-  logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, late = 1'b0, rail = 1'b0;
-  wire  lock;
+  logic clk = 1'b0, rst_n = 1'b1;
+  logic clear = 0, decide = 0, late = 0, count_start = 0, count_end = 0, count_ok = 0, fine_ok = 1;
+  logic warm_arm = 0, warm_ok = 0, fall = 0;
+  wire  lock, captured;
 
-  posring_lockdet dut (.clk(clk), .rst_n(rst_n), .en(en), .late(late), .rail(rail), .lock(lock));
+  posring_lockdet dut (
+      .clk(clk), .rst_n(rst_n), .clear(clear), .decide(decide), .late(late),
+      .count_start(count_start), .count_end(count_end), .count_ok(count_ok), .fine_ok(fine_ok),
+      .warm_arm(warm_arm), .warm_ok(warm_ok), .fall(fall), .lock(lock), .captured(captured));
 
   always #20 clk = ~clk;
 
   int checks = 0, fails = 0;
-  int unsigned seed = 32'h0bad_5eed;
-  bit hist [0:99999];
-  int nd = 0, nl = 0;
-  bit lock_ref = 1'b0;
-
-  function automatic int unsigned rnd();   // xorshift32, fixed seed
-    seed ^= seed << 13;
-    seed ^= seed >> 17;
-    seed ^= seed << 5;
-    return seed;
-  endfunction
-
-  // The rule at one rising edge, from the history.
-  function automatic void model_edge();
-    bit has0, has1;
-    int run;
-    if (!en) begin
-      nd = 0; nl = 0; lock_ref = 1'b0;
-      return;
-    end
-    hist[nd % 100000] = late;
-    nd++;
-    if (late) nl++;
-    has0 = 0; has1 = 0;
-    if (nd >= 8)
-      for (int j = nd - 8; j < nd; j++) begin
-        if (hist[j % 100000]) has1 = 1; else has0 = 1;
-      end
-    run = 0;
-    while (run < nd && run < 40 && hist[(nd - 1 - run) % 100000] == late) run++;
-    if (run > 16 || rail) lock_ref = 1'b0;
-    else if (nl >= 2 && has0 && has1) lock_ref = 1'b1;
-  endfunction
 
   task automatic expect_eq(input string what, input int got, input int want);
     checks++;
     if (got != want) begin
       fails++;
-      if (fails <= 20) $display("tb_lockdet: t=%0t %s = %0d, expected %0d", $time, what, got, want);
+      $display("tb_lockdet: FAIL %s: %0d, expected %0d", what, got, want);
     end
   endtask
 
-  // One period: inputs after the falling edge, LOCK checked after the rising edge.
-  task automatic period(input logic l_en, input logic l_late, input logic l_rail);
-    @(negedge clk);
-    en = l_en; late = l_late; rail = l_rail;
-    @(posedge clk);
-    model_edge();
-    #1;
-    expect_eq("lock", int'(lock), int'(lock_ref));
+  task automatic tick(input bit d, input bit l);
+    decide = d; late = l;
+    @(posedge clk) #1;
+    decide = 0; clear = 0; count_start = 0; count_end = 0; warm_arm = 0; fall = 0;
   endtask
 
-  int i, n, len, mode, rises, falls_run, falls_rail;
-  bit v, was;
+  task automatic count_result(input bit ok);
+    count_start = 1; count_end = 1; count_ok = ok;
+    tick(0, 0);
+  endtask
 
   initial begin
-    #5;
-    expect_eq("lock in reset", int'(lock), 0);
+    #1 rst_n = 1'b0;
     #50 rst_n = 1'b1;
+    @(posedge clk) #1;
 
-    // ---- part 1: directed ----
-    // Alternation from en: LOCK after the 8th decision, not the 7th.
-    period(1'b0, 1'b0, 1'b0);
-    i = 0;
-    while (i < 7) begin period(1'b1, (i % 2) == 0, 1'b0); i++; end
-    expect_eq("alternation, 7 decisions", int'(lock), 0);
-    period(1'b1, 1'b0, 1'b0);
-    expect_eq("alternation, 8 decisions", int'(lock), 1);
-    // A run of 16 keeps LOCK, the 17th drops it.
-    i = 0;
-    while (i < 16) begin period(1'b1, 1'b1, 1'b0); i++; end
-    expect_eq("run of 16", int'(lock), 1);
-    period(1'b1, 1'b1, 1'b0);
-    expect_eq("run of 17", int'(lock), 0);
-    // Capture needs two late decisions: seven early and one late hold both signs, but not yet.
-    period(1'b0, 1'b0, 1'b0);
-    i = 0;
-    while (i < 7) begin period(1'b1, 1'b0, 1'b0); i++; end
-    period(1'b1, 1'b1, 1'b0);
-    expect_eq("one late decision", int'(lock), 0);
-    period(1'b1, 1'b0, 1'b0);
-    expect_eq("one late decision, then early", int'(lock), 0);
-    period(1'b1, 1'b1, 1'b0);
-    expect_eq("second late decision", int'(lock), 1);
-    // A rail drops LOCK at once; off the rail it comes back with both signs in the window.
-    period(1'b1, 1'b0, 1'b1);
-    expect_eq("on a rail", int'(lock), 0);
-    period(1'b1, 1'b1, 1'b0);
-    expect_eq("off the rail", int'(lock), 1);
-    // en low drops LOCK.
-    period(1'b0, 1'b1, 1'b0);
-    expect_eq("en low", int'(lock), 0);
+    // cold: alternating decisions, a good count
+    count_result(0);
+    for (int i = 0; i < 20; i++) tick(1, i % 2);
+    expect_eq("no LOCK before a count", lock, 0);
+    count_result(1);
+    expect_eq("cold LOCK on 128N +- 1", lock, 1);
 
-    // ---- part 2: random ----
-    i = 0; rises = 0; falls_run = 0; falls_rail = 0;
-    while (i < 60000) begin
-      mode = int'(rnd() % 5);
-      len  = 20 + int'(rnd() % 200);
-      n = 0;
-      v = rnd() % 2;
-      while (n < len) begin
-        case (mode)
-          0: v = ~v;                                   // alternation
-          1: v = rnd() % 2;                            // random
-          2: if (rnd() % (1 + rnd() % 25) == 0) v = ~v; // runs of various lengths
-          3: ;                                         // constant
-          default: if (rnd() % 4 == 0) v = ~v;
-        endcase
-        was = lock;
-        period((rnd() % 400) != 0, v, (rnd() % 150) == 0);
-        if (!was && lock) rises++;
-        if (was && !lock && rail) falls_rail++;
-        if (was && !lock && en && !rail) falls_run++;
-        n++;
-        i++;
-      end
-    end
+    // a long run does not drop LOCK by itself, but blocks a cold LOCK
+    for (int i = 0; i < 12; i++) tick(1, 1);
+    expect_eq("LOCK holds through a long run", lock, 1);
+    count_result(0);
+    expect_eq("LOCK falls on a count miss", lock, 0);
+    for (int i = 0; i < 9; i++) tick(1, 0);
+    count_result(1);
+    expect_eq("no cold LOCK after a run of 9", lock, 0);
+    for (int i = 0; i < 8; i++) tick(1, i < 8);
+    tick(1, 0);
+    count_result(1);
+    expect_eq("cold LOCK after runs of 8 at most", lock, 1);
 
-    // The random part must have exercised every way in and out.
-    $display("tb_lockdet: random part: %0d rises, %0d falls on a run, %0d on a rail",
-             rises, falls_run, falls_rail);
-    expect_eq("random part reached LOCK often", int'(rises >= 50), 1);
-    expect_eq("random part lost LOCK on runs", int'(falls_run >= 20), 1);
-    expect_eq("random part lost LOCK on rails", int'(falls_rail >= 20), 1);
+    // fine word outside its window
+    clear = 1; tick(0, 0);
+    expect_eq("clear drops LOCK", lock, 0);
+    fine_ok = 0;
+    count_result(0);
+    for (int i = 0; i < 8; i++) tick(1, i % 2);
+    count_result(1);
+    expect_eq("no cold LOCK with the fine word outside its window", lock, 0);
+    fine_ok = 1;
+
+    // warm: capture, then a turn within 8
+    clear = 1; tick(0, 0);
+    warm_arm = 1; warm_ok = 1; tick(0, 0);
+    tick(1, 1);
+    expect_eq("one late is no capture", captured, 0);
+    tick(1, 1);
+    expect_eq("two late decisions capture", captured, 1);
+    expect_eq("no LOCK at capture", lock, 0);
+    tick(1, 0);
+    expect_eq("warm LOCK at the first turn", lock, 1);
+    fall = 1; tick(0, 0);
+    expect_eq("LOCK falls on a rail with no hop", lock, 0);
+
+    // warm LOCK is refused for codes not locked at this N
+    clear = 1; tick(0, 0);
+    warm_arm = 1; warm_ok = 0; tick(0, 0);
+    for (int i = 0; i < 12; i++) tick(1, i < 2 || i % 2);
+    expect_eq("no warm LOCK without warm_ok", lock, 0);
+
     $display("tb_lockdet: %0d checks, %0d failures", checks, fails);
     $finish;
   end

@@ -1,172 +1,174 @@
 `timescale 1ns / 1ps
-// tb_track: rtl/posring_track.sv against the tracking rule of the architecture, written here as
-// an integer model: acc steps +1 (late) or -1 (early) a counted period, saturates at
-// (fine_max << k) + 2^k - 1 and at 0, loads (min(preset, fine_max) << k) + 2^(k-1), fine = acc >> k
-// (clamped to fine_max), k = 4 + min(shift_k, 3).
-// Part 1, directed: the LSB counts after a preset at each k, both rails. Part 2: 40,000 periods
-// of random decisions, presets, rails and shifts from a fixed seed. Every period checks fine_d
-// before the edge and fine_q and rail after it. Prints "tb_track: N checks, M failures".
 module tb_track;
-  logic       clk = 1'b0, rst_n = 1'b0, load = 1'b0, step = 1'b0, late = 1'b0;
-  logic [7:0] fine_load = 8'd0, fine_max = 8'd196;
-  logic [2:0] shift_k = 3'd0;
+  logic       clk = 1'b0, rst_n = 1'b1;
+  logic       load = 1'b0, load_half = 1'b0, load_search = 1'b0, relock = 1'b0, step = 1'b0, late = 1'b0;
+  logic [7:0] load_fine = '0, fine_max = 8'd200;
+  logic [2:0] shift_k = '0, relock_exp = 3'd1;
   wire  [7:0] fine_d, fine_q;
-  wire        rail;
+  wire  [6:0] frac_d;
+  wire        rail_lo, rail_hi, searching;
 
   posring_track dut (
-      .clk(clk), .rst_n(rst_n), .load(load), .fine_load(fine_load), .step(step), .late(late),
-      .shift_k(shift_k), .fine_max(fine_max), .fine_d(fine_d), .fine_q(fine_q), .rail(rail));
+      .clk(clk), .rst_n(rst_n), .load(load), .load_fine(load_fine), .load_half(load_half),
+      .load_search(load_search), .relock(relock), .relock_exp(relock_exp), .step(step),
+      .late(late), .shift_k(shift_k), .fine_max(fine_max), .fine_d(fine_d), .frac_d(frac_d),
+      .fine_q(fine_q), .rail_lo(rail_lo), .rail_hi(rail_hi), .searching(searching));
 
-  always #20 clk = ~clk;   // clk_ref, 25 MHz
+  always #20 clk = ~clk;
 
   int checks = 0, fails = 0;
-  longint acc = 0, acc_next = 0;
-  int unsigned seed = 32'h1234_5678;
+  int unsigned seed = 32'h2468_ace1;
 
-  function automatic int unsigned rnd();   // xorshift32, fixed seed
+  function automatic int unsigned rnd();
     seed ^= seed << 13;
     seed ^= seed >> 17;
     seed ^= seed << 5;
     return seed;
   endfunction
 
+  task automatic expect_eq(input string what, input longint got, input longint want);
+    checks++;
+    if (got != want) begin
+      fails++;
+      if (fails <= 20) $display("tb_track: FAIL %s: %0d, expected %0d at %0t", what, got, want, $time);
+    end
+  endtask
+
+  // model
+  longint acc = 0;
+  int     exp_now = 0, run = 0, k = 4;
+  bit     last = 0, have_last = 0, odd = 1, in_relock = 0, skip = 0, armed = 0;
+
   function automatic int kk();
     return 4 + ((shift_k > 3) ? 3 : int'(shift_k));
   endfunction
 
-  function automatic longint model_next();
-    longint top, f;
-    int k;
+  task automatic model_edge();
+    longint top, delta;
+    bit same, take;
     k   = kk();
     top = (longint'(fine_max) << k) + (longint'(1) << k) - 1;
+    take = step && !(in_relock && skip);
     if (load) begin
-      f = (fine_load > fine_max) ? fine_max : fine_load;
-      return (f << k) + (longint'(1) << (k - 1));
+      acc = (longint'((load_fine > fine_max) ? fine_max : load_fine) << k) + (load_half ? (longint'(1) << (k - 1)) : 0);
+      exp_now = 0; in_relock = 0; skip = 0; odd = 1;
+      run = load_search ? 8 : 0; last = 1; have_last = load_search; armed = 1;
+    end else if (relock) begin
+      exp_now = (relock_exp + k > k + 3) ? k + 3 : relock_exp + k;
+      in_relock = 1; skip = 0; run = 0; have_last = 0; odd = 1; armed = 1;
+    end else begin
+      if (step) skip = !skip;
+      if (take) begin
+        same = have_last && (late == last);
+        run = same ? ((run == 31) ? 31 : run + 1) : 1;
+        if (have_last && !same) begin
+          exp_now = (exp_now == 0) ? 0 : exp_now - 1;
+          odd = 1;
+          if (exp_now == 0) armed = 0;
+        end else if (run > 8 && armed) begin
+          if (odd && exp_now < k + 3) exp_now++;
+          odd = !odd;
+        end
+        if (exp_now == 0) in_relock = 0;
+        delta = longint'(1) << exp_now;
+        if (late) acc = (acc + delta > top) ? top : acc + delta;
+        else acc = (acc < delta) ? 0 : acc - delta;
+        last = late; have_last = 1;
+      end
     end
-    if (step && late) return (acc >= top) ? top : acc + 1;
-    if (step) return (acc == 0) ? 0 : acc - 1;
-    return acc;
-  endfunction
+    if (acc > top) acc = top;
+  endtask
 
-  function automatic int model_fine(input longint a);
+  function automatic int model_fine();
     longint f;
-    f = a >> kk();
+    f = acc >> kk();
     return (f > fine_max) ? fine_max : int'(f);
   endfunction
 
-  task automatic expect_eq(input string what, input int got, input int want);
-    checks++;
-    if (got != want) begin
-      fails++;
-      if (fails <= 20) $display("tb_track: t=%0t %s = %0d, expected %0d", $time, what, got, want);
-    end
-  endtask
-
-  // One period: inputs are set after the falling edge, checked before and after the rising edge.
-  task automatic period(input logic l_load, input logic [7:0] l_fine, input logic l_step,
-                        input logic l_late);
+  task automatic tick();
     @(negedge clk);
-    load = l_load; fine_load = l_fine; step = l_step; late = l_late;
-    #1;
-    acc_next = model_next();
-    expect_eq("fine_d", int'(fine_d), model_fine(acc_next));
+    model_edge();
+    expect_eq("fine_d", fine_d, model_fine());
+    expect_eq("frac_d", frac_d, (acc & ((longint'(1) << kk()) - 1)) << (7 - kk()));
     @(posedge clk);
     #1;
-    acc = acc_next;
-    expect_eq("fine_q", int'(fine_q), model_fine(acc));
-    expect_eq("rail", int'(rail), int'(model_fine(acc) == 0 || model_fine(acc) >= fine_max));
-    expect_eq("fine_q <= fine_max", int'(fine_q <= fine_max), 1);
+    expect_eq("fine_q", fine_q, model_fine());
+    expect_eq("rail_hi", rail_hi, model_fine() >= fine_max);
+    expect_eq("rail_lo", rail_lo, model_fine() == 0);
+    expect_eq("searching", searching, in_relock || exp_now != 0);
+    load = 0; load_search = 0; relock = 0;
   endtask
 
-  int n_up, n_dn, half, f0, seg_len, p_late, i;
-
+  int prior;
   initial begin
-    #5;
-    expect_eq("fine_q in reset", int'(fine_q), 0);
-    expect_eq("fine_d in reset", int'(fine_d), 0);
+    #1 rst_n = 1'b0;
     #50 rst_n = 1'b1;
+    @(posedge clk) #1;
 
-    // ---- part 1: directed ----
-    // After a preset F the first step up comes after 2^(k-1) late decisions, then every 2^k;
-    // the first step down after 2^(k-1) + 1 early ones.
-    i = 0;
-    while (i < 4) begin
-      shift_k = 3'(i);
-      fine_max = 8'd196;
-      half = 1 << (3 + i);
-      period(1'b1, 8'd100, 1'b0, 1'b0);
-      expect_eq("preset fine", int'(fine_q), 100);
-      n_up = 0;
-      while (fine_q == 8'd100 && n_up < 1000) begin period(1'b0, 8'd0, 1'b1, 1'b1); n_up++; end
-      expect_eq("late decisions to the first step up", n_up, half);
-      n_up = 0;
-      while (fine_q == 8'd101 && n_up < 1000) begin period(1'b0, 8'd0, 1'b1, 1'b1); n_up++; end
-      expect_eq("late decisions a step up", n_up, 2 * half);
-      period(1'b1, 8'd100, 1'b0, 1'b0);
-      n_dn = 0;
-      while (fine_q == 8'd100 && n_dn < 1000) begin period(1'b0, 8'd0, 1'b1, 1'b0); n_dn++; end
-      expect_eq("early decisions to the first step down", n_dn, half + 1);
-      i++;
-    end
-    // Shift values above 3 act as k = 7.
-    shift_k = 3'd6;
-    period(1'b1, 8'd50, 1'b0, 1'b0);
-    n_up = 0;
-    while (fine_q == 8'd50 && n_up < 1000) begin period(1'b0, 8'd0, 1'b1, 1'b1); n_up++; end
-    expect_eq("late decisions to the first step up, shift_k 6", n_up, 64);
-    // Rails: a preset above the rail loads the rail; 600 late decisions stay there; 2^k early
-    // decisions leave it by one.
-    shift_k = 3'd0;
-    fine_max = 8'd10;
-    period(1'b1, 8'd200, 1'b0, 1'b0);
-    expect_eq("preset above the rail", int'(fine_q), 10);
-    i = 0;
-    while (i < 600) begin period(1'b0, 8'd0, 1'b1, 1'b1); i++; end
-    expect_eq("held at the top rail", int'(fine_q), 10);
-    expect_eq("rail flag at the top", int'(rail), 1);
-    i = 0;
-    while (i < 15) begin period(1'b0, 8'd0, 1'b1, 1'b0); i++; end
-    expect_eq("15 early decisions from the top", int'(fine_q), 10);
-    period(1'b0, 8'd0, 1'b1, 1'b0);
-    expect_eq("16 early decisions from the top", int'(fine_q), 9);
-    period(1'b1, 8'd0, 1'b0, 1'b0);
-    i = 0;
-    while (i < 600) begin period(1'b0, 8'd0, 1'b1, 1'b0); i++; end
-    expect_eq("held at the bottom rail", int'(fine_q), 0);
-    expect_eq("rail flag at the bottom", int'(rail), 1);
-    i = 0;
-    while (i < 16) begin period(1'b0, 8'd0, 1'b1, 1'b1); i++; end
-    expect_eq("16 late decisions from the bottom", int'(fine_q), 1);
-    expect_eq("rail flag off the rails", int'(rail), 0);
-    // Step low holds the accumulator.
-    f0 = int'(fine_q);
-    i = 0;
-    while (i < 100) begin period(1'b0, 8'd0, 1'b0, 1'b1); i++; end
-    expect_eq("step low holds", int'(fine_q), f0);
+    // a preset load, then sixteen late decisions at k = 4: one LSB from the middle of 122
+    load = 1; load_fine = 8'd122; load_half = 1; tick();
+    expect_eq("preset word", fine_q, 122);
+    step = 1; late = 1;
+    repeat (8) tick();
+    expect_eq("eight late decisions cross half an LSB", fine_q, 123);
 
-    // ---- part 2: random segments ----
-    i = 0;
-    seg_len = 0;
-    p_late = 50;
-    while (i < 40000) begin
-      if (seg_len == 0) begin
-        seg_len = 50 + int'(rnd() % 600);
-        case (rnd() % 6)
-          0: p_late = 0;
-          1: p_late = 100;
-          2: p_late = 90;
-          3: p_late = 10;
-          default: p_late = 50;
-        endcase
-        if (rnd() % 3 == 0) shift_k = 3'(rnd() % 8);     // sometimes without a preset
-        if (rnd() % 2 == 0) begin
-          fine_max = (rnd() % 4 == 0) ? 8'(1 + rnd() % 12) : 8'(150 + rnd() % 106);
-          period(1'b1, 8'(rnd()), 1'b0, 1'b0);
-        end
+    // a run longer than 8 doubles every second decision, up to 8 LSB a decision
+    repeat (14) tick();
+    expect_eq("step reaches 8 LSB", exp_now, 7);
+    prior = fine_q;
+    tick();
+    expect_eq("8 LSB a decision", fine_q - prior, 8);
+    late = 0; tick();
+    expect_eq("a turn halves", exp_now, 6);
+    late = 1; tick();
+    expect_eq("a second turn halves again", exp_now, 5);
+
+    // the search halves back to one unit and is disarmed: a later long run steps one unit
+    repeat (4) begin late = 0; tick(); late = 1; tick(); end
+    expect_eq("halved back to one unit", exp_now, 0);
+    expect_eq("disarmed", armed, 0);
+    repeat (12) tick();
+    expect_eq("a long run in tracking does not search", exp_now, 0);
+
+    // rails
+    load = 1; load_fine = 8'd180; load_half = 1; tick();
+    late = 1;
+    repeat (60) tick();
+    expect_eq("top rail", fine_q, 200);
+    expect_eq("rail_hi", rail_hi, 1);
+    late = 0;
+    repeat (120) tick();
+    expect_eq("bottom rail", fine_q, 0);
+
+    // relock: first step 2 LSB, one decision every second period
+    load = 1; load_fine = 8'd100; load_half = 0; step = 0; tick();
+    relock = 1; relock_exp = 3'd1; tick();
+    expect_eq("relock step", exp_now, 5);
+    step = 1; late = 1;
+    tick();
+    prior = fine_q;
+    tick();
+    expect_eq("relock skips every second period", fine_q, prior);
+    tick();
+    expect_eq("relock decision of 2 LSB", fine_q, prior + 2);
+
+    // hop landing: the first late decision already doubles
+    load = 1; load_fine = 8'd50; load_search = 1; step = 0; tick();
+    step = 1; late = 1; tick();
+    expect_eq("hop: search from the landing code", exp_now, 1);
+
+    // random decisions, loads, shifts and rails
+    for (int i = 0; i < 40000; i++) begin
+      step = (rnd() % 8) != 0;
+      late = (rnd() % 2) != 0;
+      if (rnd() % 500 == 0) begin
+        load = 1; load_fine = 8'(rnd()); load_half = (rnd() % 2) != 0; load_search = (rnd() % 2) != 0;
+      end else if (rnd() % 700 == 0) begin
+        relock = 1; relock_exp = 3'(rnd());
       end
-      period(1'b0, 8'd0, (rnd() % 20) != 0, int'(rnd() % 100) < p_late);
-      seg_len--;
-      i++;
+      if (rnd() % 3000 == 0) shift_k = 3'(rnd());
+      if (rnd() % 2000 == 0) fine_max = 8'(rnd() | 8'd16);
+      tick();
     end
 
     $display("tb_track: %0d checks, %0d failures", checks, fails);

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Figures of the reference-loss run (benches/refloss.sp), from $SIGNOFF_DIR/refloss.txt.
+
+  locked_before      1 when the last three injections before the loss met stage 4 still high, at one
+                     phase error within 20 ps
+  e_before_ps        that phase error: stage 4's fall less INJN's fall
+  injn_edges_after_clear  INJN edges after INJ_EN fell (none: no injection at the return)
+  sclk_edges_after_clear  SCLK edges after INJ_EN fell
+  min_pulse_t        the narrowest CLKOUT pulse from one period after the last injection to the end, as a
+                     share of the free-running period (no pulse under 0.45 T)
+  return_pulse_t     the narrowest pulse within three periods of the reference's first edge back
+  duty_t             the median of the shorter CLKOUT half after the loss: the free-running ring's own
+                     duty, which bounds min_pulse_t from above
+  running            1 when CLKOUT ran through the loss and the return at a steady period
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib"))
+from waves import crossings  # noqa: E402
+
+NAME = "refloss"
+
+
+def fail(msg):
+    print(f"{NAME}_post: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt")
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    with open(path) as f:
+        names = [n.lower() for n in f.readline().split()]
+    data = np.loadtxt(path, skiprows=1)
+    col = {n: i for i, n in enumerate(names)}
+    for n in ("time", "vclkout", "vrefb", "vinjn", "vsclk", "vs4", "vinjen", "vsup"):
+        if n not in col:
+            fail(f"{NAME}.txt has no column {n}: {names}")
+    t = data[:, col["time"]]
+    if t[-1] < 630e-9:
+        fail("the run ended before 630 ns")
+    half = float(np.median(data[:, col["vsup"]])) / 2
+    edges = crossings(t, data[:, col["vclkout"]], half)
+    rises = crossings(t, data[:, col["vclkout"]], half, rising=True)
+    injn_down = crossings(t, data[:, col["vinjn"]], half, rising=False)
+    injn_all = crossings(t, data[:, col["vinjn"]], half)
+    sclk_all = crossings(t, data[:, col["vsclk"]], half)
+    s4_down = crossings(t, data[:, col["vs4"]], half, rising=False)
+    clear = crossings(t, data[:, col["vinjen"]], half, rising=False)
+    t_clear = clear[0] if len(clear) else t[-1]
+
+    loss = injn_down[injn_down < t_clear]
+    if len(loss) < 4:
+        fail(f"only {len(loss)} injections before the loss")
+    errors = []
+    for ti in loss[-3:]:
+        after = s4_down[s4_down > ti - 0.2e-9]
+        errors.append(after[0] - ti if len(after) else float("nan"))
+    errors = np.array(errors)
+    locked = int(bool(np.all(errors > 0) and np.ptp(errors) < 20e-12))
+
+    start = loss[-1] + 2e-9
+    free = rises[rises > start]
+    if len(free) < 20:
+        fail("CLKOUT hardly ran after the loss")
+    periods = np.diff(free)
+    period = float(np.median(periods))
+    running = int(bool(np.all(np.abs(periods / period - 1) < 0.1) and t[-1] - free[-1] < 2 * period))
+    late = edges[edges > start]
+    min_pulse = float(np.min(np.diff(late))) / period
+    widths = np.diff(late)
+    refb_up = crossings(t, data[:, col["vrefb"]], half, rising=True)
+    back = refb_up[refb_up > t_clear]
+    if len(back) == 0:
+        fail("the reference did not return")
+    near = (late[:-1] > back[0] - 3 * period) & (late[1:] < back[0] + 3 * period)
+    return_pulse = float(np.min(widths[near])) / period
+    duty = float(min(np.median(widths[0::2]), np.median(widths[1::2]))) / period
+    print(f"period_ns = {period * 1e9:.4f}")
+    print(f"locked_before = {locked}")
+    print(f"e_before_ps = {np.mean(errors) * 1e12:.1f}")
+    print(f"injn_edges_after_clear = {int(np.sum(injn_all > t_clear))}")
+    print(f"sclk_edges_after_clear = {int(np.sum(sclk_all > t_clear))}")
+    print(f"min_pulse_t = {min_pulse:.4f}")
+    print(f"return_pulse_t = {return_pulse:.4f}")
+    print(f"duty_t = {duty:.4f}")
+    print(f"running = {running}")
+
+
+if __name__ == "__main__":
+    main()

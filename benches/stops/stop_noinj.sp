@@ -1,0 +1,152 @@
+posring stop with injection off: RUN falls at eight phases of the free-running ring (transistors)
+* As a standby or a CAL_FAIL during band search does: the ring runs on RUN alone at the N = 24 codes of the
+* corner (benches/codes_n24.sp), INJ_EN and DET_EN low, div8 running. It starts and stops eight times, each
+* run one reference period long. The reference is 25 MHz, except that the low half before stop j (j = 0..7)
+* is longer by j * 208 ps, an eighth of the ring's period, so the eight stops meet the ring at eight phases.
+.include cells/posring_refbuf.sp
+.include cells/posring_pulsegen.sp
+.include cells/posring_dco.sp
+.include cells/posring_bbpd.sp
+.include cells/posring_div8.sp
+.include cells/posring_outbuf.sp
+.include cells/posring_top.sp
+.include benches/lib/drivers.sp
+.include benches/codes_n24.sp
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+* the reference: the pad's 1.5 ns edges through a 50 ohm source, 0.5 pF of pad
+* Every time here is 0.3 ps off the round value, and the step is 33 ps: with 20 ps steps ngspice stopped
+* with "timestep too small" on the quiet breakpoint at 145 ns.
+Vref refsrc 0 pwl(
++ 0 0 5.0003n 0 6.5003n {vdd} 25.0003n {vdd} 26.5003n 0 45.0003n 0 46.5003n {vdd} 65.0003n {vdd}
++ 66.5003n 0 85.0003n 0 86.5003n {vdd} 105.0003n {vdd} 106.5003n 0 125.0003n 0 126.5003n {vdd} 145.0003n {vdd}
++ 146.5003n 0 165.0003n 0 166.5003n {vdd} 185.0003n {vdd} 186.5003n 0 205.2083n 0 206.7083n {vdd} 225.2083n {vdd}
++ 226.7083n 0 245.2083n 0 246.7083n {vdd} 265.2083n {vdd} 266.7083n 0 285.6243n 0 287.1243n {vdd} 305.6243n {vdd}
++ 307.1243n 0 325.6243n 0 327.1243n {vdd} 345.6243n {vdd} 347.1243n 0 366.2483n 0 367.7483n {vdd} 386.2483n {vdd}
++ 387.7483n 0 406.2483n 0 407.7483n {vdd} 426.2483n {vdd} 427.7483n 0 447.0803n 0 448.5803n {vdd} 467.0803n {vdd}
++ 468.5803n 0 487.0803n 0 488.5803n {vdd} 507.0803n {vdd} 508.5803n 0 528.1203n 0 529.6203n {vdd} 548.1203n {vdd}
++ 549.6203n 0 568.1203n 0 569.6203n {vdd} 588.1203n {vdd} 589.6203n 0 609.3683n 0 610.8683n {vdd} 629.3683n {vdd}
++ 630.8683n 0 649.3683n 0 650.8683n {vdd} 669.3683n {vdd} 670.8683n 0 690.8243n 0 692.3243n {vdd} 710.8243n {vdd}
++ 712.3243n 0)
+Rref refsrc ref 50
+Cpad ref 0 0.5p
+
+* the logic's levels change 1.5 ns after a reference ramp starts: RUN rises after the second edge, then
+* falls after each start edge and rises after each stop edge
+Vrun runi 0 pwl(
++ 0 0 46.5003n 0 46.5503n {vdd} 86.5003n {vdd} 86.5503n 0 126.5003n 0 126.5503n {vdd} 166.5003n {vdd}
++ 166.5503n 0 206.7083n 0 206.7583n {vdd} 246.7083n {vdd} 246.7583n 0 287.1243n 0 287.1743n {vdd} 327.1243n {vdd}
++ 327.1743n 0 367.7483n 0 367.7983n {vdd} 407.7483n {vdd} 407.7983n 0 448.5803n 0 448.6303n {vdd} 488.5803n {vdd}
++ 488.6303n 0 529.6203n 0 529.6703n {vdd} 569.6203n {vdd} 569.6703n 0 610.8683n 0 610.9183n {vdd} 650.8683n {vdd}
++ 650.9183n 0)
+Vinj inji 0 0
+Vdet deti 0 0
+Vdiv divi 0 pwl(0 0 6.5n 0 6.55n {vdd})
+xdrun runi run vdrv 0 tb_drv
+xdinj inji inj_en vdrv 0 tb_drv
+xddet deti det_en vdrv 0 tb_drv
+xddiv divi div_rstn vdrv 0 tb_drv
+
+* code lines: the logic's output resistance and 5 fF of wire each
+Vc0 c0i 0 {vdd*cl0}
+Rd0 c0i c0 1k
+Cw0 c0 0 5f
+Vc1 c1i 0 {vdd*cl1}
+Rd1 c1i c1 1k
+Cw1 c1 0 5f
+Vc2 c2i 0 {vdd*cl2}
+Rd2 c2i c2 1k
+Cw2 c2 0 5f
+Vc3 c3i 0 {vdd*cl3}
+Rd3 c3i c3 1k
+Cw3 c3 0 5f
+Vc4 c4i 0 {vdd*cl4}
+Rd4 c4i c4 1k
+Cw4 c4 0 5f
+Vc5 c5i 0 {vdd*cl5}
+Rd5 c5i c5 1k
+Cw5 c5 0 5f
+Vc6 c6i 0 {vdd*cl6}
+Rd6 c6i c6 1k
+Cw6 c6 0 5f
+Vc7 c7i 0 {vdd*cl7}
+Rd7 c7i c7 1k
+Cw7 c7 0 5f
+Vc8 c8i 0 {vdd*cl8}
+Rd8 c8i c8 1k
+Cw8 c8 0 5f
+Vc9 c9i 0 {vdd*cl9}
+Rd9 c9i c9 1k
+Cw9 c9 0 5f
+Vc10 c10i 0 {vdd*cl10}
+Rd10 c10i c10 1k
+Cw10 c10 0 5f
+Vc11 c11i 0 {vdd*cl11}
+Rd11 c11i c11 1k
+Cw11 c11 0 5f
+Vc12 c12i 0 {vdd*cl12}
+Rd12 c12i c12 1k
+Cw12 c12 0 5f
+Vc13 c13i 0 {vdd*cl13}
+Rd13 c13i c13 1k
+Cw13 c13 0 5f
+Vc14 c14i 0 {vdd*cl14}
+Rd14 c14i c14 1k
+Cw14 c14 0 5f
+Vc15 c15i 0 {vdd*cl15}
+Rd15 c15i c15 1k
+Cw15 c15 0 5f
+Vc16 c16i 0 {vdd*cl16}
+Rd16 c16i c16 1k
+Cw16 c16 0 5f
+Vc17 c17i 0 {vdd*cl17}
+Rd17 c17i c17 1k
+Cw17 c17 0 5f
+Vc18 c18i 0 {vdd*cl18}
+Rd18 c18i c18 1k
+Cw18 c18 0 5f
+Vc19 c19i 0 {vdd*cl19}
+Rd19 c19i c19 1k
+Cw19 c19 0 5f
+Vc20 c20i 0 {vdd*cl20}
+Rd20 c20i c20 1k
+Cw20 c20 0 5f
+Vc21 c21i 0 {vdd*cl21}
+Rd21 c21i c21 1k
+Cw21 c21 0 5f
+Vc22 c22i 0 {vdd*cl22}
+Rd22 c22i c22 1k
+Cw22 c22 0 5f
+Vc23 c23i 0 {vdd*cl23}
+Rd23 c23i c23 1k
+Cw23 c23 0 5f
+
+xtop ref inj_en det_en run div_rstn
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23
++ refb late clkpre clkout vdda vddd 0 posring_top
+Crefb refb 0 3f
+Clate late 0 3f
+Cpre clkpre 0 3f
+Cload clkout 0 200f
+
+* reset: the EN latch and the stop latch low, the ring at rest
+.ic v(xtop.xpulse.enbi)={vdd} v(xtop.xpulse.sb)={vdd}
+.save v(clkout) v(refb) v(xtop.en) v(xtop.injn) v(vdda)
+.options method=trap
+.tran 33p 706n 0 33p
+.control
+set num_threads=1
+run
+let vclkout = v(clkout)
+let vrefb = v(refb)
+let ven = v(xtop.en)
+let vinjn = v(xtop.injn)
+let vsup = v(vdda)
+set wr_singlescale
+set wr_vecnames
+wrdata stop_noinj.txt vclkout vrefb ven vinjn vsup
+.endc
+.end

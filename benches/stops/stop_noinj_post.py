@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Figures of the stop run with injection off (benches/stop_noinj.sp), from $SIGNOFF_DIR/stop_noinj.txt.
+
+  stops              EN falls seen (8 expected)
+  starts             EN rises seen (8 expected)
+  phases_covered     eighths of the ring period hit by the stop edges (the ring's phase at the REFB edge
+                     that stops it, from the last CLKOUT rise)
+  min_pulse_t        the narrowest CLKOUT pulse, high or low, over the whole run, as a share of the
+                     ring's period in the run (no pulse under 0.45 T may reach CLKOUT)
+  stop_pulse_t       the narrowest pulse within two periods of a stop (from its REFB edge to EN's fall)
+  free_pulse_t       the narrowest pulse elsewhere: the free-running ring's own duty
+  edges_after_stop   CLKOUT edges from 0.6 T after EN falls to the next start (none)
+  rest_errors        stops after which CLKOUT does not rest at its reset level
+  stop_delay_max_ns  the longest time from the stopping REFB edge to EN's fall
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib"))
+from waves import crossings  # noqa: E402
+
+NAME = "stop_noinj"
+STOPS = 8
+
+
+def fail(msg):
+    print(f"{NAME}_post: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt")
+    if not os.path.exists(path):
+        fail(f"{path} is missing")
+    with open(path) as f:
+        names = [n.lower() for n in f.readline().split()]
+    data = np.loadtxt(path, skiprows=1)
+    col = {n: i for i, n in enumerate(names)}
+    for n in ("time", "vclkout", "vrefb", "ven", "vsup"):
+        if n not in col:
+            fail(f"{NAME}.txt has no column {n}: {names}")
+    t = data[:, col["time"]]
+    if t[-1] < 700e-9:
+        fail("the run ended before 700 ns")
+    half = float(np.median(data[:, col["vsup"]])) / 2
+    clk = data[:, col["vclkout"]]
+    edges = crossings(t, clk, half)
+    rises = crossings(t, clk, half, rising=True)
+    refb = crossings(t, data[:, col["vrefb"]], half, rising=True)
+    en_up = crossings(t, data[:, col["ven"]], half, rising=True)
+    en_down = crossings(t, data[:, col["ven"]], half, rising=False)
+    if not len(refb):
+        fail("REFB never rose")
+    # EN can blip while the latches power up, before the first reference edge: no stop of the run
+    en_up = en_up[en_up > refb[0]]
+    en_down = en_down[en_down > refb[0]]
+    if len(rises) < 20 * STOPS:
+        fail(f"CLKOUT rose only {len(rises)} times: the ring hardly ran")
+    period = float(np.median(np.diff(rises)))
+    min_pulse = float(np.min(np.diff(edges))) / period
+
+    widths = np.diff(edges)
+    near = np.zeros(len(widths), dtype=bool)
+    rest = clk[t < en_up[0]][-1] > half if len(en_up) else None
+    after = 0
+    rest_errors = 0
+    delays = []
+    phases = []
+    for k, tf in enumerate(en_down):
+        nxt = en_up[en_up > tf]
+        end = nxt[0] if len(nxt) else t[-1]
+        late = edges[(edges > tf + 0.6 * period) & (edges < end)]
+        after += len(late)
+        if (clk[t < end][-1] > half) != rest:
+            rest_errors += 1
+        edge = refb[refb < tf][-1]
+        delays.append(tf - edge)
+        last = rises[rises < edge]
+        phase = ((edge - last[-1]) / period) % 1.0 if len(last) else float("nan")
+        phases.append(phase)
+        window = (edges[:-1] > edge - 2 * period) & (edges[1:] < tf + 2 * period)
+        near |= window
+        narrow = float(np.min(widths[window])) / period if np.any(window) else float("nan")
+        print(f"stop {k}: REFB at {edge * 1e9:.3f} ns, ring phase {phase:.3f}, EN falls "
+              f"{(tf - edge) * 1e9:.3f} ns later, narrowest pulse nearby {narrow:.4f} T, "
+              f"{len(late)} late edges")
+    covered = len({int(p * 8) % 8 for p in phases if p == p})
+    print(f"period_ns = {period * 1e9:.4f}")
+    print(f"stops = {len(en_down)}")
+    print(f"starts = {len(en_up)}")
+    print(f"phases_covered = {covered}")
+    print(f"min_pulse_t = {min_pulse:.4f}")
+    print(f"stop_pulse_t = {float(np.min(widths[near])) / period:.4f}")
+    print(f"free_pulse_t = {float(np.min(widths[~near])) / period:.4f}")
+    print(f"edges_after_stop = {after}")
+    print(f"rest_errors = {rest_errors}")
+    print(f"stop_delay_max_ns = {max(delays) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    main()

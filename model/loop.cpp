@@ -1,0 +1,355 @@
+#include "loop.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+namespace posring {
+
+namespace {
+
+// AOI lines of each stage (cells/posring_dco.sp): VA, VB
+constexpr int kFineLines[4][2] = {{19, 20}, {18, 21}, {17, 22}, {16, 23}};
+constexpr double kCtrlDelay = 0.3e-9;   // logic clock to the ring's lines
+constexpr double kDivDelay = 0.25e-9;   // TAP2 to clk_pre
+
+}  // namespace
+
+int stage_state(uint32_t ctrl, int s) {
+  int on = 0;
+  for (int j = 0; j < 4; ++j) on += (ctrl >> (4 * (s - 1) + j)) & 1;
+  int va = (ctrl >> kFineLines[s - 1][0]) & 1;
+  int vb = (ctrl >> kFineLines[s - 1][1]) & 1;
+  return 4 * on + va + 2 * vb;
+}
+
+Loop::Loop(const Tables& tables, const LoopConfig& config) : tab_(tables), cfg_(config), rng_(config.seed) {
+  if (!cfg_.free_run && !tab_.has_path)
+    throw std::runtime_error("loop: the tables hold no timing path (start and inject runs)");
+  if (cfg_.use_logic) {
+    logic_ = std::make_unique<LogicPort>(cfg_.logic);
+    ctrl_ = ctrl_wanted_ = logic_->outputs().ctrl;
+  } else {
+    ctrl_ = ctrl_wanted_ = cfg_.fixed_ctrl;
+  }
+  for (int n = 1; n <= 5; ++n) slew_[n] = tab_.slope[n - 1][kRise][kSlew].ref;
+  metastable_ = metastable_window(tab_);
+  if (cfg_.free_run) {
+    en_ = 1;
+    eval_nand(kEnSet, 0.0);
+  } else {
+    if (!cfg_.use_logic) run_l_ = inj_l_ = det_l_ = true;
+    push(ref_time(0), kRefRise, 0);
+  }
+}
+
+Loop::~Loop() = default;
+
+LogicOutputs Loop::logic_outputs() const {
+  return logic_ ? logic_->outputs() : LogicOutputs{};
+}
+
+void Loop::set_standby(bool level) {
+  if (!logic_) throw std::runtime_error("loop: standby needs the logic");
+  logic_->standby(level);
+}
+
+double Loop::ref_time(int k) const {
+  double t = cfg_.ref_start + k * cfg_.ref_period;
+  for (auto& [from, step] : cfg_.ref_steps)
+    if (k >= from) t += step;
+  return t;
+}
+
+void Loop::push(double t, int kind, int a, double b, uint32_t id) {
+  queue_.push(Event{t, seq_++, kind, a, b, id});
+}
+
+void Loop::stage_edge(int s, int edge, double slew_in, double t, double* delay, double* slew) const {
+  int state = s <= 4 ? stage_state(ctrl_, s) : 0;
+  int next = s <= 3 ? stage_state(ctrl_, s + 1) : (s == 5 ? stage_state(ctrl_, 1) : 8);
+  if (s <= 4 && !tab_.has_state(s, state))
+    throw std::runtime_error("loop: stage " + std::to_string(s) + " state " + std::to_string(state) +
+                             " was not characterised");
+  double q[2];
+  for (int k = 0; k < 2; ++k) {
+    const Slope& sl = tab_.slope[s - 1][edge][k];
+    q[k] = tab_.value[s - 1][edge][k][state] + sl.a * (slew_in - sl.ref) + sl.b_va * (next & 1) +
+           sl.b_vb * ((next >> 1) & 1) + sl.b_on * (next / 4 - 2);
+  }
+  double drift = cfg_.drift ? cfg_.drift(t) : 0.0;
+  *delay = std::max(q[0], 1e-12) * cfg_.scale * (1.0 + drift);
+  *slew = std::max(q[1], 5e-12);
+}
+
+// Stage 5's rise over the separation e = t(S4 falls) - t(INJN falls): S5 rises at INJN + out(e).
+// Below the table's first point S4 alone moves the stage; above its last clean point INJN alone.
+// The measured table is at one S4 slew; where S4 controls the output (slope d out/d e near 1) a
+// different slew moves it as it moves the free stage-5 delay.
+double Loop::injection_out(double e, double s4_slew, double* slew) const {
+  const auto& pts = tab_.inject;
+  std::vector<const InjectionPoint*> clean;
+  clean.reserve(pts.size());
+  for (auto& p : pts)
+    if (!p.runt) clean.push_back(&p);
+  double d_free, s_free, d_ref, s_ref;
+  stage_edge(5, kRise, s4_slew, now_, &d_free, &s_free);
+  stage_edge(5, kRise, tab_.inject_s4_slew, now_, &d_ref, &s_ref);
+  if (e <= clean.front()->e) {
+    *slew = s_free;
+    return e + d_free;
+  }
+  if (e >= clean.back()->e) {
+    *slew = clean.back()->slew;
+    return clean.back()->out * cfg_.scale;
+  }
+  size_t i = 1;
+  while (clean[i]->e < e) ++i;
+  const auto* a = clean[i - 1];
+  const auto* b = clean[i];
+  double w = (e - a->e) / (b->e - a->e);
+  double out = a->out + w * (b->out - a->out);
+  double slope = std::clamp((b->out - a->out) / (b->e - a->e), 0.0, 1.0);
+  *slew = a->slew + w * (b->slew - a->slew);
+  return out * cfg_.scale + slope * (d_free - d_ref);
+}
+
+void Loop::schedule_node(int n, double t, int level, double slew) {
+  uint32_t id = next_id_++;
+  pending_[n] = id;
+  pending_level_[n] = level;
+  pending_time_[n] = t;
+  push(t, kNode, n, slew, id);
+}
+
+void Loop::eval_aoi(int s, double t) {
+  int in = s == 1 ? 5 : s - 1;
+  int target = !level_[in];
+  if (pending_[s]) cancel_node(s);
+  if (target == level_[s]) return;
+  double d, sl;
+  stage_edge(s, target ? kRise : kFall, slew_[in], t, &d, &sl);
+  if (cfg_.edge_sigma > 0) d += cfg_.edge_sigma * gauss_(rng_);
+  schedule_node(s, t + std::max(d, 1e-13), target, sl);
+}
+
+void Loop::eval_nand(int cause, double t) {
+  int target = !(level_[4] && injn_ && en_);
+  if (pending_[5] && pending_level_[5] == target) return;
+  if (pending_[5]) cancel_node(5);
+  if (target == level_[5]) return;
+  double d, sl;
+  if (target) {
+    if (cause == kNode && next_injn_fall_ > 0 && en_) {
+      // S4 fell ahead of a coming injection
+      double slew;
+      double out = injection_out(t - next_injn_fall_, slew_[4], &slew);
+      schedule_node(5, std::max(next_injn_fall_ + out, t + 1e-13), 1, slew);
+      return;
+    }
+    if (cause == kInjnFall) {
+      double e = pending_[4] && pending_level_[4] == 0 ? pending_time_[4] - t : 1.0;
+      double slew;
+      double out = injection_out(e, tab_.inject_s4_slew, &slew);
+      schedule_node(5, t + out, 1, slew);
+      return;
+    }
+    stage_edge(5, kRise, slew_[4], t, &d, &sl);
+  } else if (cause == kInjnRise && !started_ && start_ref_ >= 0) {
+    // the ring's first edge, as measured from the reference edge that started it
+    started_ = true;
+    schedule_node(5, std::max(start_ref_ + tab_.start, t + 1e-13), 0, tab_.value[4][kFall][kSlew][0]);
+    return;
+  } else {
+    stage_edge(5, kFall, slew_[4], t, &d, &sl);
+  }
+  if (cfg_.edge_sigma > 0) d += cfg_.edge_sigma * gauss_(rng_);
+  schedule_node(5, t + std::max(d, 1e-13), target, sl);
+}
+
+void Loop::node_changed(int n, double t) {
+  if (n == 4 && level_[4] == 0) {
+    s4_falls_.push_back(t);
+    if (s4_falls_.size() > 64) s4_falls_.erase(s4_falls_.begin(), s4_falls_.begin() + 32);
+  }
+  if (n == 2 && level_[2] == 0 && div_rstn_) {
+    ++div_count_;
+    if (div_count_ % 4 == 0) push(t + kDivDelay, kClkPre, !clk_pre_);
+  }
+  if (n == 5 && level_[5] == 0) out_edges_.push_back(t);
+  if (n == 4)
+    eval_nand(kNode, t);
+  else
+    eval_aoi(n == 5 ? 1 : n + 1, t);
+}
+
+void Loop::apply_logic_outputs(double t) {
+  LogicOutputs o = logic_->outputs();
+  if (o.ctrl != ctrl_wanted_) {
+    ctrl_wanted_ = o.ctrl;
+    push(t + kCtrlDelay, kCtrl, 0, 0, o.ctrl);
+  }
+  if (o.div_rstn != div_rstn_) {
+    div_rstn_ = o.div_rstn;
+    if (!div_rstn_) {
+      div_count_ = 0;
+      if (clk_pre_) push(t + kDivDelay, kClkPre, 0);
+    }
+  }
+}
+
+void Loop::finish_period(double t_next) {
+  if (last_inj_ < 0) return;
+  PeriodRecord r;
+  r.t_inj = last_inj_;
+  r.e = std::nan("");
+  double best = 1e9;
+  double half = 0.5 * cfg_.ref_period / cfg_.n;
+  for (double x : s4_falls_)
+    if (std::fabs(x - last_inj_) < half && std::fabs(x - last_inj_) < best) {
+      best = std::fabs(x - last_inj_);
+      r.e = x - last_inj_;
+    }
+  r.late = period_late_;
+  r.ctrl = ctrl_;
+  if (logic_) {
+    auto o = logic_->outputs();
+    r.band = o.band;
+    r.fine = o.fine;
+    r.lock = o.lock;
+  }
+  r.cycles = static_cast<int>(out_edges_.size() - out_at_last_ref_);
+  out_at_last_ref_ = out_edges_.size();
+  periods_.push_back(r);
+  (void)t_next;
+}
+
+void Loop::ref_rise(int k, double t) {
+  finish_period(t);
+  if (logic_) {
+    auto o = logic_->outputs();
+    run_l_ = o.run;
+    inj_l_ = o.inj_en;
+    det_l_ = o.det_en;
+  }
+  double t_i = t + tab_.latency;
+  if (inj_l_) {
+    next_injn_fall_ = t_i;
+    push(t_i, kInjnFall);
+    push(t_i + tab_.wp, kInjnRise);
+    last_inj_ = t_i;
+    if (det_l_) {
+      double th = tab_.theta;
+      if (cfg_.detector_noise) th += tab_.det_sigma * gauss_(rng_);
+      push(std::max(t_i + th, t), kDetSample, 0, t_i);
+    }
+  } else {
+    last_inj_ = -1;
+  }
+  if (run_l_ != static_cast<bool>(en_)) {
+    push(t_i + 0.5 * tab_.wp, kEnSet, run_l_);
+    if (run_l_ && !started_) start_ref_ = t;
+  }
+  if (logic_) {
+    logic_->clk_ref(true);
+    apply_logic_outputs(t);
+  }
+  push(t + 0.5 * cfg_.ref_period, kRefFall);
+  push(ref_time(k + 1), kRefRise, k + 1);
+}
+
+void Loop::ref_fall(double t) {
+  if (!logic_) return;
+  logic_->clk_ref(false);
+  apply_logic_outputs(t);
+}
+
+void Loop::run_until(double t_end) {
+  while (!queue_.empty() && queue_.top().t <= t_end) {
+    Event ev = queue_.top();
+    queue_.pop();
+    now_ = ev.t;
+    ++events_;
+    switch (ev.kind) {
+      case kNode:
+        if (ev.id != pending_[ev.a]) break;
+        pending_[ev.a] = 0;
+        level_[ev.a] = pending_level_[ev.a];
+        slew_[ev.a] = ev.b;
+        node_changed(ev.a, ev.t);
+        break;
+      case kRefRise:
+        ref_rise(ev.a, ev.t);
+        break;
+      case kRefFall:
+        ref_fall(ev.t);
+        break;
+      case kInjnFall:
+        injn_ = 0;
+        eval_nand(kInjnFall, ev.t);
+        next_injn_fall_ = -1;
+        break;
+      case kInjnRise:
+        injn_ = 1;
+        eval_nand(kInjnRise, ev.t);
+        break;
+      case kEnSet:
+        en_ = ev.a;
+        if (!en_) {
+          started_ = false;
+          start_ref_ = -1;
+        }
+        eval_nand(kEnSet, ev.t);
+        break;
+      case kDetSample: {
+        double t_i = ev.b;
+        bool early = !s4_falls_.empty() && s4_falls_.back() > t_i - 0.5 * cfg_.ref_period / cfg_.n;
+        late_ = !early;
+        // inside the metastable window the latch has not decided by the logic's capture
+        double t4 = early ? s4_falls_.back() : (pending_[4] && !pending_level_[4] ? pending_time_[4] : -1.0);
+        if (t4 > 0 && std::fabs(t4 - t_i - tab_.theta) < metastable_) late_ = (rng_() & 1);
+        period_late_ = late_;
+        if (logic_) logic_->late(late_);
+        break;
+      }
+      case kCtrl:
+        ctrl_ = ev.id;
+        break;
+      case kClkPre:
+        clk_pre_ = ev.a;
+        if (logic_) {
+          logic_->clk_pre(clk_pre_);
+          apply_logic_outputs(ev.t);
+        }
+        break;
+    }
+  }
+  now_ = t_end;
+}
+
+double metastable_window(const Tables& t) {
+  if (t.regen_tau <= 0) return 0.0;
+  double available = 0.5 / t.fref - t.sclk;
+  return 1e-12 * std::exp((t.regen_t0 - available) / t.regen_tau);
+}
+
+double free_period(const Tables& tables, uint32_t ctrl, double scale) {
+  LoopConfig c;
+  c.use_logic = false;
+  c.fixed_ctrl = ctrl;
+  c.free_run = true;
+  c.scale = scale;
+  Loop loop(tables, c);
+  // the slews settle over the first cycles after a start from rest: measure cycles 20 to 40
+  double t = 0;
+  while (loop.out_edges().size() < 41) {
+    t += 20e-9;
+    loop.run_until(t);
+    if (t > 4e-6) throw std::runtime_error("free_period: the model's ring does not oscillate");
+  }
+  const auto& e = loop.out_edges();
+  return (e[40] - e[20]) / 20.0;
+}
+
+}  // namespace posring

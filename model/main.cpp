@@ -1,0 +1,456 @@
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "encoder.h"
+#include "loop.h"
+#include "noise.h"
+#include "tables.h"
+
+using namespace posring;
+
+namespace {
+
+bool g_trace = false;  // --trace: every period of the lock and relock runs, and the tracking curve
+
+struct Args {
+  std::string tables, encoder = "rtl/posring_enc_table.json";
+  std::string command;
+  int n = 24;
+  int band = -1, fine = -1;
+  double ref_period = 0;
+  double run_us = 0;
+  double beta = 1, fs = 0, f_lo = 0, f_hi = 0;
+  std::vector<std::pair<int, double>> steps;
+};
+
+[[noreturn]] void usage(const char* why) {
+  std::fprintf(stderr,
+               "posring_model: %s\n"
+               "usage: posring_model --tables FILE [--encoder FILE] COMMAND\n"
+               "  --find-code N                    code whose free period is nearest N x fref, just slow\n"
+               "  --bench [--trace]                the model bench's figures at N = 24\n"
+               "  --steps --code B F --ref-period T --step K:S ... --run-us U\n"
+               "                                   fixed code, reference edge K on moved by S: e a period\n"
+               "  --free-period --code B F         the model ring's free period, unscaled\n"
+               "  --random-jitter BETA             the random estimate for an injection that removes BETA\n"
+               "  --band-rms FS FLO FHI            rms within FLO..FHI of the samples on stdin (no tables)\n",
+               why);
+  std::exit(2);
+}
+
+double number(const char* s, const char* what) {
+  char* end = nullptr;
+  double v = std::strtod(s, &end);
+  if (!end || *end || !std::isfinite(v)) usage((std::string("garbled ") + what + ": " + s).c_str());
+  return v;
+}
+
+Args parse(int argc, char** argv) {
+  Args a;
+  for (int i = 1; i < argc; ++i) {
+    std::string k = argv[i];
+    auto next = [&](const char* what) {
+      if (i + 1 >= argc) usage((std::string("missing ") + what).c_str());
+      return argv[++i];
+    };
+    if (k == "--tables") a.tables = next("tables file");
+    else if (k == "--encoder") a.encoder = next("encoder table");
+    else if (k == "--find-code") { a.command = "find-code"; a.n = static_cast<int>(number(next("N"), "N")); }
+    else if (k == "--bench") a.command = "bench";
+    else if (k == "--trace") g_trace = true;
+    else if (k == "--steps") a.command = "steps";
+    else if (k == "--free-period") a.command = "free-period";
+    else if (k == "--random-jitter") { a.command = "random-jitter"; a.beta = number(next("beta"), "beta"); }
+    else if (k == "--band-rms") {
+      a.command = "band-rms";
+      a.fs = number(next("sample rate"), "sample rate");
+      a.f_lo = number(next("lower frequency"), "lower frequency");
+      a.f_hi = number(next("upper frequency"), "upper frequency");
+    }
+    else if (k == "--code") {
+      a.band = static_cast<int>(number(next("band"), "band"));
+      a.fine = static_cast<int>(number(next("fine"), "fine"));
+    } else if (k == "--ref-period") a.ref_period = number(next("reference period"), "reference period");
+    else if (k == "--run-us") a.run_us = number(next("run length"), "run length");
+    else if (k == "--step") {
+      std::string s = next("step");
+      auto colon = s.find(':');
+      if (colon == std::string::npos) usage("a step is K:S");
+      a.steps.push_back({static_cast<int>(number(s.substr(0, colon).c_str(), "step edge")),
+                         number(s.substr(colon + 1).c_str(), "step size")});
+    } else usage(("unknown argument " + k).c_str());
+  }
+  if (a.tables.empty() && a.command != "band-rms") usage("no --tables");
+  if (a.command.empty()) usage("no command");
+  return a;
+}
+
+struct Code {
+  int band = -1, fine = -1;
+  double period = 0;
+};
+
+// The code for N: among the bands whose fine range holds N x fref, the one where it sits nearest
+// the middle of the range; in it the word nearest the target that is slow of it while the next
+// word is fast, so that the tracking loop toggles between the two, or else the nearest slow word.
+Code find_code(const Tables& t, const Encoder& enc, int n, double scale) {
+  double target = 1.0 / (n * t.fref);
+  Code best;
+  double best_mid = 1e9;
+  for (int b = 0; b <= 16; ++b) {
+    bool measured = true;
+    for (int f : {0, enc.fine_max(b)})
+      for (int st = 1; st <= 4; ++st) measured = measured && t.has_state(st, stage_state(enc.ctrl(b, f), st));
+    if (!measured) continue;
+    double slow = free_period(t, enc.ctrl(b, 0), scale);
+    double fast = free_period(t, enc.ctrl(b, enc.fine_max(b)), scale);
+    if (!(fast < target && target < slow)) continue;
+    double mid = std::fabs((slow - target) / (slow - fast) - 0.5);
+    if (mid < best_mid) {
+      best_mid = mid;
+      best.band = b;
+    }
+  }
+  if (best.band < 0) throw std::runtime_error("no band holds N x fref");
+  std::vector<double> p;
+  for (int f = 0; f <= enc.fine_max(best.band); ++f) p.push_back(free_period(t, enc.ctrl(best.band, f), scale));
+  for (int pass = 0; pass < 2 && best.fine < 0; ++pass) {
+    double nearest = 1e9;
+    for (size_t f = 0; f < p.size(); ++f) {
+      bool edge = f + 1 < p.size() && p[f + 1] < target;
+      if (p[f] >= target && (edge || pass == 1) && p[f] - target < nearest) {
+        nearest = p[f] - target;
+        best.fine = static_cast<int>(f);
+        best.period = p[f];
+      }
+    }
+  }
+  if (best.fine < 0) throw std::runtime_error("no fine word slow of N x fref");
+  return best;
+}
+
+double table_scale(const Tables& t, const Encoder& enc) {
+  return t.period / free_period(t, enc.ctrl(t.code_band, t.code_fine));
+}
+
+// slope of stage 5's injection table at e: the share of the ring's own phase error left after one
+// injection
+double table_slope(const Tables& t, double e) {
+  const InjectionPoint* a = nullptr;
+  const InjectionPoint* b = nullptr;
+  for (auto& p : t.inject) {
+    if (p.runt) continue;
+    if (p.e <= e) a = &p;
+    if (p.e > e && !b) b = &p;
+  }
+  if (!a || !b) throw std::runtime_error("injection table does not span the lock point");
+  return (b->out - a->out) / (b->e - a->e);
+}
+
+struct LockRun {
+  bool locked = false;
+  double e_min = 0, e_max = 0, e_mean = 0;
+  int cycles_min = 0, cycles_max = 0;
+  int fine_min = 0, fine_max = 0;
+};
+
+LockRun check_lock(const Loop& loop, int n, size_t tail) {
+  LockRun r;
+  const auto& p = loop.periods();
+  if (p.size() < tail + 10) return r;
+  r.e_min = 1e9;
+  r.e_max = -1e9;
+  r.cycles_min = 1 << 30;
+  r.cycles_max = 0;
+  r.fine_min = 256;
+  r.fine_max = -1;
+  bool ok = true;
+  double sum = 0;
+  for (size_t i = p.size() - tail; i < p.size(); ++i) {
+    ok = ok && p[i].lock && std::isfinite(p[i].e);
+    r.e_min = std::min(r.e_min, p[i].e);
+    r.e_max = std::max(r.e_max, p[i].e);
+    sum += p[i].e;
+    r.cycles_min = std::min(r.cycles_min, p[i].cycles);
+    r.cycles_max = std::max(r.cycles_max, p[i].cycles);
+    r.fine_min = std::min(r.fine_min, p[i].fine);
+    r.fine_max = std::max(r.fine_max, p[i].fine);
+  }
+  r.e_mean = sum / tail;
+  r.locked = ok && r.cycles_min == n && r.cycles_max == n;
+  return r;
+}
+
+// tracking gain at fm: the ring's delays move as a sine of one fine step's share of the period, and
+// the lines in force at each injection, read as the period they set, answer it; the bandwidth is
+// where the ratio of the two amplitudes falls to 1/sqrt(2)
+double track_gain(const Tables& t, const Encoder& enc, const Code& code, double scale, double step,
+                  double fm, LogicSetup setup, int n) {
+  LoopConfig c;
+  c.n = n;
+  c.logic = setup;
+  c.scale = scale;
+  c.ref_period = 1.0 / t.fref;
+  const double amp = step;
+  double settle = 20e-6;
+  c.drift = [=](double time) { return time < settle ? 0.0 : amp * std::sin(2 * M_PI * fm * (time - settle)); };
+  Loop loop(t, c);
+  double cycles = std::max(8.0, std::ceil(80e-6 * fm));
+  double t_end = settle + cycles / fm;
+  loop.run_until(t_end);
+  // the lines in force at each injection, as the period they set: the sigma-delta's dither
+  // averages out over the run
+  std::map<uint32_t, double> period_of;
+  double si = 0, co = 0, count = 0;
+  for (auto& r : loop.periods()) {
+    if (r.t_inj < settle) continue;
+    if (r.band != code.band) throw std::runtime_error("tracking run: the band moved");
+    auto it = period_of.find(r.ctrl);
+    if (it == period_of.end()) it = period_of.emplace(r.ctrl, free_period(t, r.ctrl, scale)).first;
+    double x = -(it->second - code.period) / code.period;
+    double ph = 2 * M_PI * fm * (r.t_inj - settle);
+    si += x * std::sin(ph);
+    co += x * std::cos(ph);
+    count += 1;
+  }
+  double a = 2 * std::sqrt(si * si + co * co) / count;
+  return a / amp;
+}
+
+constexpr int kRelockWatch = 400;
+constexpr int kNotLocked = -2;
+
+// reference cycles to relock; -1 when the loop has not relocked by the end of the watch, kNotLocked
+// when it was not locked before the nap
+int relock(const Tables& t, const Code& code, double scale, int n, double moved) {
+  LogicSetup setup;
+  setup.n = n;
+  setup.preset_band = code.band;
+  setup.preset_fine = code.fine;
+  LoopConfig c;
+  c.n = n;
+  c.logic = setup;
+  c.scale = scale;
+  c.ref_period = 1.0 / t.fref;
+  const double tref = c.ref_period;
+  const double nap_at = 30e-6, wake_at = nap_at + 40 * tref;
+  c.drift = [=](double time) { return time < nap_at + 5 * tref ? 0.0 : -moved; };
+  Loop loop(t, c);
+  loop.run_until(nap_at);
+  if (!check_lock(loop, n, 40).locked) {
+    if (g_trace)
+      for (auto& r : loop.periods())
+        std::printf("prenap %d %.3f us e %.1f ps late %d fine %d lock %d cycles %d\n", n, r.t_inj * 1e6, r.e * 1e12,
+                    r.late, r.fine, r.lock, r.cycles);
+    return kNotLocked;
+  }
+  loop.set_standby(true);
+  loop.run_until(wake_at);
+  loop.set_standby(false);
+  const int watch = kRelockWatch;
+  loop.run_until(wake_at + watch * tref);
+  const auto& p = loop.periods();
+  size_t first = 0;
+  while (first < p.size() && p[first].t_inj < wake_at) ++first;
+  if (p.size() < first + 60) throw std::runtime_error("relock: injection did not resume at N = " + std::to_string(n));
+  if (g_trace)
+    for (size_t i = first > 5 ? first - 5 : 0; i < p.size(); ++i)
+      std::printf("relock %d %+.3f %.3f us e %.1f ps late %d band %d fine %d lock %d cycles %d\n", n, moved,
+                  p[i].t_inj * 1e6, p[i].e * 1e12, p[i].late, p[i].band, p[i].fine, p[i].lock, p[i].cycles);
+  double lo = 1e9, hi = -1e9;
+  for (size_t i = p.size() - 50; i < p.size(); ++i) {
+    if (!p[i].lock || !std::isfinite(p[i].e)) return -1;
+    lo = std::min(lo, p[i].e);
+    hi = std::max(hi, p[i].e);
+  }
+  size_t k = p.size();
+  while (k > first && p[k - 1].lock && std::isfinite(p[k - 1].e) && p[k - 1].e >= lo - 10e-12 && p[k - 1].e <= hi + 10e-12) --k;
+  double settled_at = p[k].t_inj;
+  return static_cast<int>(std::ceil((settled_at - wake_at) / tref));
+}
+
+int bench(const Tables& t, const Encoder& enc) {
+  if (!t.has_path) throw std::runtime_error("the tables hold no timing path");
+  const int n = 24;
+  double scale = table_scale(t, enc);
+  std::printf("# model: stage tables scaled by %.5f to the period measured at band %d fine %d (%.2f ps)\n",
+              scale, t.code_band, t.code_fine, t.period * 1e12);
+  if (t.regen_tau > 0)
+    std::printf("# model: detector theta %.1f ps, input noise %.3f ps rms, regeneration tau %.1f ps: metastable "
+                "window 10^%.0f s\n", t.theta * 1e12, t.det_sigma * 1e12, t.regen_tau * 1e12,
+                std::log10(1e-12) + (t.regen_t0 - (0.5 / t.fref - t.sclk)) / t.regen_tau / std::log(10.0));
+  else
+    std::printf("# model: detector theta %.1f ps, input noise %.3f ps rms; regeneration time not fitted, no "
+                "metastable window\n", t.theta * 1e12, t.det_sigma * 1e12);
+  Code code = find_code(t, enc, n, scale);
+  std::printf("# model: N = %d preset band %d fine %d, free period %.2f ps against %.2f\n", n, code.band,
+              code.fine, code.period * 1e12, 1e12 / (n * t.fref));
+
+  // locked run at N = 24 from the preset, noiseless
+  LogicSetup setup;
+  setup.n = n;
+  setup.preset_band = code.band;
+  setup.preset_fine = code.fine;
+  LoopConfig c;
+  c.n = n;
+  c.logic = setup;
+  c.scale = scale;
+  c.ref_period = 1.0 / t.fref;
+  Loop loop(t, c);
+  const double settle = 10e-6;
+  const double record = 56e-6;
+  auto w0 = std::chrono::steady_clock::now();
+  loop.run_until(settle + record);
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - w0).count();
+  if (g_trace)
+    for (auto& r : loop.periods())
+      std::printf("trace %.3f us e %.1f ps late %d band %d fine %d lock %d cycles %d ctrl %06x\n", r.t_inj * 1e6,
+                  r.e * 1e12, r.late, r.band, r.fine, r.lock, r.cycles, r.ctrl);
+  LockRun lr = check_lock(loop, n, 1000);
+  std::printf("# model: lock run %.0f us, %llu events, %.3f s wall; locked %d, last 1000 periods: e %.1f..%.1f ps "
+              "(mean %.1f), cycles %d..%d, fine %d..%d\n",
+              (settle + record) * 1e6, static_cast<unsigned long long>(loop.events()), wall, lr.locked,
+              lr.e_min * 1e12, lr.e_max * 1e12, lr.e_mean * 1e12, lr.cycles_min, lr.cycles_max, lr.fine_min,
+              lr.fine_max);
+  // random part: an estimate, from the kicks and .noise, with injection's transfer at the lock point
+  double beta = 1.0 - table_slope(t, t.theta);
+  RandomJitter rj = random_jitter(t, beta, t.fref, 10e3, 12.5e6);
+  std::printf("# model: random estimate: %.3f ps rms a ring cycle (white), flicker %.3e, injection removes %.3f "
+              "of the phase error a reference period at e = theta\n",
+              rj.sigma_cycle * 1e12, rj.flicker, beta);
+  std::printf("jitter_random_estimate_ps = %.3f\n", rj.rms * 1e12);
+
+  if (lr.locked) {
+    // deterministic part: CLKOUT's time-interval error over the record, in band
+    double tout = 1.0 / (n * t.fref);
+    std::vector<double> tie;
+    for (double e : loop.out_edges())
+      if (e > settle) tie.push_back(e);
+    double t0 = tie.front();
+    for (size_t i = 0; i < tie.size(); ++i) tie[i] -= t0 + i * tout;
+    double det = band_rms(tie, 1.0 / tout, 10e3, 12.5e6);
+    std::printf("jitter_det_ps = %.3f\n", det * 1e12);
+    std::printf("jitter_ps = %.3f\n", std::sqrt(det * det + rj.rms * rj.rms) * 1e12);
+
+    // tracking bandwidth
+    double step = std::fabs(free_period(t, enc.ctrl(code.band, code.fine + 1), scale) - code.period) / code.period;
+    double lo = 10e3, hi = 5e6;
+    double g_lo = track_gain(t, enc, code, scale, step, lo, setup, n);
+    double g_hi = track_gain(t, enc, code, scale, step, hi, setup, n);
+    std::printf("# model: tracking gain %.3f at %.0f kHz, %.3f at %.0f kHz (drift of one fine step, %.3f%%)\n",
+                g_lo, lo / 1e3, g_hi, hi / 1e3, step * 100);
+    const double half = 1.0 / std::sqrt(2.0);
+    if (g_trace)
+      for (double f : {20e3, 50e3, 100e3, 200e3, 400e3, 700e3, 1e6, 1.5e6, 2e6, 3e6})
+        std::printf("track %.0f kHz gain %.3f\n", f / 1e3, track_gain(t, enc, code, scale, step, f, setup, n));
+    if (g_lo < half || g_hi >= half) {
+      std::printf("# model: track_bw_mhz not printed: the gain does not cross 1/sqrt(2) within 10 kHz..5 MHz\n");
+    } else {
+      for (int i = 0; i < 8; ++i) {
+        double mid = std::sqrt(lo * hi);
+        (track_gain(t, enc, code, scale, step, mid, setup, n) >= half ? lo : hi) = mid;
+      }
+      std::printf("track_bw_mhz = %.4f\n", std::sqrt(lo * hi) / 1e6);
+    }
+  } else {
+    std::printf("# model: jitter_det_ps, jitter_ps and track_bw_mhz not printed: the model did not lock at N = 24\n");
+  }
+
+  // relock: locked at N, a nap in which the ring moves by +-0.2%, then the request to leave
+  // standby; cycles until LOCK is up and e stays inside the envelope it keeps to the run's end
+  int relock_worst = 0;
+  bool relock_measured = true;
+  for (int nr : {12, 18, 24}) {
+    Code cn = find_code(t, enc, nr, scale);
+    for (double moved : {+0.002, -0.002}) {
+      int cycles = relock(t, cn, scale, nr, moved);
+      if (cycles == kNotLocked) {
+        std::printf("# model: relock at N = %d, ring moved %+.1f%%: the loop was not locked before the nap\n", nr,
+                    moved * 100);
+        relock_measured = false;
+        continue;
+      }
+      if (cycles < 0) {
+        std::printf("# model: relock at N = %d, ring moved %+.1f%% in the nap: not relocked within %d cycles\n", nr,
+                    moved * 100, kRelockWatch);
+        cycles = kRelockWatch;
+      } else {
+        std::printf("# model: relock at N = %d, ring moved %+.1f%% in the nap: %d reference cycles\n", nr,
+                    moved * 100, cycles);
+      }
+      relock_worst = std::max(relock_worst, cycles);
+    }
+  }
+  if (relock_measured)
+    std::printf("relock_cycles = %d\n", relock_worst);
+  else
+    std::printf("# model: relock_cycles not printed: a case did not lock before its nap\n");
+  std::printf("model_s_per_us = %.6f\n", wall / ((settle + record) * 1e6));
+  return 0;
+}
+
+int steps(const Tables& t, const Encoder& enc, const Args& a) {
+  if (a.band < 0 || a.ref_period <= 0 || a.run_us <= 0) usage("--steps needs --code, --ref-period and --run-us");
+  LoopConfig c;
+  c.use_logic = false;
+  c.fixed_ctrl = enc.ctrl(a.band, a.fine);
+  c.scale = table_scale(t, enc);
+  c.ref_period = a.ref_period;
+  c.ref_steps = a.steps;
+  Loop loop(t, c);
+  loop.run_until(a.run_us * 1e-6);
+  std::printf("# model: fixed code band %d fine %d, reference period %.3f ps, scale %.5f\n", a.band, a.fine,
+              a.ref_period * 1e12, c.scale);
+  int k = 0;
+  for (auto& r : loop.periods()) std::printf("e %d %.6e %.6e %d\n", k++, r.t_inj, r.e, r.late);
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  Args a = parse(argc, argv);
+  try {
+    if (a.command == "band-rms") {
+      std::vector<double> x;
+      double v;
+      while (std::scanf("%lf", &v) == 1) x.push_back(v);
+      if (!std::feof(stdin)) throw std::runtime_error("band-rms: garbled sample on stdin");
+      std::printf("band_rms = %.9e\n", band_rms(x, a.fs, a.f_lo, a.f_hi));
+      return 0;
+    }
+    Tables t = Tables::load(a.tables);
+    Encoder enc = Encoder::load(a.encoder);
+    if (a.command == "find-code") {
+      double scale = t.has_path ? table_scale(t, enc) : 1.0;
+      Code c = find_code(t, enc, a.n, scale);
+      std::printf("code %d %d %.6e\n", c.band, c.fine, c.period);
+      return 0;
+    }
+    if (a.command == "bench") return bench(t, enc);
+    if (a.command == "steps") return steps(t, enc, a);
+    if (a.command == "free-period") {
+      if (a.band < 0) usage("--free-period needs --code");
+      std::printf("period = %.9e\n", free_period(t, enc.ctrl(a.band, a.fine)));
+      return 0;
+    }
+    if (a.command == "random-jitter") {
+      RandomJitter r = random_jitter(t, a.beta, t.fref, 10e3, 12.5e6);
+      std::printf("sigma_cycle = %.9e\nwhite = %.9e\nflicker = %.9e\nrms = %.9e\n", r.sigma_cycle, r.white,
+                  r.flicker, r.rms);
+      return 0;
+    }
+  } catch (const std::exception& ex) {
+    std::fprintf(stderr, "posring_model: %s\n", ex.what());
+    return 1;
+  }
+  return 2;
+}

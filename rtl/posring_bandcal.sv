@@ -1,0 +1,267 @@
+`timescale 1ns / 1ps
+module posring_bandcal (
+    input  logic        clk,          // clk_ref (gated)
+    input  logic        rst_n,
+    input  logic        clk_pre,
+    input  logic        pre_rst_n,
+    input  logic [4:0]  n,
+    input  logic        start,        // ring running, injection off
+    input  logic        abort,
+    input  logic [7:0]  fine_max,     // of band
+    input  logic        lock_count,   // a 1024-cycle count of the tracking ring
+    output logic        done,
+    output logic        fail_fast,
+    output logic        fail_slow,
+    output logic [4:0]  band,
+    output logic [7:0]  fine,
+    output logic        up_valid,
+    output logic [7:0]  up_code,
+    output logic        down_valid,
+    output logic [7:0]  down_code,
+    output logic        lock_done,
+    output logic        lock_ok,
+    output logic [15:0] last_count,
+    output logic [1:0]  stage         // 0 idle, 1 band, 2 fine, 3 hop table
+);
+
+  localparam logic [2:0] SETTLE = 3'd4;   // reference periods from a code change to a window
+
+  typedef enum logic [1:0] {IDLE, WAIT, COUNT, NEXT} step_t;
+  typedef enum logic [2:0] {P_FAST, P_BAND, P_FINE, P_UP_REF, P_UP, P_DOWN_REF, P_DOWN, P_LOCK} phase_t;
+
+  step_t       step;
+  phase_t      phase;
+  logic [2:0]  settle;
+  logic [2:0]  bit_index;
+  logic        at_max;
+  logic [4:0]  band_found;
+  logic [7:0]  fine_found, search, trial, fine_q;
+  logic        finished;
+  logic [15:0] reference;
+  logic [1:0]  length;
+
+  logic        count_start, count_done, count_dead;
+  logic [15:0] count;
+  logic [21:0] scaled, target, eight_n, lock_n;
+
+  posring_count u_count (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .clk_pre   (clk_pre),
+      .pre_rst_n (pre_rst_n),
+      .start     (count_start),
+      .length    (length),
+      .abort     (abort),
+      .done      (count_done),
+      .count     (count),
+      .dead      (count_dead)
+  );
+
+  // every comparison in 4096-cycle units
+  always_comb begin
+    case (length)
+      2'd0:    scaled = {6'd0, count} << 6;
+      2'd1:    scaled = {6'd0, count} << 2;
+      default: scaled = {6'd0, count};
+    endcase
+  end
+
+  // fine search target 128N - (N + 1)/3 a 1024-cycle count: e near 100 ps at every N
+  assign target  = (22'(n) << 9) - ((22'(n) + 22'd1) / 22'd3 << 2);
+  assign eight_n = 22'(n) << 3;
+  assign lock_n  = 22'(n) << 7;
+
+  assign trial = search | (8'd1 << bit_index);
+  assign fine  = at_max ? fine_max : fine_q;
+
+  always_comb begin
+    case (phase)
+      P_FAST, P_BAND: stage = 2'd1;
+      P_FINE:         stage = 2'd2;
+      P_LOCK:         stage = 2'd0;
+      default:        stage = 2'd3;
+    endcase
+    if (step == IDLE) stage = 2'd0;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step        <= IDLE;
+      phase       <= P_FAST;
+      settle      <= '0;
+      bit_index   <= '0;
+      finished    <= 1'b0;
+      at_max      <= 1'b0;
+      band        <= '0;
+      fine_q      <= '0;
+      band_found  <= '0;
+      fine_found  <= '0;
+      search      <= '0;
+      reference   <= '0;
+      length      <= '0;
+      count_start <= 1'b0;
+      done        <= 1'b0;
+      fail_fast   <= 1'b0;
+      fail_slow   <= 1'b0;
+      up_valid    <= 1'b0;
+      up_code     <= '0;
+      down_valid  <= 1'b0;
+      down_code   <= '0;
+      lock_done   <= 1'b0;
+      lock_ok     <= 1'b0;
+      last_count  <= '0;
+    end else begin
+      count_start <= 1'b0;
+      done        <= 1'b0;
+      fail_fast   <= 1'b0;
+      fail_slow   <= 1'b0;
+      lock_done   <= 1'b0;
+      if (count_done) last_count <= count;
+
+      if (abort) begin
+        step <= IDLE;
+      end else begin
+        case (step)
+          IDLE: begin
+            if (start) begin
+              // too fast: band 0 at fine 0 above 8N + 1
+              phase      <= P_FAST;
+              band       <= 5'd0;
+              fine_q     <= 8'd0;
+              at_max     <= 1'b0;
+              length     <= 2'd0;
+              up_valid   <= 1'b0;
+              down_valid <= 1'b0;
+              settle     <= SETTLE;
+              step       <= WAIT;
+            end else if (lock_count) begin
+              phase       <= P_LOCK;
+              length      <= 2'd1;
+              count_start <= 1'b1;
+              step        <= COUNT;
+            end
+          end
+
+          WAIT: begin
+            if (settle == '0) begin
+              count_start <= 1'b1;
+              step        <= COUNT;
+            end else begin
+              settle <= settle - 3'd1;
+            end
+          end
+
+          COUNT: if (count_done) begin
+            step   <= WAIT;
+            settle <= SETTLE;
+            case (phase)
+              P_FAST: begin
+                if (22'(count) > eight_n + 22'd1) begin
+                  fail_fast <= 1'b1;
+                  step      <= IDLE;
+                end else begin
+                  phase  <= P_BAND;
+                  at_max <= 1'b1;
+                end
+              end
+
+              // upward from band 0 at the top fine word: the first band to reach 8N
+              P_BAND: begin
+                if (22'(count) >= eight_n || (band == 5'd16 && 22'(count) + 22'd1 >= eight_n)) begin
+                  band_found <= band;
+                  search     <= '0;
+                  bit_index  <= 3'd7;
+                  finished   <= 1'b0;
+                  at_max     <= 1'b0;
+                  phase      <= P_FINE;
+                  step       <= NEXT;
+                end else if (band == 5'd16 || count_dead) begin
+                  fail_slow <= 1'b1;
+                  step      <= IDLE;
+                end else begin
+                  band <= band + 5'd1;
+                end
+              end
+
+              // the largest word that is still slow enough
+              P_FINE, P_UP, P_DOWN: begin
+                if (scaled <= ((phase == P_FINE) ? target : 22'(reference))) search <= trial;
+                if (bit_index == 3'd0) finished <= 1'b1;
+                else bit_index <= bit_index - 3'd1;
+                step <= NEXT;
+              end
+
+              P_UP_REF, P_DOWN_REF: begin
+                reference <= count;
+                band      <= (phase == P_UP_REF) ? band_found + 5'd1 : band_found - 5'd1;
+                at_max    <= 1'b0;
+                search    <= '0;
+                bit_index <= 3'd7;
+                finished  <= 1'b0;
+                if (phase == P_UP_REF) phase <= P_UP;
+                else                   phase <= P_DOWN;
+                step      <= NEXT;
+              end
+
+              P_LOCK: begin
+                lock_done <= 1'b1;
+                lock_ok   <= (22'(count) + 22'd1 >= lock_n) && (22'(count) <= lock_n + 22'd1);
+                step      <= IDLE;
+              end
+
+              default: step <= IDLE;
+            endcase
+          end
+
+          NEXT: begin
+            if (finished) begin
+              if (phase == P_FINE) fine_found <= search;
+              if (phase == P_UP) begin
+                up_code  <= search;
+                up_valid <= 1'b1;
+              end
+              if (phase == P_DOWN) begin
+                down_code  <= search;
+                down_valid <= 1'b1;
+              end
+              settle   <= SETTLE;
+              length   <= 2'd2;
+              finished <= 1'b0;
+              // hop table: the neighbour's code that matches each rail of the found band
+              if (phase == P_FINE && band_found != 5'd16) begin
+                phase  <= P_UP_REF;
+                band   <= band_found;
+                at_max <= 1'b1;
+                step   <= WAIT;
+              end else if (phase != P_DOWN && band_found != 5'd0) begin
+                phase  <= P_DOWN_REF;
+                band   <= band_found;
+                fine_q <= 8'd0;
+                at_max <= 1'b0;
+                step   <= WAIT;
+              end else begin
+                band   <= band_found;
+                fine_q <= (phase == P_FINE) ? search : fine_found;
+                at_max <= 1'b0;
+                done   <= 1'b1;
+                step   <= IDLE;
+              end
+            end else if (trial > fine_max) begin
+              if (bit_index == 3'd0) finished <= 1'b1;
+              else bit_index <= bit_index - 3'd1;
+            end else begin
+              fine_q <= trial;
+              settle <= SETTLE;
+              if (phase == P_FINE) length <= (bit_index >= 3'd5) ? 2'd0 : 2'd1;
+              else length <= (bit_index >= 3'd3) ? 2'd1 : 2'd2;
+              step <= WAIT;
+            end
+          end
+
+          default: step <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,85 @@
+`timescale 1ns / 1ps
+module posring_lines (
+    input  logic        clk,          // clk_ref (gated)
+    input  logic        rst_n,
+    input  logic [23:0] word_lo,      // lines of w, from the next codes
+    input  logic [23:0] word_hi,      // lines of w + 1
+    input  logic [6:0]  frac,         // fraction of the next accumulator
+    input  logic        clk_pre,
+    input  logic        pre_rst_n,
+    input  logic        freeze,       // reference lost (clk_pre domain)
+    output logic [23:0] ctrl
+);
+
+  // reference side: two banks written in turn, the toggle names the one just written
+  logic [23:0] bank_lo [2];
+  logic [23:0] bank_hi [2];
+  logic [6:0]  bank_frac [2];
+  logic        toggle;
+  logic [23:0] ctrl_ref;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bank_lo[0]   <= '0;
+      bank_lo[1]   <= '0;
+      bank_hi[0]   <= '0;
+      bank_hi[1]   <= '0;
+      bank_frac[0] <= '0;
+      bank_frac[1] <= '0;
+      toggle       <= 1'b0;
+      ctrl_ref     <= '0;
+    end else begin
+      bank_lo[~toggle]   <= word_lo;
+      bank_hi[~toggle]   <= word_hi;
+      bank_frac[~toggle] <= frac;
+      toggle             <= ~toggle;
+      ctrl_ref           <= word_lo;
+    end
+  end
+
+  // prescaler side: shadow copy, first-order sigma-delta on the fraction
+  logic [1:0]  toggle_sync;
+  logic        toggle_last;
+  logic [23:0] shadow_lo, shadow_hi;
+  logic [6:0]  shadow_frac;
+  logic [6:0]  residue;
+  logic [7:0]  sum;
+  logic        copied, use_pre;
+  logic [23:0] ctrl_pre;
+
+  assign sum = {1'b0, residue} + {1'b0, shadow_frac};
+
+  // bank[toggle_sync] was written two reference edges before it is written again, and the copy
+  // comes two to three clk_pre cycles after the toggle, inside that time above 37.5 MHz (N = 12)
+  always_ff @(posedge clk_pre or negedge pre_rst_n) begin
+    if (!pre_rst_n) begin
+      toggle_sync <= '0;
+      toggle_last <= 1'b0;
+      shadow_lo   <= '0;
+      shadow_hi   <= '0;
+      shadow_frac <= '0;
+      residue     <= '0;
+      copied      <= 1'b0;
+      use_pre     <= 1'b0;
+      ctrl_pre    <= '0;
+    end else if (!freeze) begin
+      toggle_sync <= {toggle_sync[0], toggle};
+      toggle_last <= toggle_sync[1];
+      if (toggle_sync[1] != toggle_last) begin
+        shadow_lo   <= bank_lo[toggle_sync[1]];
+        shadow_hi   <= bank_hi[toggle_sync[1]];
+        shadow_frac <= bank_frac[toggle_sync[1]];
+        copied      <= 1'b1;
+      end
+      if (copied) begin
+        residue  <= sum[6:0];
+        ctrl_pre <= sum[7] ? shadow_hi : shadow_lo;
+        use_pre  <= 1'b1;
+      end
+    end
+  end
+
+  // until the prescaler runs, the lines come from the reference side
+  assign ctrl = use_pre ? ctrl_pre : ctrl_ref;
+
+endmodule

@@ -1,0 +1,347 @@
+`timescale 1ns / 1ps
+module posring_seq (
+    input  logic       clk,           // clk_ref (gated)
+    input  logic       rst_n,
+    input  logic       run_bit,
+    input  logic       preset,
+    input  logic       freeze,
+    input  logic [4:0] override_band,
+    input  logic [7:0] override_fine,
+    input  logic       n_write,
+    input  logic       lost,          // reference lost, on clk_ref
+    input  logic       hold,          // standby entry under way
+    input  logic       wake,          // first edge after a nap
+
+    // calibration and counts
+    output logic       cal_start,
+    output logic       cal_abort,
+    output logic       lock_count,
+    input  logic       cal_done,
+    input  logic       cal_fail_fast,
+    input  logic       cal_fail_slow,
+    input  logic [4:0] cal_band,
+    input  logic [7:0] cal_fine,
+    input  logic       up_valid,
+    input  logic [7:0] up_code,
+    input  logic       down_valid,
+    input  logic [7:0] down_code,
+    input  logic       lock_done,
+    input  logic       lock_ok,
+
+    // tracking
+    output logic       load,
+    output logic [7:0] load_fine,
+    output logic       load_half,
+    output logic       load_search,
+    output logic       relock,
+    output logic       step,
+    input  logic       rail_lo,
+    input  logic       rail_hi,
+
+    // lock detector
+    output logic       lock_clear,
+    output logic       count_used,
+    output logic       decide,
+    output logic       warm_arm,
+    output logic       warm_ok,
+    output logic       fall,
+    input  logic       lock,
+    input  logic       captured,
+
+    // codes and enables
+    output logic       use_cal,
+    output logic [4:0] band_d,
+    output logic [4:0] band,
+    output logic       div_req,
+    output logic       run_req,
+    output logic       inj_req,
+    output logic       det_req,
+    output logic       cal_fail,
+    output logic [4:0] state
+);
+
+  typedef enum logic [4:0] {
+    IDLE, C_LOAD, C_DIV, C_RUN, CAL, T_START, T_CAP, TRACK,
+    P_DIV, P_RUN, P_CAP, W_DIV, W_RUN, W_CAP,
+    STOP1, STOP2, STOP3, FAIL
+  } state_t;
+
+  typedef enum logic [1:0] {NEXT_IDLE, NEXT_WARM, NEXT_FAIL} next_t;
+
+  state_t     state_q, state_d;
+  next_t      after_q, after_d;
+  logic       table_q, table_d;
+  logic       locked_n_q, locked_n_d;
+  logic       warm_wait_q, warm_wait_d;
+  logic       stop_inj_q, stop_inj_d;
+  logic       fail_q, fail_d;
+  logic       lost_q;
+  logic       first_q, first_d;
+  logic [1:0] misses_q, misses_d;
+  logic [1:0] tries_q, tries_d;
+  logic       lost_rise, stopping, running, restart;
+
+  function automatic state_t resume(input next_t after);
+    case (after)
+      NEXT_FAIL: return FAIL;
+      NEXT_WARM: return W_DIV;
+      default:   return IDLE;
+    endcase
+  endfunction
+
+  assign lost_rise = lost && !lost_q;
+  assign stopping  = (state_q == STOP1) || (state_q == STOP2) || (state_q == STOP3);
+  assign running   = !stopping && (state_q != IDLE) && (state_q != FAIL);
+  assign state     = state_q;
+  assign cal_fail  = fail_q;
+
+  always_comb begin
+    state_d     = state_q;
+    after_d     = after_q;
+    band_d      = band;
+    table_d     = table_q;
+    locked_n_d  = locked_n_q || lock;
+    warm_wait_d = warm_wait_q;
+    stop_inj_d  = stop_inj_q;
+    fail_d      = fail_q;
+    misses_d    = misses_q;
+    tries_d     = lock ? 2'd0 : tries_q;
+    first_d     = first_q && !lock_done;
+    cal_start   = 1'b0;
+    cal_abort   = 1'b0;
+    load        = 1'b0;
+    load_fine   = 8'd0;
+    load_half   = 1'b0;
+    load_search = 1'b0;
+    relock      = 1'b0;
+    lock_clear  = 1'b0;
+    warm_arm    = 1'b0;
+    warm_ok     = 1'b0;
+    fall        = 1'b0;
+    restart     = 1'b0;
+
+    if (hold) begin
+      // standby entry: nothing moves, LOCK falls
+      lock_clear = 1'b1;
+    end else if (wake) begin
+      // the ring was stopped and the divider reset during the nap; open counts are dropped
+      cal_abort = 1'b1;
+      if (stopping)
+        state_d = resume(after_q);
+      else if ((state_q == TRACK || state_q == W_DIV || state_q == W_RUN || state_q == W_CAP ||
+                state_q == T_CAP || state_q == P_CAP) && locked_n_q)
+        state_d = W_DIV;
+      else if (state_q != FAIL)
+        state_d = IDLE;
+    end else if (n_write) begin
+      lock_clear = 1'b1;
+      cal_abort  = 1'b1;
+      locked_n_d = 1'b0;
+      fail_d     = 1'b0;
+      tries_d    = 2'd0;
+      if (running) begin
+        state_d = STOP1;
+        after_d = NEXT_IDLE;
+      end else if (state_q == FAIL) begin
+        state_d = IDLE;
+      end
+    end else if (lost_rise && running) begin
+      lock_clear = 1'b1;
+      cal_abort  = 1'b1;
+      state_d    = STOP1;
+      after_d    = NEXT_IDLE;
+      if (state_q == TRACK && locked_n_q) after_d = NEXT_WARM;
+    end else if (!run_bit && running) begin
+      lock_clear = 1'b1;
+      cal_abort  = 1'b1;
+      state_d    = STOP1;
+      after_d    = NEXT_IDLE;
+    end else begin
+      case (state_q)
+        // with PRESET the override codes are loaded while the ring waits
+        IDLE: begin
+          if (preset) begin
+            band_d     = (override_band > 5'd16) ? 5'd16 : override_band;
+            load       = 1'b1;
+            load_fine  = override_fine;
+            load_half  = 1'b1;
+            table_d    = 1'b0;
+            locked_n_d = 1'b0;
+          end
+          if (run_bit && !fail_q) begin
+            if (preset) state_d = P_DIV;
+            else        state_d = C_LOAD;
+          end
+        end
+
+        // cold start: band 0, fine 0, then the calibration with injection off
+        C_LOAD: begin
+          band_d     = 5'd0;
+          load       = 1'b1;
+          locked_n_d = 1'b0;
+          table_d    = 1'b0;
+          lock_clear = 1'b1;
+          state_d    = C_DIV;
+        end
+        C_DIV: state_d = C_RUN;
+        C_RUN: begin
+          cal_start = 1'b1;
+          state_d   = CAL;
+        end
+        CAL: begin
+          if (cal_fail_fast || cal_fail_slow) begin
+            fail_d  = 1'b1;
+            state_d = STOP1;
+            after_d = NEXT_FAIL;
+          end else if (cal_done) begin
+            band_d    = cal_band;
+            load      = 1'b1;
+            load_fine = cal_fine;
+            table_d   = 1'b1;
+            misses_d  = 2'd0;
+            state_d   = T_START;
+          end
+        end
+        T_START: state_d = T_CAP;
+        T_CAP: begin
+          lock_clear = 1'b1;
+          state_d    = TRACK;
+        end
+
+        // preset: tracking from the override codes
+        P_DIV: state_d = P_RUN;
+        P_RUN: state_d = P_CAP;
+        P_CAP: begin
+          warm_arm    = 1'b1;
+          warm_ok     = 1'b1;
+          warm_wait_d = 1'b0;
+          state_d     = TRACK;
+        end
+
+        // warm restart: codes kept, search from capture
+        W_DIV: state_d = W_RUN;
+        W_RUN: state_d = W_CAP;
+        W_CAP: begin
+          warm_arm    = 1'b1;
+          warm_ok     = locked_n_q;
+          warm_wait_d = 1'b1;
+          state_d     = TRACK;
+        end
+
+        TRACK: begin
+          if (warm_wait_q && captured) begin
+            relock      = 1'b1;
+            warm_wait_d = 1'b0;
+          end
+          if (lock_done && !first_q && !lock_ok && !preset) begin
+            if (lock || misses_q == 2'd3) restart = 1'b1;
+            else misses_d = misses_q + 2'd1;
+          end
+          if (!warm_wait_q && rail_hi && table_q && up_valid && band != 5'd16) begin
+            band_d      = band + 5'd1;
+            load        = 1'b1;
+            load_fine   = up_code;
+            load_search = 1'b1;
+            table_d     = 1'b0;
+            cal_abort   = 1'b1;
+            first_d     = 1'b1;
+          end else if (!warm_wait_q && rail_lo && table_q && down_valid && band != 5'd0) begin
+            band_d      = band - 5'd1;
+            load        = 1'b1;
+            load_fine   = down_code;
+            load_search = 1'b1;
+            table_d     = 1'b0;
+            cal_abort   = 1'b1;
+            first_d     = 1'b1;
+          end else if (rail_hi || rail_lo) begin
+            fall = 1'b1;
+            if (!preset) restart = 1'b1;
+          end
+          if (restart) begin
+            lock_clear = 1'b1;
+            state_d    = STOP1;
+            after_d    = NEXT_IDLE;
+            if (tries_q == 2'd3) after_d = NEXT_FAIL;
+            fail_d     = (tries_q == 2'd3);
+            tries_d    = tries_q + 2'd1;
+          end
+        end
+
+        // RUN falls first; injection stays as it was until EN has followed
+        STOP1: state_d = STOP2;
+        STOP2: state_d = STOP3;
+        STOP3: state_d = resume(after_q);
+
+        FAIL: state_d = FAIL;
+        default: state_d = IDLE;
+      endcase
+    end
+    if (state_d == STOP1 && state_q != STOP1) stop_inj_d = inj_req;
+
+    // the first count in TRACK spans the capture (or a hop's landing): its result is not used
+    if (state_d == TRACK && state_q != TRACK) first_d = 1'b1;
+  end
+
+  // enables decoded from the next state
+  logic div_d, run_d, inj_d;
+  always_comb begin
+    div_d = 1'b0;
+    run_d = 1'b0;
+    inj_d = 1'b0;
+    case (state_d)
+      C_DIV, P_DIV, W_DIV, STOP1, STOP2: div_d = 1'b1;
+      C_RUN, CAL:                        begin div_d = 1'b1; run_d = 1'b1; end
+      T_START, T_CAP, TRACK, P_RUN, P_CAP, W_RUN, W_CAP:
+                                         begin div_d = 1'b1; run_d = 1'b1; inj_d = 1'b1; end
+      default: ;
+    endcase
+    if (state_d == STOP1 || state_d == STOP2) inj_d = stop_inj_d;
+  end
+
+  assign use_cal    = (state_q == CAL);
+  assign count_used = lock_done && !first_q;
+  assign decide  = (state_q == TRACK) && !hold && !wake;
+  assign step    = decide && !warm_wait_q && !freeze;
+
+  // a lock count runs whenever the loop tracks; it is started again at each result
+  assign lock_count = (state_q == TRACK) && !hold && !wake;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q     <= IDLE;
+      after_q     <= NEXT_IDLE;
+      band        <= '0;
+      table_q     <= 1'b0;
+      locked_n_q  <= 1'b0;
+      warm_wait_q <= 1'b0;
+      stop_inj_q  <= 1'b0;
+      fail_q      <= 1'b0;
+      lost_q      <= 1'b0;
+      first_q     <= 1'b0;
+      misses_q    <= '0;
+      tries_q     <= '0;
+      div_req     <= 1'b0;
+      run_req     <= 1'b0;
+      inj_req     <= 1'b0;
+    end else begin
+      state_q     <= state_d;
+      after_q     <= after_d;
+      band        <= band_d;
+      table_q     <= table_d;
+      locked_n_q  <= locked_n_d;
+      warm_wait_q <= warm_wait_d;
+      stop_inj_q  <= stop_inj_d;
+      fail_q      <= fail_d;
+      lost_q      <= lost;
+      first_q     <= first_d;
+      misses_q    <= misses_d;
+      tries_q     <= tries_d;
+      div_req     <= div_d;
+      run_req     <= run_d;
+      inj_req     <= inj_d;
+    end
+  end
+
+  assign det_req = inj_req;
+
+endmodule

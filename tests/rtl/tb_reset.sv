@@ -1,0 +1,49 @@
+`timescale 1ns / 1ps
+module tb_reset;
+  logic        clk_ref = 1'b0, clk_pre = 1'b0, rst_n = 1'b1;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  wire  [31:0] prdata;
+  wire  [23:0] ctrl;
+  wire  [4:0]  band;
+  wire  [7:0]  fine;
+  wire         pready, pslverr, inj_en, det_en, run, div_rstn, lock, cal_fail, ref_lost;
+
+  posring_ctrl dut (
+      .clk_ref(clk_ref), .clk_pre(clk_pre), .rst_n(rst_n), .late(1'b0), .standby(1'b0),
+      .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(paddr), .pwdata(pwdata),
+      .prdata(prdata), .pready(pready), .pslverr(pslverr), .ctrl(ctrl), .inj_en(inj_en),
+      .det_en(det_en), .run(run), .div_rstn(div_rstn), .lock(lock), .cal_fail(cal_fail),
+      .ref_lost(ref_lost), .band(band), .fine(fine));
+
+  localparam int WIDTH = 78;
+  wire [WIDTH-1:0] outputs = {prdata, pready, pslverr, ctrl, inj_en, det_en, run, div_rstn, lock,
+                              cal_fail, ref_lost, band, fine};
+
+  always #20 clk_ref = ~clk_ref;
+  always #6.667 clk_pre = ~clk_pre;
+
+  logic [WIDTH-1:0] unknown = '0;
+  int samples = 0;
+  logic released = 1'b0;
+
+  initial begin
+    #1 rst_n = 1'b0;
+    repeat (5) @(posedge clk_ref);
+    #3 rst_n = 1'b1;
+    released = 1'b1;
+    repeat (300) @(posedge clk_ref);
+    $display("reset_samples = %0d", samples);
+    $display("reset_unknowns = %0d", $countones(unknown));
+    $finish;
+  end
+
+  // one sample 1 ns after every edge of clk_ref once reset has been released
+  always @(clk_ref) begin
+    if (released) begin
+      #1;
+      samples++;
+      for (int i = 0; i < WIDTH; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
+    end
+  end
+endmodule

@@ -9,6 +9,8 @@ and the other code chains waited for it for ever.
 
 **Fix.** The wrapper closes its process and gives its slot back when the netlist fails; any failure sets
 an abort flag that every waiting chain checks, so the bench stops with the first error and exits 1.
+Since then the bench runs one ngspice process at a time with no threads (signoff counts it as one
+core), so a failed netlist stops it at once and there is no slot to lose.
 
 **Seen (2).** At ff_n40C_1v89 the phase runs' check failed: "the restarted run's stage-4 edge is 1.94 ps
 off the calibration run's" (tolerance 0.5 ps).

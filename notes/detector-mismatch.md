@@ -11,8 +11,10 @@ trim stage and the NOR cut that to -19 ps, and a wider input gate in the bbpd (0
 doubled dp/dn inverters changed nothing (-28 and -8.3 ps against -29 and -8.3). Stage 5 and the ring's
 tap account for about 2 ps of it.
 
-**Fix.** The trim inverter, its MIM cap and the four delay inverters carry three times the area: first as
-3x wide devices (seed 7 then moved the threshold at N = 24 by -8.3 ps, 25.7 -> 17.5; ten samples 17.5 to
-35.6 ps), then, because wide devices changed the corner trend (notes/detector-slew.md), as three fingers
-of minimum width each, with the same matching. The ten samples with the final cells: see the report of the
-detector bench run by hand over seeds 1 to 10 (SIGNOFF_HEADER with MC_MM_SWITCH = 1, as signoff makes it).
+**Fix.** The trim inverter, its MIM cap and the delay inverters carry more area: first as 3x wide devices
+(seed 7 then moved the threshold at N = 24 by -8.3 ps, 25.7 -> 17.5; ten samples 17.5 to 35.6 ps); then,
+because wide devices changed the corner trend (notes/detector-slew.md), as fingers of minimum width: three
+fingers gave 10.7 to 45.9 ps over the ten samples (narrow devices match worse for their area), six fingers
+(and a 2 um NOR to drive them) give 13.8 to 42.6 ps (N = 12, 18, 24 at seeds 1..10, nominal 26.8 to 30.5).
+The row holds with about 8 ps to spare at each end; the spread that is left is about 8 ps rms, and no single
+part of the bbpd or the pulse path tried (input gate 4x area, dp/dn 2x) moved seed 7 by more than 1 ps.

@@ -13,5 +13,5 @@ periods, too slowly to leave within the run.
 **Fix.** The loop bench starts on the slow side of the toggle point (benches/presets.sp: the lowest word of a
 pattern a little fast, with the pattern below it a little slow), so the early decisions take it into the
 slow pattern within 2^(k-1) periods and the phase slides late into capture. The count of every period is
-checked, so a false lock can't pass as locked. The logic's warm lock rule does not see this case yet: the
-cold LOCK planned for the next issue (a 1024-cycle count of 128N) is meant to catch it.
+checked, so a false lock can't pass as locked. The logic's present lock rule does not see this case.
+Cold LOCK (a 1024-cycle count of 128N ± 1) is to catch it and is not built yet.

@@ -7,6 +7,7 @@ the way into or out of standby, review R8).
 **Cause.** The EN latch was clocked by p, one gate before INJN's three-gate driver (NAND, inverter,
 INJN driver), so EN's latch-and-driver path and INJN's fall ran side by side.
 
-**Fix.** The latch's clock is p delayed by two minimum inverters (pd1, pd2). EN now rises 137 ps and falls
-222 ps after INJN falls, and settles 124 ps before INJN rises again (benches/blocks/pulsegen.sp, tt); stage
-5 stays above half the supply through standby entry.
+**Fix.** The latch's clock is p delayed by two minimum inverters (pd1, pd2). With the present cell EN rises
+140 ps and falls 230 ps after INJN falls, and settles 120 ps before INJN rises again
+(benches/blocks/pulsegen.sp, tt). Stage 5 stays above half the supply through standby entry (its least
+value is 1.77 V).

@@ -12,5 +12,7 @@ coefficient: its body resistor's value is voltage-dependent, so the model's tc1/
 The RC moves with the res/cap corner only: +28 % at ss, -24 % at ff.
 
 **Fix.** Sizes by simulation, not by the estimate; the comment now says what the model does. Wp still
-spreads less than an inverter chain (tt 351, ss 425-430, ff 275-283 ps in the detector bench, whose INJN
-load is the ring's NAND3), with 25 ps of margin at ff and 70 ps at ss.
+spreads less than an inverter chain: 355 ps at tt, 430 at ss_125C_1v71, 281 at ff_n40C_1v89 in the
+detector bench (INJN into the ring's NAND3), 31 ps of margin at ff and 70 at ss. The kit's .lib ss and ff
+sections keep resistance and capacitance nominal, so benches/blocks/pulsegen.sp run with .lib ss / ff
+gives 375 / 321 ps: not signoff's corners, which also take the res/cap corner.

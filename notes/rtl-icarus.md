@@ -23,3 +23,9 @@ two.
 `$isunknown` of a variable holding the same bits returned 0; `(^{a, b}) === 1'bx` is right.
 
 **Fix.** tb_ctrl assigns the outputs to one 42-bit wire, `all_out`, and tests `$isunknown(all_out)`.
+
+**Seen (3).** `state_d = preset ? P_LOAD : C_LOAD;` on an enum variable stops Icarus 13 with
+"This assignment requires an explicit cast", and a cast on each arm does not help.
+
+**Fix.** The logic assigns enum variables from single names under `if`/`else` or from a function
+returning the enum type, never from a conditional expression.

@@ -1,9 +1,14 @@
 # benches/cosim: posring_ctrl for ngspice's d_cosim
 
 `posring_cosim.sv` wraps `rtl/posring_ctrl.sv` in one input and one output vector (vlnggen takes
-ports in Verilator's order, not the source's). `build.sh` (`make cosim`) builds
-`build/cosim/posring_cosim.so`; it takes about 10 s. The build uses a copy of ngspice's Verilator
-shim with 64-bit bit masks (`notes/rtl-cosim-shim-64bit.md`). `cosim.mk` adds `make rtl-test`
+ports in Verilator's order, not the source's). It keeps the pin list of the loop deck and turns the
+preset pins into APB writes after reset: OVERRIDE (PRESET from the preset pin, the band and fine
+word), TRACK when shift_k is not 0, then CTRL with RUN and SD set. STANDBY is held low. The first
+write is held by pready until the reset is released, so RUN is written at the fifth rising edge of
+clk_ref after rst_n rises and the ring is started two periods later than by the former preset pins.
+`build.sh` (`make cosim`) builds `build/cosim/posring_cosim.so` from the wrapper and every
+`rtl/posring_*.sv`; it takes about 15 s. The build uses a copy of ngspice's Verilator shim with
+64-bit bit masks (`notes/rtl-cosim-shim-64bit.md`). `cosim.mk` adds `make rtl-test`
 (tests/rtl/run.sh) and `make cosim-check` (tests/rtl/cosim_check.py).
 
 ## Bit map (d_cosim lists each vector from its top bit down)
@@ -35,3 +40,6 @@ Inputs reach the adc_bridge through `tb_drv` (benches/lib/drivers.sp); each dac_
 drives a `tb_drv`, the logic's output cell. In a signoff deck, name the library
 `simulation="$ROOT/build/cosim/posring_cosim.so"` (signoff puts the project's root for `$ROOT`).
 Only one instance of the library a deck: the shim keeps its output state in a static.
+Verilator starts every variable at 0 and the loop deck releases rst_n before the first clk_ref
+edge, so the wrapper's first write is encoded 0 and the logic's flops take their reset values at
+the first edge they see.

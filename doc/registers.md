@@ -1,0 +1,71 @@
+# posring registers
+
+posring_ctrl is an APB3 slave clocked by `clk_ref`, which is never gated inside the logic, so every
+register can be read and written in standby. Addresses are byte addresses of 32-bit words on
+`paddr[7:0]`. A transfer takes a setup and an access cycle; `pready` is low only for the two `clk_ref`
+cycles in which the reset is released, so the first transfer after reset is held by wait states.
+`pslverr` is asserted in the access phase of a write of an illegal N and of any transfer to an address
+that is not in the table, and such a transfer changes nothing. Unused bits read 0 and ignore writes.
+
+## Map
+
+| address | register | field | bits | access | reset | meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | RUN | 0 | RW | 0 | 1 starts the loop (cold calibration, or the override codes with PRESET); 0 stops the ring |
+| 0x00 | CTRL | SD | 1 | RW | 1 | sigma-delta on the accumulator's fraction (held off during calibration and while a search runs); 0 leaves the word w on the lines |
+| 0x00 | CTRL | FREEZE | 2 | RW | 0 | decisions are not applied, the codes hold |
+| 0x04 | N | N | 4:0 | RW | 24 | multiplication factor; only 12 to 24 is taken |
+| 0x08 | TRACK | SHIFT_K | 2:0 | RW | 0 | tracking shift k = 4 + SHIFT_K, at most 7 |
+| 0x08 | TRACK | RELOCK | 6:4 | RW | 1 | first step of the relock search, 2^RELOCK fine LSB |
+| 0x0c | LOCKWIN | MARGIN | 7:0 | RW | 4 | cold LOCK needs the fine word at least MARGIN from both rails |
+| 0x10 | OVERRIDE | BAND | 4:0 | RW | 0 | preset band (above 16 is taken as 16) |
+| 0x10 | OVERRIDE | FINE | 15:8 | RW | 0 | preset fine word |
+| 0x10 | OVERRIDE | PRESET | 16 | RW | 0 | RUN starts from BAND and FINE with injection on, without calibration |
+| 0x14 | STATUS | STATE | 3:0 | RO | 0 | see below |
+| 0x14 | STATUS | LOCK | 4 | RO | 0 | LOCK |
+| 0x14 | STATUS | CAL_FAIL | 5 | RO | 0 | calibration failed, the ring is stopped |
+| 0x14 | STATUS | REF_LOST | 6 | RW1C | 0 | the reference stopped while the ring ran (sticky) |
+| 0x14 | STATUS | N_ERR | 7 | RW1C | 0 | a write of N outside 12 to 24 was refused (sticky) |
+| 0x14 | STATUS | BAND | 12:8 | RO | 0 | band in force |
+| 0x14 | STATUS | FINE | 23:16 | RO | 0 | fine word in force (integer part of the accumulator) |
+| 0x18 | COUNT | COUNT | 15:0 | RO | 0 | clk_pre cycles of the last count window |
+| 0x1c | HOP | UP_CODE | 7:0 | RO | 0 | fine code in the band above that matches the top rail |
+| 0x1c | HOP | UP_VALID | 8 | RO | 0 | UP_CODE was measured for the band in force |
+| 0x1c | HOP | DOWN_CODE | 23:16 | RO | 0 | fine code in the band below that matches fine word 0 |
+| 0x1c | HOP | DOWN_VALID | 24 | RO | 0 | DOWN_CODE was measured for the band in force |
+
+STATE reads as follows.
+
+| STATE | meaning |
+|---|---|
+| 0 | idle, ring stopped |
+| 1 | band search |
+| 2 | fine search |
+| 3 | hop table |
+| 4 | tracking, not locked |
+| 5 | locked |
+| 6 | standby (from STANDBY's rise until the first clock after its fall) |
+| 7 | calibration failed |
+| 8 | starting (divider released, ring and enables coming on) |
+| 9 | stopping |
+| 10 | tracking with the early-run or relock search active |
+
+## Behaviour of the registers
+
+A legal write of N clears LOCK in the same cycle and restarts the loop from band search (or from the
+override codes with PRESET), whatever the state. It is also the only way out of CAL_FAIL other than a
+reset. The new N is used for every count from the restart on. A write taken in standby acts at the
+first clock after the exit.
+
+RUN is read by the sequencer at every clock. A 0 stops the ring by the stop sequence (RUN low,
+injection and detector kept until EN has followed, then the divider reset) and leaves the codes and
+the accumulator as they were. After CAL_FAIL the ring stays stopped whatever RUN is written.
+
+OVERRIDE is used when RUN rises with PRESET set. The band and fine word are loaded while the ring is
+stopped, the fraction set to half an LSB, then the divider is released, RUN, INJ_EN and DET_EN rise
+together one period later, and tracking starts with the second decision. LOCK is then raised by the
+warm rule (two late decisions, then both signs within eight), as the codes are taken as locked at the
+N in force. No hop table exists in this mode, so a rail drops LOCK and tracking goes on.
+
+COUNT holds the result of the last window of any length (64, 1024 or 4096 reference cycles). It
+saturates at 65535. A window whose clk_pre side does not answer within 16 reference cycles reads 0.
