@@ -3,7 +3,7 @@
 
 Per reference period k (between REFB rises) it finds the injection instant (INJN falling at the ring's
 NAND3) and the free-running edge (S4 falling) nearest to it; e_k = t(S4 falls) - t(INJN falls), both at
-half the supply (docs/ports.md). Then, over the last ten reference periods of the run:
+half the supply (doc/ports.md). Then, over the last ten reference periods of the run:
   locked          1 when LOCK is high throughout, each period holds exactly N output cycles, and e has
                   settled: the bang-bang loop's limit cycle has stopped moving, that is the least and the
                   largest e over the last ten periods lie within SETTLE_PS of those over the ten before

@@ -27,7 +27,7 @@ their next block and LATE a logic input (benches/detector/loads.sp).
 3. Phase runs. Each starts at t_c from those voltages (.ic on every node; the mismatch draws are
    those of the same netlist), so it is the calibration run continued with the second reference
    edge placed for the wanted e. e = t(S4 falls) - t(INJN falls) at the second injection, both at
-   half the supply at the NAND3's inputs (docs/ports.md), is measured in each run, which ends
+   half the supply at the NAND3's inputs (doc/ports.md), is measured in each run, which ends
    SETTLE after the pulse (and SCLK) has ended, when LATE is final. A first phase run with no
    second edge must repeat the calibration run's sampled stage-4 edge within RESTART_TOL_PS (a
    wrong restart, not the ~2 ps that two time grids differ by at ff: notes/detector-bench-hang.md);

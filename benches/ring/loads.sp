@@ -21,7 +21,7 @@ cw_x1 x1 VSS 1f $ stage 1's nodes
 cw_y1 y1 VSS 1f
 .ends ld_div8
 
-* TAP4 -> posring_bbpd, and the dummies on TAP1 and TAP3 (docs/ports.md): the gate that D drives in
+* TAP4 -> posring_bbpd, and the dummies on TAP1 and TAP3 (doc/ports.md): the gate that D drives in
 * cells/posring_bbpd.sp, a = nand(D, DET_EN) with DET_EN high (XMa1n lvt 0.42/0.33 um over XMa2n, XMa1p
 * 3/0.15 um, XMa2p off), about 4 fF.
 .subckt ld_bbpd IN VDD VSS
