@@ -68,8 +68,8 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        replica of stage 5 samples far too late").
      - Detector bench at the N = 12, 18 and 24 codes, every corner, and ten tt mismatch samples.
      - Met. The threshold is 26.8 to 30.5 ps at tt, 21.0 to 24.8 at ss and 22.4 to 23.5 at ff over the three
-       codes (detector bench by signoff sim), and 13.6 to 42.6 ps over the ten tt samples (the detector bench's
-       command run sample by sample with signoff's headers), on the six-finger sampling delay.
+       codes, and 17.5 to 35.6 ps over the ten tt samples (detector bench in the sign-off run, schematic, six-
+       finger sampling delay).
    * - R5
      - With e near θ and below the NAND's own delay, both PMOS of stage 5 conduct and the correction is
        about half of e. A model with an either/or injection rule answers a 40 ps step in one period where
@@ -152,10 +152,9 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        300 to 600 MHz, in one-thread runs. The full sweep is a make target with recorded results. The
        detector bench bisects on short runs.
      - A whole ``signoff run`` timed on 8 cores, within 30 minutes and 200 core-minutes, recorded.
-     - The ring bench now runs one ngspice process at a time and a mismatch sample measures only its fine
-       steps: about 6 CPU-minutes a corner. The whole CI time is recorded in the README. It costs about 250
-       core-minutes, the three 2 µs transistor loop runs about 100 of them, so the 200 core-minute budget is
-       missed.
+     - The ring bench runs one ngspice process at a time and a mismatch sample measures only its fine steps.
+       The sign-off run took 2270 s (37.8 minutes) on 8 cores and 270 core-minutes, against 30 minutes and 200:
+       missed, with the three 2 µs transistor loop runs about 100 of the core-minutes.
    * - R12
      - Band search overshoots clk_pre to 82 to 90 MHz and a band override can reach about 175 MHz, which an
        SDC at 75 MHz would not time.
@@ -180,7 +179,7 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - Model relock at every corner, N = 12, 18 and 24, with the ring moved ±0.2% during the nap. A
        logic-bench case.
      - Not met. The relock search is built in the logic, but on the model the relock with the ring moved 0.2%
-       takes 92 to over 400 cycles, or the loop has not locked before its nap (model bench at tt, signoff sim).
+       takes 51 to over 400 cycles, or the loop has not locked before its nap (model bench in the sign-off run).
        The fine step (0.4% a pattern) is larger than the drift it must find.
    * - R15
      - A write of N = 12 while locked at 24 leaves the ring at 600 MHz with LOCK high for 41 µs, and warm
@@ -239,8 +238,8 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - The whole CI run timed and its core-minutes recorded with the results. The model's speed
        measured side by side with the transistor loop.
      - Partly met. The bench cuts brought the ring bench to about 44 core-minutes and the detector to about 35,
-       and the model runs 5.7·10⁵ times faster than the transistor deck (agree bench at tt). The loop runs stay
-       whole at 2 µs, 25 to 35 CPU-minutes a corner, and CI costs about 250 core-minutes (README).
+       and the model runs 5.7·10⁵ to 7.6·10⁵ times faster than the transistor deck (agree bench). The loop runs
+       stay whole at 2 µs, and the sign-off run took 37.8 minutes and 270 core-minutes.
    * - R20
      - The bang-bang limit cycle is the loop's largest error. Over 16 locked periods the output's
        time-interval error is 60 ps rms at tt (54 ps inside 10 kHz to 12.5 MHz) and 125 ps at ff, and the
