@@ -35,7 +35,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 from runlog import logic_message, logic_not_loaded  # noqa: E402
-from waves import crossings  # noqa: E402
+from waves import WaveError, crossings, read_columns  # noqa: E402
 
 N = int(os.environ.get("POSRING_N", "24"))
 FREF = 25e6
@@ -55,24 +55,10 @@ class PostError(Exception):
 
 def read_waves(path):
     """Columns of loop.txt by name; PostError when the file is missing, garbled or short."""
-    if not os.path.exists(path):
-        raise PostError(f"{path} is missing: the deck did not write its waveforms")
-    with open(path) as f:
-        names = [n.lower() for n in f.readline().split()]
-    missing = [n for n in COLUMNS if n not in names]
-    if missing:
-        raise PostError(f"{os.path.basename(path)} has no column {missing[0]}: {names}")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as err:
-        raise PostError(f"{os.path.basename(path)} does not parse: {err}") from None
-    if data.shape[1] != len(names):
-        raise PostError(f"{os.path.basename(path)} has {data.shape[1]} columns under {len(names)} names")
-    if data.shape[0] < 1000 or not np.all(np.isfinite(data)):
-        raise PostError(f"{os.path.basename(path)}: too few points or values that are not numbers")
-    if np.any(np.diff(data[:, names.index("time")]) <= 0):
-        raise PostError(f"{os.path.basename(path)}: time does not rise")
-    return {n: data[:, i] for i, n in enumerate(names)}
+        return read_columns(path, COLUMNS, min_rows=1000)
+    except WaveError as err:
+        raise PostError(str(err)) from None
 
 
 def limit_cycle(e_ps, fine, longest=LAST, tol_ps=CYCLE_TOL_PS):

@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 from runlog import logic_message, logic_not_loaded  # noqa: E402
-from waves import crossings  # noqa: E402
+from waves import WaveError, crossings, read_columns  # noqa: E402
 
 T_OUT = 1 / 600e6
 
@@ -30,30 +30,18 @@ def main():
     library = logic_not_loaded(d)
     if library:
         fail(logic_message(library))
-    path = os.path.join(d, "standby.txt")
-    if not os.path.exists(path):
-        fail(f"{path} is missing")
-    with open(path) as f:
-        names = [n.lower() for n in f.readline().split()]
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as err:
-        fail(f"standby.txt does not parse: {err}")
-    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        fail(f"standby.txt has {data.shape[1]} columns under {len(names)} names, or values that "
-             "are not numbers")
-    col = {n: i for i, n in enumerate(names)}
-    for n in ("time", "vclkout", "ivdda", "ivddd", "vsup"):
-        if n not in col:
-            fail(f"standby.txt has no column {n}: {names}")
-    t = data[:, col["time"]]
+        w = read_columns(os.path.join(d, "standby.txt"), ("time", "vclkout", "ivdda", "ivddd", "vsup"))
+    except WaveError as err:
+        fail(str(err))
+    t = w["time"]
     if t[-1] < 400e-9:
         fail("the run ended before 400 ns")
-    vdd = float(np.median(data[:, col["vsup"]]))
-    w = t >= 290e-9
-    p = -(data[w, col["ivdda"]] + data[w, col["ivddd"]]) * vdd
-    power_uw = float(np.trapezoid(p, t[w]) / (t[w][-1] - t[w][0])) * 1e6
-    edges = crossings(t, data[:, col["vclkout"]], vdd / 2)
+    vdd = float(np.median(w["vsup"]))
+    sel = t >= 290e-9
+    p = -(w["ivdda"][sel] + w["ivddd"][sel]) * vdd
+    power_uw = float(np.trapezoid(p, t[sel]) / (t[sel][-1] - t[sel][0])) * 1e6
+    edges = crossings(t, w["vclkout"], vdd / 2)
     if len(edges) < 20:
         fail("CLKOUT hardly ran before standby: the ring did not start")
     toggles = int(np.sum(edges > 260e-9))

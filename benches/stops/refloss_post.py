@@ -19,7 +19,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib"))
-from waves import crossings  # noqa: E402
+from waves import WaveError, crossings, read_columns  # noqa: E402
 
 NAME = "refloss"
 
@@ -30,27 +30,21 @@ def fail(msg):
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt")
-    if not os.path.exists(path):
-        fail(f"{path} is missing")
-    with open(path) as f:
-        names = [n.lower() for n in f.readline().split()]
-    data = np.loadtxt(path, skiprows=1)
-    col = {n: i for i, n in enumerate(names)}
-    for n in ("time", "vclkout", "vrefb", "vinjn", "vsclk", "vs4", "vinjen", "vsup"):
-        if n not in col:
-            fail(f"{NAME}.txt has no column {n}: {names}")
-    t = data[:, col["time"]]
+    try:
+        w = read_columns(os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt"), ("time", "vclkout", "vrefb", "vinjn", "vsclk", "vs4", "vinjen", "vsup"))
+    except WaveError as err:
+        fail(str(err))
+    t = w["time"]
     if t[-1] < 630e-9:
         fail("the run ended before 630 ns")
-    half = float(np.median(data[:, col["vsup"]])) / 2
-    edges = crossings(t, data[:, col["vclkout"]], half)
-    rises = crossings(t, data[:, col["vclkout"]], half, rising=True)
-    injn_down = crossings(t, data[:, col["vinjn"]], half, rising=False)
-    injn_all = crossings(t, data[:, col["vinjn"]], half)
-    sclk_all = crossings(t, data[:, col["vsclk"]], half)
-    s4_down = crossings(t, data[:, col["vs4"]], half, rising=False)
-    clear = crossings(t, data[:, col["vinjen"]], half, rising=False)
+    half = float(np.median(w["vsup"])) / 2
+    edges = crossings(t, w["vclkout"], half)
+    rises = crossings(t, w["vclkout"], half, rising=True)
+    injn_down = crossings(t, w["vinjn"], half, rising=False)
+    injn_all = crossings(t, w["vinjn"], half)
+    sclk_all = crossings(t, w["vsclk"], half)
+    s4_down = crossings(t, w["vs4"], half, rising=False)
+    clear = crossings(t, w["vinjen"], half, rising=False)
     t_clear = clear[0] if len(clear) else t[-1]
 
     loss = injn_down[injn_down < t_clear]
@@ -73,7 +67,7 @@ def main():
     late = edges[edges > start]
     min_pulse = float(np.min(np.diff(late))) / period
     widths = np.diff(late)
-    refb_up = crossings(t, data[:, col["vrefb"]], half, rising=True)
+    refb_up = crossings(t, w["vrefb"], half, rising=True)
     back = refb_up[refb_up > t_clear]
     if len(back) == 0:
         fail("the reference did not return")

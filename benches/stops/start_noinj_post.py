@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib"))
-from waves import crossings  # noqa: E402
+from waves import WaveError, crossings, read_columns  # noqa: E402
 
 NAME = "start_noinj"
 
@@ -27,26 +27,20 @@ def fail(msg):
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt")
-    if not os.path.exists(path):
-        fail(f"{path} is missing")
-    with open(path) as f:
-        names = [n.lower() for n in f.readline().split()]
-    data = np.loadtxt(path, skiprows=1)
-    col = {n: i for i, n in enumerate(names)}
-    for n in ("time", "vclkout", "vrefb", "ven", "vinjn", "vsclk", "vsup"):
-        if n not in col:
-            fail(f"{NAME}.txt has no column {n}: {names}")
-    t = data[:, col["time"]]
+    try:
+        w = read_columns(os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt"), ("time", "vclkout", "vrefb", "ven", "vinjn", "vsclk", "vsup"))
+    except WaveError as err:
+        fail(str(err))
+    t = w["time"]
     if t[-1] < 145e-9:
         fail("the run ended before 145 ns")
-    half = float(np.median(data[:, col["vsup"]])) / 2
-    edges = crossings(t, data[:, col["vclkout"]], half)
-    rises = crossings(t, data[:, col["vclkout"]], half, rising=True)
-    en_up = crossings(t, data[:, col["ven"]], half, rising=True)
-    refb = crossings(t, data[:, col["vrefb"]], half, rising=True)
-    injn = crossings(t, data[:, col["vinjn"]], half)
-    sclk = crossings(t, data[:, col["vsclk"]], half)
+    half = float(np.median(w["vsup"])) / 2
+    edges = crossings(t, w["vclkout"], half)
+    rises = crossings(t, w["vclkout"], half, rising=True)
+    en_up = crossings(t, w["ven"], half, rising=True)
+    refb = crossings(t, w["vrefb"], half, rising=True)
+    injn = crossings(t, w["vinjn"], half)
+    sclk = crossings(t, w["vsclk"], half)
     started = 0
     en_after = first = min_pulse = fout = float("nan")
     if len(en_up) == 1:

@@ -19,7 +19,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib"))
-from waves import crossings  # noqa: E402
+from waves import WaveError, crossings, read_columns  # noqa: E402
 
 NAME = "stop_noinj"
 STOPS = 8
@@ -31,26 +31,20 @@ def fail(msg):
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt")
-    if not os.path.exists(path):
-        fail(f"{path} is missing")
-    with open(path) as f:
-        names = [n.lower() for n in f.readline().split()]
-    data = np.loadtxt(path, skiprows=1)
-    col = {n: i for i, n in enumerate(names)}
-    for n in ("time", "vclkout", "vrefb", "ven", "vsup"):
-        if n not in col:
-            fail(f"{NAME}.txt has no column {n}: {names}")
-    t = data[:, col["time"]]
+    try:
+        w = read_columns(os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt"), ("time", "vclkout", "vrefb", "ven", "vsup"))
+    except WaveError as err:
+        fail(str(err))
+    t = w["time"]
     if t[-1] < 700e-9:
         fail("the run ended before 700 ns")
-    half = float(np.median(data[:, col["vsup"]])) / 2
-    clk = data[:, col["vclkout"]]
+    half = float(np.median(w["vsup"])) / 2
+    clk = w["vclkout"]
     edges = crossings(t, clk, half)
     rises = crossings(t, clk, half, rising=True)
-    refb = crossings(t, data[:, col["vrefb"]], half, rising=True)
-    en_up = crossings(t, data[:, col["ven"]], half, rising=True)
-    en_down = crossings(t, data[:, col["ven"]], half, rising=False)
+    refb = crossings(t, w["vrefb"], half, rising=True)
+    en_up = crossings(t, w["ven"], half, rising=True)
+    en_down = crossings(t, w["ven"], half, rising=False)
     if not len(refb):
         fail("REFB never rose")
     # EN can blip while the latches power up, before the first reference edge: no stop of the run
