@@ -228,9 +228,8 @@ double track_gain(const Tables& t, const Encoder& enc, const Code& code, double 
 constexpr int kRelockWatch = 400;
 constexpr int kNotLocked = -2;
 
-// reference cycles to relock; -1 when the loop has not relocked by the end of the watch, kNotLocked
-// when it was not locked before the nap
-int relock(const Tables& t, const Code& code, double scale, int n, double moved) {
+// the loop at N from the preset code, with the tables scaled to the measured period
+LoopConfig preset_config(const Tables& t, const Code& code, double scale, int n) {
   LogicSetup setup;
   setup.n = n;
   setup.preset_band = code.band;
@@ -240,6 +239,13 @@ int relock(const Tables& t, const Code& code, double scale, int n, double moved)
   c.logic = setup;
   c.scale = scale;
   c.ref_period = 1.0 / t.fref;
+  return c;
+}
+
+// reference cycles to relock; -1 when the loop has not relocked by the end of the watch, kNotLocked
+// when it was not locked before the nap
+int relock(const Tables& t, const Code& code, double scale, int n, double moved) {
+  LoopConfig c = preset_config(t, code, scale, n);
   const double tref = c.ref_period;
   const double nap_at = 30e-6, wake_at = nap_at + 40 * tref;
   c.drift = [=](double time) { return time < nap_at + 5 * tref ? 0.0 : -moved; };
@@ -295,15 +301,7 @@ int bench(const Tables& t, const Encoder& enc) {
               code.fine, code.period * 1e12, 1e12 / (n * t.fref));
 
   // locked run at N = 24 from the preset, noiseless
-  LogicSetup setup;
-  setup.n = n;
-  setup.preset_band = code.band;
-  setup.preset_fine = code.fine;
-  LoopConfig c;
-  c.n = n;
-  c.logic = setup;
-  c.scale = scale;
-  c.ref_period = 1.0 / t.fref;
+  LoopConfig c = preset_config(t, code, scale, n);
   Loop loop(t, c);
   const double settle = 10e-6;
   const double record = 56e-6;
@@ -343,20 +341,20 @@ int bench(const Tables& t, const Encoder& enc) {
     // tracking bandwidth
     double step = std::fabs(free_period(t, enc.ctrl(code.band, code.fine + 1), scale) - code.period) / code.period;
     double lo = 10e3, hi = 5e6;
-    double g_lo = track_gain(t, enc, code, scale, step, lo, setup, n);
-    double g_hi = track_gain(t, enc, code, scale, step, hi, setup, n);
+    double g_lo = track_gain(t, enc, code, scale, step, lo, c.logic, n);
+    double g_hi = track_gain(t, enc, code, scale, step, hi, c.logic, n);
     std::printf("# model: tracking gain %.3f at %.0f kHz, %.3f at %.0f kHz (drift of one fine step, %.3f%%)\n",
                 g_lo, lo / 1e3, g_hi, hi / 1e3, step * 100);
     const double half = 1.0 / std::sqrt(2.0);
     if (g_trace)
       for (double f : {20e3, 50e3, 100e3, 200e3, 400e3, 700e3, 1e6, 1.5e6, 2e6, 3e6})
-        std::printf("track %.0f kHz gain %.3f\n", f / 1e3, track_gain(t, enc, code, scale, step, f, setup, n));
+        std::printf("track %.0f kHz gain %.3f\n", f / 1e3, track_gain(t, enc, code, scale, step, f, c.logic, n));
     if (g_lo < half || g_hi >= half) {
       std::printf("# model: track_bw_mhz not printed: the gain does not cross 1/sqrt(2) within 10 kHz..5 MHz\n");
     } else {
       for (int i = 0; i < 8; ++i) {
         double mid = std::sqrt(lo * hi);
-        (track_gain(t, enc, code, scale, step, mid, setup, n) >= half ? lo : hi) = mid;
+        (track_gain(t, enc, code, scale, step, mid, c.logic, n) >= half ? lo : hi) = mid;
       }
       std::printf("track_bw_mhz = %.4f\n", std::sqrt(lo * hi) / 1e6);
     }
