@@ -55,6 +55,30 @@ void Loop::set_standby(bool level) {
   logic_->standby(level);
 }
 
+int Loop::apb_write(uint8_t addr, uint32_t data) {
+  if (!logic_) throw std::runtime_error("loop: APB needs the logic");
+  return logic_->write(addr, data);
+}
+
+int Loop::apb_read(uint8_t addr) {
+  if (!logic_) throw std::runtime_error("loop: APB needs the logic");
+  return logic_->read(addr);
+}
+
+const ApbTransfer& Loop::transfer(int id) const {
+  if (!logic_) throw std::runtime_error("loop: APB needs the logic");
+  return logic_->transfer(id);
+}
+
+// the queued rising edge is dropped and pushed again later; the edges after it follow
+void Loop::stop_reference(double length) {
+  if (cfg_.free_run) throw std::runtime_error("loop: a free-running ring has no reference to stop");
+  if (length <= 0) throw std::runtime_error("loop: a reference stop must last");
+  cfg_.ref_steps.push_back({next_ref_, length});
+  ++ref_epoch_;
+  push(std::max(ref_time(next_ref_), now_), kRefRise, next_ref_, 0, ref_epoch_);
+}
+
 double Loop::ref_time(int k) const {
   double t = cfg_.ref_start + k * cfg_.ref_period;
   for (auto& [from, step] : cfg_.ref_steps)
@@ -175,7 +199,7 @@ void Loop::node_changed(int n, double t) {
   }
   if (n == 2 && level_[2] == 0 && div_rstn_) {
     ++div_count_;
-    if (div_count_ % 4 == 0) push(t + kDivDelay, kClkPre, !clk_pre_);
+    if (div_count_ > 0 && div_count_ % 4 == 0) push(t + kDivDelay, kClkPre, !clk_pre_);
   }
   if (n == 5 && level_[5] == 0) out_edges_.push_back(t);
   if (n == 4)
@@ -184,18 +208,19 @@ void Loop::node_changed(int n, double t) {
     eval_aoi(n == 5 ? 1 : n + 1, t);
 }
 
-void Loop::apply_logic_outputs(double t) {
+void Loop::apply_logic_outputs(double t, int source) {
   LogicOutputs o = logic_->outputs();
   if (o.ctrl != ctrl_wanted_) {
     ctrl_wanted_ = o.ctrl;
+    if (source == kClkPre) lines_on_pre_ = true;
+    else if (lines_on_pre_) ++ref_line_changes_;
     push(t + kCtrlDelay, kCtrl, 0, 0, o.ctrl);
   }
   if (o.div_rstn != div_rstn_) {
     div_rstn_ = o.div_rstn;
-    if (!div_rstn_) {
-      div_count_ = 0;
-      if (clk_pre_) push(t + kDivDelay, kClkPre, 0);
-    }
+    lines_on_pre_ = false;
+    div_count_ = -std::clamp(cfg_.div_phase, 0, 7);
+    if (!div_rstn_ && clk_pre_) push(t + kDivDelay, kClkPre, 0);
   }
 }
 
@@ -226,6 +251,8 @@ void Loop::finish_period(double t_next) {
 }
 
 void Loop::ref_rise(int k, double t) {
+  next_ref_ = k + 1;
+  last_ref_ = t;
   finish_period(t);
   if (logic_) {
     auto o = logic_->outputs();
@@ -253,16 +280,16 @@ void Loop::ref_rise(int k, double t) {
   }
   if (logic_) {
     logic_->clk_ref(true);
-    apply_logic_outputs(t);
+    apply_logic_outputs(t, kRefRise);
   }
   push(t + 0.5 * cfg_.ref_period, kRefFall);
-  push(ref_time(k + 1), kRefRise, k + 1);
+  push(ref_time(k + 1), kRefRise, k + 1, 0, ref_epoch_);
 }
 
 void Loop::ref_fall(double t) {
   if (!logic_) return;
   logic_->clk_ref(false);
-  apply_logic_outputs(t);
+  apply_logic_outputs(t, kRefFall);
 }
 
 void Loop::run_until(double t_end) {
@@ -280,6 +307,7 @@ void Loop::run_until(double t_end) {
         node_changed(ev.a, ev.t);
         break;
       case kRefRise:
+        if (ev.id != ref_epoch_) break;
         ref_rise(ev.a, ev.t);
         break;
       case kRefFall:
@@ -320,7 +348,7 @@ void Loop::run_until(double t_end) {
         clk_pre_ = ev.a;
         if (logic_) {
           logic_->clk_pre(clk_pre_);
-          apply_logic_outputs(ev.t);
+          apply_logic_outputs(ev.t, kClkPre);
         }
         break;
     }

@@ -23,6 +23,7 @@ struct LoopConfig {
   double ref_period = 40e-9;
   double ref_start = 1e-9;
   std::vector<std::pair<int, double>> ref_steps;  // from reference edge k on, the edges move by s
+  int div_phase = 0;              // ring cycles (0..7) the divider's first clk_pre edge comes late
   double edge_sigma = 0;          // white jitter of each stage edge
   bool detector_noise = false;
   uint32_t seed = 1;
@@ -53,6 +54,18 @@ class Loop {
   void set_standby(bool level);
   uint32_t ctrl() const { return ctrl_; }
 
+  // APB transfers queued behind the set-up, taken on the next clk_ref edges
+  int apb_write(uint8_t addr, uint32_t data);
+  int apb_read(uint8_t addr);
+  const ApbTransfer& transfer(int id) const;
+
+  // the reference held low from now: its next rising edge comes `length` later than due
+  void stop_reference(double length);
+  double last_ref_edge() const { return last_ref_; }
+  // line changes launched by a clk_ref edge after the lines had come from clk_pre since the
+  // divider's release
+  int ref_line_changes() const { return ref_line_changes_; }
+
   // stage delay and output slew for stage s (1..5) whose output makes `edge`
   void stage_edge(int s, int edge, double slew_in, double t, double* delay, double* slew) const;
   double injection_out(double e, double s4_slew, double* slew) const;
@@ -77,7 +90,7 @@ class Loop {
   void cancel_node(int n) { pending_[n] = 0; }
   void ref_rise(int k, double t);
   void ref_fall(double t);
-  void apply_logic_outputs(double t);
+  void apply_logic_outputs(double t, int source);
   void finish_period(double t_next);
   double ref_time(int k) const;
 
@@ -101,6 +114,11 @@ class Loop {
   bool started_ = false;
   double start_ref_ = -1;
   uint32_t ctrl_ = 0, ctrl_wanted_ = 0;
+  int next_ref_ = 0;
+  uint32_t ref_epoch_ = 0;
+  double last_ref_ = -1;
+  bool lines_on_pre_ = false;
+  int ref_line_changes_ = 0;
 
   // pulse generator and detector
   bool run_l_ = false, inj_l_ = false, det_l_ = false;

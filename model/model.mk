@@ -1,23 +1,47 @@
 # posring: the C++ loop model around the Verilated logic, for the top Makefile to include
-# (or make -f model/model.mk model). The binary is build/model/posring_model.
+# (or make -f model/model.mk model). The binaries are build/model/posring_model and
+# build/model/posring_cases (the logic bench's cases).
 
 MODEL_BIN := build/model/posring_model
+CASES_BIN := build/model/posring_cases
 MODEL_RTL := $(filter-out rtl/posring_cosim%,$(wildcard rtl/*.sv))
-MODEL_SRC := $(wildcard model/*.cpp)
+MODEL_LIB := $(filter-out model/main.cpp model/cases.cpp,$(wildcard model/*.cpp))
 MODEL_HDR := $(wildcard model/*.h)
+MODEL_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: model model-test
+.PHONY: model model-test model-tables
 
-model: $(MODEL_BIN)
+model: $(MODEL_BIN) $(CASES_BIN)
 
 # no -march=native: gcc 12.2 miscompiles under it on some hosts
-$(MODEL_BIN): $(MODEL_SRC) $(MODEL_HDR) $(MODEL_RTL) rtl/posring_enc_table.svh model/model.mk
+define verilate_model
 	mkdir -p build/model
 	verilator --cc --exe --build -j 2 -Wno-fatal -Irtl --top-module posring_ctrl \
-		-Mdir build/model/obj -o posring_model \
+		-Mdir build/model/$(1) -o $(notdir $(2)) \
 		-CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" \
-		$(MODEL_RTL) $(abspath $(MODEL_SRC))
-	cp build/model/obj/posring_model $(MODEL_BIN)
+		$(MODEL_RTL) $(abspath $(MODEL_LIB) $(3))
+	cp build/model/$(1)/$(notdir $(2)) $(2)
+endef
 
-model-test: $(MODEL_BIN)
+$(MODEL_BIN): $(MODEL_LIB) model/main.cpp $(MODEL_HDR) $(MODEL_RTL) rtl/posring_enc_table.svh model/model.mk
+	$(call verilate_model,obj,$@,model/main.cpp)
+
+$(CASES_BIN): $(MODEL_LIB) model/cases.cpp $(MODEL_HDR) $(MODEL_RTL) rtl/posring_enc_table.svh model/model.mk
+	$(call verilate_model,cases,$@,model/cases.cpp)
+
+model-test: $(MODEL_BIN) $(CASES_BIN)
 	python3 model/tests/run.py
+
+# The logic bench's tables, one file a corner: the model bench through signoff, its stage runs made
+# again over every tri-state count, and the ring's free period over temperature at the typical
+# process for the hop ramp. Run again whenever the ring cell changes, and commit what it writes
+# under data/.
+# signoff sim exits 1 when the model bench misses a row; the tables are still written, and
+# bench_tables refuses a run that left none.
+model-tables: $(MODEL_BIN)
+	set -e; for c in $(MODEL_CORNERS); do \
+	  run=build/signoff/model_$$c/spec/model/$$c; \
+	  signoff sim signoff/posring.toml model --corner $$c --out build/signoff/model_$$c || test -s $$run/tables.txt; \
+	  python3 model/bench_tables $$run data/model_tables_$$c.txt; \
+	done
+	python3 model/temperature data

@@ -1,11 +1,22 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus reset test of the whole logic, printing reset_unknowns."""
+"""Logic bench: the Icarus reset test of the whole logic, then the logic's cases closed around the
+model (build/model/posring_cases) with each corner's committed tables. Prints reset_unknowns,
+failures (failed checks over every case) and cases (cases run to the end)."""
 import os
 import re
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CASES = os.path.join(ROOT, "build", "model", "posring_cases")
+DATA = os.path.join(ROOT, "data")
+ENCODER = os.path.join(ROOT, "rtl", "posring_enc_table.json")
+CASE_LINE = re.compile(r"case (\S+): (?:passed (\d+) checks|failed (\d+) of (\d+) checks: .*)")
+
+
+class Fail(Exception):
+    pass
 
 
 def reset_unknowns():
@@ -14,14 +25,58 @@ def reset_unknowns():
     sys.stdout.write(run.stderr)
     found = re.fullmatch(r"reset_unknowns = (\d+)\s*", run.stdout)
     if run.returncode != 0 or not found:
-        raise SystemExit(f"logic: the reset test did not run to its result: {run.stdout.strip()!r}")
+        raise Fail(f"the reset test did not run to its result: {run.stdout.strip()!r}")
     return int(found.group(1))
 
 
+def parse_cases(text):
+    """(failed checks, cases run to the end) from posring_cases' output, its totals checked against its
+    case lines; a line it does not read fails."""
+    failed, count, totals = 0, 0, {}
+    for ln in text.splitlines():
+        if ln.startswith("#"):
+            continue
+        m = CASE_LINE.fullmatch(ln)
+        if m:
+            count += 1
+            failed += int(m.group(3) or 0)
+            continue
+        m = re.fullmatch(r"(failures|cases) = (\d+)", ln)
+        if not m:
+            raise Fail(f"posring_cases printed a line the bench does not read: {ln!r}")
+        totals[m.group(1)] = int(m.group(2))
+    if totals != {"failures": failed, "cases": count}:
+        raise Fail(f"posring_cases' totals {totals} do not match its case lines ({failed} failures, {count} cases)")
+    return failed, count
+
+
+def cases():
+    if not os.access(CASES, os.X_OK):
+        raise Fail(f"{CASES} is not built (make model)")
+    t0 = time.time()
+    run = subprocess.run([CASES, "--data", DATA, "--encoder", ENCODER], capture_output=True, text=True, cwd=ROOT)
+    if run.returncode != 0:
+        raise Fail(f"posring_cases stopped (rc {run.returncode}): {run.stderr.strip()[-600:]}")
+    failed, count = parse_cases(run.stdout)
+    for ln in run.stdout.splitlines():
+        if not ln.startswith(("failures", "cases")):
+            print(ln if ln.startswith("#") else "# " + ln)
+    print(f"# logic: {count} cases around the model in {time.time() - t0:.0f} s wall")
+    return failed, count
+
+
 def main():
-    print(f"reset_unknowns = {reset_unknowns()}")
+    unknowns = reset_unknowns()
+    failed, count = cases()
+    print(f"reset_unknowns = {unknowns}")
+    print(f"failures = {failed}")
+    print(f"cases = {count}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (Fail, subprocess.TimeoutExpired) as exc:
+        print(f"logic bench: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -327,6 +327,61 @@ def benches_refuse_a_missing_corner():
         assert r.returncode != 0 and "missing" in r.stderr, r.stderr[-200:]
 
 
+logic = importlib.machinery.SourceFileLoader("logic_bench",
+                                             os.path.join(ROOT, "benches", "logic", "logic.py")).load_module()
+CASES_BIN = os.path.join(ROOT, "build", "model", "posring_cases")
+DATA = os.path.join(ROOT, "data")
+
+
+def cases(args):
+    assert os.access(CASES_BIN, os.X_OK), f"{CASES_BIN} is not built (make model)"
+    return subprocess.run([CASES_BIN, "--encoder", ENC] + args, capture_output=True, text=True, cwd=ROOT)
+
+
+@case
+def logic_bench_counts_checks_and_cases():
+    text = ("case a: passed 3 checks\ncase b: failed 2 of 5 checks: x; y\n#   a note\n"
+            "case c: failed 1 of 1 checks: z\nfailures = 3\ncases = 3\n")
+    assert logic.parse_cases(text) == (3, 3)
+    for bad in (text.replace("failures = 3", "failures = 2"), text + "garbage\n", text.replace("cases = 3\n", ""),
+                text.replace("case c: failed 1 of 1 checks: z\n", "")):
+        try:
+            logic.parse_cases(bad)
+        except logic.Fail:
+            continue
+        raise AssertionError(f"the logic bench read {bad!r}")
+
+
+@case
+def cases_refuse_missing_or_garbled_inputs():
+    with tempfile.TemporaryDirectory() as d:
+        r = cases(["--data", d])
+        assert r.returncode != 0 and "cannot be read" in r.stderr and "cases =" not in r.stdout, r.stderr
+        for name in os.listdir(DATA):
+            if name.startswith("model_tables_"):
+                with open(os.path.join(DATA, name)) as src, open(os.path.join(d, name), "w") as dst:
+                    dst.write(src.read())
+        with open(os.path.join(d, "model_temperature.txt"), "w") as f:
+            f.write("period tt_025C_1v80 24 9 131 -40 x 0.98\n")
+        r = cases(["--data", d, "--only", "cal_fail_fast"])
+        assert r.returncode != 0 and "garbled" in r.stderr, r.stderr
+        with open(os.path.join(d, "model_temperature.txt"), "w") as f:
+            f.write("period tt_025C_1v80 24 9 131 25 1.6e-9 1\n")
+        r = cases(["--data", d, "--only", "cal_fail_fast"])
+        assert r.returncode != 0 and "-40 to 125" in r.stderr, r.stderr
+    r = cases(["--data", DATA, "--bogus", "1"])
+    assert r.returncode == 2, r.stderr
+
+
+@case
+def calibration_out_of_reach_fails_on_band_zero():
+    # the ring 5% fast of 12 x fref at band 0, fine 0: CAL_FAIL with the ring stopped and no injection
+    r = cases(["--data", DATA, "--only", "cal_fail_fast"])
+    assert r.returncode == 0, r.stderr
+    assert "case cal_fail_fast_ff_n40C_1v89_n12: passed 8 checks" in r.stdout, r.stdout
+    assert logic.parse_cases(r.stdout) == (0, 1)
+
+
 def main():
     if not os.access(MODEL, os.X_OK):
         print(f"FAIL setup: {MODEL} is not built (make model)")
