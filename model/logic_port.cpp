@@ -16,7 +16,11 @@ namespace {
 constexpr uint8_t kRegCtrl = 0x00;      // run, sigma-delta, freeze
 constexpr uint8_t kRegN = 0x04;
 constexpr uint8_t kRegTrack = 0x08;     // shift k
-constexpr uint8_t kRegOverride = 0x10;  // band [4:0], fine [15:8], preset [16]
+constexpr uint8_t kRegOverride = 0x10;  // band [4:0], fine [16:8], preset [24]
+constexpr int kOverrideBandBits = 5;
+constexpr int kOverrideFine = 8;
+constexpr int kOverrideFineBits = 9;
+constexpr int kOverridePreset = 24;
 
 }  // namespace
 
@@ -29,7 +33,9 @@ struct LogicPort::Impl {
 
 LogicPort::LogicPort(const LogicSetup& s) : impl_(new Impl) {
   if (s.n < 12 || s.n > 24) throw std::runtime_error("logic: N out of 12..24");
-  if (s.preset_band < 0 || s.preset_band > 16 || s.preset_fine < 0 || s.preset_fine > 255)
+  // the fields' widths only: the logic clamps a code above the top band or its rail, and flags it
+  if (s.preset_band < 0 || s.preset_band >= (1 << kOverrideBandBits) || s.preset_fine < 0 ||
+      s.preset_fine >= (1 << kOverrideFineBits))
     throw std::runtime_error("logic: preset code out of range");
   auto& top = impl_->top;
   top.clk_ref = 0;
@@ -49,8 +55,9 @@ LogicPort::LogicPort(const LogicSetup& s) : impl_(new Impl) {
   w.push_back({kRegN, static_cast<uint32_t>(s.n)});
   w.push_back({kRegTrack, static_cast<uint32_t>(s.shift_k & 7)});
   if (s.preset)
-    w.push_back({kRegOverride, static_cast<uint32_t>(s.preset_band) | (static_cast<uint32_t>(s.preset_fine) << 8) |
-                                   (1u << 16)});
+    w.push_back({kRegOverride, static_cast<uint32_t>(s.preset_band) |
+                                   (static_cast<uint32_t>(s.preset_fine) << kOverrideFine) |
+                                   (1u << kOverridePreset)});
   w.push_back({kRegCtrl, 1u | (s.sigma_delta ? 2u : 0u)});
 }
 

@@ -1,44 +1,54 @@
 `timescale 1ns / 1ps
-module posring_bandcal (
-    input  logic        clk,          // clk_ref (gated)
-    input  logic        rst_n,
-    input  logic        clk_pre,
-    input  logic        pre_rst_n,
-    input  logic [4:0]  n,
-    input  logic        start,        // ring running, injection off
-    input  logic        abort,
-    input  logic [7:0]  fine_max,     // of band
-    input  logic        lock_count,   // a 1024-cycle count of the tracking ring
-    output logic        done,
-    output logic        fail_fast,
-    output logic        fail_slow,
-    output logic [4:0]  band,
-    output logic [7:0]  fine,
-    output logic        up_valid,
-    output logic [7:0]  up_code,
-    output logic        down_valid,
-    output logic [7:0]  down_code,
-    output logic        lock_done,
-    output logic        lock_ok,
-    output logic [15:0] last_count,
-    output logic [1:0]  stage         // 0 idle, 1 band, 2 fine, 3 hop table
+module posring_bandcal
+  import posring_pkg::*;
+(
+    input  logic                 clk,          // clk_ref (gated)
+    input  logic                 rst_n,
+    input  logic                 clk_pre,
+    input  logic                 pre_rst_n,
+    input  logic [4:0]           n,
+    input  logic                 start,        // ring running, injection off
+    input  logic                 abort,
+    input  logic [FINE_BITS-1:0] fine_max,     // of band
+    input  logic                 lock_count,   // a 1024-cycle count of the tracking ring
+    output logic                 done,
+    output logic                 fail_fast,
+    output logic                 fail_slow,
+    output logic [BAND_BITS-1:0] band,
+    output logic [FINE_BITS-1:0] fine,
+    output logic                 up_valid,
+    output logic [FINE_BITS-1:0] up_code,
+    output logic                 down_valid,
+    output logic [FINE_BITS-1:0] down_code,
+    output logic                 lock_done,
+    output logic                 lock_ok,
+    output logic [15:0]          last_count,
+    output logic [1:0]           stage         // 0 idle, 1 band, 2 fine, 3 hop table
 );
 
   localparam logic [2:0] SETTLE = 3'd4;   // reference periods from a code change to a window
+
+  // The fine search resolves bits 5 and up on 64-cycle windows, the hop table bits 3 and up on
+  // 1024-cycle windows, and the lower bits take the next longer window. The limits are set by the
+  // LSB's size in frequency (about 0.05%), not by the width of the word.
+  localparam int BIT_BITS   = $clog2(FINE_BITS);
+  localparam int FINE_SHORT = 5;
+  localparam int HOP_SHORT  = 3;
+  localparam logic [BIT_BITS-1:0] BIT_TOP = BIT_BITS'(FINE_BITS - 1);
 
   typedef enum logic [1:0] {IDLE, WAIT, COUNT, NEXT} step_t;
   typedef enum logic [2:0] {P_FAST, P_BAND, P_FINE, P_UP_REF, P_UP, P_DOWN_REF, P_DOWN, P_LOCK} phase_t;
 
   step_t       step;
   phase_t      phase;
-  logic [2:0]  settle;
-  logic [2:0]  bit_index;
-  logic        at_max;
-  logic [4:0]  band_found;
-  logic [7:0]  fine_found, search, trial, fine_q;
-  logic        finished;
-  logic [15:0] reference;
-  logic [1:0]  length;
+  logic [2:0]           settle;
+  logic [BIT_BITS-1:0]  bit_index;
+  logic                 at_max;
+  logic [BAND_BITS-1:0] band_found;
+  logic [FINE_BITS-1:0] fine_found, search, trial, fine_q;
+  logic                 finished;
+  logic [15:0]          reference;
+  logic [1:0]           length;
 
   logic        count_start, count_done, count_dead;
   logic [15:0] count;
@@ -71,7 +81,7 @@ module posring_bandcal (
   assign eight_n = 22'(n) << 3;
   assign lock_n  = 22'(n) << 7;
 
-  assign trial = search | (8'd1 << bit_index);
+  assign trial = search | (FINE_BITS'(1) << bit_index);
   assign fine  = at_max ? fine_max : fine_q;
 
   always_comb begin
@@ -126,8 +136,8 @@ module posring_bandcal (
             if (start) begin
               // too fast: band 0 at fine 0 above 8N + 1
               phase      <= P_FAST;
-              band       <= 5'd0;
-              fine_q     <= 8'd0;
+              band       <= '0;
+              fine_q     <= '0;
               at_max     <= 1'b0;
               length     <= 2'd0;
               up_valid   <= 1'b0;
@@ -167,36 +177,36 @@ module posring_bandcal (
 
               // upward from band 0 at the top fine word: the first band to reach 8N
               P_BAND: begin
-                if (22'(count) >= eight_n || (band == 5'd16 && 22'(count) + 22'd1 >= eight_n)) begin
+                if (22'(count) >= eight_n || (band == BAND_MAX && 22'(count) + 22'd1 >= eight_n)) begin
                   band_found <= band;
                   search     <= '0;
-                  bit_index  <= 3'd7;
+                  bit_index  <= BIT_TOP;
                   finished   <= 1'b0;
                   at_max     <= 1'b0;
                   phase      <= P_FINE;
                   step       <= NEXT;
-                end else if (band == 5'd16 || count_dead) begin
+                end else if (band >= BAND_MAX || count_dead) begin
                   fail_slow <= 1'b1;
                   step      <= IDLE;
                 end else begin
-                  band <= band + 5'd1;
+                  band <= band + 1'b1;
                 end
               end
 
               // the largest word that is still slow enough
               P_FINE, P_UP, P_DOWN: begin
                 if (scaled <= ((phase == P_FINE) ? target : 22'(reference))) search <= trial;
-                if (bit_index == 3'd0) finished <= 1'b1;
-                else bit_index <= bit_index - 3'd1;
+                if (bit_index == '0) finished <= 1'b1;
+                else bit_index <= bit_index - 1'b1;
                 step <= NEXT;
               end
 
               P_UP_REF, P_DOWN_REF: begin
                 reference <= count;
-                band      <= (phase == P_UP_REF) ? band_found + 5'd1 : band_found - 5'd1;
+                band      <= (phase == P_UP_REF) ? band_found + 1'b1 : band_found - 1'b1;
                 at_max    <= 1'b0;
                 search    <= '0;
-                bit_index <= 3'd7;
+                bit_index <= BIT_TOP;
                 finished  <= 1'b0;
                 if (phase == P_UP_REF) phase <= P_UP;
                 else                   phase <= P_DOWN;
@@ -228,15 +238,15 @@ module posring_bandcal (
               length   <= 2'd2;
               finished <= 1'b0;
               // hop table: the neighbour's code that matches each rail of the found band
-              if (phase == P_FINE && band_found != 5'd16) begin
+              if (phase == P_FINE && band_found < BAND_MAX) begin
                 phase  <= P_UP_REF;
                 band   <= band_found;
                 at_max <= 1'b1;
                 step   <= WAIT;
-              end else if (phase != P_DOWN && band_found != 5'd0) begin
+              end else if (phase != P_DOWN && band_found != '0) begin
                 phase  <= P_DOWN_REF;
                 band   <= band_found;
-                fine_q <= 8'd0;
+                fine_q <= '0;
                 at_max <= 1'b0;
                 step   <= WAIT;
               end else begin
@@ -247,13 +257,13 @@ module posring_bandcal (
                 step   <= IDLE;
               end
             end else if (trial > fine_max) begin
-              if (bit_index == 3'd0) finished <= 1'b1;
-              else bit_index <= bit_index - 3'd1;
+              if (bit_index == '0) finished <= 1'b1;
+              else bit_index <= bit_index - 1'b1;
             end else begin
               fine_q <= trial;
               settle <= SETTLE;
-              if (phase == P_FINE) length <= (bit_index >= 3'd5) ? 2'd0 : 2'd1;
-              else length <= (bit_index >= 3'd3) ? 2'd1 : 2'd2;
+              if (phase == P_FINE) length <= (int'(bit_index) >= FINE_SHORT) ? 2'd0 : 2'd1;
+              else length <= (int'(bit_index) >= HOP_SHORT) ? 2'd1 : 2'd2;
               step <= WAIT;
             end
           end

@@ -1,28 +1,30 @@
 `timescale 1ns / 1ps
-module posring_ctrl (
-    input  logic        clk_ref,      // REFB, never gated here
-    input  logic        clk_pre,      // div8 output, fout/8
-    input  logic        rst_n,
-    input  logic        late,
-    input  logic        standby,
-    input  logic        psel,
-    input  logic        penable,
-    input  logic        pwrite,
-    input  logic [7:0]  paddr,
-    input  logic [31:0] pwdata,
-    output logic [31:0] prdata,
-    output logic        pready,
-    output logic        pslverr,
-    output logic [23:0] ctrl,
-    output logic        inj_en,
-    output logic        det_en,
-    output logic        run,
-    output logic        div_rstn,
-    output logic        lock,
-    output logic        cal_fail,
-    output logic        ref_lost,
-    output logic [4:0]  band,
-    output logic [7:0]  fine
+module posring_ctrl
+  import posring_pkg::*;
+(
+    input  logic                 clk_ref,    // REFB, never gated here
+    input  logic                 clk_pre,    // div8 output, fout/8
+    input  logic                 rst_n,
+    input  logic                 late,
+    input  logic                 standby,
+    input  logic                 psel,
+    input  logic                 penable,
+    input  logic                 pwrite,
+    input  logic [7:0]           paddr,
+    input  logic [31:0]          pwdata,
+    output logic [31:0]          prdata,
+    output logic                 pready,
+    output logic                 pslverr,
+    output logic [LINES-1:0]     ctrl,
+    output logic                 inj_en,
+    output logic                 det_en,
+    output logic                 run,
+    output logic                 div_rstn,
+    output logic                 lock,
+    output logic                 cal_fail,
+    output logic                 ref_lost,
+    output logic [BAND_BITS-1:0] band,
+    output logic [FINE_BITS-1:0] fine
 );
 
   localparam logic [7:0] A_CTRL     = 8'h00;
@@ -33,6 +35,16 @@ module posring_ctrl (
   localparam logic [7:0] A_STATUS   = 8'h14;
   localparam logic [7:0] A_COUNT    = 8'h18;
   localparam logic [7:0] A_HOP      = 8'h1c;
+
+  // fields that are not at bit 0
+  localparam int OVERRIDE_FINE   = 8;
+  localparam int OVERRIDE_PRESET = 24;
+  localparam int STATUS_BAND     = 8;
+  localparam int STATUS_OVR_ERR  = 15;
+  localparam int STATUS_FINE     = 16;
+  localparam int HOP_UP_VALID    = 15;
+  localparam int HOP_DOWN        = 16;
+  localparam int HOP_DOWN_VALID  = 31;
 
   // reset release on clk_ref
   logic [1:0] rst_sync;
@@ -53,21 +65,23 @@ module posring_ctrl (
   assign rst_s_n = rst_sync[1];
 
   // registers
-  logic       run_bit, sd_bit, freeze_bit, preset_bit;
-  logic [4:0] n_reg, override_band;
-  logic [7:0] override_fine, margin;
-  logic [2:0] shift_k, relock_exp;
-  logic       n_err, lost_flag, n_pending;
-  logic       wr, rd, n_legal, addr_known;
+  logic                 run_bit, sd_bit, freeze_bit, preset_bit;
+  logic [4:0]           n_reg;
+  logic [BAND_BITS-1:0] override_band;
+  logic [FINE_BITS-1:0] override_fine;
+  logic [7:0]           margin;
+  logic [2:0]           shift_k, relock_exp;
+  logic                 n_err, lost_flag, n_pending, ovr_err, ovr_clamped;
+  logic                 wr, rd, n_legal, addr_known;
 
-  logic       napping, lost_s;
-  logic [4:0] seq_state;
-  logic [1:0] cal_stage;
-  logic       lock_q, searching, cal_fail_q;
-  logic [15:0] last_count;
-  logic       up_valid, down_valid;
-  logic [7:0] up_code, down_code;
-  logic [3:0] status_state;
+  logic                 napping, lost_s;
+  logic [4:0]           seq_state;
+  logic [1:0]           cal_stage;
+  logic                 lock_q, searching, cal_fail_q;
+  logic [15:0]          last_count;
+  logic                 up_valid, down_valid;
+  logic [FINE_BITS-1:0] up_code, down_code;
+  logic [3:0]           status_state;
 
   assign wr         = psel && penable && pwrite && pready;
   assign rd         = psel && !pwrite;
@@ -87,16 +101,18 @@ module posring_ctrl (
       shift_k       <= 3'd0;
       relock_exp    <= 3'd1;
       margin        <= 8'd4;
-      override_band <= 5'd0;
-      override_fine <= 8'd0;
+      override_band <= '0;
+      override_fine <= '0;
       preset_bit    <= 1'b0;
       n_err         <= 1'b0;
+      ovr_err       <= 1'b0;
       lost_flag     <= 1'b0;
       n_pending     <= 1'b0;
     end else begin
       // the sequencer takes a write of N at its next clock edge, after a nap at the latest
       if (!napping) n_pending <= 1'b0;
       if (lost_s) lost_flag <= 1'b1;
+      if (ovr_clamped) ovr_err <= 1'b1;
       if (wr) begin
         case (paddr)
           A_CTRL: begin
@@ -118,13 +134,14 @@ module posring_ctrl (
           end
           A_LOCKWIN: margin <= pwdata[7:0];
           A_OVERRIDE: begin
-            override_band <= pwdata[4:0];
-            override_fine <= pwdata[15:8];
-            preset_bit    <= pwdata[16];
+            override_band <= pwdata[BAND_BITS-1:0];
+            override_fine <= pwdata[OVERRIDE_FINE +: FINE_BITS];
+            preset_bit    <= pwdata[OVERRIDE_PRESET];
           end
           A_STATUS: begin
             if (pwdata[6]) lost_flag <= lost_s;
             if (pwdata[7]) n_err <= 1'b0;
+            if (pwdata[STATUS_OVR_ERR]) ovr_err <= ovr_clamped;
           end
           default: ;
         endcase
@@ -136,15 +153,29 @@ module posring_ctrl (
     prdata = '0;
     if (rd) begin
       case (paddr)
-        A_CTRL:     prdata = {29'd0, freeze_bit, sd_bit, run_bit};
-        A_N:        prdata = {27'd0, n_reg};
-        A_TRACK:    prdata = {25'd0, relock_exp, 1'b0, shift_k};
-        A_LOCKWIN:  prdata = {24'd0, margin};
-        A_OVERRIDE: prdata = {15'd0, preset_bit, override_fine, 3'd0, override_band};
-        A_STATUS:   prdata = {8'd0, fine, 3'd0, band, n_err, lost_flag, cal_fail, lock, status_state};
-        A_COUNT:    prdata = {16'd0, last_count};
-        A_HOP:      prdata = {7'd0, down_valid, down_code, 7'd0, up_valid, up_code};
-        default:    prdata = '0;
+        A_CTRL:     prdata[2:0] = {freeze_bit, sd_bit, run_bit};
+        A_N:        prdata[4:0] = n_reg;
+        A_TRACK:    prdata[6:0] = {relock_exp, 1'b0, shift_k};
+        A_LOCKWIN:  prdata[7:0] = margin;
+        A_OVERRIDE: begin
+          prdata[BAND_BITS-1:0]             = override_band;
+          prdata[OVERRIDE_FINE +: FINE_BITS] = override_fine;
+          prdata[OVERRIDE_PRESET]           = preset_bit;
+        end
+        A_STATUS: begin
+          prdata[7:0]                      = {n_err, lost_flag, cal_fail, lock, status_state};
+          prdata[STATUS_BAND +: BAND_BITS] = band;
+          prdata[STATUS_OVR_ERR]           = ovr_err;
+          prdata[STATUS_FINE +: FINE_BITS] = fine;
+        end
+        A_COUNT:    prdata[15:0] = last_count;
+        A_HOP: begin
+          prdata[FINE_BITS-1:0]         = up_code;
+          prdata[HOP_UP_VALID]          = up_valid;
+          prdata[HOP_DOWN +: FINE_BITS] = down_code;
+          prdata[HOP_DOWN_VALID]        = down_valid;
+        end
+        default: ;
       endcase
     end
   end
@@ -221,15 +252,15 @@ module posring_ctrl (
   );
 
   // sequencer, calibration, tracking, lock
-  logic       cal_start, cal_abort, lock_count, cal_done, fail_fast, fail_slow;
-  logic [4:0] cal_band, seq_band, band_d, code_band;
-  logic [7:0] cal_fine, load_fine, fine_d, fine_q, code_fine, fine_hi, fine_max;
-  logic       lock_done, lock_ok;
-  logic       load, load_half, load_search, relock, step, rail_lo, rail_hi;
-  logic       lock_clear, count_used, decide, warm_arm, warm_ok, fall, captured;
-  logic       use_cal, div_req, run_req, inj_req, det_req;
-  logic [6:0] frac_d;
-  logic       fine_ok;
+  logic                 cal_start, cal_abort, lock_count, cal_done, fail_fast, fail_slow;
+  logic [BAND_BITS-1:0] cal_band, seq_band, band_d, code_band;
+  logic [FINE_BITS-1:0] cal_fine, load_fine, fine_d, fine_q, code_fine, fine_hi, fine_max;
+  logic                 lock_done, lock_ok;
+  logic                 load, load_override, load_half, load_search, relock, step, rail_lo, rail_hi;
+  logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall, captured;
+  logic                 use_cal, div_req, run_req, inj_req, det_req;
+  logic [FRAC_BITS-1:0] frac_d;
+  logic                 fine_ok;
 
   posring_seq u_seq (
       .clk           (gclk),
@@ -258,6 +289,7 @@ module posring_ctrl (
       .lock_done     (lock_done),
       .lock_ok       (lock_ok),
       .load          (load),
+      .load_override (load_override),
       .load_fine     (load_fine),
       .load_half     (load_half),
       .load_search   (load_search),
@@ -330,7 +362,11 @@ module posring_ctrl (
       .searching   (searching)
   );
 
-  assign fine_ok = (fine_q >= margin) && ({1'b0, fine_q} + {1'b0, margin} <= {1'b0, fine_max});
+  // an override above the top band or its band's rail is loaded clamped, and flagged
+  assign ovr_clamped = load_override && (override_band > BAND_MAX || override_fine > fine_max);
+
+  assign fine_ok = (fine_q >= FINE_BITS'(margin)) &&
+                   ((FINE_BITS + 1)'(fine_q) + (FINE_BITS + 1)'(margin) <= (FINE_BITS + 1)'(fine_max));
 
   posring_lockdet u_lockdet (
       .clk         (gclk),
@@ -350,12 +386,12 @@ module posring_ctrl (
   );
 
   // codes: the calibration's while it runs, else the next band and fine word
-  logic [23:0] word_lo, word_hi;
-  logic [7:0]  fine_max_hi;
+  logic [LINES-1:0]     word_lo, word_hi;
+  logic [FINE_BITS-1:0] fine_max_hi;
 
   assign code_band = use_cal ? cal_band : band_d;
   assign code_fine = use_cal ? cal_fine : fine_d;
-  assign fine_hi   = (code_fine >= fine_max_hi) ? fine_max_hi : code_fine + 8'd1;
+  assign fine_hi   = (code_fine >= fine_max_hi) ? fine_max_hi : code_fine + 1'b1;
 
   posring_enc u_enc_lo (
       .band     (code_band),
@@ -378,7 +414,7 @@ module posring_ctrl (
       .rst_n     (rst_s_n),
       .word_lo   (word_lo),
       .word_hi   (word_hi),
-      .frac      ((sd_bit && !use_cal && !searching) ? frac_d : 7'd0),
+      .frac      ((sd_bit && !use_cal && !searching) ? frac_d : '0),
       .clk_pre   (clk_pre),
       .pre_rst_n (pre_rst_n),
       .freeze    (lost_pre),

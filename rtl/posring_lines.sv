@@ -1,22 +1,24 @@
 `timescale 1ns / 1ps
-module posring_lines (
-    input  logic        clk,          // clk_ref (gated)
-    input  logic        rst_n,
-    input  logic [23:0] word_lo,      // lines of w, from the next codes
-    input  logic [23:0] word_hi,      // lines of w + 1
-    input  logic [6:0]  frac,         // fraction of the next accumulator
-    input  logic        clk_pre,
-    input  logic        pre_rst_n,
-    input  logic        freeze,       // reference lost (clk_pre domain)
-    output logic [23:0] ctrl
+module posring_lines
+  import posring_pkg::*;
+(
+    input  logic                 clk,         // clk_ref (gated)
+    input  logic                 rst_n,
+    input  logic [LINES-1:0]     word_lo,     // lines of w, from the next codes
+    input  logic [LINES-1:0]     word_hi,     // lines of w + 1
+    input  logic [FRAC_BITS-1:0] frac,        // fraction of the next accumulator
+    input  logic                 clk_pre,
+    input  logic                 pre_rst_n,
+    input  logic                 freeze,      // reference lost (clk_pre domain)
+    output logic [LINES-1:0]     ctrl
 );
 
   // reference side: two banks written in turn, the toggle names the one just written
-  logic [23:0] bank_lo [2];
-  logic [23:0] bank_hi [2];
-  logic [6:0]  bank_frac [2];
-  logic        toggle;
-  logic [23:0] ctrl_ref;
+  logic [LINES-1:0]     bank_lo [2];
+  logic [LINES-1:0]     bank_hi [2];
+  logic [FRAC_BITS-1:0] bank_frac [2];
+  logic                 toggle;
+  logic [LINES-1:0]     ctrl_ref;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -38,14 +40,14 @@ module posring_lines (
   end
 
   // prescaler side: shadow copy, first-order sigma-delta on the fraction
-  logic [1:0]  toggle_sync;
-  logic        toggle_last;
-  logic [23:0] shadow_lo, shadow_hi;
-  logic [6:0]  shadow_frac;
-  logic [6:0]  residue;
-  logic [7:0]  sum;
-  logic        copied, use_pre;
-  logic [23:0] ctrl_pre;
+  logic [1:0]           toggle_sync;
+  logic                 toggle_last;
+  logic [LINES-1:0]     shadow_lo, shadow_hi;
+  logic [FRAC_BITS-1:0] shadow_frac;
+  logic [FRAC_BITS-1:0] residue;
+  logic [FRAC_BITS:0]   sum;
+  logic                 copied, use_pre;
+  logic [LINES-1:0]     ctrl_pre;
 
   assign sum = {1'b0, residue} + {1'b0, shadow_frac};
 
@@ -72,8 +74,8 @@ module posring_lines (
         copied      <= 1'b1;
       end
       if (copied) begin
-        residue  <= sum[6:0];
-        ctrl_pre <= sum[7] ? shadow_hi : shadow_lo;
+        residue  <= sum[FRAC_BITS-1:0];
+        ctrl_pre <= sum[FRAC_BITS] ? shadow_hi : shadow_lo;
         use_pre  <= 1'b1;
       end
     end

@@ -1,63 +1,66 @@
 `timescale 1ns / 1ps
-module posring_seq (
-    input  logic       clk,           // clk_ref (gated)
-    input  logic       rst_n,
-    input  logic       run_bit,
-    input  logic       preset,
-    input  logic       freeze,
-    input  logic [4:0] override_band,
-    input  logic [7:0] override_fine,
-    input  logic       n_write,
-    input  logic       lost,          // reference lost, on clk_ref
-    input  logic       hold,          // standby entry under way
-    input  logic       wake,          // first edge after a nap
+module posring_seq
+  import posring_pkg::*;
+(
+    input  logic                 clk,             // clk_ref (gated)
+    input  logic                 rst_n,
+    input  logic                 run_bit,
+    input  logic                 preset,
+    input  logic                 freeze,
+    input  logic [BAND_BITS-1:0] override_band,
+    input  logic [FINE_BITS-1:0] override_fine,
+    input  logic                 n_write,
+    input  logic                 lost,            // reference lost, on clk_ref
+    input  logic                 hold,            // standby entry under way
+    input  logic                 wake,            // first edge after a nap
 
     // calibration and counts
-    output logic       cal_start,
-    output logic       cal_abort,
-    output logic       lock_count,
-    input  logic       cal_done,
-    input  logic       cal_fail_fast,
-    input  logic       cal_fail_slow,
-    input  logic [4:0] cal_band,
-    input  logic [7:0] cal_fine,
-    input  logic       up_valid,
-    input  logic [7:0] up_code,
-    input  logic       down_valid,
-    input  logic [7:0] down_code,
-    input  logic       lock_done,
-    input  logic       lock_ok,
+    output logic                 cal_start,
+    output logic                 cal_abort,
+    output logic                 lock_count,
+    input  logic                 cal_done,
+    input  logic                 cal_fail_fast,
+    input  logic                 cal_fail_slow,
+    input  logic [BAND_BITS-1:0] cal_band,
+    input  logic [FINE_BITS-1:0] cal_fine,
+    input  logic                 up_valid,
+    input  logic [FINE_BITS-1:0] up_code,
+    input  logic                 down_valid,
+    input  logic [FINE_BITS-1:0] down_code,
+    input  logic                 lock_done,
+    input  logic                 lock_ok,
 
     // tracking
-    output logic       load,
-    output logic [7:0] load_fine,
-    output logic       load_half,
-    output logic       load_search,
-    output logic       relock,
-    output logic       step,
-    input  logic       rail_lo,
-    input  logic       rail_hi,
+    output logic                 load,
+    output logic                 load_override,   // the load is of the override codes
+    output logic [FINE_BITS-1:0] load_fine,
+    output logic                 load_half,
+    output logic                 load_search,
+    output logic                 relock,
+    output logic                 step,
+    input  logic                 rail_lo,
+    input  logic                 rail_hi,
 
     // lock detector
-    output logic       lock_clear,
-    output logic       count_used,
-    output logic       decide,
-    output logic       warm_arm,
-    output logic       warm_ok,
-    output logic       fall,
-    input  logic       lock,
-    input  logic       captured,
+    output logic  lock_clear,
+    output logic  count_used,
+    output logic  decide,
+    output logic  warm_arm,
+    output logic  warm_ok,
+    output logic  fall,
+    input  logic  lock,
+    input  logic  captured,
 
     // codes and enables
-    output logic       use_cal,
-    output logic [4:0] band_d,
-    output logic [4:0] band,
-    output logic       div_req,
-    output logic       run_req,
-    output logic       inj_req,
-    output logic       det_req,
-    output logic       cal_fail,
-    output logic [4:0] state
+    output logic                 use_cal,
+    output logic [BAND_BITS-1:0] band_d,
+    output logic [BAND_BITS-1:0] band,
+    output logic                 div_req,
+    output logic                 run_req,
+    output logic                 inj_req,
+    output logic                 det_req,
+    output logic                 cal_fail,
+    output logic [4:0]           state
 );
 
   typedef enum logic [4:0] {
@@ -110,7 +113,8 @@ module posring_seq (
     cal_start   = 1'b0;
     cal_abort   = 1'b0;
     load        = 1'b0;
-    load_fine   = 8'd0;
+    load_override = 1'b0;
+    load_fine   = '0;
     load_half   = 1'b0;
     load_search = 1'b0;
     relock      = 1'b0;
@@ -161,8 +165,9 @@ module posring_seq (
         // with PRESET the override codes are loaded while the ring waits
         IDLE: begin
           if (preset) begin
-            band_d     = (override_band > 5'd16) ? 5'd16 : override_band;
+            band_d     = (override_band > BAND_MAX) ? BAND_MAX : override_band;
             load       = 1'b1;
+            load_override = 1'b1;
             load_fine  = override_fine;
             load_half  = 1'b1;
             table_d    = 1'b0;
@@ -176,7 +181,7 @@ module posring_seq (
 
         // cold start: band 0, fine 0, then the calibration with injection off
         C_LOAD: begin
-          band_d     = 5'd0;
+          band_d     = '0;
           load       = 1'b1;
           locked_n_d = 1'b0;
           table_d    = 1'b0;
@@ -237,16 +242,16 @@ module posring_seq (
             if (lock || misses_q == 2'd3) restart = 1'b1;
             else misses_d = misses_q + 2'd1;
           end
-          if (!warm_wait_q && rail_hi && table_q && up_valid && band != 5'd16) begin
-            band_d      = band + 5'd1;
+          if (!warm_wait_q && rail_hi && table_q && up_valid && band < BAND_MAX) begin
+            band_d      = band + 1'b1;
             load        = 1'b1;
             load_fine   = up_code;
             load_search = 1'b1;
             table_d     = 1'b0;
             cal_abort   = 1'b1;
             first_d     = 1'b1;
-          end else if (!warm_wait_q && rail_lo && table_q && down_valid && band != 5'd0) begin
-            band_d      = band - 5'd1;
+          end else if (!warm_wait_q && rail_lo && table_q && down_valid && band != '0) begin
+            band_d      = band - 1'b1;
             load        = 1'b1;
             load_fine   = down_code;
             load_search = 1'b1;

@@ -1,39 +1,45 @@
 `timescale 1ns / 1ps
-module posring_track (
-    input  logic       clk,           // clk_ref (gated)
-    input  logic       rst_n,
-    input  logic       load,
-    input  logic [7:0] load_fine,
-    input  logic       load_half,     // fraction at half an LSB, else 0
-    input  logic       load_search,   // a hop: search from the landing code
-    input  logic       relock,        // start the relock search
-    input  logic [2:0] relock_exp,    // its first step, 2^relock_exp LSB
-    input  logic       step,          // this period's decision counts
-    input  logic       late,
-    input  logic [2:0] shift_k,
-    input  logic [7:0] fine_max,
-    output logic [7:0] fine_d,
-    output logic [6:0] frac_d,
-    output logic [7:0] fine_q,
-    output logic       rail_lo,
-    output logic       rail_hi,
-    output logic       searching
+module posring_track
+  import posring_pkg::*;
+(
+    input  logic                 clk,           // clk_ref (gated)
+    input  logic                 rst_n,
+    input  logic                 load,
+    input  logic [FINE_BITS-1:0] load_fine,
+    input  logic                 load_half,     // fraction at half an LSB, else 0
+    input  logic                 load_search,   // a hop: search from the landing code
+    input  logic                 relock,        // start the relock search
+    input  logic [2:0]           relock_exp,    // its first step, 2^relock_exp LSB
+    input  logic                 step,          // this period's decision counts
+    input  logic                 late,
+    input  logic [2:0]           shift_k,
+    input  logic [FINE_BITS-1:0] fine_max,
+    output logic [FINE_BITS-1:0] fine_d,
+    output logic [FRAC_BITS-1:0] frac_d,
+    output logic [FINE_BITS-1:0] fine_q,
+    output logic                 rail_lo,
+    output logic                 rail_hi,
+    output logic                 searching
 );
 
-  localparam int AW = 15;             // 8 integer bits, up to 7 fraction bits
+  // the fine word's integer bits over fractions of k = 4..7 bits
+  localparam int AW = FINE_BITS + FRAC_BITS;
 
-  logic [AW-1:0] acc_q, acc_d, top, unit_mask, load_acc;
-  logic [AW:0]   up;
-  logic [3:0]    k, step_exp_q, step_exp_d, exp_max;
-  logic [7:0]    load_clamped;
-  logic [AW-1:0] delta, shifted;
-  logic [4:0]    run_q, run_d;
-  logic          last_q, have_last_q, odd_q, relock_q, skip_q, armed_q;
-  logic          take, same;
-  logic          last_d, have_last_d, odd_d, relock_d, skip_d, armed_d;
+  // the search steps up to 2^SEARCH_EXP LSB a decision
+  localparam logic [3:0] SEARCH_EXP = 4'd3;
+
+  logic [AW-1:0]        acc_q, acc_d, top, unit_mask, load_acc;
+  logic [AW:0]          up;
+  logic [3:0]           k, step_exp_q, step_exp_d, exp_max;
+  logic [FINE_BITS-1:0] load_clamped;
+  logic [AW-1:0]        delta, shifted;
+  logic [4:0]           run_q, run_d;
+  logic                 last_q, have_last_q, odd_q, relock_q, skip_q, armed_q;
+  logic                 take, same;
+  logic                 last_d, have_last_d, odd_d, relock_d, skip_d, armed_d;
 
   assign k         = 4'd4 + ((shift_k > 3'd3) ? 4'd3 : {1'b0, shift_k});
-  assign exp_max   = k + 4'd3;
+  assign exp_max   = k + SEARCH_EXP;
   assign unit_mask = (AW'(1) << k) - AW'(1);
   assign top       = (AW'(fine_max) << k) | unit_mask;
   assign load_clamped = (load_fine > fine_max) ? fine_max : load_fine;
@@ -106,8 +112,8 @@ module posring_track (
   end
 
   assign shifted = acc_d >> k;
-  assign fine_d  = (shifted > AW'(fine_max)) ? fine_max : shifted[7:0];
-  assign frac_d  = 7'((acc_d & unit_mask) << (4'd7 - k));
+  assign fine_d  = (shifted > AW'(fine_max)) ? fine_max : shifted[FINE_BITS-1:0];
+  assign frac_d  = FRAC_BITS'((acc_d & unit_mask) << (4'(FRAC_BITS) - k));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -135,7 +141,7 @@ module posring_track (
       skip_q      <= skip_d;
       armed_q     <= armed_d;
       // the rails of the band in force from this edge
-      rail_lo     <= (fine_d == 8'd0);
+      rail_lo     <= (fine_d == '0);
       rail_hi     <= (fine_d >= fine_max);
     end
   end

@@ -36,7 +36,8 @@ ln -s "$SHIM_DIR/ngspice" "$WORK/ngspice"
 # vlnggen names its library after the first *.v argument (NAME.so) and ignores *.sv names, so the
 # wrapper goes first under a .v link; Verilator reads every file as SystemVerilog all the same.
 ln -s "$ROOT/benches/cosim/posring_cosim.sv" "$WORK/posring_cosim.v"
-SRCS="posring_cosim.v $(ls "$ROOT"/rtl/posring_*.sv | tr '\n' ' ')"
+# the package first, as every module imports it; vlnggen still names the library after the .v
+SRCS="$ROOT/rtl/posring_pkg.sv posring_cosim.v $(ls "$ROOT"/rtl/posring_*.sv | grep -v '/posring_pkg\.sv$' | tr '\n' ' ')"
 
 cd "$WORK"
 # --: what follows goes to Verilator, not to ngspice. Verilator's warnings stay fatal.

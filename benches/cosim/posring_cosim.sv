@@ -4,21 +4,23 @@
 // the override register (its PRESET bit from the preset pin), the shift k when it is not the reset
 // value, then RUN. W_OVERRIDE is encoded 0 because Verilator starts every variable at 0 and the
 // loop deck releases rst_n before the first clk_ref edge.
-module posring_cosim (
-    input  logic [20:0] din,          // clk_ref clk_pre rst_n late preset band[4:0] fine[7:0] shift_k[2:0]
-    output logic [41:0] dout          // ctrl[23:0] inj_en det_en run div_rstn lock band[4:0] fine[7:0]
+module posring_cosim
+  import posring_pkg::*;
+(
+    input  logic [21:0] din,          // clk_ref clk_pre rst_n late preset band[4:0] fine[8:0] shift_k[2:0]
+    output logic [42:0] dout          // ctrl[23:0] inj_en det_en run div_rstn lock band[4:0] fine[8:0]
 );
 
-  logic        clk_ref, rst_n, preset;
-  logic [4:0]  preset_band;
-  logic [7:0]  preset_fine;
-  logic [2:0]  shift_k;
+  logic                 clk_ref, rst_n, preset;
+  logic [BAND_BITS-1:0] preset_band;
+  logic [FINE_BITS-1:0] preset_fine;
+  logic [2:0]           shift_k;
 
-  assign clk_ref     = din[20];
-  assign rst_n       = din[18];
-  assign preset      = din[16];
-  assign preset_band = din[15:11];
-  assign preset_fine = din[10:3];
+  assign clk_ref     = din[21];
+  assign rst_n       = din[19];
+  assign preset      = din[17];
+  assign preset_band = din[16:12];
+  assign preset_fine = din[11:3];
   assign shift_k     = din[2:0];
 
   // APB master: setup, access (held while pready is low, as it is in reset), next write
@@ -32,7 +34,7 @@ module posring_cosim (
 
   always_comb begin
     case (write)
-      W_OVERRIDE: begin paddr = 8'h10; pwdata = {15'd0, preset, preset_fine, 3'd0, preset_band}; end
+      W_OVERRIDE: begin paddr = 8'h10; pwdata = {7'd0, preset, 7'd0, preset_fine, 3'd0, preset_band}; end
       W_TRACK:    begin paddr = 8'h08; pwdata = {29'd0, shift_k} | 32'h10; end
       W_RUN:      begin paddr = 8'h00; pwdata = 32'h3; end
       default:    begin paddr = 8'h00; pwdata = 32'h3; end
@@ -63,9 +65,9 @@ module posring_cosim (
 
   posring_ctrl u_ctrl (
       .clk_ref  (clk_ref),
-      .clk_pre  (din[19]),
+      .clk_pre  (din[20]),
       .rst_n    (rst_n),
-      .late     (din[17]),
+      .late     (din[18]),
       .standby  (1'b0),
       .psel     (psel),
       .penable  (penable),
@@ -75,16 +77,16 @@ module posring_cosim (
       .prdata   (prdata),
       .pready   (pready),
       .pslverr  (pslverr),
-      .ctrl     (dout[41:18]),
-      .inj_en   (dout[17]),
-      .det_en   (dout[16]),
-      .run      (dout[15]),
-      .div_rstn (dout[14]),
-      .lock     (dout[13]),
+      .ctrl     (dout[42:19]),
+      .inj_en   (dout[18]),
+      .det_en   (dout[17]),
+      .run      (dout[16]),
+      .div_rstn (dout[15]),
+      .lock     (dout[14]),
       .cal_fail (cal_fail),
       .ref_lost (ref_lost),
-      .band     (dout[12:8]),
-      .fine     (dout[7:0])
+      .band     (dout[13:9]),
+      .fine     (dout[8:0])
   );
 
   // the deck's pin list has no place for these

@@ -5,6 +5,7 @@ Icarus (tests/rtl/tb_cosim_golden.sv). Named checks on the sampled lines follow.
 "cosim_check: N checks, M failures"; exits non-zero on any failure or simulation error.
 """
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -16,8 +17,11 @@ import posring_enc  # noqa: E402
 DECK = os.path.join(ROOT, "tests", "rtl", "cosim_check.sp")
 LIB = os.path.join(ROOT, "build", "cosim", "posring_cosim.so")
 WORK = os.path.join(ROOT, "build", "cosim", "check")
-RTL = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
-             if f.startswith("posring_") and f.endswith(".sv"))
+# the package first: Icarus reads a package only before its first import
+RTL = sorted((os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
+              if f.startswith("posring_") and f.endswith(".sv")),
+             key=lambda p: (not p.endswith("posring_pkg.sv"), p))
+FINE_BITS = 9
 SOURCES = RTL + [os.path.join(ROOT, p) for p in (
     "benches/cosim/posring_cosim.sv", "benches/cosim/build.sh", "rtl/posring_enc_table.svh")]
 GOLDEN = os.path.join(ROOT, "tests", "rtl", "tb_cosim_golden.sv")
@@ -27,7 +31,7 @@ T_NS, E0_NS = 40.0, 10.0          # clk_ref period and first rising edge (the de
 N_EDGES = 150
 PRESET_BAND, PRESET_FINE = 10, 100
 OUTS = ([f"c{i}" for i in range(23, -1, -1)] + ["inj_en", "det_en", "run", "div_rstn", "lock"]
-        + [f"b{i}" for i in (4, 3, 2, 1, 0)] + [f"f{i}" for i in range(7, -1, -1)])
+        + [f"b{i}" for i in (4, 3, 2, 1, 0)] + [f"f{i}" for i in range(FINE_BITS - 1, -1, -1)])
 
 
 def edge(i):
@@ -109,15 +113,15 @@ def golden():
     with open(os.path.join(ROOT, "rtl", "posring_enc_table.svh")) as f:
         table = f.read()
     # Icarus 13 reads no array parameter: the table's one declaration becomes a variable
-    fixed = table.replace("\nlocalparam logic [7:0] ENC_W ", "\nlogic [7:0] ENC_W ")
+    fixed = re.sub(r"\nlocalparam (logic \[\d+:0\] ENC_W )", r"\n\1", table)
     if fixed == table:
         sys.exit("cosim_check: the table's ENC_W declaration has a new form")
     with open(os.path.join(work, "inc", "posring_enc_table.svh"), "w") as f:
         f.write(fixed)
     vvp = os.path.join(work, "golden.vvp")
     r = subprocess.run(["iverilog", "-g2012", "-I" + os.path.join(work, "inc"), "-I" + os.path.join(ROOT, "rtl"),
-                        "-s", "tb_cosim_golden", "-o", vvp, GOLDEN,
-                        os.path.join(ROOT, "benches", "cosim", "posring_cosim.sv")] + RTL,
+                        "-s", "tb_cosim_golden", "-o", vvp] + RTL +
+                       [os.path.join(ROOT, "benches", "cosim", "posring_cosim.sv"), GOLDEN],
                        capture_output=True, text=True)
     if r.returncode != 0:
         sys.exit("cosim_check: the Icarus reference did not build\n" + r.stdout + r.stderr)
@@ -125,7 +129,7 @@ def golden():
     states = {}
     for line in r.stdout.splitlines():
         v = line.split()
-        if len(v) == 2 and v[0].isdigit() and len(v[1]) == 42:
+        if len(v) == 2 and v[0].isdigit() and len(v[1]) == len(OUTS):
             states[int(v[0])] = v[1]
     if r.returncode != 0 or len(states) != N_EDGES - 1:
         sys.exit(f"cosim_check: the Icarus reference gave {len(states)} of {N_EDGES - 1} samples")
@@ -157,7 +161,7 @@ def main():
         expect(f"{at} lines against the RTL", bits, ref[i])
         got_ctrl.append([v[f"c{j}"] for j in range(24)])
         got_band.append(sum((v[f"b{j}"] or 0) << j for j in range(5)))
-        got_fine.append(sum((v[f"f{j}"] or 0) << j for j in range(8)))
+        got_fine.append(sum((v[f"f{j}"] or 0) << j for j in range(FINE_BITS)))
         got_lock.append(v["lock"])
 
     # the preset codes (w or w + 1 by the sigma-delta), the search each way, LOCK, and RUN's edge

@@ -37,6 +37,7 @@ Vpb3 pb3_s 0 {vdd}
 Vpb2 pb2_s 0 0
 Vpb1 pb1_s 0 {vdd}
 Vpb0 pb0_s 0 0
+Vpf8 pf8_s 0 0
 Vpf7 pf7_s 0 0
 Vpf6 pf6_s 0 {vdd}
 Vpf5 pf5_s 0 {vdd}
@@ -59,6 +60,7 @@ Xd_pb3 pb3_s pb3 vdd 0 tb_drv
 Xd_pb2 pb2_s pb2 vdd 0 tb_drv
 Xd_pb1 pb1_s pb1 vdd 0 tb_drv
 Xd_pb0 pb0_s pb0 vdd 0 tb_drv
+Xd_pf8 pf8_s pf8 vdd 0 tb_drv
 Xd_pf7 pf7_s pf7 vdd 0 tb_drv
 Xd_pf6 pf6_s pf6 vdd 0 tb_drv
 Xd_pf5 pf5_s pf5 vdd 0 tb_drv
@@ -72,22 +74,22 @@ Xd_sk1 sk1_s sk1 vdd 0 tb_drv
 Xd_sk0 sk0_s sk0 vdd 0 tb_drv
 
 Aadc [
-+ clk_ref clk_pre rst_n late preset pb4 pb3 pb2 pb1 pb0 pf7 pf6
++ clk_ref clk_pre rst_n late preset pb4 pb3 pb2 pb1 pb0 pf8 pf7 pf6
 + pf5 pf4 pf3 pf2 pf1 pf0 sk2 sk1 sk0 ]
 + [
-+ clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf7_d pf6_d
++ clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf8_d pf7_d pf6_d
 + pf5_d pf4_d pf3_d pf2_d pf1_d pf0_d sk2_d sk1_d sk0_d ] adc_logic
 .model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * ---- the logic: din = {clk_ref, clk_pre, rst_n, late, preset, preset_band, preset_fine, shift_k}
 *                dout = {ctrl[23:0], inj_en, det_en, run, div_rstn, lock, band, fine}
 Alogic [
-+ clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf7_d pf6_d
++ clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf8_d pf7_d pf6_d
 + pf5_d pf4_d pf3_d pf2_d pf1_d pf0_d sk2_d sk1_d sk0_d ]
 + [
 + c23_q c22_q c21_q c20_q c19_q c18_q c17_q c16_q c15_q c14_q c13_q c12_q
 + c11_q c10_q c9_q c8_q c7_q c6_q c5_q c4_q c3_q c2_q c1_q c0_q
-+ inj_en_q det_en_q run_q div_rstn_q lock_q b4_q b3_q b2_q b1_q b0_q f7_q f6_q
++ inj_en_q det_en_q run_q div_rstn_q lock_q b4_q b3_q b2_q b1_q b0_q f8_q f7_q f6_q
 + f5_q f4_q f3_q f2_q f1_q f0_q ] posring_logic
 .model posring_logic d_cosim simulation="./posring_cosim.so" delay=300p
 
@@ -95,12 +97,12 @@ Alogic [
 Adac [
 + c23_q c22_q c21_q c20_q c19_q c18_q c17_q c16_q c15_q c14_q c13_q c12_q
 + c11_q c10_q c9_q c8_q c7_q c6_q c5_q c4_q c3_q c2_q c1_q c0_q
-+ inj_en_q det_en_q run_q div_rstn_q lock_q b4_q b3_q b2_q b1_q b0_q f7_q f6_q
++ inj_en_q det_en_q run_q div_rstn_q lock_q b4_q b3_q b2_q b1_q b0_q f8_q f7_q f6_q
 + f5_q f4_q f3_q f2_q f1_q f0_q ]
 + [
 + c23_i c22_i c21_i c20_i c19_i c18_i c17_i c16_i c15_i c14_i c13_i c12_i
 + c11_i c10_i c9_i c8_i c7_i c6_i c5_i c4_i c3_i c2_i c1_i c0_i
-+ inj_en_i det_en_i run_i div_rstn_i lock_i b4_i b3_i b2_i b1_i b0_i f7_i f6_i
++ inj_en_i det_en_i run_i div_rstn_i lock_i b4_i b3_i b2_i b1_i b0_i f8_i f7_i f6_i
 + f5_i f4_i f3_i f2_i f1_i f0_i ] dac_logic
 .model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p)
 Xo_c23 c23_i c23 vdd 0 tb_drv
@@ -137,6 +139,7 @@ Xo_b3 b3_i b3 vdd 0 tb_drv
 Xo_b2 b2_i b2 vdd 0 tb_drv
 Xo_b1 b1_i b1 vdd 0 tb_drv
 Xo_b0 b0_i b0 vdd 0 tb_drv
+Xo_f8 f8_i f8 vdd 0 tb_drv
 Xo_f7 f7_i f7 vdd 0 tb_drv
 Xo_f6 f6_i f6 vdd 0 tb_drv
 Xo_f5 f5_i f5 vdd 0 tb_drv
@@ -179,6 +182,7 @@ Cl_b3 b3 0 5f
 Cl_b2 b2 0 5f
 Cl_b1 b1 0 5f
 Cl_b0 b0 0 5f
+Cl_f8 f8 0 5f
 Cl_f7 f7 0 5f
 Cl_f6 f6 0 5f
 Cl_f5 f5 0 5f
@@ -192,7 +196,7 @@ Cl_f0 f0 0 5f
 .control
 tran 1n 6010n
 linearize
-wrdata cosim_check.dat clk_ref late c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 inj_en det_en run div_rstn lock b4 b3 b2 b1 b0 f7 f6 f5 f4 f3 f2 f1 f0
+wrdata cosim_check.dat clk_ref late c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 inj_en det_en run div_rstn lock b4 b3 b2 b1 b0 f8 f7 f6 f5 f4 f3 f2 f1 f0
 quit
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/enc_vectors.txt: what benches/lib/posring_enc.py gives for every band (0..16)
-and every fine word (0..255), from the table in rtl/posring_enc_table.json.
+"""Writes tests/cases/enc_vectors.txt: what benches/lib/posring_enc.py gives for every band and every
+fine word of the table in rtl/posring_enc_table.json (16 bands of 9-bit words today).
 
 One row a case after a header line: band, fine word, C23..C0 as six hex digits, fine_max.
 tests/rtl/tb_enc.sv holds rtl/posring_enc.sv to these rows.

@@ -5,7 +5,9 @@ set -u
 
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 B=$ROOT/build/rtl
-RTL=$(ls "$ROOT"/rtl/posring_*.sv | tr '\n' ' ')
+# the package first: Icarus reads a package only before its first import
+PKG=$ROOT/rtl/posring_pkg.sv
+RTL="$PKG $(ls "$ROOT"/rtl/posring_*.sv | grep -v '/posring_pkg\.sv$' | tr '\n' ' ')"
 CASES=$ROOT/tests/cases/enc_vectors.txt
 mkdir -p "$B/ivl_inc"
 cd "$ROOT"
@@ -31,13 +33,13 @@ result gen_enc_cases $? "$(tail -1 "$B/gen_enc_cases.log")" "$B/gen_enc_cases.lo
 
 # Icarus 13 reads no array parameter (notes/rtl-icarus.md): its runs read a copy of the table in
 # which the one declaration is a variable with the same initialiser
-sed 's/^localparam logic \[7:0\] ENC_W /logic [7:0] ENC_W /' rtl/posring_enc_table.svh > "$B/ivl_inc/posring_enc_table.svh"
-if ! grep -q '^logic \[7:0\] ENC_W ' "$B/ivl_inc/posring_enc_table.svh"; then
+sed 's/^localparam \(logic \[[0-9]*:0\] ENC_W \)/\1/' rtl/posring_enc_table.svh > "$B/ivl_inc/posring_enc_table.svh"
+if ! grep -q '^logic \[[0-9]*:0\] ENC_W ' "$B/ivl_inc/posring_enc_table.svh"; then
     result icarus_table 1 "the table's ENC_W declaration has a new form" "$B/ivl_inc/posring_enc_table.svh"
 fi
 
 # lint
-verilator --lint-only -Wall -Irtl --top-module posring_cosim benches/cosim/posring_cosim.sv $RTL \
+verilator --lint-only -Wall -Irtl --top-module posring_cosim $RTL benches/cosim/posring_cosim.sv \
     > "$B/lint.log" 2>&1
 result lint $? "verilator -Wall, posring_cosim and rtl/" "$B/lint.log"
 
@@ -54,7 +56,7 @@ result synth $st "yosys synth of posring_ctrl, one latch (posring_cg), no warnin
 # tb_enc in Verilator, on the committed table
 rm -rf "$B/vl_enc"
 if verilator --binary --timing -j 2 -Irtl --top-module tb_enc -Mdir "$B/vl_enc" -o tb_enc \
-        tests/rtl/tb_enc.sv rtl/posring_enc.sv > "$B/vl_enc.log" 2>&1; then
+        "$PKG" tests/rtl/tb_enc.sv rtl/posring_enc.sv > "$B/vl_enc.log" 2>&1; then
     "$B/vl_enc/tb_enc" +cases="$CASES" > "$B/tb_enc_verilator.log" 2>&1
     result tb_enc_verilator "$(bench_status "$B/tb_enc_verilator.log" tb_enc)" \
         "$(grep '^tb_enc: [0-9]* checks' "$B/tb_enc_verilator.log")" "$B/tb_enc_verilator.log"
@@ -73,11 +75,11 @@ ivl() {   # name, sources...
         result "${name}_icarus" 1 "did not build" "$B/${name}_icarus_build.log"
     fi
 }
-ivl tb_enc     tests/rtl/tb_enc.sv rtl/posring_enc.sv
-ivl tb_track   tests/rtl/tb_track.sv rtl/posring_track.sv
+ivl tb_enc     "$PKG" tests/rtl/tb_enc.sv rtl/posring_enc.sv
+ivl tb_track   "$PKG" tests/rtl/tb_track.sv rtl/posring_track.sv
 ivl tb_lockdet tests/rtl/tb_lockdet.sv rtl/posring_lockdet.sv
-ivl tb_lines   tests/rtl/tb_lines.sv rtl/posring_lines.sv
-ivl tb_ctrl    tests/rtl/tb_ctrl.sv $RTL
+ivl tb_lines   "$PKG" tests/rtl/tb_lines.sv rtl/posring_lines.sv
+ivl tb_ctrl    $RTL tests/rtl/tb_ctrl.sv
 
 # the reset test of the whole logic, then the same test on a copy with one reset planted unknown
 out=$(sh tests/rtl/reset_test.sh 2>&1)

@@ -4,10 +4,10 @@ module tb_cosim_golden;
   localparam int EDGES = 150;
 
   logic clk_ref = 1'b0, clk_pre = 1'b0, rst_n = 1'b0, late = 1'b1;
-  wire [41:0] dout;
+  wire [42:0] dout;
 
   posring_cosim dut (
-      .din({clk_ref, clk_pre, rst_n, late, 1'b1, 5'd10, 8'd100, 3'd0}),
+      .din({clk_ref, clk_pre, rst_n, late, 1'b1, 5'd10, 9'd100, 3'd0}),
       .dout(dout));
 
   initial begin

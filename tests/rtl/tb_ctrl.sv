@@ -1,5 +1,6 @@
 `timescale 1ns / 1ps
 module tb_ctrl;
+  import posring_pkg::*;
   `include "posring_enc_table.svh"
 
   localparam real TREF = 40.0;
@@ -10,9 +11,9 @@ module tb_ctrl;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0;
   wire  [31:0] prdata;
-  wire  [23:0] ctrl;
-  wire  [4:0]  band;
-  wire  [7:0]  fine;
+  wire  [LINES-1:0]     ctrl;
+  wire  [BAND_BITS-1:0] band;
+  wire  [FINE_BITS-1:0] fine;
   wire         pready, pslverr, inj_en, det_en, run, div_rstn, lock, cal_fail, ref_lost;
 
   posring_ctrl dut (
@@ -45,12 +46,12 @@ module tb_ctrl;
   // Ring stand-in: bands 11% apart, 0.06% a weight unit of the encoder table. With injection on
   // and e = Tref*(f_target/f - 1) inside (-100 ps, Wp) the ring is locked (the transistor loop
   // still corrects part of e near -75 ps) and clk_pre runs at exactly N*fref/8, else at f/8.
-  function automatic real ring_mhz(input logic [23:0] lines);
+  function automatic real ring_mhz(input logic [LINES-1:0] lines);
     int b, w;
     b = 0;
-    for (int i = 0; i < 16; i++) b += lines[i];
+    for (int t = 0; t < TRISTATES; t++) b += lines[tristate_line(t)];
     w = 0;
-    for (int r = 0; r < 8; r++) if (lines[16 + r]) w += ENC_W[b][r];
+    for (int r = 0; r < RANKS; r++) if (lines[rank_line(r)]) w += ENC_W[b][r];
     return scale * 194.0 * (1.11 ** b) * (1.0 + 0.0006 * w);
   endfunction
 
@@ -107,8 +108,8 @@ module tb_ctrl;
   // LOCK must never be high while the ring slips a cycle: e's mean over a period (the sigma-delta
   // changes the lines within one) must stay inside (-T/2, Wp). The fine holes of the table make
   // the loop hunt by up to 0.4% at some words, so e dips below the stand-in's -100 ps for a period.
-  // The 64 periods after a hop are counted apart: the table's top word is 1% above the one below
-  // it in band 10, so the landing inherits that step (notes/rtl-hop-rail-step.md).
+  // The 64 periods after a hop are counted apart: a landing inherits the step of the rail word it
+  // left, which some tables make large (notes/rtl-hop-rail-step.md).
   int   false_lock = 0, e_count = 0, since_hop = 1000, hop_slips = 0;
   real  e_sum = 0.0, e_mean;
   logic watch = 1'b1;
@@ -128,7 +129,14 @@ module tb_ctrl;
     e_count = 0;
   end
 
-  int took, lock_drops;
+  int took, lock_drops, cold_band;
+
+  function automatic int override_top();
+    int sum;
+    sum = 0;
+    for (int r = 0; r < RANKS; r++) sum += ENC_W[BAND_TOP][r];
+    return sum;
+  endfunction
   initial begin
     #1 rst_n = 1'b0;
     wait_periods(4);
@@ -156,6 +164,20 @@ module tb_ctrl;
     apb(0, 8'h40, 0, rd, err);
     expect_true("unmapped address refused", err);
 
+    // override codes: every bit of the fine field, then codes above the top band and its rail
+    apb(1, 8'h10, 32'h0001_ab05, rd, err);
+    apb(0, 8'h10, 0, rd, err);
+    expect_true("OVERRIDE reads back band 5, fine 0x1ab, PRESET 0", rd == 32'h0001_ab05 && !err);
+    apb(1, 8'h10, 32'h0101_ff1f, rd, err);
+    wait_periods(3);
+    apb(0, 8'h14, 0, rd, err);
+    expect_true("an override above the top band and its rail is clamped and flagged",
+                !err && rd[15] && rd[12:8] == 5'(BAND_TOP) && rd[24:16] == 9'(override_top()));
+    apb(1, 8'h10, 32'h0, rd, err);
+    apb(1, 8'h14, 32'h8000, rd, err);
+    apb(0, 8'h14, 0, rd, err);
+    expect_true("OVR_ERR cleared by a write of one", !rd[15]);
+
     // cold start at N = 24
     apb(1, 8'h00, 32'h3, rd, err);
     wait_lock(200000, took);
@@ -164,7 +186,8 @@ module tb_ctrl;
     apb(0, 8'h18, 0, rd, err);
     expect_true("last count 128N +- 1", rd[15:0] >= 16'd3071 && rd[15:0] <= 16'd3073);
     apb(0, 8'h1c, 0, rd, err);
-    expect_true("hop table filled both ways", rd[8] && rd[24]);
+    expect_true("hop table filled both ways", rd[15] && rd[31]);
+    cold_band = band;
     wait_periods(3000);
     expect_true("LOCK holds", lock);
 
@@ -176,7 +199,7 @@ module tb_ctrl;
       if (!lock) lock_drops++;
     end
     wait_periods(3000);
-    expect_true("hop up under drift, LOCK kept", band == 5'd11 && lock && lock_drops == 0);
+    expect_true("hop up under drift, LOCK kept", band == cold_band + 1 && lock && lock_drops == 0);
     $display("tb_ctrl: after the drift band %0d fine %0d, LOCK low in %0d periods, %0d periods outside (-T/2, Wp) after the hop",
              band, fine, lock_drops, hop_slips);
 

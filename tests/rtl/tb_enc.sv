@@ -1,25 +1,31 @@
 `timescale 1ns / 1ps
 // tb_enc: rtl/posring_enc.sv against benches/lib/posring_enc.py over every band and fine word
-// (tests/cases/enc_vectors.txt, written by tests/rtl/gen_enc_cases.py), and bands 17..31, which
-// the encoder takes as band 16. Run with +cases=PATH. Prints "tb_enc: N checks, M failures".
+// (tests/cases/enc_vectors.txt, written by tests/rtl/gen_enc_cases.py), and the band words above
+// the top band, which the encoder takes as the top band. Run with +cases=PATH. Prints
+// "tb_enc: N checks, M failures".
 module tb_enc;
-  logic [4:0]  band;
-  logic [7:0]  fine;
-  logic [23:0] ctrl;
-  logic [7:0]  fine_max;
+  import posring_pkg::*;
+
+  localparam int WORDS = 2 ** FINE_BITS;
+  localparam int ABOVE = 2 ** BAND_BITS - BANDS;
+
+  logic [BAND_BITS-1:0] band;
+  logic [FINE_BITS-1:0] fine;
+  logic [LINES-1:0]     ctrl;
+  logic [FINE_BITS-1:0] fine_max;
 
   posring_enc dut (.band(band), .fine(fine), .ctrl(ctrl), .fine_max(fine_max));
 
-  logic [23:0] exp_ctrl [0:16][0:255];
-  logic [7:0]  exp_max  [0:16];
-  int          loaded [0:16];
+  logic [LINES-1:0]     exp_ctrl [0:BANDS-1][0:WORDS-1];
+  logic [FINE_BITS-1:0] exp_max  [0:BANDS-1];
+  int                   loaded [0:BANDS-1];
   int fd, n, b, f, fm, checks, fails, rows, bb, ff, eb;
-  logic [23:0] c;
+  logic [LINES-1:0] c;
   string path, header;
 
   initial begin
     checks = 0; fails = 0; rows = 0;
-    for (int i = 0; i < 17; i++) loaded[i] = 0;
+    for (int i = 0; i < BANDS; i++) loaded[i] = 0;
     if (!$value$plusargs("cases=%s", path)) path = "tests/cases/enc_vectors.txt";
     fd = $fopen(path, "r");
     if (fd == 0) begin
@@ -33,32 +39,38 @@ module tb_enc;
       fails++;
     end
     while ($fscanf(fd, "%d %d %h %d\n", b, f, c, fm) == 4) begin
-      exp_ctrl[b][f] = c;
-      exp_max[b] = 8'(fm);
-      loaded[b]++;
+      if (b < 0 || b >= BANDS || f < 0 || f >= WORDS || fm < 0 || fm >= WORDS) begin
+        $display("tb_enc: %s: row %0d %0d %h %0d is outside %0d bands of %0d-bit words", path, b, f, c, fm,
+                 BANDS, FINE_BITS);
+        fails++;
+      end else begin
+        exp_ctrl[b][f] = c;
+        exp_max[b] = FINE_BITS'(fm);
+        loaded[b]++;
+      end
       rows++;
     end
     $fclose(fd);
-    for (int i = 0; i < 17; i++) begin
-      if (loaded[i] != 256) begin
-        $display("tb_enc: %s holds %0d rows for band %0d, not 256", path, loaded[i], i);
+    for (int i = 0; i < BANDS; i++) begin
+      if (loaded[i] != WORDS) begin
+        $display("tb_enc: %s holds %0d rows for band %0d, not %0d", path, loaded[i], i, WORDS);
         fails++;
       end
     end
     // One flat loop a sweep (Verilator 5.046 loses updates made after a delay inside nested
     // loops: notes/rtl-verilator-nested-loops.md).
-    for (int i = 0; i < 17 * 256 + 15 * 16; i++) begin
-      if (i < 17 * 256) begin
-        bb = i / 256;
-        ff = i % 256;
+    for (int i = 0; i < BANDS * WORDS + ABOVE * 16; i++) begin
+      if (i < BANDS * WORDS) begin
+        bb = i / WORDS;
+        ff = i % WORDS;
         eb = bb;
       end else begin
-        bb = 17 + (i - 17 * 256) / 16;     // bands 17..31 act as band 16
-        ff = ((i - 17 * 256) % 16) * 17;
-        eb = 16;
+        bb = BANDS + (i - BANDS * WORDS) / 16;
+        ff = ((i - BANDS * WORDS) % 16) * (WORDS / 16 + 1);
+        eb = BAND_TOP;
       end
-      band = 5'(bb);
-      fine = 8'(ff);
+      band = BAND_BITS'(bb);
+      fine = FINE_BITS'(ff);
       #1;
       checks++;
       if (ctrl !== exp_ctrl[eb][ff] || fine_max !== exp_max[eb]) begin

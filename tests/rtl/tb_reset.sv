@@ -1,13 +1,15 @@
 `timescale 1ns / 1ps
 module tb_reset;
-  logic        clk_ref = 1'b0, clk_pre = 1'b0, rst_n = 1'b1;
-  logic [7:0]  paddr = '0;
-  logic [31:0] pwdata = '0;
-  wire  [31:0] prdata;
-  wire  [23:0] ctrl;
-  wire  [4:0]  band;
-  wire  [7:0]  fine;
-  wire         pready, pslverr, inj_en, det_en, run, div_rstn, lock, cal_fail, ref_lost;
+  import posring_pkg::*;
+
+  logic                 clk_ref = 1'b0, clk_pre = 1'b0, rst_n = 1'b1;
+  logic [7:0]           paddr = '0;
+  logic [31:0]          pwdata = '0;
+  wire  [31:0]          prdata;
+  wire  [LINES-1:0]     ctrl;
+  wire  [BAND_BITS-1:0] band;
+  wire  [FINE_BITS-1:0] fine;
+  wire                  pready, pslverr, inj_en, det_en, run, div_rstn, lock, cal_fail, ref_lost;
 
   posring_ctrl dut (
       .clk_ref(clk_ref), .clk_pre(clk_pre), .rst_n(rst_n), .late(1'b0), .standby(1'b0),
@@ -16,7 +18,7 @@ module tb_reset;
       .det_en(det_en), .run(run), .div_rstn(div_rstn), .lock(lock), .cal_fail(cal_fail),
       .ref_lost(ref_lost), .band(band), .fine(fine));
 
-  localparam int WIDTH = 78;
+  localparam int WIDTH = 32 + 2 + LINES + 7 + BAND_BITS + FINE_BITS;
   wire [WIDTH-1:0] outputs = {prdata, pready, pslverr, ctrl, inj_en, det_en, run, div_rstn, lock,
                               cal_fail, ref_lost, band, fine};
 

@@ -1,12 +1,14 @@
 `timescale 1ns / 1ps
 module tb_track;
-  logic       clk = 1'b0, rst_n = 1'b1;
-  logic       load = 1'b0, load_half = 1'b0, load_search = 1'b0, relock = 1'b0, step = 1'b0, late = 1'b0;
-  logic [7:0] load_fine = '0, fine_max = 8'd200;
-  logic [2:0] shift_k = '0, relock_exp = 3'd1;
-  wire  [7:0] fine_d, fine_q;
-  wire  [6:0] frac_d;
-  wire        rail_lo, rail_hi, searching;
+  import posring_pkg::*;
+
+  logic                 clk = 1'b0, rst_n = 1'b1;
+  logic                 load = 1'b0, load_half = 1'b0, load_search = 1'b0, relock = 1'b0, step = 1'b0, late = 1'b0;
+  logic [FINE_BITS-1:0] load_fine = '0, fine_max = FINE_BITS'(200);
+  logic [2:0]           shift_k = '0, relock_exp = 3'd1;
+  wire  [FINE_BITS-1:0] fine_d, fine_q;
+  wire  [FRAC_BITS-1:0] frac_d;
+  wire                  rail_lo, rail_hi, searching;
 
   posring_track dut (
       .clk(clk), .rst_n(rst_n), .load(load), .load_fine(load_fine), .load_half(load_half),
@@ -89,7 +91,7 @@ module tb_track;
     @(negedge clk);
     model_edge();
     expect_eq("fine_d", fine_d, model_fine());
-    expect_eq("frac_d", frac_d, (acc & ((longint'(1) << kk()) - 1)) << (7 - kk()));
+    expect_eq("frac_d", frac_d, (acc & ((longint'(1) << kk()) - 1)) << (FRAC_BITS - kk()));
     @(posedge clk);
     #1;
     expect_eq("fine_q", fine_q, model_fine());
@@ -106,7 +108,7 @@ module tb_track;
     @(posedge clk) #1;
 
     // a preset load, then sixteen late decisions at k = 4: one LSB from the middle of 122
-    load = 1; load_fine = 8'd122; load_half = 1; tick();
+    load = 1; load_fine = FINE_BITS'(122); load_half = 1; tick();
     expect_eq("preset word", fine_q, 122);
     step = 1; late = 1;
     repeat (8) tick();
@@ -131,7 +133,7 @@ module tb_track;
     expect_eq("a long run in tracking does not search", exp_now, 0);
 
     // rails
-    load = 1; load_fine = 8'd180; load_half = 1; tick();
+    load = 1; load_fine = FINE_BITS'(180); load_half = 1; tick();
     late = 1;
     repeat (60) tick();
     expect_eq("top rail", fine_q, 200);
@@ -140,8 +142,20 @@ module tb_track;
     repeat (120) tick();
     expect_eq("bottom rail", fine_q, 0);
 
+    // the top of the word: its ninth bit and the rail at 511
+    fine_max = FINE_BITS'(511);
+    load = 1; load_fine = FINE_BITS'(250); load_half = 1; tick();
+    late = 1;
+    repeat (80) tick();
+    expect_eq("top rail of the word", fine_q, 511);
+    expect_eq("rail_hi at 511", rail_hi, 1);
+    fine_max = FINE_BITS'(300);
+    load = 1; load_fine = FINE_BITS'(480); tick();
+    expect_eq("a load above the rail is clamped", fine_q, 300);
+    fine_max = FINE_BITS'(200);
+
     // relock: first step 2 LSB, one decision every second period
-    load = 1; load_fine = 8'd100; load_half = 0; step = 0; tick();
+    load = 1; load_fine = FINE_BITS'(100); load_half = 0; step = 0; tick();
     relock = 1; relock_exp = 3'd1; tick();
     expect_eq("relock step", exp_now, 5);
     step = 1; late = 1;
@@ -153,7 +167,7 @@ module tb_track;
     expect_eq("relock decision of 2 LSB", fine_q, prior + 2);
 
     // hop landing: the first late decision already doubles
-    load = 1; load_fine = 8'd50; load_search = 1; step = 0; tick();
+    load = 1; load_fine = FINE_BITS'(50); load_search = 1; step = 0; tick();
     step = 1; late = 1; tick();
     expect_eq("hop: search from the landing code", exp_now, 1);
 
@@ -162,12 +176,12 @@ module tb_track;
       step = (rnd() % 8) != 0;
       late = (rnd() % 2) != 0;
       if (rnd() % 500 == 0) begin
-        load = 1; load_fine = 8'(rnd()); load_half = (rnd() % 2) != 0; load_search = (rnd() % 2) != 0;
+        load = 1; load_fine = FINE_BITS'(rnd()); load_half = (rnd() % 2) != 0; load_search = (rnd() % 2) != 0;
       end else if (rnd() % 700 == 0) begin
         relock = 1; relock_exp = 3'(rnd());
       end
       if (rnd() % 3000 == 0) shift_k = 3'(rnd());
-      if (rnd() % 2000 == 0) fine_max = 8'(rnd() | 8'd16);
+      if (rnd() % 2000 == 0) fine_max = FINE_BITS'(rnd() | 16);
       tick();
     end
 

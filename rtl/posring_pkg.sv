@@ -1,0 +1,29 @@
+`timescale 1ns / 1ps
+package posring_pkg;
+
+  // code lines of posring_dco
+  localparam int LINES     = 24;
+  localparam int TRISTATES = 15;
+  localparam int RANKS     = 9;
+
+  // band b enables tri-states 0..b-1; the band word keeps a bit above the top band, so an
+  // override beyond it is seen, flagged and clamped rather than wrapped
+  localparam int BANDS     = TRISTATES + 1;
+  localparam int BAND_TOP  = BANDS - 1;
+  localparam int BAND_BITS = 5;
+  localparam int FINE_BITS = 9;
+  localparam int FRAC_BITS = 7;
+
+  localparam logic [BAND_BITS-1:0] BAND_MAX = BAND_BITS'(BAND_TOP);
+
+  // tri-state t sits in stage t % 4 + 1
+  function automatic int tristate_line(input int t);
+    return 4 * (t % 4) + t / 4;
+  endfunction
+
+  // rank 8 takes C15, the line of the tri-state that stage 4 does not have
+  function automatic int rank_line(input int r);
+    return (r < 8) ? 16 + r : 15;
+  endfunction
+
+endpackage

@@ -18,21 +18,22 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x08 | TRACK | SHIFT_K | 2:0 | RW | 0 | tracking shift k = 4 + SHIFT_K, at most 7 |
 | 0x08 | TRACK | RELOCK | 6:4 | RW | 1 | first step of the relock search, 2^RELOCK fine LSB |
 | 0x0c | LOCKWIN | MARGIN | 7:0 | RW | 4 | cold LOCK needs the fine word at least MARGIN from both rails |
-| 0x10 | OVERRIDE | BAND | 4:0 | RW | 0 | preset band (above 16 is taken as 16) |
-| 0x10 | OVERRIDE | FINE | 15:8 | RW | 0 | preset fine word |
-| 0x10 | OVERRIDE | PRESET | 16 | RW | 0 | RUN starts from BAND and FINE with injection on, without calibration |
+| 0x10 | OVERRIDE | BAND | 4:0 | RW | 0 | preset band, 0 to 15 |
+| 0x10 | OVERRIDE | FINE | 16:8 | RW | 0 | preset fine word, 0 to the band's rail |
+| 0x10 | OVERRIDE | PRESET | 24 | RW | 0 | RUN starts from BAND and FINE with injection on, without calibration |
 | 0x14 | STATUS | STATE | 3:0 | RO | 0 | see below |
 | 0x14 | STATUS | LOCK | 4 | RO | 0 | LOCK |
 | 0x14 | STATUS | CAL_FAIL | 5 | RO | 0 | calibration failed, the ring is stopped |
 | 0x14 | STATUS | REF_LOST | 6 | RW1C | 0 | the reference stopped while the ring ran (sticky) |
 | 0x14 | STATUS | N_ERR | 7 | RW1C | 0 | a write of N outside 12 to 24 was refused (sticky) |
 | 0x14 | STATUS | BAND | 12:8 | RO | 0 | band in force |
-| 0x14 | STATUS | FINE | 23:16 | RO | 0 | fine word in force (integer part of the accumulator) |
+| 0x14 | STATUS | OVR_ERR | 15 | RW1C | 0 | override codes outside the table were loaded clamped (sticky) |
+| 0x14 | STATUS | FINE | 24:16 | RO | 0 | fine word in force (integer part of the accumulator) |
 | 0x18 | COUNT | COUNT | 15:0 | RO | 0 | clk_pre cycles of the last count window |
-| 0x1c | HOP | UP_CODE | 7:0 | RO | 0 | fine code in the band above that matches the top rail |
-| 0x1c | HOP | UP_VALID | 8 | RO | 0 | UP_CODE was measured for the band in force |
-| 0x1c | HOP | DOWN_CODE | 23:16 | RO | 0 | fine code in the band below that matches fine word 0 |
-| 0x1c | HOP | DOWN_VALID | 24 | RO | 0 | DOWN_CODE was measured for the band in force |
+| 0x1c | HOP | UP_CODE | 8:0 | RO | 0 | fine code in the band above that matches the top rail |
+| 0x1c | HOP | UP_VALID | 15 | RO | 0 | UP_CODE was measured for the band in force |
+| 0x1c | HOP | DOWN_CODE | 24:16 | RO | 0 | fine code in the band below that matches fine word 0 |
+| 0x1c | HOP | DOWN_VALID | 31 | RO | 0 | DOWN_CODE was measured for the band in force |
 
 STATE reads as follows.
 
@@ -66,6 +67,12 @@ stopped, the fraction set to half an LSB, then the divider is released, RUN, INJ
 together one period later, and tracking starts with the second decision. LOCK is then raised by the
 warm rule (two late decisions, then both signs within eight), as the codes are taken as locked at the
 N in force. No hop table exists in this mode, so a rail drops LOCK and tracking goes on.
+
+The band takes 16 values (0 to 15) and the fine word 9 bits. The fine word's top is the band's rail,
+the sum of the band's encoder weights (at most 511), so it differs from band to band. An override
+band above 15 is loaded as 15 and an override fine word above the band's rail as the rail, and
+either sets OVR_ERR. The override is loaded at every clock while the loop is idle with PRESET set,
+so OVR_ERR cannot be cleared until the codes are corrected or PRESET is cleared.
 
 COUNT holds the result of the last window of any length (64, 1024 or 4096 reference cycles). It
 saturates at 65535. A window whose clk_pre side does not answer within 16 reference cycles reads 0.

@@ -7,30 +7,30 @@ word), TRACK when shift_k is not 0, then CTRL with RUN and SD set. STANDBY is he
 write is held by pready until the reset is released, so RUN is written at the fifth rising edge of
 clk_ref after rst_n rises and the ring is started two periods later than by the former preset pins.
 `build.sh` (`make cosim`) builds `build/cosim/posring_cosim.so` from the wrapper and every
-`rtl/posring_*.sv`; it takes about 15 s. The build uses a copy of ngspice's Verilator shim with
-64-bit bit masks (`notes/rtl-cosim-shim-64bit.md`). `cosim.mk` adds `make rtl-test`
-(tests/rtl/run.sh) and `make cosim-check` (tests/rtl/cosim_check.py).
+`rtl/posring_*.sv`, the package `rtl/posring_pkg.sv` first; it takes about 15 s. The build uses a
+copy of ngspice's Verilator shim with 64-bit bit masks (`notes/rtl-cosim-shim-64bit.md`).
+`cosim.mk` adds `make rtl-test` (tests/rtl/run.sh) and `make cosim-check` (tests/rtl/cosim_check.py).
 
 ## Bit map (d_cosim lists each vector from its top bit down)
 
 | d_cosim input (in order) | din bit | | d_cosim output (in order) | dout bit |
 |---|---|---|---|---|
-| clk_ref | 20 | | C23 .. C0 (ctrl[23:0]) | 41 .. 18 |
-| clk_pre | 19 | | inj_en | 17 |
-| rst_n | 18 | | det_en | 16 |
-| late | 17 | | run | 15 |
-| preset | 16 | | div_rstn | 14 |
-| preset_band[4] .. [0] | 15 .. 11 | | lock | 13 |
-| preset_fine[7] .. [0] | 10 .. 3 | | band[4] .. [0] | 12 .. 8 |
-| shift_k[2] .. [0] | 2 .. 0 | | fine[7] .. [0] | 7 .. 0 |
+| clk_ref | 21 | | C23 .. C0 (ctrl[23:0]) | 42 .. 19 |
+| clk_pre | 20 | | inj_en | 18 |
+| rst_n | 19 | | det_en | 17 |
+| late | 18 | | run | 16 |
+| preset | 17 | | div_rstn | 15 |
+| preset_band[4] .. [0] | 16 .. 12 | | lock | 14 |
+| preset_fine[8] .. [0] | 11 .. 3 | | band[4] .. [0] | 13 .. 9 |
+| shift_k[2] .. [0] | 2 .. 0 | | fine[8] .. [0] | 8 .. 0 |
 
 ## Lines that ran (tests/rtl/cosim_check.sp, ngspice 45, tt 1.8 V)
 
-    Aadc [clk_ref clk_pre rst_n late preset pb4 pb3 pb2 pb1 pb0 pf7 pf6 pf5 pf4 pf3 pf2 pf1 pf0
-    + sk2 sk1 sk0] [clk_ref_d clk_pre_d ... sk0_d] adc_logic
+    Aadc [clk_ref clk_pre rst_n late preset pb4 pb3 pb2 pb1 pb0 pf8 pf7 pf6 pf5 pf4 pf3 pf2 pf1
+    + pf0 sk2 sk1 sk0] [clk_ref_d clk_pre_d ... sk0_d] adc_logic
     .model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
     Alogic [clk_ref_d clk_pre_d ... sk0_d] [c23_q ... c0_q inj_en_q det_en_q run_q div_rstn_q
-    + lock_q b4_q ... b0_q f7_q ... f0_q] posring_logic
+    + lock_q b4_q ... b0_q f8_q ... f0_q] posring_logic
     .model posring_logic d_cosim simulation="./posring_cosim.so" delay=300p
     Adac [c23_q ... f0_q] [c23_i ... f0_i] dac_logic
     .model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
