@@ -40,6 +40,7 @@ Vpre presetv 0 {vdd}
 .param pf5 = {floor(pfine/32) - 2*floor(pfine/64)}
 .param pf6 = {floor(pfine/64) - 2*floor(pfine/128)}
 .param pf7 = {floor(pfine/128) - 2*floor(pfine/256)}
+.param pf8 = {floor(pfine/256) - 2*floor(pfine/512)}
 Vpb0 pb0v 0 {vdd*pb0}
 Vpb1 pb1v 0 {vdd*pb1}
 Vpb2 pb2v 0 {vdd*pb2}
@@ -53,20 +54,21 @@ Vpf4 pf4v 0 {vdd*pf4}
 Vpf5 pf5v 0 {vdd*pf5}
 Vpf6 pf6v 0 {vdd*pf6}
 Vpf7 pf7v 0 {vdd*pf7}
+Vpf8 pf8v 0 {vdd*pf8}
 Vsk2 sk2v 0 0
 Vsk1 sk1v 0 0
 Vsk0 sk0v 0 0
 
 * the logic: inputs read at 0.85 V and 0.95 V (half of every corner's supply lies between), one picosecond each way; d_cosim and its outputs given
 * their delays (XSPICE's default is 1 ns)
-aadc [refb clkpre rstn late presetv pb4v pb3v pb2v pb1v pb0v pf7v pf6v pf5v pf4v pf3v pf2v pf1v pf0v sk2v sk1v sk0v]
-+ [d_refb d_clkpre d_rstn d_late d_presetv d_pb4v d_pb3v d_pb2v d_pb1v d_pb0v d_pf7v d_pf6v d_pf5v d_pf4v d_pf3v d_pf2v d_pf1v d_pf0v d_sk2v d_sk1v d_sk0v] adc_in
+aadc [refb clkpre rstn late presetv pb4v pb3v pb2v pb1v pb0v pf8v pf7v pf6v pf5v pf4v pf3v pf2v pf1v pf0v sk2v sk1v sk0v]
++ [d_refb d_clkpre d_rstn d_late d_presetv d_pb4v d_pb3v d_pb2v d_pb1v d_pb0v d_pf8v d_pf7v d_pf6v d_pf5v d_pf4v d_pf3v d_pf2v d_pf1v d_pf0v d_sk2v d_sk1v d_sk0v] adc_in
 .model adc_in adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
-acos [d_refb d_clkpre d_rstn d_late d_presetv d_pb4v d_pb3v d_pb2v d_pb1v d_pb0v d_pf7v d_pf6v d_pf5v d_pf4v d_pf3v d_pf2v d_pf1v d_pf0v d_sk2v d_sk1v d_sk0v]
-+ [o_c23 o_c22 o_c21 o_c20 o_c19 o_c18 o_c17 o_c16 o_c15 o_c14 o_c13 o_c12 o_c11 o_c10 o_c9 o_c8 o_c7 o_c6 o_c5 o_c4 o_c3 o_c2 o_c1 o_c0 o_inj o_det o_run o_div o_lock o_b4 o_b3 o_b2 o_b1 o_b0 o_f7 o_f6 o_f5 o_f4 o_f3 o_f2 o_f1 o_f0] logic
+acos [d_refb d_clkpre d_rstn d_late d_presetv d_pb4v d_pb3v d_pb2v d_pb1v d_pb0v d_pf8v d_pf7v d_pf6v d_pf5v d_pf4v d_pf3v d_pf2v d_pf1v d_pf0v d_sk2v d_sk1v d_sk0v]
++ [o_c23 o_c22 o_c21 o_c20 o_c19 o_c18 o_c17 o_c16 o_c15 o_c14 o_c13 o_c12 o_c11 o_c10 o_c9 o_c8 o_c7 o_c6 o_c5 o_c4 o_c3 o_c2 o_c1 o_c0 o_inj o_det o_run o_div o_lock o_b4 o_b3 o_b2 o_b1 o_b0 o_f8 o_f7 o_f6 o_f5 o_f4 o_f3 o_f2 o_f1 o_f0] logic
 .model logic d_cosim(simulation="$ROOT/build/cosim/posring_cosim.so" delay=100p)
-adac [o_c23 o_c22 o_c21 o_c20 o_c19 o_c18 o_c17 o_c16 o_c15 o_c14 o_c13 o_c12 o_c11 o_c10 o_c9 o_c8 o_c7 o_c6 o_c5 o_c4 o_c3 o_c2 o_c1 o_c0 o_inj o_det o_run o_div o_lock o_b4 o_b3 o_b2 o_b1 o_b0 o_f7 o_f6 o_f5 o_f4 o_f3 o_f2 o_f1 o_f0]
-+ [c23i c22i c21i c20i c19i c18i c17i c16i c15i c14i c13i c12i c11i c10i c9i c8i c7i c6i c5i c4i c3i c2i c1i c0i inji deti runi divi vlock vb4 vb3 vb2 vb1 vb0 vf7 vf6 vf5 vf4 vf3 vf2 vf1 vf0] dac_out
+adac [o_c23 o_c22 o_c21 o_c20 o_c19 o_c18 o_c17 o_c16 o_c15 o_c14 o_c13 o_c12 o_c11 o_c10 o_c9 o_c8 o_c7 o_c6 o_c5 o_c4 o_c3 o_c2 o_c1 o_c0 o_inj o_det o_run o_div o_lock o_b4 o_b3 o_b2 o_b1 o_b0 o_f8 o_f7 o_f6 o_f5 o_f4 o_f3 o_f2 o_f1 o_f0]
++ [c23i c22i c21i c20i c19i c18i c17i c16i c15i c14i c13i c12i c11i c10i c9i c8i c7i c6i c5i c4i c3i c2i c1i c0i inji deti runi divi vlock vb4 vb3 vb2 vb1 vb0 vf8 vf7 vf6 vf5 vf4 vf3 vf2 vf1 vf0] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 * the logic's output cells into the analog blocks: the four enables through tb_drv (a kit-sized buffer:
 * RUN's edge times the ring's start); the 24 static code lines through 1 kohm, a standard cell's output
@@ -124,7 +126,7 @@ xddet deti det_en vdrv 0 tb_drv
 xdrun runi run vdrv 0 tb_drv
 xddiv divi div_rstn vdrv 0 tb_drv
 * observation only: the fine word as a number, for the post script
-Bfine fine 0 V = (1*v(vf0) + 2*v(vf1) + 4*v(vf2) + 8*v(vf3) + 16*v(vf4) + 32*v(vf5) + 64*v(vf6) + 128*v(vf7))/{vdd}
+Bfine fine 0 V = (1*v(vf0) + 2*v(vf1) + 4*v(vf2) + 8*v(vf3) + 16*v(vf4) + 32*v(vf5) + 64*v(vf6) + 128*v(vf7) + 256*v(vf8))/{vdd}
 Rlock vlock 0 1meg
 
 xtop ref inj_en det_en run div_rstn
