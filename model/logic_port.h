@@ -68,7 +68,7 @@ constexpr uint8_t kStatus = 0x14;     // state [3:0], lock, cal_fail, ref_lost, 
 constexpr uint8_t kCount = 0x18;
 constexpr uint8_t kHop = 0x1c;
 constexpr int kOverrideFineShift = 8;
-constexpr int kOverridePresetBit = 16;
+constexpr int kOverridePresetBit = 24;
 constexpr uint32_t kStatusRefLost = 1u << 6;
 constexpr uint32_t kStatusNError = 1u << 7;
 }  // namespace reg
