@@ -186,7 +186,9 @@ module posring_bandcal
                   phase      <= P_FINE;
                   step       <= NEXT;
                 end else if (band >= BAND_MAX || count_dead) begin
+                  // a ring that does not answer is taken as too slow, and parked at the top band too
                   fail_slow <= 1'b1;
+                  band      <= BAND_MAX;
                   step      <= IDLE;
                 end else begin
                   band <= band + 1'b1;

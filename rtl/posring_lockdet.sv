@@ -82,10 +82,15 @@ module posring_lockdet (
         if (warm && both) lock <= 1'b1;
       end
 
-      // cold: a lock count of 128N +- 1 with no long run and the fine word in its window
+      // cold: a lock count of 128N +- 1 with no long run and the fine word in its window. A miss
+      // also ends the warm rule, so LOCK comes back only by a right count.
       if (count_end) begin
-        if (!count_ok) lock <= 1'b0;
-        else if (!long_run && fine_ok) lock <= 1'b1;
+        if (!count_ok) begin
+          lock <= 1'b0;
+          warm <= 1'b0;
+        end else if (!long_run && fine_ok) begin
+          lock <= 1'b1;
+        end
       end
       if (fall) lock <= 1'b0;
     end

@@ -71,18 +71,24 @@ module posring_seq
 
   typedef enum logic [1:0] {NEXT_IDLE, NEXT_WARM, NEXT_FAIL} next_t;
 
+  // A warm restart waits for capture for one relock budget (20 periods). An early ring that the
+  // pulse's trailing edge holds decides early every period and is never captured, so at the bound
+  // the search starts from the early side and LOCK is left to the cold rule.
+  localparam logic [4:0] CAPTURE_WAIT = 5'd20;
+
   state_t     state_q, state_d;
   next_t      after_q, after_d;
   logic       table_q, table_d;
   logic       locked_n_q, locked_n_d;
   logic       warm_wait_q, warm_wait_d;
+  logic [4:0] waited_q, waited_d;
   logic       stop_inj_q, stop_inj_d;
   logic       fail_q, fail_d;
   logic       lost_q;
   logic       first_q, first_d;
   logic [1:0] misses_q, misses_d;
   logic [1:0] tries_q, tries_d;
-  logic       lost_rise, stopping, running, restart;
+  logic       lost_rise, stopping, running, restart, missed;
 
   function automatic state_t resume(input next_t after);
     case (after)
@@ -95,6 +101,7 @@ module posring_seq
   assign lost_rise = lost && !lost_q;
   assign stopping  = (state_q == STOP1) || (state_q == STOP2) || (state_q == STOP3);
   assign running   = !stopping && (state_q != IDLE) && (state_q != FAIL);
+  assign missed    = lock_done && !first_q && !lock_ok;
   assign state     = state_q;
   assign cal_fail  = fail_q;
 
@@ -103,8 +110,9 @@ module posring_seq
     after_d     = after_q;
     band_d      = band;
     table_d     = table_q;
-    locked_n_d  = locked_n_q || lock;
+    locked_n_d  = (locked_n_q || lock) && !missed;
     warm_wait_d = warm_wait_q;
+    waited_d    = waited_q;
     stop_inj_d  = stop_inj_q;
     fail_d      = fail_q;
     misses_d    = misses_q;
@@ -133,7 +141,7 @@ module posring_seq
       if (stopping)
         state_d = resume(after_q);
       else if ((state_q == TRACK || state_q == W_DIV || state_q == W_RUN || state_q == W_CAP ||
-                state_q == T_CAP || state_q == P_CAP) && locked_n_q)
+                state_q == T_CAP || state_q == P_CAP) && (locked_n_q || preset))
         state_d = W_DIV;
       else if (state_q != FAIL)
         state_d = IDLE;
@@ -154,7 +162,7 @@ module posring_seq
       cal_abort  = 1'b1;
       state_d    = STOP1;
       after_d    = NEXT_IDLE;
-      if (state_q == TRACK && locked_n_q) after_d = NEXT_WARM;
+      if (state_q == TRACK && (locked_n_q || preset)) after_d = NEXT_WARM;
     end else if (!run_bit && running) begin
       lock_clear = 1'b1;
       cal_abort  = 1'b1;
@@ -181,12 +189,14 @@ module posring_seq
 
         // cold start: band 0, fine 0, then the calibration with injection off
         C_LOAD: begin
-          band_d     = '0;
-          load       = 1'b1;
-          locked_n_d = 1'b0;
-          table_d    = 1'b0;
-          lock_clear = 1'b1;
-          state_d    = C_DIV;
+          band_d      = '0;
+          load        = 1'b1;
+          locked_n_d  = 1'b0;
+          table_d     = 1'b0;
+          lock_clear  = 1'b1;
+          cal_abort   = 1'b1;
+          warm_wait_d = 1'b0;
+          state_d     = C_DIV;
         end
         C_DIV: state_d = C_RUN;
         C_RUN: begin
@@ -194,10 +204,15 @@ module posring_seq
           state_d   = CAL;
         end
         CAL: begin
+          // park at the failed search's codes (band 0 and fine 0 too fast, the top band at its
+          // rail too slow)
           if (cal_fail_fast || cal_fail_slow) begin
-            fail_d  = 1'b1;
-            state_d = STOP1;
-            after_d = NEXT_FAIL;
+            band_d    = cal_band;
+            load      = 1'b1;
+            load_fine = cal_fine;
+            fail_d    = 1'b1;
+            state_d   = STOP1;
+            after_d   = NEXT_FAIL;
           end else if (cal_done) begin
             band_d    = cal_band;
             load      = 1'b1;
@@ -230,6 +245,7 @@ module posring_seq
           warm_arm    = 1'b1;
           warm_ok     = locked_n_q;
           warm_wait_d = 1'b1;
+          waited_d    = '0;
           state_d     = TRACK;
         end
 
@@ -237,8 +253,18 @@ module posring_seq
           if (warm_wait_q && captured) begin
             relock      = 1'b1;
             warm_wait_d = 1'b0;
+          end else if (warm_wait_q && waited_q == CAPTURE_WAIT - 5'd1) begin
+            relock      = 1'b1;
+            warm_wait_d = 1'b0;
+            warm_arm    = 1'b1;
+            warm_ok     = 1'b0;
+            locked_n_d  = 1'b0;
+          end else if (warm_wait_q) begin
+            waited_d = waited_q + 5'd1;
           end
-          if (lock_done && !first_q && !lock_ok && !preset) begin
+
+          // in preset mode a miss only drops LOCK, because a restart would load the same codes
+          if (missed && !preset) begin
             if (lock || misses_q == 2'd3) restart = 1'b1;
             else misses_d = misses_q + 2'd1;
           end
@@ -264,6 +290,7 @@ module posring_seq
           end
           if (restart) begin
             lock_clear = 1'b1;
+            cal_abort  = 1'b1;
             state_d    = STOP1;
             after_d    = NEXT_IDLE;
             if (tries_q == 2'd3) after_d = NEXT_FAIL;
@@ -319,6 +346,7 @@ module posring_seq
       table_q     <= 1'b0;
       locked_n_q  <= 1'b0;
       warm_wait_q <= 1'b0;
+      waited_q    <= '0;
       stop_inj_q  <= 1'b0;
       fail_q      <= 1'b0;
       lost_q      <= 1'b0;
@@ -335,6 +363,7 @@ module posring_seq
       table_q     <= table_d;
       locked_n_q  <= locked_n_d;
       warm_wait_q <= warm_wait_d;
+      waited_q    <= waited_d;
       stop_inj_q  <= stop_inj_d;
       fail_q      <= fail_d;
       lost_q      <= lost;

@@ -73,7 +73,20 @@ module tb_ctrl;
     end
   end
 
-  always @(posedge clk_ref) late <= #2 (det_en && run && (locked_ring ? e_ns > THETA : e_ns > 0.0));
+  // An unlocked ring slips against the reference by e a period, so its decisions take both signs
+  // as the phase wraps over one ring cycle. A locked ring reads e itself, and in (-100 ps, theta)
+  // it is held early by the pulse's trailing edge, counting right with every decision early.
+  real  slip_ns = 0.0, cycle_ns;
+  always @(posedge clk_ref) begin
+    if (locked_ring || !run) begin
+      slip_ns = 0.0;
+    end else begin
+      cycle_ns = 1000.0 / f_mhz;
+      slip_ns += e_ns;
+      slip_ns -= cycle_ns * $floor(slip_ns / cycle_ns + 0.5);
+    end
+    late <= #2 (det_en && run && (locked_ring ? e_ns > THETA : slip_ns > 0.0));
+  end
 
   // APB
   task automatic apb(input bit write, input logic [7:0] addr, input logic [31:0] data,
@@ -129,7 +142,8 @@ module tb_ctrl;
     e_count = 0;
   end
 
-  int took, lock_drops, cold_band;
+  int took, lock_drops, cold_band, lock_high;
+  localparam logic [31:0] PRESET_BAND = 32'd11, PRESET_FINE = 32'd110;
 
   function automatic int override_top();
     int sum;
@@ -243,12 +257,36 @@ module tb_ctrl;
     expect_true("LOCK after the reference returned", lock);
     $display("tb_ctrl: LOCK %0d periods after the reference returned", took);
 
+    // a nap leaves the ring 0.15% fast, held early by the trailing edge and never captured
+    wait_periods(3000);
+    standby = 1'b1;
+    wait_periods(30);
+    scale = scale * 1.0015;
+    standby = 1'b0;
+    wait_periods(100);
+    expect_true("no capture after a nap: no warm LOCK", !lock);
+    wait_lock(5000, took);
+    expect_true("no capture after a nap: the wait ends, LOCK by a count", lock);
+    $display("tb_ctrl: no capture after a nap, LOCK %0d periods later, fine %0d", took + 100, fine);
+
+    // the ring jumps 3% fast while locked and counts wrong
+    wait_periods(3000);
+    watch = 1'b0;
+    scale = scale * 1.03;
+    wait_periods(2200);
+    expect_true("count miss: LOCK falls", !lock);
+    watch = 1'b1;
+    wait_lock(200000, took);
+    expect_true("count miss: band search again and LOCK", lock);
+    $display("tb_ctrl: after the count miss, LOCK %0d periods later, band %0d fine %0d", took, band, fine);
+
     // too fast and too slow
     watch = 1'b0;
     scale = 1.6;
     apb(1, 8'h04, 32'd12, rd, err);
     wait_periods(3000);
     expect_true("too fast: CAL_FAIL, ring stopped, injection off", cal_fail && !run && !inj_en && !det_en);
+    expect_true("too fast: parked at band 0, fine word 0", band == '0 && fine == '0);
     apb(1, 8'h00, 32'h0, rd, err);
     apb(1, 8'h00, 32'h3, rd, err);
     wait_periods(50);
@@ -265,6 +303,45 @@ module tb_ctrl;
     expect_true("a write of N clears CAL_FAIL", !cal_fail);
     wait_periods(3000);
     expect_true("too slow: CAL_FAIL, ring stopped, injection off", cal_fail && !run && !inj_en && !det_en);
+    apb(0, 8'h14, 0, rd, err);
+    expect_true("too slow: parked at the top band, fine word on its rail",
+                rd[12:8] == 5'(BAND_TOP) && rd[24:16] == 9'(override_top()) && band == BAND_TOP);
+
+    // preset codes that run 26 cycles a period at N = 24
+    watch = 1'b0;
+    scale = 1.0;
+    apb(1, 8'h10, 32'h0100_0000 | (PRESET_FINE << 8) | PRESET_BAND, rd, err);
+    apb(1, 8'h04, 32'd24, rd, err);
+    wait_periods(20);
+    $display("tb_ctrl: preset band %0d fine %0d, %.1f MHz, %.2f cycles a period", band, fine, f_mhz, f_mhz / 25.0);
+    expect_true("preset: warm LOCK from the override codes", lock);
+    took = 0;
+    while (lock && took < 5000) begin
+      @(posedge clk_ref);
+      took++;
+    end
+    expect_true("preset: LOCK falls at the first count", !lock);
+    apb(0, 8'h18, 0, rd, err);
+    $display("tb_ctrl: preset LOCK fell after %0d periods, count %0d", took, rd[15:0]);
+    lock_high = 0;
+    for (int i = 0; i < 6000; i++) begin
+      @(posedge clk_ref);
+      if (lock) lock_high++;
+    end
+    expect_true("preset: after a count miss LOCK stays low", lock_high == 0);
+    apb(0, 8'h14, 0, rd, err);
+    expect_true("preset: tracking goes on, not locked", rd[3:0] == 4'd4 || rd[3:0] == 4'd10);
+    standby = 1'b1;
+    wait_periods(30);
+    standby = 1'b0;
+    lock_high = 0;
+    for (int i = 0; i < 3000; i++) begin
+      @(posedge clk_ref);
+      if (lock) lock_high++;
+    end
+    expect_true("preset: no warm LOCK after a nap that follows a count miss", lock_high == 0);
+    $display("tb_ctrl: preset after the miss, LOCK high in %0d periods, %.2f cycles a period", lock_high, f_mhz / 25.0);
+    apb(1, 8'h10, 32'h0, rd, err);
 
     expect_true("LOCK never high with the ring unlocked", false_lock == 0);
     $display("tb_ctrl: %0d checks, %0d failures", checks, fails);

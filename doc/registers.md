@@ -23,7 +23,7 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x10 | OVERRIDE | PRESET | 24 | RW | 0 | RUN starts from BAND and FINE with injection on, without calibration |
 | 0x14 | STATUS | STATE | 3:0 | RO | 0 | see below |
 | 0x14 | STATUS | LOCK | 4 | RO | 0 | LOCK |
-| 0x14 | STATUS | CAL_FAIL | 5 | RO | 0 | calibration failed, the ring is stopped |
+| 0x14 | STATUS | CAL_FAIL | 5 | RO | 0 | calibration failed, the ring is stopped and parked |
 | 0x14 | STATUS | REF_LOST | 6 | RW1C | 0 | the reference stopped while the ring ran (sticky) |
 | 0x14 | STATUS | N_ERR | 7 | RW1C | 0 | a write of N outside 12 to 24 was refused (sticky) |
 | 0x14 | STATUS | BAND | 12:8 | RO | 0 | band in force |
@@ -58,6 +58,10 @@ override codes with PRESET), whatever the state. It is also the only way out of 
 reset. The new N is used for every count from the restart on. A write taken in standby acts at the
 first clock after the exit.
 
+After CAL_FAIL the codes are parked where the calibration gave up. A ring too fast at band 0 and
+fine word 0 is left there, and a ring too slow at the top band's rail (or one whose clk_pre did not
+answer a count) is left at band 15 with the fine word on that band's rail, so STATUS reads BAND 15.
+
 RUN is read by the sequencer at every clock. A 0 stops the ring by the stop sequence (RUN low,
 injection and detector kept until EN has followed, then the divider reset) and leaves the codes and
 the accumulator as they were. After CAL_FAIL the ring stays stopped whatever RUN is written.
@@ -66,7 +70,11 @@ OVERRIDE is used when RUN rises with PRESET set. The band and fine word are load
 stopped, the fraction set to half an LSB, then the divider is released, RUN, INJ_EN and DET_EN rise
 together one period later, and tracking starts with the second decision. LOCK is then raised by the
 warm rule (two late decisions, then both signs within eight), as the codes are taken as locked at the
-N in force. No hop table exists in this mode, so a rail drops LOCK and tracking goes on.
+N in force. No hop table exists in this mode, so a rail drops LOCK and tracking goes on. A count
+miss also drops LOCK and tracking goes on from the codes in force, without a restart, because a
+restart would load the same override codes and band search would discard them. LOCK then returns
+only by the cold rule. A nap or a lost reference in this mode restarts from the retained codes, and
+the warm rule applies after it only if LOCK has been high since the last count miss.
 
 The band takes 16 values (0 to 15) and the fine word 9 bits. The fine word's top is the band's rail,
 the sum of the band's encoder weights (at most 511), so it differs from band to band. An override
@@ -76,3 +84,18 @@ so OVR_ERR cannot be cleared until the codes are corrected or PRESET is cleared.
 
 COUNT holds the result of the last window of any length (64, 1024 or 4096 reference cycles). It
 saturates at 65535. A window whose clk_pre side does not answer within 16 reference cycles reads 0.
+
+## LOCK
+
+Cold LOCK is raised by a 1024-cycle lock count of 128N ± 1 with no run of one decision sign longer
+than 8 and the fine word at least MARGIN from both rails. The warm rule (capture by two late
+decisions, then both signs within eight) is armed after a nap or a lost reference only when the
+retained codes were locked at the N in force, and after an override start. A count miss clears LOCK
+and ends the warm rule, so LOCK returns only by a right count. Outside preset mode a miss with LOCK
+high, or the fourth with LOCK low since the calibration, restarts band search.
+
+The warm restart waits for capture for at most 20 decisions (one relock budget). A ring that
+restarts early and is held there by the trailing edge of the injection pulse decides early every
+period and is never captured. At the bound the relock search starts anyway, so the fine word steps
+slow until decisions change sign, and the warm rule is withdrawn for this restart. LOCK then needs
+the cold rule, which takes two lock counts (the first count after a restart is not used).
