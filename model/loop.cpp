@@ -9,20 +9,10 @@ namespace posring {
 
 namespace {
 
-// AOI lines of each stage (cells/posring_dco.sp): VA, VB
-constexpr int kFineLines[4][2] = {{19, 20}, {18, 21}, {17, 22}, {16, 23}};
 constexpr double kCtrlDelay = 0.3e-9;   // logic clock to the ring's lines
 constexpr double kDivDelay = 0.25e-9;   // TAP2 to clk_pre
 
 }  // namespace
-
-int stage_state(uint32_t ctrl, int s) {
-  int on = 0;
-  for (int j = 0; j < 4; ++j) on += (ctrl >> (4 * (s - 1) + j)) & 1;
-  int va = (ctrl >> kFineLines[s - 1][0]) & 1;
-  int vb = (ctrl >> kFineLines[s - 1][1]) & 1;
-  return 4 * on + va + 2 * vb;
-}
 
 Loop::Loop(const Tables& tables, const LoopConfig& config) : tab_(tables), cfg_(config), rng_(config.seed) {
   if (!cfg_.free_run && !tab_.has_path)
@@ -33,7 +23,9 @@ Loop::Loop(const Tables& tables, const LoopConfig& config) : tab_(tables), cfg_(
   } else {
     ctrl_ = ctrl_wanted_ = cfg_.fixed_ctrl;
   }
-  for (int n = 1; n <= 5; ++n) slew_[n] = tab_.slope[n - 1][kRise][kSlew].ref;
+  // slews from rest: the steady ones at the first lines, or at any measured band's base
+  const BandTable* b = tab_.band_of(ctrl_);
+  for (int n = 1; n <= 5; ++n) slew_[n] = (b ? b : &tab_.bands.front())->value[n - 1][kRise][kSlew];
   metastable_ = metastable_window(tab_);
   if (cfg_.free_run) {
     en_ = 1;
@@ -66,18 +58,21 @@ void Loop::push(double t, int kind, int a, double b, uint32_t id) {
   queue_.push(Event{t, seq_++, kind, a, b, id});
 }
 
+void Loop::refresh_stages() const {
+  if (stages_valid_ && stages_ctrl_ == ctrl_) return;
+  tab_.stages(ctrl_, &steady_, &slope_);
+  stages_ctrl_ = ctrl_;
+  stages_valid_ = true;
+}
+
+// A stage's input is the previous node's opposite edge; away from that edge's steady slew the stage
+// moves along its slopes, so a ring at rest under fixed lines sums exactly to the tables' period.
 void Loop::stage_edge(int s, int edge, double slew_in, double t, double* delay, double* slew) const {
-  int state = s <= 4 ? stage_state(ctrl_, s) : 0;
-  int next = s <= 3 ? stage_state(ctrl_, s + 1) : (s == 5 ? stage_state(ctrl_, 1) : 8);
-  if (s <= 4 && !tab_.has_state(s, state))
-    throw std::runtime_error("loop: stage " + std::to_string(s) + " state " + std::to_string(state) +
-                             " was not characterised");
+  refresh_stages();
+  int prev = s == 1 ? 5 : s - 1;
+  double off = slew_in - steady_[prev - 1][1 - edge][kSlew];
   double q[2];
-  for (int k = 0; k < 2; ++k) {
-    const Slope& sl = tab_.slope[s - 1][edge][k];
-    q[k] = tab_.value[s - 1][edge][k][state] + sl.a * (slew_in - sl.ref) + sl.b_va * (next & 1) +
-           sl.b_vb * ((next >> 1) & 1) + sl.b_on * (next / 4 - 2);
-  }
+  for (int k = 0; k < 2; ++k) q[k] = steady_[s - 1][edge][k] + slope_[s - 1][edge][k] * off;
   double drift = cfg_.drift ? cfg_.drift(t) : 0.0;
   *delay = std::max(q[0], 1e-12) * cfg_.scale * (1.0 + drift);
   *slew = std::max(q[1], 5e-12);
@@ -159,7 +154,8 @@ void Loop::eval_nand(int cause, double t) {
   } else if (cause == kInjnRise && !started_ && start_ref_ >= 0) {
     // the ring's first edge, as measured from the reference edge that started it
     started_ = true;
-    schedule_node(5, std::max(start_ref_ + tab_.start, t + 1e-13), 0, tab_.value[4][kFall][kSlew][0]);
+    refresh_stages();
+    schedule_node(5, std::max(start_ref_ + tab_.start, t + 1e-13), 0, steady_[4][kFall][kSlew]);
     return;
   } else {
     stage_edge(5, kFall, slew_[4], t, &d, &sl);

@@ -53,7 +53,8 @@ class Loop {
   void set_standby(bool level);
   uint32_t ctrl() const { return ctrl_; }
 
-  // stage delay and output slew for stage s (1..5) whose output makes `edge`
+  // stage delay and output slew for stage s (1..5) whose output makes `edge`, from the tables at the
+  // lines in force and the stage's input slew
   void stage_edge(int s, int edge, double slew_in, double t, double* delay, double* slew) const;
   double injection_out(double e, double s4_slew, double* slew) const;
 
@@ -70,6 +71,7 @@ class Loop {
   };
 
   void push(double t, int kind, int a = 0, double b = 0, uint32_t id = 0);
+  void refresh_stages() const;
   void node_changed(int n, double t);
   void eval_aoi(int s, double t);
   void eval_nand(int cause, double t);
@@ -101,6 +103,10 @@ class Loop {
   bool started_ = false;
   double start_ref_ = -1;
   uint32_t ctrl_ = 0, ctrl_wanted_ = 0;
+  // the tables at the lines in force, evaluated when a stage edge first needs them
+  mutable uint32_t stages_ctrl_ = 0;
+  mutable bool stages_valid_ = false;
+  mutable StageValues steady_{}, slope_{};
 
   // pulse generator and detector
   bool run_l_ = false, inj_l_ = false, det_l_ = false;
@@ -120,9 +126,6 @@ class Loop {
   std::vector<double> out_edges_;
   size_t out_at_last_ref_ = 0;
 };
-
-// stage state (tri-states on x 4 + VA + 2 VB) of stage s (1..4) under a control pattern
-int stage_state(uint32_t ctrl, int s);
 
 // half-width in e about theta inside which the detector has not decided by the logic's capture on the
 // falling clk_ref edge, from the StrongARM's regeneration time; 0 when it was not fitted

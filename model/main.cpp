@@ -25,6 +25,7 @@ struct Args {
   std::string command;
   int n = 24;
   int band = -1, fine = -1;
+  long ctrl = -1;
   double ref_period = 0;
   double run_us = 0;
   double beta = 1, fs = 0, f_lo = 0, f_hi = 0;
@@ -40,6 +41,7 @@ struct Args {
                "  --steps --code B F --ref-period T --step K:S ... --run-us U\n"
                "                                   fixed code, reference edge K on moved by S: e a period\n"
                "  --free-period --code B F         the model ring's free period, unscaled\n"
+               "  --free-period --ctrl HEX         the same at a control word C23..C0\n"
                "  --random-jitter BETA             the random estimate for an injection that removes BETA\n"
                "  --band-rms FS FLO FHI            rms within FLO..FHI of the samples on stdin (no tables)\n",
                why);
@@ -78,6 +80,11 @@ Args parse(int argc, char** argv) {
     else if (k == "--code") {
       a.band = static_cast<int>(number(next("band"), "band"));
       a.fine = static_cast<int>(number(next("fine"), "fine"));
+    } else if (k == "--ctrl") {
+      std::string s = next("control word");
+      char* end = nullptr;
+      a.ctrl = std::strtol(s.c_str(), &end, 16);
+      if (s.empty() || *end || a.ctrl < 0 || a.ctrl >= (1L << kLines)) usage(("garbled control word " + s).c_str());
     } else if (k == "--ref-period") a.ref_period = number(next("reference period"), "reference period");
     else if (k == "--run-us") a.run_us = number(next("run length"), "run length");
     else if (k == "--step") {
@@ -98,18 +105,16 @@ struct Code {
   double period = 0;
 };
 
-// The code for N: among the bands whose fine range holds N x fref, the one where it sits nearest
-// the middle of the range; in it the word nearest the target that is slow of it while the next
-// word is fast, so that the tracking loop toggles between the two, or else the nearest slow word.
+// The code for N: among the measured bands whose fine range holds N x fref, the one where it sits
+// nearest the middle of the range; in it the word nearest the target that is slow of it while the
+// next word is fast, so that the tracking loop toggles between the two, or else the nearest slow word.
 Code find_code(const Tables& t, const Encoder& enc, int n, double scale) {
   double target = 1.0 / (n * t.fref);
   Code best;
   double best_mid = 1e9;
-  for (int b = 0; b <= 16; ++b) {
-    bool measured = true;
-    for (int f : {0, enc.fine_max(b)})
-      for (int st = 1; st <= 4; ++st) measured = measured && t.has_state(st, stage_state(enc.ctrl(b, f), st));
-    if (!measured) continue;
+  for (const auto& measured : t.bands) {
+    int b = measured.band;
+    if (!t.covers(enc.ctrl(b, 0)) || !t.covers(enc.ctrl(b, enc.fine_max(b)))) continue;
     double slow = free_period(t, enc.ctrl(b, 0), scale);
     double fast = free_period(t, enc.ctrl(b, enc.fine_max(b)), scale);
     if (!(fast < target && target < slow)) continue;
@@ -119,7 +124,7 @@ Code find_code(const Tables& t, const Encoder& enc, int n, double scale) {
       best.band = b;
     }
   }
-  if (best.band < 0) throw std::runtime_error("no band holds N x fref");
+  if (best.band < 0) throw std::runtime_error("no measured band holds N x fref");
   std::vector<double> p;
   for (int f = 0; f <= enc.fine_max(best.band); ++f) p.push_back(free_period(t, enc.ctrl(best.band, f), scale));
   for (int pass = 0; pass < 2 && best.fine < 0; ++pass) {
@@ -135,6 +140,41 @@ Code find_code(const Tables& t, const Encoder& enc, int n, double scale) {
   }
   if (best.fine < 0) throw std::runtime_error("no fine word slow of N x fref");
   return best;
+}
+
+// Whether the Verilated logic drives the encoder table's lines: preset at the code without the
+// sigma-delta, its lines must be the table's at the band and fine word it reports. A logic narrower
+// than the table refuses the preset or drives other lines.
+bool logic_follows(const Encoder& enc, const Code& code, int n, std::string* why) {
+  LogicSetup s;
+  s.n = n;
+  s.preset_band = code.band;
+  s.preset_fine = code.fine;
+  s.sigma_delta = false;
+  char text[160];
+  try {
+    LogicPort logic(s);
+    int checked = 0;
+    for (int k = 0; k < 40 && checked < 10; ++k) {
+      logic.clk_ref(true);
+      logic.clk_ref(false);
+      LogicOutputs o = logic.outputs();
+      if (!logic.configured()) continue;
+      uint32_t want = enc.ctrl(o.band, o.fine);
+      if (o.ctrl != want || o.band != code.band) {
+        std::snprintf(text, sizeof text, "at band %d fine %d it drives %06x, the table %06x", o.band, o.fine,
+                      o.ctrl, want);
+        *why = text;
+        return false;
+      }
+      ++checked;
+    }
+    if (checked == 10) return true;
+    *why = "its set-up writes did not finish";
+  } catch (const std::exception& ex) {
+    *why = ex.what();
+  }
+  return false;
 }
 
 double table_scale(const Tables& t, const Encoder& enc) {
@@ -283,6 +323,62 @@ int relock(const Tables& t, const Code& code, double scale, int n, double moved)
   return static_cast<int>(std::ceil((settled_at - wake_at) / tref));
 }
 
+// random part: an estimate, from the kicks and .noise, with injection's transfer at the lock point
+RandomJitter random_part(const Tables& t) {
+  double beta = 1.0 - table_slope(t, t.theta);
+  RandomJitter rj = random_jitter(t, beta, t.fref, 10e3, 12.5e6);
+  std::printf("# model: random estimate: %.3f ps rms a ring cycle (white), flicker %.3e, injection removes %.3f "
+              "of the phase error a reference period at e = theta\n",
+              rj.sigma_cycle * 1e12, rj.flicker, beta);
+  std::printf("jitter_random_estimate_ps = %.3f\n", rj.rms * 1e12);
+  return rj;
+}
+
+// With a logic that does not drive the table's lines, the ring runs on the code's fixed lines under
+// the reference: injection alone holds it. The figures that need the logic are left out.
+int fixed_bench(const Tables& t, const Encoder& enc, const Code& code, double scale, int n, const std::string& why) {
+  std::printf("# model: the logic does not follow the encoder table (%s): fixed lines, and jitter_det_ps, "
+              "jitter_ps, track_bw_mhz and relock_cycles not printed\n", why.c_str());
+  for (int nr : {12, 18}) {
+    Code cn = find_code(t, enc, nr, scale);
+    std::printf("# model: N = %d code band %d fine %d, free period %.2f ps against %.2f\n", nr, cn.band, cn.fine,
+                cn.period * 1e12, 1e12 / (nr * t.fref));
+  }
+  double up = free_period(t, enc.ctrl(code.band, std::min(code.fine + 1, enc.fine_max(code.band))), scale);
+  double down = free_period(t, enc.ctrl(code.band, std::max(code.fine - 1, 0)), scale);
+  std::printf("# model: fine steps about the N = %d code: %+.4f%% down, %+.4f%% up\n", n,
+              (code.period - down) / code.period * 100, (code.period - up) / code.period * 100);
+
+  LoopConfig c;
+  c.n = n;
+  c.use_logic = false;
+  c.fixed_ctrl = enc.ctrl(code.band, code.fine);
+  c.scale = scale;
+  c.ref_period = 1.0 / t.fref;
+  Loop loop(t, c);
+  const double length = 66e-6;
+  auto w0 = std::chrono::steady_clock::now();
+  loop.run_until(length);
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - w0).count();
+  const auto& p = loop.periods();
+  if (p.size() < 1010) throw std::runtime_error("fixed-lines run: too few reference periods");
+  double lo = 1e9, hi = -1e9;
+  int cyc_lo = 1 << 30, cyc_hi = 0;
+  for (size_t i = p.size() - 1000; i < p.size(); ++i) {
+    if (!std::isfinite(p[i].e)) throw std::runtime_error("fixed-lines run: no ring edge near an injection");
+    lo = std::min(lo, p[i].e);
+    hi = std::max(hi, p[i].e);
+    cyc_lo = std::min(cyc_lo, p[i].cycles);
+    cyc_hi = std::max(cyc_hi, p[i].cycles);
+  }
+  std::printf("# model: fixed-lines run %.0f us, %llu events, %.3f s wall; last 1000 periods: e %.1f..%.1f ps, "
+              "cycles %d..%d\n", length * 1e6, static_cast<unsigned long long>(loop.events()), wall, lo * 1e12,
+              hi * 1e12, cyc_lo, cyc_hi);
+  random_part(t);
+  std::printf("model_s_per_us = %.6f\n", wall / (length * 1e6));
+  return 0;
+}
+
 int bench(const Tables& t, const Encoder& enc) {
   if (!t.has_path) throw std::runtime_error("the tables hold no timing path");
   const int n = 24;
@@ -299,6 +395,8 @@ int bench(const Tables& t, const Encoder& enc) {
   Code code = find_code(t, enc, n, scale);
   std::printf("# model: N = %d preset band %d fine %d, free period %.2f ps against %.2f\n", n, code.band,
               code.fine, code.period * 1e12, 1e12 / (n * t.fref));
+  std::string why;
+  if (!logic_follows(enc, code, n, &why)) return fixed_bench(t, enc, code, scale, n, why);
 
   // locked run at N = 24 from the preset, noiseless
   LoopConfig c = preset_config(t, code, scale, n);
@@ -318,13 +416,7 @@ int bench(const Tables& t, const Encoder& enc) {
               (settle + record) * 1e6, static_cast<unsigned long long>(loop.events()), wall, lr.locked,
               lr.e_min * 1e12, lr.e_max * 1e12, lr.e_mean * 1e12, lr.cycles_min, lr.cycles_max, lr.fine_min,
               lr.fine_max);
-  // random part: an estimate, from the kicks and .noise, with injection's transfer at the lock point
-  double beta = 1.0 - table_slope(t, t.theta);
-  RandomJitter rj = random_jitter(t, beta, t.fref, 10e3, 12.5e6);
-  std::printf("# model: random estimate: %.3f ps rms a ring cycle (white), flicker %.3e, injection removes %.3f "
-              "of the phase error a reference period at e = theta\n",
-              rj.sigma_cycle * 1e12, rj.flicker, beta);
-  std::printf("jitter_random_estimate_ps = %.3f\n", rj.rms * 1e12);
+  RandomJitter rj = random_part(t);
 
   if (lr.locked) {
     // deterministic part: CLKOUT's time-interval error over the record, in band
@@ -426,6 +518,17 @@ int main(int argc, char** argv) {
       return 0;
     }
     Tables t = Tables::load(a.tables);
+    if (a.command == "free-period" && a.ctrl >= 0) {
+      uint32_t ctrl = static_cast<uint32_t>(a.ctrl);
+      std::printf("period = %.9e\nsummed = %.9e\n", free_period(t, ctrl), t.summed_period(ctrl));
+      return 0;
+    }
+    if (a.command == "random-jitter") {
+      RandomJitter r = random_jitter(t, a.beta, t.fref, 10e3, 12.5e6);
+      std::printf("sigma_cycle = %.9e\nwhite = %.9e\nflicker = %.9e\nrms = %.9e\n", r.sigma_cycle, r.white,
+                  r.flicker, r.rms);
+      return 0;
+    }
     Encoder enc = Encoder::load(a.encoder);
     if (a.command == "find-code") {
       double scale = t.has_path ? table_scale(t, enc) : 1.0;
@@ -436,14 +539,9 @@ int main(int argc, char** argv) {
     if (a.command == "bench") return bench(t, enc);
     if (a.command == "steps") return steps(t, enc, a);
     if (a.command == "free-period") {
-      if (a.band < 0) usage("--free-period needs --code");
-      std::printf("period = %.9e\n", free_period(t, enc.ctrl(a.band, a.fine)));
-      return 0;
-    }
-    if (a.command == "random-jitter") {
-      RandomJitter r = random_jitter(t, a.beta, t.fref, 10e3, 12.5e6);
-      std::printf("sigma_cycle = %.9e\nwhite = %.9e\nflicker = %.9e\nrms = %.9e\n", r.sigma_cycle, r.white,
-                  r.flicker, r.rms);
+      if (a.band < 0) usage("--free-period needs --code or --ctrl");
+      uint32_t ctrl = enc.ctrl(a.band, a.fine);
+      std::printf("period = %.9e\nsummed = %.9e\n", free_period(t, ctrl), t.summed_period(ctrl));
       return 0;
     }
   } catch (const std::exception& ex) {

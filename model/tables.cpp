@@ -2,7 +2,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 
@@ -26,19 +28,31 @@ int quantity_of(const std::string& s, const std::string& path, int line) {
   bad(path, line, "quantity must be delay or slew, not " + s);
 }
 
+StageValues unset() {
+  StageValues v;
+  for (auto& s : v)
+    for (auto& e : s) e.fill(std::nan(""));
+  return v;
+}
+
+bool complete(const StageValues& v) {
+  for (auto& s : v)
+    for (auto& e : s)
+      for (double x : e)
+        if (!std::isfinite(x)) return false;
+  return true;
+}
+
 }  // namespace
 
 Tables Tables::load(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw std::runtime_error(path + ": cannot be read");
   Tables t;
-  for (auto& s : t.value)
-    for (auto& e : s)
-      for (auto& q : e) q.assign(kStates, std::nan(""));
+  std::map<int, size_t> band_at;
 
   std::string text;
   int line = 0;
-  bool seen_slope = false;
   while (std::getline(in, text)) {
     ++line;
     if (text.empty() || text[0] == '#') continue;
@@ -49,6 +63,21 @@ Tables Tables::load(const std::string& path) {
       ((row >> values), ...);
       if (row.fail()) bad(path, line, "too few or garbled fields in a " + key + " row");
     };
+    // band, stage, edge, quantity and value of a stage row, into the band's array
+    auto stage_entry = [&](int band, StageValues BandTable::*field, StageValues* effect) {
+      int stage;
+      std::string edge, quantity;
+      double v;
+      need(stage, edge, quantity, v);
+      if (stage < 1 || stage > kStages) bad(path, line, "stage out of range");
+      if (!std::isfinite(v)) bad(path, line, "value not finite");
+      auto it = band_at.find(band);
+      if (it == band_at.end()) bad(path, line, "band " + std::to_string(band) + " has no band row before it");
+      StageValues& target = effect ? *effect : t.bands[it->second].*field;
+      double& slot = target[stage - 1][edge_of(edge, path, line)][quantity_of(quantity, path, line)];
+      if (std::isfinite(slot)) bad(path, line, "a second value for the same entry");
+      slot = v;
+    };
 
     if (key == "corner") {
       need(t.corner);
@@ -56,24 +85,80 @@ Tables Tables::load(const std::string& path) {
       need(t.vdd);
     } else if (key == "fref") {
       need(t.fref);
-    } else if (key == "stage") {
-      int stage, state;
-      std::string edge, quantity;
-      double v;
-      need(stage, edge, quantity, state, v);
-      if (stage < 1 || stage > kStages) bad(path, line, "stage out of range");
-      int limit = stage == 5 ? 1 : kStates;
-      if (state < 0 || state >= limit) bad(path, line, "state out of range");
-      if (!std::isfinite(v)) bad(path, line, "value not finite");
-      t.value[stage - 1][edge_of(edge, path, line)][quantity_of(quantity, path, line)][state] = v;
-    } else if (key == "slope") {
-      int stage;
-      std::string edge, quantity;
-      Slope s;
-      need(stage, edge, quantity, s.ref, s.a, s.b_va, s.b_vb, s.b_on);
-      if (stage < 1 || stage > kStages) bad(path, line, "stage out of range");
-      t.slope[stage - 1][edge_of(edge, path, line)][quantity_of(quantity, path, line)] = s;
-      seen_slope = true;
+    } else if (key == "band") {
+      int band;
+      std::string word;
+      need(band, word);
+      size_t used = 0;
+      unsigned long base = 0;
+      try {
+        base = std::stoul(word, &used, 16);
+      } catch (const std::exception&) {
+        used = 0;
+      }
+      if (used != word.size() || base >> kLines) bad(path, line, "garbled control word " + word);
+      if (band_at.count(band)) bad(path, line, "band " + std::to_string(band) + " twice");
+      BandTable b;
+      b.band = band;
+      b.base = static_cast<uint32_t>(base);
+      b.value = b.bend = b.slope = unset();
+      band_at[band] = t.bands.size();
+      t.bands.push_back(b);
+    } else if (key == "anchor") {
+      int band;
+      std::string word;
+      double period;
+      need(band, word, period);
+      auto it = band_at.find(band);
+      if (it == band_at.end()) bad(path, line, "band " + std::to_string(band) + " has no band row before it");
+      size_t used = 0;
+      unsigned long ctrl = 0;
+      try {
+        ctrl = std::stoul(word, &used, 16);
+      } catch (const std::exception&) {
+        used = 0;
+      }
+      if (used != word.size() || ctrl >> kLines) bad(path, line, "garbled control word " + word);
+      if (!(period > 0) || !std::isfinite(period)) bad(path, line, "anchor period not positive");
+      BandTable& bt = t.bands[it->second];
+      if (bt.anchor_period > 0) bad(path, line, "a second anchor for band " + std::to_string(band));
+      bt.anchor = static_cast<uint32_t>(ctrl);
+      bt.anchor_period = period;
+    } else if (key == "base" || key == "bend" || key == "slope") {
+      int band;
+      need(band);
+      auto field = key == "base" ? &BandTable::value : key == "bend" ? &BandTable::bend : &BandTable::slope;
+      stage_entry(band, field, nullptr);
+    } else if (key == "line") {
+      int band, l;
+      need(band, l);
+      if (l < 0 || l >= kLines) bad(path, line, "line out of range");
+      auto it = band_at.find(band);
+      if (it == band_at.end()) bad(path, line, "band " + std::to_string(band) + " has no band row before it");
+      BandTable& b = t.bands[it->second];
+      if ((b.base >> l) & 1) bad(path, line, "line " + std::to_string(l) + " is high in the band's base word");
+      auto effect = std::find_if(b.lines.begin(), b.lines.end(), [&](const LineEffect& x) { return x.line == l; });
+      if (effect == b.lines.end()) {
+        b.lines.push_back(LineEffect{l, unset()});
+        b.mask |= 1u << l;
+        effect = b.lines.end() - 1;
+      }
+      stage_entry(band, nullptr, &effect->change);
+    } else if (key == "pair") {
+      int band, a, b;
+      need(band, a, b);
+      if (a < 0 || a >= kLines || b < 0 || b >= kLines || a == b) bad(path, line, "pair lines out of range");
+      auto it = band_at.find(band);
+      if (it == band_at.end()) bad(path, line, "band " + std::to_string(band) + " has no band row before it");
+      BandTable& bt = t.bands[it->second];
+      auto effect = std::find_if(bt.pairs.begin(), bt.pairs.end(), [&](const PairEffect& x) {
+        return (x.first == a && x.second == b) || (x.first == b && x.second == a);
+      });
+      if (effect == bt.pairs.end()) {
+        bt.pairs.push_back(PairEffect{a, b, unset()});
+        effect = bt.pairs.end() - 1;
+      }
+      stage_entry(band, nullptr, &effect->change);
     } else if (key == "code") {
       need(t.code_band, t.code_fine);
     } else if (key == "period") {
@@ -111,30 +196,31 @@ Tables Tables::load(const std::string& path) {
     }
   }
 
-  // stage 5 whole; an AOI state may be missing (only the bands in use are measured), but never
-  // its slew without its delay
-  for (int e = 0; e < 2; ++e)
-    for (int q = 0; q < 2; ++q)
-      if (!std::isfinite(t.value[4][e][q][0]))
-        throw std::runtime_error(path + ": stage 5 has no " + (q ? "slew" : "delay"));
-  int measured = 0;
-  for (int s = 0; s < 4; ++s)
-    for (int j = 0; j < kStates; ++j) {
-      bool any = false, all = true;
-      for (int e = 0; e < 2; ++e)
-        for (int q = 0; q < 2; ++q) {
-          bool v = std::isfinite(t.value[s][e][q][j]);
-          any = any || v;
-          all = all && v;
-        }
-      if (any && !all)
-        throw std::runtime_error(path + ": stage " + std::to_string(s + 1) + " state " + std::to_string(j) +
-                                 " lacks an edge or a slew");
-      measured += all;
+  if (t.bands.empty()) throw std::runtime_error(path + ": no measured band");
+  for (auto& b : t.bands) {
+    std::string name = path + ": band " + std::to_string(b.band);
+    if (!complete(b.value)) throw std::runtime_error(name + " lacks a base value");
+    if (!complete(b.bend)) throw std::runtime_error(name + " lacks a bend");
+    if (!complete(b.slope)) throw std::runtime_error(name + " lacks a slope");
+    for (auto& x : b.lines)
+      if (!complete(x.change)) throw std::runtime_error(name + " line " + std::to_string(x.line) + " lacks an entry");
+    for (auto& x : b.pairs) {
+      std::string pair = " pair " + std::to_string(x.first) + " " + std::to_string(x.second);
+      if (!((b.mask >> x.first) & 1) || !((b.mask >> x.second) & 1))
+        throw std::runtime_error(name + pair + " is not of two measured lines");
+      if (!complete(x.change)) throw std::runtime_error(name + pair + " lacks an entry");
     }
-  if (measured == 0) throw std::runtime_error(path + ": no AOI stage state");
-  if (!seen_slope) throw std::runtime_error(path + ": no slope rows");
+    for (auto& s : b.value)
+      for (auto& e : s)
+        if (e[kDelay] <= 0 || e[kSlew] <= 0) throw std::runtime_error(name + ": a base delay or slew is not positive");
+  }
   if (t.vdd <= 0) throw std::runtime_error(path + ": no vdd row");
+  for (auto& b : t.bands) {
+    std::string name = path + ": band " + std::to_string(b.band);
+    if (b.anchor_period <= 0) throw std::runtime_error(name + " has no anchor");
+    if (t.band_of(b.anchor) != &b) throw std::runtime_error(name + ": its anchor word lies outside it");
+    b.delay_scale = b.anchor_period / t.summed_period(b.anchor);
+  }
 
   if (t.has_path) {
     if (t.latency <= 0 || t.wp <= 0 || t.period <= 0)
@@ -149,12 +235,57 @@ Tables Tables::load(const std::string& path) {
   return t;
 }
 
-}  // namespace posring
+namespace {
 
-namespace posring {
+const StageValues& line_change(const BandTable& b, int line) {
+  for (auto& x : b.lines)
+    if (x.line == line) return x.change;
+  throw std::runtime_error("tables: line " + std::to_string(line) + " is not measured");
+}
 
-bool Tables::has_state(int stage, int state) const {
-  return std::isfinite(value[stage - 1][kRise][kDelay][state]);
+}  // namespace
+
+const BandTable* Tables::band_of(uint32_t ctrl) const {
+  for (auto& b : bands)
+    if ((ctrl & ~b.mask) == b.base) return &b;
+  return nullptr;
+}
+
+void Tables::stages(uint32_t ctrl, StageValues* value, StageValues* slope) const {
+  const BandTable* b = band_of(ctrl);
+  if (!b) {
+    char word[16];
+    std::snprintf(word, sizeof word, "%06x", ctrl);
+    throw std::runtime_error(std::string("tables: control word ") + word + " lies in no measured band");
+  }
+  for (int s = 0; s < kStages; ++s)
+    for (int e = 0; e < 2; ++e)
+      for (int q = 0; q < 2; ++q) {
+        double sum = 0, cross = 0, pairs = 0;
+        for (auto& x : b->lines)
+          if ((ctrl >> x.line) & 1) {
+            double d = x.change[s][e][q];
+            sum += d;
+            cross -= d * d;
+          }
+        cross += sum * sum;
+        for (auto& x : b->pairs)
+          if (((ctrl >> x.first) & 1) && ((ctrl >> x.second) & 1)) {
+            pairs += x.change[s][e][q];
+            cross -= 2 * line_change(*b, x.first)[s][e][q] * line_change(*b, x.second)[s][e][q];
+          }
+        double v = b->value[s][e][q] + sum + pairs + b->bend[s][e][q] * cross;
+        (*value)[s][e][q] = q == kDelay ? v * b->delay_scale : v;
+      }
+  if (slope) *slope = b->slope;
+}
+
+double Tables::summed_period(uint32_t ctrl) const {
+  StageValues v;
+  stages(ctrl, &v, nullptr);
+  double p = 0;
+  for (auto& s : v) p += s[kRise][kDelay] + s[kFall][kDelay];
+  return p;
 }
 
 }  // namespace posring

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -10,12 +11,36 @@ enum Edge { kRise = 0, kFall = 1 };
 enum Quantity { kDelay = 0, kSlew = 1 };
 
 constexpr int kStages = 5;
-constexpr int kStates = 20;
+constexpr int kLines = 24;
 
-// q = value[state] + a * (slew_in - ref) + b_va * VA' + b_vb * VB' + b_on * (on' - 2), primes the
-// next stage's AOI lines and tri-states on
-struct Slope {
-  double ref = 0, a = 0, b_va = 0, b_vb = 0, b_on = 0;
+// [stage 1..5 as 0..4][edge][quantity]
+using StageValues = std::array<std::array<std::array<double, 2>, 2>, kStages>;
+
+struct LineEffect {
+  int line = -1;
+  StageValues change;  // on every stage when the line alone goes high
+};
+
+struct PairEffect {
+  int first = -1, second = -1;
+  StageValues change;  // beyond the two lines' own changes, when both are high
+};
+
+// One measured band. At a control word whose other lines equal the base, with the lines L high,
+//   q = base + S + sum c_lm + bend * (S^2 - sum d_l^2 - 2 sum d_l d_m),  S = sum over L of d_l,
+// the sums over c_lm and d_l d_m taken over the measured pairs within L; q moves by
+// slope * (input slew - its steady value) away from the steady state. Every delay is then scaled by
+// one factor a band, so that the sum meets the anchor word's period, measured finer.
+struct BandTable {
+  int band = -1;
+  uint32_t base = 0;
+  uint32_t mask = 0;  // the measured lines
+  StageValues value, bend, slope;
+  uint32_t anchor = 0;
+  double anchor_period = 0;
+  double delay_scale = 1;
+  std::vector<LineEffect> lines;
+  std::vector<PairEffect> pairs;
 };
 
 struct InjectionPoint {
@@ -40,9 +65,7 @@ struct KickPoint {
 struct Tables {
   std::string corner;
   double vdd = 0, fref = 25e6;
-  // stage 1..5 (index 0..4), edge, quantity, state
-  std::array<std::array<std::array<std::vector<double>, 2>, 2>, kStages> value;
-  std::array<std::array<std::array<Slope, 2>, 2>, kStages> slope;
+  std::vector<BandTable> bands;
   bool has_path = false;
   int code_band = -1, code_fine = -1;
   double period = 0, latency = 0, wp = 0, sclk = 0;
@@ -54,7 +77,14 @@ struct Tables {
   double kick_period = 0;
 
   static Tables load(const std::string& path);
-  bool has_state(int stage, int state) const;
+
+  // the measured band a control word belongs to, or null
+  const BandTable* band_of(uint32_t ctrl) const;
+  bool covers(uint32_t ctrl) const { return band_of(ctrl) != nullptr; }
+  // steady-state delay and slew of every stage edge at a control word, and its input-slew slopes
+  void stages(uint32_t ctrl, StageValues* value, StageValues* slope) const;
+  // the sum of every stage's rise and fall: the free ring's period at a control word
+  double summed_period(uint32_t ctrl) const;
 };
 
 }  // namespace posring

@@ -1,17 +1,19 @@
 """posring's band/fine encoder, as the logic has it (rtl/posring_enc.sv), for benches and scripts.
 
 Band b enables tri-states t = 0..b-1 in thermometer order, tri-state t on line C(4*(t%4) + t//4).
-The fine word F is converted greedily against the band's eight branch weights (rank 7 first):
+The fine word F is converted greedily against the band's nine DAC weights (rank 8 first):
 a rank's line goes high when the rest of F still holds its weight (Jong and Lee, section III).
-Fine rank r is line C(16 + r). The weights come from rtl/posring_enc_table.json.
+Fine rank r is line C(16 + r) for r = 0..7 and C15 for r = 8. The weights come from
+rtl/posring_enc_table.json.
 """
 import json
 import os
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TABLE = os.path.join(ROOT, "rtl", "posring_enc_table.json")
-BANDS = 17
-RANKS = 8
+BANDS = 16
+RANKS = 9
+RANK_LINE = [16, 17, 18, 19, 20, 21, 22, 23, 15]
 
 
 def load_table(path=TABLE):
@@ -49,7 +51,7 @@ def ctrl_lines(table, band, fine):
     for t in range(band):
         c[4 * (t % 4) + t // 4] = 1
     for r, v in enumerate(fine_lines(table, band, fine)):
-        c[16 + r] = v
+        c[RANK_LINE[r]] = v
     return c
 
 

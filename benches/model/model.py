@@ -208,6 +208,7 @@ def agree(tables, work, header, netlist, vdd):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--agree", action="store_true")
+    ap.add_argument("--every-band", action="store_true", help="passed to model/characterise")
     args = ap.parse_args()
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(k):
@@ -216,7 +217,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if not os.access(MODEL, os.X_OK):
         raise Fail(f"{MODEL} is not built (make model)")
-    out = run([sys.executable, CHARACTERISE], "model/characterise")
+    out = run([sys.executable, CHARACTERISE] + (["--every-band"] if args.every_band else []), "model/characterise")
     sys.stdout.write(out)
     tables = os.path.join(work, "tables.txt")
     t0 = time.time()

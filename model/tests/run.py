@@ -65,87 +65,121 @@ def ring_waves(rise_delay, fall_delay, slew, periods=4, dt=0.5e-12):
 def segment_edges_known_delays():
     rise = {1: 110e-12, 2: 130e-12, 3: 150e-12, 4: 170e-12, 5: 60e-12}
     fall = {1: 90e-12, 2: 70e-12, 3: 95e-12, 4: 85e-12, 5: 45e-12}
-    t, nodes = ring_waves(rise, fall, 40e-12)
-    ctrl = [0] * 24
-    got = ch.segment_edges(t, nodes, VDD, 1.5e-9, t[-1] - 0.3e-9, ctrl)
+    t, nodes = ring_waves(rise, fall, 40e-12, periods=7)
+    got = ch.segment_edges(t, nodes, VDD, 1.5e-9, t[-1] - 0.3e-9)
     assert len(got) > 20, f"only {len(got)} edges"
-    for s, rising, own, nxt, sin, d, sout in got:
+    for s, rising, sin, d, sout in got:
         want = rise[s] if rising else fall[s]
         assert abs(d - want) < 0.3e-12, f"stage {s} {'rise' if rising else 'fall'}: {d} against {want}"
         assert abs(sout - 40e-12) < 0.5e-12 and abs(sin - 40e-12) < 0.5e-12, (sin, sout)
+    m = ch.segment_means(t, nodes, VDD, 1.5e-9, t[-1] - 0.3e-9, "test")
+    T = sum(rise.values()) + sum(fall.values())
+    assert abs(ch.period_of(m) - T) < 1e-13, (ch.period_of(m), T)
 
 
 @case
-def band_codes_cover_every_state():
-    for band in (0, 5, 9, 16):
-        codes = ch.band_codes(band)
-        on = ch.band_on(band)
-        assert sum(on) == band, (band, on)
-        states = [ch.stage_states(c) for c in codes]
-        for s in range(4):
-            seen = [st[s] for st in states]
-            for v in range(4):
-                assert seen.count(4 * on[s] + v) == 4, (band, s, seen)
-            pairs = set((st[s], st[(s + 1) % 4]) for st in states)
-            assert len(pairs) == 16, (band, s, len(pairs))
-        # the band's enables are the encoder's
-        enc = ch.posring_enc.ctrl_lines(ch.posring_enc.load_table(), band, 0)
-        assert all(c[:16] == enc[:16] for c in codes)
+def fine_lines_follow_the_encoder():
+    table = ch.posring_enc.load_table()
+    for band in (0, 7, ch.posring_enc.BANDS - 1):
+        base, lines, pats = ch.band_patterns(table, band)
+        assert base == ch.posring_enc.ctrl_lines(table, band, 0)
+        assert sum(base) == band, (band, base)
+        assert len(lines) == ch.posring_enc.RANKS, lines
+        # in the order the word turns them on
+        first = [next(f for f in range(600) if ch.posring_enc.ctrl_lines(table, band, f)[x]) for x in lines]
+        assert first == sorted(first), (band, lines, first)
+        top = ch.posring_enc.ctrl_lines(table, band, ch.posring_enc.fine_max(table, band))
+        assert all(top[x] and not base[x] for x in lines)
+        assert len(pats) == 3 * len(lines) - 2 + len(ch.CHECK_WORDS) + 1, len(pats)
+        assert len(set(tuple(c) for _, c in pats)) == len(pats), "a pattern twice"
+
+
+def synthetic_band(lines, bend=0.04e12):
+    """Patterns and means of a band made from a known model, and that model."""
+    rng = np.random.default_rng(3)
+    base = 100e-12 + 50e-12 * rng.random((5, 2, 2))
+    d = {x: -4e-12 * (1 + i) * rng.random((5, 2, 2)) for i, x in enumerate(lines)}
+    top = lines[-1]
+    pair = {(top, x): 0.3e-12 * rng.random((5, 2, 2)) for x in lines[:-1]}
+    model = {"base": base, "d": d, "pair": pair, "bend": np.full((5, 2, 2), bend)}
+    base_ctrl = [0] * 24
+    pats = [("base", base_ctrl)] + [(f"line {x}", ch.with_lines(base_ctrl, [x])) for x in lines]
+    pats += [(f"pair {top} {x}", ch.with_lines(base_ctrl, [top, x])) for x in lines[:-1]]
+    pats += [(f"lowest {k}", ch.with_lines(base_ctrl, lines[:k])) for k in range(2, len(lines))]
+    pats += [("word 7", ch.with_lines(base_ctrl, lines[1::2])), ("word 9", ch.with_lines(base_ctrl, lines))]
+    means = []
+    for _, c in pats:
+        m = np.zeros((5, 2, 3))
+        m[:, :, 1:] = ch.predict(model, [x for x in lines if c[x]])
+        means.append(m)
+    return pats, means, model
 
 
 @case
-def fit_recovers_known_coefficients():
-    samples = []
-    value = {}
-    for band in (5, 9):
-        on = ch.band_on(band)
-        for s in range(1, 5):
-            for v in range(4):
-                value[(s, 4 * on[s - 1] + v)] = 100e-12 + 7e-12 * s + 3e-12 * v + 1e-12 * band
-    slope = {1: 0.30, 2: 0.25, 3: 0.20, 4: 0.35, 5: 0.15}
-    for rising in (True, False):
-        for i, ((s, st), d0) in enumerate(sorted(value.items())):
-            for k in range(4):
-                sin = 40e-12 + 15e-12 * k + 3e-12 * (i % 5)
-                samples.append((s, rising, st, 0, sin, d0 + slope[s] * (sin - 70e-12), 50e-12))
-        for k in range(40):
-            sin = 40e-12 + 1.5e-12 * k
-            nxt = 4 * (k % 3)
-            samples.append((5, rising, 0, nxt, sin, 55e-12 + slope[5] * (sin - 70e-12) + 2e-12 * (nxt // 4 - 2),
-                            50e-12))
-    rows, resid = ch.fit_stages(samples)
-    assert max(v for k, v in resid.items() if k[1] == "delay") < 1e-15, resid
-    got, slopes = {}, {}
-    for r in rows:
-        f = r.split()
-        if f[0] == "stage" and f[1] != "5" and f[2] == "rise" and f[3] == "delay":
-            got[(int(f[1]), int(f[4]))] = float(f[5])
-        if f[0] == "slope" and f[2] == "rise" and f[3] == "delay":
-            slopes[int(f[1])] = tuple(map(float, f[4:9]))
-    for (s, st), d0 in value.items():
-        ref = slopes[s][0]
-        want = d0 + slope[s] * (ref - 70e-12)
-        assert abs(got[(s, st)] - want) < 1e-15, (s, st, got[(s, st)], want)
-    for s in range(1, 6):
-        assert abs(slopes[s][1] - slope[s]) < 1e-6, (s, slopes[s])
-    assert abs(slopes[5][4] - 2e-12) < 1e-16, slopes[5]
-    assert len(got) == len(value), "a state that was not measured has a row"
+def fit_band_known_answer():
+    lines = [16, 17, 18, 15, 20]
+    pats, means, want = synthetic_band(lines)
+    got = ch.fit_band(lines, pats, means)
+    assert np.allclose(got["base"], want["base"], rtol=0, atol=1e-18)
+    assert all(np.allclose(got["d"][x], want["d"][x], rtol=0, atol=1e-18) for x in lines)
+    assert set(got["pair"]) == set(want["pair"])
+    assert all(np.allclose(got["pair"][k], want["pair"][k], rtol=0, atol=1e-18) for k in want["pair"])
+    assert np.allclose(got["bend"], want["bend"], rtol=1e-6), got["bend"]
+    # words no fit saw come out of the sum as they were made
+    for (name, c), m in zip(pats[-2:], means[-2:]):
+        on = [x for x in lines if c[x]]
+        assert abs(float(np.sum(ch.predict(got, on)[:, :, 0])) - float(np.sum(m[:, :, 1]))) < 1e-18, name
+    # with no bend the lowest-k patterns add
+    pats, means, _ = synthetic_band(lines, bend=0.0)
+    assert np.all(np.abs(ch.fit_band(lines, pats, means)["bend"]) < 1e3)
 
 
 @case
-def fit_refuses_what_it_cannot_determine():
-    aoi = [(s, r, 4, 0, 50e-12 + 1e-12 * k, 100e-12, 50e-12) for s in range(1, 5) for r in (True, False)
-           for k in range(10)]
-    nand = [(5, r, 0, 0, 50e-12 + 1e-12 * k, 60e-12, 50e-12) for r in (True, False) for k in range(10)]
-    for bad in ([], aoi, nand[:6] + aoi):
+def fit_band_refuses_missing_or_garbled_runs():
+    lines = [16, 17, 18, 19, 20, 15]
+    pats, means, _ = synthetic_band(lines)
+    for bad_pats, bad_means in ((pats[:1] + pats[2:], means[:1] + means[2:]),     # a line's run missing
+                                (pats[:4] + pats[5:], means[:4] + means[5:]),     # a pair's run missing
+                                (pats, means[:-1])):                               # a run short
         try:
-            ch.fit_stages(bad)
+            ch.fit_band(lines, bad_pats, bad_means)
         except ch.Fail:
             continue
-        raise AssertionError(f"a fit of {len(bad)} undetermined edges passed")
-    # a term that the edges do not move is left out, not guessed
-    rows, _ = ch.fit_stages(aoi + nand)
-    assert all(float(r.split()[6]) == 0.0 for r in rows if r.startswith("slope")), rows
+        raise AssertionError("a band without all its runs was fitted")
+    garbled = [m.copy() for m in means]
+    garbled[2][3, 1, 1] = np.nan
+    try:
+        ch.fit_band(lines, pats, garbled)
+    except ch.Fail:
+        pass
+    else:
+        raise AssertionError("a run with a missing edge was fitted")
+
+
+@case
+def slopes_known_answer():
+    m0 = np.zeros((5, 2, 3))
+    m0[:, :, 0] = 50e-12
+    m0[:, :, 1] = 100e-12
+    m0[:, :, 2] = 60e-12
+    a = {1: 0.3, 2: 0.5, 3: 0.2, 4: 0.4, 5: 0.1}
+    m = [m0]
+    for k in range(1, 6):
+        x = m0.copy()
+        s = 1 if k == 5 else k + 1     # the stage that S<k> feeds
+        x[s - 1, :, 0] += 8e-12
+        x[s - 1, :, 1] += a[s] * 8e-12
+        x[s - 1, :, 2] += 0.5 * a[s] * 8e-12
+        x[k - 1, :, 1] += 20e-12      # the loaded node's own stage: no part of any slope
+        m.append(x)
+    slope = ch.slopes_from(m, "test")
+    for s in range(1, 6):
+        assert np.allclose(slope[s - 1, :, 0], a[s]) and np.allclose(slope[s - 1, :, 1], 0.5 * a[s]), (s, slope[s - 1])
+    try:
+        ch.slopes_from([m0] * 6, "test")
+    except ch.Fail:
+        return
+    raise AssertionError("a slope run whose load moved no slew passed")
 
 
 @case
@@ -184,14 +218,26 @@ def exposed_dco_needs_the_cell():
         assert text.startswith(".subckt posring_dco_nodes EN INJN  VDDA VSS S1 S2 S3 S4 S5\n"), text[:80]
 
 
-def tables_text(rise=100e-12, fall=100e-12, nand_rise=None, nand_fall=None, extra=()):
-    rows = ["corner test", "vdd 1.8", "fref 25e6"]
+BASE_WORD = 0x0007ff     # band 11's tri-states
+
+
+def tables_text(rise=100e-12, fall=100e-12, nand_rise=None, nand_fall=None, lines=(), pairs=(), bend=0.0, anchor=1.0,
+                extra=()):
+    """A band whose stages take the given delays, lines = ((line, change of every stage delay), ...),
+    pairs = ((line, line, change beyond the two), ...), its anchor at the base word `anchor` times
+    the sum there."""
+    summed = 4 * (rise + fall) + (nand_rise or rise) + (nand_fall or fall)
+    rows = ["corner test", "vdd 1.8", "fref 25e6", f"band 11 {BASE_WORD:06x}",
+            f"anchor 11 {BASE_WORD:06x} {anchor * summed:.9e}"]
     for s in range(1, 6):
         for edge, d in (("rise", rise if s < 5 else (nand_rise or rise)), ("fall", fall if s < 5 else (nand_fall or fall))):
             for q, v in (("delay", d), ("slew", 50e-12)):
-                for st in range(ch.STATES if s < 5 else 1):
-                    rows.append(f"stage {s} {edge} {q} {st} {v:.6e}")
-                rows.append(f"slope {s} {edge} {q} 5.0e-11 0 0 0 0")
+                key = f"11 {s} {edge} {q}"
+                rows += [f"base {key} {v:.6e}", f"bend {key} {bend:.6e}", f"slope {key} 0.3"]
+                for x, dv in lines:
+                    rows.append(f"line 11 {x} {s} {edge} {q} {dv if q == 'delay' else 0.0:.6e}")
+                for x, y, dv in pairs:
+                    rows.append(f"pair 11 {x} {y} {s} {edge} {q} {dv if q == 'delay' else 0.0:.6e}")
     return "\n".join(rows + list(extra)) + "\n"
 
 
@@ -213,27 +259,82 @@ def free_period_is_the_sum_of_the_stages():
         p = os.path.join(d, "t.txt")
         with open(p, "w") as f:
             f.write(tables_text(rise=120e-12, fall=80e-12, nand_rise=50e-12, nand_fall=30e-12))
-        r = model(["--free-period", "--code", "9", "100"], p)
+        r = model(["--free-period", "--ctrl", f"{BASE_WORD:x}"], p)
         assert r.returncode == 0, r.stderr
         want = 4 * (120e-12 + 80e-12) + 50e-12 + 30e-12
         assert abs(value(r.stdout, "period") - want) < 1e-15, (r.stdout, want)
+        assert abs(value(r.stdout, "summed") - want) < 1e-18, (r.stdout, want)
+        # the anchor scales every delay of its band
+        with open(p, "w") as f:
+            f.write(tables_text(rise=120e-12, fall=80e-12, nand_rise=50e-12, nand_fall=30e-12, anchor=0.999,
+                                lines=((15, -4e-12),)))
+        for word, unscaled in ((BASE_WORD, want), (BASE_WORD | 1 << 15, want - 10 * 4e-12)):
+            r = model(["--free-period", "--ctrl", f"{word:x}"], p)
+            assert r.returncode == 0, r.stderr
+            assert abs(value(r.stdout, "summed") - 0.999 * unscaled) < 1e-18, (r.stdout, unscaled)
+
+
+@case
+def lines_add_with_their_bend():
+    da, db, dc, cab, kappa = -3e-12, -5e-12, -2e-12, 0.4e-12, 2e9
+    with tempfile.TemporaryDirectory() as d:
+        p = os.path.join(d, "t.txt")
+        with open(p, "w") as f:
+            f.write(tables_text(lines=((15, da), (16, db), (17, dc)), pairs=((15, 16, cab),), bend=kappa))
+        base = 10 * 100e-12
+        change = {15: da, 16: db, 17: dc}
+        for on in ((), (15,), (16,), (15, 16), (16, 17), (15, 17), (15, 16, 17)):
+            word = BASE_WORD | sum(1 << x for x in on)
+            r = model(["--free-period", "--ctrl", f"{word:x}"], p)
+            assert r.returncode == 0, r.stderr
+            S = sum(change[x] for x in on)
+            paired = 15 in on and 16 in on
+            cross = S * S - sum(change[x] ** 2 for x in on) - (2 * da * db if paired else 0)
+            want = base + 10 * (S + (cab if paired else 0) + kappa * cross)
+            assert abs(value(r.stdout, "summed") - want) < 1e-18, (on, r.stdout, want)
+            assert abs(value(r.stdout, "period") - want) < 1e-15, (on, r.stdout, want)
+        # a word outside the band (another tri-state, or a line that was not measured) is refused
+        for word in (BASE_WORD | 1 << 11, BASE_WORD | 1 << 18, BASE_WORD & ~1):
+            r = model(["--free-period", "--ctrl", f"{word:x}"], p)
+            assert r.returncode != 0 and "no measured band" in r.stderr, (word, r.stdout, r.stderr)
 
 
 @case
 def garbled_tables_fail():
     with tempfile.TemporaryDirectory() as d:
-        good = tables_text()
-        for bad in (good.replace("stage 3 fall delay 7", "stage 3 fall delay x"),       # garbled
-                    "\n".join(ln for ln in good.splitlines() if not ln.startswith("stage 2 rise slew 4 ")),
-                    good.replace("vdd 1.8", "vdd"),
-                    good + "unknown 1\n",
-                    ""):
-            p = os.path.join(d, "t.txt")
+        good = tables_text(lines=((15, -3e-12), (16, -2e-12)), pairs=((15, 16, 1e-13),))
+        assert model(["--free-period", "--ctrl", f"{BASE_WORD:x}"], None).returncode != 0
+        p = os.path.join(d, "good.txt")
+        with open(p, "w") as f:
+            f.write(good)
+        assert model(["--free-period", "--ctrl", f"{BASE_WORD:x}"], p).returncode == 0, "the good tables failed"
+        bads = {
+            "garbled value": good.replace("base 11 3 fall delay 1.000000e-10", "base 11 3 fall delay x"),
+            "missing base": "\n".join(ln for ln in good.splitlines() if not ln.startswith("base 11 2 rise slew ")),
+            "missing line entry": "\n".join(ln for ln in good.splitlines() if not ln.startswith("line 11 15 4 fall ")),
+            "missing slope": "\n".join(ln for ln in good.splitlines() if not ln.startswith("slope 11 5 rise delay")),
+            "line high in the base": good.replace("line 11 15 ", "line 11 3 "),
+            "line out of range": good.replace("line 11 15 ", "line 11 24 "),
+            "pair of a line not measured": good.replace("pair 11 15 16 ", "pair 11 15 17 "),
+            "missing pair entry": "\n".join(ln for ln in good.splitlines() if not ln.startswith("pair 11 15 16 2 rise slew")),
+            "garbled word": good.replace(f"band 11 {BASE_WORD:06x}", "band 11 07g7ff"),
+            "entry before its band": good.replace(f"band 11 {BASE_WORD:06x}", "band 12 0007ff"),
+            "entry twice": good + "base 11 1 rise delay 1e-10\n",
+            "no anchor": "\n".join(ln for ln in good.splitlines() if not ln.startswith("anchor ")),
+            "anchor outside its band": good.replace(f"anchor 11 {BASE_WORD:06x}", "anchor 11 000fff"),
+            "second anchor": good + f"anchor 11 {BASE_WORD:06x} 1e-9\n",
+            "anchor not positive": good.replace(f"anchor 11 {BASE_WORD:06x} ", f"anchor 11 {BASE_WORD:06x} -"),
+            "old stage row": good + "stage 1 rise delay 4 1e-10\n",
+            "no vdd": good.replace("vdd 1.8", "vdd"),
+            "unknown row": good + "unknown 1\n",
+            "empty": "",
+        }
+        for name, bad in bads.items():
             with open(p, "w") as f:
                 f.write(bad)
-            r = model(["--free-period", "--code", "0", "0"], p)
-            assert r.returncode != 0, "garbled tables passed"
-        r = model(["--free-period", "--code", "0", "0"], os.path.join(d, "missing.txt"))
+            r = model(["--free-period", "--ctrl", f"{BASE_WORD:x}"], p)
+            assert r.returncode != 0, f"tables with {name} passed"
+        r = model(["--free-period", "--ctrl", f"{BASE_WORD:x}"], os.path.join(d, "missing.txt"))
         assert r.returncode != 0, "a missing tables file passed"
 
 

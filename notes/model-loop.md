@@ -9,14 +9,25 @@ sigma-delta on).
 
 ## Ring
 
-Each stage edge is scheduled when its input moves. Its delay and output slew come from the stage's table:
+Each stage edge is scheduled when its input moves. Its delay and output slew come from the tables of the
+measured band that holds the lines in force. A band's tables give every stage edge (five stages, rise and
+fall) at the band's base word (fine word 0), the change that each fine line makes on every stage when it
+alone goes high, and the bend that two lines high together add:
 
-    q = Q[s][state] + a[s] (input slew - ref) + bA[s] VA' + bB[s] VB' + bN[s] (on' - 2)
+    q = base + S + sum c_lm + kappa (S^2 - sum d_l^2 - 2 sum d_l d_m)
 
-where the state of an AOI stage is its tri-state count and its two AOI lines, and the primes name the next
-stage's lines (the AOI signal devices show their whole gate charge only with their control device on). The
-period is the sum of the ten edge delays (Jong and Lee, "A portable digitally controlled oscillator",
-section II). An input edge that arrives while the output edge it caused is still pending cancels it.
+where S is the sum of the changes d_l of the lines high, c_lm the measured interaction of the largest line
+(the lead) with each other line, and the last sums run over those measured pairs, so that every line alone
+and every pair with the lead is exact. Every delay of a band is then scaled by one factor, so that the sum
+meets the period of the band's anchor word, measured at 200 time steps a cycle where the stage runs take
+100 (notes/model-band-anchor.md). The anchor is the word whose sum lies nearest N x fref for the N the
+band was chosen for, so each band is exact where the loop sits. The model knows no line map: a band is the
+base word and the lines measured in it, and a control word belongs to the band whose base it equals on
+every other line. A word in no measured band stops the run. The period is the sum of the ten edge delays
+(Jong and Lee, "A portable digitally controlled oscillator", section II). Away from the steady state
+(after an injection, or from rest) an edge moves by its slope times its input slew's distance from the
+steady slew of the previous node, so a ring under fixed lines runs at exactly the tables' sum. An input
+edge that arrives while the output edge it caused is still pending cancels it.
 
 Stage 5 is the NAND3 of S4, INJN and EN. When S4 falls ahead of a coming injection, or INJN falls while S4
 is still high, S5 rises at INJN + out(e), read from the measured injection table over e = t(S4 falls) -
@@ -32,26 +43,61 @@ theta after it. Within the metastable window about theta, where the StrongARM's 
 seeded coin; at tt the window is 10^-167 s wide. The detector's input noise is in the tables, and the
 figures below come from runs without it.
 
-Every stage delay is scaled by one factor, the measured period at the characterised lock code over the
-tables' sum there, so that the ring runs at the transistors' period where the loop sits.
+Every stage delay is scaled by one further factor, the measured period at the characterised lock code
+over the tables' sum there, so that the ring runs at the transistors' period where the loop sits.
 
 ## Tables (`model/characterise`)
 
 | run | deck | gives |
 |---|---|---|
-| stages | posring_dco free-running, 16 patterns of each band that holds N = 12, 18, 24 (an orthogonal array over the four stages' AOI lines) | every stage edge's delay and slews, fitted by least squares |
+| ends | posring_dco free-running at fine word 0 and the top word of the candidate bands, 30 steps a cycle | each band's range, to choose the bands that hold N = 12, 18, 24 nearest their middle |
+| stages | posring_dco free-running through 29 patterns of each chosen band, one after another: the base, each fine line alone, the lead with each other line, the lowest k lines (k = 2..8) and four check words | every stage edge's delay and slews at each pattern, averaged over three cycles |
+| slopes | posring_dco at each band's base word with a bench load (a kit switch into 6 fF) switched onto one node at a time | each stage's answer to its input slew alone |
+| anchors | posring_dco at each band's word nearest N x fref (the middle word in a band chosen for no N), six cycles each, 200 steps a cycle of the fastest | the anchor periods |
 | start | refbuf, pulsegen, dco, bbpd at the N = 24 lock code, ring started by the EN latch | REF to INJN latency, Wp, the ring's start, the period, one settled cycle |
 | inject | the same deck, reference edges placed to meet stage 4 over -0.4 T to +0.3 T | stage 5's table, the detector's flip point theta and its regeneration time |
 | kicks | posring_dco at the lock code, 30 charge kicks of 1 fC around each node's edges | the impulse sensitivity h in s/C |
 | noise | `.noise` at each kick's bias point, all five ring nodes held at their voltages | the noise current into the kicked node, white and flicker |
 | detnoise | the bbpd's input gate at its switching point | the detector's input noise as a time on TAP4 |
 
-The bands to measure are chosen from the recorded tuning table `data/ring_CORNER.csv`; every figure comes
-from the runs. The taps are loaded as `cells/posring_top.sp` loads them (the running div8 on TAP2, outbuf
-into 200 fF on TAP5, the bbpd on TAP4, a 2 fF wire on each), so the tables hold for the deck that bench
-agree runs. Each control line has its own 1 kohm and 5 fF, as the logic's output cells drive them
-(notes/model-agree-line-drivers.md). Every run is trap at 200 time steps a ring cycle, one thread, one run after
+The fine lines of a band are those the encoder table turns on between fine word 0 and its top word, in the
+order the word turns them on, and the lead is the last of them. The bend kappa takes one value for the
+whole ring on delays, fitted to the period, because a stage's rise and fall trade a few tenths of a ps
+between them from pattern to pattern while their sum adds (notes/model-fine-sum.md); slews take one an
+edge. The check words enter no fit, and the characterisation prints how the summed period meets the run at
+every band. The recorded tuning table `data/ring_CORNER.csv` only names the first candidate bands, whose
+neighbours are measured as well until the chosen bands' neighbours are all known; every figure comes from
+the runs. A loop that searches the bands (a cold start) needs every band: `model/characterise
+--every-band` (or `benches/model/model.py --every-band`) measures all 16, at about 20 CPU-minutes more a
+corner. The taps are loaded as `cells/posring_top.sp` loads them (the running div8 on TAP2, outbuf into
+200 fF on TAP5, the bbpd on TAP4, a 2 fF wire on each), so the tables hold for the deck that bench agree
+runs. Each control line has its own 1 kohm and 5 fF, as the logic's output cells drive them
+(notes/model-agree-line-drivers.md). The stage runs are trap at 100 time steps a cycle of their fastest
+pattern, the slope runs at 60, the timing path and kick runs at 200, every run one thread, one run after
 another.
+
+## Tables file
+
+`model/characterise` writes `$SIGNOFF_DIR/tables.txt`, one row a line, times in seconds. A stage entry is
+`STAGE EDGE QUANTITY VALUE` with STAGE 1..5, EDGE rise or fall (of the stage's output) and QUANTITY delay
+or slew (20-80%).
+
+| row | fields |
+|---|---|
+| `corner`, `vdd`, `fref` | the corner's name, its supply, the reference frequency |
+| `band` | band number and its base word C23..C0 in hex; opens the band's rows |
+| `anchor` | band, a word of the band in hex, its measured period |
+| `base`, `bend`, `slope` | band, stage entry: the value at the base word, kappa, the input-slew slope (s/s) |
+| `line` | band, line, stage entry: the change when the line alone goes high |
+| `pair` | band, lead line, other line, stage entry: the change beyond the two lines' own |
+| `code`, `period`, `latency`, `wp`, `start`, `sclk` | the timing path at the N = 24 lock code |
+| `theta`, `det_sigma`, `det_regen` | the detector's flip point and bracket, input noise, regeneration fit |
+| `inject`, `inject_s4slew` | stage 5's injection table and the S4 slew it was measured at |
+| `isf`, `isf_period` | the kicks and their noise |
+
+Every band must carry one anchor inside it, every base, bend and slope entry, every line and pair all
+twenty, and a line must be low in its band's base word. A row of another kind, a missing or garbled field, or an entry given twice
+stops the model.
 
 ## Figures
 
@@ -74,6 +120,8 @@ reference-path noise (refbuf and pulsegen) is not in the random estimate yet.
 ## Tests
 
 `python3 model/tests/run.py` checks the edge pairing and slews on a synthetic ring of known delays, the
-fit on samples of known coefficients, the flip point and its sign, the orthogonal array, the model's free
-period against the sum of its stage delays, the in-band rms on known sines, the random estimate against
-its integral for two injection shares, and that garbled or missing inputs fail.
+band fit and the slopes on runs made from known values, the patterns against the encoder table, the flip
+point and its sign, the model's free period against the sum of its stage delays with lines, pairs and
+bends of known values, the in-band rms on known sines, the random estimate against its integral for two
+injection shares, and that garbled or missing inputs (tables, runs, control words outside every band)
+fail.
