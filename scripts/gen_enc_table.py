@@ -1,40 +1,51 @@
 #!/usr/bin/env python3
-"""Writes the encoder's per-band branch weights: rtl/posring_enc_table.json and rtl/posring_enc_table.svh.
+"""Run as: python3 scripts/gen_enc_table.py --measured tt_025C_1v80 (writes rtl/posring_enc_table.json and .svh)
 
---ideal: the design weights, radix 1.7 in every band (a first table, before measurement).
---measured CORNER: weights measured on posring_dco at that corner. For every band, ngspice runs (the
-  ring bench's, benches/ring/ringsim.py: one deck a band, the codes in sequence, six periods each)
-  measure the period with all eight AOI lines low (twice), with each line alone high, and with each
-  stage's two lines high together (14 codes a band). A band's period is then
-  taken as T = T0 - sum over stages of that stage's measured reduction for its two lines (exact within a
-  stage, additive across stages: each stage adds its own delay, Jong and Lee, eq. 1). The weights are
-  integers in fine-word LSBs with sum <= 255: the search starts from the single-line reductions over a
-  per-band LSB and moves one or two weights at a time to lower the largest step |f(F+1) - f(F)| / f of
-  the greedy conversion over every fine word of the band, a step against the fine word (f falling)
-  counting four times its size, and at equal cost to use more of the word (a finer LSB).
-  It prints, per band, that predicted largest step and whether the word is monotonic; the ring bench
-  then measures every transition on the transistors.
+--ideal: binary design weights, the same in every band (a first table, before measurement).
+--measured CORNER: weights measured on posring_dco at that corner. For every band, one chained run
+  (benches/ring/ringsim.py, the ring bench's decks at 100 time steps a period, six periods a code)
+  measures the period with every fine line low (at the start and again at the end), with each of
+  the nine lines alone high, and with ranks 0..k-1 high together for k = 2..8. A band's period is
+  modelled as T = T0 - S + c*S^2, with S the sum of the high lines' linear savings: the switched
+  loads and the small AOI branches add nearly in the delay, and c is the slight compression that the
+  groups show. The integer weights (sum <= 511) are searched to keep the largest step of the greedy
+  conversion small over the band's whole word, with any step against the word counted fifty times,
+  because the tracking loop needs the word monotonic. The same search also weighs two views of the
+  band with ranks 0..5 moved against ranks 6..8 as far as the other corners move them (VIEWS), where
+  a step against the word counts four times; at equal cost the word with fewer flat steps and then
+  the wider one wins. It prints, per band, the predicted largest, least and median steps;
+  the ring bench then measures the carries and the 600 MHz words on the transistors.
   Headers: --header/--netlist take a signoff run's header.spice and cells.spice (the mismatch-free run
   folder of `signoff sim signoff/posring.toml ring --corner CORNER`); without them a header of our own
   loads the kit's .lib section for the corner (12 s a process) and the netlist is cells/posring_dco.sp.
 """
 import argparse
 import json
+import math
 import os
 import random
 import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BANDS, RANKS, FINE_BITS = 17, 8, 8
-# The fine ranks each stage's AOI carries (VA, VB), as cells/posring_dco.sp wires them; the model of a
-# band's period is exact within a stage, so the generator must know which two ranks share one.
-STAGE_RANKS = [(3, 4), (2, 5), (1, 6), (0, 7)]
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import posring_enc as enc  # noqa: E402
+
+BANDS, RANKS, FINE_BITS = enc.BANDS, enc.RANKS, enc.FINE_BITS
 FMAX_WORD = 2 ** FINE_BITS - 1
+GROUPS = list(range(2, RANKS))      # ranks 0..k-1 together, k in GROUPS
+NPER, STEPS = 6, 100
+# The weights are chosen for the measured band and for two views of it with ranks 0..5 (the one- and
+# two-node elements and the AOI branch) moved against the four-node ranks 6..8, 4.5% stronger and 8%
+# weaker: that is how far they moved at ss_125C_1v71 and ff_n40C_1v89 against a table measured at tt.
+# One table serves every corner, so each carry of rank 6 and up keeps a margin at tt that neither
+# runs backwards at ss nor grows over the fine step limit at ff.
+LOCAL_RANKS = 6
+VIEWS = [None] + [[1 + shift if r < LOCAL_RANKS else 1.0 for r in range(RANKS)] for shift in (0.045, -0.08)]
 
 
 def ideal():
-    return [[round(2 * 1.7 ** r) for r in range(RANKS)] for _ in range(BANDS)]
+    return [[2 ** r for r in range(RANKS)] for _ in range(BANDS)]
 
 
 def write(weights, how, corner, extra=None):
@@ -50,79 +61,91 @@ def write(weights, how, corner, extra=None):
     with open(os.path.join(ROOT, "rtl", "posring_enc_table.json"), "w") as f:
         json.dump(table, f, indent=1)
         f.write("\n")
-    rows = ",\n".join("    '{" + ", ".join(f"8'd{w}" for w in row) + "}" for row in weights)
+    rows = ",\n".join("    '{" + ", ".join(f"{FINE_BITS}'d{w}" for w in row) + "}" for row in weights)
     with open(os.path.join(ROOT, "rtl", "posring_enc_table.svh"), "w") as f:
         f.write(f"// Generated by scripts/gen_enc_table.py ({how}, {corner}); do not edit by hand.\n")
-        f.write("// ENC_W[band][rank]: weight of fine rank r (line C(16+r)) in band b, in fine-word LSBs.\n")
+        f.write("// ENC_W[band][rank]: weight of fine rank r in band b, in fine-word LSBs; ranks 0..7 are\n"
+                "// lines C16..C23 and rank 8 is line C15.\n")
         f.write(f"localparam int ENC_FINE_BITS = {FINE_BITS};\n")
-        f.write(f"localparam logic [7:0] ENC_W [0:{BANDS - 1}][0:{RANKS - 1}] = '{{\n{rows}\n}};\n")
+        f.write(f"localparam logic [{FINE_BITS - 1}:0] ENC_W [0:{BANDS - 1}][0:{RANKS - 1}] = '{{\n"
+                f"{rows}\n}};\n")
 
 
 # ---- measured weights ----
 
 def greedy(w, F):
-    lines, rest = [0] * RANKS, F
+    on, rest = [], F
     for r in reversed(range(RANKS)):
         if rest >= w[r]:
-            lines[r], rest = 1, rest - w[r]
-    return lines
+            on.append(r)
+            rest -= w[r]
+    return on
 
 
 class BandModel:
-    """A band's period from its measurements: T0 less each stage's reduction for its line pair."""
+    """T = T0 - S + c*S^2, S the sum of the high lines' linear savings lam[r]."""
 
-    def __init__(self, t0, single, pair, stage_ranks):
+    def __init__(self, t0, single, groups):
         self.t0 = t0
-        self.sr = stage_ranks
-        # red[s][(va, vb)]: period reduction of stage s+1 with its two lines (ranks stage_ranks[s])
-        self.red = [{(0, 0): 0.0, (1, 0): t0 - single[a], (0, 1): t0 - single[b],
-                     (1, 1): t0 - pair[s]} for s, (a, b) in enumerate(stage_ranks)]
-        self.red1 = [None] * RANKS
-        for s, (a, b) in enumerate(stage_ranks):
-            self.red1[a], self.red1[b] = self.red[s][(1, 0)], self.red[s][(0, 1)]
+        d = [t0 - t for t in single]
+        best = None
+        for k in range(-250, 501):
+            c = k * 0.002 / t0
+            lam = self._lam(d, c)
+            err = 0.0
+            for n, t in groups.items():
+                s = sum(lam[:n])
+                err += (s - c * s * s - (t0 - t)) ** 2
+            if best is None or err < best[0]:
+                best = (err, c, lam)
+        _, self.c, self.lam = best
 
-    def period(self, lines):
-        return self.t0 - sum(self.red[s][(lines[a], lines[b])] for s, (a, b) in enumerate(self.sr))
+    @staticmethod
+    def _lam(d, c):
+        if c == 0:
+            return list(d)
+        return [(1 - math.sqrt(max(0.0, 1 - 4 * c * x))) / (2 * c) for x in d]
 
-    def sweep(self, w):
-        """(largest |step| / f, least signed step / f) of the greedy conversion over 0..sum(w)."""
-        f = [1.0 / self.period(greedy(w, F)) for F in range(sum(w) + 1)]
-        d = [(f[i + 1] - f[i]) / f[i + 1] for i in range(len(f) - 1)]
-        return max(abs(x) for x in d), min(d)
+    def period(self, on, scale=None):
+        s = sum(self.lam[r] * (scale[r] if scale else 1.0) for r in on)
+        return self.t0 - s + self.c * s * s
+
+    def steps(self, w, scale=None):
+        f = [1.0 / self.period(greedy(w, F), scale) for F in range(sum(w) + 1)]
+        return [(f[i + 1] - f[i]) / f[i + 1] for i in range(len(f) - 1)]
 
 
 def choose_weights(model, seed):
-    """Integer weights (sum <= 255) that keep the band's largest greedy step small."""
+    """Integer weights (sum <= 511) that keep the band's largest greedy step small."""
     rng = random.Random(seed)
-    red1 = list(model.red1)
-    # a line too weak to measure (within the runs' noise, or against the fine word) gets weight 1
-    floor = 1e-4 * model.t0
-    red1 = [max(x, floor) for x in red1]
+    lam = [max(x, 1e-4 * model.t0) for x in model.lam]
 
     def cost(w):
-        # a step against the fine word counts four times: the tracking loop needs the word monotonic
-        # more than it needs the largest step small
-        s, lo = model.sweep(w)
-        return (round(max(s, -4 * lo), 6), -sum(w))
+        worst = 0.0
+        for scale, against in zip(VIEWS, (50, 4, 4)):
+            d = model.steps(w, scale)
+            worst = max(worst, max(d), -against * min(d))
+        flat = sum(1 for x in model.steps(w) if x < 1e-4)
+        return (round(worst / 5e-5), flat, -sum(w))
 
     best = None
-    for total in (255, 230, 200, 170, 140, 110):
-        lsb = sum(red1) / total
-        w = [max(1, round(x / lsb)) for x in red1]
+    for total in (511, 490, 470, 450, 430, 400):
+        lsb = sum(lam) / total
+        w = [max(1, round(x / lsb)) for x in lam]
         while sum(w) > FMAX_WORD:
-            lsb *= 1.01
-            w = [max(1, round(x / lsb)) for x in red1]
+            lsb *= 1.005
+            w = [max(1, round(x / lsb)) for x in lam]
         c = cost(w)
         if best is None or c < best[0]:
             best = (c, w)
     c, w = best
-    for it in range(3000):
+    for it in range(2500):
         y = list(w)
         r = rng.randrange(RANKS)
-        y[r] = max(1, y[r] + rng.choice((-6, -3, -2, -1, 1, 2, 3, 6)))
+        y[r] = max(1, y[r] + rng.choice((-3, -2, -1, 1, 2, 3)))
         if it % 3 == 0:
             q = rng.randrange(RANKS)
-            y[q] = max(1, y[q] + rng.choice((-2, -1, 1, 2)))
+            y[q] = max(1, y[q] + rng.choice((-1, 1)))
         if sum(y) > FMAX_WORD:
             continue
         cy = cost(y)
@@ -131,26 +154,35 @@ def choose_weights(model, seed):
     return w
 
 
-def measure(corner, header, netlist, work, procs, stage_ranks):
+def patterns():
+    return ([("base", [])] + [(f"r{r}", [r]) for r in range(RANKS)]
+            + [(f"g{k}", list(range(k))) for k in GROUPS] + [("base2", [])])
+
+
+def measure(corner, header, netlist, work, procs):
     sys.path.insert(0, os.path.join(ROOT, "benches", "ring"))
     import ringsim
-    enc = ringsim.lib_path()
     _, _, vdd = ringsim.parse_corner(corner)
     if header is None:
         header = os.path.join(work, "header.spice")
         ringsim.own_header(corner, header)
     netlist = netlist or os.path.join(ROOT, "cells", "posring_dco.sp")
-    table = {"weights": [[1] * RANKS] * BANDS, "fine_bits": FINE_BITS}
+    table = {"weights": ideal(), "fine_bits": FINE_BITS}
     f0 = ringsim.F0_EST[corner[:2]]
-    pats = [("base", [])] + [(f"r{r}", [r]) for r in range(RANKS)] + \
-           [(f"s{s}", list(stage_ranks[s])) for s in range(4)] + [("base2", [])]
+    pats = patterns()
     jobs = []
     for b in range(BANDS):
-        en = enc.ctrl_lines(table, b, 0)[:16]
-        fines = [[1 if r in ranks else 0 for r in range(RANKS)] for _, ranks in pats]
+        base = enc.ctrl_lines(table, b, 0)
+        codes = []
+        for _, ranks in pats:
+            c = list(base)
+            for r in ranks:
+                c[enc.RANK_LINES[r]] = 1
+            codes.append(c)
         fe = f0 * ringsim.LADDER ** b
-        jobs.append((en, fines, [1.0 / (0.85 * fe)] * len(pats), 1.0 / (1.4 * fe)))
-    res = ringsim.band_periods(header, netlist, jobs, vdd, work, procs=procs, tag="w", nper=6)
+        jobs.append((codes, [1.0 / (0.85 * fe)] * len(pats), 1.0 / (1.5 * fe)))
+    res = ringsim.band_periods(header, netlist, jobs, vdd, work, procs=procs, tag="w", nper=NPER,
+                               steps=STEPS)
     P, bad = {}, []
     for b in range(BANDS):
         for (name, _), p in zip(pats, res[b]):
@@ -159,54 +191,54 @@ def measure(corner, header, netlist, work, procs, stage_ranks):
             P[(b, name)] = p
     if bad:
         sys.exit(f"gen_enc_table: runs failed at {bad}")
-    for b in range(BANDS):   # the base code twice, at the start and at the end: its mean
-        P[(b, "base")] = (P[(b, "base")] + P.pop((b, "base2"))) / 2
     return P
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--ideal", action="store_true", help="write the design weights (radix 1.7)")
+    ap.add_argument("--ideal", action="store_true", help="write binary design weights")
     ap.add_argument("--measured", metavar="CORNER", help="measure the weights at CORNER (e.g. tt_025C_1v80)")
     ap.add_argument("--header", help="a signoff header.spice (default: a .lib header of our own)")
     ap.add_argument("--netlist", help="the cell's netlist (default: cells/posring_dco.sp)")
     ap.add_argument("--work", help="folder for the runs (default: a new temporary folder)")
-    ap.add_argument("--procs", type=int, default=4, help="parallel one-thread ngspice runs (at most 4)")
+    ap.add_argument("--procs", type=int, default=3, help="parallel one-thread ngspice runs (at most 4)")
     ap.add_argument("--data", help="also write the measured periods to this JSON file")
-    ap.add_argument("--stage-ranks", help='ranks of stages 1..4, as "0,1 2,3 4,5 6,7" (default: the cell\'s)')
     ap.add_argument("--from-data", help="take the measured periods from such a JSON file (no runs)")
     a = ap.parse_args()
     if a.ideal:
-        write(ideal(), "ideal radix-1.7 design weights", "none")
+        write(ideal(), "binary design weights", "none")
         return
     if not a.measured:
         sys.exit("give --ideal or --measured CORNER")
     procs = max(1, min(4, a.procs))
-    sr = STAGE_RANKS
-    if a.stage_ranks:
-        sr = [tuple(int(x) for x in p.split(",")) for p in a.stage_ranks.split()]
     work = a.work or tempfile.mkdtemp(prefix="gen_enc_")
     os.makedirs(work, exist_ok=True)
     if a.from_data:
         with open(a.from_data) as f:
             P = {(int(k.split(":")[0]), k.split(":")[1]): v for k, v in json.load(f).items()}
     else:
-        P = measure(a.measured, a.header, a.netlist, work, procs, sr)
+        P = measure(a.measured, a.header, a.netlist, work, procs)
     if a.data:
         with open(a.data, "w") as f:
             json.dump({f"{b}:{n}": p for (b, n), p in P.items()}, f, indent=0)
     weights, pred = [], []
     for b in range(BANDS):
-        model = BandModel(P[(b, "base")], [P[(b, f"r{r}")] for r in range(RANKS)],
-                          [P[(b, f"s{s}")] for s in range(4)], sr)
+        t0 = (P[(b, "base")] + P[(b, "base2")]) / 2
+        drift = (P[(b, "base2")] - P[(b, "base")]) / t0
+        model = BandModel(t0, [P[(b, f"r{r}")] for r in range(RANKS)],
+                          {k: P[(b, f"g{k}")] for k in GROUPS})
         w = choose_weights(model, seed=b)
-        s, lo = model.sweep(w)
+        d = model.steps(w)
+        views = [model.steps(w, v) for v in VIEWS[1:]]
         weights.append(w)
-        pred.append(round(100 * s, 4))
-        mono = "monotonic" if lo >= 0 else f"not monotonic (least step {100 * lo:.3f}%)"
-        print(f"band {b:2d}: f0 {1e-6 / P[(b, 'base')]:8.2f} MHz, weights {w} (sum {sum(w)}), "
-              f"predicted largest step {100 * s:.3f}%, {mono}")
-    write(weights, "measured: per-stage line reductions, greedy steps minimised", a.measured,
+        pred.append(round(100 * max(d), 4))
+        print(f"band {b:2d}: f0 {1e-6 / t0:8.2f} MHz, base read again {100 * drift:+.4f}%, savings "
+              f"(% of T0) {' '.join(f'{100 * x / t0:.3f}' for x in model.lam)}, c*T0 {model.c * t0:+.3f}, "
+              f"weights {w} (sum {sum(w)}), predicted steps largest {100 * max(d):.3f}% least "
+              f"{100 * min(d):+.4f}% median {100 * sorted(d)[len(d) // 2]:.4f}%; in the views largest "
+              f"{' '.join(f'{100 * max(x):.3f}%' for x in views)}, least "
+              f"{' '.join(f'{100 * min(x):+.4f}%' for x in views)}")
+    write(weights, "measured: single and grouped line savings, greedy steps minimised", a.measured,
           {"predicted_step_pct": pred})
 
 

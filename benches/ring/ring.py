@@ -5,23 +5,28 @@ and resolution at one corner (transistors: the wire-loaded schematic, or the ext
 It reads $SIGNOFF_HEADER (models, temperature, vdd, the sample's mismatch) and $SIGNOFF_NETLIST (the
 cell) and runs one one-thread ngspice process at a time (benches/ring/ringsim.py), because signoff
 counts the bench as one core:
-  1. band ends: one run a band from rest, fine word 0 and then the band's fine maximum;
-  2. in each band whose range holds part of 300..600 MHz at this corner, each transition of the
-     encoder (benches/lib/posring_enc.py `transitions`, the table in rtl/posring_enc_table.json):
-     the codes F and F+1 of every carry, where a step can be largest; one run a band, its distinct
-     line patterns following each other (the fine lines stepping through their tb_drv), two
-     periods each.
+  1. band ends: one run a band from rest, fine word 0 and then the band's fine maximum, 50 time
+     steps a period;
+  2. in each band whose range holds part of 300..600 MHz at this corner, the codes F and F+1 of
+     every carry of fine rank 5 or above (benches/lib/posring_enc.py `transitions`, the table in
+     rtl/posring_enc_table.json), where a step can be largest, and in the bands that hold 600 MHz
+     every word of a 24-word window around it, where the loop locks; one run a band, its distinct
+     line patterns following each other (the lines that change stepping through their tb_drv),
+     100 time steps a period and four periods each, because the fine LSB (about 0.05% of f) is
+     under the 50-step runs' scatter.
 The nominal run prints
   fmin_mhz       lowest frequency of band 0 (fine word 0)
-  fmax_mhz       highest frequency of band 16 (its fine maximum)
+  fmax_mhz       highest frequency of band 15 (its fine maximum)
   overlap_pct    least overlap of adjacent bands whose seam lies in 300..600 MHz, as % of the band step:
                  (fhigh(b) - flow(b+1)) / (flow(b+1) - flow(b)) * 100
-  fine_step_pct  largest |f(F+1) - f(F)| / f(F+1) over the measured transitions, in %
-A mismatch sample ($SIGNOFF_SEED set) feeds only the row fine_step_mismatch, so it measures the ends
-of the bands near 300..600 MHz alone (to choose the bands) and prints fine_step_pct alone.
-The bench exits non-zero if any run fails.
+  fine_step_pct  largest |f(F+1) - f(F)| / f(F+1) over the measured steps, in %
+and, as plain lines, the least signed step (monotonic or not) and the window's steps (the LSB at the
+600 MHz codes). A mismatch sample ($SIGNOFF_SEED set) feeds only the row fine_step_mismatch, so it
+measures the ends of the bands near 300..600 MHz alone (to choose the bands) and prints
+fine_step_pct alone. The bench exits non-zero if any run fails.
 """
 import os
+import statistics
 import sys
 import time
 
@@ -32,7 +37,11 @@ import ringsim  # noqa: E402
 enc = ringsim.lib_path()
 
 F_LO, F_HI = 300e6, 600e6
-NPER = 2          # periods measured a code in the transition runs
+F_LOCK = 600e6    # the window of consecutive words is centred here
+WINDOW = 24       # words in that window
+CARRY_RANK = 5    # carries of this fine rank and above are measured in every band
+NPER = 4          # periods measured a code in the step runs
+STEPS = 100       # time steps a period in the step runs
 NPER_ENDS = 5     # periods measured at each band end (the range and overlap figures)
 GUESS = 1.03      # a code's run length: this times the period linear in f between the band's ends
 SPARE = 1.1       # periods of margin a code (ringsim), so a period up to 6% over the linear one fits
@@ -54,17 +63,16 @@ def band_ends(header, netlist, bands, f0, vdd, work, nper, tag):
     for b in bands:
         fe = f0 * ringsim.LADDER ** b
         codes = [enc.ctrl_lines(table, b, F) for F in (0, enc.fine_max(table, b))]
-        jobs.append((codes[0][:16], [c[16:] for c in codes],
-                     [1.0 / (LO_MIN * fe), 1.0 / (HI_MIN * fe)], 1.0 / (HI_MAX * fe)))
+        jobs.append((codes, [1.0 / (LO_MIN * fe), 1.0 / (HI_MIN * fe)], 1.0 / (HI_MAX * fe)))
     res = ringsim.band_periods(header, netlist, jobs, vdd, work, procs=1, tag=tag, nper=nper,
                                spare=SPARE)
     out = {}
     for b, job, per in zip(bands, jobs, res):
         if None in per:
             raise RuntimeError(f"no steady oscillation at band {b}'s ends")
-        if min(per) < job[3] * 1.001:
-            en, fines, guesses, _ = job
-            again = ringsim.band_periods(header, netlist, [(en, fines, guesses, min(per) * 0.99)],
+        if min(per) < job[2] * 1.001:
+            codes, guesses, _ = job
+            again = ringsim.band_periods(header, netlist, [(codes, guesses, min(per) * 0.99)],
                                          vdd, work, procs=1, tag=f"{tag}_fast{b}", nper=nper,
                                          spare=SPARE)[0]
             if None in again:
@@ -81,12 +89,23 @@ def sample_bands(header, netlist, f0, vdd, work):
     todo = [b for b in range(enc.BANDS) if in_range(LO_MIN * fe[b], HI_MAX * fe[b])]
     ends = {}
     while todo:
-        ends.update(band_ends(header, netlist, todo, f0, vdd, work, NPER, f"ends{len(ends)}_"))
+        ends.update(band_ends(header, netlist, todo, f0, vdd, work, 2, f"ends{len(ends)}_"))
         hit = [b for b in ends if in_range(*ends[b])]
         if not hit:
             raise RuntimeError("no band holds part of 300..600 MHz")
         todo = [b for b in (min(hit) - 1, max(hit) + 1) if 0 <= b < enc.BANDS and b not in ends]
     return ends
+
+
+def window(table, b, lo, hi):
+    """The WINDOW consecutive words of band b around F_LOCK (f taken as linear in F), or none when
+    the band does not reach F_LOCK."""
+    if not lo <= F_LOCK <= hi:
+        return []
+    fm = enc.fine_max(table, b)
+    mid = round((F_LOCK - lo) / (hi - lo) * fm)
+    first = min(max(0, mid - WINDOW // 2), max(0, fm - WINDOW))
+    return list(range(first, min(fm, first + WINDOW) + 1))
 
 
 def main():
@@ -123,68 +142,83 @@ def main():
             print("ring: no band seam lies in 300..600 MHz", file=sys.stderr)
             return 1
 
-    # 2. encoder transitions in the bands that hold part of 300..600 MHz: one run a band, each
-    #    distinct line pattern once (several words share a pattern), in rising F
+    # 2. carries and the 600 MHz window in the bands that hold part of 300..600 MHz: one run a
+    #    band, each distinct line pattern once (several words share a pattern), in rising F
     bands = [b for b in sorted(ends) if in_range(*ends[b])]
     jobs, keys = [], []
     for b in bands:
         lo_b, hi_b = ends[b]
         fm = enc.fine_max(table, b)
-        want = set()
-        for F in enc.transitions(table, b):
+        carries = enc.transitions(table, b, CARRY_RANK)
+        near = window(table, b, lo_b, hi_b)
+        want = set(near)
+        for F in carries:
             want.update((F, F + 1))
         first = {}
         for F in sorted(want):
-            first.setdefault(tuple(enc.ctrl_lines(table, b, F)[16:]), F)
+            first.setdefault(tuple(enc.ctrl_lines(table, b, F)), F)
         Fs = sorted(first.values())
-        en = enc.ctrl_lines(table, b, 0)[:16]
-        fines = [enc.ctrl_lines(table, b, F)[16:] for F in Fs]
+        codes = [enc.ctrl_lines(table, b, F) for F in Fs]
         guesses = [GUESS / (lo_b + (hi_b - lo_b) * F / fm) for F in Fs]
-        jobs.append((en, fines, guesses, 1.0 / max(hi_b, lo_b)))
-        keys.append((b, Fs, first))
+        jobs.append((codes, guesses, 1.0 / max(hi_b, lo_b)))
+        keys.append((b, carries, near))
     try:
         res = ringsim.band_periods(header, netlist, jobs, vdd, work, procs=1, tag="steps", nper=NPER,
-                                   spare=SPARE)
+                                   spare=SPARE, steps=STEPS)
     except RuntimeError as err:
         print(f"ring: {err}", file=sys.stderr)
         return 1
     f = {}
     npat = 0
-    for (b, Fs, first), ps in zip(keys, res):
-        bad = [F for F, p in zip(Fs, ps) if p is None]
+    for (b, _, _), (codes, _, _), ps in zip(keys, jobs, res):
+        bad = [k for k, p in enumerate(ps) if p is None]
         if bad:
-            print(f"ring: no steady oscillation at band {b}, fine {bad[:10]}", file=sys.stderr)
+            print(f"ring: no steady oscillation at band {b}, line patterns {bad[:10]}", file=sys.stderr)
             return 1
-        fp = {F: 1.0 / p for F, p in zip(Fs, ps)}
-        for pattern, F in first.items():
-            f[(b, pattern)] = fp[F]
-        npat += len(Fs)
+        for code, p in zip(codes, ps):
+            f[(b, tuple(code))] = 1.0 / p
+        npat += len(ps)
 
     def freq(b, F):
-        return f[(b, tuple(enc.ctrl_lines(table, b, F)[16:]))]
+        return f[(b, tuple(enc.ctrl_lines(table, b, F)))]
 
-    steps = []
-    for b in bands:
-        for F in enc.transitions(table, b):
-            steps.append((abs(freq(b, F + 1) - freq(b, F)) / freq(b, F + 1) * 100, b, F))
+    def step(b, F):
+        return (freq(b, F + 1) - freq(b, F)) / freq(b, F + 1) * 100
+
+    steps, lsb = [], []
+    for b, carries, near in keys:
+        Fs = sorted(set(carries) | set(near[:-1]))
+        steps += [(step(b, F), b, F) for F in Fs]
+        if near:
+            w = [step(b, F) for F in near[:-1]]
+            lsb.append((b, near[0], near[-1], w))
     if not steps:
-        print("ring: the bands over 300..600 MHz have no encoder transition", file=sys.stderr)
+        print("ring: the bands over 300..600 MHz have no step to measure", file=sys.stderr)
         return 1
-    worst = max(steps)
+    worst = max(steps, key=lambda x: abs(x[0]))
+    least = min(steps)
     for b in bands:
-        sb = max(x for x in steps if x[1] == b)
-        print(f"band {b:2d}: largest step {sb[0]:.3f}% at fine {sb[2]} -> {sb[2] + 1}")
-    print(f"bands measured for steps: {bands}; {len(steps)} transitions, {npat} line patterns")
+        sb = max((x for x in steps if x[1] == b), key=lambda x: abs(x[0]))
+        lb = min(x for x in steps if x[1] == b)
+        print(f"band {b:2d}: largest step {sb[0]:+.3f}% at fine {sb[2]} -> {sb[2] + 1}, "
+              f"least {lb[0]:+.3f}% at fine {lb[2]} -> {lb[2] + 1}")
+    for b, F0, F1, w in lsb:
+        print(f"band {b:2d}, fine {F0}..{F1} (600 MHz window, {freq(b, F0) / 1e6:.2f} .. "
+              f"{freq(b, F1) / 1e6:.2f} MHz): steps median {statistics.median(w):.4f}%, "
+              f"least {min(w):+.4f}%, largest {max(w):+.4f}%")
+    print(f"bands measured for steps: {bands}; {len(steps)} steps, {npat} line patterns")
     if not sample:
-        least = min(ov)
-        print(f"least overlap at the seam of bands {least[1]} and {least[1] + 1}")
+        least_ov = min(ov)
+        print(f"least overlap at the seam of bands {least_ov[1]} and {least_ov[1] + 1}")
     print(f"largest step at band {worst[1]}, fine {worst[2]} -> {worst[2] + 1}")
+    print(f"least step {least[0]:+.4f}% at band {least[1]}, fine {least[2]} -> {least[2] + 1} "
+          f"({'monotonic' if least[0] >= 0 else 'not monotonic'} over the measured steps)")
     print(f"run time {time.time() - t0:.0f} s (wall, one ngspice process at a time)")
     if not sample:
         print(f"fmin_mhz = {lo[0] / 1e6:.2f}")
         print(f"fmax_mhz = {hi[-1] / 1e6:.2f}")
-        print(f"overlap_pct = {least[0]:.1f}")
-    print(f"fine_step_pct = {worst[0]:.3f}")
+        print(f"overlap_pct = {least_ov[0]:.1f}")
+    print(f"fine_step_pct = {abs(worst[0]):.3f}")
     return 0
 
 

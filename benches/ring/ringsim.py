@@ -6,16 +6,17 @@ scripts/ring_table.py. Two kinds of run, both through the header and netlist the
   (alter), each through a tb_drv output cell; EN rises through its own tb_drv 0.2 ns into the run and
   stays high; INJN is held high through a tb_drv. Period of TAP5 (rising, at VDDA/2) averaged over
   its rising edges 3 to 8, after the start-up lap.
-- band_periods(): one run a band, its codes following each other in one transient: the eight fine
-  lines step from code to code through their own tb_drv (60 ps edges into the cell's own logic), the
-  16 enables stay static on two shared tb_drv outputs (one holding the high lines, one the low); each
-  code gets one period to settle and then a set number of periods measured, from TAP5's rising
-  crossings in the written waveform (linear interpolation, as meas).
+- band_periods(): one run a band, its codes following each other in one transient: the lines that
+  change within the run (the fine lines, C15 among them) step from code to code through their own
+  tb_drv (60 ps edges into the cell's own logic), the others stay static on two shared tb_drv
+  outputs (one holding the high lines, one the low); each code gets one period to settle and then a
+  set number of periods measured, from TAP5's rising crossings in the written waveform (linear
+  interpolation, as meas).
 Both: the taps carry their next stages' inputs (loads.sp) and posring_top's 2 fF tap wires; trap
-integration at most a 50th of the shortest period a run can meet a step (one step for a whole band's
-run); KLU as the solver (the same periods as SPARSE to six digits, in less time). The work is split
-over the processes by a fixed rule (code or band i goes to process i mod procs); the ring bench runs
-one process.
+integration at most a 50th of the shortest period a run can meet (one step for a whole band's run;
+callers that read fine steps ask for 100); KLU as the solver (the same periods as SPARSE to six
+digits, in less time). The work is split over the processes by a fixed rule (code or band i goes to
+process i mod procs); the ring bench runs one process.
 At 50 steps a period the ring reads about 0.4% slow at 600 MHz against 200 or more steps
 (notes/ring-bench-timestep.md): steps between neighbouring codes are integrated alike and hold.
 """
@@ -64,7 +65,7 @@ def own_header(corner, path):
     return vdd
 
 
-def _deck(header, netlist, codes, periods, vdd, fast=None):
+def _deck(header, netlist, codes, periods, vdd, fast=None, steps=None):
     L = ["* posring_dco free-running frequency (benches/ring/ringsim.py)",
          f".include {header}", f".include {netlist}", f".include {DRIVERS}", f".include {LOADS}",
          ".options method=trap klu",
@@ -89,7 +90,7 @@ def _deck(header, netlist, codes, periods, vdd, fast=None):
         for i, v in enumerate(code):
             L.append(f"alter vc{i} dc = {vdd if v else 0:g}")
         tstop = T_EN + (EDGE_B + 1.5) * per
-        L.append(f"tran {pf / STEPS:.4g} {tstop:.4g}")
+        L.append(f"tran {pf / (steps or STEPS):.4g} {tstop:.4g}")
         L.append(f"meas tran ta when v(tap5)={vh:g} rise={EDGE_A}")
         L.append(f"meas tran tb when v(tap5)={vh:g} rise={EDGE_B}")
         L.append("let dt = tb - ta")
@@ -99,13 +100,13 @@ def _deck(header, netlist, codes, periods, vdd, fast=None):
     return "\n".join(L) + "\n"
 
 
-def _one(work, tag, header, netlist, codes, periods, vdd, fast=None):
+def _one(work, tag, header, netlist, codes, periods, vdd, fast=None, steps=None):
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
     deck = os.path.join(work, f"{tag}.sp")
     with open(deck, "w") as f:
-        f.write(_deck(header, netlist, codes, periods, vdd, fast))
+        f.write(_deck(header, netlist, codes, periods, vdd, fast, steps))
     r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=work,
                        capture_output=True, text=True)
     with open(os.path.join(work, f"{tag}.log"), "w") as f:
@@ -123,10 +124,11 @@ def _one(work, tag, header, netlist, codes, periods, vdd, fast=None):
     return out
 
 
-def periods(header, netlist, codes, guesses, vdd, work, procs=2, tag="run", fast=None):
+def periods(header, netlist, codes, guesses, vdd, work, procs=2, tag="run", fast=None, steps=None):
     """Measured period (s) of each code, each code a run of its own from the ring at rest.
     guesses: periods (s), at least the true one, that set each run's length; fast: periods (s), at
-    most the true one, that set the time step (a 50th of it; default: the guesses).
+    most the true one, that set the time step (a steps-th of it, STEPS unless given; default: the
+    guesses).
     A code whose edges did not all fall in its run is run again once, three times as long.
     Returns a list with None where a code still failed."""
     fast = fast or guesses
@@ -143,7 +145,7 @@ def periods(header, netlist, codes, guesses, vdd, work, procs=2, tag="run", fast
             return list(zip(idx, _one(work, f"{tag}{attempt}_{g}", header, netlist,
                                       [codes[i] for i in idx],
                                       [guesses[i] * stretch for i in idx], vdd,
-                                      [fast[i] for i in idx])))
+                                      [fast[i] for i in idx], steps)))
         with ThreadPoolExecutor(procs) as ex:
             for part in ex.map(job, range(procs)):
                 for i, p in part:
@@ -153,16 +155,25 @@ def periods(header, netlist, codes, guesses, vdd, work, procs=2, tag="run", fast
 
 
 
-# ---- chained runs: one deck per band, the fine lines stepping from code to code ----
+# ---- chained runs: one deck per band, the lines that change stepping from code to code ----
 SETTLE, NPER, SPARE = 1.0, 3, 1.3   # periods: settle after a change, measured periods, margin
 FIRST = 2.5                          # periods of start-up before the first code's window
 
 
-def _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper=NPER, fast=None, edge=60e-12,
-                spare=SPARE):
-    """One band: the enable lines static (two tb_drv, one holding the high lines, one the low ones:
-    static levels, so a shared output cell is the same as one a line), the eight fine lines each
-    through its own tb_drv, stepping at the segment starts."""
+def _as_codes(job):
+    """A job as (codes of 24 lines, guesses, fast). The older form (16 enables, fine lines C16..,
+    guesses, fast) is taken too."""
+    if len(job) == 4:
+        en, fines, guesses, fast = job
+        return [list(en) + list(f) for f in fines], guesses, fast
+    return job
+
+
+def _chain_deck(header, netlist, codes, guesses, vdd, nper=NPER, fast=None, edge=60e-12,
+                spare=SPARE, steps=None):
+    """One band: the lines that keep one level over the run sit on two shared tb_drv outputs (one
+    holding the high lines, one the low ones: static levels, so a shared output cell is the same as
+    one a line); each line that changes has its own tb_drv and steps at the segment starts."""
     L = ["* posring_dco free-running frequency, one band, codes in sequence (benches/ring/ringsim.py)",
          f".include {header}", f".include {netlist}", f".include {DRIVERS}", f".include {LOADS}",
          ".options method=trap klu", "Vdda VDDA 0 {vdd}",
@@ -177,34 +188,39 @@ def _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper=NPER, f
         windows.append(t + settle * g)
         t += (settle + nper + spare) * g
     tstop = t
-    for r in range(8):
-        pts = [(0.0, fines[0][r])]
-        for k in range(1, len(fines)):
-            if fines[k][r] != fines[k - 1][r]:
-                pts += [(starts[k], fines[k - 1][r]), (starts[k] + edge, fines[k][r])]
+    ports = []
+    for i in range(24):
+        levels = [c[i] for c in codes]
+        if all(v == levels[0] for v in levels):
+            ports.append("CHI" if levels[0] else "CLO")
+            continue
+        pts = [(0.0, levels[0])]
+        for k in range(1, len(codes)):
+            if levels[k] != levels[k - 1]:
+                pts += [(starts[k], levels[k - 1]), (starts[k] + edge, levels[k])]
         pwl = " ".join(f"{tt:.6g} {vdd * v:g}" for tt, v in pts)
-        L += [f"Vf{r} f{r}_i 0 PWL({pwl})", f"xf{r} f{r}_i C{16 + r} VDDA 0 tb_drv"]
-    en = ["CHI" if e else "CLO" for e in band_enables]
-    L.append("xdut EN INJN " + " ".join(en) + " " + " ".join(f"C{16 + r}" for r in range(8))
-             + " TAP1 TAP2 TAP3 TAP4 TAP5 VDDA 0 posring_dco")
+        L += [f"Vc{i} c{i}_i 0 PWL({pwl})", f"xc{i} c{i}_i C{i} VDDA 0 tb_drv"]
+        ports.append(f"C{i}")
+    L.append("xdut EN INJN " + " ".join(ports) + " TAP1 TAP2 TAP3 TAP4 TAP5 VDDA 0 posring_dco")
     L += ["xl1 TAP1 VDDA 0 ld_bbpd", "xl2 TAP2 VDDA 0 ld_div8", "xl3 TAP3 VDDA 0 ld_bbpd",
           "xl4 TAP4 VDDA 0 ld_bbpd", "xl5 TAP5 VDDA 0 ld_outbuf"]
     L += [f"cw_tap{k} TAP{k} 0 2f" for k in range(1, 6)]
     # the crossings are found here from the waveform: ngspice's meas with td can return a crossing
     # time before td, off by up to a time step, when the crossing falls in the step that holds td
-    L += [".control", "save v(tap5)", f"tran {(fast or min(guesses)) / STEPS:.4g} {tstop:.6g}",
+    L += [".control", "save v(tap5)",
+          f"tran {(fast or min(guesses)) / (steps or STEPS):.4g} {tstop:.6g}",
           "wrdata tap5.txt v(tap5)", ".endc", ".end"]
     ends = starts[1:] + [tstop]
     return "\n".join(L) + "\n", windows, ends
 
 
-def _chain_one(work, tag, header, netlist, band_enables, fines, guesses, vdd, nper=NPER, fast=None,
-               spare=SPARE):
+def _chain_one(work, tag, header, netlist, codes, guesses, vdd, nper=NPER, fast=None,
+               spare=SPARE, steps=None):
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
-    text, windows, ends = _chain_deck(header, netlist, band_enables, fines, guesses, vdd, nper, fast,
-                                      spare=spare)
+    text, windows, ends = _chain_deck(header, netlist, codes, guesses, vdd, nper, fast,
+                                      spare=spare, steps=steps)
     text = text.replace("wrdata tap5.txt", f"wrdata {tag}.txt")
     deck = os.path.join(work, f"{tag}.sp")
     with open(deck, "w") as f:
@@ -218,7 +234,7 @@ def _chain_one(work, tag, header, netlist, band_enables, fines, guesses, vdd, np
         f.write(r.stdout + r.stderr)
     if r.returncode != 0 or not os.path.exists(wave):
         raise RuntimeError(f"ngspice failed on {deck} (its log is {tag}.log)")
-    out = [None] * len(fines)
+    out = [None] * len(codes)
     a = np.loadtxt(wave, ndmin=2)
     rises = crossings(a[:, 0], a[:, 1], vdd / 2, True)
     # nper periods from the first rising edge of each code's window, all inside its segment
@@ -230,20 +246,23 @@ def _chain_one(work, tag, header, netlist, band_enables, fines, guesses, vdd, np
     return out
 
 
-def band_periods(header, netlist, jobs, vdd, work, procs=2, tag="band", nper=NPER, spare=SPARE):
-    """jobs: list of (band_enables[16], [fine lines (8) per code], [period guesses], fast), the
-    guesses at least each code's true period (they set the segments' lengths), fast at most the
-    band's shortest period (a 50th of it is the deck's time step, one step for the whole band, so
-    that the codes of a band are integrated alike). Job j runs on worker j mod procs, each job one
+def band_periods(header, netlist, jobs, vdd, work, procs=2, tag="band", nper=NPER, spare=SPARE,
+                 steps=None):
+    """jobs: list of (codes, guesses, fast): codes the 24 control lines of each code, guesses periods
+    at least each code's true one (they set the segments' lengths), fast at most the band's shortest
+    period (a steps-th of it, default STEPS, is the deck's time step, one step for the whole run, so
+    that the codes of a run are integrated alike). Job j runs on worker j mod procs, each job one
     deck whose codes follow each other in one transient; a code whose window failed (its period
     longer than its guess) is measured again alone (periods()).
     Returns one list of periods (s) per job, None where a code still failed."""
+    jobs = [_as_codes(j) for j in jobs]
+
     def worker(g):
         out = []
         for j in range(g, len(jobs), procs):
-            en, fines, guesses, fast = jobs[j]
-            out.append((j, _chain_one(work, f"{tag}{j}", header, netlist, en, fines, guesses, vdd,
-                                      nper, fast, spare)))
+            codes, guesses, fast = jobs[j]
+            out.append((j, _chain_one(work, f"{tag}{j}", header, netlist, codes, guesses, vdd,
+                                      nper, fast, spare, steps)))
         return out
     res = [None] * len(jobs)
     with ThreadPoolExecutor(procs) as ex:
@@ -252,12 +271,14 @@ def band_periods(header, netlist, jobs, vdd, work, procs=2, tag="band", nper=NPE
                 res[j] = p
     redo = [(j, k) for j in range(len(jobs)) for k in range(len(res[j])) if res[j][k] is None]
     if redo:
-        codes = [list(jobs[j][0]) + list(jobs[j][1][k]) for j, k in redo]
-        again = periods(header, netlist, codes, [jobs[j][2][k] * 1.5 for j, k in redo], vdd, work,
-                        procs=procs, tag=f"{tag}_redo", fast=[jobs[j][3] for j, k in redo])
+        codes = [jobs[j][0][k] for j, k in redo]
+        again = periods(header, netlist, codes, [jobs[j][1][k] * 1.5 for j, k in redo], vdd, work,
+                        procs=procs, tag=f"{tag}_redo", fast=[jobs[j][2] for j, k in redo],
+                        steps=steps)
         for (j, k), p in zip(redo, again):
             res[j][k] = p
     return res
+
 
 def lib_path():
     sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))

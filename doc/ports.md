@@ -9,8 +9,8 @@ is high (the note "pulsegen: a stop with injection off cut the last CLKOUT cycle
 
 ## Ring nodes and taps (`posring_dco`)
 
-- Ring nodes `S1`..`S5` inside the block: stage k (k = 1..4) is an AOI222 from `S(k-1)` to `Sk`, with `S0 = S5`;
-  stage 5 is `S5 = NAND3(S4, EN, INJN)`.
+- Ring nodes `S1`..`S5` inside the block: stage k (k = 1..4) is an AOI222 from `S(k-1)` to `Sk` with up to
+  four tri-states beside it, with `S0 = S5`; stage 5 is `S5 = NAND3(S4, EN, INJN)`.
 - `TAPk` is the output of the tap inverter on `Sk`, so `TAPk = NOT Sk`. Every node has one identical tap inverter.
   `TAP5` drives `posring_outbuf`, `TAP2` drives `posring_div8`, `TAP4` drives `posring_bbpd`, and `TAP1` clocks
   the pulse generator's stop latch (one minimum NOR input). `TAP3` carries only its wire stub in
@@ -24,18 +24,32 @@ is high (the note "pulsegen: a stop with injection off cut the last CLKOUT cycle
 
 | lines | meaning |
 |---|---|
-| `C(4s+j)`, s = 0..3, j = 0..3 | enable of tri-state j of stage s+1 (high = driving) |
-| `C16`..`C23` | the AOI lines `VA` and `VB` of the four stages, fine ranks 0..7 (below) |
+| `C(4s+j)`, s = 0..3, j = 0..3, except `C15` | enable of tri-state j of stage s+1 (high = driving) |
+| `C16`..`C23` | fine ranks 0..7 (below) |
+| `C15` | fine rank 8 |
 
-- Band b (0..16) enables the tri-states t = 0..b-1 in thermometer order; tri-state t sits in stage (t mod 4)+1
+- There are 15 tri-states, because stage 4 has no tri-state 3 and its line `C15` carries the largest fine rank.
+  Band b (0..15) enables the tri-states t = 0..b-1 in thermometer order; tri-state t sits in stage (t mod 4)+1
   as its number j = t div 4, that is on line `C(4·(t mod 4) + t div 4)`.
-- The eight AOI lines carry the fine code. Fine rank r (0 = smallest weight, 7 = largest) is line `C(16+r)`.
-  Which AOI input each rank drives is the cell's choice. A large rank shares a stage with a small one
-  (stage 1 ranks 3 and 4, stage 2 ranks 2 and 5, stage 3 ranks 1 and 6, stage 4 ranks 0 and 7), because two
-  lines on one node do not add (the note "Ring: two fine lines on one stage do not add"). A line high makes
-  the ring faster.
+- The nine fine lines carry a 9-bit fine word, which the encoder converts greedily against per-band weights
+  that sum to at most 511. Fine rank r (0 = smallest weight) is line `C(16+r)` for r = 0..7 and `C15` for
+  r = 8. A line high makes the ring faster.
+- The fine ranks act on the ring as follows. A switched cell's line high opens its switch and so takes its
+  capacitor off the node.
+
+| rank | line | element | node |
+|---|---|---|---|
+| 8, 7, 6 | `C15`, `C23`, `C22` | 16, 8 and 4 switched cells (a switch into a gate capacitor) | S1..S4 alike |
+| 5 | `C21` | 2 switched cells | S2, S3 |
+| 4 | `C20` | 1 switched cell | S4 |
+| 3 | `C19` | stage 4's AOI input `A2` (branch A on, pfet A2 off) | S4 |
+| 2 | `C18` | a switch alone | S4 |
+| 1 | `C17` | a varactor | S4 |
+| 0 | `C16` | a varactor | S5 |
+
+- The other AOI inputs (`A2` and `B2` of stages 1 to 3, `B2` of stage 4) are tied high in the cell.
 - Every control line is a static CMOS level from the logic's output cells; the ring makes the tri-states'
-  complementary enables itself.
+  complementary enables and the fine cells' gate drives itself.
 
 ## Logic signals (`posring_ctrl`)
 

@@ -28,6 +28,11 @@ same periods to six digits).
 
 With three corners and five samples that is about 45 core-minutes of CI.
 
+With the nine-line fine DAC the step runs moved to 100 time steps a period and four periods a code
+(notes/ring-fine-step-resolution.md), and they measure the carries of rank 5 and up in every band over
+300 to 600 MHz and a 24-word window at 600 MHz: 161 to 211 line patterns. A corner then takes 9.6
+CPU-minutes at tt, 9.1 at ss_125C_1v71 and 12.2 at ff_n40C_1v89, one ngspice process at a time.
+
 **Figures.** On the same cells the nominal run at tt reads fmin_mhz 193.76 (193.58 before), fmax_mhz
 1114.01 (1115.40), overlap_pct 40.9 (40.7) and fine_step_pct 2.290 (2.213); sample 1 reads 2.394
 (2.254). The band ends moved by 0.1% and the steps by up to 0.14 points, which is the bench's own

@@ -1,6 +1,6 @@
-# Ring: a switched-capacitor fine DAC, measured on a copy of the ring (not in the cell yet)
+# Ring: a switched-capacitor fine DAC on the AOI222 ring
 
-**Seen.** The AOI fine lines give a largest step of 2.2 / 1.95 / 3.2% at tt / ss / ff and an LSB at the
+**Seen.** The AOI fine lines gave a largest step of 2.2 / 1.95 / 3.2% at tt / ss / ff and an LSB at the
 600 MHz codes of 0.3 to 0.5% (165 to 300 ps of e), against 0.4% for the fine step row and about 0.05% for
 the limit cycle (review R20). Eight lines cannot reach 0.05% at all: the fine range must span about 1.2
 band steps (about 20% of f), so eight binary lines give at best 20%/255, about 0.08%.
@@ -8,32 +8,39 @@ band steps (about 20% of f), so eight binary lines give at best 20%/255, about 0
 **Cause.** Two branches on one AOI node do not add (the note "Ring: two fine lines on one stage do not
 add"), and the word is one bit too short for the LSB that the spur and the jitter rows need.
 
-**Tried.** Each of stages 1 to 4 became a plain inverter (nfet two-high 1.0/0.3 um, pfet three-high
-1.2/0.15 um) with its tri-states, and the fine word a switched-capacitor DAC on the ring nodes: a line high
-takes its load off the ring. Ranks 4 to 8 use one cell (a 0.42/0.15 um nfet switch into a 0.42/0.8 um gate
-capacitor), 16, 8 and 4 cells for ranks 8, 7 and 6, the same number on each of S1 to S4, 2 cells for
-rank 5 and 1 for rank 4. Ranks 3 to 1 are small elements on S4 and rank 0 a minimum varactor on S5. The
-line count stays 24, split 15 + 9: stage 4 loses tri-state 3, whose line becomes fine rank 8, so there are
-16 bands and a 9-bit fine word. Tri-state groups 2 and 3 grow to 0.7/2.6 and 1.4/6.0 um, and the node wire
-estimate goes from 3 to 4 fF.
+**Fix.** Stages 1 to 4 stay AOI222 gates (signal on A1, B1, C1 and C2) with their tri-states, and the
+fine word moves to a switched-capacitor DAC on the ring nodes: a line high takes its load off the ring.
+Ranks 4 to 8 use one cell (a 0.42/0.15 um nfet switch into a 0.42/0.8 um gate capacitor), 16, 8 and 4
+cells for ranks 8, 7 and 6, the same number on each of S1 to S4, 2 cells for rank 5 (S2, S3) and 1 for
+rank 4 (S4). Rank 3 is stage 4's AOI input A2 (a 0.42/4 um control, the note "Ring: an AOI branch cannot
+be a small fine rank"), rank 2 a switch alone on S4, rank 1 a 0.42/0.2 um varactor on S4 and rank 0 a
+minimum varactor on S5. The other AOI inputs are tied high, so branches A and B add to branch C's
+pull-down. The line count stays 24, split 15 + 9: stage 4 loses tri-state 3, whose line C15 becomes
+fine rank 8, so there are 16 bands and a 9-bit fine word. Tri-state groups 2 and 3 are 0.7/2.6 and
+1.4/6.0 um, and the node wire estimate is 4 fF.
 
-Measured on transistors (ngspice, trap, 100 steps a period and 4 periods a code for the steps, 50 for the
-band ends; every carry of rank 5 and up in every band over 300 to 600 MHz, plus every code of a 24-word
-window at 600 MHz, with a per-band table measured at tt):
+The ring bench (one ngspice process at a time; band ends at 50 steps a period, and every carry of rank
+5 and up in every band over 300 to 600 MHz plus a 24-word window at 600 MHz at 100 steps a period and
+four periods a code), with the table measured at tt (scripts/gen_enc_table.py):
 
-| corner | fmin | fmax | least overlap | largest step | least step | median LSB at 600 MHz |
-|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 152.3 MHz | 999.0 MHz | 99.8% | 0.220% | -0.011% | 0.048% |
-| ss_125C_1v71 | 118.3 MHz | 721.3 MHz | 36.5% | 0.176% | -0.089% | 0.048% |
-| ff_n40C_1v89 | 192.6 MHz | 1356.5 MHz | 154% | 0.298% | 0.000% | 0.039% |
+| corner | fmin | fmax | least overlap | largest step | least step | 600 MHz window: median step | nearest 600 MHz, just slow |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 178.41 MHz | 1022.45 MHz | 109.3% | 0.197% | -0.027% | 0.048%, 0.050% (bands 10, 11) | band 10, fine 361 (599.997 MHz) |
+| ss_125C_1v71 | 140.03 MHz | 742.67 MHz | 46.3% | 0.110% (-0.110%) | -0.110% | 0.049%, 0.051% (bands 13, 14) | band 14, fine 68 (599.848 MHz) |
+| ff_n40C_1v89 | 224.53 MHz | 1386.60 MHz | 168.5% | 0.341% | -0.063% | 0.041%, 0.039%, 0.039% (bands 7 to 9) | band 7, fine 314 (599.845 MHz) |
 
-Power into the ring at 600 MHz, tt: 0.61 mW with its taps (0.50 mW for the present cell).
+The largest step is taken by size whatever its sign, so at ss it is a step against the word.
 
-**Still open.** One code in four steps 0.12 to 0.16%, because rank 2 (a bare switch, 0.24%) is larger than
-ranks 0 and 1 together (0.13%): rank 2 should become a 0.42/0.25 um varactor on S4. At ss the small ranks on
-S4 and S5 gain against the four-node cells, and the large carries of bands 12 to 14 go back by up to
-0.089%, so a table measured at one corner is not monotonic at another: the ranks 4 to 8 could be measured
-at start-up by the 4096-cycle counts (one count is 0.008% at N = 24). fmax at ss clears 700 MHz by only 3%.
-Adopting the DAC changes the encoder and its table, the accumulator, the sigma-delta words, the hop table,
-the override register and band search to 9 bits and 16 bands, and the ring bench must step line C15 with
-the fine lines. Mismatch samples, flicker and the loop were not run on it.
+Power into the ring at 600 MHz, tt: 0.594 mW with its taps at band 10, fine 361 (600.66 MHz at 200 steps a
+period), against 0.61 mW for the DAC on inverter stages and 0.50 mW for the AOI fine lines.
+
+**Still open.** The word is not monotonic at ss and ff: the S4 and S5 ranks and the AOI branch gain
+about 4.5% against the four-node cells at ss and lose about 8% at ff, so the carries of rank 6 and up
+run back by up to 0.11% at ss, and a rank-3 carry by 0.063% at ff (the note "Ring: a tt encoder table
+runs backwards at the ss carries"). One table measured at tt cannot hold both corners; measuring ranks 4
+to 8 at start-up with the 4096-cycle counts could. The rank-2 carry still steps about twice the LSB,
+because the switch alone (0.27%) is over ranks 0 and 1 together (0.18%). Adopting the DAC changes the
+encoder, the accumulator, the sigma-delta words, the hop table, the override register and band search
+to 9 bits and 16 bands. Under mismatch the five tt samples read 0.558 to 0.692% (row 0.4%), worst at the
+carries of ranks 7 and 8 in bands 5 and 6, where 15 to 31 minimum cells swap at once; the cells' own
+mismatch needs larger devices or a measured table. Flicker and the loop were not run on it.
