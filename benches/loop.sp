@@ -24,7 +24,7 @@ Rref refsrc ref 50
 Cpad ref 0 0.5p
 
 * the logic's static inputs: reset released at 0.7 ns, preset mode, the corner's preset codes
-* (benches/presets.sp), k = 4
+* (benches/presets.sp), the shift k pins at 0 so the logic keeps its reset value (k = 5)
 Vrst rstn 0 pwl(0 0 0.5n 0 0.7n {vdd})
 Vpre presetv 0 {vdd}
 .param pb0 = {floor(pband/1) - 2*floor(pband/2)}

@@ -10,7 +10,7 @@ struct LogicSetup {
   bool preset = true;        // start tracking from preset_band and preset_fine, no calibration
   int preset_band = 0;
   int preset_fine = 0;
-  int shift_k = 0;           // k = 4 + shift_k
+  int shift_k = 1;           // k = 4 + shift_k
   bool sigma_delta = true;
 };
 

@@ -32,16 +32,16 @@ $(CASES_BIN): $(MODEL_LIB) model/cases.cpp $(MODEL_HDR) $(MODEL_RTL) rtl/posring
 model-test: $(MODEL_BIN) $(CASES_BIN)
 	python3 model/tests/run.py
 
-# The logic bench's tables, one file a corner: the model bench through signoff, its stage runs made
-# again over every tri-state count, and the ring's free period over temperature at the typical
-# process for the hop ramp. Run again whenever the ring cell changes, and commit what it writes
+# The logic bench's tables, one file a corner: the model bench through signoff, then characterise
+# again over every band through that run's header and netlist, and the ring's free period over
+# temperature for the hop ramp. Run again whenever the ring cell changes, and commit what it writes
 # under data/.
 # signoff sim exits 1 when the model bench misses a row; the tables are still written, and
-# bench_tables refuses a run that left none.
+# bench_tables refuses a run that left no header or netlist.
 model-tables: $(MODEL_BIN)
 	set -e; for c in $(MODEL_CORNERS); do \
 	  run=build/signoff/model_$$c/spec/model/$$c; \
-	  signoff sim signoff/posring.toml model --corner $$c --out build/signoff/model_$$c || test -s $$run/tables.txt; \
+	  signoff sim signoff/posring.toml model --corner $$c --out build/signoff/model_$$c || test -s $$run/cells.spice; \
 	  python3 model/bench_tables $$run data/model_tables_$$c.txt; \
 	done
 	python3 model/temperature data

@@ -98,7 +98,7 @@ module posring_ctrl
       sd_bit        <= 1'b1;
       freeze_bit    <= 1'b0;
       n_reg         <= 5'd24;
-      shift_k       <= 3'd0;
+      shift_k       <= 3'd1;
       relock_exp    <= 3'd1;
       margin        <= 8'd4;
       override_band <= '0;

@@ -34,9 +34,9 @@ module posring_track
   logic [FINE_BITS-1:0] load_clamped;
   logic [AW-1:0]        delta, shifted;
   logic [4:0]           run_q, run_d;
-  logic                 last_q, have_last_q, odd_q, relock_q, skip_q, armed_q;
+  logic                 last_q, have_last_q, odd_q, relock_q, skip_q, armed_q, turned_q;
   logic                 take, same;
-  logic                 last_d, have_last_d, odd_d, relock_d, skip_d, armed_d;
+  logic                 last_d, have_last_d, odd_d, relock_d, skip_d, armed_d, turned_d;
 
   assign k         = 4'd4 + ((shift_k > 3'd3) ? 4'd3 : {1'b0, shift_k});
   assign exp_max   = k + SEARCH_EXP;
@@ -58,6 +58,7 @@ module posring_track
     odd_d       = odd_q;
     relock_d    = relock_q;
     armed_d     = armed_q;
+    turned_d    = turned_q;
     skip_d      = step ? ~skip_q : skip_q;
     delta       = '0;
     up          = '0;
@@ -73,6 +74,7 @@ module posring_track
       last_d      = 1'b1;
       have_last_d = load_search;
       armed_d     = 1'b1;
+      turned_d    = 1'b0;
     end else if (relock) begin
       step_exp_d  = ({1'b0, relock_exp} + k > exp_max) ? exp_max : {1'b0, relock_exp} + k;
       relock_d    = 1'b1;
@@ -81,18 +83,20 @@ module posring_track
       have_last_d = 1'b0;
       odd_d       = 1'b1;
       armed_d     = 1'b1;
+      turned_d    = 1'b0;
     end else if (take) begin
       run_d = same ? ((run_q == 5'd31) ? run_q : run_q + 5'd1) : 5'd1;
 
-      // halve at each turn of sign, double every second decision of a run longer than 8. The search
-      // is armed by a load (start, hop) or a relock and disarmed at the turn that brings it back to
-      // one unit: in steady tracking the ring's coarse words hold e on one side for more than eight
-      // periods, and a search there overshoots by words and never settles.
+      // halve at each turn of sign, double every second decision of a run longer than 8 until the
+      // first turn. The search is armed by a load (start, hop) or a relock and disarmed at the turn
+      // that brings it back to one unit. After its first turn it only halves: in tracking the loop's
+      // own runs are longer than 8, and doubling again there grows a limit cycle of several words.
       if (have_last_q && !same) begin
         step_exp_d = (step_exp_q == '0) ? '0 : step_exp_q - 4'd1;
         odd_d      = 1'b1;
+        if (armed_q) turned_d = 1'b1;
         if (step_exp_d == '0) armed_d = 1'b0;
-      end else if (run_d > 5'd8 && armed_q) begin
+      end else if (run_d > 5'd8 && armed_q && !turned_q) begin
         if (odd_q && step_exp_q < exp_max) step_exp_d = step_exp_q + 4'd1;
         odd_d = ~odd_q;
       end
@@ -127,6 +131,7 @@ module posring_track
       relock_q    <= 1'b0;
       skip_q      <= 1'b0;
       armed_q     <= 1'b0;
+      turned_q    <= 1'b0;
       rail_lo     <= 1'b1;
       rail_hi     <= 1'b0;
     end else begin
@@ -140,6 +145,7 @@ module posring_track
       relock_q    <= relock_d;
       skip_q      <= skip_d;
       armed_q     <= armed_d;
+      turned_q    <= turned_d;
       // the rails of the band in force from this edge
       rail_lo     <= (fine_d == '0);
       rail_hi     <= (fine_d >= fine_max);

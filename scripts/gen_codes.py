@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import posring_enc as enc  # noqa: E402
 
-PRESETS = {"ss": (13, 83), "ff": (6, 146), "tt": (9, 122)}
+PRESETS = {"ss": (13, 346), "ff": (8, 237), "tt": (11, 96)}
 
 
 def main():

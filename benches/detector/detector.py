@@ -66,7 +66,7 @@ FLIP_SPAN = (-100.0, 200.0)   # flip bracket, ps, about e = -d (INJN as stage 5 
 START_SPAN = (-30.0, 50.0)    # start-of-injection bracket, ps, about the same e
 FLIP_STEPS = 8                # 300 ps / 2^8 = 1.2 ps
 START_STEPS = 6               # 80 ps / 2^6 = 1.25 ps
-BAND_STEPS = 5                # bands 0..16
+BAND_STEPS = 5                # bands 0..15
 FINE_STEPS = 5                # fine word to 1/32 of the band's range
 STEPS_F = 50                  # time steps a cycle, frequency runs
 STEPS_T = 200                 # time steps a cycle, timing runs
@@ -336,7 +336,7 @@ class Code:
             lines = [ln for ln in f if not ln.startswith("#")]
         head = lines[0].strip().split(",")
         try:
-            ib, iff, il, im = (head.index(k) for k in ("band", "fine", "lines_c16_c23", "f_mhz"))
+            ib, iff, il, im = (head.index(k) for k in ("band", "fine", "fine_lines", "f_mhz"))
         except ValueError:
             return False
         for ln in lines[1:]:
@@ -356,13 +356,8 @@ class Code:
         if not cands:
             return False
         f, fw, li = max(cands)
-        ctrl = [0] * 24
-        for k in range(band):
-            ctrl[4 * (k % 4) + k // 4] = 1
-        for r, ch in enumerate(li):
-            ctrl[16 + r] = 1 if ch == "1" else 0
         self.band, self.fine, self.f = band, fw, f
-        self.ctrl = {f"vci{i}": VDD * c for i, c in enumerate(ctrl)}
+        self.ctrl = ctrl_levels(self.table, band, fw)
         self.tmax = 1.0 / (STEPS_T * self.f)
         self.source = "data/" + os.path.basename(path)
         return True

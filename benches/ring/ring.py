@@ -22,8 +22,8 @@ The nominal run prints
   fine_step_pct  largest |f(F+1) - f(F)| / f(F+1) over the measured steps, in %
 and, as plain lines, the least signed step (monotonic or not) and the window's steps (the LSB at the
 600 MHz codes). A mismatch sample ($SIGNOFF_SEED set) feeds only the row fine_step_mismatch, so it
-measures the ends of the bands near 300..600 MHz alone (to choose the bands) and prints
-fine_step_pct alone. The bench exits non-zero if any run fails.
+measures the ends of the bands near 300..600 MHz alone (to choose the bands), then the carries of
+rank 6 and above without the window, and prints fine_step_pct alone. The bench exits non-zero if any run fails.
 """
 import os
 import statistics
@@ -40,6 +40,9 @@ F_LO, F_HI = 300e6, 600e6
 F_LOCK = 600e6    # the window of consecutive words is centred here
 WINDOW = 24       # words in that window
 CARRY_RANK = 5    # carries of this fine rank and above are measured in every band
+# a mismatch sample measures the carries of rank 6 and above alone, and no window: mismatch of the
+# switched cells shows at the large carries (ranks 7 and 8 gave every sample's worst step)
+SAMPLE_CARRY_RANK = 6
 NPER = 4          # periods measured a code in the step runs
 STEPS = 100       # time steps a period in the step runs
 NPER_ENDS = 5     # periods measured at each band end (the range and overlap figures)
@@ -149,8 +152,8 @@ def main():
     for b in bands:
         lo_b, hi_b = ends[b]
         fm = enc.fine_max(table, b)
-        carries = enc.transitions(table, b, CARRY_RANK)
-        near = window(table, b, lo_b, hi_b)
+        carries = enc.transitions(table, b, SAMPLE_CARRY_RANK if sample else CARRY_RANK)
+        near = [] if sample else window(table, b, lo_b, hi_b)
         want = set(near)
         for F in carries:
             want.update((F, F + 1))

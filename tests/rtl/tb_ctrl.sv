@@ -205,10 +205,11 @@ module tb_ctrl;
     wait_periods(3000);
     expect_true("LOCK holds", lock);
 
-    // drift: the ring slows by 8% over 4000 periods, past the top of its band
+    // drift: the ring slows by 8% over 8000 periods, past the top of its band (at k = 5 the loop
+    // follows at most one LSB, 0.05%, in 32 periods)
     lock_drops = 0;
-    for (int i = 0; i < 4000; i++) begin
-      scale = 1.0 - 0.08 * i / 4000.0;
+    for (int i = 0; i < 8000; i++) begin
+      scale = 1.0 - 0.08 * i / 8000.0;
       @(posedge clk_ref);
       if (!lock) lock_drops++;
     end

@@ -39,7 +39,7 @@ module tb_track;
   // model
   longint acc = 0;
   int     exp_now = 0, run = 0, k = 4;
-  bit     last = 0, have_last = 0, odd = 1, in_relock = 0, skip = 0, armed = 0;
+  bit     last = 0, have_last = 0, odd = 1, in_relock = 0, skip = 0, armed = 0, turned = 0;
 
   function automatic int kk();
     return 4 + ((shift_k > 3) ? 3 : int'(shift_k));
@@ -54,10 +54,10 @@ module tb_track;
     if (load) begin
       acc = (longint'((load_fine > fine_max) ? fine_max : load_fine) << k) + (load_half ? (longint'(1) << (k - 1)) : 0);
       exp_now = 0; in_relock = 0; skip = 0; odd = 1;
-      run = load_search ? 8 : 0; last = 1; have_last = load_search; armed = 1;
+      run = load_search ? 8 : 0; last = 1; have_last = load_search; armed = 1; turned = 0;
     end else if (relock) begin
       exp_now = (relock_exp + k > k + 3) ? k + 3 : relock_exp + k;
-      in_relock = 1; skip = 0; run = 0; have_last = 0; odd = 1; armed = 1;
+      in_relock = 1; skip = 0; run = 0; have_last = 0; odd = 1; armed = 1; turned = 0;
     end else begin
       if (step) skip = !skip;
       if (take) begin
@@ -66,8 +66,9 @@ module tb_track;
         if (have_last && !same) begin
           exp_now = (exp_now == 0) ? 0 : exp_now - 1;
           odd = 1;
+          if (armed) turned = 1;
           if (exp_now == 0) armed = 0;
-        end else if (run > 8 && armed) begin
+        end else if (run > 8 && armed && !turned) begin
           if (odd && exp_now < k + 3) exp_now++;
           odd = !odd;
         end
@@ -124,9 +125,13 @@ module tb_track;
     expect_eq("a turn halves", exp_now, 6);
     late = 1; tick();
     expect_eq("a second turn halves again", exp_now, 5);
+    repeat (12) tick();
+    expect_eq("after its first turn a long run does not double", exp_now, 5);
+    late = 0; tick();
 
     // the search halves back to one unit and is disarmed: a later long run steps one unit
-    repeat (4) begin late = 0; tick(); late = 1; tick(); end
+    repeat (3) begin late = 1; tick(); late = 0; tick(); end
+    late = 1; tick();
     expect_eq("halved back to one unit", exp_now, 0);
     expect_eq("disarmed", armed, 0);
     repeat (12) tick();

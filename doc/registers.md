@@ -15,7 +15,7 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x00 | CTRL | SD | 1 | RW | 1 | sigma-delta on the accumulator's fraction (held off during calibration and while a search runs); 0 leaves the word w on the lines |
 | 0x00 | CTRL | FREEZE | 2 | RW | 0 | decisions are not applied, the codes hold |
 | 0x04 | N | N | 4:0 | RW | 24 | multiplication factor; only 12 to 24 is taken |
-| 0x08 | TRACK | SHIFT_K | 2:0 | RW | 0 | tracking shift k = 4 + SHIFT_K, at most 7 |
+| 0x08 | TRACK | SHIFT_K | 2:0 | RW | 1 | tracking shift k = 4 + SHIFT_K, at most 7 (k = 5 from reset holds the tracking bandwidth under 1 MHz at every corner in the model) |
 | 0x08 | TRACK | RELOCK | 6:4 | RW | 1 | first step of the relock search, 2^RELOCK fine LSB |
 | 0x0c | LOCKWIN | MARGIN | 7:0 | RW | 4 | cold LOCK needs the fine word at least MARGIN from both rails |
 | 0x10 | OVERRIDE | BAND | 4:0 | RW | 0 | preset band, 0 to 15 |
