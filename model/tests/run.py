@@ -43,7 +43,8 @@ def ramp_wave(t, edges, slew, start_level):
 
 def ring_waves(rise_delay, fall_delay, slew, periods=4, dt=0.5e-12):
     """Five inverting nodes, stage s's output rising rise_delay[s] after its input falls and falling
-    fall_delay[s] after it rises. Returns t and {node: v}."""
+    fall_delay[s] after it rises, between middle crossings; slew is one 20-80% time for every node or
+    {node: slew}. Returns t and {node: v}."""
     T = sum(rise_delay[s] + fall_delay[s] for s in range(1, 6))
     t = np.arange(0, periods * T, dt)
     edges = {n: [] for n in range(1, 6)}
@@ -58,7 +59,13 @@ def ring_waves(rise_delay, fall_delay, slew, periods=4, dt=0.5e-12):
         new = 1 - level[node]
         when += rise_delay[nxt] if new else fall_delay[nxt]
         node = nxt
-    return t, {n: ramp_wave(t, edges[n], slew, start[n]) for n in range(1, 6)}
+    slews = slew if isinstance(slew, dict) else {n: slew for n in range(1, 6)}
+    return t, {n: ramp_wave(t, edges[n], slews[n], start[n]) for n in range(1, 6)}
+
+
+def s4_rise_shift(slew):
+    """How much earlier an S4 rise of this slew reaches its timing level than the middle."""
+    return (0.5 - ch.S4_RISE_LEVEL) / 0.6 * slew
 
 
 @case
@@ -68,13 +75,41 @@ def segment_edges_known_delays():
     t, nodes = ring_waves(rise, fall, 40e-12, periods=7)
     got = ch.segment_edges(t, nodes, VDD, 1.5e-9, t[-1] - 0.3e-9)
     assert len(got) > 20, f"only {len(got)} edges"
+    shift = s4_rise_shift(40e-12)
     for s, rising, sin, d, sout in got:
         want = rise[s] if rising else fall[s]
+        want += -shift if (s, rising) == (4, True) else shift if (s, rising) == (5, False) else 0.0
         assert abs(d - want) < 0.3e-12, f"stage {s} {'rise' if rising else 'fall'}: {d} against {want}"
         assert abs(sout - 40e-12) < 0.5e-12 and abs(sin - 40e-12) < 0.5e-12, (sin, sout)
     m = ch.segment_means(t, nodes, VDD, 1.5e-9, t[-1] - 0.3e-9, "test")
     T = sum(rise.values()) + sum(fall.values())
     assert abs(ch.period_of(m) - T) < 1e-13, (ch.period_of(m), T)
+
+
+@case
+def stage_5_falling_ahead_of_a_slow_s4():
+    # as band 1 at ff: S5 crosses the middle 2 ps before the slow S4 rise that drives it
+    rise = {1: 520e-12, 2: 860e-12, 3: 820e-12, 4: 760e-12, 5: 180e-12}
+    fall = {1: 120e-12, 2: 240e-12, 3: 260e-12, 4: 280e-12, 5: -2e-12}
+    slews = {1: 540e-12, 2: 930e-12, 3: 800e-12, 4: 730e-12, 5: 140e-12}
+    t, nodes = ring_waves(rise, fall, slews, periods=6, dt=2e-12)
+    w0, w1 = 2e-9, t[-1] - 0.5e-9
+    m = ch.segment_means(t, nodes, VDD, w0, w1, "test")
+    shift = s4_rise_shift(730e-12)
+    assert abs(m[3, 0, 1] - (760e-12 - shift)) < 1e-12, m[3, 0, 1]
+    assert abs(m[4, 1, 1] - (shift - 2e-12)) < 1e-12, m[4, 1, 1]
+    assert abs(m[4, 1, 0] - 730e-12) < 2e-12, m[4, 1, 0]
+    T = sum(rise.values()) + sum(fall.values())
+    assert abs(ch.period_of(m) - T) < 2e-12, (ch.period_of(m), T)
+    # a stage that leads its input even at the timing level can't be scheduled: it fails
+    fall[5], rise[4] = -shift - 5e-12, 760e-12 + shift + 5e-12
+    t, nodes = ring_waves(rise, fall, slews, periods=6, dt=2e-12)
+    try:
+        ch.segment_means(t, nodes, VDD, w0, w1, "test")
+    except ch.Fail as exc:
+        assert "stage 5 fall leads its input by 5" in str(exc), exc
+    else:
+        raise AssertionError("a stage ahead of its input was measured")
 
 
 @case
