@@ -50,7 +50,7 @@ signoff:
 ring-sweep: deps
 	python3 scripts/ring_table.py $(CORNER)
 
-plots: deps
+plots: deps model
 	python3 -m pip install --quiet matplotlib
 	python3 scripts/plots.py
 

@@ -90,7 +90,8 @@ Cload clkout 0 200f
 .save v(clkout) v(refb) v(xtop.xdco.s5) i(vdda) i(vddd) v(vdda)
 * the EN latch powers up holding EN low, as after reset, so the solver can't pick the other state
 .ic v(xtop.xpulse.enbi)={vdd}
-.options method=trap klu
+* no KLU: with it this deck stopped on an overflow in a power (1.07e237 ^ 2) after 49372 time points on the fine DAC ring
+.options method=trap
 .tran 8.33p 410n 0 8.33p
 .control
 run

@@ -178,9 +178,10 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - After capture, a LATE-steered search with large halving steps (R21), then the shift-k loop.
      - Model relock at every corner, N = 12, 18 and 24, with the ring moved ±0.2% during the nap. A
        logic-bench case.
-     - Not met. The relock search is built in the logic, but on the model the relock with the ring moved 0.2%
-       takes 51 to over 400 cycles, or the loop has not locked before its nap (model bench in the sign-off run).
-       The fine step (0.4% a pattern) is larger than the drift it must find.
+     - Not met. The relock search is built in the logic, and the warm capture wait is bounded
+       (notes/rtl-warm-capture-wait.md). On the model the ring moved 0.2% slow in the nap relocks in 66 to 169
+       cycles and 0.2% fast does not relock within 400, at N = 12, 18 and 24 and every corner (model bench by
+       signoff sim). The restart timed from N (R21) is not built.
    * - R15
      - A write of N = 12 while locked at 24 leaves the ring at 600 MHz with LOCK high for 41 µs, and warm
        LOCK after standby would confirm the old multiple.
@@ -210,9 +211,11 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - A run of one decision sign longer than 8 starts a search. The accumulator's step doubles every
        second period up to 8 LSB and halves at each sign change.
      - Loop bench locks at ss and ff. The model starts from the early side at every corner.
-     - The search is built and is armed only by a start, a hop or a relock (notes/loop-presets-search.md). The
-       loop bench locks at tt (locked = 1, count error 0) and keeps every count at ss and ff, but e has not
-       settled at ss and ff after 2 µs (loop bench by signoff sim). Missed at ss and ff.
+     - Missed. The search is built, armed only by a start, a hop or a relock, and after its first turn it only
+       halves (notes/rtl-search-redoubling.md). On the fine DAC ring every count is right at every corner, but
+       no corner is locked when the 2 µs run ends: at tt and ss LOCK rises at 1.5 and 1.4 µs while e still
+       moves, and at ff e has settled 45 ps late of the threshold with LOCK low, since the tracking at k = 5
+       closes that at one LSB in 32 periods (loop bench by signoff sim). The first ring locked at tt.
    * - R18
      - As built, LSB_e is 165 ps at tt and about 300 ps at ff. e toggles over 240 and 400 ps, and the
        spur is -27.7 and -21.8 dBc against -30 at every corner.
@@ -221,9 +224,9 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        codes (R20), the ΣΔ at clk_pre (steps of LSB_e·8/N, R22) and θ of 20 to 30 ps, all sized with the
        model.
      - Loop bench spur at the three corners. Model sweep of θ, LSB_e and the ΣΔ.
-     - Met at tt, missed at ss and ff: -30.15 dBc at tt, -24.45 at ss and -24.21 at ff (loop bench by signoff
-       sim, spectrum over whole limit cycles). The ΣΔ is built, but the smaller LSB is not, and most adjacent
-       fine words drive the same lines.
+     - Met at tt and ss, missed at ff: -38.11 dBc at tt, -38.36 at ss and -29.15 at ff (loop bench by
+       signoff sim on the fine DAC ring, spectrum over whole limit cycles). The ff run ended before e reached
+       the threshold. θ is 24.5 to 31.5 ps at tt with the trim at 17 fF (notes/detector-trim-dac.md).
    * - R19
      - A clean-clone CI run took 79 minutes on 8 cores and 376 core-minutes and failed, because the standby
        bench hit its 10-minute time-out beside a loop run. The ring bench costs about 180 core-minutes and
@@ -252,11 +255,13 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        number of limit cycles and prints the largest spur within 12.5 MHz and the in-band rms of the
        time-interval error. The model reports random and deterministic jitter apart.
      - Loop bench figures at every corner. The model's jitter by source.
-     - Partly built. The loop bench prints spur_inband_dbc and tie_rms_ps over whole limit cycles (tt: -29.0
-       dBc and 16.0 ps from a noiseless run, deterministic), and the model splits jitter into a random estimate
-       (3.6 ps) and the deterministic part (85.3 ps at tt). A switched-capacitor fine DAC measured on a copy of
-       the ring gives a median LSB of 0.039 to 0.048% at the 600 MHz codes but is not in the cell yet
-       (notes/ring-fine-dac.md).
+     - Met in the model, not yet shown on transistors. The ring's fine element is a switched-capacitor DAC
+       on the AOI222 stages with a 9-bit fine word and 16 bands: the largest step is 0.197 / 0.110 / 0.341%
+       at tt / ss / ff and the LSB at the 600 MHz codes 0.039 to 0.051% (ring bench by signoff sim,
+       notes/ring-fine-dac.md). The model's jitter is 3.71 ps at tt (2.87 ps random estimate, 2.36 ps
+       deterministic), 3.69 at ss and 2.95 at ff (model bench by signoff sim). The transistor loop runs end
+       before they settle, so their in-band figures (tt: -23.5 dBc and 25.5 ps from a noiseless run) still
+       carry the start's hunt.
    * - R21
      - The ring restarts T/2 − Wp − t_nand early (1.3 ns at N = 12, ff). A slide capped at 0.8·(Wp − θ) a
        period takes 10 periods with no drift and 27 with the ring 0.2% fast, and a search started from a

@@ -43,6 +43,7 @@ struct Args {
                "  --free-period --code B F         the model ring's free period, unscaled\n"
                "  --free-period --ctrl HEX         the same at a control word C23..C0\n"
                "  --random-jitter BETA             the random estimate for an injection that removes BETA\n"
+               "  --phase-noise                    CLKOUT's L(f) at N = 24 by source, injected at the lock point\n"
                "  --band-rms FS FLO FHI            rms within FLO..FHI of the samples on stdin (no tables)\n",
                why);
   std::exit(2);
@@ -70,6 +71,7 @@ Args parse(int argc, char** argv) {
     else if (k == "--trace") g_trace = true;
     else if (k == "--steps") a.command = "steps";
     else if (k == "--free-period") a.command = "free-period";
+    else if (k == "--phase-noise") a.command = "phase-noise";
     else if (k == "--random-jitter") { a.command = "random-jitter"; a.beta = number(next("beta"), "beta"); }
     else if (k == "--band-rms") {
       a.command = "band-rms";
@@ -334,6 +336,50 @@ RandomJitter random_part(const Tables& t) {
   return rj;
 }
 
+// CLKOUT's phase noise at N x fref from the ring's white and flicker noise, injected at the lock point
+// as random_part: L(f) = (2 pi f0)^2 S_x(f) / 2. The detector's input noise is left out, because a
+// bang-bang decision passes no linear share of it: the noise only flips decisions taken within a few
+// sigma of theta, which reorders the fine word's steps, and those the bench counts in jitter_det_ps.
+int phase_noise(const Tables& t) {
+  const int n = 24;
+  const double f0 = n * t.fref, f_lo = 10e3, f_hi = 12.5e6;
+  double beta = 1.0 - table_slope(t, t.theta);
+  RandomJitter ring = random_jitter(t, beta, t.fref, f_lo, f_hi);
+  auto dbc = [&](double sx) { return 10 * std::log10(2 * M_PI * M_PI * f0 * f0 * sx); };
+  std::printf("# model: %s, CLKOUT at %.0f MHz (N = %d), injection removes %.3f of the phase error a reference "
+              "period at e = theta\n", t.corner.c_str(), f0 / 1e6, n, beta);
+  std::printf("# model: detector input noise %.3f ps rms left out: it only flips decisions near theta, so it "
+              "reorders the fine word's steps (jitter_det_ps) through no linear transfer\n", t.det_sigma * 1e12);
+  std::printf("# f_hz white_dbc_hz flicker_dbc_hz total_dbc_hz free_dbc_hz\n");
+  std::vector<double> offsets;
+  for (int k = 0; f_lo * std::pow(10.0, k / 10.0) < f_hi; ++k) offsets.push_back(f_lo * std::pow(10.0, k / 10.0));
+  offsets.push_back(f_hi);
+  for (double f : offsets) {
+    TimingDensity d = timing_density(ring, beta, t.fref, f);
+    std::printf("pn %.6e %.3f %.3f %.3f %.3f\n", f, dbc(d.white * d.transfer), dbc(d.flicker * d.transfer),
+                dbc((d.white + d.flicker) * d.transfer), dbc(d.white + d.flicker));
+  }
+
+  // the band's rms from L(f) itself, by source; it must meet random_jitter's
+  auto from_l = [&](bool white, bool flicker) {
+    return std::sqrt(log_integral(
+        [&](double f) {
+          TimingDensity d = timing_density(ring, beta, t.fref, f);
+          double sx = ((white ? d.white : 0) + (flicker ? d.flicker : 0)) * d.transfer;
+          return 2 * std::pow(10.0, dbc(sx) / 10) / std::pow(2 * M_PI * f0, 2);
+        },
+        f_lo, f_hi));
+  };
+  double total = from_l(true, true);
+  std::printf("rms_white_ps = %.4f\nrms_flicker_ps = %.4f\nrms_total_ps = %.4f\n", from_l(true, false) * 1e12,
+              from_l(false, true) * 1e12, total * 1e12);
+  std::printf("jitter_random_estimate_ps = %.3f\n", ring.rms * 1e12);
+  if (std::fabs(total - ring.rms) > 1e-6 * ring.rms)
+    throw std::runtime_error("phase noise: L(f) integrates to " + std::to_string(total * 1e12) +
+                             " ps, the random estimate is " + std::to_string(ring.rms * 1e12) + " ps");
+  return 0;
+}
+
 // With a logic that does not drive the table's lines, the ring runs on the code's fixed lines under
 // the reference: injection alone holds it. The figures that need the logic are left out.
 int fixed_bench(const Tables& t, const Encoder& enc, const Code& code, double scale, int n, const std::string& why) {
@@ -523,6 +569,7 @@ int main(int argc, char** argv) {
       std::printf("period = %.9e\nsummed = %.9e\n", free_period(t, ctrl), t.summed_period(ctrl));
       return 0;
     }
+    if (a.command == "phase-noise") return phase_noise(t);
     if (a.command == "random-jitter") {
       RandomJitter r = random_jitter(t, a.beta, t.fref, 10e3, 12.5e6);
       std::printf("sigma_cycle = %.9e\nwhite = %.9e\nflicker = %.9e\nrms = %.9e\n", r.sigma_cycle, r.white,

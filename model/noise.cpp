@@ -49,23 +49,39 @@ RandomJitter random_jitter(const Tables& t, double beta, double fref, double f_l
   r.white = var / t.kick_period;
   for (auto& [key, g] : coherent) r.flicker += g * g;
 
-  // S_x(f) one-sided: white diffusion c / (2 pi^2 f^2), flicker (flicker / f) / (2 pi f)^2;
-  // injection transfer |1 - z^-1|^2 / |1 - (1 - beta) z^-1|^2, z = exp(j 2 pi f / fref)
+  r.rms = std::sqrt(log_integral(
+      [&](double f) {
+        TimingDensity d = timing_density(r, beta, fref, f);
+        return (d.white + d.flicker) * d.transfer;
+      },
+      f_lo, f_hi));
+  return r;
+}
+
+// S_x(f) one-sided: white diffusion c / (2 pi^2 f^2), flicker (flicker / f) / (2 pi f)^2;
+// injection transfer |1 - z^-1|^2 / |1 - (1 - beta) z^-1|^2, z = exp(j 2 pi f / fref)
+TimingDensity timing_density(const RandomJitter& ring, double beta, double fref, double f) {
+  std::complex<double> z = std::polar(1.0, 2 * M_PI * f / fref);
+  std::complex<double> h = (1.0 - 1.0 / z) / (1.0 - (1.0 - beta) / z);
+  TimingDensity d;
+  d.white = ring.white / (2 * M_PI * M_PI * f * f);
+  d.flicker = (ring.flicker / f) / std::pow(2 * M_PI * f, 2);
+  d.transfer = std::norm(h);
+  return d;
+}
+
+double log_integral(const std::function<double(double)>& y, double f_lo, double f_hi) {
   const int points = 4000;
   double sum = 0;
   double prev_f = 0, prev_y = 0;
   for (int i = 0; i <= points; ++i) {
     double f = f_lo * std::pow(f_hi / f_lo, static_cast<double>(i) / points);
-    std::complex<double> z = std::polar(1.0, 2 * M_PI * f / fref);
-    std::complex<double> h = (1.0 - 1.0 / z) / (1.0 - (1.0 - beta) / z);
-    double sx = r.white / (2 * M_PI * M_PI * f * f) + (r.flicker / f) / std::pow(2 * M_PI * f, 2);
-    double y = sx * std::norm(h);
-    if (i) sum += 0.5 * (y + prev_y) * (f - prev_f);
+    double v = y(f);
+    if (i) sum += 0.5 * (v + prev_y) * (f - prev_f);
     prev_f = f;
-    prev_y = y;
+    prev_y = v;
   }
-  r.rms = std::sqrt(sum);
-  return r;
+  return sum;
 }
 
 double band_rms(const std::vector<double>& x, double fs, double f_lo, double f_hi) {

@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
-"""Makes the README's plots (small PNGs) from runs that the benches wrote; `make plots` calls it.
+"""The README's plots at each corner, small PNGs under data/; `make plots` calls it.
 
-  data/lock_transient_tt.png   the loop run at tt: e per reference period, the fine word, LOCK
-                               (reads RUN/loop.txt and RUN/loop_periods.csv of a loop run folder)
-  data/tuning_tt.png           f(band, fine) at tt from data/ring_tt_025C_1v80.csv (scripts/ring_table.py)
+  python3 scripts/plots.py [CORNER ...]
 
-  python3 scripts/plots.py [LOOP_RUN_FOLDER]
-  default folder: build/signoff/posring/spec/loop/tt_025C_1v80 (signoff run), else the signoff sim one
+The phase-noise plot needs build/model/posring_model (make model). A plot whose run is missing is not
+drawn: the script names what is missing and exits 1 after drawing the others.
 """
 import csv
 import os
+import subprocess
 import sys
 
 import matplotlib
@@ -18,56 +17,164 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+from waves import WaveError, read_columns  # noqa: E402
+
+CORNERS = ["tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
+MODEL = os.path.join(ROOT, "build", "model", "posring_model")
+N = 24
+FREF = 25e6
+SIZE = (6, 4)
+DPI = 100
 
 
-def loop_folder():
-    if len(sys.argv) > 1:
-        return sys.argv[1]
-    for d in ("build/signoff/posring/spec/loop/tt_025C_1v80", "build/signoff/posring.sim.loop/spec/loop/tt_025C_1v80"):
-        p = os.path.join(ROOT, d)
-        if os.path.exists(os.path.join(p, "loop_periods.csv")):
-            return p
-    sys.exit("plots: no loop run folder with loop_periods.csv; run `make loop` first")
+class Missing(Exception):
+    pass
 
 
-def lock_transient(folder):
-    rows = [r for r in csv.DictReader(line for line in open(os.path.join(folder, "loop_periods.csv"))
-                                       if not line.startswith("#"))]
-    t = np.array([float(r["t_inj_ns"]) for r in rows])
-    e = np.array([float(r["e_ps"]) for r in rows])
-    fine = np.array([float(r["fine"]) for r in rows])
-    fig, ax = plt.subplots(2, 1, figsize=(6, 4), sharex=True, dpi=80)
-    ax[0].plot(t, e, "o-", ms=3)
-    ax[0].axhline(0, color="grey", lw=0.5)
-    ax[0].set_ylabel("e (ps)")
-    ax[0].set_title("posring loop, N = 24, tt (schematic, transistors): phase error a period", fontsize=9)
-    ax[1].step(t, fine, where="post")
-    ax[1].set_ylabel("fine word")
-    ax[1].set_xlabel("injection time (ns)")
-    fig.tight_layout()
-    out = os.path.join(ROOT, "data", "lock_transient_tt.png")
-    fig.savefig(out)
-    print(f"plots: wrote {out} from {folder}")
+def rows_of(path):
+    if not os.path.exists(path):
+        raise Missing(f"{os.path.relpath(path, ROOT)} is missing")
+    with open(path) as f:
+        return list(csv.DictReader(line for line in f if not line.startswith("#")))
 
 
-def tuning():
-    path = os.path.join(ROOT, "data", "ring_tt_025C_1v80.csv")
-    rows = [r for r in csv.DictReader(line for line in open(path) if not line.startswith("#"))]
-    fig, ax = plt.subplots(figsize=(6, 3.5), dpi=80)
+def save(fig, name):
+    out = os.path.join(ROOT, "data", name)
+    fig.savefig(out, dpi=DPI)
+    plt.close(fig)
+    return os.path.relpath(out, ROOT)
+
+
+def caption(fig, text):
+    fig.text(0.01, 0.01, text, fontsize=7, color="dimgrey")
+
+
+def tuning(corner):
+    path = os.path.join(ROOT, "data", f"ring_{corner}.csv")
+    rows = rows_of(path)
     bands = sorted({int(r["band"]) for r in rows})
-    for b in bands:
+    if not bands:
+        raise Missing(f"{os.path.relpath(path, ROOT)} holds no rows")
+    fig, ax = plt.subplots(figsize=SIZE)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(bands)))
+    for b, colour in zip(bands, colours):
         pts = sorted((int(r["fine"]), float(r["f_mhz"])) for r in rows if int(r["band"]) == b)
-        ax.plot([p[0] for p in pts], [p[1] for p in pts], lw=0.8)
-    ax.axhspan(300, 600, color="grey", alpha=0.15)
-    ax.set_xlabel("fine word")
-    ax.set_ylabel("free-running f (MHz)")
-    ax.set_title("posring_dco tuning, bands 0..16, tt (schematic; ring_table.py)", fontsize=9)
-    fig.tight_layout()
-    out = os.path.join(ROOT, "data", "tuning_tt.png")
-    fig.savefig(out)
-    print(f"plots: wrote {out}")
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], lw=0.9, color=colour)
+        ax.text(pts[-1][0] + 6, pts[-1][1], str(b), fontsize=6, va="center", color=colour)
+    ax.axhspan(300, 600, color="grey", alpha=0.12, lw=0)
+    ax.set_xlabel("fine word", fontsize=8)
+    ax.set_ylabel("free-running frequency (MHz)", fontsize=8)
+    ax.tick_params(labelsize=7)
+    ax.set_title(f"posring_dco tuning, bands {bands[0]} to {bands[-1]}, {corner}\n"
+                 "schematic ring runs (scripts/ring_table.py)", fontsize=9)
+    caption(fig, f"source: data/ring_{corner}.csv; grey: the 300 to 600 MHz output range")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    return save(fig, f"tuning_{corner}.png")
+
+
+def lock(corner):
+    folder = os.path.join(ROOT, "build", "signoff", f"loop_{corner}", "spec", "loop", corner)
+    rows = rows_of(os.path.join(folder, "loop_periods.csv"))
+    if len(rows) < 2:
+        raise Missing(f"{os.path.relpath(folder, ROOT)}/loop_periods.csv holds fewer than two periods")
+    try:
+        w = read_columns(os.path.join(folder, "loop.txt"), ["time", "vlockd", "vfine", "vsup"], min_rows=1000)
+    except WaveError as err:
+        raise Missing(str(err)) from None
+    t_inj = np.array([float(r["t_inj_ns"]) for r in rows])
+    e = np.array([float(r["e_ps"]) for r in rows])
+
+    # waveforms on a 1 ns grid
+    grid = np.arange(w["time"][0], w["time"][-1], 1e-9)
+    half = float(np.median(w["vsup"])) / 2
+    fine = np.round(np.interp(grid, w["time"], w["vfine"]))
+    locked = (np.interp(grid, w["time"], w["vlockd"]) > half).astype(int)
+    t_ns = grid * 1e9
+
+    fig, ax = plt.subplots(3, 1, figsize=SIZE, sharex=True, gridspec_kw={"height_ratios": [3, 2, 1]})
+    ax[0].plot(t_inj, e, "o-", ms=2.5, lw=0.8)
+    ax[0].axhline(0, color="grey", lw=0.5)
+    ax[0].set_ylabel("e (ps)", fontsize=8)
+    ax[1].plot(t_ns, fine, lw=0.8, drawstyle="steps-post")
+    # the preset's load before the first injection would flatten the tracking steps
+    tracked = fine[t_ns >= t_inj[0]]
+    ax[1].set_ylim(tracked.min() - 3, tracked.max() + 3)
+    ax[1].set_ylabel("fine word", fontsize=8)
+    ax[2].plot(t_ns, locked, lw=0.8, drawstyle="steps-post", color="tab:green")
+    ax[2].set_ylim(-0.2, 1.2)
+    ax[2].set_yticks([0, 1])
+    ax[2].set_ylabel("LOCK", fontsize=8)
+    ax[2].set_xlabel("time (ns)", fontsize=8)
+    for a in ax:
+        a.tick_params(labelsize=7)
+    ax[0].set_title(f"posring loop at N = {N}, {corner}: phase error at each injection\n"
+                    "schematic loop run (transistors, logic in d_cosim)", fontsize=9)
+    last = e[-10:]
+    rise = np.nonzero(np.diff(locked) > 0)[0]
+    lock_text = f"LOCK rises at {t_ns[rise[-1] + 1]:.0f} ns" if len(rise) else "LOCK stays low"
+    caption(fig, f"source: build/signoff/loop_{corner}; {len(rows)} injections, e over the last ten "
+                 f"{np.nanmin(last):.0f} to {np.nanmax(last):.0f} ps; {lock_text}")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    return save(fig, f"lock_{corner}.png")
+
+
+def phase_noise(corner):
+    tables = os.path.join(ROOT, "build", "signoff", f"model_{corner}", "spec", "model", corner, "tables.txt")
+    if not os.path.exists(tables):
+        raise Missing(f"{os.path.relpath(tables, ROOT)} is missing (the model bench's characterisation)")
+    if not os.access(MODEL, os.X_OK):
+        raise Missing(f"{os.path.relpath(MODEL, ROOT)} is not built (make model)")
+    r = subprocess.run([MODEL, "--tables", tables, "--phase-noise"], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise Missing(f"posring_model --phase-noise failed: {r.stderr.strip()}")
+    points, figures = [], {}
+    for line in r.stdout.splitlines():
+        if line.startswith("pn "):
+            points.append([float(x) for x in line.split()[1:]])
+        elif " = " in line and not line.startswith("#"):
+            name, number = line.split(" = ")
+            figures[name] = float(number)
+    need = ("rms_white_ps", "rms_flicker_ps", "rms_total_ps", "jitter_random_estimate_ps")
+    if len(points) < 10 or any(k not in figures for k in need):
+        raise Missing(f"posring_model --phase-noise printed too little: {r.stdout[-300:]!r}")
+    p = np.array(points)
+
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.semilogx(p[:, 0], p[:, 4], "--", lw=0.8, color="grey", label="free ring (no injection)")
+    ax.semilogx(p[:, 0], p[:, 1], lw=1, label=f"ring white ({figures['rms_white_ps']:.2f} ps)")
+    ax.semilogx(p[:, 0], p[:, 2], lw=1, label=f"ring flicker ({figures['rms_flicker_ps']:.2f} ps)")
+    ax.semilogx(p[:, 0], p[:, 3], lw=1.6, color="black", label=f"total ({figures['rms_total_ps']:.2f} ps)")
+    ax.set_xlim(p[0, 0], p[-1, 0])
+    ax.set_xlabel("offset from 600 MHz (Hz)", fontsize=8)
+    ax.set_ylabel("L(f) (dBc/Hz)", fontsize=8)
+    ax.tick_params(labelsize=7)
+    ax.grid(True, which="both", lw=0.3, alpha=0.5)
+    ax.legend(fontsize=7, loc="upper right", title="rms 10 kHz to 12.5 MHz", title_fontsize=7)
+    ax.set_title(f"CLKOUT phase noise at 600 MHz by source, injection locked, {corner}\n"
+                 "model estimate from simulated sensitivities and device noise", fontsize=9)
+    caption(fig, f"source: posring_model --phase-noise, tables of build/signoff/model_{corner} (kicks, .noise)\n"
+                 "detector input noise left out (bang-bang, no linear share); integral = "
+                 f"jitter_random_estimate_ps = {figures['jitter_random_estimate_ps']:.3f}")
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    return save(fig, f"phase_noise_{corner}.png")
+
+
+def main():
+    corners = sys.argv[1:] or CORNERS
+    unknown = [c for c in corners if c not in CORNERS]
+    if unknown:
+        sys.exit(f"plots: unknown corner {unknown[0]} (one of {', '.join(CORNERS)})")
+    failed = 0
+    for corner in corners:
+        for plot in (tuning, lock, phase_noise):
+            try:
+                print(f"plots: wrote {plot(corner)}")
+            except Missing as why:
+                failed += 1
+                print(f"plots: FAIL {plot.__name__} {corner}: {why}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    lock_transient(loop_folder())
-    tuning()
+    sys.exit(main())

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Tuning table of posring_dco at one corner: data/ring_CORNER.csv, data/ring_fit_CORNER.csv and a
-tuning-curve plot data/ring_CORNER.png.
+"""Tuning table of posring_dco at one corner: data/ring_CORNER.csv and data/ring_fit_CORNER.csv (the
+tuning-curve plots are scripts/plots.py's).
 
   python3 scripts/ring_table.py tt_025C_1v80 [--header H --netlist N] [--work DIR]
 
@@ -17,8 +17,6 @@ import argparse
 import os
 import sys
 import tempfile
-import zlib
-import struct
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "ring"))
@@ -120,70 +118,6 @@ FONT = {  # 3x5 digits and a few letters
 }
 
 
-def png(path, width, height, draw):
-    img = [[(255, 255, 255)] * width for _ in range(height)]
-
-    def px(x, y, c):
-        if 0 <= x < width and 0 <= y < height:
-            img[y][x] = c
-
-    def line(x0, y0, x1, y1, c):
-        n = max(abs(x1 - x0), abs(y1 - y0), 1)
-        for i in range(n + 1):
-            px(round(x0 + (x1 - x0) * i / n), round(y0 + (y1 - y0) * i / n), c)
-
-    def text(x, y, s, c=(0, 0, 0), k=2):
-        for ch in s:
-            g = FONT.get(ch, FONT[" "])
-            for i, bit in enumerate(g):
-                if bit == "1":
-                    for dx in range(k):
-                        for dy in range(k):
-                            px(x + (i % 3) * k + dx, y + (i // 3) * k + dy, c)
-            x += 4 * k
-
-    draw(px, line, text)
-    raw = b"".join(b"\x00" + bytes(v for p in row for v in p) for row in img)
-
-    def chunk(t, d):
-        return struct.pack(">I", len(d)) + t + d + struct.pack(">I", zlib.crc32(t + d) & 0xffffffff)
-    with open(path, "wb") as fh:
-        fh.write(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0))
-                 + chunk(b"IDAT", zlib.compress(raw, 9)) + chunk(b"IEND", b""))
-
-
-def plot(path, f, table, corner):
-    W, H, L, R, T, B = 720, 480, 70, 20, 30, 50
-    fmax = max(f.values()) / 1e6
-    top = (int(fmax / 100) + 1) * 100
-
-    def X(u):
-        return round(L + (W - L - R) * u)
-
-    def Y(mhz):
-        return round(H - B - (H - T - B) * mhz / top)
-
-    def draw(px, line, text):
-        for m in range(0, top + 1, 100):
-            line(L, Y(m), W - R, Y(m), (225, 225, 225))
-            text(L - 8 - 8 * len(str(m)), Y(m) - 5, str(m))
-        for m in (300, 600):
-            line(L, Y(m), W - R, Y(m), (240, 150, 150))
-        line(L, H - B, W - R, H - B, (0, 0, 0)); line(L, T, L, H - B, (0, 0, 0))
-        text(L, H - B + 12, "0")
-        text(W - R - 60, H - B + 12, "fine max")
-        text(L + 200, H - B + 30, "fine word in each band")
-        text(8, 8, "MHz   " + corner.replace("_", " ") + "   band 0 to 16")
-        for b in range(enc.BANDS):
-            fm = enc.fine_max(table, b)
-            pts = sorted((F, v / 1e6) for (bb, F), v in f.items() if bb == b)
-            c = (30, 60 + 10 * b, 200 - 10 * b) if b % 2 else (200 - 10 * b, 40, 30 + 10 * b)
-            for (F0, v0), (F1, v1) in zip(pts, pts[1:]):
-                line(X(F0 / fm), Y(v0), X(F1 / fm), Y(v1), c)
-            text(W - R - 4 - 8 * len(str(b)), Y(pts[-1][1]) - 12, str(b), c)
-    png(path, W, H, draw)
-
-
 def refine(b, F, table, header, netlist, vdd, work, f, target, span=(-40, 16)):
     """The words around (b, F) again, at 200 time steps a period (the loop bench's), four chained
     runs of consecutive words: the 50-step runs read a 600 MHz ring about 0.4% slow."""
@@ -268,7 +202,6 @@ def main():
         fh.write("band,t0_ps,s_ps_per_lsb,rms_residual_ps,max_residual_ps,fine_max\n")
         for b, t0, s, rms, mx, fm in rows:
             fh.write(f"{b},{t0 * 1e12:.3f},{s * 1e12:.5f},{rms * 1e12:.3f},{mx * 1e12:.3f},{fm}\n")
-    plot(os.path.join(data, f"ring_{a.corner}.png"), f, table, a.corner)
     print(f"{len(f)} codes measured at {a.corner}")
     print("preset codes (0.2% under N x 25 MHz):")
     print("  N  target_MHz band fine  f_MHz   step_down% step_up%  LSB_e_ps(up)")

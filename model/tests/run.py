@@ -417,6 +417,40 @@ def random_estimate_matches_its_integral():
         assert abs(got2 - want2) < 0.01 * want2 and abs(want2 - want) > 0.1 * want, (got2, want2, want)
 
 
+@case
+def phase_noise_integrates_to_the_random_estimate():
+    # white kicks only, and an injection table whose slope leaves 0.4 of the phase error
+    h, sw, w, T, beta = 2e3, 4e-24, 30e-12, 1.6e-9, 0.6
+    extra = [f"isf 1 0 1.0e-10 {h:.6e} {sw:.6e} 0 {w:.6e}", f"isf_period {T:.6e}", "theta 1.0e-11 1.0e-12"]
+    extra += [f"inject {e * 1e-12:.6e} {(1 - beta) * e * 1e-12 + 20e-12:.6e} 5e-11 {int(e > 10)} 0 8e-11"
+              for e in range(-100, 101, 20)]
+    with tempfile.TemporaryDirectory() as d:
+        p = os.path.join(d, "t.txt")
+        with open(p, "w") as f:
+            f.write(tables_text(extra=extra))
+        r = model(["--phase-noise"], p)
+        assert r.returncode == 0, r.stderr
+        assert "injection removes 0.600" in r.stdout, r.stdout
+        estimate = value(model(["--random-jitter", f"{beta}"], p).stdout, "rms") * 1e12
+        assert abs(value(r.stdout, "jitter_random_estimate_ps") - estimate) < 1e-3, (r.stdout, estimate)
+        assert abs(value(r.stdout, "rms_total_ps") - estimate) < 1e-4, (r.stdout, estimate)
+        assert value(r.stdout, "rms_flicker_ps") == 0 and abs(value(r.stdout, "rms_white_ps") - estimate) < 1e-4
+        # L(f) = f0^2 c |H|^2 / f^2 for white diffusion c
+        c, f0 = h * h * sw / 2 * w / T, 600e6
+        rows = [[float(x) for x in ln.split()[1:]] for ln in r.stdout.splitlines() if ln.startswith("pn ")]
+        assert len(rows) == 32 and rows[0][0] == 10e3 and rows[-1][0] == 12.5e6, rows
+        for f, white, _, total, free in rows:
+            z = np.exp(2j * np.pi * f / 25e6)
+            transfer = abs((1 - 1 / z) / (1 - (1 - beta) / z)) ** 2
+            want = 10 * math.log10(f0 * f0 * c / f ** 2)
+            assert abs(free - want) < 1e-3 and abs(total - want - 10 * math.log10(transfer)) < 1e-3, (f, total, want)
+            assert white == total, (f, white, total)
+        with open(p, "w") as f:
+            f.write(tables_text(extra=extra[2:]))
+        r = model(["--phase-noise"], p)
+        assert r.returncode != 0 and "no kicks" in r.stderr, (r.stdout, r.stderr)
+
+
 bench = importlib.machinery.SourceFileLoader("model_bench", os.path.join(ROOT, "benches", "model", "model.py")).load_module()
 
 

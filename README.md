@@ -28,51 +28,52 @@ No block is drawn yet, so no figure comes from an extracted layout. "Schematic" 
 hand-written cells with junction areas and estimated wire loads; "model" is the C++ loop model on tables
 that its characterisation measured on the same cells at that corner. Each run is named: "signoff sim" is
 `signoff sim signoff/posring.toml BENCH --corner CORNER` on the committed cells and logic, and "the
-sign-off run" is the whole `.ci/run` on a clean clone (below). Every figure of a row in the table was
-printed again, unchanged, by the sign-off run, except where the mismatch samples' figures say otherwise.
+sign-off run" is the whole `.ci/run` on a clean clone (below).
 
 | row (limit) | figure | source and run | status |
 |---|---|---|---|
-| lock_tt (locks at tt) | locked = 1: LOCK high, 24 cycles in each of the last ten periods, e settled between -76.8 and -0.4 ps | schematic, loop bench at tt by signoff sim | met |
-| lock (every corner) | tt locked; ss and ff keep every count but e has not settled after 2 µs (ss -609 to +112 ps, ff -152 to +168 ps) | schematic, loop bench by signoff sim at ss and ff | missed at ss and ff |
+| lock_tt, lock (locks at tt, at every corner) | not locked within the 2 µs run at any corner, every count right: at tt and ss LOCK rises at 1.5 and 1.4 µs while e still moves (tt -189 to -84 ps over the last ten periods), at ff e settles at -19 to -11 ps with LOCK still low | schematic, loop bench by signoff sim | missed |
 | lock_count (0 cycles) | 0 at tt, ss and ff | schematic, the same loop runs | met |
-| lock_start_error (≥ 200 ps) | 361.4 ps at tt, 573.1 at ss, 338.4 at ff, all early | schematic, the same loop runs | met |
-| power (≤ 15 mW at tt) | 1.243 mW, analog blocks, CLKOUT into 200 fF | schematic, loop bench at tt | met |
-| spur (≤ -30 dBc) | -30.15 dBc at tt, -24.45 at ss, -24.21 at ff (spectrum over whole limit cycles) | schematic, the same loop runs | missed at ss and ff |
-| standby_power (≤ 100 µW at tt) | 7.25 µW, no CLKOUT edge in standby, narrowest CLKOUT pulse 0.485 T | schematic, standby bench at tt by signoff sim | met |
-| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 193.8 / 145.5 / 252.2 MHz, fmax 1114 / 816 / 1499 MHz at tt / ss / ff | schematic, ring bench by signoff sim | met |
-| band_overlap (≥ 20% of a step) | 40.9 / 81.5 / 41.3% at tt / ss / ff | schematic, ring bench by signoff sim | met |
-| fine_step, fine_step_mismatch (≤ 0.4%) | 2.29 / 1.94 / 3.21% at tt / ss / ff; 2.12 to 2.67% over the five tt samples | schematic, ring bench in the sign-off run | missed |
-| detector_threshold (0 to 50 ps) | 26.8 to 30.5 ps at tt, 21.0 to 24.8 at ss, 22.4 to 23.5 at ff, over N = 12, 18, 24 | schematic, detector bench by signoff sim | met |
-| detector_threshold_mismatch (0 to 50 ps) | 17.5 to 35.6 ps over ten tt samples | schematic, detector bench in the sign-off run | met |
-| jitter (≤ 12 ps at tt) | 85.4 ps: random part 3.6 ps (an estimate from impulse-sensitivity functions and .noise), deterministic part of the limit cycle 85.3 ps | model bench at tt by signoff sim | missed |
-| relock (≤ 20 cycles) | 51 to over 400 cycles over N = 12, 18, 24 with the ring moved ±0.2% in the nap, or not locked before the nap | model bench in the sign-off run, three corners | missed |
-| track_bandwidth (≤ 1 MHz) | 0.011 MHz at ff; not measured at tt and ss, where the model did not lock or the gain does not cross 1/√2 within 10 kHz to 5 MHz | model bench in the sign-off run | missed |
-| model_agreement (≤ 20%) | 16.5% at tt, 9.1% at ss, 13.0% at ff (phase steps of ±50 and ±150 ps) | agree bench by signoff sim, the model against the corner's transistor deck | met |
+| lock_start_error (≥ 200 ps) | 521.8 ps at tt, 414.1 at ss, 478.4 at ff, all early | schematic, the same loop runs | met |
+| power (≤ 15 mW at tt) | 1.392 mW, analog blocks, CLKOUT into 200 fF | schematic, loop bench at tt | met |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -38.11 dBc at tt, -38.36 at ss, -29.15 at ff | schematic, the same loop runs | met at tt and ss, missed at ff |
+| standby_power (≤ 100 µW at tt) | 7.27 µW, no CLKOUT edge in standby, narrowest CLKOUT pulse 0.498 T | schematic, standby bench at tt by signoff sim | met |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 178.4 / 140.0 / 224.5 MHz, fmax 1022 / 742.7 / 1387 MHz at tt / ss / ff | schematic, ring bench by signoff sim | met |
+| band_overlap (≥ 20% of a step) | 109.3 / 46.3 / 168.5% at tt / ss / ff | schematic, ring bench by signoff sim | met |
+| fine_step (≤ 0.4%) | 0.197 / 0.110 / 0.341% at tt / ss / ff (the largest step in size; at ss and ff it is a step against the word, -0.110 and -0.063%); the LSB at the 600 MHz codes is 0.048 to 0.051% at tt and ss, 0.039 to 0.041% at ff | schematic, ring bench by signoff sim | met |
+| fine_step_mismatch (≤ 0.4%) | 0.558 to 0.692% over the five tt samples, at the rank-7 and rank-8 carries of bands 5 and 6 | schematic, ring bench by signoff sim with its samples | missed |
+| detector_threshold (0 to 50 ps) | 24.5 to 31.5 ps at tt, 16.3 to 21.3 at ss, 22.3 to 40.2 at ff, over N = 12, 18, 24 | schematic, detector bench by signoff sim | met |
+| detector_threshold_mismatch (0 to 50 ps) | DET_MISMATCH | schematic, detector bench in the sign-off run | DET_STATUS |
+| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.71 ps at tt: a random part of 2.87 ps (an estimate from impulse-sensitivity functions and .noise) and 2.36 ps deterministic from the model's limit cycle and sigma-delta; 3.69 ps at ss, 2.95 ps at ff | model bench by signoff sim | met |
+| relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 66 to 169 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner | model bench by signoff sim | missed |
+| track_bandwidth (≤ 1 MHz) | 0.165 MHz at tt, 0.569 at ss, 0.334 at ff (k = 5) | model bench by signoff sim | met |
+| model_agreement (≤ 20%) | AGREE_FIGURE | agree bench, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | AGREE_STATUS |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench by signoff sim | met |
-| logic_bench, logic_cases | the closed-loop cases around the model are not built; the logic's cases run in Icarus around a stand-in ring (tests/rtl/tb_ctrl.sv: 29 checks, 0 failures) | | not built |
+| logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 45 failed checks among them (the relock cases, the reference stopped in tracking, 24 to 12 while locked, one cold start at ss, the handshake at N = 13, the hop ramps), each failing case listed by name | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the OpenROAD flow is not built | | not built |
 
-The model runs a simulated microsecond in 1.4 ms of wall time; the transistor deck of the agree bench needs
-791 CPU-seconds for the same, so the model is 5.7·10⁵ times faster (agree bench at tt, by signoff sim).
+MODEL_SPEED
 
-Starts and stops with injection off and the reference's return (`make stops`, schematic, not part of CI):
+Starts and stops with injection off and the reference's return were run on the first ring (`make stops`,
+schematic, not part of CI): a start from reset with injection off gave a narrowest CLKOUT pulse of 0.4905 T
+at tt, eight stops at eight ring phases 0.4893 T at tt and 0.4601 T at ff with no edge after a stop, and the
+reference's loss and return 0.4898 T at tt with no INJN or SCLK edge after the enables were cleared. They were
+not run again on the fine DAC ring.
 
-| deck | tt | ff |
-|---|---|---|
-| start from reset with injection off (`start_noinj`) | starts, narrowest CLKOUT pulse 0.4905 T | not run |
-| eight stops with injection off at eight ring phases (`stop_noinj`) | narrowest pulse 0.4893 T, no edge after a stop | narrowest pulse 0.4601 T, no edge after a stop |
-| reference lost and back with the enables cleared (`refloss`) | no INJN or SCLK edge after the clear, narrowest pulse 0.4898 T | not run |
+Lock transients of the loop runs (schematic, signoff sim, 2 µs): phase error e at each injection, the fine
+word and LOCK.
 
-The lock transient of a loop run at tt with the first logic, which had no search and no sigma-delta
-(phase error e at each injection, and the fine word):
+![lock tt](data/lock_tt_025C_1v80.png) ![lock ss](data/lock_ss_125C_1v71.png) ![lock ff](data/lock_ff_n40C_1v89.png)
 
-![lock transient](data/lock_transient_tt.png)
+Tuning curves (schematic, `scripts/ring_table.py`: band ends and every 32nd fine word):
 
-Tuning curves at tt (every band, from `scripts/ring_table.py`):
+![tuning tt](data/tuning_tt_025C_1v80.png) ![tuning ss](data/tuning_ss_125C_1v71.png) ![tuning ff](data/tuning_ff_n40C_1v89.png)
 
-![tuning](data/tuning_tt.png)
+Phase noise by source at 600 MHz (model: an estimate from simulated sensitivities and device noise, with the
+injection's transfer at the lock point; the detector's noise has no linear path to the output and is left
+out):
 
+![phase noise tt](data/phase_noise_tt_025C_1v80.png) ![phase noise ss](data/phase_noise_ss_125C_1v71.png) ![phase noise ff](data/phase_noise_ff_n40C_1v89.png)
 
 ## Set-up and the two commands
 

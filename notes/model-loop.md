@@ -80,7 +80,8 @@ another.
 
 `model/characterise` writes `$SIGNOFF_DIR/tables.txt`, one row a line, times in seconds. A stage entry is
 `STAGE EDGE QUANTITY VALUE` with STAGE 1..5, EDGE rise or fall (of the stage's output) and QUANTITY delay
-or slew (20-80%).
+or slew (20-80%). A delay runs from the input node's timing point to the output's, which is the middle
+crossing for every edge but an S4 rise, timed at 30% of the supply (notes/model-s4-rise-level.md).
 
 | row | fields |
 |---|---|
@@ -119,9 +120,9 @@ reference-path noise (refbuf and pulsegen) is not in the random estimate yet.
 
 ## Tests
 
-`python3 model/tests/run.py` checks the edge pairing and slews on a synthetic ring of known delays, the
-band fit and the slopes on runs made from known values, the patterns against the encoder table, the flip
-point and its sign, the model's free period against the sum of its stage delays with lines, pairs and
-bends of known values, the in-band rms on known sines, the random estimate against its integral for two
-injection shares, and that garbled or missing inputs (tables, runs, control words outside every band)
-fail.
+`python3 model/tests/run.py` checks the edge pairing and slews on a synthetic ring of known delays (one
+with stage 5 falling ahead of the middle of a slow S4 rise), the band fit and the slopes on runs made
+from known values, the patterns against the encoder table, the flip point and its sign, the model's free
+period against the sum of its stage delays with lines, pairs and bends of known values, the in-band rms
+on known sines, the random estimate against its integral for two injection shares, and that garbled or
+missing inputs (tables, runs, control words outside every band) fail.

@@ -1,0 +1,18 @@
+# Loop bench: the fine DAC ring does not settle within the 2 us run
+
+**Seen.** On the fine DAC ring the loop bench keeps every count at every corner, and the spur is -38.1 dBc at
+tt and -38.4 dBc at ss, but no corner ends locked. At tt the ring starts 522 ps early, slides late at 10 to
+30 ps a period for about twenty periods, and the early-run search moves the word from 94 down to 90; after
+capture the word hunts over 90 to 95 with a cycle of about 1.2 us, and LOCK rises at 1.5 us while e still
+moves (-189 to -84 ps over the last ten periods). At ff e settles at -19 to -11 ps within 0.6 us, but the
+word moves from 232 to 233 only, LOCK stays low, and the spur reads -29.15 dBc (loop bench by signoff sim,
+schematic, presets 11/94, 13/344 and 8/232).
+
+**Cause.** The preset word sits within a few LSB of the lock word, so the start's slide is slow and long
+enough to arm the search, which overshoots by several words. After the first turn the search only halves
+(notes/rtl-search-redoubling.md), and at k = 5 the tracking moves one LSB in 32 periods, about 1.3 us. The
+model shows the same hunt over the first 3 us at tt and settles later. A preset 4 or 8 words slow of the lock
+word makes it worse in the model (LOCK held from 5 and 10 us instead of 1.7 us).
+
+**Next.** The specification's two runs in place of one: a settling run on the behavioural ring and divider
+fitted at the corner, then ten reference periods on transistors started in lock. Not built yet.
