@@ -11,7 +11,7 @@ cycles in normal operation, and medium when the fault is confined to a mode chan
 
 No block is drawn yet, so every figure comes from the schematic (ngspice on the hand-written cells, with
 junction areas and estimated wire loads). The sign-off run is the whole CI run on a clean clone of commit
-28bc201, on 8 cores.
+e8d299b, on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,8 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        corner's table. LOCK is never high while a count misses.
      - Built in the logic: the fine search ends on a 1024-cycle count and cold LOCK needs 128N ± 1, no run over
        8 and the word in its window (tests/rtl/tb_ctrl.sv in Icarus around a stand-in ring: cold LOCK at N = 24
-       and 12). The logic bench's cold starts around the model are not built yet.
+       and 12). Around the model (logic bench), 17 of the 18 cold starts lock with every count right; the ss
+       start at N = 18 with the ring 1% fast has no LOCK within 3.2 ms and stays in as a listed miss.
    * - R7
      - A band hop lands blind. The upward search never counted the band above, one 64-cycle count is T/8
        of e (208 ps at 600 MHz), and a rule of "slower by less than 1/(2N)" lets e reach T/2, beyond Wp.
@@ -129,7 +130,8 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        of N = 0, 11, 25 and 255.
      - Built in the logic: writes outside 12 to 24 are refused with PSLVERR and flagged in N_ERR, and
        calibration fails both ways with injection and detector off and the ring stopped (tb_ctrl: writes of 0,
-       11, 25 and 255; too fast and too slow). The logic bench's cases around the model are not built yet.
+       11, 25 and 255; too fast and too slow). Around the model (logic bench) both calibration failures and
+       the four refused writes pass; CAL_FAIL now parks the calibration's codes (notes/rtl-cal-fail-park.md).
    * - R10
      - The logic runs on clk_ref, so a lost reference goes unseen. LOCK stays at 1, the clk_pre counter
        wraps, and on return a garbage count picks a wrong band.
@@ -142,7 +144,10 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - Built in the logic: the reference monitor in the clk_pre domain clears LOCK and both enables and sets
        REF_LOST (tb_ctrl: injection and LOCK off within 4 periods, LOCK again 13 periods after the return). On
        transistors the reference's return with the enables cleared gives no INJN or SCLK edge and a narrowest
-       CLKOUT pulse of 0.490 T at tt (refloss deck, signoff sim). The logic bench's cases are not built yet.
+       CLKOUT pulse of 0.490 T at tt (refloss deck, signoff sim, first ring). Around the model (logic bench) the
+       reference stopped for 1, 64 and 10⁴ cycles passes in band search and at standby entry, and for one
+       cycle in tracking; after 64 and 10⁴ cycles in tracking the relock takes over 20 periods at every
+       return phase, as R14.
    * - R11
      - A staircase over every code (2,176 to 4,352 codes) is 2 to 4 million time points a run, and 3
        corners with 5 mismatch samples make 10 to 50 core-hours against CI's 4. The detector's slow
@@ -170,7 +175,8 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        the stop).
      - Transistor runs of a start from reset with injection off and of a stop after CAL_FAIL.
      - Met. The start from reset with injection off starts the ring with a narrowest CLKOUT pulse of 0.4905 T
-       at tt (start_noinj deck, signoff sim), and the stop with injection off is R23's.
+       at tt (start_noinj deck, signoff sim, on the first ring; not run again on the fine DAC ring), and the
+       stop with injection off is R23's.
    * - R14
      - A nap that moves the ring 0.2% faster (80 ps a period at N = 24) leaves e at -50 ps after the
        restore. At one LSB per 16 decisions, relock then takes over 50 cycles against 20.
@@ -191,7 +197,8 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - Logic-bench case: 24 to 12 while locked. LOCK falls at the write and returns only at 300 MHz.
      - Met in the logic: a write of N clears LOCK at once and restarts band search, and warm LOCK needs codes
        locked at the N in force (tb_ctrl: 24 to 12 while locked, LOCK falls at the write and returns at 300
-       MHz). The logic bench's case around the model is not built yet.
+       MHz). Around the model (logic bench) LOCK falls at the write and the loop locks at N = 12 in band 3,
+       but one check finds LOCK high before the loop had locked at 12, a listed miss.
    * - R16
      - A hop needs 0.1% accuracy, but a 1024-cycle count gives 26 ps of e a code at N = 12 (52 ps between
        two codes), and the table is used after drift has moved the drive ratio. A hop can land at e < 0
@@ -201,8 +208,10 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        decisions alternate.
      - Model and logic-bench hops under a -40 to 125 to -40 °C ramp, with tables made at one temperature.
      - Partly built: the hop table from 4096-cycle counts and the search after a hop are in the logic
-       (tb_ctrl), for the two neighbours of the calibrated band only. The hops under a temperature ramp on the
-       model are not built yet.
+       (tb_ctrl), for the two neighbours of the calibrated band only. Around the model (logic bench) the
+       -40 to 125 to -40 °C ramp, with the ring's drift measured by model/temperature, forces no hop at five
+       of its six cases, and at ff and in a drift case of 12% LOCK is high with e < 0 for 8 periods after a
+       hop: listed misses.
    * - R17
      - At ss the transistor loop sat early at e ≈ -117 ps, the fine word stepping down one LSB every 16
        periods, and had not settled when the run ended. A fast ring is also held in a false lock by the
@@ -240,9 +249,11 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        transistor loop.
      - The whole CI run timed and its core-minutes recorded with the results. The model's speed
        measured side by side with the transistor loop.
-     - Partly met. The bench cuts brought the ring bench to about 44 core-minutes and the detector to about 35,
-       and the model runs 5.7·10⁵ to 7.6·10⁵ times faster than the transistor deck (agree bench). The loop runs
-       stay whole at 2 µs, and the sign-off run took 37.8 minutes and 270 core-minutes.
+     - Missed. The ring bench costs about 40 core-minutes with the fine DAC (its samples measure the rank-6
+       and higher carries alone, 2.6 to 2.9 CPU-minutes each) and the detector about 45, and the model runs
+       7.5·10⁵ to 1.4·10⁶ times faster than the transistor deck (agree bench). The loop runs stay whole at
+       2 µs (about 95 core-minutes), and the sign-off run took 59.9 minutes, three other loop runs beside it,
+       and 291 core-minutes.
    * - R20
      - The bang-bang limit cycle is the loop's largest error. Over 16 locked periods the output's
        time-interval error is 60 ps rms at tt (54 ps inside 10 kHz to 12.5 MHz) and 125 ps at ff, and the
@@ -282,8 +293,9 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        and the crossing is declared in the SDC.
      - Logic bench over every N and divider phase. Flow bench timing of the crossing.
      - Built in the logic: both words are encoded on clk_ref and copied by a toggle handshake into clk_pre
-       shadow registers (tests/rtl/tb_lines.sv: 92 checks, 0 failures). The logic bench over every N and
-       divider phase and the flow's timing are not built yet.
+       shadow registers (tests/rtl/tb_lines.sv: 92 checks, 0 failures). Around the model (logic bench) 12 of
+       the 13 multiples pass at every divider phase; at N = 13 one line change is launched by clk_ref and
+       some locked periods miscount, a listed miss. The flow's timing is not built yet.
    * - R23
      - Stopping a ring that is not locked (injection off, as in standby during band search or after
        CAL_FAIL) drops EN at a fixed delay after REFB. Half the time stage 5 is low, and the cut leaves a
@@ -297,7 +309,9 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - Met on transistors. EN now falls only after TAP1 rises (stage 5 high), through a latch clocked by the
        ring. Eight stops with injection off at eight ring phases leave a narrowest CLKOUT pulse of 0.489 T at
        tt and 0.460 T at ff with no edge after a stop (stop_noinj deck, signoff sim), where the former cell
-       left 0.195 and 0.242 T. The reference monitor clears both enables at once (R10).
+       left 0.195 and 0.242 T (on the first ring; not run again on the fine DAC ring). The reference monitor
+       clears both enables at once (R10). The standby bench on the fine DAC ring gives a narrowest CLKOUT
+       pulse of 0.498 T at tt with no edge in standby (sign-off run).
    * - R24
      - The standby exit ignores the state that standby was entered from. After CAL_FAIL (5% fast, fine on
        its rail) a nap restarts the ring with injection on, and after a nap in band search the retained
@@ -309,8 +323,8 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - Logic-bench cases: naps after CAL_FAIL and during band search.
      - Built in the logic: the state survives standby, the warm exit needs codes locked at this N, and after
        CAL_FAIL the ring stays stopped until a write of N or a reset (tb_ctrl: CAL_FAIL with the ring kept
-       stopped after RUN and after a nap; warm LOCK 14 periods after STANDBY fell). The logic bench's cases
-       around the model are not built yet.
+       stopped after RUN and after a nap; warm LOCK 14 periods after STANDBY fell). Around the model (logic
+       bench) STANDBY during band search and after CAL_FAIL, with the exits that follow, both pass.
 
 Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
 64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and

@@ -42,17 +42,19 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | band_overlap (≥ 20% of a step) | 109.3 / 46.3 / 168.5% at tt / ss / ff | schematic, ring bench by signoff sim | met |
 | fine_step (≤ 0.4%) | 0.197 / 0.110 / 0.341% at tt / ss / ff (the largest step in size; at ss and ff it is a step against the word, -0.110 and -0.063%); the LSB at the 600 MHz codes is 0.048 to 0.051% at tt and ss, 0.039 to 0.041% at ff | schematic, ring bench by signoff sim | met |
 | fine_step_mismatch (≤ 0.4%) | 0.558 to 0.692% over the five tt samples, at the rank-7 and rank-8 carries of bands 5 and 6 | schematic, ring bench by signoff sim with its samples | missed |
-| detector_threshold (0 to 50 ps) | 24.5 to 31.5 ps at tt, 16.3 to 21.3 at ss, 22.3 to 40.2 at ff, over N = 12, 18, 24 | schematic, detector bench by signoff sim | met |
-| detector_threshold_mismatch (0 to 50 ps) | DET_MISMATCH | schematic, detector bench in the sign-off run | DET_STATUS |
+| detector_threshold (0 to 50 ps) | 24.5 to 34.2 ps at tt, 17.5 to 24.9 at ss, 22.3 to 40.2 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
+| detector_threshold_mismatch (0 to 50 ps) | 16.3 to 45.9 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.71 ps at tt: a random part of 2.87 ps (an estimate from impulse-sensitivity functions and .noise) and 2.36 ps deterministic from the model's limit cycle and sigma-delta; 3.69 ps at ss, 2.95 ps at ff | model bench by signoff sim | met |
 | relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 66 to 169 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner | model bench by signoff sim | missed |
 | track_bandwidth (≤ 1 MHz) | 0.165 MHz at tt, 0.569 at ss, 0.334 at ff (k = 5) | model bench by signoff sim | met |
-| model_agreement (≤ 20%) | AGREE_FIGURE | agree bench, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | AGREE_STATUS |
+| model_agreement (≤ 20%) | 7.24% at tt, 7.44% at ss, 9.64% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench by signoff sim | met |
 | logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 45 failed checks among them (the relock cases, the reference stopped in tracking, 24 to 12 while locked, one cold start at ss, the handshake at N = 13, the hop ramps), each failing case listed by name | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the OpenROAD flow is not built | | not built |
 
-MODEL_SPEED
+The model runs a simulated microsecond in 0.85 to 1.32 ms of wall time; the transistor deck of the agree bench needs
+985 to 1180 CPU-seconds for the same, so the model is 7.5·10⁵ to 1.4·10⁶ times faster (agree bench in the sign-off
+run, at each corner).
 
 Starts and stops with injection off and the reference's return were run on the first ring (`make stops`,
 schematic, not part of CI): a start from reset with injection off gave a narrowest CLKOUT pulse of 0.4905 T
@@ -89,8 +91,9 @@ be had).
 
 Other targets: `make ring`, `make detector`, `make standby`, `make logic` (one bench at
 `CORNER=tt_025C_1v80`, the default), `make stops` (the start and stop decks at the three corners),
-`make model` (the C++ model), `make ring-sweep` (every code of every band at a corner, recorded),
-`make plots`.
+`make model` (the C++ model), `make model-tables` (the logic bench's model tables of every band at the three
+corners, about 35 CPU-minutes a corner, committed under `data/`), `make ring-sweep` (the tuning table of a
+corner, recorded), `make plots` (the plots above).
 
 ## Where things are
 
@@ -104,13 +107,15 @@ Other targets: `make ring`, `make detector`, `make standby`, `make logic` (one b
 | `doc/` | `ports.md` (node names and the control-line map), `registers.md` (the register map), `design_review.rst` (the review findings R1 to R24, their tests and results) |
 | `notes/` | each design failure met, its cause and its fix |
 | `tests/` | `run.sh` (the project's own tests), `rtl/`, `bench/`, `faults/` (planted bugs), `cases/` |
-| `data/` | generated tuning tables and plots, each with its generator named in its header |
+| `data/` | generated tuning tables, the logic bench's model tables and the plots, each with its generator named in its header |
 
 ## CI
 
-The whole `.ci/run`, on a clean clone of the committed tree with an empty HOME and 8 cores, took 2270 s
-(37.8 minutes) and 270 core-minutes of CPU (16068 s user and 162 s system, from `/usr/bin/time -v`). Its
-verdict was SIGNOFF OPEN: every failing item stands in `signoff/pending`, and the fault lockdet_no_reset
-was caught. The aim is 30 minutes and 200 core-minutes, so that a 2-core machine ends inside CI's 120
-minutes. The three transistor loop runs of 2 µs cost about 100 of the 270 core-minutes, and this budget
-is listed as missed in `signoff/pending`.
+The whole `.ci/run`, on a clean clone of commit e8d299b with an empty HOME and 8 cores, took 3592 s
+(59.9 minutes) and 291 core-minutes of CPU (17290 s user and 200 s system, from `/usr/bin/time -v`), with
+three further loop runs of 2.4 µs on the same machine for most of it, so its wall time is long. Its verdict was
+SIGNOFF OPEN: every failing item stands in `signoff/pending`, and both faults (lockdet_no_reset and
+dco_rank1_varactor_wide) were caught. The aim is 30 minutes and 200 core-minutes, so that a 2-core machine
+ends inside CI's 120 minutes. The three transistor loop runs of 2 µs cost about 95 core-minutes, the agree
+bench about 60 (its characterisation and the transistor deck, three corners), the detector bench about 45
+and the ring bench about 40; this budget is listed as missed in `signoff/pending`.

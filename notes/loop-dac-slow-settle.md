@@ -14,5 +14,13 @@ enough to arm the search, which overshoots by several words. After the first tur
 model shows the same hunt over the first 3 us at tt and settles later. A preset 4 or 8 words slow of the lock
 word makes it worse in the model (LOCK held from 5 and 10 us instead of 1.7 us).
 
+**Tried.** (1) Presets 4 and 8 words slow of the lock word, in the model: LOCK held from 5 and 10 us
+instead of 1.7 us. (2) A search that may double until its second turn: in the model at tt the word then
+swings over 91 to 97 and the jitter is 53 ps. (3) A preset load that arms no search, with a 2.4 us run: on
+transistors e settles within 4.4 ps at tt (-96 to -87 ps) and 8.3 ps at ss, the spur is -33.4 and -34.7 dBc
+and the in-band time-interval error 1.7 and 2.7 ps, but LOCK is not high through the last ten periods, and in
+the logic bench three cases of the reference stopped at standby entry in preset mode no longer relock
+(loop bench by signoff sim on a copy; not adopted).
+
 **Next.** The specification's two runs in place of one: a settling run on the behavioural ring and divider
 fitted at the corner, then ten reference periods on transistors started in lock. Not built yet.
