@@ -3,8 +3,8 @@
 posring is an injection-locked clock multiplier IP for SKY130 at 1.8 V (±5%, -40 to 125 °C): a 25 MHz
 reference in, N = 12..24 times that out (300 to 600 MHz in 25 MHz steps). Every reference edge injects into a
 five-stage digitally controlled ring (four AOI222 stages with tri-state band drivers and a switched-capacitor
-fine DAC on the ring nodes, and a NAND3 stage that
-takes the injection pulse), so no divide-by-N sits in the loop. A sense-amplifier bang-bang detector and a slow
+fine DAC on the ring nodes, and a NAND3 stage that takes the injection pulse), so no divide-by-N sits in the
+loop. A sense-amplifier bang-bang detector and a slow
 drift-tracking loop in the logic hold the ring's free-running frequency just under N·fref. A TSPC divide-by-8
 clocks the logic, and a tapered buffer drives the 200 fF output. Every analog block is hand-written SPICE on
 the kit's devices. The logic is synthesisable SystemVerilog with an APB3 register port, co-simulated inside
