@@ -11,7 +11,7 @@ cycles in normal operation, and medium when the fault is confined to a mode chan
 
 No block is drawn yet, so every figure comes from the schematic (ngspice on the hand-written cells, with
 junction areas and estimated wire loads). The sign-off run is the whole CI run on a clean clone of commit
-e8d299b, on 8 cores.
+d4d432c, on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -252,8 +252,7 @@ e8d299b, on 8 cores.
      - Missed. The ring bench costs about 40 core-minutes with the fine DAC (its samples measure the rank-6
        and higher carries alone, 2.6 to 2.9 CPU-minutes each) and the detector about 45, and the model runs
        7.5·10⁵ to 1.4·10⁶ times faster than the transistor deck (agree bench). The loop runs stay whole at
-       2 µs (about 95 core-minutes), and the sign-off run took 59.9 minutes, three other loop runs beside it,
-       and 291 core-minutes.
+       2 µs (about 95 core-minutes), and the sign-off run took 43.7 minutes and 275 core-minutes.
    * - R20
      - The bang-bang limit cycle is the loop's largest error. Over 16 locked periods the output's
        time-interval error is 60 ps rms at tt (54 ps inside 10 kHz to 12.5 MHz) and 125 ps at ff, and the

@@ -112,11 +112,11 @@ corner, recorded), `make plots` (the plots above).
 
 ## CI
 
-The whole `.ci/run`, on a clean clone of commit e8d299b with an empty HOME and 8 cores, took 3592 s
-(59.9 minutes) and 291 core-minutes of CPU (17290 s user and 200 s system, from `/usr/bin/time -v`), with
-three further loop runs of 2.4 µs on the same machine for most of it, so its wall time is long. Its verdict was
-SIGNOFF OPEN: every failing item stands in `signoff/pending`, and both faults (lockdet_no_reset and
-dco_rank1_varactor_wide) were caught. The aim is 30 minutes and 200 core-minutes, so that a 2-core machine
+The whole `.ci/run`, on a clean clone of commit d4d432c with an empty HOME and 8 cores, took 2622 s
+(43.7 minutes) and 275 core-minutes of CPU (16323 s user and 175 s system, from `/usr/bin/time -v`). Its
+verdict was SIGNOFF OPEN: every failing item stands in `signoff/pending`, and both faults (lockdet_no_reset and
+dco_rank1_varactor_wide) were caught. The figures in the table above come from this run or from the run of
+e8d299b before it (the same cells, logic and benches). The aim is 30 minutes and 200 core-minutes, so that a 2-core machine
 ends inside CI's 120 minutes. The three transistor loop runs of 2 µs cost about 95 core-minutes, the agree
 bench about 60 (its characterisation and the transistor deck, three corners), the detector bench about 45
 and the ring bench about 40; this budget is listed as missed in `signoff/pending`.
