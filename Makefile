@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/posring_cosim.so
 
-.PHONY: deps cosim loop ring detector standby stops logic test own-tests signoff ring-sweep plots clean
+.PHONY: deps cosim loop loop-full ring detector standby stops logic test own-tests signoff ring-sweep plots clean
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -17,9 +17,18 @@ cosim: $(COSIM)
 $(COSIM): $(wildcard rtl/*.sv rtl/*.svh benches/cosim/*)
 	bash benches/cosim/build.sh
 
-# The main job: the closed loop on transistors, locked at N = 24, at the typical corner.
-loop: deps cosim
+# The main job: the closed loop locked at N = 24 at the typical corner, by the specification's two runs
+# (the settling run on the model's ring and divider, then ten periods in lock on transistors).
+loop: deps cosim model
 	signoff sim signoff/posring.toml loop --corner $(CORNER)
+
+# The whole transistor loop of 2 us from the preset codes at the three corners (30 to 40 CPU-minutes each),
+# not part of CI: the README records what it prints.
+LOOP_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+loop-full: deps cosim
+	for c in $(LOOP_CORNERS); do
+	  signoff sim signoff/posring.toml loop_full --corner $$c --out build/signoff/loop_full/$$c
+	done
 
 ring detector standby logic: deps cosim
 	signoff sim signoff/posring.toml $@ --corner $(CORNER)

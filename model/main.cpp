@@ -38,6 +38,7 @@ struct Args {
                "usage: posring_model --tables FILE [--encoder FILE] COMMAND\n"
                "  --find-code N                    code whose free period is nearest N x fref, just slow\n"
                "  --bench [--trace]                the model bench's figures at N = 24\n"
+               "  --settle --code B F --run-us U   the loop at N = 24 from the preset B F: e a period\n"
                "  --steps --code B F --ref-period T --step K:S ... --run-us U\n"
                "                                   fixed code, reference edge K on moved by S: e a period\n"
                "  --free-period --code B F         the model ring's free period, unscaled\n"
@@ -70,6 +71,7 @@ Args parse(int argc, char** argv) {
     else if (k == "--bench") a.command = "bench";
     else if (k == "--trace") g_trace = true;
     else if (k == "--steps") a.command = "steps";
+    else if (k == "--settle") a.command = "settle";
     else if (k == "--free-period") a.command = "free-period";
     else if (k == "--phase-noise") a.command = "phase-noise";
     else if (k == "--random-jitter") { a.command = "random-jitter"; a.beta = number(next("beta"), "beta"); }
@@ -550,6 +552,28 @@ int steps(const Tables& t, const Encoder& enc, const Args& a) {
   return 0;
 }
 
+// The loop bench's settling run: the loop at N = 24 started from the preset code, as the transistor deck
+// starts it, one line a reference period.
+int settle(const Tables& t, const Encoder& enc, const Args& a) {
+  if (a.band < 0 || a.run_us <= 0) usage("--settle needs --code and --run-us");
+  if (!t.has_path) throw std::runtime_error("the tables hold no timing path");
+  const int n = 24;
+  Code code;
+  code.band = a.band;
+  code.fine = a.fine;
+  double scale = table_scale(t, enc);
+  std::string why;
+  if (!logic_follows(enc, code, n, &why)) throw std::runtime_error("the logic does not drive the preset: " + why);
+  LoopConfig c = preset_config(t, code, scale, n);
+  Loop loop(t, c);
+  loop.run_until(a.run_us * 1e-6);
+  std::printf("# model: settling run at N = %d from band %d fine %d, %.1f us, stage tables scaled by %.5f\n", n,
+              a.band, a.fine, a.run_us, scale);
+  for (auto& r : loop.periods())
+    std::printf("period %.6e %.6e %d %d %d %d %d\n", r.t_inj, r.e, r.late, r.band, r.fine, r.lock ? 1 : 0, r.cycles);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -585,6 +609,7 @@ int main(int argc, char** argv) {
     }
     if (a.command == "bench") return bench(t, enc);
     if (a.command == "steps") return steps(t, enc, a);
+    if (a.command == "settle") return settle(t, enc, a);
     if (a.command == "free-period") {
       if (a.band < 0) usage("--free-period needs --code or --ctrl");
       uint32_t ctrl = enc.ctrl(a.band, a.fine);

@@ -74,7 +74,7 @@ def tuning(corner):
 
 
 def lock(corner):
-    folder = os.path.join(ROOT, "build", "signoff", f"loop_{corner}", "spec", "loop", corner)
+    folder = os.path.join(ROOT, "build", "signoff", "loop_full", corner, "spec", "loop_full", corner)
     rows = rows_of(os.path.join(folder, "loop_periods.csv"))
     if len(rows) < 2:
         raise Missing(f"{os.path.relpath(folder, ROOT)}/loop_periods.csv holds fewer than two periods")
@@ -109,11 +109,11 @@ def lock(corner):
     for a in ax:
         a.tick_params(labelsize=7)
     ax[0].set_title(f"posring loop at N = {N}, {corner}: phase error at each injection\n"
-                    "schematic loop run (transistors, logic in d_cosim)", fontsize=9)
+                    "schematic loop run of 2 us (make loop-full: transistors, logic in d_cosim)", fontsize=9)
     last = e[-10:]
     rise = np.nonzero(np.diff(locked) > 0)[0]
     lock_text = f"LOCK rises at {t_ns[rise[-1] + 1]:.0f} ns" if len(rise) else "LOCK stays low"
-    caption(fig, f"source: build/signoff/loop_{corner}; {len(rows)} injections, e over the last ten "
+    caption(fig, f"source: build/signoff/loop_full/{corner}; {len(rows)} injections, e over the last ten "
                  f"{np.nanmin(last):.0f} to {np.nanmax(last):.0f} ps; {lock_text}")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     return save(fig, f"lock_{corner}.png")

@@ -8,7 +8,7 @@ module posring_cosim
   import posring_pkg::*;
 (
     input  logic [21:0] din,          // clk_ref clk_pre rst_n late preset band[4:0] fine[8:0] shift_k[2:0]
-    output logic [42:0] dout          // ctrl[23:0] inj_en det_en run div_rstn lock band[4:0] fine[8:0]
+    output logic [49:0] dout          // frac[6:0] ctrl[23:0] inj_en det_en run div_rstn lock band[4:0] fine[8:0]
 );
 
   logic                 clk_ref, rst_n, preset;
@@ -88,6 +88,15 @@ module posring_cosim
       .band     (dout[13:9]),
       .fine     (dout[8:0])
   );
+
+  // observation only: the tracking fraction below the fine word, as it stands after each clk_ref edge,
+  // so that a deck can see a decision's correction before it reaches the fine word
+  logic [FRAC_BITS-1:0] frac_q;
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) frac_q <= '0;
+    else        frac_q <= u_ctrl.frac_d;
+  end
+  assign dout[49:43] = frac_q;
 
   // the deck's pin list has no place for these
   logic unused_outputs;

@@ -82,11 +82,12 @@ Aadc [
 .model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * ---- the logic: din = {clk_ref, clk_pre, rst_n, late, preset, preset_band, preset_fine, shift_k}
-*                dout = {ctrl[23:0], inj_en, det_en, run, div_rstn, lock, band, fine}
+*                dout = {frac (observation only), ctrl[23:0], inj_en, det_en, run, div_rstn, lock, band, fine}
 Alogic [
 + clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf8_d pf7_d pf6_d
 + pf5_d pf4_d pf3_d pf2_d pf1_d pf0_d sk2_d sk1_d sk0_d ]
 + [
++ fr6_q fr5_q fr4_q fr3_q fr2_q fr1_q fr0_q
 + c23_q c22_q c21_q c20_q c19_q c18_q c17_q c16_q c15_q c14_q c13_q c12_q
 + c11_q c10_q c9_q c8_q c7_q c6_q c5_q c4_q c3_q c2_q c1_q c0_q
 + inj_en_q det_en_q run_q div_rstn_q lock_q b4_q b3_q b2_q b1_q b0_q f8_q f7_q f6_q

@@ -22,5 +22,21 @@ and the in-band time-interval error 1.7 and 2.7 ps, but LOCK is not high through
 the logic bench three cases of the reference stopped at standby entry in preset mode no longer relock
 (loop bench by signoff sim on a copy; not adopted).
 
-**Next.** The specification's two runs in place of one: a settling run on the behavioural ring and divider
-fitted at the corner, then ten reference periods on transistors started in lock. Not built yet.
+(4) The specification's two runs with the settling run in ngspice on a behavioural ring (B-source stages
+fitted to the ring bench's periods about N = 24) and the behavioural divider, the other blocks
+transistors. Three things were met. Stages that switched over 0.08 V stalled the operating point through
+the pulse generator's start latch (over 10 CPU-minutes for 30 ns); 0.3 V cured it. Taps without the
+transistor tap's 100 ps from S4 to TAP4 locked the loop about 115 ps late of the transistors; fitted taps
+cured that. But the ring's injection was not fitted: it slid into capture in 4 periods where the
+transistors take about 20, then decided late for the rest of 4 us at tt (word 94 to 97, e +49 to -13 ps),
+and at ss it stood at e = 11.3 ps on words 346 and 347, which drive the same lines. It cost 16 to 18
+CPU-minutes a corner at 100 steps a cycle (loop bench by signoff sim on copies). Set aside for the model,
+whose stage 5 is the injection table measured at the corner (R5). (5) On that run the early decisions of
+the start's slide were kept from disarming the search: at ss the search then hunted with e over -520 to
++148 ps and LOCK high, and in the logic bench three standby-entry cases no longer relocked (52 failed
+checks against 45); not adopted.
+
+**Now.** The loop bench is the specification's two runs: the settling run on the model, characterised
+at the corner from the preset code, then ten reference periods on transistors started in lock at the
+model's word and e (benches/loop/loop.py). The model settles at every corner within 20 us. The whole
+transistor run of 2 us stays as `make loop-full`.
