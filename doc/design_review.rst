@@ -256,8 +256,10 @@ d4d432c, on 8 cores.
        measured side by side with the transistor loop.
      - Missed. The ring bench costs about 40 core-minutes with the fine DAC (its samples measure the rank-6
        and higher carries alone, 2.6 to 2.9 CPU-minutes each) and the detector about 45, and the model runs
-       7.5·10⁵ to 1.4·10⁶ times faster than the transistor deck (agree bench). The loop runs stay whole at
-       2 µs (about 95 core-minutes), and the sign-off run took 43.7 minutes and 275 core-minutes.
+       7.5·10⁵ to 1.4·10⁶ times faster than the transistor deck (agree bench). The loop bench is the
+       specification's two runs (27.1 to 28.0 CPU-minutes a corner in the sign-off run, against about 32 for
+       the whole 2 µs run, which stays as `make loop-full`). The sign-off run of f3aec7c took 48.3 minutes and
+       298 core-minutes.
    * - R20
      - The bang-bang limit cycle is the loop's largest error. Over 16 locked periods the output's
        time-interval error is 60 ps rms at tt (54 ps inside 10 kHz to 12.5 MHz) and 125 ps at ff, and the
