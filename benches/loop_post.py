@@ -71,6 +71,26 @@ def limit_cycle(e_ps, fine, longest=LAST, tol_ps=CYCLE_TOL_PS):
     return None
 
 
+def period_counts(clk, starts, fref=FREF):
+    """Output rising edges (clk) in each of the reference periods that the injection times starts bound
+    (len(starts) - 1 of them). Each window is one reference period long, its boundary moved into the widest
+    gap of the edges' phase so that no edge sits on one, and by less than half a period either way, so
+    that every window lies within half a period of the injections around it: the ring must run from half a
+    period before starts[0] to half a period after starts[-1]."""
+    starts = np.asarray(starts)
+    tref = 1 / fref
+    edges = clk[(clk >= starts[0]) & (clk < starts[-1])]
+    if len(edges) < 2:
+        raise PostError("CLKOUT has no edges in the counted periods")
+    phase = np.sort(np.mod(edges - starts[0], tref))
+    gaps = np.diff(np.concatenate([phase, [phase[0] + tref]]))
+    g = int(np.argmax(gaps))
+    off = phase[g] + gaps[g] / 2
+    if off > tref / 2:
+        off -= tref
+    return [int(np.sum((clk >= s + off) & (clk < s + off + tref))) for s in starts[:-1]]
+
+
 def spectrum(t, v, a, b, fs=FS):
     """Magnitude spectrum of v resampled evenly on [a, b): bins exactly 1 / (b - a) apart."""
     n = int(round((b - a) * fs))
@@ -156,20 +176,8 @@ def figures(w):
     e_last = last[:, 1] * 1e12
     wp_last = last[:, 2] * 1e12
 
-    # cycles a period: windows of one reference period, their boundary put in the widest gap of the
-    # output edges' phase, so no edge sits on a boundary
-    t_begin = t[-1] - (LAST + 0.5) / FREF
-    edges = clk[clk > t_begin]
-    if len(edges) < 2:
-        raise PostError("CLKOUT has no edges in the last ten periods")
-    phase = np.sort(np.mod(edges - rows[-1, 0], 1 / FREF))
-    gaps = np.diff(np.concatenate([phase, [phase[0] + 1 / FREF]]))
-    g = int(np.argmax(gaps))
-    offset = phase[g] + gaps[g] / 2
-    counts = []
-    for k in range(LAST):
-        a = rows[-1, 0] + offset - (LAST - k) / FREF
-        counts.append(int(np.sum((clk >= a) & (clk < a + 1 / FREF))))
+    # cycles a period over the last ten periods
+    counts = period_counts(clk, rows[-LAST - 1:, 0])
     out["count_error"] = max(abs(c - N) for c in counts)
 
     # lock and settling over the last ten periods against the ten before

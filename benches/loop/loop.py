@@ -39,7 +39,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
-from loop_post import limit_cycle, spectrum, spur_figures, tie_rms  # noqa: E402
+from loop_post import PostError, limit_cycle, period_counts, spectrum, spur_figures, tie_rms  # noqa: E402
 from runlog import logic_message, logic_not_loaded  # noqa: E402
 from waves import WaveError, crossings, read_columns  # noqa: E402
 
@@ -132,18 +132,11 @@ def periods(w):
 
 
 def counts(clk, starts):
-    """Output rising edges in each reference period [s, s + 1/FREF), the window's boundary moved into
-    the widest gap of the edges' phase so that no edge sits on one."""
-    starts = np.asarray(starts)
-    edges = clk[(clk >= starts[0]) & (clk < starts[-1] + 1 / FREF)]
-    if len(edges) < 2:
-        raise Fail("CLKOUT has no edges in the counted periods")
-    phase = np.sort(np.mod(edges - starts[0], 1 / FREF))
-    gaps = np.diff(np.concatenate([phase, [phase[0] + 1 / FREF]]))
-    g = int(np.argmax(gaps))
-    off = phase[g] + gaps[g] / 2
-    return [int(np.sum((clk >= s + off - 1 / FREF) & (clk < s + off))) for s in starts[1:]] \
-        if off > 0.5 / FREF else [int(np.sum((clk >= s + off) & (clk < s + off + 1 / FREF))) for s in starts[:-1]]
+    """benches/loop_post.py's period_counts, failing with this bench's error."""
+    try:
+        return period_counts(clk, starts, FREF)
+    except PostError as err:
+        raise Fail(str(err)) from None
 
 
 def model_periods(text):

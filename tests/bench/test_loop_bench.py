@@ -63,14 +63,22 @@ def drawn(e, start=3, late=None, fine=None, frac=None, lock=True, extra_edge=Non
 
 class Counts(unittest.TestCase):
     def test_n_each_period(self):
-        cols, inj = drawn([-40e-12] * 14)
+        cols, inj = drawn([-40e-12] * 15)
         clk = loop.crossings(cols["time"], cols["vclkout"], VDD / 2, True)
-        self.assertEqual(loop.counts(clk, inj[3:14]), [N] * 10)
+        self.assertEqual(loop.counts(clk, inj[4:15]), [N] * 10)
+
+    def test_run_ending_half_a_period_after_the_last_injection(self):
+        # the widest gap of CLKOUT's phase lies just before each injection: the windows must end there,
+        # not after the last injection where the run has ended
+        cols, inj = drawn([-40e-12] * 15)
+        clk = loop.crossings(cols["time"], cols["vclkout"], VDD / 2, True)
+        clk = clk[clk < inj[14] + 0.5 / FREF]
+        self.assertEqual(loop.counts(clk, inj[4:15]), [N] * 10)
 
     def test_one_extra_edge(self):
-        cols, inj = drawn([-40e-12] * 14, extra_edge=8)
+        cols, inj = drawn([-40e-12] * 15, extra_edge=8)
         clk = loop.crossings(cols["time"], cols["vclkout"], VDD / 2, True)
-        c = loop.counts(clk, inj[3:14])
+        c = loop.counts(clk, inj[4:15])
         self.assertEqual(sorted(c), [N] * 9 + [N + 1])
 
 
