@@ -288,7 +288,12 @@ d4d432c, on 8 cores.
        at half the nap bound, decides every second period and halves at each sign change.
      - Model relock at N = 12, ff, with ±0.2% drift (must hold) and ±0.5% (recorded).
      - Not built yet: the restart delay chosen from N. The relock search from capture is built in the logic
-       (first step 2^RELOCK LSB, a decision every second period, halving at each turn).
+       (first step 2^RELOCK LSB, a decision every second period, halving at each turn). A placement in the
+       logic was tried on the model: a slow restart word held until the first reference edge, its slip
+       trimmed by trial naps, put the first e within about 80 ps of the trimmed point at every corner, but
+       none of three searches after it both met 20 periods and kept the ring out of the pulse's
+       trailing-edge hold (notes/relock-restart-slip.md). The logic bench now counts a locked period with
+       e below -200 ps as held.
    * - R22
      - A ΣΔ on clk_pre drives lines that are registered on clk_ref. At odd N a clk_pre edge meets the
        clk_ref flops switching, the encoder's ranks on a 5 ns path need about 12 ns at ss, and a hop could

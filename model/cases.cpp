@@ -226,8 +226,12 @@ constexpr int kStateBand = 1, kStateFine = 2, kStateHop = 3, kStateLocked = 5, k
 bool calibrating(int state) { return state == kStateBand || state == kStateFine || state == kStateHop; }
 
 // periods with LOCK high at both ends that did not count N; e beyond 0.05 T there when tout is given
+// A ring held by the pulse's trailing edge sits near e = -(T/2 - Wp), far below every corner's
+// lock point (theta is -60 to -120 ps): a locked period under this is held, not locked.
+constexpr double kHeldE = -200e-12;
+
 struct LockScan {
-  int locked = 0, slips = 0, e_high = 0, e_missing = 0;
+  int locked = 0, slips = 0, e_high = 0, e_missing = 0, held = 0;
   double e_max = -1e9, e_min = 1e9;
 };
 
@@ -244,6 +248,7 @@ LockScan scan_lock(const Loop& loop, int n, double from, double to = 1e9, double
     }
     s.e_max = std::max(s.e_max, p[i].e);
     s.e_min = std::min(s.e_min, p[i].e);
+    if (p[i].e < kHeldE) ++s.held;
     if (tout > 0 && p[i].e > 0.05 * tout) ++s.e_high;
   }
   return s;
@@ -313,6 +318,8 @@ void check_locked_counts(const Loop& loop, Case& k, int n, double from) {
   LockScan s = scan_lock(loop, n, from);
   k.check(s.slips == 0, format("%d of %d locked periods did not count %d", s.slips, s.locked, n));
   k.check(s.e_missing == 0, format("%d locked periods with no ring edge near the injection", s.e_missing));
+  k.check(s.held == 0, format("%d locked periods held by the pulse's trailing edge (e below %.0f ps)", s.held,
+                              kHeldE * 1e12));
 }
 
 void check_count_register(Loop& loop, Case& k, int n, double tref) {

@@ -14,5 +14,6 @@ run rtl sh tests/rtl/run.sh
 run cosim_check python3 tests/rtl/cosim_check.py
 run bench_measures python3 -m unittest discover -s tests/bench
 run model_tests python3 model/tests/run.py
+run fault_patches bash tests/faults/apply.sh
 echo "tests: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

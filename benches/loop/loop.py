@@ -3,10 +3,11 @@
 
 Run A, settling: the C++ loop model (build/model/posring_model --settle), its behavioural ring, divider
 and detector taken from block simulations made here at the corner (model/characterise at the preset
-code, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), the Verilated logic acting, started from the preset
-codes of benches/presets.sp with the ring's early start of T/2 - Wp - t_nand. It runs SETTLE_US and shows
-that the loop reaches and holds lock: LOCK high through the last ten reference periods, N output cycles
-in each, and the least and largest e there within SETTLE_PS of those over the ten before.
+code without its noise runs, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), the Verilated logic acting,
+started from the preset codes of benches/presets.sp with the ring's early start of T/2 - Wp - t_nand. It
+runs SETTLE_US and shows that the loop reaches and holds lock: LOCK high through the last ten reference
+periods, N output cycles in each, and the least and largest e there within SETTLE_PS of those over the
+ten before.
 
 Run B, in lock on transistors (benches/loop/inlock.sp): every block transistors (cells/posring_top.sp),
 the logic in preset mode at the word where run A settled. A first short run (B1) finds the ring's start
@@ -299,8 +300,9 @@ def run_a(work, vdd):
     os.makedirs(wa, exist_ok=True)
     env = dict(os.environ, SIGNOFF_DIR=wa)
     c0 = os.times()
-    p = subprocess.run([sys.executable, CHARACTERISE, "--code", str(presets["pband"]), str(presets["pfine"])],
-                       cwd=ROOT, env=env, capture_output=True, text=True)
+    # --settle reads neither the kicks nor the noise
+    p = subprocess.run([sys.executable, CHARACTERISE, "--code", str(presets["pband"]), str(presets["pfine"]),
+                        "--no-noise"], cwd=ROOT, env=env, capture_output=True, text=True)
     with open(os.path.join(wa, "characterise.log"), "w") as f:
         f.write(p.stdout + p.stderr)
     if p.returncode != 0:

@@ -1,13 +1,19 @@
 #!/usr/bin/env python3
 """Model bench: model/characterise, then build/model/posring_model --bench. With --agree (bench
 agree) it goes on to the corner's transistor deck at a fixed code, started in lock, under reference
-phase steps, and compares e a period with the model's under the same reference edges.
+phase steps, and compares e a period with the model's under the same reference edges. The two benches
+characterise once a corner: the first keeps its tables under build/tables, the second takes them.
 """
 import argparse
+import fcntl
+import glob
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 import time
 
 import numpy as np
@@ -20,6 +26,8 @@ from waves import crossings  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "model", "posring_model")
 CHARACTERISE = os.path.join(ROOT, "model", "characterise")
+TABLES = os.path.join(ROOT, "build", "tables")
+ENTRY_FILES = ("tables.txt", "tables_stages.txt", "characterise.log", "source")
 N = 24
 STEPS_PS = (-50.0, 50.0, -150.0, 150.0)
 FIRST_STEP = 6           # reference edge of the first step: the held e has settled by then
@@ -91,6 +99,84 @@ def step_error(e_tr, e_model, steps_ps, first, hold):
                 raise Fail(f"no ring edge near injection {k}")
             worst = max(worst, diff / abs(s * 1e-12) * 100)
     return worst
+
+
+def spice_text(path):
+    """A deck's text without its comment lines: signoff heads each bench's netlist with the bench's name."""
+    with open(path, "rb") as f:
+        return b"".join(ln for ln in f if not ln.lstrip().startswith(b"*"))
+
+
+def tables_key(header, netlist, corner, vdd, args):
+    """A hash of everything model/characterise reads."""
+    reads = [CHARACTERISE, MODEL, posring_enc.TABLE, os.path.join(ROOT, "data", f"ring_{corner}.csv"),
+             os.path.join(ROOT, "benches", "lib", "drivers.sp"), os.path.join(ROOT, "benches", "ring", "loads.sp"),
+             os.path.join(ROOT, "benches", "detector", "loads.sp")]
+    reads += sorted(glob.glob(os.path.join(ROOT, "benches", "lib", "*.py")))
+    h = hashlib.sha256()
+    parts = [b"header", spice_text(header), b"netlist", spice_text(netlist), corner.encode(), vdd.encode(),
+             "\0".join(args).encode()]
+    for path in reads:
+        parts += [os.path.relpath(path, ROOT).encode(), digest(path).encode() if os.path.exists(path) else b"missing"]
+    for x in parts:
+        h.update(b"%d:" % len(x) + x)
+    return h.hexdigest()[:24]
+
+
+def digest(path):
+    with open(path, "rb") as f:
+        return hashlib.sha256(f.read()).hexdigest()
+
+
+def intact(entry):
+    """Whether an entry holds every file of its list, unchanged."""
+    try:
+        with open(os.path.join(entry, "sha256")) as f:
+            listed = {name: sha for sha, name in (ln.split() for ln in f if ln.strip())}
+        return sorted(listed) == sorted(ENTRY_FILES) and all(digest(os.path.join(entry, n)) == listed[n]
+                                                             for n in ENTRY_FILES)
+    except (OSError, ValueError):
+        return False
+
+
+def characterised(work, args):
+    """model/characterise's tables in work, from its run here or from an entry under build/tables that a
+    run with the same inputs left; its output, and a line saying which."""
+    corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
+    key = tables_key(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner,
+                     os.environ.get("SIGNOFF_VDD", "1.8"), args)
+    entry = os.path.join(TABLES, key)
+    os.makedirs(TABLES, exist_ok=True)
+    # the model and agree benches may run at once: the second waits here for the first's tables
+    with open(entry + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if intact(entry):
+            for name in ("tables.txt", "tables_stages.txt"):
+                shutil.copy(os.path.join(entry, name), work)
+            with open(os.path.join(entry, "characterise.log")) as f:
+                out = f.read()
+            with open(os.path.join(entry, "source")) as f:
+                source = f.read().strip()
+            return out, f"# model: tables taken from {entry}, characterised in {source} (its log follows)"
+
+        # a damaged entry, or one left half-written by a crash, is never read
+        for old in glob.glob(entry + ".part*") + ([entry] if os.path.exists(entry) else []):
+            shutil.rmtree(old)
+        out = run([sys.executable, CHARACTERISE] + args, "model/characterise")
+
+        # written whole under another name, then renamed into place
+        part = tempfile.mkdtemp(prefix=key + ".part", dir=TABLES)
+        os.chmod(part, 0o755)
+        for name in ("tables.txt", "tables_stages.txt"):
+            shutil.copy(os.path.join(work, name), part)
+        with open(os.path.join(part, "characterise.log"), "w") as f:
+            f.write(out)
+        with open(os.path.join(part, "source"), "w") as f:
+            f.write(work + "\n")
+        with open(os.path.join(part, "sha256"), "w") as f:
+            f.writelines(f"{digest(os.path.join(part, n))} {n}\n" for n in ENTRY_FILES)
+        os.rename(part, entry)
+    return out, f"# model: characterised here, tables kept in {entry}"
 
 
 def agree(tables, work, header, netlist, vdd):
@@ -217,7 +303,8 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if not os.access(MODEL, os.X_OK):
         raise Fail(f"{MODEL} is not built (make model)")
-    out = run([sys.executable, CHARACTERISE] + (["--every-band"] if args.every_band else []), "model/characterise")
+    out, source = characterised(work, ["--every-band"] if args.every_band else [])
+    print(source)
     sys.stdout.write(out)
     tables = os.path.join(work, "tables.txt")
     t0 = time.time()

@@ -46,11 +46,11 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | detector_threshold (0 to 50 ps) | 24.5 to 34.2 ps at tt, 17.5 to 24.9 at ss, 22.3 to 40.2 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | detector_threshold_mismatch (0 to 50 ps) | 16.3 to 45.9 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.71 ps at tt: a random part of 2.87 ps (an estimate from impulse-sensitivity functions and .noise) and 2.36 ps deterministic from the model's limit cycle and sigma-delta; 3.69 ps at ss, 2.95 ps at ff | model bench by signoff sim | met |
-| relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 66 to 169 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner | model bench by signoff sim | missed |
+| relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 66 to 169 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner; a restart placed by the logic and three searches after it were tried and not adopted (notes/relock-restart-slip.md) | model bench by signoff sim | missed |
 | track_bandwidth (≤ 1 MHz) | 0.165 MHz at tt, 0.569 at ss, 0.334 at ff (k = 5) | model bench by signoff sim | met |
 | model_agreement (≤ 20%) | 7.24% at tt, 7.44% at ss, 9.64% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench by signoff sim | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 45 failed checks among them (the relock cases, the reference stopped in tracking, 24 to 12 while locked, one cold start at ss, the handshake at N = 13, the hop ramps), each failing case listed by name | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`) | logic_cases met, logic_bench missed |
+| logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 53 failed checks among them (the relock cases, some with locked periods held by the pulse's trailing edge, the reference stopped in tracking, 24 to 12 while locked, the illegal writes of N with a held relock, one cold start at ss, the handshake at N = 13, the hop ramps), each failing case listed by name | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the OpenROAD flow is not built | | not built |
 
 The model runs a simulated microsecond in 0.85 to 1.32 ms of wall time; the transistor deck of the agree bench needs
@@ -127,3 +127,7 @@ cells and logic). The aim is 30 minutes and 200 core-minutes, so that a 2-core m
 minutes. The loop bench's two runs cost 27.1 to 28.0 CPU-minutes a corner in this run (22.6 to 24.4 alone by
 signoff sim), the agree bench about 60 (its characterisation and the transistor deck, three corners), the
 detector bench about 45 and the ring bench about 40; this budget is listed as missed in `signoff/pending`.
+
+The model and agree benches characterise each corner once between them: the first to start writes its tables
+to `build/tables/`, under a hash of the header, netlist, corner, supply, arguments and every file the
+characteriser reads, and the other waits for them and takes them.

@@ -100,6 +100,10 @@ Every band must carry one anchor inside it, every base, bend and slope entry, ev
 twenty, and a line must be low in its band's base word. A row of another kind, a missing or garbled field, or an entry given twice
 stops the model.
 
+The loop bench's settling run calls `model/characterise --no-noise`, which leaves out the kicks, noise and
+detnoise runs: its file begins with a comment line saying so and holds no `isf`, `isf_period` or `det_sigma`
+row, and the random estimate, `--phase-noise` and `--bench` stop on it for want of kicks.
+
 ## Figures
 
 | figure | how |
