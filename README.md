@@ -117,16 +117,16 @@ corners, about 35 CPU-minutes each, recorded below).
 
 ## CI
 
-The whole `.ci/run`, on a clean clone of commit f3aec7c with an empty HOME and 8 cores, took 2895 s
-(48.3 minutes) and 298 core-minutes of CPU (17669 s user and 230 s system, from `/usr/bin/time -v`). Its
+The whole `.ci/run`, on a clean clone of commit 1345e33 with an empty HOME and 8 cores, took 2582 s
+(43.0 minutes) and 247 core-minutes of CPU (14617 s user and 201 s system, from `/usr/bin/time -v`). Its
 verdict was SIGNOFF OPEN: spec 18 of 24 items passed, every failing item stands in `signoff/pending`, both faults
-(lockdet_no_reset and dco_rank1_varactor_wide) were caught, and the project's own tests passed 4 of 4. The loop,
+(lockdet_no_reset and dco_rank1_varactor_wide) were caught, and the project's own tests passed 5 of 5. The loop,
 spur, count, start and power figures in the table above come from this run's loop bench, the same figures as
-its runs by signoff sim; the other figures from this run or the runs of e8d299b and d4d432c before it (the same
-cells and logic). The aim is 30 minutes and 200 core-minutes, so that a 2-core machine ends inside CI's 120
-minutes. The loop bench's two runs cost 27.1 to 28.0 CPU-minutes a corner in this run (22.6 to 24.4 alone by
-signoff sim), the agree bench about 60 (its characterisation and the transistor deck, three corners), the
-detector bench about 45 and the ring bench about 40; this budget is listed as missed in `signoff/pending`.
+the run of f3aec7c before it; the other figures from this run or the runs of f3aec7c, e8d299b and d4d432c before
+it (the same cells and logic). The aim is 30 minutes and 200 core-minutes, so that a 2-core machine ends inside
+CI's 120 minutes. The loop bench's two runs cost 22.4 to 23.8 CPU-minutes a corner in this run, the agree bench
+about 12 a corner on the model bench's tables (its run at tt by signoff sim), the detector bench about 45 and
+the ring bench about 40; this budget is listed as missed in `signoff/pending`.
 
 The model and agree benches characterise each corner once between them: the first to start writes its tables
 to `build/tables/`, under a hash of the header, netlist, corner, supply, arguments and every file the
