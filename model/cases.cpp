@@ -225,11 +225,12 @@ constexpr int kStateBand = 1, kStateFine = 2, kStateHop = 3, kStateLocked = 5, k
 
 bool calibrating(int state) { return state == kStateBand || state == kStateFine || state == kStateHop; }
 
-// periods with LOCK high at both ends that did not count N; e beyond 0.05 T there when tout is given
 // A ring held by the pulse's trailing edge sits near e = -(T/2 - Wp), far below every corner's
 // lock point (theta is -60 to -120 ps): a locked period under this is held, not locked.
 constexpr double kHeldE = -200e-12;
 
+// periods with LOCK high at both ends that did not count N, or held; e beyond 0.05 T there when tout
+// is given
 struct LockScan {
   int locked = 0, slips = 0, e_high = 0, e_missing = 0, held = 0;
   double e_max = -1e9, e_min = 1e9;
