@@ -92,9 +92,26 @@ Cload clkout 0 200f
 .ic v(xtop.xpulse.enbi)={vdd}
 * no KLU: with it this deck stopped on an overflow in a power (1.07e237 ^ 2) after 49372 time points on the fine DAC ring
 .options method=trap
-.tran 8.33p 410n 0 8.33p
+* the step is 8.33 ps (200 a cycle) while the ring runs and stops, over the entry's last edges and over
+* the power window, and a fiftieth of the run from 228 to 243 ns and from 256 to 283 ns, where the ring is
+* held and only the reference buffer moves: nostepsizelimit makes that fiftieth ngspice's default tmax.
+* Coarse steps over the entry's edges or between the reference's edges in the window move power_uw.
+.tran 8.33p 410n
 .control
+unset nostepsizelimit
+stop when time = 228n
+stop when time = 243n
+stop when time = 256n
+stop when time = 283n
 run
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
 let vclkout = v(clkout)
 let vrefb = v(refb)
 let vs5 = v(xtop.xdco.s5)

@@ -6,7 +6,8 @@
   standby_toggles    CLKOUT edges after 260 ns (none once in standby)
   min_pulse_t        the narrowest CLKOUT pulse, high or low, over the whole run (entry included), as a
                      share of the output period at N = 24 (review R8 asks for no pulse under 0.45 T)
-A run whose logic library did not load (run.log) fails with that cause.
+A run whose logic library did not load (run.log) fails with that cause, and one whose ring or CLKOUT moved
+where the deck steps coarsely (228 to 243 ns, 256 to 283 ns) fails too.
 """
 import os
 import sys
@@ -18,6 +19,7 @@ from runlog import logic_message, logic_not_loaded  # noqa: E402
 from waves import WaveError, crossings, read_columns  # noqa: E402
 
 T_OUT = 1 / 600e6
+COARSE_NS = ((228, 243), (256, 283))
 
 
 def fail(msg):
@@ -31,7 +33,7 @@ def main():
     if library:
         fail(logic_message(library))
     try:
-        w = read_columns(os.path.join(d, "standby.txt"), ("time", "vclkout", "ivdda", "ivddd", "vsup"))
+        w = read_columns(os.path.join(d, "standby.txt"), ("time", "vclkout", "vs5", "ivdda", "ivddd", "vsup"))
     except WaveError as err:
         fail(str(err))
     t = w["time"]
@@ -44,6 +46,11 @@ def main():
     edges = crossings(t, w["vclkout"], vdd / 2)
     if len(edges) < 20:
         fail("CLKOUT hardly ran before standby: the ring did not start")
+    for name, times in (("CLKOUT", edges), ("the ring's stage 5", crossings(t, w["vs5"], vdd / 2))):
+        for lo, hi in COARSE_NS:
+            moved = times[(times > lo * 1e-9) & (times < hi * 1e-9)]
+            if len(moved):
+                fail(f"{name} moved at {moved[0] * 1e9:.2f} ns, where the deck steps coarsely ({lo} to {hi} ns)")
     toggles = int(np.sum(edges > 260e-9))
     widths = np.diff(edges)
     min_pulse = float(np.min(widths)) / T_OUT

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed twice against the specification, first before any circuit existed (R1 to
-R12) and again after the first transistor loop (R13 to R24). Every finding is a failing case worked
-through the architecture, and the architecture was changed for each one. The table keeps, for every
-finding, the case, its severity, the fix, the test or run that covers it and its result on the cells as
-they stand.
+The architecture was reviewed three times against the specification: before any circuit existed (R1 to
+R12), after the first transistor loop (R13 to R24), and after the logic, the model and the three corners
+(R25 to R29). Every finding is a failing case worked through the architecture, and the architecture was
+changed for each one. The table keeps, for every finding, the case, its severity, the fix, the test or run
+that covers it and its result on the cells as they stand.
 A finding is high when a row of the specification can't be met or the output can carry runts or slipped
 cycles in normal operation, and medium when the fault is confined to a mode change, a misuse or a margin.
 
@@ -336,6 +336,73 @@ d4d432c, on 8 cores.
        CAL_FAIL the ring stays stopped until a write of N or a reset (tb_ctrl: CAL_FAIL with the ring kept
        stopped after RUN and after a nap; warm LOCK 14 periods after STANDBY fell). Around the model (logic
        bench) STANDBY during band search and after CAL_FAIL, with the exits that follow, both pass.
+   * - R25
+     - The restart word's end, ordered at the first reference edge, reaches the lines through the
+       clk_ref-to-clk_pre handshake 16 to 24 ring cycles late. The word runs about 1.2% slow at N = 24 and
+       3.3% at N = 12, so the second e gains 320 to 480 ps at N = 24 (past Wp, 281 ps at ff) and about 1.3 ns
+       at N = 12, with runts and slipped counts. At N = 12 the slip is 61 to 90 words, so a retained word of
+       40 at ff clamps and the first e lands about 770 ps early, and a slip fixed in words moves the first e
+       by 130 ps for a 10% change of the LSB.
+     - high
+     - The clk_pre side owns the restart word. It holds for a fixed number of clk_pre cycles from EN (8 or
+       16 ring cycles, below N), or a select clocked by the first injection pulse ends it. The slip is a
+       fraction of the period, converted with the measured weights at each exit and trimmed again after a
+       hop or a write of N. Near the low rail the restart word comes from the band below.
+     - Model relock at N = 12, 18 and 24 at every corner with ±0.2% drift, every period's count and e
+       printed. The transistor relock run at tt.
+     - Not built yet. It comes with the relock by slow-side entry, after the logic's flow. The relock row
+       stays missed (model bench by signoff sim, R14).
+   * - R26
+     - At ff the LSB at the lock codes is 0.039%, so 0.2% is 5.1 LSB. With B = 5 a ring moved 0.2% slow
+       starts 10.1 LSB slow and walks 11 decisions, and with a front end of at least 3 cycles N = 12 at ff
+       needs 3 + 1 + 11 + 2 + 3 = 20 cycles with no margin. The walk hands the shift-k loop a word 1.5 to
+       2.5 LSB fast, so e leaves the pulled region within two periods and warm LOCK sees no late decision.
+     - high
+     - B and the walk's counts come from the measured LSB of the band in force. At the first early
+       decision the word steps back by the loop delay plus one LSB. The walk takes two LSB a decision
+       where the model shows the one-LSB walk too long.
+     - Model relock at ff, N = 12, with ±0.2% drift (must hold) and ±0.5% (recorded).
+     - Not built yet, with R25.
+   * - R27
+     - A ring locked at N = 24 at ss that runs 0.2% fast (a 4 mV supply step) moves e 80 ps a period early
+       and reaches the pulse's trailing-edge hold at about -403 ps in four periods, while the search arms
+       only after 8 early decisions. A held ring still counts N, and LOCK falls only on a count miss, a
+       write of N, a rail or REF_LOST, so LOCK stays high through the hold.
+     - high
+     - LOCK falls and the search arms on a run of early decisions longer than the limit cycle shows. The
+       logic bench fails every locked period whose e lies more than 0.05·T from the balance point.
+     - Logic-bench case: a 0.2% step fast while locked at N = 24 at each corner's tables. Every cold start,
+       hop and N write checked the same way.
+     - Not built yet. The logic bench counts a locked period with e below -200 ps as held, and finds such
+       periods in the relock cases and after the illegal writes of N (listed misses). The 0.05·T check and
+       the step case come with the logic's open cases.
+   * - R28
+     - The CI budget is spent. The landed run took 247 core-minutes on the host that landed it, and 604
+       core-minutes and 113 minutes (7 inside CI's limit) from a clean clone on a slower host, with the
+       model and agree benches sharing one characterisation, standby at tt only and no flow or drawn
+       ring. Agree's own characterisation, standby at ss and ff and the drawn ring's ring bench add about
+       60, or about 154 minutes on 2 cores against 120.
+     - high
+     - Agree characterises only what the phase-step response reads, the drawn ring's configuration measures
+       only its row and the model's characterisation only the bands its cases use. Fewer time steps only
+       where 200 steps a cycle shows the figures unchanged, faults on the shortest bench, and an extracted
+       ring run timed before the layout lands. The target is 120 core-minutes and 30 minutes on the
+       developer's host, with the faults' phase at most 5 minutes.
+     - The whole `.ci/run` timed on a clean clone, its core-minutes in the README.
+     - Not met. @CI@
+   * - R29
+     - The R7 ramp forces at least four hops each way, so the ring ends two to four bands from the
+       calibrated one. With weights measured only in the calibrated band and its two neighbours, the
+       encoder falls back to the tt table there (0.56 to 0.69% steps on the samples, 0.11% run-backs at
+       ss), while a ring bench that emulates the measurement in every band it checks would pass.
+     - medium
+     - The weights are measured in every band that the hop table reaches (about 1.6 ms a band), and the
+       ring bench emulates the measurement in that set only.
+     - Ring bench on the samples with the emulated measurement. Logic-bench hop ramp with weights away from
+       the table.
+     - Not built yet: the start-up measurement of the weights. A fine DAC whose own cells hold the
+       mismatch row with one table (varactor cells, notes/ring-fine-mismatch.md) is the alternative taken
+       next, so the measurement may not be needed.
 
 Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
 64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and

@@ -7,8 +7,9 @@ $SIGNOFF_NETLIST, in $SIGNOFF_DIR, and prints `threshold_ps = X` once for each o
 hold N = 12, 18 and 24 (300, 450 and 600 MHz) at that corner.
 
 The deck: REF from a source with 1.5 ns edges (10-90 %) through 50 ohm into posring_refbuf; REFB into
-posring_pulsegen; INJN and EN into posring_dco; SCLK and TAP4 into posring_bbpd. RUN, INJ_EN, DET_EN
-and the 24 control lines come from tb_drv cells (benches/lib/drivers.sp) fed by DC levels. The wire
+posring_pulsegen; INJN and EN into posring_dco; SCLK and TAP4 into posring_bbpd. RUN, INJ_EN and
+DET_EN come from tb_drv cells (benches/lib/drivers.sp) fed by DC levels, and the 24 static control
+lines from DC levels through 1 kohm and 5 fF of wire each, as in the loop bench. The wire
 loads between the blocks are those of cells/posring_top.sp; TAP2 and TAP5 carry the input stage of
 their next block and LATE a logic input (benches/detector/loads.sp).
 
@@ -22,26 +23,33 @@ their next block and LATE a logic input (benches/detector/loads.sp).
 2. Calibration. With injection and detector on, the first reference edge starts the ring from the
    EN latch at a known phase (the end of its first pulse). One run to past the stage-4 fall that
    the second injection will meet (the first one at least 2.5 ring periods after the start and
-   late enough for the reference's own edges) gives the free-running edges, the REF-to-INJN
-   latency, and every node's voltage at a time point t_c just before the earliest second edge.
+   late enough for the reference's own edges) and its stage-5 edge gives the free-running edges,
+   the REF-to-INJN latency, and every node's voltage at a time point t_c just before the earliest
+   second edge that a phase run can ask for (the flip bracket moved up once).
 3. Phase runs. Each starts at t_c from those voltages (.ic on every node; the mismatch draws are
    those of the same netlist), so it is the calibration run continued with the second reference
    edge placed for the wanted e. e = t(S4 falls) - t(INJN falls) at the second injection, both at
-   half the supply at the NAND3's inputs (doc/ports.md), is measured in each run, which ends
-   SETTLE after the pulse (and SCLK) has ended, when LATE is final. A first phase run with no
+   half the supply at the NAND3's inputs (doc/ports.md), is measured in each run. A run that reads
+   the decision ends SETTLE pulse widths after the pulse (and SCLK) has ended, and is run again
+   with twice the wait while the bbpd's latch is unresolved or LATE off its rail at the end; the
+   other runs end S5_MARGIN after stage 5's free-running edge. A first phase run with no
    second edge must repeat the calibration run's sampled stage-4 edge within RESTART_TOL_PS (a
    wrong restart, not the ~2 ps that two time grids differ by at ff: notes/detector-bench-hang.md);
    it also gives stage 5's free-running delay d_free.
-4. Flip point: bisection on the second edge's time, FLIP_STEPS steps, for the e where LATE (read
-   after the second decision) turns from 0 to 1.
-5. Start of injection: bisection, START_STEPS steps, for the e where stage 5's rise departs from
-   its free-running time: d = t(S5 rises) - t(S4 falls) shorter than d_free by DEPART_PS.
-threshold_ps is the flip point less the start of injection, each the mean of the measured e at the
-last bracket's two ends. Every run goes to 200 time steps a ring cycle, trap. ngspice runs one
-thread a process in pipe mode (one netlist, many runs), one process at a time and two a code (the
-code and calibration, then the phase runs), because signoff counts the bench as one core. The bench
-exits non-zero when a run fails or a bracket does not hold its answer. A mismatch sample measures
-the same three thresholds (its row holds each of them).
+4. Flip point: bisection on the second edge's time, FLIP_STEPS steps over FLIP_SPAN, for the e
+   where LATE (read after the second decision) turns from 0 to 1.
+5. Start of injection: bisection, START_STEPS steps over START_SPAN, for the e where stage 5's rise
+   departs from its free-running time: d = t(S5 rises) - t(S4 falls) shorter than d_free by
+   DEPART_PS.
+Both brackets end about 1.2 ps wide, the figure's resolution, and a bracket that does not hold its
+answer moves by its own width and is bisected again, at most SHIFTS times. threshold_ps is the flip
+point less the start of injection, each the mean of the measured e at the last bracket's two ends.
+Every run goes to 200 time steps a ring cycle, trap (at 100 the thresholds move by up to 23 ps,
+notes/detector-bench-cost.md), and the phase runs solve with KLU. ngspice runs one thread a process
+in pipe mode (one netlist, many runs), one process at a time and two a code (the code and
+calibration, then the phase runs), because signoff counts the bench as one core. The bench exits
+non-zero when a run fails or a moved bracket still does not hold its answer. A mismatch sample
+measures the same three thresholds (its row holds each of them).
 """
 import os
 import re
@@ -62,10 +70,11 @@ EDGE = 1.5e-9                 # REF 10-90 % edge
 RAMP = EDGE / 0.8             # the same edge as a 0-100 % ramp
 RSRC = 50.0                   # REF source resistance
 DEPART_PS = 1.0               # how far stage 5's rise must move to count as moved
-FLIP_SPAN = (-100.0, 200.0)   # flip bracket, ps, about e = -d (INJN as stage 5 crosses half)
-START_SPAN = (-30.0, 50.0)    # start-of-injection bracket, ps, about the same e
-FLIP_STEPS = 8                # 300 ps / 2^8 = 1.2 ps
-START_STEPS = 6               # 80 ps / 2^6 = 1.25 ps
+FLIP_SPAN = (0.0, 75.0)       # flip bracket, ps, about e = -d (INJN as stage 5 crosses half)
+START_SPAN = (-15.0, 25.0)    # start-of-injection bracket, ps, about the same e
+FLIP_STEPS = 6                # 75 ps / 2^6 = 1.2 ps
+START_STEPS = 5               # 40 ps / 2^5 = 1.25 ps
+SHIFTS = 2                    # times a bracket may move by its width to reach its answer
 BAND_STEPS = 5                # bands 0..15
 FINE_STEPS = 5                # fine word to 1/32 of the band's range
 STEPS_F = 50                  # time steps a cycle, frequency runs
@@ -78,7 +87,8 @@ T_F1 = T_R1 + RAMP + 0.3e-9   # and REF falls after it: REFB stays high about 2.
 REF_LOW = 0.8e-9              # least time REF stays low before the second edge
 E_MAX = 350e-12               # the latest second edge a phase run may ask for, as e
 STARTUP = 2.5                 # ring periods between the ring's start and the sampled edge
-SETTLE = 0.8e-9               # a phase run ends this long after the pulse (and SCLK) has ended
+SETTLE = 1.5                  # a decision run ends this many pulse widths after the pulse has ended
+S5_MARGIN = 0.2e-9            # a run ends at least this long after stage 5's free-running edge
 
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
@@ -86,7 +96,7 @@ WORK = os.environ.get("SIGNOFF_DIR")
 CORNER = os.environ.get("SIGNOFF_CORNER", "corner")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-PROBES = ["injn", "late", "xdco.s4", "xdco.s5", "sclk", "tap4"]
+PROBES = ["injn", "late", "xdco.s4", "xdco.s5", "sclk", "tap4", "xbbpd.q", "xbbpd.qb"]
 SOURCED = {"vdda", "hi", "lo", "refs", "inji", "deti"} | {f"ci{i}" for i in range(24)}
 
 _stats = {"runs": 0, "procs": 0, "restarts": 0}
@@ -114,9 +124,10 @@ def cross(t, v, th, edge):
     return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
 
 
-def deck(ref, ics):
-    """The bench's netlist. ref: the REF source's waveform; ics: .ic lines."""
-    drivers = "\n".join(f"Vci{i} ci{i} 0 0\nXdc{i} ci{i} c{i} vdda 0 tb_drv" for i in range(24))
+def deck(ref, ics, klu=False):
+    """The bench's netlist. ref: the REF source's waveform; ics: .ic lines; klu: KLU as the solver."""
+    drivers = "\n".join(f"Vci{i} ci{i} 0 0\nRdc{i} ci{i} c{i} 1k\nCdc{i} c{i} 0 5f"
+                        for i in range(24))
     cnames = " ".join(f"c{i}" for i in range(24))
     return f"""* posring detector bench ({CORNER})
 .include {HEADER}
@@ -133,7 +144,8 @@ Xrefbuf ref refb vdda 0 posring_refbuf
 Xpulse refb inj det run injn sclk en tap1 vdda 0 posring_pulsegen
 Xdco en injn {cnames} tap1 tap2 tap3 tap4 tap5 vdda 0 posring_dco
 Xbbpd sclk tap4 det late vdda 0 posring_bbpd
-* RUN, INJ_EN, DET_EN and the control lines, from the logic's output cells (levels set per run)
+* RUN, INJ_EN and DET_EN from the logic's output cells, levels set per run
+* the static control lines through 1 kohm, a standard cell's output resistance, and 5 fF of wire
 Xdrun hi run vdda 0 tb_drv
 Vinji inji 0 0
 Xdinj inji inj vdda 0 tb_drv
@@ -156,7 +168,7 @@ cw_tap4 tap4 0 2f
 cw_tap5 tap5 0 2f
 cw_late late 0 3f
 {ics}
-.options method=trap
+.options method=trap{" klu" if klu else ""}
 .end
 """
 
@@ -306,6 +318,9 @@ class Code:
         self.target = nref * FREF
         self._f = {}
         self.given = None
+        self.late_after = -1.0
+        self.reruns = 0
+        self.shifts = 0
 
     def freq(self, sp, band, fine):
         """Free-running frequency at (band, fine), injection and detector off."""
@@ -403,8 +418,10 @@ class Code:
         per = 1.0 / self.f
         sp.set(vinji=VDD, vdeti=VDD, **self.ctrl)
         t2_min = T_F1 + RAMP + REF_LOW
-        # a first guess of the lat, for the length: refbuf and pulsegen take well under 2.5 ns
-        tstop = max(T_R1 + 2.5e-9 + (STARTUP + 2) * per, t2_min + 2.5e-9 + E_MAX + per)
+        # a first guess of the lat, for the length: refbuf and pulsegen take well under 2.5 ns; then
+        # the wait for the sampled stage-4 edge, its stage-5 edge and a margin for the table's 3 %
+        tstop = max(T_R1 + 2.5e-9 + (STARTUP + 1.25) * per + 0.45e-9,
+                    t2_min + 2.5e-9 + E_MAX + per)
         t, w = sp.tran(tstop, self.tmax, raw=True)
         h = VDD / 2
         inj = cross(t, w["injn"], h, "f")
@@ -427,7 +444,8 @@ class Code:
         self.d_cal = (s5[0] - self.t_s4) * 1e12   # stage 5's free delay: centres the brackets
         names, data = read_raw(os.path.join(sp.dir, "snap.raw"))
         os.remove(os.path.join(sp.dir, "snap.raw"))     # ~20 MB: every node at every point
-        e_top = -self.d_cal * 1e-12 + FLIP_SPAN[1] * 1e-12 + 0.1e-9   # the latest edge asked for
+        # the latest edge asked for: the flip bracket moved up once
+        e_top = -self.d_cal * 1e-12 + (2 * FLIP_SPAN[1] - FLIP_SPAN[0] + 20.0) * 1e-12
         j = int(np.where(data[:, 0] <= self.t_s4 - self.lat - min(E_MAX, e_top))[0][-1])
         self.t_c = data[j, 0]
         ics = []
@@ -445,10 +463,13 @@ class Code:
 
     def restart_deck(self):
         far = 1.0                                 # a second edge that never comes
-        return deck(f"pulse(0 {VDD:g} {far} {RAMP:.6e} {RAMP:.6e} 1e-6 2)", self.ics)
+        # KLU: a third less time on these decks, the same edges to 1e-15 s; from rest it finds
+        # the pulse generator's t1 singular, so the code runs keep the default solver
+        return deck(f"pulse(0 {VDD:g} {far} {RAMP:.6e} {RAMP:.6e} 1e-6 2)", self.ics, klu=True)
 
-    def phase_run(self, sp, e_ps):
-        """A run from t_c with the second edge placed for e_ps (None: no second edge)."""
+    def phase_run(self, sp, e_ps, late=True):
+        """A run from t_c with the second edge placed for e_ps (None: no second edge). late=False ends
+        the run past stage 5's edge, for runs that read no decision."""
         if e_ps is None:
             td = 1.0
         else:
@@ -456,12 +477,24 @@ class Code:
             if td < 0:
                 raise BenchError(f"N {self.nref}: e {e_ps} ps asks for an edge before t_c")
         sp.set_ref(f"[ 0 {VDD:g} {td:.6e} {RAMP:.6e} {RAMP:.6e} 1e-6 2 ]")
-        # past stage 5's edge, and past the pulse's end, when SCLK falls and the decision is final
+        # past stage 5's edge, and for a decision past the pulse's end, when SCLK has fallen and LATE
+        # is final; a decision still open at the end is run again for longer
         t_inj = self.t_s4 - (e_ps or 0.0) * 1e-12
-        tstop = max(self.t_s4 + 0.3e-9, t_inj + self.wp + SETTLE) - self.t_c
-        t, w = sp.tran(tstop, self.tmax)
-        t = t + self.t_c
+        settle = SETTLE * self.wp
         h = VDD / 2
+        for _ in range(3):
+            tstop = self.t_s4 + self.d_cal * 1e-12 + S5_MARGIN
+            if late:
+                tstop = max(tstop, t_inj + self.wp + settle)
+            t, w = sp.tran(tstop - self.t_c, self.tmax)
+            t = t + self.t_c
+            if not late or self.decided(w):
+                break
+            self.reruns += 1
+            settle *= 2
+        else:
+            raise BenchError(f"N {self.nref}: LATE still open {settle / 2 * 1e12:.0f} ps "
+                             "after the pulse")
         s4 = cross(t, w["xdco.s4"], h, "f")
         s5 = cross(t, w["xdco.s5"], h, "r")
         inj = cross(t, w["injn"], h, "f")
@@ -479,12 +512,23 @@ class Code:
         if not len(later):
             raise BenchError(f"N {self.nref}: the stage-5 edge is missing")
         late_v = w["late"][-1]
-        if 0.2 * VDD < late_v < 0.8 * VDD:
-            raise BenchError(f"N {self.nref}: LATE unsettled at the run's end ({late_v:.2f} V)")
+        if late and e_ps is not None:
+            moves = np.concatenate([cross(t, w["late"], h, "r"), cross(t, w["late"], h, "f")])
+            moves = moves[moves > inj[0]]
+            if len(moves):
+                self.late_after = max(self.late_after, moves.max() - (inj[0] + self.wp))
         return dict(e=e, late=late_v > h, d=(later[0] - ts4) * 1e12, ts4=ts4)
 
+    @staticmethod
+    def decided(w):
+        """The latch has resolved and LATE stands at the rail that qb sets."""
+        late, q, qb = w["late"][-1], w["xbbpd.q"][-1], w["xbbpd.qb"][-1]
+        if abs(q - qb) < 0.9 * VDD:
+            return False
+        return late > 0.9 * VDD if qb < VDD / 2 else late < 0.1 * VDD
+
     def check_restart(self, sp):
-        r = self.phase_run(sp, None)
+        r = self.phase_run(sp, None, late=False)
         err = (r["ts4"] - self.t_s4) * 1e12
         if abs(err) > RESTART_TOL_PS:
             raise BenchError(f"N {self.nref}: the restarted run's stage-4 edge is {err:.2f} ps "
@@ -492,35 +536,43 @@ class Code:
         self.d_free = r["d"]
         self.restart_err = err
 
-    def bisect(self, sp, span, steps, test):
+    def bisect(self, sp, span, steps, test, late, shifts=SHIFTS):
         """Bisection on the wanted e over span (about -d_cal); returns the mean measured e of the
-        last bracket. test(run) is True on the high side."""
+        last bracket. test(run) is True on the high side; late: the runs read LATE. An answer
+        outside the span moves the span by its width, at most `shifts` times."""
         lo, hi = -self.d_cal + span[0], -self.d_cal + span[1]
+        width = span[1] - span[0]
         r_lo = r_hi = None
         for _ in range(steps):
             mid = 0.5 * (lo + hi)
-            r = self.phase_run(sp, mid)
+            r = self.phase_run(sp, mid, late)
             if test(r):
                 hi, r_hi = mid, r
             else:
                 lo, r_lo = mid, r
         # an end never tried must hold its side, or the answer lies outside the span
         if r_lo is None:
-            r_lo = self.phase_run(sp, lo)
+            r_lo = self.phase_run(sp, lo, late)
             if test(r_lo):
+                if shifts:
+                    self.shifts += 1
+                    return self.bisect(sp, (span[0] - width, span[0]), steps, test, late, shifts - 1)
                 raise BenchError(f"N {self.nref}: the answer lies under e {r_lo['e']:.1f} ps")
         if r_hi is None:
-            r_hi = self.phase_run(sp, hi)
+            r_hi = self.phase_run(sp, hi, late)
             if not test(r_hi):
+                if shifts:
+                    self.shifts += 1
+                    return self.bisect(sp, (span[1], span[1] + width), steps, test, late, shifts - 1)
                 raise BenchError(f"N {self.nref}: the answer lies over e {r_hi['e']:.1f} ps")
         return 0.5 * (r_lo["e"] + r_hi["e"])
 
     def flip(self, sp):
-        self.e_flip = self.bisect(sp, FLIP_SPAN, FLIP_STEPS, lambda r: r["late"])
+        self.e_flip = self.bisect(sp, FLIP_SPAN, FLIP_STEPS, lambda r: r["late"], True)
 
     def start(self, sp):
         self.e_start = self.bisect(sp, START_SPAN, START_STEPS,
-                                   lambda r: self.d_free - r["d"] >= DEPART_PS)
+                                   lambda r: self.d_free - r["d"] >= DEPART_PS, False)
 
 
 def chain(code):
@@ -572,7 +624,8 @@ def main():
         say(f"N {c.nref} ({c.f_cal/1e6:.2f} MHz, band {c.band} fine {c.fine}): LATE flips at e "
             f"{c.e_flip:.2f} ps; stage 5 starts to move at e {c.e_start:.2f} ps (its free "
             f"delay {c.d_free:.1f} ps); INJN pulse {c.wp*1e12:.1f} ps; restart off by "
-            f"{c.restart_err:.2f} ps")
+            f"{c.restart_err:.2f} ps; LATE last moved {c.late_after*1e12:.0f} ps after the "
+            f"pulse's end; {c.reruns} runs made longer, {c.shifts} brackets moved")
     for c in codes:
         print(f"threshold_ps = {c.e_flip - c.e_start:.2f}")
     say(f"detector: {_stats['runs']} runs in {_stats['procs']} ngspice processes "

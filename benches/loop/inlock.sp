@@ -2,7 +2,7 @@
 * the logic in preset mode at the codes where the settling run ended (benches/loop/logic.sp). Included by
 * the deck that benches/loop/loop.py writes, after the corner's header, the cells, the bench drivers and
 * the reference's source Vref (the pad's 1.5 ns edges, moved once after the ring's start so that it
-* starts in lock); it gives tinlock.
+* starts in lock); it gives tinlock, tsettle and tfine.
 .include cells/posring_top.sp
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -20,9 +20,21 @@ Cpre clkpre 0 3f
 Cload clkout 0 200f
 .save v(clkout) v(refb) v(xtop.injn) v(xtop.xdco.s4) v(vlock) v(fine) v(frac) v(late) v(vdda) i(vdda) i(vddd)
 .options method=trap klu
-.tran 8.33p {tinlock} 0 8.33p
+* the step is 8.33 ps (200 a cycle) up to tsettle and from tfine on, and a fiftieth of the run between,
+* where the ring is held: nostepsizelimit makes that fiftieth ngspice's default tmax. The power-up keeps
+* the fine step, since the detector's latch leaves a metastable operating point there and resolves by it.
+.csparam tsettle = {tsettle}
+.csparam tfine = {tfine}
+.tran 8.33p {tinlock}
 .control
+unset nostepsizelimit
+stop when time = $&tsettle
+stop when time = $&tfine
 run
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
 let vclkout = v(clkout)
 let vrefb = v(refb)
 let vinjn = v(xtop.injn)

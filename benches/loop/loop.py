@@ -3,11 +3,11 @@
 
 Run A, settling: the C++ loop model (build/model/posring_model --settle), its behavioural ring, divider
 and detector taken from block simulations made here at the corner (model/characterise at the preset
-code without its noise runs, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), the Verilated logic acting,
-started from the preset codes of benches/presets.sp with the ring's early start of T/2 - Wp - t_nand. It
-runs SETTLE_US and shows that the loop reaches and holds lock: LOCK high through the last ten reference
-periods, N output cycles in each, and the least and largest e there within SETTLE_PS of those over the
-ten before.
+code, its band alone and without the noise runs, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), the
+Verilated logic acting, started from the preset codes of benches/presets.sp with the ring's early start
+of T/2 - Wp - t_nand. It runs SETTLE_US and shows that the loop reaches and holds lock: LOCK high
+through the last ten reference periods, N output cycles in each, and the least and largest e there
+within SETTLE_PS of those over the ten before.
 
 Run B, in lock on transistors (benches/loop/inlock.sp): every block transistors (cells/posring_top.sp),
 the logic in preset mode at the word where run A settled. A first short run (B1) finds the ring's start
@@ -56,7 +56,12 @@ ENCODER = os.path.join(ROOT, "rtl", "posring_enc_table.json")
 # run A's length: about three times the longest settling that the model showed at the three corners
 # (6.5 us at ff from the preset codes)
 SETTLE_US = 20.0
-B1_NS = 345.0              # the preset sequence starts the ring at the injection of about 282 ns
+# the preset sequence starts the ring at the injection of about 282 ns, and run B1 reads it up to the
+# ring's edge at the next injection (about 323 ns). The decks step at 200 a cycle up to TSETTLE_NS and
+# from TFINE_NS on, and coarsely between, where the ring is held.
+B1_NS = 330.0
+TSETTLE_NS = 20.0
+TFINE_NS = 275.0
 B_PERIODS = LAST + 1       # the injection that meets the aligned edge, then ten whole periods
 MIN_CORRECTIONS = 5        # run B must show at least this many corrections that moved the position
 REF_RISE = 1.5e-9
@@ -192,9 +197,18 @@ def settle_figures(rows):
     return locked, settle_us, float(np.mean(e_last)) * 1e-12, band, word, comment
 
 
+def held(name, s4):
+    """Fails when the ring ran where the deck steps coarsely."""
+    early = s4[(s4 > TSETTLE_NS * 1e-9) & (s4 < TFINE_NS * 1e-9)]
+    if len(early):
+        raise Fail(f"run {name}: the ring ran at {early[0] * 1e9:.2f} ns, between {TSETTLE_NS:g} and "
+                   f"{TFINE_NS:g} ns where the time step is coarse")
+
+
 def start_of(w):
     """Run B1: (injection that started the ring, the next injection's time, e there)."""
     rows, s4, half = periods(w)
+    held("B1", s4)
     inj = rows[:, 0]
     # the ring runs from an injection (the pulse generator's latch): its first fall after the first
     # injection marks the start (a node settling from the operating point may fall before any)
@@ -202,6 +216,9 @@ def start_of(w):
     if len(run) < 4:
         raise Fail("run B1: the transistor ring did not start")
     k0 = int(np.nonzero(inj < run[0])[0][-1])
+    if inj[k0] < TFINE_NS * 1e-9:
+        raise Fail(f"run B1: the ring started at the injection of {inj[k0] * 1e9:.2f} ns, before the time step "
+                   f"tightens at {TFINE_NS:g} ns")
     if k0 + 1 >= len(rows) or np.isnan(rows[k0 + 1, 1]):
         raise Fail("run B1 ended before the ring's edge at the injection after its start")
     return k0, rows[k0 + 1, 0], rows[k0 + 1, 1]
@@ -227,6 +244,7 @@ def inlock_figures(w, k_first, vdd):
     """Run B: figures over the ten reference periods from injection k_first."""
     t = w["time"]
     rows, s4, half = periods(w)
+    held("B", s4)
     rows_b = rows[k_first:k_first + B_PERIODS]
     if len(rows_b) < B_PERIODS or np.any(np.isnan(rows_b[:, 1])):
         raise Fail("run B: a ring edge is missing near one of its eleven injections")
@@ -300,9 +318,9 @@ def run_a(work, vdd):
     os.makedirs(wa, exist_ok=True)
     env = dict(os.environ, SIGNOFF_DIR=wa)
     c0 = os.times()
-    # --settle reads neither the kicks nor the noise
+    # --settle reads the preset's band alone, and neither the kicks nor the noise
     p = subprocess.run([sys.executable, CHARACTERISE, "--code", str(presets["pband"]), str(presets["pfine"]),
-                        "--no-noise"], cwd=ROOT, env=env, capture_output=True, text=True)
+                        "--multiples", "--no-noise"], cwd=ROOT, env=env, capture_output=True, text=True)
     with open(os.path.join(wa, "characterise.log"), "w") as f:
         f.write(p.stdout + p.stderr)
     if p.returncode != 0:
@@ -327,7 +345,7 @@ def run_a(work, vdd):
 def run_b(work, vdd, band, word, e_a):
     """Run B1 (the start) and run B (ten periods in lock), both on transistors, at run A's codes and e."""
     common = COMMON
-    params = {"pband": band, "pfine": word}
+    params = {"pband": band, "pfine": word, "tsettle": f"{TSETTLE_NS:g}n", "tfine": f"{TFINE_NS:g}n"}
     wb1 = os.path.join(work, "start")
     deck(wb1, "inlock", common + ["benches/loop/logic.sp", "benches/loop/inlock.sp"],
          dict(params, tinlock=f"{B1_NS}n"), [ref_source(vdd, 1.0, 0.0, B1_NS * 1e-9)])
@@ -341,7 +359,8 @@ def run_b(work, vdd, band, word, e_a):
     wall2, cpu2 = simulate(wb, "inlock", 60)
     out, comment_b, _ = inlock_figures(waves(wb, "inlock", B_COLS), k0 + 1, vdd)
     print(f"# loop run B1 (start, transistors): ring started at injection {k0}, e {e0 * 1e12:.1f} ps at the "
-          f"next; {B1_NS:.0f} ns in {wall1:.0f} s wall, {cpu1:.0f} s CPU")
+          f"next; {B1_NS:.0f} ns (coarse steps from {TSETTLE_NS:g} to {TFINE_NS:g} ns) in {wall1:.0f} s wall, "
+          f"{cpu1:.0f} s CPU")
     print(f"# loop run B: preset band {params['pband']} word {word} (run A's), reference edges from "
           f"{t_next * 1e9:.2f} ns moved {shift * 1e12:+.1f} ps to meet run A's e {e_a * 1e12:.1f} ps; "
           f"{tstop * 1e6:.3f} us in {wall2:.0f} s wall, {cpu2:.0f} s CPU")

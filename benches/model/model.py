@@ -1,19 +1,14 @@
 #!/usr/bin/env python3
-"""Model bench: model/characterise, then build/model/posring_model --bench. With --agree (bench
-agree) it goes on to the corner's transistor deck at a fixed code, started in lock, under reference
-phase steps, and compares e a period with the model's under the same reference edges. The two benches
-characterise once a corner: the first keeps its tables under build/tables, the second takes them.
+"""Model bench: model/characterise at the corner, then build/model/posring_model --bench. With --agree
+(bench agree) it characterises only the N = 24 band and the timing path, and runs the corner's
+transistor deck at a fixed code, started in lock, under reference phase steps, comparing e a period with
+the model's under the same reference edges. Each bench characterises in its own run folder.
 """
 import argparse
-import fcntl
-import glob
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 import time
 
 import numpy as np
@@ -26,8 +21,6 @@ from waves import crossings  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "model", "posring_model")
 CHARACTERISE = os.path.join(ROOT, "model", "characterise")
-TABLES = os.path.join(ROOT, "build", "tables")
-ENTRY_FILES = ("tables.txt", "tables_stages.txt", "characterise.log", "source")
 N = 24
 STEPS_PS = (-50.0, 50.0, -150.0, 150.0)
 FIRST_STEP = 6           # reference edge of the first step: the held e has settled by then
@@ -101,82 +94,40 @@ def step_error(e_tr, e_model, steps_ps, first, hold):
     return worst
 
 
-def spice_text(path):
-    """A deck's text without its comment lines: signoff heads each bench's netlist with the bench's name."""
-    with open(path, "rb") as f:
-        return b"".join(ln for ln in f if not ln.lstrip().startswith(b"*"))
+def characterise_args(agree, every_band):
+    """model/characterise's arguments: the phase-step response reads the N = 24 band and the timing path
+    alone, the model bench's cases the bands of N = 12, 18 and 24 and the noise runs."""
+    if agree:
+        return ["--multiples", str(N), "--no-noise"]
+    return ["--every-band"] if every_band else []
 
 
-def tables_key(header, netlist, corner, vdd, args):
-    """A hash of everything model/characterise reads."""
-    reads = [CHARACTERISE, MODEL, posring_enc.TABLE, os.path.join(ROOT, "data", f"ring_{corner}.csv"),
-             os.path.join(ROOT, "benches", "lib", "drivers.sp"), os.path.join(ROOT, "benches", "ring", "loads.sp"),
-             os.path.join(ROOT, "benches", "detector", "loads.sp")]
-    reads += sorted(glob.glob(os.path.join(ROOT, "benches", "lib", "*.py")))
-    h = hashlib.sha256()
-    parts = [b"header", spice_text(header), b"netlist", spice_text(netlist), corner.encode(), vdd.encode(),
-             "\0".join(args).encode()]
-    for path in reads:
-        parts += [os.path.relpath(path, ROOT).encode(), digest(path).encode() if os.path.exists(path) else b"missing"]
-    for x in parts:
-        h.update(b"%d:" % len(x) + x)
-    return h.hexdigest()[:24]
+def characterise(work, args):
+    """model/characterise in this run's own folder: its output, with tables.txt there."""
+    tables = os.path.join(work, "tables.txt")
+    if os.path.exists(tables):
+        os.remove(tables)
+    out = run([sys.executable, CHARACTERISE] + args, "model/characterise")
+    if not os.path.exists(tables):
+        raise Fail(f"model/characterise wrote no {tables}")
+    return out
 
 
-def digest(path):
-    with open(path, "rb") as f:
-        return hashlib.sha256(f.read()).hexdigest()
-
-
-def intact(entry):
-    """Whether an entry holds every file of its list, unchanged."""
-    try:
-        with open(os.path.join(entry, "sha256")) as f:
-            listed = {name: sha for sha, name in (ln.split() for ln in f if ln.strip())}
-        return sorted(listed) == sorted(ENTRY_FILES) and all(digest(os.path.join(entry, n)) == listed[n]
-                                                             for n in ENTRY_FILES)
-    except (OSError, ValueError):
-        return False
-
-
-def characterised(work, args):
-    """model/characterise's tables in work, from its run here or from an entry under build/tables that a
-    run with the same inputs left; its output, and a line saying which."""
-    corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
-    key = tables_key(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner,
-                     os.environ.get("SIGNOFF_VDD", "1.8"), args)
-    entry = os.path.join(TABLES, key)
-    os.makedirs(TABLES, exist_ok=True)
-    # the model and agree benches may run at once: the second waits here for the first's tables
-    with open(entry + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if intact(entry):
-            for name in ("tables.txt", "tables_stages.txt"):
-                shutil.copy(os.path.join(entry, name), work)
-            with open(os.path.join(entry, "characterise.log")) as f:
-                out = f.read()
-            with open(os.path.join(entry, "source")) as f:
-                source = f.read().strip()
-            return out, f"# model: tables taken from {entry}, characterised in {source} (its log follows)"
-
-        # a damaged entry, or one left half-written by a crash, is never read
-        for old in glob.glob(entry + ".part*") + ([entry] if os.path.exists(entry) else []):
-            shutil.rmtree(old)
-        out = run([sys.executable, CHARACTERISE] + args, "model/characterise")
-
-        # written whole under another name, then renamed into place
-        part = tempfile.mkdtemp(prefix=key + ".part", dir=TABLES)
-        os.chmod(part, 0o755)
-        for name in ("tables.txt", "tables_stages.txt"):
-            shutil.copy(os.path.join(work, name), part)
-        with open(os.path.join(part, "characterise.log"), "w") as f:
-            f.write(out)
-        with open(os.path.join(part, "source"), "w") as f:
-            f.write(work + "\n")
-        with open(os.path.join(part, "sha256"), "w") as f:
-            f.writelines(f"{digest(os.path.join(part, n))} {n}\n" for n in ENTRY_FILES)
-        os.rename(part, entry)
-    return out, f"# model: characterised here, tables kept in {entry}"
+def model_speed(tables, work, band, fine):
+    """CPU seconds a simulated us of the model with the logic acting: the loop at N = 24 from the code for
+    as long as the locked run of --bench (66 us), timed from outside, its start and tables included."""
+    run_us = 66.0
+    c0 = os.times()
+    out = run([MODEL, "--tables", tables, "--encoder", posring_enc.TABLE, "--settle", "--code", str(band),
+               str(fine), "--run-us", f"{run_us:g}"], "posring_model --settle")
+    c1 = os.times()
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "model_speed.txt"), "w") as f:
+        f.write(out)
+    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+    if cpu <= 0:
+        raise Fail("posring_model --settle ran too briefly to be timed")
+    return cpu / run_us
 
 
 def agree(tables, work, header, netlist, vdd):
@@ -217,7 +168,7 @@ def agree(tables, work, header, netlist, vdd):
     steps = [(1, first)]
     for j, s in enumerate(STEPS_PS):
         steps.append((FIRST_STEP + HOLD * j, s * 1e-12))
-    count = FIRST_STEP + HOLD * len(STEPS_PS) + 1
+    count = FIRST_STEP + HOLD * len(STEPS_PS)
     e_model = model_steps(tables, band, fine, tref, steps, count)
 
     # the transistor deck
@@ -243,7 +194,7 @@ def agree(tables, work, header, netlist, vdd):
     L += ["xtop ref inj_en det_en run div_rstn " + " ".join(f"c{i}" for i in range(24))
           + " refb late clkpre clkout vdda vddd 0 posring_top",
           "Crefb refb 0 3f", "Clate late 0 3f", "Cpre clkpre 0 3f", "Cload clkout 0 200f",
-          ".options method=trap", ".control",
+          ".save v(xtop.injn) v(xtop.xdco.s4)", ".options method=trap", ".control",
           f"tran {T / 200:.4g} {tstop:.6g} 0 {T / 200:.4g}",
           "wrdata agree.txt v(xtop.injn) v(xtop.xdco.s4)", ".endc", ".end"]
     os.makedirs(work, exist_ok=True)
@@ -294,8 +245,10 @@ def agree(tables, work, header, netlist, vdd):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--agree", action="store_true")
-    ap.add_argument("--every-band", action="store_true", help="passed to model/characterise")
+    ap.add_argument("--every-band", action="store_true", help="passed to model/characterise (not with --agree)")
     args = ap.parse_args()
+    if args.agree and args.every_band:
+        raise Fail("--every-band is for the model bench: the agree bench measures the N = 24 band alone")
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(k):
             raise Fail(f"${k} is not set")
@@ -303,20 +256,21 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if not os.access(MODEL, os.X_OK):
         raise Fail(f"{MODEL} is not built (make model)")
-    out, source = characterised(work, ["--every-band"] if args.every_band else [])
-    print(source)
-    sys.stdout.write(out)
+    sys.stdout.write(characterise(work, characterise_args(args.agree, args.every_band)))
     tables = os.path.join(work, "tables.txt")
-    t0 = time.time()
-    out = run([MODEL, "--tables", tables, "--encoder", posring_enc.TABLE, "--bench"], "posring_model --bench")
-    sys.stdout.write(out)
-    print(f"# model: bench run {time.time() - t0:.1f} s wall")
-    if args.agree:
-        m = re.search(r"^model_s_per_us = (\S+)", out, re.M)
-        tr = agree(tables, os.path.join(work, "agree"), os.environ["SIGNOFF_HEADER"],
-                   os.environ["SIGNOFF_NETLIST"], vdd)
-        if m:
-            print(f"model_speedup = {tr / float(m.group(1)):.4g}")
+    if not args.agree:
+        t0 = time.time()
+        out = run([MODEL, "--tables", tables, "--encoder", posring_enc.TABLE, "--bench"], "posring_model --bench")
+        sys.stdout.write(out)
+        print(f"# model: bench run {time.time() - t0:.1f} s wall")
+        return 0
+    tr = agree(tables, os.path.join(work, "agree"), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    code = read_tables(tables)["code"]
+    model = model_speed(tables, os.path.join(work, "agree"), int(code[0]), int(code[1]))
+    print(f"# agree: the model at N = 24 from band {int(code[0])} fine {int(code[1])}, the logic acting: "
+          f"{model:.4f} CPU-s a simulated us")
+    print(f"model_s_per_us = {model:.6f}")
+    print(f"model_speedup = {tr / model:.4g}")
     return 0
 
 

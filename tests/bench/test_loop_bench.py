@@ -129,46 +129,68 @@ class SettlingRun(unittest.TestCase):
             loop.model_periods("# model: settling run\n")
 
 
+# the decks' ring starts at injection 7 (282 ns), after the time step has tightened
+START = 8
+HELD = [0.0] * START
+
+
 class StartRun(unittest.TestCase):
     def test_start(self):
-        e = [0.0, 0.0, 0.0, -520e-12, -500e-12, -480e-12]
-        cols, inj = drawn(e)
+        e = HELD + [-520e-12, -500e-12, -480e-12]
+        cols, inj = drawn(e, start=START)
         k0, t_next, e0 = loop.start_of(cols)
-        # S4's first fall is e[3] after injection 3, which is before it: the ring started at injection 2
-        self.assertEqual(k0, 2)
-        self.assertAlmostEqual(t_next, inj[3], delta=2e-12)
+        # S4's first fall is e[8] after injection 8, which is before it: the ring started at injection 7
+        self.assertEqual(k0, START - 1)
+        self.assertAlmostEqual(t_next, inj[START], delta=2e-12)
         self.assertAlmostEqual(e0 * 1e12, -520.0, delta=0.5)
 
     def test_node_settling_before_the_start(self):
-        e = [0.0, 0.0, 0.0, -520e-12, -500e-12, -480e-12]
-        cols, inj = drawn(e)
+        e = HELD + [-520e-12, -500e-12, -480e-12]
+        cols, inj = drawn(e, start=START)
         # S4 falls once at 2 ns, settling from the operating point, before the first injection
         t = cols["time"]
         cols["vs4"] = np.where(t < 2e-9, VDD / 2 + 0.1, cols["vs4"])
         k0, t_next, e0 = loop.start_of(cols)
-        self.assertEqual(k0, 2)
+        self.assertEqual(k0, START - 1)
         self.assertAlmostEqual(e0 * 1e12, -520.0, delta=0.5)
 
     def test_ring_never_starts(self):
-        cols, inj = drawn([0.0] * 6, start=6)
+        cols, inj = drawn(HELD + [0.0] * 3, start=START + 3)
         with self.assertRaises(loop.Fail):
+            loop.start_of(cols)
+
+    def test_ring_runs_in_the_coarse_steps(self):
+        # started at injection 2 (81 ns), where the decks step coarsely
+        cols, inj = drawn([0.0, 0.0, 0.0, -520e-12, -500e-12, -480e-12], start=3)
+        with self.assertRaisesRegex(loop.Fail, "coarse"):
+            loop.start_of(cols)
+
+    def test_start_injection_before_the_fine_steps(self):
+        # the ring's first fall comes after TFINE_NS, but the injection that started it came before
+        e = HELD + [-520e-12, -500e-12, -480e-12]
+        cols, inj = drawn(e, start=START)
+        t = cols["time"]
+        early = inj[START - 1] - 10e-9
+        cols["vinjn"] = np.where((t > early) & (t < early + 355e-12), 0.0, cols["vinjn"])
+        cols["vinjn"] = np.where((t > inj[START - 1]) & (t < inj[START - 1] + 355e-12), VDD, cols["vinjn"])
+        with self.assertRaisesRegex(loop.Fail, "before the time step tightens"):
             loop.start_of(cols)
 
 
 class InLockRun(unittest.TestCase):
     def run_b(self, late, pos_sign=1, sense=1):
-        P = 4 + loop.B_PERIODS
-        late = [0, 0, 0, 0] + late
-        e = [0.0, 0.0, -520e-12] + [(-60e-12 if late[k] else -90e-12) if sense > 0 else
-                                     (-90e-12 if late[k] else -60e-12) for k in range(3, P)]
+        P = START + 2 + loop.B_PERIODS
+        late = [0] * (START + 2) + late
+        e = HELD + [-520e-12] + [(-60e-12 if late[k] else -90e-12) if sense > 0 else
+                                 (-90e-12 if late[k] else -60e-12) for k in range(START + 1, P)]
         # the logic takes the decision held over period k at clk_ref's edge k + 1
         pos = [100.0]
         for k in range(1, P):
             pos.append(pos[-1] + pos_sign * (1 if late[k - 1] else -1) / 32)
         fine = np.floor(np.array(pos))
         frac = np.round((np.array(pos) - fine) * 128)
-        cols, inj = drawn(e, start=2, late=late, fine=fine, frac=frac)
-        return loop.inlock_figures(cols, 4, VDD)
+        cols, inj = drawn(e, start=START, late=late, fine=fine, frac=frac)
+        return loop.inlock_figures(cols, START + 2, VDD)
 
     def test_right_sign(self):
         out, comment, c = self.run_b([1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1])

@@ -236,13 +236,15 @@ class LoopPostScript(unittest.TestCase):
 
 
 class StandbyPostScript(unittest.TestCase):
-    def write(self, folder, garble=False):
+    def write(self, folder, garble=False, stop=206e-9):
+        # the ring stops at 206 ns, before the deck's first coarse stretch (228 to 243 ns)
         t = np.arange(0, 410e-9, 20e-12)
-        rises = np.arange(5e-9, 250e-9, T)
+        rises = np.arange(5e-9, stop, T)
         clk = pwl_clock(t, rises, rises + T / 2)
-        data = np.column_stack([t, clk, np.full_like(t, -2e-6), np.full_like(t, -1e-6), np.full_like(t, VDD)])
+        s5 = pwl_clock(t, rises - T / 4, rises + T / 4)
+        data = np.column_stack([t, clk, s5, np.full_like(t, -2e-6), np.full_like(t, -1e-6), np.full_like(t, VDD)])
         path = os.path.join(folder, "standby.txt")
-        np.savetxt(path, data, fmt="%.9e", header="time vclkout ivdda ivddd vsup", comments="")
+        np.savetxt(path, data, fmt="%.9e", header="time vclkout vs5 ivdda ivddd vsup", comments="")
         if garble:
             with open(path) as f:
                 lines = f.readlines()
@@ -257,6 +259,14 @@ class StandbyPostScript(unittest.TestCase):
         self.assertEqual(rc, 0, out)
         self.assertAlmostEqual(figs["power_uw"], 3e-6 * VDD * 1e6, delta=1e-3)
         self.assertEqual(figs["standby_toggles"], 0)
+
+    def test_ring_runs_in_a_coarse_stretch(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.write(d, stop=235e-9)
+            rc, figs, out = run_post("standby_post.py", d)
+        self.assertNotEqual(rc, 0)
+        self.assertIn("coarsely", out)
+        self.assertEqual(figs, {})
 
     def test_garbled_line(self):
         with tempfile.TemporaryDirectory() as d:

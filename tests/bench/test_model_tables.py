@@ -1,50 +1,57 @@
+import io
 import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
+from contextlib import redirect_stdout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 import model  # noqa: E402
 
-NETLIST = """* The cells of bench model
-.subckt posring_refbuf REF REFB VDDA VSS
-XMN1a r1 REF VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15
-.ends posring_refbuf
-"""
-
-# stands for model/characterise: counts its runs, and with FAKE_CRASH stops before tables.txt
-FAKE = """import os, sys, time
+# stands for model/characterise: logs its folder and arguments, and with FAKE_CRASH stops before tables.txt
+FAKE_CHARACTERISE = """import os, sys
 work = os.environ["SIGNOFF_DIR"]
-with open(os.environ["FAKE_COUNT"], "a") as f:
-    f.write("run\\n")
-time.sleep(float(os.environ.get("FAKE_SLEEP", "0")))
-with open(os.path.join(work, "tables_stages.txt"), "w") as f:
-    f.write("corner tt_025C_1v80\\n")
-if os.environ.get("FAKE_CRASH"):
+with open(os.environ["FAKE_LOG"], "a") as f:
+    f.write("characterise " + work + " " + " ".join(sys.argv[1:]) + "\\n")
+if os.environ.get("FAKE_CRASH") == "1":
     sys.exit(1)
-with open(os.path.join(work, "tables.txt"), "w") as f:
-    f.write("corner tt_025C_1v80\\nperiod 1.666e-09\\n")
+if os.environ.get("FAKE_CRASH") != "quiet":
+    with open(os.path.join(work, "tables.txt"), "w") as f:
+        f.write("corner tt_025C_1v80\\ncode 11 94\\nperiod 1.666e-09\\nlatency 2e-10\\nwp 2e-10\\n"
+                "start 1e-09 1.2e-09 1e-10\\ntheta 2e-11 1e-12\\n" + "inject 1e-11 1e-10 5e-11 1 0 6e-11\\n" * 8)
 print("# characterise: 1 ngspice runs")
 """
 
+# stands for build/model/posring_model
+FAKE_MODEL = """#!{python}
+import os, sys
+with open(os.environ["FAKE_LOG"], "a") as f:
+    f.write("model " + " ".join(sys.argv[1:]) + "\\n")
+if "--settle" in sys.argv:
+    sum(range(3000000))
+if "--bench" in sys.argv:
+    print("jitter_ps = 5.000")
+    print("model_s_per_us = 0.010000")
+"""
 
-class Folder(unittest.TestCase):
+
+class Bench(unittest.TestCase):
     def setUp(self):
         self.dir = tempfile.mkdtemp()
         self.addCleanup(shutil.rmtree, self.dir)
-        self.header = self.write("header.spice", "* tt_025C_1v80\n.temp 25\n.param vdd=1.8\n")
-        self.netlist = self.write("cells.spice", NETLIST)
-        self.fake = self.write("characterise", FAKE)
-        self.count = os.path.join(self.dir, "count")
-        self.env = {"SIGNOFF_HEADER": self.header, "SIGNOFF_NETLIST": self.netlist,
-                    "SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_VDD": "1.8", "FAKE_COUNT": self.count}
-        saved = {k: os.environ.get(k) for k in list(self.env) + ["SIGNOFF_DIR", "FAKE_CRASH"]}
+        self.log = os.path.join(self.dir, "log")
+        fake = self.write("characterise", FAKE_CHARACTERISE)
+        binary = self.write("posring_model", FAKE_MODEL.format(python=sys.executable))
+        os.chmod(binary, 0o755)
+        saved = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "FAKE_LOG",
+                                                 "FAKE_CRASH")}
         self.addCleanup(self.restore, saved)
-        os.environ.update(self.env)
-        for name, value in (("CHARACTERISE", self.fake), ("TABLES", os.path.join(self.dir, "tables"))):
+        os.environ.update({"SIGNOFF_HEADER": self.write("header.spice", "* tt_025C_1v80\n"),
+                           "SIGNOFF_NETLIST": self.write("cells.spice", "* cells\n"), "FAKE_LOG": self.log})
+        os.environ.pop("FAKE_CRASH", None)
+        for name, value in (("CHARACTERISE", fake), ("MODEL", binary)):
             self.addCleanup(setattr, model, name, getattr(model, name))
             setattr(model, name, value)
 
@@ -61,96 +68,92 @@ class Folder(unittest.TestCase):
             f.write(text)
         return path
 
-    def key(self, netlist=None, corner="tt_025C_1v80", vdd="1.8", args=()):
-        return model.tables_key(self.header, netlist or self.netlist, corner, vdd, list(args))
-
-    def bench_run(self, name):
+    def folder(self, name):
         work = os.path.join(self.dir, name)
         os.makedirs(work)
         os.environ["SIGNOFF_DIR"] = work
-        out, line = model.characterised(work, [])
-        return work, line
+        return work
 
-    def runs(self):
-        with open(self.count) as f:
-            return len(f.read().split())
+    def logged(self):
+        with open(self.log) as f:
+            return f.read().splitlines()
 
-
-class Key(Folder):
-    def test_netlist_change(self):
-        other = self.write("other.spice", NETLIST.replace("w=2.52", "w=2.64"))
-        self.assertNotEqual(self.key(), self.key(other))
-
-    def test_title_comment_alone(self):
-        agree = self.write("agree.spice", NETLIST.replace("bench model", "bench agree"))
-        self.assertEqual(self.key(), self.key(agree))
-
-    def test_corner_supply_and_arguments(self):
-        keys = {self.key(), self.key(corner="ss_125C_1v71"), self.key(vdd="1.71"), self.key(args=["--every-band"])}
-        self.assertEqual(len(keys), 4)
+    def bench(self, *argv):
+        saved = sys.argv
+        sys.argv = ["model.py", *argv]
+        try:
+            with redirect_stdout(io.StringIO()) as out:
+                rc = model.main()
+        finally:
+            sys.argv = saved
+        return rc, out.getvalue()
 
 
-class Shared(Folder):
-    def test_second_run_takes_the_tables(self):
-        first, line = self.bench_run("model")
-        self.assertIn("characterised here", line)
-        second, line = self.bench_run("agree")
-        self.assertIn("tables taken from", line)
-        self.assertIn(first, line)
-        self.assertEqual(self.runs(), 1)
-        with open(os.path.join(second, "tables.txt")) as f:
-            self.assertIn("period 1.666e-09", f.read())
+class Characterisation(Bench):
+    def test_agree_reads_its_band_and_path_alone(self):
+        self.assertEqual(model.characterise_args(True, False), ["--multiples", "24", "--no-noise"])
 
-    def test_entry_without_tables_never_taken(self):
-        self.bench_run("model")
-        entry = os.path.join(model.TABLES, self.key())
-        os.remove(os.path.join(entry, "tables.txt"))
-        _, line = self.bench_run("agree")
-        self.assertIn("characterised here", line)
-        self.assertEqual(self.runs(), 2)
+    def test_model_bench_keeps_its_noise_runs(self):
+        self.assertEqual(model.characterise_args(False, False), [])
+        self.assertEqual(model.characterise_args(False, True), ["--every-band"])
 
-    def test_damaged_entry_never_taken(self):
-        self.bench_run("model")
-        with open(os.path.join(model.TABLES, self.key(), "tables.txt"), "a") as f:
-            f.write("period 0\n")
-        work, line = self.bench_run("agree")
-        self.assertIn("characterised here", line)
-        with open(os.path.join(work, "tables.txt")) as f:
-            self.assertNotIn("period 0\n", f.read())
+    def test_each_bench_characterises_in_its_own_folder(self):
+        first = self.folder("model")
+        model.characterise(first, [])
+        second = self.folder("agree")
+        model.characterise(second, model.characterise_args(True, False))
+        self.assertEqual(self.logged(), [f"characterise {first} ", f"characterise {second} --multiples 24 --no-noise"])
+        for work in (first, second):
+            self.assertTrue(os.path.exists(os.path.join(work, "tables.txt")))
+        self.assertEqual(sorted(os.listdir(self.dir)),
+                         ["agree", "cells.spice", "characterise", "header.spice", "log", "model", "posring_model"])
 
-    def test_crash_half_way_leaves_no_entry(self):
+    def test_a_second_run_characterises_again(self):
+        work = self.folder("model")
+        model.characterise(work, [])
+        model.characterise(work, [])
+        self.assertEqual(len(self.logged()), 2)
+
+    def test_failed_characterisation_fails(self):
+        work = self.folder("model")
         os.environ["FAKE_CRASH"] = "1"
         with self.assertRaises(model.Fail):
-            self.bench_run("model")
-        self.assertFalse(os.path.exists(os.path.join(model.TABLES, self.key())))
-        del os.environ["FAKE_CRASH"]
-        _, line = self.bench_run("agree")
-        self.assertIn("characterised here", line)
-        self.assertEqual(self.runs(), 2)
+            model.characterise(work, [])
 
-    def test_half_written_entry_never_taken(self):
-        self.bench_run("model")
-        entry = os.path.join(model.TABLES, self.key())
-        os.rename(entry, entry + ".part_crashed")
-        _, line = self.bench_run("agree")
-        self.assertIn("characterised here", line)
-        self.assertFalse(os.path.exists(entry + ".part_crashed"))
+    def test_characterisation_without_tables_fails(self):
+        work = self.folder("model")
+        os.environ["FAKE_CRASH"] = "quiet"
+        with self.assertRaisesRegex(model.Fail, "wrote no"):
+            model.characterise(work, [])
 
-    def test_two_benches_at_once(self):
-        code = ("import os, sys; sys.path.insert(0, sys.argv[1]); import model; "
-                "model.CHARACTERISE, model.TABLES = sys.argv[2], sys.argv[3]; "
-                "print(model.characterised(os.environ['SIGNOFF_DIR'], [])[1])")
-        procs = []
-        for name in ("model", "agree"):
-            work = os.path.join(self.dir, name)
-            os.makedirs(work)
-            env = dict(os.environ, SIGNOFF_DIR=work, FAKE_SLEEP="1")
-            procs.append(subprocess.Popen([sys.executable, "-c", code, os.path.join(ROOT, "benches", "model"),
-                                           self.fake, model.TABLES], env=env, stdout=subprocess.PIPE, text=True))
-        lines = [p.communicate()[0] for p in procs]
-        self.assertEqual([p.returncode for p in procs], [0, 0])
-        self.assertEqual(sorted("taken" in x for x in lines), [False, True], lines)
-        self.assertEqual(self.runs(), 1)
+
+class Runs(Bench):
+    def test_model_bench_runs_the_model_on_its_own_tables(self):
+        work = self.folder("model")
+        rc, out = self.bench()
+        self.assertEqual(rc, 0)
+        self.assertIn("jitter_ps = 5.000", out)
+        log = self.logged()
+        self.assertEqual(log[0], f"characterise {work} ")
+        self.assertTrue(log[1].startswith(f"model --tables {work}/tables.txt") and log[1].endswith("--bench"), log)
+
+    def test_agree_never_runs_the_noise_figures(self):
+        work = self.folder("agree")
+        self.addCleanup(setattr, model, "agree", model.agree)
+        model.agree = lambda tables, *rest: 300.0
+        rc, out = self.bench("--agree")
+        self.assertEqual(rc, 0)
+        log = self.logged()
+        self.assertEqual(log[0], f"characterise {work} --multiples 24 --no-noise")
+        self.assertFalse(any("--bench" in x for x in log), log)
+        self.assertTrue(any("--settle --code 11 94 --run-us 66" in x for x in log), log)
+        self.assertIn("model_speedup = ", out)
+        self.assertNotIn("jitter_ps", out)
+
+    def test_agree_takes_no_every_band(self):
+        self.folder("agree")
+        with self.assertRaises(model.Fail):
+            self.bench("--agree", "--every-band")
 
 
 if __name__ == "__main__":

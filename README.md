@@ -128,6 +128,3 @@ CI's 120 minutes. The loop bench's two runs cost 22.4 to 23.8 CPU-minutes a corn
 about 12 a corner on the model bench's tables (its run at tt by signoff sim), the detector bench about 45 and
 the ring bench about 40; this budget is listed as missed in `signoff/pending`.
 
-The model and agree benches characterise each corner once between them: the first to start writes its tables
-to `build/tables/`, under a hash of the header, netlist, corner, supply, arguments and every file the
-characteriser reads, and the other waits for them and takes them.

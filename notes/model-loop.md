@@ -51,7 +51,7 @@ over the tables' sum there, so that the ring runs at the transistors' period whe
 | run | deck | gives |
 |---|---|---|
 | ends | posring_dco free-running at fine word 0 and the top word of the candidate bands, 30 steps a cycle | each band's range, to choose the bands that hold N = 12, 18, 24 nearest their middle |
-| stages | posring_dco free-running through 29 patterns of each chosen band, one after another: the base, each fine line alone, the lead with each other line, the lowest k lines (k = 2..8) and four check words | every stage edge's delay and slews at each pattern, averaged over three cycles |
+| stages | posring_dco free-running through 25 patterns of each measured band, one after another: the base, each fine line alone, the lead with each other line and the lowest k lines (k = 2..8), and with `--check-words` four check words after them | every stage edge's delay and slews at each pattern, averaged over three cycles |
 | slopes | posring_dco at each band's base word with a bench load (a kit switch into 6 fF) switched onto one node at a time | each stage's answer to its input slew alone |
 | anchors | posring_dco at each band's word nearest N x fref (the middle word in a band chosen for no N), six cycles each, 200 steps a cycle of the fastest | the anchor periods |
 | start | refbuf, pulsegen, dco, bbpd at the N = 24 lock code, ring started by the EN latch | REF to INJN latency, Wp, the ring's start, the period, one settled cycle |
@@ -64,17 +64,20 @@ The fine lines of a band are those the encoder table turns on between fine word 
 order the word turns them on, and the lead is the last of them. The bend kappa takes one value for the
 whole ring on delays, fitted to the period, because a stage's rise and fall trade a few tenths of a ps
 between them from pattern to pattern while their sum adds (notes/model-fine-sum.md); slews take one an
-edge. The check words enter no fit, and the characterisation prints how the summed period meets the run at
-every band. The recorded tuning table `data/ring_CORNER.csv` only names the first candidate bands, whose
-neighbours are measured as well until the chosen bands' neighbours are all known; every figure comes from
-the runs. A loop that searches the bands (a cold start) needs every band: `model/characterise
---every-band` (or `benches/model/model.py --every-band`) measures all 16, at about 20 CPU-minutes more a
-corner. The taps are loaded as `cells/posring_top.sp` loads them (the running div8 on TAP2, outbuf into
-200 fF on TAP5, the bbpd on TAP4, a 2 fF wire on each), so the tables hold for the deck that bench agree
-runs. Each control line has its own 1 kohm and 5 fF, as the logic's output cells drive them
-(notes/model-agree-line-drivers.md). The stage runs are trap at 100 time steps a cycle of their fastest
-pattern, the slope runs at 60, the timing path and kick runs at 200, every run one thread, one run after
-another.
+edge. The characterisation prints how the summed period meets the run at every band. The check words enter
+no fit and no figure, so they are run only with `--check-words`; the step of a band's stage run is still
+set by its top word, the fastest of the 29, so the other 25 windows are the same either way. The recorded
+tuning table `data/ring_CORNER.csv` only names the first candidate bands, whose neighbours are measured as
+well until the chosen bands' neighbours are all known; every figure comes from the runs. The bands are
+chosen from the same range runs whichever of them a caller measures, so that a band is measured as the
+model bench measures it. A loop that searches the bands (a cold start) needs every band:
+`model/characterise --every-band` (or `benches/model/model.py --every-band`) measures all 16, at about 20
+CPU-minutes more a corner. The taps are loaded as `cells/posring_top.sp` loads them (the running div8 on
+TAP2, outbuf into 200 fF on TAP5, the bbpd on TAP4, a 2 fF wire on each), so the tables hold for the deck
+that bench agree runs. Each control line has its own 1 kohm and 5 fF, as the logic's output cells drive
+them (notes/model-agree-line-drivers.md). The stage runs are trap at 100 time steps a cycle of their
+fastest pattern, the slope runs at 60, the timing path and kick runs at 200, every run one thread, one run
+after another.
 
 ## Tables file
 
@@ -100,9 +103,19 @@ Every band must carry one anchor inside it, every base, bend and slope entry, ev
 twenty, and a line must be low in its band's base word. A row of another kind, a missing or garbled field, or an entry given twice
 stops the model.
 
-The loop bench's settling run calls `model/characterise --no-noise`, which leaves out the kicks, noise and
-detnoise runs: its file begins with a comment line saying so and holds no `isf`, `isf_period` or `det_sigma`
-row, and the random estimate, `--phase-noise` and `--bench` stop on it for want of kicks.
+Each caller measures what its own figures read, in its own run folder:
+
+| caller | arguments | measures |
+|---|---|---|
+| bench model | none | the bands of N = 12, 18 and 24, the timing path at the N = 24 lock code, the noise runs |
+| bench agree | `--multiples 24 --no-noise` | the N = 24 band and the timing path |
+| loop bench, run A | `--code B F --multiples --no-noise` | the preset's band and the timing path at the preset |
+| `make model-tables` | `--every-band` | every band, the timing path and the noise runs |
+
+`--no-noise` leaves out the kicks, noise and detnoise runs: the file begins with a comment line saying so
+and holds no `isf`, `isf_period` or `det_sigma` row, and the random estimate, `--phase-noise` and `--bench`
+stop on it for want of kicks. `--multiples` names the multiples whose bands are measured, and with `--code`
+and none the code's band is the only one.
 
 ## Figures
 
@@ -113,7 +126,8 @@ row, and the random estimate, `--phase-noise` and `--bench` stop on it for want 
 | `jitter_ps` | the rms sum of the two |
 | `track_bw_mhz` | the ring's delays modulated by one fine step's share of the period; the frequency where the fine word's answer, converted to period, falls to 1/sqrt(2) of the drift |
 | `relock_cycles` | worst over N = 12, 18, 24 with the ring moved +-0.2% during a 40-cycle nap: reference cycles from the request to leave standby until LOCK is up and e stays within the envelope it keeps to the end of the run |
-| `model_s_per_us` | wall seconds a simulated microsecond of the locked run |
+| `model_s_per_us` | bench model: wall seconds a simulated microsecond of the locked run; bench agree: CPU seconds a simulated microsecond of `--settle` from the agree code for the same 66 us, timed from outside the process |
+| `model_speedup` | bench agree: the transistor deck's CPU seconds a simulated microsecond over the model's |
 | `phase_step_error_pct` | bench agree: the largest difference between the transistors' and the model's e, each from its value before the step, over the periods after steps of -50, +50, -150, +150 ps, as a share of the step |
 
 A figure that its run cannot give is not printed, with a comment line saying why, so its row fails:

@@ -41,3 +41,52 @@ time grid's phase. Band 4's largest step (fine 192 to 193) read over ten periods
 at tt (2.228% at 200 steps) and 2.33% in sample 1, between the two benches' readings. A fine step near
 the 0.4% limit, and the 0.04% that the lock codes are to reach, needs more periods a code or more steps
 a period than this bench gives.
+
+**Seen (2).** On the developer's host beside other work (load 6 to 11 on 8 cores) the nominal run at tt
+takes 12.4 CPU-minutes (signoff sim, 743 s), at ff_n40C_1v89 16.1 (964 s), and mismatch sample 1 5.7
+(339 s), so the eight runs of CI take about 70 CPU-minutes (ss_125C_1v71, not run here, taken as tt),
+against a target of about 20.
+
+**Cause (2).** The step runs hold 84% of a nominal run's 139,500 time points. At tt they measure 161
+line patterns in bands 3 to 11, each given 1.03 times 6.1 estimated periods (one to settle, up to one
+waiting for TAP5's rising edge, four measured) at 100 steps a period of the band's fastest code. A
+sample measures 54 patterns (the carries of rank 6 and up in the same nine bands) and the ends of bands
+1 to 12 at two periods, 51,000 points.
+
+**Tried (2) and not adopted.** Each of these moves the step figures by more than the bench's resolution,
+because a step run's segments are sized from the band ends and its readings carry the code change's
+settling, so no run in the table is bit-identical to the bench as it stands.
+
+| run at tt, nominal (the same cells) | time points | CPU | fine_step_pct | other figures |
+|---|---|---|---|---|
+| the bench as it stands | 139,497 | 743 s | 0.197 | fmin 178.41, fmax 1022.45, overlap 109.3 |
+| each pattern timed from its first edge of any tap, margin 0.25 periods | 123,560 | 702 s | 0.188 | unchanged |
+| band ends at three periods instead of five | 133,965 | 820 s | 0.196 | fmin 178.39, fmax 1022.48, overlap 109.4 |
+
+The three runs were made at different times beside other work, so their CPU times do not compare (a time
+point costs 5.3 to 6.1 ms of CPU), and the time points do.
+
+Timing a pattern from the first edge of any of the five taps cuts the wait for an edge to a stage delay,
+but every band's least step read 0.002 to 0.007 points lower and band 5's largest step 0.188% instead of
+0.197%. The first edge now comes 1.0 to 1.1 estimated periods after the change instead of 1.0 to 2.0,
+and a waveform of band 5's run shows the first period after a change reading 0.02 to 0.2% off within 0.4
+periods of it and within 0.01% after about one period, so the readings still carry a little of the
+change. Band ends at three periods move fmin, fmax and overlap by 0.03 MHz and 0.1 points at most, but
+the step runs' segments follow the ends, and the steps moved by up to 0.007 points (band 10's largest
+0.163% against 0.170%, the least step -0.0225% against -0.0273%) for 4% fewer time points. The control
+lines through 1 kohm and 5 fF in place of their tb_drv cells gave no gain (band 5's step run took 65
+CPU-seconds against 61) and read every code 0.011% higher in frequency.
+
+**Still open (2).** What would reach the target changes what the bench measures (every carry of rank 5
+and up in every band holding part of 300 to 600 MHz, and the window behind the LSB print that the README
+quotes). A pattern costs about 730 time points.
+
+| change | nominal patterns at tt | sample patterns |
+|---|---|---|
+| as it stands | 161 | 54 |
+| only the carries whose codes lie within 300 to 600 MHz (47 of 63, 20 of 27 in a sample) | about 129 | about 40 |
+| the 600 MHz window in one band (the one whose fine word 0 is the highest under 600 MHz) | about 138 | 54 |
+| both | about 106 | about 40 |
+
+With both, a nominal run would take about 100,000 time points (10 CPU-minutes here) and a sample about
+40,000 (4.5), about 55 CPU-minutes for the eight runs.

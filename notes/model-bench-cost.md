@@ -1,0 +1,104 @@
+# Model: the characterisation was shared between benches, and measured more than its callers read
+
+**Seen.** The model and agree benches characterised each corner once between them. The first to reach a
+corner kept its tables under build/tables, keyed by a hash of their inputs, and the other waited on a file
+lock and took them, so one bench's figures came from the other bench's simulations. Every caller measured
+the bands that hold N = 12, 18 and 24, the agree bench its noise runs too, and every stage run ran four
+check words a band that no fit and no figure reads. At tt the agree bench cost 33.8 CPU-minutes, 14.8 of
+them its characterisation, and the loop bench's run A 12.2.
+
+**Cause.** The shared tables paid for one characterisation a corner where two benches needed one each, but
+a bench's figure then depended on which bench ran first. Each caller took the model bench's
+characterisation whole, although the agree bench reads only the N = 24 band and the timing path, and run A
+only the preset's band and the timing path at the preset.
+
+**Fix.** Each bench runs `model/characterise` in its own run folder, with no cache and no lock. The
+characteriser measures only the bands that its caller names (`--multiples`), and leaves out the check
+words unless asked (`--check-words`). A band's stage run still goes 0.3 periods into the first check word,
+so that the time steps up to the last fitted window are those of the whole run. The bands are chosen from
+the same range runs for every caller, and the anchor run takes the step of the fastest band chosen for any
+N, so a band is measured as the model bench measures it. The agree bench calls it with `--multiples 24
+--no-noise`, run A with `--code B F --multiples --no-noise`, and the agree bench times the model by its
+own `--settle` run from the agree code in place of `--bench`, which would need the noise runs.
+
+The runs below are `signoff sim signoff/posring.toml BENCH --corner tt_025C_1v80 --samples 0` on the
+schematic, beside other work (load 6 to 12 on 8 cores), with CPU time from /usr/bin/time -v. Run A ran
+alone through benches/loop/loop.py's run_a on the header and netlist of a loop bench run, at tt and at
+ss_125C_1v71, the old and new characterisers side by side at ss. The CPU time of one deck moves with the
+load by up to a factor of two (the same range run took 29.5 and 60.7 CPU-s), so the stage runs' time
+points are given as well.
+
+| run | before | after |
+|---|---|---|
+| agree, whole bench | 2028 CPU-s, phase_step_error_pct 7.24 | 1541 CPU-s, phase_step_error_pct 7.24, e of every period the same to 0.1 ps |
+| agree, characterisation | 886 CPU-s, 16 ngspice runs | 465 CPU-s, 7 runs |
+| agree, transistor deck | 1127 CPU-s | 1069 CPU-s (the same deck) |
+| model, characterisation | 886 CPU-s | 920 CPU-s, and 810 for the first version below under less load |
+| model, figures | jitter_ps 3.711, jitter_det_ps 2.357, jitter_random_estimate_ps 2.867, relock_cycles 400, track_bw_mhz 0.1651 | the same, every relock case the same, and tables.txt the same to the byte |
+| model, stage runs' time points, bands 4, 8, 11 | 15670, 15096, 14803 | 13746 in band 4 (12% fewer), the other two alike |
+| loop run A at tt | 733 CPU-s, settled_a 1, settle_us 3.440, band 11 word 94 | 445 CPU-s, the same, and e over the last ten periods the same |
+| loop run A at ss | 820 CPU-s (bands 6, 11, 13, 14), settled_a 1, settle_us 3.520, band 13 word 344 | 456 CPU-s (band 13), the same; every decision, word and count of the 486 periods the same, e within 0.004 ps |
+
+The model bench saves only the check words, so its cost is lost in the load's noise. A first version
+stopped each stage run at the last fitted window's end. Band 4's bend then moved by 0.9%, because the next
+pattern's line changes no longer cut the time steps there, while every figure stayed the same. The stage
+run now goes 0.3 periods on, and the model bench's tables are those of the run before the change. In the
+agree bench band 11's rows, its anchor included, are those of the three-band run.
+
+At ss the preset's band 13 is chosen for no N. Measured alone, its anchor run first took band 13's own
+step and read 1.765717 ns against 1.765621 ns in the run over four bands, and run A's e moved by up to
+0.04 ps with the same figures. At the step of band 14, the fastest chosen, it reads 1.765618 ns, and e
+moves by at most 0.004 ps (0.05 fs in the mean that run B starts from). The anchor's place in the run
+still differs, which is what is left.
+
+**Faults.** `signoff run signoff/posring.toml --only faults -j 1` reran the row jitter at tt for
+dco_rank1_varactor_wide: the model bench on the patched ring, 815 s wall beside other work (805 CPU-s of
+ngspice), where jitter_ps read 53.59 ps against 3.711 on the clean ring. It is the model's shortest row,
+one run at one corner, and its bench still measures three bands, the timing path and the noise runs that
+the same run's relock_cycles and jitter_ps read, so the faults' phase stays over its 5 minutes. The
+logic fault lockdet_no_reset is shown by its own test, the Icarus reset test (tests/faults/reset_test.sh,
+0.5 s, reset_unknowns = 1 on the patched logic), where the row logic_reset reran the whole logic bench
+and its cases (214 CPU-s).
+
+## The agree bench's transistor deck and the timing path
+
+**Seen.** After the split, the agree bench's transistor deck took 1069 of the bench's 1541 CPU-s at tt.
+It ran fifteen reference edges, one more than phase_step_error_pct reads, and kept every node of the
+whole chip in memory (1.56 GB). In every characterisation the inject run was the largest run (188 to 254
+CPU-s), and it ends with the 0.3 T separation and a setting injection, which at tt and ff give no row at
+all.
+
+**Cause.** The deck's count of edges carried one past the last step's second period, and neither the
+deck nor the characteriser's decks named the vectors they write, so ngspice kept them all.
+
+**Fix.** The deck stops after the fourteenth injection, the last one the figure reads, and saves only
+INJN and S4. Every transient deck of model/characterise saves only the nodes it writes. Neither changes
+the solution. The other cuts were tried and not adopted, because each moved a figure.
+
+| change | run | result |
+|---|---|---|
+| deck to the 14th edge, two vectors saved, KLU | the agree deck alone (benches/model/model.py's agree() on the tables, header and netlist of the tt run above), tt | 835 CPU-s against 1069, 482 MB, e of every period within 0.007 ps, phase_step_error_pct 7.24 |
+| the same | the same on `signoff sim signoff/posring.toml agree --corner ss_125C_1v71 --samples 0` (1702 CPU-s, deck 1260, phase_step_error_pct 7.44) | 932 CPU-s, but e of the first period 0.30 ps off (0.13 in the next), and phase_step_error_pct 7.45 |
+| every transient deck saving only what it writes, and the inject run without its last three injections | `signoff sim signoff/posring.toml model --corner tt_025C_1v80 --samples 0` on a copy of the tree with the cells and encoder table of the runs above | tables.txt the same to the byte but for the one row those injections gave and the inject_s4slew row (153.1076 ps against 153.0745), jitter_det_ps 2.574 against 2.357, jitter_ps 3.852 against 3.711, relock cases and track_bw_mhz the same |
+| the same | the model bench at tt on the patched ring of dco_rank1_varactor_wide, against the run of the Faults paragraph above | jitter_det_ps 53.529 against 53.513, and one relock case 142 cycles against 137 |
+
+KLU is therefore left out, since it moves the ring's start by more than the 0.1 ps that e is compared
+to. The held e cannot start the steps earlier either. It is still converging at 0.43 a period towards
+the transistors' own hold (18 ps below the model's at tt, 27 ps at ss) and moves by 0.7 ps at tt and
+1.0 ps at ss in the last held period, so FIRST_STEP stays 6. Only the first nanosecond of the deck is
+static, so a coarse step there would save nothing measurable.
+
+Taking the rows of the inject run's last injections out of a finished table, with its inject_s4slew
+row left as it was, moved no figure of the model, agree or loop bench at tt and ss. But inject_s4slew is
+the median of the S4 slew over all the rows, so a row fewer moves it, and jitter_det_ps answers a shift
+of 0.03 ps there by 9%. The inject run stays as it was. The stage, slope and anchor runs, which the cut
+does not touch, took 371 CPU-s with their saved vectors against 472 in the model bench run of the first
+table, both beside other work. Every one of the kicks enters the random estimate, and those one slew
+after each crossing carry 1.3% of its white variance at tt, so none can go.
+
+**Faults.** The model bench at tt on a copy of the tree with dco_rank1_varactor_wide applied, through
+`signoff sim`, took 759 s wall (761 CPU-s) beside other work, and jitter_ps read 53.606 ps. That run
+had the shortened inject run of the table above, and the whole inject run simulates a tenth more. The
+faults' phase stays over its 5 minutes. The bench measures three bands, the timing path and the noise
+runs because the same run prints relock_cycles and jitter_ps, and every cut tried here moved one of
+its figures.
