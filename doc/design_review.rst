@@ -389,7 +389,11 @@ d4d432c, on 8 cores.
        ring run timed before the layout lands. The target is 120 core-minutes and 30 minutes on the
        developer's host, with the faults' phase at most 5 minutes.
      - The whole `.ci/run` timed on a clean clone, its core-minutes in the README.
-     - Not met. @CI@
+     - Not met. The whole `.ci/run` on a clean clone of 30fafc0 took 80.1 minutes and 366 core-minutes on
+       8 cores of the developer's host, with other simulations beside it for its first 40 minutes, and its
+       faults' phase 1019 s. Each bench now characterises on its own, agree and the loop's run A only the
+       bands they read, and the detector, loop and standby benches are cheaper with their figures unchanged.
+       The drawn ring's own configuration is estimated at 1 to 3 CPU-minutes.
    * - R29
      - The R7 ramp forces at least four hops each way, so the ring ends two to four bands from the
        calibrated one. With weights measured only in the calibrated band and its two neighbours, the

@@ -9,12 +9,11 @@ counts the bench as one core:
      steps a period;
   2. in each band whose range holds part of 300..600 MHz at this corner, the codes F and F+1 of
      every carry of fine rank 5 or above (benches/lib/posring_enc.py `transitions`, the table in
-     rtl/posring_enc_table.json) whose frequency, linear in F between the band's ends, lies within
-     300..600 MHz widened by EDGE on either side, where a step can be largest; and in the one band
-     where 600 MHz sits nearest the middle, every word of a 24-word window around it, where the loop
-     locks; one run a band, its distinct line patterns following each other (the lines that change
-     stepping through their tb_drv), 100 time steps a period and four periods each, because the
-     fine LSB (about 0.05% of f) is under the 50-step runs' scatter.
+     rtl/posring_enc_table.json), where a step can be largest, and in the bands that hold 600 MHz
+     every word of a 24-word window around it, where the loop locks; one run a band, its distinct
+     line patterns following each other (the lines that change stepping through their tb_drv),
+     100 time steps a period and four periods each, because the fine LSB (about 0.05% of f) is
+     under the 50-step runs' scatter.
 The nominal run prints
   fmin_mhz       lowest frequency of band 0 (fine word 0)
   fmax_mhz       highest frequency of band 15 (its fine maximum)
@@ -44,9 +43,6 @@ CARRY_RANK = 5    # carries of this fine rank and above are measured in every ba
 # a mismatch sample measures the carries of rank 6 and above alone, and no window: mismatch of the
 # switched cells shows at the large carries (ranks 7 and 8 gave every sample's worst step)
 SAMPLE_CARRY_RANK = 6
-# a carry is measured when its frequency, linear in F between the band's ends, lies within 300..600 MHz
-# widened by this share on either side: the ring's f runs up to 3% off that line (GUESS)
-EDGE = 0.04
 NPER = 4          # periods measured a code in the step runs
 STEPS = 100       # time steps a period in the step runs
 NPER_ENDS = 5     # periods measured at each band end (the range and overlap figures)
@@ -104,23 +100,6 @@ def sample_bands(header, netlist, f0, vdd, work):
     return ends
 
 
-def lock_band(ends):
-    """The band whose range holds F_LOCK nearest its middle, or None."""
-    best = None
-    for b, (lo, hi) in ends.items():
-        if lo <= F_LOCK <= hi:
-            mid = abs((F_LOCK - lo) / (hi - lo) - 0.5)
-            if best is None or mid < best[0]:
-                best = (mid, b)
-    return best[1] if best else None
-
-
-def in_rows(lo, hi, F, fm):
-    """Whether fine word F of a band from lo to hi (f linear in F) lies within 300..600 MHz, widened by EDGE."""
-    f = lo + (hi - lo) * F / fm
-    return F_LO * (1 - EDGE) <= f <= F_HI * (1 + EDGE)
-
-
 def window(table, b, lo, hi):
     """The WINDOW consecutive words of band b around F_LOCK (f taken as linear in F), or none when
     the band does not reach F_LOCK."""
@@ -169,19 +148,15 @@ def main():
     # 2. carries and the 600 MHz window in the bands that hold part of 300..600 MHz: one run a
     #    band, each distinct line pattern once (several words share a pattern), in rising F
     bands = [b for b in sorted(ends) if in_range(*ends[b])]
-    locking = None if sample else lock_band(ends)
     jobs, keys = [], []
     for b in bands:
         lo_b, hi_b = ends[b]
         fm = enc.fine_max(table, b)
-        carries = [F for F in enc.transitions(table, b, SAMPLE_CARRY_RANK if sample else CARRY_RANK)
-                   if in_rows(lo_b, hi_b, F, fm) or in_rows(lo_b, hi_b, F + 1, fm)]
-        near = window(table, b, lo_b, hi_b) if b == locking else []
+        carries = enc.transitions(table, b, SAMPLE_CARRY_RANK if sample else CARRY_RANK)
+        near = [] if sample else window(table, b, lo_b, hi_b)
         want = set(near)
         for F in carries:
             want.update((F, F + 1))
-        if not want:
-            continue
         first = {}
         for F in sorted(want):
             first.setdefault(tuple(enc.ctrl_lines(table, b, F)), F)
@@ -225,7 +200,7 @@ def main():
         return 1
     worst = max(steps, key=lambda x: abs(x[0]))
     least = min(steps)
-    for b in sorted({x[1] for x in steps}):
+    for b in bands:
         sb = max((x for x in steps if x[1] == b), key=lambda x: abs(x[0]))
         lb = min(x for x in steps if x[1] == b)
         print(f"band {b:2d}: largest step {sb[0]:+.3f}% at fine {sb[2]} -> {sb[2] + 1}, "
@@ -234,7 +209,7 @@ def main():
         print(f"band {b:2d}, fine {F0}..{F1} (600 MHz window, {freq(b, F0) / 1e6:.2f} .. "
               f"{freq(b, F1) / 1e6:.2f} MHz): steps median {statistics.median(w):.4f}%, "
               f"least {min(w):+.4f}%, largest {max(w):+.4f}%")
-    print(f"bands measured for steps: {[k[0] for k in keys]}; {len(steps)} steps, {npat} line patterns")
+    print(f"bands measured for steps: {bands}; {len(steps)} steps, {npat} line patterns")
     if not sample:
         least_ov = min(ov)
         print(f"least overlap at the seam of bands {least_ov[1]} and {least_ov[1] + 1}")

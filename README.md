@@ -42,9 +42,9 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 178.4 / 140.0 / 224.5 MHz, fmax 1022 / 742.7 / 1387 MHz at tt / ss / ff | schematic, ring bench by signoff sim | met |
 | band_overlap (≥ 20% of a step) | 109.3 / 46.3 / 168.5% at tt / ss / ff | schematic, ring bench by signoff sim | met |
 | fine_step (≤ 0.4%) | 0.197 / 0.110 / 0.341% at tt / ss / ff (the largest step in size; at ss and ff it is a step against the word, -0.110 and -0.063%); the LSB at the 600 MHz codes is 0.048 to 0.051% at tt and ss, 0.039 to 0.041% at ff | schematic, ring bench by signoff sim | met |
-| fine_step_mismatch (≤ 0.4%) | 0.558 to 0.692% over the five tt samples, at the rank-7 and rank-8 carries of bands 5 and 6 | schematic, ring bench by signoff sim with its samples | missed |
-| detector_threshold (0 to 50 ps) | 24.5 to 34.2 ps at tt, 17.5 to 24.9 at ss, 22.3 to 40.2 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
-| detector_threshold_mismatch (0 to 50 ps) | 16.3 to 45.9 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
+| fine_step_mismatch (≤ 0.4%) | 0.557 to 0.692% over the five tt samples, at the rank-7 and rank-8 carries of bands 5 and 6 | schematic, ring bench by signoff sim with its samples | missed |
+| detector_threshold (0 to 50 ps) | 24.92 to 34.75 ps at tt, 16.75 to 25.28 at ss, 22.73 to 39.46 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run of 30fafc0 | met |
+| detector_threshold_mismatch (0 to 50 ps) | 16.74 to 48.83 ps over the ten tt samples and N = 12, 18, 24 (new draws: the control lines now come through 1 kΩ) | schematic, detector bench in the sign-off run of 30fafc0 | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.71 ps at tt: a random part of 2.87 ps (an estimate from impulse-sensitivity functions and .noise) and 2.36 ps deterministic from the model's limit cycle and sigma-delta; 3.69 ps at ss, 2.95 ps at ff | model bench by signoff sim | met |
 | relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 66 to 169 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner; a restart placed by the logic and three searches after it were tried and not adopted (notes/relock-restart-slip.md) | model bench by signoff sim | missed |
 | track_bandwidth (≤ 1 MHz) | 0.165 MHz at tt, 0.569 at ss, 0.334 at ff (k = 5) | model bench by signoff sim | met |
@@ -117,14 +117,21 @@ corners, about 35 CPU-minutes each, recorded below).
 
 ## CI
 
-The whole `.ci/run`, on a clean clone of commit 1345e33 with an empty HOME and 8 cores, took 2582 s
-(43.0 minutes) and 247 core-minutes of CPU (14617 s user and 201 s system, from `/usr/bin/time -v`). Its
-verdict was SIGNOFF OPEN: spec 18 of 24 items passed, every failing item stands in `signoff/pending`, both faults
-(lockdet_no_reset and dco_rank1_varactor_wide) were caught, and the project's own tests passed 5 of 5. The loop,
-spur, count, start and power figures in the table above come from this run's loop bench, the same figures as
-the run of f3aec7c before it; the other figures from this run or the runs of f3aec7c, e8d299b and d4d432c before
-it (the same cells and logic). The aim is 30 minutes and 200 core-minutes, so that a 2-core machine ends inside
-CI's 120 minutes. The loop bench's two runs cost 22.4 to 23.8 CPU-minutes a corner in this run, the agree bench
-about 12 a corner on the model bench's tables (its run at tt by signoff sim), the detector bench about 45 and
-the ring bench about 40; this budget is listed as missed in `signoff/pending`.
+The whole `.ci/run` on a clean clone of commit 30fafc0, with an empty HOME and 8 cores, took 4806 s (80.1 minutes) and
+366 core-minutes (21770 s user and 211 s system) of CPU (from `/usr/bin/time -v`); other simulations were running beside it for its first 40 minutes
+(load 8 to 11). Its spec phase took 3358 s, and its verdict was SIGNOFF OPEN: spec 18 of 24 items passed, every failing item stands in `signoff/pending`, and both faults
+(lockdet_no_reset and dco_rank1_varactor_wide) were caught, in a faults' phase of 1019 s. The project's own tests passed
+5 of 5. Under that load a corner of the loop bench cost 25.1 to 27.8 CPU-minutes, and the model bench at tt
+alone, which the fault dco_rank1_varactor_wide reruns, about 16 CPU-minutes. The aim is 30 minutes and 120
+core-minutes on this host, with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a
+2-core machine still ends inside CI's 120 minutes; it is listed as missed in `signoff/pending`, with the cost
+of each bench. The benches were made cheaper with their figures unchanged (notes/detector-bench-cost.md,
+notes/loop-run-time.md, notes/standby-bench-cost.md, notes/model-bench-cost.md), and each bench now
+simulates what its own figures need, with no table shared between benches. That commit's ring bench
+measured fewer carries and windows, which moved two figures, and was dropped after the run
+(notes/ring-bench-cost.md): the ring bench is the one of the run of 1345e33.
 
+The drawn ring's own configuration measures band 15's top alone for its one row: 8 to 10 CPU-seconds a
+corner on the schematic and 12 to 18 on a copy with every wire load of the ring doubled (which ran at 0.90
+of the schematic's speed), so about 1 to 3 CPU-minutes for the three corners once the bench's speed estimates
+follow the drawn ring. The ring bench on that copy cost 4 to 7% more than on the schematic.

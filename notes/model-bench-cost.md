@@ -72,33 +72,37 @@ all.
 deck nor the characteriser's decks named the vectors they write, so ngspice kept them all.
 
 **Fix.** The deck stops after the fourteenth injection, the last one the figure reads, and saves only
-INJN and S4. Every transient deck of model/characterise saves only the nodes it writes. Neither changes
-the solution. The other cuts were tried and not adopted, because each moved a figure.
+INJN and S4, which cuts its simulated time by 7% and its memory to a third. Every transient deck of
+model/characterise saves only the nodes it writes. Neither changes the solution. The other cuts were
+tried and not adopted, because each moved a figure.
 
 | change | run | result |
 |---|---|---|
 | deck to the 14th edge, two vectors saved, KLU | the agree deck alone (benches/model/model.py's agree() on the tables, header and netlist of the tt run above), tt | 835 CPU-s against 1069, 482 MB, e of every period within 0.007 ps, phase_step_error_pct 7.24 |
 | the same | the same on `signoff sim signoff/posring.toml agree --corner ss_125C_1v71 --samples 0` (1702 CPU-s, deck 1260, phase_step_error_pct 7.44) | 932 CPU-s, but e of the first period 0.30 ps off (0.13 in the next), and phase_step_error_pct 7.45 |
+| deck to the 14th edge, two vectors saved, SPARSE (adopted) | the same, ss | 1155 CPU-s against 1260, 482 MB, e of every period the same to 1 fs, phase_step_error_pct 7.44 |
 | every transient deck saving only what it writes, and the inject run without its last three injections | `signoff sim signoff/posring.toml model --corner tt_025C_1v80 --samples 0` on a copy of the tree with the cells and encoder table of the runs above | tables.txt the same to the byte but for the one row those injections gave and the inject_s4slew row (153.1076 ps against 153.0745), jitter_det_ps 2.574 against 2.357, jitter_ps 3.852 against 3.711, relock cases and track_bw_mhz the same |
 | the same | the model bench at tt on the patched ring of dco_rank1_varactor_wide, against the run of the Faults paragraph above | jitter_det_ps 53.529 against 53.513, and one relock case 142 cycles against 137 |
 
-KLU is therefore left out, since it moves the ring's start by more than the 0.1 ps that e is compared
-to. The held e cannot start the steps earlier either. It is still converging at 0.43 a period towards
-the transistors' own hold (18 ps below the model's at tt, 27 ps at ss) and moves by 0.7 ps at tt and
-1.0 ps at ss in the last held period, so FIRST_STEP stays 6. Only the first nanosecond of the deck is
-static, so a coarse step there would save nothing measurable.
+The adopted deck was run at ss only, and at tt only with KLU. KLU is left out, since it moves the ring's
+start by more than the 0.1 ps that e is compared to. The held e cannot start the steps earlier either.
+It is still converging at 0.43 a period towards the transistors' own hold (18 ps below the model's at
+tt, 27 ps at ss) and moves by 0.7 ps at tt and 1.0 ps at ss in the last held period, so the first step
+stays at edge 6. Only the first nanosecond of the deck is static, so a coarse step there would save
+nothing measurable.
 
-Taking the rows of the inject run's last injections out of a finished table, with its inject_s4slew
-row left as it was, moved no figure of the model, agree or loop bench at tt and ss. But inject_s4slew is
-the median of the S4 slew over all the rows, so a row fewer moves it, and jitter_det_ps answers a shift
-of 0.03 ps there by 9%. The inject run stays as it was. The stage, slope and anchor runs, which the cut
+Taking the rows of the inject run's last injections out of a finished table, with its inject_s4slew row
+left as it was, moved no figure of the model, agree or loop bench at tt and ss. But inject_s4slew is the
+median of the S4 slew over all the rows, so a row fewer moves it, and jitter_det_ps answers a shift of
+0.03 ps there by 9%. The inject run stays as it was. The stage, slope and anchor runs, which the cut
 does not touch, took 371 CPU-s with their saved vectors against 472 in the model bench run of the first
-table, both beside other work. Every one of the kicks enters the random estimate, and those one slew
-after each crossing carry 1.3% of its white variance at tt, so none can go.
+table, a difference inside the factor of two that the load alone makes. Every one of the kicks enters
+the random estimate, and those one slew after each crossing carry 1.3% of its white variance at tt, so
+none can go.
 
 **Faults.** The model bench at tt on a copy of the tree with dco_rank1_varactor_wide applied, through
-`signoff sim`, took 759 s wall (761 CPU-s) beside other work, and jitter_ps read 53.606 ps. That run
-had the shortened inject run of the table above, and the whole inject run simulates a tenth more. The
+`signoff sim`, took 759 s wall (761 CPU-s) beside other work, and jitter_ps read 53.606 ps. That run had
+the shortened inject run of the table above, and the whole inject run simulates a tenth more. The
 faults' phase stays over its 5 minutes. The bench measures three bands, the timing path and the noise
-runs because the same run prints relock_cycles and jitter_ps, and every cut tried here moved one of
-its figures.
+runs because the same run prints relock_cycles and jitter_ps, and every cut tried here moved one of its
+figures.

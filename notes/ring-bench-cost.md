@@ -90,3 +90,17 @@ quotes). A pattern costs about 730 time points.
 
 With both, a nominal run would take about 100,000 time points (10 CPU-minutes here) and a sample about
 40,000 (4.5), about 55 CPU-minutes for the eight runs.
+
+**Tried and dropped: carries over 300 to 600 MHz only.** The step runs measured only the carries whose
+frequency, linear in F between the band's ends, lay within 300 to 600 MHz widened by 4% on either side,
+and the 24-word window at 600 MHz only in the band where 600 MHz sits nearest the middle. At tt that was
+122 line patterns against 161 (wall 834 s against 1015, by `signoff sim` at tt on the same cells), with
+every figure the same: fmin 178.41 MHz, fmax 1022.45 MHz, overlap 109.3% and fine_step 0.197%. In the
+sign-off run of 30fafc0 ss read the same (0.110%), but ff read fine_step 0.298% against 0.341%, with no
+step against the word where band 7's window had held one of -0.063%, and sample 4 read 0.722% against
+0.692%. The windows of the other bands are steps of the row too, so dropping them left steps of the row
+unmeasured, and the carries that were still measured read differently because a code's period carries
+some settling from the pattern run before it, by up to about 0.1% of f at the first pair of a run (on a
+varactor-cell variant of the DAC, the same step of band 4 in sample 1 read 0.272% first in its run,
+0.157% after lower codes and 0.207% alone from rest). The bench keeps every window and carry until that
+bias is fixed. A code repeated within one run agrees to 0.01%.
