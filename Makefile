@@ -34,7 +34,7 @@ ring detector standby logic: deps cosim
 	signoff sim signoff/posring.toml $@ --corner $(CORNER)
 
 # Starts and stops with injection off and the reference's return, at the three corners (review R13, R23):
-# about 30 CPU-minutes, not part of CI
+# about 55 CPU-minutes, not part of CI
 STOP_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 stops: deps
 	for c in $(STOP_CORNERS); do for b in start_noinj stop_noinj refloss; do

@@ -230,124 +230,155 @@ cw_tn42 tn42 VSS 1f
 cw_tp42 tp42 VSS 1f
 
 * fine DAC: a line high takes its load off the ring, so the ring runs faster
-* ranks 8 to 6 put the same number of switched cells on each of S1..S4, so their weights stay binary in
+* ranks 8 to 6 put the same number of varactor cells on each of S1..S4, so their weights stay binary in
 * every band and corner; a load on one node moves by up to 40% against them from band to band, so ranks
 * 4 to 1 sit together on S4 (notes/ring-fine-band-rotation.md)
-* fine rank 8, line C15: 16 switched cells
+* fine rank 8, line C15: 16 varactor cells
 XMFN8 fg8 C15 VSS VSS sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ line inverter, one finger a cell: every cell sees the same gate drive
 XMFP8 fg8 C15 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.72 L=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 cw_fg8 fg8 VSS 5f
-XMFS8_0 S1 fg8 fx8_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum: its drain is the cell's whole load when off
-XMFC8_0 VSS fx8_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ capacitor: about 0.55% of the period a cell at 600 MHz (tt)
+XMFI8_0 fx8_0 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell inverter: holds the varactor's channel low (line low, load on) or high; one a cell, so no two ring nodes share a driver
+XMFJ8_0 fx8_0 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0, pfet
+XMFV8_0 fx8_0 S1 fx8_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ varactor, gate on the ring node: 0.42/1 um is about 0.6% of the period a cell at 600 MHz (tt); no switch's threshold sets its swing, so the carries of ranks 7 and 8 hold under mismatch
 cw_fx8_0 fx8_0 VSS 0.3f
-XMFS8_1 S1 fg8 fx8_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_1 VSS fx8_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_1 fx8_1 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_1 fx8_1 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_1 fx8_1 S1 fx8_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_1 fx8_1 VSS 0.3f
-XMFS8_2 S1 fg8 fx8_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_2 VSS fx8_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_2 fx8_2 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_2 fx8_2 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_2 fx8_2 S1 fx8_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_2 fx8_2 VSS 0.3f
-XMFS8_3 S1 fg8 fx8_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_3 VSS fx8_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_3 fx8_3 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_3 fx8_3 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_3 fx8_3 S1 fx8_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_3 fx8_3 VSS 0.3f
-XMFS8_4 S2 fg8 fx8_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_4 VSS fx8_4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_4 fx8_4 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_4 fx8_4 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_4 fx8_4 S2 fx8_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_4 fx8_4 VSS 0.3f
-XMFS8_5 S2 fg8 fx8_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_5 VSS fx8_5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_5 fx8_5 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_5 fx8_5 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_5 fx8_5 S2 fx8_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_5 fx8_5 VSS 0.3f
-XMFS8_6 S2 fg8 fx8_6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_6 VSS fx8_6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_6 fx8_6 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_6 fx8_6 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_6 fx8_6 S2 fx8_6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_6 fx8_6 VSS 0.3f
-XMFS8_7 S2 fg8 fx8_7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_7 VSS fx8_7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_7 fx8_7 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_7 fx8_7 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_7 fx8_7 S2 fx8_7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_7 fx8_7 VSS 0.3f
-XMFS8_8 S3 fg8 fx8_8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_8 VSS fx8_8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_8 fx8_8 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_8 fx8_8 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_8 fx8_8 S3 fx8_8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_8 fx8_8 VSS 0.3f
-XMFS8_9 S3 fg8 fx8_9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_9 VSS fx8_9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_9 fx8_9 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_9 fx8_9 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_9 fx8_9 S3 fx8_9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_9 fx8_9 VSS 0.3f
-XMFS8_10 S3 fg8 fx8_10 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_10 VSS fx8_10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_10 fx8_10 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_10 fx8_10 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_10 fx8_10 S3 fx8_10 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_10 fx8_10 VSS 0.3f
-XMFS8_11 S3 fg8 fx8_11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_11 VSS fx8_11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_11 fx8_11 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_11 fx8_11 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_11 fx8_11 S3 fx8_11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_11 fx8_11 VSS 0.3f
-XMFS8_12 S4 fg8 fx8_12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_12 VSS fx8_12 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_12 fx8_12 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_12 fx8_12 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_12 fx8_12 S4 fx8_12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_12 fx8_12 VSS 0.3f
-XMFS8_13 S4 fg8 fx8_13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_13 VSS fx8_13 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_13 fx8_13 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_13 fx8_13 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_13 fx8_13 S4 fx8_13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_13 fx8_13 VSS 0.3f
-XMFS8_14 S4 fg8 fx8_14 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_14 VSS fx8_14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_14 fx8_14 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_14 fx8_14 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_14 fx8_14 S4 fx8_14 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_14 fx8_14 VSS 0.3f
-XMFS8_15 S4 fg8 fx8_15 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC8_15 VSS fx8_15 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI8_15 fx8_15 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ8_15 fx8_15 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV8_15 fx8_15 S4 fx8_15 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx8_15 fx8_15 VSS 0.3f
-* fine rank 7, line C23: 8 switched cells
+* fine rank 7, line C23: 8 varactor cells
 XMFN7 fg7 C23 VSS VSS sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFP7 fg7 C23 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 cw_fg7 fg7 VSS 3f
-XMFS7_0 S1 fg7 fx7_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC7_0 VSS fx7_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI7_0 fx7_0 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ7_0 fx7_0 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV7_0 fx7_0 S1 fx7_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx7_0 fx7_0 VSS 0.3f
-XMFS7_1 S1 fg7 fx7_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC7_1 VSS fx7_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI7_1 fx7_1 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ7_1 fx7_1 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV7_1 fx7_1 S1 fx7_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx7_1 fx7_1 VSS 0.3f
-XMFS7_2 S2 fg7 fx7_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC7_2 VSS fx7_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI7_2 fx7_2 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ7_2 fx7_2 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV7_2 fx7_2 S2 fx7_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx7_2 fx7_2 VSS 0.3f
-XMFS7_3 S2 fg7 fx7_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC7_3 VSS fx7_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI7_3 fx7_3 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ7_3 fx7_3 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV7_3 fx7_3 S2 fx7_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx7_3 fx7_3 VSS 0.3f
-XMFS7_4 S3 fg7 fx7_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC7_4 VSS fx7_4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI7_4 fx7_4 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ7_4 fx7_4 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV7_4 fx7_4 S3 fx7_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx7_4 fx7_4 VSS 0.3f
-XMFS7_5 S3 fg7 fx7_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC7_5 VSS fx7_5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI7_5 fx7_5 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ7_5 fx7_5 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV7_5 fx7_5 S3 fx7_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx7_5 fx7_5 VSS 0.3f
-XMFS7_6 S4 fg7 fx7_6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC7_6 VSS fx7_6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI7_6 fx7_6 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ7_6 fx7_6 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV7_6 fx7_6 S4 fx7_6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx7_6 fx7_6 VSS 0.3f
-XMFS7_7 S4 fg7 fx7_7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC7_7 VSS fx7_7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI7_7 fx7_7 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ7_7 fx7_7 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV7_7 fx7_7 S4 fx7_7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx7_7 fx7_7 VSS 0.3f
-* fine rank 6, line C22: 4 switched cells
+* fine rank 6, line C22: 4 varactor cells
 XMFN6 fg6 C22 VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFP6 fg6 C22 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 cw_fg6 fg6 VSS 2f
-XMFS6_0 S1 fg6 fx6_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC6_0 VSS fx6_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI6_0 fx6_0 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ6_0 fx6_0 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV6_0 fx6_0 S1 fx6_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx6_0 fx6_0 VSS 0.3f
-XMFS6_1 S2 fg6 fx6_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC6_1 VSS fx6_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI6_1 fx6_1 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ6_1 fx6_1 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV6_1 fx6_1 S2 fx6_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx6_1 fx6_1 VSS 0.3f
-XMFS6_2 S3 fg6 fx6_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC6_2 VSS fx6_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI6_2 fx6_2 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ6_2 fx6_2 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV6_2 fx6_2 S3 fx6_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx6_2 fx6_2 VSS 0.3f
-XMFS6_3 S4 fg6 fx6_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC6_3 VSS fx6_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI6_3 fx6_3 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ6_3 fx6_3 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV6_3 fx6_3 S4 fx6_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx6_3 fx6_3 VSS 0.3f
-* fine rank 5, line C21: 2 switched cells
+* fine rank 5, line C21: 2 varactor cells
 XMFN5 fg5 C21 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFP5 fg5 C21 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 cw_fg5 fg5 VSS 1.5f
-XMFS5_0 S2 fg5 fx5_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC5_0 VSS fx5_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI5_0 fx5_0 fg5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ5_0 fx5_0 fg5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV5_0 fx5_0 S2 fx5_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx5_0 fx5_0 VSS 0.3f
-XMFS5_1 S3 fg5 fx5_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC5_1 VSS fx5_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI5_1 fx5_1 fg5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ5_1 fx5_1 fg5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV5_1 fx5_1 S3 fx5_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx5_1 fx5_1 VSS 0.3f
-* fine rank 4, line C20: 1 switched cell
-XMFN4 fg4 C20 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
+* fine rank 4, line C20: 1 varactor cell
+XMFN4 fg4 C20 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ line inverter, one finger for its one cell, as XMFN8
 XMFP4 fg4 C20 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
 cw_fg4 fg4 VSS 1.25f
-XMFS4_0 S4 fg4 fx4_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
-XMFC4_0 VSS fx4_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFC8_0
+XMFI4_0 fx4_0 fg4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
+XMFJ4_0 fx4_0 fg4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
+XMFV4_0 fx4_0 S4 fx4_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 cw_fx4_0 fx4_0 VSS 0.3f
 * fine rank 2, line C18: switch on S4
-XMFN2 fg2 C18 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFS8_0
+XMFN2 fg2 C18 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ line inverter of the bare switch: minimum
 XMFP2 fg2 C18 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
 cw_fg2 fg2 VSS 1.25f
 XMFS2_0 S4 fg2 fx2_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rank 2: the switch alone

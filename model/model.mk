@@ -34,14 +34,18 @@ model-test: $(MODEL_BIN) $(CASES_BIN)
 
 # The logic bench's tables, one file a corner: the model bench through signoff, then characterise
 # again over every band through that run's header and netlist, and the ring's free period over
-# temperature for the hop ramp. Run again whenever the ring cell changes, and commit what it writes
-# under data/.
+# temperature for the hop ramp. Each file's header records every input it was made from, and the logic
+# bench fails on tables whose inputs have changed since: make them again, and commit what this writes
+# under data/. make -j3 model-tables runs the three corners side by side.
 # signoff sim exits 1 when the model bench misses a row; the tables are still written, and
 # bench_tables refuses a run that left no header or netlist.
-model-tables: $(MODEL_BIN)
-	set -e; for c in $(MODEL_CORNERS); do \
-	  run=build/signoff/model_$$c/spec/model/$$c; \
-	  signoff sim signoff/posring.toml model --corner $$c --out build/signoff/model_$$c || test -s $$run/cells.spice; \
-	  python3 model/bench_tables $$run data/model_tables_$$c.txt; \
-	done
+MODEL_TABLES := $(MODEL_CORNERS:%=model-tables-%)
+.PHONY: $(MODEL_TABLES)
+
+model-tables: $(MODEL_TABLES)
 	python3 model/temperature data
+
+$(MODEL_TABLES): model-tables-%: $(MODEL_BIN)
+	run=build/signoff/model_$*/spec/model/$*; \
+	signoff sim signoff/posring.toml model --corner $* --out build/signoff/model_$* || test -s $$run/cells.spice; \
+	python3 model/bench_tables $$run data/model_tables_$*.txt

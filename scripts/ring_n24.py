@@ -15,11 +15,11 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import posring_enc as enc  # noqa: E402
 import ringsim  # noqa: E402
 
-# band: first and last fine word, from the ring bench's 600 MHz windows at each corner
+# band: first and last fine word at each corner, the ring bench's 600 MHz windows moved to reach past 600 MHz
 WINDOWS = {
-    "tt_025C_1v80": {10: (350, 370), 11: (86, 106)},
-    "ss_125C_1v71": {13: (336, 356), 14: (54, 74)},
-    "ff_n40C_1v89": {8: (222, 242)},
+    "tt_025C_1v80": {11: (280, 304), 12: (42, 66)},
+    "ss_125C_1v71": {14: (306, 330), 15: (24, 48)},
+    "ff_n40C_1v89": {8: (314, 338), 9: (110, 134)},
 }
 
 

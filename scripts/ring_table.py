@@ -37,7 +37,7 @@ def grid(table, corner, full, step=8):
     return out
 
 
-def measure(keys, table, header, netlist, vdd, work, f0, ends=None, tag="tab"):
+def measure(keys, table, header, netlist, vdd, work, f0, ends=None, tag="tab", procs=2):
     """One chained run a band (benches/ring/ringsim.py band_periods), codes in rising F."""
     jobs, jk = [], []
     for b in range(enc.BANDS):
@@ -55,7 +55,7 @@ def measure(keys, table, header, netlist, vdd, work, f0, ends=None, tag="tab"):
             fast = 1.0 / (1.45 * fe)
         jobs.append(([enc.ctrl_lines(table, b, F) for F in Fs], guesses, fast))
         jk.append([(b, F) for F in Fs])
-    res = ringsim.band_periods(header, netlist, jobs, vdd, work, tag=tag, nper=3)
+    res = ringsim.band_periods(header, netlist, jobs, vdd, work, procs=procs, tag=tag, nper=3)
     out = {}
     for ks, ps in zip(jk, res):
         for k, p in zip(ks, ps):
@@ -151,6 +151,7 @@ def main():
     ap.add_argument("--from-csv", help="take f(band, fine) from an earlier data/ring_CORNER.csv (no runs)")
     ap.add_argument("--step", type=int, default=8, help="fine words between the grid's codes (default 8)")
     ap.add_argument("--no-full", action="store_true", help="the grid alone, not every word of the 600 MHz bands")
+    ap.add_argument("--procs", type=int, default=2, help="parallel one-thread ngspice runs of the grid (default 2)")
     a = ap.parse_args()
     proc, temp, vdd = ringsim.parse_corner(a.corner)
     work = a.work or tempfile.mkdtemp(prefix="ring_table_")
@@ -171,7 +172,7 @@ def main():
     else:
         # first every 8th word everywhere; then every word of the bands that hold 600 MHz
         keys = grid(table, a.corner, set(), a.step)
-        f = measure(keys, table, header, netlist, vdd, work, g0, tag="grid")
+        f = measure(keys, table, header, netlist, vdd, work, g0, tag="grid", procs=a.procs)
     ends = {b: (f[(b, 0)], f[(b, enc.fine_max(table, b))]) for b in range(enc.BANDS)}
     full = set()
     if not a.no_full:
@@ -181,7 +182,7 @@ def main():
                 full.add(b)
     more = [k for k in grid(table, a.corner, full, a.step) if k not in f]
     if more:
-        f.update(measure(more, table, header, netlist, vdd, work, g0, ends, tag="full"))
+        f.update(measure(more, table, header, netlist, vdd, work, g0, ends, tag="full", procs=a.procs))
     data = os.path.join(ROOT, "data")
     os.makedirs(data, exist_ok=True)
     src = f"cells/posring_dco.sp, rtl/posring_enc_table.json ({table.get('how')}, {table.get('corner')})"

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Logic bench: the Icarus reset test of the whole logic, then the logic's cases closed around the
 model (build/model/posring_cases) with each corner's committed tables. Prints reset_unknowns,
-failures (failed checks over every case) and cases (cases run to the end)."""
+failures (failed checks over every case) and cases (cases run to the end). Tables whose recorded
+inputs differ from the tree's stop the bench before it runs anything."""
+import importlib.machinery
+import importlib.util
 import os
 import re
 import subprocess
@@ -12,11 +15,41 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 CASES = os.path.join(ROOT, "build", "model", "posring_cases")
 DATA = os.path.join(ROOT, "data")
 ENCODER = os.path.join(ROOT, "rtl", "posring_enc_table.json")
+CORNERS = ("tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89")
 CASE_LINE = re.compile(r"case (\S+): (?:passed (\d+) checks|failed (\d+) of (\d+) checks: .*)")
 
 
 class Fail(Exception):
     pass
+
+
+def bench_tables(root):
+    """model/bench_tables as a module: it wrote the tables' record of their inputs."""
+    path = os.path.join(root, "model", "bench_tables")
+    loader = importlib.machinery.SourceFileLoader("bench_tables", path)
+    spec = importlib.util.spec_from_loader("bench_tables", loader)
+    module = importlib.util.module_from_spec(spec)
+    loader.exec_module(module)
+    return module
+
+
+def stale_tables(root=ROOT):
+    """{file: how it is stale}, for every committed table (each corner's, and the ring's period over
+    temperature) whose recorded inputs are not the tree's."""
+    made = bench_tables(root)
+    out = {}
+    for corner in CORNERS + ("temperature",):
+        name = "model_temperature.txt" if corner == "temperature" else f"model_tables_{corner}.txt"
+        path = os.path.join(root, "data", name)
+        if not os.path.exists(path):
+            raise Fail(f"{os.path.relpath(path, root)} is missing (make model-tables)")
+        if not made.recorded(path):
+            out[os.path.relpath(path, root)] = "records none of its inputs"
+            continue
+        differ = made.stale_inputs(root, path, corner)
+        if differ:
+            out[os.path.relpath(path, root)] = "was made from another " + ", ".join(differ)
+    return out
 
 
 def reset_unknowns():
@@ -66,6 +99,10 @@ def cases():
 
 
 def main():
+    stale = stale_tables()
+    if stale:
+        raise Fail("stale model tables (make model-tables): " +
+                   "; ".join(f"{path} {why}" for path, why in stale.items()))
     unknowns = reset_unknowns()
     failed, count = cases()
     print(f"reset_unknowns = {unknowns}")

@@ -115,7 +115,7 @@ Cload clkout 0 200f
 
 * reset: the EN latch and the stop latch low, the ring at rest
 .ic v(xtop.xpulse.enbi)={vdd} v(xtop.xpulse.sb)={vdd}
-.save v(clkout) v(refb) v(xtop.en) v(xtop.injn) v(xtop.sclk) v(vdda)
+.save v(clkout) v(refb) v(xtop.en) v(xtop.injn) v(xtop.sclk) v(vdda) v(run)
 .options method=trap
 .tran 33p 150n 0 33p
 .control
@@ -127,8 +127,9 @@ let ven = v(xtop.en)
 let vinjn = v(xtop.injn)
 let vsclk = v(xtop.sclk)
 let vsup = v(vdda)
+let vrun = v(run)
 set wr_singlescale
 set wr_vecnames
-wrdata start_noinj.txt vclkout vrefb ven vinjn vsclk vsup
+wrdata start_noinj.txt vclkout vrefb ven vinjn vsclk vsup vrun
 .endc
 .end

@@ -2,7 +2,10 @@
 """Figures of the start from reset with injection off (benches/start_noinj.sp), from
 $SIGNOFF_DIR/start_noinj.txt.
 
-  started            1 when EN rose once and CLKOUT ran from then to the end at a steady period
+  started            1 when EN rose once after RUN and CLKOUT ran from then to the end at a steady period
+  en_before_run      EN's rises before RUN rose: the latch leaving the deck's initial state, which at
+                     ff_n40C_1v89 the .ic does not hold (EN high from 0.3 to 1.7 ns, one CLKOUT pulse)
+  edges_before_run   CLKOUT edges before RUN rose
   en_after_refb_ps   EN's rise after the REFB edge that latched RUN
   first_edge_ps      CLKOUT's first edge after EN's rise
   min_pulse_t        the narrowest CLKOUT pulse from the start on, as a share of the ring's period
@@ -28,7 +31,7 @@ def fail(msg):
 
 def main():
     try:
-        w = read_columns(os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt"), ("time", "vclkout", "vrefb", "ven", "vinjn", "vsclk", "vsup"))
+        w = read_columns(os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt"), ("time", "vclkout", "vrefb", "ven", "vinjn", "vsclk", "vsup", "vrun"))
     except WaveError as err:
         fail(str(err))
     t = w["time"]
@@ -41,6 +44,12 @@ def main():
     refb = crossings(t, w["vrefb"], half, rising=True)
     injn = crossings(t, w["vinjn"], half)
     sclk = crossings(t, w["vsclk"], half)
+    run_up = crossings(t, w["vrun"], half, rising=True)
+    if len(run_up) != 1:
+        fail(f"RUN rose {len(run_up)} times")
+    before = en_up[en_up < run_up[0]]
+    en_up = en_up[en_up >= run_up[0]]
+    edges_before = edges[edges < run_up[0]]
     started = 0
     en_after = first = min_pulse = fout = float("nan")
     if len(en_up) == 1:
@@ -59,6 +68,8 @@ def main():
             min_pulse = float(np.min(widths[1:])) / period
             started = int(bool(steady and ran))
     print(f"started = {started}")
+    print(f"en_before_run = {len(before)}")
+    print(f"edges_before_run = {len(edges_before)}")
     print(f"en_after_refb_ps = {en_after:.1f}")
     print(f"first_edge_ps = {first:.1f}")
     print(f"min_pulse_t = {min_pulse:.4f}")

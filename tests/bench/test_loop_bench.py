@@ -220,7 +220,7 @@ class Reference(unittest.TestCase):
 
     def test_presets(self):
         self.assertEqual(loop.read_presets(1.8)["pband"], 11)
-        self.assertEqual(loop.read_presets(1.71)["pband"], 13)
+        self.assertEqual(loop.read_presets(1.71)["pband"], 14)
         self.assertEqual(loop.read_presets(1.89)["pband"], 8)
 
 

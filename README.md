@@ -57,17 +57,29 @@ The model runs a simulated microsecond in 0.85 to 1.32 ms of wall time; the tran
 985 to 1180 CPU-seconds for the same, so the model is 7.5·10⁵ to 1.4·10⁶ times faster (agree bench in the sign-off
 run, at each corner).
 
-Starts and stops with injection off and the reference's return were run on the first ring (`make stops`,
-schematic, not part of CI): a start from reset with injection off gave a narrowest CLKOUT pulse of 0.4905 T
-at tt, eight stops at eight ring phases 0.4893 T at tt and 0.4601 T at ff with no edge after a stop, and the
-reference's loss and return 0.4898 T at tt with no INJN or SCLK edge after the enables were cleared. They were
-not run again on the fine DAC ring.
+Starts and stops with injection off and the reference's return ran on the varactor-DAC ring at the three
+corners (`make stops`, schematic, not part of CI, about 55 CPU-minutes). No stop left an edge after it, and
+no INJN or SCLK edge followed the reference monitor's clear of the enables.
 
-The whole transistor loop of 2 µs from the preset codes stays as `make loop-full` (not part of CI). Its runs
-on these cells and this logic, made as the loop bench of the sign-off run of d4d432c, ended unlocked at every
-corner with every count right: at tt and ss LOCK rose at 1.5 and 1.4 µs while e still moved (tt -189 to
--84 ps over the last ten periods), at ff e settled at -19 to -11 ps with LOCK low, and the spur read -38.11,
--38.36 and -29.15 dBc (notes/loop-dac-slow-settle.md). Those runs' lock transients (schematic, 2 µs): phase
+| deck | figure | tt | ss | ff |
+|---|---|---|---|---|
+| start from reset, injection off | narrowest CLKOUT pulse | 0.4935 T | 0.4644 T | 0.4645 T |
+| | EN after the REFB edge, first CLKOUT edge after EN | 499 ps, 375 ps | 709 ps, 493 ps | 376 ps, 276 ps |
+| eight stops at eight ring phases | narrowest CLKOUT pulse | 0.4934 T | 0.4633 T | 0.4645 T |
+| | the ring's own duty (shorter half) | 0.4948 T | 0.4639 T | 0.4651 T |
+| reference lost and back | narrowest CLKOUT pulse, and within three periods of the return | 0.4942 T, 0.4956 T | 0.4651 T, 0.4652 T | 0.4660 T, 0.4680 T |
+
+At ff the start deck's pulse-generator latch leaves the state its `.ic` sets. EN is high from 0.3 to
+1.7 ns, before RUN rises at 46.5 ns, and CLKOUT gives one 0.92 ns pulse. The deck prints this as
+en_before_run = 1 and times the start from EN's rise after RUN. The eight stops' phases are 0.125 T apart
+and sit close to the eighths' edges, so phases_covered reads 6 of 8 at tt and 7 at ff.
+
+The whole transistor loop of 2 µs from the preset codes stays as `make loop-full` (not part of CI). On the
+varactor-DAC ring (schematic, by signoff sim at each corner) it counted 24 in each of the last ten periods at
+every corner, and none ended locked by its test. At tt e held at -66.9 ps over the last ten periods with no limit cycle
+and LOCK low; at ss LOCK rose at 1.40 µs while e still moved over -188.5 to -76.7 ps; at ff e moved over
+-34.6 to -19.0 ps with LOCK low. The spur read -31.67, -33.53 and -30.90 dBc, after 7, 17 and 7 moves of the
+fine word. Those runs' lock transients (schematic, 2 µs): phase
 error e at each injection, the fine word and LOCK.
 
 ![lock tt](data/lock_tt_025C_1v80.png) ![lock ss](data/lock_ss_125C_1v71.png) ![lock ff](data/lock_ff_n40C_1v89.png)

@@ -53,12 +53,39 @@ still differs, which is what is left.
 
 **Faults.** `signoff run signoff/posring.toml --only faults -j 1` reran the row jitter at tt for
 dco_rank1_varactor_wide: the model bench on the patched ring, 815 s wall beside other work (805 CPU-s of
-ngspice), where jitter_ps read 53.59 ps against 3.711 on the clean ring. It is the model's shortest row,
-one run at one corner, and its bench still measures three bands, the timing path and the noise runs that
-the same run's relock_cycles and jitter_ps read, so the faults' phase stays over its 5 minutes. The
-logic fault lockdet_no_reset is shown by its own test, the Icarus reset test (tests/faults/reset_test.sh,
-0.5 s, reset_unknowns = 1 on the patched logic), where the row logic_reset reran the whole logic bench
-and its cases (214 CPU-s).
+ngspice), where jitter_ps read 53.59 ps against 3.711 on the clean ring. It was the model's shortest row,
+and its bench measures three bands, the timing path and the noise runs that the same run's
+relock_cycles and jitter_ps read, so the faults' phase ran over its 5 minutes. The fault now has an own
+test of the ring (tests/faults/rank_weights.sh, which runs benches/ring/rank_weights.py). One chained
+run of posring_dco's schematic at tt, one ngspice process at 100 time steps a period and six periods a
+code, reads the period at the preset's lock code (band 11, word 294) and with each of fine ranks 0 to 5
+flipped in turn, the lock code read again between them. A rank's step in fine LSBs, the LSB being the
+median of step over weight across the six ranks, is compared with its weight in the encoder table, and
+a rank more than a factor of 1.6 off fails. The logic fault lockdet_no_reset is shown by its own test,
+the Icarus reset test (tests/faults/reset_test.sh, 0.5 s, reset_unknowns = 1 on the patched logic),
+where the row logic_reset reran the whole logic bench and its cases (214 CPU-s).
+
+| run of tests/faults/rank_weights.sh (schematic, tt, no mismatch) | ratio, ranks 0 to 5 | last lines | CPU |
+|---|---|---|---|
+| the clean tree | 1.075, 1.353, 1.039, 0.729, 0.891, 0.961 | rank_weight_worst = 0.729, ranks_off_weight = 0, exit 0 | 96 s |
+| a copy with dco_rank1_varactor_wide applied | 1.137, 12.370, 1.030, 0.761, 0.878, 0.970 | rank_weight_worst = 12.370, ranks_off_weight = 1, exit 1 | 123 s |
+| a copy with the rank-1 varactor twice as wide (W = 0.84 um) | 1.131, 2.619, 1.037, 0.736, 0.890, 0.963 | rank_weight_worst = 2.619, ranks_off_weight = 1, exit 1 | 113 s |
+
+The CPU times are from /usr/bin/time -v beside other work (load 7 to 16 on 8 cores), and the same
+decks took 92 to 125 CPU-s over seven runs. At four periods a code the clean ring read rank 1 at 1.408
+and rank 0 at 1.146 in 71 CPU-s, so six periods stay. The clean ring's ranks lie 0.73 to 1.41 of their
+weights because the table's weights are chosen to keep the greedy steps small, not in proportion to
+each rank's own step. Single ranks from fine word 0 of band 11 in one chained run of the same settings
+(a scratch script, not kept) read alike, rank 3 at 0.64 ps a weight and rank 1 at 1.01 against 0.74 for rank 5. The factor of 1.6
+leaves an eighth of margin over the clean ring. Scaling one rank's step of the clean run by two or by
+a half, with the LSB taken again, fails every rank but rank 3 doubled (1.38) and rank 1 halved (0.73),
+which stay inside the clean ring's own spread. That was computed from the clean run's steps, not
+simulated. The test reads tt only.
+
+`signoff run signoff/posring.toml --only faults -j 1` now passes both faults in 236 s wall (235 CPU-s),
+each command run once on a clean copy and once on the patched one. For dco_rank1_varactor_wide it
+reported that the command exited with 1 and printed 'ranks_off_weight = 1', and both logs hold every
+step as in the runs of the table.
 
 ## The agree bench's transistor deck and the timing path
 
@@ -103,6 +130,6 @@ none can go.
 **Faults.** The model bench at tt on a copy of the tree with dco_rank1_varactor_wide applied, through
 `signoff sim`, took 759 s wall (761 CPU-s) beside other work, and jitter_ps read 53.606 ps. That run had
 the shortened inject run of the table above, and the whole inject run simulates a tenth more. The
-faults' phase stays over its 5 minutes. The bench measures three bands, the timing path and the noise
-runs because the same run prints relock_cycles and jitter_ps, and every cut tried here moved one of its
-figures.
+bench measures three bands, the timing path and the noise runs because the same run prints
+relock_cycles and jitter_ps, and every cut tried here moved one of its figures. The faults' phase no
+longer runs it, since the fault now has the ring's own test of the first Faults paragraph.

@@ -110,12 +110,26 @@ Each caller measures what its own figures read, in its own run folder:
 | bench model | none | the bands of N = 12, 18 and 24, the timing path at the N = 24 lock code, the noise runs |
 | bench agree | `--multiples 24 --no-noise` | the N = 24 band and the timing path |
 | loop bench, run A | `--code B F --multiples --no-noise` | the preset's band and the timing path at the preset |
-| `make model-tables` | `--every-band` | every band, the timing path and the noise runs |
+| `make model-tables` | `--every-band --no-noise` | every band and the timing path |
 
 `--no-noise` leaves out the kicks, noise and detnoise runs: the file begins with a comment line saying so
 and holds no `isf`, `isf_period` or `det_sigma` row, and the random estimate, `--phase-noise` and `--bench`
 stop on it for want of kicks. `--multiples` names the multiples whose bands are measured, and with `--code`
 and none the code's band is the only one.
+
+## Committed tables
+
+The logic bench runs on tables committed under `data/` (`make model-tables`, through `model/bench_tables`
+and `model/temperature`). The header of each file names every input it was made from, each with a digest
+of its content as the simulation reads it: the six cells' subcircuits as ngspice reads them (no comments,
+lower case, continuations joined), which must equal the netlist of the model bench's run that made them,
+the decks the characteriser includes, the characteriser and the bench modules it imports (their syntax
+trees, without comments or docstrings), its arguments, the encoder table, the ring's tuning table, the
+model sources of `--find-code` (without comments) and the corner. The temperature file names the tables'
+rows instead of the corner. The logic bench computes the digests again before it runs anything and fails
+with "stale model tables" and the names of the inputs that differ. The logic (`rtl/`) is not among them:
+`--find-code` runs the model's ring under fixed lines, without the logic, and a change to the logic must
+not make the tables stale.
 
 ## Figures
 

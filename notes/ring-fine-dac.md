@@ -42,5 +42,6 @@ to 8 at start-up with the 4096-cycle counts could. The rank-2 carry still steps 
 because the switch alone (0.27%) is over ranks 0 and 1 together (0.18%). Adopting the DAC changes the
 encoder, the accumulator, the sigma-delta words, the hop table, the override register and band search
 to 9 bits and 16 bands. Under mismatch the five tt samples read 0.558 to 0.692% (row 0.4%), worst at the
-carries of ranks 7 and 8 in bands 5 and 6, where 15 to 31 minimum cells swap at once; the cells' own
-mismatch needs larger devices or a measured table. Flicker and the loop were not run on it.
+carries of ranks 7 and 8 in bands 5 and 6, where 15 to 31 minimum cells swap at once. Ranks 4 to 8 then
+became varactor cells (the note "Ring: switched fine cells lose the fine step to their switches' thresholds
+under mismatch"). Flicker and the loop were not run on the switched cells.
