@@ -11,7 +11,7 @@ cycles in normal operation, and medium when the fault is confined to a mode chan
 
 No block is drawn yet, so every figure comes from the schematic (ngspice on the hand-written cells, with
 junction areas and estimated wire loads). The sign-off run is the whole CI run on a clean clone of commit
-d4d432c, on 8 cores.
+58275e6, on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -272,13 +272,14 @@ d4d432c, on 8 cores.
        number of limit cycles and prints the largest spur within 12.5 MHz and the in-band rms of the
        time-interval error. The model reports random and deterministic jitter apart.
      - Loop bench figures at every corner. The model's jitter by source.
-     - Met in the model, not yet shown on transistors. The ring's fine element is a switched-capacitor DAC
-       on the AOI222 stages with a 9-bit fine word and 16 bands: the largest step is 0.197 / 0.110 / 0.341%
-       at tt / ss / ff and the LSB at the 600 MHz codes 0.039 to 0.051% (ring bench by signoff sim,
-       notes/ring-fine-dac.md). The model's jitter is 3.71 ps at tt (2.87 ps random estimate, 2.36 ps
-       deterministic), 3.69 at ss and 2.95 at ff (model bench by signoff sim). The transistor loop runs end
-       before they settle, so their in-band figures (tt: -23.5 dBc and 25.5 ps from a noiseless run) still
-       carry the start's hunt.
+     - Met in the model; on transistors run B's e spans 30 to 42 ps. The ring's fine
+       element is a 9-bit DAC on the AOI222 stages and 16 bands, ranks 4 to 8 of varactor cells: the
+       largest step is 0.220 / 0.174 / 0.248% at tt / ss / ff and the LSB at the 600 MHz codes 0.041 to
+       0.053% (ring bench, schematic, notes/ring-fine-dac.md, notes/ring-fine-mismatch.md). The model's
+       jitter is 3.11 ps at tt (2.74 ps random estimate, 1.46 ps deterministic), 4.06 at ss and 3.17 at ff
+       (model bench, schematic tables). Run B of the loop bench (schematic, no device noise) reads e over
+       -103.8 to -73.4 ps at tt, an in-band line of -35.55 / -32.09 / -35.56 dBc and a time-interval error
+       of 7.5 / 11.1 / 7.5 ps rms at tt / ss / ff.
    * - R21
      - The ring restarts T/2 − Wp − t_nand early (1.3 ns at N = 12, ff). A slide capped at 0.8·(Wp − θ) a
        period takes 10 periods with no drift and 27 with the ring 0.2% fast, and a search started from a
@@ -389,11 +390,12 @@ d4d432c, on 8 cores.
        ring run timed before the layout lands. The target is 120 core-minutes and 30 minutes on the
        developer's host, with the faults' phase at most 5 minutes.
      - The whole `.ci/run` timed on a clean clone, its core-minutes in the README.
-     - Not met. The whole `.ci/run` on a clean clone of 30fafc0 took 80.1 minutes and 366 core-minutes on
-       8 cores of the developer's host, with other simulations beside it for its first 40 minutes, and its
-       faults' phase 1019 s. Each bench now characterises on its own, agree and the loop's run A only the
-       bands they read, and the detector, loop and standby benches are cheaper with their figures unchanged.
-       The drawn ring's own configuration is estimated at 1 to 3 CPU-minutes.
+     - Not met. The whole `.ci/run` on a clean clone of 58275e6 took 60.3 minutes and 409 core-minutes on
+       8 cores of the developer's host with nothing beside it, its faults' phase 159 s. The faults' phase
+       is inside its aim since each fault is shown by its own short test. Each bench characterises on its
+       own, agree and the loop's run A only the bands they read, and the detector, loop and standby
+       benches are cheaper with their figures unchanged; the varactor-DAC ring made the ring bench dearer
+       (21 CPU-minutes a corner). The drawn ring's own configuration is estimated at 1 to 3 CPU-minutes.
    * - R29
      - The R7 ramp forces at least four hops each way, so the ring ends two to four bands from the
        calibrated one. With weights measured only in the calibrated band and its two neighbours, the
@@ -404,9 +406,10 @@ d4d432c, on 8 cores.
        ring bench emulates the measurement in that set only.
      - Ring bench on the samples with the emulated measurement. Logic-bench hop ramp with weights away from
        the table.
-     - Not built yet: the start-up measurement of the weights. A fine DAC whose own cells hold the
-       mismatch row with one table (varactor cells, notes/ring-fine-mismatch.md) is the alternative taken
-       next, so the measurement may not be needed.
+     - Not needed with the DAC as built. Ranks 4 to 8 are varactor cells whose own mismatch holds the row
+       with the one table measured at tt (notes/ring-fine-mismatch.md): fine_step_mismatch reads 0.147 to
+       0.217% over the five tt samples (ring bench with its samples in the sign-off run, schematic), so a hop into any band
+       keeps the table's weights and no start-up measurement is built.
 
 Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
 64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and

@@ -2,8 +2,8 @@
 
 posring is an injection-locked clock multiplier IP for SKY130 at 1.8 V (±5%, -40 to 125 °C): a 25 MHz
 reference in, N = 12..24 times that out (300 to 600 MHz in 25 MHz steps). Every reference edge injects into a
-five-stage digitally controlled ring (four AOI222 stages with tri-state band drivers and a switched-capacitor
-fine DAC on the ring nodes, and a NAND3 stage that takes the injection pulse), so no divide-by-N sits in the
+five-stage digitally controlled ring (four AOI222 stages with tri-state band drivers and a fine DAC of
+varactor cells on the ring nodes, and a NAND3 stage that takes the injection pulse), so no divide-by-N sits in the
 loop. A sense-amplifier bang-bang detector and a slow
 drift-tracking loop in the logic hold the ring's free-running frequency just under N·fref. A TSPC divide-by-8
 clocks the logic, and a tapered buffer drives the 200 fF output. Every analog block is hand-written SPICE on
@@ -33,29 +33,29 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 
 | row (limit) | figure | source and run | status |
 |---|---|---|---|
-| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt word 94, e -103 to -90 ps; ss word 344, e -102 to -96 ps; ff word 235, e -67 to -62 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner) | run A: model on tables characterised at the corner; run B: schematic; loop bench by signoff sim | met |
+| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt word 296, e -86.9 to -78.6 ps; ss word 314, e -102.8 to -95.6 ps; ff word 325, e -64.1 to -52.3 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner) | run A: model on tables characterised at the corner; run B: schematic; loop bench in the sign-off run | met |
 | lock_count (0 cycles) | 0 at tt, ss and ff | schematic, run B of the same loop runs | met |
-| lock_start_error (≥ 200 ps) | 521.8 ps at tt, 414.1 at ss, 511.4 at ff, all early | schematic, run B1 of the same loop runs | met |
-| power (≤ 15 mW at tt) | 1.394 mW, analog blocks, CLKOUT into 200 fF (1.274 at ss, 1.445 at ff) | schematic, run B at tt | met |
-| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -46.18 dBc at tt, -43.80 at ss, -34.47 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -36.48 / -32.88 / -38.78 dBc, time-interval error 6.7 / 10.4 / 4.8 ps rms, deterministic: the run has no device noise) | schematic, run B of the same loop runs | spur met at every corner; spur_stretch met at tt and ss, not at ff (a stretch row: printed, gates nothing) |
-| standby_power (≤ 100 µW at tt) | 7.27 µW, no CLKOUT edge in standby, narrowest CLKOUT pulse 0.498 T | schematic, standby bench at tt by signoff sim | met |
-| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 178.4 / 140.0 / 224.5 MHz, fmax 1022 / 742.7 / 1387 MHz at tt / ss / ff | schematic, ring bench by signoff sim | met |
-| band_overlap (≥ 20% of a step) | 109.3 / 46.3 / 168.5% at tt / ss / ff | schematic, ring bench by signoff sim | met |
-| fine_step (≤ 0.4%) | 0.197 / 0.110 / 0.341% at tt / ss / ff (the largest step in size; at ss and ff it is a step against the word, -0.110 and -0.063%); the LSB at the 600 MHz codes is 0.048 to 0.051% at tt and ss, 0.039 to 0.041% at ff | schematic, ring bench by signoff sim | met |
-| fine_step_mismatch (≤ 0.4%) | 0.557 to 0.692% over the five tt samples, at the rank-7 and rank-8 carries of bands 5 and 6 | schematic, ring bench by signoff sim with its samples | missed |
-| detector_threshold (0 to 50 ps) | 24.92 to 34.75 ps at tt, 16.75 to 25.28 at ss, 22.73 to 39.46 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run of 30fafc0 | met |
-| detector_threshold_mismatch (0 to 50 ps) | 16.74 to 48.83 ps over the ten tt samples and N = 12, 18, 24 (new draws: the control lines now come through 1 kΩ) | schematic, detector bench in the sign-off run of 30fafc0 | met |
-| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.71 ps at tt: a random part of 2.87 ps (an estimate from impulse-sensitivity functions and .noise) and 2.36 ps deterministic from the model's limit cycle and sigma-delta; 3.69 ps at ss, 2.95 ps at ff | model bench by signoff sim | met |
-| relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 66 to 169 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner; a restart placed by the logic and three searches after it were tried and not adopted (notes/relock-restart-slip.md) | model bench by signoff sim | missed |
-| track_bandwidth (≤ 1 MHz) | 0.165 MHz at tt, 0.569 at ss, 0.334 at ff (k = 5) | model bench by signoff sim | met |
-| model_agreement (≤ 20%) | 7.24% at tt, 7.44% at ss, 9.64% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
-| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench by signoff sim | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 53 failed checks among them (the relock cases, some with locked periods held by the pulse's trailing edge, the reference stopped in tracking, 24 to 12 while locked, the illegal writes of N with a held relock, one cold start at ss, the handshake at N = 13, the hop ramps), each failing case listed by name | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`) | logic_cases met, logic_bench missed |
+| lock_start_error (≥ 200 ps) | 497.9 ps at tt, 395.9 at ss, 499.9 at ff, all early | schematic, run B1 of the same loop runs | met |
+| power (≤ 15 mW at tt) | 1.397 mW, analog blocks, CLKOUT into 200 fF (1.355 at ss, 1.450 at ff) | schematic, run B at tt | met |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -36.76 dBc at tt, -43.24 at ss, -34.17 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -35.55 / -32.09 / -35.56 dBc, time-interval error 7.5 / 11.1 / 7.5 ps rms, deterministic: the run has no device noise) | schematic, run B of the same loop runs | spur met at every corner; spur_stretch met at tt and ss, not at ff (a stretch row: printed, gates nothing) |
+| standby_power (≤ 100 µW at tt) | 7.26 µW, no CLKOUT edge in standby, narrowest CLKOUT pulse 0.495 T | schematic, standby bench at tt in the sign-off run | met |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 174.8 / 133.8 / 224.5 MHz, fmax 966.2 / 706.8 / 1302.5 MHz at tt / ss / ff | schematic, ring bench in the sign-off run | met |
+| band_overlap (≥ 20% of a step) | 107.4 / 83.0 / 106.2% at tt / ss / ff | schematic, ring bench in the sign-off run | met |
+| fine_step (≤ 0.4%) | 0.220 / 0.174 / 0.248% at tt / ss / ff (the largest step in size; the least step is +0.000, -0.034 and -0.055%, so at ss and ff a step runs against the word); the median step over the 600 MHz window, the LSB where the loop locks, is 0.050 and 0.045% at tt (bands 11 and 12), 0.051 and 0.053% at ss (bands 14 and 15), 0.043 and 0.041% at ff (bands 8 and 9) | schematic, ring bench in the sign-off run | met |
+| fine_step_mismatch (≤ 0.4%) | 0.147 to 0.217% over the five tt samples, with the one encoder table measured at tt: ranks 4 to 8 of the fine DAC are varactor cells (notes/ring-fine-mismatch.md) | schematic, ring bench with its samples in the sign-off run | met |
+| detector_threshold (0 to 50 ps) | 24.86 to 33.29 ps at tt, 16.69 to 27.61 at ss, 22.65 to 31.06 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
+| detector_threshold_mismatch (0 to 50 ps) | 20.23 to 46.49 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
+| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.11 ps at tt: a random part of 2.74 ps (an estimate from impulse-sensitivity functions and .noise) and 1.46 ps deterministic from the model's limit cycle and sigma-delta; 4.06 ps at ss, 3.17 ps at ff | model bench in the sign-off run | met |
+| relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 47 to 138 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner: the restart timed from N is not built, and a restart placed by the logic with three searches after it was tried and not adopted (notes/relock-restart-slip.md) | model bench in the sign-off run | missed |
+| track_bandwidth (≤ 1 MHz) | 0.072 MHz at tt, 0.226 at ss, 0.249 at ff (k = 5) | model bench in the sign-off run | met |
+| model_agreement (≤ 20%) | 6.59% at tt, 6.32% at ss, 8.88% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
+| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
+| logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 70 failed checks in 36 of them (the relock cases, some with locked periods held by the pulse's trailing edge, the reference stopped in tracking and at standby entry, 24 to 12 while locked, the illegal writes of N, two cold starts with the ring 1% fast, the handshake at N = 12 and 13, the hop ramps), each failing case listed by name in `signoff/pending` | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the OpenROAD flow is not built | | not built |
 
-The model runs a simulated microsecond in 0.85 to 1.32 ms of wall time; the transistor deck of the agree bench needs
-985 to 1180 CPU-seconds for the same, so the model is 7.5·10⁵ to 1.4·10⁶ times faster (agree bench in the sign-off
-run, at each corner).
+The model runs a simulated microsecond in 2.6 ms of wall time; the transistor deck of the agree bench needs
+2390 to 2623 CPU-seconds for the same, so the model is 9.3·10⁵ to 1.0·10⁶ times faster (agree bench in the
+sign-off run, at each corner, beside the run's other benches).
 
 Starts and stops with injection off and the reference's return ran on the varactor-DAC ring at the three
 corners (`make stops`, schematic, not part of CI, about 55 CPU-minutes). No stop left an edge after it, and
@@ -108,8 +108,8 @@ be had).
 
 Other targets: `make ring`, `make detector`, `make standby`, `make logic` (one bench at
 `CORNER=tt_025C_1v80`, the default), `make stops` (the start and stop decks at the three corners),
-`make model` (the C++ model), `make model-tables` (the logic bench's model tables of every band at the three
-corners, about 35 CPU-minutes a corner, committed under `data/`), `make ring-sweep` (the tuning table of a
+`make model` (the C++ model), `make model-tables` (the model bench and then the logic bench's model tables of every band at the three
+corners, about 75 CPU-minutes a corner, committed under `data/`), `make ring-sweep` (the tuning table of a
 corner, recorded), `make plots` (the plots above), `make loop-full` (the whole 2 µs transistor loop at the three
 corners, about 35 CPU-minutes each, recorded below).
 
@@ -122,26 +122,28 @@ corners, about 35 CPU-minutes each, recorded below).
 | `model/` | the C++ loop model, its characterisation (`model/characterise`) and its tests |
 | `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
 | `signoff/` | `posring.toml` (cells, benches, faults), `posring.limits.toml` and `posring_dco.limits.toml` (the locked rows, copied, never edited), `pending` |
-| `doc/` | `ports.md` (node names and the control-line map), `registers.md` (the register map), `design_review.rst` (the review findings R1 to R24, their tests and results) |
+| `doc/` | `ports.md` (node names and the control-line map), `registers.md` (the register map), `design_review.rst` (the review findings R1 to R29, their tests and results) |
 | `notes/` | each design failure met, its cause and its fix |
-| `tests/` | `run.sh` (the project's own tests), `rtl/`, `bench/`, `faults/` (planted bugs), `cases/` |
+| `tests/` | `run.sh` (the project's own tests), `rtl/`, `bench/`, `faults/` (planted bugs and the faults' own tests), `cases/` |
 | `data/` | generated tuning tables, the logic bench's model tables and the plots, each with its generator named in its header |
 
 ## CI
 
-The whole `.ci/run` on a clean clone of commit 30fafc0, with an empty HOME and 8 cores, took 4806 s (80.1 minutes) and
-366 core-minutes (21770 s user and 211 s system) of CPU (from `/usr/bin/time -v`); other simulations were running beside it for its first 40 minutes
-(load 8 to 11). Its spec phase took 3358 s, and its verdict was SIGNOFF OPEN: spec 18 of 24 items passed, every failing item stands in `signoff/pending`, and both faults
-(lockdet_no_reset and dco_rank1_varactor_wide) were caught, in a faults' phase of 1019 s. The project's own tests passed
-5 of 5. Under that load a corner of the loop bench cost 25.1 to 27.8 CPU-minutes, and the model bench at tt
-alone, which the fault dco_rank1_varactor_wide reruns, about 16 CPU-minutes. The aim is 30 minutes and 120
-core-minutes on this host, with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a
-2-core machine still ends inside CI's 120 minutes; it is listed as missed in `signoff/pending`, with the cost
-of each bench. The benches were made cheaper with their figures unchanged (notes/detector-bench-cost.md,
-notes/loop-run-time.md, notes/standby-bench-cost.md, notes/model-bench-cost.md), and each bench now
-simulates what its own figures need, with no table shared between benches. That commit's ring bench
-measured fewer carries and windows, which moved two figures, and was dropped after the run
-(notes/ring-bench-cost.md): the ring bench is the one of the run of 1345e33.
+The whole `.ci/run` on a clean clone of commit 58275e6, with an empty HOME and 8 cores and nothing else
+running, took 3620 s (60.3 minutes) and 409 core-minutes (24347 s user and 211 s system) of CPU (from
+`/usr/bin/time -v`). Its spec phase took 3106 s and its faults' phase 159 s, and its verdict was SIGNOFF
+OPEN: spec 19 of 24 items passed, every failing item stands in `signoff/pending`, and both faults
+(lockdet_no_reset and dco_rank1_varactor_wide) were caught, each by its own test. The project's own tests
+passed 5 of 5. A run of each bench, one ngspice process at a time, took 30 to 33 minutes for agree, 27 to
+32 for the loop, 18 to 19 for the model at each corner, 21 for the ring at each corner and 7 for each of
+its five samples, 3.2 to 3.7 for the detector at each of its thirteen runs, 17 for standby and 3.5 for the logic bench. The aim is 30 minutes and
+120 core-minutes on this host, with the faults' phase at most 5 minutes, so that a host 2.4 times slower
+or a 2-core machine still ends inside CI's 120 minutes. The faults' phase is inside its aim, the rest is
+listed as missed in `signoff/pending`. The benches were made cheaper with their figures unchanged
+(notes/detector-bench-cost.md, notes/loop-run-time.md, notes/standby-bench-cost.md,
+notes/model-bench-cost.md), and each bench simulates what its own figures need, with no table shared
+between benches. The varactor-DAC ring made the ring bench dearer: 21 CPU-minutes a corner in this run, with
+nothing beside it, against 12 to 16 beside other work for the switched cells.
 
 The drawn ring's own configuration measures band 15's top alone for its one row: 8 to 10 CPU-seconds a
 corner on the schematic and 12 to 18 on a copy with every wire load of the ring doubled (which ran at 0.90

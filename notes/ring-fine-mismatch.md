@@ -56,14 +56,24 @@ The ring bench with the table measured at tt (scripts/gen_enc_table.py), schemat
 | ff_n40C_1v89 | 224.52 MHz | 1302.53 MHz | 106.2% | 0.248% | -0.055% | 0.0430%, 0.0410% (bands 8, 9) |
 | tt, samples 1 to 5 | | | | 0.262, 0.205, 0.212, 0.207, 0.149% | | |
 
+The sign-off run of 58275e6 (the bench and cells of the table, from a clean clone) read fine_step 0.220%
+at tt (band 4, fine 407 to 408) and 0.158, 0.205, 0.212, 0.217 and 0.147% over the samples, with fmin,
+fmax, overlap and the ss and ff steps the same. The runs of the table were not repeated to find where the
+tt readings differ.
 The tt run with its samples took 44 CPU-minutes, the ss and ff runs 15.5 each. The power into the ring at
 600 MHz, tt (band 12, fine 58, 601.01 MHz at 200 time steps a period, the ring on a supply of its own, a
 deck run by hand from benches/ring/ringsim.py's), is 0.729 mW against 0.593 mW for the switched cells at
 band 10, fine 361 by the same run.
 
-**Still open.** fmax at ss is 706.8 MHz on the schematic, 1% over the 700 MHz kept for layout; the LSB at
-the ss 600 MHz codes is 0.051 to 0.053% of f (0.049 to 0.051% before), set by rank 0, a minimum varactor on
-S5. The bench's chained runs read a step by up to 0.1% differently with the codes around it: band 4's
-fine 349 to 350 of sample 1 read +0.272% as the first pair of its run, +0.157% after fine 233 to 292, and
-+0.207% from rest, each code alone, while one code repeated within a run agreed to 0.01%. Flicker and the
-loop were not run on this ring.
+**In the loop.** With the varactor cells in the cell, the encoder table, presets, codes and model tables
+made again, each bench by `signoff sim` at its corner (schematic, the model on tables of the same cells):
+run B of the loop bench counted 24 in each of ten periods with every correction right at tt, ss and ff
+(spur -36.76, -43.24 and -34.17 dBc, e over -103.8 to -73.4 ps at tt), the model's jitter read 3.11, 4.06
+and 3.17 ps, the agree bench 6.59, 6.32 and 8.88%, and the detector's thresholds 24.86 to 33.29 ps at tt and
+20.23 to 46.49 ps over its ten samples. The stop decks ran at the three corners with no edge after a stop
+(README). fmax at ss is 706.8 MHz on the schematic, 1% over the 700 MHz kept for layout, so the drawn
+ring's extracted range at ss is the first thing to measure. The LSB at the ss 600 MHz codes is 0.051 to
+0.053% of f (0.049 to 0.051% before), set by rank 0, a minimum varactor on S5. The bench's chained runs
+read a step by up to 0.1% differently with the codes around it: band 4's fine 349 to 350 of sample 1 read
++0.272% as the first pair of its run, +0.157% after fine 233 to 292, and +0.207% from rest, each code
+alone, while one code repeated within a run agreed to 0.01%.
