@@ -176,9 +176,10 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - The pulse generator's chain runs once whenever RUN and EN differ, injection on or off (R23 gives
        the stop).
      - Transistor runs of a start from reset with injection off and of a stop after CAL_FAIL.
-     - Met. The start from reset with injection off starts the ring with a narrowest CLKOUT pulse of 0.4905 T
-       at tt (start_noinj deck, signoff sim, on the first ring; not run again on the fine DAC ring), and the
-       stop with injection off is R23's.
+     - Met. On the varactor-DAC ring the start from reset with injection off starts the ring with a
+       narrowest CLKOUT pulse of 0.4935 / 0.4644 / 0.4645 T at tt / ss / ff (start_noinj deck, make stops,
+       schematic), and the stop with injection off is R23's. At ff the deck's latch leaves its initial
+       state before RUN rises (notes/stops-start-init.md).
    * - R14
      - A nap that moves the ring 0.2% faster (80 ps a period at N = 24) leaves e at -50 ps after the
        restore. At one LSB per 16 decisions, relock then takes over 50 cycles against 20.
@@ -319,11 +320,11 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - Standby bench: stops with injection off and the reference's return, with no CLKOUT pulse under
        0.45·T.
      - Met on transistors. EN now falls only after TAP1 rises (stage 5 high), through a latch clocked by the
-       ring. Eight stops with injection off at eight ring phases leave a narrowest CLKOUT pulse of 0.489 T at
-       tt and 0.460 T at ff with no edge after a stop (stop_noinj deck, signoff sim), where the former cell
-       left 0.195 and 0.242 T (on the first ring; not run again on the fine DAC ring). The reference monitor
-       clears both enables at once (R10). The standby bench on the fine DAC ring gives a narrowest CLKOUT
-       pulse of 0.498 T at tt with no edge in standby (sign-off run).
+       ring. On the varactor-DAC ring eight stops with injection off at eight ring phases leave a narrowest
+       CLKOUT pulse of 0.4934 / 0.4633 / 0.4645 T at tt / ss / ff with no edge after a stop (stop_noinj
+       deck, make stops, schematic), where the former cell left 0.195 and 0.242 T at tt and ff on the first
+       ring. The reference monitor clears both enables at once (R10). The standby bench gives a narrowest
+       CLKOUT pulse of 0.495 T at tt with no edge in standby (sign-off run of 58275e6).
    * - R24
      - The standby exit ignores the state that standby was entered from. After CAL_FAIL (5% fast, fine on
        its rail) a nap restarts the ring with injection on, and after a nap in band search the retained
