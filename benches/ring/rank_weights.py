@@ -7,7 +7,6 @@ encoder table. Exits 1 when a rank lies outside the tolerance and 2 when a run f
 import argparse
 import math
 import os
-import re
 import shutil
 import statistics
 import sys
@@ -16,6 +15,8 @@ import tempfile
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches", "loop"))
+import loop  # noqa: E402
 import ringsim  # noqa: E402
 
 enc = ringsim.lib_path()
@@ -32,26 +33,14 @@ F_LOCK = 600e6
 TOLERANCE = 1.6
 
 
-def preset(path=os.path.join(ROOT, "benches", "presets.sp")):
-    """The typical corner's preset band and word, the last choice of each .param ternary."""
-    text = open(path).read()
-    out = []
-    for name in ("pband", "pfine"):
-        m = re.search(rf"^\.param {name} = \{{vdd < 1\.75 \? \d+ : \(vdd > 1\.85 \? \d+ : (\d+)\)\}}",
-                      text, re.M)
-        if not m:
-            raise RuntimeError(f"no .param {name} of the known form in {path}")
-        out.append(int(m.group(1)))
-    return out
-
-
 def off_by(ratio):
     return math.inf if ratio <= 0 else max(ratio, 1 / ratio)
 
 
 def measure(work):
     table = enc.load_table()
-    band, word = preset()
+    p = loop.read_presets(ringsim.parse_corner(CORNER)[2])
+    band, word = p["pband"], p["pfine"]
     weights = table["weights"][band]
     lock = enc.ctrl_lines(table, band, word)
 

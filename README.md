@@ -146,6 +146,6 @@ between benches. The varactor-DAC ring made the ring bench dearer: 21 CPU-minute
 nothing beside it, against 12 to 16 beside other work for the switched cells.
 
 The drawn ring's own configuration measures band 15's top alone for its one row: 8 to 10 CPU-seconds a
-corner on the schematic and 12 to 18 on a copy with every wire load of the ring doubled (which ran at 0.90
+corner on the switched-cell schematic and 12 to 18 on a copy with every wire load of the ring doubled (which ran at 0.90
 of the schematic's speed), so about 1 to 3 CPU-minutes for the three corners once the bench's speed estimates
 follow the drawn ring. The ring bench on that copy cost 4 to 7% more than on the schematic.
