@@ -41,8 +41,10 @@ stops: deps
 	  signoff sim signoff/posring.toml $$b --corner $$c --out build/signoff/stops/$$c.$$b
 	done; done
 
-# The tests: the project's own checks, then sign-off, whole, on every configuration; then the open items.
-test: deps cosim model own-tests signoff
+# The tests: the project's own checks beside sign-off, whole, on every configuration; then the open items.
+# The own checks take a few minutes of one core, so they run while sign-off starts its simulations.
+test: deps cosim model
+	$(MAKE) --no-print-directory -j2 -Otarget own-tests signoff
 
 own-tests:
 	bash tests/run.sh
