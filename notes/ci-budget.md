@@ -1,0 +1,55 @@
+# CI: four times its core-minute budget
+
+**Seen.** The clean-clone `.ci/run` of 58275e6 (empty HOME, 8 cores, nothing beside it) took 60.3 minutes
+and 409 core-minutes, against 30 minutes and 120 core-minutes. Its spec phase packed the machine well
+(51.8 minutes for about 400 core-minutes of runs), so the wall time follows the core-minutes.
+
+| bench | runs | CPU-minutes a run | core-minutes |
+|---|---|---|---|
+| agree | 3 corners | 30 to 33 (characterisation 10, transistor deck 22) | 95 |
+| ring | 3 corners, 5 samples | 21 a corner, 7 a sample | 99 |
+| loop | 3 corners | 27 to 32 (run A 9.6, B1 2.7, B 16) | 87 |
+| model | 3 corners | 18 to 19 | 55 |
+| detector | 3 corners, 10 samples | 3.2 to 3.7 | 45 |
+| standby | tt | 17 | 17 |
+| logic | one | 3.5 | 3.5 |
+
+The times are those of the run folders, one ngspice process a run.
+
+**Cause.** The rows are transistor runs of the whole chip or the ring at every corner, and a time point
+costs what the devices cost. A 60 ns stretch of the standby deck at tt (585 MOSFETs, 3,852 equations,
+because every kit MOSFET has its body network and series resistances) took 7,235 points and 24,175 Newton
+iterations, 3.3 a point, and 102 s: 72% in device evaluation, 12% in factoring and 5% in solving. Relaxing
+reltol to 2e-3 or 5e-3 saved 2% and 5% of the iterations. ngspice's bypass saved 18% and changed the
+ring's start-up (another edge count in the first 30 ns), so it is not used. Debian's ngspice 44 ran the
+same deck in the same time, so the installed build is not the cause.
+
+**Fix.** The agree bench's transistor deck solves with KLU. The deck of the sign-off run of 58275e6 at tt,
+run again with KLU, gave INJN's edges to 1 fs and stage 4's within 0.155 ps over the start, and within
+0.007 ps from the first phase step on (0.0001 ps from 320 ns), so phase_step_error_pct reads as before
+(its last digit is 0.015 ps of a 150 ps step). A 30 ns stretch of it took 35.3 s against 45.4 s side by
+side. The project's own tests (about 5 CPU-minutes) run beside sign-off in `make test`.
+
+**Tried and not adopted.**
+
+| change | speed | what moved |
+|---|---|---|
+| KLU in every transient of model/characterise | a deck run side by side: inject 130 s against 174, stages 70 against 80 | every edge of a given deck within 4 fs, but the band-end run (ends0, 24 to 35 steps a period) takes another time grid after a line change and its edges drift apart by up to 11 ps; the runs after it are sized from its reading, and the input-slew slopes moved by up to 45% (band 11, stage 1, rising delay: 0.933 against 0.643). Model bench at tt: jitter_ps 3.370 against 3.106 (jitter_det_ps 1.959 against 1.457, the random estimate 2.743 against 2.742), track_bw_mhz 0.0672 against 0.0723. Agree bench at tt: 8.81% against 6.59%, its reference period following the characterised one (39930.6 ps against 39937.4). The loop bench at tt: the same figures, settle_us 2.800 against 3.080 |
+| KLU in the standby deck | 636 CPU-s against 810 at tt | at tt the same CLKOUT edges (within 1e-5 ps) and power (7.25593 uW both); at ss_125C_1v71 a Newton step of the operating point overflowed the body expression of the pulse generator's kit resistor (xpulse.xrd), ngspice printed the error and the run failed |
+
+The characteriser's KLU trial shows how much the model's deterministic figures move with the time grid of
+its runs: a quarter to a third of jitter_det_ps, 7% of the tracking bandwidth and 2 points of the
+agreement. KLU there waits for the next remaking of every table (from the extracted ring), where every
+figure moves anyway.
+
+**Still open.** Earlier attempts made each bench cheaper with its figures unchanged
+(notes/detector-bench-cost.md, notes/loop-run-time.md, notes/standby-bench-cost.md,
+notes/model-bench-cost.md, notes/ring-bench-cost.md). What is left would change what a bench measures:
+fewer measured periods a ring code (about 9 core-minutes), fewer settling periods before the agree
+bench's steps (about 8), the ring's 600 MHz windows out of CI (about 9), the model's noise runs only
+where jitter is judged (about 5). Together with KLU in the characteriser (about 20) that is about 50
+core-minutes, so the rows as they are benched cost about 340 core-minutes on this host, nearly three
+times the budget. Reaching 120 needs benches of another kind, such as the ring's steps predicted from rank weights
+measured in one run a band, the detector's flip found from the latch's early imbalance instead of a
+bisection, and decks that hold only the blocks a row reads, with their next stages as loads. The budget
+stays pending.
