@@ -391,12 +391,15 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        ring run timed before the layout lands. The target is 120 core-minutes and 30 minutes on the
        developer's host, with the faults' phase at most 5 minutes.
      - The whole `.ci/run` timed on a clean clone, its core-minutes in the README.
-     - Not met. The whole `.ci/run` on a clean clone of 58275e6 took 60.3 minutes and 409 core-minutes on
-       8 cores of the developer's host with nothing beside it, its faults' phase 159 s. The faults' phase
-       is inside its aim since each fault is shown by its own short test. Each bench characterises on its
-       own, agree and the loop's run A only the bands they read, and the detector, loop and standby
-       benches are cheaper with their figures unchanged; the varactor-DAC ring made the ring bench dearer
-       (21 CPU-minutes a corner). The drawn ring's own configuration is estimated at 1 to 3 CPU-minutes.
+     - Not met. The whole `.ci/run` on a clean clone of 34ca28e took 56.0 minutes and 400 core-minutes on
+       8 cores of the developer's host with nothing beside it, its faults' phase 196 s, with every figure
+       as in the run of 58275e6 (60.3 minutes, 409 core-minutes). The faults' phase is inside its aim since
+       each fault is shown by its own short test. Each bench characterises on its own, agree and the loop's
+       run A only the bands they read, and the detector, loop, standby and agree benches are cheaper with
+       their figures unchanged (the agree deck on KLU). KLU in the characteriser moved the model's and
+       agree's figures through the time grid of its band-end run, and in the standby deck it failed at ss,
+       so neither is used. As benched, the rows cost about 340 core-minutes at the least
+       (notes/ci-budget.md). The drawn ring's own configuration is estimated at 1 to 3 CPU-minutes.
    * - R29
      - The R7 ramp forces at least four hops each way, so the ring ends two to four bands from the
        calibrated one. With weights measured only in the calibrated band and its two neighbours, the

@@ -53,9 +53,9 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 70 failed checks in 36 of them (the relock cases, some with locked periods held by the pulse's trailing edge, the reference stopped in tracking and at standby entry, 24 to 12 while locked, the illegal writes of N, two cold starts with the ring 1% fast, the handshake at N = 12 and 13, the hop ramps), each failing case listed by name in `signoff/pending` | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the OpenROAD flow is not built | | not built |
 
-The model runs a simulated microsecond in 2.6 ms of wall time; the transistor deck of the agree bench needs
-2390 to 2623 CPU-seconds for the same, so the model is 9.3·10⁵ to 1.0·10⁶ times faster (agree bench in the
-sign-off run, at each corner, beside the run's other benches).
+The model runs a simulated microsecond in 2.4 to 3.6 ms of wall time; the transistor deck of the agree bench
+needs 1654 to 1887 CPU-seconds for the same, so the model is 5.0·10⁵ to 7.3·10⁵ times faster (agree bench in
+the sign-off run, at each corner, beside the run's other benches).
 
 Starts and stops with injection off and the reference's return ran on the varactor-DAC ring at the three
 corners (`make stops`, schematic, not part of CI, about 55 CPU-minutes). No stop left an edge after it, and
@@ -129,21 +129,23 @@ corners, about 35 CPU-minutes each, recorded below).
 
 ## CI
 
-The whole `.ci/run` on a clean clone of commit 58275e6, with an empty HOME and 8 cores and nothing else
-running, took 3620 s (60.3 minutes) and 409 core-minutes (24347 s user and 211 s system) of CPU (from
-`/usr/bin/time -v`). Its spec phase took 3106 s and its faults' phase 159 s, and its verdict was SIGNOFF
+The whole `.ci/run` on a clean clone of commit 34ca28e, with an empty HOME and 8 cores and nothing else
+running, took 3360 s (56.0 minutes) and 400 core-minutes (23772 s user and 216 s system) of CPU (from
+`/usr/bin/time -v`). Its spec phase took 3106 s and its faults' phase 196 s, and its verdict was SIGNOFF
 OPEN: spec 19 of 24 items passed, every failing item stands in `signoff/pending`, and both faults
 (lockdet_no_reset and dco_rank1_varactor_wide) were caught, each by its own test. The project's own tests
-passed 5 of 5. A run of each bench, one ngspice process at a time, took 30 to 33 minutes for agree, 27 to
-32 for the loop, 18 to 19 for the model at each corner, 21 for the ring at each corner and 7 for each of
-its five samples, 3.2 to 3.7 for the detector at each of its thirteen runs, 17 for standby and 3.5 for the logic bench. The aim is 30 minutes and
-120 core-minutes on this host, with the faults' phase at most 5 minutes, so that a host 2.4 times slower
-or a 2-core machine still ends inside CI's 120 minutes. The faults' phase is inside its aim, the rest is
-listed as missed in `signoff/pending`. The benches were made cheaper with their figures unchanged
+passed 5 of 5, beside sign-off. Every figure of the run read as in the sign-off run of 58275e6 (60.3
+minutes and 409 core-minutes). A run of each bench, one ngspice process at a time, took 25 to 28 minutes
+for agree, 28 to 32 for the loop, 16 to 19 for the model at each corner, 22 for the ring at each corner and
+8 for each of its five samples, 3.3 to 3.7 for the detector at each of its thirteen runs, 17 for standby
+and 4 for the logic bench. The aim is 30 minutes and 120 core-minutes on this host, with the faults'
+phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still ends inside CI's 120
+minutes. The faults' phase is inside its aim, the rest is listed as missed in `signoff/pending`: the rows
+as they are benched cost about 340 core-minutes at the least, and what is left to cut would change what a
+bench measures (notes/ci-budget.md). The benches were made cheaper with their figures unchanged
 (notes/detector-bench-cost.md, notes/loop-run-time.md, notes/standby-bench-cost.md,
-notes/model-bench-cost.md), and each bench simulates what its own figures need, with no table shared
-between benches. The varactor-DAC ring made the ring bench dearer: 21 CPU-minutes a corner in this run, with
-nothing beside it, against 12 to 16 beside other work for the switched cells.
+notes/model-bench-cost.md, notes/ring-bench-cost.md), and each bench simulates what its own figures need,
+with no table shared between benches.
 
 The drawn ring's own configuration measures band 15's top alone for its one row: 8 to 10 CPU-seconds a
 corner on the switched-cell schematic and 12 to 18 on a copy with every wire load of the ring doubled (which ran at 0.90

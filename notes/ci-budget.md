@@ -19,16 +19,21 @@ The times are those of the run folders, one ngspice process a run.
 **Cause.** The rows are transistor runs of the whole chip or the ring at every corner, and a time point
 costs what the devices cost. A 60 ns stretch of the standby deck at tt (585 MOSFETs, 3,852 equations,
 because every kit MOSFET has its body network and series resistances) took 7,235 points and 24,175 Newton
-iterations, 3.3 a point, and 102 s: 72% in device evaluation, 12% in factoring and 5% in solving. Relaxing
-reltol to 2e-3 or 5e-3 saved 2% and 5% of the iterations. ngspice's bypass saved 18% and changed the
-ring's start-up (another edge count in the first 30 ns), so it is not used. Debian's ngspice 44 ran the
-same deck in the same time, so the installed build is not the cause.
+iterations, 3.3 a point, and 102 s: 72% in device evaluation, 12% in factoring and 5% in solving. On the
+first 30 ns of the agree deck at tt, relaxing reltol to 2e-3 or 5e-3 (with KLU) saved 2% and 5% of the
+iterations, ngspice's bypass saved 18% of the CPU and, with KLU, gave another count of stage-4 edges
+(18 against 17), so neither is used, and Debian's ngspice 44 took 40.0 s against 42.6 s for the installed
+ngspice 45, so the build is not the cause.
 
 **Fix.** The agree bench's transistor deck solves with KLU. The deck of the sign-off run of 58275e6 at tt,
 run again with KLU, gave INJN's edges to 1 fs and stage 4's within 0.155 ps over the start, and within
 0.007 ps from the first phase step on (0.0001 ps from 320 ns), so phase_step_error_pct reads as before
 (its last digit is 0.015 ps of a 150 ps step). A 30 ns stretch of it took 35.3 s against 45.4 s side by
-side. The project's own tests (about 5 CPU-minutes) run beside sign-off in `make test`.
+side. The project's own tests (about 5 CPU-minutes) run beside sign-off in `make test`. The clean-clone
+`.ci/run` of 34ca28e (empty HOME, 8 cores, nothing beside it) took 56.0 minutes and 400 core-minutes,
+its spec phase 3106 s and its faults' phase 196 s, and every figure read as in the run of 58275e6. The
+agree deck took 866 to 987 CPU-s a corner there, against 1314 at tt before, and the agree bench 80.5
+core-minutes for its three corners against 95.
 
 **Tried and not adopted.**
 
