@@ -34,14 +34,15 @@ is high (the note "pulsegen: a stop with injection off cut the last CLKOUT cycle
 - The nine fine lines carry a 9-bit fine word, which the encoder converts greedily against per-band weights
   that sum to at most 511. Fine rank r (0 = smallest weight) is line `C(16+r)` for r = 0..7 and `C15` for
   r = 8. A line high makes the ring faster.
-- The fine ranks act on the ring as follows. A switched cell's line high opens its switch and so takes its
-  capacitor off the node.
+- The fine ranks act on the ring as follows. A varactor cell is an nfet of 0.42/1 um with its gate on the
+  node and its channel on an inverter of its own. A line high drives the channel high, so the varactor
+  sees less of the node's swing and the node's load falls.
 
 | rank | line | element | node |
 |---|---|---|---|
-| 8, 7, 6 | `C15`, `C23`, `C22` | 16, 8 and 4 switched cells (a switch into a gate capacitor) | S1..S4 alike |
-| 5 | `C21` | 2 switched cells | S2, S3 |
-| 4 | `C20` | 1 switched cell | S4 |
+| 8, 7, 6 | `C15`, `C23`, `C22` | 16, 8 and 4 varactor cells | S1..S4 alike |
+| 5 | `C21` | 2 varactor cells | S2, S3 |
+| 4 | `C20` | 1 varactor cell | S4 |
 | 3 | `C19` | stage 4's AOI input `A2` (branch A on, pfet A2 off) | S4 |
 | 2 | `C18` | a switch alone | S4 |
 | 1 | `C17` | a varactor | S4 |
@@ -57,6 +58,7 @@ is high (the note "pulsegen: a stop with injection off cut the last CLKOUT cycle
 |---|---|---|
 | `clk_ref` | in | `REFB`, the buffered reference, 25 MHz |
 | `clk_pre` | in | `posring_div8.Q`, fout/8 |
+| `rst_n` | in | reset, active low: asserted at once, released on `clk_ref` |
 | `late` | in | `posring_bbpd.LATE`; 1 when the free-running edge came after the threshold. It changes just after each `REFB` rise and is captured on the falling edge of `clk_ref` |
 | `ctrl[23:0]` | out | `C0`..`C23` |
 | `inj_en`, `det_en`, `run` | out | `posring_pulsegen.INJ_EN`, `DET_EN`, `RUN` |
@@ -66,4 +68,4 @@ is high (the note "pulsegen: a stop with injection off cut the last CLKOUT cycle
 | `standby` | in | STANDBY, asynchronous; synchronised on the ungated `clk_ref` |
 | `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | APB3, on `clk_ref` (the register map) |
 | `prdata[31:0]`, `pready`, `pslverr` | out | APB3 |
-| `band[4:0]`, `fine[7:0]` | out | band and fine word in force, for observation |
+| `band[4:0]`, `fine[8:0]` | out | band and fine word in force, for observation |

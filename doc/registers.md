@@ -16,7 +16,7 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x00 | CTRL | FREEZE | 2 | RW | 0 | decisions are not applied, the codes hold |
 | 0x04 | N | N | 4:0 | RW | 24 | multiplication factor; only 12 to 24 is taken |
 | 0x08 | TRACK | SHIFT_K | 2:0 | RW | 1 | tracking shift k = 4 + SHIFT_K, at most 7 (k = 5 from reset holds the tracking bandwidth under 1 MHz at every corner in the model) |
-| 0x08 | TRACK | RELOCK | 6:4 | RW | 1 | first step of the relock search, 2^RELOCK fine LSB |
+| 0x08 | TRACK | RELOCK | 6:4 | RW | 1 | first step of the relock search, 2^RELOCK fine LSB, at most 8 (RELOCK 4 to 7 act as 3) |
 | 0x0c | LOCKWIN | MARGIN | 7:0 | RW | 4 | cold LOCK needs the fine word at least MARGIN from both rails |
 | 0x10 | OVERRIDE | BAND | 4:0 | RW | 0 | preset band, 0 to 15 |
 | 0x10 | OVERRIDE | FINE | 16:8 | RW | 0 | preset fine word, 0 to the band's rail |
@@ -61,6 +61,8 @@ first clock after the exit.
 After CAL_FAIL the codes are parked where the calibration gave up. A ring too fast at band 0 and
 fine word 0 is left there, and a ring too slow at the top band's rail (or one whose clk_pre did not
 answer a count) is left at band 15 with the fine word on that band's rail, so STATUS reads BAND 15.
+CAL_FAIL is also set when tracking restarts the loop for the fourth time with no LOCK between the
+restarts; the codes are then left as tracking had them.
 
 RUN is read by the sequencer at every clock. A 0 stops the ring by the stop sequence (RUN low,
 injection and detector kept until EN has followed, then the divider reset) and leaves the codes and
