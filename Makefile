@@ -42,9 +42,10 @@ stops: deps
 	done; done
 
 # The tests: the project's own checks beside sign-off, whole, on every configuration; then the open items.
-# The own checks take a few minutes of one core, so they run while sign-off starts its simulations.
+# The own checks take a few minutes of one core, so they run while sign-off starts its simulations. Output
+# is not grouped, so a run stopped at CI's time limit still shows how far sign-off got.
 test: deps cosim model
-	$(MAKE) --no-print-directory -j2 -Otarget own-tests signoff
+	$(MAKE) --no-print-directory -j2 own-tests signoff
 
 own-tests:
 	bash tests/run.sh

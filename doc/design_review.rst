@@ -398,7 +398,7 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        run A only the bands they read, and the detector, loop, standby and agree benches are cheaper with
        their figures unchanged (the agree deck on KLU). KLU in the characteriser moved the model's and
        agree's figures through the time grid of its band-end run, and in the standby deck it failed at ss,
-       so neither is used. As benched, the rows cost about 340 core-minutes at the least
+       so neither is used. As benched, the rows cost about 350 core-minutes at the least
        (notes/ci-budget.md). The drawn ring's own configuration is estimated at 1 to 3 CPU-minutes.
    * - R29
      - The R7 ramp forces at least four hops each way, so the ring ends two to four bands from the

@@ -141,7 +141,7 @@ for agree, 28 to 32 for the loop, 16 to 19 for the model at each corner, 22 for 
 and 4 for the logic bench. The aim is 30 minutes and 120 core-minutes on this host, with the faults'
 phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still ends inside CI's 120
 minutes. The faults' phase is inside its aim, the rest is listed as missed in `signoff/pending`: the rows
-as they are benched cost about 340 core-minutes at the least, and what is left to cut would change what a
+as they are benched cost about 350 core-minutes at the least, and what is left to cut would change what a
 bench measures (notes/ci-budget.md). The benches were made cheaper with their figures unchanged
 (notes/detector-bench-cost.md, notes/loop-run-time.md, notes/standby-bench-cost.md,
 notes/model-bench-cost.md, notes/ring-bench-cost.md), and each bench simulates what its own figures need,

@@ -39,7 +39,7 @@ core-minutes for its three corners against 95.
 
 | change | speed | what moved |
 |---|---|---|
-| KLU in every transient of model/characterise | a deck run side by side: inject 130 s against 174, stages 70 against 80 | every edge of a given deck within 4 fs, but the band-end run (ends0, 24 to 35 steps a period) takes another time grid after a line change and its edges drift apart by up to 11 ps; the runs after it are sized from its reading, and the input-slew slopes moved by up to 45% (band 11, stage 1, rising delay: 0.933 against 0.643). Model bench at tt: jitter_ps 3.370 against 3.106 (jitter_det_ps 1.959 against 1.457, the random estimate 2.743 against 2.742), track_bw_mhz 0.0672 against 0.0723. Agree bench at tt: 8.81% against 6.59%, its reference period following the characterised one (39930.6 ps against 39937.4). The loop bench at tt: the same figures, settle_us 2.800 against 3.080 |
+| KLU in every transient of model/characterise | a deck run side by side: inject 130 s against 174, stages 70 against 80 | every edge of a given deck within 4 fs, but the band-end run (ends0, 24 to 35 steps a period) takes another time grid after a line change and its edges drift apart by up to 11 ps; the runs after it are sized from its reading, and the input-slew slopes moved by up to 45% (band 11, stage 1, rising delay: 0.933 against 0.643). Model bench at tt: jitter_ps 3.370 against 3.106 (jitter_det_ps 1.959 against 1.457, the random estimate 2.743 against 2.742), track_bw_mhz 0.0672 against 0.0723. Agree bench at tt: 8.81% against 6.59%, its reference period following the characterised one (39930.6 ps against 39937.4). The loop bench at tt: the same row figures (locked 1, count_error 0, spur_dbc -36.76, power_mw 1.397, start_error_ps 497.9), spur_inband_dbc -35.39 against -35.55, tie_rms_ps 7.6 against 7.5 and settle_us 2.800 against 3.080 |
 | KLU in the standby deck | 636 CPU-s against 810 at tt | at tt the same CLKOUT edges (within 1e-5 ps) and power (7.25593 uW both); at ss_125C_1v71 a Newton step of the operating point overflowed the body expression of the pulse generator's kit resistor (xpulse.xrd), ngspice printed the error and the run failed |
 
 The characteriser's KLU trial shows how much the model's deterministic figures move with the time grid of
@@ -53,7 +53,7 @@ notes/model-bench-cost.md, notes/ring-bench-cost.md). What is left would change 
 fewer measured periods a ring code (about 9 core-minutes), fewer settling periods before the agree
 bench's steps (about 8), the ring's 600 MHz windows out of CI (about 9), the model's noise runs only
 where jitter is judged (about 5). Together with KLU in the characteriser (about 20) that is about 50
-core-minutes, so the rows as they are benched cost about 340 core-minutes on this host, nearly three
+core-minutes, so the rows as they are benched cost about 350 core-minutes on this host, nearly three
 times the budget. Reaching 120 needs benches of another kind, such as the ring's steps predicted from rank weights
 measured in one run a band, the detector's flip found from the latch's early imbalance instead of a
 bisection, and decks that hold only the blocks a row reads, with their next stages as loads. The budget
