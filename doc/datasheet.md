@@ -1,0 +1,152 @@
+# posring datasheet
+
+posring is an injection-locked clock multiplier for SKY130 at 1.8 V. It takes a 25 MHz reference and
+delivers N times that frequency, N = 12 to 24, so 300 to 600 MHz in 25 MHz steps, into 200 fF. Every
+reference edge injects into a five-stage digitally controlled ring, so the output's jitter is reset once a
+reference period and no divide-by-N sits in the loop. A bang-bang detector and a slow tracking loop in the
+logic keep the ring's free-running frequency just under N times the reference. A standby state stops the
+ring and keeps every code, with the reference buffer and the registers alive.
+
+```
+          always on                        stopped in standby
+REF ──►[refbuf]──REFB──┬──►[pulsegen]──INJN, EN────────►┌───────────────┐──TAP5──►[outbuf]──► CLKOUT
+ 25 MHz                │      ▲    └──SCLK──►[bbpd]◄──TAP4─│  posring_dco  │                     (200 fF)
+                       │      │ inj_en det_en run  │ LATE  │  4 × AOI222   │──TAP2──►[div8]──┐
+                       ▼      │                    ▼       │ + tri-states  │                 │ clk_pre
+             ┌────────────────┴────────────────────────┐   │  NAND3 stage  │                 │ (fout/8)
+             │ posring_ctrl (SystemVerilog, APB3)       │══►└───────────────┘ ctrl[23:0]      │
+             │ seq bandcal track lockdet refmon standby │◄────────────────────────────────────┘
+             └──────────────────────────────────────────┘──► LOCK CAL_FAIL REF_LOST
+```
+
+## Functional description
+
+The ring has four AOI222 stages used as inverters and a NAND3 stage. Each AOI stage has up to four
+tri-state inverters beside it, and band b (0 to 15) enables the first b of the 15 tri-states in
+thermometer order. A 9-bit fine word drives a DAC of varactor cells and small elements on the ring nodes,
+converted by an encoder against per-band weights measured at the typical corner. The NAND3 takes stage 4,
+the enable EN and the injection pulse INJN.
+
+The pulse generator makes INJN low for about 350 ps after each buffered reference rise, and the sampling
+clock SCLK of the detector from the same edge through a trimmed replica of stage 5. The detector is a
+StrongARM latch that compares TAP4 with its own complement and reports LATE when the free-running edge
+came after its threshold. The divide-by-8 prescaler clocks the logic's fast side (clk_pre).
+
+The logic runs on the buffered reference (clk_ref) and on clk_pre. At start it searches the band by
+counting clk_pre over 64 reference cycles, finds the fine word by 1024-cycle counts, parks it a few LSB
+slow and turns injection on. Tracking then steps the fine word by the detector's decisions through an
+accumulator with a right shift k (k = 5 from reset), with a first-order sigma-delta on the fraction
+clocked by clk_pre. LOCK is raised by a 1024-cycle count of 128N ± 1 with no run of one decision sign
+longer than 8.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| REF | in | reference clock, 25 MHz, CMOS levels on VDDA |
+| CLKOUT | out | output clock, N × 25 MHz, rated into 200 fF |
+| STANDBY | in | standby request, asynchronous, synchronised on clk_ref |
+| RST_N | in | reset, active low, asserted at once and released on clk_ref |
+| PSEL, PENABLE, PWRITE, PADDR[7:0], PWDATA[31:0] | in | APB3 slave port on clk_ref |
+| PRDATA[31:0], PREADY, PSLVERR | out | APB3 slave port |
+| LOCK | out | the loop is locked at the N in force |
+| CAL_FAIL | out | calibration failed, the ring is stopped |
+| REF_LOST | out | the reference stopped while the ring ran |
+| VDDA | supply | ring, pulse generator, detector and reference buffer, 1.8 V |
+| VDD | supply | prescaler, output buffer and logic, 1.8 V |
+| VSS | ground | common ground |
+
+The control lines between the logic and the ring, and the node names, are listed in `doc/ports.md`.
+
+## Registers
+
+The register map is in `doc/registers.md`. In short:
+
+| address | register | contents |
+|---|---|---|
+| 0x00 | CTRL | RUN, SD (sigma-delta on), FREEZE |
+| 0x04 | N | multiplication factor, 12 to 24 only |
+| 0x08 | TRACK | tracking shift k, first step of the relock search |
+| 0x0c | LOCKWIN | fine-word margin from the rails for cold LOCK |
+| 0x10 | OVERRIDE | preset band and fine word, PRESET |
+| 0x14 | STATUS | state, LOCK, CAL_FAIL, REF_LOST, N_ERR, OVR_ERR, band and fine word in force |
+| 0x18 | COUNT | clk_pre cycles of the last count window |
+| 0x1c | HOP | hop codes into the neighbour bands |
+
+## Operating modes
+
+**Cold start.** RUN set from idle starts band search with injection off, then the fine search, the hop
+table, and tracking with injection on. LOCK is raised by the cold rule. A write of a legal N clears LOCK
+and restarts the loop from band search.
+
+**Tracking.** The detector's decisions step the fine word. Near a rail of the fine word the loop hops
+into the neighbour band at the code of the hop table, on the slow side, and searches from there.
+
+**Standby.** STANDBY high stops the ring: RUN falls, EN follows while stage 5 is high so that no
+shortened cycle reaches CLKOUT or the prescaler, then the detector stops, the prescaler is reset and the
+logic's clock is gated. The codes and the accumulator are kept, the reference buffer and the registers
+stay alive. STANDBY low restarts the ring warm from the retained codes when they were locked at the N in
+force, and from band search otherwise.
+
+**Reference loss.** When no reference edge arrives for three periods the logic clears LOCK, freezes the
+codes, clears the injection and detector enables at once and sets REF_LOST. The ring runs free until the
+reference returns, and then restarts as from standby.
+
+**Calibration failure.** A ring that no band and fine word can bring to N × 25 MHz, or a clk_pre that does
+not answer a count, sets CAL_FAIL with injection and the detector off and the ring stopped. The codes are
+parked where the calibration gave up. Only a write of N or a reset leaves this state.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA, VDD | 1.71 | 1.80 | 1.89 | V |
+| junction temperature | -40 | 25 | 125 | °C |
+| reference frequency | | 25 | | MHz |
+| N | 12 | | 24 | |
+| output load | | 200 | | fF |
+
+The corners of characterisation are tt at 25 °C and 1.80 V (tt_025C_1v80), ss at 125 °C and 1.71 V
+(ss_125C_1v71) and ff at -40 °C and 1.89 V (ff_n40C_1v89).
+
+## Electrical characteristics
+
+Every figure names its source. "Schematic" is ngspice on the hand-written cells with junction areas and
+estimated wire loads. "Model" is the C++ loop model on tables that its own characterisation measured on the
+same cells at that corner. "Sign-off run" is the whole CI run on a clean clone, recorded in the README.
+
+| parameter | tt | ss | ff | unit | source |
+|---|---|---|---|---|---|
+| lowest frequency, band 0 | 174.8 | 133.8 | 224.5 | MHz | schematic, ring bench, sign-off run |
+| highest frequency, band 15 | 966.2 | 706.8 | 1302.5 | MHz | schematic, ring bench, sign-off run |
+| least band overlap over 300 to 600 MHz | 107.4 | 83.0 | 106.2 | % of a band step | schematic, ring bench, sign-off run |
+| largest fine step over 300 to 600 MHz | 0.220 | 0.174 | 0.248 | % of f | schematic, ring bench, sign-off run |
+| reference spur at 600 MHz | -36.76 | -43.24 | -34.17 | dBc | schematic, loop bench run B, sign-off run |
+| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.11 | 4.06 | 3.17 | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
+| tracking bandwidth (k = 5) | 0.072 | 0.226 | 0.249 | MHz | model bench, sign-off run |
+| power at 600 MHz, analog blocks, 200 fF load | 1.397 | 1.355 | 1.450 | mW | schematic, loop bench run B, sign-off run |
+| standby power, analog blocks, reference running | 7.26 | 7.57 | 9.63 | µW | schematic, standby bench (tt in the sign-off run, ss and ff by signoff sim) |
+| detector threshold over N = 12, 18, 24 | 24.9 to 33.3 | 16.7 to 27.6 | 22.7 to 31.1 | ps | schematic, detector bench, sign-off run |
+
+The largest fine step under mismatch, over five fixed-seed samples at tt, is 0.147 to 0.217% of f
+(schematic, ring bench in the sign-off run). The tt jitter divides into a random part of 2.74 ps and a
+deterministic part of 1.46 ps from the tracking loop's limit cycle and the sigma-delta.
+
+Relock from standby within 20 reference cycles is not met. In the model, a ring moved 0.2% slow during
+the nap relocks in 47 to 138 cycles and a ring moved 0.2% fast does not relock within 400, at N = 12, 18
+and 24 at every corner, because the restart placed from N is not built.
+
+## Plots
+
+Tuning curves (schematic, band ends and every 32nd fine word, `scripts/ring_table.py`):
+
+![tuning tt](../data/tuning_tt_025C_1v80.png)
+
+Lock transient (schematic, the whole 2 µs transistor loop from the preset codes, `make loop-full`): phase
+error e at each injection, the fine word and LOCK.
+
+![lock tt](../data/lock_tt_025C_1v80.png)
+
+Phase noise by source at 600 MHz (model, an estimate from simulated sensitivities and device noise):
+
+![phase noise tt](../data/phase_noise_tt_025C_1v80.png)
