@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/posring_cosim.so
 
-.PHONY: deps cosim loop loop-full ring detector standby stops logic test own-tests signoff ring-sweep plots clean
+.PHONY: deps cosim loop loop-full ring detector standby stops logic test own-tests signoff ring-sweep ring-pushing plots clean
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -61,6 +61,12 @@ signoff:
 # Every code of every band at a corner, recorded (review R2, R11): not part of CI.
 ring-sweep: deps
 	python3 scripts/ring_table.py $(CORNER)
+
+# Supply pushing of the ring at each corner's N = 24 preset code, in %/V (the datasheet): about 2
+# CPU-minutes a corner, not part of CI. RING_NETLIST names the extracted ring once drawn.
+RING_NETLIST ?= cells/posring_dco.sp
+ring-pushing: deps
+	python3 scripts/ring_pushing.py --netlist $(RING_NETLIST)
 
 plots: deps model
 	python3 -m pip install --quiet matplotlib
