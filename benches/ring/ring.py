@@ -111,6 +111,26 @@ def window(table, b, lo, hi):
     return list(range(first, min(fm, first + WINDOW) + 1))
 
 
+def fmax_only(header, netlist, vdd, work, proc):
+    """Band 15 at its fine maximum alone: the one row of the drawn ring's own configuration."""
+    table = enc.load_table()
+    band = enc.BANDS - 1
+    fe = ringsim.F0_EST.get(proc, 120e6) * ringsim.LADDER ** band
+    code = enc.ctrl_lines(table, band, enc.fine_max(table, band))
+    fast = 1.0 / (HI_MAX * fe)
+    per = ringsim.band_periods(header, netlist, [([code], [1.0 / (LO_MIN * fe)], fast)], vdd, work,
+                               procs=1, tag="fmax", nper=NPER_ENDS, spare=SPARE)[0][0]
+    if per is not None and per < fast * 1.001:
+        per = ringsim.band_periods(header, netlist, [([code], [1.0 / (LO_MIN * fe)], per * 0.99)],
+                                   vdd, work, procs=1, tag="fmax_fast", nper=NPER_ENDS,
+                                   spare=SPARE)[0][0]
+    if per is None:
+        print("ring: no steady oscillation at band 15's top", file=sys.stderr)
+        return 1
+    print(f"fmax_mhz = {1e-6 / per:.2f}")
+    return 0
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -118,6 +138,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     proc = os.environ.get("SIGNOFF_PROCESS", corner[:2])
+    if "--fmax" in sys.argv[1:]:
+        return fmax_only(header, netlist, vdd, work, proc)
     sample = os.environ.get("SIGNOFF_SEED", "").strip() != ""
     table = enc.load_table()
     t0 = time.time()

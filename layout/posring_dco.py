@@ -1,0 +1,495 @@
+"""posring_dco drawn on sky130A with klayout.db: writes build/layout/posring_dco.gds.
+
+Two rows share the VSS rail. The upper row holds the ring (the five stages, their tri-states and
+taps), the lower row, drawn mirrored, holds the fine DAC under the stage whose node each cell loads.
+Every device is a strip of diffusion. Local wiring is on li1, and every pin that leaves a strip is a
+met1 vertical in the row's channel, between the nmos and pmos, to a met2 track of its net.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout", "posring_dco.gds")
+
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "met1_label": (68, 5),
+    "met2_label": (69, 5),
+}
+SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14, "poly": 0.21}
+RAILS = ("VSS", "VDDA")
+
+# device rules used below
+CUT = 0.17           # licon, mcon
+CONTACTED = 0.29     # a contacted column: licon and 0.06 to either gate
+OPEN = 0.21          # diffusion between series gates with no contact
+ENDCAP = 0.13
+PIN_W = 0.26         # met1 pins and met2 tracks carry a via
+PIN_PITCH = 0.40
+TRACK_PITCH = 0.40
+LEVEL = 0.54         # pitch of the gate pad levels in the channel
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("posring_dco")
+        self.index = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
+        self.shapes = {k: [] for k in SPACING}
+        self.mirror = False
+
+    def y(self, v):
+        return -v if self.mirror else v
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        y0, y1 = sorted((self.y(y0), self.y(y1)))
+        x0, x1 = sorted((x0, x1))
+        box = (snap(x0), snap(y0), snap(x1), snap(y1))
+        self.top.shapes(self.index[layer]).insert(
+            db.DBox(*box).to_itype(self.layout.dbu))
+        if layer in self.shapes:
+            self.shapes[layer].append((box, net))
+
+    def label(self, layer, x, y, text):
+        self.top.shapes(self.index[layer]).insert(
+            db.DText(text, db.DTrans(db.DPoint(snap(x), snap(self.y(y))))))
+
+    def cut(self, layer, x, y):
+        h = CUT / 2 if layer != "via" else 0.075
+        self.rect(layer, x - h, y - h, x + h, y + h)
+
+    def check(self):
+        """Different nets closer than their layer's spacing (a short or a DRC error)."""
+        bad = []
+        for layer, items in self.shapes.items():
+            s = SPACING[layer] - 1e-6
+            items = sorted(items, key=lambda t: t[0][0])
+            for i, (a, na) in enumerate(items):
+                for b, nb in items[i + 1:]:
+                    if b[0] - a[2] >= s:
+                        break
+                    if na == nb or na is None and nb is None:
+                        continue
+                    dx = max(0.0, b[0] - a[2], a[0] - b[2])
+                    dy = max(0.0, b[1] - a[3], a[1] - b[3])
+                    if (dx * dx + dy * dy) ** 0.5 < s:
+                        bad.append((layer, na, nb, a, b))
+        return bad
+
+
+class Row:
+    """One row between a VSS rail at y = 0 and a VDDA rail above, the channel between the nmos
+    (diffusion tops at yn) and the pmos (bottoms at yp)."""
+
+    def __init__(self, d, mirror, hn, tracks, hp):
+        self.d, self.mirror = d, mirror
+        self.yn = 0.5 + hn
+        self.levels_n = [self.yn + 0.4 + LEVEL * k for k in range(3)]
+        self.track0 = self.levels_n[-1] + 0.55
+        self.tracks = tracks
+        self.yp = self.track0 + TRACK_PITCH * (tracks - 1) + 0.55 + 0.4 + 2 * LEVEL
+        self.levels_p = [self.yp - 0.4 - LEVEL * k for k in range(3)]
+        self.ypt = self.yp + hp
+        self.yv = self.ypt + 0.6
+        self.pins = []      # (x, net, y from, kind)
+        self.x1 = 0.0
+
+    # strips of diffusion
+    def strip(self, x0, kind, width, items):
+        """items: ('c', net[, 'local']) a contacted column, ('o',) an open gap, ('g', net, L, pad)
+        a gate. pad: (column index, level) places its contact above that column, or None when
+        another gate's pad serves it (a bar at the same level joins them). Returns the column
+        centres and the strip's right end."""
+        d = self.d
+        d.mirror = self.mirror
+        n = kind == "n"
+        yb = self.yn - width if n else self.yp
+        yt = yb + width
+        x = x0
+        cols, gates = [], []
+        for it in items:
+            if it[0] == "c":
+                cols.append((x + CONTACTED / 2, it[1], len(it) > 2))
+                x += CONTACTED
+            elif it[0] == "o":
+                x += OPEN
+            else:
+                gates.append((x + it[2] / 2, it[1], it[2], it[3], len(cols)))
+                x += it[2]
+        d.rect("diff", x0, yb, x, yt)
+        count = max(1, int((width - 0.12 + CUT) / (2 * CUT)))
+        first = yb + width / 2 - (count - 1) * CUT
+        cuts = [first + 2 * CUT * k for k in range(count)]
+        for xc, net, local in cols:
+            for yc in cuts:
+                d.cut("licon", xc, yc)
+            lo, hi = cuts[0] - CUT / 2 - 0.08, cuts[-1] + CUT / 2 + 0.08
+            if net in RAILS:
+                if n:
+                    lo = 0.0
+                else:
+                    hi = self.yv
+            d.rect("li", xc - CUT / 2, lo, xc + CUT / 2, hi, net)
+            if net not in RAILS and not local:
+                ym = cuts[-1] if n else cuts[0]
+                d.cut("mcon", xc, ym)
+                self.pins.append((xc, net, ym, "sd"))
+        levels = self.levels_n if n else self.levels_p
+        pads = {}
+        for xg, net, length, pad, _ in gates:
+            if pad not in (None, "common"):
+                pads[(net, pad)] = cols[pad[0]][0] if isinstance(pad[0], int) else x0 + pad[0]
+        for xg, net, length, pad, ci in gates:
+            far = yb - ENDCAP if n else yt + ENDCAP
+            if pad == "common":
+                # pmos gate of an inverter: its poly runs down to the nmos gate's pad
+                d.rect("poly", xg - length / 2, self.levels_n[0], xg + length / 2, far, net)
+                continue
+            key = pad
+            if key is None:
+                key = next(k[1] for k in pads if k[0] == net)
+            xp = pads[(net, key)]
+            yl = levels[key[1]]
+            d.rect("poly", xg - length / 2, far, xg + length / 2, yl, net)
+            d.rect("poly", min(xp - 0.135, xg - length / 2), yl - 0.165,
+                   max(xp + 0.135, xg + length / 2), yl + 0.165, net)
+        for (net, key), xp in pads.items():
+            yl = levels[key[1]]
+            d.cut("licon", xp, yl)
+            d.rect("li", xp - CUT / 2, yl - 0.185, xp + CUT / 2, yl + 0.185, net)
+            d.cut("mcon", xp, yl)
+            self.pins.append((xp, net, yl, "gate"))
+        self.x1 = max(self.x1, x)
+        return [c[0] for c in cols], x
+
+    def riser(self, x, net):
+        """A pin at x that joins this row's channel to the other row's (the ring nodes)."""
+        self.pins.append((x, net, None, "riser"))
+
+    # channel wiring
+    def wire(self, order=()):
+        """met2 tracks by net: nets in `order` take the lowest tracks in that order, the rest are
+        packed from the top, so a pin coming down from a pmos gate never crosses one going up."""
+        d = self.d
+        d.mirror = self.mirror
+        nets = {}
+        for x, net, y, kind in self.pins:
+            nets.setdefault(net, []).append(x)
+        self.track_of = {}
+        used = []
+        low = [n for n in order if n in nets]
+        rest = sorted((n for n in nets if n not in low and max(nets[n]) - min(nets[n]) > 0.01 or
+                       n in self.cross), key=lambda n: min(nets[n]))
+        for net in low + rest:
+            lo, hi = min(nets[net]) - 0.16, max(nets[net]) + 0.16
+            seq = range(self.tracks) if net in low else range(self.tracks - 1, -1, -1)
+            for t in seq:
+                if all(hi + SPACING["met2"] <= a or lo >= b + SPACING["met2"]
+                       for a, b, tt in used if tt == t):
+                    used.append((lo, hi, t))
+                    self.track_of[net] = t
+                    break
+            else:
+                raise SystemExit(f"no free track for {net}")
+        for net, t in self.track_of.items():
+            yt = self.track0 + TRACK_PITCH * t
+            xs = nets[net]
+            d.rect("met2", min(xs) - 0.16, yt - PIN_W / 2, max(xs) + 0.16, yt + PIN_W / 2, net)
+        for x, net, y, kind in self.pins:
+            yt = self.track_y(net)
+            if kind == "riser":
+                continue
+            if yt is None:
+                # every pin of the net at this x: one vertical joins them
+                ys = [p[2] for p in self.pins if p[1] == net and abs(p[0] - x) < 0.01]
+                yt = max(ys) if y == min(ys) else y
+            lo, hi = sorted((y, yt))
+            d.rect("met1", x - PIN_W / 2, lo - 0.16, x + PIN_W / 2, hi + 0.16, net)
+            if net in self.track_of:
+                d.cut("via", x, yt)
+
+    def track_y(self, net):
+        t = self.track_of.get(net)
+        return None if t is None else self.track0 + TRACK_PITCH * t
+
+    def frame(self, x0, x1):
+        """Rails with their taps, implants and the well over the row's length."""
+        d = self.d
+        d.mirror = self.mirror
+        d.rect("tap", x0, -0.205, x1, 0.205)
+        d.rect("psdm", x0 - 0.125, -0.33, x1 + 0.125, 0.33)
+        d.rect("li", x0, -0.24, x1, 0.24, "VSS")
+        d.rect("nsdm", x0 - 0.125, 0.33, x1 + 0.125, self.yn + 0.125)
+        d.rect("psdm", x0 - 0.125, self.yp - 0.125, x1 + 0.125, self.ypt + 0.27)
+        d.rect("tap", x0, self.yv - 0.205, x1, self.yv + 0.205)
+        d.rect("nsdm", x0 - 0.125, self.yv - 0.33, x1 + 0.125, self.yv + 0.33)
+        d.rect("nwell", x0 - 0.3, self.yp - 0.45, x1 + 0.3, self.yv + 0.4)
+        d.rect("li", x0, self.yv - 0.24, x1, self.yv + 0.24, "VDDA")
+        d.rect("npc", x0, self.levels_n[0] - 0.185, x1, self.levels_n[-1] + 0.185)
+        d.rect("npc", x0, self.levels_p[-1] - 0.185, x1, self.levels_p[0] + 0.185)
+        x = x0 + 0.3
+        while x < x1 - 0.3:
+            d.cut("licon", x, 0)
+            d.cut("licon", x, self.yv)
+            x += 0.34
+
+
+# cells: x is the left edge, each returns its right edge
+def inverter(r, x, a, y, wn, wp, length=0.15):
+    r.strip(x, "n", wn, [("c", "VSS"), ("g", a, length, (0, 0)), ("c", y)])
+    r.strip(x, "p", wp, [("c", "VDDA"), ("g", a, length, "common"), ("c", y)])
+    return x + 2 * CONTACTED + length
+
+
+def line_inverter(r, x, a, y, w):
+    """The fine DAC's line inverters, folded into fingers of at most 1.68 um."""
+    fingers = max(1, round(w / 1.68))
+    fw = w / fingers
+    nitems, pitems = [("c", "VSS")], [("c", "VDDA")]
+    for k in range(fingers):
+        nitems += [("g", a, 0.15, (0, 0) if k == 0 else None), ("c", y if k % 2 == 0 else "VSS")]
+        pitems += [("g", a, 0.15, "common"), ("c", y if k % 2 == 0 else "VDDA")]
+    _, x1 = r.strip(x, "n", fw, nitems)
+    r.strip(x, "p", fw, pitems)
+    return x1
+
+
+def tristate(r, x, k, group, sin, sout, line, wn, wp, length):
+    """Enable inverter, then the nmos stack (enable at the output) and the pmos stack, the pmos
+    folded in two when it is wider than the row."""
+    eb = f"eb{k}{group}"
+    x = inverter(r, x, line, eb, 0.42, 0.42) + 0.55
+    r.strip(x, "n", wn, [("c", "VSS"), ("g", sin, length, (0, 0)), ("c", f"tn{k}{group}", "local"),
+                         ("g", line, length, (1, 1)), ("c", sout)])
+    if wp <= 3.0:
+        _, x1 = r.strip(x, "p", wp, [("c", "VDDA"), ("g", sin, length, (0, 0)),
+                                     ("c", f"tp{k}{group}", "local"), ("g", eb, length, (1, 1)),
+                                     ("c", sout)])
+    else:
+        tp = f"tp{k}{group}"
+        cols, x1 = r.strip(x, "p", wp / 2, [
+            ("c", "VDDA"), ("g", sin, length, (0, 0)), ("c", tp, "local"), ("g", eb, length, (1, 1)),
+            ("c", sout), ("g", eb, length, None), ("c", tp, "local"), ("g", sin, length, (4, 0)),
+            ("c", "VDDA")])
+        # the two fingers' middle nodes joined above the strip
+        d = r.d
+        d.mirror = r.mirror
+        yj = r.yp + wp / 2 + 0.3
+        d.rect("li", cols[1] - CUT / 2, r.yp + 0.1, cols[1] + CUT / 2, yj + CUT / 2, tp)
+        d.rect("li", cols[3] - CUT / 2, r.yp + 0.1, cols[3] + CUT / 2, yj + CUT / 2, tp)
+        d.rect("li", cols[1] - CUT / 2, yj - CUT / 2, cols[3] + CUT / 2, yj + CUT / 2, tp)
+    return x1
+
+
+def aoi(r, x, k, sin, sout, a2, la2):
+    """AOI222 with A1 = B1 = C1 = C2 = sin: the pmos C2 | C1 | B1 | A1 in one strip over the nmos
+    branch C, whose output it shares; the nmos branches A and B around their shared output, then
+    the pmos A2 and B2."""
+    nc, na, nb, pa, pb = (f"{n}{k}" for n in ("nc", "na", "nb", "pa", "pb"))
+    ln = 0.3
+    x += 2 * CONTACTED + CONTACTED / 2 + 2 * ln - 0.585
+    r.strip(x, "p", 1.2, [("c", pb), ("g", sin, 0.15, None), ("c", sout), ("g", sin, 0.15, None),
+                          ("c", pb), ("g", sin, 0.15, None), ("c", pa), ("g", sin, 0.15, (4, 0)),
+                          ("c", "VDDA")])
+    xc = x + 0.585 - (2 * CONTACTED + CONTACTED / 2 + 2 * ln)
+    r.strip(xc, "n", 1.0, [("c", "VSS"), ("g", sin, ln, (0, 0)), ("c", nc, "local"),
+                           ("g", sin, ln, None), ("c", sout)])
+    xa = x + 2.16
+    cols, x1 = r.strip(xa, "n", 0.42, [
+        ("c", "VSS"), ("g", a2, la2, (0, 0)), ("c", na, "local"), ("g", sin, ln, (1, 1)),
+        ("c", sout), ("g", sin, ln, None), ("c", nb, "local"), ("g", "VDDA", ln, (4, 0)),
+        ("c", "VSS")])
+    lp = la2 if a2 != "VDDA" else 0.15
+    xp = x1 + 0.4 - CONTACTED / 2
+    _, x2 = r.strip(xp, "p", 0.42, [("c", "VDDA"), ("g", a2, lp, (0, 1)), ("c", pa),
+                                    ("g", "VDDA", 0.15, (2.5 * CONTACTED + lp + 0.15 + 0.4, 0)),
+                                    ("c", pb)])
+    return x2 + 0.4
+
+
+def nand3(r, x):
+    """S5 = NAND3(S4, INJN, EN): the nmos stack in two fingers around S5, their middle nodes
+    joined under the strip; the pmos S4 and INJN in two fingers each, EN beside them."""
+    w = 3.0
+    cols, x1 = r.strip(x, "n", w, [
+        ("c", "VSS"), ("g", "EN", 0.15, (0, 0)), ("c", "n5b", "local"), ("g", "INJN", 0.15, (1, 1)),
+        ("c", "n5a", "local"), ("g", "S4", 0.15, (2, 2)), ("c", "S5"), ("g", "S4", 0.15, (4, 2)),
+        ("c", "n5a", "local"), ("g", "INJN", 0.15, (5, 1)), ("c", "n5b", "local"),
+        ("g", "EN", 0.15, (6, 0)), ("c", "VSS")])
+    d = r.d
+    d.mirror = r.mirror
+    yb = r.yn - w
+    for net, (i, j), y in (("n5a", (2, 4), yb - 0.3), ("n5b", (1, 5), yb - 0.64)):
+        for c in (i, j):
+            d.rect("li", cols[c] - CUT / 2, y - CUT / 2, cols[c] + CUT / 2, yb + 0.5, net)
+        d.rect("li", cols[i] - CUT / 2, y - CUT / 2, cols[j] + CUT / 2, y + CUT / 2, net)
+    xp = x1 + 0.6
+    _, x2 = r.strip(xp, "p", 2.25, [
+        ("c", "VDDA"), ("g", "S4", 0.15, (0, 0)), ("c", "S5"), ("g", "S4", 0.15, None),
+        ("c", "VDDA"), ("g", "INJN", 0.15, (4, 0)), ("c", "S5"), ("g", "INJN", 0.15, None),
+        ("c", "VDDA")])
+    _, x3 = r.strip(x2 + 0.55, "p", 1.0, [("c", "VDDA"), ("g", "EN", 0.15, (0, 1)), ("c", "S5")])
+    return x3
+
+
+def varactor_cell(r, x, line, cell, node, length=1.0):
+    """Cell inverter and the varactor on the ring node, sharing the cell's node."""
+    cols, x1 = r.strip(x, "n", 0.42, [
+        ("c", "VSS"), ("g", line, 0.15, (0, 0)), ("c", cell),
+        ("g", node, length, (2 * CONTACTED + 0.15 + length / 2, 0)), ("c", cell, "local")])
+    r.strip(x, "p", 0.42, [("c", "VDDA"), ("g", line, 0.15, "common"), ("c", cell)])
+    jumper(r, cols[1], cols[2], cell, 0.42)
+    return x1
+
+
+def jumper(r, xa, xb, net, width):
+    """li under an nmos strip from column xa to column xb."""
+    d = r.d
+    d.mirror = r.mirror
+    yb = r.yn - width
+    yj = yb - 0.3
+    d.rect("li", xa - CUT / 2, yj - CUT / 2, xb + CUT / 2, yj + CUT / 2, net)
+    for c in (xa, xb):
+        d.rect("li", c - CUT / 2, yj - CUT / 2, c + CUT / 2, yb + 0.1, net)
+
+
+# stage data from cells/posring_dco.sp
+GROUPS = [(0.42, 0.84, 0.2), (0.42, 1.3, 0.15), (0.7, 2.6, 0.15), (1.4, 6.0, 0.15)]
+LINES = {1: [0, 1, 2, 3], 2: [4, 5, 6, 7], 3: [8, 9, 10, 11], 4: [12, 13, 14]}
+ORDER = [1, 5, 2, 4, 3]      # stages left to right: every ring node spans at most two slices
+RANK_LINES = {8: ("C15", 6.72), 7: ("C23", 3.36), 6: ("C22", 1.68), 5: ("C21", 0.84),
+              4: ("C20", 0.42)}
+CELLS = {8: [1, 1, 1, 1, 2, 2, 2, 2, 3, 3, 3, 3, 4, 4, 4, 4], 7: [1, 1, 2, 2, 3, 3, 4, 4],
+         6: [1, 2, 3, 4], 5: [2, 3], 4: [4]}
+
+
+PORTS = (["EN", "INJN"] + [f"C{i}" for i in range(24)] + [f"TAP{k}" for k in range(1, 6)])
+
+
+def build():
+    d = Drawing()
+    ring = Row(d, False, 3.8, 12, 3.6)
+    fine = Row(d, True, 1.7, 10, 1.7)
+    start, risers = {}, {}
+    x = 1.5
+    for k in ORDER:
+        start[k] = x
+        sin = f"S{(k - 2) % 5 + 1}"
+        sout = f"S{k}"
+        if k == 5:
+            x = nand3(ring, x) + 0.7
+        else:
+            for g in range(len(LINES[k])):
+                wn, wp, length = GROUPS[g]
+                x = tristate(ring, x, k, g, sin, sout, f"C{LINES[k][g]}", wn, wp, length) + 0.7
+            a2, la2 = ("C19", 4.0) if k == 4 else ("VDDA", 0.3)
+            x = aoi(ring, x, k, sin, sout, a2, la2) + 0.7
+        x = inverter(ring, x, sout, f"TAP{k}", 0.42, 0.84) + 0.5
+        risers[k] = x
+        ring.riser(x, sout)
+        fine.riser(x, sout)
+        x += 0.8
+    ring_end = x
+
+    def place(x, width):
+        """The next free x for a fine cell of this width, clear of the ring nodes' risers."""
+        for xr in sorted(risers.values()):
+            if x - 0.9 < xr < x + width + 0.6:
+                x = xr + 0.9
+        return x
+
+    # fine DAC: line inverters at the left, then each node's cells under its stage
+    x = 1.5
+    for rank in (8, 7, 6, 5, 4):
+        line, w = RANK_LINES[rank]
+        x = line_inverter(fine, place(x, 3.0), line, f"fg{rank}", w) + 0.7
+    for a, y in (("C18", "fg2"), ("C17", "vb1"), ("vb1", "vd1"), ("C16", "vb0"), ("vb0", "vd0")):
+        x = inverter(fine, place(x, 0.8), a, y, 0.42, 0.42) + 0.7
+    count = {}
+    for k in ORDER:
+        x = max(x, start[k])
+        for rank in (8, 7, 6, 5, 4):
+            for node in CELLS[rank]:
+                if node != k:
+                    continue
+                i = count.get(rank, 0)
+                count[rank] = i + 1
+                x = varactor_cell(fine, place(x, 2.1), f"fg{rank}", f"fx{rank}_{i}", f"S{k}") + 0.6
+        if k == 4:
+            x = place(x, 1.2)
+            fine.strip(x, "n", 0.42, [("c", "S4"), ("g", "fg2", 0.15, (-0.4, 0)),
+                                      ("c", "fx2_0", "local")])
+            x += 2 * CONTACTED + 0.15 + 0.6
+            x = varactor(fine, place(x + 0.3, 1.0), "vd1", "S4", 0.2) + 0.6
+        if k == 5:
+            x = varactor(fine, place(x + 0.3, 1.0), "vd0", "S5", 0.15) + 0.6
+    end = max(ring_end, x) + 1.0
+
+    # supplies: one met1 strap at the left joins both VDDA rails and the ring row's tied gates
+    ring.pins.append((0.3, "VDDA", ring.yv, "sd"))
+    ring.cross = fine.cross = {f"S{k}" for k in range(1, 6)}
+    for r in (ring, fine):
+        r.frame(0.0, end)
+    ring.wire(order=[f"C{i}" for i in range(24)] + ["EN", "INJN"])
+    fine.wire(order=[])
+    d.mirror = False
+    d.rect("met1", 0.3 - PIN_W / 2, -fine.yv - 0.16, 0.3 + PIN_W / 2, ring.yv + 0.16, "VDDA")
+    d.cut("mcon", 0.3, ring.yv)
+    d.cut("mcon", 0.3, -fine.yv)
+    d.label("met1_label", 0.3, ring.yv, "VDDA")
+    d.rect("met1", end - 0.8, -0.16, end - 0.3, 0.16, "VSS")
+    d.cut("mcon", end - 0.55, 0)
+    d.label("met1_label", end - 0.55, 0, "VSS")
+
+    # ring nodes down to the fine row
+    for k in range(1, 6):
+        xr = risers[k]
+        y0 = ring.track_y(f"S{k}")
+        y1 = -fine.track_y(f"S{k}")
+        d.rect("met1", xr - PIN_W / 2, y1 - 0.16, xr + PIN_W / 2, y0 + 0.16, f"S{k}")
+        d.cut("via", xr, y0)
+        d.cut("via", xr, y1)
+
+    # port labels on a pin of each
+    for r in (ring, fine):
+        d.mirror = r.mirror
+        for x, net, y, kind in r.pins:
+            if net in PORTS and kind != "riser":
+                d.label("met1_label", x, y, net)
+                PORTS.remove(net)
+    if PORTS:
+        raise SystemExit(f"ports with no pin: {PORTS}")
+    return d, ring, fine, end
+
+
+def varactor(r, x, drive, node, length):
+    """A varactor alone, its channel driven by a buffer of its own."""
+    cols, x1 = r.strip(x, "n", 0.42, [("c", drive), ("g", node, length, (-0.3, 0)),
+                                      ("c", drive, "local")])
+    jumper(r, cols[0], cols[1], drive, 0.42)
+    return x1
+
+
+def main():
+    d, ring, fine, end = build()
+    bad = d.check()
+    for item in bad[:20]:
+        print("too close:", item, file=sys.stderr)
+    if bad:
+        return 1
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    d.layout.write(OUT)
+    print(f"{OUT}: {end:.2f} x {ring.yv + fine.yv:.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
