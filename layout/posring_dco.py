@@ -89,21 +89,22 @@ class Row:
     """One row between a VSS rail at y = 0 and a VDDA rail above, the channel between the nmos
     (diffusion tops at yn) and the pmos (bottoms at yp)."""
 
-    def __init__(self, d, mirror, hn, tracks, hp):
+    def __init__(self, d, mirror, hn, hp):
         self.d, self.mirror = d, mirror
         self.yn = 0.5 + hn
-        self.levels_n = [self.yn + 0.4 + LEVEL * k for k in range(3)]
-        self.track0 = self.levels_n[-1] + 0.55
-        self.tracks = tracks
-        self.yp = self.track0 + TRACK_PITCH * (tracks - 1) + 0.55 + 0.4 + 2 * LEVEL
-        self.levels_p = [self.yp - 0.4 - LEVEL * k for k in range(3)]
+        self.levels_n = [self.yn + 0.37 + LEVEL * k for k in range(2)]
+        self.yp = self.yn + 0.74 + 3 * LEVEL
+        self.levels_p = [self.yp - 0.37 - LEVEL * k for k in range(2)]
         self.ypt = self.yp + hp
         self.yv = self.ypt + 0.6
+        # tracks run over the strips as well as the channel
+        self.track_lo = self.yn - min(hn, 1.6)
+        self.tracks = int((self.yp + min(hp, 1.6) - self.track_lo) / TRACK_PITCH) + 1
         self.pins = []      # (x, net, y from, kind)
         self.x1 = 0.0
 
     # strips of diffusion
-    def strip(self, x0, kind, width, items):
+    def strip(self, x0, kind, width, items, lift=0.0):
         """items: ('c', net[, 'local']) a contacted column, ('o',) an open gap, ('g', net, L, pad)
         a gate. pad: (column index, level) places its contact above that column, or None when
         another gate's pad serves it (a bar at the same level joins them). Returns the column
@@ -111,7 +112,7 @@ class Row:
         d = self.d
         d.mirror = self.mirror
         n = kind == "n"
-        yb = self.yn - width if n else self.yp
+        yb = self.yn - width if n else self.yp + lift
         yt = yb + width
         x = x0
         cols, gates = [], []
@@ -157,51 +158,118 @@ class Row:
             if key is None:
                 key = next(k[1] for k in pads if k[0] == net)
             xp = pads[(net, key)]
-            yl = levels[key[1]]
+            yl = self.level(levels, key[1], yt)
+            if key[1] == "top":
+                far = yb - ENDCAP
+            near = yt if n or key[1] == "top" else yb
+            if length > 0.5 and abs(xp - xg) < length / 2:
+                # a long gate necks down to its pad beyond the diffusion
+                cap = near + (ENDCAP if near == yt else -ENDCAP)
+                d.rect("poly", xg - length / 2, far, xg + length / 2, cap, net)
+                d.rect("poly", xp - 0.135, cap, xp + 0.135, yl, net)
+                d.rect("poly", xp - 0.135, yl - 0.165, xp + 0.135, yl + 0.165, net)
+                continue
             d.rect("poly", xg - length / 2, far, xg + length / 2, yl, net)
             d.rect("poly", min(xp - 0.135, xg - length / 2), yl - 0.165,
                    max(xp + 0.135, xg + length / 2), yl + 0.165, net)
         for (net, key), xp in pads.items():
-            yl = levels[key[1]]
+            yl = self.level(levels, key[1], yt)
             d.cut("licon", xp, yl)
             d.rect("li", xp - CUT / 2, yl - 0.185, xp + CUT / 2, yl + 0.185, net)
+            if key[1] == "top" and net == "VDDA":
+                d.rect("li", xp - CUT / 2, yl, xp + CUT / 2, self.yv, net)
+                continue
             d.cut("mcon", xp, yl)
             self.pins.append((xp, net, yl, "gate"))
         self.x1 = max(self.x1, x)
         return [c[0] for c in cols], x
+
+    def level(self, levels, key, yt):
+        if key == "top":
+            return yt + 0.4
+        if key == "far":
+            return self.levels_p[0]
+        return levels[key]
 
     def riser(self, x, net):
         """A pin at x that joins this row's channel to the other row's (the ring nodes)."""
         self.pins.append((x, net, None, "riser"))
 
     # channel wiring
-    def wire(self, order=()):
-        """met2 tracks by net: nets in `order` take the lowest tracks in that order, the rest are
-        packed from the top, so a pin coming down from a pmos gate never crosses one going up."""
+    def wire(self):
+        """met2 tracks by net, over the whole row: a ring node takes the free track nearest the
+        channel's middle with no other ring node beside it, a net with pads on pmos gates only
+        the nearest above the middle, one with pads on nmos gates only the nearest below."""
         d = self.d
         d.mirror = self.mirror
         nets = {}
         for x, net, y, kind in self.pins:
-            nets.setdefault(net, []).append(x)
+            nets.setdefault(net, []).append((x, y))
+        middle = (self.yn + self.yp) / 2
+        ys = [self.track_lo + TRACK_PITCH * t for t in range(self.tracks)]
         self.track_of = {}
         used = []
-        low = [n for n in order if n in nets]
-        rest = sorted((n for n in nets if n not in low and max(nets[n]) - min(nets[n]) > 0.01 or
-                       n in self.cross), key=lambda n: min(nets[n]))
-        for net in low + rest:
-            lo, hi = min(nets[net]) - 0.16, max(nets[net]) + 0.16
-            seq = range(self.tracks) if net in low else range(self.tracks - 1, -1, -1)
-            for t in seq:
-                if all(hi + SPACING["met2"] <= a or lo >= b + SPACING["met2"]
-                       for a, b, tt in used if tt == t):
-                    used.append((lo, hi, t))
+
+        def prefer(net):
+            pins = nets[net]
+            if net in self.cross:
+                return middle
+            up = any(y is not None and y > self.yp - 1.2 and y < self.yp for x, y in pins)
+            down = any(y is not None and y > self.yn and y < self.yn + 1.7 for x, y in pins)
+            if up and not down:
+                return self.yp + 0.3
+            if down and not up:
+                return self.yn - 0.3
+            return middle
+
+        def free(t, lo, hi):
+            return all(hi + SPACING["met2"] <= a or lo >= b + SPACING["met2"]
+                       for a, b, tt, n in used if tt == t)
+
+        def lonely(t, lo, hi):
+            return all(hi <= a or lo >= b for a, b, tt, n in used
+                       if n in self.cross and abs(tt - t) <= 2)
+
+        todo = [n for n in nets if n in self.cross or
+                max(x for x, y in nets[n]) - min(x for x, y in nets[n]) > 0.01]
+        # met1 already fixed: the pins of nets with no track, as stubs
+        verticals = []
+        for net in nets:
+            if net not in todo:
+                ys_net = [y for x, y in nets[net] if y is not None]
+                for x, y in nets[net]:
+                    if y is not None:
+                        verticals.append((x, min(ys_net) - 0.16, max(ys_net) + 0.16, net))
+
+        def clear(net, yt):
+            for x, y in nets[net]:
+                if y is None:
+                    continue
+                lo, hi = min(y, yt) - 0.16, max(y, yt) + 0.16
+                for xv, a, b, nv in verticals:
+                    if nv != net and abs(xv - x) < PIN_PITCH - 1e-6 and lo < b + 0.14 and a < hi + 0.14:
+                        return False
+            return True
+        todo.sort(key=lambda n: (n not in self.cross, -len(nets[n])))
+        for net in todo:
+            xs = [x for x, y in nets[net]]
+            lo, hi = min(xs) - 0.16, max(xs) + 0.16
+            pref = prefer(net)
+            order = sorted(range(self.tracks), key=lambda t: abs(ys[t] - pref))
+            for t in order:
+                if free(t, lo, hi) and (net not in self.cross or lonely(t, lo, hi)) and \
+                        clear(net, ys[t]):
+                    used.append((lo, hi, t, net))
                     self.track_of[net] = t
+                    for x, y in nets[net]:
+                        if y is not None:
+                            verticals.append((x, min(y, ys[t]) - 0.16, max(y, ys[t]) + 0.16, net))
                     break
             else:
                 raise SystemExit(f"no free track for {net}")
         for net, t in self.track_of.items():
-            yt = self.track0 + TRACK_PITCH * t
-            xs = nets[net]
+            yt = ys[t]
+            xs = [x for x, y in nets[net]]
             d.rect("met2", min(xs) - 0.16, yt - PIN_W / 2, max(xs) + 0.16, yt + PIN_W / 2, net)
         for x, net, y, kind in self.pins:
             yt = self.track_y(net)
@@ -209,8 +277,8 @@ class Row:
                 continue
             if yt is None:
                 # every pin of the net at this x: one vertical joins them
-                ys = [p[2] for p in self.pins if p[1] == net and abs(p[0] - x) < 0.01]
-                yt = max(ys) if y == min(ys) else y
+                ys_here = [p[2] for p in self.pins if p[1] == net and abs(p[0] - x) < 0.01]
+                yt = max(ys_here) if y == min(ys_here) else y
             lo, hi = sorted((y, yt))
             d.rect("met1", x - PIN_W / 2, lo - 0.16, x + PIN_W / 2, hi + 0.16, net)
             if net in self.track_of:
@@ -218,7 +286,7 @@ class Row:
 
     def track_y(self, net):
         t = self.track_of.get(net)
-        return None if t is None else self.track0 + TRACK_PITCH * t
+        return None if t is None else self.track_lo + TRACK_PITCH * t
 
     def frame(self, x0, x1):
         """Rails with their taps, implants and the well over the row's length."""
@@ -233,8 +301,7 @@ class Row:
         d.rect("nsdm", x0 - 0.125, self.yv - 0.33, x1 + 0.125, self.yv + 0.33)
         d.rect("nwell", x0 - 0.3, self.yp - 0.45, x1 + 0.3, self.yv + 0.4)
         d.rect("li", x0, self.yv - 0.24, x1, self.yv + 0.24, "VDDA")
-        d.rect("npc", x0, self.levels_n[0] - 0.185, x1, self.levels_n[-1] + 0.185)
-        d.rect("npc", x0, self.levels_p[-1] - 0.185, x1, self.levels_p[0] + 0.185)
+        d.rect("npc", x0, self.levels_n[0] - 0.185, x1, self.levels_p[0] + 0.185)
         x = x0 + 0.3
         while x < x1 - 0.3:
             d.cut("licon", x, 0)
@@ -263,19 +330,20 @@ def line_inverter(r, x, a, y, w):
 
 
 def tristate(r, x, k, group, sin, sout, line, wn, wp, length):
-    """Enable inverter, then the nmos stack (enable at the output) and the pmos stack, the pmos
-    folded in two when it is wider than the row."""
-    eb = f"eb{k}{group}"
-    x = inverter(r, x, line, eb, 0.42, 0.42) + 0.55
-    r.strip(x, "n", wn, [("c", "VSS"), ("g", sin, length, (0, 0)), ("c", f"tn{k}{group}", "local"),
-                         ("g", line, length, (1, 1)), ("c", sout)])
+    """The nmos stack (enable at the output) and the pmos stack, the pmos folded in two when it is
+    wider than the row, then the enable's inverter, whose gate the stack's enable gate reaches by
+    a poly bar over the output."""
+    eb, tn, tp = f"eb{k}{group}", f"tn{k}{group}", f"tp{k}{group}"
+    # the folded pmos needs its middle node contacted, so the nmos stack matches it
+    middle = ("c", tn, "local") if wp > 3.0 else ("o",)
+    pad = CONTACTED + length + (CONTACTED if wp > 3.0 else OPEN) / 2
+    cols, xn = r.strip(x, "n", wn, [("c", "VSS"), ("g", sin, length, (0, 0)), middle,
+                                    ("g", line, length, (pad, 1)), ("c", sout)])
     if wp <= 3.0:
-        _, x1 = r.strip(x, "p", wp, [("c", "VDDA"), ("g", sin, length, (0, 0)),
-                                     ("c", f"tp{k}{group}", "local"), ("g", eb, length, (1, 1)),
-                                     ("c", sout)])
+        _, xp = r.strip(x, "p", wp, [("c", "VDDA"), ("g", sin, length, (0, 0)), ("o",),
+                                     ("g", eb, length, (pad, 1)), ("c", sout)])
     else:
-        tp = f"tp{k}{group}"
-        cols, x1 = r.strip(x, "p", wp / 2, [
+        cols, xp = r.strip(x, "p", wp / 2, [
             ("c", "VDDA"), ("g", sin, length, (0, 0)), ("c", tp, "local"), ("g", eb, length, (1, 1)),
             ("c", sout), ("g", eb, length, None), ("c", tp, "local"), ("g", sin, length, (4, 0)),
             ("c", "VDDA")])
@@ -286,33 +354,50 @@ def tristate(r, x, k, group, sin, sout, line, wn, wp, length):
         d.rect("li", cols[1] - CUT / 2, r.yp + 0.1, cols[1] + CUT / 2, yj + CUT / 2, tp)
         d.rect("li", cols[3] - CUT / 2, r.yp + 0.1, cols[3] + CUT / 2, yj + CUT / 2, tp)
         d.rect("li", cols[1] - CUT / 2, yj - CUT / 2, cols[3] + CUT / 2, yj + CUT / 2, tp)
-    return x1
+    xi = max(xn, xp) + 0.27
+    r.strip(xi, "n", 0.42, [("c", "VSS"), ("g", line, 0.15, (x + pad - xi, 1)), ("c", eb)])
+    r.strip(xi, "p", 0.42, [("c", "VDDA"), ("g", line, 0.15, "common"), ("c", eb)])
+    return xi + 2 * CONTACTED + 0.15
 
 
 def aoi(r, x, k, sin, sout, a2, la2):
-    """AOI222 with A1 = B1 = C1 = C2 = sin: the pmos C2 | C1 | B1 | A1 in one strip over the nmos
-    branch C, whose output it shares; the nmos branches A and B around their shared output, then
-    the pmos A2 and B2."""
+    """AOI222 with A1 = B1 = C1 = C2 = sin. The pmos C2 | C1 | B1 | A1 are one strip over the nmos
+    branch C, whose output they share, and A2 and B2 a strip above them joined by li; the nmos
+    branches A and B sit beside, around their own output."""
     nc, na, nb, pa, pb = (f"{n}{k}" for n in ("nc", "na", "nb", "pa", "pb"))
     ln = 0.3
     x += 2 * CONTACTED + CONTACTED / 2 + 2 * ln - 0.585
-    r.strip(x, "p", 1.2, [("c", pb), ("g", sin, 0.15, None), ("c", sout), ("g", sin, 0.15, None),
-                          ("c", pb), ("g", sin, 0.15, None), ("c", pa), ("g", sin, 0.15, (4, 0)),
-                          ("c", "VDDA")])
-    xc = x + 0.585 - (2 * CONTACTED + CONTACTED / 2 + 2 * ln)
-    r.strip(xc, "n", 1.0, [("c", "VSS"), ("g", sin, ln, (0, 0)), ("c", nc, "local"),
+    cols, _ = r.strip(x, "p", 1.2, [
+        ("c", pb, "local"), ("g", sin, 0.15, None), ("c", sout), ("g", sin, 0.15, None),
+        ("c", pb, "local"), ("g", sin, 0.15, None), ("c", pa, "local"), ("g", sin, 0.15, (4, 0)),
+        ("c", "VDDA")])
+    lp = la2 if a2 != "VDDA" else 0.15
+    lift = 1.7
+    if a2 == "VDDA":
+        top = [("g", "VDDA", 0.15, (2 * CONTACTED + 0.15 + lp / 2 - 0.2, "top")), ("c", pa, "local"),
+               ("g", "VDDA", lp, None)]
+    else:
+        top = [("g", "VDDA", 0.15, (CONTACTED / 2, "top")), ("c", pa, "local"),
+               ("g", a2, lp, (2 * CONTACTED + 0.15 + lp / 2 + 0.6, "top"))]
+    r.strip(cols[2] - CONTACTED / 2, "p", 0.42, [("c", pb, "local")] + top + [("c", "VDDA")],
+            lift=lift)
+    d = r.d
+    d.mirror = r.mirror
+    y1, y2 = r.yp + 1.2, r.yp + lift
+    for c in (cols[2], cols[3]):
+        d.rect("li", c - CUT / 2, y1 - 0.2, c + CUT / 2, y2 + 0.2, pb if c == cols[2] else pa)
+    yj = y1 + 0.25
+    d.rect("li", cols[0] - CUT / 2, y1 - 0.2, cols[0] + CUT / 2, yj + CUT / 2, pb)
+    d.rect("li", cols[0] - CUT / 2, yj - CUT / 2, cols[2] + CUT / 2, yj + CUT / 2, pb)
+    xc = x + 0.585 - (CONTACTED + OPEN + CONTACTED / 2 + 2 * ln)
+    r.strip(xc, "n", 1.0, [("c", "VSS"), ("g", sin, ln, (0, 0)), ("o",),
                            ("g", sin, ln, None), ("c", sout)])
     xa = x + 2.16
-    cols, x1 = r.strip(xa, "n", 0.42, [
-        ("c", "VSS"), ("g", a2, la2, (0, 0)), ("c", na, "local"), ("g", sin, ln, (1, 1)),
-        ("c", sout), ("g", sin, ln, None), ("c", nb, "local"), ("g", "VDDA", ln, (4, 0)),
+    _, x1 = r.strip(xa, "n", 0.42, [
+        ("c", "VSS"), ("g", a2, la2, (0, 0)), ("o",), ("g", sin, ln, (CONTACTED + la2 + OPEN / 2, 1)),
+        ("c", sout), ("g", sin, ln, None), ("o",), ("g", "VDDA", ln, (2, 0)),
         ("c", "VSS")])
-    lp = la2 if a2 != "VDDA" else 0.15
-    xp = x1 + 0.4 - CONTACTED / 2
-    _, x2 = r.strip(xp, "p", 0.42, [("c", "VDDA"), ("g", a2, lp, (0, 1)), ("c", pa),
-                                    ("g", "VDDA", 0.15, (2.5 * CONTACTED + lp + 0.15 + 0.4, 0)),
-                                    ("c", pb)])
-    return x2 + 0.4
+    return x1
 
 
 def nand3(r, x):
@@ -321,7 +406,7 @@ def nand3(r, x):
     w = 3.0
     cols, x1 = r.strip(x, "n", w, [
         ("c", "VSS"), ("g", "EN", 0.15, (0, 0)), ("c", "n5b", "local"), ("g", "INJN", 0.15, (1, 1)),
-        ("c", "n5a", "local"), ("g", "S4", 0.15, (2, 2)), ("c", "S5"), ("g", "S4", 0.15, (4, 2)),
+        ("c", "n5a", "local"), ("g", "S4", 0.15, (2, "far")), ("c", "S5"), ("g", "S4", 0.15, (4, "far")),
         ("c", "n5a", "local"), ("g", "INJN", 0.15, (5, 1)), ("c", "n5b", "local"),
         ("g", "EN", 0.15, (6, 0)), ("c", "VSS")])
     d = r.d
@@ -376,8 +461,8 @@ PORTS = (["EN", "INJN"] + [f"C{i}" for i in range(24)] + [f"TAP{k}" for k in ran
 
 def build():
     d = Drawing()
-    ring = Row(d, False, 3.8, 12, 3.6)
-    fine = Row(d, True, 1.7, 10, 1.7)
+    ring = Row(d, False, 3.8, 3.6)
+    fine = Row(d, True, 1.7, 1.7)
     start, risers = {}, {}
     x = 1.5
     for k in ORDER:
@@ -385,13 +470,13 @@ def build():
         sin = f"S{(k - 2) % 5 + 1}"
         sout = f"S{k}"
         if k == 5:
-            x = nand3(ring, x) + 0.7
+            x = nand3(ring, x) + 0.3
         else:
             for g in range(len(LINES[k])):
                 wn, wp, length = GROUPS[g]
-                x = tristate(ring, x, k, g, sin, sout, f"C{LINES[k][g]}", wn, wp, length) + 0.7
+                x = tristate(ring, x, k, g, sin, sout, f"C{LINES[k][g]}", wn, wp, length) + 0.3
             a2, la2 = ("C19", 4.0) if k == 4 else ("VDDA", 0.3)
-            x = aoi(ring, x, k, sin, sout, a2, la2) + 0.7
+            x = aoi(ring, x, k, sin, sout, a2, la2) + 0.3
         x = inverter(ring, x, sout, f"TAP{k}", 0.42, 0.84) + 0.5
         risers[k] = x
         ring.riser(x, sout)
@@ -438,8 +523,8 @@ def build():
     ring.cross = fine.cross = {f"S{k}" for k in range(1, 6)}
     for r in (ring, fine):
         r.frame(0.0, end)
-    ring.wire(order=[f"C{i}" for i in range(24)] + ["EN", "INJN"])
-    fine.wire(order=[])
+    ring.wire()
+    fine.wire()
     d.mirror = False
     d.rect("met1", 0.3 - PIN_W / 2, -fine.yv - 0.16, 0.3 + PIN_W / 2, ring.yv + 0.16, "VDDA")
     d.cut("mcon", 0.3, ring.yv)
