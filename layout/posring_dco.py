@@ -435,6 +435,20 @@ def varactor_cell(r, x, line, cell, node, length=1.0):
     return x1
 
 
+def varactor_pair(r, x, line, cell_a, cell_b, node, length=1.0):
+    """Two cells of one rank mirrored about a shared VSS column, their line gates on one pad."""
+    cols, x1 = r.strip(x, "n", 0.42, [
+        ("c", cell_a, "local"), ("g", node, length, (CONTACTED + length / 2, 0)), ("c", cell_a),
+        ("g", line, 0.15, (2, 0)), ("c", "VSS"), ("g", line, 0.15, None), ("c", cell_b),
+        ("g", node, length, (4 * CONTACTED + 2 * 0.15 + 1.5 * length, 0)), ("c", cell_b, "local")])
+    r.strip(cols[1] - CONTACTED / 2, "p", 0.42, [
+        ("c", cell_a), ("g", line, 0.15, "common"), ("c", "VDDA"), ("g", line, 0.15, "common"),
+        ("c", cell_b)])
+    jumper(r, cols[0], cols[1], cell_a, 0.42)
+    jumper(r, cols[3], cols[4], cell_b, 0.42)
+    return x1
+
+
 def jumper(r, xa, xb, net, width):
     """li under an nmos strip from column xa to column xb."""
     d = r.d
@@ -449,7 +463,7 @@ def jumper(r, xa, xb, net, width):
 # stage data from cells/posring_dco.sp
 GROUPS = [(0.42, 0.84, 0.2), (0.42, 1.3, 0.15), (0.7, 2.6, 0.15), (1.4, 6.0, 0.15)]
 LINES = {1: [0, 1, 2, 3], 2: [4, 5, 6, 7], 3: [8, 9, 10, 11], 4: [12, 13, 14]}
-ORDER = [1, 5, 2, 4, 3]      # stages left to right: every ring node spans at most two slices
+ORDER = [1, 2, 5, 3, 4]      # stages left to right: the longest ring node spans three slices
 RANK_LINES = {8: ("C15", 6.72), 7: ("C23", 3.36), 6: ("C22", 1.68), 5: ("C21", 0.84),
               4: ("C20", 0.42)}
 CELLS = {8: [1, 1, 1, 1, 2, 2, 2, 2, 3, 3, 3, 3, 4, 4, 4, 4], 7: [1, 1, 2, 2, 3, 3, 4, 4],
@@ -498,18 +512,21 @@ def build():
         x = line_inverter(fine, place(x, 3.0), line, f"fg{rank}", w) + 0.7
     for a, y in (("C18", "fg2"), ("C17", "vb1"), ("vb1", "vd1"), ("C16", "vb0"), ("vb0", "vd0")):
         x = inverter(fine, place(x, 0.8), a, y, 0.42, 0.42) + 0.7
-    count = {}
     for k in ORDER:
-        x = max(x, start[k])
-        for rank in (8, 7, 6, 5, 4):
-            for node in CELLS[rank]:
-                if node != k:
-                    continue
-                i = count.get(rank, 0)
-                count[rank] = i + 1
-                x = varactor_cell(fine, place(x, 2.1), f"fg{rank}", f"fx{rank}_{i}", f"S{k}") + 0.6
+        cells = [(rank, [i for i, node in enumerate(CELLS[rank]) if node == k])
+                 for rank in (8, 7, 6, 5, 4)]
+        width = sum(4.0 * (len(c) // 2) + 2.3 * (len(c) % 2) for _, c in cells) + 2.5 * (k >= 4)
+        x = max(x, risers[k] - width / 2)
+        for rank, index in cells:
+            while len(index) >= 2:
+                a, b = index[:2]
+                index = index[2:]
+                x = varactor_pair(fine, place(x, 3.8), f"fg{rank}", f"fx{rank}_{a}", f"fx{rank}_{b}",
+                                  f"S{k}") + 0.27
+            for i in index:
+                x = varactor_cell(fine, place(x, 2.1), f"fg{rank}", f"fx{rank}_{i}", f"S{k}") + 0.3
         if k == 4:
-            x = place(x, 1.2)
+            x = place(x + 0.3, 1.2)
             fine.strip(x, "n", 0.42, [("c", "S4"), ("g", "fg2", 0.15, (-0.4, 0)),
                                       ("c", "fx2_0", "local")])
             x += 2 * CONTACTED + 0.15 + 0.6
