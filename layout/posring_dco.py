@@ -251,11 +251,17 @@ class Row:
                         return False
             return True
         todo.sort(key=lambda n: (n not in self.cross, -len(nets[n])))
+        def apart(t, lo, hi):
+            return all(hi <= a or lo >= b for a, b, tt, n in used
+                       if n in self.cross and abs(tt - t) == 1)
+
         for net in todo:
             xs = [x for x, y in nets[net]]
             lo, hi = min(xs) - 0.16, max(xs) + 0.16
             pref = prefer(net)
-            order = sorted(range(self.tracks), key=lambda t: abs(ys[t] - pref))
+            # other nets keep a track away from the ring nodes where they can
+            order = sorted(range(self.tracks), key=lambda t: (not apart(t, lo, hi),
+                                                               abs(ys[t] - pref)))
             for t in order:
                 if free(t, lo, hi) and (net not in self.cross or lonely(t, lo, hi)) and \
                         clear(net, ys[t]):
