@@ -102,6 +102,7 @@ class Row:
         self.tracks = int((self.yp + min(hp, 1.6) - self.track_lo) / TRACK_PITCH) + 1
         self.pins = []      # (x, net, y from, kind)
         self.x1 = 0.0
+        self.node_y = None
 
     # strips of diffusion
     def strip(self, x0, kind, width, items, lift=0.0):
@@ -213,7 +214,7 @@ class Row:
         def prefer(net):
             pins = nets[net]
             if net in self.cross:
-                return middle
+                return self.node_y if self.node_y is not None else middle
             up = any(y is not None and y > self.yp - 1.2 and y < self.yp for x, y in pins)
             down = any(y is not None and y > self.yn and y < self.yn + 1.7 for x, y in pins)
             if up and not down:
@@ -547,6 +548,8 @@ def build():
     for r in (ring, fine):
         r.frame(0.0, end)
     ring.wire()
+    # the fine row's ring nodes run just over its nmos, next to the varactors' pads
+    fine.node_y = fine.yn + 0.4
     fine.wire()
     d.mirror = False
     d.rect("met1", 0.3 - PIN_W / 2, -fine.yv - 0.16, 0.3 + PIN_W / 2, ring.yv + 0.16, "VDDA")
