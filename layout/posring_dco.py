@@ -89,7 +89,7 @@ class Row:
     """One row between a VSS rail at y = 0 and a VDDA rail above, the channel between the nmos
     (diffusion tops at yn) and the pmos (bottoms at yp)."""
 
-    def __init__(self, d, mirror, hn, hp):
+    def __init__(self, d, mirror, hn, hp, under=1.6):
         self.d, self.mirror = d, mirror
         self.yn = 0.5 + hn
         self.levels_n = [self.yn + 0.37 + LEVEL * k for k in range(2)]
@@ -98,14 +98,14 @@ class Row:
         self.ypt = self.yp + hp
         self.yv = self.ypt + 0.6
         # tracks run over the strips as well as the channel
-        self.track_lo = self.yn - min(hn, 1.6)
+        self.track_lo = self.yn - min(hn, under)
         self.tracks = int((self.yp + min(hp, 1.6) - self.track_lo) / TRACK_PITCH) + 1
         self.pins = []      # (x, net, y from, kind)
         self.x1 = 0.0
         self.node_y = None
 
     # strips of diffusion
-    def strip(self, x0, kind, width, items, lift=0.0):
+    def strip(self, x0, kind, width, items, lift=0.0, drop=0.0):
         """items: ('c', net[, 'local']) a contacted column, ('o',) an open gap, ('g', net, L, pad)
         a gate. pad: (column index, level) places its contact above that column, or None when
         another gate's pad serves it (a bar at the same level joins them). Returns the column
@@ -113,7 +113,7 @@ class Row:
         d = self.d
         d.mirror = self.mirror
         n = kind == "n"
-        yb = self.yn - width if n else self.yp + lift
+        yb = self.yn - width - drop if n else self.yp + lift
         yt = yb + width
         x = x0
         cols, gates = [], []
@@ -442,6 +442,30 @@ def varactor_cell(r, x, line, cell, node, length=1.0):
     return x1
 
 
+def varactor_stack(r, x, line, cell_a, cell_b, node, length=1.0):
+    """Two cells of one rank whose varactors share one gate, cell b's diffusion under cell a's;
+    their inverters sit side by side around a shared VSS column."""
+    gate = (CONTACTED + length / 2, 0)
+    cols, x1 = r.strip(x, "n", 0.42, [
+        ("c", cell_a, "local"), ("g", node, length, gate), ("c", cell_a), ("g", line, 0.15, (2, 0)),
+        ("c", "VSS"), ("g", line, 0.15, None), ("c", cell_b)])
+    low, _ = r.strip(x, "n", 0.42, [("c", cell_b, "local"), ("g", node, length, gate),
+                                    ("c", cell_b, "local")], drop=0.93)
+    r.strip(cols[1] - CONTACTED / 2, "p", 0.42, [
+        ("c", cell_a), ("g", line, 0.15, "common"), ("c", "VDDA"), ("g", line, 0.15, "common"),
+        ("c", cell_b)])
+    jumper(r, cols[0], cols[1], cell_a, 0.42)
+    jumper(r, low[0], low[1], cell_b, 1.35)
+    # cell b's node reaches its varactor on met1, under the inverters' VSS column
+    d = r.d
+    d.mirror = r.mirror
+    y = r.yn - 0.93 - 0.21
+    d.cut("mcon", low[1], y)
+    d.rect("met1", low[1] - 0.16, y - 0.13, cols[3] + PIN_W / 2, y + 0.13, cell_b)
+    d.rect("met1", cols[3] - PIN_W / 2, y - 0.13, cols[3] + PIN_W / 2, r.yn - 0.21, cell_b)
+    return x1
+
+
 def varactor_pair(r, x, line, cell_a, cell_b, node, length=1.0):
     """Two cells of one rank mirrored about a shared VSS column, their line gates on one pad."""
     cols, x1 = r.strip(x, "n", 0.42, [
@@ -483,7 +507,8 @@ PORTS = (["EN", "INJN"] + [f"C{i}" for i in range(24)] + [f"TAP{k}" for k in ran
 def build():
     d = Drawing()
     ring = Row(d, False, 3.8, 3.6)
-    fine = Row(d, True, 1.7, 1.7)
+    # the fine row keeps its nmos clear of tracks: cell b of a varactor stack crosses there on met1
+    fine = Row(d, True, 1.7, 1.7, under=0.45)
     start, risers = {}, {}
     x = 1.5
     for k in ORDER:
@@ -522,13 +547,13 @@ def build():
     for k in ORDER:
         cells = [(rank, [i for i, node in enumerate(CELLS[rank]) if node == k])
                  for rank in (8, 7, 6, 5, 4)]
-        width = sum(4.0 * (len(c) // 2) + 2.3 * (len(c) % 2) for _, c in cells) + 2.5 * (k >= 4)
+        width = sum(2.75 * (len(c) // 2) + 2.3 * (len(c) % 2) for _, c in cells) + 2.5 * (k >= 4)
         x = max(x, risers[k] - width / 2)
         for rank, index in cells:
             while len(index) >= 2:
                 a, b = index[:2]
                 index = index[2:]
-                x = varactor_pair(fine, place(x, 3.8), f"fg{rank}", f"fx{rank}_{a}", f"fx{rank}_{b}",
+                x = varactor_stack(fine, place(x, 2.6), f"fg{rank}", f"fx{rank}_{a}", f"fx{rank}_{b}",
                                   f"S{k}") + 0.27
             for i in index:
                 x = varactor_cell(fine, place(x, 2.1), f"fg{rank}", f"fx{rank}_{i}", f"S{k}") + 0.3
