@@ -6,37 +6,44 @@ SHELL := bash
 CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/posring_cosim.so
+PYTHON_EXE ?= python3
+LAYOUTS := build/layout/posring_dco.gds
 
-.PHONY: deps cosim loop loop-full ring detector standby stops logic test own-tests signoff ring-sweep plots clean
+.PHONY: deps cosim layout loop loop-full ring detector standby stops logic test own-tests signoff ring-sweep plots clean
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
 	bash scripts/deps.sh
 
 cosim: $(COSIM)
+
+# The drawn blocks: each layout script writes its GDS (klayout.db, which $(PYTHON_EXE) has).
+layout: $(LAYOUTS)
+build/layout/%.gds: layout/%.py
+	$(PYTHON_EXE) $<
 $(COSIM): $(wildcard rtl/*.sv rtl/*.svh benches/cosim/*)
 	bash benches/cosim/build.sh
 
 # The main job: the closed loop locked at N = 24 at the typical corner, by the specification's two runs
 # (the settling run on the model's ring and divider, then ten periods in lock on transistors).
-loop: deps cosim model
+loop: deps cosim model layout
 	signoff sim signoff/posring.toml loop --corner $(CORNER)
 
 # The whole transistor loop of 2 us from the preset codes at the three corners (30 to 40 CPU-minutes each),
 # not part of CI: the README records what it prints.
 LOOP_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
-loop-full: deps cosim
+loop-full: deps cosim layout
 	for c in $(LOOP_CORNERS); do
 	  signoff sim signoff/posring.toml loop_full --corner $$c --out build/signoff/loop_full/$$c
 	done
 
-ring detector standby logic: deps cosim
+ring detector standby logic: deps cosim layout
 	signoff sim signoff/posring.toml $@ --corner $(CORNER)
 
 # Starts and stops with injection off and the reference's return, at the three corners (review R13, R23):
 # about 55 CPU-minutes, not part of CI
 STOP_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
-stops: deps
+stops: deps layout
 	for c in $(STOP_CORNERS); do for b in start_noinj stop_noinj refloss; do
 	  signoff sim signoff/posring.toml $$b --corner $$c --out build/signoff/stops/$$c.$$b
 	done; done
@@ -44,7 +51,7 @@ stops: deps
 # The tests: the project's own checks beside sign-off, whole, on every configuration; then the open items.
 # The own checks take a few minutes of one core, so they run while sign-off starts its simulations. Output
 # is not grouped, so a run stopped at CI's time limit still shows how far sign-off got.
-test: deps cosim model
+test: deps cosim model layout
 	$(MAKE) --no-print-directory -j2 own-tests signoff
 
 own-tests:
@@ -59,7 +66,7 @@ signoff:
 	exit $$status
 
 # Every code of every band at a corner, recorded (review R2, R11): not part of CI.
-ring-sweep: deps
+ring-sweep: deps layout
 	python3 scripts/ring_table.py $(CORNER)
 
 plots: deps model

@@ -176,6 +176,9 @@ class Row:
         for (net, key), xp in pads.items():
             yl = self.level(levels, key[1], yt)
             d.cut("licon", xp, yl)
+            if key[1] == "top":
+                # a pad over the strip lies outside the channel's npc
+                d.rect("npc", xp - 0.185, yl - 0.185, xp + 0.185, yl + 0.185)
             d.rect("li", xp - CUT / 2, yl - 0.185, xp + CUT / 2, yl + 0.185, net)
             if key[1] == "top" and net == "VDDA":
                 d.rect("li", xp - CUT / 2, yl, xp + CUT / 2, self.yv, net)
