@@ -89,7 +89,7 @@ class Row:
     """One row between a VSS rail at y = 0 and a VDDA rail above, the channel between the nmos
     (diffusion tops at yn) and the pmos (bottoms at yp)."""
 
-    def __init__(self, d, mirror, hn, hp, under=1.6):
+    def __init__(self, d, mirror, hn, hp, under=1.6, over=1.6):
         self.d, self.mirror = d, mirror
         self.yn = 0.5 + hn
         self.levels_n = [self.yn + 0.37 + LEVEL * k for k in range(2)]
@@ -99,10 +99,12 @@ class Row:
         self.yv = self.ypt + 0.6
         # tracks run over the strips as well as the channel
         self.track_lo = self.yn - min(hn, under)
-        self.tracks = int((self.yp + min(hp, 1.6) - self.track_lo) / TRACK_PITCH) + 1
+        self.tracks = int((self.yp + min(hp, over) - self.track_lo) / TRACK_PITCH) + 1
         self.pins = []      # (x, net, y from, kind)
         self.x1 = 0.0
         self.node_y = None
+        self.zones = {}
+        self.static_y = None
 
     # strips of diffusion
     def strip(self, x0, kind, width, items, lift=0.0, drop=0.0):
@@ -217,22 +219,30 @@ class Row:
         def prefer(net):
             pins = nets[net]
             if net in self.cross:
+                if net in self.zones:
+                    return self.yn - 0.4 if self.zones[net] == "low" else self.yp + 0.4
                 return self.node_y if self.node_y is not None else middle
             up = any(y is not None and y > self.yp - 1.2 and y < self.yp for x, y in pins)
             down = any(y is not None and y > self.yn and y < self.yn + 1.7 for x, y in pins)
+            if self.static_y is not None:
+                return self.static_y
+            # a pad's vertical stays short: the track sits just past the pads' levels
             if up and not down:
-                return self.yp + 0.3
+                return self.levels_p[-1] - 0.4
             if down and not up:
-                return self.yn - 0.3
+                return self.levels_n[-1] + 0.4
             return middle
 
         def free(t, lo, hi):
             return all(hi + SPACING["met2"] <= a or lo >= b + SPACING["met2"]
                        for a, b, tt, n in used if tt == t)
 
-        def lonely(t, lo, hi):
+        def lonely(net, t, lo, hi):
+            # neighbouring stages' nodes swing against each other: two tracks apart
+            k = int(net[1:])
+            near = {f"S{k % 5 + 1}", f"S{(k - 2) % 5 + 1}"}
             return all(hi <= a or lo >= b for a, b, tt, n in used
-                       if n in self.cross and abs(tt - t) <= 2)
+                       if n in self.cross and abs(tt - t) <= (2 if n in near else 0))
 
         todo = [n for n in nets if n in self.cross or
                 max(x for x, y in nets[n]) - min(x for x, y in nets[n]) > 0.01]
@@ -266,8 +276,13 @@ class Row:
             # other nets keep a track away from the ring nodes where they can
             order = sorted(range(self.tracks), key=lambda t: (not apart(t, lo, hi),
                                                                abs(ys[t] - pref)))
+            zone = self.zones.get(net)
+            if zone == "low":
+                order = [t for t in order if ys[t] < self.yn - 0.4]
+            elif zone == "high":
+                order = [t for t in order if ys[t] > self.yp + 0.4]
             for t in order:
-                if free(t, lo, hi) and (net not in self.cross or lonely(t, lo, hi)) and \
+                if free(t, lo, hi) and (net not in self.cross or lonely(net, t, lo, hi)) and \
                         clear(net, ys[t]):
                     used.append((lo, hi, t, net))
                     self.track_of[net] = t
@@ -509,7 +524,7 @@ PORTS = (["EN", "INJN"] + [f"C{i}" for i in range(24)] + [f"TAP{k}" for k in ran
 
 def build():
     d = Drawing()
-    ring = Row(d, False, 3.8, 3.6)
+    ring = Row(d, False, 3.8, 3.6, over=3.2)
     # the fine row keeps its nmos clear of tracks: cell b of a varactor stack crosses there on met1
     fine = Row(d, True, 1.7, 1.7, under=0.45)
     start, risers = {}, {}
@@ -575,9 +590,13 @@ def build():
     ring.cross = fine.cross = {f"S{k}" for k in range(1, 6)}
     for r in (ring, fine):
         r.frame(0.0, end)
+    # Ring nodes run over the nmos or the pmos, never across the channel, where every stage's
+    # input and output verticals would cross them; neighbouring nodes take opposite sides.
+    ring.zones = {"S1": "low", "S2": "high", "S3": "low", "S4": "high", "S5": "high"}
     ring.wire()
     # the fine row's ring nodes run just over its nmos, next to the varactors' pads
     fine.node_y = fine.yn + 0.4
+    fine.static_y = fine.yp
     fine.wire()
     d.mirror = False
     d.rect("met1", 0.3 - PIN_W / 2, -fine.yv - 0.16, 0.3 + PIN_W / 2, ring.yv + 0.16, "VDDA")
