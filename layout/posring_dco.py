@@ -1,9 +1,8 @@
-"""posring_dco drawn on sky130A with klayout.db: writes build/layout/posring_dco.gds.
+"""posring_dco on sky130A, drawn with klayout.db into build/layout/posring_dco.gds.
 
-Two rows share the VSS rail. The upper row holds the ring (the five stages, their tri-states and
-taps), the lower row, drawn mirrored, holds the fine DAC under the stage whose node each cell loads.
-Every device is a strip of diffusion. Local wiring is on li1, and every pin that leaves a strip is a
-met1 vertical in the row's channel, between the nmos and pmos, to a met2 track of its net.
+Two rows share the VSS rail: the ring's stages above, the fine DAC mirrored below, each cell under the
+stage whose node it loads. Local wiring is li1. A pin that leaves its strip is a met1 vertical to a
+met2 track of its net, and no two nets' verticals share an x.
 """
 import os
 import sys
@@ -105,6 +104,7 @@ class Row:
         self.node_y = None
         self.zones = {}
         self.static_y = None
+        self.cross = set()
 
     # strips of diffusion
     def strip(self, x0, kind, width, items, lift=0.0, drop=0.0):
@@ -389,7 +389,7 @@ def aoi(r, x, k, sin, sout, a2, la2):
     """AOI222 with A1 = B1 = C1 = C2 = sin. The pmos C2 | C1 | B1 | A1 are one strip over the nmos
     branch C, whose output they share, and A2 and B2 a strip above them joined by li; the nmos
     branches A and B sit beside, around their own output."""
-    nc, na, nb, pa, pb = (f"{n}{k}" for n in ("nc", "na", "nb", "pa", "pb"))
+    pa, pb = f"pa{k}", f"pb{k}"
     ln = 0.3
     x += 2 * CONTACTED + CONTACTED / 2 + 2 * ln - 0.585
     cols, _ = r.strip(x, "p", 1.2, [
@@ -484,20 +484,6 @@ def varactor_stack(r, x, line, cell_a, cell_b, node, length=1.0):
     return x1
 
 
-def varactor_pair(r, x, line, cell_a, cell_b, node, length=1.0):
-    """Two cells of one rank mirrored about a shared VSS column, their line gates on one pad."""
-    cols, x1 = r.strip(x, "n", 0.42, [
-        ("c", cell_a, "local"), ("g", node, length, (CONTACTED + length / 2, 0)), ("c", cell_a),
-        ("g", line, 0.15, (2, 0)), ("c", "VSS"), ("g", line, 0.15, None), ("c", cell_b),
-        ("g", node, length, (4 * CONTACTED + 2 * 0.15 + 1.5 * length, 0)), ("c", cell_b, "local")])
-    r.strip(cols[1] - CONTACTED / 2, "p", 0.42, [
-        ("c", cell_a), ("g", line, 0.15, "common"), ("c", "VDDA"), ("g", line, 0.15, "common"),
-        ("c", cell_b)])
-    jumper(r, cols[0], cols[1], cell_a, 0.42)
-    jumper(r, cols[3], cols[4], cell_b, 0.42)
-    return x1
-
-
 def jumper(r, xa, xb, net, width):
     """li under an nmos strip from column xa to column xb."""
     d = r.d
@@ -587,7 +573,7 @@ def build():
 
     # supplies: one met1 strap at the left joins both VDDA rails and the ring row's tied gates
     ring.pins.append((0.3, "VDDA", ring.yv, "sd"))
-    ring.cross = fine.cross = {f"S{k}" for k in range(1, 6)}
+    ring.cross = fine.cross = {f"S{k}" for k in range(1, 6)}  # the ring nodes, in both rows
     for r in (ring, fine):
         r.frame(0.0, end)
     # Ring nodes run over the nmos or the pmos, never across the channel, where every stage's
