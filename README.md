@@ -25,8 +25,10 @@ REF ──►[refbuf]──REFB──┬──►[pulsegen]──INJN, EN──�
 
 ## Results
 
-No block is drawn yet, so no figure comes from an extracted layout. "Schematic" is ngspice on the
-hand-written cells with junction areas and estimated wire loads; "model" is the C++ loop model on tables
+The ring (posring_dco) is drawn, and every bench of `signoff/posring.toml` now simulates its extracted
+netlist (the drawn ring, below). The figures in this table were measured before that, on the schematic
+ring with its estimated wire loads, and have not been run again on the extracted ring. "Schematic" is
+ngspice on the hand-written cells with junction areas and estimated wire loads; "model" is the C++ loop model on tables
 that its characterisation measured on the same cells at that corner. Each run is named: "signoff sim" is
 `signoff sim signoff/posring.toml BENCH --corner CORNER` on the committed cells and logic, and "the
 sign-off run" is the whole `.ci/run` on a clean clone (below).
@@ -94,6 +96,32 @@ out):
 
 ![phase noise tt](data/phase_noise_tt_025C_1v80.png) ![phase noise ss](data/phase_noise_ss_125C_1v71.png) ![phase noise ff](data/phase_noise_ff_n40C_1v89.png)
 
+## The drawn ring
+
+posring_dco is drawn by `layout/posring_dco.py` (klayout.db, `make layout`), which writes
+build/layout/posring_dco.gds. Two rows of 96.2 um share the VSS rail. The upper row holds the five
+stages in the order 1 2 5 3 4, each stage's tri-states, AOI222 or NAND3 and tap together, and the lower
+row, drawn mirrored, holds the fine DAC with each node's varactor cells under its stage. Series devices
+share diffusion, and the varactors of two cells share one gate. The block is 17.7 um high.
+
+![layout](data/layout_posring_dco.png)
+
+Its own configuration, `signoff/posring_dco.toml` (kind analog), reads SIGNOFF PASS: zero DRC errors in
+the kit's KLayout deck and in Magic's full rules, LVS matching 270 devices and 33 ports, and the row
+range_high on the extracted netlist (C only) at every corner. Its fault exchanges stage 5's inputs S4 and
+INJN in the drawing (tests/faults/dco_nand3_inputs_swapped.patch), and LVS catches it.
+
+| corner | range_high (fmax, ≥ 600 MHz) | CPU-seconds of the run |
+|---|---|---|
+| tt_025C_1v80 | 806.10 MHz | 13.0 |
+| ss_125C_1v71 | 600.90 MHz | 13.1 |
+| ff_n40C_1v89 | 1052.40 MHz | 12.5 |
+
+These are extracted figures from the ring bench's `--fmax` mode (band 15 at its fine maximum), by
+`signoff sim signoff/posring_dco.toml ring --corner CORNER`. The margin at ss is 0.15%. The ring nodes
+S1 to S5 carry 20.1, 24.1, 18.5, 18.7 and 17.7 fF of extracted wiring, and how each drawing step moved
+them is recorded in notes/layout-ring-wiring-load.md.
+
 ## Set-up and the two commands
 
 posring needs the machine's sign-off command, `signoff`: it is the project's sign-off, and its last line is the
@@ -106,7 +134,7 @@ be had).
     make loop     # the main job: the closed loop at N = 24 locked at the typical corner (the model's settling run, then ten periods on transistors)
     make test     # the tests: the project's own tests beside signoff run on every configuration (what .ci/run calls)
 
-Other targets: `make ring`, `make detector`, `make standby`, `make logic` (one bench at
+Other targets: `make layout` (the drawn ring's GDS, which every bench needs), `make ring`, `make detector`, `make standby`, `make logic` (one bench at
 `CORNER=tt_025C_1v80`, the default), `make stops` (the start and stop decks at the three corners),
 `make model` (the C++ model), `make model-tables` (the model bench and then the logic bench's model tables of every band at the three
 corners, about 75 CPU-minutes a corner, committed under `data/`), `make ring-sweep` (the tuning table of a
@@ -121,7 +149,8 @@ corners, about 35 CPU-minutes each, recorded below).
 | `rtl/` | the logic: `posring_ctrl` (APB3 registers and the top), `posring_seq`, `posring_bandcal` and `posring_count`, `posring_track`, `posring_lines` (the clk_pre side and the sigma-delta), `posring_lockdet`, `posring_refmon`, `posring_standby`, `posring_cg`, `posring_enc` with its table and generator `scripts/gen_enc_table.py` |
 | `model/` | the C++ loop model, its characterisation (`model/characterise`) and its tests |
 | `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
-| `signoff/` | `posring.toml` (cells, benches, faults), `posring.limits.toml` and `posring_dco.limits.toml` (the locked rows, copied, never edited), `pending` |
+| `layout/` | `posring_dco.py`, the ring's drawing; `scripts/layout_png.py` draws its picture in `data/` |
+| `signoff/` | `posring.toml` (cells, benches, faults), `posring_dco.toml` (the drawn ring: DRC, LVS, extraction and range_high), `posring.limits.toml` and `posring_dco.limits.toml` (the locked rows, copied, never edited), `pending` |
 | `doc/` | `ports.md` (node names and the control-line map), `registers.md` (the register map), `design_review.rst` (the review findings R1 to R29, their tests and results) |
 | `notes/` | each design failure met, its cause and its fix |
 | `tests/` | `run.sh` (the project's own tests), `rtl/`, `bench/`, `faults/` (planted bugs and the faults' own tests), `cases/` |
@@ -147,7 +176,5 @@ bench measures (notes/ci-budget.md). The benches were made cheaper with their fi
 notes/model-bench-cost.md, notes/ring-bench-cost.md), and each bench simulates what its own figures need,
 with no table shared between benches.
 
-The drawn ring's own configuration measures band 15's top alone for its one row: 8 to 10 CPU-seconds a
-corner on the switched-cell schematic and 12 to 18 on a copy with every wire load of the ring doubled (which ran at 0.90
-of the schematic's speed), so about 1 to 3 CPU-minutes for the three corners once the bench's speed estimates
-follow the drawn ring. The ring bench on that copy cost 4 to 7% more than on the schematic.
+The drawn ring's own configuration measures band 15's top alone for its one row: 12.5 to 13.1
+CPU-seconds a corner on the extracted ring, about 40 CPU-seconds for the three corners.
