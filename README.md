@@ -122,6 +122,13 @@ These are extracted figures from the ring bench's `--fmax` mode (band 15 at its 
 S1 to S5 carry 20.1, 24.1, 18.5, 18.7 and 17.7 fF of extracted wiring, and how each drawing step moved
 them is recorded in notes/layout-ring-wiring-load.md.
 
+The whole ring bench on the extracted ring at tt (`signoff sim signoff/posring.toml ring --corner
+tt_025C_1v80`, with the schematic's encoder table) read fmin 134.76 MHz, fmax 804.92 MHz, a least band
+overlap of 53.2% (bands 9 and 10) and a largest fine step of 0.186% (band 13, fine 201 to 202). The least
+step is -0.061% (band 6), and the median step over the 600 MHz window, now in band 13, is 0.039%. The
+nominal run took 1685 s of one ngspice process. Its five mismatch samples were stopped before they ended,
+so fine_step_mismatch was not measured on the extracted ring, and ss and ff were not run.
+
 ## Set-up and the two commands
 
 posring needs the machine's sign-off command, `signoff`: it is the project's sign-off, and its last line is the
