@@ -25,9 +25,10 @@ REF ──►[refbuf]──REFB──┬──►[pulsegen]──INJN, EN──�
 
 ## Results
 
-The ring (posring_dco) is drawn, and every bench of `signoff/posring.toml` now simulates its extracted
-netlist (the drawn ring, below). The figures in this table were measured before that, on the schematic
-ring with its estimated wire loads, and have not been run again on the extracted ring. "Schematic" is
+The ring (posring_dco) is drawn and signed off on its own (the drawn ring, below), but the benches of
+`signoff/posring.toml` still simulate its wire-loaded schematic, so no figure in this table comes from an
+extracted layout. The extracted ring joins those benches with its encoder table, presets and model tables,
+which are not made yet. "Schematic" is
 ngspice on the hand-written cells with junction areas and estimated wire loads; "model" is the C++ loop model on tables
 that its characterisation measured on the same cells at that corner. Each run is named: "signoff sim" is
 `signoff sim signoff/posring.toml BENCH --corner CORNER` on the committed cells and logic, and "the
@@ -141,7 +142,7 @@ be had).
     make loop     # the main job: the closed loop at N = 24 locked at the typical corner (the model's settling run, then ten periods on transistors)
     make test     # the tests: the project's own tests beside signoff run on every configuration (what .ci/run calls)
 
-Other targets: `make layout` (the drawn ring's GDS, which every bench needs), `make ring`, `make detector`, `make standby`, `make logic` (one bench at
+Other targets: `make layout` (the drawn ring's GDS and its LVS reference), `make ring`, `make detector`, `make standby`, `make logic` (one bench at
 `CORNER=tt_025C_1v80`, the default), `make stops` (the start and stop decks at the three corners),
 `make model` (the C++ model), `make model-tables` (the model bench and then the logic bench's model tables of every band at the three
 corners, about 75 CPU-minutes a corner, committed under `data/`), `make ring-sweep` (the tuning table of a
