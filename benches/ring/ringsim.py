@@ -1,17 +1,16 @@
 """Free-running frequency of posring_dco at given control words, in one-thread ngspice runs.
 
-Used by the ring bench (benches/ring/ring.py), by scripts/gen_enc_table.py --measured and by
-scripts/ring_table.py. Two kinds of run, both through the header and netlist they are given:
-- periods(): each code a run of its own from the ring at rest. The 24 control lines are DC levels
-  (alter), each through a tb_drv output cell; EN rises through its own tb_drv 0.2 ns into the run and
-  stays high; INJN is held high through a tb_drv. Period of TAP5 (rising, at VDDA/2) averaged over
-  its rising edges 3 to 8, after the start-up lap.
-- band_periods(): one run a band, its codes following each other in one transient: the lines that
-  change within the run (the fine lines, C15 among them) step from code to code through their own
-  tb_drv (60 ps edges into the cell's own logic), the others stay static on two shared tb_drv
-  outputs (one holding the high lines, one the low); each code gets one period to settle and then a
-  set number of periods measured, from TAP5's rising crossings in the written waveform (linear
-  interpolation, as meas).
+Used by the ring bench (benches/ring/ring.py), by scripts/gen_enc_table.py --measured, by
+scripts/ring_table.py and, for its settling rule, by model/characterise. Two kinds of run, both through
+the header and netlist they are given, with every one of the 24 control lines on a tb_drv output of
+its own, as the logic drives them:
+- periods(): each code a run of its own from the ring at rest. The lines are DC levels (alter); EN
+  rises through its own tb_drv 0.2 ns into the run and stays high; INJN is held high through a tb_drv.
+  Period of TAP5 (rising, at VDDA/2) averaged over its rising edges 3 to 8, after the start-up lap.
+- band_periods(): one run a band, its codes following each other in one transient, each line stepping
+  from code to code through its tb_drv (60 ps edges into the cell's own logic). A code is read by the
+  settling rule below and then over a set number of periods, from TAP5's rising crossings in the
+  written waveform (linear interpolation, as meas).
 Both: the taps carry their next stages' inputs (loads.sp) and posring_top's 2 fF tap wires; trap
 integration at most a 50th of the shortest period a run can meet (one step for a whole band's run;
 callers that read fine steps ask for 100); KLU as the solver (the same periods as SPARSE to six
@@ -155,9 +154,34 @@ def periods(header, netlist, codes, guesses, vdd, work, procs=2, tag="run", fast
 
 
 
-# ---- chained runs: one deck per band, the lines that change stepping from code to code ----
-SETTLE, NPER, SPARE = 1.0, 3, 1.3   # periods: settle after a change, measured periods, margin
-FIRST = 2.5                          # periods of start-up before the first code's window
+# chained runs
+NPER, SPARE = 3, 1.3    # periods: measured a code, margin a code
+
+# Settling rule of every chained run (notes/ring-step-history.md). A code is read from the first TAP5
+# rise at least SETTLE of its periods after its lines changed (FIRST after EN for a run's first code),
+# and never from the first rise after the change: the first whole period after a change reads up to
+# 0.13% off, the second is within 0.01% of the settled period.
+SETTLE = 1.0
+FIRST = 2.5
+SKIP = 1
+
+
+def window_open(start, period, first=False):
+    """Earliest time a code's window may open: its lines changed (or EN rose) at start."""
+    return start + (FIRST if first else SETTLE) * period
+
+
+def read_window(rises, start, opens, end, nper):
+    """Mean period over nper periods of the rises in (opens, end], opened no earlier than the rise
+    after the first SKIP rises that follow the change at start; None when they do not fit."""
+    after_change = rises[rises > start]
+    if len(after_change) <= SKIP:
+        return None
+    first = max(opens, after_change[SKIP - 1] if SKIP else start)
+    inside = rises[rises > first]
+    if len(inside) <= nper or inside[nper] > end:
+        return None
+    return (inside[nper] - inside[0]) / nper
 
 
 def _as_codes(job):
@@ -171,37 +195,35 @@ def _as_codes(job):
 
 def _chain_deck(header, netlist, codes, guesses, vdd, nper=NPER, fast=None, edge=60e-12,
                 spare=SPARE, steps=None):
-    """One band: the lines that keep one level over the run sit on two shared tb_drv outputs (one
-    holding the high lines, one the low ones: static levels, so a shared output cell is the same as
-    one a line); each line that changes has its own tb_drv and steps at the segment starts."""
+    """One band: each line on its own tb_drv, stepping at the segment starts. A tb_drv shared by
+    lines that hold one level over the run must not be used to save devices, because the ring's
+    nodes couple into the lines through the band drivers and fine cells, and a shared output ties
+    that coupling together: it moved one code by up to 1% with the set of lines the run changed."""
     L = ["* posring_dco free-running frequency, one band, codes in sequence (benches/ring/ringsim.py)",
          f".include {header}", f".include {netlist}", f".include {DRIVERS}", f".include {LOADS}",
          ".options method=trap klu", "Vdda VDDA 0 {vdd}",
          f"Ven en_i 0 PWL(0 0 {T_EN:g} 0 {T_EN + edge:g} {{vdd}})", "xen en_i EN VDDA 0 tb_drv",
-         "Vinj inj_i 0 {vdd}", "xinj inj_i INJN VDDA 0 tb_drv",
-         "Vhi hi_i 0 {vdd}", "xhi hi_i CHI VDDA 0 tb_drv", "Vlo lo_i 0 0", "xlo lo_i CLO VDDA 0 tb_drv"]
+         "Vinj inj_i 0 {vdd}", "xinj inj_i INJN VDDA 0 tb_drv"]
     starts, windows = [], []
     t = T_EN
     for k, g in enumerate(guesses):
         starts.append(t)
-        settle = FIRST if k == 0 else SETTLE
-        windows.append(t + settle * g)
-        t += (settle + nper + spare) * g
+        windows.append(window_open(t, g, k == 0))
+        t = windows[-1] + (nper + spare) * g
     tstop = t
-    ports = []
     for i in range(24):
         levels = [c[i] for c in codes]
-        if all(v == levels[0] for v in levels):
-            ports.append("CHI" if levels[0] else "CLO")
-            continue
         pts = [(0.0, levels[0])]
         for k in range(1, len(codes)):
             if levels[k] != levels[k - 1]:
                 pts += [(starts[k], levels[k - 1]), (starts[k] + edge, levels[k])]
-        pwl = " ".join(f"{tt:.6g} {vdd * v:g}" for tt, v in pts)
-        L += [f"Vc{i} c{i}_i 0 PWL({pwl})", f"xc{i} c{i}_i C{i} VDDA 0 tb_drv"]
-        ports.append(f"C{i}")
-    L.append("xdut EN INJN " + " ".join(ports) + " TAP1 TAP2 TAP3 TAP4 TAP5 VDDA 0 posring_dco")
+        if len(pts) == 1:
+            L.append(f"Vc{i} c{i}_i 0 {vdd * levels[0]:g}")
+        else:
+            pwl = " ".join(f"{tt:.6g} {vdd * v:g}" for tt, v in pts)
+            L.append(f"Vc{i} c{i}_i 0 PWL({pwl})")
+        L.append(f"xc{i} c{i}_i C{i} VDDA 0 tb_drv")
+    L.append("xdut EN INJN " + " ".join(f"C{i}" for i in range(24)) + " TAP1 TAP2 TAP3 TAP4 TAP5 VDDA 0 posring_dco")
     L += ["xl1 TAP1 VDDA 0 ld_bbpd", "xl2 TAP2 VDDA 0 ld_div8", "xl3 TAP3 VDDA 0 ld_bbpd",
           "xl4 TAP4 VDDA 0 ld_bbpd", "xl5 TAP5 VDDA 0 ld_outbuf"]
     L += [f"cw_tap{k} TAP{k} 0 2f" for k in range(1, 6)]
@@ -211,7 +233,7 @@ def _chain_deck(header, netlist, codes, guesses, vdd, nper=NPER, fast=None, edge
           f"tran {(fast or min(guesses)) / (steps or STEPS):.4g} {tstop:.6g}",
           "wrdata tap5.txt v(tap5)", ".endc", ".end"]
     ends = starts[1:] + [tstop]
-    return "\n".join(L) + "\n", windows, ends
+    return "\n".join(L) + "\n", starts, windows, ends
 
 
 def _chain_one(work, tag, header, netlist, codes, guesses, vdd, nper=NPER, fast=None,
@@ -219,8 +241,8 @@ def _chain_one(work, tag, header, netlist, codes, guesses, vdd, nper=NPER, fast=
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
-    text, windows, ends = _chain_deck(header, netlist, codes, guesses, vdd, nper, fast,
-                                      spare=spare, steps=steps)
+    text, starts, windows, ends = _chain_deck(header, netlist, codes, guesses, vdd, nper, fast,
+                                              spare=spare, steps=steps)
     text = text.replace("wrdata tap5.txt", f"wrdata {tag}.txt")
     deck = os.path.join(work, f"{tag}.sp")
     with open(deck, "w") as f:
@@ -234,16 +256,10 @@ def _chain_one(work, tag, header, netlist, codes, guesses, vdd, nper=NPER, fast=
         f.write(r.stdout + r.stderr)
     if r.returncode != 0 or not os.path.exists(wave):
         raise RuntimeError(f"ngspice failed on {deck} (its log is {tag}.log)")
-    out = [None] * len(codes)
     a = np.loadtxt(wave, ndmin=2)
     rises = crossings(a[:, 0], a[:, 1], vdd / 2, True)
-    # nper periods from the first rising edge of each code's window, all inside its segment
-    for k, (w, end) in enumerate(zip(windows, ends)):
-        after = rises[rises > w]
-        if len(after) > nper and after[nper] <= end:
-            out[k] = (after[nper] - after[0]) / nper
     os.remove(wave)
-    return out
+    return [read_window(rises, s, w, e, nper) for s, w, e in zip(starts, windows, ends)]
 
 
 def band_periods(header, netlist, jobs, vdd, work, procs=2, tag="band", nper=NPER, spare=SPARE,
