@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/posring_cosim.so
 
-.PHONY: deps cosim loop loop-full ring detector standby stops logic test own-tests signoff ring-sweep plots clean
+.PHONY: deps cosim loop loop-full ring ring-lsb ring-history detector standby stops logic test own-tests signoff ring-sweep plots clean
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -32,6 +32,20 @@ loop-full: deps cosim
 
 ring detector standby logic: deps cosim
 	signoff sim signoff/posring.toml $@ --corner $(CORNER)
+
+# The ring's fine steps over the 600 MHz windows, where the loop locks, at the three corners (about 8
+# CPU-minutes each): no row reads them, so they are not part of CI, and the README records what they print.
+RING_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+ring-lsb: deps
+	for c in $(RING_CORNERS); do
+	  signoff sim signoff/posring.toml ring_lsb --corner $$c --out build/signoff/ring_lsb/$$c
+	done
+
+# Band 4's step from fine 349 to 350 read three ways on the nominal ring and on mismatch samples 1 and 2
+# (signoff takes no fewer than two); it fails when the readings differ by more than 0.02% of f.
+ring-history: deps
+	signoff sim signoff/posring.toml ring_history --corner tt_025C_1v80 --out build/signoff/ring_history/nominal
+	signoff sim signoff/posring.toml ring_history --corner tt_025C_1v80 --samples 2 --out build/signoff/ring_history/samples
 
 # Starts and stops with injection off and the reference's return, at the three corners (review R13, R23):
 # about 55 CPU-minutes, not part of CI

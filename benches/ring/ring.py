@@ -9,21 +9,23 @@ counts the bench as one core:
      steps a period;
   2. in each band whose range holds part of 300..600 MHz at this corner, the codes F and F+1 of
      every carry of fine rank 5 or above (benches/lib/posring_enc.py `transitions`, the table in
-     rtl/posring_enc_table.json), where a step can be largest, and in the bands that hold 600 MHz
-     every word of a 24-word window around it, where the loop locks; one run a band, its distinct
-     line patterns following each other (the lines that change stepping through their tb_drv),
-     100 time steps a period and four periods each, because the fine LSB (about 0.05% of f) is
-     under the 50-step runs' scatter.
+     rtl/posring_enc_table.json), where a step can be largest; one run a band, its distinct line
+     patterns following each other (each line stepping through its own tb_drv, every code read by
+     ringsim's settling rule), 100 time steps a period and four periods each, because the fine LSB
+     (about 0.05% of f) is under the 50-step runs' scatter.
+With --lsb (bench ring_lsb, make ring-lsb) step 2 measures, in place of the carries, every word of a
+24-word window around 600 MHz in the bands that hold it, where the loop locks, and prints each step.
+No row reads those windows, so CI does not run them.
 The nominal run prints
   fmin_mhz       lowest frequency of band 0 (fine word 0)
   fmax_mhz       highest frequency of band 15 (its fine maximum)
   overlap_pct    least overlap of adjacent bands whose seam lies in 300..600 MHz, as % of the band step:
                  (fhigh(b) - flow(b+1)) / (flow(b+1) - flow(b)) * 100
   fine_step_pct  largest |f(F+1) - f(F)| / f(F+1) over the measured steps, in %
-and, as plain lines, the least signed step (monotonic or not) and the window's steps (the LSB at the
-600 MHz codes). A mismatch sample ($SIGNOFF_SEED set) feeds only the row fine_step_mismatch, so it
-measures the ends of the bands near 300..600 MHz alone (to choose the bands), then the carries of
-rank 6 and above without the window, and prints fine_step_pct alone. The bench exits non-zero if any run fails.
+and, as plain lines, the least signed step (monotonic or not). A mismatch sample ($SIGNOFF_SEED set)
+feeds only the row fine_step_mismatch, so it measures the ends of the bands near 300..600 MHz alone
+(to choose the bands), then the carries of rank 6 and above, and prints fine_step_pct alone. The
+bench exits non-zero if any run fails.
 """
 import os
 import statistics
@@ -111,6 +113,12 @@ def window(table, b, lo, hi):
     return list(range(first, min(fm, first + WINDOW) + 1))
 
 
+def lsb_mode():
+    """--lsb: the 600 MHz windows alone, every word's step printed (make ring-lsb), in place of the
+    carries that the rows read."""
+    return "--lsb" in sys.argv[1:]
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -119,6 +127,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     proc = os.environ.get("SIGNOFF_PROCESS", corner[:2])
     sample = os.environ.get("SIGNOFF_SEED", "").strip() != ""
+    lsb_only = lsb_mode()
     table = enc.load_table()
     t0 = time.time()
     f0 = ringsim.F0_EST.get(proc, 120e6)
@@ -152,8 +161,10 @@ def main():
     for b in bands:
         lo_b, hi_b = ends[b]
         fm = enc.fine_max(table, b)
-        carries = enc.transitions(table, b, SAMPLE_CARRY_RANK if sample else CARRY_RANK)
-        near = [] if sample else window(table, b, lo_b, hi_b)
+        carries = [] if lsb_only else enc.transitions(table, b, SAMPLE_CARRY_RANK if sample else CARRY_RANK)
+        near = window(table, b, lo_b, hi_b) if lsb_only else []
+        if not carries and not near:
+            continue
         want = set(near)
         for F in carries:
             want.update((F, F + 1))
@@ -200,7 +211,7 @@ def main():
         return 1
     worst = max(steps, key=lambda x: abs(x[0]))
     least = min(steps)
-    for b in bands:
+    for b in sorted({x[1] for x in steps}):
         sb = max((x for x in steps if x[1] == b), key=lambda x: abs(x[0]))
         lb = min(x for x in steps if x[1] == b)
         print(f"band {b:2d}: largest step {sb[0]:+.3f}% at fine {sb[2]} -> {sb[2] + 1}, "
@@ -209,6 +220,9 @@ def main():
         print(f"band {b:2d}, fine {F0}..{F1} (600 MHz window, {freq(b, F0) / 1e6:.2f} .. "
               f"{freq(b, F1) / 1e6:.2f} MHz): steps median {statistics.median(w):.4f}%, "
               f"least {min(w):+.4f}%, largest {max(w):+.4f}%")
+        if lsb_only:
+            for F in range(F0, F1):
+                print(f"band {b:2d}, fine {F} -> {F + 1}: {freq(b, F) / 1e6:.3f} MHz, step {step(b, F):+.4f}%")
     print(f"bands measured for steps: {bands}; {len(steps)} steps, {npat} line patterns")
     if not sample:
         least_ov = min(ov)
