@@ -104,3 +104,8 @@ some settling from the pattern run before it, by up to about 0.1% of f at the fi
 varactor-cell variant of the DAC, the same step of band 4 in sample 1 read 0.272% first in its run,
 0.157% after lower codes and 0.207% alone from rest). The bench keeps every window and carry until that
 bias is fixed. A code repeated within one run agrees to 0.01%.
+
+**The bias fixed.** The bias came from the shared line drivers of the chained runs, not from settling
+(notes/ring-step-history.md). With every line on its own tb_drv the step reads alike the three ways. No
+locked row reads the 600 MHz windows, so they moved out of CI to `make ring-lsb`, and the bench in CI
+measures the carries alone.

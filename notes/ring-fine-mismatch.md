@@ -76,4 +76,5 @@ ring's extracted range at ss is the first thing to measure. The LSB at the ss 60
 0.053% of f (0.049 to 0.051% before), set by rank 0, a minimum varactor on S5. The bench's chained runs
 read a step by up to 0.1% differently with the codes around it: band 4's fine 349 to 350 of sample 1 read
 +0.272% as the first pair of its run, +0.157% after fine 233 to 292, and +0.207% from rest, each code
-alone, while one code repeated within a run agreed to 0.01%.
+alone, while one code repeated within a run agreed to 0.01%. The cause was the chained runs' shared line drivers, and the
+fixed bench reads that step alike the three ways (notes/ring-step-history.md).
