@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed three times against the specification: before any circuit existed (R1 to
-R12), after the first transistor loop (R13 to R24), and after the logic, the model and the three corners
-(R25 to R29). Every finding is a failing case worked through the architecture, and the architecture was
+The architecture was reviewed four times against the specification: before any circuit existed (R1 to
+R12), after the first transistor loop (R13 to R24), after the logic, the model and the three corners
+(R25 to R29), and on the varactor-cell DAC (R30 to R32). Every finding is a failing case worked through the architecture, and the architecture was
 changed for each one. The table keeps, for every finding, the case, its severity, the fix, the test or run
 that covers it and its result on the cells as they stand.
 A finding is high when a row of the specification can't be met or the output can carry runts or slipped
@@ -414,6 +414,40 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        with the one table measured at tt (notes/ring-fine-mismatch.md): fine_step_mismatch reads 0.147 to
        0.217% over the five tt samples (ring bench with its samples in the sign-off run, schematic), so a hop into any band
        keeps the table's weights and no start-up measurement is built.
+   * - R30
+     - A chained ring run read a step differently with the codes run before it: on sample 1, band 4,
+       fine 349 to 350 read +0.272% as the first pair of a run, +0.157% after fine 233 to 292 and
+       +0.207% with each code alone from rest. The spread is two LSB and a quarter of the fine_step limit,
+       and the encoder, tuning and model tables come from such runs.
+     - medium
+     - The lines that held one level over a run shared two tb_drv outputs, which tied the ring's coupling
+       into them together. Every line now has its own driver, and one settling rule in
+       benches/ring/ringsim.py serves the ring bench, the table generators and the characteriser
+       (notes/ring-step-history.md).
+     - `make ring-history` on the nominal ring and samples 1 and 2. The settling and reading rule by
+       tests/bench/test_ring_settle.py.
+     - Met. The three readings agree within 0.0037% nominal, 0.0078% on sample 1 and 0.0011% on sample 2
+       (schematic, signoff sim at tt).
+   * - R31
+     - The 600 MHz windows hold steps that run against the word or span several LSB, and a bang-bang loop
+       whose limit cycle spans such a code dithers over 2 to 3 LSB.
+     - medium
+     - Every negative step and every step over twice the window's median, listed by corner, band and word,
+       and the tracking loop's limit cycle on the model at each corner's lock codes.
+     - `make ring-lsb` at the three corners. The model's limit cycle at the lock codes.
+     - Listed in notes/ring-lock-code-steps.md from the fixed bench (schematic, signoff sim): one step
+       against the word at tt and ss and two at ff, the least -0.0513% at ff band 8, fine 316 to 317, and
+       a step of 2.1 times the median at the ff lock word. The windows miss the tt and ss lock words. The
+       model's limit cycle at the lock codes is not run yet.
+   * - R32
+     - CI computes figures that no row judges: the ring bench's 600 MHz windows and the model bench's noise
+       runs at ss and ff.
+     - low
+     - Those runs become make targets whose results are recorded, and the rows judged in CI keep their
+       benches.
+     - The clean-clone `.ci/run` timed, its minutes and core-minutes in the README.
+     - The ring's windows run by `make ring-lsb`, not in CI. The model bench's noise runs at ss and ff are
+       still in CI, and the clean-clone run is not repeated yet.
 
 Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
 64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and

@@ -106,6 +106,6 @@ varactor-cell variant of the DAC, the same step of band 4 in sample 1 read 0.272
 bias is fixed. A code repeated within one run agrees to 0.01%.
 
 **The bias fixed.** The bias came from the shared line drivers of the chained runs, not from settling
-(notes/ring-step-history.md). With every line on its own tb_drv the step reads alike the three ways. No
+(notes/ring-step-history.md). With every line on its own tb_drv the three readings of that step agree within 0.01% of f. No
 locked row reads the 600 MHz windows, so they moved out of CI to `make ring-lsb`, and the bench in CI
 measures the carries alone.

@@ -77,4 +77,4 @@ ring's extracted range at ss is the first thing to measure. The LSB at the ss 60
 read a step by up to 0.1% differently with the codes around it: band 4's fine 349 to 350 of sample 1 read
 +0.272% as the first pair of its run, +0.157% after fine 233 to 292, and +0.207% from rest, each code
 alone, while one code repeated within a run agreed to 0.01%. The cause was the chained runs' shared line drivers, and the
-fixed bench reads that step alike the three ways (notes/ring-step-history.md).
+fixed bench reads that step the three ways within 0.01% of f (notes/ring-step-history.md).
