@@ -33,7 +33,7 @@ loop-full: deps cosim
 ring detector standby logic: deps cosim
 	signoff sim signoff/posring.toml $@ --corner $(CORNER)
 
-# The ring's fine steps over the 600 MHz windows, where the loop locks, at the three corners (about 8
+# The ring's fine steps over the 600 MHz windows, where the loop locks, at the three corners (8 to 10
 # CPU-minutes each): no row reads them, so they are not part of CI, and the README records what they print.
 RING_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 ring-lsb: deps

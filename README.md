@@ -39,18 +39,18 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | power (≤ 15 mW at tt) | 1.397 mW, analog blocks, CLKOUT into 200 fF (1.355 at ss, 1.450 at ff) | schematic, run B at tt | met |
 | spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -36.76 dBc at tt, -43.24 at ss, -34.17 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -35.55 / -32.09 / -35.56 dBc, time-interval error 7.5 / 11.1 / 7.5 ps rms, deterministic: the run has no device noise) | schematic, run B of the same loop runs | spur met at every corner; spur_stretch met at tt and ss, not at ff (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.26 µW, no CLKOUT edge in standby, narrowest CLKOUT pulse 0.495 T (7.57 µW and 0.464 T at ss, 9.63 µW and 0.466 T at ff, no edge in standby at either) | schematic, standby bench at tt in the sign-off run; at ss and ff by signoff sim (`make standby CORNER=...`), 14 to 15 CPU-minutes each | met |
-| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 174.8 / 133.8 / 224.5 MHz, fmax 966.2 / 706.8 / 1302.5 MHz at tt / ss / ff | schematic, ring bench in the sign-off run | met |
-| band_overlap (≥ 20% of a step) | 107.4 / 83.0 / 106.2% at tt / ss / ff | schematic, ring bench in the sign-off run | met |
-| fine_step (≤ 0.4%) | 0.220 / 0.174 / 0.248% at tt / ss / ff (the largest step in size; the least step is +0.000, -0.034 and -0.055%, so at ss and ff a step runs against the word); the median step over the 600 MHz window, the LSB where the loop locks, is 0.050 and 0.045% at tt (bands 11 and 12), 0.051 and 0.053% at ss (bands 14 and 15), 0.043 and 0.041% at ff (bands 8 and 9) | schematic, ring bench in the sign-off run | met |
-| fine_step_mismatch (≤ 0.4%) | 0.147 to 0.217% over the five tt samples, with the one encoder table measured at tt: ranks 4 to 8 of the fine DAC are varactor cells (notes/ring-fine-mismatch.md) | schematic, ring bench with its samples in the sign-off run | met |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 174.75 / 133.84 / FFMIN MHz, fmax 966.91 / 707.60 / FFMAX MHz at tt / ss / ff | schematic, ring bench by signoff sim at each corner | met |
+| band_overlap (≥ 20% of a step) | 107.3 / 82.9 / FFOV% at tt / ss / ff | schematic, ring bench by signoff sim at each corner | met |
+| fine_step (≤ 0.4%) | 0.223 / 0.174 / FFSTEP% at tt / ss / ff (the largest step in size, at the carries of rank 5 and up; the least step is +0.040, -0.038 and FFLEAST%); 0.220 / 0.174 / 0.248% in the sign-off run of b826001, whose chained runs shared two line drivers and also read the 600 MHz windows (notes/ring-step-history.md) | schematic, ring bench by signoff sim at each corner | met |
+| fine_step_mismatch (≤ 0.4%) | SAMPLES over the five tt samples (0.147 to 0.217% in the sign-off run of b826001), with the one encoder table measured at tt: ranks 4 to 8 of the fine DAC are varactor cells (notes/ring-fine-mismatch.md) | schematic, ring bench with its samples by signoff sim at tt | met |
 | detector_threshold (0 to 50 ps) | 24.86 to 33.29 ps at tt, 16.69 to 27.61 at ss, 22.65 to 31.06 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | detector_threshold_mismatch (0 to 50 ps) | 20.23 to 46.49 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.11 ps at tt: a random part of 2.74 ps (an estimate from impulse-sensitivity functions and .noise) and 1.46 ps deterministic from the model's limit cycle and sigma-delta; 4.06 ps at ss, 3.17 ps at ff | model bench in the sign-off run | met |
 | relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 47 to 138 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner: the restart timed from N is not built, and a restart placed by the logic with three searches after it was tried and not adopted (notes/relock-restart-slip.md) | model bench in the sign-off run | missed |
 | track_bandwidth (≤ 1 MHz) | 0.072 MHz at tt, 0.226 at ss, 0.249 at ff (k = 5) | model bench in the sign-off run | met |
 | model_agreement (≤ 20%) | 6.59% at tt, 6.32% at ss, 8.88% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
-| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 70 failed checks in 36 of them (the relock cases, some with locked periods held by the pulse's trailing edge, the reference stopped in tracking and at standby entry, 24 to 12 while locked, the illegal writes of N, two cold starts with the ring 1% fast, the handshake at N = 12 and 13, the hop ramps), each failing case listed by name in `signoff/pending` | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
+| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met in that run, pending while the model tables are stale (below) |
+| logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 70 failed checks in 36 of them (the relock cases, some with locked periods held by the pulse's trailing edge, the reference stopped in tracking and at standby entry, 24 to 12 while locked, the illegal writes of N, two cold starts with the ring 1% fast, the handshake at N = 12 and 13, the hop ramps), each failing case listed by name in `signoff/pending` | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench). The committed tables predate the ring's settling rule in model/characterise and benches/ring/ringsim.py, so they read as stale and the bench fails until `make model-tables` makes them again | logic_cases met on those tables, logic_bench missed; on the stale tables every logic row is pending |
 | flow_violations, flow_setup, flow_hold | the OpenROAD flow is not built | | not built |
 
 The model runs a simulated microsecond in 2.4 to 3.6 ms of wall time; the transistor deck of the agree bench
@@ -84,6 +84,14 @@ error e at each injection, the fine word and LOCK.
 
 ![lock tt](data/lock_tt_025C_1v80.png) ![lock ss](data/lock_ss_125C_1v71.png) ![lock ff](data/lock_ff_n40C_1v89.png)
 
+The 600 MHz windows are read by no row and run as `make ring-lsb` (bench ring_lsb, schematic, by signoff
+sim at each corner, 8.3 to 10.2 CPU-minutes a corner). A window holds 24 words placed linearly between the
+band's ends, so it contains the lock word at ff and ends 11 and 2 words under it at tt and ss. The median step, the
+LSB there, is 0.0514 and 0.0452% at tt (bands 11 and 12), 0.0512 and 0.0529% at ss (bands 14 and 15), and
+0.0414 and 0.0415% at ff (bands 8 and 9). Steps against the word read -0.0253% at tt (band 11), -0.0225%
+at ss (band 15) and down to -0.0513% at ff (band 8), and the largest step of a window is 0.113, 0.125 and
+0.132%. Every such step is listed in notes/ring-lock-code-steps.md, with the lock and hop codes.
+
 Tuning curves (schematic, `scripts/ring_table.py`: band ends and every 32nd fine word):
 
 ![tuning tt](data/tuning_tt_025C_1v80.png) ![tuning ss](data/tuning_ss_125C_1v71.png) ![tuning ff](data/tuning_ff_n40C_1v89.png)
@@ -111,7 +119,9 @@ Other targets: `make ring`, `make detector`, `make standby`, `make logic` (one b
 `make model` (the C++ model), `make model-tables` (the model bench and then the logic bench's model tables of every band at the three
 corners, about 75 CPU-minutes a corner, committed under `data/`), `make ring-sweep` (the tuning table of a
 corner, recorded), `make plots` (the plots above), `make loop-full` (the whole 2 µs transistor loop at the three
-corners, about 35 CPU-minutes each, recorded below).
+corners, about 35 CPU-minutes each, recorded below), `make ring-lsb` (the ring's steps over the 600 MHz
+windows at the three corners, recorded above) and `make ring-history` (one fine step read three ways,
+notes/ring-step-history.md).
 
 ## Where things are
 
@@ -122,7 +132,7 @@ corners, about 35 CPU-minutes each, recorded below).
 | `model/` | the C++ loop model, its characterisation (`model/characterise`) and its tests |
 | `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
 | `signoff/` | `posring.toml` (cells, benches, faults), `posring.limits.toml` and `posring_dco.limits.toml` (the locked rows, copied, never edited), `pending` |
-| `doc/` | `ports.md` (node names and the control-line map), `registers.md` (the register map), `design_review.rst` (the review findings R1 to R29, their tests and results) |
+| `doc/` | `ports.md` (node names and the control-line map), `registers.md` (the register map), `design_review.rst` (the review findings R1 to R32, their tests and results) |
 | `notes/` | each design failure met, its cause and its fix |
 | `tests/` | `run.sh` (the project's own tests), `rtl/`, `bench/`, `faults/` (planted bugs and the faults' own tests), `cases/` |
 | `data/` | generated tuning tables, the logic bench's model tables and the plots, each with its generator named in its header |
