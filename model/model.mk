@@ -1,15 +1,16 @@
 # posring: the C++ loop model around the Verilated logic, for the top Makefile to include
-# (or make -f model/model.mk model). The binaries are build/model/posring_model and
-# build/model/posring_cases (the logic bench's cases).
+# (or make -f model/model.mk model). The binaries are build/model/posring_model,
+# build/model/posring_cases (the logic bench's cases) and build/model/posring_limit_cycle.
 
 MODEL_BIN := build/model/posring_model
 CASES_BIN := build/model/posring_cases
+LIMIT_BIN := build/model/posring_limit_cycle
 MODEL_RTL := $(filter-out rtl/posring_cosim%,$(wildcard rtl/*.sv))
-MODEL_LIB := $(filter-out model/main.cpp model/cases.cpp,$(wildcard model/*.cpp))
+MODEL_LIB := $(filter-out model/main.cpp model/cases.cpp model/limit_cycle.cpp,$(wildcard model/*.cpp))
 MODEL_HDR := $(wildcard model/*.h)
 MODEL_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: model model-test model-tables
+.PHONY: model model-test model-tables model-limit-cycle
 
 model: $(MODEL_BIN) $(CASES_BIN)
 
@@ -28,6 +29,9 @@ $(MODEL_BIN): $(MODEL_LIB) model/main.cpp $(MODEL_HDR) $(MODEL_RTL) rtl/posring_
 
 $(CASES_BIN): $(MODEL_LIB) model/cases.cpp $(MODEL_HDR) $(MODEL_RTL) rtl/posring_enc_table.svh model/model.mk
 	$(call verilate_model,cases,$@,model/cases.cpp)
+
+$(LIMIT_BIN): $(MODEL_LIB) model/limit_cycle.cpp $(MODEL_HDR) $(MODEL_RTL) rtl/posring_enc_table.svh model/model.mk
+	$(call verilate_model,limit,$@,model/limit_cycle.cpp)
 
 model-test: $(MODEL_BIN) $(CASES_BIN)
 	python3 model/tests/run.py
@@ -49,3 +53,8 @@ $(MODEL_TABLES): model-tables-%: $(MODEL_BIN)
 	run=build/signoff/model_$*/spec/model/$*; \
 	signoff sim signoff/posring.toml model --corner $* --out build/signoff/model_$* || test -s $$run/cells.spice; \
 	python3 model/bench_tables $$run data/model_tables_$*.txt
+
+# The tracking loop at its lock codes (N = 24, 18 and 12) on the committed tables of every corner: the
+# words it visits, the span in LSB, e, the spur and the deterministic jitter. Stale tables fail.
+model-limit-cycle: $(MODEL_BIN) $(LIMIT_BIN)
+	python3 scripts/limit_cycle.py $(MODEL_CORNERS)
