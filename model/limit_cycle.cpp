@@ -255,6 +255,15 @@ int run(const Args& a) {
   std::printf("# limit cycle: %zu reference periods after %.0f us; locked %d, cycles %d..%d, late %.1f%%, cycle of "
               "%d periods\n",
               count, a.settle_us, locked, cycles_min, cycles_max, 100.0 * late / count, length);
+  if (length > 0 && length <= 40) {
+    std::string cycle;
+    for (size_t i = p.size() - length; i < p.size(); ++i) {
+      char text[32];
+      std::snprintf(text, sizeof text, " %.1f%s", p[i].e * 1e12, p[i].late ? "L" : "E");
+      cycle += text;
+    }
+    std::printf("# limit cycle: e at each injection over one cycle, ps (L late, E early):%s\n", cycle.c_str());
+  }
   std::printf("# limit cycle: fine word (share of periods):%s\n", words.c_str());
   std::printf("# limit cycle: lines in force (words, share of time, free frequency MHz):%s\n", lines.c_str());
 
