@@ -19,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "posring_model")
 LIMIT = os.path.join(ROOT, "build", "model", "posring_limit_cycle")
 ENCODER = os.path.join(ROOT, "rtl", "posring_enc_table.json")
+BENCH_TABLES = os.path.join(ROOT, "model", "bench_tables")
 MULTIPLES = (24, 18, 12)
 N_WINDOW = 24      # every band that holds it, as the ring bench's 600 MHz windows
 WIDE_LSB = 2
@@ -29,8 +30,7 @@ class Fail(Exception):
 
 
 def bench_tables():
-    path = os.path.join(ROOT, "model", "bench_tables")
-    loader = importlib.machinery.SourceFileLoader("bench_tables", path)
+    loader = importlib.machinery.SourceFileLoader("bench_tables", BENCH_TABLES)
     spec = importlib.util.spec_from_loader("bench_tables", loader)
     module = importlib.util.module_from_spec(spec)
     loader.exec_module(module)
