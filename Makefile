@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/posring_cosim.so
 
-.PHONY: deps cosim loop loop-full ring detector standby stops logic test own-tests signoff ring-sweep plots clean
+.PHONY: deps cosim loop loop-full ring detector standby stops logic test own-tests signoff ring-sweep plots clean jitter-corners
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -57,6 +57,14 @@ signoff:
 	echo "---- signoff/pending (open items) ----"
 	cat signoff/pending
 	exit $$status
+
+# The model bench's noise runs and jitter estimate at ss and ff, where no row reads them: about 17
+# CPU-minutes a corner, not part of CI
+JITTER_CORNERS := ss_125C_1v71 ff_n40C_1v89
+jitter-corners: deps model
+	for c in $(JITTER_CORNERS); do
+	  signoff sim signoff/posring.toml model_noise --corner $$c --out build/signoff/jitter/$$c
+	done
 
 # Every code of every band at a corner, recorded (review R2, R11): not part of CI.
 ring-sweep: deps

@@ -214,7 +214,7 @@ LockRun check_lock(const Loop& loop, int n, size_t tail) {
   r.e_max = -1e9;
   r.cycles_min = 1 << 30;
   r.cycles_max = 0;
-  r.fine_min = 256;
+  r.fine_min = 1 << 30;
   r.fine_max = -1;
   bool ok = true;
   double sum = 0;
@@ -422,7 +422,7 @@ int fixed_bench(const Tables& t, const Encoder& enc, const Code& code, double sc
   std::printf("# model: fixed-lines run %.0f us, %llu events, %.3f s wall; last 1000 periods: e %.1f..%.1f ps, "
               "cycles %d..%d\n", length * 1e6, static_cast<unsigned long long>(loop.events()), wall, lo * 1e12,
               hi * 1e12, cyc_lo, cyc_hi);
-  random_part(t);
+  if (!t.kicks.empty()) random_part(t);
   std::printf("model_s_per_us = %.6f\n", wall / (length * 1e6));
   return 0;
 }
@@ -433,13 +433,15 @@ int bench(const Tables& t, const Encoder& enc) {
   double scale = table_scale(t, enc);
   std::printf("# model: stage tables scaled by %.5f to the period measured at band %d fine %d (%.2f ps)\n",
               scale, t.code_band, t.code_fine, t.period * 1e12);
+  char input_noise[48] = "input noise not measured";
+  if (!t.kicks.empty()) std::snprintf(input_noise, sizeof input_noise, "input noise %.3f ps rms", t.det_sigma * 1e12);
   if (t.regen_tau > 0)
-    std::printf("# model: detector theta %.1f ps, input noise %.3f ps rms, regeneration tau %.1f ps: metastable "
-                "window 10^%.0f s\n", t.theta * 1e12, t.det_sigma * 1e12, t.regen_tau * 1e12,
+    std::printf("# model: detector theta %.1f ps, %s, regeneration tau %.1f ps: metastable window 10^%.0f s\n",
+                t.theta * 1e12, input_noise, t.regen_tau * 1e12,
                 std::log10(1e-12) + (t.regen_t0 - (0.5 / t.fref - t.sclk)) / t.regen_tau / std::log(10.0));
   else
-    std::printf("# model: detector theta %.1f ps, input noise %.3f ps rms; regeneration time not fitted, no "
-                "metastable window\n", t.theta * 1e12, t.det_sigma * 1e12);
+    std::printf("# model: detector theta %.1f ps, %s; regeneration time not fitted, no metastable window\n",
+                t.theta * 1e12, input_noise);
   Code code = find_code(t, enc, n, scale);
   std::printf("# model: N = %d preset band %d fine %d, free period %.2f ps against %.2f\n", n, code.band,
               code.fine, code.period * 1e12, 1e12 / (n * t.fref));
@@ -464,7 +466,14 @@ int bench(const Tables& t, const Encoder& enc) {
               (settle + record) * 1e6, static_cast<unsigned long long>(loop.events()), wall, lr.locked,
               lr.e_min * 1e12, lr.e_max * 1e12, lr.e_mean * 1e12, lr.cycles_min, lr.cycles_max, lr.fine_min,
               lr.fine_max);
-  RandomJitter rj = random_part(t);
+  // tables from a characterisation without the noise runs give no random part, so only the
+  // deterministic jitter is printed: a noiseless run's jitter is never random jitter
+  bool noise = !t.kicks.empty();
+  RandomJitter rj;
+  if (noise)
+    rj = random_part(t);
+  else
+    std::printf("# model: the tables hold no noise runs: jitter_random_estimate_ps and jitter_ps not printed\n");
 
   if (lr.locked) {
     // deterministic part: CLKOUT's time-interval error over the record, in band
@@ -476,7 +485,7 @@ int bench(const Tables& t, const Encoder& enc) {
     for (size_t i = 0; i < tie.size(); ++i) tie[i] -= t0 + i * tout;
     double det = band_rms(tie, 1.0 / tout, 10e3, 12.5e6);
     std::printf("jitter_det_ps = %.3f\n", det * 1e12);
-    std::printf("jitter_ps = %.3f\n", std::sqrt(det * det + rj.rms * rj.rms) * 1e12);
+    if (noise) std::printf("jitter_ps = %.3f\n", std::sqrt(det * det + rj.rms * rj.rms) * 1e12);
 
     // tracking bandwidth
     double step = std::fabs(free_period(t, enc.ctrl(code.band, code.fine + 1), scale) - code.period) / code.period;

@@ -18,6 +18,8 @@ import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
+from model import NOISE_CORNERS  # noqa: E402
 from waves import WaveError, read_columns  # noqa: E402
 
 CORNERS = ["tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
@@ -119,10 +121,19 @@ def lock(corner):
     return save(fig, f"lock_{corner}.png")
 
 
+def noise_run(corner):
+    """The model bench's run with its noise runs: make model-tables' where the jitter rows are judged,
+    make jitter-corners' elsewhere."""
+    if corner in NOISE_CORNERS:
+        return os.path.join("build", "signoff", f"model_{corner}", "spec", "model", corner), "make model-tables"
+    return os.path.join("build", "signoff", "jitter", corner, "spec", "model_noise", corner), "make jitter-corners"
+
+
 def phase_noise(corner):
-    tables = os.path.join(ROOT, "build", "signoff", f"model_{corner}", "spec", "model", corner, "tables.txt")
+    run, target = noise_run(corner)
+    tables = os.path.join(ROOT, run, "tables.txt")
     if not os.path.exists(tables):
-        raise Missing(f"{os.path.relpath(tables, ROOT)} is missing (the model bench's characterisation)")
+        raise Missing(f"{run}/tables.txt is missing (the model bench's characterisation, {target})")
     if not os.access(MODEL, os.X_OK):
         raise Missing(f"{os.path.relpath(MODEL, ROOT)} is not built (make model)")
     r = subprocess.run([MODEL, "--tables", tables, "--phase-noise"], capture_output=True, text=True)
@@ -153,7 +164,7 @@ def phase_noise(corner):
     ax.legend(fontsize=7, loc="upper right", title="rms 10 kHz to 12.5 MHz", title_fontsize=7)
     ax.set_title(f"CLKOUT phase noise at 600 MHz by source, injection locked, {corner}\n"
                  "model estimate from simulated sensitivities and device noise", fontsize=9)
-    caption(fig, f"source: posring_model --phase-noise, tables of build/signoff/model_{corner} (kicks, .noise)\n"
+    caption(fig, f"source: posring_model --phase-noise, tables of {run} (kicks, .noise)\n"
                  "detector input noise left out (bang-bang, no linear share); integral = "
                  f"jitter_random_estimate_ps = {figures['jitter_random_estimate_ps']:.3f}")
     fig.tight_layout(rect=(0, 0.06, 1, 1))

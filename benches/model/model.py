@@ -28,6 +28,9 @@ HOLD = 2                 # reference periods between steps
 E_ABOVE_THETA = 60e-12   # where the fixed-code loop is held before the steps
 REF_RAMP = 0.3e-9        # the reference edges of the characterisation runs
 REF_HIGH = 0.9e-9
+# the corners where a row reads the noise runs (jitter, jitter_stretch); make jitter-corners runs them
+# at the others through bench model_noise
+NOISE_CORNERS = ("tt_025C_1v80",)
 
 
 class Fail(Exception):
@@ -94,12 +97,13 @@ def step_error(e_tr, e_model, steps_ps, first, hold):
     return worst
 
 
-def characterise_args(agree, every_band):
+def characterise_args(agree, every_band, noise=True):
     """model/characterise's arguments: the phase-step response reads the N = 24 band and the timing path
-    alone, the model bench's cases the bands of N = 12, 18 and 24 and the noise runs."""
+    alone, the model bench's cases the bands of N = 12, 18 and 24, and the noise runs where noise is
+    asked for."""
     if agree:
         return ["--multiples", str(N), "--no-noise"]
-    return ["--every-band"] if every_band else []
+    return (["--every-band"] if every_band else []) + ([] if noise else ["--no-noise"])
 
 
 def characterise(work, args):
@@ -247,9 +251,11 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--agree", action="store_true")
     ap.add_argument("--every-band", action="store_true", help="passed to model/characterise (not with --agree)")
+    ap.add_argument("--noise", action="store_true", help="the noise runs and the random estimate at any corner")
     args = ap.parse_args()
-    if args.agree and args.every_band:
-        raise Fail("--every-band is for the model bench: the agree bench measures the N = 24 band alone")
+    if args.agree and (args.every_band or args.noise):
+        raise Fail("--every-band and --noise are for the model bench: the agree bench measures the N = 24 band "
+                   "alone")
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(k):
             raise Fail(f"${k} is not set")
@@ -257,7 +263,12 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     if not os.access(MODEL, os.X_OK):
         raise Fail(f"{MODEL} is not built (make model)")
-    sys.stdout.write(characterise(work, characterise_args(args.agree, args.every_band)))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
+    noise = args.noise or corner in NOISE_CORNERS
+    if not args.agree and not noise:
+        print(f"# model: no noise runs at {corner}, where no row reads the random estimate (make jitter-corners "
+              f"runs them)")
+    sys.stdout.write(characterise(work, characterise_args(args.agree, args.every_band, noise)))
     tables = os.path.join(work, "tables.txt")
     if not args.agree:
         t0 = time.time()

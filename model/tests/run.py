@@ -6,6 +6,7 @@
 import importlib.machinery
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -550,6 +551,18 @@ def calibration_out_of_reach_fails_on_band_zero():
     assert r.returncode == 0, r.stderr
     assert "case cal_fail_fast_ff_n40C_1v89_n12: passed 8 checks" in r.stdout, r.stdout
     assert logic.parse_cases(r.stdout) == (0, 1)
+
+
+@case
+def bench_without_noise_runs_prints_no_random_jitter():
+    # the committed tables come from a characterisation without the noise runs
+    r = model(["--bench"], os.path.join(DATA, "model_tables_ff_n40C_1v89.txt"))
+    assert r.returncode == 0, r.stderr
+    for name in ("jitter_det_ps", "track_bw_mhz", "relock_cycles", "model_s_per_us"):
+        value(r.stdout, name)
+    for name in ("jitter_ps", "jitter_random_estimate_ps"):
+        assert not re.search(rf"^{name} = ", r.stdout, re.M), r.stdout
+    assert "input noise not measured" in r.stdout, r.stdout
 
 
 def main():

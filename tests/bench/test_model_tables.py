@@ -46,11 +46,12 @@ class Bench(unittest.TestCase):
         binary = self.write("posring_model", FAKE_MODEL.format(python=sys.executable))
         os.chmod(binary, 0o755)
         saved = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "FAKE_LOG",
-                                                 "FAKE_CRASH")}
+                                                 "FAKE_CRASH", "SIGNOFF_CORNER")}
         self.addCleanup(self.restore, saved)
         os.environ.update({"SIGNOFF_HEADER": self.write("header.spice", "* tt_025C_1v80\n"),
                            "SIGNOFF_NETLIST": self.write("cells.spice", "* cells\n"), "FAKE_LOG": self.log})
         os.environ.pop("FAKE_CRASH", None)
+        os.environ.pop("SIGNOFF_CORNER", None)
         for name, value in (("CHARACTERISE", fake), ("MODEL", binary)):
             self.addCleanup(setattr, model, name, getattr(model, name))
             setattr(model, name, value)
@@ -96,6 +97,11 @@ class Characterisation(Bench):
     def test_model_bench_keeps_its_noise_runs(self):
         self.assertEqual(model.characterise_args(False, False), [])
         self.assertEqual(model.characterise_args(False, True), ["--every-band"])
+
+    def test_noiseless_model_bench(self):
+        self.assertEqual(model.characterise_args(False, False, False), ["--no-noise"])
+        self.assertEqual(model.characterise_args(False, True, False), ["--every-band", "--no-noise"])
+        self.assertEqual(model.characterise_args(True, False, True), ["--multiples", "24", "--no-noise"])
 
     def test_each_bench_characterises_in_its_own_folder(self):
         first = self.folder("model")
@@ -149,6 +155,21 @@ class Runs(Bench):
         self.assertTrue(any("--settle --code 11 94 --run-us 66" in x for x in log), log)
         self.assertIn("model_speedup = ", out)
         self.assertNotIn("jitter_ps", out)
+
+    def test_noise_runs_where_the_jitter_rows_are_judged(self):
+        for corner, argv, want in (("tt_025C_1v80", (), ""), ("ss_125C_1v71", (), "--no-noise"),
+                                   ("ff_n40C_1v89", (), "--no-noise"), ("ss_125C_1v71", ("--noise",), "")):
+            work = self.folder(f"model_{corner}_{len(argv)}")
+            os.environ["SIGNOFF_CORNER"] = corner
+            rc, out = self.bench(*argv)
+            self.assertEqual(rc, 0)
+            self.assertEqual(self.logged()[-2], f"characterise {work} {want}")
+            self.assertEqual("no noise runs" in out, bool(want), out)
+
+    def test_agree_takes_no_noise_runs(self):
+        self.folder("agree")
+        with self.assertRaises(model.Fail):
+            self.bench("--agree", "--noise")
 
     def test_agree_takes_no_every_band(self):
         self.folder("agree")
