@@ -45,9 +45,9 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | fine_step_mismatch (≤ 0.4%) | 0.147 to 0.217% over the five tt samples, with the one encoder table measured at tt: ranks 4 to 8 of the fine DAC are varactor cells (notes/ring-fine-mismatch.md) | schematic, ring bench with its samples in the sign-off run | met |
 | detector_threshold (0 to 50 ps) | 24.86 to 33.29 ps at tt, 16.69 to 27.61 at ss, 22.65 to 31.06 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | detector_threshold_mismatch (0 to 50 ps) | 20.23 to 46.49 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
-| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.11 ps at tt: a random part of 2.74 ps (an estimate from impulse-sensitivity functions and .noise) and 1.46 ps deterministic from the model's limit cycle and sigma-delta; 4.06 ps at ss, 3.17 ps at ff | model bench in the sign-off run | met |
+| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.11 ps at tt: a random part of 2.74 ps (an estimate from impulse-sensitivity functions and .noise) and 1.46 ps deterministic from the model's limit cycle and sigma-delta; where no row reads it, 4.06 ps at ss (3.65 random, 1.78 deterministic) and 3.17 ps at ff (2.53 and 1.90) | model bench in the sign-off run at tt; at ss and ff bench model_noise by signoff sim (`make jitter-corners`) | met |
 | relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 47 to 138 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner: the restart timed from N is not built, and a restart placed by the logic with three searches after it was tried and not adopted (notes/relock-restart-slip.md) | model bench in the sign-off run | missed |
-| track_bandwidth (≤ 1 MHz) | 0.072 MHz at tt, 0.226 at ss, 0.249 at ff (k = 5) | model bench in the sign-off run | met |
+| track_bandwidth (≤ 1 MHz) | 0.072 MHz at tt, 0.226 at ss, 0.249 at ff (k = 5) | model bench in the sign-off run; at ss and ff the same by signoff sim without the noise runs | met |
 | model_agreement (≤ 20%) | 6.59% at tt, 6.32% at ss, 8.88% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
 | logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 70 failed checks in 36 of them (the relock cases, some with locked periods held by the pulse's trailing edge, the reference stopped in tracking and at standby entry, 24 to 12 while locked, the illegal writes of N, two cold starts with the ring 1% fast, the handshake at N = 12 and 13, the hop ramps), each failing case listed by name in `signoff/pending` | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
@@ -56,6 +56,25 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 The model runs a simulated microsecond in 2.4 to 3.6 ms of wall time; the transistor deck of the agree bench
 needs 1654 to 1887 CPU-seconds for the same, so the model is 5.0·10⁵ to 7.3·10⁵ times faster (agree bench in
 the sign-off run, at each corner, beside the run's other benches).
+
+At its lock codes the tracking loop holds one fine word, and the sigma-delta alternates the lines between
+that word's pattern and the next, so the limit cycle spans exactly one step of the encoder. The figures
+below are from the model on the committed tables of each corner, with no noise (`make model-limit-cycle`,
+every band that holds 600 MHz). The spur is the ring's line at f0 ± fref.
+
+| corner, band | lines in force (share of time) | span | e | spur | deterministic jitter |
+|---|---|---|---|---|---|
+| tt, 11 | words 294 to 296 (58.4%), 297 (41.6%) | 0.107%, 2.07 LSB | -86.9 to -78.7 ps | -36.12 dBc | 1.466 ps |
+| tt, 12 | 51 (44.3%), 52 (55.7%) | 0.043%, 0.94 LSB | -84.7 to -78.8 ps | -37.45 dBc | 0.898 ps |
+| ss, 14 | 314 (92.9%), 315 (7.1%) | 0.054%, 1.03 LSB | -107.3 to -99.7 ps | -38.09 dBc | 1.974 ps |
+| ss, 15 | 31 (41.7%), 32 (58.3%) | 0.054%, 1.00 LSB | -103.3 to -98.8 ps | -36.00 dBc | 0.709 ps |
+| ff, 8 | 326 (64.3%), 327 (35.7%) | 0.042%, 1.00 LSB | -65.8 to -57.7 ps | -41.72 dBc | 1.420 ps |
+| ff, 9 | 120 (75.0%), 121 (25.0%) | 0.057%, 1.35 LSB | -63.8 to -60.1 ps | -33.58 dBc | 1.167 ps |
+
+No held pair sits on a step against the word. Three limit cycles span more than 2 LSB: tt N = 24 in
+band 11 (2.07 LSB), ss N = 18 in band 11 (2.26) and ss N = 12 in band 7 (2.42). Each is a case for the
+start-up measurement of the rank weights, which is not built, and all three steps are made by ranks 0 to
+3 (notes/model-lock-code-limit-cycle.md).
 
 Starts and stops with injection off and the reference's return ran on the varactor-DAC ring at the three
 corners (`make stops`, schematic, not part of CI, about 55 CPU-minutes). No stop left an edge after it, and
@@ -90,7 +109,8 @@ Tuning curves (schematic, `scripts/ring_table.py`: band ends and every 32nd fine
 
 Phase noise by source at 600 MHz (model: an estimate from simulated sensitivities and device noise, with the
 injection's transfer at the lock point; the detector's noise has no linear path to the output and is left
-out):
+out). `make plots` draws it from the tables of `make model-tables` at tt and of `make jitter-corners` at ss
+and ff:
 
 ![phase noise tt](data/phase_noise_tt_025C_1v80.png) ![phase noise ss](data/phase_noise_ss_125C_1v71.png) ![phase noise ff](data/phase_noise_ff_n40C_1v89.png)
 
@@ -111,7 +131,9 @@ Other targets: `make ring`, `make detector`, `make standby`, `make logic` (one b
 `make model` (the C++ model), `make model-tables` (the model bench and then the logic bench's model tables of every band at the three
 corners, about 75 CPU-minutes a corner, committed under `data/`), `make ring-sweep` (the tuning table of a
 corner, recorded), `make plots` (the plots above), `make loop-full` (the whole 2 µs transistor loop at the three
-corners, about 35 CPU-minutes each, recorded below).
+corners, about 35 CPU-minutes each, recorded below), `make model-limit-cycle` (the tracking loop at the lock
+codes on the committed tables, recorded above, 23 CPU-seconds) and `make jitter-corners` (the model bench's
+noise runs and jitter estimate at ss and ff, recorded above).
 
 ## Where things are
 
@@ -142,7 +164,8 @@ and 4 for the logic bench. The aim is 30 minutes and 120 core-minutes on this ho
 phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still ends inside CI's 120
 minutes. The faults' phase is inside its aim, the rest is listed as missed in `signoff/pending`: the rows
 as they are benched cost about 350 core-minutes at the least, and what is left to cut would change what a
-bench measures (notes/ci-budget.md). The benches were made cheaper with their figures unchanged
+bench measures (notes/ci-budget.md). Since that run the model bench leaves out its noise runs at ss and
+ff, where no row reads them, which saves 2.4 and 4.1 CPU-minutes (signoff sim, notes/model-bench-cost.md). The benches were made cheaper with their figures unchanged
 (notes/detector-bench-cost.md, notes/loop-run-time.md, notes/standby-bench-cost.md,
 notes/model-bench-cost.md, notes/ring-bench-cost.md), and each bench simulates what its own figures need,
 with no table shared between benches.

@@ -133,3 +133,35 @@ the shortened inject run of the table above, and the whole inject run simulates 
 bench measures three bands, the timing path and the noise runs because the same run prints
 relock_cycles and jitter_ps, and every cut tried here moved one of its figures. The faults' phase no
 longer runs it, since the fault now has the ring's own test of the first Faults paragraph.
+
+## The noise runs at ss and ff
+
+**Seen.** The model bench ran its kick, noise and detector-noise runs at every corner, while the rows that
+read them (jitter and jitter_stretch) are judged at tt alone. At ss and ff its random estimate and
+jitter_ps were printed and read by no row.
+
+**Cause.** The bench characterised every corner alike, and `posring_model --bench` stopped on tables
+without kicks, so the noise runs could not be left out where no row reads them.
+
+**Fix.** The model bench runs the noise runs only at the corners of the jitter rows (tt_025C_1v80). At ss
+and ff it characterises with `--no-noise`, and `posring_model --bench` then prints what it measured
+(jitter_det_ps, track_bw_mhz, relock_cycles and model_s_per_us), with neither a random estimate nor
+jitter_ps, because a noiseless run's jitter is never random jitter. The bench model_noise
+(`model.py --noise`) keeps the whole bench at any corner, and `make jitter-corners` runs it at ss and ff
+by signoff sim. The runs below are `signoff sim signoff/posring.toml model --corner CORNER` and
+`make jitter-corners` (one corner a run), beside other work, with CPU time from /usr/bin/time -v.
+
+| corner | model bench without the noise runs | model_noise (make jitter-corners) | noise runs alone |
+|---|---|---|---|
+| ss_125C_1v71 | 836 CPU-s; jitter_det_ps 1.781, track_bw_mhz 0.2263, relock_cycles 400 | 1067 CPU-s; jitter_ps 4.058 (random estimate 3.646), jitter_det_ps 1.781, the same track_bw_mhz and relock_cycles | 143 CPU-s (kicks0 16.5, kicks 121.3, noise 2.7, detnoise_dc 2.3, detnoise 0.6) |
+| ff_n40C_1v89 | 901 CPU-s; jitter_det_ps 1.901, track_bw_mhz 0.2494, relock_cycles 400 | 1176 CPU-s; jitter_ps 3.166 (random estimate 2.531), jitter_det_ps 1.901, the same track_bw_mhz and relock_cycles | 243 CPU-s (kicks0 28.4, kicks 189.1, noise 7.7, detnoise_dc 17.6, detnoise 0.6) |
+
+The saving is that of the noise runs, 2.4 CPU-minutes at ss and 4.1 at ff. The whole runs differ by more
+(231 and 275 CPU-s) because the other decks' CPU time moves with the load (the inject run took 218 CPU-s
+at ff without the noise runs and 278 with them), and the ss run of make jitter-corners also built the
+logic bench's model binary. Every row of tables.txt but the isf and det_sigma rows is the same to the byte
+at both corners, and every relock case reads as before. At ss the `signoff sim` run of the model bench
+reports the jitter rows as not measured, since that command judges every row of the bench at the corner
+it is given; the locked file judges them at tt alone. The change is in model/main.cpp, whose digest the
+committed model tables and data/model_temperature.txt record, so those must be made again (`make
+model-tables`) before the logic bench reads them. That is not done yet (signoff/pending).
