@@ -9,7 +9,7 @@ COSIM := build/cosim/posring_cosim.so
 PYTHON_EXE ?= python3
 LAYOUTS := build/layout/posring_dco.gds build/layout/posring_dco_lvs.sp
 
-.PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby stops logic test own-tests signoff ring-sweep ring-pushing plots clean
+.PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby stops logic test own-tests signoff ring-sweep ring-pushing plots clean jitter-corners
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -82,6 +82,14 @@ signoff:
 	echo "---- signoff/pending (open items) ----"
 	cat signoff/pending
 	exit $$status
+
+# The model bench's noise runs and jitter estimate at ss and ff, where no row reads them: about 17
+# CPU-minutes a corner, not part of CI
+JITTER_CORNERS := ss_125C_1v71 ff_n40C_1v89
+jitter-corners: deps model
+	for c in $(JITTER_CORNERS); do
+	  signoff sim signoff/posring.toml model_noise --corner $$c --out build/signoff/jitter/$$c
+	done
 
 # Every code of every band at a corner, recorded (review R2, R11): not part of CI.
 ring-sweep: deps layout
