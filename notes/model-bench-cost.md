@@ -153,7 +153,7 @@ by signoff sim. The runs below are `signoff sim signoff/posring.toml model --cor
 
 | corner | model bench without the noise runs | model_noise (make jitter-corners) | noise runs alone |
 |---|---|---|---|
-| ss_125C_1v71 | 836 CPU-s; jitter_det_ps 1.781, track_bw_mhz 0.2263, relock_cycles 400 | 1067 CPU-s; jitter_ps 4.058 (random estimate 3.646), jitter_det_ps 1.781, the same track_bw_mhz and relock_cycles | 143 CPU-s (kicks0 16.5, kicks 121.3, noise 2.7, detnoise_dc 2.3, detnoise 0.6) |
+| ss_125C_1v71 | 836 CPU-s, and 954 in a second run at 4560f49; jitter_det_ps 1.781, track_bw_mhz 0.2263, relock_cycles 400 in both | 1067 CPU-s; jitter_ps 4.058 (random estimate 3.646), jitter_det_ps 1.781, the same track_bw_mhz and relock_cycles | 143 CPU-s (kicks0 16.5, kicks 121.3, noise 2.7, detnoise_dc 2.3, detnoise 0.6) |
 | ff_n40C_1v89 | 901 CPU-s; jitter_det_ps 1.901, track_bw_mhz 0.2494, relock_cycles 400 | 1176 CPU-s; jitter_ps 3.166 (random estimate 2.531), jitter_det_ps 1.901, the same track_bw_mhz and relock_cycles | 243 CPU-s (kicks0 28.4, kicks 189.1, noise 7.7, detnoise_dc 17.6, detnoise 0.6) |
 
 The saving is that of the noise runs, 2.4 CPU-minutes at ss and 4.1 at ff. The whole runs differ by more

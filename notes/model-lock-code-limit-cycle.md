@@ -8,7 +8,7 @@ A bang-bang loop whose limit cycle spans such a step could dither over 2 to 3 LS
 
 **Run.** `make model-limit-cycle` (model/limit_cycle.cpp and scripts/limit_cycle.py) at commit 8f5e6e7
 reads the committed tables of each corner (data/model_tables_CORNER.txt), which carry the stage tables
-measured on the schematic ring at b826001. The target fails on stale tables. At N = 24 it runs every band
+measured on the schematic ring (their digests match the cells of b826001). The target fails on stale tables. At N = 24 it runs every band
 that holds 600 MHz, and at N = 18 and 12 the band that `posring_model --find-code` picks. The loop starts at
 the band's lock word (the word nearest N·fref on the slow side whose next word is fast), with the logic
 acting, the sigma-delta on and k = 5. Every figure below is taken as the model bench takes its lock run,
@@ -61,9 +61,9 @@ measurement of the rank weights, which is not built:
 | ss | 12 | 7 | 222 to 223, +0.091% (2.42 LSB) | rank 1 replaces rank 0, a step of one word in the table that weighs 2.42 median steps at ss |
 
 Note that the measurement the plan names counts ranks 4 to 8, while all three steps are made by ranks 0 to
-3. The first two come from gaps in the table itself, which no measured weight closes, because a rank
-whose weight exceeds the sum of the ranks under it leaves words that no encoder can reach. The third is a
-weight that moves with the corner. At N = 18 and 12 the widest limit cycles give the largest
+3. In the first two a rank is heavier than the sum of the ranks under it, in the table and in the
+ring's step alike, and such a gap is one that no measured weight closes. The third is a weight that moves
+with the corner. At N = 18 and 12 the widest limit cycles give the largest
 deterministic jitter (4.318 and 5.523 ps at ss), but at N = 24 the 2.07 LSB of tt band 11 gives 1.466 ps
 against 1.974 ps for the 1.03 LSB of ss band 14, so the span does not set the jitter alone. The spur at
 f0 ± fref reads -33.58 to -41.72 dBc over every case, and the model bench's own ff band gives the
