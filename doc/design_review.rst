@@ -424,7 +424,7 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        into them together. Every line now has its own driver, and one settling rule in
        benches/ring/ringsim.py serves the ring bench, the table generators and the characteriser
        (notes/ring-step-history.md).
-     - `make ring-history` on the nominal ring and samples 1 and 2. The settling and reading rule by
+     - ``make ring-history`` on the nominal ring and samples 1 and 2. The settling and reading rule by
        tests/bench/test_ring_settle.py.
      - Met. The three readings agree within 0.0037% nominal, 0.0078% on sample 1 and 0.0011% on sample 2
        (schematic, signoff sim at tt).
@@ -437,8 +437,13 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - `make ring-lsb` at the three corners. The model's limit cycle at the lock codes.
      - Listed in notes/ring-lock-code-steps.md from the fixed bench (schematic, signoff sim): one step
        against the word at tt and ss and two at ff, the least -0.0513% at ff band 8, fine 316 to 317, and
-       a step of 2.1 times the median at the ff lock word. The windows miss the tt and ss lock words. The
-       model's limit cycle at the lock codes is not run yet.
+       a step of 2.1 times the median at the ff lock word. The windows miss the tt and ss lock words. On
+       the model at each corner's committed tables (``make model-limit-cycle``), the loop holds one word
+       and the sigma-delta toggles it with the next, so a limit cycle spans one encoder step. Three
+       spans are over 2 LSB, tt N = 24 band 11 (2.07), ss N = 18 band 11 (2.26) and ss N = 12 band 7
+       (2.42), each from ranks 0 to 3, which the planned start-up measurement of ranks 4 to 8 does not
+       reach (notes/model-lock-code-limit-cycle.md). The spur that follows is -36.0 to -41.7 dBc at the
+       bands the loop locks in.
    * - R32
      - CI computes figures that no row judges: the ring bench's 600 MHz windows and the model bench's noise
        runs at ss and ff.
@@ -446,8 +451,8 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - Those runs become make targets whose results are recorded, and the rows judged in CI keep their
        benches.
      - The clean-clone `.ci/run` timed, its minutes and core-minutes in the README.
-     - The ring's windows run by `make ring-lsb`, not in CI. The model bench's noise runs at ss and ff are
-       still in CI, and the clean-clone run is not repeated yet.
+     - The ring's windows run by ``make ring-lsb`` and the model bench's noise runs at ss and ff by
+       ``make jitter-corners``, neither in CI (2.4 and 4.1 CPU-minutes saved at ss and ff).
 
 Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
 64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and
