@@ -442,8 +442,8 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        and the sigma-delta toggles it with the next, so a limit cycle spans one encoder step. Three
        spans are over 2 LSB, tt N = 24 band 11 (2.07), ss N = 18 band 11 (2.26) and ss N = 12 band 7
        (2.42), each from ranks 0 to 3, which the planned start-up measurement of ranks 4 to 8 does not
-       reach (notes/model-lock-code-limit-cycle.md). The spur that follows is -36.0 to -41.7 dBc at the
-       bands the loop locks in.
+       reach (notes/model-lock-code-limit-cycle.md). The spur that follows is -33.6 to -41.7 dBc (model) over the
+       bands that hold 600 MHz at N = 24.
    * - R32
      - CI computes figures that no row judges: the ring bench's 600 MHz windows and the model bench's noise
        runs at ss and ff.
