@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/posring_cosim.so
 
-.PHONY: deps cosim loop loop-full ring detector standby stops logic test own-tests signoff ring-sweep plots clean
+.PHONY: deps cosim loop loop-full ring detector standby standby-corners relock-tt stops logic test own-tests signoff ring-sweep plots clean
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -32,6 +32,18 @@ loop-full: deps cosim
 
 ring detector standby logic: deps cosim
 	signoff sim signoff/posring.toml $@ --corner $(CORNER)
+
+# The standby bench at the three corners, one after another (schematic), not part of CI:
+# notes/standby-corners.md records what it prints
+STANDBY_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+standby-corners: deps cosim
+	for c in $(STANDBY_CORNERS); do
+	  signoff sim signoff/posring.toml standby --corner $$c --out build/signoff/standby/$$c
+	done
+
+# Relock from a nap at N = 24 on transistors at tt, not part of CI
+relock-tt: deps cosim model
+	signoff sim signoff/posring.toml relock_nap --corner tt_025C_1v80 --out build/signoff/relock_nap
 
 # Starts and stops with injection off and the reference's return, at the three corners (review R13, R23):
 # about 55 CPU-minutes, not part of CI

@@ -17,6 +17,8 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 * the bench drivers' own supply (the logic's output cells are not posring's analog power)
 Vdrv vdrv 0 {vdd}
+* STANDBY held low
+Vstandby standby 0 0
 
 * 25 MHz reference: the pad's 1.5 ns edges through a 50 ohm source, 0.5 pF of pad
 Vref refsrc 0 pulse(0 {vdd} 1n 1.5n 1.5n 18.5n 40n)

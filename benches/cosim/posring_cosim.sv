@@ -3,11 +3,11 @@
 // and d_cosim lists a vector from its top bit down. The preset pins become APB writes after reset:
 // the override register (its PRESET bit from the preset pin), the shift k when it is not the reset
 // value, then RUN. W_OVERRIDE is encoded 0 because Verilator starts every variable at 0 and the
-// loop deck releases rst_n before the first clk_ref edge.
+// loop deck releases rst_n before the first clk_ref edge. STANDBY is the logic's own pin.
 module posring_cosim
   import posring_pkg::*;
 (
-    input  logic [21:0] din,          // clk_ref clk_pre rst_n late preset band[4:0] fine[8:0] shift_k[2:0]
+    input  logic [22:0] din,          // standby clk_ref clk_pre rst_n late preset band[4:0] fine[8:0] shift_k[2:0]
     output logic [49:0] dout          // frac[6:0] ctrl[23:0] inj_en det_en run div_rstn lock band[4:0] fine[8:0]
 );
 
@@ -68,7 +68,7 @@ module posring_cosim
       .clk_pre  (din[20]),
       .rst_n    (rst_n),
       .late     (din[18]),
-      .standby  (1'b0),
+      .standby  (din[22]),
       .psel     (psel),
       .penable  (penable),
       .pwrite   (1'b1),

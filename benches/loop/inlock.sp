@@ -7,6 +7,8 @@
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Vdrv vdrv 0 {vdd}
+* STANDBY held low
+Vstandby standby 0 0
 * the reference through a 50 ohm source into 0.5 pF of pad
 Rref refsrc ref 50
 Cpad ref 0 0.5p

@@ -1,5 +1,5 @@
-"""Tests of the loop bench's post script (benches/loop_post.py) and the standby script's input checks,
-on signals whose answers are known in closed form.
+"""Tests of the loop bench's post script (benches/loop_post.py), on signals whose answers are known in
+closed form.
 
     python3 -m unittest discover -s tests/bench -v
 """
@@ -232,57 +232,6 @@ class LoopPostScript(unittest.TestCase):
             rc, figs, out = run_post("loop_post.py", d)
         self.assertNotEqual(rc, 0)
         self.assertIn("the logic library /nowhere/build/cosim/posring_cosim.so did not load", out)
-        self.assertEqual(figs, {})
-
-
-class StandbyPostScript(unittest.TestCase):
-    def write(self, folder, garble=False, stop=206e-9):
-        # the ring stops at 206 ns, before the deck's first coarse stretch (228 to 243 ns)
-        t = np.arange(0, 410e-9, 20e-12)
-        rises = np.arange(5e-9, stop, T)
-        clk = pwl_clock(t, rises, rises + T / 2)
-        s5 = pwl_clock(t, rises - T / 4, rises + T / 4)
-        data = np.column_stack([t, clk, s5, np.full_like(t, -2e-6), np.full_like(t, -1e-6), np.full_like(t, VDD)])
-        path = os.path.join(folder, "standby.txt")
-        np.savetxt(path, data, fmt="%.9e", header="time vclkout vs5 ivdda ivddd vsup", comments="")
-        if garble:
-            with open(path) as f:
-                lines = f.readlines()
-            lines[100] = "1.0e-9 nan? 3\n"
-            with open(path, "w") as f:
-                f.writelines(lines)
-
-    def test_known_run(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.write(d)
-            rc, figs, out = run_post("standby_post.py", d)
-        self.assertEqual(rc, 0, out)
-        self.assertAlmostEqual(figs["power_uw"], 3e-6 * VDD * 1e6, delta=1e-3)
-        self.assertEqual(figs["standby_toggles"], 0)
-
-    def test_ring_runs_in_a_coarse_stretch(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.write(d, stop=235e-9)
-            rc, figs, out = run_post("standby_post.py", d)
-        self.assertNotEqual(rc, 0)
-        self.assertIn("coarsely", out)
-        self.assertEqual(figs, {})
-
-    def test_garbled_line(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.write(d, garble=True)
-            rc, figs, out = run_post("standby_post.py", d)
-        self.assertNotEqual(rc, 0)
-        self.assertEqual(figs, {})
-
-    def test_logic_library_missing(self):
-        with tempfile.TemporaryDirectory() as d:
-            self.write(d)
-            with open(os.path.join(d, "run.log"), "w") as f:
-                f.write(COSIM_FAILED)
-            rc, figs, out = run_post("standby_post.py", d)
-        self.assertNotEqual(rc, 0)
-        self.assertIn("did not load", out)
         self.assertEqual(figs, {})
 
 

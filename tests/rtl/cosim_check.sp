@@ -8,7 +8,7 @@
 * lines 5 ns before each rising edge of clk_ref and holds them to the RTL run on the same stimulus.
 *
 * Schedule (clk_ref 25 MHz, rising edges at 10 ns + 40 ns * i):
-*   rst_n rises at 115 ns; preset = 1, preset_band = 10, preset_fine = 100, shift_k = 0 (k = 4)
+*   rst_n rises at 115 ns; standby = 0, preset = 1, preset_band = 10, preset_fine = 100, shift_k = 0 (k = 4)
 *   late = 1 until 2 ns after edge 57, then 0 until 2 ns after edge 121, then it toggles 2 ns
 *   after each edge for 24 edges and stays 0: the early-run search takes the fine word to its top
 *   rail, then to 0, and LOCK rises in the alternation.
@@ -49,6 +49,7 @@ Vpf0 pf0_s 0 0
 Vsk2 sk2_s 0 0
 Vsk1 sk1_s 0 0
 Vsk0 sk0_s 0 0
+Vstandby standby_s 0 0
 
 Xd_clk_ref clk_ref_s clk_ref vdd 0 tb_drv
 Xd_clk_pre clk_pre_s clk_pre vdd 0 tb_drv
@@ -72,19 +73,20 @@ Xd_pf0 pf0_s pf0 vdd 0 tb_drv
 Xd_sk2 sk2_s sk2 vdd 0 tb_drv
 Xd_sk1 sk1_s sk1 vdd 0 tb_drv
 Xd_sk0 sk0_s sk0 vdd 0 tb_drv
+Xd_standby standby_s standby vdd 0 tb_drv
 
 Aadc [
-+ clk_ref clk_pre rst_n late preset pb4 pb3 pb2 pb1 pb0 pf8 pf7 pf6
++ standby clk_ref clk_pre rst_n late preset pb4 pb3 pb2 pb1 pb0 pf8 pf7 pf6
 + pf5 pf4 pf3 pf2 pf1 pf0 sk2 sk1 sk0 ]
 + [
-+ clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf8_d pf7_d pf6_d
++ standby_d clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf8_d pf7_d pf6_d
 + pf5_d pf4_d pf3_d pf2_d pf1_d pf0_d sk2_d sk1_d sk0_d ] adc_logic
 .model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
-* ---- the logic: din = {clk_ref, clk_pre, rst_n, late, preset, preset_band, preset_fine, shift_k}
+* ---- the logic: din = {standby, clk_ref, clk_pre, rst_n, late, preset, preset_band, preset_fine, shift_k}
 *                dout = {frac (observation only), ctrl[23:0], inj_en, det_en, run, div_rstn, lock, band, fine}
 Alogic [
-+ clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf8_d pf7_d pf6_d
++ standby_d clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf8_d pf7_d pf6_d
 + pf5_d pf4_d pf3_d pf2_d pf1_d pf0_d sk2_d sk1_d sk0_d ]
 + [
 + fr6_q fr5_q fr4_q fr3_q fr2_q fr1_q fr0_q
