@@ -119,9 +119,11 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
        refine it).
      - Standby bench at ss and ff: no CLKOUT pulse narrower than 0.45·T. Model relock over 3 corners,
        N = 12, 18 and 24, 32 start phases and ±0.5% drift: at most 20 cycles.
-     - Entry at tt is met: the narrowest CLKOUT pulse is 0.485·T, no CLKOUT edge follows in standby, and
-       standby power is 7.24 µW (standby bench, tt, RUN and the enables from a fixed stimulus). EN moves
-       only inside the pulse (figures under R13). Entry at ss and ff, exit and relock are not built yet.
+     - Entry and exit are met at every corner. With the logic's own sequence from the N = 24 preset
+       start, the narrowest CLKOUT pulse over the entry and the exit is 0.495 / 0.462 / 0.467·T at tt /
+       ss / ff, no CLKOUT edge follows in standby, the ring restarts with e = -496.9 / -394.8 / -484.6 ps,
+       and standby power is 7.26 / 7.57 / 9.63 µW (standby bench, make standby-corners, schematic,
+       notes/standby-corners.md). At ss and ff the narrowest pulse is the ring's own duty. Relock is R14's.
    * - R9
      - N = 11 at ff accepts band 0 with the ring too fast, so injection gives runts and N+1 periods with
        CAL_FAIL low. N = 25 at ff drives clk_pre to about 175 MHz.

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Writes benches/codes_n24.sp: the 24 control-line levels (0/1) of each corner's N = 24 code, through the
-committed encoder table, for decks that drive the ring's lines from fixed levels (the standby bench and the
-stop decks). The corner is named by its supply, as in benches/presets.sp. Each code is the word nearest
+committed encoder table, for decks that drive the ring's lines from fixed levels (the stop decks). The corner is named by its supply, as in benches/presets.sp. Each code is the word nearest
 600 MHz in data/ring_n24_CORNER.csv, so that injection corrects little at fixed codes; the loop bench's
 presets (benches/presets.sp) are chosen for capture instead.
 """

@@ -38,7 +38,7 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | lock_start_error (≥ 200 ps) | 497.9 ps at tt, 395.9 at ss, 499.9 at ff, all early | schematic, run B1 of the same loop runs | met |
 | power (≤ 15 mW at tt) | 1.397 mW, analog blocks, CLKOUT into 200 fF (1.355 at ss, 1.450 at ff) | schematic, run B at tt | met |
 | spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -36.76 dBc at tt, -43.24 at ss, -34.17 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -35.55 / -32.09 / -35.56 dBc, time-interval error 7.5 / 11.1 / 7.5 ps rms, deterministic: the run has no device noise) | schematic, run B of the same loop runs | spur met at every corner; spur_stretch met at tt and ss, not at ff (a stretch row: printed, gates nothing) |
-| standby_power (≤ 100 µW at tt) | 7.26 µW, no CLKOUT edge in standby, narrowest CLKOUT pulse 0.495 T (7.57 µW and 0.464 T at ss, 9.63 µW and 0.466 T at ff, no edge in standby at either) | schematic, standby bench at tt in the sign-off run; at ss and ff by signoff sim (`make standby CORNER=...`), 14 to 15 CPU-minutes each | met |
+| standby_power (≤ 100 µW at tt) | 7.26 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.495 T over the entry and the exit, restart e -496.9 ps (7.57 µW, 0.462 T and -394.8 ps at ss, 9.63 µW, 0.467 T and -484.6 ps at ff, no edge in standby at either) | schematic, standby bench by signoff sim at each corner (`make standby-corners`, notes/standby-corners.md), 12.8 to 13.4 CPU-minutes each | met |
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 174.8 / 133.8 / 224.5 MHz, fmax 966.2 / 706.8 / 1302.5 MHz at tt / ss / ff | schematic, ring bench in the sign-off run | met |
 | band_overlap (≥ 20% of a step) | 107.4 / 83.0 / 106.2% at tt / ss / ff | schematic, ring bench in the sign-off run | met |
 | fine_step (≤ 0.4%) | 0.220 / 0.174 / 0.248% at tt / ss / ff (the largest step in size; the least step is +0.000, -0.034 and -0.055%, so at ss and ff a step runs against the word); the median step over the 600 MHz window, the LSB where the loop locks, is 0.050 and 0.045% at tt (bands 11 and 12), 0.051 and 0.053% at ss (bands 14 and 15), 0.043 and 0.041% at ff (bands 8 and 9) | schematic, ring bench in the sign-off run | met |
@@ -107,7 +107,8 @@ be had).
     make test     # the tests: the project's own tests beside signoff run on every configuration (what .ci/run calls)
 
 Other targets: `make ring`, `make detector`, `make standby`, `make logic` (one bench at
-`CORNER=tt_025C_1v80`, the default), `make stops` (the start and stop decks at the three corners),
+`CORNER=tt_025C_1v80`, the default), `make standby-corners` (the standby bench at the three corners),
+`make relock-tt` (the relock from a nap on transistors at tt, below), `make stops` (the start and stop decks at the three corners),
 `make model` (the C++ model), `make model-tables` (the model bench and then the logic bench's model tables of every band at the three
 corners, about 75 CPU-minutes a corner, committed under `data/`), `make ring-sweep` (the tuning table of a
 corner, recorded), `make plots` (the plots above), `make loop-full` (the whole 2 µs transistor loop at the three
@@ -120,7 +121,7 @@ corners, about 35 CPU-minutes each, recorded below).
 | `cells/` | the six blocks, one subcircuit a file, and `posring_top.sp`, which wires them (included by decks) |
 | `rtl/` | the logic: `posring_ctrl` (APB3 registers and the top), `posring_seq`, `posring_bandcal` and `posring_count`, `posring_track`, `posring_lines` (the clk_pre side and the sigma-delta), `posring_lockdet`, `posring_refmon`, `posring_standby`, `posring_cg`, `posring_enc` with its table and generator `scripts/gen_enc_table.py` |
 | `model/` | the C++ loop model, its characterisation (`model/characterise`) and its tests |
-| `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
+| `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `relock/` (the relock from a nap, `make relock-tt`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
 | `signoff/` | `posring.toml` (cells, benches, faults), `posring.limits.toml` and `posring_dco.limits.toml` (the locked rows, copied, never edited), `pending` |
 | `doc/` | `ports.md` (node names and the control-line map), `registers.md` (the register map), `design_review.rst` (the review findings R1 to R29, their tests and results) |
 | `notes/` | each design failure met, its cause and its fix |

@@ -38,3 +38,8 @@ The smaller shifts come from the trapezoidal rule's point-to-point ringing in th
 ring stops the current samples alternate by about 25 uA at 210 ns, and by a few nA still in the power
 window, so the state that a coarse stretch hands on and the samples the window integrates both carry it.
 Only the two quiet stretches that keep the entry's events at 8.33 ps leave power_uw within 0.01% of before.
+
+The bench now runs the logic's own entry and exit (notes/standby-corners.md) over 885 ns, so its coarse
+stretches are those of that run where the ring is held (20 to 275, 448 to 495, 508 to 526 and 652 to
+778 ns). The power window keeps the fine step throughout, for the reason above, and a run costs 12.8
+CPU-minutes at tt.
