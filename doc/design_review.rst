@@ -192,7 +192,10 @@ junction areas and estimated wire loads). The sign-off run is the whole CI run o
      - Not met. The relock search is built in the logic, and the warm capture wait is bounded
        (notes/rtl-warm-capture-wait.md). On the model the ring moved 0.2% slow in the nap relocks in 66 to 169
        cycles and 0.2% fast does not relock within 400, at N = 12, 18 and 24 and every corner (model bench by
-       signoff sim). The restart timed from N (R21) is not built.
+       signoff sim). The restart timed from N (R21) is not built. On transistors at tt, N = 24, a nap
+       with no drift from LOCK left LOCK low 32 periods after the exit: the ring restarted at -497 ps,
+       slid back to about -88 ps with every decision early, and the warm capture wait passed
+       (make relock-tt, schematic, notes/relock-nap-no-drift.md).
    * - R15
      - A write of N = 12 while locked at 24 leaves the ring at 600 MHz with LOCK high for 41 µs, and warm
        LOCK after standby would confirm the old multiple.

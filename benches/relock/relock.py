@@ -53,7 +53,7 @@ def nap_run(work, vdd, band, word, t_next, shift):
     wn = os.path.join(work, "nap")
     lb.deck(wn, "nap", lb.COMMON + ["benches/loop/logic.sp", "benches/relock/nap.sp"], params,
             [lb.ref_source(vdd, t_next - 20e-9, shift, t_stop), standby])
-    wall, cpu = lb.simulate(wn, "nap", 150)
+    wall, cpu = lb.simulate(wn, "nap", 180)
     w = lb.waves(wn, "nap", COLS)
     return w, (t_nap, t_back), wall, cpu
 

@@ -46,7 +46,7 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | detector_threshold (0 to 50 ps) | 24.86 to 33.29 ps at tt, 16.69 to 27.61 at ss, 22.65 to 31.06 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | detector_threshold_mismatch (0 to 50 ps) | 20.23 to 46.49 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.11 ps at tt: a random part of 2.74 ps (an estimate from impulse-sensitivity functions and .noise) and 1.46 ps deterministic from the model's limit cycle and sigma-delta; 4.06 ps at ss, 3.17 ps at ff | model bench in the sign-off run | met |
-| relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 47 to 138 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner: the restart timed from N is not built, and a restart placed by the logic with three searches after it was tried and not adopted (notes/relock-restart-slip.md) | model bench in the sign-off run | missed |
+| relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 47 to 138 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner: the restart timed from N is not built, and a restart placed by the logic with three searches after it was tried and not adopted (notes/relock-restart-slip.md). On transistors at tt, N = 24, a nap with no drift left LOCK low 32 periods after the exit | model bench in the sign-off run; transistors: `make relock-tt`, schematic | missed |
 | track_bandwidth (≤ 1 MHz) | 0.072 MHz at tt, 0.226 at ss, 0.249 at ff (k = 5) | model bench in the sign-off run | met |
 | model_agreement (≤ 20%) | 6.59% at tt, 6.32% at ss, 8.88% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
@@ -73,6 +73,13 @@ At ff the start deck's pulse-generator latch leaves the state its `.ic` sets. EN
 1.7 ns, before RUN rises at 46.5 ns, and CLKOUT gives one 0.92 ns pulse. The deck prints this as
 en_before_run = 1 and times the start from EN's rise after RUN. The eight stops' phases are 0.125 T apart
 and sit close to the eighths' edges, so phases_covered reads 6 of 8 at tt and 7 at ff.
+
+A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (schematic, not part of CI,
+68.2 CPU-minutes). The ring was started in lock at the model's settled word, LOCK was high at the entry,
+and STANDBY was held for six periods. The ring restarted at e = -497.2 ps and slid back to about -88 ps by
+the 21st period after STANDBY fell, every decision early and every period counting 24. The capture wait
+passed with no late decision, and LOCK had not returned within the run's bound of 32 periods. A ring that
+did not move in the nap is a case the model's relock rows do not hold (notes/relock-nap-no-drift.md).
 
 The whole transistor loop of 2 µs from the preset codes stays as `make loop-full` (not part of CI). On the
 varactor-DAC ring (schematic, by signoff sim at each corner) it counted 24 in each of the last ten periods at
