@@ -3,11 +3,13 @@
 
   python3 scripts/plots.py [CORNER ...]
 
-The phase-noise plot needs build/model/posring_model (make model). A plot whose run is missing is not
-drawn: the script names what is missing and exits 1 after drawing the others.
+The phase-noise and relock plots need build/model/posring_model (make model), and the relock plot, at tt
+only, the run of make relock-tt. A plot whose run is missing is not drawn: the script names what is
+missing and exits 1 after drawing the others.
 """
 import csv
 import os
+import re
 import subprocess
 import sys
 
@@ -119,12 +121,72 @@ def lock(corner):
     return save(fig, f"lock_{corner}.png")
 
 
-def phase_noise(corner):
+def model_tables(corner):
     tables = os.path.join(ROOT, "build", "signoff", f"model_{corner}", "spec", "model", corner, "tables.txt")
     if not os.path.exists(tables):
         raise Missing(f"{os.path.relpath(tables, ROOT)} is missing (the model bench's characterisation)")
     if not os.access(MODEL, os.X_OK):
         raise Missing(f"{os.path.relpath(MODEL, ROOT)} is not built (make model)")
+    return tables
+
+
+def relock(corner):
+    log = os.path.join(ROOT, "build", "signoff", "relock_nap", "spec", "relock_nap", corner, "command.log")
+    if not os.path.exists(log):
+        raise Missing(f"{os.path.relpath(log, ROOT)} is missing (make relock-tt)")
+    ours = []
+    with open(log) as f:
+        for line in f:
+            m = re.match(r"# period\s+(\d+) after STANDBY fell: .* e\s+(\S+) ps, .* fine (\d+), LOCK (\d)", line)
+            if m:
+                ours.append([float(x) for x in m.groups()])
+    if len(ours) < 10:
+        raise Missing(f"{os.path.relpath(log, ROOT)} holds fewer than ten periods")
+    ours = np.array(ours)
+    r = subprocess.run([MODEL, "--tables", model_tables(corner), "--encoder",
+                        os.path.join(ROOT, "rtl", "posring_enc_table.json"), "--bench", "--trace"],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise Missing(f"posring_model --bench --trace failed: {r.stderr.strip()[-300:]}")
+    # the model's nap: STANDBY from 30 us for 40 reference periods
+    wake = 30e-6 + 40 / FREF
+    cases = {}
+    for line in r.stdout.splitlines():
+        p = line.split()
+        if len(p) == 18 and p[0] == "relock" and p[1] == str(N) and p[6] != "nan":
+            k = int(np.ceil(round((float(p[3]) * 1e-6 - wake) * FREF, 3)))
+            if 0 < k <= ours[-1, 0]:
+                cases.setdefault(p[2], []).append([k, float(p[6]), float(p[13]), float(p[15])])
+    if set(cases) != {"+0.002", "-0.002"}:
+        raise Missing("posring_model --bench --trace printed no relock periods at N = 24")
+
+    fig, ax = plt.subplots(2, 1, figsize=SIZE, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
+    ax[0].plot(ours[:, 0], ours[:, 1], "o-", ms=3, lw=1, color="black", label="transistors, no drift")
+    for key, label, colour in (("-0.002", "model, ring 0.2% slow", "tab:blue"),
+                               ("+0.002", "model, ring 0.2% fast", "tab:red")):
+        m = np.array(cases[key])
+        ax[0].plot(m[:, 0], m[:, 1], ".-", ms=3, lw=0.8, color=colour, label=label)
+        held = m[m[:, 3] > 0]
+        ax[0].plot(held[:, 0], held[:, 1], "s", ms=4, mfc="none", color=colour)
+        ax[1].plot(m[:, 0], m[:, 2], lw=0.8, drawstyle="steps-post", color=colour)
+    ax[1].plot(ours[:, 0], ours[:, 2], lw=1, drawstyle="steps-post", color="black")
+    ax[0].axhline(0, color="grey", lw=0.5)
+    ax[0].set_ylabel("e (ps)", fontsize=8)
+    ax[0].legend(fontsize=7, loc="lower right")
+    ax[1].set_ylabel("fine word", fontsize=8)
+    ax[1].set_xlabel("reference periods after STANDBY fell", fontsize=8)
+    for a in ax:
+        a.tick_params(labelsize=7)
+    ax[0].set_title(f"posring relock from a nap at N = {N}, {corner}: e at each injection\n"
+                    "transistors: schematic (make relock-tt); model: tables of its bench's signoff sim", fontsize=9)
+    caption(fig, "squares: LOCK high (the transistor run's stays low); the fast case's fine word lies under the "
+                 f"transistors'\nsource: build/signoff/relock_nap and build/signoff/model_{corner}")
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    return save(fig, f"relock_{corner}.png")
+
+
+def phase_noise(corner):
+    tables = model_tables(corner)
     r = subprocess.run([MODEL, "--tables", tables, "--phase-noise"], capture_output=True, text=True)
     if r.returncode != 0:
         raise Missing(f"posring_model --phase-noise failed: {r.stderr.strip()}")
@@ -167,7 +229,7 @@ def main():
         sys.exit(f"plots: unknown corner {unknown[0]} (one of {', '.join(CORNERS)})")
     failed = 0
     for corner in corners:
-        for plot in (tuning, lock, phase_noise):
+        for plot in (tuning, lock, phase_noise) + ((relock,) if corner == "tt_025C_1v80" else ()):
             try:
                 print(f"plots: wrote {plot(corner)}")
             except Missing as why:

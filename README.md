@@ -80,6 +80,10 @@ and STANDBY was held for six periods. The ring restarted at e = -497.2 ps and sl
 the 21st period after STANDBY fell, every decision early and every period counting 24. The capture wait
 passed with no late decision, and LOCK had not returned within the run's bound of 32 periods. A ring that
 did not move in the nap is a case the model's relock rows do not hold (notes/relock-nap-no-drift.md).
+The plot sets that run beside the model's two relock cases at N = 24 on tables of the model bench's
+signoff sim at tt (`scripts/plots.py`).
+
+![relock tt](data/relock_tt_025C_1v80.png)
 
 The whole transistor loop of 2 µs from the preset codes stays as `make loop-full` (not part of CI). On the
 varactor-DAC ring (schematic, by signoff sim at each corner) it counted 24 in each of the last ten periods at
