@@ -1,9 +1,7 @@
 posring standby: entry and exit by the logic's own sequence, every block transistors, the logic in d_cosim
-* The logic starts the ring from the N = 24 preset codes of the corner (benches/presets.sp) at the
-* injection of about 282 ns. STANDBY, the logic's pin, rises at 290 ns and falls at 570 ns, and the
-* logic runs the entry and exit (Logic: standby): RUN falls at 422 ns and EN at the next injection,
-* injection, the detector and div8 stop at 502 ns, and on the exit div8 is released at 742 ns and RUN,
-* INJ_EN and DET_EN rise at 782 ns. Power is the mean over three reference periods (530 to 650 ns).
+* The logic starts the ring from the corner's N = 24 preset codes (benches/presets.sp) at about 282 ns.
+* STANDBY, the logic's own pin, rises at 290 ns and falls at 570 ns, and the logic runs the entry and the
+* exit. Power is read over three reference periods of the nap (530 to 650 ns).
 .include benches/lib/drivers.sp
 .include benches/presets.sp
 .include cells/posring_top.sp
