@@ -9,7 +9,7 @@ COSIM := build/cosim/posring_cosim.so
 PYTHON_EXE ?= python3
 LAYOUTS := build/layout/posring_dco.gds build/layout/posring_dco_lvs.sp
 
-.PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby stops logic test own-tests signoff ring-sweep ring-pushing plots clean jitter-corners
+.PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby standby-corners relock-tt stops logic test own-tests signoff ring-sweep ring-pushing plots clean jitter-corners
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -57,6 +57,18 @@ ring-lsb: deps
 ring-history: deps
 	signoff sim signoff/posring.toml ring_history --corner tt_025C_1v80 --out build/signoff/ring_history/nominal
 	signoff sim signoff/posring.toml ring_history --corner tt_025C_1v80 --samples 2 --out build/signoff/ring_history/samples
+
+# The standby bench at the three corners, one after another (schematic), not part of CI:
+# notes/standby-corners.md records what it prints
+STANDBY_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+standby-corners: deps cosim
+	for c in $(STANDBY_CORNERS); do
+	  signoff sim signoff/posring.toml standby --corner $$c --out build/signoff/standby/$$c
+	done
+
+# Relock from a nap at N = 24 on transistors at tt, not part of CI
+relock-tt: deps cosim model
+	signoff sim signoff/posring.toml relock_nap --corner tt_025C_1v80 --out build/signoff/relock_nap
 
 # Starts and stops with injection off and the reference's return, at the three corners (review R13, R23):
 # about 55 CPU-minutes, not part of CI

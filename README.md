@@ -41,7 +41,7 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | lock_start_error (≥ 200 ps) | 497.9 ps at tt, 395.9 at ss, 499.9 at ff, all early | schematic, run B1 of the same loop runs | met |
 | power (≤ 15 mW at tt) | 1.397 mW, analog blocks, CLKOUT into 200 fF (1.355 at ss, 1.450 at ff) | schematic, run B at tt | met |
 | spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -36.76 dBc at tt, -43.24 at ss, -34.17 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -35.55 / -32.09 / -35.56 dBc, time-interval error 7.5 / 11.1 / 7.5 ps rms, deterministic: the run has no device noise) | schematic, run B of the same loop runs | spur met at every corner; spur_stretch met at tt and ss, not at ff (a stretch row: printed, gates nothing) |
-| standby_power (≤ 100 µW at tt) | 7.26 µW, no CLKOUT edge in standby, narrowest CLKOUT pulse 0.495 T (7.57 µW and 0.464 T at ss, 9.63 µW and 0.466 T at ff, no edge in standby at either) | schematic, standby bench at tt in the sign-off run; at ss and ff by signoff sim (`make standby CORNER=...`), 14 to 15 CPU-minutes each | met |
+| standby_power (≤ 100 µW at tt) | 7.26 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.495 T over the entry and the exit, restart e -496.9 ps (7.57 µW, 0.462 T and -394.8 ps at ss, 9.63 µW, 0.467 T and -484.6 ps at ff, no edge in standby at either) | schematic, standby bench by signoff sim at each corner (`make standby-corners`, notes/standby-corners.md), 12.8 to 13.4 CPU-minutes each | met |
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 174.75 / 133.84 / FFMIN MHz, fmax 966.91 / 707.60 / FFMAX MHz at tt / ss / ff | schematic, ring bench by signoff sim at each corner | met |
 | band_overlap (≥ 20% of a step) | 107.3 / 82.9 / FFOV% at tt / ss / ff | schematic, ring bench by signoff sim at each corner | met |
 | fine_step (≤ 0.4%) | 0.223 / 0.174 / FFSTEP% at tt / ss / ff (the largest step in size, at the carries of rank 5 and up; the least step is +0.040, -0.038 and FFLEAST%); 0.220 / 0.174 / 0.248% in the sign-off run of b826001, whose chained runs shared two line drivers and also read the 600 MHz windows (notes/ring-step-history.md) | schematic, ring bench by signoff sim at each corner | met |
@@ -49,7 +49,7 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | detector_threshold (0 to 50 ps) | 24.86 to 33.29 ps at tt, 16.69 to 27.61 at ss, 22.65 to 31.06 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | detector_threshold_mismatch (0 to 50 ps) | 20.23 to 46.49 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.11 ps at tt: a random part of 2.74 ps (an estimate from impulse-sensitivity functions and .noise) and 1.46 ps deterministic from the model's limit cycle and sigma-delta; where no row reads it, 4.06 ps at ss (3.65 random, 1.78 deterministic) and 3.17 ps at ff (2.53 and 1.90) | model bench in the sign-off run at tt; at ss and ff bench model_noise by signoff sim (`make jitter-corners`) | met |
-| relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 47 to 138 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner: the restart timed from N is not built, and a restart placed by the logic with three searches after it was tried and not adopted (notes/relock-restart-slip.md) | model bench in the sign-off run | missed |
+| relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 47 to 138 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner: the restart timed from N is not built, and a restart placed by the logic with three searches after it was tried and not adopted (notes/relock-restart-slip.md). On transistors at tt, N = 24, a nap with no drift left LOCK low 32 periods after the exit | model bench in the sign-off run; transistors: `make relock-tt`, schematic | missed |
 | track_bandwidth (≤ 1 MHz) | 0.072 MHz at tt, 0.226 at ss, 0.249 at ff (k = 5) | model bench in the sign-off run; at ss and ff the same by signoff sim without the noise runs | met |
 | model_agreement (≤ 20%) | 6.59% at tt, 6.32% at ss, 8.88% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met in that run, pending while the model tables are stale (below) |
@@ -95,6 +95,17 @@ At ff the start deck's pulse-generator latch leaves the state its `.ic` sets. EN
 1.7 ns, before RUN rises at 46.5 ns, and CLKOUT gives one 0.92 ns pulse. The deck prints this as
 en_before_run = 1 and times the start from EN's rise after RUN. The eight stops' phases are 0.125 T apart
 and sit close to the eighths' edges, so phases_covered reads 6 of 8 at tt and 7 at ff.
+
+A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (schematic, not part of CI,
+68.2 CPU-minutes). The ring was started in lock at the model's settled word, LOCK was high at the entry,
+and STANDBY was held for six periods. The ring restarted at e = -497.2 ps and slid back to about -88 ps by
+the 21st period after STANDBY fell, every decision early and every period counting 24. The capture wait
+passed with no late decision, and LOCK had not returned within the run's bound of 32 periods. A ring that
+did not move in the nap is a case the model's relock rows do not hold (notes/relock-nap-no-drift.md).
+The plot sets that run beside the model's two relock cases at N = 24 on tables of the model bench's
+signoff sim at tt (`scripts/plots.py`).
+
+![relock tt](data/relock_tt_025C_1v80.png)
 
 The whole transistor loop of 2 µs from the preset codes stays as `make loop-full` (not part of CI). On the
 varactor-DAC ring (schematic, by signoff sim at each corner) it counted 24 in each of the last ten periods at
@@ -171,7 +182,8 @@ be had).
     make test     # the tests: the project's own tests beside signoff run on every configuration (what .ci/run calls)
 
 Other targets: `make layout` (the drawn ring's GDS and its LVS reference), `make ring`, `make detector`, `make standby`, `make logic` (one bench at
-`CORNER=tt_025C_1v80`, the default), `make stops` (the start and stop decks at the three corners),
+`CORNER=tt_025C_1v80`, the default), `make standby-corners` (the standby bench at the three corners),
+`make relock-tt` (the relock from a nap on transistors at tt, below), `make stops` (the start and stop decks at the three corners),
 `make model` (the C++ model), `make model-tables` (the model bench and then the logic bench's model tables of every band at the three
 corners, about 75 CPU-minutes a corner, committed under `data/`), `make ring-sweep` (the tuning table of a
 corner, recorded), `make plots` (the plots above), `make loop-full` (the whole 2 µs transistor loop at the three
@@ -188,7 +200,7 @@ noise runs and jitter estimate at ss and ff, recorded above).
 | `cells/` | the six blocks, one subcircuit a file, and `posring_top.sp`, which wires them (included by decks) |
 | `rtl/` | the logic: `posring_ctrl` (APB3 registers and the top), `posring_seq`, `posring_bandcal` and `posring_count`, `posring_track`, `posring_lines` (the clk_pre side and the sigma-delta), `posring_lockdet`, `posring_refmon`, `posring_standby`, `posring_cg`, `posring_enc` with its table and generator `scripts/gen_enc_table.py` |
 | `model/` | the C++ loop model, its characterisation (`model/characterise`) and its tests |
-| `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
+| `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `relock/` (the relock from a nap, `make relock-tt`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
 | `layout/` | `posring_dco.py`, the ring's drawing; `scripts/layout_png.py` draws its picture in `data/` |
 | `signoff/` | `posring.toml` (cells, benches, faults), `posring_dco.toml` (the drawn ring: DRC, LVS, extraction and range_high), `posring.limits.toml` and `posring_dco.limits.toml` (the locked rows, copied, never edited), `pending` |
 | `doc/` | `ports.md` (node names and the control-line map), `registers.md` (the register map), `design_review.rst` (the review findings R1 to R32, their tests and results) |
