@@ -39,10 +39,10 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | power (≤ 15 mW at tt) | 1.397 mW, analog blocks, CLKOUT into 200 fF (1.355 at ss, 1.450 at ff) | schematic, run B at tt | met |
 | spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -36.76 dBc at tt, -43.24 at ss, -34.17 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -35.55 / -32.09 / -35.56 dBc, time-interval error 7.5 / 11.1 / 7.5 ps rms, deterministic: the run has no device noise) | schematic, run B of the same loop runs | spur met at every corner; spur_stretch met at tt and ss, not at ff (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.26 µW, no CLKOUT edge in standby, narrowest CLKOUT pulse 0.495 T (7.57 µW and 0.464 T at ss, 9.63 µW and 0.466 T at ff, no edge in standby at either) | schematic, standby bench at tt in the sign-off run; at ss and ff by signoff sim (`make standby CORNER=...`), 14 to 15 CPU-minutes each | met |
-| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 174.75 / 133.84 / FFMIN MHz, fmax 966.91 / 707.60 / FFMAX MHz at tt / ss / ff | schematic, ring bench by signoff sim at each corner | met |
-| band_overlap (≥ 20% of a step) | 107.3 / 82.9 / FFOV% at tt / ss / ff | schematic, ring bench by signoff sim at each corner | met |
-| fine_step (≤ 0.4%) | 0.223 / 0.174 / FFSTEP% at tt / ss / ff (the largest step in size, at the carries of rank 5 and up; the least step is +0.040, -0.038 and FFLEAST%); 0.220 / 0.174 / 0.248% in the sign-off run of b826001, whose chained runs shared two line drivers and also read the 600 MHz windows (notes/ring-step-history.md) | schematic, ring bench by signoff sim at each corner | met |
-| fine_step_mismatch (≤ 0.4%) | SAMPLES over the five tt samples (0.147 to 0.217% in the sign-off run of b826001), with the one encoder table measured at tt: ranks 4 to 8 of the fine DAC are varactor cells (notes/ring-fine-mismatch.md) | schematic, ring bench with its samples by signoff sim at tt | met |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 174.75 / 133.84 / 224.52 MHz, fmax 966.91 / 707.60 / 1302.42 MHz at tt / ss / ff | schematic, ring bench by signoff sim at each corner | met |
+| band_overlap (≥ 20% of a step) | 107.3 / 82.9 / 106.2% at tt / ss / ff | schematic, ring bench by signoff sim at each corner | met |
+| fine_step (≤ 0.4%) | 0.223 / 0.174 / 0.250% at tt / ss / ff (the largest step in size, at the carries of rank 5 and up; the least step is +0.040, -0.038 and +0.034%); 0.220 / 0.174 / 0.248% in the sign-off run of b826001, whose chained runs shared two line drivers and also read the 600 MHz windows (notes/ring-step-history.md) | schematic, ring bench by signoff sim at each corner | met |
+| fine_step_mismatch (≤ 0.4%) | 0.201, 0.178, 0.180, 0.256 and 0.208% over the five tt samples (0.147 to 0.217% in the sign-off run of b826001), with the one encoder table measured at tt: ranks 4 to 8 of the fine DAC are varactor cells (notes/ring-fine-mismatch.md) | schematic, ring bench with its samples by signoff sim at tt | met |
 | detector_threshold (0 to 50 ps) | 24.86 to 33.29 ps at tt, 16.69 to 27.61 at ss, 22.65 to 31.06 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | detector_threshold_mismatch (0 to 50 ps) | 20.23 to 46.49 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.11 ps at tt: a random part of 2.74 ps (an estimate from impulse-sensitivity functions and .noise) and 1.46 ps deterministic from the model's limit cycle and sigma-delta; 4.06 ps at ss, 3.17 ps at ff | model bench in the sign-off run | met |
@@ -156,6 +156,12 @@ bench measures (notes/ci-budget.md). The benches were made cheaper with their fi
 (notes/detector-bench-cost.md, notes/loop-run-time.md, notes/standby-bench-cost.md,
 notes/model-bench-cost.md, notes/ring-bench-cost.md), and each bench simulates what its own figures need,
 with no table shared between benches.
+
+The ring bench now drives every control line from its own tb_drv and no longer reads the 600 MHz windows.
+It took 17.5 CPU-minutes at tt, 21.7 at ss and 20.9 at ff, and about 9.5 for each of the five samples
+(signoff sim, one ngspice process, beside other work at a load of 7 to 13 on 8 cores), 108 CPU-minutes in
+all against 106 in the clean-clone run of 34ca28e. The drivers add 16% to the devices of a run, and
+dropping the windows cut the nominal runs by about a fifth.
 
 The drawn ring's own configuration measures band 15's top alone for its one row: 8 to 10 CPU-seconds a
 corner on the switched-cell schematic and 12 to 18 on a copy with every wire load of the ring doubled (which ran at 0.90

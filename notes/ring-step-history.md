@@ -49,3 +49,8 @@ The target fails when the spread is over 0.02% of f. Of the three old readings t
 right, because every line already had its own driver there. The samples' settling runs read the first
 whole period after a change up to 0.31% off and every later one within 0.026%, as on the nominal ring.
 The target costs about 3 CPU-minutes a run, 9 in all.
+
+The ring bench on the fix (schematic, `signoff sim` at each corner) reads fine_step 0.223, 0.174 and 0.250%
+at tt, ss and ff and fine_step_mismatch 0.178 to 0.256% over the five tt samples, against 0.220, 0.174 and
+0.248% and 0.147 to 0.217% in the sign-off run of b826001. fmin, fmax and the least overlap moved by 0.1%
+of f and 0.1 points at most.
