@@ -261,6 +261,8 @@ module posring_ctrl
   logic                 use_cal, div_req, run_req, inj_req, det_req;
   logic [FRAC_BITS-1:0] frac_d;
   logic                 fine_ok;
+  logic [2:0]           walk_back;
+  logic                 walk_half;
 
   posring_seq u_seq (
       .clk           (gclk),
@@ -349,6 +351,9 @@ module posring_ctrl
       .load_half   (load_half),
       .load_search (load_search),
       .relock      (relock),
+      .alarm       (1'b0),
+      .walk_back   (walk_back),
+      .walk_half   (walk_half),
       .relock_exp  (relock_exp),
       .step        (step),
       .late        (late_q),
@@ -367,6 +372,11 @@ module posring_ctrl
 
   assign fine_ok = (fine_q >= FINE_BITS'(margin)) &&
                    ((FINE_BITS + 1)'(fine_q) + (FINE_BITS + 1)'(margin) <= (FINE_BITS + 1)'(fine_max));
+
+  // The walk overshoots by its loop delay, two to three periods at N = 24 and one more at N = 12,
+  // so below N = 18 it steps half an LSB. The step back leaves the ring one to two LSB slow.
+  assign walk_half = (n_reg < 5'd18);
+  assign walk_back = 3'd4;
 
   posring_lockdet u_lockdet (
       .clk         (gclk),

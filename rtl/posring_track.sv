@@ -9,6 +9,9 @@ module posring_track
     input  logic                 load_half,     // fraction at half an LSB, else 0
     input  logic                 load_search,   // a hop: search from the landing code
     input  logic                 relock,        // start the relock search
+    input  logic                 alarm,         // an early run too long: walk from the early side
+    input  logic [2:0]           walk_back,     // LSB given back at the walk's first early decision
+    input  logic                 walk_half,     // the walk steps half an LSB, else one
     input  logic [2:0]           relock_exp,    // its first step, 2^relock_exp LSB
     input  logic                 step,          // this period's decision counts
     input  logic                 late,
@@ -37,6 +40,9 @@ module posring_track
   logic                 last_q, have_last_q, odd_q, relock_q, skip_q, armed_q, turned_q;
   logic                 take, same;
   logic                 last_d, have_last_d, odd_d, relock_d, skip_d, armed_d, turned_d;
+  logic                 walk_q, walk_d, walked_q, walked_d;
+  logic [1:0]           early_exp_q, early_exp_d;
+  logic [AW-1:0]        lsb, back, half, pace;
 
   assign k         = 4'd4 + ((shift_k > 3'd3) ? 4'd3 : {1'b0, shift_k});
   assign exp_max   = k + SEARCH_EXP;
@@ -44,6 +50,10 @@ module posring_track
   assign top       = (AW'(fine_max) << k) | unit_mask;
   assign load_clamped = (load_fine > fine_max) ? fine_max : load_fine;
   assign load_acc  = (AW'(load_clamped) << k) | (load_half ? (AW'(1) << (k - 4'd1)) : AW'(0));
+  assign lsb       = AW'(1) << k;
+  assign back      = AW'(walk_back) << k;
+  assign half      = AW'(1) << (k - 4'd1);
+  assign pace      = walk_half ? half : lsb;
 
   // relock decides every second period while its step is above one unit
   assign take = step && !(relock_q && skip_q);
@@ -59,6 +69,9 @@ module posring_track
     relock_d    = relock_q;
     armed_d     = armed_q;
     turned_d    = turned_q;
+    walk_d      = walk_q;
+    walked_d    = walked_q;
+    early_exp_d = early_exp_q;
     skip_d      = step ? ~skip_q : skip_q;
     delta       = '0;
     up          = '0;
@@ -69,12 +82,14 @@ module posring_track
       relock_d    = 1'b0;
       skip_d      = 1'b0;
       odd_d       = 1'b1;
-      // a hop lands on the slow side: the next late decision already counts as a long run
-      run_d       = load_search ? 5'd8 : 5'd0;
+      run_d       = 5'd0;
       last_d      = 1'b1;
       have_last_d = load_search;
-      armed_d     = 1'b1;
+      armed_d     = 1'b0;
       turned_d    = 1'b0;
+      walk_d      = 1'b1;
+      walked_d    = 1'b0;
+      early_exp_d = '0;
     end else if (relock) begin
       step_exp_d  = ({1'b0, relock_exp} + k > exp_max) ? exp_max : {1'b0, relock_exp} + k;
       relock_d    = 1'b1;
@@ -84,6 +99,38 @@ module posring_track
       odd_d       = 1'b1;
       armed_d     = 1'b1;
       turned_d    = 1'b0;
+      walk_d      = 1'b0;
+    end else if (alarm && !walk_q && !relock_q && step_exp_q == '0) begin
+      // the decision that raised the alarm is the walk's first
+      walk_d      = 1'b1;
+      walked_d    = 1'b0;
+      early_exp_d = '0;
+      run_d       = 5'd1;
+      odd_d       = 1'b1;
+      last_d      = 1'b0;
+      have_last_d = 1'b1;
+      acc_d       = (acc_q < lsb) ? '0 : acc_q - lsb;
+    end else if (take && walk_q) begin
+      // The walk enters lock from the slow side. A late decision reads the frequency directly and
+      // steps the walk's pace; the first early one after it takes back the loop delay's overshoot and
+      // hands over to the shift-k loop. An early start steps slow by one LSB, doubling every second
+      // decision of a run longer than 8 up to 8 LSB.
+      run_d = same ? ((run_q == 5'd31) ? run_q : run_q + 5'd1) : 5'd1;
+      if (late) begin
+        up       = {1'b0, acc_q} + {1'b0, pace};
+        acc_d    = (up > {1'b0, top}) ? top : up[AW-1:0];
+        walked_d = 1'b1;
+      end else if (walked_q) begin
+        acc_d  = (acc_q < back) ? '0 : ((acc_q - back) & ~unit_mask) | half;
+        walk_d = 1'b0;
+      end else begin
+        if (run_d > 5'd8 && !odd_q && early_exp_q != 2'd3) early_exp_d = early_exp_q + 2'd1;
+        if (run_d > 5'd8) odd_d = ~odd_q;
+        delta = lsb << early_exp_d;
+        acc_d = (acc_q < delta) ? '0 : acc_q - delta;
+      end
+      last_d      = late;
+      have_last_d = 1'b1;
     end else if (take) begin
       run_d = same ? ((run_q == 5'd31) ? run_q : run_q + 5'd1) : 5'd1;
 
@@ -132,6 +179,9 @@ module posring_track
       skip_q      <= 1'b0;
       armed_q     <= 1'b0;
       turned_q    <= 1'b0;
+      walk_q      <= 1'b0;
+      walked_q    <= 1'b0;
+      early_exp_q <= '0;
       rail_lo     <= 1'b1;
       rail_hi     <= 1'b0;
     end else begin
@@ -146,12 +196,15 @@ module posring_track
       skip_q      <= skip_d;
       armed_q     <= armed_d;
       turned_q    <= turned_d;
+      walk_q      <= walk_d;
+      walked_q    <= walked_d;
+      early_exp_q <= early_exp_d;
       // the rails of the band in force from this edge
       rail_lo     <= (fine_d == '0);
       rail_hi     <= (fine_d >= fine_max);
     end
   end
 
-  assign searching = relock_q || (step_exp_q != '0);
+  assign searching = relock_q || walk_q || (step_exp_q != '0);
 
 endmodule

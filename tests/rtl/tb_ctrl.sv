@@ -313,7 +313,12 @@ module tb_ctrl;
     scale = 1.0;
     apb(1, 8'h10, 32'h0100_0000 | (PRESET_FINE << 8) | PRESET_BAND, rd, err);
     apb(1, 8'h04, 32'd24, rd, err);
-    wait_periods(20);
+    // the walk steps the fast codes slow for a run of early decisions before the warm rule captures
+    took = 0;
+    while (!lock && took < 40) begin
+      @(posedge clk_ref);
+      took++;
+    end
     $display("tb_ctrl: preset band %0d fine %0d, %.1f MHz, %.2f cycles a period", band, fine, f_mhz, f_mhz / 25.0);
     expect_true("preset: warm LOCK from the override codes", lock);
     took = 0;

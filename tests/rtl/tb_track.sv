@@ -4,6 +4,8 @@ module tb_track;
 
   logic                 clk = 1'b0, rst_n = 1'b1;
   logic                 load = 1'b0, load_half = 1'b0, load_search = 1'b0, relock = 1'b0, step = 1'b0, late = 1'b0;
+  logic                 alarm = 1'b0, walk_half = 1'b0;
+  logic [2:0]           walk_back = 3'd4;
   logic [FINE_BITS-1:0] load_fine = '0, fine_max = FINE_BITS'(200);
   logic [2:0]           shift_k = '0, relock_exp = 3'd1;
   wire  [FINE_BITS-1:0] fine_d, fine_q;
@@ -12,7 +14,8 @@ module tb_track;
 
   posring_track dut (
       .clk(clk), .rst_n(rst_n), .load(load), .load_fine(load_fine), .load_half(load_half),
-      .load_search(load_search), .relock(relock), .relock_exp(relock_exp), .step(step),
+      .load_search(load_search), .relock(relock), .alarm(alarm), .walk_back(walk_back),
+      .walk_half(walk_half), .relock_exp(relock_exp), .step(step),
       .late(late), .shift_k(shift_k), .fine_max(fine_max), .fine_d(fine_d), .frac_d(frac_d),
       .fine_q(fine_q), .rail_lo(rail_lo), .rail_hi(rail_hi), .searching(searching));
 
@@ -40,27 +43,53 @@ module tb_track;
   longint acc = 0;
   int     exp_now = 0, run = 0, k = 4;
   bit     last = 0, have_last = 0, odd = 1, in_relock = 0, skip = 0, armed = 0, turned = 0;
+  bit     walk = 0, walked = 0;
+  int     early_exp = 0;
 
   function automatic int kk();
     return 4 + ((shift_k > 3) ? 3 : int'(shift_k));
   endfunction
 
   task automatic model_edge();
-    longint top, delta;
+    longint top, delta, lsb, back, half;
     bit same, take;
-    k   = kk();
-    top = (longint'(fine_max) << k) + (longint'(1) << k) - 1;
+    k    = kk();
+    top  = (longint'(fine_max) << k) + (longint'(1) << k) - 1;
+    lsb  = longint'(1) << k;
+    half = longint'(1) << (k - 1);
+    back = longint'(walk_back) << k;
     take = step && !(in_relock && skip);
     if (load) begin
-      acc = (longint'((load_fine > fine_max) ? fine_max : load_fine) << k) + (load_half ? (longint'(1) << (k - 1)) : 0);
+      acc = (longint'((load_fine > fine_max) ? fine_max : load_fine) << k) + (load_half ? half : 0);
       exp_now = 0; in_relock = 0; skip = 0; odd = 1;
-      run = load_search ? 8 : 0; last = 1; have_last = load_search; armed = 1; turned = 0;
+      run = 0; last = 1; have_last = load_search; armed = 0; turned = 0;
+      walk = 1; walked = 0; early_exp = 0;
     end else if (relock) begin
       exp_now = (relock_exp + k > k + 3) ? k + 3 : relock_exp + k;
-      in_relock = 1; skip = 0; run = 0; have_last = 0; odd = 1; armed = 1; turned = 0;
+      in_relock = 1; skip = 0; run = 0; have_last = 0; odd = 1; armed = 1; turned = 0; walk = 0;
     end else begin
       if (step) skip = !skip;
-      if (take) begin
+      if (alarm && !walk && !in_relock && exp_now == 0) begin
+        walk = 1; walked = 0; early_exp = 0; run = 1; odd = 1; last = 0; have_last = 1;
+        acc = (acc < lsb) ? 0 : acc - lsb;
+      end else if (take && walk) begin
+        same = have_last && (late == last);
+        run = same ? ((run == 31) ? 31 : run + 1) : 1;
+        if (late) begin
+          acc = acc + (walk_half ? half : lsb);
+          if (acc > top) acc = top;
+          walked = 1;
+        end else if (walked) begin
+          acc = (acc < back) ? 0 : (((acc - back) >> k) << k) + half;
+          walk = 0;
+        end else begin
+          if (run > 8 && !odd && early_exp != 3) early_exp++;
+          if (run > 8) odd = !odd;
+          delta = lsb << early_exp;
+          acc = (acc < delta) ? 0 : acc - delta;
+        end
+        last = late; have_last = 1;
+      end else if (take) begin
         same = have_last && (late == last);
         run = same ? ((run == 31) ? 31 : run + 1) : 1;
         if (have_last && !same) begin
@@ -98,8 +127,8 @@ module tb_track;
     expect_eq("fine_q", fine_q, model_fine());
     expect_eq("rail_hi", rail_hi, model_fine() >= fine_max);
     expect_eq("rail_lo", rail_lo, model_fine() == 0);
-    expect_eq("searching", searching, in_relock || exp_now != 0);
-    load = 0; load_search = 0; relock = 0;
+    expect_eq("searching", searching, in_relock || walk || exp_now != 0);
+    load = 0; load_search = 0; relock = 0; alarm = 0;
   endtask
 
   int prior;
@@ -108,50 +137,74 @@ module tb_track;
     #50 rst_n = 1'b1;
     @(posedge clk) #1;
 
-    // a preset load, then sixteen late decisions at k = 4: one LSB from the middle of 122
+    // a load starts the walk: one LSB a late decision, then the first early one steps back
     load = 1; load_fine = FINE_BITS'(122); load_half = 1; tick();
     expect_eq("preset word", fine_q, 122);
+    expect_eq("a load walks", searching, 1);
     step = 1; late = 1;
-    repeat (8) tick();
-    expect_eq("eight late decisions cross half an LSB", fine_q, 123);
+    repeat (3) tick();
+    expect_eq("three late decisions walk three LSB", fine_q, 125);
+    late = 0; tick();
+    expect_eq("the first early decision steps back 4 LSB", fine_q, 121);
+    expect_eq("and hands over at half an LSB", int'(acc - ((acc >> kk()) << kk())), 1 << (kk() - 1));
+    expect_eq("the walk ends", searching, 0);
 
-    // a run longer than 8 doubles every second decision, up to 8 LSB a decision
-    repeat (14) tick();
-    expect_eq("step reaches 8 LSB", exp_now, 7);
+    // the shift-k loop: eight late decisions at k = 4 cross half an LSB
+    late = 1;
+    repeat (8) tick();
+    expect_eq("eight late decisions cross half an LSB", fine_q, 122);
+    repeat (12) tick();
+    expect_eq("a long run in tracking does not search", searching, 0);
+
+    // below N = 18 the walk steps half an LSB
+    load = 1; load_fine = FINE_BITS'(100); load_half = 0; walk_half = 1; tick();
+    repeat (4) tick();
+    expect_eq("four late decisions walk two LSB", fine_q, 102);
+    walk_half = 0;
+
+    // an early start steps one LSB, doubling every second decision beyond a run of 8 up to 8 LSB
+    load = 1; load_fine = FINE_BITS'(150); tick();
+    late = 0;
+    repeat (8) tick();
+    expect_eq("eight early decisions step 8 LSB", fine_q, 142);
+    tick();
+    expect_eq("the ninth steps one", fine_q, 141);
+    tick();
+    expect_eq("the tenth doubles", fine_q, 139);
+    repeat (5) tick();
+    expect_eq("up to 8 LSB a decision", early_exp, 3);
     prior = fine_q;
     tick();
-    expect_eq("8 LSB a decision", fine_q - prior, 8);
-    late = 0; tick();
-    expect_eq("a turn halves", exp_now, 6);
+    expect_eq("8 LSB a decision", prior - fine_q, 8);
     late = 1; tick();
-    expect_eq("a second turn halves again", exp_now, 5);
-    repeat (12) tick();
-    expect_eq("after its first turn a long run does not double", exp_now, 5);
     late = 0; tick();
+    expect_eq("a late decision, then the step back", searching, 0);
 
-    // the search halves back to one unit and is disarmed: a later long run steps one unit
-    repeat (3) begin late = 1; tick(); late = 0; tick(); end
+    // an alarm in tracking starts the walk one LSB slow
+    prior = fine_q;
+    alarm = 1; late = 0; tick();
+    expect_eq("the alarm steps one LSB", fine_q, prior - 1);
+    expect_eq("the alarm walks", searching, 1);
     late = 1; tick();
-    expect_eq("halved back to one unit", exp_now, 0);
-    expect_eq("disarmed", armed, 0);
-    repeat (12) tick();
-    expect_eq("a long run in tracking does not search", exp_now, 0);
+    late = 0; tick();
+    expect_eq("the walk after an alarm hands over", searching, 0);
 
     // rails
     load = 1; load_fine = FINE_BITS'(180); load_half = 1; tick();
     late = 1;
-    repeat (60) tick();
+    repeat (30) tick();
     expect_eq("top rail", fine_q, 200);
     expect_eq("rail_hi", rail_hi, 1);
+    load = 1; load_fine = FINE_BITS'(20); tick();
     late = 0;
-    repeat (120) tick();
+    repeat (30) tick();
     expect_eq("bottom rail", fine_q, 0);
 
     // the top of the word: its ninth bit and the rail at 511
     fine_max = FINE_BITS'(511);
     load = 1; load_fine = FINE_BITS'(250); load_half = 1; tick();
     late = 1;
-    repeat (80) tick();
+    repeat (270) tick();
     expect_eq("top rail of the word", fine_q, 511);
     expect_eq("rail_hi at 511", rail_hi, 1);
     fine_max = FINE_BITS'(300);
@@ -171,10 +224,10 @@ module tb_track;
     tick();
     expect_eq("relock decision of 2 LSB", fine_q, prior + 2);
 
-    // hop landing: the first late decision already doubles
+    // hop landing: the walk from the landing code
     load = 1; load_fine = FINE_BITS'(50); load_search = 1; step = 0; tick();
     step = 1; late = 1; tick();
-    expect_eq("hop: search from the landing code", exp_now, 1);
+    expect_eq("hop: walk from the landing code", fine_q, 51);
 
     // random decisions, loads, shifts and rails
     for (int i = 0; i < 40000; i++) begin
@@ -184,6 +237,11 @@ module tb_track;
         load = 1; load_fine = FINE_BITS'(rnd()); load_half = (rnd() % 2) != 0; load_search = (rnd() % 2) != 0;
       end else if (rnd() % 700 == 0) begin
         relock = 1; relock_exp = 3'(rnd());
+      end else if (rnd() % 300 == 0) begin
+        alarm = 1;
+      end
+      if (rnd() % 1000 == 0) begin
+        walk_half = (rnd() % 2) != 0; walk_back = 3'(rnd());
       end
       if (rnd() % 3000 == 0) shift_k = 3'(rnd());
       if (rnd() % 2000 == 0) fine_max = FINE_BITS'(rnd() | 16);
