@@ -36,9 +36,13 @@ module posring_ctrl
   localparam logic [7:0] A_COUNT    = 8'h18;
   localparam logic [7:0] A_HOP      = 8'h1c;
 
+  // runs of one sign in the model's limit cycle reach 8 decisions (ff, N = 24)
+  localparam logic [5:0] RUN_LIMIT = 6'd12;
+
   // fields that are not at bit 0
   localparam int OVERRIDE_FINE   = 8;
   localparam int OVERRIDE_PRESET = 24;
+  localparam int LOCKWIN_RUN     = 8;
   localparam int STATUS_BAND     = 8;
   localparam int STATUS_OVR_ERR  = 15;
   localparam int STATUS_FINE     = 16;
@@ -70,6 +74,7 @@ module posring_ctrl
   logic [BAND_BITS-1:0] override_band;
   logic [FINE_BITS-1:0] override_fine;
   logic [7:0]           margin;
+  logic [5:0]           run_limit;
   logic [2:0]           shift_k, relock_exp;
   logic                 n_err, lost_flag, n_pending, ovr_err, ovr_clamped;
   logic                 wr, rd, n_legal, addr_known;
@@ -101,6 +106,7 @@ module posring_ctrl
       shift_k       <= 3'd1;
       relock_exp    <= 3'd1;
       margin        <= 8'd4;
+      run_limit     <= RUN_LIMIT;
       override_band <= '0;
       override_fine <= '0;
       preset_bit    <= 1'b0;
@@ -132,7 +138,10 @@ module posring_ctrl
             shift_k    <= pwdata[2:0];
             relock_exp <= pwdata[6:4];
           end
-          A_LOCKWIN: margin <= pwdata[7:0];
+          A_LOCKWIN: begin
+            margin    <= pwdata[7:0];
+            run_limit <= pwdata[LOCKWIN_RUN +: 6];
+          end
           A_OVERRIDE: begin
             override_band <= pwdata[BAND_BITS-1:0];
             override_fine <= pwdata[OVERRIDE_FINE +: FINE_BITS];
@@ -156,7 +165,10 @@ module posring_ctrl
         A_CTRL:     prdata[2:0] = {freeze_bit, sd_bit, run_bit};
         A_N:        prdata[4:0] = n_reg;
         A_TRACK:    prdata[6:0] = {relock_exp, 1'b0, shift_k};
-        A_LOCKWIN:  prdata[7:0] = margin;
+        A_LOCKWIN: begin
+          prdata[7:0]              = margin;
+          prdata[LOCKWIN_RUN +: 6] = run_limit;
+        end
         A_OVERRIDE: begin
           prdata[BAND_BITS-1:0]             = override_band;
           prdata[OVERRIDE_FINE +: FINE_BITS] = override_fine;
@@ -260,7 +272,7 @@ module posring_ctrl
   logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall, captured;
   logic                 use_cal, div_req, run_req, inj_req, det_req;
   logic [FRAC_BITS-1:0] frac_d;
-  logic                 fine_ok;
+  logic                 fine_ok, alarm, walk_alarm;
   logic [2:0]           walk_back;
   logic                 walk_half;
 
@@ -351,7 +363,7 @@ module posring_ctrl
       .load_half   (load_half),
       .load_search (load_search),
       .relock      (relock),
-      .alarm       (1'b0),
+      .alarm       (walk_alarm),
       .walk_back   (walk_back),
       .walk_half   (walk_half),
       .relock_exp  (relock_exp),
@@ -375,8 +387,9 @@ module posring_ctrl
 
   // The walk overshoots by its loop delay, two to three periods at N = 24 and one more at N = 12,
   // so below N = 18 it steps half an LSB. The step back leaves the ring one to two LSB slow.
-  assign walk_half = (n_reg < 5'd18);
-  assign walk_back = 3'd4;
+  assign walk_half  = (n_reg < 5'd18);
+  assign walk_back  = 3'd4;
+  assign walk_alarm = alarm && step;
 
   posring_lockdet u_lockdet (
       .clk         (gclk),
@@ -391,8 +404,10 @@ module posring_ctrl
       .warm_arm    (warm_arm),
       .warm_ok     (warm_ok),
       .fall        (fall),
+      .run_limit   (run_limit),
       .lock        (lock_q),
-      .captured    (captured)
+      .captured    (captured),
+      .alarm       (alarm)
   );
 
   // codes: the calibration's while it runs, else the next band and fine word

@@ -12,15 +12,17 @@ module posring_lockdet (
     input  logic warm_arm,            // codes restored after a nap
     input  logic warm_ok,             // the restored codes were locked at this N
     input  logic fall,                // rail with no hop
+    input  logic [5:0] run_limit,     // longest run of one sign that the limit cycle shows
     output logic lock,
-    output logic captured
+    output logic captured,
+    output logic alarm                // an early run beyond run_limit
 );
 
   logic [6:0] recent;                 // decisions since capture, newest in bit 0
   logic       long_run;
   logic [3:0] seen;
-  logic [3:0] run;
-  logic       last, warm;
+  logic [5:0] run;
+  logic       last, warm, beyond;
   logic [1:0] lates;
   logic       both;
   logic [7:0] recent_next, valid_next;
@@ -31,6 +33,15 @@ module posring_lockdet (
   assign valid_next  = 8'((9'd1 << seen_next) - 9'd1);
   assign both        = ((recent_next & valid_next) != 8'd0) &&
                        ((~recent_next & valid_next) != 8'd0);
+
+  // this decision makes a run longer than the limit
+  assign beyond = decide && late == last && run >= run_limit;
+
+  // A held ring decides early every period and still counts N, so with LOCK high an early run
+  // beyond the limit cycle's drops LOCK at once and starts the walk, which no count would do. With
+  // LOCK low it only blocks the cold rule, because the ring can sit pinned just early of theta
+  // for a few tens of decisions after a walk.
+  assign alarm  = beyond && !late && run == run_limit && lock && !clear;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -55,12 +66,12 @@ module posring_lockdet (
     end else begin
       // runs of one sign
       if (decide) begin
-        run  <= (late == last && run != 4'd0) ? ((run == 4'd15) ? run : run + 4'd1) : 4'd1;
+        run  <= (late == last && run != 6'd0) ? ((run == 6'd63) ? run : run + 6'd1) : 6'd1;
         last <= late;
       end
       if (count_start)
         long_run <= 1'b0;
-      else if (decide && late == last && run >= 4'd8)
+      else if (beyond)
         long_run <= 1'b1;
 
       // warm: two late decisions, then both signs within eight
@@ -93,6 +104,12 @@ module posring_lockdet (
         end
       end
       if (fall) lock <= 1'b0;
+
+      // after an alarm LOCK returns only by a right count, as after a miss
+      if (alarm) begin
+        lock <= 1'b0;
+        warm <= 1'b0;
+      end
     end
   end
 

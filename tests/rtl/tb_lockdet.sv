@@ -3,12 +3,15 @@ module tb_lockdet;
   logic clk = 1'b0, rst_n = 1'b1;
   logic clear = 0, decide = 0, late = 0, count_start = 0, count_end = 0, count_ok = 0, fine_ok = 1;
   logic warm_arm = 0, warm_ok = 0, fall = 0;
-  wire  lock, captured;
+  logic [5:0] run_limit = 6'd8;
+  wire  lock, captured, alarm;
+  int   alarms = 0;
 
   posring_lockdet dut (
       .clk(clk), .rst_n(rst_n), .clear(clear), .decide(decide), .late(late),
       .count_start(count_start), .count_end(count_end), .count_ok(count_ok), .fine_ok(fine_ok),
-      .warm_arm(warm_arm), .warm_ok(warm_ok), .fall(fall), .lock(lock), .captured(captured));
+      .warm_arm(warm_arm), .warm_ok(warm_ok), .fall(fall), .run_limit(run_limit), .lock(lock),
+      .captured(captured), .alarm(alarm));
 
   always #20 clk = ~clk;
 
@@ -24,6 +27,7 @@ module tb_lockdet;
 
   task automatic tick(input bit d, input bit l);
     decide = d; late = l;
+    #1 alarms += alarm;
     @(posedge clk) #1;
     decide = 0; clear = 0; count_start = 0; count_end = 0; warm_arm = 0; fall = 0;
   endtask
@@ -86,6 +90,48 @@ module tb_lockdet;
     warm_arm = 1; warm_ok = 0; tick(0, 0);
     for (int i = 0; i < 12; i++) tick(1, i < 2 || i % 2);
     expect_eq("no warm LOCK without warm_ok", lock, 0);
+
+    // an early run beyond the limit drops LOCK and raises the alarm once; a late one does neither
+    clear = 1; tick(0, 0);
+    run_limit = 6'd12;
+    count_result(0);
+    for (int i = 0; i < 8; i++) tick(1, i % 2);
+    count_result(1);
+    expect_eq("cold LOCK before the runs", lock, 1);
+    alarms = 0;
+    for (int i = 0; i < 13; i++) tick(1, 1);
+    expect_eq("a late run of 13 keeps LOCK", lock, 1);
+    expect_eq("no alarm on a late run", alarms, 0);
+    for (int i = 0; i < 12; i++) tick(1, 0);
+    expect_eq("an early run of 12 keeps LOCK", lock, 1);
+    expect_eq("no alarm within the limit", alarms, 0);
+    tick(1, 0);
+    expect_eq("the 13th early decision drops LOCK", lock, 0);
+    expect_eq("one alarm at the 13th", alarms, 1);
+    for (int i = 0; i < 6; i++) tick(1, 0);
+    expect_eq("one alarm a run", alarms, 1);
+    count_result(1);
+    expect_eq("no cold LOCK after an early run of 19", lock, 0);
+    for (int i = 0; i < 13; i++) tick(1, 1);
+    tick(1, 0);
+    count_result(1);
+    expect_eq("no cold LOCK after a late run of 13", lock, 0);
+    for (int i = 0; i < 12; i++) tick(1, 1);
+    tick(1, 0);
+    count_result(1);
+    expect_eq("cold LOCK after runs of 12 at most", lock, 1);
+
+    // an alarm ends the warm rule
+    clear = 1; tick(0, 0);
+    warm_arm = 1; warm_ok = 1; tick(0, 0);
+    tick(1, 1);
+    tick(1, 1);
+    tick(1, 0);
+    expect_eq("warm LOCK before the alarm", lock, 1);
+    for (int i = 0; i < 13; i++) tick(1, 0);
+    expect_eq("the alarm drops warm LOCK", lock, 0);
+    for (int i = 0; i < 8; i++) tick(1, i % 2);
+    expect_eq("no warm LOCK after an alarm", lock, 0);
 
     $display("tb_lockdet: %0d checks, %0d failures", checks, fails);
     $finish;
