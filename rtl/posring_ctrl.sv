@@ -38,6 +38,7 @@ module posring_ctrl
 
   // runs of one sign in the model's limit cycle reach 8 decisions (ff, N = 24)
   localparam logic [5:0] RUN_LIMIT = 6'd12;
+  localparam logic [9:0] HOP_SLOW  = 10'd2;
 
   // fields that are not at bit 0
   localparam int OVERRIDE_FINE   = 8;
@@ -272,7 +273,9 @@ module posring_ctrl
   logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall, captured;
   logic                 use_cal, div_req, run_req, inj_req, det_req;
   logic [FRAC_BITS-1:0] frac_d;
-  logic                 fine_ok, alarm, walk_alarm;
+  logic                 fine_ok, near_lo, near_hi, alarm, walk_alarm;
+  logic [FINE_BITS-1:0] hop_up, hop_down, up_land;
+  logic [9:0]           down_land;
   logic [2:0]           walk_back;
   logic                 walk_half;
 
@@ -297,9 +300,9 @@ module posring_ctrl
       .cal_band      (cal_band),
       .cal_fine      (cal_fine),
       .up_valid      (up_valid),
-      .up_code       (up_code),
+      .up_code       (hop_up),
       .down_valid    (down_valid),
-      .down_code     (down_code),
+      .down_code     (hop_down),
       .lock_done     (lock_done),
       .lock_ok       (lock_ok),
       .load          (load),
@@ -311,6 +314,8 @@ module posring_ctrl
       .step          (step),
       .rail_lo       (rail_lo),
       .rail_hi       (rail_hi),
+      .near_lo       (near_lo),
+      .near_hi       (near_hi),
       .lock_clear    (lock_clear),
       .count_used    (count_used),
       .decide        (decide),
@@ -384,6 +389,25 @@ module posring_ctrl
 
   assign fine_ok = (fine_q >= FINE_BITS'(margin)) &&
                    ((FINE_BITS + 1)'(fine_q) + (FINE_BITS + 1)'(margin) <= (FINE_BITS + 1)'(fine_max));
+
+  // Hops are taken MARGIN inside the rails, so a tracking word stays inside the lock window. The
+  // landing is HOP_SLOW LSB slow of the neighbour's code for that word. The flags are registered
+  // as the rails are, from the next word and its band's rail.
+  always_ff @(posedge gclk or negedge rst_s_n) begin
+    if (!rst_s_n) begin
+      near_lo <= 1'b1;
+      near_hi <= 1'b0;
+    end else begin
+      near_lo <= (10'(fine_d) <= 10'(margin));
+      near_hi <= (10'(fine_d) + 10'(margin) >= 10'(fine_max));
+    end
+  end
+
+  assign up_land   = FINE_BITS'(10'(up_code) - 10'(margin) - HOP_SLOW);
+  assign down_land = 10'(down_code) + 10'(margin) - HOP_SLOW;
+  assign hop_up    = (10'(up_code) < 10'(margin) + HOP_SLOW) ? '0 : up_land;
+  assign hop_down  = (10'(down_code) + 10'(margin) < HOP_SLOW) ? '0 :
+                     (down_land > 10'd511) ? '1 : down_land[FINE_BITS-1:0];
 
   // The walk overshoots by its loop delay, two to three periods at N = 24 and one more at N = 12,
   // so below N = 18 it steps half an LSB. The step back leaves the ring one to two LSB slow.

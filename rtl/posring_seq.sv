@@ -40,6 +40,8 @@ module posring_seq
     output logic                 step,
     input  logic                 rail_lo,
     input  logic                 rail_hi,
+    input  logic                 near_lo,         // within the lock window's margin of a rail
+    input  logic                 near_hi,
 
     // lock detector
     output logic  lock_clear,
@@ -268,7 +270,7 @@ module posring_seq
             if (lock || misses_q == 2'd3) restart = 1'b1;
             else misses_d = misses_q + 2'd1;
           end
-          if (!warm_wait_q && rail_hi && table_q && up_valid && band < BAND_MAX) begin
+          if (!warm_wait_q && near_hi && table_q && up_valid && band < BAND_MAX) begin
             band_d      = band + 1'b1;
             load        = 1'b1;
             load_fine   = up_code;
@@ -276,7 +278,7 @@ module posring_seq
             table_d     = 1'b0;
             cal_abort   = 1'b1;
             first_d     = 1'b1;
-          end else if (!warm_wait_q && rail_lo && table_q && down_valid && band != '0) begin
+          end else if (!warm_wait_q && near_lo && table_q && down_valid && band != '0) begin
             band_d      = band - 1'b1;
             load        = 1'b1;
             load_fine   = down_code;
