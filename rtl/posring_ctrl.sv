@@ -36,8 +36,10 @@ module posring_ctrl
   localparam logic [7:0] A_COUNT    = 8'h18;
   localparam logic [7:0] A_HOP      = 8'h1c;
 
-  // runs of one sign in the model's limit cycle reach 8 decisions (ff, N = 24)
-  localparam logic [5:0] RUN_LIMIT = 6'd12;
+  // The field's top value. In the model a locked ring can sit pinned a few ps early of theta while
+  // the shift-k loop walks the word through the injection's pull, and under the temperature ramp
+  // such early runs reach 64 decisions with e inside 0.05 T of the balance point.
+  localparam logic [5:0] RUN_LIMIT = 6'd63;
   localparam logic [9:0] HOP_SLOW  = 10'd2;
 
   // fields that are not at bit 0

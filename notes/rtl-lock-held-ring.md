@@ -11,13 +11,20 @@ bound of 8.
 REF_LOST. A run of early decisions only withheld LOCK at the next count. The bound of 8 on runs of
 one sign was fixed, while the limit cycle's runs depend on the corner and N.
 
-**Fix.** The bound is a register field, RUN_LIMIT in LOCKWIN, reset to 12. The longest run of one
-sign in the model's settled limit cycle is 8 (cold start at ff, N = 24, ring 1% slow, logic bench
-on the committed tables). With LOCK high, the decision that makes an early run longer than
-RUN_LIMIT drops LOCK, ends the warm rule and starts the walk in posring_track from the early side.
-With LOCK low a long early run only blocks the cold rule, because after a walk the ring can sit
-pinned a few ps early of theta for 13 to 20 decisions, and an alarm there would start the walk
-again. In step_fast LOCK now falls 13 to 14 periods after the step and returns by the cold rule
-about 1500 periods after it. The 10 to 11 locked periods between the step and the fall are held,
-with e up to 490 ps early, and stay listed: a sign-only detector can't tell the hold from the
-limit cycle sooner than the limit cycle's own longest run.
+**Fix.** The bound is a register field, RUN_LIMIT in LOCKWIN. With LOCK high, the decision that
+makes an early run longer than RUN_LIMIT drops LOCK, ends the warm rule and starts the walk in
+posring_track from the early side. With LOCK low a long early run only blocks the cold rule.
+
+The field first reset to 12, above the longest run of 8 in the settled limit cycle (cold start at
+ff, N = 24, ring 1% slow). The logic bench then dropped LOCK in genuine lock. With the reference
+stopped at standby entry, the warm LOCK fell at 12 and at 24 within 80 periods of the exit and was
+not back 1200 periods later. In each such drop the ring sat pinned 5 to 40 ps early of theta,
+inside 0.05 T of it, while the shift-k loop walked the word through the injection's pull at 1/32
+LSB a decision. Under the temperature ramps those early runs reach 47 decisions at N = 12 and 64 at
+N = 24, where the alarm stood at 63 and cut them. The reset value is the field's top, 63. The tt,
+N = 24 ramp still drops LOCK on such runs during its return leg and ends with LOCK low. At ss,
+N = 24, the return leg ran the ring out of the pull to the trailing-edge hold (e to -386 ps), and
+the alarm took it out after 64 decisions. In step_fast LOCK now falls about 65 periods after the
+step and returns by the cold rule about 1500 periods after it. The 60 or so held locked periods
+before the fall stay listed: a sign-only detector can't tell the hold from the pinned limit cycle
+sooner than the pinned runs last.
