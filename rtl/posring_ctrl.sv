@@ -85,7 +85,7 @@ module posring_ctrl
   logic                 napping, lost_s;
   logic [4:0]           seq_state;
   logic [1:0]           cal_stage;
-  logic                 lock_q, searching, cal_fail_q;
+  logic                 lock_q, searching, walking, cal_fail_q;
   logic [15:0]          last_count;
   logic                 up_valid, down_valid;
   logic [FINE_BITS-1:0] up_code, down_code;
@@ -383,7 +383,8 @@ module posring_ctrl
       .fine_q      (fine_q),
       .rail_lo     (rail_lo),
       .rail_hi     (rail_hi),
-      .searching   (searching)
+      .searching   (searching),
+      .walking     (walking)
   );
 
   // an override above the top band or its band's rail is loaded clamped, and flagged
@@ -431,6 +432,7 @@ module posring_ctrl
       .warm_ok     (warm_ok),
       .fall        (fall),
       .run_limit   (run_limit),
+      .walking     (walking),
       .lock        (lock_q),
       .captured    (captured),
       .alarm       (alarm)

@@ -13,6 +13,7 @@ module posring_lockdet (
     input  logic warm_ok,             // the restored codes were locked at this N
     input  logic fall,                // rail with no hop
     input  logic [5:0] run_limit,     // longest run of one sign that the limit cycle shows
+    input  logic walking,             // the tracking walk has not handed over yet
     output logic lock,
     output logic captured,
     output logic alarm                // an early run beyond run_limit
@@ -87,6 +88,9 @@ module posring_lockdet (
           recent   <= 7'd1;
           seen     <= 4'd1;
         end
+      end else if (decide && captured && walking) begin
+        // both signs are looked for only after the walk has handed over
+        seen <= '0;
       end else if (decide && captured) begin
         recent <= recent_next[6:0];
         seen   <= seen_next;

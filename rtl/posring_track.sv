@@ -22,7 +22,8 @@ module posring_track
     output logic [FINE_BITS-1:0] fine_q,
     output logic                 rail_lo,
     output logic                 rail_hi,
-    output logic                 searching
+    output logic                 searching,
+    output logic                 walking
 );
 
   // the fine word's integer bits over fractions of k = 4..7 bits
@@ -206,5 +207,6 @@ module posring_track
   end
 
   assign searching = relock_q || walk_q || (step_exp_q != '0);
+  assign walking   = walk_q;
 
 endmodule

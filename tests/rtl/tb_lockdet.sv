@@ -2,7 +2,7 @@
 module tb_lockdet;
   logic clk = 1'b0, rst_n = 1'b1;
   logic clear = 0, decide = 0, late = 0, count_start = 0, count_end = 0, count_ok = 0, fine_ok = 1;
-  logic warm_arm = 0, warm_ok = 0, fall = 0;
+  logic warm_arm = 0, warm_ok = 0, fall = 0, walking = 0;
   logic [5:0] run_limit = 6'd8;
   wire  lock, captured, alarm;
   int   alarms = 0;
@@ -10,7 +10,7 @@ module tb_lockdet;
   posring_lockdet dut (
       .clk(clk), .rst_n(rst_n), .clear(clear), .decide(decide), .late(late),
       .count_start(count_start), .count_end(count_end), .count_ok(count_ok), .fine_ok(fine_ok),
-      .warm_arm(warm_arm), .warm_ok(warm_ok), .fall(fall), .run_limit(run_limit), .lock(lock),
+      .warm_arm(warm_arm), .warm_ok(warm_ok), .fall(fall), .run_limit(run_limit), .walking(walking), .lock(lock),
       .captured(captured), .alarm(alarm));
 
   always #20 clk = ~clk;
@@ -120,6 +120,21 @@ module tb_lockdet;
     tick(1, 0);
     count_result(1);
     expect_eq("cold LOCK after runs of 12 at most", lock, 1);
+
+    // no warm LOCK while the walk runs
+    clear = 1; tick(0, 0);
+    warm_arm = 1; warm_ok = 1; tick(0, 0);
+    walking = 1;
+    tick(1, 1);
+    tick(1, 1);
+    tick(1, 0);
+    tick(1, 1);
+    expect_eq("no warm LOCK while walking", lock, 0);
+    walking = 0;
+    tick(1, 0);
+    expect_eq("the walk's decisions do not count", lock, 0);
+    tick(1, 1);
+    expect_eq("warm LOCK on both signs after the walk", lock, 1);
 
     // an alarm ends the warm rule
     clear = 1; tick(0, 0);

@@ -10,14 +10,15 @@ module tb_track;
   logic [2:0]           shift_k = '0, relock_exp = 3'd1;
   wire  [FINE_BITS-1:0] fine_d, fine_q;
   wire  [FRAC_BITS-1:0] frac_d;
-  wire                  rail_lo, rail_hi, searching;
+  wire                  rail_lo, rail_hi, searching, walking;
 
   posring_track dut (
       .clk(clk), .rst_n(rst_n), .load(load), .load_fine(load_fine), .load_half(load_half),
       .load_search(load_search), .relock(relock), .alarm(alarm), .walk_back(walk_back),
       .walk_half(walk_half), .relock_exp(relock_exp), .step(step),
       .late(late), .shift_k(shift_k), .fine_max(fine_max), .fine_d(fine_d), .frac_d(frac_d),
-      .fine_q(fine_q), .rail_lo(rail_lo), .rail_hi(rail_hi), .searching(searching));
+      .fine_q(fine_q), .rail_lo(rail_lo), .rail_hi(rail_hi), .searching(searching),
+      .walking(walking));
 
   always #20 clk = ~clk;
 
@@ -128,6 +129,7 @@ module tb_track;
     expect_eq("rail_hi", rail_hi, model_fine() >= fine_max);
     expect_eq("rail_lo", rail_lo, model_fine() == 0);
     expect_eq("searching", searching, in_relock || walk || exp_now != 0);
+    expect_eq("walking", walking, walk);
     load = 0; load_search = 0; relock = 0; alarm = 0;
   endtask
 
