@@ -497,7 +497,9 @@ module posring_ctrl
   assign det_en   = det_q && !lost_pre;
   assign lock     = lock_q && !lost_pre && !n_pending;
   assign cal_fail = cal_fail_q;
-  assign ref_lost = lost_flag;
+  // the flag is taken on clk_ref, which has stopped, so the monitor's own output raises REF_LOST on
+  // the loss itself and the flag holds it from the reference's return
+  assign ref_lost = lost_flag || lost_pre;
   assign band     = use_cal ? cal_band : seq_band;
   assign fine     = use_cal ? cal_fine : fine_q;
 

@@ -249,6 +249,7 @@ module tb_ctrl;
     ref_on = 1'b0;
     #(4 * TREF);
     expect_true("REF_LOST: injection, detector and LOCK off within 4 periods", !inj_en && !det_en && !lock);
+    expect_true("REF_LOST raised while the reference is away", ref_lost);
     #(6 * TREF);
     ref_on = 1'b1;
     watch  = 1'b1;

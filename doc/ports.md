@@ -64,7 +64,7 @@ is high (the note "pulsegen: a stop with injection off cut the last CLKOUT cycle
 | `inj_en`, `det_en`, `run` | out | `posring_pulsegen.INJ_EN`, `DET_EN`, `RUN` |
 | `div_rstn` | out | `posring_div8.RSTN` |
 | `lock` | out | LOCK |
-| `cal_fail`, `ref_lost` | out | CAL_FAIL, REF_LOST |
+| `cal_fail`, `ref_lost` | out | CAL_FAIL, REF_LOST. `ref_lost` rises from the reference monitor (clk_pre) on the loss itself, while `clk_ref` is stopped, and is then held by the sticky STATUS flag |
 | `standby` | in | STANDBY, asynchronous; synchronised on the ungated `clk_ref` |
 | `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | APB3, on `clk_ref` (the register map) |
 | `prdata[31:0]`, `pready`, `pslverr` | out | APB3 |
