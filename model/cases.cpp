@@ -22,6 +22,7 @@ namespace {
 
 bool g_trace = false;  // --trace: the changes of STATE that a case's reads see, and periods about events
 std::string g_only;    // --only: the cases whose names hold this text
+double g_periods_from = -1, g_periods_to = -1;  // --periods: every period record in this span (us)
 
 const char* const kCorners[] = {"tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89"};
 
@@ -255,6 +256,25 @@ LockScan scan_lock(const Loop& loop, int n, double from, double to = 1e9, double
   return s;
 }
 
+// The balance point is the detector's threshold in e's frame (the tables' theta), where decisions
+// alternate; locked periods must stay within 0.05 T of it.
+int off_balance(const std::vector<PeriodRecord>& p, double from, double balance, double tout) {
+  int off = 0;
+  for (size_t i = 1; i < p.size(); ++i) {
+    if (p[i].t_inj < from || !p[i].lock || !p[i - 1].lock || !std::isfinite(p[i].e)) continue;
+    if (std::fabs(p[i].e - balance) > 0.05 * tout) ++off;
+  }
+  return off;
+}
+
+void print_periods(const Loop& loop) {
+  if (g_periods_from < 0) return;
+  for (auto& r : loop.periods())
+    if (r.t_inj >= g_periods_from * 1e-6 && r.t_inj < g_periods_to * 1e-6)
+      std::printf("# period %.3f us e %.1f ps late %d band %d fine %d lock %d cycles %d\n", r.t_inj * 1e6,
+                  r.e * 1e12, r.late, r.band, r.fine, r.lock, r.cycles);
+}
+
 void trace_periods(const Loop& loop, const std::string& tag, double from, double to) {
   if (!g_trace) return;
   for (auto& r : loop.periods())
@@ -315,8 +335,38 @@ void check_calibration_quiet(const Monitor& mon, Case& k, double from = 0) {
   k.check(injected == 0, format("injection or detector on during calibration at %d reads", injected));
 }
 
-void check_locked_counts(const Loop& loop, Case& k, int n, double from) {
+// the longest run of early decisions with LOCK high, and where it ended and how far e went
+struct EarlyRun {
+  int length = 0;
+  double end = 0, e_min = 0;
+};
+
+EarlyRun longest_early_locked(const std::vector<PeriodRecord>& p, double from) {
+  EarlyRun best, now;
+  for (size_t i = 1; i < p.size(); ++i) {
+    if (p[i].t_inj < from) continue;
+    if (p[i].lock && p[i - 1].lock && !p[i].late) {
+      now.e_min = now.length ? std::min(now.e_min, p[i].e) : p[i].e;
+      now.length += 1;
+      now.end = p[i].t_inj;
+    } else {
+      now = EarlyRun{};
+    }
+    if (now.length > best.length) best = now;
+  }
+  return best;
+}
+
+void check_locked_counts(const Loop& loop, Case& k, const Corner& c, int n, double from) {
+  EarlyRun run = longest_early_locked(loop.periods(), from);
+  k.note(format("longest early run while locked %d, to %.3f us, e down to %.0f ps", run.length, run.end * 1e6,
+                run.e_min * 1e12));
   LockScan s = scan_lock(loop, n, from);
+  double tout = c.tref / n;
+  int off = off_balance(loop.periods(), from, c.tables.theta, tout);
+  k.check(off == 0, format("%d of %d locked periods with e more than 0.05 T (%.0f ps) from the balance point %.0f ps "
+                           "(e %.0f..%.0f ps)", off, s.locked, 0.05 * tout * 1e12, c.tables.theta * 1e12,
+                           s.e_min * 1e12, s.e_max * 1e12));
   k.check(s.slips == 0, format("%d of %d locked periods did not count %d", s.slips, s.locked, n));
   k.check(s.e_missing == 0, format("%d locked periods with no ring edge near the injection", s.e_missing));
   k.check(s.held == 0, format("%d locked periods held by the pulse's trailing edge (e below %.0f ps)", s.held,
@@ -326,6 +376,19 @@ void check_locked_counts(const Loop& loop, Case& k, int n, double from) {
 void check_count_register(Loop& loop, Case& k, int n, double tref) {
   int count = static_cast<int>(read_reg(loop, reg::kCount, tref) & 0xffff);
   k.check(std::abs(count - 128 * n) <= 1, format("COUNT reads %d against %d +- 1", count, 128 * n));
+}
+
+// the longest runs of each decision sign over the last 1500 periods, the limit cycle's at the end
+// of a cold start
+void note_runs(const Loop& loop, Case& k) {
+  const auto& p = loop.periods();
+  int run = 0, last = -1, longest[2] = {0, 0};
+  for (size_t i = p.size() > 1500 ? p.size() - 1500 : 0; i < p.size(); ++i) {
+    run = p[i].late == last ? run + 1 : 1;
+    last = p[i].late;
+    longest[last] = std::max(longest[last], run);
+  }
+  k.note(format("longest runs over the last 1500 periods: early %d, late %d", longest[0], longest[1]));
 }
 
 // ---- cold start (review R6) ----
@@ -341,10 +404,12 @@ void cold_start(Bench& b, const Corner& c, int n, double ring, const char* side)
   k.check(!failed, "CAL_FAIL rose");
   check_calibration_quiet(mon, k);
   if (r.locked) {
-    check_locked_counts(loop, k, n, 0);
+    check_locked_counts(loop, k, c, n, 0);
     check_count_register(loop, k, n, c.tref);
     k.note(format("LOCK at %.0f us, band %d fine %d", r.t_lock * 1e6, r.code.band, r.code.fine));
   }
+  note_runs(loop, k);
+  print_periods(loop);
   k.report(b);
 }
 
@@ -466,7 +531,8 @@ void n_writes(Bench& b, const Corner& c) {
     for (size_t i = from; i < mon.polls.size(); ++i) dropped = dropped || !mon.polls[i].out.lock;
     k.check(!dropped, "LOCK fell at a refused write");
     k.check(loop.logic_outputs().band == before.band, "the band moved at a refused write");
-    check_locked_counts(loop, k, 24, 0);
+    print_periods(loop);
+    check_locked_counts(loop, k, c, 24, 0);
   }
   k.report(b);
 }
@@ -478,24 +544,28 @@ void n_24_to_12(Bench& b, const Corner& c) {
   Monitor mon(loop, c.tref);
   ColdResult r = cold_run(loop, mon, k, 24, c.tref);
   if (r.locked) {
-    check_locked_counts(loop, k, 24, 0);
+    check_locked_counts(loop, k, c, 24, 0);
     int id = loop.apb_write(reg::kN, 12);
     while (!loop.transfer(id).done) loop.run_until(loop.now() + 0.01 * c.tref);
     double wrote = loop.last_ref_edge();
     k.check(!loop.transfer(id).refused, "the write of N = 12 was refused");
     k.check(!loop.logic_outputs().lock, "LOCK still high just after the write's edge");
     ColdResult again = cold_run(loop, mon, k, 12, c.tref, wrote + c.tref);
-    // between the write and the new LOCK every period with LOCK high must be a 300 MHz one
+    // between the write and the new LOCK every period with LOCK high must be a 300 MHz one. A read
+    // completes on the clk_ref edge that raised LOCK, ahead of that period's injection, at which the
+    // first locked period is stamped.
     bool early = false;
-    for (auto& p : mon.polls) early = early || (p.t > wrote && p.t < again.t_lock && p.out.lock);
+    for (auto& p : mon.polls)
+      early = early || (p.t > wrote && p.t < again.t_lock - 0.5 * c.tref && p.out.lock);
     k.check(!early, "LOCK high before the loop locked at N = 12");
     if (again.locked) {
-      check_locked_counts(loop, k, 12, wrote);
+      check_locked_counts(loop, k, c, 12, wrote);
       check_count_register(loop, k, 12, c.tref);
       k.note(format("LOCK at N = 12 %.0f us after the write, band %d fine %d", (again.t_lock - wrote) * 1e6,
                     again.code.band, again.code.fine));
     }
   }
+  print_periods(loop);
   k.report(b);
 }
 
@@ -503,13 +573,13 @@ void n_24_to_12(Bench& b, const Corner& c) {
 
 constexpr int kRelockBudget = 20;
 
-// LOCK low within 4 periods of the first missing edge, enables off and the lines held while the
-// reference is away; REF_LOST (taken on clk_ref) once it is back
+// LOCK low within 4 periods of the first missing edge, enables off, the lines held and REF_LOST set
+// while the reference is away, and REF_LOST still set once it is back
 void check_stop(Loop& loop, Case& k, double tref, double length, const std::string& tag, bool expect_lost) {
   double due = loop.last_ref_edge() + tref;
   double quiet = length + 0.5 * tref;   // from the last falling edge to the returning rise
   uint32_t lines = 0;
-  bool sampled = false;
+  bool sampled = false, lost_away = false;
   double lock_fell = -1;
   double end = loop.now() + length + 0.7 * tref;
   while (loop.now() < end - 1e-15) {
@@ -518,6 +588,7 @@ void check_stop(Loop& loop, Case& k, double tref, double length, const std::stri
     if (lock_fell < 0 && !o.lock) lock_fell = loop.now();
     if (loop.now() > due + 5 * tref && !sampled) {
       lines = loop.ctrl();
+      lost_away = o.ref_lost;
       sampled = true;
     }
   }
@@ -526,6 +597,7 @@ void check_stop(Loop& loop, Case& k, double tref, double length, const std::stri
     k.check(lock_fell > 0 && lock_fell - due <= 4 * tref, tag + ": LOCK not low within 4 periods");
     k.check(!o.inj_en && !o.det_en, tag + ": injection or detector on while the reference is away");
     if (sampled) k.check(lines == loop.ctrl(), tag + ": the lines moved while the reference was away");
+    if (sampled) k.check(lost_away, tag + ": REF_LOST low 5 periods into the loss");
   }
   loop.run_until(loop.now() + 8 * tref);
   bool lost = loop.logic_outputs().ref_lost;
@@ -646,6 +718,7 @@ void ref_stop_standby_entry(Bench& b, const Corner& c, int cycles) {
     int took = t > 0 ? static_cast<int>(std::ceil((t - wake) / c.tref)) : 9999;
     worst = std::max(worst, took);
     k.check(loop.logic_outputs().lock, tag + ": not locked 1200 periods after the exit");
+    print_periods(loop);
     LockScan s = scan_lock(loop, n, wake);
     k.check(s.slips == 0, format("%s: %d locked periods did not count %d", tag.c_str(), s.slips, n));
   }
@@ -680,7 +753,7 @@ void standby_band_search(Bench& b, const Corner& c) {
     check_calibration_quiet(mon, k, wake);
     if (r.locked) {
       k.check(r.code.band == want.band, format("band %d against %d undisturbed", r.code.band, want.band));
-      check_locked_counts(loop, k, n, wake);
+      check_locked_counts(loop, k, c, n, wake);
     }
   }
   k.report(b);
@@ -710,7 +783,7 @@ void relock(Bench& b, const Corner& c, int n, double moved) {
     k.check(t > 0 && took <= kRelockBudget,
             t > 0 ? format("LOCK %d periods after the exit, over %d", took, kRelockBudget) : "no LOCK after the exit");
     k.check(loop.logic_outputs().lock, "not locked 600 periods after the exit");
-    check_locked_counts(loop, k, n, wake);
+    check_locked_counts(loop, k, c, n, wake);
     if (took >= 0) k.note(format("LOCK %d periods after the exit", took));
     else trace_periods(loop, "relock", wake + 560 * c.tref, wake + 600 * c.tref);
   }
@@ -744,6 +817,7 @@ void handshake(Bench& b, const Corner& c, int n) {
     }
     k.check(strange == 0, format("%s: %d periods with lines of no recent code", tag.c_str(), strange));
     k.check(loop.logic_outputs().lock, tag + ": not locked after 600 periods");
+    print_periods(loop);
     LockScan s = scan_lock(loop, n, 0);
     k.check(s.slips == 0, format("%s: %d locked periods did not count %d", tag.c_str(), s.slips, n));
   }
@@ -761,17 +835,39 @@ double period_ratio(const std::vector<std::pair<double, double>>& v, double temp
   return v[i - 1].second + w * (v[i].second - v[i - 1].second);
 }
 
-constexpr double kRampLeg = 1.0e-3;   // -40 to 125 C, and back
+constexpr double kRampLeg = 1.0e-3;   // one leg of the ramp
 constexpr double kHopDrift = 0.12;
+
+// The ramp alone moves the ring 1.5 to 8.6%, less than a band's fine range, so its cases place the
+// ring's own speed (the factor returned) to put N x fref a third of the ramp's span below the top
+// rail of the band that band search picks, in the band that needs the smallest factor. The ramp
+// starts at the end where the ring runs fastest, so its first leg drives the word up through the
+// rail.
+double ring_below_rail(const Bench& b, const Corner& c, int n, double drift0, double span) {
+  double target = 1.0 / (n * c.tables.fref);
+  double best = 0;
+  for (int band = 0; band < band_count(b.enc); ++band) {
+    double top;
+    try {
+      top = free_period(c.tables, b.enc.ctrl(band, b.enc.fine_max(band)), c.scale);
+    } catch (const std::runtime_error&) {
+      continue;
+    }
+    double ring = target / (top * (1 + drift0) * (1 + span / 3));
+    if (best == 0 || std::fabs(ring - 1) < std::fabs(best - 1)) best = ring;
+  }
+  if (best == 0) throw std::runtime_error(c.name + ": no band for the hop ramp at N = " + std::to_string(n));
+  return best;
+}
 
 // the ring's stage delays follow drift(x) over the ramp, x from 0 to 1 and back to 2, from a cold
 // start at x = 0
 void hop_ramp(Bench& b, const Corner& c, int n, const std::string& name, const std::function<double(double)>& drift,
-              const std::string& about) {
+              const std::string& about, double ring = 1.0) {
   Case k(name);
   if (!k.wanted()) return;
   auto ramp_start = std::make_shared<double>(1.0);
-  LoopConfig cfg = cold_config(c, n, 1.0);
+  LoopConfig cfg = cold_config(c, n, ring);
   cfg.drift = [ramp_start, drift](double t) { return drift(std::clamp((t - *ramp_start) / kRampLeg, 0.0, 2.0)); };
   Loop loop(c.tables, cfg);
   Monitor mon(loop, c.tref);
@@ -802,8 +898,75 @@ void hop_ramp(Bench& b, const Corner& c, int n, const std::string& name, const s
     k.check(s.slips == 0, format("%d of %d locked periods did not count %d", s.slips, s.locked, n));
     k.check(s.e_high == 0, format("%d locked periods with e over 0.05 T (e %.0f..%.0f ps)", s.e_high,
                                   s.e_min * 1e12, s.e_max * 1e12));
+    EarlyRun run = longest_early_locked(p, start);
+    k.note(format("longest early run while locked %d, to %.3f us, e down to %.0f ps", run.length, run.end * 1e6,
+                  run.e_min * 1e12));
+    int off = off_balance(p, start, c.tables.theta, c.tref / n);
+    k.check(off == 0, format("%d locked periods with e more than 0.05 T from the balance point %.0f ps", off,
+                             c.tables.theta * 1e12));
     k.note(format("%s; hops up %d, down %d", about.c_str(), up, down));
   }
+  print_periods(loop);
+  k.report(b);
+}
+
+// ---- a step of the ring's speed while locked (review R27) ----
+
+// A 4 mV supply step moves the ring 0.2% fast; locked at N = 24 its edge then runs about 80 ps a
+// period early and reaches the trailing-edge hold in about four periods.
+constexpr double kSpeedStep = 0.002;
+
+void step_fast(Bench& b, const Corner& c) {
+  const int n = 24;
+  Case k(format("step_fast_%s_n%d", c.name.c_str(), n));
+  if (!k.wanted()) return;
+  LoopConfig cfg = preset_config(b, c, n);
+  const double step_at = 1600 * c.tref;
+  cfg.drift = [=](double t) { return t < step_at ? 0.0 : -kSpeedStep; };
+  Loop loop(c.tables, cfg);
+  Monitor mon(loop, c.tref);
+  mon.run(step_at);
+  if (k.check(loop.logic_outputs().lock, "not locked before the step")) {
+    mon.run(step_at + 3000 * c.tref);
+    double fell = -1;
+    for (auto& r : loop.periods())
+      if (r.t_inj > step_at && !r.lock) {
+        fell = r.t_inj;
+        break;
+      }
+    k.check(fell > 0, "LOCK never fell after the step");
+    k.check(loop.logic_outputs().lock, "not locked 3000 periods after the step");
+    check_locked_counts(loop, k, c, n, step_at);
+    if (fell > 0) k.note(format("LOCK fell %.0f periods after the step", std::ceil((fell - step_at) / c.tref)));
+    double back = lock_time(loop, fell > 0 ? fell : step_at);
+    if (back > 0) k.note(format("LOCK again %.0f periods after the step", std::ceil((back - step_at) / c.tref)));
+  }
+  print_periods(loop);
+  k.report(b);
+}
+
+// The balance-point check on records with a known answer: theta -80 ps and T = 1.6667 ns put the
+// band at -163.3..3.3 ps. A swapped sign, or 0.1 T or 0.025 T in place of 0.05 T, counts otherwise.
+void balance_check_test(Bench& b) {
+  Case k("balance_check_known_records");
+  if (!k.wanted()) return;
+  const double ps = 1e-12;
+  std::vector<PeriodRecord> p;
+  auto add = [&](double e, bool lock) {
+    PeriodRecord r;
+    r.t_inj = p.size() * 40e-9;
+    r.e = e;
+    r.lock = lock;
+    p.push_back(r);
+  };
+  for (double e : {-80.0, -160.0, -165.0, 2.0, 5.0, -3.0, -240.0, 60.0}) add(e * ps, true);
+  add(-500 * ps, false);
+  add(-500 * ps, true);
+  add(std::nan(""), true);
+  const double tout = 1.0 / (24 * 25e6);
+  k.check(off_balance(p, 0, -80 * ps, tout) == 4,
+          format("%d periods off the balance point, not 4", off_balance(p, 0, -80 * ps, tout)));
+  k.check(off_balance(p, 2.5 * 40e-9, -80 * ps, tout) == 3, "the count does not start at its time");
   k.report(b);
 }
 
@@ -839,7 +1002,7 @@ std::map<std::string, std::vector<std::pair<double, double>>> load_temperature(c
 [[noreturn]] void usage(const char* why) {
   std::fprintf(stderr,
                "posring_cases: %s\n"
-               "usage: posring_cases --data DIR [--encoder FILE] [--only TEXT] [--trace]\n"
+               "usage: posring_cases --data DIR [--encoder FILE] [--only TEXT] [--trace] [--periods FROM TO]\n"
                "  DIR holds model_tables_CORNER.txt for each corner and model_temperature.txt\n",
                why);
   std::exit(2);
@@ -858,6 +1021,11 @@ int main(int argc, char** argv) {
     std::string a = argv[i];
     if (a == "--trace") {
       g_trace = true;
+      continue;
+    }
+    if (a == "--periods" && i + 2 < argc) {
+      g_periods_from = std::atof(argv[++i]);
+      g_periods_to = std::atof(argv[++i]);
       continue;
     }
     if (i + 1 >= argc) usage(("missing value of " + a).c_str());
@@ -881,6 +1049,7 @@ int main(int argc, char** argv) {
     }
     b.temperature = load_temperature(b.data + "/model_temperature.txt");
     const Corner& tt = b.corners[0];
+    balance_check_test(b);
 
     if (wanted(b, "cold"))
       for (auto& c : b.corners)
@@ -916,6 +1085,9 @@ int main(int argc, char** argv) {
       for (auto& c : b.corners)
         for (int n : {12, 18, 24})
           for (double moved : {+0.002, -0.002}) relock(b, c, n, moved);
+    current = "speed step";
+    if (wanted(b, "step_fast"))
+      for (auto& c : b.corners) step_fast(b, c);
     current = "handshake";
     if (wanted(b, "handshake"))
       for (int n = 12; n <= 24; ++n) handshake(b, tt, n);
@@ -927,11 +1099,16 @@ int main(int argc, char** argv) {
           if (found == b.temperature.end())
             throw std::runtime_error("no temperature rows for " + c.name + " at N = " + std::to_string(n));
           const auto ratio = found->second;
-          auto temp = [](double x) { return x < 1 ? -40.0 + 165.0 * x : 125.0 - 165.0 * (x - 1); };
+          double from = period_ratio(ratio, -40) < period_ratio(ratio, 125) ? -40.0 : 125.0;
+          double to = from < 0 ? 125.0 : -40.0;
+          auto temp = [from, to](double x) { return x < 1 ? from + (to - from) * x : to - (to - from) * (x - 1); };
+          double span = period_ratio(ratio, to) / period_ratio(ratio, from) - 1;
+          double ring = ring_below_rail(b, c, n, period_ratio(ratio, from) - 1, span);
           hop_ramp(b, c, n, format("hop_ramp_%s_n%d", c.name.c_str(), n),
                    [ratio, temp](double x) { return period_ratio(ratio, temp(x)) - 1.0; },
-                   format("ring period x%.4f at -40 C and x%.4f at 125 C against the tables",
-                          period_ratio(ratio, -40), period_ratio(ratio, 125)));
+                   format("ring period x%.4f at -40 C and x%.4f at 125 C against the tables, from %.0f C, "
+                          "ring x%.4f", period_ratio(ratio, -40), period_ratio(ratio, 125), from, ring),
+                   ring);
         }
       // a drift past the fine range of a band, so that the hop table is used
       hop_ramp(b, tt, 24, "hop_drift_tt_025C_1v80_n24",
