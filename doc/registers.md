@@ -17,7 +17,8 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x04 | N | N | 4:0 | RW | 24 | multiplication factor; only 12 to 24 is taken |
 | 0x08 | TRACK | SHIFT_K | 2:0 | RW | 1 | tracking shift k = 4 + SHIFT_K, at most 7 (k = 5 from reset holds the tracking bandwidth under 1 MHz at every corner in the model) |
 | 0x08 | TRACK | RELOCK | 6:4 | RW | 1 | first step of the relock search, 2^RELOCK fine LSB, at most 8 (RELOCK 4 to 7 act as 3) |
-| 0x0c | LOCKWIN | MARGIN | 7:0 | RW | 4 | cold LOCK needs the fine word at least MARGIN from both rails |
+| 0x0c | LOCKWIN | MARGIN | 7:0 | RW | 4 | cold LOCK needs the fine word at least MARGIN from both rails, and tracking hops when the word comes within MARGIN of a rail |
+| 0x0c | LOCKWIN | RUN_LIMIT | 13:8 | RW | 24 | longest run of one decision sign that the lock rules take as the limit cycle's |
 | 0x10 | OVERRIDE | BAND | 4:0 | RW | 0 | preset band, 0 to 15 |
 | 0x10 | OVERRIDE | FINE | 16:8 | RW | 0 | preset fine word, 0 to the band's rail |
 | 0x10 | OVERRIDE | PRESET | 24 | RW | 0 | RUN starts from BAND and FINE with injection on, without calibration |
@@ -49,7 +50,7 @@ STATE reads as follows.
 | 7 | calibration failed |
 | 8 | starting (divider released, ring and enables coming on) |
 | 9 | stopping |
-| 10 | tracking with the early-run or relock search active |
+| 10 | tracking with the walk or the relock search active |
 
 ## Behaviour of the registers
 
@@ -87,10 +88,28 @@ so OVR_ERR cannot be cleared until the codes are corrected or PRESET is cleared.
 COUNT holds the result of the last window of any length (64, 1024 or 4096 reference cycles). It
 saturates at 65535. A window whose clk_pre side does not answer within 16 reference cycles reads 0.
 
+## Tracking and hops
+
+Every load of codes (the end of calibration, a hop, a start from OVERRIDE) starts a walk. While the
+decisions are late the fine word steps up one LSB a decision (half an LSB for N below 18). The first
+early decision after a late one steps the word back by 4 LSB, sets the fraction at one half and
+hands over to the shift-k loop, so the loop enters lock from the slow side. A walk that starts with
+early decisions steps the word down one LSB a decision, doubling every second decision of a run
+longer than 8, up to 8 LSB. The sigma-delta is held off while a walk runs.
+
+When the fine word comes within MARGIN of a rail and the hop table holds the neighbour's code, the
+band moves to that neighbour at its code for the word in force, 2 LSB slow (UP_CODE less MARGIN and
+2 going up, DOWN_CODE plus MARGIN less 2 going down), and a walk starts there. The table is then
+marked used, so a second hop finds no entry: the word runs on to the rail, LOCK falls and band
+search starts again.
+
 ## LOCK
 
 Cold LOCK is raised by a 1024-cycle lock count of 128N ± 1 with no run of one decision sign longer
-than 8 and the fine word at least MARGIN from both rails. The warm rule (capture by two late
+than RUN_LIMIT and the fine word at least MARGIN from both rails. With LOCK high, the decision that
+makes a run of early decisions longer than RUN_LIMIT clears LOCK, ends the warm rule and starts the
+walk from the early side, because a ring held by the trailing edge of the injection pulse still
+counts N. LOCK then returns only by the cold rule. The warm rule (capture by two late
 decisions, then both signs within eight) is armed after a nap or a lost reference only when the
 retained codes were locked at the N in force, and after an override start. A count miss clears LOCK
 and ends the warm rule, so LOCK returns only by a right count. Outside preset mode a miss with LOCK
