@@ -837,6 +837,7 @@ double period_ratio(const std::vector<std::pair<double, double>>& v, double temp
 
 constexpr double kRampLeg = 1.0e-3;   // one leg of the ramp
 constexpr double kHopDrift = 0.12;
+constexpr double kHopDrift2 = 0.25;
 
 // The ramp alone moves the ring 1.5 to 8.6%, less than a band's fine range, so its cases place the
 // ring's own speed (the factor returned) to put N x fref a third of the ramp's span below the top
@@ -880,6 +881,8 @@ void hop_ramp(Bench& b, const Corner& c, int n, const std::string& name, const s
     int up = 0, down = 0, dropped = 0, early = 0, gaps = 0;
     size_t first = 0;
     while (first < p.size() && p[first].t_inj < start) ++first;
+    // a restart whose calibration outlasts the run leaves no period after its gap
+    if (!p.empty() && p.back().t_inj < loop.now() - 1.5 * c.tref) ++gaps;
     for (size_t i = first + 1; i < p.size(); ++i) {
       if (p[i].t_inj - p[i - 1].t_inj > 1.5 * c.tref) ++gaps;
       if (p[i].band == p[i - 1].band) continue;
@@ -1114,6 +1117,10 @@ int main(int argc, char** argv) {
       hop_ramp(b, tt, 24, "hop_drift_tt_025C_1v80_n24",
                [](double x) { return kHopDrift * (x < 1 ? x : 2 - x); },
                format("stage delays up %.0f%% and back", kHopDrift * 100));
+      // and one past two bands, which needs a second hop up and two on the way back
+      hop_ramp(b, tt, 24, "hop_drift_two_tt_025C_1v80_n24",
+               [](double x) { return kHopDrift2 * (x < 1 ? x : 2 - x); },
+               format("stage delays up %.0f%% and back", kHopDrift2 * 100));
     }
   } catch (const std::exception& ex) {
     std::fprintf(stderr, "posring_cases: %s: %s\n", current.c_str(), ex.what());
