@@ -298,8 +298,8 @@ int ring_edges_between(const Loop& loop, double a, double b) {
 }
 
 // the cold start runs to LOCK, then on for the periods a slip needs to show; calibration takes
-// about 2.1 ms, so the limit leaves 1 ms of tracking
-constexpr double kColdLimit = 3.2e-3;
+// about 7.6 ms with the hop table over five bands, so the limit leaves 1.4 ms of tracking
+constexpr double kColdLimit = 9.0e-3;
 constexpr int kAfterLock = 1200;
 
 struct ColdResult {

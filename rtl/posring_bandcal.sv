@@ -11,6 +11,7 @@ module posring_bandcal
     input  logic                 abort,
     input  logic [FINE_BITS-1:0] fine_max,     // of band
     input  logic                 lock_count,   // a 1024-cycle count of the tracking ring
+    input  logic [BAND_BITS-1:0] band_now,     // band in force, for the hop table's entries
     output logic                 done,
     output logic                 fail_fast,
     output logic                 fail_slow,
@@ -38,6 +39,24 @@ module posring_bandcal
 
   typedef enum logic [1:0] {IDLE, WAIT, COUNT, NEXT} step_t;
   typedef enum logic [2:0] {P_FAST, P_BAND, P_FINE, P_UP_REF, P_UP, P_DOWN_REF, P_DOWN, P_LOCK} phase_t;
+
+  // Hop table entries 0 to 3 hold the code in band s + 1 that matches the top rail of band
+  // s = found - 2 .. found + 1, entries 4 to 7 the code in band s - 1 that matches fine word 0 of
+  // band s = found - 1 .. found + 2, so two hops each way and the hops back find their codes.
+  localparam int ENTRIES = 8;
+
+  // source and target bands of each entry, as signed offsets from the calibrated band
+  function automatic logic signed [6:0] entry_source(input logic [3:0] index, input logic [BAND_BITS-1:0] found);
+    return (index < 4'd4) ? 7'(found) - 7'sd2 + 7'(index) : 7'(found) - 7'sd5 + 7'(index);
+  endfunction
+
+  function automatic logic signed [6:0] entry_target(input logic [3:0] index, input logic [BAND_BITS-1:0] found);
+    return (index < 4'd4) ? entry_source(index, found) + 7'sd1 : entry_source(index, found) - 7'sd1;
+  endfunction
+
+  logic [FINE_BITS-1:0] table_code [ENTRIES];
+  logic [ENTRIES-1:0]   table_valid;
+  logic [3:0]           entry, first_entry, after_entry, upcoming;
 
   step_t       step;
   phase_t      phase;
@@ -82,6 +101,38 @@ module posring_bandcal
   assign lock_n  = 22'(n) << 7;
 
   assign trial = search | (FINE_BITS'(1) << bit_index);
+
+  // entries whose bands both exist; P_FINE ends with band_found already set
+  logic [ENTRIES-1:0] entry_ok;
+
+  for (genvar index = 0; index < ENTRIES; index++) begin : g_entry
+    logic signed [6:0] from_band, to_band;
+    assign from_band = entry_source(4'(index), band_found);
+    assign to_band   = entry_target(4'(index), band_found);
+    assign entry_ok[index] = from_band >= 0 && from_band <= 7'(BAND_TOP) && to_band >= 0 && to_band <= 7'(BAND_TOP);
+  end
+
+  // the first usable entry, and the first after the one in hand (ENTRIES when none is left)
+  always_comb begin
+    first_entry = 4'(ENTRIES);
+    after_entry = 4'(ENTRIES);
+    for (int index = ENTRIES - 1; index >= 0; index--) begin
+      if (entry_ok[index]) first_entry = 4'(index);
+      if (entry_ok[index] && 4'(index) > entry) after_entry = 4'(index);
+    end
+  end
+
+  assign upcoming = (phase == P_FINE) ? first_entry : after_entry;
+
+  // the entries for the band in force
+  logic [5:0] up_index, down_index;
+
+  assign up_index   = 6'(band_now) + 6'd2 - 6'(band_found);
+  assign down_index = 6'(band_now) + 6'd5 - 6'(band_found);
+  assign up_valid   = (up_index < 6'd4) && table_valid[up_index[2:0]];
+  assign up_code    = up_valid ? table_code[up_index[2:0]] : '0;
+  assign down_valid = (down_index >= 6'd4) && (down_index < 6'(ENTRIES)) && table_valid[down_index[2:0]];
+  assign down_code  = down_valid ? table_code[down_index[2:0]] : '0;
   assign fine  = at_max ? fine_max : fine_q;
 
   always_comb begin
@@ -113,10 +164,9 @@ module posring_bandcal
       done        <= 1'b0;
       fail_fast   <= 1'b0;
       fail_slow   <= 1'b0;
-      up_valid    <= 1'b0;
-      up_code     <= '0;
-      down_valid  <= 1'b0;
-      down_code   <= '0;
+      table_valid <= '0;
+      for (int i = 0; i < ENTRIES; i++) table_code[i] <= '0;
+      entry       <= '0;
       lock_done   <= 1'b0;
       lock_ok     <= 1'b0;
       last_count  <= '0;
@@ -140,8 +190,7 @@ module posring_bandcal
               fine_q     <= '0;
               at_max     <= 1'b0;
               length     <= 2'd0;
-              up_valid   <= 1'b0;
-              down_valid <= 1'b0;
+              table_valid <= '0;
               settle     <= SETTLE;
               step       <= WAIT;
             end else if (lock_count) begin
@@ -205,7 +254,7 @@ module posring_bandcal
 
               P_UP_REF, P_DOWN_REF: begin
                 reference <= count;
-                band      <= (phase == P_UP_REF) ? band_found + 1'b1 : band_found - 1'b1;
+                band      <= BAND_BITS'(entry_target(entry, band_found));
                 at_max    <= 1'b0;
                 search    <= '0;
                 bit_index <= BIT_TOP;
@@ -228,28 +277,25 @@ module posring_bandcal
           NEXT: begin
             if (finished) begin
               if (phase == P_FINE) fine_found <= search;
-              if (phase == P_UP) begin
-                up_code  <= search;
-                up_valid <= 1'b1;
-              end
-              if (phase == P_DOWN) begin
-                down_code  <= search;
-                down_valid <= 1'b1;
+              if (phase == P_UP || phase == P_DOWN) begin
+                table_code[entry[2:0]] <= search;
+                table_valid[entry[2:0]] <= 1'b1;
               end
               settle   <= SETTLE;
               length   <= 2'd2;
               finished <= 1'b0;
-              // hop table: the neighbour's code that matches each rail of the found band
-              if (phase == P_FINE && band_found < BAND_MAX) begin
-                phase  <= P_UP_REF;
-                band   <= band_found;
-                at_max <= 1'b1;
-                step   <= WAIT;
-              end else if (phase != P_DOWN && band_found != '0) begin
-                phase  <= P_DOWN_REF;
-                band   <= band_found;
+              // the next entry of the hop table: the source band at its rail, for the reference
+              if (upcoming != 4'(ENTRIES)) begin
+                entry  <= upcoming;
+                if (upcoming < 4'd4) begin
+                  phase  <= P_UP_REF;
+                  at_max <= 1'b1;
+                end else begin
+                  phase  <= P_DOWN_REF;
+                  at_max <= 1'b0;
+                end
+                band   <= BAND_BITS'(entry_source(upcoming, band_found));
                 fine_q <= '0;
-                at_max <= 1'b0;
                 step   <= WAIT;
               end else begin
                 band   <= band_found;

@@ -347,6 +347,7 @@ module posring_ctrl
       .abort      (cal_abort),
       .fine_max   (fine_max),
       .lock_count (lock_count),
+      .band_now   (seq_band),
       .done       (cal_done),
       .fail_fast  (fail_fast),
       .fail_slow  (fail_slow),

@@ -275,7 +275,6 @@ module posring_seq
             load        = 1'b1;
             load_fine   = up_code;
             load_search = 1'b1;
-            table_d     = 1'b0;
             cal_abort   = 1'b1;
             first_d     = 1'b1;
           end else if (!warm_wait_q && near_lo && table_q && down_valid && band != '0) begin
@@ -283,7 +282,6 @@ module posring_seq
             load        = 1'b1;
             load_fine   = down_code;
             load_search = 1'b1;
-            table_d     = 1'b0;
             cal_abort   = 1'b1;
             first_d     = 1'b1;
           end else if (rail_hi || rail_lo) begin

@@ -217,6 +217,19 @@ module tb_ctrl;
     expect_true("hop up under drift, LOCK kept", band == cold_band + 1 && lock && lock_drops == 0);
     $display("tb_ctrl: after the drift band %0d fine %0d, LOCK low in %0d periods, %0d periods outside (-T/2, Wp) after the hop",
              band, fine, lock_drops, hop_slips);
+    apb(0, 8'h1c, 0, rd, err);
+    expect_true("after the hop the table holds the new band's entries both ways", rd[15] && rd[31]);
+
+    // a second hop up, from the band the first one reached
+    lock_drops = 0;
+    for (int i = 0; i < 8000; i++) begin
+      scale = 0.92 - 0.08 * i / 8000.0;
+      @(posedge clk_ref);
+      if (!lock) lock_drops++;
+    end
+    wait_periods(3000);
+    expect_true("a second hop up, LOCK kept", band == cold_band + 2 && lock && lock_drops == 0);
+    $display("tb_ctrl: after the second drift band %0d fine %0d, LOCK low in %0d periods", band, fine, lock_drops);
 
     // N = 12 while locked
     apb(1, 8'h04, 32'd12, rd, err);

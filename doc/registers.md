@@ -99,9 +99,15 @@ longer than 8, up to 8 LSB. The sigma-delta is held off while a walk runs.
 
 When the fine word comes within MARGIN of a rail and the hop table holds the neighbour's code, the
 band moves to that neighbour at its code for the word in force, 2 LSB slow (UP_CODE less MARGIN and
-2 going up, DOWN_CODE plus MARGIN less 2 going down), and a walk starts there. The table is then
-marked used, so a second hop finds no entry: the word runs on to the rail, LOCK falls and band
-search starts again.
+2 going up, DOWN_CODE plus MARGIN less 2 going down), and a walk starts there.
+
+The hop table is measured at calibration from 4096-cycle counts with injection off. For each band
+from two below to one above the calibrated band it holds the code in the band above that matches
+the top rail, and for each band from one below to two above the code in the band below that
+matches fine word 0, so two hops each way and the hops back find their codes. Entries whose bands
+do not exist are skipped. The table takes about 0.9 ms an entry, so a cold start at N = 24 locks
+about 7.6 ms after RUN (logic bench, tt). In a band with no entry the word runs on to the rail,
+LOCK falls and band search starts again.
 
 ## LOCK
 
