@@ -2,7 +2,7 @@
 
 **Seen.** In the logic bench the cold start at tt, N = 24, ring 1% fast, calibrated band 10 and
 settled at fine word 456, with the band's rail at 458. Every lock count read 3072, and LOCK stayed
-low to the end of the 3.2 ms run (the search of that day, before the walk).
+low to the end of the 3.2 ms run, with the early-run search that the walk later replaced.
 
 **Cause.** Band search takes the first band whose top word reaches 8N, so the target can sit
 anywhere up to that band's top rail. Cold LOCK needs the word at least MARGIN (4) from both rails,
