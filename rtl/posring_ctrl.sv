@@ -36,9 +36,16 @@ module posring_ctrl
   localparam logic [7:0] A_COUNT    = 8'h18;
   localparam logic [7:0] A_HOP      = 8'h1c;
 
+  // The field's top value. In the model a locked ring can sit pinned a few ps early of theta while
+  // the shift-k loop walks the word through the injection's pull, and under the temperature ramp
+  // such early runs reach 64 decisions with e inside 0.05 T of the balance point.
+  localparam logic [5:0] RUN_LIMIT = 6'd63;
+  localparam logic [9:0] HOP_SLOW  = 10'd2;
+
   // fields that are not at bit 0
   localparam int OVERRIDE_FINE   = 8;
   localparam int OVERRIDE_PRESET = 24;
+  localparam int LOCKWIN_RUN     = 8;
   localparam int STATUS_BAND     = 8;
   localparam int STATUS_OVR_ERR  = 15;
   localparam int STATUS_FINE     = 16;
@@ -70,6 +77,7 @@ module posring_ctrl
   logic [BAND_BITS-1:0] override_band;
   logic [FINE_BITS-1:0] override_fine;
   logic [7:0]           margin;
+  logic [5:0]           run_limit;
   logic [2:0]           shift_k, relock_exp;
   logic                 n_err, lost_flag, n_pending, ovr_err, ovr_clamped;
   logic                 wr, rd, n_legal, addr_known;
@@ -77,7 +85,7 @@ module posring_ctrl
   logic                 napping, lost_s;
   logic [4:0]           seq_state;
   logic [1:0]           cal_stage;
-  logic                 lock_q, searching, cal_fail_q;
+  logic                 lock_q, searching, walking, cal_fail_q;
   logic [15:0]          last_count;
   logic                 up_valid, down_valid;
   logic [FINE_BITS-1:0] up_code, down_code;
@@ -101,6 +109,7 @@ module posring_ctrl
       shift_k       <= 3'd1;
       relock_exp    <= 3'd1;
       margin        <= 8'd4;
+      run_limit     <= RUN_LIMIT;
       override_band <= '0;
       override_fine <= '0;
       preset_bit    <= 1'b0;
@@ -132,7 +141,10 @@ module posring_ctrl
             shift_k    <= pwdata[2:0];
             relock_exp <= pwdata[6:4];
           end
-          A_LOCKWIN: margin <= pwdata[7:0];
+          A_LOCKWIN: begin
+            margin    <= pwdata[7:0];
+            run_limit <= pwdata[LOCKWIN_RUN +: 6];
+          end
           A_OVERRIDE: begin
             override_band <= pwdata[BAND_BITS-1:0];
             override_fine <= pwdata[OVERRIDE_FINE +: FINE_BITS];
@@ -156,7 +168,10 @@ module posring_ctrl
         A_CTRL:     prdata[2:0] = {freeze_bit, sd_bit, run_bit};
         A_N:        prdata[4:0] = n_reg;
         A_TRACK:    prdata[6:0] = {relock_exp, 1'b0, shift_k};
-        A_LOCKWIN:  prdata[7:0] = margin;
+        A_LOCKWIN: begin
+          prdata[7:0]              = margin;
+          prdata[LOCKWIN_RUN +: 6] = run_limit;
+        end
         A_OVERRIDE: begin
           prdata[BAND_BITS-1:0]             = override_band;
           prdata[OVERRIDE_FINE +: FINE_BITS] = override_fine;
@@ -260,7 +275,11 @@ module posring_ctrl
   logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall, captured;
   logic                 use_cal, div_req, run_req, inj_req, det_req;
   logic [FRAC_BITS-1:0] frac_d;
-  logic                 fine_ok;
+  logic                 fine_ok, near_lo, near_hi, alarm, walk_alarm;
+  logic [FINE_BITS-1:0] hop_up, hop_down, up_land;
+  logic [9:0]           down_land;
+  logic [2:0]           walk_back;
+  logic                 walk_half;
 
   posring_seq u_seq (
       .clk           (gclk),
@@ -283,9 +302,9 @@ module posring_ctrl
       .cal_band      (cal_band),
       .cal_fine      (cal_fine),
       .up_valid      (up_valid),
-      .up_code       (up_code),
+      .up_code       (hop_up),
       .down_valid    (down_valid),
-      .down_code     (down_code),
+      .down_code     (hop_down),
       .lock_done     (lock_done),
       .lock_ok       (lock_ok),
       .load          (load),
@@ -297,6 +316,8 @@ module posring_ctrl
       .step          (step),
       .rail_lo       (rail_lo),
       .rail_hi       (rail_hi),
+      .near_lo       (near_lo),
+      .near_hi       (near_hi),
       .lock_clear    (lock_clear),
       .count_used    (count_used),
       .decide        (decide),
@@ -326,6 +347,7 @@ module posring_ctrl
       .abort      (cal_abort),
       .fine_max   (fine_max),
       .lock_count (lock_count),
+      .band_now   (seq_band),
       .done       (cal_done),
       .fail_fast  (fail_fast),
       .fail_slow  (fail_slow),
@@ -349,6 +371,9 @@ module posring_ctrl
       .load_half   (load_half),
       .load_search (load_search),
       .relock      (relock),
+      .alarm       (walk_alarm),
+      .walk_back   (walk_back),
+      .walk_half   (walk_half),
       .relock_exp  (relock_exp),
       .step        (step),
       .late        (late_q),
@@ -359,7 +384,8 @@ module posring_ctrl
       .fine_q      (fine_q),
       .rail_lo     (rail_lo),
       .rail_hi     (rail_hi),
-      .searching   (searching)
+      .searching   (searching),
+      .walking     (walking)
   );
 
   // an override above the top band or its band's rail is loaded clamped, and flagged
@@ -367,6 +393,31 @@ module posring_ctrl
 
   assign fine_ok = (fine_q >= FINE_BITS'(margin)) &&
                    ((FINE_BITS + 1)'(fine_q) + (FINE_BITS + 1)'(margin) <= (FINE_BITS + 1)'(fine_max));
+
+  // Hops are taken MARGIN inside the rails, so a tracking word stays inside the lock window. The
+  // landing is HOP_SLOW LSB slow of the neighbour's code for that word. The flags are registered
+  // as the rails are, from the next word and its band's rail.
+  always_ff @(posedge gclk or negedge rst_s_n) begin
+    if (!rst_s_n) begin
+      near_lo <= 1'b1;
+      near_hi <= 1'b0;
+    end else begin
+      near_lo <= (10'(fine_d) <= 10'(margin));
+      near_hi <= (10'(fine_d) + 10'(margin) >= 10'(fine_max));
+    end
+  end
+
+  assign up_land   = FINE_BITS'(10'(up_code) - 10'(margin) - HOP_SLOW);
+  assign down_land = 10'(down_code) + 10'(margin) - HOP_SLOW;
+  assign hop_up    = (10'(up_code) < 10'(margin) + HOP_SLOW) ? '0 : up_land;
+  assign hop_down  = (10'(down_code) + 10'(margin) < HOP_SLOW) ? '0 :
+                     (down_land > 10'd511) ? '1 : down_land[FINE_BITS-1:0];
+
+  // The walk overshoots by its loop delay, two to three periods at N = 24 and one more at N = 12,
+  // so below N = 18 it steps half an LSB. The step back leaves the ring one to two LSB slow.
+  assign walk_half  = (n_reg < 5'd18);
+  assign walk_back  = 3'd4;
+  assign walk_alarm = alarm && step;
 
   posring_lockdet u_lockdet (
       .clk         (gclk),
@@ -381,8 +432,11 @@ module posring_ctrl
       .warm_arm    (warm_arm),
       .warm_ok     (warm_ok),
       .fall        (fall),
+      .run_limit   (run_limit),
+      .walking     (walking),
       .lock        (lock_q),
-      .captured    (captured)
+      .captured    (captured),
+      .alarm       (alarm)
   );
 
   // codes: the calibration's while it runs, else the next band and fine word
@@ -444,7 +498,9 @@ module posring_ctrl
   assign det_en   = det_q && !lost_pre;
   assign lock     = lock_q && !lost_pre && !n_pending;
   assign cal_fail = cal_fail_q;
-  assign ref_lost = lost_flag;
+  // the flag is taken on clk_ref, which has stopped, so the monitor's own output raises REF_LOST on
+  // the loss itself and the flag holds it from the reference's return
+  assign ref_lost = lost_flag || lost_pre;
   assign band     = use_cal ? cal_band : seq_band;
   assign fine     = use_cal ? cal_fine : fine_q;
 

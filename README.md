@@ -52,8 +52,8 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 47 to 138 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner: the restart timed from N is not built, and a restart placed by the logic with three searches after it was tried and not adopted (notes/relock-restart-slip.md). On transistors at tt, N = 24, a nap with no drift left LOCK low 32 periods after the exit | model bench in the sign-off run; transistors: `make relock-tt`, schematic | missed |
 | track_bandwidth (≤ 1 MHz) | 0.072 MHz at tt, 0.226 at ss, 0.249 at ff (k = 5) | model bench in the sign-off run; at ss and ff the same by signoff sim without the noise runs | met |
 | model_agreement (≤ 20%) | 6.59% at tt, 6.32% at ss, 8.88% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
-| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met in that run, pending while the model tables are stale (below) |
-| logic_cases (≥ 6), logic_bench (0 failures) | 71 cases run to the end, 70 failed checks in 36 of them (the relock cases, some with locked periods held by the pulse's trailing edge, the reference stopped in tracking and at standby entry, 24 to 12 while locked, the illegal writes of N, two cold starts with the ring 1% fast, the handshake at N = 12 and 13, the hop ramps), each failing case listed by name in `signoff/pending` | logic bench: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench). The committed tables predate the ring's settling rule in model/characterise and benches/ring/ringsim.py, so they read as stale and the bench fails until `make model-tables` makes them again | logic_cases met on those tables, logic_bench missed; on the stale tables every logic row is pending |
+| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
+| logic_cases (≥ 6), logic_bench (0 failures) | 76 cases run to the end, 66 failed checks in 31 of them (the relock cases and the reference stopped in tracking, the 0.2% step fast while locked, the hop ramps and the drift past two bands), each failing case listed by name in `signoff/pending` | logic bench by signoff sim: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the OpenROAD flow is not built | | not built |
 
 The model runs a simulated microsecond in 2.4 to 3.6 ms of wall time; the transistor deck of the agree bench
