@@ -27,6 +27,7 @@ CONTACTED = 0.29     # a contacted column: licon and 0.06 to either gate
 OPEN = 0.21          # diffusion between series gates with no contact
 ENDCAP = 0.13
 PIN_W = 0.26         # met1 pins and met2 tracks carry a via
+WIRE_W = 0.14        # met1 and met2 between their pads
 PIN_PITCH = 0.40
 TRACK_PITCH = 0.40
 LEVEL = 0.54         # pitch of the gate pad levels in the channel
@@ -295,7 +296,9 @@ class Row:
         for net, t in self.track_of.items():
             yt = ys[t]
             xs = [x for x, y in nets[net]]
-            d.rect("met2", min(xs) - 0.16, yt - PIN_W / 2, max(xs) + 0.16, yt + PIN_W / 2, net)
+            d.rect("met2", min(xs), yt - WIRE_W / 2, max(xs), yt + WIRE_W / 2, net)
+            for a, b in pads(xs):
+                d.rect("met2", a - 0.16, yt - PIN_W / 2, b + 0.16, yt + PIN_W / 2, net)
         for x, net, y, kind in self.pins:
             yt = self.track_y(net)
             if kind == "riser":
@@ -305,7 +308,7 @@ class Row:
                 ys_here = [p[2] for p in self.pins if p[1] == net and abs(p[0] - x) < 0.01]
                 yt = max(ys_here) if y == min(ys_here) else y
             lo, hi = sorted((y, yt))
-            d.rect("met1", x - PIN_W / 2, lo - 0.16, x + PIN_W / 2, hi + 0.16, net)
+            vertical(d, x, lo, hi, net)
             if net in self.track_of:
                 d.cut("via", x, yt)
 
@@ -332,6 +335,25 @@ class Row:
             d.cut("licon", x, 0)
             d.cut("licon", x, self.yv)
             x += 0.34
+
+
+def vertical(d, x, lo, hi, net):
+    """met1 from a cut at lo to a cut at hi, at the minimum width between its pads."""
+    d.rect("met1", x - WIRE_W / 2, lo, x + WIRE_W / 2, hi, net)
+    for a, b in pads([lo, hi]):
+        d.rect("met1", x - PIN_W / 2, a - 0.16, x + PIN_W / 2, b + 0.16, net)
+
+
+def pads(cuts):
+    """Spans of via pads along a wire: pads closer than the spacing rule are merged, since the
+    notch between them would be a spacing error."""
+    spans = []
+    for c in sorted(cuts):
+        if spans and c - spans[-1][1] < 0.32 + 0.3:
+            spans[-1][1] = c
+        else:
+            spans.append([c, c])
+    return spans
 
 
 # cells: x is the left edge, each returns its right edge
@@ -598,7 +620,7 @@ def build():
         xr = risers[k]
         y0 = ring.track_y(f"S{k}")
         y1 = -fine.track_y(f"S{k}")
-        d.rect("met1", xr - PIN_W / 2, y1 - 0.16, xr + PIN_W / 2, y0 + 0.16, f"S{k}")
+        vertical(d, xr, y1, y0, f"S{k}")
         d.cut("via", xr, y0)
         d.cut("via", xr, y1)
 
