@@ -113,14 +113,17 @@ INJN in the drawing (tests/faults/dco_nand3_inputs_swapped.patch), and LVS catch
 
 | corner | range_high (fmax, ≥ 600 MHz) | CPU-seconds of the run |
 |---|---|---|
-| tt_025C_1v80 | 806.10 MHz | 13.0 |
-| ss_125C_1v71 | 600.90 MHz | 13.1 |
-| ff_n40C_1v89 | 1052.40 MHz | 12.5 |
+| tt_025C_1v80 | 867.20 MHz | 12.7 |
+| ss_125C_1v71 | 657.30 MHz | 13.6 |
+| ff_n40C_1v89 | 1118.30 MHz | 15.3 |
 
 These are extracted figures from the ring bench's `--fmax` mode (band 15 at its fine maximum), by
-`signoff sim signoff/posring_dco.toml ring --corner CORNER`. The margin at ss is 0.15%. The ring nodes
-S1 to S5 carry 20.1, 24.1, 18.5, 18.7 and 17.7 fF of extracted wiring, and how each drawing step moved
-them is recorded in notes/layout-ring-wiring-load.md.
+`signoff sim signoff/posring_dco.toml ring --corner CORNER`. The margin at ss is 9.6%. The ring nodes
+S1 to S5 carry 19.0, 22.3, 17.5, 17.4 and 16.4 fF of extracted wiring, and how each drawing step moved
+them is recorded in notes/layout-ring-wiring-load.md. Tri-state group 3's nfets are 2.8 um wide (1.4 um
+before), because the drawing alone could not bring ss over 640 MHz. The ring's tables, the encoder
+table and the presets were measured with the old sizes, and so were the figures of the results table
+above and of the run below.
 
 The whole ring bench on the extracted ring at tt (`signoff sim signoff/posring.toml ring --corner
 tt_025C_1v80`, with the schematic's encoder table) read fmin 134.76 MHz, fmax 804.92 MHz, a least band
@@ -183,5 +186,5 @@ bench measures (notes/ci-budget.md). The benches were made cheaper with their fi
 notes/model-bench-cost.md, notes/ring-bench-cost.md), and each bench simulates what its own figures need,
 with no table shared between benches.
 
-The drawn ring's own configuration measures band 15's top alone for its one row: 12.5 to 13.1
-CPU-seconds a corner on the extracted ring, about 40 CPU-seconds for the three corners.
+The drawn ring's own configuration measures band 15's top alone for its one row: 12.7 to 15.3
+CPU-seconds a corner on the extracted ring, about 42 CPU-seconds for the three corners.

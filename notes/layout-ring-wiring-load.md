@@ -35,11 +35,45 @@ signoff/posring_dco.toml` (extracted, C only):
 | static tracks kept off the tracks beside a ring node | 22.0, 25.4, 21.4, 19.3, 20.5 | 583.98 |
 | the varactors of two cells stacked on one gate, the fine row's nodes next to the varactors' pads | 20.7, 23.2, 20.1, 17.7, 18.4 | 596.71 |
 | ring nodes over the nmos or the pmos, neighbouring nodes on opposite sides, pad tracks just past the pads | 20.1, 24.1, 18.5, 18.7, 17.7 | 600.90 |
+| met1 verticals and met2 tracks 0.14 um wide between their via pads | 18.8, 22.1, 17.4, 17.4, 16.3 | 613.60 |
+| the same, tri-state group 3's nfets 2.8 um wide instead of 1.4 um | 19.0, 22.3, 17.5, 17.4, 16.4 | 657.30 |
 
-The last drawing is the one signed off. It reads 806.10 / 600.90 / 1052.40 MHz at tt / ss / ff, so the
-margin at ss is 0.15%. The `--fmax` run took 13.0, 13.1 and 12.5 CPU-seconds at tt, ss and ff
-(`signoff sim signoff/posring_dco.toml ring`, `/usr/bin/time`). Other changes were tried and not
-kept: a channel 0.54 um taller (more wiring on every node), poly bars narrowed to 0.17 um away from their
-pads (under 0.1 fF less on every node, and notches that DRC refused), the odd cells of two ranks on one node
-stacked on one gate (596.45 against 596.71 MHz), and non-neighbouring ring nodes one track apart with the
-small ranks' inverters beside their loads (600.41 against 600.90 MHz).
+The steps after 600.90 MHz were measured by `signoff extract signoff/posring_dco.toml posring_dco` and
+`signoff sim signoff/posring_dco.toml ring --corner ss_125C_1v71`.
+
+The drawing alone did not reach 640 MHz at ss, about 7% over the locked 600 MHz. The ring bench's
+`--fmax` mode was run at ss, with the corner's header from `signoff sim`, on edited copies of the
+600.90 MHz drawing's extracted netlist (device widths scaled with their junction areas and perimeters,
+no wiring added):
+
+| change to the extracted netlist | fmax at ss (MHz) |
+|---|---|
+| none | 600.90 |
+| every capacitor on a ring node times 0.85 | 627.08 |
+| every capacitor on a ring node times 0.75 | 645.86 |
+| coupling between neighbouring ring nodes removed | 629.07 |
+| coupling between the other ring-node pairs removed | 608.45 |
+| tri-state group 3's nfets twice as wide | 644.67 |
+| tri-state group 3's pfets twice as wide | 597.33 |
+
+About a quarter of every node's wiring would have to go. After the narrow tracks, S2's shapes
+extracted by Magic one layer at a time, with nothing else drawn, carry 5.2 fF on poly off the diffusion
+(gate pads, necks and end caps), 1.8 fF on li, 4.3 fF on met1 and 4.4 fF on met2, so no single part is
+large. The fall limits the top band at ss, so group 3's nfets (XMNT1_k3 and XMNT2_k3 in
+stages 1 to 3) are 2.8 um wide in cells/posring_dco.sp and in the drawing. The pfets stay 6.0 um, which
+is still about twice the nfets. Group 3 is on only in the upper bands, so every table measured on the
+ring (the encoder table, the presets, the ring and model tables) comes from the old sizes and must be
+measured again.
+
+The last drawing is the one signed off (`signoff run signoff/posring_dco.toml`, SIGNOFF PASS). It reads
+867.2 / 657.3 / 1118.3 MHz at tt / ss / ff, so the margin at ss is 9.6%. The `--fmax` run took 12.7, 13.6
+and 15.3 CPU-seconds at tt, ss and ff (`signoff sim signoff/posring_dco.toml ring`, `/usr/bin/time`, user
+and system). Other changes were tried and not kept: a channel 0.54 um taller (more wiring on every
+node), poly bars narrowed to 0.17 um away from their pads (under 0.1 fF less on every node, and notches
+that DRC refused), the odd cells of two ranks on one node stacked on one gate (596.45 against 596.71
+MHz), non-neighbouring ring nodes one track apart with the small ranks' inverters beside their loads
+(600.41 against 600.90 MHz), every pair of ring nodes three tracks apart (600.15 against 600.90 MHz),
+every ring node on the channel's middle tracks (597.87 against 600.90 MHz), S1 and S3 in the channel at the
+nmos pads' level instead of over the nmos (612.71 against 613.60 MHz), the fine row's static tracks two
+tracks off its ring nodes (656.13 against 657.30 MHz), and the small ranks' inverters beside their
+cells alone (656.74 against 657.30 MHz).
