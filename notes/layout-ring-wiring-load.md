@@ -56,14 +56,15 @@ no wiring added):
 | tri-state group 3's nfets twice as wide | 644.67 |
 | tri-state group 3's pfets twice as wide | 597.33 |
 
-About a quarter of every node's wiring would have to go. After the narrow tracks, S2's shapes
-extracted by Magic one layer at a time, with nothing else drawn, carry 5.2 fF on poly off the diffusion
-(gate pads, necks and end caps), 1.8 fF on li, 4.3 fF on met1 and 4.4 fF on met2, so no single part is
-large. The fall limits the top band at ss, so group 3's nfets (XMNT1_k3 and XMNT2_k3 in
-stages 1 to 3) are 2.8 um wide in cells/posring_dco.sp and in the drawing. The pfets stay 6.0 um, which
-is still about twice the nfets. Group 3 is on only in the upper bands, so every table measured on the
-ring (the encoder table, the presets, the ring and model tables) comes from the old sizes and must be
-measured again.
+Only neighbouring nodes swing against each other. Nodes two stages apart are 72 degrees apart in a
+five-stage ring, so their coupling costs less than a load to a supply. About a quarter of every node's
+wiring would have to go. After the narrow tracks, S2's shapes extracted by Magic one layer at a time,
+with nothing else drawn, carry 5.2 fF on poly off the diffusion (gate pads, necks and end caps), 1.8 fF
+on li, 4.3 fF on met1 and 4.4 fF on met2, so no single part is large. The fall limits the top band at ss,
+so group 3's nfets (XMNT1_k3 and XMNT2_k3 in stages 1 to 3) are 2.8 um wide in cells/posring_dco.sp and
+in the drawing. The pfets stay 6.0 um, which is still about twice the nfets. Group 3 is on only in bands
+13 to 15, where the steps grow, and every table measured on the ring (the encoder table, the presets, the
+ring and model tables) comes from the old sizes and must be measured again.
 
 The last drawing is the one signed off (`signoff run signoff/posring_dco.toml`, SIGNOFF PASS). It reads
 867.2 / 657.3 / 1118.3 MHz at tt / ss / ff, so the margin at ss is 9.6%. The `--fmax` run took 12.7, 13.6
