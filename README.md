@@ -123,7 +123,8 @@ S1 to S5 carry 19.0, 22.3, 17.5, 17.4 and 16.4 fF of extracted wiring, and how e
 them is recorded in notes/layout-ring-wiring-load.md. Tri-state group 3's nfets are 2.8 um wide (1.4 um
 before), because the drawing alone could not bring ss over 640 MHz. The ring's tables, the encoder
 table and the presets were measured with the old sizes, and so were the figures of the results table
-above and of the run below.
+above and of the run below. On the schematic with the new sizes, the whole ring bench at ss still meets
+every row, with a least band overlap of 36.7% (notes/layout-ring-wiring-load.md).
 
 The whole ring bench on the extracted ring at tt (`signoff sim signoff/posring.toml ring --corner
 tt_025C_1v80`, with the schematic's encoder table) read fmin 134.76 MHz, fmax 804.92 MHz, a least band

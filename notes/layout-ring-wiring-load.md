@@ -66,6 +66,22 @@ in the drawing. The pfets stay 6.0 um, which is still about twice the nfets. Gro
 13 to 15, where the steps grow, and every table measured on the ring (the encoder table, the presets, the
 ring and model tables) comes from the old sizes and must be measured again.
 
+The schematic with the new sizes (wire loads estimated, old encoder table) was run through the whole ring
+bench at ss only (`signoff sim signoff/posring.toml ring --corner ss_125C_1v71`, 3248 CPU-seconds with
+its five mismatch samples):
+
+| figure | old sizes (sign-off run) | group 3's nfets 2.8 um |
+|---|---|---|
+| fmin (MHz) | 133.8 | 130.13 |
+| fmax (MHz) | 706.8 | 756.32 |
+| least band overlap (%) | 83.0 | 36.7 (bands 13 and 14) |
+| band step 13 to 14, 14 to 15 (%) | 11.7, 11.5 (data/ring_ss_125C_1v71.csv) | 15.7, 15.8 |
+| fine_step (%) | 0.174 | 0.167 |
+| fine_step_mismatch (%) | samples run at tt only | 0.104 to 0.171 |
+
+Every row is still met there. Group 3's off drains are twice as large, so the bands below 13 run 2 to 3%
+slower. The ring bench was not run at tt or ff.
+
 The last drawing is the one signed off (`signoff run signoff/posring_dco.toml`, SIGNOFF PASS). It reads
 867.2 / 657.3 / 1118.3 MHz at tt / ss / ff, so the margin at ss is 9.6%. The `--fmax` run took 12.7, 13.6
 and 15.3 CPU-seconds at tt, ss and ff (`signoff sim signoff/posring_dco.toml ring`, `/usr/bin/time`, user
