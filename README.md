@@ -151,23 +151,22 @@ the kit's KLayout deck and in Magic's full rules, LVS matching 270 devices and 3
 range_high on the extracted netlist (C only) at every corner. Its fault exchanges stage 5's inputs S4 and
 INJN in the drawing (tests/faults/dco_nand3_inputs_swapped.patch), and LVS catches it.
 
-| corner | range_high (fmax, ≥ 600 MHz) | CPU-seconds of the run |
-|---|---|---|
-| tt_025C_1v80 | 867.20 MHz | 12.7 |
-| ss_125C_1v71 | 657.30 MHz | 13.6 |
-| ff_n40C_1v89 | 1118.30 MHz | 15.3 |
+| corner | range_high (fmax, ≥ 600 MHz) |
+|---|---|
+| tt_025C_1v80 | 822.45 MHz |
+| ss_125C_1v71 | 612.78 MHz |
+| ff_n40C_1v89 | 1073.86 MHz |
 
-These are extracted figures from the ring bench's `--fmax` mode (band 15 at its fine maximum), by
-`signoff sim signoff/posring_dco.toml ring --corner CORNER`. The margin at ss is 9.6%. The ring nodes
-S1 to S5 carry 19.0, 22.3, 17.5, 17.4 and 16.4 fF of extracted wiring, and how each drawing step moved
-them is recorded in notes/layout-ring-wiring-load.md. Tri-state group 3's nfets are 2.8 um wide (1.4 um
-before), because the drawing alone could not bring ss over 640 MHz. The ring's tables, the encoder
-table and the presets were measured with the old sizes, and so were the figures of the results table
-above and of the run below. On the schematic with the new sizes, the whole ring bench at ss still meets
-every row, with a least band overlap of 36.7% (notes/layout-ring-wiring-load.md).
+These are extracted figures from the ring bench's `--fmax` mode (band 15 at its fine maximum), in
+`signoff run signoff/posring_dco.toml`, 13 to 15 CPU-seconds a corner. The margin at ss is 2.1%, which
+leaves 600 MHz near band 15's rail there. Tri-state group 3's nfets at twice their width (2.8 um) read
+867.2 / 657.3 / 1118.3 MHz on their own drawing, 9.6% over the row at ss, and on the schematic the whole
+ring bench at ss still met every row with them (least overlap 36.7%). That change waits for the ring's
+tables, which come from the old sizes, to be made again from the extracted ring
+(notes/layout-ring-wiring-load.md).
 
-The whole ring bench on the extracted ring at tt (`signoff sim signoff/posring.toml ring --corner
-tt_025C_1v80`, with the schematic's encoder table) read fmin 134.76 MHz, fmax 804.92 MHz, a least band
+The whole ring bench on the first signed-off drawing (600.90 MHz at ss, wider tracks) at tt (`signoff sim
+signoff/posring.toml ring --corner tt_025C_1v80` with the layout key, the schematic's encoder table) read fmin 134.76 MHz, fmax 804.92 MHz, a least band
 overlap of 53.2% (bands 9 and 10) and a largest fine step of 0.186% (band 13, fine 201 to 202). The least
 step is -0.061% (band 6), and the median step over the 600 MHz window, now in band 13, is 0.039%. The
 nominal run took 1685 s of one ngspice process. Its five mismatch samples were stopped before they ended,

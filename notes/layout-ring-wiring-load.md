@@ -61,14 +61,12 @@ five-stage ring, so their coupling costs less than a load to a supply. About a q
 wiring would have to go. After the narrow tracks, S2's shapes extracted by Magic one layer at a time,
 with nothing else drawn, carry 5.2 fF on poly off the diffusion (gate pads, necks and end caps), 1.8 fF
 on li, 4.3 fF on met1 and 4.4 fF on met2, so no single part is large. The fall limits the top band at ss,
-so group 3's nfets (XMNT1_k3 and XMNT2_k3 in stages 1 to 3) are 2.8 um wide in cells/posring_dco.sp and
-in the drawing. The pfets stay 6.0 um, which is still about twice the nfets. Group 3 is on only in bands
-13 to 15, where the steps grow, and every table measured on the ring (the encoder table, the presets, the
-ring and model tables) comes from the old sizes and must be measured again.
+so doubling group 3's nfets (XMNT1_k3 and XMNT2_k3 in stages 1 to 3, 1.4 to 2.8 um, with the pfets kept
+at 6.0 um) was drawn and measured. Group 3 is on only in bands 13 to 15, where the steps grow.
 
-The schematic with the new sizes (wire loads estimated, old encoder table) was run through the whole ring
-bench at ss only (`signoff sim signoff/posring.toml ring --corner ss_125C_1v71`, 3248 CPU-seconds with
-its five mismatch samples):
+The schematic with the wider group 3 (wire loads estimated, old encoder table) was run through the whole
+ring bench at ss only (`signoff sim signoff/posring.toml ring --corner ss_125C_1v71`, 3248 CPU-seconds
+with its five mismatch samples):
 
 | figure | old sizes (sign-off run) | group 3's nfets 2.8 um |
 |---|---|---|
@@ -80,12 +78,18 @@ its five mismatch samples):
 | fine_step_mismatch (%) | samples run at tt only | 0.104 to 0.171 |
 
 Every row is still met there. Group 3's off drains are twice as large, so the bands below 13 run 2 to 3%
-slower. The ring bench was not run at tt or ff.
+slower. The ring bench was not run at tt or ff. The drawing of the wider group 3 read 867.2 / 657.3 /
+1118.3 MHz at tt / ss / ff (9.6% margin at ss; `--fmax` runs of 12.7, 13.6 and 15.3 CPU-seconds).
 
-The last drawing is the one signed off (`signoff run signoff/posring_dco.toml`, SIGNOFF PASS). It reads
-867.2 / 657.3 / 1118.3 MHz at tt / ss / ff, so the margin at ss is 9.6%. The `--fmax` run took 12.7, 13.6
-and 15.3 CPU-seconds at tt, ss and ff (`signoff sim signoff/posring_dco.toml ring`, `/usr/bin/time`, user
-and system). Other changes were tried and not kept: a channel 0.54 um taller (more wiring on every
+The wider group 3 is not adopted yet. Every table measured on the ring (the encoder table, the presets,
+the ring and model tables) and every bench of `signoff/posring.toml`, which still simulates the
+wire-loaded schematic, come from the old sizes, so the change goes in with those tables made again from
+the extracted ring. The drawing signed off (`signoff run signoff/posring_dco.toml`, SIGNOFF PASS) is the
+one with the narrow tracks and the old sizes: 822.45 / 612.78 / 1073.86 MHz at tt / ss / ff, 2.1% over
+the row at ss. That margin leaves 600 MHz near band 15's rail at ss, so the wider group 3 (or a
+drawing with a quarter less wiring on every node) is needed before the loop runs on the extracted ring.
+
+Other changes were tried and not kept: a channel 0.54 um taller (more wiring on every
 node), poly bars narrowed to 0.17 um away from their pads (under 0.1 fF less on every node, and notches
 that DRC refused), the odd cells of two ranks on one node stacked on one gate (596.45 against 596.71
 MHz), non-neighbouring ring nodes one track apart with the small ranks' inverters beside their loads
