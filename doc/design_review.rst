@@ -3,15 +3,16 @@ Design review
 
 The architecture was reviewed four times against the specification: before any circuit existed (R1 to
 R12), after the first transistor loop (R13 to R24), after the logic, the model and the three corners
-(R25 to R29), and on the varactor-cell DAC (R30 to R32). Every finding is a failing case worked through the architecture, and the architecture was
-changed for each one. The table keeps, for every finding, the case, its severity, the fix, the test or run
+(R25 to R29), and on the varactor-cell DAC (R30 to R32). Every finding is a failing case worked through
+the architecture, and the architecture was changed for each one. The table keeps, for every finding, the case, its severity, the fix, the test or run
 that covers it and its result on the cells as they stand.
 A finding is high when a row of the specification can't be met or the output can carry runts or slipped
 cycles in normal operation, and medium when the fault is confined to a mode change, a misuse or a margin.
 
-No block is drawn yet, so every figure comes from the schematic (ngspice on the hand-written cells, with
-junction areas and estimated wire loads). The sign-off run is the whole CI run on a clean clone of commit
-58275e6, on 8 cores.
+The ring is drawn and signed off on its own, but the benches of the loop, the ring rows, the detector,
+standby and the model still simulate its schematic, so every figure here comes from the schematic (ngspice
+on the hand-written cells, with junction areas and estimated wire loads) or from the model on tables made
+from it. The sign-off run is the whole CI run on a clean clone, on 8 cores, named in the README.
 
 .. list-table::
    :header-rows: 1
