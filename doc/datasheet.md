@@ -117,24 +117,35 @@ same cells at that corner. "Sign-off run" is the whole CI run on a clean clone, 
 
 | parameter | tt | ss | ff | unit | source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 | 174.8 | 133.8 | 224.5 | MHz | schematic, ring bench, sign-off run |
-| highest frequency, band 15 | 966.2 | 706.8 | 1302.5 | MHz | schematic, ring bench, sign-off run |
-| least band overlap over 300 to 600 MHz | 107.4 | 83.0 | 106.2 | % of a band step | schematic, ring bench, sign-off run |
-| largest fine step over 300 to 600 MHz | 0.220 | 0.174 | 0.248 | % of f | schematic, ring bench, sign-off run |
-| reference spur at 600 MHz | -36.76 | -43.24 | -34.17 | dBc | schematic, loop bench run B, sign-off run |
+| lowest frequency, band 0 | 174.75 | 133.84 | 224.52 | MHz | schematic, ring bench |
+| highest frequency, band 15 | 966.91 | 707.60 | 1302.42 | MHz | schematic, ring bench |
+| highest frequency, band 15, drawn ring | 822.45 | 612.78 | 1073.86 | MHz | extracted layout (C only), `signoff run signoff/posring_dco.toml` |
+| least band overlap over 300 to 600 MHz | 107.3 | 82.9 | 106.2 | % of a band step | schematic, ring bench |
+| largest fine step over 300 to 600 MHz | 0.223 | 0.174 | 0.250 | % of f | schematic, ring bench |
+| supply pushing of VDDA at the N = 24 preset code | 101.1 | 101.3 | 96.0 | %/V | schematic, `make ring-pushing` (±20 mV) |
+| cold start to LOCK, N = 12 to 24, ring ±1% | 7.5 to 7.6 | 7.5 to 7.6 | 7.5 to 7.6 | ms | model with the logic, logic bench |
+| reference spur at 600 MHz | -36.76 | -43.24 | -34.17 | dBc | schematic, loop bench run B |
 | integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.11 | 4.06 | 3.17 | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
-| tracking bandwidth (k = 5) | 0.072 | 0.226 | 0.249 | MHz | model bench, sign-off run |
-| power at 600 MHz, analog blocks, 200 fF load | 1.397 | 1.355 | 1.450 | mW | schematic, loop bench run B, sign-off run |
-| standby power, analog blocks, reference running | 7.26 | 7.57 | 9.63 | µW | schematic, standby bench (tt in the sign-off run, ss and ff by signoff sim) |
-| detector threshold over N = 12, 18, 24 | 24.9 to 33.3 | 16.7 to 27.6 | 22.7 to 31.1 | ps | schematic, detector bench, sign-off run |
+| tracking bandwidth (k = 5) | 0.072 | 0.226 | 0.249 | MHz | model bench |
+| power at 600 MHz, analog blocks, 200 fF load | 1.397 | 1.355 | 1.450 | mW | schematic, loop bench run B |
+| standby power, analog blocks, reference running | 7.26 | 7.57 | 9.63 | µW | schematic, standby bench |
+| narrowest CLKOUT pulse over standby entry and exit | 0.495 | 0.462 | 0.467 | T | schematic, standby bench |
+| ring's first e after the standby exit | -496.9 | -394.8 | -484.6 | ps | schematic, standby bench |
+| detector threshold over N = 12, 18, 24 | 24.9 to 33.3 | 16.7 to 27.6 | 22.7 to 31.1 | ps | schematic, detector bench |
 
-The largest fine step under mismatch, over five fixed-seed samples at tt, is 0.147 to 0.217% of f
-(schematic, ring bench in the sign-off run). The tt jitter divides into a random part of 2.74 ps and a
-deterministic part of 1.46 ps from the tracking loop's limit cycle and the sigma-delta.
+The ring bench, the loop bench, the detector bench, the model bench and the tt standby bench are the
+runs of the sign-off run named in the README. The standby bench at ss and ff is `make standby-corners`,
+the jitter at ss and ff `make jitter-corners`, both by signoff sim. The largest fine step under mismatch,
+over five fixed-seed samples at tt, is 0.178 to 0.256% of f (schematic, ring bench). The tt jitter
+divides into a random part of 2.74 ps and a deterministic part of 1.46 ps from the tracking loop's limit
+cycle and the sigma-delta. The logic's own power is not characterised yet, because the logic has not
+been through the physical flow.
 
 Relock from standby within 20 reference cycles is not met. In the model, a ring moved 0.2% slow during
 the nap relocks in 47 to 138 cycles and a ring moved 0.2% fast does not relock within 400, at N = 12, 18
-and 24 at every corner, because the restart placed from N is not built.
+and 24 at every corner, because the restart placed from N is not built. On transistors at tt (`make
+relock-tt`, schematic), after a nap in which the ring did not move, LOCK was still low 32 periods after
+the exit, because the ring restarts on the early side and slides back without a late decision.
 
 ## Plots
 
@@ -150,3 +161,12 @@ error e at each injection, the fine word and LOCK.
 Phase noise by source at 600 MHz (model, an estimate from simulated sensitivities and device noise):
 
 ![phase noise tt](../data/phase_noise_tt_025C_1v80.png)
+
+Relock from a nap at tt (schematic transistor run of `make relock-tt` beside the model's two relock
+cases at N = 24):
+
+![relock tt](../data/relock_tt_025C_1v80.png)
+
+The drawn ring (layout/posring_dco.py, 96.2 × 17.7 µm, `scripts/layout_png.py`):
+
+![layout](../data/layout_posring_dco.png)
