@@ -94,8 +94,10 @@ from it. The sign-off run is the whole CI run on a clean clone, on 8 cores, name
        corner's table. LOCK is never high while a count misses.
      - Built in the logic: the fine search ends on a 1024-cycle count and cold LOCK needs 128N ± 1, no run over
        8 and the word in its window (tests/rtl/tb_ctrl.sv in Icarus around a stand-in ring: cold LOCK at N = 24
-       and 12). Around the model (logic bench), 17 of the 18 cold starts lock with every count right; the ss
-       start at N = 18 with the ring 1% fast has no LOCK within 3.2 ms and stays in as a listed miss.
+       and 12). Around the model (logic bench), all 18 cold starts lock with every count right and every
+       locked period within 0.05·T of the balance point, LOCK at 7.5 to 7.6 ms with the hop table over five
+       bands. Tracking walks into lock from the slow side: one LSB a late decision, and the first early
+       one steps back 4 LSB and hands over (notes/rtl-search-overshoot-fast.md).
    * - R7
      - A band hop lands blind. The upward search never counted the band above, one 64-cycle count is T/8
        of e (208 ps at 600 MHz), and a rule of "slower by less than 1/(2N)" lets e reach T/2, beyond Wp.
@@ -108,7 +110,8 @@ from it. The sign-off run is the whole CI run on a clean clone, on 8 cores, name
        each way. A logic-bench hop case.
      - Built in the logic: the hop table from 4096-cycle counts for the two neighbours of the calibrated band,
        and a hop that lands on the slow side and searches (tb_ctrl: a hop under drift with LOCK kept). The
-       table holds no further band, and the model's temperature-ramp case is not built yet.
+       table holds eight entries over five bands (two below to two above the calibrated one), so a second
+       hop finds its code (tb_ctrl). The model's tables at two temperatures are not built yet.
    * - R8
      - An EN from a clk_ref flop falls 1 to 2 ns after REFB, inside a low half-cycle at 600 MHz, and cuts
        a runt into CLKOUT and div8. Relock from half a period early at N = 12, ss takes 28 cycles against
@@ -206,8 +209,8 @@ from it. The sign-off run is the whole CI run on a clean clone, on 8 cores, name
      - Logic-bench case: 24 to 12 while locked. LOCK falls at the write and returns only at 300 MHz.
      - Met in the logic: a write of N clears LOCK at once and restarts band search, and warm LOCK needs codes
        locked at the N in force (tb_ctrl: 24 to 12 while locked, LOCK falls at the write and returns at 300
-       MHz). Around the model (logic bench) LOCK falls at the write and the loop locks at N = 12 in band 3,
-       but one check finds LOCK high before the loop had locked at 12, a listed miss.
+       MHz). Around the model (logic bench) LOCK falls at the write and rises only once the loop has locked
+       at N = 12 (met since the slow-side walk).
    * - R16
      - A hop needs 0.1% accuracy, but a 1024-cycle count gives 26 ps of e a code at N = 12 (52 ps between
        two codes), and the table is used after drift has moved the drive ratio. A hop can land at e < 0
@@ -216,11 +219,13 @@ from it. The sign-off run is the whole CI run on a clean clone, on 8 cores, name
      - The hop table comes from 4096-cycle counts, and after each hop a LATE-steered search runs until the
        decisions alternate.
      - Model and logic-bench hops under a -40 to 125 to -40 °C ramp, with tables made at one temperature.
-     - Partly built: the hop table from 4096-cycle counts and the search after a hop are in the logic
-       (tb_ctrl), for the two neighbours of the calibrated band only. Around the model (logic bench) the
-       -40 to 125 to -40 °C ramp, with the ring's drift measured by model/temperature, forces no hop at five
-       of its six cases, and at ff and in a drift case of 12% LOCK is high with e < 0 for 8 periods after a
-       hop: listed misses.
+     - Partly built: the hop table from 4096-cycle counts over five bands and the search after a hop are in
+       the logic (tb_ctrl). Hops start MARGIN inside the rail and land 2 LSB slow. Around the model (logic
+       bench) each ramp now starts at the ring's fastest end and forces a hop, but every ramp fails its
+       check of LOCK high with e < 0 after a hop, some locked periods lie over 0.05·T from the balance
+       point, and the drift of 25% past two bands hops but does not follow: listed misses. The check of e < 0
+       conflicts with a balance point that sits at θ, below zero, and is kept as written. Tables made at one
+       temperature and used at another are not built.
    * - R17
      - At ss the transistor loop sat early at e ≈ -117 ps, the fine word stepping down one LSB every 16
        periods, and had not settled when the run ended. A fast ring is also held in a false lock by the
@@ -314,7 +319,9 @@ from it. The sign-off run is the whole CI run on a clean clone, on 8 cores, name
      - Built in the logic: both words are encoded on clk_ref and copied by a toggle handshake into clk_pre
        shadow registers (tests/rtl/tb_lines.sv: 92 checks, 0 failures). Around the model (logic bench) 12 of
        the 13 multiples pass at every divider phase; at N = 13 one line change is launched by clk_ref and
-       some locked periods miscount, a listed miss. The flow's timing is not built yet.
+       some locked periods miscount. That change was a false REF_LOST from a search that ran the ring fast,
+       and with the slow-side walk every multiple from 12 to 24 passes at every divider phase. The flow's
+       timing is not built yet.
    * - R23
      - Stopping a ring that is not locked (injection off, as in standby during band search or after
        CAL_FAIL) drops EN at a fixed delay after REFB. Half the time stage 5 is low, and the cut leaves a
@@ -381,9 +388,12 @@ from it. The sign-off run is the whole CI run on a clean clone, on 8 cores, name
        logic bench fails every locked period whose e lies more than 0.05·T from the balance point.
      - Logic-bench case: a 0.2% step fast while locked at N = 24 at each corner's tables. Every cold start,
        hop and N write checked the same way.
-     - Not built yet. The logic bench counts a locked period with e below -200 ps as held, and finds such
-       periods in the relock cases and after the illegal writes of N (listed misses). The 0.05·T check and
-       the step case come with the logic's open cases.
+     - Built: with LOCK high an early run longer than RUN_LIMIT (LOCKWIN[13:8], 63 from reset) drops LOCK
+       and starts the walk, and the logic bench fails every locked period more than 0.05·T from the balance
+       point at every entry to tracking. A shorter limit dropped LOCK in true lock, where the model's ring
+       sits a few ps early of θ for up to 64 decisions. The 0.2% step fast while locked still holds about 61
+       locked periods on the trailing edge before LOCK falls at each corner's tables, a listed miss
+       (notes/rtl-lock-held-ring.md).
    * - R28
      - The CI budget is spent. The landed run took 247 core-minutes on the host that landed it, and 604
        core-minutes and 113 minutes (7 inside CI's limit) from a clean clone on a slower host, with the
