@@ -1,0 +1,20 @@
+# Loop bench: the slow-side walk runs in the ten locked periods of run B
+
+**Seen.** In the clean-clone sign-off run of bb544b8, run B of the loop bench (ten periods on
+transistors from run A's code, the logic in d_cosim) still counted 24 in every period with every
+correction of the right sign at tt, ss and ff, but its spectrum moved. The spur read -38.38 / -30.17 /
+-37.97 dBc at tt / ss / ff against -36.76 / -43.24 / -34.17 before, the largest line within 12.5 MHz
+-19.58 / -23.35 / -21.55 dBc against -35.55 / -32.09 / -35.56, and the time-interval error 41.9 / 27.3 /
+33.3 ps rms against 7.5 / 11.1 / 7.5. At tt e went from -82.7 ps to -213.6 ps and back to -76.1 ps
+within the ten periods. Run A (the model's settling run) read as before.
+
+**Cause.** Tracking now enters lock from the slow side by a walk: each late decision steps the word up
+one LSB, and the first early decision steps it back 4 LSB and hands over to the shift-k loop. Run B
+starts on the preset codes with e late of the balance point, so its first decisions are late and the
+walk runs inside the ten measured periods. At tt the word went 296.5, 297.5, 298.5, 299.5 and then
+back to 295.5, so e swung 140 ps early before the shift-k loop took it back. The old rule stayed in the
+shift-k loop from a preset start, with steps of 1/32 LSB.
+
+**Fix.** Not made yet. The plan steps back by the loop delay plus one LSB (2 LSB at N = 24, where the
+handshake's delay is one period), and a start on preset codes taken as locked needs no walk. Either
+would bring run B back to the shift-k loop's limit cycle. Until then the spur row at ss holds by 0.17 dB.
