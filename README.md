@@ -42,15 +42,15 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | power (≤ 15 mW at tt) | 1.395 mW, analog blocks, CLKOUT into 200 fF (1.355 at ss, 1.450 at ff) | schematic, run B of the same loop runs | met |
 | spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -38.38 dBc at tt, -30.17 at ss, -37.97 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -19.58 / -23.35 / -21.55 dBc, time-interval error 41.9 / 27.3 / 33.3 ps rms, deterministic: the run has no device noise), moved from -36.76 / -43.24 / -34.17 dBc by the walk in those periods (notes/loop-walk-preset-start.md) | schematic, run B of the same loop runs | spur met at every corner, by 0.17 dB at ss; spur_stretch met at tt and ff, not at ss (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.26 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.495 T over the entry and the exit, restart e -447.8 ps. At ss and ff, on the logic before the slow-side walk: 7.57 µW, 0.462 T and -394.8 ps at ss, 9.63 µW, 0.467 T and -484.6 ps at ff, no edge in standby at either (-496.9 ps at tt then) | schematic, standby bench in the sign-off run at tt; at ss and ff by signoff sim (`make standby-corners`, notes/standby-corners.md), 12.8 to 13.4 CPU-minutes each | met |
-| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 174.75 / 133.84 / 224.52 MHz, fmax 966.91 / 707.60 / 1302.42 MHz at tt / ss / ff | schematic, ring bench by signoff sim at each corner | met |
-| band_overlap (≥ 20% of a step) | 107.3 / 82.9 / 106.2% at tt / ss / ff | schematic, ring bench by signoff sim at each corner | met |
-| fine_step (≤ 0.4%) | 0.223 / 0.174 / 0.250% at tt / ss / ff (the largest step in size, at the carries of rank 5 and up; the least step is +0.040, -0.038 and +0.034%); 0.220 / 0.174 / 0.248% in the sign-off run of b826001, whose chained runs shared two line drivers and also read the 600 MHz windows (notes/ring-step-history.md) | schematic, ring bench by signoff sim at each corner | met |
-| fine_step_mismatch (≤ 0.4%) | 0.201, 0.178, 0.180, 0.256 and 0.208% over the five tt samples (0.147 to 0.217% in the sign-off run of b826001), with the one encoder table measured at tt: ranks 4 to 8 of the fine DAC are varactor cells (notes/ring-fine-mismatch.md) | schematic, ring bench with its samples by signoff sim at tt | met |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 174.75 / 133.84 / 224.52 MHz, fmax 966.91 / 707.60 / 1302.42 MHz at tt / ss / ff | schematic, ring bench in the sign-off run | met |
+| band_overlap (≥ 20% of a step) | 107.3 / 82.9 / 106.2% at tt / ss / ff | schematic, ring bench in the sign-off run | met |
+| fine_step (≤ 0.4%) | 0.223 / 0.174 / 0.250% at tt / ss / ff (the largest step in size, at the carries of rank 5 and up; the least step is +0.040, -0.038 and +0.034%); 0.220 / 0.174 / 0.248% in the sign-off run of b826001, whose chained runs shared two line drivers and also read the 600 MHz windows (notes/ring-step-history.md) | schematic, ring bench in the sign-off run | met |
+| fine_step_mismatch (≤ 0.4%) | 0.201, 0.178, 0.180, 0.256 and 0.208% over the five tt samples (0.147 to 0.217% in the sign-off run of b826001), with the one encoder table measured at tt: ranks 4 to 8 of the fine DAC are varactor cells (notes/ring-fine-mismatch.md) | schematic, ring bench with its samples in the sign-off run | met |
 | detector_threshold (0 to 50 ps) | 24.86 to 33.29 ps at tt, 16.69 to 27.61 at ss, 22.65 to 31.06 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | detector_threshold_mismatch (0 to 50 ps) | 20.23 to 46.49 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.10 ps at tt: a random part of 2.74 ps (an estimate from impulse-sensitivity functions and .noise) and 1.44 ps deterministic from the model's limit cycle and sigma-delta; where no row reads it, 4.06 ps at ss (3.65 random, 1.78 deterministic) and 3.17 ps at ff (2.53 and 1.90) | model bench in the sign-off run at tt; at ss and ff bench model_noise by signoff sim (`make jitter-corners`) | met |
 | relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 47 to 138 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner: the restart timed from N is not built, and a restart placed by the logic with three searches after it was tried and not adopted (notes/relock-restart-slip.md). On transistors at tt, N = 24, a nap with no drift left LOCK low 32 periods after the exit | model bench in the sign-off run; transistors: `make relock-tt`, schematic | missed |
-| track_bandwidth (≤ 1 MHz) | 0.072 MHz at tt, 0.226 at ss, 0.249 at ff (k = 5) | model bench in the sign-off run; at ss and ff the same by signoff sim without the noise runs | met |
+| track_bandwidth (≤ 1 MHz) | 0.074 MHz at tt, 0.221 at ss, 0.232 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
 | model_agreement (≤ 20%) | 6.59% at tt, 6.32% at ss, 8.88% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
 | logic_cases (≥ 6), logic_bench (0 failures) | 76 cases run to the end, 66 failed checks in 31 of them (the relock cases and the reference stopped in tracking, the 0.2% step fast while locked, the hop ramps and the drift past two bands), each failing case listed by name in `signoff/pending` | logic bench by signoff sim: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
