@@ -213,31 +213,22 @@ noise runs and jitter estimate at ss and ff, recorded above).
 
 ## CI
 
-The whole `.ci/run` on a clean clone of commit 34ca28e, with an empty HOME and 8 cores and nothing else
-running, took 3360 s (56.0 minutes) and 400 core-minutes (23772 s user and 216 s system) of CPU (from
-`/usr/bin/time -v`). Its spec phase took 3106 s and its faults' phase 196 s, and its verdict was SIGNOFF
-OPEN: spec 19 of 24 items passed, every failing item stands in `signoff/pending`, and both faults
-(lockdet_no_reset and dco_rank1_varactor_wide) were caught, each by its own test. The project's own tests
-passed 5 of 5, beside sign-off. Every figure of the run read as in the sign-off run of 58275e6 (60.3
-minutes and 409 core-minutes). A run of each bench, one ngspice process at a time, took 25 to 28 minutes
-for agree, 28 to 32 for the loop, 16 to 19 for the model at each corner, 22 for the ring at each corner and
-8 for each of its five samples, 3.3 to 3.7 for the detector at each of its thirteen runs, 17 for standby
-and 4 for the logic bench. The aim is 30 minutes and 120 core-minutes on this host, with the faults'
-phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still ends inside CI's 120
-minutes. The faults' phase is inside its aim, the rest is listed as missed in `signoff/pending`: the rows
-as they are benched cost about 350 core-minutes at the least, and what is left to cut would change what a
-bench measures (notes/ci-budget.md). Since that run the model bench leaves out its noise runs at ss and
-ff, where no row reads them, which saves 2.4 and 4.1 CPU-minutes (signoff sim, notes/model-bench-cost.md). The benches were made cheaper with their figures unchanged
-(notes/detector-bench-cost.md, notes/loop-run-time.md, notes/standby-bench-cost.md,
-notes/model-bench-cost.md, notes/ring-bench-cost.md), and each bench simulates what its own figures need,
+The whole `.ci/run` on a clean clone of commit bb544b8, with an empty HOME and 8 cores and nothing else
+running, took 4478 s (74.6 minutes) and 471 core-minutes (27998 s user and 254 s system) of CPU (from
+`/usr/bin/time -v`). Its spec phase took 4125 s and its faults' phase 249 s, and its verdict was SIGNOFF
+OPEN for `signoff/posring.toml`: spec 19 of 24 items passed, every failing item stands in
+`signoff/pending`, and the three faults (lockdet_no_reset, dco_rank1_varactor_wide, div8_stage3_clock)
+were caught, each by its own test. `signoff/posring_dco.toml` read SIGNOFF PASS (DRC, LVS, the row at the
+three corners, the layout fault caught). The project's own tests passed 5 of 5, beside sign-off. Against
+the run of 34ca28e (56.0 minutes, 400 core-minutes) the run grew by the logic bench (11 CPU-minutes
+against 4, from the hop table over five bands, which makes every cold start 7.6 ms long), by the ring
+bench's own line drivers and by the loop's longer runs beside them, and it ended on the logic bench,
+which starts last. The aim is 30 minutes and 120 core-minutes on this host, with the faults' phase at most
+5 minutes, so that a host 2.4 times slower or a 2-core machine still ends inside CI's 120 minutes. The
+faults' phase is inside its aim, the rest is listed as missed in `signoff/pending` (notes/ci-budget.md).
+The model bench leaves out its noise runs at ss and ff, and the ring bench its 600 MHz windows, where no
+row reads them (`make jitter-corners`, `make ring-lsb`). Each bench simulates what its own figures need,
 with no table shared between benches.
 
-The drawn ring's own configuration measures band 15's top alone for its one row: 12.7 to 15.3
-CPU-seconds a corner on the extracted ring, about 42 CPU-seconds for the three corners.
-
-The ring bench now drives every control line from its own tb_drv and no longer reads the 600 MHz windows.
-It took 17.5 CPU-minutes at tt, 21.7 at ss and 20.9 at ff, and about 9.5 for each of the five samples
-(signoff sim, one ngspice process, beside other work at a load of 7 to 13 on 8 cores), 108 CPU-minutes in
-all against 106 in the clean-clone run of 34ca28e. The drivers add 16% to the devices of a run, and
-dropping the windows cut the nominal runs by about a fifth.
-
+The drawn ring's own configuration measures band 15's top alone for its one row: 13 to 15 CPU-seconds a
+corner on the extracted ring, 19 s for its spec phase in the sign-off run.

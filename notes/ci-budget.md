@@ -58,3 +58,10 @@ times the budget. Reaching 120 needs benches of another kind, such as the ring's
 measured in one run a band, the detector's flip found from the latch's early imbalance instead of a
 bisection, and decks that hold only the blocks a row reads, with their next stages as loads. The budget
 stays pending.
+
+**Run of bb544b8.** The clean-clone `.ci/run` took 74.6 minutes and 471 core-minutes on 8 cores (spec
+phase 4125 s, faults' phase 249 s with three faults, the drawn ring's configuration 19 s of spec). The logic
+bench now takes 11 CPU-minutes, because a cold start with the hop table over five bands runs 7.6 ms of
+model time, and as the last row it runs alone at the end of the spec phase. The ring bench drives every
+line from its own tb_drv (16% more devices) and no longer reads the 600 MHz windows (about a fifth less a
+nominal run), and the model bench runs its noise runs at tt alone.
