@@ -53,7 +53,7 @@ sign-off run" is the whole `.ci/run` on a clean clone (below).
 | track_bandwidth (≤ 1 MHz) | 0.074 MHz at tt, 0.221 at ss, 0.232 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
 | model_agreement (≤ 20%) | 6.59% at tt, 6.32% at ss, 8.88% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 76 cases run to the end, 66 failed checks in 31 of them (the relock cases and the reference stopped in tracking, the 0.2% step fast while locked, the hop ramps and the drift past two bands), each failing case listed by name in `signoff/pending` | logic bench by signoff sim: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
+| logic_cases (≥ 6), logic_bench (0 failures) | 76 cases run to the end, 66 failed checks in 31 of them (the relock cases and the reference stopped in tracking, the 0.2% step fast while locked, the hop ramps and the drift past two bands), each failing case listed by name in `signoff/pending` | logic bench in the sign-off run: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the OpenROAD flow is not built | | not built |
 
 The model runs a simulated microsecond in 2.6 to 2.7 ms of wall time; the transistor deck of the agree bench

@@ -124,21 +124,22 @@ same cells at that corner. "Sign-off run" is the whole CI run on a clean clone, 
 | largest fine step over 300 to 600 MHz | 0.223 | 0.174 | 0.250 | % of f | schematic, ring bench |
 | supply pushing of VDDA at the N = 24 preset code | 101.1 | 101.3 | 96.0 | %/V | schematic, `make ring-pushing` (±20 mV) |
 | cold start to LOCK, N = 12 to 24, ring ±1% | 7.5 to 7.6 | 7.5 to 7.6 | 7.5 to 7.6 | ms | model with the logic, logic bench |
-| reference spur at 600 MHz | -36.76 | -43.24 | -34.17 | dBc | schematic, loop bench run B |
-| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.11 | 4.06 | 3.17 | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
-| tracking bandwidth (k = 5) | 0.072 | 0.226 | 0.249 | MHz | model bench |
-| power at 600 MHz, analog blocks, 200 fF load | 1.397 | 1.355 | 1.450 | mW | schematic, loop bench run B |
+| reference spur at 600 MHz | -38.38 | -30.17 | -37.97 | dBc | schematic, loop bench run B |
+| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.10 | 4.06 | 3.17 | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
+| tracking bandwidth (k = 5) | 0.074 | 0.221 | 0.232 | MHz | model bench |
+| power at 600 MHz, analog blocks, 200 fF load | 1.395 | 1.355 | 1.450 | mW | schematic, loop bench run B |
 | standby power, analog blocks, reference running | 7.26 | 7.57 | 9.63 | µW | schematic, standby bench |
 | narrowest CLKOUT pulse over standby entry and exit | 0.495 | 0.462 | 0.467 | T | schematic, standby bench |
-| ring's first e after the standby exit | -496.9 | -394.8 | -484.6 | ps | schematic, standby bench |
+| ring's first e after the standby exit | -447.8 | -394.8 | -484.6 | ps | schematic, standby bench (ss and ff on the logic before the slow-side walk) |
 | detector threshold over N = 12, 18, 24 | 24.9 to 33.3 | 16.7 to 27.6 | 22.7 to 31.1 | ps | schematic, detector bench |
 
 The ring bench, the loop bench, the detector bench, the model bench and the tt standby bench are the
 runs of the sign-off run named in the README. The standby bench at ss and ff is `make standby-corners`,
 the jitter at ss and ff `make jitter-corners`, both by signoff sim. The largest fine step under mismatch,
 over five fixed-seed samples at tt, is 0.178 to 0.256% of f (schematic, ring bench). The tt jitter
-divides into a random part of 2.74 ps and a deterministic part of 1.46 ps from the tracking loop's limit
-cycle and the sigma-delta. The logic's own power is not characterised yet, because the logic has not
+divides into a random part of 2.74 ps and a deterministic part of 1.44 ps from the tracking loop's limit
+cycle and the sigma-delta. The spur at ss holds by 0.17 dB, because the tracking loop's slow-side walk
+runs inside the ten locked periods of run B (notes/loop-walk-preset-start.md). The logic's own power is not characterised yet, because the logic has not
 been through the physical flow.
 
 Relock from standby within 20 reference cycles is not met. In the model, a ring moved 0.2% slow during
