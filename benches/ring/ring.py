@@ -114,22 +114,16 @@ def window(table, b, lo, hi):
 
 
 def fmax_only(header, netlist, vdd, work, proc):
-    """Band 15 at its fine maximum alone: the one row of the drawn ring's own configuration."""
-    table = enc.load_table()
+    """Band 15 at its fine maximum, the one row of the drawn ring's own configuration, from the band's
+    ends as the whole bench reads them."""
     band = enc.BANDS - 1
-    fe = ringsim.F0_EST.get(proc, 120e6) * ringsim.LADDER ** band
-    code = enc.ctrl_lines(table, band, enc.fine_max(table, band))
-    fast = 1.0 / (HI_MAX * fe)
-    per = ringsim.band_periods(header, netlist, [([code], [1.0 / (LO_MIN * fe)], fast)], vdd, work,
-                               procs=1, tag="fmax", nper=NPER_ENDS, spare=SPARE)[0][0]
-    if per is not None and per < fast * 1.001:
-        per = ringsim.band_periods(header, netlist, [([code], [1.0 / (LO_MIN * fe)], per * 0.99)],
-                                   vdd, work, procs=1, tag="fmax_fast", nper=NPER_ENDS,
-                                   spare=SPARE)[0][0]
-    if per is None:
-        print("ring: no steady oscillation at band 15's top", file=sys.stderr)
+    try:
+        ends = band_ends(header, netlist, [band], ringsim.F0_EST.get(proc, 120e6), vdd, work, NPER_ENDS,
+                         "fmax")
+    except RuntimeError as err:
+        print(f"ring: {err}", file=sys.stderr)
         return 1
-    print(f"fmax_mhz = {1e-6 / per:.2f}")
+    print(f"fmax_mhz = {ends[band][1] / 1e6:.2f}")
     return 0
 
 

@@ -154,11 +154,12 @@ INJN in the drawing (tests/faults/dco_nand3_inputs_swapped.patch), and LVS catch
 | corner | range_high (fmax, ≥ 600 MHz) |
 |---|---|
 | tt_025C_1v80 | 822.45 MHz |
-| ss_125C_1v71 | 612.78 MHz |
+| ss_125C_1v71 | 612.77 MHz |
 | ff_n40C_1v89 | 1073.86 MHz |
 
 These are extracted figures from the ring bench's `--fmax` mode (band 15 at its fine maximum), in
-`signoff run signoff/posring_dco.toml`, 13 to 15 CPU-seconds a corner. The margin at ss is 2.1%, which
+`signoff run signoff/posring_dco.toml` on the bench's own band-end reading, 13 to 15 CPU-seconds a corner
+(612.78 MHz at ss in the sign-off run of bb544b8, before `--fmax` shared that reading). The margin at ss is 2.1%, which
 leaves 600 MHz near band 15's rail there. Tri-state group 3's nfets at twice their width (2.8 um) read
 867.2 / 657.3 / 1118.3 MHz on their own drawing, 9.6% over the row at ss, and on the schematic the whole
 ring bench at ss still met every row with them (least overlap 36.7%). That change waits for the ring's

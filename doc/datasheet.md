@@ -119,7 +119,7 @@ same cells at that corner. "Sign-off run" is the whole CI run on a clean clone, 
 |---|---|---|---|---|---|
 | lowest frequency, band 0 | 174.75 | 133.84 | 224.52 | MHz | schematic, ring bench |
 | highest frequency, band 15 | 966.91 | 707.60 | 1302.42 | MHz | schematic, ring bench |
-| highest frequency, band 15, drawn ring | 822.45 | 612.78 | 1073.86 | MHz | extracted layout (C only), `signoff run signoff/posring_dco.toml` |
+| highest frequency, band 15, drawn ring | 822.45 | 612.77 | 1073.86 | MHz | extracted layout (C only), `signoff run signoff/posring_dco.toml` |
 | least band overlap over 300 to 600 MHz | 107.3 | 82.9 | 106.2 | % of a band step | schematic, ring bench |
 | largest fine step over 300 to 600 MHz | 0.223 | 0.174 | 0.250 | % of f | schematic, ring bench |
 | supply pushing of VDDA at the N = 24 preset code | 101.1 | 101.3 | 96.0 | %/V | schematic, `make ring-pushing` (±20 mV) |

@@ -85,7 +85,7 @@ The wider group 3 is not adopted yet. Every table measured on the ring (the enco
 the ring and model tables) and every bench of `signoff/posring.toml`, which still simulates the
 wire-loaded schematic, come from the old sizes, so the change goes in with those tables made again from
 the extracted ring. The drawing signed off (`signoff run signoff/posring_dco.toml`, SIGNOFF PASS) is the
-one with the narrow tracks and the old sizes: 822.45 / 612.78 / 1073.86 MHz at tt / ss / ff, 2.1% over
+one with the narrow tracks and the old sizes: 822.45 / 612.77 / 1073.86 MHz at tt / ss / ff, 2.1% over
 the row at ss. That margin leaves 600 MHz near band 15's rail at ss, so the wider group 3 (or a
 drawing with a quarter less wiring on every node) is needed before the loop runs on the extracted ring.
 
