@@ -7,7 +7,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/posring_cosim.so
 PYTHON_EXE ?= python3
-LAYOUTS := build/layout/posring_dco.gds build/layout/posring_dco_lvs.sp
+LAYOUTS := build/layout/posring_dco.gds
 
 .PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby standby-corners relock-tt stops logic test own-tests signoff ring-sweep ring-pushing plots clean jitter-corners
 
@@ -21,10 +21,6 @@ cosim: $(COSIM)
 layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.py
 	$(PYTHON_EXE) $<
-# the schematic as LVS compares it: the devices without the estimated wire loads
-build/layout/%_lvs.sp: cells/%.sp
-	mkdir -p build/layout
-	grep -v '^cw_' $< > $@
 $(COSIM): $(wildcard rtl/*.sv rtl/*.svh benches/cosim/*)
 	bash benches/cosim/build.sh
 

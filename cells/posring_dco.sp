@@ -1,7 +1,8 @@
 * posring_dco: the digitally controlled ring of posring (SKY130, 1.8 V).
 .subckt posring_dco EN INJN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
 + C16 C17 C18 C19 C20 C21 C22 C23 TAP1 TAP2 TAP3 TAP4 TAP5 VDDA VSS
-* junction areas for one finger (ad = as = 0.29*W, pd = ps = 2*(W + 0.29)) until the ring is drawn
+* drawn by layout/posring_dco.py: the benches simulate its C-only extraction, which gives the wiring and the
+* junctions; the areas here (one finger, ad = as = 0.29*W, pd = ps = 2*(W + 0.29)) serve this netlist alone
 
 * stage 1: AOI222 S5 -> S1, A2 = VDDA, B2 = VDDA
 XMNC1_1 S1 S5 nc1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ branch C, always on: with C2 sets the band-0 fall; L=0.3 for flicker
@@ -16,11 +17,6 @@ XMPB1_1 pb1 S5 pa1 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 p
 XMPB2_1 pb1 VDDA pa1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet B2, as pfet A2
 XMPC1_1 S1 S5 pb1 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as A1
 XMPC2_1 S1 S5 pb1 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ in parallel with C1
-cw_nc1 nc1 VSS 0.5f
-cw_na1 na1 VSS 0.5f
-cw_nb1 nb1 VSS 0.5f
-cw_pa1 pa1 VSS 1f
-cw_pb1 pb1 VSS 1f
 * tri-state 0 of stage 1, enable C0
 XMNE10 eb10 C0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter making the enable's complement: static, minimum size
 XMPE10 eb10 C0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -28,9 +24,6 @@ XMNT1_10 tn10 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.121
 XMNT2_10 S1 C0 tn10 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable nfet at the output: an off tri-state shows the ring one drain
 XMPT1_10 tp10 S5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pfets about 2x to 4x the nfets: the band range is carried mostly by the rise
 XMPT2_10 S1 eb10 tp10 VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMPT1_10
-cw_eb10 eb10 VSS 1f
-cw_tn10 tn10 VSS 1f
-cw_tp10 tp10 VSS 1f
 * tri-state 1 of stage 1, enable C1
 XMNE11 eb11 C1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNE10
 XMPE11 eb11 C1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -38,9 +31,6 @@ XMNT1_11 tn11 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMNT2_11 S1 C1 tn11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPT1_11 tp11 S5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_11 S1 eb11 tp11 VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb11 eb11 VSS 1f
-cw_tn11 tn11 VSS 1f
-cw_tp11 tp11 VSS 1f
 * tri-state 2 of stage 1, enable C2
 XMNE12 eb12 C2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE12 eb12 C2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -48,19 +38,13 @@ XMNT1_12 tn12 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 
 XMNT2_12 S1 C2 tn12 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XMNT1_12
 XMPT1_12 tp12 S5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_12 S1 eb12 tp12 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb12 eb12 VSS 1f
-cw_tn12 tn12 VSS 1f
-cw_tp12 tp12 VSS 1f
 * tri-state 3 of stage 1, enable C3
 XMNE13 eb13 C3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE13 eb13 C3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-XMNT1_13 tn13 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ group 3: strongest, sets fmax (stage 4 has none: its line carries fine rank 8)
-XMNT2_13 S1 C3 tn13 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as XMNT1_13
+XMNT1_13 tn13 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ group 3: strongest, sets fmax (stage 4 has none: its line carries fine rank 8); nfets at 2.8 um because the fall sets band 15's top at ss on the drawn ring
+XMNT2_13 S1 C3 tn13 VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XMNT1_13
 XMPT1_13 tp13 S5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_13 S1 eb13 tp13 VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb13 eb13 VSS 1f
-cw_tn13 tn13 VSS 1f
-cw_tp13 tp13 VSS 1f
 
 * stage 2: AOI222 S1 -> S2, A2 = VDDA, B2 = VDDA
 XMNC1_2 S2 S1 nc2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMNC2_1
@@ -75,11 +59,6 @@ XMPB1_2 pb2 S1 pa2 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 p
 XMPB2_2 pb2 VDDA pa2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
 XMPC1_2 S2 S1 pb2 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XMPC2_1
 XMPC2_2 S2 S1 pb2 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XMPC2_1
-cw_nc2 nc2 VSS 0.5f
-cw_na2 na2 VSS 0.5f
-cw_nb2 nb2 VSS 0.5f
-cw_pa2 pa2 VSS 1f
-cw_pb2 pb2 VSS 1f
 * tri-state 0 of stage 2, enable C4
 XMNE20 eb20 C4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE20 eb20 C4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -87,9 +66,6 @@ XMNT1_20 tn20 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.121
 XMNT2_20 S2 C4 tn20 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT2_10
 XMPT1_20 tp20 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMPT1_10
 XMPT2_20 S2 eb20 tp20 VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMPT1_10
-cw_eb20 eb20 VSS 1f
-cw_tn20 tn20 VSS 1f
-cw_tp20 tp20 VSS 1f
 * tri-state 1 of stage 2, enable C5
 XMNE21 eb21 C5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE21 eb21 C5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -97,9 +73,6 @@ XMNT1_21 tn21 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMNT2_21 S2 C5 tn21 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPT1_21 tp21 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_21 S2 eb21 tp21 VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb21 eb21 VSS 1f
-cw_tn21 tn21 VSS 1f
-cw_tp21 tp21 VSS 1f
 * tri-state 2 of stage 2, enable C6
 XMNE22 eb22 C6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE22 eb22 C6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -107,19 +80,13 @@ XMNT1_22 tn22 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 
 XMNT2_22 S2 C6 tn22 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XMNT1_12
 XMPT1_22 tp22 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_22 S2 eb22 tp22 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb22 eb22 VSS 1f
-cw_tn22 tn22 VSS 1f
-cw_tp22 tp22 VSS 1f
 * tri-state 3 of stage 2, enable C7
 XMNE23 eb23 C7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE23 eb23 C7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-XMNT1_23 tn23 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as XMNT1_13
-XMNT2_23 S2 C7 tn23 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as XMNT1_13
+XMNT1_23 tn23 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XMNT1_13
+XMNT2_23 S2 C7 tn23 VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XMNT1_13
 XMPT1_23 tp23 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_23 S2 eb23 tp23 VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb23 eb23 VSS 1f
-cw_tn23 tn23 VSS 1f
-cw_tp23 tp23 VSS 1f
 
 * stage 3: AOI222 S2 -> S3, A2 = VDDA, B2 = VDDA
 XMNC1_3 S3 S2 nc3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMNC2_1
@@ -134,11 +101,6 @@ XMPB1_3 pb3 S2 pa3 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 p
 XMPB2_3 pb3 VDDA pa3 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
 XMPC1_3 S3 S2 pb3 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XMPC2_1
 XMPC2_3 S3 S2 pb3 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XMPC2_1
-cw_nc3 nc3 VSS 0.5f
-cw_na3 na3 VSS 0.5f
-cw_nb3 nb3 VSS 0.5f
-cw_pa3 pa3 VSS 1f
-cw_pb3 pb3 VSS 1f
 * tri-state 0 of stage 3, enable C8
 XMNE30 eb30 C8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE30 eb30 C8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -146,9 +108,6 @@ XMNT1_30 tn30 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.121
 XMNT2_30 S3 C8 tn30 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT2_10
 XMPT1_30 tp30 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMPT1_10
 XMPT2_30 S3 eb30 tp30 VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMPT1_10
-cw_eb30 eb30 VSS 1f
-cw_tn30 tn30 VSS 1f
-cw_tp30 tp30 VSS 1f
 * tri-state 1 of stage 3, enable C9
 XMNE31 eb31 C9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE31 eb31 C9 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -156,9 +115,6 @@ XMNT1_31 tn31 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMNT2_31 S3 C9 tn31 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPT1_31 tp31 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_31 S3 eb31 tp31 VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb31 eb31 VSS 1f
-cw_tn31 tn31 VSS 1f
-cw_tp31 tp31 VSS 1f
 * tri-state 2 of stage 3, enable C10
 XMNE32 eb32 C10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE32 eb32 C10 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -166,19 +122,13 @@ XMNT1_32 tn32 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 
 XMNT2_32 S3 C10 tn32 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XMNT1_12
 XMPT1_32 tp32 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_32 S3 eb32 tp32 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb32 eb32 VSS 1f
-cw_tn32 tn32 VSS 1f
-cw_tp32 tp32 VSS 1f
 * tri-state 3 of stage 3, enable C11
 XMNE33 eb33 C11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE33 eb33 C11 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-XMNT1_33 tn33 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as XMNT1_13
-XMNT2_33 S3 C11 tn33 VSS sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as XMNT1_13
+XMNT1_33 tn33 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XMNT1_13
+XMNT2_33 S3 C11 tn33 VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XMNT1_13
 XMPT1_33 tp33 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_33 S3 eb33 tp33 VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb33 eb33 VSS 1f
-cw_tn33 tn33 VSS 1f
-cw_tp33 tp33 VSS 1f
 
 * stage 4: AOI222 S3 -> S4, A2 = C19, B2 = VDDA
 XMNC1_4 S4 S3 nc4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMNC2_1
@@ -193,11 +143,6 @@ XMPB1_4 pb4 S3 pa4 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 p
 XMPB2_4 pb4 VDDA pa4 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
 XMPC1_4 S4 S3 pb4 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XMPC2_1
 XMPC2_4 S4 S3 pb4 VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XMPC2_1
-cw_nc4 nc4 VSS 0.5f
-cw_na4 na4 VSS 0.5f
-cw_nb4 nb4 VSS 0.5f
-cw_pa4 pa4 VSS 1f
-cw_pb4 pb4 VSS 1f
 * tri-state 0 of stage 4, enable C12
 XMNE40 eb40 C12 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE40 eb40 C12 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -205,9 +150,6 @@ XMNT1_40 tn40 S3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.121
 XMNT2_40 S4 C12 tn40 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT2_10
 XMPT1_40 tp40 S3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMPT1_10
 XMPT2_40 S4 eb40 tp40 VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMPT1_10
-cw_eb40 eb40 VSS 1f
-cw_tn40 tn40 VSS 1f
-cw_tp40 tp40 VSS 1f
 * tri-state 1 of stage 4, enable C13
 XMNE41 eb41 C13 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE41 eb41 C13 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -215,9 +157,6 @@ XMNT1_41 tn41 S3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMNT2_41 S4 C13 tn41 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPT1_41 tp41 S3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_41 S4 eb41 tp41 VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb41 eb41 VSS 1f
-cw_tn41 tn41 VSS 1f
-cw_tp41 tp41 VSS 1f
 * tri-state 2 of stage 4, enable C14
 XMNE42 eb42 C14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE42 eb42 C14 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
@@ -225,9 +164,6 @@ XMNT1_42 tn42 S3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 
 XMNT2_42 S4 C14 tn42 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XMNT1_12
 XMPT1_42 tp42 S3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_42 S4 eb42 tp42 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-cw_eb42 eb42 VSS 1f
-cw_tn42 tn42 VSS 1f
-cw_tp42 tp42 VSS 1f
 
 * fine DAC: a line high takes its load off the ring, so the ring runs faster
 * ranks 8 to 6 put the same number of varactor cells on each of S1..S4, so their weights stay binary in
@@ -236,151 +172,114 @@ cw_tp42 tp42 VSS 1f
 * fine rank 8, line C15: 16 varactor cells
 XMFN8 fg8 C15 VSS VSS sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ line inverter, one finger a cell: every cell sees the same gate drive
 XMFP8 fg8 C15 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.72 L=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
-cw_fg8 fg8 VSS 5f
 XMFI8_0 fx8_0 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell inverter: holds the varactor's channel low (line low, load on) or high; one a cell, so no two ring nodes share a driver
 XMFJ8_0 fx8_0 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0, pfet
 XMFV8_0 fx8_0 S1 fx8_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ varactor, gate on the ring node: 0.42/1 um is about 0.6% of the period a cell at 600 MHz (tt); no switch's threshold sets its swing, so the carries of ranks 7 and 8 hold under mismatch
-cw_fx8_0 fx8_0 VSS 0.3f
 XMFI8_1 fx8_1 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_1 fx8_1 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_1 fx8_1 S1 fx8_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_1 fx8_1 VSS 0.3f
 XMFI8_2 fx8_2 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_2 fx8_2 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_2 fx8_2 S1 fx8_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_2 fx8_2 VSS 0.3f
 XMFI8_3 fx8_3 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_3 fx8_3 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_3 fx8_3 S1 fx8_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_3 fx8_3 VSS 0.3f
 XMFI8_4 fx8_4 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_4 fx8_4 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_4 fx8_4 S2 fx8_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_4 fx8_4 VSS 0.3f
 XMFI8_5 fx8_5 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_5 fx8_5 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_5 fx8_5 S2 fx8_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_5 fx8_5 VSS 0.3f
 XMFI8_6 fx8_6 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_6 fx8_6 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_6 fx8_6 S2 fx8_6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_6 fx8_6 VSS 0.3f
 XMFI8_7 fx8_7 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_7 fx8_7 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_7 fx8_7 S2 fx8_7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_7 fx8_7 VSS 0.3f
 XMFI8_8 fx8_8 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_8 fx8_8 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_8 fx8_8 S3 fx8_8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_8 fx8_8 VSS 0.3f
 XMFI8_9 fx8_9 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_9 fx8_9 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_9 fx8_9 S3 fx8_9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_9 fx8_9 VSS 0.3f
 XMFI8_10 fx8_10 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_10 fx8_10 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_10 fx8_10 S3 fx8_10 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_10 fx8_10 VSS 0.3f
 XMFI8_11 fx8_11 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_11 fx8_11 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_11 fx8_11 S3 fx8_11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_11 fx8_11 VSS 0.3f
 XMFI8_12 fx8_12 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_12 fx8_12 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_12 fx8_12 S4 fx8_12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_12 fx8_12 VSS 0.3f
 XMFI8_13 fx8_13 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_13 fx8_13 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_13 fx8_13 S4 fx8_13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_13 fx8_13 VSS 0.3f
 XMFI8_14 fx8_14 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_14 fx8_14 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_14 fx8_14 S4 fx8_14 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_14 fx8_14 VSS 0.3f
 XMFI8_15 fx8_15 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_15 fx8_15 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV8_15 fx8_15 S4 fx8_15 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx8_15 fx8_15 VSS 0.3f
 * fine rank 7, line C23: 8 varactor cells
 XMFN7 fg7 C23 VSS VSS sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFP7 fg7 C23 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
-cw_fg7 fg7 VSS 3f
 XMFI7_0 fx7_0 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_0 fx7_0 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV7_0 fx7_0 S1 fx7_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx7_0 fx7_0 VSS 0.3f
 XMFI7_1 fx7_1 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_1 fx7_1 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV7_1 fx7_1 S1 fx7_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx7_1 fx7_1 VSS 0.3f
 XMFI7_2 fx7_2 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_2 fx7_2 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV7_2 fx7_2 S2 fx7_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx7_2 fx7_2 VSS 0.3f
 XMFI7_3 fx7_3 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_3 fx7_3 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV7_3 fx7_3 S2 fx7_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx7_3 fx7_3 VSS 0.3f
 XMFI7_4 fx7_4 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_4 fx7_4 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV7_4 fx7_4 S3 fx7_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx7_4 fx7_4 VSS 0.3f
 XMFI7_5 fx7_5 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_5 fx7_5 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV7_5 fx7_5 S3 fx7_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx7_5 fx7_5 VSS 0.3f
 XMFI7_6 fx7_6 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_6 fx7_6 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV7_6 fx7_6 S4 fx7_6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx7_6 fx7_6 VSS 0.3f
 XMFI7_7 fx7_7 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_7 fx7_7 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV7_7 fx7_7 S4 fx7_7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx7_7 fx7_7 VSS 0.3f
 * fine rank 6, line C22: 4 varactor cells
 XMFN6 fg6 C22 VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFP6 fg6 C22 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
-cw_fg6 fg6 VSS 2f
 XMFI6_0 fx6_0 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ6_0 fx6_0 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV6_0 fx6_0 S1 fx6_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx6_0 fx6_0 VSS 0.3f
 XMFI6_1 fx6_1 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ6_1 fx6_1 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV6_1 fx6_1 S2 fx6_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx6_1 fx6_1 VSS 0.3f
 XMFI6_2 fx6_2 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ6_2 fx6_2 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV6_2 fx6_2 S3 fx6_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx6_2 fx6_2 VSS 0.3f
 XMFI6_3 fx6_3 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ6_3 fx6_3 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV6_3 fx6_3 S4 fx6_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx6_3 fx6_3 VSS 0.3f
 * fine rank 5, line C21: 2 varactor cells
 XMFN5 fg5 C21 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFP5 fg5 C21 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
-cw_fg5 fg5 VSS 1.5f
 XMFI5_0 fx5_0 fg5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ5_0 fx5_0 fg5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV5_0 fx5_0 S2 fx5_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx5_0 fx5_0 VSS 0.3f
 XMFI5_1 fx5_1 fg5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ5_1 fx5_1 fg5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV5_1 fx5_1 S3 fx5_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx5_1 fx5_1 VSS 0.3f
 * fine rank 4, line C20: 1 varactor cell
 XMFN4 fg4 C20 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ line inverter, one finger for its one cell, as XMFN8
 XMFP4 fg4 C20 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-cw_fg4 fg4 VSS 1.25f
 XMFI4_0 fx4_0 fg4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ4_0 fx4_0 fg4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
 XMFV4_0 fx4_0 S4 fx4_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
-cw_fx4_0 fx4_0 VSS 0.3f
 * fine rank 2, line C18: switch on S4
 XMFN2 fg2 C18 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ line inverter of the bare switch: minimum
 XMFP2 fg2 C18 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-cw_fg2 fg2 VSS 1.25f
 XMFS2_0 S4 fg2 fx2_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rank 2: the switch alone
 * fine rank 1, line C17: varactor on S4
 XMVN1_1 vb1 C17 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ buffer: the varactor's channel charge returns to VDDA and VSS, not to the logic's line
@@ -388,16 +287,12 @@ XMVP1_1 vb1 C17 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 XMVN2_1 vd1 vb1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second inverter of the buffer, so the line's polarity holds
 XMVP2_1 vd1 vb1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
 XMV1 vd1 S4 vd1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rank 1: varactor 0.42/0.2 um on S4, about twice rank 0
-cw_vb1 vb1 VSS 0.5f
-cw_vd1 vd1 VSS 0.5f
 * fine rank 0, line C16: varactor on S5
 XMVN1_0 vb0 C16 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ buffer: the varactor's channel charge returns to VDDA and VSS, not to the logic's line
 XMVP1_0 vb0 C16 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
 XMVN2_0 vd0 vb0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second inverter of the buffer, so the line's polarity holds
 XMVP2_0 vd0 vb0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
 XMV0 vd0 S5 vd0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rank 0, the LSB: minimum varactor on S5, the strong NAND3's node (0.045% at 600 MHz, tt)
-cw_vb0 vb0 VSS 0.5f
-cw_vd0 vd0 VSS 0.5f
 
 * stage 5: S5 = NAND3(S4, INJN, EN); S4 nearest the output (it moves every cycle)
 XMN5A S5 S4 n5a VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ S4 input of the 3-high stack: wide so stage 5 stays under 15% of the period at the top band
@@ -406,8 +301,6 @@ XMN5C n5b EN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58
 XMP5A S5 S4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ free-running rise of S5 (S4 falling): matched to the stages' rise at the top band
 XMP5B S5 INJN VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ injection: INJN falling lifts S5 as fast as S4 would
 XMP5C S5 EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN = 0 holds S5 high at rest; static, so small
-cw_n5a n5a VSS 1f
-cw_n5b n5b VSS 1f
 
 * taps: one identical inverter on each node, TAPk = NOT Sk
 XMNTAP1 TAP1 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tap NMOS: minimum, loads the ring node by ~1 fF
@@ -422,9 +315,4 @@ XMNTAP5 TAP5 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMPTAP5 TAP5 S5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMPTAP1
 
 * ring node wire loads: each node reaches the next AOI, four tri-states, its tap and up to nine fine cells
-cw_s1 S1 VSS 4f
-cw_s2 S2 VSS 4f
-cw_s3 S3 VSS 4f
-cw_s4 S4 VSS 4f
-cw_s5 S5 VSS 3f
 .ends posring_dco

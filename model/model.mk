@@ -47,7 +47,7 @@ MODEL_TABLES := $(MODEL_CORNERS:%=model-tables-%)
 .PHONY: $(MODEL_TABLES)
 
 model-tables: $(MODEL_TABLES)
-	python3 model/temperature data
+	python3 model/temperature data build/signoff/model_tt_025C_1v80/spec/model/tt_025C_1v80/cells.spice
 
 $(MODEL_TABLES): model-tables-%: $(MODEL_BIN)
 	run=build/signoff/model_$*/spec/model/$*; \

@@ -16,7 +16,8 @@
   the wider one wins. It prints, per band, the predicted largest, least and median steps;
   the ring bench then measures the carries and the 600 MHz words on the transistors.
   Headers: --header/--netlist take a signoff run's header.spice and cells.spice (the mismatch-free run
-  folder of `signoff sim signoff/posring.toml ring --corner CORNER`); without them a header of our own
+  folder of `signoff sim signoff/posring.toml ring --corner CORNER`, whose cells.spice holds the drawing's
+  extraction); without them a header of our own
   loads the kit's .lib section for the corner (12 s a process) and the netlist is cells/posring_dco.sp.
   The table names the netlist it was measured on and a digest of its device lines (cell_digest), so a
   table left behind by a change of the cell can be told; --from-data with --netlist writes it again from
@@ -270,6 +271,8 @@ def main():
               f"{' '.join(f'{100 * min(x):+.4f}%' for x in views)}")
     netlist = os.path.abspath(a.netlist or os.path.join(ROOT, "cells", "posring_dco.sp"))
     cell = os.path.relpath(netlist, ROOT) if netlist.startswith(ROOT + os.sep) else netlist
+    if not cell.startswith("cells/"):
+        cell = "the C-only extraction of layout/posring_dco.py"
     write(weights, "measured: single and grouped line savings, greedy steps minimised", a.measured,
           {"cell_digest": cell_digest(netlist), "predicted_step_pct": pred}, cell=cell)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run as: python3 benches/ring/rank_weights.py [--work DIR]
+"""Run as: python3 benches/ring/rank_weights.py --netlist NETLIST [--work DIR]
 
 Each low fine rank's step at the typical corner's lock word, in fine LSBs, against its weight in the
 encoder table. Exits 1 when a rank lies outside the tolerance and 2 when a run fails.
@@ -37,7 +37,7 @@ def off_by(ratio):
     return math.inf if ratio <= 0 else max(ratio, 1 / ratio)
 
 
-def measure(work):
+def measure(work, netlist):
     table = enc.load_table()
     p = loop.read_presets(ringsim.parse_corner(CORNER)[2])
     band, word = p["pband"], p["pfine"]
@@ -53,7 +53,6 @@ def measure(work):
 
     header = os.path.join(work, "header.spice")
     vdd = ringsim.own_header(CORNER, header)
-    netlist = os.path.join(ROOT, "cells", "posring_dco.sp")
     period = 1.0 / F_LOCK
     job = (codes, [1.05 * period] * len(codes), period / 1.03)
     res = ringsim.band_periods(header, netlist, [job], vdd, work, procs=1, tag="ranks", nper=NPER,
@@ -76,12 +75,13 @@ def measure(work):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--netlist", required=True, help="the ring's netlist: the drawing's extraction")
     ap.add_argument("--work", help="folder for the run (default: a temporary folder, removed on success)")
     a = ap.parse_args()
     work = a.work or tempfile.mkdtemp(prefix="rank_weights_")
     os.makedirs(work, exist_ok=True)
     try:
-        ranks, lock = measure(work)
+        ranks, lock = measure(work, os.path.abspath(a.netlist))
     except (RuntimeError, OSError, ValueError, KeyError) as err:
         print(f"rank_weights: {err} (runs in {work})")
         return 2

@@ -38,10 +38,10 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 EDGE_A, EDGE_B = 3, 8          # TAP5 rising edges that bound the measured periods
 STEPS = 50                     # time steps a period at most (tmax = period / STEPS): 50 for frequency
 T_EN = 0.2e-9                  # EN starts to rise here
-# rough band-0 frequency (fine 0) of posring_dco at each process corner and its ladder's ratio a band:
-# they only set the runs' lengths and first time steps, never a figure
-F0_EST = {"tt": 190e6, "ss": 139e6, "ff": 246e6}
-LADDER = 1.115
+# rough band-0 frequency (fine 0) of the drawn posring_dco's extraction at each process corner and its
+# ladder's ratio a band: they only set the runs' lengths and first time steps, never a figure
+F0_EST = {"tt": 132e6, "ss": 101e6, "ff": 168e6}
+LADDER = 1.118
 PDK_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined",
                        "sky130.lib.spice")
 

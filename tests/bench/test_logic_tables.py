@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "benches", "logic"))
 import logic  # noqa: E402
 
-PARTS = ("cells", "rtl", "model", "data", "benches/lib", "benches/logic", "benches/ring", "benches/detector",
+PARTS = ("cells", "layout", "rtl", "model", "data", "benches/lib", "benches/logic", "benches/ring", "benches/detector",
          "benches/loop")
 
 
@@ -132,6 +132,14 @@ class Stale(Copy):
         self.assertEqual(stale["data/model_tables_tt_025C_1v80.txt"],
                          "was made from another benches/lib/drivers.sp, data/ring_tt_025C_1v80.csv, "
                          "model/characterise, model/tables.cpp, rtl/posring_enc_table.json")
+
+    def test_drawn_ring_fails(self):
+        self.edit("layout/posring_dco.py", r"\(2\.8, 6\.0, 0\.15\)", "(2.4, 6.0, 0.15)")
+        stale = logic.stale_tables(self.root)
+        self.assertEqual(sorted(stale), sorted([f"data/model_tables_{c}.txt" for c in logic.CORNERS]
+                                               + ["data/model_temperature.txt"]))
+        for why in stale.values():
+            self.assertEqual(why, "was made from another layout/posring_dco.py")
 
     def test_temperature_follows_the_tables_rows(self):
         self.edit("data/model_tables_ff_n40C_1v89.txt", r"^(period \S+)$", r"\g<1>1")

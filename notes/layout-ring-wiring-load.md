@@ -81,13 +81,11 @@ Every row is still met there. Group 3's off drains are twice as large, so the ba
 slower. The ring bench was not run at tt or ff. The drawing of the wider group 3 read 867.2 / 657.3 /
 1118.3 MHz at tt / ss / ff (9.6% margin at ss; `--fmax` runs of 12.7, 13.6 and 15.3 CPU-seconds).
 
-The wider group 3 is not adopted yet. Every table measured on the ring (the encoder table, the presets,
-the ring and model tables) and every bench of `signoff/posring.toml`, which still simulates the
-wire-loaded schematic, come from the old sizes, so the change goes in with those tables made again from
-the extracted ring. The drawing signed off (`signoff run signoff/posring_dco.toml`, SIGNOFF PASS) is the
-one with the narrow tracks and the old sizes: 822.45 / 612.77 / 1073.86 MHz at tt / ss / ff, 2.1% over
-the row at ss. That margin leaves 600 MHz near band 15's rail at ss, so the wider group 3 (or a
-drawing with a quarter less wiring on every node) is needed before the loop runs on the extracted ring.
+The wider group 3 is adopted, in the schematic and the drawing alike, and the schematic lost its
+estimated wire loads (`cw_*`), which the extraction now gives. `signoff run signoff/posring_dco.toml`
+(SIGNOFF PASS) reads range_high 863.85 / 654.80 / 1114.04 MHz at tt / ss / ff on the drawing as
+adopted, 9.1% over the row at ss. Every bench of `signoff/posring.toml` simulates that extraction, and the
+encoder table, the presets and the ring and model tables were made again from it.
 
 Other changes were tried and not kept: a channel 0.54 um taller (more wiring on every
 node), poly bars narrowed to 0.17 um away from their pads (under 0.1 fF less on every node, and notches
