@@ -126,11 +126,11 @@ class Stale(Copy):
         self.edit("benches/lib/drivers.sp", r"^(\.subckt .*)$", r"\1\n* ok\nRextra x 0 1k")
         self.edit("model/characterise", r"^STEPS = 200", "STEPS = 100")
         self.edit("model/tables.cpp", r"^", "static int unused = 0;\n")
-        self.edit("data/ring_tt_025C_1v80.csv", r"^(\d)", r"1\1")
+        self.edit("benches/ring/ringsim.py", r"^LADDER = 1\.118", "LADDER = 1.12")
         self.edit("rtl/posring_enc_table.json", r"\[", "[ 0,")
         stale = logic.stale_tables(self.root)
         self.assertEqual(stale["data/model_tables_tt_025C_1v80.txt"],
-                         "was made from another benches/lib/drivers.sp, data/ring_tt_025C_1v80.csv, "
+                         "was made from another benches/lib/drivers.sp, benches/ring/ringsim.py, "
                          "model/characterise, model/tables.cpp, rtl/posring_enc_table.json")
 
     def test_drawn_ring_fails(self):
