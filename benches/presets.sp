@@ -1,12 +1,13 @@
 * The loop bench's preset codes and run length, for each corner (the corner's supply names it: 1.71 V is
 * ss_125C_1v71, 1.89 V ff_n40C_1v89, 1.8 V tt_025C_1v80).
-* Presets are read from data/ring_n24_CORNER.csv (scripts/ring_n24.py, 200 time steps a period) with the
-* committed encoder table: in each, the word 0.12 to 0.17% slow of 600 MHz, so that the ring, which starts
-* early by T/2 - Wp - t_nand, slides late into capture within a few periods.
-*   tt: band 11, word 294 (599.12 MHz), 600 MHz between words 297 and 298
-*   ss: band 14, word 314 (599.01 MHz), 600 MHz between words 317 and 318
-*   ff: band 8, word 324 (599.12 MHz), 600 MHz between words 326 and 327
-.param pband = {vdd < 1.75 ? 14 : (vdd > 1.85 ? 8 : 11)}
-.param pfine = {vdd < 1.75 ? 314 : (vdd > 1.85 ? 324 : 294)}
+* Presets are read from data/ring_n24_CORNER.csv (scripts/ring_n24.py, 200 time steps a period, the drawn
+* ring's extraction) with the committed encoder table: in each, the word 0.12 to 0.17% slow of 600 MHz,
+* so that the ring, which starts early by T/2 - Wp - t_nand, slides late into capture within a few periods.
+*   tt: band 13, word 185 (599.22 MHz), 600 MHz between words 188 and 189
+*   ss: band 15, word 168 (599.08 MHz), 600 MHz between words 174 and 175
+*   ff: band 11, word 96 (599.16 MHz), 600 MHz between words 99 and 100 (band 10 holds it 37 words
+*   under its top word)
+.param pband = {vdd < 1.75 ? 15 : (vdd > 1.85 ? 11 : 13)}
+.param pfine = {vdd < 1.75 ? 168 : (vdd > 1.85 ? 96 : 185)}
 * ring start (about 280 ns) + slide and capture + tracking + twenty periods for the settled test
 .param tstop = 2.0u

@@ -15,13 +15,12 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import posring_enc as enc  # noqa: E402
 import ringsim  # noqa: E402
 
-# band: first and last fine word at each corner, the ring bench's 600 MHz windows moved to reach past 600 MHz
+# band: first and last fine word at each corner, about 600 MHz in every band that holds it
 WINDOWS = {
-    "tt_025C_1v80": {11: (280, 304), 12: (42, 66)},
-    "ss_125C_1v71": {14: (306, 330), 15: (24, 48)},
-    "ff_n40C_1v89": {8: (314, 338), 9: (110, 134)},
+    "tt_025C_1v80": {13: (178, 202)},
+    "ss_125C_1v71": {15: (168, 192)},
+    "ff_n40C_1v89": {10: (280, 304), 11: (88, 112)},
 }
-
 
 def main(argv):
     if len(argv) != 3 or argv[1] not in WINDOWS:

@@ -5,28 +5,22 @@ posring reference loss in lock: the reference stops and returns with INJ_EN and 
 * (clk_ref has stopped, so the change comes from the clk_pre side, at no reference edge), and the reference
 * returns 527.913 ns into the run, at a phase of the ring that nothing has set. RUN stays high. With
 * refmon = 0 the enables stay high, the case that the reference monitor must prevent.
-.include cells/posring_refbuf.sp
-.include cells/posring_pulsegen.sp
-.include cells/posring_dco.sp
-.include cells/posring_bbpd.sp
-.include cells/posring_div8.sp
-.include cells/posring_outbuf.sp
 .include cells/posring_top.sp
 .include benches/lib/drivers.sp
 .include benches/codes_n24.sp
 
 .param refmon = 1
 
-* fine lines one pattern below the preset: C16 to C23 of the preset's lower neighbour (tt band 11 word 293,
-* ss band 14 word 313, ff band 8 word 323; C0 to C15 are those of the preset)
-.param fl16 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 1 : 0)}
-.param fl17 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 0 : 1)}
-.param fl18 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 0)}
-.param fl19 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 1)}
+* fine lines one pattern below the preset: C16 to C23 of the preset's lower neighbour (tt band 13 word 184,
+* ss band 15 word 167, ff band 11 word 95; C0 to C15 are those of the preset)
+.param fl16 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 0)}
+.param fl17 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 1 : 0)}
+.param fl18 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 0 : 0)}
+.param fl19 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 1 : 1)}
 .param fl20 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 0 : 0)}
-.param fl21 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 0 : 1)}
-.param fl22 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 0)}
-.param fl23 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 1 : 0)}
+.param fl21 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 1 : 1)}
+.param fl22 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 1 : 1)}
+.param fl23 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 1)}
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}

@@ -2,12 +2,6 @@ posring start with injection off: the ring starts from reset on RUN alone (trans
 * As the logic's band search does: reset leaves the ring at rest, then RUN rises with INJ_EN and DET_EN low
 * and div8 running. The chain runs once when RUN and EN differ, and EN rises at the next REFB edge.
 * The ring is at the N = 24 codes of the corner (benches/codes_n24.sp).
-.include cells/posring_refbuf.sp
-.include cells/posring_pulsegen.sp
-.include cells/posring_dco.sp
-.include cells/posring_bbpd.sp
-.include cells/posring_div8.sp
-.include cells/posring_outbuf.sp
 .include cells/posring_top.sp
 .include benches/lib/drivers.sp
 .include benches/codes_n24.sp

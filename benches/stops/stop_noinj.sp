@@ -3,12 +3,6 @@ posring stop with injection off: RUN falls at eight phases of the free-running r
 * corner (benches/codes_n24.sp), INJ_EN and DET_EN low, div8 running. It starts and stops eight times, each
 * run one reference period long. The reference is 25 MHz, except that the low half before stop j (j = 0..7)
 * is longer by j * 208 ps, an eighth of the ring's period, so the eight stops meet the ring at eight phases.
-.include cells/posring_refbuf.sp
-.include cells/posring_pulsegen.sp
-.include cells/posring_dco.sp
-.include cells/posring_bbpd.sp
-.include cells/posring_div8.sp
-.include cells/posring_outbuf.sp
 .include cells/posring_top.sp
 .include benches/lib/drivers.sp
 .include benches/codes_n24.sp

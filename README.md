@@ -25,14 +25,13 @@ REF ──►[refbuf]──REFB──┬──►[pulsegen]──INJN, EN──�
 
 ## Results
 
-The ring (posring_dco) is drawn and signed off on its own (the drawn ring, below), but the benches of
-`signoff/posring.toml` still simulate its wire-loaded schematic, so no figure in this table comes from an
-extracted layout. The extracted ring joins those benches with its encoder table, presets and model tables,
-which are not made yet. "Schematic" is
-ngspice on the hand-written cells with junction areas and estimated wire loads; "model" is the C++ loop model on tables
-that its characterisation measured on the same cells at that corner. Each run is named: "signoff sim" is
-`signoff sim signoff/posring.toml BENCH --corner CORNER` on the committed cells and logic, and "the
-sign-off run" is the whole `.ci/run` on a clean clone (below).
+The ring (posring_dco) is drawn (the drawn ring, below), and every bench of `signoff/posring.toml` simulates
+its C-only extraction beside the other five blocks' schematics. "Extracted" in the table below is ngspice
+on that netlist, with the other blocks as hand-written cells carrying junction areas and estimated wire
+loads; "model" is the C++ loop model on tables that its characterisation measured through the same
+netlists at that corner. Each run is named: "signoff sim" is `signoff sim signoff/posring.toml BENCH
+--corner CORNER` on the committed cells and logic, and "the sign-off run" is the whole `.ci/run` on a clean
+clone (below).
 
 | row (limit) | figure | source and run | status |
 |---|---|---|---|
