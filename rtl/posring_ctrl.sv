@@ -36,10 +36,9 @@ module posring_ctrl
   localparam logic [7:0] A_COUNT    = 8'h18;
   localparam logic [7:0] A_HOP      = 8'h1c;
 
-  // The field's top value. In the model a locked ring can sit pinned a few ps early of theta while
-  // the shift-k loop walks the word through the injection's pull, and under the temperature ramp
-  // such early runs reach 64 decisions with e inside 0.05 T of the balance point.
-  localparam logic [5:0] RUN_LIMIT = 6'd63;
+  // early runs: the longest the limit cycle shows, then how long a probe waits for a late decision
+  localparam logic [5:0] RUN_LIMIT  = 6'd12;
+  localparam logic [5:0] PROBE_SPAN = 6'd8;
   localparam logic [9:0] HOP_SLOW  = 10'd2;
 
   // fields that are not at bit 0
@@ -275,7 +274,7 @@ module posring_ctrl
   logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall, captured;
   logic                 use_cal, div_req, run_req, inj_req, det_req;
   logic [FRAC_BITS-1:0] frac_d;
-  logic                 fine_ok, near_lo, near_hi, alarm, walk_alarm;
+  logic                 fine_ok, near_lo, near_hi, probe, alarm, walk_probe, walk_alarm;
   logic [FINE_BITS-1:0] hop_up, hop_down, up_land;
   logic [9:0]           down_land;
   logic [2:0]           walk_back;
@@ -371,6 +370,7 @@ module posring_ctrl
       .load_half   (load_half),
       .load_search (load_search),
       .relock      (relock),
+      .probe       (walk_probe),
       .alarm       (walk_alarm),
       .walk_back   (walk_back),
       .walk_half   (walk_half),
@@ -417,6 +417,7 @@ module posring_ctrl
   // so below N = 18 it steps half an LSB. The step back leaves the ring one to two LSB slow.
   assign walk_half  = (n_reg < 5'd18);
   assign walk_back  = 3'd4;
+  assign walk_probe = probe && step;
   assign walk_alarm = alarm && step;
 
   posring_lockdet u_lockdet (
@@ -433,9 +434,11 @@ module posring_ctrl
       .warm_ok     (warm_ok),
       .fall        (fall),
       .run_limit   (run_limit),
+      .probe_span  (PROBE_SPAN),
       .walking     (walking),
       .lock        (lock_q),
       .captured    (captured),
+      .probe       (probe),
       .alarm       (alarm)
   );
 

@@ -13,10 +13,12 @@ module posring_lockdet (
     input  logic warm_ok,             // the restored codes were locked at this N
     input  logic fall,                // rail with no hop
     input  logic [5:0] run_limit,     // longest run of one sign that the limit cycle shows
+    input  logic [5:0] probe_span,    // early decisions the probe waits for a late one
     input  logic walking,             // the tracking walk has not handed over yet
     output logic lock,
     output logic captured,
-    output logic alarm                // an early run beyond run_limit
+    output logic probe,               // an early run beyond run_limit with LOCK high
+    output logic alarm                // and still early probe_span decisions later
 );
 
   logic [6:0] recent;                 // decisions since capture, newest in bit 0
@@ -28,6 +30,7 @@ module posring_lockdet (
   logic       both;
   logic [7:0] recent_next, valid_next;
   logic [3:0] seen_next;
+  logic [6:0] alarm_run;
 
   assign recent_next = {recent, late};
   assign seen_next   = (seen == 4'd8) ? seen : seen + 4'd1;
@@ -38,11 +41,16 @@ module posring_lockdet (
   // this decision makes a run longer than the limit
   assign beyond = decide && late == last && run >= run_limit;
 
-  // A held ring decides early every period and still counts N, so with LOCK high an early run
-  // beyond the limit cycle's drops LOCK at once and starts the walk, which no count would do. With
-  // LOCK low it only blocks the cold rule, because the ring can sit pinned just early of theta
-  // for a few tens of decisions after a walk.
-  assign alarm  = beyond && !late && run == run_limit && lock && !clear;
+  // A held ring decides early every period and still counts N, which no count would catch. A
+  // ring pinned just early of theta on a dead or reversed encoder step also decides early for
+  // tens of decisions while it is locked. So with LOCK high an early run beyond the limit cycle's
+  // starts the walk from the early side as a probe, and LOCK falls only if the run goes on for
+  // probe_span decisions more: a pinned ring turns late within a few of the walk's steps, a held
+  // one must first slip back from the trailing edge. With LOCK low a long run only blocks the
+  // cold rule.
+  assign alarm_run = 7'(run_limit) + 7'(probe_span);
+  assign probe     = beyond && !late && run == run_limit && lock && !clear;
+  assign alarm     = decide && !late && last == late && 7'(run) == alarm_run && lock && !clear;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -9,6 +9,7 @@ module posring_track
     input  logic                 load_half,     // fraction at half an LSB, else 0
     input  logic                 load_search,   // a hop: search from the landing code
     input  logic                 relock,        // start the relock search
+    input  logic                 probe,         // an early run in lock: walk down until a late decision
     input  logic                 alarm,         // an early run too long: walk from the early side
     input  logic [2:0]           walk_back,     // LSB given back at the walk's first early decision
     input  logic                 walk_half,     // the walk steps half an LSB, else one
@@ -37,11 +38,11 @@ module posring_track
   logic [3:0]           k, step_exp_q, step_exp_d, exp_max;
   logic [FINE_BITS-1:0] load_clamped;
   logic [AW-1:0]        delta, shifted;
-  logic [4:0]           run_q, run_d;
+  logic [4:0]           run_q, run_d, give, give_max;
   logic                 last_q, have_last_q, odd_q, relock_q, skip_q, armed_q, turned_q;
   logic                 take, same;
   logic                 last_d, have_last_d, odd_d, relock_d, skip_d, armed_d, turned_d;
-  logic                 walk_q, walk_d, walked_q, walked_d;
+  logic                 walk_q, walk_d, walked_q, walked_d, probing_q, probing_d;
   logic [1:0]           early_exp_q, early_exp_d;
   logic [AW-1:0]        lsb, back, half, pace;
 
@@ -55,6 +56,8 @@ module posring_track
   assign back      = AW'(walk_back) << k;
   assign half      = AW'(1) << (k - 4'd1);
   assign pace      = walk_half ? half : lsb;
+  assign give_max  = walk_half ? 5'd3 : 5'd2;
+  assign give      = (run_q == '0) ? '0 : ((run_q - 5'd1 > give_max) ? give_max : run_q - 5'd1);
 
   // relock decides every second period while its step is above one unit
   assign take = step && !(relock_q && skip_q);
@@ -72,6 +75,7 @@ module posring_track
     turned_d    = turned_q;
     walk_d      = walk_q;
     walked_d    = walked_q;
+    probing_d   = probing_q && !alarm;
     early_exp_d = early_exp_q;
     skip_d      = step ? ~skip_q : skip_q;
     delta       = '0;
@@ -90,6 +94,7 @@ module posring_track
       turned_d    = 1'b0;
       walk_d      = 1'b1;
       walked_d    = 1'b0;
+      probing_d   = 1'b0;
       early_exp_d = '0;
     end else if (relock) begin
       step_exp_d  = ({1'b0, relock_exp} + k > exp_max) ? exp_max : {1'b0, relock_exp} + k;
@@ -101,9 +106,11 @@ module posring_track
       armed_d     = 1'b1;
       turned_d    = 1'b0;
       walk_d      = 1'b0;
-    end else if (alarm && !walk_q && !relock_q && step_exp_q == '0) begin
-      // the decision that raised the alarm is the walk's first
+      probing_d   = 1'b0;
+    end else if ((probe || alarm) && !walk_q && !relock_q && step_exp_q == '0) begin
+      // the decision that raised the probe or the alarm is the walk's first
       walk_d      = 1'b1;
+      probing_d   = probe && !alarm;
       walked_d    = 1'b0;
       early_exp_d = '0;
       run_d       = 5'd1;
@@ -117,13 +124,23 @@ module posring_track
       // hands over to the shift-k loop. An early start steps slow by one LSB, doubling every second
       // decision of a run longer than 8 up to 8 LSB.
       run_d = same ? ((run_q == 5'd31) ? run_q : run_q + 5'd1) : 5'd1;
-      if (late) begin
+      if (late && probing_q) begin
+        // The probe's first late decision comes two to three steps after the word crossed (the
+        // decision, the handshake and a whole period on the new lines), one more below N = 18.
+        // Giving back two, or three, but never the first step, leaves the ring about one LSB slow.
+        up        = {1'b0, acc_q} + {1'b0, AW'(give) << k};
+        acc_d     = (up > {1'b0, top}) ? top : up[AW-1:0];
+        walk_d    = 1'b0;
+        probing_d = 1'b0;
+      end else if (late) begin
         up       = {1'b0, acc_q} + {1'b0, pace};
         acc_d    = (up > {1'b0, top}) ? top : up[AW-1:0];
         walked_d = 1'b1;
       end else if (walked_q) begin
         acc_d  = (acc_q < back) ? '0 : ((acc_q - back) & ~unit_mask) | half;
         walk_d = 1'b0;
+      end else if (probing_q) begin
+        acc_d = (acc_q < lsb) ? '0 : acc_q - lsb;
       end else begin
         if (run_d > 5'd8 && !odd_q && early_exp_q != 2'd3) early_exp_d = early_exp_q + 2'd1;
         if (run_d > 5'd8) odd_d = ~odd_q;
@@ -182,6 +199,7 @@ module posring_track
       turned_q    <= 1'b0;
       walk_q      <= 1'b0;
       walked_q    <= 1'b0;
+      probing_q   <= 1'b0;
       early_exp_q <= '0;
       rail_lo     <= 1'b1;
       rail_hi     <= 1'b0;
@@ -199,6 +217,7 @@ module posring_track
       turned_q    <= turned_d;
       walk_q      <= walk_d;
       walked_q    <= walked_d;
+      probing_q   <= probing_d;
       early_exp_q <= early_exp_d;
       // the rails of the band in force from this edge
       rail_lo     <= (fine_d == '0);
@@ -206,7 +225,7 @@ module posring_track
     end
   end
 
-  assign searching = relock_q || walk_q || (step_exp_q != '0);
+  assign searching = relock_q || (walk_q && !probing_q) || (step_exp_q != '0);
   assign walking   = walk_q;
 
 endmodule

@@ -3,15 +3,15 @@ module tb_lockdet;
   logic clk = 1'b0, rst_n = 1'b1;
   logic clear = 0, decide = 0, late = 0, count_start = 0, count_end = 0, count_ok = 0, fine_ok = 1;
   logic warm_arm = 0, warm_ok = 0, fall = 0, walking = 0;
-  logic [5:0] run_limit = 6'd8;
-  wire  lock, captured, alarm;
-  int   alarms = 0;
+  logic [5:0] run_limit = 6'd8, probe_span = 6'd0;
+  wire  lock, captured, probe, alarm;
+  int   alarms = 0, probes = 0;
 
   posring_lockdet dut (
       .clk(clk), .rst_n(rst_n), .clear(clear), .decide(decide), .late(late),
       .count_start(count_start), .count_end(count_end), .count_ok(count_ok), .fine_ok(fine_ok),
-      .warm_arm(warm_arm), .warm_ok(warm_ok), .fall(fall), .run_limit(run_limit), .walking(walking), .lock(lock),
-      .captured(captured), .alarm(alarm));
+      .warm_arm(warm_arm), .warm_ok(warm_ok), .fall(fall), .run_limit(run_limit), .probe_span(probe_span),
+      .walking(walking), .lock(lock), .captured(captured), .probe(probe), .alarm(alarm));
 
   always #20 clk = ~clk;
 
@@ -28,6 +28,7 @@ module tb_lockdet;
   task automatic tick(input bit d, input bit l);
     decide = d; late = l;
     #1 alarms += alarm;
+    probes += probe;
     @(posedge clk) #1;
     decide = 0; clear = 0; count_start = 0; count_end = 0; warm_arm = 0; fall = 0;
   endtask
@@ -120,6 +121,39 @@ module tb_lockdet;
     tick(1, 0);
     count_result(1);
     expect_eq("cold LOCK after runs of 12 at most", lock, 1);
+
+    // with a probe span the early run beyond the limit probes first, and LOCK falls only if the
+    // run goes on for the span
+    clear = 1; tick(0, 0);
+    run_limit = 6'd12;
+    probe_span = 6'd8;
+    count_result(0);
+    for (int i = 0; i < 8; i++) tick(1, i % 2);
+    count_result(1);
+    expect_eq("cold LOCK before the probes", lock, 1);
+    alarms = 0;
+    probes = 0;
+    for (int i = 0; i < 12; i++) tick(1, 0);
+    expect_eq("no probe within the limit", probes, 0);
+    tick(1, 0);
+    expect_eq("the 13th early decision probes", probes, 1);
+    expect_eq("the probe keeps LOCK", lock, 1);
+    for (int i = 0; i < 7; i++) tick(1, 0);
+    expect_eq("LOCK held through 7 decisions of the probe", lock, 1);
+    tick(1, 1);
+    expect_eq("a late decision in the probe keeps LOCK", lock, 1);
+    expect_eq("no alarm when the probe turns late", alarms, 0);
+    for (int i = 0; i < 13; i++) tick(1, 0);
+    expect_eq("a second early run probes again", probes, 2);
+    for (int i = 0; i < 7; i++) tick(1, 0);
+    expect_eq("LOCK held to the span", lock, 1);
+    tick(1, 0);
+    expect_eq("an early run past limit and span drops LOCK", lock, 0);
+    expect_eq("one alarm at the 21st", alarms, 1);
+    expect_eq("no probe with LOCK low", probes, 2);
+    for (int i = 0; i < 30; i++) tick(1, 0);
+    expect_eq("one alarm a run", alarms, 1);
+    probe_span = 6'd0;
 
     // no warm LOCK while the walk runs
     clear = 1; tick(0, 0);

@@ -4,7 +4,7 @@ module tb_track;
 
   logic                 clk = 1'b0, rst_n = 1'b1;
   logic                 load = 1'b0, load_half = 1'b0, load_search = 1'b0, relock = 1'b0, step = 1'b0, late = 1'b0;
-  logic                 alarm = 1'b0, walk_half = 1'b0;
+  logic                 alarm = 1'b0, probe = 1'b0, walk_half = 1'b0;
   logic [2:0]           walk_back = 3'd4;
   logic [FINE_BITS-1:0] load_fine = '0, fine_max = FINE_BITS'(200);
   logic [2:0]           shift_k = '0, relock_exp = 3'd1;
@@ -14,7 +14,7 @@ module tb_track;
 
   posring_track dut (
       .clk(clk), .rst_n(rst_n), .load(load), .load_fine(load_fine), .load_half(load_half),
-      .load_search(load_search), .relock(relock), .alarm(alarm), .walk_back(walk_back),
+      .load_search(load_search), .relock(relock), .probe(probe), .alarm(alarm), .walk_back(walk_back),
       .walk_half(walk_half), .relock_exp(relock_exp), .step(step),
       .late(late), .shift_k(shift_k), .fine_max(fine_max), .fine_d(fine_d), .frac_d(frac_d),
       .fine_q(fine_q), .rail_lo(rail_lo), .rail_hi(rail_hi), .searching(searching),
@@ -44,7 +44,7 @@ module tb_track;
   longint acc = 0;
   int     exp_now = 0, run = 0, k = 4;
   bit     last = 0, have_last = 0, odd = 1, in_relock = 0, skip = 0, armed = 0, turned = 0;
-  bit     walk = 0, walked = 0;
+  bit     walk = 0, walked = 0, probing = 0;
   int     early_exp = 0;
 
   function automatic int kk();
@@ -53,36 +53,50 @@ module tb_track;
 
   task automatic model_edge();
     longint top, delta, lsb, back, half;
-    bit same, take;
+    bit same, take, was_probing;
+    int give, run_before;
     k    = kk();
     top  = (longint'(fine_max) << k) + (longint'(1) << k) - 1;
     lsb  = longint'(1) << k;
     half = longint'(1) << (k - 1);
     back = longint'(walk_back) << k;
     take = step && !(in_relock && skip);
+    was_probing = probing;
+    probing = probing && !alarm;
     if (load) begin
       acc = (longint'((load_fine > fine_max) ? fine_max : load_fine) << k) + (load_half ? half : 0);
       exp_now = 0; in_relock = 0; skip = 0; odd = 1;
       run = 0; last = 1; have_last = load_search; armed = 0; turned = 0;
-      walk = 1; walked = 0; early_exp = 0;
+      walk = 1; walked = 0; early_exp = 0; probing = 0;
     end else if (relock) begin
       exp_now = (relock_exp + k > k + 3) ? k + 3 : relock_exp + k;
       in_relock = 1; skip = 0; run = 0; have_last = 0; odd = 1; armed = 1; turned = 0; walk = 0;
+      probing = 0;
     end else begin
       if (step) skip = !skip;
-      if (alarm && !walk && !in_relock && exp_now == 0) begin
+      if ((probe || alarm) && !walk && !in_relock && exp_now == 0) begin
         walk = 1; walked = 0; early_exp = 0; run = 1; odd = 1; last = 0; have_last = 1;
+        probing = probe && !alarm;
         acc = (acc < lsb) ? 0 : acc - lsb;
       end else if (take && walk) begin
         same = have_last && (late == last);
+        run_before = run;
         run = same ? ((run == 31) ? 31 : run + 1) : 1;
-        if (late) begin
+        if (late && was_probing) begin
+          give = (run_before == 0) ? 0 : run_before - 1;
+          if (give > (walk_half ? 3 : 2)) give = walk_half ? 3 : 2;
+          acc = acc + (longint'(give) << k);
+          if (acc > top) acc = top;
+          walk = 0; probing = 0;
+        end else if (late) begin
           acc = acc + (walk_half ? half : lsb);
           if (acc > top) acc = top;
           walked = 1;
         end else if (walked) begin
           acc = (acc < back) ? 0 : (((acc - back) >> k) << k) + half;
           walk = 0;
+        end else if (was_probing) begin
+          acc = (acc < lsb) ? 0 : acc - lsb;
         end else begin
           if (run > 8 && !odd && early_exp != 3) early_exp++;
           if (run > 8) odd = !odd;
@@ -128,9 +142,9 @@ module tb_track;
     expect_eq("fine_q", fine_q, model_fine());
     expect_eq("rail_hi", rail_hi, model_fine() >= fine_max);
     expect_eq("rail_lo", rail_lo, model_fine() == 0);
-    expect_eq("searching", searching, in_relock || walk || exp_now != 0);
+    expect_eq("searching", searching, in_relock || (walk && !probing) || exp_now != 0);
     expect_eq("walking", walking, walk);
-    load = 0; load_search = 0; relock = 0; alarm = 0;
+    load = 0; load_search = 0; relock = 0; alarm = 0; probe = 0;
   endtask
 
   int prior;
@@ -191,6 +205,43 @@ module tb_track;
     late = 0; tick();
     expect_eq("the walk after an alarm hands over", searching, 0);
 
+    // a probe walks down one LSB a decision with the sigma-delta on, and at its first late
+    // decision gives back two LSB (three below N = 18) but never its first step
+    load = 1; load_fine = FINE_BITS'(120); load_half = 1; late = 1; tick();
+    tick();
+    late = 0; tick();
+    expect_eq("the walk has handed over", walking, 0);
+    prior = fine_q;
+    probe = 1; late = 0; tick();
+    expect_eq("the probe steps one LSB", fine_q, prior - 1);
+    expect_eq("the probe walks", walking, 1);
+    expect_eq("the sigma-delta stays on in the probe", searching, 0);
+    repeat (4) tick();
+    expect_eq("five early decisions in the probe", fine_q, prior - 5);
+    late = 1; tick();
+    expect_eq("the first late decision gives back two LSB", fine_q, prior - 3);
+    expect_eq("and ends the probe", walking, 0);
+    prior = fine_q;
+    probe = 1; late = 0; tick();
+    late = 1; tick();
+    expect_eq("a probe that turns at once gives back nothing", fine_q, prior - 1);
+    walk_half = 1;
+    prior = fine_q;
+    late = 0; probe = 1; tick();
+    repeat (5) tick();
+    late = 1; tick();
+    expect_eq("below N = 18 the probe gives back three", fine_q, prior - 3);
+    walk_half = 0;
+    prior = fine_q;
+    late = 0; probe = 1; tick();
+    repeat (3) tick();
+    alarm = 1; tick();
+    expect_eq("an alarm in the probe makes it the walk", searching, 1);
+    late = 1; tick();
+    expect_eq("which walks up on a late decision", fine_q, prior - 5 + 1);
+    late = 0; tick();
+    expect_eq("and steps back at the next early one", walking, 0);
+
     // rails
     load = 1; load_fine = FINE_BITS'(180); load_half = 1; tick();
     late = 1;
@@ -241,6 +292,9 @@ module tb_track;
         relock = 1; relock_exp = 3'(rnd());
       end else if (rnd() % 300 == 0) begin
         alarm = 1;
+      end else if (rnd() % 200 == 0) begin
+        probe = 1;
+
       end
       if (rnd() % 1000 == 0) begin
         walk_half = (rnd() % 2) != 0; walk_back = 3'(rnd());

@@ -18,7 +18,7 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x08 | TRACK | SHIFT_K | 2:0 | RW | 1 | tracking shift k = 4 + SHIFT_K, at most 7 (k = 5 from reset holds the tracking bandwidth under 1 MHz at every corner in the model) |
 | 0x08 | TRACK | RELOCK | 6:4 | RW | 1 | first step of the relock search, 2^RELOCK fine LSB, at most 8 (RELOCK 4 to 7 act as 3) |
 | 0x0c | LOCKWIN | MARGIN | 7:0 | RW | 4 | cold LOCK needs the fine word at least MARGIN from both rails, and tracking hops when the word comes within MARGIN of a rail |
-| 0x0c | LOCKWIN | RUN_LIMIT | 13:8 | RW | 24 | longest run of one decision sign that the lock rules take as the limit cycle's |
+| 0x0c | LOCKWIN | RUN_LIMIT | 13:8 | RW | 12 | longest run of one decision sign that the lock rules take as the limit cycle's |
 | 0x10 | OVERRIDE | BAND | 4:0 | RW | 0 | preset band, 0 to 15 |
 | 0x10 | OVERRIDE | FINE | 16:8 | RW | 0 | preset fine word, 0 to the band's rail |
 | 0x10 | OVERRIDE | PRESET | 24 | RW | 0 | RUN starts from BAND and FINE with injection on, without calibration |
@@ -112,10 +112,18 @@ LOCK falls and band search starts again.
 ## LOCK
 
 Cold LOCK is raised by a 1024-cycle lock count of 128N ± 1 with no run of one decision sign longer
-than RUN_LIMIT and the fine word at least MARGIN from both rails. With LOCK high, the decision that
-makes a run of early decisions longer than RUN_LIMIT clears LOCK, ends the warm rule and starts the
-walk from the early side, because a ring held by the trailing edge of the injection pulse still
-counts N. LOCK then returns only by the cold rule. The warm rule (capture by two late
+than RUN_LIMIT and the fine word at least MARGIN from both rails.
+
+With LOCK high, the decision that makes a run of early decisions longer than RUN_LIMIT starts a
+probe, and LOCK is kept. The fine word steps slow by one LSB a decision with the sigma-delta on. A
+ring pinned just early of the balance point, on encoder words that give the same lines or on a
+word that runs slower than the one above it, turns late within a few steps. At its first late
+decision the probe gives back two LSB of the loop delay's overshoot (three for N below 18), but
+never its first step, and hands over to the shift-k loop. A ring held by the trailing edge of the
+injection pulse still counts N and stays early, because its edge must first slip back into the
+injection's pull. When the early run goes on for 8 decisions beyond RUN_LIMIT, LOCK is cleared, the
+warm rule ends and the probe goes on as the walk from the early side. LOCK then returns only by the
+cold rule. The warm rule (capture by two late
 decisions, then both signs within eight) is armed after a nap or a lost reference only when the
 retained codes were locked at the N in force, and after an override start. A count miss clears LOCK
 and ends the warm rule, so LOCK returns only by a right count. Outside preset mode a miss with LOCK
