@@ -271,8 +271,8 @@ void print_periods(const Loop& loop) {
   if (g_periods_from < 0) return;
   for (auto& r : loop.periods())
     if (r.t_inj >= g_periods_from * 1e-6 && r.t_inj < g_periods_to * 1e-6)
-      std::printf("# period %.3f us e %.1f ps late %d band %d fine %d lock %d cycles %d\n", r.t_inj * 1e6,
-                  r.e * 1e12, r.late, r.band, r.fine, r.lock, r.cycles);
+      std::printf("# period %.3f us e %.1f ps late %d band %d fine %d lock %d cycles %d ctrl %06x\n", r.t_inj * 1e6,
+                  r.e * 1e12, r.late, r.band, r.fine, r.lock, r.cycles, r.ctrl);
 }
 
 void trace_periods(const Loop& loop, const std::string& tag, double from, double to) {
@@ -861,6 +861,9 @@ double ring_below_rail(const Bench& b, const Corner& c, int n, double drift0, do
   return best;
 }
 
+// A hop lands on the slow side of the balance point, within this much of it (review R7)
+constexpr double kLandingWindow = 40e-12;
+
 // the ring's stage delays follow drift(x) over the ramp, x from 0 to 1 and back to 2, from a cold
 // start at x = 0
 void hop_ramp(Bench& b, const Corner& c, int n, const std::string& name, const std::function<double(double)>& drift,
@@ -878,7 +881,8 @@ void hop_ramp(Bench& b, const Corner& c, int n, const std::string& name, const s
     double start = loop.now();
     mon.run(start + 2 * kRampLeg + 200 * c.tref);
     const auto& p = loop.periods();
-    int up = 0, down = 0, dropped = 0, early = 0, gaps = 0;
+    int up = 0, down = 0, dropped = 0, off_landing = 0, gaps = 0;
+    double land_min = 1e9, land_max = -1e9;
     size_t first = 0;
     while (first < p.size() && p[first].t_inj < start) ++first;
     // a restart whose calibration outlasts the run leaves no period after its gap
@@ -887,15 +891,28 @@ void hop_ramp(Bench& b, const Corner& c, int n, const std::string& name, const s
       if (p[i].t_inj - p[i - 1].t_inj > 1.5 * c.tref) ++gaps;
       if (p[i].band == p[i - 1].band) continue;
       (p[i].band > p[i - 1].band ? up : down) += 1;
-      for (size_t j = i; j < std::min(p.size(), i + 8); ++j) {
+      for (size_t j = i; j < std::min(p.size(), i + 8); ++j)
         if (!p[j].lock) ++dropped;
-        if (p[j].lock && std::isfinite(p[j].e) && p[j].e < 0) ++early;
+      // The landing is the first period that starts on the new band's lines. The lines follow
+      // the band through the clk_pre handshake, so they are found by their change.
+      size_t lines = i;
+      while (lines < p.size() && lines < i + 8 && p[lines].ctrl == p[i - 1].ctrl) ++lines;
+      if (lines + 1 >= p.size() || lines >= i + 8) {
+        ++off_landing;
+        continue;
       }
+      double e = p[lines + 1].e;
+      land_min = std::min(land_min, e);
+      land_max = std::max(land_max, e);
+      if (!(e > c.tables.theta && e < c.tables.theta + kLandingWindow)) ++off_landing;
     }
     k.check(up + down > 0, "the ramp forced no hop");
     k.check(gaps == 0, format("injection stopped %d times in the ramp (a restart)", gaps));
     k.check(dropped == 0, format("LOCK low in %d of the 8 periods after each hop", dropped));
-    k.check(early == 0, format("%d periods with LOCK high and e < 0 after a hop", early));
+    k.check(off_landing == 0,
+            format("%d of %d hops landed outside (theta, theta + %.0f ps) = (%.0f, %.0f ps): e %.0f..%.0f ps",
+                   off_landing, up + down, kLandingWindow * 1e12, c.tables.theta * 1e12,
+                   (c.tables.theta + kLandingWindow) * 1e12, land_min * 1e12, land_max * 1e12));
     k.check(loop.logic_outputs().lock, "not locked at the end of the ramp");
     LockScan s = scan_lock(loop, n, start, 1e9, c.tref / n);
     k.check(s.slips == 0, format("%d of %d locked periods did not count %d", s.slips, s.locked, n));
