@@ -35,11 +35,15 @@ module posring_ctrl
   localparam logic [7:0] A_STATUS   = 8'h14;
   localparam logic [7:0] A_COUNT    = 8'h18;
   localparam logic [7:0] A_HOP      = 8'h1c;
+  localparam logic [7:0] A_NAP      = 8'h20;
 
   // early runs: the longest the limit cycle shows, then how long a probe waits for a late decision
   localparam logic [5:0] RUN_LIMIT  = 6'd12;
   localparam logic [5:0] PROBE_SPAN = 6'd8;
   localparam logic [9:0] HOP_SLOW  = 10'd2;
+
+  // 0.2% in the nap is 4 LSB at tt and ss and 5.1 at ff
+  localparam logic [3:0] NAP_BOUND = 4'd5;
 
   // fields that are not at bit 0
   localparam int OVERRIDE_FINE   = 8;
@@ -78,6 +82,7 @@ module posring_ctrl
   logic [7:0]           margin;
   logic [5:0]           run_limit;
   logic [2:0]           shift_k, relock_exp;
+  logic [3:0]           nap_bound;
   logic                 n_err, lost_flag, n_pending, ovr_err, ovr_clamped;
   logic                 wr, rd, n_legal, addr_known;
 
@@ -93,7 +98,7 @@ module posring_ctrl
   assign wr         = psel && penable && pwrite && pready;
   assign rd         = psel && !pwrite;
   assign n_legal    = (pwdata[31:5] == '0) && (pwdata[4:0] >= 5'd12) && (pwdata[4:0] <= 5'd24);
-  assign addr_known = (paddr[7:5] == 3'd0) && (paddr[1:0] == 2'd0);
+  assign addr_known = (paddr <= A_NAP) && (paddr[1:0] == 2'd0);
   // wait states until the reset has been released on clk_ref
   assign pready     = ready;
   assign pslverr    = psel && penable && pready &&
@@ -109,6 +114,7 @@ module posring_ctrl
       relock_exp    <= 3'd1;
       margin        <= 8'd4;
       run_limit     <= RUN_LIMIT;
+      nap_bound     <= NAP_BOUND;
       override_band <= '0;
       override_fine <= '0;
       preset_bit    <= 1'b0;
@@ -149,6 +155,7 @@ module posring_ctrl
             override_fine <= pwdata[OVERRIDE_FINE +: FINE_BITS];
             preset_bit    <= pwdata[OVERRIDE_PRESET];
           end
+          A_NAP: nap_bound <= pwdata[3:0];
           A_STATUS: begin
             if (pwdata[6]) lost_flag <= lost_s;
             if (pwdata[7]) n_err <= 1'b0;
@@ -189,6 +196,7 @@ module posring_ctrl
           prdata[HOP_DOWN +: FINE_BITS] = down_code;
           prdata[HOP_DOWN_VALID]        = down_valid;
         end
+        A_NAP:      prdata[3:0] = nap_bound;
         default: ;
       endcase
     end
@@ -270,7 +278,7 @@ module posring_ctrl
   logic [BAND_BITS-1:0] cal_band, seq_band, band_d, code_band;
   logic [FINE_BITS-1:0] cal_fine, load_fine, fine_d, fine_q, code_fine, fine_hi, fine_max;
   logic                 lock_done, lock_ok;
-  logic                 load, load_override, load_half, load_search, relock, step, rail_lo, rail_hi;
+  logic                 load, load_override, load_half, load_search, nap_exit, relock, step, rail_lo, rail_hi;
   logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall, captured;
   logic                 use_cal, div_req, run_req, inj_req, det_req;
   logic [FRAC_BITS-1:0] frac_d;
@@ -311,6 +319,7 @@ module posring_ctrl
       .load_fine     (load_fine),
       .load_half     (load_half),
       .load_search   (load_search),
+      .nap_exit      (nap_exit),
       .relock        (relock),
       .step          (step),
       .rail_lo       (rail_lo),
@@ -369,6 +378,8 @@ module posring_ctrl
       .load_fine   (load_fine),
       .load_half   (load_half),
       .load_search (load_search),
+      .nap_exit    (nap_exit),
+      .nap_bound   (nap_bound),
       .relock      (relock),
       .probe       (walk_probe),
       .alarm       (walk_alarm),

@@ -36,6 +36,7 @@ module posring_seq
     output logic [FINE_BITS-1:0] load_fine,
     output logic                 load_half,
     output logic                 load_search,
+    output logic                 nap_exit,        // a warm restart after a nap
     output logic                 relock,
     output logic                 step,
     input  logic                 rail_lo,
@@ -309,6 +310,7 @@ module posring_seq
       endcase
     end
     if (state_d == STOP1 && state_q != STOP1) stop_inj_d = inj_req;
+    nap_exit = wake && state_d == W_DIV;
 
     // the first count in TRACK spans the capture (or a hop's landing): its result is not used
     if (state_d == TRACK && state_q != TRACK) first_d = 1'b1;

@@ -8,6 +8,8 @@ module posring_track
     input  logic [FINE_BITS-1:0] load_fine,
     input  logic                 load_half,     // fraction at half an LSB, else 0
     input  logic                 load_search,   // a hop: search from the landing code
+    input  logic                 nap_exit,      // a warm restart after a nap: step slow by the bias
+    input  logic [3:0]           nap_bound,     // the nap's drift bound, LSB
     input  logic                 relock,        // start the relock search
     input  logic                 probe,         // an early run in lock: walk down until a late decision
     input  logic                 alarm,         // an early run too long: walk from the early side
@@ -44,7 +46,7 @@ module posring_track
   logic                 last_d, have_last_d, odd_d, relock_d, skip_d, armed_d, turned_d;
   logic                 walk_q, walk_d, walked_q, walked_d, probing_q, probing_d;
   logic [1:0]           early_exp_q, early_exp_d;
-  logic [AW-1:0]        lsb, back, half, pace;
+  logic [AW-1:0]        lsb, back, half, pace, bias;
 
   assign k         = 4'd4 + ((shift_k > 3'd3) ? 4'd3 : {1'b0, shift_k});
   assign exp_max   = k + SEARCH_EXP;
@@ -56,6 +58,7 @@ module posring_track
   assign back      = AW'(walk_back) << k;
   assign half      = AW'(1) << (k - 4'd1);
   assign pace      = walk_half ? half : lsb;
+  assign bias      = AW'({1'b0, nap_bound} + 5'd1) << k;
   assign give_max  = walk_half ? 5'd3 : 5'd2;
   assign give      = (run_q == '0) ? '0 : ((run_q - 5'd1 > give_max) ? give_max : run_q - 5'd1);
 
@@ -96,6 +99,10 @@ module posring_track
       walked_d    = 1'b0;
       probing_d   = 1'b0;
       early_exp_d = '0;
+    end else if (nap_exit) begin
+      // the ring restarts slow of the retained word whichever way the nap moved it
+      acc_d       = (acc_q < bias) ? half : ((acc_q - bias) & ~unit_mask) | half;
+      probing_d   = 1'b0;
     end else if (relock) begin
       step_exp_d  = ({1'b0, relock_exp} + k > exp_max) ? exp_max : {1'b0, relock_exp} + k;
       relock_d    = 1'b1;

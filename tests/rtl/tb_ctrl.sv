@@ -114,6 +114,16 @@ module tb_ctrl;
     end
   endtask
 
+  // from STANDBY's fall to just after the clock edge that takes the exit's word
+  task automatic exit_wait(output int edges);
+    edges = 0;
+    do begin
+      @(negedge clk_ref);
+      edges++;
+    end while (!dut.nap_exit);
+    @(posedge clk_ref) #1;
+  endtask
+
   task automatic wait_periods(input int count);
     repeat (count) @(posedge clk_ref);
   endtask
@@ -142,7 +152,8 @@ module tb_ctrl;
     e_count = 0;
   end
 
-  int took, lock_drops, cold_band, lock_high;
+  int took, waited, lock_drops, cold_band, lock_high;
+  logic [FINE_BITS-1:0] nap_word;
   localparam logic [31:0] PRESET_BAND = 32'd11, PRESET_FINE = 32'd110;
 
   function automatic int override_top();
@@ -177,6 +188,15 @@ module tb_ctrl;
     expect_true("N_ERR cleared by a write of one", !rd[7]);
     apb(0, 8'h40, 0, rd, err);
     expect_true("unmapped address refused", err);
+    apb(0, 8'h24, 0, rd, err);
+    expect_true("the word after NAP refused", err);
+
+    // nap bound
+    apb(0, 8'h20, 0, rd, err);
+    expect_true("NAP resets to a bound of 5 LSB", rd == 32'd5 && !err);
+    apb(1, 8'h20, 32'hffff_fff9, rd, err);
+    apb(0, 8'h20, 0, rd, err);
+    expect_true("NAP takes bits 3:0 only", rd == 32'd9 && !err);
 
     // override codes: every bit of the fine field, then codes above the top band and its rail
     apb(1, 8'h10, 32'h0001_ab05, rd, err);
@@ -240,8 +260,10 @@ module tb_ctrl;
     expect_true("LOCK again at N = 12", lock && f_mhz < 305.0 && f_mhz > 295.0);
     $display("tb_ctrl: LOCK at N = 12 after %0d periods, %.1f MHz", took, f_mhz);
 
-    // standby and a warm restart
+    // standby and a warm restart, the nap's bound set to 1 LSB as for a short nap with no drift
+    apb(1, 8'h20, 32'd1, rd, err);
     wait_periods(100);
+    nap_word = fine;
     standby = 1'b1;
     wait_periods(8);
     expect_true("standby: ring, injection, detector and divider off", !run && !inj_en && !det_en && !div_rstn && !lock);
@@ -249,11 +271,26 @@ module tb_ctrl;
     expect_true("standby: registers answer, state 6", rd[3:0] == 4'd6);
     wait_periods(50);
     standby = 1'b0;
+    exit_wait(waited);
+    expect_true("the nap's exit steps the word slow by the bound and one LSB", fine == nap_word - 9'd2);
     wait_lock(100, took);
-    expect_true("warm LOCK within 20 cycles", lock && took <= 20);
-    $display("tb_ctrl: warm LOCK %0d periods after STANDBY fell", took);
+    expect_true("warm LOCK within 20 cycles", lock && took + waited <= 20);
+    $display("tb_ctrl: warm LOCK %0d periods after STANDBY fell, word %0d before the nap", took + waited, nap_word);
     wait_periods(3000);
     expect_true("warm LOCK holds past the next counts", lock);
+
+    // the same nap at the reset bound: the exit's word is 6 LSB slow
+    apb(1, 8'h20, 32'd5, rd, err);
+    nap_word = fine;
+    standby = 1'b1;
+    wait_periods(58);
+    standby = 1'b0;
+    exit_wait(waited);
+    expect_true("at the reset bound the exit's word is 6 LSB slow", fine == nap_word - 9'd6);
+    wait_lock(100, took);
+    expect_true("warm LOCK at the reset bound", lock);
+    $display("tb_ctrl: at the reset bound warm LOCK %0d periods after STANDBY fell", took + waited);
+    wait_periods(3000);
 
     // reference lost for ten periods
     wait_periods(50);
@@ -272,7 +309,9 @@ module tb_ctrl;
     expect_true("LOCK after the reference returned", lock);
     $display("tb_ctrl: LOCK %0d periods after the reference returned", took);
 
-    // a nap leaves the ring 0.15% fast, held early by the trailing edge and never captured
+    // A nap leaves the ring 0.15% fast. With a bound of 0 the exit's word is one LSB slow, so the
+    // ring is held early by the trailing edge and never captured.
+    apb(1, 8'h20, 32'd0, rd, err);
     wait_periods(3000);
     standby = 1'b1;
     wait_periods(30);
@@ -283,6 +322,17 @@ module tb_ctrl;
     wait_lock(5000, took);
     expect_true("no capture after a nap: the wait ends, LOCK by a count", lock);
     $display("tb_ctrl: no capture after a nap, LOCK %0d periods later, fine %0d", took + 100, fine);
+
+    // the same drift with the bound at 5 LSB restarts slow, so the warm rule captures
+    apb(1, 8'h20, 32'd5, rd, err);
+    wait_periods(3000);
+    standby = 1'b1;
+    wait_periods(30);
+    scale = scale * 1.0015;
+    standby = 1'b0;
+    wait_lock(100, took);
+    expect_true("a 0.15% fast nap inside the bound: warm LOCK", lock);
+    $display("tb_ctrl: 0.15%% fast nap inside the bound, warm LOCK %0d periods after STANDBY fell", took);
 
     // the ring jumps 3% fast while locked and counts wrong
     wait_periods(3000);

@@ -4,7 +4,8 @@ module tb_track;
 
   logic                 clk = 1'b0, rst_n = 1'b1;
   logic                 load = 1'b0, load_half = 1'b0, load_search = 1'b0, relock = 1'b0, step = 1'b0, late = 1'b0;
-  logic                 alarm = 1'b0, probe = 1'b0, walk_half = 1'b0;
+  logic                 alarm = 1'b0, probe = 1'b0, walk_half = 1'b0, nap_exit = 1'b0;
+  logic [3:0]           nap_bound = 4'd5;
   logic [2:0]           walk_back = 3'd4;
   logic [FINE_BITS-1:0] load_fine = '0, fine_max = FINE_BITS'(200);
   logic [2:0]           shift_k = '0, relock_exp = 3'd1;
@@ -14,7 +15,8 @@ module tb_track;
 
   posring_track dut (
       .clk(clk), .rst_n(rst_n), .load(load), .load_fine(load_fine), .load_half(load_half),
-      .load_search(load_search), .relock(relock), .probe(probe), .alarm(alarm), .walk_back(walk_back),
+      .load_search(load_search), .nap_exit(nap_exit), .nap_bound(nap_bound), .relock(relock),
+      .probe(probe), .alarm(alarm), .walk_back(walk_back),
       .walk_half(walk_half), .relock_exp(relock_exp), .step(step),
       .late(late), .shift_k(shift_k), .fine_max(fine_max), .fine_d(fine_d), .frac_d(frac_d),
       .fine_q(fine_q), .rail_lo(rail_lo), .rail_hi(rail_hi), .searching(searching),
@@ -52,7 +54,7 @@ module tb_track;
   endfunction
 
   task automatic model_edge();
-    longint top, delta, lsb, back, half;
+    longint top, delta, lsb, back, half, bias;
     bit same, take, was_probing;
     int give, run_before;
     k    = kk();
@@ -60,6 +62,7 @@ module tb_track;
     lsb  = longint'(1) << k;
     half = longint'(1) << (k - 1);
     back = longint'(walk_back) << k;
+    bias = longint'(nap_bound + 1) << k;
     take = step && !(in_relock && skip);
     was_probing = probing;
     probing = probing && !alarm;
@@ -74,7 +77,10 @@ module tb_track;
       probing = 0;
     end else begin
       if (step) skip = !skip;
-      if ((probe || alarm) && !walk && !in_relock && exp_now == 0) begin
+      if (nap_exit) begin
+        acc = (acc < bias) ? half : (((acc - bias) >> k) << k) + half;
+        probing = 0;
+      end else if ((probe || alarm) && !walk && !in_relock && exp_now == 0) begin
         walk = 1; walked = 0; early_exp = 0; run = 1; odd = 1; last = 0; have_last = 1;
         probing = probe && !alarm;
         acc = (acc < lsb) ? 0 : acc - lsb;
@@ -144,7 +150,7 @@ module tb_track;
     expect_eq("rail_lo", rail_lo, model_fine() == 0);
     expect_eq("searching", searching, in_relock || (walk && !probing) || exp_now != 0);
     expect_eq("walking", walking, walk);
-    load = 0; load_search = 0; relock = 0; alarm = 0; probe = 0;
+    load = 0; load_search = 0; relock = 0; alarm = 0; probe = 0; nap_exit = 0;
   endtask
 
   int prior;
@@ -242,6 +248,21 @@ module tb_track;
     late = 0; tick();
     expect_eq("and steps back at the next early one", walking, 0);
 
+    // the nap's exit: BOUND + 1 LSB slow, the fraction at one half
+    load = 1; load_fine = FINE_BITS'(90); load_half = 0; step = 0; tick();
+    nap_bound = 4'd5; nap_exit = 1; tick();
+    expect_eq("the exit steps six LSB slow", fine_q, 84);
+    expect_eq("at half an LSB", int'(acc - ((acc >> kk()) << kk())), 1 << (kk() - 1));
+    nap_bound = 4'd15; nap_exit = 1; tick();
+    expect_eq("a bound of 15 steps 16 LSB", fine_q, 68);
+    nap_exit = 1; tick();
+    nap_exit = 1; tick();
+    nap_exit = 1; tick();
+    nap_exit = 1; tick();
+    nap_exit = 1; tick();
+    expect_eq("the exit stops at word 0", fine_q, 0);
+    step = 1;
+
     // rails
     load = 1; load_fine = FINE_BITS'(180); load_half = 1; tick();
     late = 1;
@@ -295,6 +316,8 @@ module tb_track;
       end else if (rnd() % 200 == 0) begin
         probe = 1;
 
+      end else if (rnd() % 900 == 0) begin
+        nap_exit = 1; nap_bound = 4'(rnd());
       end
       if (rnd() % 1000 == 0) begin
         walk_half = (rnd() % 2) != 0; walk_back = 3'(rnd());

@@ -35,6 +35,7 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x1c | HOP | UP_VALID | 15 | RO | 0 | UP_CODE was measured for the band in force |
 | 0x1c | HOP | DOWN_CODE | 24:16 | RO | 0 | fine code in the band below that matches fine word 0 |
 | 0x1c | HOP | DOWN_VALID | 31 | RO | 0 | DOWN_CODE was measured for the band in force |
+| 0x20 | NAP | BOUND | 3:0 | RW | 5 | largest drift of the ring's frequency over a nap, in fine LSB of the band in force |
 
 STATE reads as follows.
 
@@ -128,6 +129,18 @@ decisions, then both signs within eight) is armed after a nap or a lost referenc
 retained codes were locked at the N in force, and after an override start. A count miss clears LOCK
 and ends the warm rule, so LOCK returns only by a right count. Outside preset mode a miss with LOCK
 high, or the fourth with LOCK low since the calibration, restarts band search.
+
+## Restart after a nap
+
+At the first clock after a nap from tracking or LOCK, the accumulator is set BOUND + 1 LSB slow of
+the retained word, with the fraction at one half, before the ring starts again. The ring then
+restarts slow of the balance point whichever way it drifted in the nap, as long as the drift is
+within BOUND. Its decisions are late and read the frequency error directly, so the warm rule can
+capture it. The reset value covers a drift of 0.2%, which is 4 LSB at the tt and ss codes of the
+600 MHz band and 5.1 at ff. A system whose naps are short can write a smaller bound and relock
+sooner, because the search then starts closer to the balance point. BOUND counts words of the
+encoder table, because the rank weights of the band in force are not measured in the logic yet.
+A restart after a lost reference, a write of N or a cold start is not biased.
 
 The warm restart waits for capture for at most 20 decisions (one relock budget). A ring that
 restarts early and is held there by the trailing edge of the injection pulse decides early every
