@@ -28,7 +28,10 @@ the walk from the early side. RUN_LIMIT now resets to 12. A first try stepped th
 with the sigma-delta off and handed over with a step back of 4 LSB, and at ff the big encoder
 steps then swung e 190 ps slow of theta (214 locked periods off the balance point in the ff,
 N = 24 ramp). Giving back the whole overshoot at once put a ring that turned at the first step
-faster than before the probe, and it ran into the hold at -812 ps with LOCK high.
+faster than before the probe, and it ran into the hold at -812 ps with LOCK high. RUN_LIMIT 8
+with the probe cut the held periods to 14 to 15, but the cold rule then refused LOCK at ff,
+N = 24 within 9 ms, and the ramps put up to 873 locked periods off the balance point, so the
+reset value stays 12.
 
 | case (logic bench by signoff sim, tt tables unless named) | before | after |
 |---|---|---|
