@@ -18,7 +18,7 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x08 | TRACK | SHIFT_K | 2:0 | RW | 1 | tracking shift k = 4 + SHIFT_K, at most 7 (k = 5 from reset holds the tracking bandwidth under 1 MHz at every corner in the model) |
 | 0x08 | TRACK | RELOCK | 6:4 | RW | 1 | first step of the relock search, 2^RELOCK fine LSB, at most 8 (RELOCK 4 to 7 act as 3) |
 | 0x0c | LOCKWIN | MARGIN | 7:0 | RW | 4 | cold LOCK needs the fine word at least MARGIN from both rails, and tracking hops when the word comes within MARGIN of a rail |
-| 0x0c | LOCKWIN | RUN_LIMIT | 13:8 | RW | 24 | longest run of one decision sign that the lock rules take as the limit cycle's |
+| 0x0c | LOCKWIN | RUN_LIMIT | 13:8 | RW | 12 | longest run of one decision sign that the lock rules take as the limit cycle's |
 | 0x10 | OVERRIDE | BAND | 4:0 | RW | 0 | preset band, 0 to 15 |
 | 0x10 | OVERRIDE | FINE | 16:8 | RW | 0 | preset fine word, 0 to the band's rail |
 | 0x10 | OVERRIDE | PRESET | 24 | RW | 0 | RUN starts from BAND and FINE with injection on, without calibration |
@@ -35,6 +35,7 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x1c | HOP | UP_VALID | 15 | RO | 0 | UP_CODE was measured for the band in force |
 | 0x1c | HOP | DOWN_CODE | 24:16 | RO | 0 | fine code in the band below that matches fine word 0 |
 | 0x1c | HOP | DOWN_VALID | 31 | RO | 0 | DOWN_CODE was measured for the band in force |
+| 0x20 | NAP | BOUND | 3:0 | RW | 5 | largest drift of the ring's frequency over a nap, in fine LSB of the band in force |
 
 STATE reads as follows.
 
@@ -112,14 +113,34 @@ LOCK falls and band search starts again.
 ## LOCK
 
 Cold LOCK is raised by a 1024-cycle lock count of 128N ± 1 with no run of one decision sign longer
-than RUN_LIMIT and the fine word at least MARGIN from both rails. With LOCK high, the decision that
-makes a run of early decisions longer than RUN_LIMIT clears LOCK, ends the warm rule and starts the
-walk from the early side, because a ring held by the trailing edge of the injection pulse still
-counts N. LOCK then returns only by the cold rule. The warm rule (capture by two late
+than RUN_LIMIT and the fine word at least MARGIN from both rails.
+
+With LOCK high, the decision that makes a run of early decisions longer than RUN_LIMIT starts a
+probe, and LOCK is kept. The fine word steps slow by one LSB a decision with the sigma-delta on. A
+ring pinned just early of the balance point, on encoder words that give the same lines or on a
+word that runs slower than the one above it, turns late within a few steps. At its first late
+decision the probe gives back two LSB of the loop delay's overshoot (three for N below 18), but
+never its first step, and hands over to the shift-k loop. A ring held by the trailing edge of the
+injection pulse still counts N and stays early, because its edge must first slip back into the
+injection's pull. When the early run goes on for 8 decisions beyond RUN_LIMIT, LOCK is cleared, the
+warm rule ends and the probe goes on as the walk from the early side. LOCK then returns only by the
+cold rule. The warm rule (capture by two late
 decisions, then both signs within eight) is armed after a nap or a lost reference only when the
 retained codes were locked at the N in force, and after an override start. A count miss clears LOCK
 and ends the warm rule, so LOCK returns only by a right count. Outside preset mode a miss with LOCK
 high, or the fourth with LOCK low since the calibration, restarts band search.
+
+## Restart after a nap
+
+At the first clock after a nap from tracking or LOCK, the accumulator is set BOUND + 1 LSB slow of
+the retained word, with the fraction at one half, before the ring starts again. The ring then
+restarts slow of the balance point whichever way it drifted in the nap, as long as the drift is
+within BOUND. Its decisions are late and read the frequency error directly, so the warm rule can
+capture it. The reset value covers a drift of 0.2%, which is 4 LSB at the tt and ss codes of the
+600 MHz band and 5.1 at ff. A system whose naps are short can write a smaller bound and relock
+sooner, because the search then starts closer to the balance point. BOUND counts words of the
+encoder table, because the rank weights of the band in force are not measured in the logic yet.
+A restart after a lost reference, a write of N or a cold start is not biased.
 
 The warm restart waits for capture for at most 20 decisions (one relock budget). A ring that
 restarts early and is held there by the trailing edge of the injection pulse decides early every
