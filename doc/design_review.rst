@@ -9,10 +9,10 @@ that covers it and its result on the cells as they stand.
 A finding is high when a row of the specification can't be met or the output can carry runts or slipped
 cycles in normal operation, and medium when the fault is confined to a mode change, a misuse or a margin.
 
-The ring is drawn and signed off on its own, but the benches of the loop, the ring rows, the detector,
-standby and the model still simulate its schematic, so every figure here comes from the schematic (ngspice
-on the hand-written cells, with junction areas and estimated wire loads) or from the model on tables made
-from it. The sign-off run is the whole CI run on a clean clone, on 8 cores, named in the README.
+The ring is drawn, and every bench of the loop, the ring rows, the detector, standby and the model
+simulates its C-only extraction beside the other blocks' schematics (ngspice on the hand-written cells,
+with junction areas and estimated wire loads), or runs the model on tables made through those netlists.
+The sign-off run is the whole CI run on a clean clone, on 8 cores, named in the README.
 
 .. list-table::
    :header-rows: 1

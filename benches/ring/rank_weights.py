@@ -26,10 +26,9 @@ RANKS = [0, 1, 2, 3, 4, 5]
 NPER, STEPS = 6, 100
 F_LOCK = 600e6
 
-# the clean ring at tt reads its ranks 0.73 (rank 3) to 1.41 (rank 1) of their weights over runs at
-# four and six periods a code, since the table's weights keep the greedy steps small rather than
-# follow each rank's own step. a factor of 1.6 either way leaves an eighth of margin there and fails a
-# rank at twice or half its clean step, all but rank 3 doubled and rank 1 halved
+# the drawn ring's extraction at tt reads its ranks 0.885 (rank 3) to 1.205 (rank 0) of their weights,
+# since the table's weights keep the greedy steps small rather than follow each rank's own step. a
+# factor of 1.6 either way leaves a quarter of margin there and fails a rank at twice or half its step
 TOLERANCE = 1.6
 
 

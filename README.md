@@ -146,31 +146,23 @@ share diffusion, and the varactors of two cells share one gate. The block is 17.
 ![layout](data/layout_posring_dco.png)
 
 Its own configuration, `signoff/posring_dco.toml` (kind analog), reads SIGNOFF PASS: zero DRC errors in
-the kit's KLayout deck and in Magic's full rules, LVS matching 270 devices and 33 ports, and the row
-range_high on the extracted netlist (C only) at every corner. Its fault exchanges stage 5's inputs S4 and
-INJN in the drawing (tests/faults/dco_nand3_inputs_swapped.patch), and LVS catches it.
+the kit's KLayout deck and in Magic's full rules, LVS matching the schematic (cells/posring_dco.sp, which
+carries no estimated wire loads now that the extraction gives them), and the row range_high on the
+extracted netlist (C only) at every corner. Its fault exchanges stage 5's inputs S4 and INJN in the
+drawing (tests/faults/dco_nand3_inputs_swapped.patch), and LVS catches it.
 
 | corner | range_high (fmax, ≥ 600 MHz) |
 |---|---|
-| tt_025C_1v80 | 822.45 MHz |
-| ss_125C_1v71 | 612.77 MHz |
-| ff_n40C_1v89 | 1073.86 MHz |
+| tt_025C_1v80 | 863.85 MHz |
+| ss_125C_1v71 | 654.80 MHz |
+| ff_n40C_1v89 | 1114.04 MHz |
 
 These are extracted figures from the ring bench's `--fmax` mode (band 15 at its fine maximum), in
-`signoff run signoff/posring_dco.toml` on the bench's own band-end reading, 13 to 15 CPU-seconds a corner
-(612.78 MHz at ss in the sign-off run of bb544b8, before `--fmax` shared that reading). The margin at ss is 2.1%, which
-leaves 600 MHz near band 15's rail there. Tri-state group 3's nfets at twice their width (2.8 um) read
-867.2 / 657.3 / 1118.3 MHz on their own drawing, 9.6% over the row at ss, and on the schematic the whole
-ring bench at ss still met every row with them (least overlap 36.7%). That change waits for the ring's
-tables, which come from the old sizes, to be made again from the extracted ring
-(notes/layout-ring-wiring-load.md).
-
-The whole ring bench on the first signed-off drawing (600.90 MHz at ss, wider tracks) at tt (`signoff sim
-signoff/posring.toml ring --corner tt_025C_1v80` with the layout key, the schematic's encoder table) read fmin 134.76 MHz, fmax 804.92 MHz, a least band
-overlap of 53.2% (bands 9 and 10) and a largest fine step of 0.186% (band 13, fine 201 to 202). The least
-step is -0.061% (band 6), and the median step over the 600 MHz window, now in band 13, is 0.039%. The
-nominal run took 1685 s of one ngspice process. Its five mismatch samples were stopped before they ended,
-so fine_step_mismatch was not measured on the extracted ring, and ss and ff were not run.
+`signoff run signoff/posring_dco.toml` on the drawing as committed. The margin at ss is 9.1%. The first
+signed-off drawing read 612.77 MHz there, 2.1% over the row, which left 600 MHz next to band 15's rail, so
+tri-state group 3's nfets were widened from 1.4 to 2.8 um in the schematic and the drawing
+(notes/layout-ring-wiring-load.md). Every ring table (the encoder table, the presets, the tuning and
+model tables) was then made again from the extraction.
 
 ## Set-up and the two commands
 
