@@ -12,7 +12,9 @@ cycles in normal operation, and medium when the fault is confined to a mode chan
 The ring is drawn, and every bench of the loop, the ring rows, the detector, standby and the model
 simulates its C-only extraction beside the other blocks' schematics (ngspice on the hand-written cells,
 with junction areas and estimated wire loads), or runs the model on tables made through those netlists.
-The sign-off run is the whole CI run on a clean clone, on 8 cores, named in the README.
+Each result names its run. A result of the sign-off run of d13bcab comes from the extraction, and one of
+an earlier run from the wire-loaded schematic before the ring was drawn. The sign-off run is the whole
+CI run on a clean clone, on 8 cores, named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +34,12 @@ The sign-off run is the whole CI run on a clean clone, on 8 cores, named in the 
        strong NAND3, and the wire-loaded schematic must reach fmin ≤ 255 MHz at ff and fmax ≥ 700 MHz
        at ss (the architecture, section The ring).
      - Ring bench: the ends of all 17 bands at every corner.
-     - Met. fmin is 193.6, 145.6 and 252.0 MHz and fmax 1115, 818 and 1500 MHz at tt, ss and ff, and
-       adjacent bands over 300 to 600 MHz overlap by at least 40.7, 81.2 and 40.8% of a step (ring
-       bench, sign-off run).
+     - Met for the range, missed for the overlap at ss. On the drawn ring's extraction fmin is 134.37,
+       104.07 and RING_FF_FMIN MHz and fmax 862.74, 654.12 and RING_FF_FMAX MHz at tt, ss and ff, and
+       adjacent bands over 300 to 600 MHz overlap by at least 38.0, 7.7 and RING_FF_OV% of a step (ring
+       bench, sign-off run of d13bcab). The three top bands each add one group-3 tri-state, whose nfets
+       were doubled for range at ss, and their steps of about 16% outgrow the fine span there
+       (notes/ring-top-band-overlap.md).
    * - R2
      - Binary fine weights spread over the stages are not monotonic. At ff in band 0 the code 63 to 64
        lowers f by about 1.2%, and in band 1 a carry steps 17 to 20 LSB.
@@ -43,11 +48,11 @@ The sign-off run is the whole CI run on a clean clone, on 8 cores, named in the 
        The encoder converts greedily against measured per-band weights, committed with its generator.
      - ``make ring-sweep`` (every code of every band at every corner and five mismatch samples,
        recorded). The ring bench checks each encoder transition in CI.
-     - Missed. The largest greedy step is 2.21, 1.95 and 3.22% at tt, ss and ff, and 2.08 to 2.58% over
-       five tt mismatch samples (ring bench, sign-off run), against 0.4%. Two lines on one node do not
-       add, so a band's 256 codes leave holes of 0.4 to 1.2% (the note "Ring: two fine lines on one stage
-       do not add"). A fine element that acts on separate nodes is not built yet. ``make ring-sweep``
-       has been run at the three corners outside CI.
+     - Met. The largest step over the bands that hold part of 300 to 600 MHz is 0.147, 0.120 and
+       RING_FF_FS% at tt, ss and ff, and 0.072 to 0.220% over five tt mismatch samples, on the drawn
+       ring's extraction with the encoder table measured on it at tt (ring bench, sign-off run of
+       d13bcab). The fine DAC is varactor cells with small elements under them (R30 to R32).
+       ``make ring-sweep`` has not been run on the extraction.
    * - R3
      - At ff, 600 MHz sits mid-ladder where a fine step is about 0.1%, so LSB_e is 40 ps, ē reaches 60 ps
        and the spur is -28.9 dBc. With θ = 10 ps, e falls below zero and injection misses for several

@@ -35,34 +35,35 @@ clone (below).
 
 | row (limit) | figure | source and run | status |
 |---|---|---|---|
-| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt word 296, e -86.9 to -78.6 ps; ss word 314, e -103.7 to -96.4 ps; ff word 325, e -64.1 to -53.7 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner); in those ten periods the logic's slow-side walk steps the word up on the first late decisions and back 4 LSB at the first early one, so e swings to -213.6 / -143.9 / -165.2 ps (notes/loop-walk-preset-start.md) | run A: model on tables characterised at the corner; run B: schematic; loop bench in the sign-off run | met |
-| lock_count (0 cycles) | 0 at tt, ss and ff | schematic, run B of the same loop runs | met |
-| lock_start_error (≥ 200 ps) | 497.9 ps at tt, 395.9 at ss, 499.9 at ff, all early | schematic, run B1 of the same loop runs | met |
-| power (≤ 15 mW at tt) | 1.395 mW, analog blocks, CLKOUT into 200 fF (1.355 at ss, 1.450 at ff) | schematic, run B of the same loop runs | met |
-| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -38.38 dBc at tt, -30.17 at ss, -37.97 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -19.58 / -23.35 / -21.55 dBc, time-interval error 41.9 / 27.3 / 33.3 ps rms, deterministic: the run has no device noise), moved from -36.76 / -43.24 / -34.17 dBc by the walk in those periods (notes/loop-walk-preset-start.md) | schematic, run B of the same loop runs | spur met at every corner, by 0.17 dB at ss; spur_stretch met at tt and ff, not at ss (a stretch row: printed, gates nothing) |
-| standby_power (≤ 100 µW at tt) | 7.26 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.495 T over the entry and the exit, restart e -447.8 ps. At ss and ff, on the logic before the slow-side walk: 7.57 µW, 0.462 T and -394.8 ps at ss, 9.63 µW, 0.467 T and -484.6 ps at ff, no edge in standby at either (-496.9 ps at tt then) | schematic, standby bench in the sign-off run at tt; at ss and ff by signoff sim (`make standby-corners`, notes/standby-corners.md), 12.8 to 13.4 CPU-minutes each | met |
-| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 174.75 / 133.84 / 224.52 MHz, fmax 966.91 / 707.60 / 1302.42 MHz at tt / ss / ff | schematic, ring bench in the sign-off run | met |
-| band_overlap (≥ 20% of a step) | 107.3 / 82.9 / 106.2% at tt / ss / ff | schematic, ring bench in the sign-off run | met |
-| fine_step (≤ 0.4%) | 0.223 / 0.174 / 0.250% at tt / ss / ff (the largest step in size, at the carries of rank 5 and up; the least step is +0.040, -0.038 and +0.034%); 0.220 / 0.174 / 0.248% in the sign-off run of b826001, whose chained runs shared two line drivers and also read the 600 MHz windows (notes/ring-step-history.md) | schematic, ring bench in the sign-off run | met |
-| fine_step_mismatch (≤ 0.4%) | 0.201, 0.178, 0.180, 0.256 and 0.208% over the five tt samples (0.147 to 0.217% in the sign-off run of b826001), with the one encoder table measured at tt: ranks 4 to 8 of the fine DAC are varactor cells (notes/ring-fine-mismatch.md) | schematic, ring bench with its samples in the sign-off run | met |
-| detector_threshold (0 to 50 ps) | 24.86 to 33.29 ps at tt, 16.69 to 27.61 at ss, 22.65 to 31.06 at ff, over N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
-| detector_threshold_mismatch (0 to 50 ps) | 20.23 to 46.49 ps over the ten tt samples and N = 12, 18, 24 | schematic, detector bench in the sign-off run | met |
-| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.10 ps at tt: a random part of 2.74 ps (an estimate from impulse-sensitivity functions and .noise) and 1.44 ps deterministic from the model's limit cycle and sigma-delta; where no row reads it, 4.06 ps at ss (3.65 random, 1.78 deterministic) and 3.17 ps at ff (2.53 and 1.90) | model bench in the sign-off run at tt; at ss and ff bench model_noise by signoff sim (`make jitter-corners`) | met |
-| relock (≤ 20 cycles) | with the ring moved 0.2% slow in the nap 47 to 138 cycles, moved 0.2% fast not relocked within 400 cycles, at N = 12, 18, 24 and every corner: the restart timed from N is not built, and a restart placed by the logic with three searches after it was tried and not adopted (notes/relock-restart-slip.md). On transistors at tt, N = 24, a nap with no drift left LOCK low 32 periods after the exit | model bench in the sign-off run; transistors: `make relock-tt`, schematic | missed |
-| track_bandwidth (≤ 1 MHz) | 0.074 MHz at tt, 0.221 at ss, 0.232 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
-| model_agreement (≤ 20%) | 6.59% at tt, 6.32% at ss, 8.88% at ff | agree bench in the sign-off run, the model against the corner's transistor deck under phase steps of ±50 and ±150 ps | met |
-| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 76 cases run to the end, 66 failed checks in 31 of them (the relock cases and the reference stopped in tracking, the 0.2% step fast while locked, the hop ramps and the drift past two bands), each failing case listed by name in `signoff/pending` | logic bench in the sign-off run: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables`, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
+| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 186, e -95.1 to -88.5 ps; ss band 15 word 165, e -132.2 to -125.3 ps; ff band 11 word 98, e -84.8 to -81.2 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner); in those ten periods the logic's slow-side walk steps the word up on the first late decisions and back 4 LSB at the first early one, so e swings to -126.8 / -161.1 / -156.8 ps (notes/loop-walk-preset-start.md) | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run | met |
+| lock_count (0 cycles) | 0 at tt, ss and ff | extracted ring, run B of the same loop runs | met |
+| lock_start_error (≥ 200 ps) | 509.3 ps at tt, 426.9 at ss, 597.5 at ff, all early | extracted ring, run B1 of the same loop runs | met |
+| power (≤ 15 mW at tt) | 1.582 mW, analog blocks, CLKOUT into 200 fF (1.520 at ss, 1.713 at ff) | extracted ring, run B of the same loop runs | met |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -29.38 dBc at tt, -29.19 at ss, -33.03 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -25.34 / -24.72 / -23.59 dBc, time-interval error 21.4 / 22.9 / 27.3 ps rms, deterministic: the run has no device noise); the walk inside those periods sets it (notes/loop-walk-preset-start.md) | extracted ring, run B of the same loop runs | spur missed at tt and ss, met at ff; spur_stretch missed (a stretch row: printed, gates nothing) |
+| standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.482 T over the entry and the exit, restart e -379.6 ps. At ss and ff, on the wire-loaded schematic and the logic before the slow-side walk: 7.57 µW, 0.462 T and -394.8 ps at ss, 9.63 µW, 0.467 T and -484.6 ps at ff, no edge in standby at either | extracted ring, standby bench in the sign-off run at tt; at ss and ff by signoff sim before the ring was drawn (`make standby-corners`, notes/standby-corners.md) | met |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 134.37 / 104.07 / RING_FF_FMIN MHz, fmax 862.74 / 654.12 / RING_FF_FMAX MHz at tt / ss / ff | extracted ring, ring bench in the sign-off run | met |
+| band_overlap (≥ 20% of a step) | 38.0 / 7.7 / RING_FF_OV% at tt / ss / ff; at ss the seams of bands 13, 14 and 15 overlap too little since each group-3 tri-state steps about 16% (notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run | missed at ss |
+| fine_step (≤ 0.4%) | 0.147 / 0.120 / RING_FF_FS% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.029% at tt and -0.034% at ss) | extracted ring, ring bench in the sign-off run | met |
+| fine_step_mismatch (≤ 0.4%) | 0.159, 0.072, 0.166, 0.128 and 0.220% over the five tt samples, with the one encoder table measured at tt on the extraction | extracted ring, ring bench with its samples in the sign-off run | met |
+| detector_threshold (0 to 50 ps) | DET_ROW | extracted ring with the detector's schematic, detector bench in the sign-off run | met |
+| detector_threshold_mismatch (0 to 50 ps) | DETM_ROW | extracted ring with the detector's schematic, detector bench in the sign-off run | met |
+| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.12 ps at tt: a random part of 2.68 ps (an estimate from impulse-sensitivity functions and .noise) and 1.60 ps deterministic from the model's limit cycle and sigma-delta; at ss and ff the noise runs are left out (1.64 and JIT_FF_DET ps deterministic) | model bench in the sign-off run at tt, on tables characterised through the extracted ring | met |
+| relock (≤ 20 cycles) | RELOCK_ROW: the restart timed from N is not built (notes/relock-restart-slip.md, notes/rtl-nap-bound.md). On transistors at tt, N = 24, on the wire-loaded schematic before the nap bound, a nap with no drift left LOCK low 32 periods after the exit (`make relock-tt`, not run again on the extracted ring) | model bench in the sign-off run | missed |
+| track_bandwidth (≤ 1 MHz) | 0.542 MHz at tt, 0.318 at ss, TBW_FF at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
+| model_agreement (≤ 20%) | 4.66% at tt, 10.13% at ss, 6.09% at ff | agree bench in the sign-off run, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
+| logic_reset (0 bits) | LOGIC_RESET | Icarus reset test, logic bench in the sign-off run | met |
+| logic_cases (≥ 6), logic_bench (0 failures) | LOGIC_ROW, each failing case listed by name in `signoff/pending` | logic bench in the sign-off run: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the OpenROAD flow is not built | | not built |
 
-The model runs a simulated microsecond in 2.6 to 2.7 ms of wall time; the transistor deck of the agree bench
-needs 2074 to 2345 CPU-seconds for the same, so the model is 8.0·10⁵ to 9.1·10⁵ times faster (agree bench in
-the sign-off run, at each corner, beside the run's other benches).
+The model runs a simulated microsecond in 2.6 to 3.3 ms of wall time; the transistor deck of the agree bench
+with the extracted ring needs 2155 to 2336 CPU-seconds for the same, so the model is 6.7·10⁵ to 9.1·10⁵
+times faster (agree bench in the sign-off run, at each corner, beside the run's other benches).
 
 At its lock codes the tracking loop holds one fine word, and the sigma-delta alternates the lines between
 that word's pattern and the next, so the limit cycle spans exactly one step of the encoder. The figures
-below are from the model on the committed tables of each corner, with no noise (`make model-limit-cycle`,
-every band that holds 600 MHz). The spur is the ring's line at f0 ± fref.
+below are from the model on the tables of the wire-loaded schematic, before the ring was drawn, with no
+noise (`make model-limit-cycle` on the tables of bb544b8, every band that holds 600 MHz); it has not been
+run on the extraction's tables. The spur is the ring's line at f0 ± fref.
 
 | corner, band | lines in force (share of time) | span | e | spur | deterministic jitter |
 |---|---|---|---|---|---|
@@ -79,7 +80,7 @@ start-up measurement of the rank weights, which is not built, and all three step
 3 (notes/model-lock-code-limit-cycle.md).
 
 Starts and stops with injection off and the reference's return ran on the varactor-DAC ring at the three
-corners (`make stops`, schematic, not part of CI, about 55 CPU-minutes). No stop left an edge after it, and
+corners before the ring was drawn (`make stops`, schematic, not part of CI, about 55 CPU-minutes). No stop left an edge after it, and
 no INJN or SCLK edge followed the reference monitor's clear of the enables.
 
 | deck | figure | tt | ss | ff |
@@ -95,8 +96,8 @@ At ff the start deck's pulse-generator latch leaves the state its `.ic` sets. EN
 en_before_run = 1 and times the start from EN's rise after RUN. The eight stops' phases are 0.125 T apart
 and sit close to the eighths' edges, so phases_covered reads 6 of 8 at tt and 7 at ff.
 
-A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (schematic, not part of CI,
-68.2 CPU-minutes). The ring was started in lock at the model's settled word, LOCK was high at the entry,
+A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI, 68.2
+CPU-minutes on the wire-loaded schematic before the ring was drawn and before the nap bound). The ring was started in lock at the model's settled word, LOCK was high at the entry,
 and STANDBY was held for six periods. The ring restarted at e = -497.2 ps and slid back to about -88 ps by
 the 21st period after STANDBY fell, every decision early and every period counting 24. The capture wait
 passed with no late decision, and LOCK had not returned within the run's bound of 32 periods. A ring that
@@ -107,7 +108,7 @@ signoff sim at tt (`scripts/plots.py`).
 ![relock tt](data/relock_tt_025C_1v80.png)
 
 The whole transistor loop of 2 µs from the preset codes stays as `make loop-full` (not part of CI). On the
-varactor-DAC ring (schematic, by signoff sim at each corner) it counted 24 in each of the last ten periods at
+varactor-DAC ring before it was drawn (schematic, by signoff sim at each corner) it counted 24 in each of the last ten periods at
 every corner, and none ended locked by its test. At tt e held at -66.9 ps over the last ten periods with no limit cycle
 and LOCK low; at ss LOCK rose at 1.40 µs while e still moved over -188.5 to -76.7 ps; at ff e moved over
 -34.6 to -19.0 ps with LOCK low. The spur read -31.67, -33.53 and -30.90 dBc, after 7, 17 and 7 moves of the
@@ -116,22 +117,23 @@ error e at each injection, the fine word and LOCK.
 
 ![lock tt](data/lock_tt_025C_1v80.png) ![lock ss](data/lock_ss_125C_1v71.png) ![lock ff](data/lock_ff_n40C_1v89.png)
 
-The 600 MHz windows are read by no row and run as `make ring-lsb` (bench ring_lsb, schematic, by signoff
-sim at each corner, 8.3 to 10.2 CPU-minutes a corner). A window holds 24 words placed linearly between the
+The 600 MHz windows are read by no row and run as `make ring-lsb` (bench ring_lsb, by signoff
+sim at each corner on the wire-loaded schematic before the ring was drawn, 8.3 to 10.2 CPU-minutes a corner). A window holds 24 words placed linearly between the
 band's ends, so it contains the lock word at ff and ends 11 and 2 words under it at tt and ss. The median step, the
 LSB there, is 0.0514 and 0.0452% at tt (bands 11 and 12), 0.0512 and 0.0529% at ss (bands 14 and 15), and
 0.0414 and 0.0415% at ff (bands 8 and 9). Steps against the word read -0.0253% at tt (band 11), -0.0225%
 at ss (band 15) and down to -0.0513% at ff (band 8), and the largest step of a window is 0.113, 0.125 and
 0.132%. Every such step is listed in notes/ring-lock-code-steps.md, with the lock and hop codes.
 
-Tuning curves (schematic, `scripts/ring_table.py`: band ends and every 32nd fine word):
+Tuning curves (schematic before the ring was drawn, `scripts/ring_table.py`: band ends and every 32nd fine
+word; the extraction's tuning tables are not made yet):
 
 ![tuning tt](data/tuning_tt_025C_1v80.png) ![tuning ss](data/tuning_ss_125C_1v71.png) ![tuning ff](data/tuning_ff_n40C_1v89.png)
 
 Phase noise by source at 600 MHz (model: an estimate from simulated sensitivities and device noise, with the
 injection's transfer at the lock point; the detector's noise has no linear path to the output and is left
-out). `make plots` draws it from the tables of `make model-tables` at tt and of `make jitter-corners` at ss
-and ff:
+out). `make plots` drew it from the tables of `make model-tables` at tt and of `make jitter-corners` at ss
+and ff, on the wire-loaded schematic before the ring was drawn:
 
 ![phase noise tt](data/phase_noise_tt_025C_1v80.png) ![phase noise ss](data/phase_noise_ss_125C_1v71.png) ![phase noise ff](data/phase_noise_ff_n40C_1v89.png)
 
@@ -176,7 +178,7 @@ be had).
     make loop     # the main job: the closed loop at N = 24 locked at the typical corner (the model's settling run, then ten periods on transistors)
     make test     # the tests: the project's own tests beside signoff run on every configuration (what .ci/run calls)
 
-Other targets: `make layout` (the drawn ring's GDS and its LVS reference), `make ring`, `make detector`, `make standby`, `make logic` (one bench at
+Other targets: `make layout` (the drawn ring's GDS), `make ring`, `make detector`, `make standby`, `make logic` (one bench at
 `CORNER=tt_025C_1v80`, the default), `make standby-corners` (the standby bench at the three corners),
 `make relock-tt` (the relock from a nap on transistors at tt, below), `make stops` (the start and stop decks at the three corners),
 `make model` (the C++ model), `make model-tables` (the model bench and then the logic bench's model tables of every band at the three
@@ -205,22 +207,21 @@ noise runs and jitter estimate at ss and ff, recorded above).
 
 ## CI
 
-The whole `.ci/run` on a clean clone of commit bb544b8, with an empty HOME and 8 cores and nothing else
-running, took 4478 s (74.6 minutes) and 471 core-minutes (27998 s user and 254 s system) of CPU (from
-`/usr/bin/time -v`). Its spec phase took 4125 s and its faults' phase 249 s, and its verdict was SIGNOFF
-OPEN for `signoff/posring.toml`: spec 19 of 24 items passed, every failing item stands in
-`signoff/pending`, and the three faults (lockdet_no_reset, dco_rank1_varactor_wide, div8_stage3_clock)
-were caught, each by its own test. `signoff/posring_dco.toml` read SIGNOFF PASS (DRC, LVS, the row at the
-three corners, the layout fault caught). The project's own tests passed 5 of 5, beside sign-off. Against
-the run of 34ca28e (56.0 minutes, 400 core-minutes) the run grew by the logic bench (11 CPU-minutes
-against 4, from the hop table over five bands, which makes every cold start 7.6 ms long), by the ring
-bench's own line drivers and by the loop's longer runs beside them, and it ended on the logic bench,
-which starts last. The aim is 30 minutes and 120 core-minutes on this host, with the faults' phase at most
-5 minutes, so that a host 2.4 times slower or a 2-core machine still ends inside CI's 120 minutes. The
-faults' phase is inside its aim, the rest is listed as missed in `signoff/pending` (notes/ci-budget.md).
-The model bench leaves out its noise runs at ss and ff, and the ring bench its 600 MHz windows, where no
-row reads them (`make jitter-corners`, `make ring-lsb`). Each bench simulates what its own figures need,
-with no table shared between benches.
+The whole `.ci/run` on a clean clone of commit d13bcab, with an empty HOME and 8 cores and nothing else
+running, took CI_WALL and CI_CORE core-minutes (CI_USER s user and CI_SYS s system) of CPU (from
+`/usr/bin/time -v`). Its spec phase took CI_SPEC s and its faults' phase CI_FAULTS s, and its verdict was
+CI_VERDICT for `signoff/posring.toml`: CI_ITEMS, every failing item stands in `signoff/pending`, and the
+three faults (lockdet_no_reset, dco_rank1_varactor_long, div8_stage3_clock) were caught, each by its own
+test. `signoff/posring_dco.toml` read CI_DCO (DRC, LVS, the row at the three corners, the layout fault
+caught). The project's own tests passed 5 of 5, beside sign-off. Against the run of bb544b8 (74.6
+minutes, 471 core-minutes, on the wire-loaded schematic) every bench that holds the ring now simulates its
+extraction, whose 975 wiring capacitors make the ring's runs about 1.7 times as long, and the rank-weight
+fault's own test extracts its patched drawing. The aim is 30 minutes and 120 core-minutes on this host,
+with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still ends
+inside CI's 120 minutes; the run misses it, as listed in `signoff/pending` (notes/ci-budget.md). The
+model bench leaves out its noise runs at ss and ff, and the ring bench its 600 MHz windows, where no row
+reads them (`make jitter-corners`, `make ring-lsb`). Each bench simulates what its own figures need, with
+no table shared between benches.
 
 The drawn ring's own configuration measures band 15's top alone for its one row: 13 to 15 CPU-seconds a
 corner on the extracted ring, 19 s for its spec phase in the sign-off run.

@@ -72,6 +72,7 @@ The register map is in `doc/registers.md`. In short:
 | 0x14 | STATUS | state, LOCK, CAL_FAIL, REF_LOST, N_ERR, OVR_ERR, band and fine word in force |
 | 0x18 | COUNT | clk_pre cycles of the last count window |
 | 0x1c | HOP | hop codes into the neighbour bands |
+| 0x20 | NAP | largest drift of the ring over a nap, in fine LSB: a warm restart starts one LSB more than that slow of the retained word |
 
 ## Operating modes
 
@@ -111,55 +112,58 @@ The corners of characterisation are tt at 25 °C and 1.80 V (tt_025C_1v80), ss a
 
 ## Electrical characteristics
 
-Every figure names its source. "Schematic" is ngspice on the hand-written cells with junction areas and
-estimated wire loads. "Model" is the C++ loop model on tables that its own characterisation measured on the
-same cells at that corner. "Sign-off run" is the whole CI run on a clean clone, recorded in the README.
+Every figure names its source. "Extracted" is ngspice on the drawn ring's C-only extraction beside the
+other blocks' hand-written cells, which carry junction areas and estimated wire loads. "Schematic" is
+ngspice on the hand-written cells alone, before the ring was drawn. "Model" is the C++ loop model on
+tables that its own characterisation measured through the same netlists at that corner. "Sign-off run"
+is the whole CI run on a clean clone, recorded in the README.
 
 | parameter | tt | ss | ff | unit | source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 | 174.75 | 133.84 | 224.52 | MHz | schematic, ring bench |
-| highest frequency, band 15 | 966.91 | 707.60 | 1302.42 | MHz | schematic, ring bench |
-| highest frequency, band 15, drawn ring | 822.45 | 612.77 | 1073.86 | MHz | extracted layout (C only), `signoff run signoff/posring_dco.toml` |
-| least band overlap over 300 to 600 MHz | 107.3 | 82.9 | 106.2 | % of a band step | schematic, ring bench |
-| largest fine step over 300 to 600 MHz | 0.223 | 0.174 | 0.250 | % of f | schematic, ring bench |
-| supply pushing of VDDA at the N = 24 preset code | 101.1 | 101.3 | 96.0 | %/V | schematic, `make ring-pushing` (±20 mV) |
-| cold start to LOCK, N = 12 to 24, ring ±1% | 7.5 to 7.6 | 7.5 to 7.6 | 7.5 to 7.6 | ms | model with the logic, logic bench |
-| reference spur at 600 MHz | -38.38 | -30.17 | -37.97 | dBc | schematic, loop bench run B |
-| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.10 | 4.06 | 3.17 | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
-| tracking bandwidth (k = 5) | 0.074 | 0.221 | 0.232 | MHz | model bench |
-| power at 600 MHz, analog blocks, 200 fF load | 1.395 | 1.355 | 1.450 | mW | schematic, loop bench run B |
-| standby power, analog blocks, reference running | 7.26 | 7.57 | 9.63 | µW | schematic, standby bench |
-| narrowest CLKOUT pulse over standby entry and exit | 0.495 | 0.462 | 0.467 | T | schematic, standby bench |
-| ring's first e after the standby exit | -447.8 | -394.8 | -484.6 | ps | schematic, standby bench (ss and ff on the logic before the slow-side walk) |
-| detector threshold over N = 12, 18, 24 | 24.9 to 33.3 | 16.7 to 27.6 | 22.7 to 31.1 | ps | schematic, detector bench |
+| lowest frequency, band 0 | 134.37 | 104.07 | RING_FF_FMIN | MHz | extracted, ring bench |
+| highest frequency, band 15 | 862.74 | 654.12 | RING_FF_FMAX | MHz | extracted, ring bench |
+| least band overlap over 300 to 600 MHz | 38.0 | 7.7 | RING_FF_OV | % of a band step | extracted, ring bench (row missed at ss) |
+| largest fine step over 300 to 600 MHz | 0.147 | 0.120 | RING_FF_FS | % of f | extracted, ring bench |
+| supply pushing of VDDA at the N = 24 preset code | 101.1 | 101.3 | 96.0 | %/V | schematic, `make ring-pushing` (±20 mV), not run again on the extraction |
+| reference spur at 600 MHz | -29.38 | -29.19 | -33.03 | dBc | extracted, loop bench run B (row missed at tt and ss) |
+| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.12 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
+| tracking bandwidth (k = 5) | 0.542 | 0.318 | TBW_FF | MHz | model bench |
+| power at 600 MHz, analog blocks, 200 fF load | 1.582 | 1.520 | 1.713 | mW | extracted, loop bench run B |
+| standby power, analog blocks, reference running | 7.25 | 7.57 | 9.63 | µW | tt extracted, standby bench; ss and ff schematic, `make standby-corners` |
+| narrowest CLKOUT pulse over standby entry and exit | 0.482 | 0.462 | 0.467 | T | as above |
+| ring's first e after the standby exit | -379.6 | -394.8 | -484.6 | ps | as above (ss and ff on the logic before the slow-side walk and the nap bound) |
+| detector threshold over N = 12, 18, 24 | DET_TT | DET_SS | DET_FF | ps | extracted, detector bench |
 
-The ring bench, the loop bench, the detector bench, the model bench and the tt standby bench are the
-runs of the sign-off run named in the README. The standby bench at ss and ff is `make standby-corners`,
-the jitter at ss and ff `make jitter-corners`, both by signoff sim. The largest fine step under mismatch,
-over five fixed-seed samples at tt, is 0.178 to 0.256% of f (schematic, ring bench). The tt jitter
-divides into a random part of 2.74 ps and a deterministic part of 1.44 ps from the tracking loop's limit
-cycle and the sigma-delta. The spur at ss holds by 0.17 dB, because the tracking loop's slow-side walk
-runs inside the ten locked periods of run B (notes/loop-walk-preset-start.md). The logic's own power is not characterised yet, because the logic has not
-been through the physical flow.
+The ring, loop, detector, model and tt standby figures are the runs of the sign-off run named in the
+README. The standby bench at ss and ff is `make standby-corners`, run on the wire-loaded schematic before
+the ring was drawn. The largest fine step under mismatch, over five fixed-seed samples at tt, is 0.072 to
+0.220% of f (extracted, ring bench). The tt jitter divides into a random part of 2.68 ps and a
+deterministic part of 1.60 ps from the tracking loop's limit cycle and the sigma-delta. The jitter at ss
+and ff, from the model bench's noise runs there (`make jitter-corners`), was last run on the wire-loaded
+schematic (4.06 and 3.17 ps). The spur misses its row at tt and ss because the tracking loop's slow-side
+walk runs inside the ten locked periods of run B (notes/loop-walk-preset-start.md). The band overlap
+misses at ss because each of the top three bands adds one strong tri-state (notes/ring-top-band-overlap.md).
+Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
+bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables). The logic's own power is not characterised yet, because the logic has not been
+through the physical flow.
 
-Relock from standby within 20 reference cycles is not met. In the model, a ring moved 0.2% slow during
-the nap relocks in 47 to 138 cycles and a ring moved 0.2% fast does not relock within 400, at N = 12, 18
-and 24 at every corner, because the restart placed from N is not built. On transistors at tt (`make
-relock-tt`, schematic), after a nap in which the ring did not move, LOCK was still low 32 periods after
-the exit, because the ring restarts on the early side and slides back without a late decision.
+Relock from standby within 20 reference cycles is not met. RELOCK_DS On transistors at tt (`make
+relock-tt`, schematic, before the nap bound), after a nap in which the ring did not move, LOCK was still
+low 32 periods after the exit, because the ring restarts on the early side and slides back without a
+late decision.
 
 ## Plots
 
-Tuning curves (schematic, band ends and every 32nd fine word, `scripts/ring_table.py`):
+Tuning curves (schematic, before the ring was drawn, band ends and every 32nd fine word, `scripts/ring_table.py`; the extraction's are not drawn yet):
 
 ![tuning tt](../data/tuning_tt_025C_1v80.png)
 
-Lock transient (schematic, the whole 2 µs transistor loop from the preset codes, `make loop-full`): phase
+Lock transient (schematic, before the ring was drawn, the whole 2 µs transistor loop from the preset codes, `make loop-full`): phase
 error e at each injection, the fine word and LOCK.
 
 ![lock tt](../data/lock_tt_025C_1v80.png)
 
-Phase noise by source at 600 MHz (model, an estimate from simulated sensitivities and device noise):
+Phase noise by source at 600 MHz (model on the wire-loaded schematic's tables, an estimate from simulated sensitivities and device noise):
 
 ![phase noise tt](../data/phase_noise_tt_025C_1v80.png)
 

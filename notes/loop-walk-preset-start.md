@@ -17,4 +17,10 @@ shift-k loop from a preset start, with steps of 1/32 LSB.
 
 **Fix.** Not made yet. The plan steps back by the loop delay plus one LSB (2 LSB at N = 24, where the
 handshake's delay is one period), and a start on preset codes taken as locked needs no walk. Either
-would bring run B back to the shift-k loop's limit cycle. Until then the spur row at ss holds by 0.17 dB.
+would bring run B back to the shift-k loop's limit cycle. On the wire-loaded schematic the spur row at
+ss held by 0.17 dB.
+
+On the drawn ring's extraction (loop bench by signoff sim at ss_125C_1v71, presets band 15 word 168) the
+walk stepped 165.5 and 166.5 and then back to 162.5, e went from -131.1 to -161.1 ps and back to -79.8 ps
+over the ten periods, and the spur read -29.19 dBc, so the row is missed at ss until one of the fixes above
+is built. At ff the same walk left -33.03 dBc.
