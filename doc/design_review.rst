@@ -35,8 +35,8 @@ CI run on a clean clone, on 8 cores, named in the README.
        at ss (the architecture, section The ring).
      - Ring bench: the ends of all 17 bands at every corner.
      - Met for the range, missed for the overlap at ss. On the drawn ring's extraction fmin is 134.37,
-       104.07 and RING_FF_FMIN MHz and fmax 862.74, 654.12 and RING_FF_FMAX MHz at tt, ss and ff, and
-       adjacent bands over 300 to 600 MHz overlap by at least 38.0, 7.7 and RING_FF_OV% of a step (ring
+       104.07 and 170.37 MHz and fmax 862.74, 654.12 and 1112.57 MHz at tt, ss and ff, and
+       adjacent bands over 300 to 600 MHz overlap by at least 38.0, 7.7 and 46.7% of a step (ring
        bench, sign-off run of d13bcab). The three top bands each add one group-3 tri-state, whose nfets
        were doubled for range at ss, and their steps of about 16% outgrow the fine span there
        (notes/ring-top-band-overlap.md).
@@ -49,7 +49,7 @@ CI run on a clean clone, on 8 cores, named in the README.
      - ``make ring-sweep`` (every code of every band at every corner and five mismatch samples,
        recorded). The ring bench checks each encoder transition in CI.
      - Met. The largest step over the bands that hold part of 300 to 600 MHz is 0.147, 0.120 and
-       RING_FF_FS% at tt, ss and ff, and 0.072 to 0.220% over five tt mismatch samples, on the drawn
+       0.180% at tt, ss and ff, and 0.072 to 0.220% over five tt mismatch samples, on the drawn
        ring's extraction with the encoder table measured on it at tt (ring bench, sign-off run of
        d13bcab). The fine DAC is varactor cells with small elements under them (R30 to R32).
        ``make ring-sweep`` has not been run on the extraction.

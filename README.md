@@ -41,15 +41,15 @@ clone (below).
 | power (≤ 15 mW at tt) | 1.582 mW, analog blocks, CLKOUT into 200 fF (1.520 at ss, 1.713 at ff) | extracted ring, run B of the same loop runs | met |
 | spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -29.38 dBc at tt, -29.19 at ss, -33.03 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -25.34 / -24.72 / -23.59 dBc, time-interval error 21.4 / 22.9 / 27.3 ps rms, deterministic: the run has no device noise); the walk inside those periods sets it (notes/loop-walk-preset-start.md) | extracted ring, run B of the same loop runs | spur missed at tt and ss, met at ff; spur_stretch missed (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.482 T over the entry and the exit, restart e -379.6 ps. At ss and ff, on the wire-loaded schematic and the logic before the slow-side walk: 7.57 µW, 0.462 T and -394.8 ps at ss, 9.63 µW, 0.467 T and -484.6 ps at ff, no edge in standby at either | extracted ring, standby bench in the sign-off run at tt; at ss and ff by signoff sim before the ring was drawn (`make standby-corners`, notes/standby-corners.md) | met |
-| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 134.37 / 104.07 / RING_FF_FMIN MHz, fmax 862.74 / 654.12 / RING_FF_FMAX MHz at tt / ss / ff | extracted ring, ring bench in the sign-off run | met |
-| band_overlap (≥ 20% of a step) | 38.0 / 7.7 / RING_FF_OV% at tt / ss / ff; at ss the seams of bands 13, 14 and 15 overlap too little since each group-3 tri-state steps about 16% (notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run | missed at ss |
-| fine_step (≤ 0.4%) | 0.147 / 0.120 / RING_FF_FS% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.029% at tt and -0.034% at ss) | extracted ring, ring bench in the sign-off run | met |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 134.37 / 104.07 / 170.37 MHz, fmax 862.74 / 654.12 / 1112.57 MHz at tt / ss / ff | extracted ring, ring bench in the sign-off run | met |
+| band_overlap (≥ 20% of a step) | 38.0 / 7.7 / 46.7% at tt / ss / ff; at ss the seams of bands 13, 14 and 15 overlap too little since each group-3 tri-state steps about 16% (notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run | missed at ss |
+| fine_step (≤ 0.4%) | 0.147 / 0.120 / 0.180% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.029% at tt and -0.034% at ss) | extracted ring, ring bench in the sign-off run | met |
 | fine_step_mismatch (≤ 0.4%) | 0.159, 0.072, 0.166, 0.128 and 0.220% over the five tt samples, with the one encoder table measured at tt on the extraction | extracted ring, ring bench with its samples in the sign-off run | met |
-| detector_threshold (0 to 50 ps) | DET_ROW | extracted ring with the detector's schematic, detector bench in the sign-off run | met |
-| detector_threshold_mismatch (0 to 50 ps) | DETM_ROW | extracted ring with the detector's schematic, detector bench in the sign-off run | met |
-| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.12 ps at tt: a random part of 2.68 ps (an estimate from impulse-sensitivity functions and .noise) and 1.60 ps deterministic from the model's limit cycle and sigma-delta; at ss and ff the noise runs are left out (1.64 and JIT_FF_DET ps deterministic) | model bench in the sign-off run at tt, on tables characterised through the extracted ring | met |
-| relock (≤ 20 cycles) | RELOCK_ROW: the restart timed from N is not built (notes/relock-restart-slip.md, notes/rtl-nap-bound.md). On transistors at tt, N = 24, on the wire-loaded schematic before the nap bound, a nap with no drift left LOCK low 32 periods after the exit (`make relock-tt`, not run again on the extracted ring) | model bench in the sign-off run | missed |
-| track_bandwidth (≤ 1 MHz) | 0.542 MHz at tt, 0.318 at ss, TBW_FF at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
+| detector_threshold (0 to 50 ps) | 29.49 to 37.97 ps at tt, 20.12 to 30.92 at ss, 31.93 to 39.18 at ff, over N = 12, 18, 24 | extracted ring with the detector's schematic, detector bench in the sign-off run | met |
+| detector_threshold_mismatch (0 to 50 ps) | 23.62 to 56.71 ps over the ten tt samples and N = 12, 18, 24; samples 5 and 6 read 50.79 and 56.71 ps at N = 12 (20.23 to 46.49 ps on the wire-loaded schematic; notes/detector-extracted-mismatch.md) | extracted ring with the detector's schematic, detector bench in the sign-off run | missed |
+| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.12 ps at tt: a random part of 2.68 ps (an estimate from impulse-sensitivity functions and .noise) and 1.60 ps deterministic from the model's limit cycle and sigma-delta; at ss and ff the noise runs are left out (1.64 and 1.53 ps deterministic) | model bench in the sign-off run at tt, on tables characterised through the extracted ring | met |
+| relock (≤ 20 cycles) | In the model bench's relock from a nap (the ring moved 0.2% either way, N = 12, 18 and 24, at every corner) the ring relocks in 58 to 138 reference cycles in 15 of the 18 cases and not within 400 cycles in the other three, one at N = 12 at each corner: the restart timed from N is not built (notes/relock-restart-slip.md, notes/rtl-nap-bound.md). On transistors at tt, N = 24, on the wire-loaded schematic before the nap bound, a nap with no drift left LOCK low 32 periods after the exit (`make relock-tt`, not run again on the extracted ring) | model bench in the sign-off run | missed |
+| track_bandwidth (≤ 1 MHz) | 0.542 MHz at tt, 0.318 at ss, 0.303 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
 | model_agreement (≤ 20%) | 4.66% at tt, 10.13% at ss, 6.09% at ff | agree bench in the sign-off run, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | LOGIC_RESET | Icarus reset test, logic bench in the sign-off run | met |
 | logic_cases (≥ 6), logic_bench (0 failures) | LOGIC_ROW, each failing case listed by name in `signoff/pending` | logic bench in the sign-off run: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |

@@ -120,19 +120,19 @@ is the whole CI run on a clean clone, recorded in the README.
 
 | parameter | tt | ss | ff | unit | source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 | 134.37 | 104.07 | RING_FF_FMIN | MHz | extracted, ring bench |
-| highest frequency, band 15 | 862.74 | 654.12 | RING_FF_FMAX | MHz | extracted, ring bench |
-| least band overlap over 300 to 600 MHz | 38.0 | 7.7 | RING_FF_OV | % of a band step | extracted, ring bench (row missed at ss) |
-| largest fine step over 300 to 600 MHz | 0.147 | 0.120 | RING_FF_FS | % of f | extracted, ring bench |
+| lowest frequency, band 0 | 134.37 | 104.07 | 170.37 | MHz | extracted, ring bench |
+| highest frequency, band 15 | 862.74 | 654.12 | 1112.57 | MHz | extracted, ring bench |
+| least band overlap over 300 to 600 MHz | 38.0 | 7.7 | 46.7 | % of a band step | extracted, ring bench (row missed at ss) |
+| largest fine step over 300 to 600 MHz | 0.147 | 0.120 | 0.180 | % of f | extracted, ring bench |
 | supply pushing of VDDA at the N = 24 preset code | 101.1 | 101.3 | 96.0 | %/V | schematic, `make ring-pushing` (±20 mV), not run again on the extraction |
 | reference spur at 600 MHz | -29.38 | -29.19 | -33.03 | dBc | extracted, loop bench run B (row missed at tt and ss) |
 | integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.12 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
-| tracking bandwidth (k = 5) | 0.542 | 0.318 | TBW_FF | MHz | model bench |
+| tracking bandwidth (k = 5) | 0.542 | 0.318 | 0.303 | MHz | model bench |
 | power at 600 MHz, analog blocks, 200 fF load | 1.582 | 1.520 | 1.713 | mW | extracted, loop bench run B |
 | standby power, analog blocks, reference running | 7.25 | 7.57 | 9.63 | µW | tt extracted, standby bench; ss and ff schematic, `make standby-corners` |
 | narrowest CLKOUT pulse over standby entry and exit | 0.482 | 0.462 | 0.467 | T | as above |
 | ring's first e after the standby exit | -379.6 | -394.8 | -484.6 | ps | as above (ss and ff on the logic before the slow-side walk and the nap bound) |
-| detector threshold over N = 12, 18, 24 | DET_TT | DET_SS | DET_FF | ps | extracted, detector bench |
+| detector threshold over N = 12, 18, 24 | 29.5 to 38.0 | 20.1 to 30.9 | 31.9 to 39.2 | ps | extracted, detector bench |
 
 The ring, loop, detector, model and tt standby figures are the runs of the sign-off run named in the
 README. The standby bench at ss and ff is `make standby-corners`, run on the wire-loaded schematic before
@@ -147,7 +147,8 @@ Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop ta
 bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables). The logic's own power is not characterised yet, because the logic has not been
 through the physical flow.
 
-Relock from standby within 20 reference cycles is not met. RELOCK_DS On transistors at tt (`make
+Relock from standby within 20 reference cycles is not met. In the model, after a nap in which the ring moved 0.2% either way, it relocks in 58 to 138 reference cycles in 15 of 18 cases at N = 12, 18 and 24 and the three corners, and not within 400 cycles in the other three, because the restart placed from N is not built.
+On transistors at tt (`make
 relock-tt`, schematic, before the nap bound), after a nap in which the ring did not move, LOCK was still
 low 32 periods after the exit, because the ring restarts on the early side and slides back without a
 late decision.
