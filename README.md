@@ -51,8 +51,8 @@ clone (below).
 | relock (≤ 20 cycles) | In the model bench's relock from a nap (the ring moved 0.2% either way, N = 12, 18 and 24, at every corner) the ring relocks in 58 to 138 reference cycles in 15 of the 18 cases and not within 400 cycles in the other three, one at N = 12 at each corner: the restart timed from N is not built (notes/relock-restart-slip.md, notes/rtl-nap-bound.md). On transistors at tt, N = 24, on the wire-loaded schematic before the nap bound, a nap with no drift left LOCK low 32 periods after the exit (`make relock-tt`, not run again on the extracted ring) | model bench in the sign-off run | missed |
 | track_bandwidth (≤ 1 MHz) | 0.542 MHz at tt, 0.318 at ss, 0.303 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
 | model_agreement (≤ 20%) | 4.66% at tt, 10.13% at ss, 6.09% at ff | agree bench in the sign-off run, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
-| logic_reset (0 bits) | LOGIC_RESET | Icarus reset test, logic bench in the sign-off run | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | LOGIC_ROW, each failing case listed by name in `signoff/pending` | logic bench in the sign-off run: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
+| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
+| logic_cases (≥ 6), logic_bench (0 failures) | 76 cases run to the end, 66 failed checks in 31 of them (the relock cases and the reference stopped in tracking, the reference stopped in band search, the 0.2% step fast while locked, four hop ramps and the two drift cases), each failing case listed by name in `signoff/pending` | logic bench in the sign-off run: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the OpenROAD flow is not built | | not built |
 
 The model runs a simulated microsecond in 2.6 to 3.3 ms of wall time; the transistor deck of the agree bench
@@ -208,15 +208,19 @@ noise runs and jitter estimate at ss and ff, recorded above).
 ## CI
 
 The whole `.ci/run` on a clean clone of commit d13bcab, with an empty HOME and 8 cores and nothing else
-running, took CI_WALL and CI_CORE core-minutes (CI_USER s user and CI_SYS s system) of CPU (from
-`/usr/bin/time -v`). Its spec phase took CI_SPEC s and its faults' phase CI_FAULTS s, and its verdict was
-CI_VERDICT for `signoff/posring.toml`: CI_ITEMS, every failing item stands in `signoff/pending`, and the
-three faults (lockdet_no_reset, dco_rank1_varactor_long, div8_stage3_clock) were caught, each by its own
-test. `signoff/posring_dco.toml` read CI_DCO (DRC, LVS, the row at the three corners, the layout fault
-caught). The project's own tests passed 5 of 5, beside sign-off. Against the run of bb544b8 (74.6
+running, took 4113 s (68.6 minutes) and 466 core-minutes (27710 s user and 223 s system) of CPU (from
+`/usr/bin/time -v`). It was not green. Its spec phase took 3845 s and its faults' phase 166 s, and its
+verdict was SIGNOFF FAIL for `signoff/posring.toml`: spec 16 of 24 items passed, and of the eight that
+failed seven stood in `signoff/pending`, while detector_threshold_mismatch (56.71 ps at most, against 50)
+failed on the drawn ring for the first time and had no row there. That row was added after the run, with
+no other change to what the benches simulate; the commit that holds it has not been through the whole CI.
+The three faults (lockdet_no_reset, dco_rank1_varactor_long, div8_stage3_clock) were caught, each by its
+own test. `signoff/posring_dco.toml` read SIGNOFF PASS (DRC, LVS, the row at the three corners, the layout
+fault caught). The project's own tests passed 5 of 5, beside sign-off. Against the run of bb544b8 (74.6
 minutes, 471 core-minutes, on the wire-loaded schematic) every bench that holds the ring now simulates its
-extraction, whose 975 wiring capacitors make the ring's runs about 1.7 times as long, and the rank-weight
-fault's own test extracts its patched drawing. The aim is 30 minutes and 120 core-minutes on this host,
+extraction, whose 975 wiring capacitors make the ring's own runs about 1.7 times as long, and the
+rank-weight fault's own test extracts its patched drawing; the whole run still took 6 minutes and 5
+core-minutes less, a split between the benches that was not analysed. The aim is 30 minutes and 120 core-minutes on this host,
 with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still ends
 inside CI's 120 minutes; the run misses it, as listed in `signoff/pending` (notes/ci-budget.md). The
 model bench leaves out its noise runs at ss and ff, and the ring bench its 600 MHz windows, where no row
@@ -224,4 +228,4 @@ reads them (`make jitter-corners`, `make ring-lsb`). Each bench simulates what i
 no table shared between benches.
 
 The drawn ring's own configuration measures band 15's top alone for its one row: 13 to 15 CPU-seconds a
-corner on the extracted ring, 19 s for its spec phase in the sign-off run.
+corner on the extracted ring, 12 s for its spec phase in the sign-off run of d13bcab.

@@ -65,3 +65,10 @@ bench now takes 11 CPU-minutes, because a cold start with the hop table over fiv
 model time, and as the last row it runs alone at the end of the spec phase. The ring bench drives every
 line from its own tb_drv (16% more devices) and no longer reads the 600 MHz windows (about a fifth less a
 nominal run), and the model bench runs its noise runs at tt alone.
+
+**Run of d13bcab.** The first clean-clone `.ci/run` with the drawn ring's extraction in every bench that
+holds the ring took 68.6 minutes and 466 core-minutes on 8 cores (spec phase 3845 s, faults' phase 166 s,
+the drawn ring's configuration 12 s of spec). The ring bench's nominal run at tt took 26.6 minutes beside
+other work against about 12 on the schematic, and the loop bench 31.8 to 33.3 CPU-minutes a corner, yet
+the whole run was shorter than that of bb544b8; how the benches shared the machine was not analysed.
+
