@@ -75,9 +75,11 @@ CI run on a clean clone, on 8 cores, named in the README.
        because a replica of stage 5 samples twice its delay too late (the note "detector: SCLK through a
        replica of stage 5 samples far too late").
      - Detector bench at the N = 12, 18 and 24 codes, every corner, and ten tt mismatch samples.
-     - Met. The threshold is 26.8 to 30.5 ps at tt, 21.0 to 24.8 at ss and 22.4 to 23.5 at ff over the three
-       codes, and 17.5 to 35.6 ps over the ten tt samples (detector bench in the sign-off run, schematic, six-
-       finger sampling delay).
+     - Met at the corners, missed under mismatch. On the drawn ring's extraction the threshold is 29.5 to
+       38.0 ps at tt, 20.1 to 30.9 at ss and 31.9 to 39.2 at ff over the three codes, and 23.62 to 56.71 ps
+       over the ten tt samples, two of them over 50 ps at N = 12 (detector bench, sign-off run of d13bcab;
+       17.5 to 35.6 ps on the schematic before). The cause is not analysed yet
+       (notes/detector-extracted-mismatch.md).
    * - R5
      - With e near θ and below the NAND's own delay, both PMOS of stage 5 conduct and the correction is
        about half of e. A model with an either/or injection rule answers a 40 ps step in one period where
@@ -254,7 +256,9 @@ CI run on a clean clone, on 8 cores, named in the README.
        codes (R20), the ΣΔ at clk_pre (steps of LSB_e·8/N, R22) and θ of 20 to 30 ps, all sized with the
        model.
      - Loop bench spur at the three corners. Model sweep of θ, LSB_e and the ΣΔ.
-     - Met at every corner: -46.18 dBc at tt, -43.80 at ss and -34.47 at ff (run B of the loop bench by signoff sim: ten reference periods on transistors started in
+     - Missed at tt and ss on the drawn ring: -29.38, -29.19 and -33.03 dBc at tt, ss and ff (run B of the
+       loop bench, sign-off run of d13bcab), because the slow-side walk now runs inside run B's ten periods
+       (notes/loop-walk-preset-start.md). Before the walk and the drawing: -46.18 dBc at tt, -43.80 at ss and -34.47 at ff (run B of the loop bench by signoff sim: ten reference periods on transistors started in
        lock at the model's word and e). The whole 2 µs runs read -38.11, -38.36 and -29.15 dBc, the ff run
        ending before e reached the threshold. θ is 24.5 to 34.2 ps at tt with the trim at 17 fF
        (notes/detector-trim-dac.md).
