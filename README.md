@@ -60,24 +60,21 @@ with the extracted ring needs 2155 to 2336 CPU-seconds for the same, so the mode
 times faster (agree bench in the sign-off run, at each corner, beside the run's other benches).
 
 At its lock codes the tracking loop holds one fine word, and the sigma-delta alternates the lines between
-that word's pattern and the next, so the limit cycle spans exactly one step of the encoder. The figures
-below are from the model on the tables of the wire-loaded schematic, before the ring was drawn, with no
-noise (`make model-limit-cycle` on the tables of bb544b8, every band that holds 600 MHz); it has not been
-run on the extraction's tables. The spur is the ring's line at f0 ± fref.
+that word's pattern and the next, so the limit cycle spans about one step of the encoder. The figures
+below are from the model on the committed tables of each corner (the drawn ring's extraction), with no
+noise (`make model-limit-cycle`, 23 CPU-seconds, run on f64c6d5 after the sign-off run, every band that
+holds 600 MHz). The spur is the ring's line at f0 ± fref.
 
 | corner, band | lines in force (share of time) | span | e | spur | deterministic jitter |
 |---|---|---|---|---|---|
-| tt, 11 | words 294 to 296 (58.4%), 297 (41.6%) | 0.107%, 2.07 LSB | -86.9 to -78.7 ps | -36.12 dBc | 1.466 ps |
-| tt, 12 | 51 (44.3%), 52 (55.7%) | 0.043%, 0.94 LSB | -84.7 to -78.8 ps | -37.45 dBc | 0.898 ps |
-| ss, 14 | 314 (92.9%), 315 (7.1%) | 0.054%, 1.03 LSB | -107.3 to -99.7 ps | -38.09 dBc | 1.974 ps |
-| ss, 15 | 31 (41.7%), 32 (58.3%) | 0.054%, 1.00 LSB | -103.3 to -98.8 ps | -36.00 dBc | 0.709 ps |
-| ff, 8 | 326 (64.3%), 327 (35.7%) | 0.042%, 1.00 LSB | -65.8 to -57.7 ps | -41.72 dBc | 1.420 ps |
-| ff, 9 | 120 (75.0%), 121 (25.0%) | 0.057%, 1.35 LSB | -63.8 to -60.1 ps | -33.58 dBc | 1.167 ps |
+| tt, 13 | words 185 (14.3%), 186 (85.7%) | 0.038%, 0.79 LSB | -93.9 to -88.5 ps | -34.17 dBc | 1.071 ps |
+| ss, 15 | 164 (5.8%), 165 to 166 (94.2%) | 0.053%, 1.52 LSB | -133.7 to -126.1 ps | -36.23 dBc | 1.573 ps |
+| ff, 10 | 288 (58.4%), 289 (41.6%) | 0.050%, 0.99 LSB | -83.2 to -79.1 ps | -35.42 dBc | 0.669 ps |
+| ff, 11 | 98 (75.0%), 99 (25.0%) | 0.052%, 1.18 LSB | -83.1 to -79.1 ps | -33.99 dBc | 0.807 ps |
 
-No held pair sits on a step against the word. Three limit cycles span more than 2 LSB: tt N = 24 in
-band 11 (2.07 LSB), ss N = 18 in band 11 (2.26) and ss N = 12 in band 7 (2.42). Each is a case for the
-start-up measurement of the rank weights, which is not built, and all three steps are made by ranks 0 to
-3 (notes/model-lock-code-limit-cycle.md).
+One limit cycle spans more than 2 LSB: ss N = 18 in band 13 (2.79 LSB), a case for the start-up
+measurement of the rank weights, which is not built (notes/model-lock-code-limit-cycle.md holds the
+figures of the wire-loaded schematic's tables).
 
 Starts and stops with injection off and the reference's return ran on the varactor-DAC ring at the three
 corners before the ring was drawn (`make stops`, schematic, not part of CI, about 55 CPU-minutes). No stop left an edge after it, and
