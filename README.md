@@ -62,7 +62,7 @@ times faster (agree bench in the sign-off run, at each corner, beside the run's 
 At its lock codes the tracking loop holds one fine word, and the sigma-delta alternates the lines between
 that word's pattern and the next, so the limit cycle spans about one step of the encoder. The figures
 below are from the model on the committed tables of each corner (the drawn ring's extraction), with no
-noise (`make model-limit-cycle`, 23 CPU-seconds, run on f64c6d5 after the sign-off run, every band that
+noise (`make model-limit-cycle`, 23 CPU-seconds, run on ea786c3 after the sign-off run, every band that
 holds 600 MHz). The spur is the ring's line at f0 ± fref.
 
 | corner, band | lines in force (share of time) | span | e | spur | deterministic jitter |
