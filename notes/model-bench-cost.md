@@ -165,3 +165,7 @@ reports the jitter rows as not measured, since that command judges every row of 
 it is given; the locked file judges them at tt alone. The change is in model/main.cpp, whose digest the
 committed model tables and data/model_temperature.txt record, so those must be made again (`make
 model-tables`) before the logic bench reads them. That is not done yet (signoff/pending).
+
+The fault dco_rank1_varactor_wide was replaced, once the ring was drawn, by dco_rank1_varactor_long: the
+rank-1 varactor drawn and entered 1 um long, whose own test runs tests/faults/rank_weights.sh on the
+patched drawing's extraction.
