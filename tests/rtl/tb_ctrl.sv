@@ -128,6 +128,18 @@ module tb_ctrl;
     repeat (count) @(posedge clk_ref);
   endtask
 
+  // a nap of 30 periods after 3000 in lock, the ring moved by drift while stopped
+  task automatic drifting_nap(input int bound, input real drift);
+    logic [31:0] rd_nap;
+    logic err_nap;
+    apb(1, 8'h20, bound, rd_nap, err_nap);
+    wait_periods(3000);
+    standby = 1'b1;
+    wait_periods(30);
+    scale = scale * drift;
+    standby = 1'b0;
+  endtask
+
   // LOCK must never be high while the ring slips a cycle: e's mean over a period (the sigma-delta
   // changes the lines within one) must stay inside (-T/2, Wp). The fine holes of the table make
   // the loop hunt by up to 0.4% at some words, so e dips below the stand-in's -100 ps for a period.
@@ -311,12 +323,7 @@ module tb_ctrl;
 
     // A nap leaves the ring 0.15% fast. With a bound of 0 the exit's word is one LSB slow, so the
     // ring is held early by the trailing edge and never captured.
-    apb(1, 8'h20, 32'd0, rd, err);
-    wait_periods(3000);
-    standby = 1'b1;
-    wait_periods(30);
-    scale = scale * 1.0015;
-    standby = 1'b0;
+    drifting_nap(0, 1.0015);
     wait_periods(100);
     expect_true("no capture after a nap: no warm LOCK", !lock);
     wait_lock(5000, took);
@@ -324,12 +331,7 @@ module tb_ctrl;
     $display("tb_ctrl: no capture after a nap, LOCK %0d periods later, fine %0d", took + 100, fine);
 
     // the same drift with the bound at 5 LSB restarts slow, so the warm rule captures
-    apb(1, 8'h20, 32'd5, rd, err);
-    wait_periods(3000);
-    standby = 1'b1;
-    wait_periods(30);
-    scale = scale * 1.0015;
-    standby = 1'b0;
+    drifting_nap(5, 1.0015);
     wait_lock(100, took);
     expect_true("a 0.15% fast nap inside the bound: warm LOCK", lock);
     $display("tb_ctrl: 0.15%% fast nap inside the bound, warm LOCK %0d periods after STANDBY fell", took);

@@ -38,6 +38,17 @@ module tb_lockdet;
     tick(0, 0);
   endtask
 
+  // cleared, then cold LOCK by a good count after alternating decisions, RUN_LIMIT 12
+  task automatic cold_lock(input logic [5:0] span, input string what);
+    clear = 1; tick(0, 0);
+    run_limit = 6'd12;
+    probe_span = span;
+    count_result(0);
+    for (int i = 0; i < 8; i++) tick(1, i % 2);
+    count_result(1);
+    expect_eq(what, lock, 1);
+  endtask
+
   initial begin
     #1 rst_n = 1'b0;
     #50 rst_n = 1'b1;
@@ -93,12 +104,7 @@ module tb_lockdet;
     expect_eq("no warm LOCK without warm_ok", lock, 0);
 
     // an early run beyond the limit drops LOCK and raises the alarm once; a late one does neither
-    clear = 1; tick(0, 0);
-    run_limit = 6'd12;
-    count_result(0);
-    for (int i = 0; i < 8; i++) tick(1, i % 2);
-    count_result(1);
-    expect_eq("cold LOCK before the runs", lock, 1);
+    cold_lock(6'd0, "cold LOCK before the runs");
     alarms = 0;
     for (int i = 0; i < 13; i++) tick(1, 1);
     expect_eq("a late run of 13 keeps LOCK", lock, 1);
@@ -124,13 +130,7 @@ module tb_lockdet;
 
     // with a probe span the early run beyond the limit probes first, and LOCK falls only if the
     // run goes on for the span
-    clear = 1; tick(0, 0);
-    run_limit = 6'd12;
-    probe_span = 6'd8;
-    count_result(0);
-    for (int i = 0; i < 8; i++) tick(1, i % 2);
-    count_result(1);
-    expect_eq("cold LOCK before the probes", lock, 1);
+    cold_lock(6'd8, "cold LOCK before the probes");
     alarms = 0;
     probes = 0;
     for (int i = 0; i < 12; i++) tick(1, 0);
