@@ -424,10 +424,10 @@ module posring_ctrl
   assign hop_down  = (10'(down_code) + 10'(margin) < HOP_SLOW) ? '0 :
                      (down_land > 10'd511) ? '1 : down_land[FINE_BITS-1:0];
 
-  // The walk overshoots by its loop delay, two to three periods at N = 24 and one more at N = 12,
-  // so below N = 18 it steps half an LSB. The step back leaves the ring one to two LSB slow.
+  // The walk overshoots by its loop delay, one period of handshake at N = 24 and two at N = 12, so
+  // below N = 18 it steps half an LSB. The step back is that overshoot plus one LSB.
   assign walk_half  = (n_reg < 5'd18);
-  assign walk_back  = 3'd4;
+  assign walk_back  = 3'd2;
   assign walk_probe = probe && step;
   assign walk_alarm = alarm && step;
 

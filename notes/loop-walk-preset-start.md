@@ -15,12 +15,16 @@ walk runs inside the ten measured periods. At tt the word went 296.5, 297.5, 298
 back to 295.5, so e swung 140 ps early before the shift-k loop took it back. The old rule stayed in the
 shift-k loop from a preset start, with steps of 1/32 LSB.
 
-**Fix.** Not made yet. The plan steps back by the loop delay plus one LSB (2 LSB at N = 24, where the
-handshake's delay is one period), and a start on preset codes taken as locked needs no walk. Either
-would bring run B back to the shift-k loop's limit cycle. On the wire-loaded schematic the spur row at
-ss held by 0.17 dB.
+**Fix.** The first early decision now steps the word back by the plan's loop delay plus one LSB, 2 LSB
+(walk_back in posring_ctrl), where it stepped back 4. The walk overshoots by one LSB at N = 24, where the
+handshake's delay is one period, and by one LSB of half steps below N = 18, where the delay is two. A
+preset start taken as locked without the walk, the plan's other way, was not needed.
 
-On the drawn ring's extraction (loop bench by signoff sim at ss_125C_1v71, presets band 15 word 168) the
-walk stepped 165.5 and 166.5 and then back to 162.5, e went from -131.1 to -161.1 ps and back to -79.8 ps
-over the ten periods, and the spur read -29.19 dBc, so the row is missed at ss until one of the fixes above
-is built. At ff the same walk left -33.03 dBc.
+On the drawn ring's extraction with 4 LSB (loop bench by signoff sim at ss_125C_1v71, presets band 15
+word 168) the walk stepped 165.5 and 166.5 and then back to 162.5, e went from -131.1 to -161.1 ps and
+back to -79.8 ps over the ten periods, and the spur read -29.19 dBc (-29.38 at tt, -33.03 at ff in the
+sign-off run of d13bcab). With 2 LSB (loop bench by signoff sim at tt and ss on the drawn ring's
+extraction, the cells of 00e198d) the word went 186.5, 187.5 and back to 185.5 at tt and 165.5, 166.5 and
+back to 164.5 at ss, then down by the shift-k loop's 1/32 LSB a period on early decisions. e stayed within
+-126.8 to -89.5 ps at tt and -161.1 to -136.0 ps at ss, and the spur read -33.35 and -33.24 dBc, the
+time-interval error 7.7 and 6.1 ps rms.
