@@ -40,7 +40,7 @@ clone (below).
 | lock_start_error (≥ 200 ps) | 509.3 ps at tt, 426.9 at ss, 597.5 at ff, all early | extracted ring, run B1 of the same loop runs | met |
 | power (≤ 15 mW at tt) | 1.582 mW, analog blocks, CLKOUT into 200 fF (1.520 at ss, 1.713 at ff) | extracted ring, run B of the same loop runs | met |
 | spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -29.38 dBc at tt, -29.19 at ss, -33.03 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -25.34 / -24.72 / -23.59 dBc, time-interval error 21.4 / 22.9 / 27.3 ps rms, deterministic: the run has no device noise); the walk inside those periods sets it (notes/loop-walk-preset-start.md) | extracted ring, run B of the same loop runs | spur missed at tt and ss, met at ff; spur_stretch missed (a stretch row: printed, gates nothing) |
-| standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.482 T over the entry and the exit, restart e -379.6 ps. At ss and ff, on the wire-loaded schematic and the logic before the slow-side walk: 7.57 µW, 0.462 T and -394.8 ps at ss, 9.63 µW, 0.467 T and -484.6 ps at ff, no edge in standby at either | extracted ring, standby bench in the sign-off run at tt; at ss and ff by signoff sim before the ring was drawn (`make standby-corners`, notes/standby-corners.md) | met |
+| standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.482 T over the entry and the exit, restart e -379.6 ps. At ss 7.59 µW, 0.460 T and -301.4 ps, at ff 9.63 µW, 0.497 T and -473.5 ps, no edge in standby at either | extracted ring, standby bench in the sign-off run at tt; at ss and ff by signoff sim on 00e198d (`make standby-corners`, notes/standby-corners.md) | met |
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 134.37 / 104.07 / 170.37 MHz, fmax 862.74 / 654.12 / 1112.57 MHz at tt / ss / ff | extracted ring, ring bench in the sign-off run | met |
 | band_overlap (≥ 20% of a step) | 38.0 / 7.7 / 46.7% at tt / ss / ff; at ss the seams of bands 13, 14 and 15 overlap too little since each group-3 tri-state steps about 16% (notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run | missed at ss |
 | fine_step (≤ 0.4%) | 0.147 / 0.120 / 0.180% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.029% at tt and -0.034% at ss) | extracted ring, ring bench in the sign-off run | met |
@@ -179,8 +179,8 @@ Other targets: `make layout` (the drawn ring's GDS), `make ring`, `make detector
 `CORNER=tt_025C_1v80`, the default), `make standby-corners` (the standby bench at the three corners),
 `make relock-tt` (the relock from a nap on transistors at tt, below), `make stops` (the start and stop decks at the three corners),
 `make model` (the C++ model), `make model-tables` (the model bench and then the logic bench's model tables of every band at the three
-corners, about 75 CPU-minutes a corner, committed under `data/`), `make ring-sweep` (the tuning table of a
-corner, recorded), `make plots` (the plots above), `make loop-full` (the whole 2 µs transistor loop at the three
+corners, about 75 CPU-minutes a corner, committed under `data/`), `make ring-tables` (the drawn ring's tuning
+tables at the three corners, for the tuning curves), `make plots` (the plots above), `make loop-full` (the whole 2 µs transistor loop at the three
 corners, about 35 CPU-minutes each, recorded below), `make ring-lsb` (the ring's steps over the 600 MHz
 windows at the three corners, recorded above), `make ring-history` (one fine step read three ways,
 notes/ring-step-history.md), `make ring-pushing` (the ring's supply pushing at the preset codes),

@@ -124,19 +124,18 @@ is the whole CI run on a clean clone, recorded in the README.
 | highest frequency, band 15 | 862.74 | 654.12 | 1112.57 | MHz | extracted, ring bench |
 | least band overlap over 300 to 600 MHz | 38.0 | 7.7 | 46.7 | % of a band step | extracted, ring bench (row missed at ss) |
 | largest fine step over 300 to 600 MHz | 0.147 | 0.120 | 0.180 | % of f | extracted, ring bench |
-| supply pushing of VDDA at the N = 24 preset code | 101.1 | 101.3 | 96.0 | %/V | schematic, `make ring-pushing` (±20 mV), not run again on the extraction |
+| supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running) |
 | reference spur at 600 MHz | -29.38 | -29.19 | -33.03 | dBc | extracted, loop bench run B (row missed at tt and ss) |
 | integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.12 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
 | tracking bandwidth (k = 5) | 0.542 | 0.318 | 0.303 | MHz | model bench |
 | power at 600 MHz, analog blocks, 200 fF load | 1.582 | 1.520 | 1.713 | mW | extracted, loop bench run B |
-| standby power, analog blocks, reference running | 7.25 | 7.57 | 9.63 | µW | tt extracted, standby bench; ss and ff schematic, `make standby-corners` |
-| narrowest CLKOUT pulse over standby entry and exit | 0.482 | 0.462 | 0.467 | T | as above |
-| ring's first e after the standby exit | -379.6 | -394.8 | -484.6 | ps | as above (ss and ff on the logic before the slow-side walk and the nap bound) |
+| standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench (ss and ff by `make standby-corners`) |
+| narrowest CLKOUT pulse over standby entry and exit | 0.482 | 0.460 | 0.497 | T | as above |
+| ring's first e after the standby exit | -379.6 | -301.4 | -473.5 | ps | as above |
 | detector threshold over N = 12, 18, 24 | 29.5 to 38.0 | 20.1 to 30.9 | 31.9 to 39.2 | ps | extracted, detector bench |
 
 The ring, loop, detector, model and tt standby figures are the runs of the sign-off run named in the
-README. The standby bench at ss and ff is `make standby-corners`, run on the wire-loaded schematic before
-the ring was drawn. The largest fine step under mismatch, over five fixed-seed samples at tt, is 0.072 to
+README. The standby bench at ss and ff is `make standby-corners` on the same cells and logic (notes/standby-corners.md). The largest fine step under mismatch, over five fixed-seed samples at tt, is 0.072 to
 0.220% of f (extracted, ring bench). The tt jitter divides into a random part of 2.68 ps and a
 deterministic part of 1.60 ps from the tracking loop's limit cycle and the sigma-delta. The jitter at ss
 and ff, from the model bench's noise runs there (`make jitter-corners`), was last run on the wire-loaded

@@ -20,9 +20,34 @@ The sequence was the same at every corner, within 0.1 ns (times from the tt run)
 
 ## Results
 
-Source: schematic. Run: `make standby-corners`, which is `signoff sim signoff/posring.toml standby --corner
-CORNER` at each corner in turn, on the cells and logic of this branch. The tt run was made by the same
-command with its own run folder. No block is drawn yet, so none of these comes from an extracted layout.
+## On the drawn ring
+
+Source: extracted (the ring's C-only extraction beside the other blocks' schematics with their wire
+loads). The tt run is the standby bench in the sign-off run of d13bcab; ss and ff are `make
+standby-corners` runs (`signoff sim signoff/posring.toml standby --corner CORNER`) on 00e198d, whose
+cells, logic and bench are those of d13bcab.
+
+| figure | limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| power_uw | 100 (at tt) | 7.25 | 7.59 | 9.63 |
+| min_pulse_t, entry and exit | 0.45 | 0.482 | 0.460 | 0.497 |
+| narrowest pulse, entry alone | | 0.483 | 0.460 | 0.497 |
+| narrowest pulse, exit alone | | 0.482 | 0.460 | 0.501 |
+| standby_toggles | 0 | 0 | 0 | 0 |
+| restart_e_ps | | -379.6 | -301.4 | -473.5 |
+
+The sequence kept its times within 0.4 ns of the schematic's at every corner. The restart phase came 117
+ps nearer the injection at tt and 93 ps at ss than on the schematic, and 11 ps at ff. Those runs also
+carry the logic's slow-side walk and the nap bound, which the schematic's runs did not have, and the
+restart itself is set by the ring alone (the EN latch releases stage 5 at the pulse's end), so the
+difference is the extracted ring's slower stages. The narrowest pulse at ss, 0.460 T over the entry and
+the exit, lies 0.002 T under the ring's own steady duty in the same run (0.462 T from 330 to 400 ns,
+read from its standby.txt), 1.0% of T over 0.45 T.
+
+## On the wire-loaded schematic, before the drawing
+
+Source: schematic. Run: `make standby-corners` at each corner in turn, with the tt run by the same
+command in its own run folder.
 
 | figure | limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|
@@ -34,13 +59,14 @@ command with its own run folder. No block is drawn yet, so none of these comes f
 | restart_e_ps | | -496.9 | -394.8 | -484.6 |
 | CPU (user) | | 12.8 min | 13.4 min | 13.0 min |
 
-The CPU times were taken beside other work on the 8-core host.
+The CPU times were taken beside other work on the 8-core host. On the extraction each corner took about
+25 minutes of wall beside other work (load 12 to 19 on 8 cores).
 
 The restart phase is the ring's free-running edge (stage 4 falling) less the injection instant, at the
 first injection that meets the restarted ring. It is negative because the ring restarts at the end of the
 pulse, T/2 - Wp - t_nand early, as the plan gives. The model on the logic bench's tables gives -470, -432
-and -549 ps for the same restart (notes/relock-restart-slip.md), so the transistor ring restarts 27 ps
-earlier than the model at tt, 37 ps later at ss and 64 ps later at ff.
+and -549 ps for the same restart (notes/relock-restart-slip.md), so on the schematic the transistor ring
+restarted 27 ps earlier than the model at tt, 37 ps later at ss and 64 ps later at ff.
 
 At ss and ff the narrowest pulse is the ring's own duty, not a cut by the entry or the exit. In the same
 runs the ring already gives 0.462 T at ss and 0.467 T at ff while it runs steadily before RUN falls (330
