@@ -9,7 +9,7 @@ COSIM := build/cosim/posring_cosim.so
 PYTHON_EXE ?= python3
 LAYOUTS := build/layout/posring_dco.gds
 
-.PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby standby-corners relock-tt stops logic test own-tests signoff ring-sweep ring-pushing plots clean jitter-corners
+.PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby standby-corners relock-tt stops logic test own-tests signoff ring-extract ring-tables ring-pushing plots clean jitter-corners
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -43,27 +43,27 @@ ring detector standby logic: deps cosim layout
 # The ring's fine steps over the 600 MHz windows, where the loop locks, at the three corners (8 to 10
 # CPU-minutes each): no row reads them, so they are not part of CI, and the README records what they print.
 RING_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
-ring-lsb: deps
+ring-lsb: deps layout
 	for c in $(RING_CORNERS); do
 	  signoff sim signoff/posring.toml ring_lsb --corner $$c --out build/signoff/ring_lsb/$$c
 	done
 
 # Band 4's step from fine 349 to 350 read three ways on the nominal ring and on mismatch samples 1 and 2
 # (signoff takes no fewer than two); it fails when the readings differ by more than 0.02% of f.
-ring-history: deps
+ring-history: deps layout
 	signoff sim signoff/posring.toml ring_history --corner tt_025C_1v80 --out build/signoff/ring_history/nominal
 	signoff sim signoff/posring.toml ring_history --corner tt_025C_1v80 --samples 2 --out build/signoff/ring_history/samples
 
-# The standby bench at the three corners, one after another (schematic), not part of CI:
-# notes/standby-corners.md records what it prints
+# The standby bench at the three corners, one after another, on the drawn ring's extraction: not part of
+# CI, where it runs at tt alone, and notes/standby-corners.md records what it prints
 STANDBY_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
-standby-corners: deps cosim
+standby-corners: deps cosim layout
 	for c in $(STANDBY_CORNERS); do
 	  signoff sim signoff/posring.toml standby --corner $$c --out build/signoff/standby/$$c
 	done
 
 # Relock from a nap at N = 24 on transistors at tt, not part of CI
-relock-tt: deps cosim model
+relock-tt: deps cosim model layout
 	signoff sim signoff/posring.toml relock_nap --corner tt_025C_1v80 --out build/signoff/relock_nap
 
 # Starts and stops with injection off and the reference's return, at the three corners (review R13, R23):
@@ -94,20 +94,30 @@ signoff:
 # The model bench's noise runs and jitter estimate at ss and ff, where no row reads them: about 17
 # CPU-minutes a corner, not part of CI
 JITTER_CORNERS := ss_125C_1v71 ff_n40C_1v89
-jitter-corners: deps model
+jitter-corners: deps model layout
 	for c in $(JITTER_CORNERS); do
 	  signoff sim signoff/posring.toml model_noise --corner $$c --out build/signoff/jitter/$$c
 	done
 
-# Every code of every band at a corner, recorded (review R2, R11): not part of CI.
-ring-sweep: deps layout
-	python3 scripts/ring_table.py $(CORNER)
+# The drawn ring's C-only extraction, as signoff extracts it for the benches
+RING_EXTRACTED := build/ring_ext/posring_dco.spice
+ring-extract: deps layout
+	signoff extract signoff/posring_dco.toml posring_dco --out build/ring_ext/run --to build/ring_ext
 
-# Supply pushing of the ring at each corner's N = 24 preset code, in %/V (the datasheet): about 2
-# CPU-minutes a corner, not part of CI. RING_NETLIST names the extracted ring once drawn.
-RING_NETLIST ?= cells/posring_dco.sp
-ring-pushing: deps
-	python3 scripts/ring_pushing.py --netlist $(RING_NETLIST)
+# The drawn ring's tuning tables, data/ring_CORNER.csv, every 32nd fine word of every band at the three
+# corners on its extraction (about 12 CPU-minutes a corner), for the tuning curves: not part of CI, and no
+# row reads them. TABLE_ARGS "--step 8" or "" measures more words (review R2, R11).
+TABLE_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+TABLE_ARGS ?= --no-full --step 32 --no-refine
+ring-tables: ring-extract
+	for c in $(TABLE_CORNERS); do
+	  python3 scripts/ring_table.py $$c --netlist $(abspath $(RING_EXTRACTED)) $(TABLE_ARGS) --procs 1 --work $(abspath build/ring_table/$$c)
+	done
+
+# Supply pushing of the drawn ring at each corner's N = 24 preset code, in %/V (the datasheet): about 2
+# CPU-minutes a corner on its extraction, not part of CI
+ring-pushing: ring-extract
+	python3 scripts/ring_pushing.py --netlist $(RING_EXTRACTED)
 
 plots: deps model
 	python3 -m pip install --quiet matplotlib

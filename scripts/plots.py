@@ -71,7 +71,7 @@ def tuning(corner):
     ax.set_ylabel("free-running frequency (MHz)", fontsize=8)
     ax.tick_params(labelsize=7)
     ax.set_title(f"posring_dco tuning, bands {bands[0]} to {bands[-1]}, {corner}\n"
-                 "schematic ring runs (scripts/ring_table.py)", fontsize=9)
+                 "runs of the drawn ring's C-only extraction (scripts/ring_table.py)", fontsize=9)
     caption(fig, f"source: data/ring_{corner}.csv; grey: the 300 to 600 MHz output range")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     return save(fig, f"tuning_{corner}.png")
@@ -113,7 +113,7 @@ def lock(corner):
     for a in ax:
         a.tick_params(labelsize=7)
     ax[0].set_title(f"posring loop at N = {N}, {corner}: phase error at each injection\n"
-                    "schematic loop run of 2 us (make loop-full: transistors, logic in d_cosim)", fontsize=9)
+                    "loop run of 2 us on transistors, the ring's extraction (make loop-full, logic in d_cosim)", fontsize=9)
     last = e[-10:]
     rise = np.nonzero(np.diff(locked) > 0)[0]
     lock_text = f"LOCK rises at {t_ns[rise[-1] + 1]:.0f} ns" if len(rise) else "LOCK stays low"
@@ -189,7 +189,7 @@ def relock(corner):
     for a in ax:
         a.tick_params(labelsize=7)
     ax[0].set_title(f"posring relock from a nap at N = {N}, {corner}: e at each injection\n"
-                    "transistors: schematic (make relock-tt); model: tables of its bench's signoff sim", fontsize=9)
+                    "transistors with the ring's extraction (make relock-tt); model: tables of its bench's signoff sim", fontsize=9)
     caption(fig, "squares: LOCK high (the transistor run's stays low); the fast case's fine word lies under the "
                  f"transistors'\nsource: build/signoff/relock_nap and build/signoff/model_{corner}")
     fig.tight_layout(rect=(0, 0.06, 1, 1))
@@ -198,6 +198,7 @@ def relock(corner):
 
 def phase_noise(corner):
     tables = model_tables(corner)
+    run, _ = noise_run(corner)
     r = subprocess.run([MODEL, "--tables", tables, "--phase-noise"], capture_output=True, text=True)
     if r.returncode != 0:
         raise Missing(f"posring_model --phase-noise failed: {r.stderr.strip()}")
