@@ -24,6 +24,7 @@ module posring_bandcal
     output logic                 lock_done,
     output logic                 lock_ok,
     output logic [15:0]          last_count,
+    output logic [5:0]           pace,         // ring cycles a reference period, at most, for the next count
     output logic [1:0]           stage         // 0 idle, 1 band, 2 fine, 3 hop table
 );
 
@@ -72,6 +73,7 @@ module posring_bandcal
   logic        count_start, count_done, count_dead;
   logic [15:0] count;
   logic [21:0] scaled, target, eight_n, lock_n;
+  logic [12:0] ring_multiple, ring_bound;
 
   posring_count u_count (
       .clk       (clk),
@@ -94,6 +96,11 @@ module posring_bandcal
       default: scaled = {6'd0, count};
     endcase
   end
+
+  // 4096 periods hold 512 clk_pre cycles for each ring cycle a period. The next count is on the
+  // same band or at most one band step (16%) faster, so the bound is 5/4 of the last count.
+  assign ring_multiple = scaled[21:9];
+  assign ring_bound    = ring_multiple + (ring_multiple >> 2);
 
   // fine search target 128N - (N + 1)/3 a 1024-cycle count: e near 100 ps at every N
   assign target  = (22'(n) << 9) - ((22'(n) + 22'd1) / 22'd3 << 2);
@@ -170,6 +177,7 @@ module posring_bandcal
       lock_done   <= 1'b0;
       lock_ok     <= 1'b0;
       last_count  <= '0;
+      pace        <= '0;
     end else begin
       count_start <= 1'b0;
       done        <= 1'b0;
@@ -177,6 +185,12 @@ module posring_bandcal
       fail_slow   <= 1'b0;
       lock_done   <= 1'b0;
       if (count_done) last_count <= count;
+
+      // the ring's speed for the reference monitor, from the calibration's own counts
+      if (abort || start)
+        pace <= '0;
+      else if (count_done && phase != P_LOCK)
+        pace <= (ring_bound > 13'd63) ? 6'd63 : ring_bound[5:0];
 
       if (abort) begin
         step <= IDLE;

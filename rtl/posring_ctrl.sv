@@ -265,12 +265,21 @@ module posring_ctrl
   end
   assign pre_rst_n = pre_sync[1];
 
+  // the calibration starts at band 0 on its slowest word, so a pace of 0 before its first count
+  // only makes the flag later
+  logic [5:0] cal_pace;
+  logic       calibrating;
+
+  assign calibrating = (seq_state >= 5'd1 && seq_state <= 5'd4);
+
   posring_refmon u_refmon (
-      .clk_pre    (clk_pre),
-      .pre_rst_n  (pre_rst_n),
-      .ref_gray   ({gray_fall, gray_rise}),
-      .n          (n_reg),
-      .lost       (lost_pre)
+      .clk_pre     (clk_pre),
+      .pre_rst_n   (pre_rst_n),
+      .ref_gray    ({gray_fall, gray_rise}),
+      .n           (n_reg),
+      .calibrating (calibrating),
+      .pace        (cal_pace),
+      .lost        (lost_pre)
   );
 
   // sequencer, calibration, tracking, lock
@@ -368,6 +377,7 @@ module posring_ctrl
       .lock_done  (lock_done),
       .lock_ok    (lock_ok),
       .last_count (last_count),
+      .pace       (cal_pace),
       .stage      (cal_stage)
   );
 

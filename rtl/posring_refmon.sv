@@ -4,18 +4,31 @@ module posring_refmon (
     input  logic       pre_rst_n,
     input  logic [3:0] ref_gray,      // Gray counts of both edges of clk_ref
     input  logic [4:0] n,
+    input  logic       calibrating,
+    input  logic [5:0] pace,          // ring cycles a reference period, at most, in calibration
     output logic       lost
 );
 
   logic [3:0] gray_sync, gray_seen, gray_last;
   logic [4:0] quiet;
   logic [2:0] filled;
-  logic [4:0] limit;
+  logic [4:0] limit, track_limit, cal_limit;
 
   // Three reference periods are 3N/8 clk_pre cycles; the synchroniser and the flag take three.
-  // A ring slower than N*fref is seen later, never sooner. The Gray counts are not missed while
-  // fewer than four edges of one kind fall between two clk_pre edges.
-  assign limit = 5'((({3'b000, n} * 8'd3) + 8'd7) >> 3) - 5'd3;
+  // The Gray counts are not missed while fewer than four edges of one kind fall between two
+  // clk_pre edges.
+  assign track_limit = 5'((({3'b000, n} * 8'd3) + 8'd7) >> 3) - 5'd3;
+
+  // In calibration the ring runs far from N*fref (a sixth of it at band 0), so the limit is taken
+  // from its speed instead: more quiet cycles than two reference periods hold, so a stop of one
+  // period raises nothing, and the flag comes within five periods from about 270 MHz up.
+  assign cal_limit = 5'(pace >> 2) + 5'd1;
+  assign limit     = calibrating ? cal_limit : track_limit;
+
+  // With the reference running, a ring below about 730 MHz never sees two clk_pre cycles in a row
+  // without a change, so the flag also waits for QUIET_MIN. A limit read while it changes on
+  // clk_ref then can't raise a false loss.
+  localparam logic [4:0] QUIET_MIN = 5'd2;
 
   always_ff @(posedge clk_pre or negedge pre_rst_n) begin
     if (!pre_rst_n) begin
@@ -35,7 +48,7 @@ module posring_refmon (
       else if (quiet != 5'h1f)
         quiet <= quiet + 5'd1;
       // held until the divider is reset by the restart
-      if (quiet >= limit) lost <= 1'b1;
+      if (quiet >= limit && quiet >= QUIET_MIN) lost <= 1'b1;
     end
   end
 

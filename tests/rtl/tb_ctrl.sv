@@ -226,6 +226,27 @@ module tb_ctrl;
 
     // cold start at N = 24
     apb(1, 8'h00, 32'h3, rd, err);
+
+    // the reference stopped in band search, at band 3 (265 MHz, far below N*fref): two quiet
+    // periods raise nothing, a loss raises REF_LOST within five periods of the missing edge
+    wait (dut.seq_state == 5'd4 && dut.cal_stage == 2'd1 && band == 5'd3);
+    @(negedge clk_ref);
+    ref_on = 1'b0;
+    #(1.75 * TREF);
+    ref_on = 1'b1;
+    wait_periods(6);
+    expect_true("band search: two quiet periods raise no REF_LOST", !ref_lost);
+    @(negedge clk_ref);
+    ref_on = 1'b0;
+    #(5.5 * TREF);
+    expect_true("band search: REF_LOST within 5 periods of the loss", ref_lost);
+    #(4.5 * TREF);
+    ref_on = 1'b1;
+    wait_periods(20);
+    apb(1, 8'h14, 32'h40, rd, err);
+    apb(0, 8'h14, 0, rd, err);
+    expect_true("band search: REF_LOST cleared after the return, band search again",
+                !ref_lost && !rd[6] && rd[3:0] == 4'd1);
     wait_lock(200000, took);
     expect_true("cold LOCK at N = 24", lock);
     $display("tb_ctrl: cold LOCK at N = 24 after %0d periods, band %0d fine %0d, %.1f MHz", took, band, fine, f_mhz);
