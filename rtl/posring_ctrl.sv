@@ -37,9 +37,8 @@ module posring_ctrl
   localparam logic [7:0] A_HOP      = 8'h1c;
   localparam logic [7:0] A_NAP      = 8'h20;
 
-  // early runs: the longest the limit cycle shows, then how long a probe waits for a late decision
+  // early runs: the longest the limit cycle shows
   localparam logic [5:0] RUN_LIMIT  = 6'd12;
-  localparam logic [5:0] PROBE_SPAN = 6'd8;
   localparam logic [9:0] HOP_SLOW  = 10'd2;
 
   // 0.2% in the nap is 4 LSB at tt and ss and 5.1 at ff
@@ -296,6 +295,7 @@ module posring_ctrl
   logic [9:0]           down_land;
   logic [2:0]           walk_back;
   logic                 walk_half;
+  logic [5:0]           probe_span;
 
   posring_seq u_seq (
       .clk           (gclk),
@@ -438,6 +438,11 @@ module posring_ctrl
   // so below N = 18 it steps half an LSB. The step back leaves the ring one to two LSB slow.
   assign walk_half  = (n_reg < 5'd18);
   assign walk_back  = 3'd4;
+
+  // A pinned ring turns late within three steps of the probe over words of the same lines, the
+  // loop delay and one step more, so the probe waits 7 decisions, 8 below N = 18. A held ring at ss
+  // took 9, so a longer span kept LOCK through its whole hold.
+  assign probe_span = (n_reg < 5'd18) ? 6'd8 : 6'd7;
   assign walk_probe = probe && step;
   assign walk_alarm = alarm && step;
 
@@ -455,7 +460,7 @@ module posring_ctrl
       .warm_ok     (warm_ok),
       .fall        (fall),
       .run_limit   (run_limit),
-      .probe_span  (PROBE_SPAN),
+      .probe_span  (probe_span),
       .walking     (walking),
       .lock        (lock_q),
       .captured    (captured),

@@ -249,6 +249,7 @@ module tb_ctrl;
                 !ref_lost && !rd[6] && rd[3:0] == 4'd1);
     wait_lock(200000, took);
     expect_true("cold LOCK at N = 24", lock);
+    expect_true("the probe waits 7 decisions at N = 24", dut.probe_span == 6'd7);
     $display("tb_ctrl: cold LOCK at N = 24 after %0d periods, band %0d fine %0d, %.1f MHz", took, band, fine, f_mhz);
     apb(0, 8'h18, 0, rd, err);
     expect_true("last count 128N +- 1", rd[15:0] >= 16'd3071 && rd[15:0] <= 16'd3073);
@@ -291,6 +292,7 @@ module tb_ctrl;
     n_target = 12;
     wait_lock(200000, took);
     expect_true("LOCK again at N = 12", lock && f_mhz < 305.0 && f_mhz > 295.0);
+    expect_true("the probe waits 8 decisions at N = 12", dut.probe_span == 6'd8);
     $display("tb_ctrl: LOCK at N = 12 after %0d periods, %.1f MHz", took, f_mhz);
 
     // standby and a warm restart, the nap's bound set to 1 LSB as for a short nap with no drift

@@ -122,7 +122,8 @@ word that runs slower than the one above it, turns late within a few steps. At i
 decision the probe gives back two LSB of the loop delay's overshoot (three for N below 18), but
 never its first step, and hands over to the shift-k loop. A ring held by the trailing edge of the
 injection pulse still counts N and stays early, because its edge must first slip back into the
-injection's pull. When the early run goes on for 8 decisions beyond RUN_LIMIT, LOCK is cleared, the
+injection's pull. When the early run goes on beyond RUN_LIMIT for 7 decisions (8 for N below 18),
+LOCK is cleared, the
 warm rule ends and the probe goes on as the walk from the early side. LOCK then returns only by the
 cold rule. The warm rule (capture by two late
 decisions, then both signs within eight) is armed after a nap or a lost reference only when the
