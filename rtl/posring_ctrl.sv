@@ -296,6 +296,7 @@ module posring_ctrl
   logic [2:0]           walk_back;
   logic                 walk_half;
   logic [5:0]           probe_span;
+  logic [1:0]           land_wait;
 
   posring_seq u_seq (
       .clk           (gclk),
@@ -388,6 +389,7 @@ module posring_ctrl
       .load_fine   (load_fine),
       .load_half   (load_half),
       .load_search (load_search),
+      .land_wait   (land_wait),
       .nap_exit    (nap_exit),
       .nap_bound   (nap_bound),
       .relock      (relock),
@@ -437,6 +439,10 @@ module posring_ctrl
   // The walk overshoots by its loop delay, two to three periods at N = 24 and one more at N = 12,
   // so below N = 18 it steps half an LSB. The step back leaves the ring one to two LSB slow.
   assign walk_half  = (n_reg < 5'd18);
+
+  // a hop's lines are in force for a whole period from the third decision after it, the fourth
+  // below N = 18
+  assign land_wait  = (n_reg < 5'd18) ? 2'd3 : 2'd2;
   assign walk_back  = 3'd4;
 
   // A pinned ring turns late within three steps of the probe over words of the same lines, the

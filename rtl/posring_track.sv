@@ -8,6 +8,7 @@ module posring_track
     input  logic [FINE_BITS-1:0] load_fine,
     input  logic                 load_half,     // fraction at half an LSB, else 0
     input  logic                 load_search,   // a hop: search from the landing code
+    input  logic [1:0]           land_wait,     // decisions a hop's walk lets pass, made on the old lines
     input  logic                 nap_exit,      // a warm restart after a nap: step slow by the bias
     input  logic [3:0]           nap_bound,     // the nap's drift bound, LSB
     input  logic                 relock,        // start the relock search
@@ -46,6 +47,7 @@ module posring_track
   logic                 last_d, have_last_d, odd_d, relock_d, skip_d, armed_d, turned_d;
   logic                 walk_q, walk_d, walked_q, walked_d, probing_q, probing_d;
   logic [1:0]           early_exp_q, early_exp_d;
+  logic [1:0]           land_q, land_d;
   logic [AW-1:0]        lsb, back, half, pace, bias;
 
   assign k         = 4'd4 + ((shift_k > 3'd3) ? 4'd3 : {1'b0, shift_k});
@@ -80,6 +82,7 @@ module posring_track
     walked_d    = walked_q;
     probing_d   = probing_q && !alarm;
     early_exp_d = early_exp_q;
+    land_d      = land_q;
     skip_d      = step ? ~skip_q : skip_q;
     delta       = '0;
     up          = '0;
@@ -99,6 +102,7 @@ module posring_track
       walked_d    = 1'b0;
       probing_d   = 1'b0;
       early_exp_d = '0;
+      land_d      = load_search ? land_wait : 2'd0;
     end else if (nap_exit) begin
       // the ring restarts slow of the retained word whichever way the nap moved it
       acc_d       = (acc_q < bias) ? half : ((acc_q - bias) & ~unit_mask) | half;
@@ -114,6 +118,11 @@ module posring_track
       turned_d    = 1'b0;
       walk_d      = 1'b0;
       probing_d   = 1'b0;
+      land_d      = 2'd0;
+    end else if (take && land_q != '0) begin
+      // The lines follow a hop through the clk_pre handshake, so the first decisions after it
+      // read the old band's lines. Taken as the landing's, they stepped it two LSB slow.
+      land_d = land_q - 2'd1;
     end else if ((probe || alarm) && !walk_q && !relock_q && step_exp_q == '0) begin
       // the decision that raised the probe or the alarm is the walk's first
       walk_d      = 1'b1;
@@ -208,6 +217,7 @@ module posring_track
       walked_q    <= 1'b0;
       probing_q   <= 1'b0;
       early_exp_q <= '0;
+      land_q      <= '0;
       rail_lo     <= 1'b1;
       rail_hi     <= 1'b0;
     end else begin
@@ -226,6 +236,7 @@ module posring_track
       walked_q    <= walked_d;
       probing_q   <= probing_d;
       early_exp_q <= early_exp_d;
+      land_q      <= land_d;
       // the rails of the band in force from this edge
       rail_lo     <= (fine_d == '0);
       rail_hi     <= (fine_d >= fine_max);

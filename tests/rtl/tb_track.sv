@@ -7,6 +7,7 @@ module tb_track;
   logic                 alarm = 1'b0, probe = 1'b0, walk_half = 1'b0, nap_exit = 1'b0;
   logic [3:0]           nap_bound = 4'd5;
   logic [2:0]           walk_back = 3'd4;
+  logic [1:0]           land_wait = 2'd0;
   logic [FINE_BITS-1:0] load_fine = '0, fine_max = FINE_BITS'(200);
   logic [2:0]           shift_k = '0, relock_exp = 3'd1;
   wire  [FINE_BITS-1:0] fine_d, fine_q;
@@ -15,7 +16,7 @@ module tb_track;
 
   posring_track dut (
       .clk(clk), .rst_n(rst_n), .load(load), .load_fine(load_fine), .load_half(load_half),
-      .load_search(load_search), .nap_exit(nap_exit), .nap_bound(nap_bound), .relock(relock),
+      .load_search(load_search), .land_wait(land_wait), .nap_exit(nap_exit), .nap_bound(nap_bound), .relock(relock),
       .probe(probe), .alarm(alarm), .walk_back(walk_back),
       .walk_half(walk_half), .relock_exp(relock_exp), .step(step),
       .late(late), .shift_k(shift_k), .fine_max(fine_max), .fine_d(fine_d), .frac_d(frac_d),
@@ -47,7 +48,7 @@ module tb_track;
   int     exp_now = 0, run = 0, k = 4;
   bit     last = 0, have_last = 0, odd = 1, in_relock = 0, skip = 0, armed = 0, turned = 0;
   bit     walk = 0, walked = 0, probing = 0;
-  int     early_exp = 0;
+  int     early_exp = 0, land = 0;
 
   function automatic int kk();
     return 4 + ((shift_k > 3) ? 3 : int'(shift_k));
@@ -71,15 +72,18 @@ module tb_track;
       exp_now = 0; in_relock = 0; skip = 0; odd = 1;
       run = 0; last = 1; have_last = load_search; armed = 0; turned = 0;
       walk = 1; walked = 0; early_exp = 0; probing = 0;
+      land = load_search ? land_wait : 0;
     end else if (relock) begin
       exp_now = (relock_exp + k > k + 3) ? k + 3 : relock_exp + k;
       in_relock = 1; skip = 0; run = 0; have_last = 0; odd = 1; armed = 1; turned = 0; walk = 0;
-      probing = 0;
+      probing = 0; land = 0;
     end else begin
       if (step) skip = !skip;
       if (nap_exit) begin
         acc = (acc < bias) ? half : (((acc - bias) >> k) << k) + half;
         probing = 0;
+      end else if (take && land != 0) begin
+        land--;
       end else if ((probe || alarm) && !walk && !in_relock && exp_now == 0) begin
         walk = 1; walked = 0; early_exp = 0; run = 1; odd = 1; last = 0; have_last = 1;
         probing = probe && !alarm;
@@ -303,6 +307,21 @@ module tb_track;
     step = 1; late = 1; tick();
     expect_eq("hop: walk from the landing code", fine_q, 51);
 
+    // the decisions on the old band's lines pass
+    land_wait = 2'd2;
+    load = 1; load_fine = FINE_BITS'(50); load_search = 1; step = 0; tick();
+    step = 1; late = 0; tick();
+    step = 0; tick();
+    step = 1; tick();
+    expect_eq("hop: two decisions on the old lines pass", fine_q, 50);
+    expect_eq("hop: the walk runs meanwhile", searching, 1);
+    late = 1; tick();
+    expect_eq("hop: the third decision walks", fine_q, 51);
+    land_wait = 2'd3;
+    load = 1; load_fine = FINE_BITS'(80); load_search = 0; tick();
+    late = 0; tick();
+    expect_eq("a load that is no hop walks at once", fine_q, 79);
+
     // random decisions, loads, shifts and rails
     for (int i = 0; i < 40000; i++) begin
       step = (rnd() % 8) != 0;
@@ -320,7 +339,7 @@ module tb_track;
         nap_exit = 1; nap_bound = 4'(rnd());
       end
       if (rnd() % 1000 == 0) begin
-        walk_half = (rnd() % 2) != 0; walk_back = 3'(rnd());
+        walk_half = (rnd() % 2) != 0; walk_back = 3'(rnd()); land_wait = 2'(rnd());
       end
       if (rnd() % 3000 == 0) shift_k = 3'(rnd());
       if (rnd() % 2000 == 0) fine_max = FINE_BITS'(rnd() | 16);

@@ -100,7 +100,9 @@ longer than 8, up to 8 LSB. The sigma-delta is held off while a walk runs.
 
 When the fine word comes within MARGIN of a rail and the hop table holds the neighbour's code, the
 band moves to that neighbour at its code for the word in force, 2 LSB slow (UP_CODE less MARGIN and
-2 going up, DOWN_CODE plus MARGIN less 2 going down), and a walk starts there.
+2 going up, DOWN_CODE plus MARGIN less 2 going down), and a walk starts there. The lines follow the
+hop through the clk_pre handshake, so the walk lets the two decisions after the hop pass (three for
+N below 18), which read the old band's lines.
 
 The hop table is measured at calibration from 4096-cycle counts with injection off. For each band
 from two below to one above the calibrated band it holds the code in the band above that matches
