@@ -864,6 +864,14 @@ double ring_below_rail(const Bench& b, const Corner& c, int n, double drift0, do
 // A hop lands on the slow side of the balance point, within this much of it (review R7)
 constexpr double kLandingWindow = 40e-12;
 
+// the band that a line pattern drives: band b enables tri-states 0..b-1, tri-state t on line
+// 4 (t % 4) + t / 4 (rtl/posring_pkg.sv)
+int lines_band(uint32_t ctrl) {
+  int band = 0;
+  for (int t = 0; t < 15; ++t) band += (ctrl >> (4 * (t % 4) + t / 4)) & 1;
+  return band;
+}
+
 // the ring's stage delays follow drift(x) over the ramp, x from 0 to 1 and back to 2, from a cold
 // start at x = 0
 void hop_ramp(Bench& b, const Corner& c, int n, const std::string& name, const std::function<double(double)>& drift,
@@ -894,9 +902,10 @@ void hop_ramp(Bench& b, const Corner& c, int n, const std::string& name, const s
       for (size_t j = i; j < std::min(p.size(), i + 8); ++j)
         if (!p[j].lock) ++dropped;
       // The landing is the first period that starts on the new band's lines. The lines follow
-      // the band through the clk_pre handshake, so they are found by their change.
+      // the band through the clk_pre handshake, and the old band's word can still move in the
+      // period of the hop, so they are found by the band they drive.
       size_t lines = i;
-      while (lines < p.size() && lines < i + 8 && p[lines].ctrl == p[i - 1].ctrl) ++lines;
+      while (lines < p.size() && lines < i + 8 && lines_band(p[lines].ctrl) != p[i].band) ++lines;
       if (lines + 1 >= p.size() || lines >= i + 8) {
         ++off_landing;
         continue;
@@ -990,6 +999,21 @@ void balance_check_test(Bench& b) {
   k.report(b);
 }
 
+// The band read from the lines, on every band's end words and on two patterns of known bands.
+// A swapped tri-state mapping or a count off by one counts otherwise.
+void lines_band_test(Bench& b) {
+  Case k("lines_band_known_codes");
+  if (!k.wanted()) return;
+  int wrong = 0;
+  for (int band = 0; band < band_count(b.enc); ++band)
+    for (int f : {0, b.enc.fine_max(band)}) wrong += lines_band(b.enc.ctrl(band, f)) != band;
+  k.check(wrong == 0, format("%d end words read as another band", wrong));
+  // band 3: tri-states 0, 1, 2 on lines 0, 4, 8; band 5 adds 3 and 4 on lines 12 and 1
+  k.check(lines_band(0x000111) == 3 && lines_band(0x001113) == 5 && lines_band(0xff0000) == 0,
+          "known patterns read wrong");
+  k.report(b);
+}
+
 // ---- inputs ----
 
 // "corner/N" -> (C, period over its value at the corner's own temperature)
@@ -1070,6 +1094,7 @@ int main(int argc, char** argv) {
     b.temperature = load_temperature(b.data + "/model_temperature.txt");
     const Corner& tt = b.corners[0];
     balance_check_test(b);
+    lines_band_test(b);
 
     if (wanted(b, "cold"))
       for (auto& c : b.corners)
