@@ -606,10 +606,10 @@ void check_stop(Loop& loop, Case& k, double tref, double length, const std::stri
     k.check(!lost, format("%s: REF_LOST set by %.2f quiet periods", tag.c_str(), quiet / tref));
 }
 
-void ref_stop_tracking(Bench& b, const Corner& c, int cycles) {
-  Case k("ref_stop_tracking_" + std::to_string(cycles) + "_" + c.name);
+void ref_stop_tracking(Bench& b, const Corner& c, int cycles, int n = 24) {
+  std::string at_n = n == 24 ? "" : "_n" + std::to_string(n);
+  Case k("ref_stop_tracking_" + std::to_string(cycles) + "_" + c.name + at_n);
   if (!k.wanted()) return;
-  const int n = 24;
   int slow_relock = 0, worst = 0;
   for (int phase = 0; phase < 16; ++phase) {
     std::string tag = format("phase %d/16", phase);
@@ -1118,6 +1118,8 @@ int main(int argc, char** argv) {
       for (int cycles : {1, 64, 10000}) {
         ref_stop_band_search(b, tt, cycles);
         ref_stop_tracking(b, tt, cycles);
+        // at N = 12 clk_pre is half as fast, and the monitor's limit is only two cycles
+        if (cycles == 1) ref_stop_tracking(b, tt, cycles, 12);
         ref_stop_standby_entry(b, tt, cycles);
       }
     current = "standby";
