@@ -9,8 +9,8 @@ bound for it.
 **Cause.** The reference monitor counts quiet clk_pre cycles, and its limit, (3N + 7)/8 - 3, is
 three reference periods only for a ring at N x fref. Band search runs the ring far slower. The
 stop falls 20 us into band search, at band 5, where the drawn ring's top word runs at 269 MHz at
-tt. Six quiet cycles of a 34 MHz clk_pre and the synchroniser put the flag 6 to 6.7 periods after
-the last reference edge, where the bench reads it at 5.5.
+tt. Six quiet cycles of a 34 MHz clk_pre, the synchroniser and the flag put it 6.7 to 7.4 periods
+after the last reference edge, where the bench reads it at 5.5.
 
 **Fix.** During calibration (sequencer states C_LOAD to CAL) the monitor takes its limit from the
 ring's speed. posring_bandcal keeps, from each of its counts, the ring cycles a reference period
@@ -21,9 +21,10 @@ shorter than the limit and a one-period stop raises nothing. Before the first co
 is as before. The monitor also waits for two quiet cycles whatever the limit reads, so a limit
 caught changing on clk_ref can't raise a false loss.
 
-At band 5 at tt the flag now comes 3.7 to 4.5 periods after the last edge. Below about 270 MHz it
-can't always come within five periods, because the synchroniser alone takes three clk_pre cycles
-(at band 0, 135 MHz at tt and 104 MHz at ss, the flag takes 5.9 to 7.4 and 7.7 to 9.6 periods).
+At band 5 at tt the flag now comes 4.5 to 5.2 periods after the last edge. Below about 270 MHz it
+can't always come within the bench's 5.5, because the synchroniser, the change detector and the
+flag take four clk_pre cycles beside the limit (at band 0, 135 MHz at tt and 104 MHz at ss, the
+flag takes 7.4 to 8.9 and 9.6 to 11.5 periods).
 
 | case (posring_cases on the committed tables) | before | after |
 |---|---|---|

@@ -10,9 +10,9 @@ the new phase by one cycle.
 
 **Cause.** The monitor's limit in tracking is (3N + 7)/8 - 3 clk_pre cycles, 2 at N = 12, where
 clk_pre runs at 37.5 MHz. A loss is flagged after more than L quiet cycles, so two quiet periods
-need L of at least 3. The flag comes 3 to 4 clk_pre cycles after the L quiet cycles (the two-flop
-synchroniser, the change detector and the flag), so with L = 3 it comes 4.0 to 4.7 periods after
-the last edge, up to 4.2 periods after the first missing one, past the 4 periods that the review
+need L of at least 3. The flag comes L + 3 to L + 4 clk_pre cycles after the last edge (the
+two-flop synchroniser, the change detector and the flag), so with L = 3 it comes 4.0 to 4.7
+periods after the last edge, up to 4.2 periods after the first missing one, past the 4 periods that the review
 of reference loss allows for LOCK. With a two-flop synchroniser no limit meets both at N = 12.
 
 **Tried, not kept.** A limit of N/4 rounded up (3 at N = 12, the same 6 at N = 24): the N = 12
