@@ -93,8 +93,9 @@ saturates at 65535. A window whose clk_pre side does not answer within 16 refere
 
 Every load of codes (the end of calibration, a hop, a start from OVERRIDE) starts a walk. While the
 decisions are late the fine word steps up one LSB a decision (half an LSB for N below 18). The first
-early decision after a late one steps the word back by 4 LSB, sets the fraction at one half and
-hands over to the shift-k loop, so the loop enters lock from the slow side. A walk that starts with
+early decision after a late one steps the word back by 2 LSB (the loop delay plus one), sets the
+fraction at one half and hands over to the shift-k loop, so the loop enters lock from the slow
+side. A walk that starts with
 early decisions steps the word down one LSB a decision, doubling every second decision of a run
 longer than 8, up to 8 LSB. The sigma-delta is held off while a walk runs.
 
