@@ -17,7 +17,7 @@ slow of the landing.
 where the handshake takes up to two periods) before the walk steps. The walk's sigma-delta stays
 off meanwhile, so the lines hold the landing code.
 
-| case (posring_cases on the committed tables) | before | after |
+| case (posring_cases on the committed tables, walk step back 4 LSB) | before | after |
 |---|---|---|
 | hop_ramp_tt_025C_1v80_n24: locked periods off the balance point | 4 | 1 |
 | hop_ramp_ss_125C_1v71_n24 | 15 | 1 |
@@ -38,3 +38,7 @@ against 8.
 
 tb_track checks that two decisions after a hop's load pass with the landing code held, that the
 third walks, and that a load that is no hop walks at once.
+
+With the walk's step back at 2 LSB (logic bench by signoff sim at 8128f09) the hop ramps read the
+same, but the drift past one band has 10 locked periods off the balance point and the drift past
+two bands 25, with LOCK low at the end of its ramp.

@@ -18,7 +18,7 @@ Over the hop ramps and the drifts the longest probe in genuine lock took 6 decis
 1506 periods after it. The held locked periods are not cut by much, since a sign-only detector
 still can't call the hold before the pinned runs end.
 
-| case (posring_cases on the committed tables) | before | after |
+| case (posring_cases on the committed tables, walk step back 4 LSB) | before | after |
 |---|---|---|
 | step_fast_tt_025C_1v80_n24: LOCK falls, held locked periods | 21 periods after the step, 18 | 20, 17 |
 | step_fast_ss_125C_1v71_n24 | never, 20 | 22, 20 |
@@ -26,3 +26,6 @@ still can't call the hold before the pinned runs end.
 | hop ramps, hop_drift (failed checks) | 7 | 7 (the same) |
 
 Both ends of the span are read back in tb_ctrl (7 at N = 24, 8 at N = 12).
+
+With the walk's step back at 2 LSB (logic bench by signoff sim at 8128f09) LOCK falls 21, 22
+and 21 periods after the step at tt, ss and ff, with 18, 20 and 18 held locked periods.

@@ -26,7 +26,7 @@ can't always come within the bench's 5.5, because the synchroniser, the change d
 flag take four clk_pre cycles beside the limit (at band 0, 135 MHz at tt and 104 MHz at ss, the
 flag takes 7.4 to 8.9 and 9.6 to 11.5 periods).
 
-| case (posring_cases on the committed tables) | before | after |
+| case (posring_cases on the committed tables, at 00e198d and 38ce14d) | before | after |
 |---|---|---|
 | ref_stop_band_search_1_tt_025C_1v80 | passed | passed (a first cut at (3P + 7)/8 - 3 raised REF_LOST on two quiet periods at phase 8) |
 | ref_stop_band_search_64_tt_025C_1v80 | REF_LOST low at phases 0, 4, 8, 12 | passed |
