@@ -37,9 +37,8 @@ module posring_ctrl
   localparam logic [7:0] A_HOP      = 8'h1c;
   localparam logic [7:0] A_NAP      = 8'h20;
 
-  // early runs: the longest the limit cycle shows, then how long a probe waits for a late decision
+  // early runs: the longest the limit cycle shows
   localparam logic [5:0] RUN_LIMIT  = 6'd12;
-  localparam logic [5:0] PROBE_SPAN = 6'd8;
   localparam logic [9:0] HOP_SLOW  = 10'd2;
 
   // 0.2% in the nap is 4 LSB at tt and ss and 5.1 at ff
@@ -265,12 +264,21 @@ module posring_ctrl
   end
   assign pre_rst_n = pre_sync[1];
 
+  // the calibration starts at band 0 on its slowest word, so a pace of 0 before its first count
+  // only makes the flag later
+  logic [5:0] cal_pace;
+  logic       calibrating;
+
+  assign calibrating = (seq_state >= 5'd1 && seq_state <= 5'd4);
+
   posring_refmon u_refmon (
-      .clk_pre    (clk_pre),
-      .pre_rst_n  (pre_rst_n),
-      .ref_gray   ({gray_fall, gray_rise}),
-      .n          (n_reg),
-      .lost       (lost_pre)
+      .clk_pre     (clk_pre),
+      .pre_rst_n   (pre_rst_n),
+      .ref_gray    ({gray_fall, gray_rise}),
+      .n           (n_reg),
+      .calibrating (calibrating),
+      .pace        (cal_pace),
+      .lost        (lost_pre)
   );
 
   // sequencer, calibration, tracking, lock
@@ -287,6 +295,8 @@ module posring_ctrl
   logic [9:0]           down_land;
   logic [2:0]           walk_back;
   logic                 walk_half;
+  logic [5:0]           probe_span;
+  logic [1:0]           land_wait;
 
   posring_seq u_seq (
       .clk           (gclk),
@@ -368,6 +378,7 @@ module posring_ctrl
       .lock_done  (lock_done),
       .lock_ok    (lock_ok),
       .last_count (last_count),
+      .pace       (cal_pace),
       .stage      (cal_stage)
   );
 
@@ -378,6 +389,7 @@ module posring_ctrl
       .load_fine   (load_fine),
       .load_half   (load_half),
       .load_search (load_search),
+      .land_wait   (land_wait),
       .nap_exit    (nap_exit),
       .nap_bound   (nap_bound),
       .relock      (relock),
@@ -428,6 +440,15 @@ module posring_ctrl
   // below N = 18 it steps half an LSB. The step back is that overshoot plus one LSB.
   assign walk_half  = (n_reg < 5'd18);
   assign walk_back  = 3'd2;
+
+  // a hop's lines are in force for a whole period from the third decision after it, the fourth
+  // below N = 18
+  assign land_wait  = (n_reg < 5'd18) ? 2'd3 : 2'd2;
+
+  // A pinned ring turns late within three steps of the probe over words of the same lines, the
+  // loop delay and one step more, so the probe waits 7 decisions, 8 below N = 18. A held ring at ss
+  // took 9, so a longer span kept LOCK through its whole hold.
+  assign probe_span = (n_reg < 5'd18) ? 6'd8 : 6'd7;
   assign walk_probe = probe && step;
   assign walk_alarm = alarm && step;
 
@@ -445,7 +466,7 @@ module posring_ctrl
       .warm_ok     (warm_ok),
       .fall        (fall),
       .run_limit   (run_limit),
-      .probe_span  (PROBE_SPAN),
+      .probe_span  (probe_span),
       .walking     (walking),
       .lock        (lock_q),
       .captured    (captured),

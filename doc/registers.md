@@ -93,14 +93,17 @@ saturates at 65535. A window whose clk_pre side does not answer within 16 refere
 
 Every load of codes (the end of calibration, a hop, a start from OVERRIDE) starts a walk. While the
 decisions are late the fine word steps up one LSB a decision (half an LSB for N below 18). The first
-early decision after a late one steps the word back by 4 LSB, sets the fraction at one half and
-hands over to the shift-k loop, so the loop enters lock from the slow side. A walk that starts with
+early decision after a late one steps the word back by 2 LSB (the loop delay plus one), sets the
+fraction at one half and hands over to the shift-k loop, so the loop enters lock from the slow
+side. A walk that starts with
 early decisions steps the word down one LSB a decision, doubling every second decision of a run
 longer than 8, up to 8 LSB. The sigma-delta is held off while a walk runs.
 
 When the fine word comes within MARGIN of a rail and the hop table holds the neighbour's code, the
 band moves to that neighbour at its code for the word in force, 2 LSB slow (UP_CODE less MARGIN and
-2 going up, DOWN_CODE plus MARGIN less 2 going down), and a walk starts there.
+2 going up, DOWN_CODE plus MARGIN less 2 going down), and a walk starts there. The lines follow the
+hop through the clk_pre handshake, so the walk lets the two decisions after the hop pass (three for
+N below 18), which read the old band's lines.
 
 The hop table is measured at calibration from 4096-cycle counts with injection off. For each band
 from two below to one above the calibrated band it holds the code in the band above that matches
@@ -122,7 +125,8 @@ word that runs slower than the one above it, turns late within a few steps. At i
 decision the probe gives back two LSB of the loop delay's overshoot (three for N below 18), but
 never its first step, and hands over to the shift-k loop. A ring held by the trailing edge of the
 injection pulse still counts N and stays early, because its edge must first slip back into the
-injection's pull. When the early run goes on for 8 decisions beyond RUN_LIMIT, LOCK is cleared, the
+injection's pull. When the early run goes on beyond RUN_LIMIT for 7 decisions (8 for N below 18),
+LOCK is cleared, the
 warm rule ends and the probe goes on as the walk from the early side. LOCK then returns only by the
 cold rule. The warm rule (capture by two late
 decisions, then both signs within eight) is armed after a nap or a lost reference only when the
