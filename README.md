@@ -35,11 +35,11 @@ clone (below).
 
 | row (limit) | figure | source and run | status |
 |---|---|---|---|
-| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 186, e -95.1 to -88.5 ps; ss band 15 word 165, e -132.2 to -125.3 ps; ff band 11 word 98, e -84.8 to -81.2 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner); in those ten periods the logic's slow-side walk steps the word up on the first late decisions and back 4 LSB at the first early one, so e swings to -126.8 / -161.1 / -156.8 ps (notes/loop-walk-preset-start.md) | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run | met |
+| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 186, e -95.1 to -88.5 ps; ss band 15 word 165, e -132.2 to -125.3 ps; ff band 11 word 98, e -84.8 to -81.2 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner); in those ten periods the logic's slow-side walk steps the word up on the first late decisions and back 2 LSB at the first early one (the loop delay plus one LSB), so e stays within -126.8 to -89.5 ps at tt, -161.1 to -136.0 at ss and -156.8 to -41.3 at ff (notes/loop-walk-preset-start.md) | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run of d13bcab for run A, and for run B signoff sim at each corner on e9c9b08, whose step back is 2 LSB | met |
 | lock_count (0 cycles) | 0 at tt, ss and ff | extracted ring, run B of the same loop runs | met |
 | lock_start_error (≥ 200 ps) | 509.3 ps at tt, 426.9 at ss, 597.5 at ff, all early | extracted ring, run B1 of the same loop runs | met |
 | power (≤ 15 mW at tt) | 1.582 mW, analog blocks, CLKOUT into 200 fF (1.520 at ss, 1.713 at ff) | extracted ring, run B of the same loop runs | met |
-| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -29.38 dBc at tt, -29.19 at ss, -33.03 at ff, over the ten locked periods of run B (in-band line within 12.5 MHz -25.34 / -24.72 / -23.59 dBc, time-interval error 21.4 / 22.9 / 27.3 ps rms, deterministic: the run has no device noise); the walk inside those periods sets it (notes/loop-walk-preset-start.md) | extracted ring, run B of the same loop runs | spur missed at tt and ss, met at ff; spur_stretch missed (a stretch row: printed, gates nothing) |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -33.35 dBc at tt, -33.24 at ss, -34.14 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -35.50 / -38.01 / -22.96 dBc, time-interval error 7.7 / 6.1 / 29.9 ps rms, deterministic: the run has no device noise). With the walk's old step back of 4 LSB the sign-off run of d13bcab read -29.38 / -29.19 / -33.03 dBc (notes/loop-walk-preset-start.md) | extracted ring, loop bench by signoff sim at each corner on e9c9b08 | spur met; spur_stretch missed (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.482 T over the entry and the exit, restart e -379.6 ps. At ss 7.59 µW, 0.460 T and -301.4 ps, at ff 9.63 µW, 0.497 T and -473.5 ps, no edge in standby at either | extracted ring, standby bench in the sign-off run at tt; at ss and ff by signoff sim on 00e198d (`make standby-corners`, notes/standby-corners.md) | met |
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 134.37 / 104.07 / 170.37 MHz, fmax 862.74 / 654.12 / 1112.57 MHz at tt / ss / ff | extracted ring, ring bench in the sign-off run | met |
 | band_overlap (≥ 20% of a step) | 38.0 / 7.7 / 46.7% at tt / ss / ff; at ss the seams of bands 13, 14 and 15 overlap too little since each group-3 tri-state steps about 16% (notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run | missed at ss |

@@ -125,7 +125,7 @@ is the whole CI run on a clean clone, recorded in the README.
 | least band overlap over 300 to 600 MHz | 38.0 | 7.7 | 46.7 | % of a band step | extracted, ring bench (row missed at ss) |
 | largest fine step over 300 to 600 MHz | 0.147 | 0.120 | 0.180 | % of f | extracted, ring bench |
 | supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running) |
-| reference spur at 600 MHz | -29.38 | -29.19 | -33.03 | dBc | extracted, loop bench run B (row missed at tt and ss) |
+| reference spur at 600 MHz | -33.35 | -33.24 | -34.14 | dBc | extracted, loop bench run B by signoff sim on e9c9b08 |
 | integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.12 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
 | tracking bandwidth (k = 5) | 0.542 | 0.318 | 0.303 | MHz | model bench |
 | power at 600 MHz, analog blocks, 200 fF load | 1.582 | 1.520 | 1.713 | mW | extracted, loop bench run B |
@@ -139,8 +139,8 @@ README. The standby bench at ss and ff is `make standby-corners` on the same cel
 0.220% of f (extracted, ring bench). The tt jitter divides into a random part of 2.68 ps and a
 deterministic part of 1.60 ps from the tracking loop's limit cycle and the sigma-delta. The jitter at ss
 and ff, from the model bench's noise runs there (`make jitter-corners`), was last run on the wire-loaded
-schematic (4.06 and 3.17 ps). The spur misses its row at tt and ss because the tracking loop's slow-side
-walk runs inside the ten locked periods of run B (notes/loop-walk-preset-start.md). The band overlap
+schematic (4.06 and 3.17 ps). The spur is set by the tracking loop's slow-side walk, which runs inside the ten
+locked periods of run B from the preset codes (notes/loop-walk-preset-start.md). The band overlap
 misses at ss because each of the top three bands adds one strong tri-state (notes/ring-top-band-overlap.md).
 Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
 bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables). The logic's own power is not characterised yet, because the logic has not been

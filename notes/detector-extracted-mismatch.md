@@ -23,12 +23,12 @@ of 00e198d with only XCt changed (w = 1.37 um).
 |---|---|---|---|---|
 | 17 fF (l = 6.24 um, the cell as committed; sign-off run of d13bcab) | 37.97 / 33.05 / 29.49 | 23.62 to 56.71 | 20.12 to 30.92 | 31.93 to 39.18 |
 | 10 fF (l = 3.67 um) | 25.10 / 20.21 / 16.59 | 9.56 to 42.56 | 9.68 / 1.45 / -0.98 | 29.25 / 20.32 / 17.90 |
-| 12 fF (l = 4.40 um) | 32.12 / 23.68 / 21.28 | 14.24 to 45.00 | 15.63 / 8.47 / 6.05 | not run |
+| 12 fF (l = 4.40 um) | 32.12 / 23.68 / 21.28 | 14.24 to 45.00 | 15.63 / 8.47 / 6.05 | 34.51 / 27.33 / 24.92 |
 
 10 fF meets the mismatch row but takes ss below 0 at N = 24, where the injection would no longer act
 before the decision. 12 fF meets both with 5.0 ps to spare at the top of the samples (sample 6 at N = 12)
 and 6.05 ps at the bottom of ss. The trim does not act linearly (1.2 ps/fF from 17 to 12 fF at N = 12 at
-tt, 3.5 ps/fF from 12 to 10 fF), so ff at 12 fF must be measured, not read between the other two.
+tt, 3.5 ps/fF from 12 to 10 fF).
 
 **Fix.** Not committed yet. The 12 fF trim changes posring_pulsegen, whose digest the logic bench's model
 tables record, so it goes in with the model tables made again (make model-tables, about 80 minutes of
