@@ -122,8 +122,9 @@ LSB there, is 0.0514 and 0.0452% at tt (bands 11 and 12), 0.0512 and 0.0529% at 
 at ss (band 15) and down to -0.0513% at ff (band 8), and the largest step of a window is 0.113, 0.125 and
 0.132%. Every such step is listed in notes/ring-lock-code-steps.md, with the lock and hop codes.
 
-Tuning curves (schematic before the ring was drawn, `scripts/ring_table.py`: band ends and every 32nd fine
-word; the extraction's tuning tables are not made yet):
+Tuning curves of the drawn ring's extraction (`make ring-tables`, scripts/ring_table.py on 42195d2: band
+ends and every 32nd fine word of every band, data/ring_CORNER.csv, about 35 minutes of wall a corner beside
+other work):
 
 ![tuning tt](data/tuning_tt_025C_1v80.png) ![tuning ss](data/tuning_ss_125C_1v71.png) ![tuning ff](data/tuning_ff_n40C_1v89.png)
 

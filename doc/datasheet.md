@@ -154,7 +154,7 @@ late decision.
 
 ## Plots
 
-Tuning curves (schematic, before the ring was drawn, band ends and every 32nd fine word, `scripts/ring_table.py`; the extraction's are not drawn yet):
+Tuning curves (extracted, band ends and every 32nd fine word, `make ring-tables`):
 
 ![tuning tt](../data/tuning_tt_025C_1v80.png)
 
