@@ -189,9 +189,9 @@ def relock(corner):
     for a in ax:
         a.tick_params(labelsize=7)
     ax[0].set_title(f"posring relock from a nap at N = {N}, {corner}: e at each injection\n"
-                    "transistors with the ring's extraction (make relock-tt); model: tables of its bench's signoff sim", fontsize=9)
-    caption(fig, "squares: LOCK high (the transistor run's stays low); the fast case's fine word lies under the "
-                 f"transistors'\nsource: build/signoff/relock_nap and build/signoff/model_{corner}")
+                    "transistors, extracted ring (make relock-tt); model on its bench's tables", fontsize=9)
+    caption(fig, "squares: LOCK high (the transistor run's stays low)\n"
+                 f"source: build/signoff/relock_nap and build/signoff/model_{corner}")
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     return save(fig, f"relock_{corner}.png")
 

@@ -93,14 +93,18 @@ At ff the start deck's pulse-generator latch leaves the state its `.ic` sets. EN
 en_before_run = 1 and times the start from EN's rise after RUN. The eight stops' phases are 0.125 T apart
 and sit close to the eighths' edges, so phases_covered reads 6 of 8 at tt and 7 at ff.
 
-A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI, 68.2
-CPU-minutes on the wire-loaded schematic before the ring was drawn and before the nap bound). The ring was started in lock at the model's settled word, LOCK was high at the entry,
-and STANDBY was held for six periods. The ring restarted at e = -497.2 ps and slid back to about -88 ps by
-the 21st period after STANDBY fell, every decision early and every period counting 24. The capture wait
-passed with no late decision, and LOCK had not returned within the run's bound of 32 periods. A ring that
-did not move in the nap is a case the model's relock rows do not hold (notes/relock-nap-no-drift.md).
-The plot sets that run beside the model's two relock cases at N = 24 on tables of the model bench's
-signoff sim at tt (`scripts/plots.py`).
+A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI; 73.9
+CPU-minutes on the drawn ring's extraction, on the logic of 00e198d, whose walk stepped back 4 LSB). The
+ring was started at the model's settled word (band 13 word 186), LOCK was still low when STANDBY rose 14
+periods later, and STANDBY was held for six periods. The ring restarted on word 177 at e = -379.7 ps, the
+walk stepped it up to 189 from the 13th to the 23rd period after STANDBY fell while e went through +106
+ps and back to -104 ps, and the early decisions after that stepped it down to 185 with e near -200 ps.
+Every period counted 24, and LOCK had not returned within the run's bound of 32 periods. The model on the
+tables of the model bench's signoff sim at tt, with the logic as committed, raises LOCK 26 and 27 periods
+after STANDBY fell for a ring moved 0.2% slow and fast in the nap and counts the relock as 80 and 112
+cycles. Its slow case follows the transistor run's e 30 to 80 ps later from the 8th period on. A ring
+that did not move in the nap is a case the model's relock rows do not hold (notes/relock-nap-no-drift.md).
+The plot sets the transistor run beside the model's two cases (`scripts/plots.py`).
 
 ![relock tt](data/relock_tt_025C_1v80.png)
 

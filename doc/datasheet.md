@@ -148,9 +148,10 @@ through the physical flow.
 
 Relock from standby within 20 reference cycles is not met. In the model, after a nap in which the ring moved 0.2% either way, it relocks in 58 to 138 reference cycles in 15 of 18 cases at N = 12, 18 and 24 and the three corners, and not within 400 cycles in the other three, because the restart placed from N is not built.
 On transistors at tt (`make
-relock-tt`, schematic, before the nap bound), after a nap in which the ring did not move, LOCK was still
-low 32 periods after the exit, because the ring restarts on the early side and slides back without a
-late decision.
+relock-tt`, extracted), after a nap in which the ring did not move, LOCK was still low 32 periods after the
+exit. The ring restarted on the slow side of the retained word at e = -379.7 ps, walked up through the
+balance point to +106 ps and back, and was still stepping down on early decisions at the end of the run
+(README, relock).
 
 ## Plots
 
@@ -167,8 +168,8 @@ Phase noise by source at 600 MHz (model on the wire-loaded schematic's tables, a
 
 ![phase noise tt](../data/phase_noise_tt_025C_1v80.png)
 
-Relock from a nap at tt (schematic transistor run of `make relock-tt` beside the model's two relock
-cases at N = 24):
+Relock from a nap at tt (transistor run of `make relock-tt` on the extracted ring beside the model's two
+relock cases at N = 24):
 
 ![relock tt](../data/relock_tt_025C_1v80.png)
 
