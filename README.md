@@ -95,7 +95,7 @@ and sit close to the eighths' edges, so phases_covered reads 6 of 8 at tt and 7 
 
 A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI; 73.9
 CPU-minutes on the drawn ring's extraction, on the logic of 00e198d, whose walk stepped back 4 LSB). The
-ring was started at the model's settled word (band 13 word 186), LOCK was still low when STANDBY rose 14
+ring was started at the model's settled word (band 13 word 186), LOCK was still low when STANDBY rose 12
 periods later, and STANDBY was held for six periods. The ring restarted on word 177 at e = -379.7 ps, the
 walk stepped it up to 189 from the 13th to the 23rd period after STANDBY fell while e went through +106
 ps and back to -104 ps, and the early decisions after that stepped it down to 185 with e near -200 ps.
