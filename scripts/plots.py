@@ -227,7 +227,7 @@ def phase_noise(corner):
     ax.legend(fontsize=7, loc="upper right", title="rms 10 kHz to 12.5 MHz", title_fontsize=7)
     ax.set_title(f"CLKOUT phase noise at 600 MHz by source, injection locked, {corner}\n"
                  "model estimate from simulated sensitivities and device noise", fontsize=9)
-    caption(fig, f"source: posring_model --phase-noise, tables of {run} (kicks, .noise)\n"
+    caption(fig, f"source: posring_model --phase-noise on {run}/tables.txt\n"
                  "detector input noise left out (bang-bang, no linear share); integral = "
                  f"jitter_random_estimate_ps = {figures['jitter_random_estimate_ps']:.3f}")
     fig.tight_layout(rect=(0, 0.06, 1, 1))

@@ -47,7 +47,7 @@ clone (below).
 | fine_step_mismatch (≤ 0.4%) | 0.159, 0.072, 0.166, 0.128 and 0.220% over the five tt samples, with the one encoder table measured at tt on the extraction | extracted ring, ring bench with its samples in the sign-off run | met |
 | detector_threshold (0 to 50 ps) | 29.49 to 37.97 ps at tt, 20.12 to 30.92 at ss, 31.93 to 39.18 at ff, over N = 12, 18, 24 | extracted ring with the detector's schematic, detector bench in the sign-off run | met |
 | detector_threshold_mismatch (0 to 50 ps) | 23.62 to 56.71 ps over the ten tt samples and N = 12, 18, 24; samples 5 and 6 read 50.79 and 56.71 ps at N = 12 (20.23 to 46.49 ps on the wire-loaded schematic; notes/detector-extracted-mismatch.md) | extracted ring with the detector's schematic, detector bench in the sign-off run | missed |
-| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.12 ps at tt: a random part of 2.68 ps (an estimate from impulse-sensitivity functions and .noise) and 1.60 ps deterministic from the model's limit cycle and sigma-delta; at ss and ff the noise runs are left out (1.64 and 1.53 ps deterministic) | model bench in the sign-off run at tt, on tables characterised through the extracted ring | met |
+| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.12 ps at tt: a random part of 2.68 ps (an estimate from impulse-sensitivity functions and .noise) and 1.60 ps deterministic from the model's limit cycle and sigma-delta; at ss and ff, where no row reads them, the noise runs of `make jitter-corners` on deb8f49 give 3.55 ps at ss (3.15 random, 1.64 deterministic) and 2.76 ps at ff (2.36 random, 1.44 deterministic) | model bench in the sign-off run at tt, on tables characterised through the extracted ring; model_noise by signoff sim at ss and ff | met |
 | relock (≤ 20 cycles) | In the model bench's relock from a nap (the ring moved 0.2% either way, N = 12, 18 and 24, at every corner) the ring relocks in 58 to 138 reference cycles in 15 of the 18 cases and not within 400 cycles in the other three, one at N = 12 at each corner: the restart timed from N is not built (notes/relock-restart-slip.md, notes/rtl-nap-bound.md). On transistors at tt, N = 24, on the wire-loaded schematic before the nap bound, a nap with no drift left LOCK low 32 periods after the exit (`make relock-tt`, not run again on the extracted ring) | model bench in the sign-off run | missed |
 | track_bandwidth (≤ 1 MHz) | 0.542 MHz at tt, 0.318 at ss, 0.303 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
 | model_agreement (≤ 20%) | 4.66% at tt, 10.13% at ss, 6.09% at ff | agree bench in the sign-off run, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
@@ -135,7 +135,7 @@ other work):
 Phase noise by source at 600 MHz (model: an estimate from simulated sensitivities and device noise, with the
 injection's transfer at the lock point; the detector's noise has no linear path to the output and is left
 out). `make plots` drew it from the tables of `make model-tables` at tt and of `make jitter-corners` at ss
-and ff, on the wire-loaded schematic before the ring was drawn:
+and ff, each characterised through the drawn ring's extraction:
 
 ![phase noise tt](data/phase_noise_tt_025C_1v80.png) ![phase noise ss](data/phase_noise_ss_125C_1v71.png) ![phase noise ff](data/phase_noise_ff_n40C_1v89.png)
 

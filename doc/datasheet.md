@@ -126,7 +126,7 @@ is the whole CI run on a clean clone, recorded in the README.
 | largest fine step over 300 to 600 MHz | 0.147 | 0.120 | 0.180 | % of f | extracted, ring bench |
 | supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running) |
 | reference spur at 600 MHz | -33.35 | -33.24 | -34.14 | dBc | extracted, loop bench run B by signoff sim on e9c9b08 |
-| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.12 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
+| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.12 | 3.55 | 2.76 | ps rms | model, an estimate from impulse-sensitivity functions and .noise (ss and ff by `make jitter-corners`) |
 | tracking bandwidth (k = 5) | 0.542 | 0.318 | 0.303 | MHz | model bench |
 | power at 600 MHz, analog blocks, 200 fF load | 1.582 | 1.520 | 1.713 | mW | extracted, loop bench run B |
 | standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench (ss and ff by `make standby-corners`) |
@@ -138,8 +138,8 @@ The ring, loop, detector, model and tt standby figures are the runs of the sign-
 README. The standby bench at ss and ff is `make standby-corners` on the same cells and logic (notes/standby-corners.md). The largest fine step under mismatch, over five fixed-seed samples at tt, is 0.072 to
 0.220% of f (extracted, ring bench). The tt jitter divides into a random part of 2.68 ps and a
 deterministic part of 1.60 ps from the tracking loop's limit cycle and the sigma-delta. The jitter at ss
-and ff, from the model bench's noise runs there (`make jitter-corners`), was last run on the wire-loaded
-schematic (4.06 and 3.17 ps). The spur is set by the tracking loop's slow-side walk, which runs inside the ten
+and ff, from the model bench's noise runs there (`make jitter-corners`, extracted), is 3.55 and 2.76 ps,
+of which 3.15 and 2.36 ps are random (estimates). The spur is set by the tracking loop's slow-side walk, which runs inside the ten
 locked periods of run B from the preset codes (notes/loop-walk-preset-start.md). The band overlap
 misses at ss because each of the top three bands adds one strong tri-state (notes/ring-top-band-overlap.md).
 Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
@@ -164,7 +164,7 @@ error e at each injection, the fine word and LOCK.
 
 ![lock tt](../data/lock_tt_025C_1v80.png)
 
-Phase noise by source at 600 MHz (model on the wire-loaded schematic's tables, an estimate from simulated sensitivities and device noise):
+Phase noise by source at 600 MHz (model on tables characterised through the extracted ring, an estimate from simulated sensitivities and device noise):
 
 ![phase noise tt](../data/phase_noise_tt_025C_1v80.png)
 
