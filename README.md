@@ -118,13 +118,15 @@ error e at each injection, the fine word and LOCK.
 
 ![lock tt](data/lock_tt_025C_1v80.png) ![lock ss](data/lock_ss_125C_1v71.png) ![lock ff](data/lock_ff_n40C_1v89.png)
 
-The 600 MHz windows are read by no row and run as `make ring-lsb` (bench ring_lsb, by signoff
-sim at each corner on the wire-loaded schematic before the ring was drawn, 8.3 to 10.2 CPU-minutes a corner). A window holds 24 words placed linearly between the
-band's ends, so it contains the lock word at ff and ends 11 and 2 words under it at tt and ss. The median step, the
-LSB there, is 0.0514 and 0.0452% at tt (bands 11 and 12), 0.0512 and 0.0529% at ss (bands 14 and 15), and
-0.0414 and 0.0415% at ff (bands 8 and 9). Steps against the word read -0.0253% at tt (band 11), -0.0225%
-at ss (band 15) and down to -0.0513% at ff (band 8), and the largest step of a window is 0.113, 0.125 and
-0.132%. Every such step is listed in notes/ring-lock-code-steps.md, with the lock and hop codes.
+The 600 MHz windows are read by no row and run as `make ring-lsb` (bench ring_lsb, by signoff sim at each
+corner on the drawn ring's extraction on 00e9f38, 8.4 to 9.7 minutes of wall a corner). A window holds 25
+words of the band that the loop locks in at N = 24, ending at or just over 600 MHz: band 13 words 164 to 188
+at tt, band 15 words 151 to 175 at ss, and at ff band 10 words 275 to 299 and band 11 words 79 to 103. The
+median step, the LSB there, is 0.0434% at tt, 0.0550% at ss and 0.0497 and 0.0442% at ff. The least step
+is 0 at tt, -0.0323% at ss and -0.0094% at ff (band 10), and the largest step of a window is 0.085, 0.132
+and 0.146%. Words of the same lines give a zero step twice at tt and seven times at ss. On the wire-loaded
+schematic before the drawing the same windows' steps are listed in notes/ring-lock-code-steps.md, with the
+lock and hop codes.
 
 Tuning curves of the drawn ring's extraction (`make ring-tables`, scripts/ring_table.py on 42195d2: band
 ends and every 32nd fine word of every band, data/ring_CORNER.csv, about 35 minutes of wall a corner beside
