@@ -120,11 +120,11 @@ error e at each injection, the fine word and LOCK.
 
 The 600 MHz windows are read by no row and run as `make ring-lsb` (bench ring_lsb, by signoff sim at each
 corner on the drawn ring's extraction on 00e9f38, 8.4 to 9.7 minutes of wall a corner). A window holds 25
-words of the band that the loop locks in at N = 24, ending at or just over 600 MHz: band 13 words 164 to 188
+words of the band that the loop locks in at N = 24, ending near 600 MHz: band 13 words 164 to 188
 at tt, band 15 words 151 to 175 at ss, and at ff band 10 words 275 to 299 and band 11 words 79 to 103. The
 median step, the LSB there, is 0.0434% at tt, 0.0550% at ss and 0.0497 and 0.0442% at ff. The least step
 is 0 at tt, -0.0323% at ss and -0.0094% at ff (band 10), and the largest step of a window is 0.085, 0.132
-and 0.146%. Words of the same lines give a zero step twice at tt and seven times at ss. On the wire-loaded
+and 0.146%. Words of the same lines give a zero step twice at tt, seven times at ss and seven at ff. On the wire-loaded
 schematic before the drawing the same windows' steps are listed in notes/ring-lock-code-steps.md, with the
 lock and hop codes.
 
