@@ -46,8 +46,8 @@ CI run on a clean clone, on 8 cores, named in the README.
      - high
      - Sub-binary weights on the eight AOI lines, a large rank paired with a small one on each stage.
        The encoder converts greedily against measured per-band weights, committed with its generator.
-     - ``make ring-sweep`` (every code of every band at every corner and five mismatch samples,
-       recorded). The ring bench checks each encoder transition in CI.
+     - ``make ring-tables`` (band ends and every 32nd word of every band at every corner, recorded on
+       the extraction). The ring bench checks each encoder transition in CI.
      - Met. The largest step over the bands that hold part of 300 to 600 MHz is 0.147, 0.120 and
        0.180% at tt, ss and ff, and 0.072 to 0.220% over five tt mismatch samples, on the drawn
        ring's extraction with the encoder table measured on it at tt (ring bench, sign-off run of
@@ -78,7 +78,10 @@ CI run on a clean clone, on 8 cores, named in the README.
      - Met at the corners, missed under mismatch. On the drawn ring's extraction the threshold is 29.5 to
        38.0 ps at tt, 20.1 to 30.9 at ss and 31.9 to 39.2 at ff over the three codes, and 23.62 to 56.71 ps
        over the ten tt samples, two of them over 50 ps at N = 12 (detector bench, sign-off run of d13bcab;
-       17.5 to 35.6 ps on the schematic before). The cause is not analysed yet
+       17.5 to 35.6 ps on the schematic before). The extracted ring moves the flip point later and widens
+       the spread, and the window must also hold the threshold's rise of 8.5 to 10.7 ps from N = 24 to
+       N = 12. A trim of 12 fF in place of 17 reads 14.24 to 45.00 ps over the samples and 6.05 to 15.63
+       ps at ss (detector bench by signoff sim), and waits for the model tables made again
        (notes/detector-extracted-mismatch.md).
    * - R5
      - With e near θ and below the NAND's own delay, both PMOS of stage 5 conduct and the correction is
@@ -256,9 +259,10 @@ CI run on a clean clone, on 8 cores, named in the README.
        codes (R20), the ΣΔ at clk_pre (steps of LSB_e·8/N, R22) and θ of 20 to 30 ps, all sized with the
        model.
      - Loop bench spur at the three corners. Model sweep of θ, LSB_e and the ΣΔ.
-     - Missed at tt and ss on the drawn ring: -29.38, -29.19 and -33.03 dBc at tt, ss and ff (run B of the
-       loop bench, sign-off run of d13bcab), because the slow-side walk now runs inside run B's ten periods
-       (notes/loop-walk-preset-start.md). Before the walk and the drawing: -46.18 dBc at tt, -43.80 at ss and -34.47 at ff (run B of the loop bench by signoff sim: ten reference periods on transistors started in
+     - Met on the drawn ring: -33.35, -33.24 and -34.14 dBc at tt, ss and ff (run B of the loop bench by
+       signoff sim on e9c9b08), with the walk's step back at the plan's loop delay plus one LSB. With a step
+       back of 4 LSB the slow-side walk inside run B's ten periods read -29.38, -29.19 and -33.03 dBc
+       (sign-off run of d13bcab, notes/loop-walk-preset-start.md). Before the walk and the drawing: -46.18 dBc at tt, -43.80 at ss and -34.47 at ff (run B of the loop bench by signoff sim: ten reference periods on transistors started in
        lock at the model's word and e). The whole 2 µs runs read -38.11, -38.36 and -29.15 dBc, the ff run
        ending before e reached the threshold. θ is 24.5 to 34.2 ps at tt with the trim at 17 fF
        (notes/detector-trim-dac.md).
