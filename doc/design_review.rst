@@ -134,10 +134,11 @@ CI run on a clean clone, on 8 cores, named in the README.
      - Standby bench at ss and ff: no CLKOUT pulse narrower than 0.45·T. Model relock over 3 corners,
        N = 12, 18 and 24, 32 start phases and ±0.5% drift: at most 20 cycles.
      - Entry and exit are met at every corner. With the logic's own sequence from the N = 24 preset
-       start, the narrowest CLKOUT pulse over the entry and the exit is 0.495 / 0.462 / 0.467·T at tt /
-       ss / ff, no CLKOUT edge follows in standby, the ring restarts with e = -496.9 / -394.8 / -484.6 ps,
-       and standby power is 7.26 / 7.57 / 9.63 µW (standby bench, make standby-corners, schematic,
-       notes/standby-corners.md). At ss and ff the narrowest pulse is the ring's own duty. Relock is R14's.
+       start, the narrowest CLKOUT pulse over the entry and the exit is 0.482 / 0.460 / 0.497·T at tt /
+       ss / ff on the drawn ring's extraction, no CLKOUT edge follows in standby, the ring restarts with
+       e = -379.6 / -301.4 / -473.5 ps, and standby power is 7.25 / 7.59 / 9.63 µW (standby bench, sign-off
+       run of d13bcab at tt, make standby-corners at ss and ff, notes/standby-corners.md). At ss the
+       narrowest pulse lies 0.002·T under the ring's own duty. Relock is R14's.
    * - R9
      - N = 11 at ff accepts band 0 with the ring too fast, so injection gives runts and N+1 periods with
        CAL_FAIL low. N = 25 at ff drives clk_pre to about 175 MHz.
@@ -207,9 +208,11 @@ CI run on a clean clone, on 8 cores, named in the README.
        (notes/rtl-warm-capture-wait.md). On the model the ring moved 0.2% slow in the nap relocks in 66 to 169
        cycles and 0.2% fast does not relock within 400, at N = 12, 18 and 24 and every corner (model bench by
        signoff sim). The restart timed from N (R21) is not built. On transistors at tt, N = 24, a nap
-       with no drift from LOCK left LOCK low 32 periods after the exit: the ring restarted at -497 ps,
-       slid back to about -88 ps with every decision early, and the warm capture wait passed
-       (make relock-tt, schematic, notes/relock-nap-no-drift.md).
+       with no drift left LOCK low 32 periods after the exit. On the wire-loaded schematic the ring
+       restarted at -497 ps and slid back with every decision early (notes/relock-nap-no-drift.md). On the
+       drawn ring's extraction, with the nap bound, it restarted on the slow side at -379.7 ps, walked up
+       through +106 ps and was still stepping down on early decisions at the end (make relock-tt), while the
+       model's cases of 0.2% either way raise LOCK 26 and 27 periods after the exit (README, relock).
    * - R15
      - A write of N = 12 while locked at 24 leaves the ring at 600 MHz with LOCK high for 41 µs, and warm
        LOCK after standby would confirm the old multiple.
