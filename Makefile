@@ -9,7 +9,7 @@ COSIM := build/cosim/posring_cosim.so
 PYTHON_EXE ?= python3
 LAYOUTS := build/layout/posring_dco.gds
 
-.PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby standby-corners relock-tt stops logic test own-tests signoff ring-sweep ring-pushing plots clean jitter-corners
+.PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby standby-corners relock-tt stops logic test own-tests signoff ring-sweep ring-pushing plots clean jitter-corners flow flow-png
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -39,6 +39,14 @@ loop-full: deps cosim layout
 
 ring detector standby logic: deps cosim layout
 	signoff sim signoff/posring.toml $@ --corner $(CORNER)
+
+# The logic through the kit's stock OpenROAD flow (sky130hd, slow and fast corners) into build/flow, and
+# the picture of its routed layout
+flow:
+	sh flow/run.sh
+
+flow-png:
+	$(PYTHON_EXE) flow/layout_png.py
 
 # The ring's fine steps over the 600 MHz windows, where the loop locks, at the three corners (8 to 10
 # CPU-minutes each): no row reads them, so they are not part of CI, and the README records what they print.

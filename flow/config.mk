@@ -1,0 +1,33 @@
+# posring_ctrl on the stock sky130hd flow; flow/run.sh passes WORK_HOME under build/
+project := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export DESIGN_NAME     = posring_ctrl
+export DESIGN_NICKNAME = posring_ctrl
+export PLATFORM        = sky130hd
+
+export SYNTH_HDL_FRONTEND  = slang
+export VERILOG_INCLUDE_DIRS = $(project)/rtl
+export VERILOG_FILES = $(addprefix $(project)/rtl/, \
+    posring_pkg.sv posring_enc.sv posring_count.sv posring_bandcal.sv posring_track.sv \
+    posring_lines.sv posring_lockdet.sv posring_refmon.sv posring_seq.sv posring_standby.sv \
+    posring_cg.sv posring_ctrl.sv)
+export SDC_FILE = $(project)/flow/posring_ctrl.sdc
+
+# the platform's ripple-carry adder map makes the tracking loop's path into the encoders 20 ns longer at ss
+export ADDER_MAP_FILE :=
+
+# repair at both ends of the kit's range
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.55
+
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Setup repair works on the worst 5% of failing endpoints and skips its last gasp. On a path it can't
+# close it otherwise spends about 20 CPU-minutes at each of CTS and global routing for tens of ps.
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP  = 1

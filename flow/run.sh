@@ -1,0 +1,24 @@
+#!/bin/sh
+# posring_ctrl through the stock OpenROAD flow, sky130hd; the run's folders go under build/flow
+set -eu
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${FLOW_WORK:-$root/build/flow}
+cores=${FLOW_CORES:-2}
+
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder}"
+: "${PDK_ROOT:?PDK_ROOT must name the kit}"
+
+flow() {
+  make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" "$@"
+}
+
+# a stale run would hand its reports to the bench
+rm -rf "$work"
+mkdir -p "$work"
+
+flow
+
+# slack at each corner, then power at the typical corner alone
+flow run RUN_SCRIPT="$root/flow/corners.tcl" RUN_LOG_NAME_STEM=7_corners
+flow run RUN_SCRIPT="$root/flow/power.tcl" RUN_LOG_NAME_STEM=7_power CORNERS=
