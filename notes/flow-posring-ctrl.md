@@ -33,17 +33,20 @@ reports by hand. The bench has not been run whole since.
 | tap cells | 1,755 |
 | cell area, core area, die area | 72,795 um², 132,129 um² (55% used), 135,251 um² |
 | power at 600 MHz out, tt_025C_1v80 | 19.4 mW (sequential 1.19, combinational 17.1, clock 1.11) |
-| wall time, CPU time of the flow | 60.4 min, 112 CPU-min (6,471 s user, 316 s system) |
+| wall time, CPU time | 60.4 min of flow steps, 61.4 min and 113 CPU-min for the whole signoff sim (6,471 s user, 316 s system, `/usr/bin/time -v`) |
 
 The power comes from `flow/power.tcl` on the routed design and its extraction, with clk_pre at 75 MHz
 (13.33 ns) and clk_ref at 25 MHz, on the platform's typical Liberty. No activity file is read, so
-OpenSTA's default activity holds on every input and is propagated through the logic. That default
-makes the combinational part an upper estimate. The clock tree and the registers alone take 2.3 mW.
+OpenSTA's default activity holds on every input and is propagated through the logic. The combinational part
+rests on that assumption, and no simulated activity was tried. The clock tree and the registers alone take 2.3 mW.
 The flow's own report at clk_pre = 200 MHz reads 18.7 mW at the slow corner.
 
 The stages took 85 s (floorplan, its repair included), 286 s (CTS with its repair), 668 s (global
-routing with its repair) and 2,282 s (detailed routing, 0 markers after 4 iterations, then an antenna
-diode and a second routing) of wall time. Nearly all repair time went on the path below.
+routing with its repair) and 2,282 s (detailed routing, 0 markers after 6 iterations from 5,310, then one antenna
+diode and 4 more iterations) of wall time. The repair in CTS and global routing went nearly all on
+the path below. After detailed routing's third iteration 2,563 of its 3,438 markers were shorts on met1, while global
+routing had used 11% of met3. A lower placement density was not tried. The flow alone costs about as much CPU as
+the whole of CI's aim of 120 core-minutes.
 
 ## Failure: the decision's half-cycle path misses the slow corner
 
