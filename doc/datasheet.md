@@ -143,8 +143,11 @@ of which 3.15 and 2.36 ps are random (estimates). The spur is set by the trackin
 locked periods of run B from the preset codes (notes/loop-walk-preset-start.md). The band overlap
 misses at ss because each of the top three bands adds one strong tri-state (notes/ring-top-band-overlap.md).
 Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
-bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables). The logic's own power is not characterised yet, because the logic has not been
-through the physical flow.
+bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables). The logic, taken through the kit's stock OpenROAD flow (`make flow`, one run on 00e198d, routed
+layout), holds 8,713 standard cells (622 registers) in 72,795 µm² of a 132,129 µm² core. Its power at
+600 MHz out is 19.4 mW at tt by OpenSTA's default activity on every input, an estimate that no
+simulated activity backs, of which the clock tree and the registers take 2.3 mW. The logic does not yet
+meet setup at the slow corner (-13.96 ns, notes/flow-posring-ctrl.md).
 
 Relock from standby within 20 reference cycles is not met. In the model, after a nap in which the ring moved 0.2% either way, it relocks in 58 to 138 reference cycles in 15 of 18 cases at N = 12, 18 and 24 and the three corners, and not within 400 cycles in the other three, because the restart placed from N is not built.
 On transistors at tt (`make
