@@ -52,7 +52,7 @@ clone (below).
 | track_bandwidth (≤ 1 MHz) | 0.542 MHz at tt, 0.318 at ss, 0.303 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
 | model_agreement (≤ 20%) | 4.66% at tt, 10.13% at ss, 6.09% at ff | agree bench in the sign-off run, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 76 cases run to the end, 66 failed checks in 31 of them (the relock cases and the reference stopped in tracking, the reference stopped in band search, the 0.2% step fast while locked, four hop ramps and the two drift cases), each failing case listed by name in `signoff/pending` | logic bench in the sign-off run: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
+| logic_cases (≥ 6), logic_bench (0 failures) | 78 cases run to the end, 65 failed checks in 30 of them (the relock cases, the reference stopped in tracking, the 0.2% step fast while locked, three hop ramps and the two drift cases), each failing case listed by name in `signoff/pending` | logic bench by signoff sim at 8128f09: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the logic routed to the end by the stock sky130hd flow with 0 routed DRC markers and 0 antenna nets; worst setup slack -13.958 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.105 ns at the fast one, worst hold slack 0.240 and 0.117 ns. The slow corner's miss is the RTL's half-period path from the falling-edge decision through the tracking loop and both encoders into the lines (notes/flow-posring-ctrl.md) | routed layout of one run of flow/run.sh started by signoff sim of the flow bench on 00e198d, its corner script run again on that run's results; the bench is not in the configuration yet | setup missed; violations and hold not yet judged by the bench |
 
 The model runs a simulated microsecond in 2.6 to 3.3 ms of wall time; the transistor deck of the agree bench
