@@ -113,7 +113,7 @@ def lock(corner):
     for a in ax:
         a.tick_params(labelsize=7)
     ax[0].set_title(f"posring loop at N = {N}, {corner}: phase error at each injection\n"
-                    "loop run of 2 us on transistors, the ring's extraction (make loop-full, logic in d_cosim)", fontsize=9)
+                    "2 us on transistors, extracted ring, logic in d_cosim (make loop-full)", fontsize=9)
     last = e[-10:]
     rise = np.nonzero(np.diff(locked) > 0)[0]
     lock_text = f"LOCK rises at {t_ns[rise[-1] + 1]:.0f} ns" if len(rise) else "LOCK stays low"

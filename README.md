@@ -76,22 +76,23 @@ One limit cycle spans more than 2 LSB: ss N = 18 in band 13 (2.79 LSB), a case f
 measurement of the rank weights, which is not built (notes/model-lock-code-limit-cycle.md holds the
 figures of the wire-loaded schematic's tables).
 
-Starts and stops with injection off and the reference's return ran on the varactor-DAC ring at the three
-corners before the ring was drawn (`make stops`, schematic, not part of CI, about 55 CPU-minutes). No stop left an edge after it, and
-no INJN or SCLK edge followed the reference monitor's clear of the enables.
+Starts and stops with injection off and the reference's return ran on the drawn ring's extraction at the
+three corners (`make stops`, signoff sim on a011a25, not part of CI, about 60 minutes of wall for the nine
+runs side by side). No stop left an edge after it, and no INJN or SCLK edge followed the reference
+monitor's clear of the enables.
 
 | deck | figure | tt | ss | ff |
 |---|---|---|---|---|
-| start from reset, injection off | narrowest CLKOUT pulse | 0.4935 T | 0.4644 T | 0.4645 T |
-| | EN after the REFB edge, first CLKOUT edge after EN | 499 ps, 375 ps | 709 ps, 493 ps | 376 ps, 276 ps |
-| eight stops at eight ring phases | narrowest CLKOUT pulse | 0.4934 T | 0.4633 T | 0.4645 T |
-| | the ring's own duty (shorter half) | 0.4948 T | 0.4639 T | 0.4651 T |
-| reference lost and back | narrowest CLKOUT pulse, and within three periods of the return | 0.4942 T, 0.4956 T | 0.4651 T, 0.4652 T | 0.4660 T, 0.4680 T |
+| start from reset, injection off | narrowest CLKOUT pulse | 0.4812 T | 0.4595 T | 0.4973 T |
+| | EN after the REFB edge, first CLKOUT edge after EN | 507 ps, 405 ps | 719 ps, 531 ps | 382 ps, 310 ps |
+| eight stops at eight ring phases | narrowest CLKOUT pulse | 0.4810 T | 0.4591 T | 0.4963 T |
+| | the ring's own duty (shorter half) | 0.4810 T | 0.4595 T | 0.4972 T |
+| reference lost and back | narrowest CLKOUT pulse, and within three periods of the return | 0.4815 T, 0.4816 T | 0.4621 T, 0.4624 T | 0.4925 T, 0.4943 T |
 
-At ff the start deck's pulse-generator latch leaves the state its `.ic` sets. EN is high from 0.3 to
-1.7 ns, before RUN rises at 46.5 ns, and CLKOUT gives one 0.92 ns pulse. The deck prints this as
-en_before_run = 1 and times the start from EN's rise after RUN. The eight stops' phases are 0.125 T apart
-and sit close to the eighths' edges, so phases_covered reads 6 of 8 at tt and 7 at ff.
+At ff the start deck's pulse-generator latch leaves the state its `.ic` sets. EN is high from 0.4 to
+1.7 ns, before RUN rises at 46.6 ns, and CLKOUT gives one 0.85 ns pulse. The deck prints this as
+en_before_run = 1 and times the start from EN's rise after RUN. The eight stops' phases are 0.125 T apart,
+and phases_covered reads 8 of 8 at every corner.
 
 A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI; 73.9
 CPU-minutes on the drawn ring's extraction, on the logic of 00e198d, whose walk stepped back 4 LSB). The
@@ -109,12 +110,15 @@ The plot sets the transistor run beside the model's two cases (`scripts/plots.py
 ![relock tt](data/relock_tt_025C_1v80.png)
 
 The whole transistor loop of 2 µs from the preset codes stays as `make loop-full` (not part of CI). On the
-varactor-DAC ring before it was drawn (schematic, by signoff sim at each corner) it counted 24 in each of the last ten periods at
-every corner, and none ended locked by its test. At tt e held at -66.9 ps over the last ten periods with no limit cycle
-and LOCK low; at ss LOCK rose at 1.40 µs while e still moved over -188.5 to -76.7 ps; at ff e moved over
--34.6 to -19.0 ps with LOCK low. The spur read -31.67, -33.53 and -30.90 dBc, after 7, 17 and 7 moves of the
-fine word. Those runs' lock transients (schematic, 2 µs): phase
-error e at each injection, the fine word and LOCK.
+drawn ring's extraction at tt (signoff sim on e9c9b08, 72 minutes of wall beside other work) it counted
+24 in each of the last ten periods with e at -166.8 to -150.6 ps and no limit cycle, after 27 moves of
+the fine word: the early start stepped the word from 185 down to 178, the walk took it up to 189 through
+e = +68 ps, and the step back left it at 187 and then 186. LOCK stayed low through the run, so the bench's
+own test reads it as not locked, and the spur over the last ten periods is -47.09 dBc. At ss and ff the
+plots below are from the varactor-DAC ring before it was drawn (schematic, by signoff sim), where every
+corner counted 24 in the last ten periods, none ended locked by its test, and the spur read -33.53 and
+-30.90 dBc after 17 and 7 moves of the fine word. The lock transients: phase error e at each injection,
+the fine word and LOCK.
 
 ![lock tt](data/lock_tt_025C_1v80.png) ![lock ss](data/lock_ss_125C_1v71.png) ![lock ff](data/lock_ff_n40C_1v89.png)
 

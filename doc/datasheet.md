@@ -162,8 +162,9 @@ Tuning curves (extracted, band ends and every 32nd fine word, `make ring-tables`
 
 ![tuning tt](../data/tuning_tt_025C_1v80.png)
 
-Lock transient (schematic, before the ring was drawn, the whole 2 µs transistor loop from the preset codes, `make loop-full`): phase
-error e at each injection, the fine word and LOCK.
+Lock transient (extracted, the whole 2 µs transistor loop from the preset codes, `make loop-full`): phase
+error e at each injection, the fine word and LOCK. LOCK stays low through the 2 µs, with e held at
+-167 to -151 ps over the last ten periods (README, loop-full).
 
 ![lock tt](../data/lock_tt_025C_1v80.png)
 
