@@ -28,3 +28,10 @@ extraction, the cells of 00e198d) the word went 186.5, 187.5 and back to 185.5 a
 back to 164.5 at ss, then down by the shift-k loop's 1/32 LSB a period on early decisions. e stayed within
 -126.8 to -89.5 ps at tt and -161.1 to -136.0 ps at ss, and the spur read -33.35 and -33.24 dBc, the
 time-interval error 7.7 and 6.1 ps rms.
+
+In the whole 2 us transistor loop at tt on the extraction (make loop-full on e9c9b08) the same walk
+stepped up from word 178 to 189 and back 2 LSB to 187. The ring was then left about one LSB fast of the
+balance point, with e at -167 to -151 ps and every decision early, and the shift-k loop had moved it one
+word by the end, so LOCK did not rise within the 50 periods. The schematic's run with the 4 LSB step back
+also ended with LOCK low. Lock over a longer time is the logic bench's to show, where the cold starts
+lock at every N and corner on the model.
