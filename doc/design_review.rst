@@ -185,7 +185,12 @@ CI run on a clean clone, on 8 cores, named in the README.
      - medium
      - The SDC times clk_pre at 200 MHz.
      - Flow bench: no negative slack with clk_pre at 5 ns, slow and fast corners, 5% derate.
-     - Not built yet (the logic's OpenROAD flow).
+     - Missed. The SDC times clk_pre at 5 ns and clk_ref at 40 ns with a 5% derate, and the stock flow
+       routes the logic with no routing or DRC violation. Setup misses by 13.96 ns at the slow corner
+       (1.105 ns of slack at the fast one, hold 0.240 and 0.117 ns), on the RTL's half-period path from the
+       decision taken on clk_ref's falling edge through the tracking loop and both encoders into the lines
+       (one run of flow/run.sh on 00e198d, notes/flow-posring-ctrl.md). The flow bench is not in the
+       configuration yet.
    * - R13
      - If the EN latch opens only on injection pulses, the ring can't start from reset, because injection
        is off in band search. An EN of 1 at power-up would never stop in standby or after CAL_FAIL.
@@ -193,9 +198,10 @@ CI run on a clean clone, on 8 cores, named in the README.
      - The pulse generator's chain runs once whenever RUN and EN differ, injection on or off (R23 gives
        the stop).
      - Transistor runs of a start from reset with injection off and of a stop after CAL_FAIL.
-     - Met. On the varactor-DAC ring the start from reset with injection off starts the ring with a
-       narrowest CLKOUT pulse of 0.4935 / 0.4644 / 0.4645 T at tt / ss / ff (start_noinj deck, make stops,
-       schematic), and the stop with injection off is R23's. At ff the deck's latch leaves its initial
+     - Met. On the drawn ring's extraction the start from reset with injection off starts the ring with a
+       narrowest CLKOUT pulse of 0.4812 / 0.4595 / 0.4973 T at tt / ss / ff (start_noinj deck, make stops
+       on a011a25; 0.4935 / 0.4644 / 0.4645 T on the schematic before), and the stop with injection off is
+       R23's. At ff the deck's latch leaves its initial
        state before RUN rises (notes/stops-start-init.md).
    * - R14
      - A nap that moves the ring 0.2% faster (80 ps a period at N = 24) leaves e at -50 ps after the
@@ -349,9 +355,10 @@ CI run on a clean clone, on 8 cores, named in the README.
      - Standby bench: stops with injection off and the reference's return, with no CLKOUT pulse under
        0.45·T.
      - Met on transistors. EN now falls only after TAP1 rises (stage 5 high), through a latch clocked by the
-       ring. On the varactor-DAC ring eight stops with injection off at eight ring phases leave a narrowest
-       CLKOUT pulse of 0.4934 / 0.4633 / 0.4645 T at tt / ss / ff with no edge after a stop (stop_noinj
-       deck, make stops, schematic), where the former cell left 0.195 and 0.242 T at tt and ff on the first
+       ring. On the drawn ring's extraction eight stops with injection off at eight ring phases leave a
+       narrowest CLKOUT pulse of 0.4810 / 0.4591 / 0.4963 T at tt / ss / ff, each within 0.0009 T of the
+       ring's own duty, with no edge after a stop (stop_noinj deck, make stops on a011a25; 0.4934 / 0.4633 /
+       0.4645 T on the schematic), where the former cell left 0.195 and 0.242 T at tt and ff on the first
        ring. The reference monitor clears both enables at once (R10). The standby bench gives a narrowest
        CLKOUT pulse of 0.495 T at tt with no edge in standby (sign-off run of 58275e6).
    * - R24
