@@ -31,28 +31,28 @@ on that netlist, with the other blocks as hand-written cells carrying junction a
 loads; "model" is the C++ loop model on tables that its characterisation measured through the same
 netlists at that corner. Each run is named: "signoff sim" is `signoff sim signoff/posring.toml BENCH
 --corner CORNER` on the committed cells and logic, and "the sign-off run" is the whole `.ci/run` on a clean
-clone (below).
+clone of bef5e83 (below) unless another commit is named.
 
 | row (limit) | figure | source and run | status |
 |---|---|---|---|
-| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 186, e -95.1 to -88.5 ps; ss band 15 word 165, e -132.2 to -125.3 ps; ff band 11 word 98, e -84.8 to -81.2 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner); in those ten periods the logic's slow-side walk steps the word up on the first late decisions and back 2 LSB at the first early one (the loop delay plus one LSB), so e stays within -126.8 to -89.5 ps at tt, -161.1 to -136.0 at ss and -156.8 to -41.3 at ff (notes/loop-walk-preset-start.md) | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run of d13bcab for run A, and for run B signoff sim at each corner on e9c9b08, whose step back is 2 LSB | met |
+| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 186, e -95.1 to -88.5 ps; ss band 15 word 165, e -132.2 to -125.3 ps; ff band 11 word 98, e -84.8 to -81.2 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner); in those ten periods the logic's slow-side walk steps the word up on the first late decisions and back 2 LSB at the first early one (the loop delay plus one LSB), so e stays within -126.8 to -89.5 ps at tt, -161.1 to -136.0 at ss and -156.8 to -41.3 at ff (notes/loop-walk-preset-start.md) | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run of bef5e83 | met |
 | lock_count (0 cycles) | 0 at tt, ss and ff | extracted ring, run B of the same loop runs | met |
 | lock_start_error (≥ 200 ps) | 509.3 ps at tt, 426.9 at ss, 597.5 at ff, all early | extracted ring, run B1 of the same loop runs | met |
-| power (≤ 15 mW at tt) | 1.582 mW, analog blocks, CLKOUT into 200 fF (1.520 at ss, 1.713 at ff) | extracted ring, run B of the same loop runs | met |
-| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -33.35 dBc at tt, -33.24 at ss, -34.14 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -35.50 / -38.01 / -22.96 dBc, time-interval error 7.7 / 6.1 / 29.9 ps rms, deterministic: the run has no device noise). With the walk's old step back of 4 LSB the sign-off run of d13bcab read -29.38 / -29.19 / -33.03 dBc (notes/loop-walk-preset-start.md) | extracted ring, loop bench by signoff sim at each corner on e9c9b08 | spur met; spur_stretch missed (a stretch row: printed, gates nothing) |
+| power (≤ 15 mW at tt) | 1.580 mW, analog blocks, CLKOUT into 200 fF (1.520 at ss, 1.713 at ff) | extracted ring, run B of the same loop runs | met |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -33.35 dBc at tt, -33.24 at ss, -34.14 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -35.50 / -38.01 / -22.96 dBc, time-interval error 7.7 / 6.1 / 29.9 ps rms, deterministic: the run has no device noise). With the walk's old step back of 4 LSB the sign-off run of d13bcab read -29.38 / -29.19 / -33.03 dBc (notes/loop-walk-preset-start.md) | extracted ring, run B of the loop bench in the sign-off run of bef5e83 | spur met; spur_stretch missed (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.482 T over the entry and the exit, restart e -379.6 ps. At ss 7.59 µW, 0.460 T and -301.4 ps, at ff 9.63 µW, 0.497 T and -473.5 ps, no edge in standby at either | extracted ring, standby bench in the sign-off run at tt; at ss and ff by signoff sim on 00e198d (`make standby-corners`, notes/standby-corners.md) | met |
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 134.37 / 104.07 / 170.37 MHz, fmax 862.74 / 654.12 / 1112.57 MHz at tt / ss / ff | extracted ring, ring bench in the sign-off run | met |
 | band_overlap (≥ 20% of a step) | 38.0 / 7.7 / 46.7% at tt / ss / ff; at ss the seams of bands 13, 14 and 15 overlap too little since each group-3 tri-state steps about 16% (notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run | missed at ss |
 | fine_step (≤ 0.4%) | 0.147 / 0.120 / 0.180% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.029% at tt and -0.034% at ss) | extracted ring, ring bench in the sign-off run | met |
 | fine_step_mismatch (≤ 0.4%) | 0.159, 0.072, 0.166, 0.128 and 0.220% over the five tt samples, with the one encoder table measured at tt on the extraction | extracted ring, ring bench with its samples in the sign-off run | met |
-| detector_threshold (0 to 50 ps) | 29.49 to 37.97 ps at tt, 20.12 to 30.92 at ss, 31.93 to 39.18 at ff, over N = 12, 18, 24 | extracted ring with the detector's schematic, detector bench in the sign-off run | met |
-| detector_threshold_mismatch (0 to 50 ps) | 23.62 to 56.71 ps over the ten tt samples and N = 12, 18, 24; samples 5 and 6 read 50.79 and 56.71 ps at N = 12 (20.23 to 46.49 ps on the wire-loaded schematic; notes/detector-extracted-mismatch.md) | extracted ring with the detector's schematic, detector bench in the sign-off run | missed |
-| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.12 ps at tt: a random part of 2.68 ps (an estimate from impulse-sensitivity functions and .noise) and 1.60 ps deterministic from the model's limit cycle and sigma-delta; at ss and ff, where no row reads them, the noise runs of `make jitter-corners` on deb8f49 give 3.55 ps at ss (3.15 random, 1.64 deterministic) and 2.76 ps at ff (2.36 random, 1.44 deterministic) | model bench in the sign-off run at tt, on tables characterised through the extracted ring; model_noise by signoff sim at ss and ff | met |
+| detector_threshold (0 to 50 ps) | 29.48 to 40.40 ps at tt, 21.28 to 30.95 at ss, 30.77 to 39.17 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables | extracted ring with the detector's schematic, detector bench in the sign-off run | met |
+| detector_threshold_mismatch (0 to 50 ps) | 22.42 to 57.96 ps over the ten tt samples and N = 12, 18, 24; samples 2, 5 and 6 read 50.94, 51.96 and 57.96 ps at N = 12 (23.62 to 56.71 ps on the codes the bench searched, in the sign-off run of d13bcab; 20.23 to 46.49 ps on the wire-loaded schematic). A trim of 12 fF read 14.24 to 45.00 ps by signoff sim on the searched codes and waits for the model tables made again (notes/detector-extracted-mismatch.md) | extracted ring with the detector's schematic, detector bench in the sign-off run | missed |
+| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.07 ps at tt: a random part of 2.68 ps (an estimate from impulse-sensitivity functions and .noise) and 1.50 ps deterministic from the model's limit cycle and sigma-delta; at ss and ff, where no row reads them, the noise runs of `make jitter-corners` on deb8f49 give 3.55 ps at ss (3.15 random, 1.64 deterministic) and 2.76 ps at ff (2.36 random, 1.44 deterministic) | model bench in the sign-off run at tt, on tables characterised through the extracted ring; model_noise by signoff sim at ss and ff | met |
 | relock (≤ 20 cycles) | In the model bench's relock from a nap (the ring moved 0.2% either way, N = 12, 18 and 24, at every corner) the ring relocks in 58 to 138 reference cycles in 15 of the 18 cases and not within 400 cycles in the other three, one at N = 12 at each corner: the restart timed from N is not built (notes/relock-restart-slip.md, notes/rtl-nap-bound.md). On transistors at tt, N = 24, on the wire-loaded schematic before the nap bound, a nap with no drift left LOCK low 32 periods after the exit (`make relock-tt`, not run again on the extracted ring) | model bench in the sign-off run | missed |
-| track_bandwidth (≤ 1 MHz) | 0.542 MHz at tt, 0.318 at ss, 0.303 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
+| track_bandwidth (≤ 1 MHz) | 0.542 MHz at tt, 0.303 at ss, 0.303 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
 | model_agreement (≤ 20%) | 4.66% at tt, 10.13% at ss, 6.09% at ff | agree bench in the sign-off run, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 78 cases run to the end, 65 failed checks in 30 of them (the relock cases, the reference stopped in tracking, the 0.2% step fast while locked, three hop ramps and the two drift cases), each failing case listed by name in `signoff/pending` | logic bench by signoff sim at 8128f09: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
+| logic_cases (≥ 6), logic_bench (0 failures) | 78 cases run to the end, 65 failed checks in 30 of them (the relock cases, the reference stopped in tracking, the 0.2% step fast while locked, three hop ramps and the two drift cases), each failing case listed by name in `signoff/pending` | logic bench in the sign-off run of bef5e83: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the logic routed to the end by the stock sky130hd flow with 0 routed DRC markers and 0 antenna nets; worst setup slack -13.958 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.105 ns at the fast one, worst hold slack 0.240 and 0.117 ns. The slow corner's miss is the RTL's half-period path from the falling-edge decision through the tracking loop and both encoders into the lines (notes/flow-posring-ctrl.md) | routed layout of one run of flow/run.sh started by signoff sim of the flow bench on 00e198d, its corner script run again on that run's results; the bench is not in the configuration yet | setup missed; violations and hold not yet judged by the bench |
 
 The model runs a simulated microsecond in 2.6 to 3.3 ms of wall time; the transistor deck of the agree bench
@@ -217,25 +217,22 @@ noise runs and jitter estimate at ss and ff, recorded above).
 
 ## CI
 
-The whole `.ci/run` on a clean clone of commit d13bcab, with an empty HOME and 8 cores and nothing else
-running, took 4113 s (68.6 minutes) and 466 core-minutes (27710 s user and 223 s system) of CPU (from
-`/usr/bin/time -v`). It was not green. Its spec phase took 3845 s and its faults' phase 166 s, and its
-verdict was SIGNOFF FAIL for `signoff/posring.toml`: spec 16 of 24 items passed, and of the eight that
-failed seven stood in `signoff/pending`, while detector_threshold_mismatch (56.71 ps at most, against 50)
-failed on the drawn ring for the first time and had no row there. That row was added after the run, with
-no other change to what the benches simulate; the commit that holds it has not been through the whole CI.
-The three faults (lockdet_no_reset, dco_rank1_varactor_long, div8_stage3_clock) were caught, each by its
-own test. `signoff/posring_dco.toml` read SIGNOFF PASS (DRC, LVS, the row at the three corners, the layout
-fault caught). The project's own tests passed 5 of 5, beside sign-off. Against the run of bb544b8 (74.6
-minutes, 471 core-minutes, on the wire-loaded schematic) every bench that holds the ring now simulates its
-extraction, whose 975 wiring capacitors make the ring's own runs about 1.7 times as long, and the
-rank-weight fault's own test extracts its patched drawing; the whole run still took 6 minutes and 5
-core-minutes less, a split between the benches that was not analysed. The aim is 30 minutes and 120 core-minutes on this host,
-with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still ends
-inside CI's 120 minutes; the run misses it, as listed in `signoff/pending` (notes/ci-budget.md). The
-model bench leaves out its noise runs at ss and ff, and the ring bench its 600 MHz windows, where no row
-reads them (`make jitter-corners`, `make ring-lsb`). Each bench simulates what its own figures need, with
-no table shared between benches.
+The whole `.ci/run` on a clean clone of commit bef5e83, with an empty HOME and 8 cores and nothing else
+running, took 4440 s (74.0 minutes) and 467 core-minutes (27804 s user and 230 s system) of CPU (from
+`/usr/bin/time -v`), and was green. Its spec phase took 3963 s and its faults' phase 387 s. The verdict for
+`signoff/posring.toml` was SIGNOFF OPEN: spec 17 of 24 items passed, and the seven that failed (relock,
+band_overlap, detector_threshold_mismatch, logic_bench, flow_violations, flow_setup and flow_hold) each
+stand in `signoff/pending`. The three faults (lockdet_no_reset, dco_rank1_varactor_long,
+div8_stage3_clock) were caught, each by its own test. `signoff/posring_dco.toml` read SIGNOFF PASS (DRC,
+LVS, the row at the three corners, the layout fault caught). The project's own tests passed 5 of 5,
+beside sign-off. The run of d13bcab took 68.6 minutes and 466 core-minutes, with the faults' phase at 166
+s; where the 5.4 minutes of wall went was not analysed. The aim is 30 minutes and 120 core-minutes on this
+host, with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still
+ends inside CI's 120 minutes; the run misses it, as listed in `signoff/pending` (notes/ci-budget.md). The
+logic's stock flow (`make flow`, 113 CPU-minutes in one run) is not in CI yet. The model bench leaves out
+its noise runs at ss and ff, and the ring bench its 600 MHz windows, where no row reads them (`make
+jitter-corners`, `make ring-lsb`). Each bench simulates what its own figures need, with no table shared
+between benches.
 
 The drawn ring's own configuration measures band 15's top alone for its one row: 13 to 15 CPU-seconds a
-corner on the extracted ring, 12 s for its spec phase in the sign-off run of d13bcab.
+corner on the extracted ring, 24 s for its spec phase in the sign-off run of bef5e83.

@@ -125,19 +125,19 @@ is the whole CI run on a clean clone, recorded in the README.
 | least band overlap over 300 to 600 MHz | 38.0 | 7.7 | 46.7 | % of a band step | extracted, ring bench (row missed at ss) |
 | largest fine step over 300 to 600 MHz | 0.147 | 0.120 | 0.180 | % of f | extracted, ring bench |
 | supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running) |
-| reference spur at 600 MHz | -33.35 | -33.24 | -34.14 | dBc | extracted, loop bench run B by signoff sim on e9c9b08 |
-| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.12 | 3.55 | 2.76 | ps rms | model, an estimate from impulse-sensitivity functions and .noise (ss and ff by `make jitter-corners`) |
-| tracking bandwidth (k = 5) | 0.542 | 0.318 | 0.303 | MHz | model bench |
-| power at 600 MHz, analog blocks, 200 fF load | 1.582 | 1.520 | 1.713 | mW | extracted, loop bench run B |
+| reference spur at 600 MHz | -33.35 | -33.24 | -34.14 | dBc | extracted, loop bench run B |
+| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.07 | 3.55 | 2.76 | ps rms | model, an estimate from impulse-sensitivity functions and .noise (ss and ff by `make jitter-corners`) |
+| tracking bandwidth (k = 5) | 0.542 | 0.303 | 0.303 | MHz | model bench |
+| power at 600 MHz, analog blocks, 200 fF load | 1.580 | 1.520 | 1.713 | mW | extracted, loop bench run B |
 | standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench (ss and ff by `make standby-corners`) |
 | narrowest CLKOUT pulse over standby entry and exit | 0.482 | 0.460 | 0.497 | T | as above |
 | ring's first e after the standby exit | -379.6 | -301.4 | -473.5 | ps | as above |
-| detector threshold over N = 12, 18, 24 | 29.5 to 38.0 | 20.1 to 30.9 | 31.9 to 39.2 | ps | extracted, detector bench |
+| detector threshold over N = 12, 18, 24 | 29.5 to 40.4 | 21.3 to 31.0 | 30.8 to 39.2 | ps | extracted, detector bench |
 
 The ring, loop, detector, model and tt standby figures are the runs of the sign-off run named in the
 README. The standby bench at ss and ff is `make standby-corners` on the same cells and logic (notes/standby-corners.md). The largest fine step under mismatch, over five fixed-seed samples at tt, is 0.072 to
 0.220% of f (extracted, ring bench). The tt jitter divides into a random part of 2.68 ps and a
-deterministic part of 1.60 ps from the tracking loop's limit cycle and the sigma-delta. The jitter at ss
+deterministic part of 1.50 ps from the tracking loop's limit cycle and the sigma-delta. The jitter at ss
 and ff, from the model bench's noise runs there (`make jitter-corners`, extracted), is 3.55 and 2.76 ps,
 of which 3.15 and 2.36 ps are random (estimates). The spur is set by the tracking loop's slow-side walk, which runs inside the ten
 locked periods of run B from the preset codes (notes/loop-walk-preset-start.md). The band overlap

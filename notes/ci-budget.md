@@ -72,3 +72,10 @@ the drawn ring's configuration 12 s of spec). The ring bench's nominal run at tt
 other work against about 12 on the schematic, and the loop bench 31.8 to 33.3 CPU-minutes a corner, yet
 the whole run was shorter than that of bb544b8; how the benches shared the machine was not analysed.
 
+
+**Run of bef5e83.** The clean-clone `.ci/run` took 74.0 minutes and 467 core-minutes on 8 cores (spec
+phase 3963 s, faults' phase 387 s, the drawn ring's configuration 24 s of spec), green. The detector bench
+now takes its codes from the committed tuning tables, the logic bench runs 78 cases in about 10
+CPU-minutes, and the faults' phase took 221 s more than in the run of d13bcab, which passes its 5 minutes;
+which fault's test took it was not analysed. The logic's stock flow, one run of 113 CPU-minutes, is not in
+CI yet.
