@@ -69,7 +69,7 @@ decision selecting at the end, or a register between fine_d and the encoders (on
 more of loop delay for the model). The platform's ripple-carry adder map made the path about 20 ns
 longer still. `flow/config.mk` clears ADDER_MAP_FILE, so ABC maps the adders itself.
 
-With a false path from late_q set in a session of its own on the same routed design (not in the
+With a false path from late_q set in a separate OpenSTA run on the same routed design (not in the
 SDC), the slow corner's worst setup slack reads -2.30 ns, at prdata[4] from u_refmon.lost (the STATUS
 bit below), then -1.74 ns at the banks from whole-period starts and -2.22 ns at u_lines.ctrl_pre. The
 fast corner and hold do not move. These paths had only the limited repair described next.
