@@ -41,8 +41,8 @@ XMPT2_12 S1 eb12 tp12 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.75
 * tri-state 3 of stage 1, enable C3
 XMNE13 eb13 C3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE13 eb13 C3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-XMNT1_13 tn13 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ group 3: strongest, sets fmax (stage 4 has none: its line carries fine rank 8); nfets at 2.8 um because the fall sets band 15's top at ss on the drawn ring
-XMNT2_13 S1 C3 tn13 VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XMNT1_13
+XMNT1_13 tn13 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ group 3: strongest, sets fmax (stage 4 has none: its line carries fine rank 8); nfets at 2.1 um: the fall sets band 15's top at ss on the drawn ring, and 2.8 um stepped the top bands past the fine span
+XMNT2_13 S1 C3 tn13 VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XMNT1_13
 XMPT1_13 tp13 S5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_13 S1 eb13 tp13 VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 
@@ -83,8 +83,8 @@ XMPT2_22 S2 eb22 tp22 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.75
 * tri-state 3 of stage 2, enable C7
 XMNE23 eb23 C7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE23 eb23 C7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-XMNT1_23 tn23 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XMNT1_13
-XMNT2_23 S2 C7 tn23 VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XMNT1_13
+XMNT1_23 tn23 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XMNT1_13
+XMNT2_23 S2 C7 tn23 VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XMNT1_13
 XMPT1_23 tp23 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_23 S2 eb23 tp23 VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 
@@ -125,8 +125,8 @@ XMPT2_32 S3 eb32 tp32 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.75
 * tri-state 3 of stage 3, enable C11
 XMNE33 eb33 C11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE33 eb33 C11 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-XMNT1_33 tn33 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XMNT1_13
-XMNT2_33 S3 C11 tn33 VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XMNT1_13
+XMNT1_33 tn33 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XMNT1_13
+XMNT2_33 S3 C11 tn33 VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XMNT1_13
 XMPT1_33 tp33 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_33 S3 eb33 tp33 VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 

@@ -518,7 +518,7 @@ def jumper(r, xa, xb, net, width):
 
 
 # stage data from cells/posring_dco.sp
-GROUPS = [(0.42, 0.84, 0.2), (0.42, 1.3, 0.15), (0.7, 2.6, 0.15), (2.8, 6.0, 0.15)]
+GROUPS = [(0.42, 0.84, 0.2), (0.42, 1.3, 0.15), (0.7, 2.6, 0.15), (2.1, 6.0, 0.15)]
 LINES = {1: [0, 1, 2, 3], 2: [4, 5, 6, 7], 3: [8, 9, 10, 11], 4: [12, 13, 14]}
 ORDER = [1, 2, 5, 3, 4]      # stages left to right: the longest ring node spans three slices
 RANK_LINES = {8: ("C15", 6.72), 7: ("C23", 3.36), 6: ("C22", 1.68), 5: ("C21", 0.84),
