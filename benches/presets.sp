@@ -3,11 +3,11 @@
 * Presets are read from data/ring_n24_CORNER.csv (scripts/ring_n24.py, 200 time steps a period, the drawn
 * ring's extraction) with the committed encoder table: in each, the word 0.12 to 0.17% slow of 600 MHz,
 * so that the ring, which starts early by T/2 - Wp - t_nand, slides late into capture within a few periods.
-*   tt: band 13, word 185 (599.22 MHz), 600 MHz between words 188 and 189
-*   ss: band 15, word 168 (599.08 MHz), 600 MHz between words 174 and 175
-*   ff: band 11, word 96 (599.16 MHz), 600 MHz between words 99 and 100 (band 10 holds it 37 words
+*   tt: band 13, word 177 (599.16 MHz), 600 MHz between words 180 and 181
+*   ss: band 15, word 253 (599.25 MHz), 600 MHz between words 256 and 257
+*   ff: band 11, word 68 (599.24 MHz), 600 MHz between words 71 and 72 (band 10 holds it 58 words
 *   under its top word)
 .param pband = {vdd < 1.75 ? 15 : (vdd > 1.85 ? 11 : 13)}
-.param pfine = {vdd < 1.75 ? 168 : (vdd > 1.85 ? 96 : 185)}
+.param pfine = {vdd < 1.75 ? 253 : (vdd > 1.85 ? 68 : 177)}
 * ring start (about 280 ns) + slide and capture + tracking + twenty periods for the settled test
 .param tstop = 2.0u

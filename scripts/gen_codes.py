@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import posring_enc as enc  # noqa: E402
 
-PRESETS = {"ss": (15, 174), "ff": (11, 100), "tt": (13, 188)}
+PRESETS = {"ss": (15, 256), "ff": (11, 72), "tt": (13, 180)}
 
 
 def main():

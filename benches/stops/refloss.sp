@@ -11,16 +11,16 @@ posring reference loss in lock: the reference stops and returns with INJ_EN and 
 
 .param refmon = 1
 
-* fine lines one pattern below the preset: C16 to C23 of the preset's lower neighbour (tt band 13 word 184,
-* ss band 15 word 167, ff band 11 word 95; C0 to C15 are those of the preset)
-.param fl16 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 0)}
-.param fl17 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 1 : 0)}
-.param fl18 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 0 : 0)}
-.param fl19 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 1 : 1)}
-.param fl20 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 0 : 0)}
-.param fl21 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 1 : 1)}
-.param fl22 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 1 : 1)}
-.param fl23 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 1)}
+* fine lines one pattern below the preset: C16 to C23 of the preset's lower neighbour (tt band 13 word 176,
+* ss band 15 word 252, ff band 11 word 67; C0 to C15 are those of the preset)
+.param fl16 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 0 : 1)}
+.param fl17 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 0 : 0)}
+.param fl18 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 0)}
+.param fl19 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 1 : 0)}
+.param fl20 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 0)}
+.param fl21 = {vdd < 1.75 ? 1 : (vdd > 1.85 ? 0 : 1)}
+.param fl22 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 1 : 1)}
+.param fl23 = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 0 : 1)}
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
