@@ -237,7 +237,7 @@ XMs3pd sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.24
 XMs3pe sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
 XMs3pf sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
 cw_sc1 sc1 VSS 1f
-XCt sc1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.37 l=4.40  $ the trim: 12 fF puts the threshold near 21 ps at N = 24 and 32 at N = 12, tt, so the mismatch spread stays under 50 ps at N = 12 and ss stays over 0 at N = 24
+XCt sc1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.37 l=4.40  $ the trim: 12 fF puts the threshold near 21 ps at N = 24 and 30 at N = 12, tt, so the mismatch spread stays under 50 ps at N = 12 and ss stays over 0 at N = 24
 XMdl0na sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 6 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
 XMdl0nb sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
 XMdl0nc sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
