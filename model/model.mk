@@ -10,7 +10,7 @@ MODEL_LIB := $(filter-out model/main.cpp model/cases.cpp model/limit_cycle.cpp,$
 MODEL_HDR := $(wildcard model/*.h)
 MODEL_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: model model-test model-tables model-limit-cycle
+.PHONY: model model-test model-tables model-limit-cycle model-balance
 
 model: $(MODEL_BIN) $(CASES_BIN)
 
@@ -51,10 +51,16 @@ model-tables: $(MODEL_TABLES)
 
 $(MODEL_TABLES): model-tables-%: $(MODEL_BIN)
 	run=build/signoff/model_$*/spec/model/$*; \
-	signoff sim signoff/posring.toml model --corner $* --out build/signoff/model_$* || test -s $$run/cells.spice; \
+	signoff sim signoff/posring.toml model -j 1 --corner $* --out build/signoff/model_$* || test -s $$run/cells.spice; \
 	python3 model/bench_tables $$run data/model_tables_$*.txt
 
 # The tracking loop at its lock codes (N = 24, 18 and 12) on the committed tables of every corner: the
 # words it visits, the span in LSB, e, the spur and the deterministic jitter. Stale tables fail.
 model-limit-cycle: $(MODEL_BIN) $(LIMIT_BIN)
 	python3 scripts/limit_cycle.py $(MODEL_CORNERS)
+
+# The balance point at each corner's lock code, the e where LATE flips with the word held, on transistors
+# beside the model (scripts/balance.py). It reads the model bench's run folders that make model-tables
+# leaves, so run it after that, on the same tree. About 3 CPU-minutes a corner.
+model-balance: $(MODEL_BIN)
+	python3 scripts/balance.py $(MODEL_CORNERS)
