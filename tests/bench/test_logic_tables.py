@@ -134,7 +134,7 @@ class Stale(Copy):
                          "model/characterise, model/tables.cpp, rtl/posring_enc_table.json")
 
     def test_drawn_ring_fails(self):
-        self.edit("layout/posring_dco.py", r"\(2\.8, 6\.0, 0\.15\)", "(2.4, 6.0, 0.15)")
+        self.edit("layout/posring_dco.py", r"\(2\.1, 6\.0, 0\.15\)", "(2.4, 6.0, 0.15)")
         stale = logic.stale_tables(self.root)
         self.assertEqual(sorted(stale), sorted([f"data/model_tables_{c}.txt" for c in logic.CORNERS]
                                                + ["data/model_temperature.txt"]))
