@@ -1,9 +1,10 @@
 Design review
 =============
 
-The architecture was reviewed four times against the specification: before any circuit existed (R1 to
+The architecture was reviewed five times against the specification: before any circuit existed (R1 to
 R12), after the first transistor loop (R13 to R24), after the logic, the model and the three corners
-(R25 to R29), and on the varactor-cell DAC (R30 to R32). Every finding is a failing case worked through
+(R25 to R29), on the varactor-cell DAC (R30 to R32), and on the drawn ring's results (R37 to
+R39). Every finding is a failing case worked through
 the architecture, and the architecture was changed for each one. The table keeps, for every finding, the case, its severity, the fix, the test or run
 that covers it and its result on the cells as they stand.
 A finding is high when a row of the specification can't be met or the output can carry runts or slipped
@@ -492,6 +493,45 @@ CI run on a clean clone, on 8 cores, named in the README.
      - The clean-clone `.ci/run` timed, its minutes and core-minutes in the README.
      - The ring's windows run by ``make ring-lsb`` and the model bench's noise runs at ss and ff by
        ``make jitter-corners``, neither in CI (2.4 and 4.1 CPU-minutes saved at ss and ff).
+   * - R37
+     - On the extraction the least band overlap at ss is 7.7% of a step (bands 14 and 15), against 20%,
+       because each group-3 tri-state steps about 16% at ss against a fine span of 16 to 17.5%.
+     - medium
+     - Group 3's nfets at 2.1 um in the schematic and the drawing, and every ring table made again from
+       that extraction.
+     - Ring bench: band_overlap at every corner. ``signoff run signoff/posring_dco.toml`` for the range.
+     - Met at ss by signoff sim on the ring bench: 22.7% at the seam of bands 14 and 15, fmax 637.34 MHz
+       (extracted). The drawn ring's configuration reads SIGNOFF PASS with fmax 846.56 / 637.34 /
+       1097.16 MHz at tt / ss / ff, 6.2% over the row at ss. At tt and ff the band ends of ``make
+       ring-tables`` overlap by 51.3% and 49.0% at the least over 300 to 600 MHz (notes/ring-top-band-overlap.md).
+   * - R38
+     - On the extraction the detector's threshold spreads to 22.42 to 57.96 ps over the ten tt samples,
+       three samples over 50 ps at N = 12.
+     - medium
+     - The SCLK trim at 12 fF, in the same table chain as R37, with the model tables made from both.
+     - Detector bench: detector_threshold at every corner and detector_threshold_mismatch over the ten tt
+       samples.
+     - Met by signoff sim on the committed tables: 13.04 to 35.71 ps over the ten tt samples, 21.36 to
+       29.75 ps at tt, 3.71 to 12.15 ps at ss and 23.76 to 34.55 ps at ff (extracted ring with the
+       detector's schematic). The bottom margin, ss at N = 24, is 3.71 ps (notes/detector-extracted-mismatch.md).
+   * - R39
+     - Run B, started on transistors at the model's settled state, leaves it at every corner: at tt and
+       ss every decision after the first reads early and e moves about 35 and 30 ps earlier, and at ff
+       the walk runs and e swings from -41 to -157 ps, while the model holds e within 2 to 7 ps with
+       decisions of both signs.
+     - medium
+     - The balance point (the e where LATE flips with the word held at the lock code) measured on
+       transistors beside the model's, the cause found, and the model fixed where it is wrong.
+     - ``make model-balance``: both flips at each corner's lock code, and the held word's e over eight
+       periods from the model's settled e on both.
+     - Measured, fix not made. At the lock codes the balance point reads -100.19 / -153.84 / -84.57 ps in
+       the model and -103.53 / -149.15 / -87.89 ps on transistors at tt / ss / ff (``make
+       model-balance`` on 9bbfc6c, extracted ring), so the detector's flip is not the cause. With the
+       word held from the model's settled e, the transistor ring settles 23, 38 and 8 ps earlier than the
+       model over seven periods, while its free period at that word is within 0.034% of the model's. The
+       model gives an injection near the balance less phase advance than the transistors show
+       (notes/model-balance-point.md). Measuring that advance one injection a reference period changes
+       the characteriser and every model table, and stands in the pending list.
 
 Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
 64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and

@@ -10,7 +10,7 @@ MODEL_LIB := $(filter-out model/main.cpp model/cases.cpp model/limit_cycle.cpp,$
 MODEL_HDR := $(wildcard model/*.h)
 MODEL_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: model model-test model-tables model-limit-cycle model-balance
+.PHONY: model model-test model-tables model-limit-cycle model-balance model-top-band
 
 model: $(MODEL_BIN) $(CASES_BIN)
 
@@ -64,3 +64,8 @@ model-limit-cycle: $(MODEL_BIN) $(LIMIT_BIN)
 # leaves, so run it after that, on the same tree. About 3 CPU-minutes a corner.
 model-balance: $(MODEL_BIN)
 	python3 scripts/balance.py $(MODEL_CORNERS)
+
+# The model's band 15 against the transistors at five words away from its characterised one, with the
+# taps loaded as in the top (scripts/top_band.py), after make model-tables: about 6 CPU-minutes a corner.
+model-top-band: $(MODEL_BIN)
+	python3 scripts/top_band.py $(MODEL_CORNERS)

@@ -41,12 +41,12 @@ clone of bef5e83 (below) unless another commit is named.
 | power (≤ 15 mW at tt) | 1.580 mW, analog blocks, CLKOUT into 200 fF (1.520 at ss, 1.713 at ff) | extracted ring, run B of the same loop runs | met |
 | spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -33.35 dBc at tt, -33.24 at ss, -34.14 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -35.50 / -38.01 / -22.96 dBc, time-interval error 7.7 / 6.1 / 29.9 ps rms, deterministic: the run has no device noise). With the walk's old step back of 4 LSB the sign-off run of d13bcab read -29.38 / -29.19 / -33.03 dBc (notes/loop-walk-preset-start.md) | extracted ring, run B of the loop bench in the sign-off run of bef5e83 | spur met; spur_stretch missed (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.482 T over the entry and the exit, restart e -379.6 ps. At ss 7.59 µW, 0.460 T and -301.4 ps, at ff 9.63 µW, 0.497 T and -473.5 ps, no edge in standby at either | extracted ring, standby bench in the sign-off run at tt; at ss and ff by signoff sim on 00e198d (`make standby-corners`, notes/standby-corners.md) | met |
-| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 134.37 / 104.07 / 170.37 MHz, fmax 862.74 / 654.12 / 1112.57 MHz at tt / ss / ff | extracted ring, ring bench in the sign-off run | met |
-| band_overlap (≥ 20% of a step) | 38.0 / 7.7 / 46.7% at tt / ss / ff; at ss the seams of bands 13, 14 and 15 overlap too little since each group-3 tri-state steps about 16% (notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run | missed at ss |
-| fine_step (≤ 0.4%) | 0.147 / 0.120 / 0.180% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.029% at tt and -0.034% at ss) | extracted ring, ring bench in the sign-off run | met |
-| fine_step_mismatch (≤ 0.4%) | 0.159, 0.072, 0.166, 0.128 and 0.220% over the five tt samples, with the one encoder table measured at tt on the extraction | extracted ring, ring bench with its samples in the sign-off run | met |
-| detector_threshold (0 to 50 ps) | 29.48 to 40.40 ps at tt, 21.28 to 30.95 at ss, 30.77 to 39.17 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables | extracted ring with the detector's schematic, detector bench in the sign-off run | met |
-| detector_threshold_mismatch (0 to 50 ps) | 22.42 to 57.96 ps over the ten tt samples and N = 12, 18, 24; samples 2, 5 and 6 read 50.94, 51.96 and 57.96 ps at N = 12 (23.62 to 56.71 ps on the codes the bench searched, in the sign-off run of d13bcab; 20.23 to 46.49 ps on the wire-loaded schematic). A trim of 12 fF read 14.24 to 45.00 ps by signoff sim on the searched codes and waits for the model tables made again (notes/detector-extracted-mismatch.md) | extracted ring with the detector's schematic, detector bench in the sign-off run | missed |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 135.98 / 105.31 / 172.29 MHz, fmax 846.56 / 637.34 / 1097.16 MHz at tt / ss / ff, with tri-state group 3's nfets at 2.1 um | extracted ring, ring bench by signoff sim on 24abd71 (nominal runs) | met |
+| band_overlap (≥ 20% of a step) | 51.3 / 22.7 / 49.0% at tt / ss / ff, the least at the seams of bands 12 and 13, 14 and 15, and 9 and 10. With group 3 at 2.8 um the seam of bands 14 and 15 read 7.7% at ss (sign-off run of bef5e83, notes/ring-top-band-overlap.md) | extracted ring, ring bench by signoff sim on 24abd71 | met |
+| fine_step (≤ 0.4%) | 0.152 / 0.125 / 0.181% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.002% at tt, -0.037% at ss in band 11 and +0.037% at ff) | extracted ring, ring bench by signoff sim on 24abd71, with the encoder table measured on the 2.1 um drawing | met |
+| fine_step_mismatch (≤ 0.4%) | 0.159, 0.072, 0.166, 0.128 and 0.220% over the five tt samples on the 2.8 um drawing with its own encoder table; the samples have not run on the 2.1 um drawing | extracted ring, ring bench with its samples in the sign-off run of bef5e83 | met on the 2.8 um drawing, not run on this one |
+| detector_threshold (0 to 50 ps) | 21.36 to 29.75 ps at tt, 3.71 to 12.15 at ss, 23.76 to 34.55 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables, with the SCLK trim at 12 fF (notes/detector-extracted-mismatch.md). The least, ss at N = 24, is 3.71 ps over the row | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench by signoff sim on 44eb5f6 | met |
+| detector_threshold_mismatch (0 to 50 ps) | 13.04 to 35.71 ps over the ten tt samples and N = 12, 18, 24 with the 12 fF trim; sample 2 reads the most (35.71 ps at N = 12). With the trim at 17 fF and group 3 at 2.8 um the sign-off run of bef5e83 read 22.42 to 57.96 ps, three samples over 50 ps at N = 12 | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench with its samples by signoff sim on 44eb5f6 | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.07 ps at tt: a random part of 2.68 ps (an estimate from impulse-sensitivity functions and .noise) and 1.50 ps deterministic from the model's limit cycle and sigma-delta; at ss and ff, where no row reads them, the noise runs of `make jitter-corners` on deb8f49 give 3.55 ps at ss (3.15 random, 1.64 deterministic) and 2.76 ps at ff (2.36 random, 1.44 deterministic) | model bench in the sign-off run at tt, on tables characterised through the extracted ring; model_noise by signoff sim at ss and ff | met |
 | relock (≤ 20 cycles) | In the model bench's relock from a nap (the ring moved 0.2% either way, N = 12, 18 and 24, at every corner) the ring relocks in 58 to 138 reference cycles in 15 of the 18 cases and not within 400 cycles in the other three, one at N = 12 at each corner: the restart timed from N is not built (notes/relock-restart-slip.md, notes/rtl-nap-bound.md). On transistors at tt, N = 24, on the wire-loaded schematic before the nap bound, a nap with no drift left LOCK low 32 periods after the exit (`make relock-tt`, not run again on the extracted ring) | model bench in the sign-off run | missed |
 | track_bandwidth (≤ 1 MHz) | 0.542 MHz at tt, 0.303 at ss, 0.303 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
@@ -75,6 +75,27 @@ holds 600 MHz). The spur is the ring's line at f0 ± fref.
 One limit cycle spans more than 2 LSB: ss N = 18 in band 13 (2.79 LSB), a case for the start-up
 measurement of the rank weights, which is not built (notes/model-lock-code-limit-cycle.md holds the
 figures of the wire-loaded schematic's tables).
+
+The loop's balance point, the e at which LATE flips with the word held at the lock code, was measured by a
+bisection on one reference edge's offset in the model and on transistors (`make model-balance`, on 9bbfc6c
+with the tables of 24abd71; the transistor runs are the detector bench's deck with the extracted ring,
+about 6 CPU-minutes a corner). The lock codes are those where the model's settling run ends. The same
+target then places a reference edge for the model's settled e and reads e over the next seven periods with
+the word held, on both (notes/model-balance-point.md).
+
+| corner, lock code | balance point, model | balance point, extracted ring | held word's e after seven periods, model | extracted ring |
+|---|---|---|---|---|
+| tt, band 13 word 179 | -100.19 ps | -103.53 ps | -99.8 ps | -123.2 ps |
+| ss, band 15 word 252 | -153.84 ps | -149.15 ps | -115.3 ps | -153.4 ps |
+| ff, band 11 word 69 | -84.57 ps | -87.89 ps | -70.0 ps | -78.1 ps |
+
+The flip points agree within 4.7 ps, and the model's free period at the lock codes is 0.015 to 0.034%
+fast of the extracted ring's. In band 15, at five words away from the characterised one with the taps
+loaded as in the top, the model reads within 0.031% at tt, 0.022% at ss and 0.050% at ff, fast at every
+word but one at tt and one at ss (`make model-top-band`, on the tables of 24abd71). The transistor ring takes more phase advance from
+an injection near the balance than the model's injection table gives, so with the word held it settles 8
+to 38 ps earlier. The model is not fixed yet, because the measurement it needs changes the characteriser
+and every model table (`signoff/pending`, model-injection-advance).
 
 Starts and stops with injection off and the reference's return ran on the drawn ring's extraction at the
 three corners (`make stops`, signoff sim on a011a25, not part of CI, about 60 minutes of wall for the nine
@@ -132,9 +153,10 @@ and 0.146%. Words of the same lines give a zero step twice at tt, seven times at
 schematic before the drawing the same windows' steps are listed in notes/ring-lock-code-steps.md, with the
 lock and hop codes.
 
-Tuning curves of the drawn ring's extraction (`make ring-tables`, scripts/ring_table.py on 42195d2: band
-ends and every 32nd fine word of every band, data/ring_CORNER.csv, about 35 minutes of wall a corner beside
-other work):
+Tuning curves of the drawn ring's extraction with group 3 at 2.1 um (`make ring-tables`, scripts/ring_table.py
+on 2e117df's ring and encoder table: band ends and every 32nd fine word of every band, data/ring_CORNER.csv,
+11 to 17 minutes of wall a corner beside other work). Band 0 starts at 135.95 / 105.26 / 172.20 MHz and
+band 15 ends at 846.26 / 637.11 / 1096.70 MHz at tt / ss / ff:
 
 ![tuning tt](data/tuning_tt_025C_1v80.png) ![tuning ss](data/tuning_ss_125C_1v71.png) ![tuning ff](data/tuning_ff_n40C_1v89.png)
 
@@ -163,16 +185,19 @@ drawing (tests/faults/dco_nand3_inputs_swapped.patch), and LVS catches it.
 
 | corner | range_high (fmax, ≥ 600 MHz) |
 |---|---|
-| tt_025C_1v80 | 863.85 MHz |
-| ss_125C_1v71 | 654.80 MHz |
-| ff_n40C_1v89 | 1114.04 MHz |
+| tt_025C_1v80 | 846.56 MHz |
+| ss_125C_1v71 | 637.34 MHz |
+| ff_n40C_1v89 | 1097.16 MHz |
 
 These are extracted figures from the ring bench's `--fmax` mode (band 15 at its fine maximum), in
-`signoff run signoff/posring_dco.toml` on the drawing as committed. The margin at ss is 9.1%. The first
-signed-off drawing read 612.77 MHz there, 2.1% over the row, which left 600 MHz next to band 15's rail, so
-tri-state group 3's nfets were widened from 1.4 to 2.8 um in the schematic and the drawing
-(notes/layout-ring-wiring-load.md). Every ring table (the encoder table, the presets, the tuning and
-model tables) was then made again from the extraction.
+`signoff run signoff/posring_dco.toml` on the drawing as committed (5525332). The margin at ss is 6.2%.
+The first signed-off drawing read 612.77 MHz there, 2.1% over the row, which left 600 MHz next to band
+15's rail, so tri-state group 3's nfets were widened from 1.4 to 2.8 um (notes/layout-ring-wiring-load.md).
+That drawing read 654.80 MHz at ss, but its top band steps of about 16% outgrew the fine span, and the
+seam of bands 14 and 15 overlapped by 7.7% at ss. At 2.1 um the seam overlaps by 22.7%
+(notes/ring-top-band-overlap.md). Every ring table (the encoder table, the presets and the N = 24 windows,
+the tuning and model tables and the period over temperature) was then made again, once and in that
+order, from the 2.1 um drawing's extraction.
 
 ## Set-up and the two commands
 
