@@ -35,12 +35,11 @@ CI run on a clean clone, on 8 cores, named in the README.
        strong NAND3, and the wire-loaded schematic must reach fmin ≤ 255 MHz at ff and fmax ≥ 700 MHz
        at ss (the architecture, section The ring).
      - Ring bench: the ends of all 17 bands at every corner.
-     - Met for the range, missed for the overlap at ss. On the drawn ring's extraction fmin is 134.37,
-       104.07 and 170.37 MHz and fmax 862.74, 654.12 and 1112.57 MHz at tt, ss and ff, and
-       adjacent bands over 300 to 600 MHz overlap by at least 38.0, 7.7 and 46.7% of a step (ring
-       bench, sign-off run of d13bcab). The three top bands each add one group-3 tri-state, whose nfets
-       were doubled for range at ss, and their steps of about 16% outgrow the fine span there
-       (notes/ring-top-band-overlap.md).
+     - Met. On the drawn ring's extraction with group 3's nfets at 2.1 um fmin is 135.98, 105.31 and
+       172.29 MHz and fmax 846.56, 637.34 and 1097.16 MHz at tt, ss and ff, and adjacent bands over 300
+       to 600 MHz overlap by at least 51.3, 22.7 and 49.0% of a step (ring bench by signoff sim on
+       24abd71). At 2.8 um the top band steps of about 16% outgrew the fine span at ss (R37,
+       notes/ring-top-band-overlap.md).
    * - R2
      - Binary fine weights spread over the stages are not monotonic. At ff in band 0 the code 63 to 64
        lowers f by about 1.2%, and in band 1 a carry steps 17 to 20 LSB.
@@ -49,10 +48,10 @@ CI run on a clean clone, on 8 cores, named in the README.
        The encoder converts greedily against measured per-band weights, committed with its generator.
      - ``make ring-tables`` (band ends and every 32nd word of every band at every corner, recorded on
        the extraction). The ring bench checks each encoder transition in CI.
-     - Met. The largest step over the bands that hold part of 300 to 600 MHz is 0.147, 0.120 and
-       0.180% at tt, ss and ff, and 0.072 to 0.220% over five tt mismatch samples, on the drawn
-       ring's extraction with the encoder table measured on it at tt (ring bench, sign-off run of
-       d13bcab). The fine DAC is varactor cells with small elements under them (R30 to R32).
+     - Met. The largest step over the bands that hold part of 300 to 600 MHz is 0.152, 0.125 and
+       0.181% at tt, ss and ff on the extraction of the 2.1 um drawing with the encoder table measured
+       on it at tt (ring bench by signoff sim on 24abd71), and 0.072 to 0.220% over five tt mismatch
+       samples on the 2.8 um drawing with its own table (sign-off run of d13bcab). The fine DAC is varactor cells with small elements under them (R30 to R32).
        ``make ring-sweep`` has not been run on the extraction.
    * - R3
      - At ff, 600 MHz sits mid-ladder where a fine step is about 0.1%, so LSB_e is 40 ps, ē reaches 60 ps

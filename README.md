@@ -144,19 +144,18 @@ the fine word and LOCK.
 ![lock tt](data/lock_tt_025C_1v80.png) ![lock ss](data/lock_ss_125C_1v71.png) ![lock ff](data/lock_ff_n40C_1v89.png)
 
 The 600 MHz windows are read by no row and run as `make ring-lsb` (bench ring_lsb, by signoff sim at each
-corner on the drawn ring's extraction on 00e9f38, 8.4 to 9.7 minutes of wall a corner). A window holds 25
-words of the band that the loop locks in at N = 24, ending near 600 MHz: band 13 words 164 to 188
-at tt, band 15 words 151 to 175 at ss, and at ff band 10 words 275 to 299 and band 11 words 79 to 103. The
-median step, the LSB there, is 0.0434% at tt, 0.0550% at ss and 0.0497 and 0.0442% at ff. The least step
-is 0 at tt, -0.0323% at ss and -0.0094% at ff (band 10), and the largest step of a window is 0.085, 0.132
-and 0.146%. Words of the same lines give a zero step twice at tt, seven times at ss and seven at ff. On the wire-loaded
-schematic before the drawing the same windows' steps are listed in notes/ring-lock-code-steps.md, with the
-lock and hop codes.
+corner on the extraction of the 2.1 um drawing on 23d3bed, 3.1 to 4.1 minutes of wall a corner). A window
+holds 25 words of the band that the loop locks in at N = 24, ending near 600 MHz: band 13 words 158 to 182
+at tt, band 15 words 233 to 257 at ss, and at ff band 10 words 252 to 276 and band 11 words 53 to 77. The
+median step, the LSB there, is 0.0485% at tt, 0.0575% at ss and 0.0502 and 0.0445% at ff. No step of a
+window runs against the word, and the largest is 0.092, 0.118 and 0.123%. Words of the same lines give a
+zero step once at tt, seven times at ss and eight times at ff. On the wire-loaded schematic before the
+drawing the same windows' steps are listed in notes/ring-lock-code-steps.md, with the lock and hop codes.
 
-Tuning curves of the drawn ring's extraction with group 3 at 2.1 um (`make ring-tables`, scripts/ring_table.py
-on 2e117df's ring and encoder table: band ends and every 32nd fine word of every band, data/ring_CORNER.csv,
-11 to 17 minutes of wall a corner beside other work). Band 0 starts at 135.95 / 105.26 / 172.20 MHz and
-band 15 ends at 846.26 / 637.11 / 1096.70 MHz at tt / ss / ff:
+Tuning curves of the drawn ring's extraction with group 3 at 2.1 um (`make ring-tables`,
+scripts/ring_table.py on 41ca579, the encoder table of the 2.1 um drawing: band ends and every 32nd fine
+word of every band, data/ring_CORNER.csv, 11 to 17 minutes of wall a corner beside other work). Band 0
+starts at 135.95 / 105.26 / 172.20 MHz and band 15 ends at 846.26 / 637.11 / 1096.70 MHz at tt / ss / ff:
 
 ![tuning tt](data/tuning_tt_025C_1v80.png) ![tuning ss](data/tuning_ss_125C_1v71.png) ![tuning ff](data/tuning_ff_n40C_1v89.png)
 
