@@ -61,7 +61,7 @@ model-limit-cycle: $(MODEL_BIN) $(LIMIT_BIN)
 
 # The balance point at each corner's lock code, the e where LATE flips with the word held, on transistors
 # beside the model (scripts/balance.py). It reads the model bench's run folders that make model-tables
-# leaves, so run it after that, on the same tree. About 3 CPU-minutes a corner.
+# leaves, so run it after that, on the same tree. About 6 CPU-minutes a corner.
 model-balance: $(MODEL_BIN)
 	python3 scripts/balance.py $(MODEL_CORNERS)
 

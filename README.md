@@ -92,9 +92,9 @@ the word held, on both (notes/model-balance-point.md).
 The flip points agree within 4.7 ps, and the model's free period at the lock codes is 0.015 to 0.034%
 fast of the extracted ring's. In band 15, at five words away from the characterised one with the taps
 loaded as in the top, the model reads within 0.031% at tt, 0.022% at ss and 0.050% at ff, fast at every
-word but one at tt and one at ss (`make model-top-band`, on the tables of 24abd71). The transistor ring takes more phase advance from
-an injection near the balance than the model's injection table gives, so with the word held it settles 8
-to 38 ps earlier. The model is not fixed yet, because the measurement it needs changes the characteriser
+word but one at tt and one at ss (`make model-top-band`, on the tables of 24abd71). The transistor ring
+takes more phase advance from an injection near the balance than the model's injection table gives, so
+with the word held it settles 8 to 38 ps earlier. The model is not fixed yet, because the measurement it needs changes the characteriser
 and every model table (`signoff/pending`, model-injection-advance).
 
 Starts and stops with injection off and the reference's return ran on the drawn ring's extraction at the
@@ -195,8 +195,8 @@ The first signed-off drawing read 612.77 MHz there, 2.1% over the row, which lef
 That drawing read 654.80 MHz at ss, but its top band steps of about 16% outgrew the fine span, and the
 seam of bands 14 and 15 overlapped by 7.7% at ss. At 2.1 um the seam overlaps by 22.7%
 (notes/ring-top-band-overlap.md). Every ring table (the encoder table, the presets and the N = 24 windows,
-the tuning and model tables and the period over temperature) was then made again, once and in that
-order, from the 2.1 um drawing's extraction.
+the tuning and model tables and the period over temperature) was then made again, in that order, from
+the 2.1 um drawing's extraction.
 
 ## Set-up and the two commands
 
