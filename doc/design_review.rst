@@ -50,8 +50,8 @@ CI run on a clean clone, on 8 cores, named in the README.
        the extraction). The ring bench checks each encoder transition in CI.
      - Met. The largest step over the bands that hold part of 300 to 600 MHz is 0.152, 0.125 and
        0.181% at tt, ss and ff on the extraction of the 2.1 um drawing with the encoder table measured
-       on it at tt (ring bench by signoff sim on 24abd71), and 0.072 to 0.220% over five tt mismatch
-       samples on the 2.8 um drawing with its own table (sign-off run of d13bcab). The fine DAC is varactor cells with small elements under them (R30 to R32).
+       on it at tt, and 0.072 to 0.186% over five tt mismatch samples (ring bench by signoff sim on
+       24abd71 and, with the samples, on 640c689). The fine DAC is varactor cells with small elements under them (R30 to R32).
        ``make ring-sweep`` has not been run on the extraction.
    * - R3
      - At ff, 600 MHz sits mid-ladder where a fine step is about 0.1%, so LSB_e is 40 ps, ē reaches 60 ps

@@ -44,7 +44,7 @@ clone of bef5e83 (below) unless another commit is named.
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 135.98 / 105.31 / 172.29 MHz, fmax 846.56 / 637.34 / 1097.16 MHz at tt / ss / ff, with tri-state group 3's nfets at 2.1 um | extracted ring, ring bench by signoff sim on 24abd71 (nominal runs) | met |
 | band_overlap (≥ 20% of a step) | 51.3 / 22.7 / 49.0% at tt / ss / ff, the least at the seams of bands 12 and 13, 14 and 15, and 9 and 10. With group 3 at 2.8 um the seam of bands 14 and 15 read 7.7% at ss (sign-off run of bef5e83, notes/ring-top-band-overlap.md) | extracted ring, ring bench by signoff sim on 24abd71 | met |
 | fine_step (≤ 0.4%) | 0.152 / 0.125 / 0.181% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.002% at tt, -0.037% at ss in band 11 and +0.037% at ff) | extracted ring, ring bench by signoff sim on 24abd71, with the encoder table measured on the 2.1 um drawing | met |
-| fine_step_mismatch (≤ 0.4%) | 0.159, 0.072, 0.166, 0.128 and 0.220% over the five tt samples on the 2.8 um drawing with its own encoder table; the samples have not run on the 2.1 um drawing | extracted ring, ring bench with its samples in the sign-off run of bef5e83 | met on the 2.8 um drawing, not run on this one |
+| fine_step_mismatch (≤ 0.4%) | 0.165, 0.072, 0.131, 0.126 and 0.186% over the five tt samples, with the one encoder table measured at tt on the 2.1 um drawing's extraction | extracted ring, ring bench with its samples by signoff sim on 640c689 | met |
 | detector_threshold (0 to 50 ps) | 21.36 to 29.75 ps at tt, 3.71 to 12.15 at ss, 23.76 to 34.55 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables, with the SCLK trim at 12 fF (notes/detector-extracted-mismatch.md). The least, ss at N = 24, is 3.71 ps over the row | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench by signoff sim on 44eb5f6 | met |
 | detector_threshold_mismatch (0 to 50 ps) | 13.04 to 35.71 ps over the ten tt samples and N = 12, 18, 24 with the 12 fF trim; sample 2 reads the most (35.71 ps at N = 12). With the trim at 17 fF and group 3 at 2.8 um the sign-off run of bef5e83 read 22.42 to 57.96 ps, three samples over 50 ps at N = 12 | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench with its samples by signoff sim on 44eb5f6 | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.07 ps at tt: a random part of 2.68 ps (an estimate from impulse-sensitivity functions and .noise) and 1.50 ps deterministic from the model's limit cycle and sigma-delta; at ss and ff, where no row reads them, the noise runs of `make jitter-corners` on deb8f49 give 3.55 ps at ss (3.15 random, 1.64 deterministic) and 2.76 ps at ff (2.36 random, 1.44 deterministic) | model bench in the sign-off run at tt, on tables characterised through the extracted ring; model_noise by signoff sim at ss and ff | met |
