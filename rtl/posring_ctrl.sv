@@ -85,7 +85,7 @@ module posring_ctrl
   logic                 n_err, lost_flag, n_pending, ovr_err, ovr_clamped;
   logic                 wr, rd, n_legal, addr_known;
 
-  logic                 napping, lost_s;
+  logic                 napping, lost_s, status_lock;
   logic [4:0]           seq_state;
   logic [1:0]           cal_stage;
   logic                 lock_q, searching, walking, cal_fail_q;
@@ -183,7 +183,7 @@ module posring_ctrl
           prdata[OVERRIDE_PRESET]           = preset_bit;
         end
         A_STATUS: begin
-          prdata[7:0]                      = {n_err, lost_flag, cal_fail, lock, status_state};
+          prdata[7:0]                      = {n_err, lost_flag, cal_fail, status_lock, status_state};
           prdata[STATUS_BAND +: BAND_BITS] = band;
           prdata[STATUS_OVR_ERR]           = ovr_err;
           prdata[STATUS_FINE +: FINE_BITS] = fine;
@@ -272,6 +272,8 @@ module posring_ctrl
   assign calibrating = (seq_state >= 5'd1 && seq_state <= 5'd4);
 
   posring_refmon u_refmon (
+      .clk_ref     (clk_ref),
+      .rst_n       (rst_s_n),
       .clk_pre     (clk_pre),
       .pre_rst_n   (pre_rst_n),
       .ref_gray    ({gray_fall, gray_rise}),
@@ -284,12 +286,13 @@ module posring_ctrl
   // sequencer, calibration, tracking, lock
   logic                 cal_start, cal_abort, lock_count, cal_done, fail_fast, fail_slow;
   logic [BAND_BITS-1:0] cal_band, seq_band, band_d, code_band;
-  logic [FINE_BITS-1:0] cal_fine, load_fine, fine_d, fine_q, code_fine, fine_hi, fine_max;
+  logic [FINE_BITS-1:0] cal_fine, load_fine, fine_d, fine_q, fine_max, fine_max_q, fine_max_code;
+  logic [1:0][FINE_BITS-1:0] fine_next;
+  logic [1:0][FRAC_BITS-1:0] frac_next;
   logic                 lock_done, lock_ok;
   logic                 load, load_override, load_half, load_search, nap_exit, relock, step, rail_lo, rail_hi;
   logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall, captured;
   logic                 use_cal, div_req, run_req, inj_req, det_req;
-  logic [FRAC_BITS-1:0] frac_d;
   logic                 fine_ok, near_lo, near_hi, probe, alarm, walk_probe, walk_alarm;
   logic [FINE_BITS-1:0] hop_up, hop_down, up_land;
   logic [9:0]           down_land;
@@ -401,9 +404,11 @@ module posring_ctrl
       .step        (step),
       .late        (late_q),
       .shift_k     (shift_k),
-      .fine_max    (fine_max),
+      .fine_max    (fine_max_q),
+      .load_max    (fine_max_code),
+      .fine_next   (fine_next),
+      .frac_next   (frac_next),
       .fine_d      (fine_d),
-      .frac_d      (frac_d),
       .fine_q      (fine_q),
       .rail_lo     (rail_lo),
       .rail_hi     (rail_hi),
@@ -475,35 +480,62 @@ module posring_ctrl
   );
 
   // codes: the calibration's while it runs, else the next band and fine word
-  logic [LINES-1:0]     word_lo, word_hi;
-  logic [FINE_BITS-1:0] fine_max_hi;
-
   assign code_band = use_cal ? cal_band : band_d;
-  assign code_fine = use_cal ? cal_fine : fine_d;
-  assign fine_hi   = (code_fine >= fine_max_hi) ? fine_max_hi : code_fine + 1'b1;
 
-  posring_enc u_enc_lo (
-      .band     (code_band),
-      .fine     (code_fine),
-      .ctrl     (word_lo),
-      .fine_max (fine_max)
+  posring_rail u_rail (
+      .clk           (gclk),
+      .rst_n         (rst_s_n),
+      .band_code     (code_band),
+      .band_next     (band_d),
+      .lookup        (load || use_cal),
+      .fine_max      (fine_max),
+      .fine_max_q    (fine_max_q),
+      .fine_max_code (fine_max_code)
   );
 
-  posring_enc u_enc_hi (
-      .band     (code_band),
-      .fine     (fine_hi),
-      .ctrl     (word_hi),
-      .fine_max (fine_max_hi)
-  );
+  // the lines of w and w + 1 after an early (0) and a late (1) decision, the decision selecting
+  logic [1:0][LINES-1:0] next_lo, next_hi;
+  logic [LINES-1:0]      word_lo, word_hi;
+  logic [FRAC_BITS-1:0]  frac;
+
+  for (genvar h = 0; h < 2; h++) begin : g_word
+    logic [FINE_BITS-1:0] code_fine, fine_hi;
+
+    assign code_fine = use_cal ? cal_fine : fine_next[h];
+    assign fine_hi   = (code_fine >= fine_max) ? fine_max : code_fine + 1'b1;
+
+    (* keep_hierarchy *)
+    posring_enc u_enc_lo (
+        .band (code_band),
+        .fine (code_fine),
+        .ctrl (next_lo[h])
+    );
+
+    (* keep_hierarchy *)
+    posring_enc u_enc_hi (
+        .band (code_band),
+        .fine (fine_hi),
+        .ctrl (next_hi[h])
+    );
+  end
+
+  // Each encoder is kept a module of its own and the selection is an and-or. Flattened, synthesis
+  // merged the two candidates and put the decision back at the head of the path through the
+  // encoders, about 14 ns too long at ss_100C_1v60.
+  assign word_lo = ({LINES{late_q}} & next_lo[1]) | ({LINES{!late_q}} & next_lo[0]);
+  assign word_hi = ({LINES{late_q}} & next_hi[1]) | ({LINES{!late_q}} & next_hi[0]);
 
   // the fraction means nothing while a search steps by more than one unit, so the lines then
   // carry w alone
+  assign frac = ({FRAC_BITS{late_q && sd_bit && !use_cal && !searching}} & frac_next[1]) |
+                ({FRAC_BITS{!late_q && sd_bit && !use_cal && !searching}} & frac_next[0]);
+
   posring_lines u_lines (
       .clk       (gclk),
       .rst_n     (rst_s_n),
       .word_lo   (word_lo),
       .word_hi   (word_hi),
-      .frac      ((sd_bit && !use_cal && !searching) ? frac_d : '0),
+      .frac      (frac),
       .clk_pre   (clk_pre),
       .pre_rst_n (pre_rst_n),
       .freeze    (lost_pre),
@@ -532,6 +564,8 @@ module posring_ctrl
   assign inj_en   = inj_q && !lost_pre;
   assign det_en   = det_q && !lost_pre;
   assign lock     = lock_q && !lost_pre && !n_pending;
+  // STATUS reads the loss through its synchroniser, as the APB master reads on clk_ref
+  assign status_lock = lock_q && !lost_s && !n_pending;
   assign cal_fail = cal_fail_q;
   // the flag is taken on clk_ref, which has stopped, so the monitor's own output raises REF_LOST on
   // the loss itself and the flag holds it from the reference's return

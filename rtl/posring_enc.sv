@@ -1,13 +1,12 @@
 `timescale 1ns / 1ps
 // the table comes from scripts/gen_enc_table.py; benches/lib/posring_enc.py is the same encoder
-// for benches and scripts
+// for benches and scripts, and rtl/posring_rail.sv holds each band's rail
 module posring_enc
   import posring_pkg::*;
 (
     input  logic [BAND_BITS-1:0] band,      // above BAND_TOP taken as BAND_TOP
     input  logic [FINE_BITS-1:0] fine,
-    output logic [LINES-1:0]     ctrl,      // C0..C23
-    output logic [FINE_BITS-1:0] fine_max   // sum of the band's weights, saturated
+    output logic [LINES-1:0]     ctrl       // C0..C23
 );
 
 `include "posring_enc_table.svh"
@@ -37,16 +36,6 @@ module posring_enc
         rest = rest - ENC_W[b][r];
       end
     end
-  end
-
-  // rail of the band
-  localparam int SUM_BITS = FINE_BITS + $clog2(RANKS);
-
-  always_comb begin
-    logic [SUM_BITS-1:0] sum;
-    sum = '0;
-    for (int r = 0; r < RANKS; r++) sum = sum + SUM_BITS'(ENC_W[b][r]);
-    fine_max = (sum > SUM_BITS'(2 ** FINE_BITS - 1)) ? '1 : FINE_BITS'(sum);
   end
 
 endmodule

@@ -41,15 +41,26 @@ module posring_lines
 
   // prescaler side: shadow copy, first-order sigma-delta on the fraction
   logic [1:0]           toggle_sync;
-  logic                 toggle_last;
+  logic                 toggle_last, take;
   logic [LINES-1:0]     shadow_lo, shadow_hi;
-  logic [FRAC_BITS-1:0] shadow_frac;
-  logic [FRAC_BITS-1:0] residue;
+  logic [FRAC_BITS-1:0] shadow_frac, next_frac, residue;
   logic [FRAC_BITS:0]   sum;
   logic                 copied, use_pre;
   logic [LINES-1:0]     ctrl_pre;
 
-  assign sum = {1'b0, residue} + {1'b0, shadow_frac};
+  // The sum of the residue and the fraction is kept one clk_pre cycle ahead, from the fraction in
+  // force at the next edge, so that its carry selects the lines straight from a register. Until
+  // the first copy the fraction is 0, so the sum is too.
+  assign take      = toggle_sync[1] != toggle_last;
+  assign next_frac = take ? bank_frac[toggle_sync[1]] : shadow_frac;
+  assign residue   = sum[FRAC_BITS-1:0];
+
+  // The sum runs on while the reference is lost: the lines hold, and the restart that ends the loss
+  // resets this side, so the sum needs no enable in its path.
+  always_ff @(posedge clk_pre or negedge pre_rst_n) begin
+    if (!pre_rst_n) sum <= '0;
+    else            sum <= {1'b0, residue} + {1'b0, next_frac};
+  end
 
   // bank[toggle_sync] was written two reference edges before it is written again, and the copy
   // comes two to three clk_pre cycles after the toggle, inside that time above 37.5 MHz (N = 12)
@@ -60,21 +71,19 @@ module posring_lines
       shadow_lo   <= '0;
       shadow_hi   <= '0;
       shadow_frac <= '0;
-      residue     <= '0;
       copied      <= 1'b0;
       use_pre     <= 1'b0;
       ctrl_pre    <= '0;
     end else if (!freeze) begin
       toggle_sync <= {toggle_sync[0], toggle};
       toggle_last <= toggle_sync[1];
-      if (toggle_sync[1] != toggle_last) begin
+      if (take) begin
         shadow_lo   <= bank_lo[toggle_sync[1]];
         shadow_hi   <= bank_hi[toggle_sync[1]];
         shadow_frac <= bank_frac[toggle_sync[1]];
         copied      <= 1'b1;
       end
       if (copied) begin
-        residue  <= sum[FRAC_BITS-1:0];
         ctrl_pre <= sum[FRAC_BITS] ? shadow_hi : shadow_lo;
         use_pre  <= 1'b1;
       end

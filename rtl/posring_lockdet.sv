@@ -17,7 +17,7 @@ module posring_lockdet (
     input  logic walking,             // the tracking walk has not handed over yet
     output logic lock,
     output logic captured,
-    output logic probe,               // an early run beyond run_limit with LOCK high
+    output logic probe,               // an early decision now runs beyond run_limit with LOCK high
     output logic alarm                // and still early probe_span decisions later
 );
 
@@ -25,7 +25,7 @@ module posring_lockdet (
   logic       long_run;
   logic [3:0] seen;
   logic [5:0] run;
-  logic       last, warm, beyond;
+  logic       last, warm, beyond, alarm_now;
   logic [1:0] lates;
   logic       both;
   logic [7:0] recent_next, valid_next;
@@ -48,9 +48,13 @@ module posring_lockdet (
   // probe_span decisions more: a pinned ring turns late within a few of the walk's steps, a held
   // one must first slip back from the trailing edge. With LOCK low a long run only blocks the
   // cold rule.
+
+  // Both flags are given for an early decision, before the decision is known, because the tracking
+  // loop forms its next word for either sign ahead of the decision.
   assign alarm_run = 7'(run_limit) + 7'(probe_span);
-  assign probe     = beyond && !late && run == run_limit && lock && !clear;
-  assign alarm     = decide && !late && last == late && 7'(run) == alarm_run && lock && !clear;
+  assign probe     = decide && !last && run == run_limit && lock && !clear;
+  assign alarm     = decide && !last && 7'(run) == alarm_run && lock && !clear;
+  assign alarm_now = alarm && !late;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -118,7 +122,7 @@ module posring_lockdet (
       if (fall) lock <= 1'b0;
 
       // after an alarm LOCK returns only by a right count, as after a miss
-      if (alarm) begin
+      if (alarm_now) begin
         lock <= 1'b0;
         warm <= 1'b0;
       end

@@ -16,6 +16,27 @@ package posring_pkg;
 
   localparam logic [BAND_BITS-1:0] BAND_MAX = BAND_BITS'(BAND_TOP);
 
+  // the tracking loop's accumulator: the fine word's integer bits over fractions of k = 4..7 bits
+  localparam int TRACK_ACC_BITS = FINE_BITS + FRAC_BITS;
+
+  typedef struct packed {
+    logic [TRACK_ACC_BITS-1:0] acc;
+    logic [3:0]                step_exp;
+    logic [4:0]                run;
+    logic                      last;
+    logic                      have_last;
+    logic                      odd;
+    logic                      relock;
+    logic                      skip;
+    logic                      armed;
+    logic                      turned;
+    logic                      walk;
+    logic                      walked;
+    logic                      probing;
+    logic [1:0]                early_exp;
+    logic [1:0]                land;
+  } track_state_t;
+
   // tri-state t sits in stage t % 4 + 1
   function automatic int tristate_line(input int t);
     return 4 * (t % 4) + t / 4;

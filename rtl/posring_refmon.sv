@@ -1,5 +1,7 @@
 `timescale 1ns / 1ps
 module posring_refmon (
+    input  logic       clk_ref,
+    input  logic       rst_n,
     input  logic       clk_pre,
     input  logic       pre_rst_n,
     input  logic [3:0] ref_gray,      // Gray counts of both edges of clk_ref
@@ -12,7 +14,8 @@ module posring_refmon (
   logic [3:0] gray_sync, gray_seen, gray_last;
   logic [4:0] quiet;
   logic [2:0] filled;
-  logic [4:0] limit, track_limit, cal_limit;
+  logic [4:0] limit_ref, limit, track_limit, cal_limit;
+  logic [4:0] limit_sync [2];
 
   // Three reference periods are 3N/8 clk_pre cycles; the synchroniser and the flag take three.
   // The Gray counts are not missed while fewer than four edges of one kind fall between two
@@ -23,7 +26,26 @@ module posring_refmon (
   // from its speed instead: more quiet cycles than two reference periods hold, so a stop of one
   // period raises nothing, and the flag comes within five periods from about 270 MHz up.
   assign cal_limit = 5'(pace >> 2) + 5'd1;
-  assign limit     = calibrating ? cal_limit : track_limit;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) limit_ref <= 5'h1f;
+    else        limit_ref <= calibrating ? cal_limit : track_limit;
+  end
+
+  // N, the stage and the pace move on clk_ref, so the limit crosses through two stages and is
+  // taken only when two samples in a row agree. It moves at most once a reference period and a
+  // sample is mixed only within the bits' skew of a move, so an agreeing pair is a value it held.
+  always_ff @(posedge clk_pre or negedge pre_rst_n) begin
+    if (!pre_rst_n) begin
+      limit_sync[0] <= 5'h1f;
+      limit_sync[1] <= 5'h1f;
+      limit         <= 5'h1f;
+    end else begin
+      limit_sync[0] <= limit_ref;
+      limit_sync[1] <= limit_sync[0];
+      if (limit_sync[0] == limit_sync[1]) limit <= limit_sync[1];
+    end
+  end
 
   // With the reference running, a ring below about 730 MHz never sees two clk_pre cycles in a row
   // without a change, so the flag also waits for QUIET_MIN. A limit read while it changes on

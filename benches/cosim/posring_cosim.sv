@@ -94,7 +94,7 @@ module posring_cosim
   logic [FRAC_BITS-1:0] frac_q;
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) frac_q <= '0;
-    else        frac_q <= u_ctrl.frac_d;
+    else        frac_q <= u_ctrl.frac_next[u_ctrl.late_q];
   end
   assign dout[49:43] = frac_q;
 

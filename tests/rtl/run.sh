@@ -56,7 +56,7 @@ result synth $st "yosys synth of posring_ctrl, one latch (posring_cg), no warnin
 # tb_enc in Verilator, on the committed table
 rm -rf "$B/vl_enc"
 if verilator --binary --timing -j 2 -Irtl --top-module tb_enc -Mdir "$B/vl_enc" -o tb_enc \
-        "$PKG" tests/rtl/tb_enc.sv rtl/posring_enc.sv > "$B/vl_enc.log" 2>&1; then
+        "$PKG" tests/rtl/tb_enc.sv rtl/posring_rail.sv rtl/posring_enc.sv > "$B/vl_enc.log" 2>&1; then
     "$B/vl_enc/tb_enc" +cases="$CASES" > "$B/tb_enc_verilator.log" 2>&1
     result tb_enc_verilator "$(bench_status "$B/tb_enc_verilator.log" tb_enc)" \
         "$(grep '^tb_enc: [0-9]* checks' "$B/tb_enc_verilator.log")" "$B/tb_enc_verilator.log"
@@ -75,11 +75,26 @@ ivl() {   # name, sources...
         result "${name}_icarus" 1 "did not build" "$B/${name}_icarus_build.log"
     fi
 }
-ivl tb_enc     "$PKG" tests/rtl/tb_enc.sv rtl/posring_enc.sv
-ivl tb_track   "$PKG" tests/rtl/tb_track.sv rtl/posring_track.sv
+ivl tb_enc     "$PKG" tests/rtl/tb_enc.sv rtl/posring_rail.sv rtl/posring_enc.sv
+ivl tb_track   "$PKG" tests/rtl/tb_track.sv rtl/posring_track_next.sv rtl/posring_track.sv
 ivl tb_lockdet tests/rtl/tb_lockdet.sv rtl/posring_lockdet.sv
 ivl tb_lines   "$PKG" tests/rtl/tb_lines.sv rtl/posring_lines.sv
 ivl tb_ctrl    $RTL tests/rtl/tb_ctrl.sv
+
+# the lines on a recorded decision stream against the logic of 6ff026e (tests/rtl/gen_decisions.sh)
+STREAM=tests/cases/decisions_tt.txt
+GOLDEN=tests/cases/lines_6ff026e.txt
+want=$(sed -n 's/.*stream sha256 \([0-9a-f]*\).*/\1/p' "$GOLDEN")
+if [ "$want" != "$(sha256sum "$STREAM" | cut -d' ' -f1)" ]; then
+    result tb_decisions_icarus 1 "$GOLDEN was recorded on another stream than $STREAM" "$GOLDEN"
+elif iverilog -g2012 -I"$B/ivl_inc" -Irtl -s tb_decisions -o "$B/tb_decisions.vvp" $RTL tests/rtl/tb_decisions.sv \
+        > "$B/tb_decisions_icarus_build.log" 2>&1; then
+    vvp -n "$B/tb_decisions.vvp" +stream="$STREAM" +golden="$GOLDEN" > "$B/tb_decisions_icarus.log" 2>&1
+    result tb_decisions_icarus "$(bench_status "$B/tb_decisions_icarus.log" tb_decisions)" \
+        "$(grep '^tb_decisions: [0-9]* checks' "$B/tb_decisions_icarus.log")" "$B/tb_decisions_icarus.log"
+else
+    result tb_decisions_icarus 1 "did not build" "$B/tb_decisions_icarus_build.log"
+fi
 
 # the reset test of the whole logic, then the same test on a copy with one reset planted unknown
 out=$(sh tests/rtl/reset_test.sh 2>&1)

@@ -1,5 +1,5 @@
 `timescale 1ns / 1ps
-// tb_enc: rtl/posring_enc.sv against benches/lib/posring_enc.py over every band and fine word
+// tb_enc: rtl/posring_enc.sv, with rtl/posring_rail.sv's rail, against benches/lib/posring_enc.py over every band and fine word
 // (tests/cases/enc_vectors.txt, written by tests/rtl/gen_enc_cases.py), and the band words above
 // the top band, which the encoder takes as the top band. Run with +cases=PATH. Prints
 // "tb_enc: N checks, M failures".
@@ -12,9 +12,12 @@ module tb_enc;
   logic [BAND_BITS-1:0] band;
   logic [FINE_BITS-1:0] fine;
   logic [LINES-1:0]     ctrl;
-  logic [FINE_BITS-1:0] fine_max;
+  logic [FINE_BITS-1:0] fine_max, fine_max_q, fine_max_code;
 
-  posring_enc dut (.band(band), .fine(fine), .ctrl(ctrl), .fine_max(fine_max));
+  posring_enc dut (.band(band), .fine(fine), .ctrl(ctrl));
+  posring_rail u_rail (
+      .clk(1'b0), .rst_n(1'b1), .band_code(band), .band_next(band), .lookup(1'b1),
+      .fine_max(fine_max), .fine_max_q(fine_max_q), .fine_max_code(fine_max_code));
 
   logic [LINES-1:0]     exp_ctrl [0:BANDS-1][0:WORDS-1];
   logic [FINE_BITS-1:0] exp_max  [0:BANDS-1];

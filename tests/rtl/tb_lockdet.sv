@@ -27,8 +27,9 @@ module tb_lockdet;
 
   task automatic tick(input bit d, input bit l);
     decide = d; late = l;
-    #1 alarms += alarm;
-    probes += probe;
+    // the flags stand for an early decision
+    #1 alarms += alarm && !late;
+    probes += probe && !late;
     @(posedge clk) #1;
     decide = 0; clear = 0; count_start = 0; count_end = 0; warm_arm = 0; fall = 0;
   endtask

@@ -12,6 +12,8 @@ module tb_track;
   logic [2:0]           shift_k = '0, relock_exp = 3'd1;
   wire  [FINE_BITS-1:0] fine_d, fine_q;
   wire  [FRAC_BITS-1:0] frac_d;
+  wire  [1:0][FINE_BITS-1:0] fine_next;
+  wire  [1:0][FRAC_BITS-1:0] frac_next;
   wire                  rail_lo, rail_hi, searching, walking;
 
   posring_track dut (
@@ -19,9 +21,12 @@ module tb_track;
       .load_search(load_search), .land_wait(land_wait), .nap_exit(nap_exit), .nap_bound(nap_bound), .relock(relock),
       .probe(probe), .alarm(alarm), .walk_back(walk_back),
       .walk_half(walk_half), .relock_exp(relock_exp), .step(step),
-      .late(late), .shift_k(shift_k), .fine_max(fine_max), .fine_d(fine_d), .frac_d(frac_d),
+      .late(late), .shift_k(shift_k), .fine_max(fine_max), .load_max(fine_max),
+      .fine_next(fine_next), .frac_next(frac_next), .fine_d(fine_d),
       .fine_q(fine_q), .rail_lo(rail_lo), .rail_hi(rail_hi), .searching(searching),
       .walking(walking));
+
+  assign frac_d = frac_next[late];
 
   always #20 clk = ~clk;
 
@@ -337,6 +342,10 @@ module tb_track;
 
       end else if (rnd() % 900 == 0) begin
         nap_exit = 1; nap_bound = 4'(rnd());
+      end
+      // the lock detector raises both only for an early decision
+      if (late) begin
+        alarm = 0; probe = 0;
       end
       if (rnd() % 1000 == 0) begin
         walk_half = (rnd() % 2) != 0; walk_back = 3'(rnd()); land_wait = 2'(rnd());
