@@ -765,6 +765,7 @@ void relock(Bench& b, const Corner& c, int n, double moved) {
   Case k(format("relock_%s_n%d_%+.1fpct", c.name.c_str(), n, moved * 100));
   if (!k.wanted()) return;
   LoopConfig cfg = preset_config(b, c, n);
+  cfg.logic.trim = true;
   const double nap_at = 800 * c.tref, nap = 40 * c.tref;
   cfg.drift = [=](double t) { return t < nap_at + 5 * c.tref ? 0.0 : -moved; };
   Loop loop(c.tables, cfg);
@@ -784,6 +785,7 @@ void relock(Bench& b, const Corner& c, int n, double moved) {
             t > 0 ? format("LOCK %d periods after the exit, over %d", took, kRelockBudget) : "no LOCK after the exit");
     k.check(loop.logic_outputs().lock, "not locked 600 periods after the exit");
     check_locked_counts(loop, k, c, n, wake);
+    print_periods(loop);
     if (took >= 0) k.note(format("LOCK %d periods after the exit", took));
     else trace_periods(loop, "relock", wake + 560 * c.tref, wake + 600 * c.tref);
   }

@@ -59,6 +59,7 @@ LogicPort::LogicPort(const LogicSetup& s) : impl_(new Impl) {
     m.override_write = m.add(reg::kOverride, word, true);
     m.add(reg::kOverride, 0, false);
   }
+  if (s.trim) m.add(reg::kNap, reg::kNapBound | reg::kNapTrim, true);
   m.add(reg::kCtrl, 1u | (s.sigma_delta ? 2u : 0u), true);
   m.setup_count = static_cast<int>(m.transfers.size());
 }

@@ -54,6 +54,10 @@ module posring_ctrl
   localparam int HOP_UP_VALID    = 15;
   localparam int HOP_DOWN        = 16;
   localparam int HOP_DOWN_VALID  = 31;
+  localparam int NAP_SLIP        = 8;
+  localparam int NAP_TRIALS      = 16;
+  localparam int NAP_TRIM        = 24;
+  localparam int NAP_SLIP_WRITE  = 25;
 
   // reset release on clk_ref
   logic [1:0] rst_sync;
@@ -80,8 +84,12 @@ module posring_ctrl
   logic [FINE_BITS-1:0] override_fine;
   logic [7:0]           margin;
   logic [5:0]           run_limit;
-  logic [2:0]           shift_k, relock_exp;
+  logic [2:0]           shift_k;
   logic [3:0]           nap_bound;
+  logic [6:0]           nap_slip;
+  logic [3:0]           nap_trials;
+  logic                 slip_write, trim_request_apb, trim_request, trim_pending, trim_busy, trim_last;
+  logic                 trim_start, trim_result, trim_cancel, trim_drop, trim_settle, handing;
   logic                 n_err, lost_flag, n_pending, ovr_err, ovr_clamped;
   logic                 wr, rd, n_legal, addr_known;
 
@@ -110,7 +118,6 @@ module posring_ctrl
       freeze_bit    <= 1'b0;
       n_reg         <= 5'd24;
       shift_k       <= 3'd1;
-      relock_exp    <= 3'd1;
       margin        <= 8'd4;
       run_limit     <= RUN_LIMIT;
       nap_bound     <= NAP_BOUND;
@@ -141,10 +148,7 @@ module posring_ctrl
               n_err <= 1'b1;
             end
           end
-          A_TRACK: begin
-            shift_k    <= pwdata[2:0];
-            relock_exp <= pwdata[6:4];
-          end
+          A_TRACK: shift_k <= pwdata[2:0];
           A_LOCKWIN: begin
             margin    <= pwdata[7:0];
             run_limit <= pwdata[LOCKWIN_RUN +: 6];
@@ -172,7 +176,7 @@ module posring_ctrl
       case (paddr)
         A_CTRL:     prdata[2:0] = {freeze_bit, sd_bit, run_bit};
         A_N:        prdata[4:0] = n_reg;
-        A_TRACK:    prdata[6:0] = {relock_exp, 1'b0, shift_k};
+        A_TRACK:    prdata[2:0] = shift_k;
         A_LOCKWIN: begin
           prdata[7:0]              = margin;
           prdata[LOCKWIN_RUN +: 6] = run_limit;
@@ -195,7 +199,12 @@ module posring_ctrl
           prdata[HOP_DOWN +: FINE_BITS] = down_code;
           prdata[HOP_DOWN_VALID]        = down_valid;
         end
-        A_NAP:      prdata[3:0] = nap_bound;
+        A_NAP: begin
+          prdata[3:0]             = nap_bound;
+          prdata[NAP_SLIP +: 7]   = nap_slip;
+          prdata[NAP_TRIALS +: 4] = nap_trials;
+          prdata[NAP_TRIM]        = trim_pending || trim_busy;
+        end
         default: ;
       endcase
     end
@@ -290,8 +299,9 @@ module posring_ctrl
   logic [1:0][FINE_BITS-1:0] fine_next;
   logic [1:0][FRAC_BITS-1:0] frac_next;
   logic                 lock_done, lock_ok;
-  logic                 load, load_override, load_half, load_search, nap_exit, relock, step, rail_lo, rail_hi;
-  logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall, captured;
+  logic                 load, load_override, load_half, load_search, nap_exit, step, rail_lo, rail_hi;
+  logic                 restart_word, restart_end, lines_direct, nap_bias;
+  logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall;
   logic                 use_cal, div_req, run_req, inj_req, det_req;
   logic                 fine_ok, near_lo, near_hi, probe, alarm, walk_probe, walk_alarm;
   logic [FINE_BITS-1:0] hop_up, hop_down, up_land;
@@ -333,7 +343,17 @@ module posring_ctrl
       .load_half     (load_half),
       .load_search   (load_search),
       .nap_exit      (nap_exit),
-      .relock        (relock),
+      .nap_bias      (nap_bias),
+      .restart_word  (restart_word),
+      .restart_end   (restart_end),
+      .trim_pending  (trim_pending),
+      .trim_last     (trim_last),
+      .trim_request  (trim_request),
+      .trim_start    (trim_start),
+      .trim_result   (trim_result),
+      .trim_cancel   (trim_cancel),
+      .trim_drop     (trim_drop),
+      .trim_settle   (trim_settle),
       .step          (step),
       .rail_lo       (rail_lo),
       .rail_hi       (rail_hi),
@@ -346,7 +366,6 @@ module posring_ctrl
       .warm_ok       (warm_ok),
       .fall          (fall),
       .lock          (lock_q),
-      .captured      (captured),
       .use_cal       (use_cal),
       .band_d        (band_d),
       .band          (seq_band),
@@ -394,13 +413,15 @@ module posring_ctrl
       .load_search (load_search),
       .land_wait   (land_wait),
       .nap_exit    (nap_exit),
+      .nap_bias    (nap_bias),
       .nap_bound   (nap_bound),
-      .relock      (relock),
       .probe       (walk_probe),
       .alarm       (walk_alarm),
       .walk_back   (walk_back),
       .walk_half   (walk_half),
-      .relock_exp  (relock_exp),
+      .restart     (restart_word),
+      .restore     (restart_end),
+      .slip        (nap_slip),
       .step        (step),
       .late        (late_q),
       .shift_k     (shift_k),
@@ -413,7 +434,31 @@ module posring_ctrl
       .rail_lo     (rail_lo),
       .rail_hi     (rail_hi),
       .searching   (searching),
-      .walking     (walking)
+      .walking     (walking),
+      .direct      (lines_direct),
+      .handing     (handing)
+  );
+
+  assign slip_write       = wr && paddr == A_NAP && pwdata[NAP_SLIP_WRITE];
+  assign trim_request_apb = wr && paddr == A_NAP && pwdata[NAP_TRIM];
+
+  posring_trim u_trim (
+      .clk        (gclk),
+      .rst_n      (rst_s_n),
+      .n          (n_reg),
+      .request    (trim_request || trim_request_apb),
+      .cancel     (trim_cancel),
+      .drop       (trim_drop),
+      .start      (trim_start),
+      .result     (trim_result),
+      .late       (late_q),
+      .write      (slip_write),
+      .write_slip (pwdata[NAP_SLIP +: 7]),
+      .slip       (nap_slip),
+      .pending    (trim_pending),
+      .busy       (trim_busy),
+      .last       (trim_last),
+      .trials     (nap_trials)
   );
 
   // an override above the top band or its band's rail is loaded clamped, and flagged
@@ -472,9 +517,9 @@ module posring_ctrl
       .fall        (fall),
       .run_limit   (run_limit),
       .probe_span  (probe_span),
-      .walking     (walking),
+      // after the trials LOCK waits for the hand-over, so that no locked period starts off the balance
+      .walking     (walking || (handing && trim_settle)),
       .lock        (lock_q),
-      .captured    (captured),
       .probe       (probe),
       .alarm       (alarm)
   );
@@ -536,6 +581,8 @@ module posring_ctrl
       .word_lo   (word_lo),
       .word_hi   (word_hi),
       .frac      (frac),
+      .restart   (restart_word),
+      .direct    (lines_direct),
       .clk_pre   (clk_pre),
       .pre_rst_n (pre_rst_n),
       .freeze    (lost_pre),
@@ -563,9 +610,10 @@ module posring_ctrl
   assign run      = run_q;
   assign inj_en   = inj_q && !lost_pre;
   assign det_en   = det_q && !lost_pre;
-  assign lock     = lock_q && !lost_pre && !n_pending;
+  // LOCK waits for the restart word's trim, whose trial naps stop the ring
+  assign lock     = lock_q && !lost_pre && !n_pending && !trim_pending && !trim_busy;
   // STATUS reads the loss through its synchroniser, as the APB master reads on clk_ref
-  assign status_lock = lock_q && !lost_s && !n_pending;
+  assign status_lock = lock_q && !lost_s && !n_pending && !trim_pending && !trim_busy;
   assign cal_fail = cal_fail_q;
   // the flag is taken on clk_ref, which has stopped, so the monitor's own output raises REF_LOST on
   // the loss itself and the flag holds it from the reference's return

@@ -7,6 +7,8 @@ module posring_lines
     input  logic [LINES-1:0]     word_lo,     // lines of w, from the next codes
     input  logic [LINES-1:0]     word_hi,     // lines of w + 1
     input  logic [FRAC_BITS-1:0] frac,        // fraction of the next accumulator
+    input  logic                 restart,     // word_lo is the restart word: reference side only
+    input  logic                 direct,      // lines from the reference side, no handshake
     input  logic                 clk_pre,
     input  logic                 pre_rst_n,
     input  logic                 freeze,      // reference lost (clk_pre domain)
@@ -31,10 +33,14 @@ module posring_lines
       toggle       <= 1'b0;
       ctrl_ref     <= '0;
     end else begin
-      bank_lo[~toggle]   <= word_lo;
-      bank_hi[~toggle]   <= word_hi;
-      bank_frac[~toggle] <= frac;
-      toggle             <= ~toggle;
+      // The restart word must end at the first injection. The prescaler side is still in reset
+      // then, so it must never copy that word: the banks skip it.
+      if (!restart) begin
+        bank_lo[~toggle]   <= word_lo;
+        bank_hi[~toggle]   <= word_hi;
+        bank_frac[~toggle] <= frac;
+        toggle             <= ~toggle;
+      end
       ctrl_ref           <= word_lo;
     end
   end
@@ -90,7 +96,7 @@ module posring_lines
     end
   end
 
-  // until the prescaler runs, the lines come from the reference side
-  assign ctrl = use_pre ? ctrl_pre : ctrl_ref;
+  // until the prescaler runs, and through the nap's walk, the lines come from the reference side
+  assign ctrl = (use_pre && !direct) ? ctrl_pre : ctrl_ref;
 
 endmodule

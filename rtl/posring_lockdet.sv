@@ -16,7 +16,6 @@ module posring_lockdet (
     input  logic [5:0] probe_span,    // early decisions the probe waits for a late one
     input  logic walking,             // the tracking walk has not handed over yet
     output logic lock,
-    output logic captured,
     output logic probe,               // an early decision now runs beyond run_limit with LOCK high
     output logic alarm                // and still early probe_span decisions later
 );
@@ -25,7 +24,7 @@ module posring_lockdet (
   logic       long_run;
   logic [3:0] seen;
   logic [5:0] run;
-  logic       last, warm, beyond, alarm_now;
+  logic       last, warm, beyond, alarm_now, captured;
   logic [1:0] lates;
   logic       both;
   logic [7:0] recent_next, valid_next;

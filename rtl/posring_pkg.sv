@@ -26,8 +26,6 @@ package posring_pkg;
     logic                      last;
     logic                      have_last;
     logic                      odd;
-    logic                      relock;
-    logic                      skip;
     logic                      armed;
     logic                      turned;
     logic                      walk;
@@ -35,6 +33,9 @@ package posring_pkg;
     logic                      probing;
     logic [1:0]                early_exp;
     logic [1:0]                land;
+    logic                      nap_walk;
+    logic [3:0]                hand;
+    logic [6:0]                held;
   } track_state_t;
 
   // tri-state t sits in stage t % 4 + 1

@@ -37,7 +37,19 @@ module posring_seq
     output logic                 load_half,
     output logic                 load_search,
     output logic                 nap_exit,        // a warm restart after a nap
-    output logic                 relock,
+    output logic                 nap_bias,        // and its word steps slow by the nap bound
+    output logic                 restart_word,    // the lines of the ring's first free period
+    output logic                 restart_end,     // and the retained word back from the first injection
+
+    // the restart word's trim by trial naps
+    input  logic                 trim_pending,
+    input  logic                 trim_last,
+    output logic                 trim_request,
+    output logic                 trim_start,
+    output logic                 trim_result,
+    output logic                 trim_cancel,
+    output logic                 trim_drop,
+    output logic                 trim_settle,     // the relock after the trials: LOCK after the hand-over
     output logic                 step,
     input  logic                 rail_lo,
     input  logic                 rail_hi,
@@ -52,7 +64,6 @@ module posring_seq
     output logic  warm_ok,
     output logic  fall,
     input  logic  lock,
-    input  logic  captured,
 
     // codes and enables
     output logic                 use_cal,
@@ -72,31 +83,25 @@ module posring_seq
     STOP1, STOP2, STOP3, FAIL
   } state_t;
 
-  typedef enum logic [1:0] {NEXT_IDLE, NEXT_WARM, NEXT_FAIL} next_t;
-
-  // A warm restart waits for capture for one relock budget (20 periods). An early ring that the
-  // pulse's trailing edge holds decides early every period and is never captured, so at the bound
-  // the search starts from the early side and LOCK is left to the cold rule.
-  localparam logic [4:0] CAPTURE_WAIT = 5'd20;
+  typedef enum logic [1:0] {NEXT_IDLE, NEXT_WARM, NEXT_FAIL, NEXT_TRIAL} next_t;
 
   state_t     state_q, state_d;
   next_t      after_q, after_d;
   logic       table_q, table_d;
   logic       locked_n_q, locked_n_d;
-  logic       warm_wait_q, warm_wait_d;
-  logic [4:0] waited_q, waited_d;
   logic       stop_inj_q, stop_inj_d;
   logic       fail_q, fail_d;
   logic       lost_q;
   logic       first_q, first_d;
   logic [1:0] misses_q, misses_d;
   logic [1:0] tries_q, tries_d;
+  logic       trial_q, trial_d, final_q, final_d, settle_q, settle_d;
   logic       lost_rise, stopping, running, restart, missed;
 
   function automatic state_t resume(input next_t after);
     case (after)
       NEXT_FAIL: return FAIL;
-      NEXT_WARM: return W_DIV;
+      NEXT_WARM, NEXT_TRIAL: return W_DIV;
       default:   return IDLE;
     endcase
   endfunction
@@ -114,13 +119,18 @@ module posring_seq
     band_d      = band;
     table_d     = table_q;
     locked_n_d  = (locked_n_q || lock) && !missed;
-    warm_wait_d = warm_wait_q;
-    waited_d    = waited_q;
     stop_inj_d  = stop_inj_q;
     fail_d      = fail_q;
     misses_d    = misses_q;
     tries_d     = lock ? 2'd0 : tries_q;
     first_d     = first_q && !lock_done;
+    trial_d     = trial_q;
+    final_d     = final_q && !(state_q == STOP3);
+    settle_d    = (settle_q || (state_q == STOP3 && final_q)) && !lock;
+    trim_request = 1'b0;
+    trim_start  = 1'b0;
+    trim_result = 1'b0;
+    trim_cancel = 1'b0;
     cal_start   = 1'b0;
     cal_abort   = 1'b0;
     load        = 1'b0;
@@ -128,12 +138,18 @@ module posring_seq
     load_fine   = '0;
     load_half   = 1'b0;
     load_search = 1'b0;
-    relock      = 1'b0;
     lock_clear  = 1'b0;
     warm_arm    = 1'b0;
     warm_ok     = 1'b0;
     fall        = 1'b0;
     restart     = 1'b0;
+
+    // a nap, a stop, a new N or a lost reference ends the trial naps; after a nap or a lost
+    // reference they run again at the next LOCK
+    if (trial_q && (hold || n_write || (lost_rise && running) || (!run_bit && running))) begin
+      trim_cancel = 1'b1;
+      trial_d     = 1'b0;
+    end
 
     if (hold) begin
       // standby entry: nothing moves, LOCK falls
@@ -192,13 +208,13 @@ module posring_seq
 
         // cold start: band 0, fine 0, then the calibration with injection off
         C_LOAD: begin
+          trim_request = 1'b1;
           band_d      = '0;
           load        = 1'b1;
           locked_n_d  = 1'b0;
           table_d     = 1'b0;
           lock_clear  = 1'b1;
           cal_abort   = 1'b1;
-          warm_wait_d = 1'b0;
           state_d     = C_DIV;
         end
         C_DIV: state_d = C_RUN;
@@ -237,7 +253,6 @@ module posring_seq
         P_CAP: begin
           warm_arm    = 1'b1;
           warm_ok     = 1'b1;
-          warm_wait_d = 1'b0;
           state_d     = TRACK;
         end
 
@@ -247,38 +262,41 @@ module posring_seq
         W_CAP: begin
           warm_arm    = 1'b1;
           warm_ok     = locked_n_q;
-          warm_wait_d = 1'b1;
-          waited_d    = '0;
           state_d     = TRACK;
         end
 
-        TRACK: begin
-          if (warm_wait_q && captured) begin
-            relock      = 1'b1;
-            warm_wait_d = 1'b0;
-          end else if (warm_wait_q && waited_q == CAPTURE_WAIT - 5'd1) begin
-            relock      = 1'b1;
-            warm_wait_d = 1'b0;
-            warm_arm    = 1'b1;
-            warm_ok     = 1'b0;
-            locked_n_d  = 1'b0;
-          end else if (warm_wait_q) begin
-            waited_d = waited_q + 5'd1;
-          end
-
+        // A trial nap stops and restarts the ring as a nap does, and its first injected decision
+        // steps the trim. Decisions are not applied meanwhile, so the word stays retained.
+        TRACK: if (trial_q) begin
+          trim_result = 1'b1;
+          lock_clear  = 1'b1;
+          cal_abort   = 1'b1;
+          state_d     = STOP1;
+          after_d     = NEXT_TRIAL;
+          trial_d     = !trim_last;
+          final_d     = trim_last;
+          if (trim_last) after_d = NEXT_WARM;
+        end else if (trim_pending && lock) begin
+          trim_start  = 1'b1;
+          trial_d     = 1'b1;
+          lock_clear  = 1'b1;
+          cal_abort   = 1'b1;
+          state_d     = STOP1;
+          after_d     = NEXT_TRIAL;
+        end else begin
           // in preset mode a miss only drops LOCK, because a restart would load the same codes
           if (missed && !preset) begin
             if (lock || misses_q == 2'd3) restart = 1'b1;
             else misses_d = misses_q + 2'd1;
           end
-          if (!warm_wait_q && near_hi && table_q && up_valid && band < BAND_MAX) begin
+          if (near_hi && table_q && up_valid && band < BAND_MAX) begin
             band_d      = band + 1'b1;
             load        = 1'b1;
             load_fine   = up_code;
             load_search = 1'b1;
             cal_abort   = 1'b1;
             first_d     = 1'b1;
-          end else if (!warm_wait_q && near_lo && table_q && down_valid && band != '0) begin
+          end else if (near_lo && table_q && down_valid && band != '0) begin
             band_d      = band - 1'b1;
             load        = 1'b1;
             load_fine   = down_code;
@@ -310,7 +328,14 @@ module posring_seq
       endcase
     end
     if (state_d == STOP1 && state_q != STOP1) stop_inj_d = inj_req;
-    nap_exit = wake && state_d == W_DIV;
+
+    if (state_d == STOP1 || hold || n_write) settle_d = 1'b0;
+
+    // a stop, a failure or a new N drops the request, and the next cold start makes it again
+    trim_drop = n_write || (state_d == STOP1 && state_q != STOP1 && (after_d == NEXT_IDLE || after_d == NEXT_FAIL));
+    // every warm restart walks from the slow side; the one after the trials is retained already
+    nap_exit = (wake && state_d == W_DIV) || trim_start || (state_q == STOP3 && after_q == NEXT_WARM && !wake);
+    nap_bias = nap_exit && !(state_q == STOP3 && final_q);
 
     // the first count in TRACK spans the capture (or a hop's landing): its result is not used
     if (state_d == TRACK && state_q != TRACK) first_d = 1'b1;
@@ -333,9 +358,11 @@ module posring_seq
   end
 
   assign use_cal    = (state_q == CAL);
+  assign restart_word = (state_q == W_RUN);
+  assign restart_end  = (state_q == W_CAP);
   assign count_used = lock_done && !first_q;
   assign decide  = (state_q == TRACK) && !hold && !wake;
-  assign step    = decide && !warm_wait_q && !freeze;
+  assign step    = decide && !freeze && !trial_q;
 
   // a lock count runs whenever the loop tracks; it is started again at each result
   assign lock_count = (state_q == TRACK) && !hold && !wake;
@@ -347,14 +374,15 @@ module posring_seq
       band        <= '0;
       table_q     <= 1'b0;
       locked_n_q  <= 1'b0;
-      warm_wait_q <= 1'b0;
-      waited_q    <= '0;
       stop_inj_q  <= 1'b0;
       fail_q      <= 1'b0;
       lost_q      <= 1'b0;
       first_q     <= 1'b0;
       misses_q    <= '0;
       tries_q     <= '0;
+      trial_q     <= 1'b0;
+      final_q     <= 1'b0;
+      settle_q    <= 1'b0;
       div_req     <= 1'b0;
       run_req     <= 1'b0;
       inj_req     <= 1'b0;
@@ -364,20 +392,22 @@ module posring_seq
       band        <= band_d;
       table_q     <= table_d;
       locked_n_q  <= locked_n_d;
-      warm_wait_q <= warm_wait_d;
-      waited_q    <= waited_d;
       stop_inj_q  <= stop_inj_d;
       fail_q      <= fail_d;
       lost_q      <= lost;
       first_q     <= first_d;
       misses_q    <= misses_d;
       tries_q     <= tries_d;
+      trial_q     <= trial_d;
+      final_q     <= final_d;
+      settle_q    <= settle_d;
       div_req     <= div_d;
       run_req     <= run_d;
       inj_req     <= inj_d;
     end
   end
 
-  assign det_req = inj_req;
+  assign det_req     = inj_req;
+  assign trim_settle = settle_q;
 
 endmodule

@@ -9,14 +9,16 @@ module posring_track
     input  logic                 load_half,     // fraction at half an LSB, else 0
     input  logic                 load_search,   // a hop: search from the landing code
     input  logic [1:0]           land_wait,     // decisions a hop's walk lets pass, made on the old lines
-    input  logic                 nap_exit,      // a warm restart after a nap: step slow by the bias
+    input  logic                 nap_exit,      // a warm restart: the walk from the slow side
+    input  logic                 nap_bias,      // and the word steps slow by the bias first
     input  logic [3:0]           nap_bound,     // the nap's drift bound, LSB
-    input  logic                 relock,        // start the relock search
+    input  logic                 restart,       // the restart word from the ring's start
+    input  logic                 restore,       // and the word back from the first injection
+    input  logic [6:0]           slip,          // the restart word's slip, LSB
     input  logic                 probe,         // an early decision now starts the probe
     input  logic                 alarm,         // an early decision now raises the alarm
     input  logic [2:0]           walk_back,     // LSB given back at the walk's first early decision
     input  logic                 walk_half,     // the walk steps half an LSB, else one
-    input  logic [2:0]           relock_exp,    // its first step, 2^relock_exp LSB
     input  logic                 step,          // this period's decision counts
     input  logic                 late,
     input  logic [2:0]           shift_k,
@@ -29,7 +31,9 @@ module posring_track
     output logic                 rail_lo,
     output logic                 rail_hi,
     output logic                 searching,
-    output logic                 walking
+    output logic                 walking,
+    output logic                 direct,        // the nap's walk drives the lines from clk_ref
+    output logic                 handing        // the hand-over after the nap's walk
 );
 
   localparam int AW = TRACK_ACC_BITS;
@@ -50,13 +54,15 @@ module posring_track
     (* keep_hierarchy *)
     posring_track_next #(.LATE(h == 1)) u_next (
         .nap_exit    (nap_exit),
+        .nap_bias    (nap_bias),
         .nap_bound   (nap_bound),
-        .relock      (relock),
+        .restart     (restart),
+        .restore     (restore),
+        .slip        (slip),
         .probe       (probe),
         .alarm       (alarm),
         .walk_back   (walk_back),
         .walk_half   (walk_half),
-        .relock_exp  (relock_exp),
         .step        (step),
         .shift_k     (shift_k),
         .fine_max    (fine_max),
@@ -110,7 +116,9 @@ module posring_track
     end
   end
 
-  assign searching = state_q.relock || (state_q.walk && !state_q.probing) || (state_q.step_exp != '0);
+  assign searching = (state_q.walk && !state_q.probing) || (state_q.step_exp != '0);
   assign walking   = state_q.walk;
+  assign direct    = state_q.nap_walk || (state_q.hand != '0);
+  assign handing   = (state_q.hand != '0);
 
 endmodule

@@ -4,14 +4,16 @@ module posring_track_next
 #(
     parameter bit LATE = 1'b0   // the decision this next state is for, a load aside
 ) (
-    input  logic                 nap_exit,      // a warm restart after a nap: step slow by the bias
+    input  logic                 nap_exit,      // a warm restart: the walk from the slow side
+    input  logic                 nap_bias,      // and the word steps slow by the bias first
     input  logic [3:0]           nap_bound,     // the nap's drift bound, LSB
-    input  logic                 relock,        // start the relock search
+    input  logic                 restart,       // the restart word from the ring's start
+    input  logic                 restore,       // and the word back from the first injection
+    input  logic [6:0]           slip,          // the restart word's slip, LSB
     input  logic                 probe,         // an early decision now starts the probe
     input  logic                 alarm,         // an early decision now raises the alarm
     input  logic [2:0]           walk_back,     // LSB given back at the walk's first early decision
     input  logic                 walk_half,     // the walk steps half an LSB, else one
-    input  logic [2:0]           relock_exp,    // its first step, 2^relock_exp LSB
     input  logic                 step,          // this period's decision counts
     input  logic [2:0]           shift_k,
     input  logic [FINE_BITS-1:0] fine_max,      // rail of the band in force
@@ -26,31 +28,40 @@ module posring_track_next
   // the search steps up to 2^SEARCH_EXP LSB a decision
   localparam logic [3:0] SEARCH_EXP = 4'd3;
 
+  // The nap's walk drives the lines straight from clk_ref, so its loop delay is one period at every
+  // N and it steps two LSB a decision. Its first early decision comes three to nine LSB past the
+  // balance, because e lags the lines there, so the step back is seven and the hand-over's steps
+  // of a half, a quarter and an eighth LSB take out what is left.
+  localparam logic [2:0] NAP_PACE  = 3'd2;
+  localparam logic [3:0] NAP_BACK  = 4'd7;
+  localparam logic [3:0] HAND_OVER = 4'd12;
+
   logic [AW-1:0]        top, unit_mask, lsb, back, half, pace, bias, delta, shifted, tracked;
   logic [AW:0]          up;
-  logic [3:0]           k, exp_max;
+  logic [3:0]           k, exp_max, gear;
   logic [4:0]           give, give_max;
-  logic                 take, same, probe_now, alarm_now;
+  logic [6:0]           slip_taken;
+  logic                 same, probe_now, alarm_now;
 
   assign k         = 4'd4 + ((shift_k > 3'd3) ? 4'd3 : {1'b0, shift_k});
   assign exp_max   = k + SEARCH_EXP;
   assign unit_mask = (AW'(1) << k) - AW'(1);
   assign top       = (AW'(fine_max) << k) | unit_mask;
   assign lsb       = AW'(1) << k;
-  assign back      = AW'(walk_back) << k;
+  assign back      = (now.nap_walk ? AW'(NAP_BACK) : AW'(walk_back)) << k;
   assign half      = AW'(1) << (k - 4'd1);
-  assign pace      = walk_half ? half : lsb;
+  assign pace      = now.nap_walk ? AW'(NAP_PACE) << k : (walk_half ? half : lsb);
   assign bias      = AW'({1'b0, nap_bound} + 5'd1) << k;
   assign give_max  = walk_half ? 5'd3 : 5'd2;
   assign give      = (now.run == '0) ? '0 : ((now.run - 5'd1 > give_max) ? give_max : now.run - 5'd1);
-
-  // relock decides every second period while its step is above one unit
-  assign take = step && !(now.relock && now.skip);
 
   // probe and alarm stand for an early decision
   assign probe_now = probe && !LATE;
   assign alarm_now = alarm && !LATE;
   assign same      = now.have_last && (LATE == now.last);
+
+  // near the low rail the restart word can slip only as far as word 0
+  assign slip_taken = (AW'(slip) << k > now.acc) ? 7'(now.acc >> k) : slip;
 
   always_comb begin
     tracked        = now.acc;
@@ -59,7 +70,6 @@ module posring_track_next
     next.last      = now.last;
     next.have_last = now.have_last;
     next.odd       = now.odd;
-    next.relock    = now.relock;
     next.armed     = now.armed;
     next.turned    = now.turned;
     next.walk      = now.walk;
@@ -67,31 +77,43 @@ module posring_track_next
     next.probing   = now.probing && !alarm_now;
     next.early_exp = now.early_exp;
     next.land      = now.land;
-    next.skip      = step ? ~now.skip : now.skip;
+    next.nap_walk  = now.nap_walk;
+    next.hand      = now.hand;
+    next.held      = now.held;
     delta          = '0;
     up             = '0;
+    gear           = '0;
 
     if (nap_exit) begin
-      // the ring restarts slow of the retained word whichever way the nap moved it
-      tracked        = (now.acc < bias) ? half : ((now.acc - bias) & ~unit_mask) | half;
+      // the ring restarts slow of the retained word whichever way the nap moved it, and walks up
+      if (nap_bias) tracked = (now.acc < bias) ? half : ((now.acc - bias) & ~unit_mask) | half;
       next.probing   = 1'b0;
-    end else if (relock) begin
-      next.step_exp  = ({1'b0, relock_exp} + k > exp_max) ? exp_max : {1'b0, relock_exp} + k;
-      next.relock    = 1'b1;
-      next.skip      = 1'b0;
+      next.step_exp  = '0;
       next.run       = '0;
       next.have_last = 1'b0;
       next.odd       = 1'b1;
-      next.armed     = 1'b1;
+      next.armed     = 1'b0;
       next.turned    = 1'b0;
-      next.walk      = 1'b0;
-      next.probing   = 1'b0;
+      next.walk      = 1'b1;
+      next.walked    = 1'b0;
+      next.early_exp = '0;
       next.land      = 2'd0;
-    end else if (take && now.land != '0) begin
+      next.nap_walk  = 1'b1;
+      next.hand      = '0;
+    end else if (restart) begin
+      // The ring's first period after a restart, to the first injection, runs on a slower word
+      // than the retained one, because the restart comes at the end of a pulse and would else
+      // meet that injection about T/2 early.
+      tracked   = now.acc - (AW'(slip_taken) << k);
+      next.held = slip_taken;
+    end else if (restore) begin
+      tracked   = now.acc + (AW'(now.held) << k);
+      next.held = '0;
+    end else if (step && now.land != '0) begin
       // The lines follow a hop through the clk_pre handshake, so the first decisions after it
       // read the old band's lines. Taken as the landing's, they stepped it two LSB slow.
       next.land = now.land - 2'd1;
-    end else if ((probe_now || alarm_now) && !now.walk && !now.relock && now.step_exp == '0) begin
+    end else if ((probe_now || alarm_now) && !now.walk && now.step_exp == '0) begin
       // the decision that raised the probe or the alarm is the walk's first
       next.walk      = 1'b1;
       next.probing   = probe_now && !alarm_now;
@@ -102,7 +124,7 @@ module posring_track_next
       next.last      = 1'b0;
       next.have_last = 1'b1;
       tracked        = (now.acc < lsb) ? '0 : now.acc - lsb;
-    end else if (take && now.walk) begin
+    end else if (step && now.walk) begin
       // The walk enters lock from the slow side. A late decision reads the frequency directly and
       // steps the walk's pace; the first early one after it takes back the loop delay's overshoot and
       // hands over to the shift-k loop. An early start steps slow by one LSB, doubling every second
@@ -121,8 +143,10 @@ module posring_track_next
         tracked     = (up > {1'b0, top}) ? top : up[AW-1:0];
         next.walked = 1'b1;
       end else if (now.walked) begin
-        tracked   = (now.acc < back) ? '0 : ((now.acc - back) & ~unit_mask) | half;
-        next.walk = 1'b0;
+        tracked       = (now.acc < back) ? '0 : ((now.acc - back) & ~unit_mask) | half;
+        next.walk     = 1'b0;
+        next.nap_walk = 1'b0;
+        if (now.nap_walk) next.hand = HAND_OVER;
       end else if (now.probing) begin
         tracked = (now.acc < lsb) ? '0 : now.acc - lsb;
       end else begin
@@ -133,11 +157,11 @@ module posring_track_next
       end
       next.last      = LATE;
       next.have_last = 1'b1;
-    end else if (take) begin
+    end else if (step) begin
       next.run = same ? ((now.run == 5'd31) ? now.run : now.run + 5'd1) : 5'd1;
 
       // halve at each turn of sign, double every second decision of a run longer than 8 until the
-      // first turn. The search is armed by a load (start, hop) or a relock and disarmed at the turn
+      // first turn. The search is armed by a load (start, hop) and disarmed at the turn
       // that brings it back to one unit. After its first turn it only halves: in tracking the loop's
       // own runs are longer than 8, and doubling again there grows a limit cycle of several words.
       if (now.have_last && !same) begin
@@ -149,9 +173,13 @@ module posring_track_next
         if (now.odd && now.step_exp < exp_max) next.step_exp = now.step_exp + 4'd1;
         next.odd = ~now.odd;
       end
-      if (next.step_exp == '0) next.relock = 1'b0;
 
       delta = AW'(1) << next.step_exp;
+      if (now.hand != '0) begin
+        next.hand = now.hand - 4'd1;
+        gear      = (now.hand > 4'd8) ? 4'd1 : (now.hand > 4'd4) ? 4'd2 : 4'd3;
+        if (next.step_exp < k - gear) delta = AW'(1) << (k - gear);
+      end
       if (LATE) begin
         up      = {1'b0, now.acc} + {1'b0, delta};
         tracked = (up > {1'b0, top}) ? top : up[AW-1:0];

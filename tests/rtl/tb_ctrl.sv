@@ -206,9 +206,12 @@ module tb_ctrl;
     // nap bound
     apb(0, 8'h20, 0, rd, err);
     expect_true("NAP resets to a bound of 5 LSB", rd == 32'd5 && !err);
-    apb(1, 8'h20, 32'hffff_fff9, rd, err);
+    apb(1, 8'h20, 32'h00ff_fff9, rd, err);
     apb(0, 8'h20, 0, rd, err);
-    expect_true("NAP takes bits 3:0 only", rd == 32'd9 && !err);
+    expect_true("NAP takes BOUND, and SLIP only with SLIP_WRITE", rd == 32'd9 && !err);
+    apb(1, 8'h20, 32'h0200_2a05, rd, err);
+    apb(0, 8'h20, 0, rd, err);
+    expect_true("NAP's SLIP written with SLIP_WRITE", rd == 32'h0000_2a05 && !err);
 
     // override codes: every bit of the fine field, then codes above the top band and its rail
     apb(1, 8'h10, 32'h0001_ab05, rd, err);
@@ -344,14 +347,14 @@ module tb_ctrl;
     expect_true("LOCK after the reference returned", lock);
     $display("tb_ctrl: LOCK %0d periods after the reference returned", took);
 
-    // A nap leaves the ring 0.15% fast. With a bound of 0 the exit's word is one LSB slow, so the
-    // ring is held early by the trailing edge and never captured.
+    // A nap leaves the ring 0.15% fast. With a bound of 0 the exit's word is one LSB slow and
+    // the ring runs fast of it, but the restart word still lands the first edge late, so the walk
+    // steps it slow from the early side and the warm rule captures.
     drifting_nap(0, 1.0015);
-    wait_periods(100);
-    expect_true("no capture after a nap: no warm LOCK", !lock);
-    wait_lock(5000, took);
-    expect_true("no capture after a nap: the wait ends, LOCK by a count", lock);
-    $display("tb_ctrl: no capture after a nap, LOCK %0d periods later, fine %0d", took + 100, fine);
+    wait_lock(100, took);
+    expect_true("a 0.15% fast nap outside a bound of 0: warm LOCK", lock);
+    $display("tb_ctrl: 0.15%% fast nap outside a bound of 0, warm LOCK %0d periods after STANDBY fell, fine %0d",
+             took, fine);
 
     // the same drift with the bound at 5 LSB restarts slow, so the warm rule captures
     drifting_nap(5, 1.0015);

@@ -9,7 +9,7 @@ module tb_lines;
 
   posring_lines dut (
       .clk(clk), .rst_n(rst_n), .word_lo(word_lo), .word_hi(word_hi), .frac(frac),
-      .clk_pre(clk_pre), .pre_rst_n(pre_rst_n), .freeze(freeze), .ctrl(ctrl));
+      .restart(1'b0), .direct(1'b0), .clk_pre(clk_pre), .pre_rst_n(pre_rst_n), .freeze(freeze), .ctrl(ctrl));
 
   always #20 clk = ~clk;
   initial forever #(half_pre) clk_pre = ~clk_pre;

@@ -4,14 +4,15 @@ module tb_lockdet;
   logic clear = 0, decide = 0, late = 0, count_start = 0, count_end = 0, count_ok = 0, fine_ok = 1;
   logic warm_arm = 0, warm_ok = 0, fall = 0, walking = 0;
   logic [5:0] run_limit = 6'd8, probe_span = 6'd0;
-  wire  lock, captured, probe, alarm;
+  wire  lock, probe, alarm;
+  wire  captured = dut.captured;
   int   alarms = 0, probes = 0;
 
   posring_lockdet dut (
       .clk(clk), .rst_n(rst_n), .clear(clear), .decide(decide), .late(late),
       .count_start(count_start), .count_end(count_end), .count_ok(count_ok), .fine_ok(fine_ok),
       .warm_arm(warm_arm), .warm_ok(warm_ok), .fall(fall), .run_limit(run_limit), .probe_span(probe_span),
-      .walking(walking), .lock(lock), .captured(captured), .probe(probe), .alarm(alarm));
+      .walking(walking), .lock(lock), .probe(probe), .alarm(alarm));
 
   always #20 clk = ~clk;
 
