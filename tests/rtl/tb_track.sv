@@ -3,28 +3,31 @@ module tb_track;
   import posring_pkg::*;
 
   logic                 clk = 1'b0, rst_n = 1'b1;
-  logic                 load = 1'b0, load_half = 1'b0, load_search = 1'b0, relock = 1'b0, step = 1'b0, late = 1'b0;
-  logic                 alarm = 1'b0, probe = 1'b0, walk_half = 1'b0, nap_exit = 1'b0;
+  logic                 load = 1'b0, load_half = 1'b0, load_search = 1'b0, step = 1'b0, late = 1'b0;
+  logic                 alarm = 1'b0, probe = 1'b0, walk_half = 1'b0, nap_exit = 1'b0, nap_bias = 1'b1;
+  logic                 restart = 1'b0, restore = 1'b0;
+  logic [6:0]           slip = 7'd30;
   logic [3:0]           nap_bound = 4'd5;
   logic [2:0]           walk_back = 3'd4;
   logic [1:0]           land_wait = 2'd0;
   logic [FINE_BITS-1:0] load_fine = '0, fine_max = FINE_BITS'(200);
-  logic [2:0]           shift_k = '0, relock_exp = 3'd1;
+  logic [2:0]           shift_k = '0;
   wire  [FINE_BITS-1:0] fine_d, fine_q;
   wire  [FRAC_BITS-1:0] frac_d;
   wire  [1:0][FINE_BITS-1:0] fine_next;
   wire  [1:0][FRAC_BITS-1:0] frac_next;
-  wire                  rail_lo, rail_hi, searching, walking;
+  wire                  rail_lo, rail_hi, searching, walking, direct, handing;
 
   posring_track dut (
       .clk(clk), .rst_n(rst_n), .load(load), .load_fine(load_fine), .load_half(load_half),
-      .load_search(load_search), .land_wait(land_wait), .nap_exit(nap_exit), .nap_bound(nap_bound), .relock(relock),
+      .load_search(load_search), .land_wait(land_wait), .nap_exit(nap_exit), .nap_bias(nap_bias),
+      .nap_bound(nap_bound), .restart(restart), .restore(restore), .slip(slip),
       .probe(probe), .alarm(alarm), .walk_back(walk_back),
-      .walk_half(walk_half), .relock_exp(relock_exp), .step(step),
+      .walk_half(walk_half), .step(step),
       .late(late), .shift_k(shift_k), .fine_max(fine_max), .load_max(fine_max),
       .fine_next(fine_next), .frac_next(frac_next), .fine_d(fine_d),
       .fine_q(fine_q), .rail_lo(rail_lo), .rail_hi(rail_hi), .searching(searching),
-      .walking(walking));
+      .walking(walking), .direct(direct), .handing(handing));
 
   assign frac_d = frac_next[late];
 
@@ -51,9 +54,9 @@ module tb_track;
   // model
   longint acc = 0;
   int     exp_now = 0, run = 0, k = 4;
-  bit     last = 0, have_last = 0, odd = 1, in_relock = 0, skip = 0, armed = 0, turned = 0;
-  bit     walk = 0, walked = 0, probing = 0;
-  int     early_exp = 0, land = 0;
+  bit     last = 0, have_last = 0, odd = 1, armed = 0, turned = 0;
+  bit     walk = 0, walked = 0, probing = 0, nap_walk = 0;
+  int     early_exp = 0, land = 0, hand = 0, held = 0;
 
   function automatic int kk();
     return 4 + ((shift_k > 3) ? 3 : int'(shift_k));
@@ -61,39 +64,42 @@ module tb_track;
 
   task automatic model_edge();
     longint top, delta, lsb, back, half, bias;
-    bit same, take, was_probing;
-    int give, run_before;
+    bit same, was_probing;
+    int give, run_before, gear, taken;
     k    = kk();
     top  = (longint'(fine_max) << k) + (longint'(1) << k) - 1;
     lsb  = longint'(1) << k;
     half = longint'(1) << (k - 1);
-    back = longint'(walk_back) << k;
+    back = longint'(nap_walk ? 7 : walk_back) << k;
     bias = longint'(nap_bound + 1) << k;
-    take = step && !(in_relock && skip);
     was_probing = probing;
     probing = probing && !alarm;
     if (load) begin
       acc = (longint'((load_fine > fine_max) ? fine_max : load_fine) << k) + (load_half ? half : 0);
-      exp_now = 0; in_relock = 0; skip = 0; odd = 1;
+      exp_now = 0; odd = 1;
       run = 0; last = 1; have_last = load_search; armed = 0; turned = 0;
       walk = 1; walked = 0; early_exp = 0; probing = 0;
       land = load_search ? land_wait : 0;
-    end else if (relock) begin
-      exp_now = (relock_exp + k > k + 3) ? k + 3 : relock_exp + k;
-      in_relock = 1; skip = 0; run = 0; have_last = 0; odd = 1; armed = 1; turned = 0; walk = 0;
-      probing = 0; land = 0;
+      nap_walk = 0; hand = 0; held = 0;
     end else begin
-      if (step) skip = !skip;
       if (nap_exit) begin
-        acc = (acc < bias) ? half : (((acc - bias) >> k) << k) + half;
-        probing = 0;
-      end else if (take && land != 0) begin
+        if (nap_bias) acc = (acc < bias) ? half : (((acc - bias) >> k) << k) + half;
+        probing = 0; exp_now = 0; run = 0; have_last = 0; odd = 1; armed = 0; turned = 0;
+        walk = 1; walked = 0; early_exp = 0; land = 0; nap_walk = 1; hand = 0;
+      end else if (restart) begin
+        taken = ((longint'(slip) << k) > acc) ? int'(acc >> k) : int'(slip);
+        acc = acc - (longint'(taken) << k);
+        held = taken;
+      end else if (restore) begin
+        acc = acc + (longint'(held) << k);
+        held = 0;
+      end else if (step && land != 0) begin
         land--;
-      end else if ((probe || alarm) && !walk && !in_relock && exp_now == 0) begin
+      end else if ((probe || alarm) && !walk && exp_now == 0) begin
         walk = 1; walked = 0; early_exp = 0; run = 1; odd = 1; last = 0; have_last = 1;
         probing = probe && !alarm;
         acc = (acc < lsb) ? 0 : acc - lsb;
-      end else if (take && walk) begin
+      end else if (step && walk) begin
         same = have_last && (late == last);
         run_before = run;
         run = same ? ((run == 31) ? 31 : run + 1) : 1;
@@ -104,12 +110,14 @@ module tb_track;
           if (acc > top) acc = top;
           walk = 0; probing = 0;
         end else if (late) begin
-          acc = acc + (walk_half ? half : lsb);
+          acc = acc + (nap_walk ? 2 * lsb : walk_half ? half : lsb);
           if (acc > top) acc = top;
           walked = 1;
         end else if (walked) begin
           acc = (acc < back) ? 0 : (((acc - back) >> k) << k) + half;
           walk = 0;
+          if (nap_walk) hand = 12;
+          nap_walk = 0;
         end else if (was_probing) begin
           acc = (acc < lsb) ? 0 : acc - lsb;
         end else begin
@@ -119,7 +127,7 @@ module tb_track;
           acc = (acc < delta) ? 0 : acc - delta;
         end
         last = late; have_last = 1;
-      end else if (take) begin
+      end else if (step) begin
         same = have_last && (late == last);
         run = same ? ((run == 31) ? 31 : run + 1) : 1;
         if (have_last && !same) begin
@@ -131,8 +139,12 @@ module tb_track;
           if (odd && exp_now < k + 3) exp_now++;
           odd = !odd;
         end
-        if (exp_now == 0) in_relock = 0;
         delta = longint'(1) << exp_now;
+        if (hand != 0) begin
+          gear = (hand > 8) ? 1 : (hand > 4) ? 2 : 3;
+          hand--;
+          if (exp_now < k - gear) delta = longint'(1) << (k - gear);
+        end
         if (late) acc = (acc + delta > top) ? top : acc + delta;
         else acc = (acc < delta) ? 0 : acc - delta;
         last = late; have_last = 1;
@@ -157,9 +169,11 @@ module tb_track;
     expect_eq("fine_q", fine_q, model_fine());
     expect_eq("rail_hi", rail_hi, model_fine() >= fine_max);
     expect_eq("rail_lo", rail_lo, model_fine() == 0);
-    expect_eq("searching", searching, in_relock || (walk && !probing) || exp_now != 0);
+    expect_eq("searching", searching, (walk && !probing) || exp_now != 0);
     expect_eq("walking", walking, walk);
-    load = 0; load_search = 0; relock = 0; alarm = 0; probe = 0; nap_exit = 0;
+    expect_eq("direct", direct, nap_walk || hand != 0);
+    expect_eq("handing", handing, hand != 0);
+    load = 0; load_search = 0; alarm = 0; probe = 0; nap_exit = 0; restart = 0; restore = 0;
   endtask
 
   int prior;
@@ -295,17 +309,46 @@ module tb_track;
     expect_eq("a load above the rail is clamped", fine_q, 300);
     fine_max = FINE_BITS'(200);
 
-    // relock: first step 2 LSB, one decision every second period
-    load = 1; load_fine = FINE_BITS'(100); load_half = 0; step = 0; tick();
-    relock = 1; relock_exp = 3'd1; tick();
-    expect_eq("relock step", exp_now, 5);
+    // the nap's restart word: the slip off the word from the ring's start to the first injection
+    load = 1; load_fine = FINE_BITS'(100); load_half = 1; step = 0; tick();
+    slip = 7'd30; restart = 1; tick();
+    expect_eq("the restart word slips 30 LSB", fine_q, 70);
+    restore = 1; tick();
+    expect_eq("and the word is back at the first injection", fine_q, 100);
+    expect_eq("with its fraction", int'(acc - ((acc >> kk()) << kk())), 1 << (kk() - 1));
+    load = 1; load_fine = FINE_BITS'(12); tick();
+    restart = 1; tick();
+    expect_eq("near the rail the restart word stops at word 0", fine_q, 0);
+    restore = 1; tick();
+    expect_eq("and the word is back", fine_q, 12);
+
+    // the nap's walk: two LSB a late decision, seven back at the first early one, then a hand-over
+    // of four decisions at a half, four at a quarter and four at an eighth LSB
+    load = 1; load_fine = FINE_BITS'(100); load_half = 0; tick();
+    nap_bound = 4'd5; nap_exit = 1; tick();
+    expect_eq("the nap's exit steps six LSB slow", fine_q, 94);
+    expect_eq("and drives the lines directly", direct, 1);
     step = 1; late = 1;
+    repeat (5) tick();
+    expect_eq("five late decisions walk ten LSB", fine_q, 104);
+    late = 0; tick();
+    expect_eq("the first early decision steps back seven", fine_q, 97);
+    expect_eq("the walk ends", walking, 0);
+    expect_eq("the hand-over begins", handing, 1);
+    late = 1;
+    repeat (4) tick();
+    expect_eq("four decisions at half an LSB", acc, (longint'(97) << kk()) + (longint'(1) << (kk() - 1)) + 4 * (longint'(1) << (kk() - 1)));
+    prior = int'(acc);
+    repeat (4) tick();
+    expect_eq("four at a quarter", acc - prior, 4 * (longint'(1) << (kk() - 2)));
+    prior = int'(acc);
+    repeat (4) tick();
+    expect_eq("four at an eighth", acc - prior, 4 * (longint'(1) << (kk() - 3)));
+    expect_eq("the hand-over ends", handing, 0);
+    expect_eq("the lines go back to the prescaler side", direct, 0);
+    prior = int'(acc);
     tick();
-    prior = fine_q;
-    tick();
-    expect_eq("relock skips every second period", fine_q, prior);
-    tick();
-    expect_eq("relock decision of 2 LSB", fine_q, prior + 2);
+    expect_eq("then the register's k", acc - prior, 1);
 
     // hop landing: the walk from the landing code
     load = 1; load_fine = FINE_BITS'(50); load_search = 1; step = 0; tick();
@@ -334,14 +377,16 @@ module tb_track;
       if (rnd() % 500 == 0) begin
         load = 1; load_fine = FINE_BITS'(rnd()); load_half = (rnd() % 2) != 0; load_search = (rnd() % 2) != 0;
       end else if (rnd() % 700 == 0) begin
-        relock = 1; relock_exp = 3'(rnd());
+        restart = 1; slip = 7'(rnd());
+      end else if (rnd() % 700 == 0) begin
+        restore = 1;
       end else if (rnd() % 300 == 0) begin
         alarm = 1;
       end else if (rnd() % 200 == 0) begin
         probe = 1;
 
       end else if (rnd() % 900 == 0) begin
-        nap_exit = 1; nap_bound = 4'(rnd());
+        nap_exit = 1; nap_bound = 4'(rnd()); nap_bias = (rnd() % 4) != 0;
       end
       // the lock detector raises both only for an early decision
       if (late) begin
