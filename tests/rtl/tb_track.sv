@@ -370,6 +370,45 @@ module tb_track;
     late = 0; tick();
     expect_eq("a load that is no hop walks at once", fine_q, 79);
 
+    // the model's decisions after a nap that moved the ring 0.2% slow (tests/rtl/gen_nap_decisions.sh):
+    // the walk runs to the stream's first early decision, steps back seven and hands over
+    begin
+      int fd, got, lates;
+      int stream [$];
+      fd = $fopen("tests/cases/nap_decisions_tt.txt", "r");
+      expect_eq("the recorded nap stream opens", fd != 0, 1);
+      if (fd != 0) begin
+        while (!$feof(fd)) begin
+          string text;
+          void'($fgets(text, fd));
+          if (text.len() > 0 && text[0] != "#" && $sscanf(text, "%d", got) == 1) stream.push_back(got);
+        end
+        $fclose(fd);
+      end
+      expect_eq("the recorded nap stream holds thirty decisions", stream.size() >= 30, 1);
+      lates = 0;
+      while (lates < stream.size() && stream[lates] == 1) lates++;
+      shift_k = 3'd1; fine_max = FINE_BITS'(300);
+      load = 1; load_fine = FINE_BITS'(185); load_half = 1; step = 0; tick();
+      nap_bound = 4'd5; nap_bias = 1; nap_exit = 1; tick();
+      slip = 7'd27; restart = 1; tick();
+      expect_eq("the restart word", fine_q, 152);
+      restore = 1; tick();
+      expect_eq("the word from the first injection", fine_q, 179);
+      step = 1;
+      foreach (stream[i]) begin
+        late = stream[i] != 0;
+        tick();
+        if (i == lates - 1) expect_eq("the walk's last late decision", fine_q, 179 + 2 * lates);
+        if (i == lates) begin
+          expect_eq("the step back at the stream's first early decision", fine_q, 179 + 2 * lates - 7);
+          expect_eq("then the hand-over", handing, 1);
+        end
+        if (i == lates + 12) expect_eq("the hand-over lasts twelve decisions", handing, 0);
+      end
+      shift_k = '0; fine_max = FINE_BITS'(200);
+    end
+
     // random decisions, loads, shifts and rails
     for (int i = 0; i < 40000; i++) begin
       step = (rnd() % 8) != 0;
