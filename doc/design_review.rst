@@ -388,8 +388,12 @@ CI run on a clean clone, on 8 cores, named in the README.
        hop or a write of N. Near the low rail the restart word comes from the band below.
      - Model relock at N = 12, 18 and 24 at every corner with ±0.2% drift, every period's count and e
        printed. The transistor relock run at tt.
-     - Not built yet. It comes with the relock by slow-side entry, after the logic's flow. The relock row
-       stays missed (model bench by signoff sim, R14).
+     - Built in the logic with the reference side owning the restart word: the prescaler side is in reset
+       from the nap to past the first injection, so the lines come from clk_ref there, the restart word is
+       held in the tracking state from the ring's start to the first injection, and the banks the prescaler
+       side copies skip it. The slip is in LSB of the band in force, trimmed by trial naps at the first LOCK
+       and after a write of N (doc/registers.md), not after a hop. Near the low rail the restart word stops
+       at word 0; the band below is not used. Results under R36.
    * - R26
      - At ff the LSB at the lock codes is 0.039%, so 0.2% is 5.1 LSB. With B = 5 a ring moved 0.2% slow
        starts 10.1 LSB slow and walks 11 decisions, and with a front end of at least 3 cycles N = 12 at ff
@@ -400,7 +404,10 @@ CI run on a clean clone, on 8 cores, named in the README.
        decision the word steps back by the loop delay plus one LSB. The walk takes two LSB a decision
        where the model shows the one-LSB walk too long.
      - Model relock at ff, N = 12, with ±0.2% drift (must hold) and ±0.5% (recorded).
-     - Not built yet, with R25.
+     - Built with direct lines for the walk, so the loop delay is one period at every N and the walk steps
+       two LSB at every N. The step back is seven LSB, not the loop delay plus one, because the first early
+       decision comes three to nine LSB past the balance point (notes/relock-walk-direct.md). B still
+       counts words of the encoder table. Results under R36.
    * - R27
      - A ring locked at N = 24 at ss that runs 0.2% fast (a 4 mV supply step) moves e 80 ps a period early
        and reaches the pulse's trailing-edge hold at about -403 ps in four periods, while the search arms
@@ -492,6 +499,48 @@ CI run on a clean clone, on 8 cores, named in the README.
      - The clean-clone `.ci/run` timed, its minutes and core-minutes in the README.
      - The ring's windows run by ``make ring-lsb`` and the model bench's noise runs at ss and ff by
        ``make jitter-corners``, neither in CI (2.4 and 4.1 CPU-minutes saved at ss and ff).
+   * - R36
+     - Relock's old budget was exactly 20 cycles. With no restart placement the ring relocked in 58 to 138
+       cycles in 15 of the 18 model cases and not within 400 in three (one at N = 12 at each corner), and on
+       transistors at tt LOCK was not back 32 periods after a nap.
+     - high
+     - A restart word held to the first reference edge, its slip trimmed by trial naps; slow-side entry; the
+       walk with a hand-over (R40); N = 12 the binding case, closed on the model.
+     - Model relock at N = 12, 18 and 24 at every corner, ±0.2% (the row) and ±0.5% (recorded). The logic
+       bench's relock cases. The transistor relock at tt.
+     - Built (notes/relock-walk-direct.md, trial 8). On the committed tables of the drawn ring's extraction
+       before the last table chain (posring_model --bench, posring_cases --only relock), LOCK returns 12 to
+       20 periods after the exit in every case of 0.2% at N = 12, 18 and 24 and every corner, and 16 of the
+       logic bench's 18 relock cases pass every check (the other two hold 2 and 4 locked periods more than
+       0.05 T late of the balance point). The row's figure, the phase settled within 10 ps of its final
+       envelope, reads 61, 67 and 58 cycles at worst at tt, ss and ff, so the row is missed. The transistor
+       relock at tt (make relock-tt) was not run on this logic.
+   * - R40
+     - After the walk's step back the word is up to about one LSB slow of the crossing, and the shift-k loop
+       at k = 5 climbs 1/32 LSB a decision, so no early decision comes within warm LOCK's eight periods.
+     - high
+     - For eight decisions after the hand-over the loop runs at k = 2, then at the register's k.
+     - Model relock cases at k = 4 to 7.
+     - Built as twelve decisions at a half, a quarter and an eighth LSB, four each, which read 61 / 67 / 58
+       cycles settled at worst against 86 / 95 / 70 with k = 2 for eight (notes/relock-walk-direct.md, trials
+       6 and 8, at the register's reset k = 5). The cases at k = 4, 6 and 7 were not run.
+   * - R41
+     - The threshold-DAC read: code 0 at the detector's own threshold spends 5 to 7 codes below the entry
+       window, the window's top needs 16.2 codes at tt, N = 12, and 17.4 at ff against 15, and the SCLK step
+       spreads 0.73 to 1.44 of tt over the corners against LSB_e's 1.28:1.
+     - high
+     - Not adopted: the walk stays. A later attempt would need a read-mode offset of five bits at 0.4 to 0.7
+       LSB_e a step at every corner, sized on the model before a table chain.
+     - None while not adopted.
+     - Not adopted.
+   * - R42
+     - The threshold-DAC read: the code-to-LSB ratio measured once after cold LOCK follows the SCLK delay's
+       1.3× change over -40 to 125 °C while LSB_e does not, so a nap after cooling moves the word 11.7 LSB
+       for 9 and leaves it 1.7 LSB fast and held.
+     - high
+     - As R41.
+     - None while not adopted.
+     - Not adopted.
 
 Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
 64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and

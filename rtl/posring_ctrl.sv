@@ -623,6 +623,7 @@ module posring_ctrl
 
   always_comb begin
     if (napping)                       status_state = 4'd6;
+    else if (trim_busy)                status_state = 4'd11;
     else if (seq_state == 5'd17)       status_state = 4'd7;
     else if (seq_state == 5'd4)        status_state = {2'b00, cal_stage};
     else if (seq_state == 5'd7)        status_state = lock_q ? 4'd5 : (searching ? 4'd10 : 4'd4);

@@ -16,7 +16,6 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x00 | CTRL | FREEZE | 2 | RW | 0 | decisions are not applied, the codes hold |
 | 0x04 | N | N | 4:0 | RW | 24 | multiplication factor; only 12 to 24 is taken |
 | 0x08 | TRACK | SHIFT_K | 2:0 | RW | 1 | tracking shift k = 4 + SHIFT_K, at most 7 (k = 5 from reset holds the tracking bandwidth under 1 MHz at every corner in the model) |
-| 0x08 | TRACK | RELOCK | 6:4 | RW | 1 | first step of the relock search, 2^RELOCK fine LSB, at most 8 (RELOCK 4 to 7 act as 3) |
 | 0x0c | LOCKWIN | MARGIN | 7:0 | RW | 4 | cold LOCK needs the fine word at least MARGIN from both rails, and tracking hops when the word comes within MARGIN of a rail |
 | 0x0c | LOCKWIN | RUN_LIMIT | 13:8 | RW | 12 | longest run of one decision sign that the lock rules take as the limit cycle's |
 | 0x10 | OVERRIDE | BAND | 4:0 | RW | 0 | preset band, 0 to 15 |
@@ -36,6 +35,10 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x1c | HOP | DOWN_CODE | 24:16 | RO | 0 | fine code in the band below that matches fine word 0 |
 | 0x1c | HOP | DOWN_VALID | 31 | RO | 0 | DOWN_CODE was measured for the band in force |
 | 0x20 | NAP | BOUND | 3:0 | RW | 5 | largest drift of the ring's frequency over a nap, in fine LSB of the band in force |
+| 0x20 | NAP | SLIP | 14:8 | RW | 0 | the restart word's slip in fine LSB, set by the trim; written only with SLIP_WRITE |
+| 0x20 | NAP | TRIALS | 19:16 | RO | 0 | trial naps of the last trim |
+| 0x20 | NAP | TRIM | 24 | RW | 0 | a write of 1 runs the trim at the next LOCK; reads 1 while the trim is pending or running |
+| 0x20 | NAP | SLIP_WRITE | 25 | WO | 0 | a write with this bit set takes SLIP |
 
 STATE reads as follows.
 
@@ -51,7 +54,8 @@ STATE reads as follows.
 | 7 | calibration failed |
 | 8 | starting (divider released, ring and enables coming on) |
 | 9 | stopping |
-| 10 | tracking with the walk or the relock search active |
+| 10 | tracking with a walk or a search active |
+| 11 | the trim's trial naps |
 
 ## Behaviour of the registers
 
@@ -136,18 +140,35 @@ high, or the fourth with LOCK low since the calibration, restarts band search.
 
 ## Restart after a nap
 
+The ring starts again at the end of an injection pulse, half a period less the pulse from the next
+reference edge. On the retained word its first edge would meet the first injection about T/2 early
+(-470 ps at N = 24, -1.3 ns at N = 12). So from the ring's start to the first injection the lines
+carry a restart word, SLIP LSB slower than the word from the first injection on. The banks that the
+prescaler side copies skip the restart word, because that side is still in reset at the restart.
+
+SLIP is set by the trim. At the first LOCK after a cold start, or after a write of TRIM with the
+override codes, LOCK is held low and the loop runs trial naps: each stops the ring by the stop
+sequence and starts it again as a nap exit does, and its first injected decision steps a binary
+search of SLIP (six bits from N = 16 up, seven below), from 32 or 64. The search ends on the largest
+slip whose first decision is early, the slip that lands the first edge at the detector's threshold,
+and SLIP is that plus 8 LSB, about 130 ps late. A nap that moves the ring by 0.2% either way then
+still lands the first edge inside the pulse. After the search the ring is restarted once more on the
+slip found and relocks as after a nap, and LOCK waits for the hand-over below. The trim takes about 60
+reference periods. A nap, or a lost reference, during the trim ends it, and it runs again at the
+next LOCK. A stop, a failure or a write of N drops it, and the next cold start asks for it again.
+The trim is not run again after a hop.
+
 At the first clock after a nap from tracking or LOCK, the accumulator is set BOUND + 1 LSB slow of
 the retained word, with the fraction at one half, before the ring starts again. The ring then
 restarts slow of the balance point whichever way it drifted in the nap, as long as the drift is
-within BOUND. Its decisions are late and read the frequency error directly, so the warm rule can
-capture it. The reset value covers a drift of 0.2%, which is 4 LSB at the tt and ss codes of the
-600 MHz band and 5.1 at ff. A system whose naps are short can write a smaller bound and relock
-sooner, because the search then starts closer to the balance point. BOUND counts words of the
-encoder table, because the rank weights of the band in force are not measured in the logic yet.
-A restart after a lost reference, a write of N or a cold start is not biased.
+within BOUND. The reset value covers a drift of 0.2%, which is 4 LSB at the tt and ss codes of the
+600 MHz band and 5.1 at ff. BOUND counts words of the encoder table, because the rank weights of
+the band in force are not measured in the logic yet. A restart after a lost reference takes the
+same bias and walk.
 
-The warm restart waits for capture for at most 20 decisions (one relock budget). A ring that
-restarts early and is held there by the trailing edge of the injection pulse decides early every
-period and is never captured. At the bound the relock search starts anyway, so the fine word steps
-slow until decisions change sign, and the warm rule is withdrawn for this restart. LOCK then needs
-the cold rule, which takes two lock counts (the first count after a restart is not used).
+The walk then steps the word two LSB a late decision, with the lines driven from the clk_ref side
+so that no handshake adds to the loop delay. Its first early decision comes three to nine LSB past
+the balance point, because the phase error lags the lines, so it steps the word back seven LSB with
+the fraction at one half. For twelve decisions after that the tracking loop steps half an LSB (four
+decisions), a quarter (four) and an eighth (four), then 2^-k LSB. The warm rule (two late decisions,
+then both signs within eight after the walk) raises LOCK.

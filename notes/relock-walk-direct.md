@@ -1,0 +1,57 @@
+# Relock: the restart word, the walk on direct lines, and the phase's slow settling
+
+**Seen.** With the nap bound and the slide from an untimed restart, the model relocked in 58 to 138
+cycles in 15 of its 18 cases and not within 400 in three (one at N = 12 at each corner), and the logic
+bench's 18 relock cases all failed (LOCK 19 to 32 periods after the exit, four not locked 600 periods
+after it, most with locked periods on the pulse's trailing edge).
+
+**Causes.** Three, one after the other.
+1. The ring restarts at the end of a pulse, so its first edge meets the first injection about T/2
+   early. The first decisions then read that phase, not the ring's speed, and the walk stepped the word
+   slow for five to nine periods on a ring that was already slow.
+2. The walk's word reached the lines through the clk_ref to clk_pre handshake, one to two periods
+   late, and the phase error lags the lines by about a period more. At two LSB a decision the walk's
+   first early decision came seven LSB past the balance point, and with the plan's step back of three
+   the ring sat four LSB fast, ran past the injection's pull and was held by the trailing edge.
+3. After the hand-over the phase error approaches the balance point slowly from the late side. With
+   the word right it takes about eight periods, but a word one or two LSB slow at k = 5 moves 1/32 LSB a
+   decision and the phase takes 30 to 100 periods to settle inside the limit cycle.
+
+**Fixes.**
+1. The restart word (`rtl/posring_trim.sv`, `rtl/posring_track_next.sv`): from the ring's start to the
+   first injection the lines carry the word less SLIP, held in the tracking state and skipped by the
+   banks that the prescaler side copies. SLIP comes from trial naps at the first LOCK, a binary search
+   on the first injected decision, plus 8 LSB (doc/registers.md, "Restart after a nap").
+2. The walk drives the lines from the clk_ref side while it runs and through its hand-over, so its loop
+   delay is one period at every N. It steps two LSB a decision at every N (one below N = 18 before) and
+   seven back at its first early decision.
+3. The hand-over steps half an LSB for four decisions, a quarter for four and an eighth for four, then
+   2^-k. After the trim's own relock, LOCK waits for the hand-over to end.
+
+**Trials.** Model bench's relock on the committed tables of each corner (`posring_model --bench`, the
+drawn ring's extraction before the last table chain), and the logic bench's 18 relock cases
+(`posring_cases --only relock`, LOCK after the exit). "Settled" is the model bench's figure: LOCK and e
+inside the envelope it keeps to the end of the run, within 10 ps. The slip of rows 2 to 9 was set by
+hand per case to put the first e 130 ps late of theta, before the trim was built.
+
+| trial | logic bench relock, LOCK after the exit | model settled, worst at tt / ss / ff |
+|---|---|---|
+| 1. walk of one LSB (half below N = 18) from the untimed restart, step back 2, relock search (as it was) | 19 to 32, 4 not locked | 138, 3 cases not within 400 (sign-off run of d13bcab) |
+| 2. the walk from the untimed restart, two LSB from N = 18 and one below, step back 3, k = 2 for 8 | 44 to 117 | not run |
+| 3. restart word, lines through the handshake, step back 7 | 14 to 30, 11 over 20 | not run |
+| 4. restart word, direct lines, two LSB from N = 18 and one below, step back 7 | 12 to 23, N = 12 0.2% slow over 20 | not run |
+| 5. restart word, direct lines, two LSB at every N, step back 7, k = 2 for 8 | 12 to 20 | not run |
+| 6. as 5 with the trim built | 12 to 19, 16 of 18 pass every check | 86 / 95 / 70 |
+| 7. as 6, then one LSB a decision, after two decisions let pass, until the next early one, step back 3 | 20 to 29 | 95 / 101 / 96 |
+| 8. as 6 with steps of 1/2, 1/4, 1/8 LSB for 4 decisions each | 12 to 19, 16 of 18 pass | 61 / 67 / 58 |
+| 9. as 6, a search halving at each turn from 1/2 or 1 LSB, best of four variants | 12 to 22 | 84 / 86 / 116 |
+
+Row 8 is built. With two decisions let pass after the step back, the same hand-over read 92, 123 and 88
+at worst for step backs of 6, 7 and 8, and a hand-over that stays at half an LSB until its first turn
+read 81.
+
+**What is left.** The row allows 20 cycles after the exit. LOCK returns within 12 to 20 periods in every
+case, but the phase error settles inside its limit cycle only 20 to 67 cycles after the exit. The walk's
+overshoot spreads over three to nine LSB with the drift and the corner, so any fixed step back lands one
+to four LSB off, and the phase error then relaxes from the late side at the pace of the tracking loop.
+The rule of the relock row stays with that settling, so the row stays unmet (`signoff/pending`).
