@@ -38,7 +38,7 @@ module posring_track
 
   localparam int AW = TRACK_ACC_BITS;
 
-  track_state_t         state_q, state_d, loaded, decided;
+  track_state_t         state_q, state_d, loaded, decided, moved;
   track_state_t [1:0]   next;
   logic [1:0][FINE_BITS-1:0] fine_track;
   logic [1:0][FRAC_BITS-1:0] frac_track;
@@ -56,9 +56,6 @@ module posring_track
         .nap_exit    (nap_exit),
         .nap_bias    (nap_bias),
         .nap_bound   (nap_bound),
-        .restart     (restart),
-        .restore     (restore),
-        .slip        (slip),
         .probe       (probe),
         .alarm       (alarm),
         .walk_back   (walk_back),
@@ -89,11 +86,38 @@ module posring_track
     loaded.land      = load_search ? land_wait : 2'd0;
   end
 
-  assign state_d = load ? loaded : decided;
+  // The ring's first period after a restart, to the first injection, runs on a slower word than
+  // the retained one, because the restart comes at the end of a pulse and would else meet that
+  // injection about T/2 early. Near the low rail the word slips only as far as word 0. Like a load,
+  // the restart word and its end join the path at its end.
+  logic [AW-1:0]        top;
+  logic [6:0]           slip_taken;
+  logic [FINE_BITS-1:0] moved_fine;
+  logic                 move;
+
+  assign top        = (AW'(fine_max) << k) | ((AW'(1) << k) - AW'(1));
+  assign slip_taken = ((AW'(slip) << k) > state_q.acc) ? 7'(state_q.acc >> k) : slip;
+  assign move       = restart || restore;
+
+  always_comb begin
+    moved = state_q;
+    if (restart) begin
+      moved.acc  = state_q.acc - (AW'(slip_taken) << k);
+      moved.held = slip_taken;
+    end else begin
+      moved.acc  = state_q.acc + (AW'(state_q.held) << k);
+      moved.held = '0;
+      if (moved.acc > top) moved.acc = top;
+    end
+  end
+
+  assign moved_fine = FINE_BITS'(moved.acc >> k);
+  assign state_d    = load ? loaded : move ? moved : decided;
 
   for (genvar h = 0; h < 2; h++) begin : g_load
-    assign fine_next[h] = load ? load_clamped : fine_track[h];
+    assign fine_next[h] = load ? load_clamped : move ? moved_fine : fine_track[h];
     assign frac_next[h] = load ? FRAC_BITS'((loaded.acc & ((AW'(1) << k) - AW'(1))) << (4'(FRAC_BITS) - k))
+                        : move ? FRAC_BITS'((moved.acc & ((AW'(1) << k) - AW'(1))) << (4'(FRAC_BITS) - k))
                                : frac_track[h];
   end
 

@@ -7,9 +7,6 @@ module posring_track_next
     input  logic                 nap_exit,      // a warm restart: the walk from the slow side
     input  logic                 nap_bias,      // and the word steps slow by the bias first
     input  logic [3:0]           nap_bound,     // the nap's drift bound, LSB
-    input  logic                 restart,       // the restart word from the ring's start
-    input  logic                 restore,       // and the word back from the first injection
-    input  logic [6:0]           slip,          // the restart word's slip, LSB
     input  logic                 probe,         // an early decision now starts the probe
     input  logic                 alarm,         // an early decision now raises the alarm
     input  logic [2:0]           walk_back,     // LSB given back at the walk's first early decision
@@ -40,7 +37,6 @@ module posring_track_next
   logic [AW:0]          up;
   logic [3:0]           k, exp_max, gear;
   logic [4:0]           give, give_max;
-  logic [6:0]           slip_taken;
   logic                 same, probe_now, alarm_now;
 
   assign k         = 4'd4 + ((shift_k > 3'd3) ? 4'd3 : {1'b0, shift_k});
@@ -59,9 +55,6 @@ module posring_track_next
   assign probe_now = probe && !LATE;
   assign alarm_now = alarm && !LATE;
   assign same      = now.have_last && (LATE == now.last);
-
-  // near the low rail the restart word can slip only as far as word 0
-  assign slip_taken = (AW'(slip) << k > now.acc) ? 7'(now.acc >> k) : slip;
 
   always_comb begin
     tracked        = now.acc;
@@ -100,15 +93,6 @@ module posring_track_next
       next.land      = 2'd0;
       next.nap_walk  = 1'b1;
       next.hand      = '0;
-    end else if (restart) begin
-      // The ring's first period after a restart, to the first injection, runs on a slower word
-      // than the retained one, because the restart comes at the end of a pulse and would else
-      // meet that injection about T/2 early.
-      tracked   = now.acc - (AW'(slip_taken) << k);
-      next.held = slip_taken;
-    end else if (restore) begin
-      tracked   = now.acc + (AW'(now.held) << k);
-      next.held = '0;
     end else if (step && now.land != '0) begin
       // The lines follow a hop through the clk_pre handshake, so the first decisions after it
       // read the old band's lines. Taken as the landing's, they stepped it two LSB slow.
