@@ -45,10 +45,18 @@ hand per case to put the first e 130 ps late of theta, before the trim was built
 | 7. as 6, then one LSB a decision, after two decisions let pass, until the next early one, step back 3 | 20 to 29 | 95 / 101 / 96 |
 | 8. as 6 with steps of 1/2, 1/4, 1/8 LSB for 4 decisions each | 12 to 19, 16 of 18 pass | 61 / 67 / 58 |
 | 9. as 6, a search halving at each turn from 1/2 or 1 LSB, best of four variants | 12 to 22 | 84 / 86 / 116 |
+| 10. as 8, step back 5, the eighth-LSB steps ending only at turns of sign | 12 to 20, 18 of 18 pass | 102 / 86 / 101 |
 
 Row 8 is built. With two decisions let pass after the step back, the same hand-over read 92, 123 and 88
 at worst for step backs of 6, 7 and 8, and a hand-over that stays at half an LSB until its first turn
 read 81.
+
+In the model bench's cases of row 8 the walk's first early decision came 3 to 6 LSB past the word the
+loop settles on (4 to 5 in most), and 3 to 9 at 0.5%. Step backs of 4, 5 and 6 with the hand-over of row
+8 read 99, 94 and 90 at worst. In a slow case traced at tt (N = 24, 0.2% fast, step back 5) the loop
+reached the balance 23 periods after the exit, then read early 15 times running with e 7 to 13 ps early
+of theta while the k = 5 loop stepped 1/32 LSB a decision. That run passed RUN_LIMIT (12), the probe
+stepped the word down 3 LSB, and e settled 41 periods later.
 
 **What is left.** The row allows 20 cycles after the exit. LOCK returns within 12 to 20 periods in every
 case, but the phase error settles inside its limit cycle only 20 to 67 cycles after the exit. The walk's
