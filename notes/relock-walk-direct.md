@@ -53,7 +53,7 @@ read 81.
 
 In the model bench's cases of row 8 the walk's first early decision came 3 to 6 LSB past the word the
 loop settles on (4 to 5 in most), and 3 to 9 at 0.5%. Step backs of 4, 5 and 6 with the hand-over of row
-8 read 99, 94 and 90 at worst. In a slow case traced at tt (N = 24, 0.2% fast, step back 5) the loop
+8 read 99, 99 and 90 at worst. In a slow case traced at tt (N = 24, 0.2% fast, step back 5) the loop
 reached the balance 23 periods after the exit, then read early 15 times running with e 7 to 13 ps early
 of theta while the k = 5 loop stepped 1/32 LSB a decision. That run passed RUN_LIMIT (12), the probe
 stepped the word down 3 LSB, and e settled 41 periods later.
