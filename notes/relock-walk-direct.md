@@ -46,6 +46,7 @@ hand per case to put the first e 130 ps late of theta, before the trim was built
 | 8. as 6 with steps of 1/2, 1/4, 1/8 LSB for 4 decisions each | 12 to 19, 16 of 18 pass | 61 / 67 / 58 |
 | 9. as 6, a search halving at each turn from 1/2 or 1 LSB, best of four variants | 12 to 22 | 84 / 86 / 116 |
 | 10. as 8, step back 5, the eighth-LSB steps ending only at turns of sign | 12 to 20, 18 of 18 pass | 102 / 86 / 101 |
+| 11. as 8 with a fourth gear of 1/16 LSB, ladders of 24 and 28 decisions | 12 to 20 | 68 / 68 / 100 at best |
 
 Row 8 is built. With two decisions let pass after the step back, the same hand-over read 92, 123 and 88
 at worst for step backs of 6, 7 and 8, and a hand-over that stays at half an LSB until its first turn
