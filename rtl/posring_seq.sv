@@ -128,9 +128,9 @@ module posring_seq
     final_d     = final_q && !(state_q == STOP3);
     settle_d    = (settle_q || (state_q == STOP3 && final_q)) && !lock;
     trim_request = 1'b0;
-    trim_start  = 1'b0;
-    trim_result = 1'b0;
-    trim_cancel = 1'b0;
+    trim_start   = 1'b0;
+    trim_result  = 1'b0;
+    trim_cancel  = 1'b0;
     cal_start   = 1'b0;
     cal_abort   = 1'b0;
     load        = 1'b0;
@@ -332,7 +332,8 @@ module posring_seq
     if (state_d == STOP1 || hold || n_write) settle_d = 1'b0;
 
     // a stop, a failure or a new N drops the request, and the next cold start makes it again
-    trim_drop = n_write || (state_d == STOP1 && state_q != STOP1 && (after_d == NEXT_IDLE || after_d == NEXT_FAIL));
+    trim_drop = n_write ||
+                (state_d == STOP1 && state_q != STOP1 && (after_d == NEXT_IDLE || after_d == NEXT_FAIL));
     // every warm restart walks from the slow side; the one after the trials is retained already
     nap_exit = (wake && state_d == W_DIV) || trim_start || (state_q == STOP3 && after_q == NEXT_WARM && !wake);
     nap_bias = nap_exit && !(state_q == STOP3 && final_q);
@@ -357,10 +358,10 @@ module posring_seq
     if (state_d == STOP1 || state_d == STOP2) inj_d = stop_inj_d;
   end
 
-  assign use_cal    = (state_q == CAL);
+  assign use_cal      = (state_q == CAL);
   assign restart_word = (state_q == W_RUN);
   assign restart_end  = (state_q == W_CAP);
-  assign count_used = lock_done && !first_q;
+  assign count_used   = lock_done && !first_q;
   assign decide  = (state_q == TRACK) && !hold && !wake;
   assign step    = decide && !freeze && !trial_q;
 
