@@ -761,11 +761,13 @@ void standby_band_search(Bench& b, const Corner& c) {
 
 // ---- relock with the ring moved in the nap (review R14) ----
 
+// A drift past the nap bound (0.5%) is a recorded case: its LOCK time is printed and only a lost lock
+// fails it.
 void relock(Bench& b, const Corner& c, int n, double moved) {
+  const bool row = std::fabs(moved) < 0.003;
   Case k(format("relock_%s_n%d_%+.1fpct", c.name.c_str(), n, moved * 100));
   if (!k.wanted()) return;
   LoopConfig cfg = preset_config(b, c, n);
-  cfg.logic.trim = true;
   const double nap_at = 800 * c.tref, nap = 40 * c.tref;
   cfg.drift = [=](double t) { return t < nap_at + 5 * c.tref ? 0.0 : -moved; };
   Loop loop(c.tables, cfg);
@@ -781,10 +783,11 @@ void relock(Bench& b, const Corner& c, int n, double moved) {
     mon.run(wake + 600 * c.tref);
     double t = lock_time(loop, wake);
     int took = t > 0 ? static_cast<int>(std::ceil((t - wake) / c.tref)) : -1;
-    k.check(t > 0 && took <= kRelockBudget,
-            t > 0 ? format("LOCK %d periods after the exit, over %d", took, kRelockBudget) : "no LOCK after the exit");
+    if (row)
+      k.check(t > 0 && took <= kRelockBudget,
+              t > 0 ? format("LOCK %d periods after the exit, over %d", took, kRelockBudget) : "no LOCK after the exit");
     k.check(loop.logic_outputs().lock, "not locked 600 periods after the exit");
-    check_locked_counts(loop, k, c, n, wake);
+    if (row) check_locked_counts(loop, k, c, n, wake);
     print_periods(loop);
     if (took >= 0) k.note(format("LOCK %d periods after the exit", took));
     else trace_periods(loop, "relock", wake + 560 * c.tref, wake + 600 * c.tref);
@@ -803,9 +806,13 @@ void handshake(Bench& b, const Corner& c, int n) {
     cfg.div_phase = phase;
     Loop loop(c.tables, cfg);
     Monitor mon(loop, c.tref);
+    // The trim's trial naps stop the ring before the first LOCK, and each stop's reset of the
+    // prescaler side hands the lines to clk_ref with the ring halted, so the count starts at LOCK.
+    mon.run(600 * c.tref, [](const Poll& p) { return p.out.lock; });
+    int before = loop.ref_line_changes();
     mon.run(600 * c.tref);
-    k.check(loop.ref_line_changes() == 0,
-            format("%s: %d line changes launched by clk_ref", tag.c_str(), loop.ref_line_changes()));
+    k.check(loop.ref_line_changes() == before,
+            format("%s: %d line changes launched by clk_ref after LOCK", tag.c_str(), loop.ref_line_changes() - before));
     // the lines in force are w or w + 1 of a code decided in the last three periods
     const auto& p = loop.periods();
     int strange = 0;
@@ -1133,7 +1140,7 @@ int main(int argc, char** argv) {
     if (wanted(b, "relock"))
       for (auto& c : b.corners)
         for (int n : {12, 18, 24})
-          for (double moved : {+0.002, -0.002}) relock(b, c, n, moved);
+          for (double moved : {+0.002, -0.002, +0.005, -0.005}) relock(b, c, n, moved);
     current = "speed step";
     if (wanted(b, "step_fast"))
       for (auto& c : b.corners) step_fast(b, c);

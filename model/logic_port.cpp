@@ -10,6 +10,12 @@
 
 namespace posring {
 
+namespace {
+constexpr uint8_t kNap = 0x20;          // bound [3:0], slip [14:8], trials [19:16], trim [24]
+constexpr uint32_t kNapBound = 5;
+constexpr uint32_t kNapTrim = 1u << 24;
+}  // namespace
+
 struct LogicPort::Impl {
   VerilatedContext context;
   Vposring_ctrl top{&context};
@@ -58,8 +64,9 @@ LogicPort::LogicPort(const LogicSetup& s) : impl_(new Impl) {
                     (1u << reg::kOverridePresetBit);
     m.override_write = m.add(reg::kOverride, word, true);
     m.add(reg::kOverride, 0, false);
+    // with the override codes the restart word's trim runs only on request
+    m.add(kNap, kNapBound | kNapTrim, true);
   }
-  if (s.trim) m.add(reg::kNap, reg::kNapBound | reg::kNapTrim, true);
   m.add(reg::kCtrl, 1u | (s.sigma_delta ? 2u : 0u), true);
   m.setup_count = static_cast<int>(m.transfers.size());
 }

@@ -12,7 +12,6 @@ struct LogicSetup {
   int preset_fine = 0;
   int shift_k = 1;           // k = 4 + shift_k
   bool sigma_delta = true;
-  bool trim = false;         // with preset, the restart word's trial naps at the first LOCK
 };
 
 struct LogicOutputs {
@@ -68,9 +67,6 @@ constexpr uint8_t kOverride = 0x10;   // band, fine, preset
 constexpr uint8_t kStatus = 0x14;     // state [3:0], lock, cal_fail, ref_lost, n_err
 constexpr uint8_t kCount = 0x18;
 constexpr uint8_t kHop = 0x1c;
-constexpr uint8_t kNap = 0x20;          // bound [3:0], slip [14:8], trials [19:16], trim [24]
-constexpr uint32_t kNapBound = 5;
-constexpr uint32_t kNapTrim = 1u << 24;
 constexpr int kOverrideFineShift = 8;
 constexpr int kOverridePresetBit = 24;
 constexpr uint32_t kStatusRefLost = 1u << 6;

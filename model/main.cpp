@@ -287,11 +287,9 @@ LoopConfig preset_config(const Tables& t, const Code& code, double scale, int n)
 }
 
 // reference cycles to relock; -1 when the loop has not relocked by the end of the watch, kNotLocked
-// when it was not locked before the nap. lock_after is LOCK's return, in periods after the exit.
-int relock(const Tables& t, const Code& code, double scale, int n, double moved, int& lock_after) {
-  lock_after = -1;
+// when it was not locked before the nap
+int relock(const Tables& t, const Code& code, double scale, int n, double moved) {
   LoopConfig c = preset_config(t, code, scale, n);
-  c.logic.trim = true;
   const double tref = c.ref_period;
   const double nap_at = 30e-6, wake_at = nap_at + 40 * tref;
   c.drift = [=](double time) { return time < nap_at + 5 * tref ? 0.0 : -moved; };
@@ -323,11 +321,6 @@ int relock(const Tables& t, const Code& code, double scale, int n, double moved,
     lo = std::min(lo, p[i].e);
     hi = std::max(hi, p[i].e);
   }
-  for (size_t i = first; i < p.size(); ++i)
-    if (p[i].lock) {
-      lock_after = static_cast<int>(std::ceil((p[i].t_inj - wake_at) / tref));
-      break;
-    }
   size_t k = p.size();
   while (k > first && p[k - 1].lock && std::isfinite(p[k - 1].e) && p[k - 1].e >= lo - 10e-12 && p[k - 1].e <= hi + 10e-12) --k;
   double settled_at = p[k].t_inj;
@@ -522,22 +515,10 @@ int bench(const Tables& t, const Encoder& enc) {
   // standby; cycles until LOCK is up and e stays inside the envelope it keeps to the run's end
   int relock_worst = 0;
   bool relock_measured = true;
-  // the row's drift is 0.2%; a nap that moves the ring 0.5% is printed beside it and judged by nothing
   for (int nr : {12, 18, 24}) {
     Code cn = find_code(t, enc, nr, scale);
-    for (double moved : {+0.002, -0.002, +0.005, -0.005}) {
-      int lock_after = -1;
-      int cycles = relock(t, cn, scale, nr, moved, lock_after);
-      const bool row = std::fabs(moved) < 0.003;
-      if (!row) {
-        if (cycles >= 0)
-          std::printf("# model: relock at N = %d, ring moved %+.1f%% in the nap (recorded): %d reference cycles, "
-                      "LOCK after %d\n", nr, moved * 100, cycles, lock_after);
-        else
-          std::printf("# model: relock at N = %d, ring moved %+.1f%% in the nap (recorded): %s\n", nr, moved * 100,
-                      cycles == kNotLocked ? "not locked before the nap" : "not relocked within the watch");
-        continue;
-      }
+    for (double moved : {+0.002, -0.002}) {
+      int cycles = relock(t, cn, scale, nr, moved);
       if (cycles == kNotLocked) {
         std::printf("# model: relock at N = %d, ring moved %+.1f%%: the loop was not locked before the nap\n", nr,
                     moved * 100);
@@ -549,8 +530,8 @@ int bench(const Tables& t, const Encoder& enc) {
                     moved * 100, kRelockWatch);
         cycles = kRelockWatch;
       } else {
-        std::printf("# model: relock at N = %d, ring moved %+.1f%% in the nap: %d reference cycles, LOCK after %d\n",
-                    nr, moved * 100, cycles, lock_after);
+        std::printf("# model: relock at N = %d, ring moved %+.1f%% in the nap: %d reference cycles\n", nr,
+                    moved * 100, cycles);
       }
       relock_worst = std::max(relock_worst, cycles);
     }

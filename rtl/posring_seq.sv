@@ -95,7 +95,7 @@ module posring_seq
   logic       first_q, first_d;
   logic [1:0] misses_q, misses_d;
   logic [1:0] tries_q, tries_d;
-  logic       trial_q, trial_d, final_q, final_d, settle_q, settle_d;
+  logic       trial_q, trial_d, first_trial_q, first_trial_d, final_q, final_d, settle_q, settle_d;
   logic       lost_rise, stopping, running, restart, missed;
 
   function automatic state_t resume(input next_t after);
@@ -125,6 +125,7 @@ module posring_seq
     tries_d     = lock ? 2'd0 : tries_q;
     first_d     = first_q && !lock_done;
     trial_d     = trial_q;
+    first_trial_d = first_trial_q && !(state_q == STOP3);
     final_d     = final_q && !(state_q == STOP3);
     settle_d    = (settle_q || (state_q == STOP3 && final_q)) && !lock;
     trim_request = 1'b0;
@@ -279,6 +280,7 @@ module posring_seq
         end else if (trim_pending && lock) begin
           trim_start  = 1'b1;
           trial_d     = 1'b1;
+          first_trial_d = 1'b1;
           lock_clear  = 1'b1;
           cal_abort   = 1'b1;
           state_d     = STOP1;
@@ -334,8 +336,11 @@ module posring_seq
     // a stop, a failure or a new N drops the request, and the next cold start makes it again
     trim_drop = n_write ||
                 (state_d == STOP1 && state_q != STOP1 && (after_d == NEXT_IDLE || after_d == NEXT_FAIL));
-    // every warm restart walks from the slow side; the one after the trials is retained already
-    nap_exit = (wake && state_d == W_DIV) || trim_start || (state_q == STOP3 && after_q == NEXT_WARM && !wake);
+    // Every warm restart walks from the slow side, and the one after the trials is retained
+    // already. The first trial takes its bias once the ring has stopped, so that the lines, then
+    // driven from clk_ref, do not move while the prescaler side drives them.
+    nap_exit = (wake && state_d == W_DIV) ||
+               (state_q == STOP3 && !wake && (after_q == NEXT_WARM || (after_q == NEXT_TRIAL && first_trial_q)));
     nap_bias = nap_exit && !(state_q == STOP3 && final_q);
 
     // the first count in TRACK spans the capture (or a hop's landing): its result is not used
@@ -382,6 +387,7 @@ module posring_seq
       misses_q    <= '0;
       tries_q     <= '0;
       trial_q     <= 1'b0;
+      first_trial_q <= 1'b0;
       final_q     <= 1'b0;
       settle_q    <= 1'b0;
       div_req     <= 1'b0;
@@ -400,6 +406,7 @@ module posring_seq
       misses_q    <= misses_d;
       tries_q     <= tries_d;
       trial_q     <= trial_d;
+      first_trial_q <= first_trial_d;
       final_q     <= final_d;
       settle_q    <= settle_d;
       div_req     <= div_d;
