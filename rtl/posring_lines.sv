@@ -43,23 +43,52 @@ module posring_lines
   logic [1:0]           toggle_sync;
   logic                 toggle_last, take;
   logic [LINES-1:0]     shadow_lo, shadow_hi;
-  logic [FRAC_BITS-1:0] shadow_frac, next_frac, residue;
+  logic [FRAC_BITS-1:0] shadow_frac, taken_frac, residue;
   logic [FRAC_BITS:0]   sum;
+  logic [1:0][FRAC_BITS:0] total;
   logic                 copied, use_pre;
   logic [LINES-1:0]     ctrl_pre;
 
   // The sum of the residue and the fraction is kept one clk_pre cycle ahead, from the fraction in
   // force at the next edge, so that its carry selects the lines straight from a register. Until
   // the first copy the fraction is 0, so the sum is too.
-  assign take      = toggle_sync[1] != toggle_last;
-  assign next_frac = take ? bank_frac[toggle_sync[1]] : shadow_frac;
-  assign residue   = sum[FRAC_BITS-1:0];
+  assign take    = toggle_sync[1] != toggle_last;
+  assign residue = sum[FRAC_BITS-1:0];
+
+  // A take copies the bank that toggle_sync[1] has just turned to, which is the other one before
+  // it turns, so that bank's fraction is sampled a cycle ahead and the sum reads a register.
+  always_ff @(posedge clk_pre or negedge pre_rst_n) begin
+    if (!pre_rst_n) taken_frac <= '0;
+    else            taken_frac <= bank_frac[~toggle_sync[1]];
+  end
+
+  // The ripple through seven bits missed clk_pre at ss_100C_1v60, so the sum is a carry-select
+  // adder for the fraction kept and the one taken, its halves kept apart in synthesis.
+  logic [1:0][4:0] lo;
+  logic [1:0][3:0] hi0, hi1;
+
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(4), .CARRY(1'b0)) u_kept_lo (.a(residue[3:0]), .b(shadow_frac[3:0]), .sum(lo[0]));
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(3), .CARRY(1'b0)) u_kept_hi0 (.a(residue[6:4]), .b(shadow_frac[6:4]), .sum(hi0[0]));
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(3), .CARRY(1'b1)) u_kept_hi1 (.a(residue[6:4]), .b(shadow_frac[6:4]), .sum(hi1[0]));
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(4), .CARRY(1'b0)) u_taken_lo (.a(residue[3:0]), .b(taken_frac[3:0]), .sum(lo[1]));
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(3), .CARRY(1'b0)) u_taken_hi0 (.a(residue[6:4]), .b(taken_frac[6:4]), .sum(hi0[1]));
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(3), .CARRY(1'b1)) u_taken_hi1 (.a(residue[6:4]), .b(taken_frac[6:4]), .sum(hi1[1]));
+
+  for (genvar c = 0; c < 2; c++) begin : g_sum
+    assign total[c] = {lo[c][4] ? hi1[c] : hi0[c], lo[c][3:0]};
+  end
 
   // The sum runs on while the reference is lost: the lines hold, and the restart that ends the loss
   // resets this side, so the sum needs no enable in its path.
   always_ff @(posedge clk_pre or negedge pre_rst_n) begin
     if (!pre_rst_n) sum <= '0;
-    else            sum <= {1'b0, residue} + {1'b0, next_frac};
+    else            sum <= take ? total[1] : total[0];
   end
 
   // bank[toggle_sync] was written two reference edges before it is written again, and the copy
