@@ -51,14 +51,18 @@ set_false_path -from [get_ports standby] -to [posring_pins {u_standby.standby_sy
 set_false_path -from [get_ports rst_n]
 
 # crossings between clk_ref and clk_pre
-# Each goes into the first stage of a synchroniser, or is data held still by a handshake until its
-# synchronised strobe has passed. They keep a bound of one clk_pre period, so that the Gray bits and
-# the copied words arrive inside one sample, and lose the hold check.
+# clk_pre is the ring's own clock divided, so it has no fixed phase to clk_ref. Every path between
+# the two is cut below, but for these. Each goes into the first stage of a synchroniser, or is data
+# held still by a handshake until its synchronised strobe has passed. They keep a bound of one
+# clk_pre period, so that the Gray bits, the monitor's limit and the copied words arrive inside
+# one sample, and lose the hold check.
 set into_pre [list \
   [posring_pins {u_lines.toggle_sync?0?*/D}] \
   [posring_pins {u_refmon.gray_sync*/D}] \
+  [posring_pins {u_refmon.limit_sync?0?*/D}] \
   [posring_pins {u_bandcal.u_count.win_sync?0?*/D}] \
   [posring_pins {u_lines.shadow_*/D}] \
+  [posring_pins {u_lines.taken_frac*/D}] \
   [posring_pins {pre_sync*/RESET_B}]]
 set into_ref [list \
   [posring_pins {lost_sync?0?*/D}] \
@@ -73,3 +77,21 @@ foreach pins $into_ref {
   set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clk_pre] -to $pins
   set_false_path -hold -from [get_clocks clk_pre] -to $pins
 }
+
+# The reference monitor clears the enables and LOCK straight from its flag, without clk_ref,
+# because it must act while the reference is gone. The blocks beside the logic take the level, so
+# the path keeps a bound of one clk_pre period and no hold check.
+set monitor_clear [get_ports {inj_en det_en lock ref_lost}]
+set_max_delay 5.0 -ignore_clock_latency -from [posring_pins {u_refmon.lost*/CLK}] -to $monitor_clear
+set_false_path -hold -from [get_clocks clk_pre] -to $monitor_clear
+
+# the clocks are asynchronous: every other path from one to the other is cut, registers and ports
+set bounded_pre [concat {*}$into_pre]
+set bounded_ref [concat {*}$into_ref]
+set pre_ends [concat [all_registers -clock clk_pre -data_pins] [all_registers -clock clk_pre -async_pins]]
+set ref_ends [concat [all_registers -clock clk_ref -data_pins] [all_registers -clock clk_ref -async_pins]]
+set_false_path -from [get_clocks clk_ref] -to [delete_from_list $pre_ends $bounded_pre]
+set_false_path -from [get_clocks clk_pre] -to [delete_from_list $ref_ends $bounded_ref]
+set_false_path -from [get_clocks clk_ref] -through [get_ports {ctrl[*]}] -to [get_clocks clk_pre]
+set_false_path -from [get_clocks clk_pre] \
+  -through [delete_from_list [all_outputs] $monitor_clear] -to [get_clocks clk_ref]
