@@ -21,13 +21,12 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.55
+# A trial at 35% and 0.50 still had 3,585 markers after three iterations of detailed routing, most of
+# them met1 shorts, with 44% of met1's global tracks in use and 4.5% of met3's. The global router
+# derates met1 harder, so that the signals climb.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.45
+export FASTROUTE_TCL    = $(project)/flow/fastroute.tcl
 
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
-
-# Setup repair works on the worst 5% of failing endpoints and skips its last gasp. On a path it can't
-# close it otherwise spends about 20 CPU-minutes at each of CTS and global routing for tens of ps.
-export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP  = 1
