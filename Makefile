@@ -9,7 +9,7 @@ COSIM := build/cosim/posring_cosim.so
 PYTHON_EXE ?= python3
 LAYOUTS := build/layout/posring_dco.gds
 
-.PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby standby-corners relock-tt stops logic test own-tests signoff ring-extract ring-tables ring-pushing plots clean jitter-corners flow flow-png
+.PHONY: deps cosim layout loop loop-full ring ring-lsb ring-history detector standby standby-corners relock-tt stops logic test own-tests signoff ring-extract ring-tables ring-pushing plots clean jitter-corners flow flow-png flow-power
 
 # Set-up on a fresh machine: the tools this project calls, and the Python packages its scripts import.
 deps:
@@ -47,6 +47,11 @@ flow:
 
 flow-png:
 	$(PYTHON_EXE) flow/layout_png.py
+
+# The logic's power from a locked stretch at N = 24 on the routed netlist of build/flow (make flow
+# first): the model's decisions replayed in Icarus, the switching read by OpenSTA (7_power.rpt)
+flow-power: model
+	sh flow/activity.sh build/flow
 
 # The ring's fine steps over the 600 MHz windows, where the loop locks, at the three corners (8 to 10
 # CPU-minutes each): no row reads them, so they are not part of CI, and the README records what they print.
