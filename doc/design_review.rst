@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed four times against the specification: before any circuit existed (R1 to
 R12), after the first transistor loop (R13 to R24), after the logic, the model and the three corners
-(R25 to R29), and on the varactor-cell DAC (R30 to R32). Every finding is a failing case worked through
+(R25 to R29), on the varactor-cell DAC (R30 to R32), and after the drawn ring's landings (R33 to R44,
+of which the logic's flow holds R33 to R35, R43 and R44). Every finding is a failing case worked through
 the architecture, and the architecture was changed for each one. The table keeps, for every finding, the case, its severity, the fix, the test or run
 that covers it and its result on the cells as they stand.
 A finding is high when a row of the specification can't be met or the output can carry runts or slipped
@@ -492,6 +493,71 @@ CI run on a clean clone, on 8 cores, named in the README.
      - The clean-clone `.ci/run` timed, its minutes and core-minutes in the README.
      - The ring's windows run by ``make ring-lsb`` and the model bench's noise runs at ss and ff by
        ``make jitter-corners``, neither in CI (2.4 and 4.1 CPU-minutes saved at ss and ff).
+   * - R33
+     - The decision, loaded on clk_ref's fall, ran through the tracking update and both greedy encoders
+       into the lines by the next rise: about 33 ns against 20 at ss_100C_1v60, worst setup slack
+       -13.958 ns in the routed flow.
+     - high
+     - Both next states of the tracking loop and the four line patterns (w and w + 1 for a late and an
+       early decision) are formed from registered state over the whole period, each in a module kept
+       whole in synthesis, and the decision selects by an and-or at the rise, so the lines move at the
+       same edge.
+     - Flow bench (setup slack at both corners); the logic bench before and after; tb_decisions, the
+       lines on the model's recorded decision stream against the logic of 6ff026e.
+     - Met for this path. late_q no longer limits at either corner (flow bench by signoff sim on
+       53e973f). The logic bench reads 78 cases and 65 failed checks in the same 30 cases, every case
+       line as on 6ff026e, and tb_decisions holds 1,467 samples of the lines, 663 after a late and 804
+       after an early decision, equal to the old logic's.
+   * - R34
+     - One flow run cost 61 minutes of wall and 113 CPU-minutes, with repair cut to the worst 5%, and the
+       clocks' crossings were not declared: n_reg and lost_pre crossed with no synchroniser.
+     - high
+     - The flow at its repair defaults with a density that routes in a few iterations, within 20
+       minutes on 2 cores; clk_ref and clk_pre asynchronous in the SDC, every crossing through a
+       synchroniser or a handshake, or named with its reason; the monitor's limit crossing safely.
+     - The flow bench in `signoff/posring.toml`, timed; the SDC's exceptions read by the flow.
+     - Partly met. The flow runs at its defaults, 24.4 minutes of wall and 45 CPU-minutes on 2 threads
+       (flow bench by signoff sim on 53e973f, `/usr/bin/time -v`), 15.6 of them detailed routing from
+       3,439 markers, so the 20 minutes are missed. The clocks are asynchronous in the SDC with the
+       bounded crossings kept, the monitor's direct clear bounded with its reason, and the limit formed
+       on clk_ref and taken in clk_pre when two samples agree. The whole `.ci/run` was not run with the
+       flow bench.
+   * - R35
+     - The logic's power, 19.4 mW at 600 MHz, came from OpenSTA's default activity on every input,
+       over the power row's 15 mW for the whole IP if it stood.
+     - medium
+     - Power from the switching of a simulated locked stretch at N = 24, with the share of annotated
+       nets stated, and the default-activity figure beside it, named.
+     - ``make flow-power``: the model's settling run replayed in Icarus on the routed netlist, the VCD
+       read by OpenSTA at tt.
+     - 2.83 mW at 600 MHz from 25 µs of locked periods, 37,636 of 37,647 pins annotated, against
+       43.7 mW by the default activity (routed logic of the flow bench's run on 53e973f). With the
+       analog blocks' 1.580 mW the IP stays well inside 15 mW.
+   * - R43
+     - With the half-period path false-pathed, the routed slow corner still read -1.74 ns at the banks
+       from whole-period starts, -2.22 ns at u_lines.ctrl_pre and -2.30 ns at prdata[4] from
+       u_refmon.lost.
+     - high
+     - The band's weights registered, the sigma-delta's carry a clk_pre cycle ahead, STATUS reading
+       REF_LOST from its synchroniser.
+     - Flow bench setup and hold slack at both corners; synthesis trials checked by OpenSTA at ss.
+     - Met for these paths, missed for the row. Registered weights made the greedy encoders compare
+       against variable weights (-14.75 ns in synthesis), so the encoders keep their table and the
+       tracking loop's rail is registered instead. The sum is kept a cycle ahead as a carry-select
+       adder on registered fractions, and STATUS reads LOCK through lost_sync. In the bench run the
+       slow corner misses by 0.757 ns at the 24 ports ctrl[*], from u_lines.use_pre against the 2 ns
+       output delay after clk_pre's 1.31 ns tree; hold is 0.120 ns, the fast corner's setup 1.566 ns
+       and the markers 0 (notes/flow-posring-ctrl.md).
+   * - R44
+     - CI at 100 minutes on the developer's host would be about 240 on a host 2.4 times slower and
+       about 255 core-minutes on 2 cores, and the faults' phase already takes 387 s against its 5
+       minutes.
+     - high
+     - The 100-minute bar for landings; the aim of 30 minutes and 120 core-minutes stays pending with
+       its attempts; every part added to CI states its core-minutes.
+     - The clean-clone `.ci/run` timed at each landing.
+     - The flow bench adds 45 CPU-minutes and 24.4 minutes of wall on its 2 threads (one run). The
+       whole `.ci/run` was not run with it, and the aim stays in `signoff/pending`.
 
 Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
 64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and

@@ -53,7 +53,13 @@ clone of bef5e83 (below) unless another commit is named.
 | model_agreement (≤ 20%) | 4.66% at tt, 10.13% at ss, 6.09% at ff | agree bench in the sign-off run, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
 | logic_cases (≥ 6), logic_bench (0 failures) | 78 cases run to the end, 65 failed checks in 30 of them (the relock cases, the reference stopped in tracking, the 0.2% step fast while locked, three hop ramps and the two drift cases), each failing case listed by name in `signoff/pending` | logic bench in the sign-off run of bef5e83: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
-| flow_violations, flow_setup, flow_hold | the logic routed to the end by the stock sky130hd flow with 0 routed DRC markers and 0 antenna nets; worst setup slack -13.958 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.105 ns at the fast one, worst hold slack 0.240 and 0.117 ns. The slow corner's miss is the RTL's half-period path from the falling-edge decision through the tracking loop and both encoders into the lines (notes/flow-posring-ctrl.md) | routed layout of one run of flow/run.sh started by signoff sim of the flow bench on 00e198d, its corner script run again on that run's results; the bench is not in the configuration yet | setup missed; violations and hold not yet judged by the bench |
+| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack -0.757 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.566 ns at the fast one, worst hold slack 0.321 and 0.120 ns. The slow corner's misses are the 24 ring lines at the ports, from u_lines.use_pre against the 2 ns output delay after clk_pre's 1.31 ns tree; every register-to-register path meets (notes/flow-posring-ctrl.md). The run took 24.4 minutes of wall and 45 CPU-minutes on 2 threads, over the flow's 20 minutes | flow bench by signoff sim on 53e973f, routed layout | violations and hold met, setup missed |
+
+The logic's power at 600 MHz out is 2.83 mW at tt, from the switching of 25 µs of locked periods at
+N = 24: the model's decisions replayed in Icarus on the routed netlist, with 37,636 of 37,647 pins
+annotated (`make flow-power` on the layout of the flow bench's run on 53e973f, extracted layout). With
+the analog blocks' 1.580 mW the IP takes about 4.4 mW. OpenSTA's default activity on every input reads
+43.7 mW on the same layout, a figure that no simulated activity backs.
 
 The model runs a simulated microsecond in 2.6 to 3.3 ms of wall time; the transistor deck of the agree bench
 with the extracted ring needs 2155 to 2336 CPU-seconds for the same, so the model is 6.7·10⁵ to 9.1·10⁵
@@ -195,8 +201,9 @@ tables at the three corners, for the tuning curves), `make plots` (the plots abo
 corners, about 35 CPU-minutes each, recorded below), `make ring-lsb` (the ring's steps over the 600 MHz
 windows at the three corners, recorded above), `make ring-history` (one fine step read three ways,
 notes/ring-step-history.md), `make ring-pushing` (the ring's supply pushing at the preset codes),
-`make flow` (the logic through the stock OpenROAD flow into build/flow, about 60 minutes of wall and
-113 CPU-minutes), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds) and `make jitter-corners` (the model bench's
+`make flow` (the logic through the stock OpenROAD flow into build/flow, about 25 minutes of wall and
+45 CPU-minutes on 2 threads), `make flow-power` (the logic's power from a locked stretch at N = 24 on
+the routed netlist of build/flow, below), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds) and `make jitter-corners` (the model bench's
 noise runs and jitter estimate at ss and ff, recorded above).
 
 ## Where things are
@@ -208,7 +215,7 @@ noise runs and jitter estimate at ss and ff, recorded above).
 | `model/` | the C++ loop model, its characterisation (`model/characterise`) and its tests |
 | `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `relock/` (the relock from a nap, `make relock-tt`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
 | `layout/` | `posring_dco.py`, the ring's drawing; `scripts/layout_png.py` draws its picture in `data/` |
-| `flow/` | `run.sh` (`make flow`), the logic through the stock sky130hd OpenROAD flow with its `config.mk`, `posring_ctrl.sdc`, corner and power scripts, and `layout_png.py` (`make flow-png`, doc/layout_posring_ctrl.png); `benches/flow/flow.py` reads its reports |
+| `flow/` | `run.sh` (`make flow`), the logic through the stock sky130hd OpenROAD flow with its `config.mk`, `posring_ctrl.sdc`, `fastroute.tcl`, corner and power scripts, `activity.sh` and `activity.sv` (`make flow-power`), and `layout_png.py` (`make flow-png`, doc/layout_posring_ctrl.png); `benches/flow/flow.py` reads its reports |
 | `signoff/` | `posring.toml` (cells, benches, faults), `posring_dco.toml` (the drawn ring: DRC, LVS, extraction and range_high), `posring.limits.toml` and `posring_dco.limits.toml` (the locked rows, copied, never edited), `pending` |
 | `doc/` | `ports.md` (node names and the control-line map), `registers.md` (the register map), `design_review.rst` (the review findings R1 to R32, their tests and results) |
 | `notes/` | each design failure met, its cause and its fix |
@@ -229,7 +236,10 @@ beside sign-off. The run of d13bcab took 68.6 minutes and 466 core-minutes, with
 s; where the 5.4 minutes of wall went was not analysed. The aim is 30 minutes and 120 core-minutes on this
 host, with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still
 ends inside CI's 120 minutes; the run misses it, as listed in `signoff/pending` (notes/ci-budget.md). The
-logic's stock flow (`make flow`, 113 CPU-minutes in one run) is not in CI yet. The model bench leaves out
+flow bench is in the configuration now and adds 45 CPU-minutes and 24.4 minutes of wall on its 2
+threads (one run by signoff sim on 53e973f). The whole `.ci/run` has not been run with it, so the
+100-minute bar for a landing is not measured yet, and that bar, unlike the aim, does not cover a host
+2.4 times slower or one with 2 cores. The model bench leaves out
 its noise runs at ss and ff, and the ring bench its 600 MHz windows, where no row reads them (`make
 jitter-corners`, `make ring-lsb`). Each bench simulates what its own figures need, with no table shared
 between benches.

@@ -129,6 +129,7 @@ is the whole CI run on a clean clone, recorded in the README.
 | integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.07 | 3.55 | 2.76 | ps rms | model, an estimate from impulse-sensitivity functions and .noise (ss and ff by `make jitter-corners`) |
 | tracking bandwidth (k = 5) | 0.542 | 0.303 | 0.303 | MHz | model bench |
 | power at 600 MHz, analog blocks, 200 fF load | 1.580 | 1.520 | 1.713 | mW | extracted, loop bench run B |
+| power at 600 MHz, logic, locked at N = 24 | 2.83 | | | mW | extracted layout of the logic, `make flow-power` (simulated activity) |
 | standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench (ss and ff by `make standby-corners`) |
 | narrowest CLKOUT pulse over standby entry and exit | 0.482 | 0.460 | 0.497 | T | as above |
 | ring's first e after the standby exit | -379.6 | -301.4 | -473.5 | ps | as above |
@@ -143,11 +144,13 @@ of which 3.15 and 2.36 ps are random (estimates). The spur is set by the trackin
 locked periods of run B from the preset codes (notes/loop-walk-preset-start.md). The band overlap
 misses at ss because each of the top three bands adds one strong tri-state (notes/ring-top-band-overlap.md).
 Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
-bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables). The logic, taken through the kit's stock OpenROAD flow (`make flow`, one run on 00e198d, routed
-layout), holds 8,713 standard cells (622 registers) in 72,795 µm² of a 132,129 µm² core. Its power at
-600 MHz out is 19.4 mW at tt by OpenSTA's default activity on every input, an estimate that no
-simulated activity backs, of which the clock tree and the registers take 2.3 mW. The logic does not yet
-meet setup at the slow corner (-13.96 ns, notes/flow-posring-ctrl.md).
+bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables). The logic, taken through the kit's stock OpenROAD flow (the flow bench by signoff sim on 53e973f,
+routed layout), holds 10,683 standard cells (709 registers) in 88,515 µm² of a 204,584 µm² core. Its
+power at 600 MHz out is 2.83 mW at tt from the switching of a simulated locked stretch at N = 24
+(`make flow-power`, 37,636 of 37,647 pins annotated), of which the clock tree takes 1.37 mW and the
+registers 1.10 mW. OpenSTA's default activity on every input reads 43.7 mW on the same layout. The
+logic does not yet meet setup at the slow corner: the ring's lines at the ports miss by 0.757 ns
+(notes/flow-posring-ctrl.md).
 
 Relock from standby within 20 reference cycles is not met. In the model, after a nap in which the ring moved 0.2% either way, it relocks in 58 to 138 reference cycles in 15 of 18 cases at N = 12, 18 and 24 and the three corners, and not within 400 cycles in the other three, because the restart placed from N is not built.
 On transistors at tt (`make

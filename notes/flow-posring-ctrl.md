@@ -1,128 +1,208 @@
 # Flow: posring_ctrl on the stock sky130hd flow
 
 `flow/run.sh` runs OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd) on the RTL in `rtl/` with
-`flow/config.mk` and `flow/posring_ctrl.sdc`, in a work folder under `build/` (`build/flow` for
-`make flow`, the run folder for the flow bench). After the routed design it reports the worst slack at
-each of its corners (`flow/corners.tcl`, 7_corners.rpt) and the power at 600 MHz out
-(`flow/power.tcl`, 7_power.rpt). The SDC times clk_pre at 5 ns and clk_ref at 40 ns, with a 5% derate
-early and late on cells and nets, 0.1 ns of setup and 0.05 ns of hold uncertainty, and the flow adds a
-hold margin of 0.1 ns. Timing is repaired at the slow corner (ss_100C_1v60) and the fast one
-(ff_n40C_1v95).
+`flow/config.mk`, `flow/posring_ctrl.sdc` and `flow/fastroute.tcl`, in a work folder under `build/`
+(`build/flow` for `make flow`, the run folder for the flow bench), on 2 threads. After the routed design
+it reports the worst slack at each of its corners (`flow/corners.tcl`, 7_corners.rpt) and the power at
+600 MHz out (`flow/power.tcl`, 7_power.rpt). The SDC times clk_pre at 5 ns and clk_ref at 40 ns, with a
+5% derate early and late on cells and nets, 0.1 ns of setup and 0.05 ns of hold uncertainty, and the
+flow adds setup and hold margins of 0.1 ns. Timing is repaired at the slow corner (ss_100C_1v60) and
+the fast one (ff_n40C_1v95), at the flow's own repair defaults.
 
 ## Figures
 
-One run, the flow bench's command in `signoff sim signoff/posring.toml flow --corner tt_025C_1v80`
-on the RTL of 00e198d, on this host beside other work (load 13 to 20 on 8 cores). The flow itself ran
-to its end. `flow/corners.tcl` then stopped on a Tcl error (report_worst_slack takes no corner here),
-so that run gave no figure. The corner script was corrected and run, with the power script, on the
-run's own results (`make run` in its work folder). The bench's readers were applied to those
-reports by hand. The bench has not been run whole since.
+One whole run of the flow bench, `signoff sim signoff/posring.toml flow --corner tt_025C_1v80` on
+53e973f, under `/usr/bin/time -v`, with nothing else of this work running beside it.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| worst setup slack | -13.958 ns | 1.105 ns |
-| worst hold slack | 0.240 ns | 0.117 ns |
+| worst setup slack | -0.757 ns | 1.566 ns |
+| worst hold slack | 0.321 ns | 0.120 ns |
 
 | figure | value |
 |---|---|
-| routed DRC markers (5_route_drc.rpt) | 0 |
-| nets with antenna violations (last check of 5_2_route.log) | 0 |
-| violations, setup_slack_ns, hold_slack_ns as the bench prints them | 0, -13.9584, 0.1165 |
-| cells after synthesis (synth_stat) | 6,695, 53,514 um² |
-| standard cells placed, without taps and fillers | 8,713 (622 registers, 97 clock buffers, 58 clock inverters, 2,285 repair buffers) |
-| tap cells | 1,755 |
-| cell area, core area, die area | 72,795 um², 132,129 um² (55% used), 135,251 um² |
-| power at 600 MHz out, tt_025C_1v80 | 19.4 mW (sequential 1.19, combinational 17.1, clock 1.11) |
-| wall time, CPU time | 60.4 min of flow steps, 61.4 min and 113 CPU-min for the whole signoff sim (6,471 s user, 316 s system, `/usr/bin/time -v`) |
+| violations, setup_slack_ns, hold_slack_ns as the bench prints them | 0, -0.7566, 0.1203 |
+| routed DRC markers, nets with antenna violations | 0, 0 |
+| cells after synthesis (synth_stat) | 9,277 (72,083 um²) |
+| standard cells placed, without taps, fillers and the 11 antenna diodes | 10,683 (709 registers, 117 clock buffers, 60 clock inverters, 1,810 repair buffers) |
+| tap cells | 2,688 |
+| cell area with taps, core area, die area | 88,515 um², 204,584 um², 207,772 um² |
+| wall time, CPU time | 24.4 minutes, 45 CPU-minutes (2590 s user, 114 s system) |
 
-The power comes from `flow/power.tcl` on the routed design and its extraction, with clk_pre at 75 MHz
-(13.33 ns) and clk_ref at 25 MHz, on the platform's typical Liberty. No activity file is read, so
-OpenSTA's default activity holds on every input and is propagated through the logic. The combinational part
-rests on that assumption, and no simulated activity was tried. The clock tree and the registers alone take 2.3 mW.
-The flow's own report at clk_pre = 200 MHz reads 18.7 mW at the slow corner.
+The stages took 33 s (synthesis), 12 s (floorplan), 83 s (placement), 26 s (CTS with its repair),
+5.1 minutes (global routing: 154 s of pin access, 96 s of repair) and 15.6 minutes (detailed routing:
+3,439 markers at the first pass, then 1,389, 1,096 and down to 0, and 0 again after 11 antenna
+diodes), and the reports 43 s. Global routing used 77.1% of met1's derated tracks, 49.8% of met2's and 36.2% of met3's.
 
-The stages took 85 s (floorplan, its repair included), 286 s (CTS with its repair), 668 s (global
-routing with its repair) and 2,282 s (detailed routing, 0 markers after 6 iterations from 5,310, then one antenna
-diode and 4 more iterations) of wall time. The repair in CTS and global routing went nearly all on
-the path below. After detailed routing's third iteration 2,563 of its 3,438 markers were shorts on met1, while global
-routing had used 11% of met3. A lower placement density was not tried. The flow alone costs about as much CPU as
-the whole of CI's aim of 120 core-minutes.
+The 24 failing endpoints are the ring's lines at the ports, ctrl[*], at the slow corner. The path
+starts at u_lines.use_pre, which selects between the clk_pre and the clk_ref copy of the lines, and ends
+at the port against clk_pre's 5 ns less the 2 ns output delay. The launch comes after the
+clk_pre port through the clock tree (1.31 ns), the register and its two buffers take 1.50 ns, and
+the multiplexer and the port's buffer 0.85 ns. By these figures the path from ctrl_pre itself, with no
+fanout buffers, would still miss by about 0.16 ns, so a duplicated use_pre alone would not close it. Every
+register-to-register path and every bounded crossing meets at both corners.
 
-## Failure: the decision's half-cycle path misses the slow corner
+In the synthesis statistics the two next states of the tracking loop (`posring_track_next`) hold
+1,113 and 1,298 cells, the four encoders 536 to 627 each and the sum's six adders 72. The rest of the
+logic, flattened, holds 4,559 (the calibration and its counter, the sequencer, the lines' clk_pre side, the lock detector and
+the registers). The logic holds 10,683 cells besides taps against 8,713 in the run of 00e198d, because
+both next states and four encoders are built, although the repair buffers fell from 2,285 to 1,810.
 
-**Seen.** The worst setup slack at the slow corner is -13.96 ns, at u_lines.bank_lo, bank_hi and
-ctrl_ref (about 100 endpoints). The path starts at late_q, which the falling edge of clk_ref loads, and
-ends at the next rising edge, 20 ns later. At the slow corner it takes about 33 ns.
+## Trials
 
-**Cause.** The RTL, not the flow. The decision captured on the falling edge
-(`rtl/posring_ctrl.sv`, late_q, lines 227 to 232) feeds the tracking loop's next accumulator
-(`rtl/posring_track.sv`, the always_comb block from line 69 and fine_d at lines 190 to 192), then
-code_fine and fine_hi (`rtl/posring_ctrl.sv` lines 460 to 476), both encoders with their greedy search
-over nine ranks (`rtl/posring_enc.sv` lines 27 to 40), and is registered on the rising edge into the
-banks and ctrl_ref (`rtl/posring_lines.sv` lines 23 to 40). That is one half period of clk_ref for the
-whole update and two encodings. The same path from the accumulator's own register, a whole period,
-took 34 ns in synthesis against 40 ns.
+| run | RTL and settings | global routing | detailed routing | end |
+|---|---|---|---|---|
+| 00e198d (earlier work) | half-cycle path; 40%, density 0.55; TNS_END_PERCENT 5, SKIP_LAST_GASP | 11.1 min | 38 min, 5,310 markers, 0 after 6 iterations and 4 more | -13.958 ns at ss, 61 min |
+| trial 1 (flow/run.sh on 75c0758) | precomputed words; 35%, 0.50; repair defaults | 6.9 min (repair 197 s at -1.80 ns on u_lines.sum[7]) | 6,337, then 3,986 and 3,585 after iterations of 3.3 and 3.1 min, mostly met1 shorts | stopped in detailed routing at 26 min |
+| bench run (signoff sim on 53e973f) | carry-select sum; 35%, 0.45; met1 derated 0.7 | 5.1 min | 15.6 min, 3,439 markers to 0 | -0.757 ns at ss, 24.4 min |
 
-**Fix.** Not made here, because the logic is outside this work. The path needs an RTL change: the
-accumulator and both encodings computed in the first half period for either decision, with the
-decision selecting at the end, or a register between fine_d and the encoders (one reference period
-more of loop delay for the model). The platform's ripple-carry adder map made the path about 20 ns
-longer still. `flow/config.mk` clears ADDER_MAP_FILE, so ABC maps the adders itself.
+Synthesis trials, each checked by OpenSTA at ss on 1_synth.odb before placement: flattened candidates
+(the decision back at the head, -14.9 ns), registered weights with kept modules (-14.75 ns), the table
+in each kept encoder (-0.46 to -2.43 ns at the banks), and the carry-select sum (clk_pre +0.18 ns,
+clk_ref +1.49 ns).
 
-With a false path from late_q set in a separate OpenSTA run on the same routed design (not in the
-SDC), the slow corner's worst setup slack reads -2.30 ns, at prdata[4] from u_refmon.lost (the STATUS
-bit below), then -1.74 ns at the banks from whole-period starts and -2.22 ns at u_lines.ctrl_pre. The
-fast corner and hold do not move. These paths had only the limited repair described next.
+## Power
 
-## Failure: repair time
+`make flow-power` (`flow/activity.sh`) reads the decisions of the model's settling run at N = 24 from
+the preset (band 13, fine 186, `build/model/posring_model --settle` on the committed tt tables, which
+has no noise and needs no seed), replays them in Icarus on the routed netlist (6_final.v with the
+kit's functional cell models, clk_ref at 25 MHz and clk_pre at 75 MHz, the ring locked as in the
+model), dumps 5 to 30 µs (625 reference periods, LOCK high in every one) and reads the VCD into
+OpenSTA on the flow's extraction at tt (`flow/power.tcl`).
 
-**Seen.** With the flow's default of repairing every failing endpoint, CTS took 9.3 minutes of wall
-(1,182 CPU-s) and global routing's repair went past 10 minutes without reaching the end, while the
-worst slack moved between -13.2 and -15.3 ns. That run was stopped.
+| figure, routed logic of the bench run, tt_025C_1v80, 600 MHz out | value |
+|---|---|
+| power from the VCD | 2.83 mW (sequential 1.10, combinational 0.37, clock 1.37) |
+| pins annotated from the VCD | 37,636 of 37,647 |
+| power by OpenSTA's default activity on every input | 43.7 mW (sequential 1.42, combinational 40.9, clock 1.33) |
 
-**Cause.** Repair works on a path that it can't close, again at each stage.
-
-**Fix.** TNS_END_PERCENT = 5 and SKIP_LAST_GASP = 1. CTS then took 4.8 minutes and global routing 11.1.
-The cost is that failing endpoints outside the worst 5% are left alone. The clk_pre paths into
-u_lines.ctrl_pre (the sigma-delta's carry selecting between the two shadow words) read -2.22 ns at the
-slow corner after routing, against -0.99 ns after placement, and were not repaired. Whether full
-repair closes them is not known yet. Once the half-cycle path is fixed, the defaults can return.
+The default activity drives every input at once and propagates it through both next states and all
+four encoders, which switch only when a decision moves the word. The clock tree and the registers hold
+most of the simulated figure.
 
 ## Crossings and what the SDC does with them
+
+clk_pre is the ring's own clock divided by 8, so it has no fixed phase to clk_ref, and the SDC cuts
+every path between the two clocks except those in the table. OpenSTA drops a `set_max_delay` that a
+clock-wide false path or `set_clock_groups -asynchronous` also covers, so the cut names every other
+register pin and port.
 
 | crossing | RTL | SDC |
 |---|---|---|
 | toggle into u_lines.toggle_sync | two-stage synchroniser | 5 ns bound, no hold check |
-| banks into u_lines.shadow | held by the toggle handshake | 5 ns bound, no hold check |
+| banks into u_lines.shadow and u_lines.taken_frac | held by the toggle handshake | 5 ns bound, no hold check |
 | gray_rise, gray_fall into u_refmon.gray_sync | Gray count, two stages | 5 ns bound, no hold check |
+| u_refmon.limit_ref into u_refmon.limit_sync | two stages, taken when two samples agree | 5 ns bound, no hold check |
 | u_count.win into win_sync | two-stage synchroniser | 5 ns bound, no hold check |
 | rst_s_n and div_rstn into pre_sync's reset | reset synchroniser | 5 ns bound, no hold check |
 | lost_pre into lost_sync | two-stage synchroniser | 5 ns bound, no hold check |
 | u_count.ack into ack_sync | two-stage synchroniser | 5 ns bound, no hold check |
 | u_count.tally into count | read after the synchronised ack | 5 ns bound, no hold check |
+| u_refmon.lost into INJ_EN, DET_EN, LOCK and REF_LOST | the monitor's clear, at once | 5 ns bound from the flag, no hold check |
+| lost into STATUS (LOCK bit) | through lost_sync | cut |
 | standby into standby_sync, rst_n into rst_sync | synchronisers | false path |
-| n_reg into u_refmon (limit, `rtl/posring_refmon.sv` line 18, used at line 38) | none | timed as clk_ref to clk_pre |
-| lost_pre into inj_en, det_en, lock, ref_lost and STATUS bit 4 (`rtl/posring_ctrl.sv` lines 187 and 513) | none | timed as clk_pre to the outputs |
+| every other path between the clocks | none | cut |
 
-The clocks are not declared asynchronous, so the two crossings without a synchroniser are timed at the
-closest edges of 5 and 40 ns, which is only a stand-in because the two clocks have no fixed phase. The
-limit in u_refmon can read a mixed value for one clk_pre cycle after a write of N. An APB read of
-STATUS while the reference is lost can sample LOCK as it falls. Both are left to the logic.
+The monitor's limit is formed on clk_ref from N, the calibration stage and its pace, and crosses as one
+5-bit value. It moves at most once a reference period, and a sample is mixed only within the bits' skew
+of a move, so two agreeing samples in a row are a value it held. STATUS now reads LOCK with the loss
+through lost_sync, so an APB read in the first two reference periods after the reference returns can
+still see LOCK from before the loss. The enables, LOCK and REF_LOST at the pins still fall straight
+from the monitor's flag, because they must act with the reference gone.
 
-Synthesis merges ready with rst_sync[1] (`rtl/posring_ctrl.sv` lines 65 to 75), because both load
-rst_sync[0], so pready is driven by the reset net's register after all. Timing is not affected.
+Synthesis merges ready with rst_sync[1] (`rtl/posring_ctrl.sv`), because both load rst_sync[0], so
+pready is driven by the reset net's register after all. Timing is not affected.
+
+## Failure: the decision's half-cycle path missed the slow corner
+
+**Seen.** In the run of 00e198d the worst setup slack at the slow corner was -13.96 ns, at
+u_lines.bank_lo, bank_hi and ctrl_ref. The path started at late_q, loaded on clk_ref's fall, and ran
+through the tracking update and both greedy encoders into the banks by the next rise, about 33 ns
+against 20.
+
+**Cause.** The RTL. One half period held the whole update and two encodings.
+
+**Fix.** Both next states of the tracking loop, for a late and an early decision, are formed from
+registered state in two instances of `posring_track_next`, and the four encoders (w and w + 1 for each
+sign) run over the whole period. late_q selects at the rise by an and-or, so the lines move at the same
+edge as before. The lock detector gives probe and alarm for an early decision ahead of it. A load
+joins at the end of the path, outside the two instances. The logic bench's cases and the lines on a
+recorded decision stream (tests/rtl/tb_decisions.sv) are unchanged.
+
+## Failure: flattened synthesis put the decision back at the head of the path
+
+**Seen.** With the two candidates and the and-or written flat, the synthesised netlist still had late_q
+at the start of a 34 ns path into the banks at ss (synthesis trial, OpenSTA on 1_synth.odb).
+
+**Cause.** Synthesis merged the two candidates' logic and moved the selection forward, which saves
+area and, with every input at time 0 in ABC's view, costs no depth.
+
+**Fix.** The two `posring_track_next` instances and the four encoders carry `keep_hierarchy`, and the
+selections are and-ors. late_q then reaches the banks in 2.4 ns at tt. A kept module sees its inputs at
+time 0 as well, so the load's codes, which arrive late from the sequencer, are muxed in outside the
+kept instances.
+
+## Failure: registered weights made the encoders slower
+
+**Seen.** With the band's weights registered and fed to the encoders, the whole-period path read
+-14.75 ns at ss in synthesis, against -0.46 ns with each encoder reading its band's table.
+
+**Cause.** Against variable weights each of the nine greedy stages is a full compare and subtract.
+With the table, synthesis reduces each stage's compare for the band's constants.
+
+**Fix.** The encoders keep the table. The rail of the band in force, which the tracking loop clamps to,
+is registered (`posring_rail`), and only a load or the calibration reads the table's rail.
+
+## Failure: the sigma-delta's sum missed clk_pre
+
+**Seen.** In the first trial global routing's repair stopped at -1.80 ns on u_lines.sum[7] at the slow
+corner, through a ripple of six majority gates (0.68 ns each at ss).
+
+**Cause.** The sum of the residue and the fraction, kept a cycle ahead, was one seven-bit ripple
+behind the multiplexer that picks the fraction taken from the bank.
+
+**Fix.** The taken bank's fraction is sampled a cycle ahead into taken_frac, which the handshake holds
+still, and the sum is a carry-select adder for the fraction kept and the one taken, its halves kept
+apart in synthesis (`posring_add`). The sum has no enable, because a loss of the reference holds the
+lines and ends in the restart that resets the clk_pre side.
+
+## Failure: detailed routing through met1 shorts
+
+**Seen.** In the run of 00e198d detailed routing took 38 minutes through 5,310 markers, 2,563 of them
+met1 shorts at its third iteration, around 2,285 repair buffers. In the first trial here global routing
+still used 43.9% of met1's tracks and 4.5% of met3's, and 3,092 of the 3,986
+markers after the first iteration were met1 shorts.
+
+**Cause.** The platform's global routing derates every layer by 0.2, so signals stay on met1, where the
+cells' pins are.
+
+**Fix.** `flow/fastroute.tcl` derates met1 by 0.7 and the placement density is 0.45. In the bench run
+detailed routing started from 3,439 markers (1,266 met1 shorts against 3,826 in the first trial's
+first pass) and ended clean in 15.6 minutes, still over the 20 minutes that the whole flow is allowed.
+
+## Failure: repair time
+
+**Seen.** In the run of 00e198d, with repair of every failing endpoint, CTS took 9.3 minutes and global
+routing's repair went past 10 minutes on the half-cycle path, so that run limited repair to the worst 5%
+(TNS_END_PERCENT = 5, SKIP_LAST_GASP = 1).
+
+**Cause.** Repair worked again at each stage on a path it could not close.
+
+**Fix.** The paths are fixed in the RTL, and the flow repairs at its defaults again.
+
+## Failure: the ring's lines at the ports miss the slow corner
+
+**Seen.** In the bench run the 24 ports ctrl[*] miss setup at ss_100C_1v60 by up to 0.757 ns, from
+u_lines.use_pre through the line multiplexer.
+
+**Cause.** The SDC gives the clk_pre side of the lines 3 ns after the clk_pre port, and clk_pre's tree
+takes 1.31 ns of it at the slow corner on a die of 207,772 um².
+
+**Fix.** Not made. A duplicated select takes about 0.6 ns off, and a smaller die or a tree with less
+latency the rest. flow_setup stays in `signoff/pending`.
 
 ## The bench in the configuration
 
-The bench ran under this entry of `signoff/posring.toml`, which is taken out again until the bench has
-finished a whole run under signoff sim and the slow corner's path is fixed in the RTL, because the flow
-alone costs about CI's whole aim and a host 2.4 times slower would pass CI's 120 minutes on it:
-
-    [[bench]]
-    name = "flow"
-    command = "python3 benches/flow/flow.py"
-    no_corners = "the stock OpenROAD flow times the logic at its own slow and fast corners (the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty), which no corner of the analog blocks bears on"
-    minutes = 180
-
-Until then the rows flow_violations, flow_setup and flow_hold fail for want of the bench, and
-signoff/pending gives the figures above. `make flow` runs the flow alone into build/flow.
+The flow bench is in `signoff/posring.toml` with a time-out of 60 minutes, sized from the bench run's
+24.4 minutes so that a host 2.4 times slower still ends. signoff counts it as one run, and it runs 2
+threads.
