@@ -12,7 +12,7 @@ the fast one (ff_n40C_1v95), at the flow's own repair defaults.
 ## Figures
 
 One whole run of the flow bench, `signoff sim signoff/posring.toml flow --corner tt_025C_1v80` on
-53e973f, under `/usr/bin/time -v`, with nothing else of this work running beside it.
+53e973f, under `/usr/bin/time -v`, with only short OpenSTA reads of its own intermediate results beside it.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
