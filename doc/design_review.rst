@@ -3,8 +3,8 @@ Design review
 
 The architecture was reviewed five times against the specification: before any circuit existed (R1 to
 R12), after the first transistor loop (R13 to R24), after the logic, the model and the three corners
-(R25 to R29), on the varactor-cell DAC (R30 to R32), and on the drawn ring's results (R37 to
-R39). Every finding is a failing case worked through
+(R25 to R29), on the varactor-cell DAC (R30 to R32), and after the drawn ring's landings (R33 to R44).
+Every finding is a failing case worked through
 the architecture, and the architecture was changed for each one. The table keeps, for every finding, the case, its severity, the fix, the test or run
 that covers it and its result on the cells as they stand.
 A finding is high when a row of the specification can't be met or the output can carry runts or slipped
@@ -388,8 +388,12 @@ CI run on a clean clone, on 8 cores, named in the README.
        hop or a write of N. Near the low rail the restart word comes from the band below.
      - Model relock at N = 12, 18 and 24 at every corner with ±0.2% drift, every period's count and e
        printed. The transistor relock run at tt.
-     - Not built yet. It comes with the relock by slow-side entry, after the logic's flow. The relock row
-       stays missed (model bench by signoff sim, R14).
+     - Built in the logic with the reference side owning the restart word: the prescaler side is in reset
+       from the nap to past the first injection, so the lines come from clk_ref there, the restart word is
+       held in the tracking state from the ring's start to the first injection, and the banks the prescaler
+       side copies skip it. The slip is in LSB of the band in force, trimmed by trial naps at the first LOCK
+       and after a write of N (doc/registers.md), not after a hop. Near the low rail the restart word stops
+       at word 0; the band below is not used. Results under R36.
    * - R26
      - At ff the LSB at the lock codes is 0.039%, so 0.2% is 5.1 LSB. With B = 5 a ring moved 0.2% slow
        starts 10.1 LSB slow and walks 11 decisions, and with a front end of at least 3 cycles N = 12 at ff
@@ -400,7 +404,10 @@ CI run on a clean clone, on 8 cores, named in the README.
        decision the word steps back by the loop delay plus one LSB. The walk takes two LSB a decision
        where the model shows the one-LSB walk too long.
      - Model relock at ff, N = 12, with ±0.2% drift (must hold) and ±0.5% (recorded).
-     - Not built yet, with R25.
+     - Built with direct lines for the walk, so the loop delay is one period at every N and the walk steps
+       two LSB at every N. The step back is seven LSB, not the loop delay plus one, because the first early
+       decision comes three to nine LSB past the balance point (notes/relock-walk-direct.md). B still
+       counts words of the encoder table. Results under R36.
    * - R27
      - A ring locked at N = 24 at ss that runs 0.2% fast (a 4 mV supply step) moves e 80 ps a period early
        and reaches the pulse's trailing-edge hold at about -403 ps in four periods, while the search arms
@@ -492,6 +499,62 @@ CI run on a clean clone, on 8 cores, named in the README.
      - The clean-clone `.ci/run` timed, its minutes and core-minutes in the README.
      - The ring's windows run by ``make ring-lsb`` and the model bench's noise runs at ss and ff by
        ``make jitter-corners``, neither in CI (2.4 and 4.1 CPU-minutes saved at ss and ff).
+   * - R33
+     - The decision, loaded on clk_ref's fall, ran through the tracking update and both greedy encoders
+       into the lines by the next rise: about 33 ns against 20 at ss_100C_1v60, worst setup slack
+       -13.958 ns in the routed flow.
+     - high
+     - Both next states of the tracking loop and the four line patterns (w and w + 1 for a late and an
+       early decision) are formed from registered state over the whole period, each in a module kept
+       whole in synthesis, and the decision selects by an and-or at the rise, so the lines move at the
+       same edge.
+     - Flow bench (setup slack at both corners); the logic bench before and after; tb_decisions, the
+       lines on the model's recorded decision stream against the logic of 6ff026e.
+     - Met for this path. late_q no longer limits at either corner (flow bench by signoff sim on
+       53e973f). The logic bench reads 78 cases and 65 failed checks in the same 30 cases, every case
+       line as on 6ff026e, and tb_decisions holds 1,467 samples of the lines, 663 after a late and 804
+       after an early decision, equal to the old logic's.
+   * - R34
+     - One flow run cost 61 minutes of wall and 113 CPU-minutes, with repair cut to the worst 5%, and the
+       clocks' crossings were not declared: n_reg and lost_pre crossed with no synchroniser.
+     - high
+     - The flow at its repair defaults with a density that routes in a few iterations, within 20
+       minutes on 2 cores; clk_ref and clk_pre asynchronous in the SDC, every crossing through a
+       synchroniser or a handshake, or named with its reason; the monitor's limit crossing safely.
+     - The flow bench in `signoff/posring.toml`, timed; the SDC's exceptions read by the flow.
+     - Partly met. The flow runs at its defaults, 24.4 minutes of wall and 45 CPU-minutes on 2 threads
+       (flow bench by signoff sim on 53e973f, `/usr/bin/time -v`), 15.6 of them detailed routing from
+       3,439 markers, so the 20 minutes are missed. The clocks are asynchronous in the SDC with the
+       bounded crossings kept, the monitor's direct clear bounded with its reason, and the limit formed
+       on clk_ref and taken in clk_pre when two samples agree. The whole `.ci/run` was not run with the
+       flow bench.
+   * - R35
+     - The logic's power, 19.4 mW at 600 MHz, came from OpenSTA's default activity on every input,
+       over the power row's 15 mW for the whole IP if it stood.
+     - medium
+     - Power from the switching of a simulated locked stretch at N = 24, with the share of annotated
+       nets stated, and the default-activity figure beside it, named.
+     - ``make flow-power``: the model's settling run replayed in Icarus on the routed netlist, the VCD
+       read by OpenSTA at tt.
+     - 2.83 mW at 600 MHz from 25 µs of locked periods, 37,636 of 37,647 pins annotated, against
+       43.7 mW by the default activity (routed logic of the flow bench's run on 53e973f). With the
+       analog blocks' 1.580 mW the IP stays well inside 15 mW.
+   * - R36
+     - Relock's old budget was exactly 20 cycles. With no restart placement the ring relocked in 58 to 138
+       cycles in 15 of the 18 model cases and not within 400 in three (one at N = 12 at each corner), and on
+       transistors at tt LOCK was not back 32 periods after a nap.
+     - high
+     - A restart word held to the first reference edge, its slip trimmed by trial naps; slow-side entry; the
+       walk with a hand-over (R40); N = 12 the binding case, closed on the model.
+     - Model relock at N = 12, 18 and 24 at every corner, ±0.2% (the row) and ±0.5% (recorded). The logic
+       bench's relock cases. The transistor relock at tt.
+     - Built (notes/relock-walk-direct.md, trial 8). On the committed tables of the drawn ring's extraction
+       before the last table chain (posring_model --bench, posring_cases --only relock), LOCK returns 12 to
+       20 periods after the exit in every case of 0.2% at N = 12, 18 and 24 and every corner, and 16 of the
+       logic bench's 18 relock cases pass every check (the other two hold 2 and 4 locked periods more than
+       0.05 T late of the balance point). The row's figure, the phase settled within 10 ps of its final
+       envelope, reads 61, 67 and 58 cycles at worst at tt, ss and ff, so the row is missed. The transistor
+       relock at tt (make relock-tt) was not run on this logic.
    * - R37
      - On the extraction the least band overlap at ss is 7.7% of a step (bands 14 and 15), against 20%,
        because each group-3 tri-state steps about 16% at ss against a fine span of 16 to 17.5%.
@@ -531,6 +594,57 @@ CI run on a clean clone, on 8 cores, named in the README.
        model gives an injection near the balance less phase advance than the transistors show
        (notes/model-balance-point.md). Measuring that advance one injection a reference period changes
        the characteriser and every model table, and stands in the pending list.
+   * - R40
+     - After the walk's step back the word is up to about one LSB slow of the crossing, and the shift-k loop
+       at k = 5 climbs 1/32 LSB a decision, so no early decision comes within warm LOCK's eight periods.
+     - high
+     - For eight decisions after the hand-over the loop runs at k = 2, then at the register's k.
+     - Model relock cases at k = 4 to 7.
+     - Built as twelve decisions at a half, a quarter and an eighth LSB, four each, which read 61 / 67 / 58
+       cycles settled at worst against 86 / 95 / 70 with k = 2 for eight (notes/relock-walk-direct.md, trials
+       6 and 8, at the register's reset k = 5). The cases at k = 4, 6 and 7 were not run.
+   * - R41
+     - The threshold-DAC read: code 0 at the detector's own threshold spends 5 to 7 codes below the entry
+       window, the window's top needs 16.2 codes at tt, N = 12, and 17.4 at ff against 15, and the SCLK step
+       spreads 0.73 to 1.44 of tt over the corners against LSB_e's 1.28:1.
+     - high
+     - Not adopted: the walk stays. A later attempt would need a read-mode offset of five bits at 0.4 to 0.7
+       LSB_e a step at every corner, sized on the model before a table chain.
+     - None while not adopted.
+     - Not adopted.
+   * - R42
+     - The threshold-DAC read: the code-to-LSB ratio measured once after cold LOCK follows the SCLK delay's
+       1.3× change over -40 to 125 °C while LSB_e does not, so a nap after cooling moves the word 11.7 LSB
+       for 9 and leaves it 1.7 LSB fast and held.
+     - high
+     - As R41.
+     - None while not adopted.
+     - Not adopted.
+   * - R43
+     - With the half-period path false-pathed, the routed slow corner still read -1.74 ns at the banks
+       from whole-period starts, -2.22 ns at u_lines.ctrl_pre and -2.30 ns at prdata[4] from
+       u_refmon.lost.
+     - high
+     - The band's weights registered, the sigma-delta's carry a clk_pre cycle ahead, STATUS reading
+       REF_LOST from its synchroniser.
+     - Flow bench setup and hold slack at both corners; synthesis trials checked by OpenSTA at ss.
+     - Met for these paths, missed for the row. Registered weights made the greedy encoders compare
+       against variable weights (-14.75 ns in synthesis), so the encoders keep their table and the
+       tracking loop's rail is registered instead. The sum is kept a cycle ahead as a carry-select
+       adder on registered fractions, and STATUS reads LOCK through lost_sync. In the bench run the
+       slow corner misses by 0.757 ns at the 24 ports ctrl[*], from u_lines.use_pre against the 2 ns
+       output delay after clk_pre's 1.31 ns tree; hold is 0.120 ns, the fast corner's setup 1.566 ns
+       and the markers 0 (notes/flow-posring-ctrl.md).
+   * - R44
+     - CI at 100 minutes on the developer's host would be about 240 on a host 2.4 times slower and
+       about 255 core-minutes on 2 cores, and the faults' phase already takes 387 s against its 5
+       minutes.
+     - high
+     - The 100-minute bar for landings; the aim of 30 minutes and 120 core-minutes stays pending with
+       its attempts; every part added to CI states its core-minutes.
+     - The clean-clone `.ci/run` timed at each landing.
+     - The flow bench adds 45 CPU-minutes and 24.4 minutes of wall on its 2 threads (one run). The
+       whole `.ci/run` was not run with it, and the aim stays in `signoff/pending`.
 
 Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
 64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and

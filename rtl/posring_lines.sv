@@ -7,6 +7,8 @@ module posring_lines
     input  logic [LINES-1:0]     word_lo,     // lines of w, from the next codes
     input  logic [LINES-1:0]     word_hi,     // lines of w + 1
     input  logic [FRAC_BITS-1:0] frac,        // fraction of the next accumulator
+    input  logic                 restart,     // word_lo is the restart word: reference side only
+    input  logic                 direct,      // lines from the reference side, no handshake
     input  logic                 clk_pre,
     input  logic                 pre_rst_n,
     input  logic                 freeze,      // reference lost (clk_pre domain)
@@ -31,25 +33,69 @@ module posring_lines
       toggle       <= 1'b0;
       ctrl_ref     <= '0;
     end else begin
-      bank_lo[~toggle]   <= word_lo;
-      bank_hi[~toggle]   <= word_hi;
-      bank_frac[~toggle] <= frac;
-      toggle             <= ~toggle;
+      // The restart word must end at the first injection. The prescaler side is still in reset
+      // then, so it must never copy that word: the banks skip it.
+      if (!restart) begin
+        bank_lo[~toggle]   <= word_lo;
+        bank_hi[~toggle]   <= word_hi;
+        bank_frac[~toggle] <= frac;
+        toggle             <= ~toggle;
+      end
       ctrl_ref           <= word_lo;
     end
   end
 
   // prescaler side: shadow copy, first-order sigma-delta on the fraction
   logic [1:0]           toggle_sync;
-  logic                 toggle_last;
+  logic                 toggle_last, take;
   logic [LINES-1:0]     shadow_lo, shadow_hi;
-  logic [FRAC_BITS-1:0] shadow_frac;
-  logic [FRAC_BITS-1:0] residue;
+  logic [FRAC_BITS-1:0] shadow_frac, taken_frac, residue;
   logic [FRAC_BITS:0]   sum;
+  logic [1:0][FRAC_BITS:0] total;
   logic                 copied, use_pre;
   logic [LINES-1:0]     ctrl_pre;
 
-  assign sum = {1'b0, residue} + {1'b0, shadow_frac};
+  // The sum of the residue and the fraction is kept one clk_pre cycle ahead, from the fraction in
+  // force at the next edge, so that its carry selects the lines straight from a register. Until
+  // the first copy the fraction is 0, so the sum is too.
+  assign take    = toggle_sync[1] != toggle_last;
+  assign residue = sum[FRAC_BITS-1:0];
+
+  // A take copies the bank that toggle_sync[1] has just turned to, which is the other one before
+  // it turns, so that bank's fraction is sampled a cycle ahead and the sum reads a register.
+  always_ff @(posedge clk_pre or negedge pre_rst_n) begin
+    if (!pre_rst_n) taken_frac <= '0;
+    else            taken_frac <= bank_frac[~toggle_sync[1]];
+  end
+
+  // The ripple through seven bits missed clk_pre at ss_100C_1v60, so the sum is a carry-select
+  // adder for the fraction kept and the one taken, its halves kept apart in synthesis.
+  logic [1:0][4:0] lo;
+  logic [1:0][3:0] hi0, hi1;
+
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(4), .CARRY(1'b0)) u_kept_lo (.a(residue[3:0]), .b(shadow_frac[3:0]), .sum(lo[0]));
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(3), .CARRY(1'b0)) u_kept_hi0 (.a(residue[6:4]), .b(shadow_frac[6:4]), .sum(hi0[0]));
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(3), .CARRY(1'b1)) u_kept_hi1 (.a(residue[6:4]), .b(shadow_frac[6:4]), .sum(hi1[0]));
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(4), .CARRY(1'b0)) u_taken_lo (.a(residue[3:0]), .b(taken_frac[3:0]), .sum(lo[1]));
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(3), .CARRY(1'b0)) u_taken_hi0 (.a(residue[6:4]), .b(taken_frac[6:4]), .sum(hi0[1]));
+  (* keep_hierarchy *)
+  posring_add #(.WIDTH(3), .CARRY(1'b1)) u_taken_hi1 (.a(residue[6:4]), .b(taken_frac[6:4]), .sum(hi1[1]));
+
+  for (genvar c = 0; c < 2; c++) begin : g_sum
+    assign total[c] = {lo[c][4] ? hi1[c] : hi0[c], lo[c][3:0]};
+  end
+
+  // The sum runs on while the reference is lost: the lines hold, and the restart that ends the loss
+  // resets this side, so the sum needs no enable in its path.
+  always_ff @(posedge clk_pre or negedge pre_rst_n) begin
+    if (!pre_rst_n) sum <= '0;
+    else            sum <= take ? total[1] : total[0];
+  end
 
   // bank[toggle_sync] was written two reference edges before it is written again, and the copy
   // comes two to three clk_pre cycles after the toggle, inside that time above 37.5 MHz (N = 12)
@@ -60,28 +106,26 @@ module posring_lines
       shadow_lo   <= '0;
       shadow_hi   <= '0;
       shadow_frac <= '0;
-      residue     <= '0;
       copied      <= 1'b0;
       use_pre     <= 1'b0;
       ctrl_pre    <= '0;
     end else if (!freeze) begin
       toggle_sync <= {toggle_sync[0], toggle};
       toggle_last <= toggle_sync[1];
-      if (toggle_sync[1] != toggle_last) begin
+      if (take) begin
         shadow_lo   <= bank_lo[toggle_sync[1]];
         shadow_hi   <= bank_hi[toggle_sync[1]];
         shadow_frac <= bank_frac[toggle_sync[1]];
         copied      <= 1'b1;
       end
       if (copied) begin
-        residue  <= sum[FRAC_BITS-1:0];
         ctrl_pre <= sum[FRAC_BITS] ? shadow_hi : shadow_lo;
         use_pre  <= 1'b1;
       end
     end
   end
 
-  // until the prescaler runs, the lines come from the reference side
-  assign ctrl = use_pre ? ctrl_pre : ctrl_ref;
+  // until the prescaler runs, and through the nap's walk, the lines come from the reference side
+  assign ctrl = (use_pre && !direct) ? ctrl_pre : ctrl_ref;
 
 endmodule
