@@ -9,6 +9,10 @@ cores=${FLOW_CORES:-2}
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder}"
 : "${PDK_ROOT:?PDK_ROOT must name the kit}"
 
+# The flow's steps run one after another, each on NUM_CORES threads. Under `make -j` (make test) the
+# jobserver flags would reach the flow's own make and start steps before the ones they need.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 flow() {
   make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" "$@"
 }

@@ -227,7 +227,7 @@ windows at the three corners, recorded above), `make ring-history` (one fine ste
 notes/ring-step-history.md), `make ring-pushing` (the ring's supply pushing at the preset codes),
 `make flow` (the logic through the stock OpenROAD flow into build/flow, about 25 minutes of wall and
 45 CPU-minutes on 2 threads), `make flow-power` (the logic's power from a locked stretch at N = 24 on
-the routed netlist of build/flow, below), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds) and `make jitter-corners` (the model bench's
+the routed netlist of build/flow, below), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds), `make model-balance` and `make model-top-band` (the balance point on transistors beside the model, and the model's top band away from its characterised word, recorded above) and `make jitter-corners` (the model bench's
 noise runs and jitter estimate at ss and ff, recorded above).
 
 ## Where things are
@@ -235,7 +235,7 @@ noise runs and jitter estimate at ss and ff, recorded above).
 | path | what |
 |---|---|
 | `cells/` | the six blocks, one subcircuit a file, and `posring_top.sp`, which wires them (included by decks) |
-| `rtl/` | the logic: `posring_ctrl` (APB3 registers and the top), `posring_seq`, `posring_bandcal` and `posring_count`, `posring_track`, `posring_lines` (the clk_pre side and the sigma-delta), `posring_lockdet`, `posring_refmon`, `posring_standby`, `posring_cg`, `posring_enc` with its table and generator `scripts/gen_enc_table.py` |
+| `rtl/` | the logic: `posring_ctrl` (APB3 registers and the top), `posring_seq`, `posring_bandcal` and `posring_count`, `posring_track` with `posring_track_next` (the next state for a late and an early decision), `posring_trim` (the restart word's slip by trial naps), `posring_rail`, `posring_lines` (the clk_pre side and the sigma-delta, with `posring_add`), `posring_lockdet`, `posring_refmon`, `posring_standby`, `posring_cg`, `posring_enc` with its table and generator `scripts/gen_enc_table.py` |
 | `model/` | the C++ loop model, its characterisation (`model/characterise`) and its tests |
 | `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `relock/` (the relock from a nap, `make relock-tt`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
 | `layout/` | `posring_dco.py`, the ring's drawing; `scripts/layout_png.py` draws its picture in `data/` |

@@ -66,13 +66,13 @@ The register map is in `doc/registers.md`. In short:
 |---|---|---|
 | 0x00 | CTRL | RUN, SD (sigma-delta on), FREEZE |
 | 0x04 | N | multiplication factor, 12 to 24 only |
-| 0x08 | TRACK | tracking shift k, first step of the relock search |
+| 0x08 | TRACK | tracking shift k |
 | 0x0c | LOCKWIN | fine-word margin from the rails for cold LOCK |
 | 0x10 | OVERRIDE | preset band and fine word, PRESET |
 | 0x14 | STATUS | state, LOCK, CAL_FAIL, REF_LOST, N_ERR, OVR_ERR, band and fine word in force |
 | 0x18 | COUNT | clk_pre cycles of the last count window |
 | 0x1c | HOP | hop codes into the neighbour bands |
-| 0x20 | NAP | largest drift of the ring over a nap, in fine LSB: a warm restart starts one LSB more than that slow of the retained word |
+| 0x20 | NAP | largest drift of the ring over a nap in fine LSB (a warm restart starts one LSB more than that slow of the retained word), the restart word's slip, its trial naps and the trim request |
 
 ## Operating modes
 
@@ -87,7 +87,12 @@ into the neighbour band at the code of the hop table, on the slow side, and sear
 shortened cycle reaches CLKOUT or the prescaler, then the detector stops, the prescaler is reset and the
 logic's clock is gated. The codes and the accumulator are kept, the reference buffer and the registers
 stay alive. STANDBY low restarts the ring warm from the retained codes when they were locked at the N in
-force, and from band search otherwise.
+force, and from band search otherwise. On a warm restart the ring's first period runs on a restart word,
+slower than the retained word by the slip that the trim found, so that its first edge meets the first
+injection just late of the detector's threshold. The loop then walks the word up two LSB a decision from
+the slow side and hands over to tracking. The trim runs at the first LOCK after a cold start (or on
+request with the override codes): LOCK is held low for about 60 reference periods of trial naps, in
+which the ring is stopped and restarted, and CLKOUT stops in each.
 
 **Reference loss.** When no reference edge arrives for three periods the logic clears LOCK, freezes the
 codes, clears the injection and detector enables at once and sets REF_LOST. The ring runs free until the
