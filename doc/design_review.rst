@@ -548,13 +548,13 @@ CI run on a clean clone, on 8 cores, named in the README.
        walk with a hand-over (R40); N = 12 the binding case, closed on the model.
      - Model relock at N = 12, 18 and 24 at every corner, ±0.2% (the row) and ±0.5% (recorded). The logic
        bench's relock cases. The transistor relock at tt.
-     - Built (notes/relock-walk-direct.md, trial 8). On the committed tables of the drawn ring's extraction
-       before the last table chain (posring_model --bench, posring_cases --only relock), LOCK returns 12 to
-       20 periods after the exit in every case of 0.2% at N = 12, 18 and 24 and every corner, and 16 of the
-       logic bench's 18 relock cases pass every check (the other two hold 2 and 4 locked periods more than
-       0.05 T late of the balance point). The row's figure, the phase settled within 10 ps of its final
-       envelope, reads 61, 67 and 58 cycles at worst at tt, ss and ff, so the row is missed. The transistor
-       relock at tt (make relock-tt) was not run on this logic.
+     - Built (notes/relock-walk-direct.md, trial 8). In the sign-off run of 4403fab (model bench, the ring
+       with group 3 at 2.1 um) the row's figure, the phase settled within 10 ps of its final envelope,
+       reads 18 to 61 cycles at tt, 26 to 253 at ss and 21 to 58 at ff, so the row is missed. LOCK returns
+       12 to 20 periods after the exit in every case of 0.2% of the logic bench, and 14 of its 18 relock
+       cases pass every check (the other four hold 3 to 6 locked periods more than 0.05 T late of the
+       balance point); the recorded naps of 0.5% raise LOCK 17 to 39 periods after the exit. The
+       transistor relock at tt (make relock-tt) was not run on this logic.
    * - R37
      - On the extraction the least band overlap at ss is 7.7% of a step (bands 14 and 15), against 20%,
        because each group-3 tri-state steps about 16% at ss against a fine span of 16 to 17.5%.

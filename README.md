@@ -31,29 +31,29 @@ on that netlist, with the other blocks as hand-written cells carrying junction a
 loads; "model" is the C++ loop model on tables that its characterisation measured through the same
 netlists at that corner. Each run is named: "signoff sim" is `signoff sim signoff/posring.toml BENCH
 --corner CORNER` on the committed cells and logic, and "the sign-off run" is the whole `.ci/run` on a clean
-clone of bef5e83 (below) unless another commit is named.
+clone of 4403fab (below) unless another commit is named.
 
 | row (limit) | figure | source and run | status |
 |---|---|---|---|
-| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 186, e -95.1 to -88.5 ps; ss band 15 word 165, e -132.2 to -125.3 ps; ff band 11 word 98, e -84.8 to -81.2 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner); in those ten periods the logic's slow-side walk steps the word up on the first late decisions and back 2 LSB at the first early one (the loop delay plus one LSB), so e stays within -126.8 to -89.5 ps at tt, -161.1 to -136.0 at ss and -156.8 to -41.3 at ff (notes/loop-walk-preset-start.md) | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run of bef5e83 | met |
+| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 178, e -102.6 to -99.5 ps; ss band 15 word 252, e -155.3 to -150.7 ps; ff band 11 word 69, e -87.2 to -83.4 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner). In those ten periods the logic's walk from the preset steps the word on the first decisions, so e runs from -101.5 to -133.5 ps at tt, -152.8 to -59.7 at ss and -79.4 to -126.7 at ff | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run of 4403fab | met |
 | lock_count (0 cycles) | 0 at tt, ss and ff | extracted ring, run B of the same loop runs | met |
-| lock_start_error (≥ 200 ps) | 509.3 ps at tt, 426.9 at ss, 597.5 at ff, all early | extracted ring, run B1 of the same loop runs | met |
-| power (≤ 15 mW at tt) | 1.580 mW, analog blocks, CLKOUT into 200 fF (1.520 at ss, 1.713 at ff) | extracted ring, run B of the same loop runs | met |
-| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -33.35 dBc at tt, -33.24 at ss, -34.14 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -35.50 / -38.01 / -22.96 dBc, time-interval error 7.7 / 6.1 / 29.9 ps rms, deterministic: the run has no device noise). With the walk's old step back of 4 LSB the sign-off run of d13bcab read -29.38 / -29.19 / -33.03 dBc (notes/loop-walk-preset-start.md) | extracted ring, run B of the loop bench in the sign-off run of bef5e83 | spur met; spur_stretch missed (a stretch row: printed, gates nothing) |
-| standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.482 T over the entry and the exit, restart e -379.6 ps. At ss 7.59 µW, 0.460 T and -301.4 ps, at ff 9.63 µW, 0.497 T and -473.5 ps, no edge in standby at either | extracted ring, standby bench in the sign-off run at tt; at ss and ff by signoff sim on 00e198d (`make standby-corners`, notes/standby-corners.md) | met |
-| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 135.98 / 105.31 / 172.29 MHz, fmax 846.56 / 637.34 / 1097.16 MHz at tt / ss / ff, with tri-state group 3's nfets at 2.1 um | extracted ring, ring bench by signoff sim on 24abd71 (nominal runs) | met |
-| band_overlap (≥ 20% of a step) | 51.3 / 22.7 / 49.0% at tt / ss / ff, the least at the seams of bands 12 and 13, 14 and 15, and 9 and 10. With group 3 at 2.8 um the seam of bands 14 and 15 read 7.7% at ss (sign-off run of bef5e83, notes/ring-top-band-overlap.md) | extracted ring, ring bench by signoff sim on 24abd71 | met |
-| fine_step (≤ 0.4%) | 0.152 / 0.125 / 0.181% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.002% at tt, -0.037% at ss in band 11 and +0.037% at ff) | extracted ring, ring bench by signoff sim on 24abd71, with the encoder table measured on the 2.1 um drawing | met |
-| fine_step_mismatch (≤ 0.4%) | 0.165, 0.072, 0.131, 0.126 and 0.186% over the five tt samples, with the one encoder table measured at tt on the 2.1 um drawing's extraction | extracted ring, ring bench with its samples by signoff sim on 640c689 | met |
-| detector_threshold (0 to 50 ps) | 21.36 to 29.75 ps at tt, 3.71 to 12.15 at ss, 23.76 to 34.55 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables, with the SCLK trim at 12 fF (notes/detector-extracted-mismatch.md). The least, ss at N = 24, is 3.71 ps over the row | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench by signoff sim on 44eb5f6 | met |
-| detector_threshold_mismatch (0 to 50 ps) | 13.04 to 35.71 ps over the ten tt samples and N = 12, 18, 24 with the 12 fF trim; sample 2 reads the most (35.71 ps at N = 12). With the trim at 17 fF and group 3 at 2.8 um the sign-off run of bef5e83 read 22.42 to 57.96 ps, three samples over 50 ps at N = 12 | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench with its samples by signoff sim on 44eb5f6 | met |
-| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 3.07 ps at tt: a random part of 2.68 ps (an estimate from impulse-sensitivity functions and .noise) and 1.50 ps deterministic from the model's limit cycle and sigma-delta; at ss and ff, where no row reads them, the noise runs of `make jitter-corners` on deb8f49 give 3.55 ps at ss (3.15 random, 1.64 deterministic) and 2.76 ps at ff (2.36 random, 1.44 deterministic) | model bench in the sign-off run at tt, on tables characterised through the extracted ring; model_noise by signoff sim at ss and ff | met |
-| relock (≤ 20 cycles) | In the model bench's relock from a nap (the ring moved 0.2% either way, N = 12, 18 and 24, at every corner) the ring relocks in 58 to 138 reference cycles in 15 of the 18 cases and not within 400 cycles in the other three, one at N = 12 at each corner: the restart timed from N is not built (notes/relock-restart-slip.md, notes/rtl-nap-bound.md). On transistors at tt, N = 24, on the wire-loaded schematic before the nap bound, a nap with no drift left LOCK low 32 periods after the exit (`make relock-tt`, not run again on the extracted ring) | model bench in the sign-off run | missed |
-| track_bandwidth (≤ 1 MHz) | 0.542 MHz at tt, 0.303 at ss, 0.303 at ff (k = 5) | model bench in the sign-off run (at ss and ff without the noise runs) | met |
-| model_agreement (≤ 20%) | 4.66% at tt, 10.13% at ss, 6.09% at ff | agree bench in the sign-off run, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
-| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 78 cases run to the end, 65 failed checks in 30 of them (the relock cases, the reference stopped in tracking, the 0.2% step fast while locked, three hop ramps and the two drift cases), each failing case listed by name in `signoff/pending` | logic bench in the sign-off run of bef5e83: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
-| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack -0.757 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.566 ns at the fast one, worst hold slack 0.321 and 0.120 ns. The slow corner's misses are the 24 ring lines at the ports, from u_lines.use_pre against the 2 ns output delay after clk_pre's 1.31 ns tree; every register-to-register path meets (notes/flow-posring-ctrl.md). The run took 24.4 minutes of wall and 45 CPU-minutes on 2 threads, over the flow's 20 minutes | flow bench by signoff sim on 53e973f, routed layout | violations and hold met, setup missed |
+| lock_start_error (≥ 200 ps) | 510.3 ps at tt, 426.8 at ss, 598.6 at ff, all early | extracted ring, run B1 of the same loop runs | met |
+| power (≤ 15 mW at tt) | 1.569 mW, analog blocks, CLKOUT into 200 fF (1.482 at ss, 1.712 at ff) | extracted ring, run B of the same loop runs | met |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -35.75 dBc at tt, -29.93 at ss, -37.24 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -37.79 / -23.55 / -30.16 dBc, time-interval error 6.6 / 25.6 / 12.7 ps rms, deterministic: the run has no device noise). At ss run B starts at the model's settled e (-152.8 ps), early of the transistors' flip, and the walk from the preset steps the word down five LSB and back within the ten periods (signoff/pending, spur). On the 2.8 um drawing the sign-off run of bef5e83 read -33.35 / -33.24 / -34.14 dBc | extracted ring, run B of the loop bench in the sign-off run of 4403fab | spur missed at ss; spur_stretch missed at ss (a stretch row: printed, gates nothing) |
+| standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.485 T over the entry and the exit, restart e -346.3 ps (the restart word's slip at its reset value 0, since the bench asks for no trim). At ss and ff on the 2.8 um drawing and the logic before the restart word (`make standby-corners` on 00e198d, notes/standby-corners.md): 7.59 and 9.63 µW, 0.460 and 0.497 T, no edge in standby | extracted ring, standby bench in the sign-off run of 4403fab at tt | met |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 135.98 / 105.31 / 172.29 MHz, fmax 846.56 / 637.34 / 1097.16 MHz at tt / ss / ff, with tri-state group 3's nfets at 2.1 um | extracted ring, ring bench in the sign-off run of 4403fab (the same figures by signoff sim on 24abd71) | met |
+| band_overlap (≥ 20% of a step) | 51.3 / 22.7 / 49.0% at tt / ss / ff, the least at the seams of bands 12 and 13, 14 and 15, and 9 and 10. With group 3 at 2.8 um the seam of bands 14 and 15 read 7.7% at ss (sign-off run of bef5e83, notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run of 4403fab | met |
+| fine_step (≤ 0.4%) | 0.152 / 0.125 / 0.181% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.002% at tt, -0.037% at ss in band 11 and +0.037% at ff) | extracted ring, ring bench in the sign-off run of 4403fab, with the encoder table measured on the 2.1 um drawing | met |
+| fine_step_mismatch (≤ 0.4%) | 0.165, 0.072, 0.131, 0.126 and 0.186% over the five tt samples, with the one encoder table measured at tt on the 2.1 um drawing's extraction | extracted ring, ring bench with its samples in the sign-off run of 4403fab | met |
+| detector_threshold (0 to 50 ps) | 21.36 to 29.75 ps at tt, 3.71 to 12.15 at ss, 23.76 to 34.55 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables, with the SCLK trim at 12 fF (notes/detector-extracted-mismatch.md). The least, ss at N = 24, is 3.71 ps over the row | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench in the sign-off run of 4403fab (the same figures by signoff sim on 44eb5f6) | met |
+| detector_threshold_mismatch (0 to 50 ps) | 13.04 to 35.71 ps over the ten tt samples and N = 12, 18, 24 with the 12 fF trim; sample 2 reads the most (35.71 ps at N = 12). With the trim at 17 fF and group 3 at 2.8 um the sign-off run of bef5e83 read 22.42 to 57.96 ps, three samples over 50 ps at N = 12 | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench with its samples in the sign-off run of 4403fab | met |
+| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 2.898 ps at tt: a random part of 2.786 ps (an estimate from impulse-sensitivity functions and .noise) and 0.799 ps deterministic from the model's limit cycle and sigma-delta (deterministic alone 2.665 ps at ss and 0.939 at ff, where no row reads the jitter; the noise runs at ss and ff, `make jitter-corners`, were not run on the new tables) | model bench in the sign-off run of 4403fab at tt, on tables characterised through the extracted ring | met |
+| relock (≤ 20 cycles) | From the exit until LOCK is up and e stays within 10 ps of the envelope it keeps to the run's end, the ring moved 0.2% either way in the nap: 18 to 61 cycles at tt, 26 to 253 at ss (253 at N = 18 for a ring moved 0.2% fast, the rest 26 to 99) and 21 to 58 at ff, over N = 12, 18 and 24. LOCK itself returns 12 to 20 periods after the exit in every case of the logic bench's relock on the committed tables, and 17 to 39 for the recorded naps of 0.5%. The restart word, the walk on lines from clk_ref and the hand-over are built (below, notes/relock-walk-direct.md) | model bench in the sign-off run of 4403fab; logic bench cases by posring_cases on the committed tables of the same commit | missed |
+| track_bandwidth (≤ 1 MHz) | 0.415 MHz at tt, 0.157 at ss, 0.303 at ff (k = 5) | model bench in the sign-off run of 4403fab (at ss and ff without the noise runs) | met |
+| model_agreement (≤ 20%) | 5.09% at tt, 16.14% at ss, 8.22% at ff | agree bench in the sign-off run of 4403fab, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
+| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run of 4403fab | met |
+| logic_cases (≥ 6), logic_bench (0 failures) | 96 cases run to the end (78, and the 18 recorded relocks of 0.5%), 30 failed checks in 16 of them (four relock cases with locked periods late of the balance point after the step back, the one-period reference stop at N = 12, the 0.2% step fast while locked at each corner, six hop ramps and the two drift cases), each failing case listed by name in `signoff/pending` | logic bench in the sign-off run of 4403fab: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
+| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack -1.685 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.248 ns at the fast one, worst hold slack 0.312 and 0.108 ns. The slow corner's misses are the ring lines at the ports, from u_lines.use_pre through the line multiplexer (which now also takes the nap walk's select of the clk_ref lines) to ctrl[*], against clk_pre's 5 ns less its 2 ns output delay; the flow bench's own run on 53e973f, before the relock logic, read -0.757 ns there (notes/flow-posring-ctrl.md). The flow took 41.2 minutes of wall and 81.6 CPU-minutes beside the other benches | flow bench in the sign-off run of 4403fab, routed layout | violations and hold met; setup missed |
 
 The logic's power at 600 MHz out is 2.83 mW at tt, from the switching of 25 µs of locked periods at
 N = 24: the model's decisions replayed in Icarus on the routed netlist, with 37,636 of 37,647 pins
@@ -121,6 +121,19 @@ At ff the start deck's pulse-generator latch leaves the state its `.ic` sets. EN
 en_before_run = 1 and times the start from EN's rise after RUN. The eight stops' phases are 0.125 T apart,
 and phases_covered reads 8 of 8 at every corner.
 
+After a nap the ring's first period runs on a restart word, slower than the retained word by a slip
+that trial naps at the first LOCK trimmed, so that its first edge meets the first injection about 130 ps
+late of the detector's threshold. From there the word walks up two LSB a decision on lines driven from
+clk_ref, steps back seven LSB at the first early decision and hands over to tracking through twelve
+decisions of a half, a quarter and an eighth LSB (doc/registers.md, "Restart after a nap"). In the logic
+bench's relock cases (the ring moved 0.2% in a 40-period nap, N = 12, 18 and 24, every corner, on the
+committed tables) LOCK returns 12 to 20 periods after the exit, but the phase error settles inside its
+limit cycle only 58 to 253 cycles after it in the model bench, because the walk lands one to four LSB
+off the balance point and the phase then relaxes from the late side at the tracking loop's pace
+(notes/relock-walk-direct.md, eleven trials recorded).
+
+The transistor relock below was run on the logic before the restart word, and was not run again on it:
+the d_cosim wrapper asks for no trim, so on transistors the slip stays at its reset value 0.
 A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI; 73.9
 CPU-minutes on the drawn ring's extraction, on the logic of 00e198d, whose walk stepped back 4 LSB). The
 ring was started at the model's settled word (band 13 word 186), LOCK was still low when STANDBY rose 12
@@ -248,22 +261,22 @@ noise runs and jitter estimate at ss and ff, recorded above).
 
 ## CI
 
-The whole `.ci/run` on a clean clone of commit bef5e83, with an empty HOME and 8 cores and nothing else
-running, took 4440 s (74.0 minutes) and 467 core-minutes (27804 s user and 230 s system) of CPU (from
-`/usr/bin/time -v`), and was green. Its spec phase took 3963 s and its faults' phase 387 s. The verdict for
-`signoff/posring.toml` was SIGNOFF OPEN: spec 17 of 24 items passed, and the seven that failed (relock,
-band_overlap, detector_threshold_mismatch, logic_bench, flow_violations, flow_setup and flow_hold) each
-stand in `signoff/pending`. The three faults (lockdet_no_reset, dco_rank1_varactor_long,
-div8_stage3_clock) were caught, each by its own test. `signoff/posring_dco.toml` read SIGNOFF PASS (DRC,
-LVS, the row at the three corners, the layout fault caught). The project's own tests passed 5 of 5,
-beside sign-off. The run of d13bcab took 68.6 minutes and 466 core-minutes, with the faults' phase at 166
-s; where the 5.4 minutes of wall went was not analysed. The aim is 30 minutes and 120 core-minutes on this
+The whole `.ci/run` on a clean clone of commit 4403fab, with an empty HOME and 8 cores and nothing else
+running, took 4063 s (67.7 minutes) and 282 core-minutes (16287 s user and 648 s system) of CPU (from
+`/usr/bin/time -v`), and was green. Its spec phase took 3873 s and its faults' phase 145 s. The verdict for
+`signoff/posring.toml` was SIGNOFF OPEN: spec 20 of 24 items passed, and the four that failed (relock, spur,
+logic_bench and flow_setup) each stand in `signoff/pending`. The three faults (lockdet_no_reset,
+dco_rank1_varactor_long, div8_stage3_clock) were caught, each by its own test. `signoff/posring_dco.toml`
+read SIGNOFF PASS (DRC, LVS, the row at the three corners, the layout fault caught). The project's own
+tests passed 5 of 5, beside sign-off. The flow bench, new in the configuration, took 41.2 minutes of wall
+and 81.6 CPU-minutes of it on its 2 threads, and it started late among the rows, so the spec phase ends
+with it. The run of bef5e83, before the flow, took 74.0 minutes and 467 core-minutes; where the 185
+core-minutes fewer went was not analysed. A first clean-clone run of ff4b551 stopped at the flow bench (its make inherited `make
+test`'s jobserver flags) and was not timed to its end. The aim is 30 minutes and 120 core-minutes on this
 host, with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still
 ends inside CI's 120 minutes; the run misses it, as listed in `signoff/pending` (notes/ci-budget.md). The
-flow bench is in the configuration now and adds 45 CPU-minutes and 24.4 minutes of wall on its 2
-threads (one run by signoff sim on 53e973f). The whole `.ci/run` has not been run with it, so the
-100-minute bar for a landing is not measured yet, and that bar, unlike the aim, does not cover a host
-2.4 times slower or one with 2 cores. The model bench leaves out
+100-minute bar for a landing holds here, but it does not cover a host 2.4 times slower or one with 2
+cores. The model bench leaves out
 its noise runs at ss and ff, and the ring bench its 600 MHz windows, where no row reads them (`make
 jitter-corners`, `make ring-lsb`). Each bench simulates what its own figures need, with no table shared
 between benches.

@@ -125,44 +125,44 @@ is the whole CI run on a clean clone, recorded in the README.
 
 | parameter | tt | ss | ff | unit | source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 | 134.37 | 104.07 | 170.37 | MHz | extracted, ring bench |
-| highest frequency, band 15 | 862.74 | 654.12 | 1112.57 | MHz | extracted, ring bench |
-| least band overlap over 300 to 600 MHz | 38.0 | 7.7 | 46.7 | % of a band step | extracted, ring bench (row missed at ss) |
-| largest fine step over 300 to 600 MHz | 0.147 | 0.120 | 0.180 | % of f | extracted, ring bench |
-| supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running) |
-| reference spur at 600 MHz | -33.35 | -33.24 | -34.14 | dBc | extracted, loop bench run B |
-| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.07 | 3.55 | 2.76 | ps rms | model, an estimate from impulse-sensitivity functions and .noise (ss and ff by `make jitter-corners`) |
-| tracking bandwidth (k = 5) | 0.542 | 0.303 | 0.303 | MHz | model bench |
-| power at 600 MHz, analog blocks, 200 fF load | 1.580 | 1.520 | 1.713 | mW | extracted, loop bench run B |
+| lowest frequency, band 0 | 135.98 | 105.31 | 172.29 | MHz | extracted, ring bench |
+| highest frequency, band 15 | 846.56 | 637.34 | 1097.16 | MHz | extracted, ring bench |
+| least band overlap over 300 to 600 MHz | 51.3 | 22.7 | 49.0 | % of a band step | extracted, ring bench |
+| largest fine step over 300 to 600 MHz | 0.152 | 0.125 | 0.181 | % of f | extracted, ring bench |
+| supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running), on the drawing with group 3 at 2.8 um and its presets, not run again |
+| reference spur at 600 MHz | -35.75 | -29.93 | -37.24 | dBc | extracted, loop bench run B (missed at ss) |
+| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 2.90 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
+| tracking bandwidth (k = 5) | 0.415 | 0.157 | 0.303 | MHz | model bench |
+| power at 600 MHz, analog blocks, 200 fF load | 1.569 | 1.482 | 1.712 | mW | extracted, loop bench run B |
 | power at 600 MHz, logic, locked at N = 24 | 2.83 | | | mW | extracted layout of the logic, `make flow-power` (simulated activity) |
-| standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench (ss and ff by `make standby-corners`) |
-| narrowest CLKOUT pulse over standby entry and exit | 0.482 | 0.460 | 0.497 | T | as above |
-| ring's first e after the standby exit | -379.6 | -301.4 | -473.5 | ps | as above |
-| detector threshold over N = 12, 18, 24 | 29.5 to 40.4 | 21.3 to 31.0 | 30.8 to 39.2 | ps | extracted, detector bench |
+| standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench (ss and ff by `make standby-corners` on the 2.8 um drawing and the logic before the restart word) |
+| narrowest CLKOUT pulse over standby entry and exit | 0.485 | 0.460 | 0.497 | T | as above |
+| ring's first e after the standby exit, slip 0 | -346.3 | -301.4 | -473.5 | ps | as above |
+| detector threshold over N = 12, 18, 24 | 21.4 to 29.8 | 3.7 to 12.2 | 23.8 to 34.6 | ps | extracted, detector bench |
 
 The ring, loop, detector, model and tt standby figures are the runs of the sign-off run named in the
-README. The standby bench at ss and ff is `make standby-corners` on the same cells and logic (notes/standby-corners.md). The largest fine step under mismatch, over five fixed-seed samples at tt, is 0.072 to
-0.220% of f (extracted, ring bench). The tt jitter divides into a random part of 2.68 ps and a
-deterministic part of 1.50 ps from the tracking loop's limit cycle and the sigma-delta. The jitter at ss
-and ff, from the model bench's noise runs there (`make jitter-corners`, extracted), is 3.55 and 2.76 ps,
-of which 3.15 and 2.36 ps are random (estimates). The spur is set by the tracking loop's slow-side walk, which runs inside the ten
-locked periods of run B from the preset codes (notes/loop-walk-preset-start.md). The band overlap
-misses at ss because each of the top three bands adds one strong tri-state (notes/ring-top-band-overlap.md).
+README, on the drawing with tri-state group 3 at 2.1 um and the SCLK trim at 12 fF. The standby bench at ss and ff is `make standby-corners` on the earlier drawing and logic (notes/standby-corners.md). The largest fine step under mismatch, over five fixed-seed samples at tt, is 0.072 to
+0.186% of f (extracted, ring bench). The tt jitter divides into a random part of 2.79 ps (an estimate) and a
+deterministic part of 0.80 ps from the tracking loop's limit cycle and the sigma-delta. The noise runs at ss and ff
+(`make jitter-corners`) were not run on the new drawing. The spur misses at ss because run B starts at the model's
+settled phase, which lies early of the transistors' balance point there, and the walk from the preset codes steps
+the word down and back within the ten locked periods (notes/model-balance-point.md).
 Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
 bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables). The logic, taken through the kit's stock OpenROAD flow (the flow bench by signoff sim on 53e973f,
 routed layout), holds 10,683 standard cells (709 registers) in 88,515 µm² of a 204,584 µm² core. Its
 power at 600 MHz out is 2.83 mW at tt from the switching of a simulated locked stretch at N = 24
 (`make flow-power`, 37,636 of 37,647 pins annotated), of which the clock tree takes 1.37 mW and the
 registers 1.10 mW. OpenSTA's default activity on every input reads 43.7 mW on the same layout. The
-logic does not yet meet setup at the slow corner: the ring's lines at the ports miss by 0.757 ns
-(notes/flow-posring-ctrl.md).
+logic does not yet meet setup at the slow corner: the ring's lines at the ports miss by 1.685 ns in the
+sign-off run, with the relock logic's select in the line multiplexer (0.757 ns before it, notes/flow-posring-ctrl.md).
 
-Relock from standby within 20 reference cycles is not met. In the model, after a nap in which the ring moved 0.2% either way, it relocks in 58 to 138 reference cycles in 15 of 18 cases at N = 12, 18 and 24 and the three corners, and not within 400 cycles in the other three, because the restart placed from N is not built.
-On transistors at tt (`make
+Relock from standby within 20 reference cycles is not met. After a nap in which the ring moved 0.2% either way,
+LOCK returns 12 to 20 reference periods after the exit at N = 12, 18 and 24 at every corner (model, the logic
+bench's cases), but the phase error settles within 10 ps of its final envelope only 18 to 61 cycles after it at
+tt, 26 to 253 at ss and 21 to 58 at ff (model bench in the sign-off run). The transistor relock below ran on the
+logic before the restart word and was not run again. On transistors at tt (`make
 relock-tt`, extracted), after a nap in which the ring did not move, LOCK was still low 32 periods after the
-exit. The ring restarted on the slow side of the retained word at e = -379.7 ps, walked up through the
-balance point to +106 ps and back, and was still stepping down on early decisions at the end of the run
-(README, relock).
+exit (README, relock).
 
 ## Plots
 

@@ -206,3 +206,11 @@ latency the rest. flow_setup stays in `signoff/pending`.
 The flow bench is in `signoff/posring.toml` with a time-out of 60 minutes, sized from the bench run's
 24.4 minutes so that a host 2.4 times slower still ends. signoff counts it as one run, and it runs 2
 threads.
+
+In the clean-clone sign-off run of 4403fab, with the relock logic merged (the nap walk's select of the
+clk_ref lines is a third input of the same line multiplexer), the same ports miss by 1.685 ns at the slow
+corner, hold reads 0.312 and 0.108 ns and the routed design has no DRC marker or antenna net. The bench
+took 41.2 minutes of wall and 81.6 CPU-minutes there, beside the other benches. Its first clean-clone run,
+on ff4b551, stopped at the floorplan: under `make test`'s `-j2` the flow's own make inherited the
+jobserver flags and started a step before the one it needs. flow/run.sh clears MAKEFLAGS, MFLAGS and
+MAKELEVEL before it calls the flow.
