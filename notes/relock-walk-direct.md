@@ -64,3 +64,11 @@ case, but the phase error settles inside its limit cycle only 20 to 67 cycles af
 overshoot spreads over three to nine LSB with the drift and the corner, so any fixed step back lands one
 to four LSB off, and the phase error then relaxes from the late side at the pace of the tracking loop.
 The rule of the relock row stays with that settling, so the row stays unmet (`signoff/pending`).
+
+**Side effects in the logic bench.** The trim's trial naps stop the ring before the first LOCK, and each
+stop's reset of the prescaler side hands the lines to clk_ref with the ring halted, which the handshake
+cases counted as a line change launched by clk_ref (one in some divider phases). Those cases now count
+from the first LOCK, the span that their review (R22) is about. The first trial takes the nap bound's bias
+only once the ring has stopped, because the walk's lines from clk_ref would else move while the prescaler
+side drove them. The model asks for the trim with every override start in `model/logic_port.cpp`, since
+`model/main.cpp` and the model's headers are inputs of the committed tables.
