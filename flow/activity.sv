@@ -79,7 +79,7 @@ module activity;
 
     #95 rst_n = 1'b1;
     apb_write(8'h04, 32'd24);
-    apb_write(8'h10, (32'd1 << 24) | (32'd186 << 8) | 32'd13);
+    apb_write(8'h10, (32'd1 << 24) | (32'd177 << 8) | 32'd13);
     apb_write(8'h00, 32'h3);
     #(from_us * 1000.0 - $realtime);
     $dumpfile(vcd);

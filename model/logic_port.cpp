@@ -56,8 +56,7 @@ LogicPort::LogicPort(const LogicSetup& s) : impl_(new Impl) {
   top.eval();
   auto& m = *impl_;
   m.add(reg::kN, static_cast<uint32_t>(s.n), true);
-  // RELOCK [6:4] keeps its reset value 1 (a first relock step of 2 LSB)
-  m.add(reg::kTrack, static_cast<uint32_t>(s.shift_k & 7) | (1u << 4), true);
+  m.add(reg::kTrack, static_cast<uint32_t>(s.shift_k & 7), true);
   if (s.preset) {
     uint32_t word = static_cast<uint32_t>(s.preset_band) |
                     (static_cast<uint32_t>(s.preset_fine) << reg::kOverrideFineShift) |

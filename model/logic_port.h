@@ -61,7 +61,7 @@ class LogicPort {
 namespace reg {
 constexpr uint8_t kCtrl = 0x00;       // run [0], sigma-delta [1], freeze [2]
 constexpr uint8_t kN = 0x04;
-constexpr uint8_t kTrack = 0x08;      // shift k [2:0], relock [6:4]
+constexpr uint8_t kTrack = 0x08;      // shift k [2:0]
 constexpr uint8_t kLockWindow = 0x0c;
 constexpr uint8_t kOverride = 0x10;   // band, fine, preset
 constexpr uint8_t kStatus = 0x14;     // state [3:0], lock, cal_fail, ref_lost, n_err

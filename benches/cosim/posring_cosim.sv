@@ -35,7 +35,7 @@ module posring_cosim
   always_comb begin
     case (write)
       W_OVERRIDE: begin paddr = 8'h10; pwdata = {7'd0, preset, 7'd0, preset_fine, 3'd0, preset_band}; end
-      W_TRACK:    begin paddr = 8'h08; pwdata = {29'd0, shift_k} | 32'h10; end
+      W_TRACK:    begin paddr = 8'h08; pwdata = {29'd0, shift_k}; end
       W_RUN:      begin paddr = 8'h00; pwdata = 32'h3; end
       default:    begin paddr = 8'h00; pwdata = 32'h3; end
     endcase

@@ -59,7 +59,9 @@ The logic's power at 600 MHz out is 2.83 mW at tt, from the switching of 25 µs 
 N = 24: the model's decisions replayed in Icarus on the routed netlist, with 37,636 of 37,647 pins
 annotated (`make flow-power` on the layout of the flow bench's run on 53e973f, extracted layout). With
 the analog blocks' 1.580 mW the IP takes about 4.4 mW. OpenSTA's default activity on every input reads
-43.7 mW on the same layout, a figure that no simulated activity backs.
+43.7 mW on the same layout, a figure that no simulated activity backs. Since that run the target replays the stretch from 10 to 35 µs of the model's run
+from the tt preset of the new drawing (band 13, word 177), after the trim that the model now runs with the
+override codes; it was not run again.
 
 The model runs a simulated microsecond in 2.6 to 3.3 ms of wall time; the transistor deck of the agree bench
 with the extracted ring needs 2155 to 2336 CPU-seconds for the same, so the model is 6.7·10⁵ to 9.1·10⁵

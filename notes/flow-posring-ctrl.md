@@ -214,3 +214,9 @@ took 41.2 minutes of wall and 81.6 CPU-minutes there, beside the other benches. 
 on ff4b551, stopped at the floorplan: under `make test`'s `-j2` the flow's own make inherited the
 jobserver flags and started a step before the one it needs. flow/run.sh clears MAKEFLAGS, MFLAGS and
 MAKELEVEL before it calls the flow.
+
+`make flow-power` replays the model's settling run from the preset. With the restart word's trim the
+model runs trial naps with the override codes until about 8 us, while the replayed logic asks for no trim,
+so the target now dumps 10 to 35 us (25 us of locked periods, as before) from the tt preset of the drawing
+with group 3 at 2.1 um (band 13, word 177). The 2.83 mW above is from the earlier target on 53e973f; the
+new one was not run.
