@@ -1,18 +1,20 @@
 # posring: the C++ loop model around the Verilated logic, for the top Makefile to include
 # (or make -f model/model.mk model). The binaries are build/model/posring_model,
-# build/model/posring_cases (the logic bench's cases) and build/model/posring_limit_cycle.
+# build/model/posring_cases (the logic bench's cases), build/model/posring_limit_cycle and
+# build/model/posring_slip (the trim's slip on given tables, for the transistor relock).
 
 MODEL_BIN := build/model/posring_model
 CASES_BIN := build/model/posring_cases
 LIMIT_BIN := build/model/posring_limit_cycle
+SLIP_BIN := build/model/posring_slip
 MODEL_RTL := $(filter-out rtl/posring_cosim%,$(wildcard rtl/*.sv))
-MODEL_LIB := $(filter-out model/main.cpp model/cases.cpp model/limit_cycle.cpp,$(wildcard model/*.cpp))
+MODEL_LIB := $(filter-out model/main.cpp model/cases.cpp model/limit_cycle.cpp model/slip.cpp,$(wildcard model/*.cpp))
 MODEL_HDR := $(wildcard model/*.h)
 MODEL_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 
 .PHONY: model model-test model-tables model-limit-cycle model-balance model-top-band
 
-model: $(MODEL_BIN) $(CASES_BIN)
+model: $(MODEL_BIN) $(CASES_BIN) $(SLIP_BIN)
 
 # no -march=native: gcc 12.2 miscompiles under it on some hosts
 define verilate_model
@@ -32,6 +34,9 @@ $(CASES_BIN): $(MODEL_LIB) model/cases.cpp $(MODEL_HDR) $(MODEL_RTL) rtl/posring
 
 $(LIMIT_BIN): $(MODEL_LIB) model/limit_cycle.cpp $(MODEL_HDR) $(MODEL_RTL) rtl/posring_enc_table.svh model/model.mk
 	$(call verilate_model,limit,$@,model/limit_cycle.cpp)
+
+$(SLIP_BIN): $(MODEL_LIB) model/slip.cpp $(MODEL_HDR) $(MODEL_RTL) rtl/posring_enc_table.svh model/model.mk
+	$(call verilate_model,slip,$@,model/slip.cpp)
 
 model-test: $(MODEL_BIN) $(CASES_BIN)
 	python3 model/tests/run.py

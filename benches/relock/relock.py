@@ -2,20 +2,24 @@
 """Relock from a nap at N = 24 on transistors, the logic's own standby sequence in d_cosim.
 
 The loop bench's run A (the model's settling run from the preset codes) gives the word and e where the
-loop settles; its run B1 finds the transistor ring's start. The nap run then starts the ring in lock at
-that word and e (the reference's edges moved once, as in run B), raises STANDBY twelve periods later and
-lowers it six periods after that, and runs RELOCK_BOUND reference periods from STANDBY's fall. Every period
-from the restart is printed with its CLKOUT count, e, the detector's decision, the fine word and LOCK.
+loop settles, and the trim on run A's tables (build/model/posring_slip) the restart word's slip, which
+the logic takes over APB after RUN; its run B1 finds the transistor ring's start. The nap run then starts
+the ring in lock at that word and e (the reference's edges moved once, as in run B), raises STANDBY
+twelve periods later and lowers it six periods after that, and runs RELOCK_BOUND reference periods from
+STANDBY's fall. Every period from the restart is printed with its CLKOUT count, e, the detector's decision, the fine word and LOCK.
 
 Figures (transistors):
   locked_before_nap  1 when LOCK was high as RUN fell on the entry
   relock_periods     reference periods from STANDBY's fall to the first injection with LOCK high, as the
                      model counts them; RELOCK_BOUND + 1 when LOCK did not return within the bound
   restart_e_ps       e at the first injection that meets the restarted ring
+  slip               the restart word's slip from the model's trim, in fine LSB
   count_errors       periods from the restart on whose CLKOUT count is not N
 """
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -38,7 +42,23 @@ def edge(k, shift):
     return 1e-9 + k * T_REF + (shift if k >= 8 else 0.0)
 
 
-def nap_run(work, vdd, band, word, t_next, shift):
+SLIP = os.path.join(lb.ROOT, "build", "model", "posring_slip")
+
+
+def model_slip(work, vdd):
+    """The slip that the logic's trim finds on run A's tables from the preset codes, as the model runs it."""
+    presets = lb.read_presets(vdd)
+    p = subprocess.run([SLIP, "--tables", os.path.join(work, "settle", "tables.txt"), "--encoder", lb.ENCODER,
+                        "--code", str(presets["pband"]), str(presets["pfine"])], capture_output=True, text=True)
+    with open(os.path.join(work, "settle", "slip.txt"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    m = re.search(r"^slip = (\d+)$", p.stdout, re.M)
+    if p.returncode != 0 or not m:
+        raise lb.Fail(f"posring_slip failed or printed no slip ({work}/settle/slip.txt)")
+    return int(m.group(1))
+
+
+def nap_run(work, vdd, band, word, slip, t_next, shift):
     t_standby = edge(STANDBY_EDGE, shift) + 9e-9
     t_wake = edge(WAKE_EDGE, shift) + 9e-9
     # coarse from eight ns after the injection that stops the ring (four edges after STANDBY) to four ns
@@ -46,8 +66,8 @@ def nap_run(work, vdd, band, word, t_next, shift):
     t_nap = edge(STANDBY_EDGE + 4, shift) + 8e-9
     t_back = edge(WAKE_EDGE + 5, shift) + 17e-9
     t_stop = t_wake + RELOCK_BOUND * T_REF + 15e-9
-    params = {"pband": band, "pfine": word, "tsettle": f"{lb.TSETTLE_NS:g}n", "tfine": f"{lb.TFINE_NS:g}n",
-              "tnap": f"{t_nap:.6g}", "tback": f"{t_back:.6g}", "tstop": f"{t_stop:.6g}"}
+    params = {"pband": band, "pfine": word, "pslip": slip, "tsettle": f"{lb.TSETTLE_NS:g}n",
+              "tfine": f"{lb.TFINE_NS:g}n", "tnap": f"{t_nap:.6g}", "tback": f"{t_back:.6g}", "tstop": f"{t_stop:.6g}"}
     standby = (f"Vstandby standbyi 0 pwl(0 0 {t_standby:.6e} 0 {t_standby + 1e-10:.6e} {vdd:g} {t_wake:.6e} "
                f"{vdd:g} {t_wake + 1e-10:.6e} 0)")
     wn = os.path.join(work, "nap")
@@ -115,10 +135,12 @@ def main():
             raise lb.Fail(f"${k} is not set")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     work = os.environ["SIGNOFF_DIR"]
-    if not os.path.exists(lb.COSIM):
-        raise lb.Fail(f"{lb.COSIM} is not built (make cosim)")
+    for path in (lb.COSIM, SLIP):
+        if not os.path.exists(path):
+            raise lb.Fail(f"{path} is not built (make cosim model)")
     a = lb.run_a(work, vdd)
-    params = {"pband": a["band"], "pfine": a["word"], "tsettle": f"{lb.TSETTLE_NS:g}n",
+    slip = model_slip(work, vdd)
+    params = {"pband": a["band"], "pfine": a["word"], "pslip": slip, "tsettle": f"{lb.TSETTLE_NS:g}n",
               "tfine": f"{lb.TFINE_NS:g}n", "tinlock": f"{lb.B1_NS}n"}
     wb1 = os.path.join(work, "start")
     lb.deck(wb1, "inlock", lb.COMMON + ["benches/loop/logic.sp", "benches/loop/inlock.sp"], params,
@@ -126,7 +148,7 @@ def main():
     wall1, cpu1 = lb.simulate(wb1, "inlock", 20)
     k0, t_next, e0 = lb.start_of(lb.waves(wb1, "inlock", lb.B_COLS))
     shift = e0 - a["e"]
-    w, coarse, wall2, cpu2 = nap_run(work, vdd, a["band"], a["word"], t_next, shift)
+    w, coarse, wall2, cpu2 = nap_run(work, vdd, a["band"], a["word"], slip, t_next, shift)
     f = nap_figures(w, coarse)
     print(f"# relock run B1 (start, transistors): ring started at injection {k0}, e {e0 * 1e12:.1f} ps at the "
           f"next, {cpu1:.0f} s CPU")
@@ -141,6 +163,7 @@ def main():
     print(f"locked_before_nap = {f['locked_before_nap']}")
     print(f"relock_periods = {f['relock_periods']}")
     print(f"restart_e_ps = {f['restart_e_ps']:.1f}")
+    print(f"slip = {slip}")
     print(f"count_errors = {f['count_errors']}")
     print(f"cpu_min = {(a['cpu_s'] + cpu1 + cpu2) / 60:.1f}")
     return 0
