@@ -47,6 +47,12 @@ hand per case to put the first e 130 ps late of theta, before the trim was built
 | 9. as 6, a search halving at each turn from 1/2 or 1 LSB, best of four variants | 12 to 22 | 84 / 86 / 116 |
 | 10. as 8, step back 5, the eighth-LSB steps ending only at turns of sign | 12 to 20, 18 of 18 pass | 102 / 86 / 101 |
 | 11. as 8 with a fourth gear of 1/16 LSB, ladders of 24 and 28 decisions | 12 to 20 | 68 / 68 / 100 at best |
+| 12. as 8, up to two early decisions let pass after the step back, ended by the first late one | 12 to 20, 14 of 18 pass | 61 / 126 / 68 |
+| 13. as 8, the walk's pace one LSB from its third late decision, a step back of 3 after it (7 before) | 12 to 23, 13 of 18 pass | 65 / 68 / 34 |
+| 14. as 13, the eighth-LSB gear held until a turn of sign | 12 to 23, 13 of 18 pass | 109 / 166 / 83 |
+
+Rows 12 to 14 ran on the committed tables of the last table chain (24abd71), where row 8 reads 61 / 60 /
+77. The rows above them ran on the tables before it.
 
 Row 8 is built. With two decisions let pass after the step back, the same hand-over read 92, 123 and 88
 at worst for step backs of 6, 7 and 8, and a hand-over that stays at half an LSB until its first turn
