@@ -1,43 +1,19 @@
 #!/usr/bin/env python3
-"""Figures of the reference-loss run (benches/refloss.sp), from $SIGNOFF_DIR/refloss.txt.
-
-  locked_before      1 when the last three injections before the loss met stage 4 still high, at one
-                     phase error within 20 ps
-  e_before_ps        that phase error: stage 4's fall less INJN's fall
-  injn_edges_after_clear  INJN edges after INJ_EN fell (none: no injection at the return)
-  sclk_edges_after_clear  SCLK edges after INJ_EN fell
-  min_pulse_t        the narrowest CLKOUT pulse from one period after the last injection to the end, as a
-                     share of the free-running period (no pulse under 0.45 T)
-  return_pulse_t     the narrowest pulse within three periods of the reference's first edge back
-  duty_t             the median of the shorter CLKOUT half after the loss: the free-running ring's own
-                     duty, which bounds min_pulse_t from above
-  running            1 when CLKOUT ran through the loss and the return at a steady period
-"""
-import os
-import sys
-
+"""Figures of the reference-loss deck (refloss.sp)."""
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib"))
-from waves import WaveError, crossings, read_columns  # noqa: E402
+from stop_waves import crossings, fail as stop, read_run
 
 NAME = "refloss"
 
 
-def fail(msg):
-    print(f"{NAME}_post: {msg}", file=sys.stderr)
-    sys.exit(1)
+def fail(message):
+    stop(NAME, message)
 
 
 def main():
-    try:
-        w = read_columns(os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt"), ("time", "vclkout", "vrefb", "vinjn", "vsclk", "vs4", "vinjen", "vsup"))
-    except WaveError as err:
-        fail(str(err))
+    w, half = read_run(NAME, ("time", "vclkout", "vrefb", "vinjn", "vsclk", "vs4", "vinjen", "vsup"), 630e-9)
     t = w["time"]
-    if t[-1] < 630e-9:
-        fail("the run ended before 630 ns")
-    half = float(np.median(w["vsup"])) / 2
     edges = crossings(t, w["vclkout"], half)
     rises = crossings(t, w["vclkout"], half, rising=True)
     injn_down = crossings(t, w["vinjn"], half, rising=False)

@@ -1,44 +1,20 @@
 #!/usr/bin/env python3
-"""Figures of the stop run with injection off (benches/stop_noinj.sp), from $SIGNOFF_DIR/stop_noinj.txt.
-
-  stops              EN falls seen (8 expected)
-  starts             EN rises seen (8 expected)
-  phases_covered     eighths of the ring period hit by the stop edges (the ring's phase at the REFB edge
-                     that stops it, from the last CLKOUT rise)
-  min_pulse_t        the narrowest CLKOUT pulse, high or low, over the whole run, as a share of the
-                     ring's period in the run (no pulse under 0.45 T may reach CLKOUT)
-  stop_pulse_t       the narrowest pulse within two periods of a stop (from its REFB edge to EN's fall)
-  free_pulse_t       the narrowest pulse elsewhere: the free-running ring's own duty
-  edges_after_stop   CLKOUT edges from 0.6 T after EN falls to the next start (none)
-  rest_errors        stops after which CLKOUT does not rest at its reset level
-  stop_delay_max_ns  the longest time from the stopping REFB edge to EN's fall
-"""
-import os
-import sys
-
+"""Figures of the stops with injection off (stop_noinj.sp)."""
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib"))
-from waves import WaveError, crossings, read_columns  # noqa: E402
+from stop_waves import crossings, fail as stop, read_run
 
 NAME = "stop_noinj"
 STOPS = 8
 
 
-def fail(msg):
-    print(f"{NAME}_post: {msg}", file=sys.stderr)
-    sys.exit(1)
+def fail(message):
+    stop(NAME, message)
 
 
 def main():
-    try:
-        w = read_columns(os.path.join(os.environ.get("SIGNOFF_DIR", "."), NAME + ".txt"), ("time", "vclkout", "vrefb", "ven", "vsup"))
-    except WaveError as err:
-        fail(str(err))
+    w, half = read_run(NAME, ("time", "vclkout", "vrefb", "ven", "vsup"), 700e-9)
     t = w["time"]
-    if t[-1] < 700e-9:
-        fail("the run ended before 700 ns")
-    half = float(np.median(w["vsup"])) / 2
     clk = w["vclkout"]
     edges = crossings(t, clk, half)
     rises = crossings(t, clk, half, rising=True)
