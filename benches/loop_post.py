@@ -34,6 +34,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import printout  # noqa: E402
 from runlog import logic_message, logic_not_loaded  # noqa: E402
 from waves import WaveError, crossings, read_columns  # noqa: E402
 
@@ -240,18 +241,9 @@ def main():
         for ti, e, wp, fv in periods:
             f.write(f"{ti * 1e9:.4f},{e * 1e12:.2f},{wp * 1e12:.2f},{fv:.0f}\n")
     print(comment)
-    print(f"locked = {out['locked']}")
-    print(f"count_error = {out['count_error']}")
-    print(f"start_error_ps = {out['start_error_ps']:.1f}")
-    print(f"spur_dbc = {out['spur_dbc']:.2f}")
-    print(f"spur_inband_dbc = {out['spur_inband_dbc']:.2f}")
-    print(f"tie_rms_ps = {out['tie_rms_ps']:.1f}")
-    print(f"power_mw = {out['power_mw']:.3f}")
-    print(f"e_min_ps = {out['e_min_ps']:.1f}")
-    print(f"e_max_ps = {out['e_max_ps']:.1f}")
-    print(f"e_envelope_move_ps = {out['e_envelope_move_ps']:.1f}")
-    print(f"late_past_pulse = {out['late_past_pulse']}")
-    print(f"fine_moves = {out['fine_moves']}")
+    printout.show(out, "locked", "count_error", "start_error_ps:.1f", "spur_dbc:.2f", "spur_inband_dbc:.2f",
+                  "tie_rms_ps:.1f", "power_mw:.3f", "e_min_ps:.1f", "e_max_ps:.1f", "e_envelope_move_ps:.1f",
+                  "late_past_pulse", "fine_moves")
     return 0
 
 

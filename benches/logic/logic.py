@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus reset test of the whole logic, then the logic's cases closed around the
-model (build/model/posring_cases) with each corner's committed tables. Prints reset_unknowns,
-failures (failed checks over every case) and cases (cases run to the end). Tables whose recorded
-inputs differ from the tree's stop the bench before it runs anything."""
+"""The logic's reset test in Icarus, then its cases closed around the model on each corner's committed
+tables. A table whose recorded inputs are not the tree's stops the bench before it runs anything."""
 import importlib.machinery
 import importlib.util
 import os
@@ -12,6 +10,9 @@ import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import printout  # noqa: E402
+
 CASES = os.path.join(ROOT, "build", "model", "posring_cases")
 DATA = os.path.join(ROOT, "data")
 ENCODER = os.path.join(ROOT, "rtl", "posring_enc_table.json")
@@ -105,15 +106,9 @@ def main():
                    "; ".join(f"{path} {why}" for path, why in stale.items()))
     unknowns = reset_unknowns()
     failed, count = cases()
-    print(f"reset_unknowns = {unknowns}")
-    print(f"failures = {failed}")
-    print(f"cases = {count}")
+    printout.show({"reset_unknowns": unknowns, "failures": failed, "cases": count})
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (Fail, subprocess.TimeoutExpired) as exc:
-        print(f"logic bench: {exc}", file=sys.stderr)
-        sys.exit(1)
+    printout.run(main, "logic bench", (Fail, subprocess.TimeoutExpired))

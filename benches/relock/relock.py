@@ -23,6 +23,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "loop"))
 import loop as lb  # noqa: E402
+import printout  # noqa: E402
 from waves import crossings  # noqa: E402
 
 N = lb.N
@@ -138,17 +139,10 @@ def main():
         print(line)
     if not f["relocked"]:
         print(f"# LOCK did not return within {RELOCK_BOUND} reference periods of STANDBY's fall")
-    print(f"locked_before_nap = {f['locked_before_nap']}")
-    print(f"relock_periods = {f['relock_periods']}")
-    print(f"restart_e_ps = {f['restart_e_ps']:.1f}")
-    print(f"count_errors = {f['count_errors']}")
-    print(f"cpu_min = {(a['cpu_s'] + cpu1 + cpu2) / 60:.1f}")
+    f["cpu_min"] = (a["cpu_s"] + cpu1 + cpu2) / 60
+    printout.show(f, "locked_before_nap", "relock_periods", "restart_e_ps:.1f", "count_errors", "cpu_min:.1f")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except lb.Fail as exc:
-        print(f"relock bench: {exc}", file=sys.stderr)
-        sys.exit(1)
+    printout.run(main, "relock bench", lb.Fail)
