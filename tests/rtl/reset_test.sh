@@ -18,7 +18,7 @@ grep -q '^logic \[[0-9]*:0\] ENC_W ' "$B/ivl_inc/posring_enc_table.svh" || fail 
 [ -f "$RTL/posring_pkg.sv" ] || fail "no posring_pkg.sv in $RTL"
 SRCS="$RTL/posring_pkg.sv $(ls "$RTL"/posring_*.sv | grep -v '/posring_pkg\.sv$' | tr '\n' ' ')"
 
-iverilog -g2012 -I"$B/ivl_inc" -I"$RTL" -s tb_reset -o "$B/tb_reset.vvp" \
+iverilog -g2012 -I"$B/ivl_inc" -I"$RTL" -I"$ROOT/tests/rtl" -s tb_reset -o "$B/tb_reset.vvp" \
     $SRCS "$ROOT/tests/rtl/tb_reset.sv" > "$B/build.log" 2>&1 || fail "did not build (log: $B/build.log)"
 vvp -n "$B/tb_reset.vvp" > "$B/run.log" 2>&1 || fail "vvp failed (log: $B/run.log)"
 

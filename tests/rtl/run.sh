@@ -67,7 +67,7 @@ fi
 # Icarus benches
 ivl() {   # name, sources...
     name=$1; shift
-    if iverilog -g2012 -I"$B/ivl_inc" -Irtl -s "$name" -o "$B/$name.vvp" "$@" > "$B/${name}_icarus_build.log" 2>&1; then
+    if iverilog -g2012 -I"$B/ivl_inc" -Irtl -Itests/rtl -s "$name" -o "$B/$name.vvp" "$@" > "$B/${name}_icarus_build.log" 2>&1; then
         vvp -n "$B/$name.vvp" +cases="$CASES" > "$B/${name}_icarus.log" 2>&1
         result "${name}_icarus" "$(bench_status "$B/${name}_icarus.log" "$name")" \
             "$(grep "^$name: [0-9]* checks" "$B/${name}_icarus.log")" "$B/${name}_icarus.log"
@@ -87,7 +87,7 @@ GOLDEN=tests/cases/lines_6ff026e.txt
 want=$(sed -n 's/.*stream sha256 \([0-9a-f]*\).*/\1/p' "$GOLDEN")
 if [ "$want" != "$(sha256sum "$STREAM" | cut -d' ' -f1)" ]; then
     result tb_decisions_icarus 1 "$GOLDEN was recorded on another stream than $STREAM" "$GOLDEN"
-elif iverilog -g2012 -I"$B/ivl_inc" -Irtl -s tb_decisions -o "$B/tb_decisions.vvp" $RTL tests/rtl/tb_decisions.sv \
+elif iverilog -g2012 -I"$B/ivl_inc" -Irtl -Itests/rtl -s tb_decisions -o "$B/tb_decisions.vvp" $RTL tests/rtl/tb_decisions.sv \
         > "$B/tb_decisions_icarus_build.log" 2>&1; then
     vvp -n "$B/tb_decisions.vvp" +stream="$STREAM" +golden="$GOLDEN" > "$B/tb_decisions_icarus.log" 2>&1
     result tb_decisions_icarus "$(bench_status "$B/tb_decisions_icarus.log" tb_decisions)" \

@@ -8,22 +8,8 @@ module tb_decisions;
 
   localparam int BAND = 13, FINE = 186;
 
-  logic        clk_ref = 1'b0, clk_pre = 1'b0, rst_n = 1'b0, late = 1'b0, standby = 1'b0;
-  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-  logic [7:0]  paddr = '0;
-  logic [31:0] pwdata = '0;
-  wire  [31:0] prdata;
-  wire  [LINES-1:0]     ctrl;
-  wire  [BAND_BITS-1:0] band;
-  wire  [FINE_BITS-1:0] fine;
-  wire         pready, pslverr, inj_en, det_en, run, div_rstn, lock, cal_fail, ref_lost;
-
-  posring_ctrl dut (
-      .clk_ref(clk_ref), .clk_pre(clk_pre), .rst_n(rst_n), .late(late), .standby(standby),
-      .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
-      .prdata(prdata), .pready(pready), .pslverr(pslverr), .ctrl(ctrl), .inj_en(inj_en),
-      .det_en(det_en), .run(run), .div_rstn(div_rstn), .lock(lock), .cal_fail(cal_fail),
-      .ref_lost(ref_lost), .band(band), .fine(fine));
+  logic rst_n = 1'b0;
+  `include "ctrl_harness.svh"
 
   always #20 clk_ref = ~clk_ref;
 
@@ -67,16 +53,8 @@ module tb_decisions;
     end
   end
 
-  task automatic apb_write(input logic [7:0] addr, input logic [31:0] data);
-    @(posedge clk_ref) #1;
-    psel = 1'b1; pwrite = 1'b1; paddr = addr; pwdata = data; penable = 1'b0;
-    @(posedge clk_ref) #1;
-    penable = 1'b1;
-    @(negedge clk_ref);
-    while (!pready) @(negedge clk_ref);
-    @(posedge clk_ref) #1;
-    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
-  endtask
+  logic [31:0] rd;
+  logic        err;
 
   // the lines one nanosecond after every clk_pre edge, with the decision in force
   bit   record, check;
@@ -122,9 +100,9 @@ module tb_decisions;
       end
     end
     #95 rst_n = 1'b1;
-    apb_write(8'h04, 32'd24);
-    apb_write(8'h10, (32'd1 << 24) | (32'(FINE) << 8) | 32'(BAND));
-    apb_write(8'h00, 32'h3);
+    apb(1'b1, 8'h04, 32'd24, rd, err);
+    apb(1'b1, 8'h10, (32'd1 << 24) | (32'(FINE) << 8) | 32'(BAND), rd, err);
+    apb(1'b1, 8'h00, 32'h3, rd, err);
     wait (next == stream.size());
     repeat (4) @(posedge clk_ref);
     if (check) begin

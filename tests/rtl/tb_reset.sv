@@ -2,21 +2,8 @@
 module tb_reset;
   import posring_pkg::*;
 
-  logic                 clk_ref = 1'b0, clk_pre = 1'b0, rst_n = 1'b1;
-  logic [7:0]           paddr = '0;
-  logic [31:0]          pwdata = '0;
-  wire  [31:0]          prdata;
-  wire  [LINES-1:0]     ctrl;
-  wire  [BAND_BITS-1:0] band;
-  wire  [FINE_BITS-1:0] fine;
-  wire                  pready, pslverr, inj_en, det_en, run, div_rstn, lock, cal_fail, ref_lost;
-
-  posring_ctrl dut (
-      .clk_ref(clk_ref), .clk_pre(clk_pre), .rst_n(rst_n), .late(1'b0), .standby(1'b0),
-      .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(paddr), .pwdata(pwdata),
-      .prdata(prdata), .pready(pready), .pslverr(pslverr), .ctrl(ctrl), .inj_en(inj_en),
-      .det_en(det_en), .run(run), .div_rstn(div_rstn), .lock(lock), .cal_fail(cal_fail),
-      .ref_lost(ref_lost), .band(band), .fine(fine));
+  logic rst_n = 1'b1;
+  `include "ctrl_harness.svh"
 
   localparam int WIDTH = 32 + 2 + LINES + 7 + BAND_BITS + FINE_BITS;
   wire [WIDTH-1:0] outputs = {prdata, pready, pslverr, ctrl, inj_en, det_en, run, div_rstn, lock,
