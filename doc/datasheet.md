@@ -140,29 +140,35 @@ is the whole CI run on a clean clone, recorded in the README.
 | ring's first e after the standby exit, slip 0 | -346.3 | -301.4 | -473.5 | ps | as above |
 | detector threshold over N = 12, 18, 24 | 21.4 to 29.8 | 3.7 to 12.2 | 23.8 to 34.6 | ps | extracted, detector bench |
 
-The ring, loop, detector, model and tt standby figures are the runs of the sign-off run named in the
-README, on the drawing with tri-state group 3 at 2.1 um and the SCLK trim at 12 fF. The standby bench at ss and ff is `make standby-corners` on the earlier drawing and logic (notes/standby-corners.md). The largest fine step under mismatch, over five fixed-seed samples at tt, is 0.072 to
-0.186% of f (extracted, ring bench). The tt jitter divides into a random part of 2.79 ps (an estimate) and a
-deterministic part of 0.80 ps from the tracking loop's limit cycle and the sigma-delta. The noise runs at ss and ff
-(`make jitter-corners`) were not run on the new drawing. The spur misses at ss because run B starts at the model's
-settled phase, which lies early of the transistors' balance point there, and the walk from the preset codes steps
-the word down and back within the ten locked periods (notes/model-balance-point.md).
-Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
-bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables). The logic, taken through the kit's stock OpenROAD flow (the flow bench by signoff sim on 53e973f,
-routed layout), holds 10,683 standard cells (709 registers) in 88,515 µm² of a 204,584 µm² core. Its
-power at 600 MHz out is 2.83 mW at tt from the switching of a simulated locked stretch at N = 24
-(`make flow-power`, 37,636 of 37,647 pins annotated), of which the clock tree takes 1.37 mW and the
-registers 1.10 mW. OpenSTA's default activity on every input reads 43.7 mW on the same layout. The
-logic does not yet meet setup at the slow corner: the ring's lines at the ports miss by 1.685 ns in the
-sign-off run, with the relock logic's select in the line multiplexer (0.757 ns before it, notes/flow-posring-ctrl.md).
+The ring, loop, detector, model and tt standby figures are from the sign-off run named in the README, on
+the drawing with tri-state group 3 at 2.1 um and the SCLK trim at 12 fF. The standby bench at ss and ff is
+`make standby-corners` on the earlier drawing and logic (notes/standby-corners.md). The largest fine step
+under mismatch, over five fixed-seed samples at tt, is 0.072 to 0.186% of f (extracted, ring bench).
 
-Relock from standby within 20 reference cycles is not met. After a nap in which the ring moved 0.2% either way,
-LOCK returns 12 to 20 reference periods after the exit at N = 12, 18 and 24 at every corner (model, the logic
-bench's cases), but the phase error settles within 10 ps of its final envelope only 18 to 61 cycles after it at
-tt, 26 to 253 at ss and 21 to 58 at ff (model bench in the sign-off run). The transistor relock below ran on the
-logic before the restart word and was not run again. On transistors at tt (`make
-relock-tt`, extracted), after a nap in which the ring did not move, LOCK was still low 32 periods after the
-exit (README, relock).
+The tt jitter divides into a random part of 2.79 ps (an estimate) and a deterministic part of 0.80 ps from
+the tracking loop's limit cycle and the sigma-delta. The noise runs at ss and ff (`make jitter-corners`)
+were not run on the new drawing. The spur misses at ss because run B starts at the model's settled phase,
+which lies early of the transistors' balance point there, and the walk from the preset codes steps the
+word down and back within the ten locked periods (notes/model-balance-point.md).
+
+Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
+bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables).
+
+The logic, taken through the kit's stock OpenROAD flow (the flow bench by signoff sim on 53e973f, routed
+layout), holds 10,683 standard cells (709 registers) in 88,515 µm² of a 204,584 µm² core. Its power at
+600 MHz out is 2.83 mW at tt from the switching of a simulated locked stretch at N = 24 (`make
+flow-power`, 37,636 of 37,647 pins annotated), of which the clock tree takes 1.37 mW and the registers
+1.10 mW. OpenSTA's default activity on every input reads 43.7 mW on the same layout. The logic does not
+yet meet setup at the slow corner. The ring's lines at the ports miss by 1.685 ns in the sign-off run,
+with the relock logic's select in the line multiplexer (0.757 ns before it, notes/flow-posring-ctrl.md).
+
+Relock from standby within 20 reference cycles is not met. After a nap in which the ring moved 0.2%
+either way, LOCK returns 12 to 20 reference periods after the exit at N = 12, 18 and 24 at every corner
+(model, the logic bench's cases), but the phase error settles within 10 ps of its final envelope only 18
+to 61 cycles after it at tt, 26 to 253 at ss and 21 to 58 at ff (model bench in the sign-off run). On
+transistors at tt (`make relock-tt`, extracted), after a nap in which the ring did not move, LOCK was
+still low 32 periods after the exit (README, relock). That transistor run was made on the logic before the
+restart word and was not run again.
 
 ## Plots
 
@@ -176,7 +182,8 @@ error e at each injection, the fine word and LOCK. LOCK stays low through the 2 
 
 ![lock tt](../data/lock_tt_025C_1v80.png)
 
-Phase noise by source at 600 MHz (model on tables characterised through the extracted ring, an estimate from simulated sensitivities and device noise):
+Phase noise by source at 600 MHz (model on tables characterised through the extracted ring, an estimate
+from simulated sensitivities and device noise):
 
 ![phase noise tt](../data/phase_noise_tt_025C_1v80.png)
 

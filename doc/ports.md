@@ -3,22 +3,27 @@
 The blocks, the logic and the benches share the names below. The block list and the port order are the
 architecture's (section "Blocks"), and the node names and the control-line map are the design's own.
 
-The pulse generator has one port more than the architecture lists: `posring_pulsegen REFB INJ_EN DET_EN RUN
-INJN SCLK EN TAP1 VDDA VSS`. `TAP1` clocks the latch that lets EN fall, with injection off, only while stage 5
-is high (the note "pulsegen: a stop with injection off cut the last CLKOUT cycle").
-
 ## Ring nodes and taps (`posring_dco`)
 
-- Ring nodes `S1`..`S5` inside the block: stage k (k = 1..4) is an AOI222 from `S(k-1)` to `Sk` with up to
-  four tri-states beside it, with `S0 = S5`; stage 5 is `S5 = NAND3(S4, EN, INJN)`.
+- The ring nodes `S1`..`S5` are inside the block. Stage k (k = 1..4) is an AOI222 from `S(k-1)` to `Sk` with
+  up to four tri-states beside it, with `S0 = S5`. Stage 5 is `S5 = NAND3(S4, EN, INJN)`.
 - `TAPk` is the output of the tap inverter on `Sk`, so `TAPk = NOT Sk`. Every node has one identical tap inverter.
   `TAP5` drives `posring_outbuf`, `TAP2` drives `posring_div8`, `TAP4` drives `posring_bbpd`, and `TAP1` clocks
   the pulse generator's stop latch (one minimum NOR input). `TAP3` carries only its wire stub in
-  `posring_top`; the ring bench loads `TAP1` and `TAP3` with a dummy equal to the bbpd input.
-- At rest (`EN` = 0): `S5` high, `S1` low, `S2` high, `S3` low, `S4` high.
-- The free-running edge is `S4` falling. Injection is `INJN` falling while `S4` is still high: it makes `S5`
-  rise early. The phase error e of a reference period is t(`S4` falls) − t(`INJN` falls), both at 50% of the
-  supply at the NAND3's inputs; e = 0 when both inputs move together.
+  `posring_top`. The ring bench loads `TAP1` and `TAP3` with a dummy equal to the bbpd input.
+- At rest (`EN` = 0) `S5` is high, `S1` low, `S2` high, `S3` low and `S4` high.
+- The free-running edge is `S4` falling. Injection is `INJN` falling while `S4` is still high, which makes
+  `S5` rise early. The phase error e of a reference period is t(`S4` falls) − t(`INJN` falls), both at 50%
+  of the supply at the NAND3's inputs. It is 0 when both inputs move together.
+
+## Pulse generator (`posring_pulsegen`)
+
+The pulse generator has one port more than the architecture lists, `TAP1`:
+
+    posring_pulsegen REFB INJ_EN DET_EN RUN INJN SCLK EN TAP1 VDDA VSS
+
+`TAP1` clocks the latch that lets EN fall, with injection off, only while stage 5 is high (the note
+"pulsegen: a stop with injection off cut the last CLKOUT cycle").
 
 ## Control lines `C0`..`C23`
 
