@@ -1,55 +1,9 @@
 #!/usr/bin/env python3
-"""posring detector bench: the bang-bang detector's threshold, with injection on (review R4).
+"""The bang-bang detector's threshold with injection on, at the codes that hold N = 12, 18 and 24.
 
-A command bench (signoff/posring.toml, bench "detector"; cells posring_refbuf, posring_pulsegen,
-posring_dco, posring_bbpd). It runs once per corner and mismatch sample, through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, in $SIGNOFF_DIR, and prints `threshold_ps = X` once for each of the ring codes that
-hold N = 12, 18 and 24 (300, 450 and 600 MHz) at that corner.
-
-The deck: REF from a source with 1.5 ns edges (10-90 %) through 50 ohm into posring_refbuf; REFB into
-posring_pulsegen; INJN and EN into posring_dco; SCLK and TAP4 into posring_bbpd. RUN, INJ_EN and
-DET_EN come from tb_drv cells (benches/lib/drivers.sp) fed by DC levels, and the 24 static control
-lines from DC levels through 1 kohm and 5 fF of wire each, as in the loop bench. The wire
-loads between the blocks are those of cells/posring_top.sp; TAP2 and TAP5 carry the input stage of
-their next block and LATE a logic input (benches/detector/loads.sp).
-
-1. Codes. The highest band whose slow end (fine word 0) is at or under N x 25 MHz, and in it the
-   fastest code at or under N x 25 MHz: from the ring's tuning table at this corner,
-   data/ring_CORNER.csv (scripts/ring_table.py), when there is one and the calibration run below
-   finds its code within TABLE_TOL of the target; otherwise a short search here: bisection over the
-   band, then over the fine word (injection and detector off, the EN latch starting the ring at the
-   first reference edge, the frequency from stage 4's falling edges after the first cycle, 50 time
-   steps a cycle).
-2. Calibration. With injection and detector on, the first reference edge starts the ring from the
-   EN latch at a known phase (the end of its first pulse). One run to past the stage-4 fall that
-   the second injection will meet (the first one at least 2.5 ring periods after the start and
-   late enough for the reference's own edges) and its stage-5 edge gives the free-running edges,
-   the REF-to-INJN latency, and every node's voltage at a time point t_c just before the earliest
-   second edge that a phase run can ask for (the flip bracket moved up once).
-3. Phase runs. Each starts at t_c from those voltages (.ic on every node; the mismatch draws are
-   those of the same netlist), so it is the calibration run continued with the second reference
-   edge placed for the wanted e. e = t(S4 falls) - t(INJN falls) at the second injection, both at
-   half the supply at the NAND3's inputs (doc/ports.md), is measured in each run. A run that reads
-   the decision ends SETTLE pulse widths after the pulse (and SCLK) has ended, and is run again
-   with twice the wait while the bbpd's latch is unresolved or LATE off its rail at the end; the
-   other runs end S5_MARGIN after stage 5's free-running edge. A first phase run with no
-   second edge must repeat the calibration run's sampled stage-4 edge within RESTART_TOL_PS (a
-   wrong restart, not the ~2 ps that two time grids differ by at ff: notes/detector-bench-hang.md);
-   it also gives stage 5's free-running delay d_free.
-4. Flip point: bisection on the second edge's time, FLIP_STEPS steps over FLIP_SPAN, for the e
-   where LATE (read after the second decision) turns from 0 to 1.
-5. Start of injection: bisection, START_STEPS steps over START_SPAN, for the e where stage 5's rise
-   departs from its free-running time: d = t(S5 rises) - t(S4 falls) shorter than d_free by
-   DEPART_PS.
-Both brackets end about 1.2 ps wide, the figure's resolution, and a bracket that does not hold its
-answer moves by its own width and is bisected again, at most SHIFTS times. threshold_ps is the flip
-point less the start of injection, each the mean of the measured e at the last bracket's two ends.
-Every run goes to 200 time steps a ring cycle, trap (at 100 the thresholds move by up to 23 ps,
-notes/detector-bench-cost.md), and the phase runs solve with KLU. ngspice runs one thread a process
-in pipe mode (one netlist, many runs), one process at a time and two a code (the code and
-calibration, then the phase runs), because signoff counts the bench as one core. The bench exits
-non-zero when a run fails or a moved bracket still does not hold its answer. A mismatch sample
-measures the same three thresholds (its row holds each of them).
+The threshold is the e at which LATE flips less the e at which injection starts to move stage 5's rise.
+Both are found by bisection on the second reference edge, in runs that continue one calibration run
+from its node voltages (.ic), so every run sees the same ring start and the same mismatch draws.
 """
 import os
 import re
@@ -63,6 +17,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import posring_enc  # noqa: E402
+from waves import crossings  # noqa: E402
 
 FREF = 25e6
 NS = (12, 18, 24)
@@ -78,7 +33,10 @@ SHIFTS = 2                    # times a bracket may move by its width to reach i
 BAND_STEPS = 5                # bands 0..15
 FINE_STEPS = 5                # fine word to 1/32 of the band's range
 STEPS_F = 50                  # time steps a cycle, frequency runs
+# at 100 steps a cycle the thresholds move by up to 23 ps (notes/detector-bench-cost.md)
 STEPS_T = 200                 # time steps a cycle, timing runs
+# catches a wrong restart but passes the 2 ps by which two time grids differ at ff
+# (notes/detector-bench-hang.md)
 RESTART_TOL_PS = 3.0
 MAX_RESTARTS = 2              # ngspice processes that die are started again, at most this often each
 TABLE_TOL = 0.03              # a table code must run within 3 % of N x 25 MHz here, or the bench searches
@@ -115,13 +73,8 @@ def say(msg):
 
 
 def cross(t, v, th, edge):
-    """Times where v crosses th going up ('r') or down ('f'), by linear interpolation."""
-    s = v - th
-    if edge == "r":
-        i = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        i = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+    """Times where v crosses th going up ('r') or down ('f')."""
+    return crossings(t, v, th, rising=edge == "r")
 
 
 def deck(ref, ics, klu=False):
@@ -306,8 +259,6 @@ def ctrl_levels(table, band, fine):
     return {f"vci{i}": VDD * c for i, c in enumerate(posring_enc.ctrl_lines(table, band, fine))}
 
 
-# ---------------------------------------------------------------- 1, 2: codes and calibration
-
 FIRST_EDGE = (f"pwl(0 0 {T_R1:.6e} 0 {T_R1 + RAMP:.6e} {VDD:g} {T_F1:.6e} {VDD:g} "
               f"{T_F1 + RAMP:.6e} 0)")
 
@@ -459,8 +410,6 @@ class Code:
             f"{self.wp*1e12:.1f} ps; second injection at stage-4 edge {ks[0]} "
             f"({self.t_s4*1e9:.3f} ns), phase runs from {self.t_c*1e9:.3f} ns")
 
-    # ------------------------------------------------------------ 3..5: phase runs
-
     def restart_deck(self):
         far = 1.0                                 # a second edge that never comes
         # KLU: a third less time on these decks, the same edges to 1e-15 s; from rest it finds
@@ -576,6 +525,7 @@ class Code:
 
 
 def chain(code):
+    # one ngspice process at a time, because signoff counts the bench as one core
     sp = Spice(f"n{code.nref}_code", deck(FIRST_EDGE, ".ic v(xpulse.enbi)={vdd} v(xpulse.sb)={vdd}"))
     try:
         if not code.given and code.from_table():
