@@ -1,31 +1,11 @@
 #!/usr/bin/env python3
-"""Figures of the loop run (benches/loop.sp), from the waveforms it wrote to $SIGNOFF_DIR/loop.txt.
+"""Figures of the loop run (loop.sp) over its last ten reference periods.
 
-Per reference period k (between REFB rises) it finds the injection instant (INJN falling at the ring's
-NAND3) and the free-running edge (S4 falling) nearest to it; e_k = t(S4 falls) - t(INJN falls), both at
-half the supply (doc/ports.md). Then, over the last ten reference periods of the run:
-  locked          1 when LOCK is high throughout, each period holds exactly N output cycles, and e has
-                  settled: the bang-bang loop's limit cycle has stopped moving, that is the least and the
-                  largest e over the last ten periods lie within SETTLE_PS of those over the ten before
-  count_error     largest |cycles in a period - N|
-  start_error_ps  size of e at the first injection after the ring started (it starts early)
-  power_mw        mean power from VDDA and VDD (the analog blocks, CLKOUT into 200 fF)
-  e_min_ps        least e over the last ten periods (review R3). e is measured between the 50% points of
-                  S4 and INJN at the NAND3, so injection still acts a little below 0 (the two inputs' edges
-                  overlap); e_max_ps is the largest
-  fine_moves      how many times the fine word changed during the run (the tracking loop acted)
-The spectrum and the time-interval error are taken over a whole number of the loop's limit cycles: the
-shortest period P (in reference periods, at most ten) with which e and the fine word repeat over the last
-twenty periods, and as many whole cycles as fit in the last nineteen periods, ending at the last
-injection. A loop that does not repeat so is not locked; its spectrum is then taken over the last ten
-periods, and the comment line says so.
-  spur_dbc        reference spur (f0 +- fref) of CLKOUT's spectrum, the larger side, against the carrier
-  spur_inband_dbc largest line of that spectrum within 12.5 MHz of the carrier (the limit cycle's own)
-  tie_rms_ps      rms of CLKOUT's rising-edge time-interval error against an ideal N x fref clock, over
-                  10 kHz to 12.5 MHz. The run has no device noise, so this is the deterministic part of
-                  the jitter (the limit cycle), not random jitter.
-It also writes loop_periods.csv (one row a reference period) beside the waveforms. A run whose logic
-library did not load (run.log) fails with that cause.
+e is t(S4 falls) - t(INJN falls) at half the supply on the NAND3's inputs, so injection still acts a
+little below e = 0, where the two inputs' edges overlap. The spectrum and the time-interval error are
+taken over a whole number of the loop's limit cycles within the last nineteen periods, or over the last
+ten periods when e and the fine word do not repeat. The run has no device noise, so tie_rms_ps is only
+the deterministic part of the jitter.
 """
 import math
 import os
@@ -129,7 +109,7 @@ def tie_rms(edges, a, b, period, band=TIE_BAND_HZ):
     gaps = np.diff(np.concatenate([phase, [phase[0] + period]]))
     g = int(np.argmax(gaps))
     shift = (phase[g] + gaps[g] / 2) % period
-    # a loop that slips has more or fewer edges than periods: its error then grows along the window
+    # a loop that slips has more or fewer edges than periods, so its error grows along the window
     x = edges[(edges >= a + shift) & (edges < b + shift)]
     m = len(x)
     tie = x - period * np.arange(m)
@@ -164,7 +144,7 @@ def figures(w):
         rows.append((ti, e, wp))
     rows = np.array(rows)
 
-    # the ring runs once its edges exist; the first injection with a ring edge near it is the start
+    # the ring has started at the first injection with a ring edge near it
     started = np.nonzero(~np.isnan(rows[:, 1]))[0]
     if len(started) < LAST + 1:
         raise PostError("the ring ran for fewer than eleven injections")

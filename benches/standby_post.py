@@ -1,16 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the standby run (benches/standby.sp), from $SIGNOFF_DIR/standby.txt.
-
-  power_uw         mean power from VDDA and VDD over three reference periods in the nap (530 to 650 ns),
-                   every block stopped, the reference running
-  min_pulse_t      the narrowest CLKOUT pulse, high or low, over the entry and the exit (from the
-                   injection before RUN falls to the run's end), as a share of the output period at N = 24
-  standby_toggles  CLKOUT edges from 2 ns after the injection that stops the ring until RUN rises again
-  restart_e_ps     e at the first injection that meets the restarted ring: the fall of stage 4 nearest the
-                   injection (INJN falling) less the injection instant, negative when the ring is early
-A run whose logic library did not load (run.log) fails with that cause, and so does one whose ring or CLKOUT
-moved where the deck steps coarsely, whose power window is not inside the nap, or whose ring did not stop or
-did not start again.
+"""Figures of the standby run (standby.sp): the nap's power, CLKOUT over the entry and the exit, and e at
+the restart. The run fails when the ring or CLKOUT moves where the deck steps coarsely.
 """
 import os
 import sys
@@ -27,7 +17,7 @@ T_OUT = T_REF / N
 WINDOW_NS = (530, 650)
 COARSE_NS = ((20, 275), (448, 495), (508, 526), (652, 778))
 END_NS = 880
-# the ring rests with stage 5 high once the stopping injection ends; CLKOUT follows within a gate or two
+# the ring rests with stage 5 high once the stopping injection ends, and CLKOUT follows within a gate or two
 REST_S = 2e-9
 COLUMNS = ("time", "vclkout", "vinjn", "vs4", "vs5", "vrun", "vinj", "vlockd", "ivdda", "ivddd", "vsup")
 
@@ -52,7 +42,7 @@ def figures(w):
         raise PostError(f"the run ended at {t[-1] * 1e9:.1f} ns, before {END_NS} ns")
     vdd = float(np.median(w["vsup"]))
     half = vdd / 2
-    # rising and falling apart: the two-way search misses a sample that lands exactly on the threshold
+    # rising and falling apart, because the two-way search misses a sample exactly on the threshold
     edges = np.sort(np.concatenate([crossings(t, w["vclkout"], half, True), crossings(t, w["vclkout"], half, False)]))
     s4 = crossings(t, w["vs4"], half, False)
     injections = crossings(t, w["vinjn"], half, False)
@@ -102,7 +92,7 @@ def figures(w):
     min_entry = float(np.min(widths_entry)) / T_OUT if len(widths_entry) else float("inf")
     min_exit = float(np.min(widths_exit)) / T_OUT
 
-    # the restart: the injection before the ring's first fall after the exit started it
+    # the restart, by the injection before the ring's first fall after the exit
     running = s4[s4 > run_rise]
     inj_after = injections[injections > run_rise]
     if len(running) == 0 or len(inj_after) == 0 or running[0] < inj_after[0]:

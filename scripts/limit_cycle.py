@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-"""The tracking loop at its lock codes on the committed model tables: make model-limit-cycle.
+"""The tracking loop at its lock codes on the committed model tables (make model-limit-cycle).
 
-    scripts/limit_cycle.py CORNER ...
-
-At N = 24 every measured band that holds 600 MHz is run, at N = 18 and 12 the band that posring_model
---find-code picks on data/model_tables_CORNER.txt. posring_limit_cycle starts the loop at the band's
-lock word and records it as the model bench's lock run does (10 us to settle, 56 us recorded). Exits
-non-zero on stale tables, a failed run or a run that did not stay locked.
+At N = 24 every measured band that holds 600 MHz is run, and at N = 18 and 12 the band that
+posring_model --find-code picks. Each run starts at the band's lock word and is recorded as the model
+bench's lock run is (10 us to settle, 56 us recorded).
 """
 import importlib.machinery
 import importlib.util

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""The README's plots at each corner, small PNGs under data/; `make plots` calls it.
+"""The README's plots at each corner, small PNGs under data/ (make plots).
 
-  python3 scripts/plots.py [CORNER ...]
-
-The phase-noise and relock plots need build/model/posring_model (make model), and the relock plot, at tt
-only, the run of make relock-tt. A plot whose run is missing is not drawn: the script names what is
-missing and exits 1 after drawing the others.
+The phase-noise and relock plots need build/model/posring_model, and the relock plot the run of make
+relock-tt. A plot whose run is missing is named and skipped, and the script exits 1 after drawing the
+others.
 """
 import csv
 import os

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
 """The model's free-running frequency in band 15 against the transistors', at five words drawn with a
-fixed seed away from the word the band is characterised at.
+fixed seed away from the word the band is characterised at (make model-top-band).
 
-    python3 scripts/top_band.py [CORNER ...]      (make model-top-band, after make model-tables)
-
-The transistor runs are the detector bench's deck (benches/detector/detector.py) with injection and
-the detector off, the ring started by the EN latch, through the header and netlist of the model bench's
-run that made data/model_tables_CORNER.txt, so the taps carry the loads of cells/posring_top.sp as in the
-characterisation. Each run lasts 70 ns at 200 time steps a period of 650 MHz, and the frequency is read
-over its last 24 stage-4 falls. The model's figure is posring_model --free-period at the same word.
+The transistor runs are the detector bench's deck with injection and the detector off, through the header
+and netlist of the model bench's run that made data/model_tables_CORNER.txt, so the taps carry the loads
+of cells/posring_top.sp as in the characterisation. The frequency is read over the last 24 stage-4 falls
+of a 70 ns run.
 """
 import os
 import random

@@ -1,18 +1,9 @@
 #!/usr/bin/env python3
-"""Relock from a nap at N = 24 on transistors, the logic's own standby sequence in d_cosim.
+"""Relock from a nap at N = 24 on transistors, with the logic's own standby sequence in d_cosim.
 
-The loop bench's run A (the model's settling run from the preset codes) gives the word and e where the
-loop settles; its run B1 finds the transistor ring's start. The nap run then starts the ring in lock at
-that word and e (the reference's edges moved once, as in run B), raises STANDBY twelve periods later and
-lowers it six periods after that, and runs RELOCK_BOUND reference periods from STANDBY's fall. Every period
-from the restart is printed with its CLKOUT count, e, the detector's decision, the fine word and LOCK.
-
-Figures (transistors):
-  locked_before_nap  1 when LOCK was high as RUN fell on the entry
-  relock_periods     reference periods from STANDBY's fall to the first injection with LOCK high, as the
-                     model counts them; RELOCK_BOUND + 1 when LOCK did not return within the bound
-  restart_e_ps       e at the first injection that meets the restarted ring
-  count_errors       periods from the restart on whose CLKOUT count is not N
+The nap run starts the ring in lock at the word and e where the loop bench's run A settles, with the
+reference edges moved once to meet that e as in run B. STANDBY rises twelve periods later and falls six
+periods after that, and the run goes on for RELOCK_BOUND reference periods from its fall.
 """
 import math
 import os

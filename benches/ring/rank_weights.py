@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Run as: python3 benches/ring/rank_weights.py --netlist NETLIST [--work DIR]
-
-Each low fine rank's step at the typical corner's lock word, in fine LSBs, against its weight in the
+"""Each low fine rank's step at the typical corner's lock word, in fine LSBs, against its weight in the
 encoder table. Exits 1 when a rank lies outside the tolerance and 2 when a run fails.
 """
 import argparse

@@ -1,31 +1,11 @@
 #!/usr/bin/env python3
-"""Ring bench (command bench of signoff/posring.toml, cell posring_dco): posring_dco's tuning range
-and resolution at one corner (transistors: the wire-loaded schematic, or the extracted ring once drawn).
+"""posring_dco's tuning range and fine resolution at one corner.
 
-It reads $SIGNOFF_HEADER (models, temperature, vdd, the sample's mismatch) and $SIGNOFF_NETLIST (the
-cell) and runs one one-thread ngspice process at a time (benches/ring/ringsim.py), because signoff
-counts the bench as one core:
-  1. band ends: one run a band from rest, fine word 0 and then the band's fine maximum, 50 time
-     steps a period;
-  2. in each band whose range holds part of 300..600 MHz at this corner, the codes F and F+1 of
-     every carry of fine rank 5 or above (benches/lib/posring_enc.py `transitions`, the table in
-     rtl/posring_enc_table.json), where a step can be largest; one run a band, its distinct line
-     patterns following each other (each line stepping through its own tb_drv, every code read by
-     ringsim's settling rule), 100 time steps a period and four periods each, because the fine LSB
-     (about 0.05% of f) is under the 50-step runs' scatter.
-With --lsb (bench ring_lsb, make ring-lsb) step 2 measures, in place of the carries, every word of a
-24-word window around 600 MHz in the bands that hold it, where the loop locks, and prints each step.
-No row reads those windows, so CI does not run them.
-The nominal run prints
-  fmin_mhz       lowest frequency of band 0 (fine word 0)
-  fmax_mhz       highest frequency of band 15 (its fine maximum)
-  overlap_pct    least overlap of adjacent bands whose seam lies in 300..600 MHz, as % of the band step:
-                 (fhigh(b) - flow(b+1)) / (flow(b+1) - flow(b)) * 100
-  fine_step_pct  largest |f(F+1) - f(F)| / f(F+1) over the measured steps, in %
-and, as plain lines, the least signed step (monotonic or not). A mismatch sample ($SIGNOFF_SEED set)
-feeds only the row fine_step_mismatch, so it measures the ends of the bands near 300..600 MHz alone
-(to choose the bands), then the carries of rank 6 and above, and prints fine_step_pct alone. The
-bench exits non-zero if any run fails.
+The fine steps are read where a step can be largest, at the carries of fine rank 5 and above in every
+band that holds part of 300 to 600 MHz. They run at 100 time steps a period over four periods, because
+the fine LSB (about 0.05% of f) is under the scatter of the 50-step runs that give the band ends. A
+mismatch sample feeds only fine_step_mismatch, so it measures the ends of the bands near 300 to 600 MHz
+and then the carries of rank 6 and above.
 """
 import os
 import statistics
@@ -148,7 +128,7 @@ def main():
     t0 = time.time()
     f0 = ringsim.F0_EST.get(proc, 120e6)
 
-    # 1. band ends
+    # band ends
     try:
         if sample:
             ends = sample_bands(header, netlist, f0, vdd, work)
@@ -170,8 +150,7 @@ def main():
             print("ring: no band seam lies in 300..600 MHz", file=sys.stderr)
             return 1
 
-    # 2. carries and the 600 MHz window in the bands that hold part of 300..600 MHz: one run a
-    #    band, each distinct line pattern once (several words share a pattern), in rising F
+    # carries and 600 MHz windows, one run a band with each line pattern once and in rising F
     bands = [b for b in sorted(ends) if in_range(*ends[b])]
     jobs, keys = [], []
     for b in bands:

@@ -23,7 +23,7 @@ def main():
     en_down = crossings(t, w["ven"], half, rising=False)
     if not len(refb):
         fail("REFB never rose")
-    # EN can blip while the latches power up, before the first reference edge: no stop of the run
+    # EN can blip while the latches power up, so the stops count from the first reference edge
     en_up = en_up[en_up > refb[0]]
     en_down = en_down[en_down > refb[0]]
     if len(rises) < 20 * STOPS:
