@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# posring's own tests, the part of `make test` before sign-off. Prints "tests: N passed, M failed".
 set -u
 cd "$(dirname "$0")/.."
 passed=0

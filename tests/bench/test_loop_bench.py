@@ -1,9 +1,4 @@
-"""Tests of the loop bench's measurements (benches/loop/loop.py) on runs drawn by hand, whose answers are
-known: the counts, the settled test of run A (the model's periods), the start of run B1, the corrections
-of run B and the reference's moved edges, each also with its wrong case, and a missing or garbled input.
-
-    python3 -m unittest discover -s tests/bench -v
-"""
+"""The loop bench's measurements (benches/loop/loop.py) on runs drawn by hand, whose answers are known."""
 import os
 import sys
 import tempfile

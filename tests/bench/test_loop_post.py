@@ -1,8 +1,4 @@
-"""Tests of the loop bench's post script (benches/loop_post.py), on signals whose answers are known in
-closed form.
-
-    python3 -m unittest discover -s tests/bench -v
-"""
+"""The loop run's post script (benches/loop_post.py) on signals whose answers are known in closed form."""
 import math
 import os
 import subprocess

@@ -1,7 +1,4 @@
-"""Tests of the relock bench's reading of its nap run (benches/relock/relock.py) on a run drawn by hand.
-
-    python3 -m unittest discover -s tests/bench -v
-"""
+"""The relock bench's reading of its nap run (benches/relock/relock.py) on a run drawn by hand."""
 import math
 import os
 import re

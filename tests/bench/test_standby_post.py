@@ -1,7 +1,4 @@
-"""Tests of the standby bench's post script (benches/standby_post.py) on a run drawn by hand.
-
-    python3 -m unittest discover -s tests/bench -v
-"""
+"""The standby bench's post script (benches/standby_post.py) on a run drawn by hand."""
 import os
 import sys
 import tempfile

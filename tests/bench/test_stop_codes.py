@@ -1,8 +1,5 @@
 """The stop decks' control lines against the committed presets and encoder table: the reference-loss deck
-runs one line pattern below each corner's preset, from codes_n24.sp's C0 to C15 and its own C16 to C23.
-
-    python3 -m unittest discover -s tests/bench -v
-"""
+runs one line pattern below each corner's preset, from codes_n24.sp's C0 to C15 and its own C16 to C23."""
 import os
 import re
 import sys

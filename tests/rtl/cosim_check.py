@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""Runs tests/rtl/cosim_check.sp (posring_ctrl inside ngspice through d_cosim) and holds every
-logic line, sampled 5 ns before each rising edge of clk_ref, to the same stimulus run on the RTL in
-Icarus (tests/rtl/tb_cosim_golden.sv). Named checks on the sampled lines follow. Prints
-"cosim_check: N checks, M failures"; exits non-zero on any failure or simulation error.
-"""
+"""posring_ctrl inside ngspice through d_cosim (tests/rtl/cosim_check.sp), every logic line sampled 5 ns
+before each rising edge of clk_ref and held to the same stimulus on the RTL in Icarus
+(tests/rtl/tb_cosim_golden.sv)."""
 import os
 import re
 import shutil

@@ -17,7 +17,7 @@
 
 Vdd vdd 0 {vdd}
 
-* ---- inputs: sources, bench drivers, bridges ----
+* inputs: sources, bench drivers, bridges
 Vclk_ref clk_ref_s 0 PULSE(0 {vdd} 10n 200p 200p 19.8n 40n)
 Vclk_pre clk_pre_s 0 PULSE(0 {vdd} 3n 100p 100p 6.567n 13.333n)
 Vrst_n rst_n_s 0 PWL(0 0 115n 0 115.2n {vdd})
@@ -83,7 +83,7 @@ Aadc [
 + pf5_d pf4_d pf3_d pf2_d pf1_d pf0_d sk2_d sk1_d sk0_d ] adc_logic
 .model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
-* ---- the logic: din = {standby, clk_ref, clk_pre, rst_n, late, preset, preset_band, preset_fine, shift_k}
+* the logic, din = {standby, clk_ref, clk_pre, rst_n, late, preset, preset_band, preset_fine, shift_k}
 *                dout = {frac (observation only), ctrl[23:0], inj_en, det_en, run, div_rstn, lock, band, fine}
 Alogic [
 + standby_d clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf8_d pf7_d pf6_d
@@ -96,7 +96,7 @@ Alogic [
 + f5_q f4_q f3_q f2_q f1_q f0_q ] posring_logic
 .model posring_logic d_cosim simulation="./posring_cosim.so" delay=300p
 
-* ---- outputs: bridges, the logic's output cells, loads ----
+* outputs: bridges, the logic's output cells, loads
 Adac [
 + c23_q c22_q c21_q c20_q c19_q c18_q c17_q c16_q c15_q c14_q c13_q c12_q
 + c11_q c10_q c9_q c8_q c7_q c6_q c5_q c4_q c3_q c2_q c1_q c0_q

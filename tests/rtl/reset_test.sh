@@ -1,5 +1,4 @@
 #!/bin/sh
-# Usage: tests/rtl/reset_test.sh [RTL_DIR]   (default rtl/; writes under build/rtl/reset/)
 set -u
 
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)

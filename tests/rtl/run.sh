@@ -1,6 +1,4 @@
 #!/bin/sh
-# Prints one line a test and then "rtl: N passed, M failed"; exits non-zero on any failure.
-# Usage: tests/rtl/run.sh   (from anywhere; writes under build/rtl/)
 set -u
 
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)

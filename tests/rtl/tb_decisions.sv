@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
-// tb_decisions: the lines that posring_ctrl drives after each decision of a recorded stream, from
-// the N = 24 preset start, clk_pre at 75 MHz. With +record it prints them; with +golden=PATH it
-// holds them to that file, the same run on the logic before the decision selected between
-// precomputed words, and prints "tb_decisions: N checks, M failures".
+// the lines after each decision of a recorded stream from the N = 24 preset start, held to the same
+// run on the logic from before the decision selected between precomputed words
 module tb_decisions;
   import posring_pkg::*;
 

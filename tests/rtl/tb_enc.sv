@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
-// tb_enc: rtl/posring_enc.sv, with rtl/posring_rail.sv's rail, against benches/lib/posring_enc.py over every band and fine word
-// (tests/cases/enc_vectors.txt, written by tests/rtl/gen_enc_cases.py), and the band words above
-// the top band, which the encoder takes as the top band. Run with +cases=PATH. Prints
-// "tb_enc: N checks, M failures".
+// the encoder against benches/lib/posring_enc.py over every band and fine word, and the band words
+// above the top band, which the encoder takes as the top band
 module tb_enc;
   import posring_pkg::*;
 
