@@ -558,7 +558,7 @@ def main():
     t0 = time.time()
     table = posring_enc.load_table()
     codes = [Code(table, n) for n in NS]
-    # DETECTOR_CODES="12:3:42,18:7:18,24:10:12" (N:band:fine) skips the code search, for reruns by hand
+    # DETECTOR_CODES="12:3:42,18:7:18,24:10:12" (N:band:fine) skips the code search, for reruns outside sign-off
     for item in filter(None, os.environ.get("DETECTOR_CODES", "").split(",")):
         n, b, f = (int(x) for x in item.split(":"))
         for c in codes:

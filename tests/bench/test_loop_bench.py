@@ -1,4 +1,4 @@
-"""The loop bench's measurements (benches/loop/loop.py) on runs drawn by hand, whose answers are known."""
+"""The loop bench's measurements (benches/loop/loop.py) on synthetic runs whose answers are known."""
 import os
 import sys
 import tempfile

@@ -33,7 +33,7 @@ def pwl_clock(t, rises, falls, ramp=30e-12, start_low=True):
 
 
 class LoopRun:
-    """A locked loop run drawn by hand: 30 reference periods, the ring started at injection 3 with
+    """A synthetic locked loop run of 30 reference periods. The ring starts at injection 3 with
     e_3 = -450 ps, then e_k = E0 + A sin(2 pi k / 8), the fine word toggling with that 8-period cycle.
     CLKOUT's rising edges follow S4's falls by a fixed delay; its falling edges sit on an ideal grid,
     so the rising edges alone carry the error."""

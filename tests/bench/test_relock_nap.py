@@ -1,4 +1,4 @@
-"""The relock bench's reading of its nap run (benches/relock/relock.py) on a run drawn by hand."""
+"""The relock bench's reading of its nap run (benches/relock/relock.py) on a synthetic run."""
 import math
 import os
 import re

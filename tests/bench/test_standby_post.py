@@ -1,4 +1,4 @@
-"""The standby bench's post script (benches/standby_post.py) on a run drawn by hand."""
+"""The standby bench's post script (benches/standby_post.py) on a synthetic run."""
 import os
 import sys
 import tempfile

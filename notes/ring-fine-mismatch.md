@@ -62,7 +62,7 @@ fmax, overlap and the ss and ff steps the same. The runs of the table were not r
 tt readings differ.
 The tt run with its samples took 44 CPU-minutes, the ss and ff runs 15.5 each. The power into the ring at
 600 MHz, tt (band 12, fine 58, 601.01 MHz at 200 time steps a period, the ring on a supply of its own, a
-deck run by hand from benches/ring/ringsim.py's), is 0.729 mW against 0.593 mW for the switched cells at
+deck run on its own, from benches/ring/ringsim.py's), is 0.729 mW against 0.593 mW for the switched cells at
 band 10, fine 361 by the same run.
 
 **In the loop.** With the varactor cells in the cell, the encoder table, presets, codes and model tables

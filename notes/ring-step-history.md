@@ -2,7 +2,7 @@
 
 **Seen.** On mismatch sample 1 at tt, band 4's step from fine 349 to 350 read +0.272% as the first pair
 of a chained run, +0.157% after fine 233 to 292, and +0.207% with each code alone from rest, while one code
-repeated within a run agreed to 0.01%. On the committed cells the bench's own functions, run by hand on
+repeated within a run agreed to 0.01%. On the committed cells the bench's own functions, run outside sign-off on
 the sample-1 header of `signoff sim`, gave +0.263%, +0.161% and +0.197% (100 time steps a period). The
 spread of about 0.1% is two LSB and a quarter of the fine_step limit.
 
@@ -13,7 +13,7 @@ tri-state drivers' gates and into the fine lines through the line inverters, and
 that coupling together. Which lines shared an output depended on which lines the run changed, so a code
 read differently with the codes around it. Code 349 of sample 1, band 4:
 
-| run (by hand, 100 steps a period) | lines on the shared outputs | f |
+| run (outside sign-off, 100 steps a period) | lines on the shared outputs | f |
 |---|---|---|
 | alone from rest, `periods()` | none | 297.57 MHz |
 | 349, 350, 233, 292, ... held 40 periods each | the 16 enables | 297.95 MHz |

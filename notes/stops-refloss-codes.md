@@ -5,7 +5,7 @@
 before the loss.
 
 **Cause.** The deck takes C0 to C15 from benches/codes_n24.sp, which scripts/gen_codes.py writes, and its
-own C16 to C23, one line pattern below the preset, written by hand for the switched-cell ring. When the
+own C16 to C23, one line pattern below the preset, written into the deck itself for the switched-cell ring. When the
 presets and codes were made again for the varactor cells, those eight lines stayed, and the ring ran a
 pattern of the new band with fine lines of the old word.
 
