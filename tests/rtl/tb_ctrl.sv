@@ -29,7 +29,7 @@ module tb_ctrl;
     else clk_ref = 1'b0;
   end
 
-  // Ring stand-in: bands 11% apart, 0.06% a weight unit of the encoder table. With injection on
+  // ring stand-in, with bands 11% apart and 0.06% a weight unit of the encoder table. With injection on
   // and e = Tref*(f_target/f - 1) inside (-100 ps, Wp) the ring is locked (the transistor loop
   // still corrects part of e near -75 ps) and clk_pre runs at exactly N*fref/8, else at f/8.
   function automatic real ring_mhz(input logic [LINES-1:0] lines);
@@ -59,7 +59,7 @@ module tb_ctrl;
     end
   end
 
-  // An unlocked ring slips against the reference by e a period, so its decisions take both signs
+  // an unlocked ring slips against the reference by e a period, so its decisions take both signs
   // as the phase wraps over one ring cycle. A locked ring reads e itself, and in (-100 ps, theta)
   // it is held early by the pulse's trailing edge, counting right with every decision early.
   real  slip_ns = 0.0, cycle_ns;
@@ -111,10 +111,10 @@ module tb_ctrl;
     standby = 1'b0;
   endtask
 
-  // LOCK must never be high while the ring slips a cycle: e's mean over a period (the sigma-delta
+  // LOCK must never be high while the ring slips a cycle, so e's mean over a period (the sigma-delta
   // changes the lines within one) must stay inside (-T/2, Wp). The fine holes of the table make
   // the loop hunt by up to 0.4% at some words, so e dips below the stand-in's -100 ps for a period.
-  // The 64 periods after a hop are counted apart: a landing inherits the step of the rail word it
+  // The 64 periods after a hop are counted apart, because a landing inherits the step of the rail word it
   // left, which some tables make large (notes/rtl-hop-rail-step.md).
   int   false_lock = 0, e_count = 0, since_hop = 1000, hop_slips = 0;
   real  e_sum = 0.0, e_mean;
@@ -318,7 +318,7 @@ module tb_ctrl;
     expect_true("LOCK after the reference returned", lock);
     $display("tb_ctrl: LOCK %0d periods after the reference returned", took);
 
-    // A nap leaves the ring 0.15% fast. With a bound of 0 the exit's word is one LSB slow and
+    // a nap leaves the ring 0.15% fast. With a bound of 0 the exit's word is one LSB slow and
     // the ring runs fast of it, but the restart word still lands the first edge late, so the walk
     // steps it slow from the early side and the warm rule captures.
     drifting_nap(0, 1.0015);
