@@ -22,8 +22,8 @@ F_LO, F_HI = 300e6, 600e6
 F_LOCK = 600e6    # the window of consecutive words is centred here
 WINDOW = 24       # words in that window
 CARRY_RANK = 5    # carries of this fine rank and above are measured in every band
-# a mismatch sample measures the carries of rank 6 and above alone, and no window: mismatch of the
-# switched cells shows at the large carries (ranks 7 and 8 gave every sample's worst step)
+# a mismatch sample measures the carries of rank 6 and above alone, and no window, because mismatch of
+# the switched cells shows at the large carries (ranks 7 and 8 gave every sample's worst step)
 SAMPLE_CARRY_RANK = 6
 NPER = 4          # periods measured a code in the step runs
 STEPS = 100       # time steps a period in the step runs
@@ -31,7 +31,7 @@ NPER_ENDS = 5     # periods measured at each band end (the range and overlap fig
 GUESS = 1.03      # a code's run length: this times the period linear in f between the band's ends
 SPARE = 1.1       # periods of margin a code (ringsim), so a period up to 6% over the linear one fits
 # bounds on a band's ends against the ladder estimate (F0_EST, LADDER), wider than any corner's table
-# in data/: they set the end runs' lengths and time step, and the bands a sample measures
+# in data/. They set the end runs' lengths and time step, and the bands a sample measures.
 LO_MIN, HI_MIN, HI_MAX = 0.85, 0.95, 1.55
 
 
