@@ -34,8 +34,8 @@ The pulse generator has one port more than the architecture lists, `TAP1`:
 | `C15` | fine rank 8 |
 
 - There are 15 tri-states, because stage 4 has no tri-state 3 and its line `C15` carries the largest fine rank.
-  Band b (0..15) enables the tri-states t = 0..b-1 in thermometer order; tri-state t sits in stage (t mod 4)+1
-  as its number j = t div 4, that is on line `C(4·(t mod 4) + t div 4)`.
+  Band b (0..15) enables the tri-states t = 0..b-1 in thermometer order. Tri-state t sits in stage (t mod 4)+1
+  as its number j = t div 4, on line `C(4·(t mod 4) + t div 4)`.
 - The nine fine lines carry a 9-bit fine word, which the encoder converts greedily against per-band weights
   that sum to at most 511. Fine rank r (0 = smallest weight) is line `C(16+r)` for r = 0..7 and `C15` for
   r = 8. A line high makes the ring faster.
@@ -54,7 +54,7 @@ The pulse generator has one port more than the architecture lists, `TAP1`:
 | 0 | `C16` | a varactor | S5 |
 
 - The other AOI inputs (`A2` and `B2` of stages 1 to 3, `B2` of stage 4) are tied high in the cell.
-- Every control line is a static CMOS level from the logic's output cells; the ring makes the tri-states'
+- Every control line is a static CMOS level from the logic's output cells. The ring makes the tri-states'
   complementary enables and the fine cells' gate drives itself.
 
 ## Logic signals (`posring_ctrl`)

@@ -2,7 +2,7 @@
 
 posring_ctrl is an APB3 slave clocked by `clk_ref`, which is never gated inside the logic, so every
 register can be read and written in standby. Addresses are byte addresses of 32-bit words on
-`paddr[7:0]`. A transfer takes a setup and an access cycle; `pready` is low only for the two `clk_ref`
+`paddr[7:0]`. A transfer takes a setup and an access cycle. `pready` is low only for the two `clk_ref`
 cycles in which the reset is released, so the first transfer after reset is held by wait states.
 `pslverr` is asserted in the access phase of a write of an illegal N and of any transfer to an address
 that is not in the table, and such a transfer changes nothing. Unused bits read 0 and ignore writes.
@@ -67,7 +67,7 @@ clock after the exit.
 After CAL_FAIL the codes are parked where the calibration gave up. A ring too fast at band 0 and fine
 word 0 is left there, and a ring too slow at the top band's rail (or one whose clk_pre did not answer a
 count) is left at band 15 with the fine word on that band's rail, so STATUS reads BAND 15. CAL_FAIL is
-also set when tracking restarts the loop for the fourth time with no LOCK between the restarts; the codes
+also set when tracking restarts the loop for the fourth time with no LOCK between the restarts, and the codes
 are then left as tracking had them.
 
 RUN is read by the sequencer at every clock. A 0 stops the ring by the stop sequence (RUN low, injection
