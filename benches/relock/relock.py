@@ -1,20 +1,11 @@
 #!/usr/bin/env python3
-"""Relock from a nap at N = 24 on transistors, the logic's own standby sequence in d_cosim.
+"""Relock from a nap at N = 24 on transistors, with the logic's own standby sequence in d_cosim.
 
-The loop bench's run A (the model's settling run from the preset codes) gives the word and e where the
-loop settles, and the trim on run A's tables (build/model/posring_slip) the restart word's slip, which
-the logic takes over APB after RUN; its run B1 finds the transistor ring's start. The nap run then starts
-the ring in lock at that word and e (the reference's edges moved once, as in run B), raises STANDBY
-twelve periods later and lowers it six periods after that, and runs RELOCK_BOUND reference periods from
-STANDBY's fall. Every period from the restart is printed with its CLKOUT count, e, the detector's decision, the fine word and LOCK.
-
-Figures (transistors):
-  locked_before_nap  1 when LOCK was high as RUN fell on the entry
-  relock_periods     reference periods from STANDBY's fall to the first injection with LOCK high, as the
-                     model counts them; RELOCK_BOUND + 1 when LOCK did not return within the bound
-  restart_e_ps       e at the first injection that meets the restarted ring
-  slip               the restart word's slip from the model's trim, in fine LSB
-  count_errors       periods from the restart on whose CLKOUT count is not N
+The nap run starts the ring in lock at the word and e where the loop bench's run A settles, with the
+reference edges moved once to meet that e as in run B. The logic takes the restart word's slip over APB
+after RUN, as the trim finds it on run A's tables (build/model/posring_slip). STANDBY rises twelve
+periods later and falls six periods after that, and the run goes on for RELOCK_BOUND reference periods
+from its fall.
 """
 import math
 import os
@@ -27,6 +18,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "loop"))
 import loop as lb  # noqa: E402
+import printout  # noqa: E402
 from waves import crossings  # noqa: E402
 
 N = lb.N
@@ -160,18 +152,11 @@ def main():
         print(line)
     if not f["relocked"]:
         print(f"# LOCK did not return within {RELOCK_BOUND} reference periods of STANDBY's fall")
-    print(f"locked_before_nap = {f['locked_before_nap']}")
-    print(f"relock_periods = {f['relock_periods']}")
-    print(f"restart_e_ps = {f['restart_e_ps']:.1f}")
-    print(f"slip = {slip}")
-    print(f"count_errors = {f['count_errors']}")
-    print(f"cpu_min = {(a['cpu_s'] + cpu1 + cpu2) / 60:.1f}")
+    f["cpu_min"] = (a["cpu_s"] + cpu1 + cpu2) / 60
+    f["slip"] = slip
+    printout.show(f, "locked_before_nap", "relock_periods", "restart_e_ps:.1f", "slip", "count_errors", "cpu_min:.1f")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except lb.Fail as exc:
-        print(f"relock bench: {exc}", file=sys.stderr)
-        sys.exit(1)
+    printout.run(main, "relock bench", lb.Fail)
