@@ -37,7 +37,7 @@ counting clk_pre over 64 reference cycles, finds the fine word by 1024-cycle cou
 slow and turns injection on. Tracking then steps the fine word by the detector's decisions through an
 accumulator with a right shift k (k = 5 from reset), with a first-order sigma-delta on the fraction
 clocked by clk_pre. LOCK is raised by a 1024-cycle count of 128N ± 1 with no run of one decision sign
-longer than 8.
+longer than RUN_LIMIT (12 at reset).
 
 ## Pins
 
