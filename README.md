@@ -134,20 +134,19 @@ limit cycle only 58 to 253 cycles after it in the model bench, because the walk 
 off the balance point and the phase then relaxes from the late side at the tracking loop's pace
 (notes/relock-walk-direct.md, eleven trials recorded).
 
-The transistor relock below was run on the logic before the restart word, and was not run again on it:
-the d_cosim wrapper asks for no trim, so on transistors the slip stays at its reset value 0.
-A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI; 73.9
-CPU-minutes on the drawn ring's extraction, on the logic of 00e198d, whose walk stepped back 4 LSB). The
-ring was started at the model's settled word (band 13 word 186), LOCK was still low when STANDBY rose 12
-periods later, and STANDBY was held for six periods. The ring restarted on word 177 at e = -379.7 ps, the
-walk stepped it up to 189 from the 13th to the 23rd period after STANDBY fell while e went through +106
-ps and back to -104 ps, and the early decisions after that stepped it down to 185 with e near -200 ps.
-Every period counted 24, and LOCK had not returned within the run's bound of 32 periods. The model on the
-tables of the model bench's signoff sim at tt, with the logic as committed, raises LOCK 26 and 27 periods
-after STANDBY fell for a ring moved 0.2% slow and fast in the nap and counts the relock as 80 and 112
-cycles. Its slow case follows the transistor run's e 30 to 80 ps later from the 8th period on. A ring
-that did not move in the nap is a case the model's relock rows do not hold (notes/relock-nap-no-drift.md).
-The plot sets the transistor run beside the model's two cases (`scripts/plots.py`).
+A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI). The d_cosim
+wrapper writes the restart word's slip that the logic's trim finds on the model's tables of the same run
+(build/model/posring_slip), because trial naps on transistors would cost about 60 more periods of the
+whole chip. In the run on 7ff5c25 (43.2 CPU-minutes, the drawn ring's extraction) the slip was 27 LSB, the
+ring restarted at e = +37.7 ps, about 140 ps late of the detector's threshold (-379.7 ps with the untimed
+restart on 00e198d), and the walk took the word from 172 to 182 in five decisions, stepped back to 175 at
+the first early one and climbed to 178, with e within 10 ps of -100 ps from the 27th period after STANDBY
+fell. Every period counted 24. LOCK did not return within the run's bound of 32 periods, because it had
+not risen before the nap. The run gave it eight periods from the preset start, in which the held word
+read early every period (the transistors' balance lies early of the model's, notes/model-balance-point.md),
+and the logic gives warm LOCK only to codes locked at the N in force. The bench now raises STANDBY
+eighteen periods after the start. The plot below sets the earlier transistor run, on 00e198d, beside
+the model's two cases of that commit (`scripts/plots.py`); it was not drawn again.
 
 ![relock tt](data/relock_tt_025C_1v80.png)
 
