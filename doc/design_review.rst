@@ -553,8 +553,10 @@ CI run on a clean clone, on 8 cores, named in the README.
        reads 18 to 61 cycles at tt, 26 to 253 at ss and 21 to 58 at ff, so the row is missed. LOCK returns
        12 to 20 periods after the exit in every case of 0.2% of the logic bench, and 14 of its 18 relock
        cases pass every check (the other four hold 3 to 6 locked periods more than 0.05 T late of the
-       balance point); the recorded naps of 0.5% raise LOCK 17 to 39 periods after the exit. The
-       transistor relock at tt (make relock-tt) was not run on this logic.
+       balance point); the recorded naps of 0.5% raise LOCK 17 to 39 periods after the exit. On
+       transistors at tt (make relock-tt on 7ff5c25, the slip from the model's trim) the ring restarted at
+       e = +37.7 ps and the walk brought e within 10 ps of -100 ps by the 27th period, but LOCK had not
+       risen in the eight periods before the nap, so no warm LOCK followed it.
    * - R37
      - On the extraction the least band overlap at ss is 7.7% of a step (bands 14 and 15), against 20%,
        because each group-3 tri-state steps about 16% at ss against a fine span of 16 to 17.5%.
