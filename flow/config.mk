@@ -9,12 +9,16 @@ export SYNTH_HDL_FRONTEND  = slang
 export VERILOG_INCLUDE_DIRS = $(project)/rtl
 export VERILOG_FILES = $(addprefix $(project)/rtl/, \
     posring_pkg.sv posring_rail.sv posring_add.sv posring_enc.sv posring_count.sv posring_bandcal.sv \
-    posring_track_next.sv posring_track.sv posring_lines.sv posring_lockdet.sv posring_refmon.sv \
+    posring_track_next.sv posring_track.sv posring_port.sv posring_lines.sv posring_lockdet.sv posring_refmon.sv \
     posring_seq.sv posring_trim.sv posring_standby.sv posring_cg.sv posring_ctrl.sv)
 export SDC_FILE = $(project)/flow/posring_ctrl.sdc
 
 # the platform's ripple-carry adder map makes the tracking loop's path into the encoders 20 ns longer at ss
 export ADDER_MAP_FILE :=
+
+# The enable flops' clock to Q is 0.35 ns longer at ss_100C_1v60 than a flop's behind a mux,
+# which the ring's lines at the ports can't spare.
+export DONT_USE_CELLS += sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__edfxbp_1
 
 # repair at both ends of the kit's range
 export CORNERS        = slow fast
@@ -24,9 +28,15 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 # A trial at 35% and 0.50 still had 3,585 markers after three iterations of detailed routing, most of
 # them met1 shorts, with 44% of met1's global tracks in use and 4.5% of met3's. The global router
 # derates met1 harder, so that the signals climb.
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.45
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.55
 export FASTROUTE_TCL    = $(project)/flow/fastroute.tcl
+export IO_CONSTRAINTS   = $(project)/flow/pins.tcl
+
+# The outputs leave through their last gate, which repair sizes for the port's load. A port buffer
+# behind the ring's lines cost 0.3 ns of the 2.9 ns that clk_pre's output delay leaves them at
+# ss_100C_1v60.
+export BUFFER_PORTS_ARGS = -inputs
 
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1

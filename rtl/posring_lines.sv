@@ -52,8 +52,8 @@ module posring_lines
   logic [FRAC_BITS-1:0] shadow_frac, taken_frac, residue;
   logic [FRAC_BITS:0]   sum;
   logic [1:0][FRAC_BITS:0] total;
-  logic                 copied, use_pre;
-  logic [LINES-1:0]     ctrl_pre;
+  logic                 copied;
+  logic [LINES-1:0]     line_next;
 
   // The sum of the residue and the fraction is kept one clk_pre cycle ahead, from the fraction in
   // force at the next edge, so that its carry selects the lines straight from a register. Until
@@ -107,8 +107,6 @@ module posring_lines
       shadow_hi   <= '0;
       shadow_frac <= '0;
       copied      <= 1'b0;
-      use_pre     <= 1'b0;
-      ctrl_pre    <= '0;
     end else if (!freeze) begin
       toggle_sync <= {toggle_sync[0], toggle};
       toggle_last <= toggle_sync[1];
@@ -118,14 +116,30 @@ module posring_lines
         shadow_frac <= bank_frac[toggle_sync[1]];
         copied      <= 1'b1;
       end
-      if (copied) begin
-        ctrl_pre <= sum[FRAC_BITS] ? shadow_hi : shadow_lo;
-        use_pre  <= 1'b1;
-      end
     end
   end
 
-  // until the prescaler runs, and through the nap's walk, the lines come from the reference side
-  assign ctrl = (use_pre && !direct) ? ctrl_pre : ctrl_ref;
+  // From the first copy on, the clk_pre side moves the lines at every edge to the word that the
+  // carry picks. Until then, and through the nap's walk, the lines come from the reference side.
+  logic [LINES-1:0] ref_direct_n;
+
+  assign line_next    = sum[FRAC_BITS] ? shadow_hi : shadow_lo;
+  assign ref_direct_n = ~({LINES{direct}} & ctrl_ref);
+
+  // The 24 ports missed clk_pre's 3 ns at ss_100C_1v60 through one select register's fanout and
+  // an and-or cell, so each port has its registers and its gates of its own, kept apart.
+  for (genvar i = 0; i < LINES; i++) begin : g_port
+    (* keep_hierarchy *)
+    posring_port u_port (
+        .clk_pre      (clk_pre),
+        .pre_rst_n    (pre_rst_n),
+        .load         (copied && !freeze),
+        .next         (line_next[i]),
+        .line_ref_n   (!ctrl_ref[i]),
+        .direct_n     (!direct),
+        .ref_direct_n (ref_direct_n[i]),
+        .line         (ctrl[i])
+    );
+  end
 
 endmodule

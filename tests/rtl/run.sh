@@ -78,7 +78,7 @@ ivl() {   # name, sources...
 ivl tb_enc     "$PKG" tests/rtl/tb_enc.sv rtl/posring_rail.sv rtl/posring_enc.sv
 ivl tb_track   "$PKG" tests/rtl/tb_track.sv rtl/posring_track_next.sv rtl/posring_track.sv
 ivl tb_lockdet tests/rtl/tb_lockdet.sv rtl/posring_lockdet.sv
-ivl tb_lines   "$PKG" tests/rtl/tb_lines.sv rtl/posring_add.sv rtl/posring_lines.sv
+ivl tb_lines   "$PKG" tests/rtl/tb_lines.sv rtl/posring_add.sv rtl/posring_port.sv rtl/posring_lines.sv
 ivl tb_ctrl    $RTL tests/rtl/tb_ctrl.sv
 
 # the lines on a recorded decision stream against the logic of 6ff026e (tests/rtl/gen_decisions.sh)
