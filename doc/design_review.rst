@@ -514,6 +514,9 @@ CI run on a clean clone, on 8 cores, named in the README.
        53e973f). The logic bench reads 78 cases and 65 failed checks in the same 30 cases, every case
        line as on 6ff026e, and tb_decisions holds 1,467 samples of the lines, 663 after a late and 804
        after an early decision, equal to the old logic's.
+       With the relock logic and the port cells the logic bench reads 96 cases and 30 failed checks in
+       the same 16 cases as the sign-off run of 4403fab (signoff sim on 64cb444), and tb_decisions is
+       unchanged.
    * - R34
      - One flow run cost 61 minutes of wall and 113 CPU-minutes, with repair cut to the worst 5%, and the
        clocks' crossings were not declared: n_reg and lost_pre crossed with no synchroniser.
@@ -524,7 +527,10 @@ CI run on a clean clone, on 8 cores, named in the README.
      - The flow bench in `signoff/posring.toml`, timed; the SDC's exceptions read by the flow.
      - Partly met. The flow runs at its defaults, 24.4 minutes of wall and 45 CPU-minutes on 2 threads
        (flow bench by signoff sim on 53e973f, `/usr/bin/time -v`), 15.6 of them detailed routing from
-       3,439 markers, so the 20 minutes are missed. The clocks are asynchronous in the SDC with the
+       3,439 markers, so the 20 minutes are missed. On 64cb444, at 45% and 0.55, the bench stopped at
+       its 60-minute limit: global routing took 16.7 minutes, 619 s of them repair on the whole-period
+       paths into the banks, and detailed routing about 26 minutes from 4,786 markers before the antenna
+       repair. The clocks are asynchronous in the SDC with the
        bounded crossings kept, the monitor's direct clear bounded with its reason, and the limit formed
        on clk_ref and taken in clk_pre when two samples agree. The whole `.ci/run` was not run with the
        flow bench.
@@ -631,10 +637,13 @@ CI run on a clean clone, on 8 cores, named in the README.
      - Met for these paths, missed for the row. Registered weights made the greedy encoders compare
        against variable weights (-14.75 ns in synthesis), so the encoders keep their table and the
        tracking loop's rail is registered instead. The sum is kept a cycle ahead as a carry-select
-       adder on registered fractions, and STATUS reads LOCK through lost_sync. In the bench run the
-       slow corner misses by 0.757 ns at the 24 ports ctrl[*], from u_lines.use_pre against the 2 ns
-       output delay after clk_pre's 1.31 ns tree; hold is 0.120 ns, the fast corner's setup 1.566 ns
-       and the markers 0 (notes/flow-posring-ctrl.md).
+       adder on registered fractions, and STATUS reads LOCK through lost_sync. The slow corner missed
+       by 0.757 ns at the 24 ports ctrl[*] on 53e973f and by 1.685 ns in the sign-off run of 4403fab,
+       from u_lines.use_pre against the 2 ns output delay after clk_pre's tree of 1.3 to 1.5 ns. Each
+       line now has a port cell with its own select register, one gate from the port, and its clk_pre
+       copy two gates from it. By the flow's own estimate the ports read -0.004 ns at ss after global
+       routing on 64cb444, and that run did not end within the bench's 60 minutes, so no routed figure
+       exists (notes/flow-posring-ctrl.md).
    * - R44
      - CI at 100 minutes on the developer's host would be about 240 on a host 2.4 times slower and
        about 255 core-minutes on 2 cores, and the faults' phase already takes 387 s against its 5

@@ -27,14 +27,15 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 
 # A trial at 35% and 0.50 still had 3,585 markers after three iterations of detailed routing, most of
 # them met1 shorts, with 44% of met1's global tracks in use and 4.5% of met3's. The global router
-# derates met1 harder, so that the signals climb.
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.55
+# derates met1 harder, so that the signals climb. At 45% and 0.55 the ports read the same within
+# 0.01 ns after CTS, and the flow took more than 60 minutes.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.45
 export FASTROUTE_TCL    = $(project)/flow/fastroute.tcl
 export IO_CONSTRAINTS   = $(project)/flow/pins.tcl
 
 # The outputs leave through their last gate, which repair sizes for the port's load. A port buffer
-# behind the ring's lines cost 0.3 ns of the 2.9 ns that clk_pre's output delay leaves them at
+# behind the ring's lines cost 0.16 ns of the 2.9 ns that clk_pre's output delay leaves them at
 # ss_100C_1v60.
 export BUFFER_PORTS_ARGS = -inputs
 

@@ -1,6 +1,5 @@
 # The ring's lines are timed from clk_pre's port, so clk_pre enters among them, on the edge that
-# faces the ring with the other pins of the analog blocks. The clk_pre registers then gather there
-# and clk_pre's tree stays short.
+# faces the ring with the other pins of the analog blocks, and the lines' registers gather there.
 set ring {inj_en det_en run div_rstn late clk_ref}
 for {set i 0} {$i < 24} {incr i} {
   if {$i == 12} { lappend ring clk_pre }

@@ -53,7 +53,7 @@ clone of 4403fab (below) unless another commit is named.
 | model_agreement (≤ 20%) | 5.09% at tt, 16.14% at ss, 8.22% at ff | agree bench in the sign-off run of 4403fab, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run of 4403fab | met |
 | logic_cases (≥ 6), logic_bench (0 failures) | 96 cases run to the end (78, and the 18 recorded relocks of 0.5%), 30 failed checks in 16 of them (four relock cases with locked periods late of the balance point after the step back, the one-period reference stop at N = 12, the 0.2% step fast while locked at each corner, six hop ramps and the two drift cases), each failing case listed by name in `signoff/pending` | logic bench in the sign-off run of 4403fab: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
-| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack -1.685 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.248 ns at the fast one, worst hold slack 0.312 and 0.108 ns. The slow corner's misses are the ring lines at the ports, from u_lines.use_pre through the line multiplexer (which now also takes the nap walk's select of the clk_ref lines) to ctrl[*], against clk_pre's 5 ns less its 2 ns output delay; the flow bench's own run on 53e973f, before the relock logic, read -0.757 ns there (notes/flow-posring-ctrl.md). The flow took 41.2 minutes of wall and 81.6 CPU-minutes beside the other benches | flow bench in the sign-off run of 4403fab, routed layout | violations and hold met; setup missed |
+| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack -1.685 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.248 ns at the fast one, worst hold slack 0.312 and 0.108 ns. The slow corner's misses were the ring lines at the ports ctrl[*], from u_lines.use_pre through the line multiplexer, against clk_pre's 5 ns less its 2 ns output delay. Each line now has a port cell of its own, a select register and the line's clk_pre copy one and two gates from the port (notes/flow-posring-ctrl.md). On 64cb444, at 45% and a density of 0.55 with the outputs unbuffered, the flow's own estimate read -0.004 ns at the ports after global routing, but the flow bench stopped at its 60-minute limit in the antenna repair after detailed routing, so no routed figure exists for the port cells. The committed floorplan is back at 35% and 0.45, as in the sign-off run, with the pins and the unbuffered outputs kept. Run to the clock tree alone it reads -0.044 ns at the ports at ss after CTS's repair, against -0.038 ns at 45% and 0.55 and -0.183 ns at 35% with free pins and port buffers; it was not run whole. The flow took 41.2 minutes of wall and 81.6 CPU-minutes in the sign-off run beside the other benches, and 24.4 minutes alone on 53e973f | flow bench in the sign-off run of 4403fab, routed layout; the flow bench by signoff sim on 64cb444, the flow's estimates | violations and hold met; setup missed |
 
 The logic's power at 600 MHz out is 2.83 mW at tt, from the switching of 25 µs of locked periods at
 N = 24: the model's decisions replayed in Icarus on the routed netlist, with 37,636 of 37,647 pins
@@ -61,7 +61,8 @@ annotated (`make flow-power` on the layout of the flow bench's run on 53e973f, e
 the analog blocks' 1.580 mW the IP takes about 4.4 mW. OpenSTA's default activity on every input reads
 43.7 mW on the same layout, a figure that no simulated activity backs. Since that run the target replays the stretch from 10 to 35 µs of the model's run
 from the tt preset of the new drawing (band 13, word 177), after the trim that the model now runs with the
-override codes; it was not run again.
+override codes. It was not run again, because no flow run of the logic with the relock and the port cells
+has ended on this worktree (the flow bench on 64cb444 stopped at its limit).
 
 The model runs a simulated microsecond in 2.6 to 3.3 ms of wall time; the transistor deck of the agree bench
 with the extracted ring needs 2155 to 2336 CPU-seconds for the same, so the model is 6.7·10⁵ to 9.1·10⁵
@@ -240,8 +241,8 @@ tables at the three corners, for the tuning curves), `make plots` (the plots abo
 corners, about 35 CPU-minutes each, recorded below), `make ring-lsb` (the ring's steps over the 600 MHz
 windows at the three corners, recorded above), `make ring-history` (one fine step read three ways,
 notes/ring-step-history.md), `make ring-pushing` (the ring's supply pushing at the preset codes),
-`make flow` (the logic through the stock OpenROAD flow into build/flow, about 25 minutes of wall and
-45 CPU-minutes on 2 threads), `make flow-power` (the logic's power from a locked stretch at N = 24 on
+`make flow` (the logic through the stock OpenROAD flow into build/flow, 24.4 minutes of wall and
+45 CPU-minutes on 2 threads on 53e973f, more than 60 at 45% and 0.55 on 64cb444), `make flow-power` (the logic's power from a locked stretch at N = 24 on
 the routed netlist of build/flow, below), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds), `make model-balance` and `make model-top-band` (the balance point on transistors beside the model, and the model's top band away from its characterised word, recorded above) and `make jitter-corners` (the model bench's
 noise runs and jitter estimate at ss and ff, recorded above).
 
@@ -254,7 +255,7 @@ noise runs and jitter estimate at ss and ff, recorded above).
 | `model/` | the C++ loop model, its characterisation (`model/characterise`) and its tests |
 | `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `relock/` (the relock from a nap, `make relock-tt`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
 | `layout/` | `posring_dco.py`, the ring's drawing; `scripts/layout_png.py` draws its picture in `data/` |
-| `flow/` | `run.sh` (`make flow`), the logic through the stock sky130hd OpenROAD flow with its `config.mk`, `posring_ctrl.sdc`, `fastroute.tcl`, corner and power scripts, `activity.sh` and `activity.sv` (`make flow-power`), and `layout_png.py` (`make flow-png`, doc/layout_posring_ctrl.png); `benches/flow/flow.py` reads its reports |
+| `flow/` | `run.sh` (`make flow`), the logic through the stock sky130hd OpenROAD flow with its `config.mk`, `posring_ctrl.sdc`, `fastroute.tcl`, `pins.tcl`, corner and power scripts, `activity.sh` and `activity.sv` (`make flow-power`), and `layout_png.py` (`make flow-png`, doc/layout_posring_ctrl.png); `benches/flow/flow.py` reads its reports |
 | `signoff/` | `posring.toml` (cells, benches, faults), `posring_dco.toml` (the drawn ring: DRC, LVS, extraction and range_high), `posring.limits.toml` and `posring_dco.limits.toml` (the locked rows, copied, never edited), `pending` |
 | `doc/` | `ports.md` (node names and the control-line map), `registers.md` (the register map), `design_review.rst` (the review findings R1 to R32, their tests and results) |
 | `notes/` | each design failure met, its cause and its fix |

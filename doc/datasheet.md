@@ -155,6 +155,9 @@ power at 600 MHz out is 2.83 mW at tt from the switching of a simulated locked s
 registers 1.10 mW. OpenSTA's default activity on every input reads 43.7 mW on the same layout. The
 logic does not yet meet setup at the slow corner: the ring's lines at the ports miss by 1.685 ns in the
 sign-off run, with the relock logic's select in the line multiplexer (0.757 ns before it, notes/flow-posring-ctrl.md).
+Each line now has a port cell of its own, whose select register is one gate from the port. The flow's own
+estimate read -0.004 ns there at the slow corner after global routing at 45% and 0.55, and no routed run of
+that logic has ended, so the power above is from the logic of 53e973f.
 
 Relock from standby within 20 reference cycles is not met. After a nap in which the ring moved 0.2% either way,
 LOCK returns 12 to 20 reference periods after the exit at N = 12, 18 and 24 at every corner (model, the logic

@@ -1,7 +1,7 @@
 # Flow: posring_ctrl on the stock sky130hd flow
 
 `flow/run.sh` runs OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd) on the RTL in `rtl/` with
-`flow/config.mk`, `flow/posring_ctrl.sdc` and `flow/fastroute.tcl`, in a work folder under `build/`
+`flow/config.mk`, `flow/posring_ctrl.sdc`, `flow/fastroute.tcl` and `flow/pins.tcl`, in a work folder under `build/`
 (`build/flow` for `make flow`, the run folder for the flow bench), on 2 threads. After the routed design
 it reports the worst slack at each of its corners (`flow/corners.tcl`, 7_corners.rpt) and the power at
 600 MHz out (`flow/power.tcl`, 7_power.rpt). The SDC times clk_pre at 5 ns and clk_ref at 40 ns, with a
@@ -11,8 +11,9 @@ the fast one (ff_n40C_1v95), at the flow's own repair defaults.
 
 ## Figures
 
-One whole run of the flow bench, `signoff sim signoff/posring.toml flow --corner tt_025C_1v80` on
-53e973f, under `/usr/bin/time -v`, with only short OpenSTA reads of its own intermediate results beside it.
+The last whole run of the flow bench that ended is the one on 53e973f, before the relock logic and
+the port cells: `signoff sim signoff/posring.toml flow --corner tt_025C_1v80` under `/usr/bin/time -v`,
+with only short OpenSTA reads of its own intermediate results beside it.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
@@ -25,28 +26,30 @@ One whole run of the flow bench, `signoff sim signoff/posring.toml flow --corner
 | routed DRC markers, nets with antenna violations | 0, 0 |
 | cells after synthesis (synth_stat) | 9,277 (72,083 um²) |
 | standard cells placed, without taps, fillers and the 11 antenna diodes | 10,683 (709 registers, 117 clock buffers, 60 clock inverters, 1,810 repair buffers) |
-| tap cells | 2,688 |
 | cell area with taps, core area, die area | 88,515 um², 204,584 um², 207,772 um² |
 | wall time, CPU time | 24.4 minutes, 45 CPU-minutes (2590 s user, 114 s system) |
 
-The stages took 33 s (synthesis), 12 s (floorplan), 83 s (placement), 26 s (CTS with its repair),
-5.1 minutes (global routing: 154 s of pin access, 96 s of repair) and 15.6 minutes (detailed routing:
-3,439 markers at the first pass, then 1,389, 1,096 and down to 0, and 0 again after 11 antenna
-diodes), and the reports 43 s. Global routing used 77.1% of met1's derated tracks, 49.8% of met2's and 36.2% of met3's.
+The same bench on 64cb444 (the port cells, 45% and 0.55, the ring-facing pins on one edge, the
+outputs unbuffered), alone in this host's share of 2 cores, did not end within the bench's 60 minutes.
+Its stages took 57 s (synthesis), 22 s (floorplan), 2.6 minutes (placement), 2.3 minutes (CTS with its
+repair) and 16.7 minutes (global routing: 277 s of pin access, 619 s of repair), and detailed routing
+took 3.9 minutes of pin access and eight iterations from 4,786 markers (then 2,201, 1,800, 337, 50, 28,
+28 and 0) in about 26 minutes. The antenna repair's 8 diodes took five more iterations (247 markers to 0),
+and a second antenna pass was inserting 3 more when the bench stopped it. Global routing used 85.0% of
+met1's derated tracks, 59.7% of met2's and 50.3% of met3's. By the flow's own estimates the ports
+read -0.038 ns at ss at the end of CTS's repair (ctrl[0]) and -0.004 ns at the end of global
+routing's (ctrl[19]). No routed figure exists for that run.
 
-The 24 failing endpoints are the ring's lines at the ports, ctrl[*], at the slow corner. The path
-starts at u_lines.use_pre, which selects between the clk_pre and the clk_ref copy of the lines, and ends
-at the port against clk_pre's 5 ns less the 2 ns output delay. The launch comes after the
-clk_pre port through the clock tree (1.31 ns), the register and its two buffers take 1.50 ns, and
-the multiplexer and the port's buffer 0.85 ns. By these figures the path from ctrl_pre itself, with no
-fanout buffers, would still miss by about 0.16 ns, so a duplicated use_pre alone would not close it. Every
-register-to-register path and every bounded crossing meets at both corners.
+In that run global routing's repair spent its 619 s on the whole-period paths into u_lines.bank_lo and bank_hi,
+from u_seq.band and the tracking state through a next state and an encoder: -3.1 ns at ss when it
+started, closed after 1,487 iterations (937 cells resized, 130 buffers inserted). The same paths read -1.0 to
+-1.9 ns early in CTS's repair in the trials below, at 35% as at 45%, and closed there.
 
-In the synthesis statistics the two next states of the tracking loop (`posring_track_next`) hold
-1,113 and 1,298 cells, the four encoders 536 to 627 each and the sum's six adders 72. The rest of the
-logic, flattened, holds 4,559 (the calibration and its counter, the sequencer, the lines' clk_pre side, the lock detector and
-the registers). The logic holds 10,683 cells besides taps against 8,713 in the run of 00e198d, because
-both next states and four encoders are built, although the repair buffers fell from 2,285 to 1,810.
+In the synthesis statistics of 64cb444 the two next states of the tracking loop (`posring_track_next`) hold
+2,503 cells, the four encoders 2,581, the 24 port cells 144 and the sum's six adders 72. The rest of
+the logic, flattened, holds 5,495 (the calibration and its counter, the sequencer with the restart
+word's walk, the trim, the lines' clk_pre side, the lock detector and the registers), against 4,559
+before the relock logic.
 
 ## Trials
 
@@ -55,6 +58,33 @@ both next states and four encoders are built, although the repair buffers fell f
 | 00e198d (earlier work) | half-cycle path; 40%, density 0.55; TNS_END_PERCENT 5, SKIP_LAST_GASP | 11.1 min | 38 min, 5,310 markers, 0 after 6 iterations and 4 more | -13.958 ns at ss, 61 min |
 | trial 1 (flow/run.sh on 75c0758) | precomputed words; 35%, 0.50; repair defaults | 6.9 min (repair 197 s at -1.80 ns on u_lines.sum[7]) | 6,337, then 3,986 and 3,585 after iterations of 3.3 and 3.1 min, mostly met1 shorts | stopped in detailed routing at 26 min |
 | bench run (signoff sim on 53e973f) | carry-select sum; 35%, 0.45; met1 derated 0.7 | 5.1 min | 15.6 min, 3,439 markers to 0 | -0.757 ns at ss, 24.4 min |
+| sign-off run of 4403fab | the relock logic; as 53e973f | | | -1.685 ns at ss, 41.2 min beside other benches |
+| bench run (signoff sim on 64cb444) | port cells; 45%, 0.55; ring-facing pins on one edge; outputs unbuffered | 16.7 min (repair 619 s on the banks) | 4,786 markers to 0 in eight iterations, about 26 min, then the antenna repair | stopped by the bench's limit at 60 min; -0.004 ns at ss after global routing, by the flow's estimate |
+
+The port trials ran the flow to the clock tree alone on one thread each, two at a time
+(`make ... cts`), and read the ports at ss with OpenSTA on 4_cts.odb, its clocks propagated and its
+wires estimated from placement. The tree is clk_pre's latency at the port register on the worst path.
+
+| trial | RTL | floorplan | tree | worst slack at ctrl[*], ss |
+|---|---|---|---|---|
+| 1 | a select register of each line's own, set to 1 at reset (dfstp, 1.19 ns clock to Q), one and-or cell (a221o) | 35%, 0.45, pins free | 1.53 ns | -0.771 ns |
+| 2 | the select reset to 0, an inverter before the and-or cell | 35%, 0.45, ctrl[*] and clk_pre on one edge | 1.47 ns | -0.433 ns |
+| 2 | as above | 45%, 0.55, as above | 1.37 ns | -0.338 ns |
+| 3 | a nand of nands, the clk_pre copy without a reset, mapped to the enable flop edfxtp (1.01 ns) | 45%, 0.55, as above | 1.38 ns | -0.205 ns |
+| 3 | as above | 55%, 0.65, as above | 1.17 ns | -0.917 ns (a hold delay cell at a port, the first nand into 22 fF) |
+| 4 | as 3, edfxtp not used, so synthesis took edfxbp (1.02 ns) | 45%, 0.55, the ring-facing pins on one edge | 1.42 ns | -0.203 ns |
+| 4 | as above | as above, no port buffers | 1.30 ns | -0.168 ns |
+| 5 | one or-and-invert (o211ai) at the port, no enable flops | 45%, 0.55, the ring-facing pins on one edge | 1.44 ns | -0.198 ns from pre_side, -0.073 ns from the clk_pre copy |
+| 6 | as 5 (64cb444) | 35%, 0.45, the ring-facing pins on one edge, outputs unbuffered | 1.47 ns | -0.044 ns |
+| 6 | as above | 35%, 0.45, pins free, port buffers | 1.45 ns | -0.183 ns |
+
+Trial 5 with the outputs left unbuffered is the bench run on 64cb444, and the first trial 6 is the
+floorplan committed after it, which was not run whole. Its CTS repair ended at
+-0.038 ns at ctrl[0] and its global routing's at -0.004 ns at ctrl[19], on the flow's own estimates.
+In every trial the 180 clk_pre registers spread over the whole die: the lines' registers sit at the
+ring's edge, while the band calibration's counter (20 registers) and the reference monitor's
+clk_pre side (27) sit in the far corner with the logic that reads them, so the tree's root drives
+about 0.3 pF and the port's wire to it 0.08 pF.
 
 Synthesis trials, each checked by OpenSTA at ss on 1_synth.odb before placement: flattened candidates
 (the decision back at the head, -14.9 ns), registered weights with kept modules (-14.75 ns), the table
@@ -192,14 +222,26 @@ routing's repair went past 10 minutes on the half-cycle path, so that run limite
 
 ## Failure: the ring's lines at the ports miss the slow corner
 
-**Seen.** In the bench run the 24 ports ctrl[*] miss setup at ss_100C_1v60 by up to 0.757 ns, from
-u_lines.use_pre through the line multiplexer.
+**Seen.** In the bench run on 53e973f the 24 ports ctrl[*] missed setup at ss_100C_1v60 by up to
+0.757 ns, from u_lines.use_pre through the line multiplexer, and by 1.685 ns in the sign-off run of
+4403fab, once the nap's walk (`direct`) had joined the select.
 
-**Cause.** The SDC gives the clk_pre side of the lines 3 ns after the clk_pre port, and clk_pre's tree
-takes 1.31 ns of it at the slow corner on a die of 207,772 um².
+**Cause.** The SDC leaves the clk_pre side of the lines 2.9 ns from the clk_pre port (5 ns less the
+2 ns output delay and 0.1 ns of uncertainty), and clk_pre's tree takes 1.3 to 1.5 ns of it at the
+slow corner. One select register drove all 24 multiplexers through fanout buffers, and its and with
+direct added a gate.
 
-**Fix.** Not made. A duplicated select takes about 0.6 ns off, and a smaller die or a tree with less
-latency the rest. flow_setup stays in `signoff/pending`.
+**Fix.** Each line has a port cell of its own, `posring_port`, kept whole in synthesis. It holds the
+clk_pre copy of the line and a select register pre_side, both loaded at every clk_pre edge from the
+first copy on, and one or-and-invert gate that takes pre_side, the clk_ref copy, the walk's copy and
+the clk_pre copy's nand. pre_side reaches the port through one gate and the clk_pre copy through two.
+pre_side is reset to 0 rather than set to 1 (0.30 ns less clock to Q at ss), the clk_pre copy has no
+reset (it counts only once pre_side is set), and the flow uses no enable flop (0.35 ns more clock to
+Q than a flop behind a mux). The floorplan stays at 35% and 0.45, the pins that face the ring (clk_pre
+among the lines, clk_ref, late, run, div_rstn and the enables) are on one edge (`flow/pins.tcl`), and
+the outputs leave through their last gate, sized by repair, without a port buffer (0.16 ns after CTS at 45%, trial 5 against the bench run). The lines move at
+the same edges as before: tb_decisions reads the same 1,467 samples, and the logic bench fails the
+same 30 checks in the same 16 cases (signoff sim on 64cb444). No routed figure exists: the bench on 64cb444, at 45% and 0.55, stopped at its 60-minute limit, after -0.004 ns at the ports by the flow's estimate at the end of global routing. The committed 35% and 0.45 read -0.044 ns there at the end of CTS's repair and were not run whole, so flow_setup stays in `signoff/pending`. clk_pre's tree still takes 1.45 ns there.
 
 ## The bench in the configuration
 
@@ -219,4 +261,7 @@ MAKELEVEL before it calls the flow.
 model runs trial naps with the override codes until about 8 us, while the replayed logic asks for no trim,
 so the target now dumps 10 to 35 us (25 us of locked periods, as before) from the tt preset of the drawing
 with group 3 at 2.1 um (band 13, word 177). The 2.83 mW above is from the earlier target on 53e973f; the
-new one was not run.
+new one was not run, because no flow run of the logic with the relock and the port cells has ended here.
+
+On 64cb444 the bench, alone, reached its 60-minute limit in the antenna repair after detailed routing
+(above). That run's floorplan, at 45% and 0.55, is not the committed one.
