@@ -161,14 +161,17 @@ flow-power`, 37,636 of 37,647 pins annotated), of which the clock tree takes 1.3
 1.10 mW. OpenSTA's default activity on every input reads 43.7 mW on the same layout. The logic does not
 yet meet setup at the slow corner. The ring's lines at the ports miss by 1.685 ns in the sign-off run,
 with the relock logic's select in the line multiplexer (0.757 ns before it, notes/flow-posring-ctrl.md).
+Each line now has a port cell of its own, whose select register is one gate from the port. The flow's own
+estimate read -0.004 ns there at the slow corner after global routing at 45% and 0.55, and no routed run
+of that logic has ended, so the power above is from the logic of 53e973f.
 
 Relock from standby within 20 reference cycles is not met. After a nap in which the ring moved 0.2%
 either way, LOCK returns 12 to 20 reference periods after the exit at N = 12, 18 and 24 at every corner
 (model, the logic bench's cases), but the phase error settles within 10 ps of its final envelope only 18
 to 61 cycles after it at tt, 26 to 253 at ss and 21 to 58 at ff (model bench in the sign-off run). On
-transistors at tt (`make relock-tt`, extracted), after a nap in which the ring did not move, LOCK was
-still low 32 periods after the exit (README, relock). That transistor run was made on the logic before the
-restart word and was not run again.
+transistors at tt (`make relock-tt`, extracted) the restarted ring met its first injection 138 ps late of
+the threshold and the walk settled e, but LOCK had not risen before the nap in that run, so it did not
+return after it (README, relock).
 
 ## Plots
 
