@@ -102,36 +102,23 @@ void Loop::stage_edge(int s, int edge, double slew_in, double t, double* delay, 
   *slew = std::max(q[1], 5e-12);
 }
 
-// Stage 5's rise over the separation e = t(S4 falls) - t(INJN falls): S5 rises at INJN + out(e).
-// Below the table's first point S4 alone moves the stage; above its last clean point INJN alone.
-// The measured table is at one S4 slew; where S4 controls the output (slope d out/d e near 1) a
-// different slew moves it as it moves the free stage-5 delay.
+// Stage 5's rise over the separation e = t(S4 falls) - t(INJN falls), placed so that the ring takes the
+// settled phase advance that the advance run measured at e, with stage 5's steady slew. The measured
+// S5 edge is not used here, because its faster slew moves stages 1 to 4 more than the slope rule
+// predicts (notes/model-balance-point.md). Below the table's first point S4 alone moves the stage;
+// above its last point INJN alone.
 double Loop::injection_out(double e, double s4_slew, double* slew) const {
-  const auto& pts = tab_.inject;
-  std::vector<const InjectionPoint*> clean;
-  clean.reserve(pts.size());
-  for (auto& p : pts)
-    if (!p.runt) clean.push_back(&p);
-  double d_free, s_free, d_ref, s_ref;
-  stage_edge(5, kRise, s4_slew, now_, &d_free, &s_free);
-  stage_edge(5, kRise, tab_.inject_s4_slew, now_, &d_ref, &s_ref);
-  if (e <= clean.front()->e) {
-    *slew = s_free;
-    return e + d_free;
-  }
-  if (e >= clean.back()->e) {
-    *slew = clean.back()->slew;
-    return clean.back()->out * cfg_.scale;
-  }
+  const auto& pts = tab_.advance;
+  double d_free;
+  stage_edge(5, kRise, s4_slew, now_, &d_free, slew);
+  if (e <= pts.front().e) return e + d_free;
+  if (e >= pts.back().e) return pts.back().e + d_free - pts.back().advance;
   size_t i = 1;
-  while (clean[i]->e < e) ++i;
-  const auto* a = clean[i - 1];
-  const auto* b = clean[i];
-  double w = (e - a->e) / (b->e - a->e);
-  double out = a->out + w * (b->out - a->out);
-  double slope = std::clamp((b->out - a->out) / (b->e - a->e), 0.0, 1.0);
-  *slew = a->slew + w * (b->slew - a->slew);
-  return out * cfg_.scale + slope * (d_free - d_ref);
+  while (pts[i].e < e) ++i;
+  const auto& a = pts[i - 1];
+  const auto& b = pts[i];
+  double w = (e - a.e) / (b.e - a.e);
+  return e + d_free - (a.advance + w * (b.advance - a.advance));
 }
 
 void Loop::schedule_node(int n, double t, int level, double slew) {

@@ -185,18 +185,17 @@ double table_scale(const Tables& t, const Encoder& enc) {
   return t.period / free_period(t, enc.ctrl(t.code_band, t.code_fine));
 }
 
-// slope of stage 5's injection table at e: the share of the ring's own phase error left after one
-// injection
-double table_slope(const Tables& t, double e) {
-  const InjectionPoint* a = nullptr;
-  const InjectionPoint* b = nullptr;
-  for (auto& p : t.inject) {
-    if (p.runt) continue;
+// share of the ring's own phase error that one injection at e removes: the slope of the settled
+// advance
+double advance_slope(const Tables& t, double e) {
+  const AdvancePoint* a = nullptr;
+  const AdvancePoint* b = nullptr;
+  for (auto& p : t.advance) {
     if (p.e <= e) a = &p;
     if (p.e > e && !b) b = &p;
   }
-  if (!a || !b) throw std::runtime_error("injection table does not span the lock point");
-  return (b->out - a->out) / (b->e - a->e);
+  if (!a || !b) throw std::runtime_error("advance table does not span the lock point");
+  return (b->advance - a->advance) / (b->e - a->e);
 }
 
 struct LockRun {
@@ -329,7 +328,7 @@ int relock(const Tables& t, const Code& code, double scale, int n, double moved)
 
 // random part: an estimate, from the kicks and .noise, with injection's transfer at the lock point
 RandomJitter random_part(const Tables& t) {
-  double beta = 1.0 - table_slope(t, t.theta);
+  double beta = advance_slope(t, t.theta);
   RandomJitter rj = random_jitter(t, beta, t.fref, 10e3, 12.5e6);
   std::printf("# model: random estimate: %.3f ps rms a ring cycle (white), flicker %.3e, injection removes %.3f "
               "of the phase error a reference period at e = theta\n",
@@ -345,7 +344,7 @@ RandomJitter random_part(const Tables& t) {
 int phase_noise(const Tables& t) {
   const int n = 24;
   const double f0 = n * t.fref, f_lo = 10e3, f_hi = 12.5e6;
-  double beta = 1.0 - table_slope(t, t.theta);
+  double beta = advance_slope(t, t.theta);
   RandomJitter ring = random_jitter(t, beta, t.fref, f_lo, f_hi);
   auto dbc = [&](double sx) { return 10 * std::log10(2 * M_PI * M_PI * f0 * f0 * sx); };
   std::printf("# model: %s, CLKOUT at %.0f MHz (N = %d), injection removes %.3f of the phase error a reference "

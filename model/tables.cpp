@@ -182,6 +182,10 @@ Tables Tables::load(const std::string& path) {
       InjectionPoint p;
       need(p.e, p.out, p.slew, p.late, p.runt, p.s4_slew);
       t.inject.push_back(p);
+    } else if (key == "advance") {
+      AdvancePoint p;
+      need(p.e, p.advance);
+      t.advance.push_back(p);
     } else if (key == "inject_s4slew") {
       need(t.inject_s4_slew);
     } else if (key == "isf") {
@@ -222,6 +226,8 @@ Tables Tables::load(const std::string& path) {
     b.delay_scale = b.anchor_period / t.summed_period(b.anchor);
   }
 
+  std::sort(t.advance.begin(), t.advance.end(),
+            [](const AdvancePoint& a, const AdvancePoint& b) { return a.e < b.e; });
   if (t.has_path) {
     if (t.latency <= 0 || t.wp <= 0 || t.period <= 0)
       throw std::runtime_error(path + ": latency, wp and period must be positive");
@@ -230,6 +236,7 @@ Tables Tables::load(const std::string& path) {
     int clean = 0;
     for (auto& p : t.inject) clean += !p.runt;
     if (clean < 8) throw std::runtime_error(path + ": fewer than 8 injection points");
+    if (t.advance.size() < 8) throw std::runtime_error(path + ": fewer than 8 advance points");
     if (t.code_band < 0) throw std::runtime_error(path + ": no code row");
   }
   return t;

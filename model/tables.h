@@ -52,6 +52,11 @@ struct InjectionPoint {
   double s4_slew;
 };
 
+struct AdvancePoint {
+  double e;        // S4 fall less INJN fall
+  double advance;  // the ring's settled phase gain from the injection
+};
+
 struct KickPoint {
   int node;
   int edge;       // the node's rise (0) or fall (1) that the kick sits about
@@ -73,6 +78,7 @@ struct Tables {
   double theta = 0, theta_bracket = 0, det_sigma = 0, regen_tau = 0, regen_t0 = 0;
   std::vector<InjectionPoint> inject;
   double inject_s4_slew = 0;
+  std::vector<AdvancePoint> advance;
   std::vector<KickPoint> kicks;
   double kick_period = 0;
 

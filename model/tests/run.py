@@ -420,11 +420,10 @@ def random_estimate_matches_its_integral():
 
 @case
 def phase_noise_integrates_to_the_random_estimate():
-    # white kicks only, and an injection table whose slope leaves 0.4 of the phase error
+    # white kicks only, and an advance table whose slope removes 0.6 of the phase error
     h, sw, w, T, beta = 2e3, 4e-24, 30e-12, 1.6e-9, 0.6
     extra = [f"isf 1 0 1.0e-10 {h:.6e} {sw:.6e} 0 {w:.6e}", f"isf_period {T:.6e}", "theta 1.0e-11 1.0e-12"]
-    extra += [f"inject {e * 1e-12:.6e} {(1 - beta) * e * 1e-12 + 20e-12:.6e} 5e-11 {int(e > 10)} 0 8e-11"
-              for e in range(-100, 101, 20)]
+    extra += [f"advance {e * 1e-12:.6e} {beta * e * 1e-12 + 20e-12:.6e}" for e in range(-100, 101, 20)]
     with tempfile.TemporaryDirectory() as d:
         p = os.path.join(d, "t.txt")
         with open(p, "w") as f:
