@@ -586,14 +586,18 @@ CI run on a clean clone, on 8 cores, named in the README.
        transistors beside the model's, the cause found, and the model fixed where it is wrong.
      - ``make model-balance``: both flips at each corner's lock code, and the held word's e over eight
        periods from the model's settled e on both.
-     - Measured, fix not made. At the lock codes the balance point reads -100.19 / -153.84 / -84.57 ps in
-       the model and -103.53 / -149.15 / -87.89 ps on transistors at tt / ss / ff (``make
-       model-balance`` on 9bbfc6c, extracted ring), so the detector's flip is not the cause. With the
-       word held from the model's settled e, the transistor ring settles 23, 38 and 8 ps earlier than the
-       model over seven periods, while its free period at that word is within 0.034% of the model's. The
-       model gives an injection near the balance less phase advance than the transistors show
-       (notes/model-balance-point.md). Measuring that advance one injection a reference period changes
-       the characteriser and every model table, and stands in the pending list.
+     - Fixed for the injection; the flip's resolution stays open. On transistors with reference edges 40 ns
+       apart and the word held (scripts/advance.py, extracted ring) an injection at the balance advances
+       the ring 23.0 / 26.7 / 40.3 ps at tt / ss / ff, nearly all of it at stage 1 on the injected S5 edge,
+       where the earlier model gave 10.8 / 6.8 / 37.8 ps through its slope rule. Stage 5's own edge matched
+       the inject run, so the spacing of its edges was not the cause. The characteriser now measures the
+       advance and the model takes it (notes/model-balance-point.md). On the new tables (``make
+       model-balance`` on c2c12c0) the held word's e after seven periods reads -99.2 / -151.4 / -70.3 ps in
+       the model and -105.1 / -153.4 / -78.1 ps on transistors. The rest at tt and ff is the model's free
+       period at the lock word, 0.008% slow. By signoff sim on ffae1eb the agree bench reads 2.40% at ss
+       (16.14% before) and the loop bench's spur at ss still -29.93 dBc, because run B starts 7.6 ps
+       below the transistors' flip: the model's flip is the middle of a bracket 17.4 ps wide, and its
+       bisection in the characteriser is not built yet.
    * - R40
      - After the walk's step back the word is up to about one LSB slow of the crossing, and the shift-k loop
        at k = 5 climbs 1/32 LSB a decision, so no early decision comes within warm LOCK's eight periods.

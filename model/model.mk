@@ -10,7 +10,7 @@ MODEL_LIB := $(filter-out model/main.cpp model/cases.cpp model/limit_cycle.cpp,$
 MODEL_HDR := $(wildcard model/*.h)
 MODEL_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: model model-test model-tables model-limit-cycle model-balance model-top-band
+.PHONY: model model-test model-tables model-limit-cycle model-balance model-advance model-top-band
 
 model: $(MODEL_BIN) $(CASES_BIN)
 
@@ -64,6 +64,12 @@ model-limit-cycle: $(MODEL_BIN) $(LIMIT_BIN)
 # leaves, so run it after that, on the same tree. About 6 CPU-minutes a corner.
 model-balance: $(MODEL_BIN)
 	python3 scripts/balance.py $(MODEL_CORNERS)
+
+# The ring's phase advance per injection with the word held at each corner's lock code, on transistors
+# with reference edges 40 ns apart beside the model (scripts/advance.py), after make model-tables on the
+# same tree: about 30 CPU-minutes a corner.
+model-advance: $(MODEL_BIN)
+	python3 scripts/advance.py $(MODEL_CORNERS)
 
 # The model's band 15 against the transistors at five words away from its characterised one, with the
 # taps loaded as in the top (scripts/top_band.py), after make model-tables: about 6 CPU-minutes a corner.

@@ -39,7 +39,7 @@ clone of 4403fab (below) unless another commit is named.
 | lock_count (0 cycles) | 0 at tt, ss and ff | extracted ring, run B of the same loop runs | met |
 | lock_start_error (≥ 200 ps) | 510.3 ps at tt, 426.8 at ss, 598.6 at ff, all early | extracted ring, run B1 of the same loop runs | met |
 | power (≤ 15 mW at tt) | 1.569 mW, analog blocks, CLKOUT into 200 fF (1.482 at ss, 1.712 at ff) | extracted ring, run B of the same loop runs | met |
-| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -35.75 dBc at tt, -29.93 at ss, -37.24 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -37.79 / -23.55 / -30.16 dBc, time-interval error 6.6 / 25.6 / 12.7 ps rms, deterministic: the run has no device noise). At ss run B starts at the model's settled e (-152.8 ps), early of the transistors' flip, and the walk from the preset steps the word down five LSB and back within the ten periods (signoff/pending, spur). On the 2.8 um drawing the sign-off run of bef5e83 read -33.35 / -33.24 / -34.14 dBc | extracted ring, run B of the loop bench in the sign-off run of 4403fab | spur missed at ss; spur_stretch missed at ss (a stretch row: printed, gates nothing) |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -35.75 dBc at tt and -37.24 at ff over the ten locked periods of run B in the sign-off run of 4403fab (in-band line within 12.5 MHz -37.79 and -30.16 dBc, time-interval error 6.6 and 12.7 ps rms, deterministic: the run has no device noise). At ss -29.93 dBc by signoff sim on ffae1eb, where the characteriser measures the injection's advance (in-band -23.42 dBc, 26.0 ps rms), as in the sign-off run. Run B starts at run A's settled e (-156.8 ps), below the transistors' flip (-149.15 ps with the word held), because the model's flip is the middle of a bracket 17.4 ps wide, and the preset walk then steps the word down five LSB and back within the ten periods (signoff/pending, spur). On the 2.8 um drawing the sign-off run of bef5e83 read -33.35 / -33.24 / -34.14 dBc | extracted ring, run B of the loop bench (tt and ff in the sign-off run of 4403fab, ss by signoff sim on ffae1eb) | spur missed at ss; spur_stretch missed at ss (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.485 T over the entry and the exit, restart e -346.3 ps (the restart word's slip at its reset value 0, since the bench asks for no trim). At ss and ff on the 2.8 um drawing and the logic before the restart word (`make standby-corners` on 00e198d, notes/standby-corners.md): 7.59 and 9.63 µW, 0.460 and 0.497 T, no edge in standby | extracted ring, standby bench in the sign-off run of 4403fab at tt | met |
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 135.98 / 105.31 / 172.29 MHz, fmax 846.56 / 637.34 / 1097.16 MHz at tt / ss / ff, with tri-state group 3's nfets at 2.1 um | extracted ring, ring bench in the sign-off run of 4403fab (the same figures by signoff sim on 24abd71) | met |
 | band_overlap (≥ 20% of a step) | 51.3 / 22.7 / 49.0% at tt / ss / ff, the least at the seams of bands 12 and 13, 14 and 15, and 9 and 10. With group 3 at 2.8 um the seam of bands 14 and 15 read 7.7% at ss (sign-off run of bef5e83, notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run of 4403fab | met |
@@ -47,12 +47,12 @@ clone of 4403fab (below) unless another commit is named.
 | fine_step_mismatch (≤ 0.4%) | 0.165, 0.072, 0.131, 0.126 and 0.186% over the five tt samples, with the one encoder table measured at tt on the 2.1 um drawing's extraction | extracted ring, ring bench with its samples in the sign-off run of 4403fab | met |
 | detector_threshold (0 to 50 ps) | 21.36 to 29.75 ps at tt, 3.71 to 12.15 at ss, 23.76 to 34.55 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables, with the SCLK trim at 12 fF (notes/detector-extracted-mismatch.md). The least, ss at N = 24, is 3.71 ps over the row | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench in the sign-off run of 4403fab (the same figures by signoff sim on 44eb5f6) | met |
 | detector_threshold_mismatch (0 to 50 ps) | 13.04 to 35.71 ps over the ten tt samples and N = 12, 18, 24 with the 12 fF trim; sample 2 reads the most (35.71 ps at N = 12). With the trim at 17 fF and group 3 at 2.8 um the sign-off run of bef5e83 read 22.42 to 57.96 ps, three samples over 50 ps at N = 12 | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench with its samples in the sign-off run of 4403fab | met |
-| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 2.898 ps at tt: a random part of 2.786 ps (an estimate from impulse-sensitivity functions and .noise) and 0.799 ps deterministic from the model's limit cycle and sigma-delta (deterministic alone 2.665 ps at ss and 0.939 at ff, where no row reads the jitter; the noise runs at ss and ff, `make jitter-corners`, were not run on the new tables) | model bench in the sign-off run of 4403fab at tt, on tables characterised through the extracted ring | met |
-| relock (≤ 20 cycles) | From the exit until LOCK is up and e stays within 10 ps of the envelope it keeps to the run's end, the ring moved 0.2% either way in the nap: 18 to 61 cycles at tt, 26 to 253 at ss (253 at N = 18 for a ring moved 0.2% fast, the rest 26 to 99) and 21 to 58 at ff, over N = 12, 18 and 24. LOCK itself returns 12 to 20 periods after the exit in every case of the logic bench's relock on the committed tables, and 17 to 39 for the recorded naps of 0.5%. The restart word, the walk on lines from clk_ref and the hand-over are built (below, notes/relock-walk-direct.md) | model bench in the sign-off run of 4403fab; logic bench cases by posring_cases on the committed tables of the same commit | missed |
-| track_bandwidth (≤ 1 MHz) | 0.415 MHz at tt, 0.157 at ss, 0.303 at ff (k = 5) | model bench in the sign-off run of 4403fab (at ss and ff without the noise runs) | met |
-| model_agreement (≤ 20%) | 5.09% at tt, 16.14% at ss, 8.22% at ff | agree bench in the sign-off run of 4403fab, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
+| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 2.995 ps at tt: a random part of 2.83 ps (an estimate from impulse-sensitivity functions and .noise, high-passed by the slope of the measured advance) and 0.98 ps deterministic from the model's limit cycle and sigma-delta (deterministic alone 2.302 ps at ss and 0.557 at ff, where no row reads the jitter; the noise runs at ss and ff, `make jitter-corners`, were not run on the new tables). The sign-off run of 4403fab, before the advance run, read 2.898 ps | model bench by signoff sim in `make model-tables` on ffae1eb, on tables characterised through the extracted ring | met |
+| relock (≤ 20 cycles) | From the exit until LOCK is up and e stays within 10 ps of the envelope it keeps to the run's end, the ring moved 0.2% either way in the nap: 32 to 51 cycles at tt, 38 to 317 at ss (317 at N = 12 for a ring moved 0.2% slow, the rest 38 to 68) and 25 to 105 at ff, over N = 12, 18 and 24 (the sign-off run of 4403fab read 18 to 61, 26 to 253 and 21 to 58 on the tables before the advance run). LOCK itself returns 12 to 20 periods after the exit in every case of the logic bench's relock in the sign-off run of 4403fab, and 17 to 39 for the recorded naps of 0.5%. The restart word, the walk on lines from clk_ref and the hand-over are built (below, notes/relock-walk-direct.md) | model bench by signoff sim in `make model-tables` on ffae1eb; logic bench cases in the sign-off run of 4403fab | missed |
+| track_bandwidth (≤ 1 MHz) | 0.4153 MHz at tt, 0.3103 at ss and ff (k = 5). The sign-off run of 4403fab read 0.415 / 0.157 / 0.303 | model bench by signoff sim in `make model-tables` on ffae1eb (at ss and ff without the noise runs) | met |
+| model_agreement (≤ 20%) | 2.40% at ss (16.14% in the sign-off run of 4403fab, before the advance run), 5.09% at tt, 8.22% at ff | agree bench by signoff sim on ffae1eb at ss, and in the sign-off run of 4403fab at tt and ff (not run again), the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run of 4403fab | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 96 cases run to the end (78, and the 18 recorded relocks of 0.5%), 30 failed checks in 16 of them (four relock cases with locked periods late of the balance point after the step back, the one-period reference stop at N = 12, the 0.2% step fast while locked at each corner, six hop ramps and the two drift cases), each failing case listed by name in `signoff/pending` | logic bench in the sign-off run of 4403fab: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
+| logic_cases (≥ 6), logic_bench (0 failures) | 96 cases run to the end (78, and the 18 recorded relocks of 0.5%), 34 failed checks in 15 of them (four relock cases, the one-period reference stop at N = 12, the 0.2% step fast while locked at each corner, five hop ramps and the two drift cases), each failing case listed by name in `signoff/pending`. The sign-off run of 4403fab read 30 in 16 on the tables before the advance run | logic bench by signoff sim on c2c12c0: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack -1.685 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.248 ns at the fast one, worst hold slack 0.312 and 0.108 ns. The slow corner's misses are the ring lines at the ports, from u_lines.use_pre through the line multiplexer (which now also takes the nap walk's select of the clk_ref lines) to ctrl[*], against clk_pre's 5 ns less its 2 ns output delay; the flow bench's own run on 53e973f, before the relock logic, read -0.757 ns there (notes/flow-posring-ctrl.md). The flow took 41.2 minutes of wall and 81.6 CPU-minutes beside the other benches | flow bench in the sign-off run of 4403fab, routed layout | violations and hold met; setup missed |
 
 The logic's power at 600 MHz out is 2.83 mW at tt, from the switching of 25 µs of locked periods at
@@ -84,26 +84,31 @@ One limit cycle spans more than 2 LSB: ss N = 18 in band 13 (2.79 LSB), a case f
 measurement of the rank weights, which is not built (notes/model-lock-code-limit-cycle.md holds the
 figures of the wire-loaded schematic's tables).
 
-The loop's balance point, the e at which LATE flips with the word held at the lock code, was measured by a
-bisection on one reference edge's offset in the model and on transistors (`make model-balance`, on 9bbfc6c
-with the tables of 24abd71; the transistor runs are the detector bench's deck with the extracted ring,
-about 6 CPU-minutes a corner). The lock codes are those where the model's settling run ends. The same
-target then places a reference edge for the model's settled e and reads e over the next seven periods with
-the word held, on both (notes/model-balance-point.md).
+The loop's balance point, the e at which LATE flips with the word held at the lock code, is measured by a
+bisection on one reference edge's offset in the model and on transistors (`make model-balance` on the
+tables of c2c12c0; the transistor runs are the detector bench's deck with the extracted ring, about 6
+CPU-minutes a corner). The lock codes are those where the model's settling run ends. The same target then
+places a reference edge for the model's settled e and reads e over the next seven periods with the word
+held, on both (notes/model-balance-point.md).
 
 | corner, lock code | balance point, model | balance point, extracted ring | held word's e after seven periods, model | extracted ring |
 |---|---|---|---|---|
-| tt, band 13 word 179 | -100.19 ps | -103.53 ps | -99.8 ps | -123.2 ps |
-| ss, band 15 word 252 | -153.84 ps | -149.15 ps | -115.3 ps | -153.4 ps |
-| ff, band 11 word 69 | -84.57 ps | -87.89 ps | -70.0 ps | -78.1 ps |
+| tt, band 13 word 178 | -100.25 ps | -103.97 ps | -99.2 ps | -105.1 ps |
+| ss, band 15 word 252 | -153.92 ps | -149.15 ps | -151.4 ps | -153.4 ps |
+| ff, band 11 word 69 | -84.58 ps | -87.89 ps | -70.3 ps | -78.1 ps |
 
-The flip points agree within 4.7 ps, and the model's free period at the lock codes is 0.015 to 0.034%
-fast of the extracted ring's. In band 15, at five words away from the characterised one with the taps
-loaded as in the top, the model reads within 0.031% at tt, 0.022% at ss and 0.050% at ff, fast at every
-word but one at tt and one at ss (`make model-top-band`, on the tables of 24abd71). The transistor ring
-takes more phase advance from an injection near the balance than the model's injection table gives, so
-with the word held it settles 8 to 38 ps earlier. The model is not fixed yet, because the measurement it needs changes the characteriser
-and every model table (`signoff/pending`, model-injection-advance).
+The flip points agree within 4.8 ps. The model's flip is the middle of the inject run's bracket (17.4 ps
+wide at ss), and a bisection in the characteriser is not built yet. With the word held, the ring's lag
+each reference period must equal the phase advance an injection gives it. On transistors with reference
+edges 40 ns apart (scripts/advance.py, now `make model-advance`, run before the fix on the tables of d5bc24f
+through the model bench's header and netlist)
+the advance at the balance reads 23.0 / 26.7 / 40.3 ps at tt / ss / ff, nearly all of it gained at stage 1
+on the injected S5 edge, where the slope rule of the earlier tables gave 10.8 / 6.8 / 37.8 ps. The
+characteriser now measures that advance, and the model takes it. The held e now agrees within 2.0 ps at
+ss and within 5.9 and 7.8 ps at tt and ff, where the model's free period at the lock word is 0.008% slow
+of the extracted ring's (about 3 ps of lag a period). In band 15, at five words away from the
+characterised one with the taps loaded as in the top, the model read within 0.031% at tt, 0.022% at ss
+and 0.050% at ff (`make model-top-band`, on the tables of 24abd71, not run again).
 
 Starts and stops with injection off and the reference's return ran on the drawn ring's extraction at the
 three corners (`make stops`, signoff sim on a011a25, not part of CI, about 60 minutes of wall for the nine
@@ -242,7 +247,7 @@ windows at the three corners, recorded above), `make ring-history` (one fine ste
 notes/ring-step-history.md), `make ring-pushing` (the ring's supply pushing at the preset codes),
 `make flow` (the logic through the stock OpenROAD flow into build/flow, about 25 minutes of wall and
 45 CPU-minutes on 2 threads), `make flow-power` (the logic's power from a locked stretch at N = 24 on
-the routed netlist of build/flow, below), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds), `make model-balance` and `make model-top-band` (the balance point on transistors beside the model, and the model's top band away from its characterised word, recorded above) and `make jitter-corners` (the model bench's
+the routed netlist of build/flow, below), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds), `make model-balance`, `make model-advance` and `make model-top-band` (the balance point and the injection's advance on transistors beside the model, and the model's top band away from its characterised word, recorded above) and `make jitter-corners` (the model bench's
 noise runs and jitter estimate at ss and ff, recorded above).
 
 ## Where things are

@@ -28,21 +28,71 @@ characterised word, with the taps loaded as in the top: the model is within 0.03
 tt, ss and ff, fast at every word but one at tt and one at ss. The review's 0.145% and 0.211% in band 15
 at tt and ss were not reproduced, and the loads of its runs were not checked.
 
-**Cause.** The detector's flip agrees within 3.3 to 4.7 ps, and the model's free period within 0.034%,
-which would put the model's e earlier, not later. The difference lies in how far one injection advances
-the ring near the balance, found by elimination rather than by a run that isolates it. With the word held, each period the ring's own lag (24 periods of its free
-period less 40 ns, about 26 ps at ss) must equal the advance that the injection gives it. On transistors
-that happens at e = -153.4 ps at ss, where the model's injection table (stage 5's rise against e, from
-the inject run) still gives stage 5 less than 2 ps of advance; in the model it happens only at -115 ps.
-The table does show stage 5's output slew falling from 146 to about 108 ps there, and the model
-passes that on to stage 1 through its slope rule. Two parts are suspect and were not separated: the slope
-rule, fitted to a 6 fF load switched on one node, against a slew change of a quarter, and the inject run,
-which places its reference edges 2.3 ns and more apart (about 1.4 ring periods at 600 MHz) where the loop
-places them 40 ns apart.
+**Cause.** The detector's flip agrees within 3.3 to 4.7 ps, and the free period within 0.034%, so the
+difference lies in how far one injection advances the ring near the balance. With the word held, the
+ring's own lag each reference period (24 free periods less 40 ns) must equal that advance.
+`make model-advance` (scripts/advance.py) measures it on transistors as the loop sees it: the
+characteriser's timing-path deck at the lock code, the word held, five trains of five reference edges
+40 ns apart, each train started after a captured injection at e from 40 ps under the tables' flip to the
+flip. Every injection's advance is read from the S4 falls, the free ring's line before it against the
+falls after it, and the ring takes the whole advance in the injected cycle (the S4 falls from the first
+one after it on lie within 0.05 ps of one line). The model's advance at the same e comes from its held
+runs on the committed tables, as e before an injection plus the lag less e after it. The run was made
+before the fix, through the header and netlist that signoff sim of the model bench writes at the corner,
+on the tables of d5bc24f:
 
-**Fix, not made yet.** The agree bench's phase steps are kept. The model's injection needs the ring's
-phase advance measured as the loop sees it: one injection a reference period, at e from about 30 ps under
-the flip to the flip, over several periods, and the model's stage-5 response fitted to that advance. That
-changes model/characterise and so every model table, which is a further table chain. Until then the logic
-bench's cases judge LOCK against the model's balance point, which the transistor loop leaves by 8 to 38 ps
-with the word held.
+| corner, lock code | lag a period | e | advance, transistors | of it at S5 | at S1 | advance, model at that e |
+|---|---|---|---|---|---|---|
+| tt, band 13 word 179 | 23.3 ps | -120.0 ps | 22.97 ps | 2.51 ps | 21.15 ps | 10.8 ps |
+| ss, band 15 word 252 | 27.6 ps | -153.3 ps | 26.72 ps | 1.28 ps | 25.00 ps | 6.8 ps |
+| ff, band 11 word 69 | 41.4 ps | -77.2 ps | 40.32 ps | 19.82 ps | 38.25 ps | 37.8 ps |
+
+Each e in the table is where the transistor trains end, at their balance. The model's own held ring
+balances at -99.8, -115.3 and -70.0 ps, where its advance meets the same lag. At every corner stage 5's
+rise moves by what the inject run measured: at ss and e = -153.3 ps the 40 ns trains give S5 10.8 ps after
+INJN with a 108.0 ps slew, and the inject run, with its edges 2.3 ns and more apart, 10.4 ps and 107.8 ps.
+The spacing of the edges is therefore not the cause. The advance arises at stage 1. At ss stage 1's fall
+comes 23.7 ps early beyond stage 5's own 1.3 ps. The slope rule gives 4.5 ps for the S5 slew's drop of 39
+ps (stage 1's fall slope of 0.114, fitted to a 6 fF load switched onto the node). At tt the rule gives 6.7
+ps against 18.6 ps, and at ff 8.1 ps against 18.4 ps. The rule holds for an edge made slower as a whole by a
+load, but INJN's pull-up reshapes the top of S5's rise, and stage 1 answers that far more than the 20-80%
+slew says. Beyond S1 the rest of the ring adds 1.7 to 2.1 ps.
+
+**Fix.** The characteriser measures the ring's advance against e directly (the advance run in
+notes/model-loop.md). One injection is placed at e three ring periods after a captured one that sets the
+ring's phase, over -300 to +200 ps. The advance is read from the S4 falls on either side, and the rows are
+written as `advance E A`. At the three corners, at the lock codes above, this run matches the 40 ns trains
+within 0.1 ps (ss at -152.7 ps: 27.01 against 26.97 ps), so the shorter spacing costs nothing and the run
+takes 6.1 to 6.8 CPU-minutes a corner. The model places stage 5's rise at S4 + d5 - a(e) with stage 5's
+steady slew, so the ring takes the measured advance and the slope rule adds nothing to it. The inject run
+still gives theta, the regeneration time and the runts. Injections whose pulse still holds S5 high when
+S4 rises are left out of the advance rows, because the model's gate holds S5 there by itself. The random
+estimate's injection share is the advance's slope at theta. The agree bench's phase steps are unchanged.
+
+**Result.** `make -j3 model-tables` made every model table again on ffae1eb, and `make model-balance`
+then ran on those tables (the lock code at tt is now band 13 word 178). The held word's e after seven
+periods, from the model's settled e:
+
+| corner, lock code | balance, model | balance, transistors | held e, model | held e, transistors | before the fix, model / transistors |
+|---|---|---|---|---|---|
+| tt, band 13 word 178 | -100.25 ps | -103.97 ps | -99.2 ps | -105.1 ps | -99.8 / -123.2 ps (word 179) |
+| ss, band 15 word 252 | -153.92 ps | -149.15 ps | -151.4 ps | -153.4 ps | -115.3 / -153.4 ps |
+| ff, band 11 word 69 | -84.58 ps | -87.89 ps | -70.3 ps | -78.1 ps | -70.0 / -78.1 ps |
+
+At ss, where the lock code is the characterised one, the two now settle within 2.0 ps. At tt and ff
+the rest is the free period at the lock word, not the injection. There the model's ring is 0.008% slow
+of the transistors' (1668.07 against 1667.95 ps at tt, 1668.47 against 1668.33 ps at ff), which adds
+about 3 ps of lag a reference period. The advance grows about 0.5 ps for each ps of e near the balance,
+so those 3 ps move the held e about 6 ps later. At ff the loop also sits in band 11, while the tables
+measure the advance at their own code in band 10, which gives about 1 ps less advance there. At ff the
+old model's advance near -70 ps was already within about 1 ps of the measured one, because stage 5's own
+edge carries half the advance there, so the held e did not move. The agree bench at ss now reads 2.40%
+(16.14% before), by signoff sim on ffae1eb.
+
+The loop bench's spur at ss still reads -29.93 dBc (signoff sim on ffae1eb). Run A settles with e about
+the model's flip, and run B starts there, at -156.8 ps. That is below the transistors' flip, so the first
+five decisions read early and the preset walk steps the word down five LSB and back. The model's flip
+is the middle of the inject run's bracket between its nearest early and late decisions, which is 17.4 ps
+wide at ss (12.2 at tt, 6.9 at ff), and so it lies 4.8 ps early of the bisected flip. A flip found by
+bisection in the characteriser needs a further table chain and is not built yet.
+

@@ -30,12 +30,14 @@ steady slew of the previous node, so a ring under fixed lines runs at exactly th
 edge that arrives while the output edge it caused is still pending cancels it.
 
 Stage 5 is the NAND3 of S4, INJN and EN. When S4 falls ahead of a coming injection, or INJN falls while S4
-is still high, S5 rises at INJN + out(e), read from the measured injection table over e = t(S4 falls) -
-t(INJN falls). Below the table's first point S4 alone moves the stage, above its last point INJN alone. The
-table is measured at one S4 slew; where S4 controls the output (slope of out(e) near 1) a different slew
-moves the output as it moves the free stage-5 delay. INJN rising while S4 is high makes a runt, and EN
-follows RUN through the pulse generator's latch in the middle of a pulse. A ring started from rest makes
-its first S5 fall at the measured start time after the reference edge.
+is still high, S5 rises with its steady slew where the ring takes the phase advance a(e) measured at e =
+t(S4 falls) - t(INJN falls), that is at S4 + d5 - a(e) for the free stage-5 delay d5 at the S4 slew in force.
+Below the table's first point S4 alone moves the stage, and above its last point INJN alone, at the last
+point's time after INJN. The advance is the whole ring's, not stage 5's own edge: an injection near the
+balance moves S5's crossing by 1 to 3 ps, and stage 1, on the faster S5 edge, adds about 20 ps more,
+about five times what the slope rule gives for that slew (notes/model-balance-point.md). INJN rising while
+S4 is high makes a runt, and EN follows RUN through the pulse generator's latch in the middle of a pulse. A
+ring started from rest makes its first S5 fall at the measured start time after the reference edge.
 
 The detector decides LATE when no S4 fall lies between half an output period before the injection and
 theta after it. Within the metastable window about theta, where the StrongARM's regeneration time
@@ -55,7 +57,8 @@ over the tables' sum there, so that the ring runs at the transistors' period whe
 | slopes | posring_dco at each band's base word with a bench load (a kit switch into 6 fF) switched onto one node at a time | each stage's answer to its input slew alone |
 | anchors | posring_dco at each band's word nearest N x fref (the middle word in a band chosen for no N), six cycles each, 200 steps a cycle of the fastest | the anchor periods |
 | start | refbuf, pulsegen, dco, bbpd at the N = 24 lock code, ring started by the EN latch | REF to INJN latency, Wp, the ring's start, the period, one settled cycle |
-| inject | the same deck, reference edges placed to meet stage 4 over -0.4 T to +0.3 T | stage 5's table, the detector's flip point theta and its regeneration time |
+| inject | the same deck, reference edges placed to meet stage 4 over -0.4 T to +0.3 T | stage 5's edge against e, the detector's flip point theta and its regeneration time |
+| advance | the same deck, a captured injection and three ring periods later one placed at e, over -300 to +200 ps | the ring's phase advance against e, from the S4 falls on either side of the placed injection |
 | kicks | posring_dco at the lock code, 30 charge kicks of 1 fC around each node's edges | the impulse sensitivity h in s/C |
 | noise | `.noise` at each kick's bias point, all five ring nodes held at their voltages | the noise current into the kicked node, white and flicker |
 | detnoise | the bbpd's input gate at its switching point | the detector's input noise as a time on TAP4 |
@@ -96,7 +99,8 @@ crossing for every edge but an S4 rise, timed at 30% of the supply (notes/model-
 | `pair` | band, lead line, other line, stage entry: the change beyond the two lines' own |
 | `code`, `period`, `latency`, `wp`, `start`, `sclk` | the timing path at the N = 24 lock code |
 | `theta`, `det_sigma`, `det_regen` | the detector's flip point and bracket, input noise, regeneration fit |
-| `inject`, `inject_s4slew` | stage 5's injection table and the S4 slew it was measured at |
+| `inject`, `inject_s4slew` | stage 5's edge against e and the S4 slew it was measured at |
+| `advance` | e, the ring's phase advance from an injection at e |
 | `isf`, `isf_period` | the kicks and their noise |
 
 Every band must carry one anchor inside it, every base, bend and slope entry, every line and pair all
@@ -136,7 +140,7 @@ not make the tables stale.
 | figure | how |
 |---|---|
 | `jitter_det_ps` | deterministic part: the model's CLKOUT time-interval error over 54.6 us locked at N = 24, within 10 kHz to 12.5 MHz |
-| `jitter_random_estimate_ps` | an estimate: white and flicker timing noise of the free ring from h and the noise currents, high-passed by injection (each reference edge removes the share beta = 1 - d out/d e at theta of the ring's phase error) and integrated over 10 kHz to 12.5 MHz |
+| `jitter_random_estimate_ps` | an estimate: white and flicker timing noise of the free ring from h and the noise currents, high-passed by injection (each reference edge removes the share beta = d a/d e at theta of the ring's phase error, the slope of the advance) and integrated over 10 kHz to 12.5 MHz |
 | `jitter_ps` | the rms sum of the two |
 | `track_bw_mhz` | the ring's delays modulated by one fine step's share of the period; the frequency where the fine word's answer, converted to period, falls to 1/sqrt(2) of the drift |
 | `relock_cycles` | worst over N = 12, 18, 24 with the ring moved +-0.2% during a 40-cycle nap: reference cycles from the request to leave standby until LOCK is up and e stays within the envelope it keeps to the end of the run |
