@@ -29,17 +29,18 @@ tt, ss and ff, fast at every word but one at tt and one at ss. The review's 0.14
 at tt and ss were not reproduced, and the loads of its runs were not checked.
 
 **Cause.** The detector's flip agrees within 3.3 to 4.7 ps, and the free period within 0.034%, so the
-difference lies in how far one injection advances the ring near the balance. With the word held, the
-ring's own lag each reference period (24 free periods less 40 ns) must equal that advance.
-`make model-advance` (scripts/advance.py) measures it on transistors as the loop sees it: the
-characteriser's timing-path deck at the lock code, the word held, five trains of five reference edges
-40 ns apart, each train started after a captured injection at e from 40 ps under the tables' flip to the
-flip. Every injection's advance is read from the S4 falls, the free ring's line before it against the
-falls after it, and the ring takes the whole advance in the injected cycle (the S4 falls from the first
-one after it on lie within 0.05 ps of one line). The model's advance at the same e comes from its held
-runs on the committed tables, as e before an injection plus the lag less e after it. The run was made
-before the fix, through the header and netlist that signoff sim of the model bench writes at the corner,
-on the tables of d5bc24f:
+difference lies in how far one injection advances the ring near the balance. With the word held, the ring's
+own lag each reference period (24 free periods less 40 ns) must equal that advance. `make model-advance`
+(scripts/advance.py) measures it on transistors as the loop sees it: the characteriser's timing-path deck at
+the lock code, the word held, five trains of five reference edges 40 ns apart, each train started after a
+captured injection at e from 40 ps under the tables' flip to the flip. Every injection's advance is read
+from the S4 falls, the free ring's line before it against the falls after it, and the ring takes the whole
+advance in the injected cycle (the S4 falls from the first one after it on lie within 0.05 ps of one line).
+The model's advance at the same e comes from its held runs on the committed tables, as e before an injection
+plus the lag less e after it. The run was made before the fix, through the header and netlist that signoff
+sim of the model bench writes at the corner, on the tables of d5bc24f. In that run each first capture came
+early of its placed e, because the start's reference pulse was longer than the start run's, and the target
+now gives it the start run's width:
 
 | corner, lock code | lag a period | e | advance, transistors | of it at S5 | at S1 | advance, model at that e |
 |---|---|---|---|---|---|---|
@@ -62,12 +63,13 @@ slew says. Beyond S1 the rest of the ring adds 1.7 to 2.1 ps.
 notes/model-loop.md). One injection is placed at e three ring periods after a captured one that sets the
 ring's phase, over -300 to +200 ps. The advance is read from the S4 falls on either side, and the rows are
 written as `advance E A`. At the three corners, at the lock codes above, this run matches the 40 ns trains
-within 0.1 ps (ss at -152.7 ps: 27.01 against 26.97 ps), so the shorter spacing costs nothing and the run
-takes 6.1 to 6.8 CPU-minutes a corner. The model places stage 5's rise at S4 + d5 - a(e) with stage 5's
-steady slew, so the ring takes the measured advance and the slope rule adds nothing to it. The inject run
-still gives theta, the regeneration time and the runts. Injections whose pulse still holds S5 high when
-S4 rises are left out of the advance rows, because the model's gate holds S5 there by itself. The random
-estimate's injection share is the advance's slope at theta. The agree bench's phase steps are unchanged.
+within 0.1 ps (ss at -152.7 ps: 27.01 against 26.97 ps), so the shorter spacing costs nothing. The run took
+6.1 to 6.8 CPU-minutes a corner alone and 7.4 to 7.8 in the model bench's runs of `make model-tables`. The
+model places stage 5's rise at S4 + d5 - a(e) with stage 5's steady slew, so the ring takes the measured
+advance and the slope rule adds nothing to it. The inject run still gives theta, the regeneration time and
+the runts. Injections whose pulse still holds S5 high when S4 rises are left out of the advance rows,
+because the model's gate holds S5 there by itself. The random estimate's injection share is the advance's
+slope at theta. The agree bench's phase steps are unchanged.
 
 **Result.** `make -j3 model-tables` made every model table again on ffae1eb, and `make model-balance`
 then ran on those tables (the lock code at tt is now band 13 word 178). The held word's e after seven
