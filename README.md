@@ -39,7 +39,7 @@ clone of 4403fab (below) unless another commit is named.
 | lock_count (0 cycles) | 0 at tt, ss and ff | extracted ring, run B of the same loop runs | met |
 | lock_start_error (≥ 200 ps) | 510.3 ps at tt, 426.8 at ss, 598.6 at ff, all early | extracted ring, run B1 of the same loop runs | met |
 | power (≤ 15 mW at tt) | 1.569 mW, analog blocks, CLKOUT into 200 fF (1.482 at ss, 1.712 at ff) | extracted ring, run B of the same loop runs | met |
-| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -35.75 dBc at tt and -37.24 at ff over the ten locked periods of run B in the sign-off run of 4403fab (in-band line within 12.5 MHz -37.79 and -30.16 dBc, time-interval error 6.6 and 12.7 ps rms, deterministic: the run has no device noise). At ss -29.93 dBc by signoff sim on ffae1eb, where the characteriser measures the injection's advance (in-band -23.42 dBc, 26.0 ps rms), as in the sign-off run. Run B starts at run A's settled e (-156.8 ps), below the transistors' flip (-149.15 ps with the word held), because the model's flip is the middle of a bracket 17.4 ps wide, and the preset walk then steps the word down five LSB and back within the ten periods (signoff/pending, spur). On the 2.8 um drawing the sign-off run of bef5e83 read -33.35 / -33.24 / -34.14 dBc | extracted ring, run B of the loop bench (tt and ff in the sign-off run of 4403fab, ss by signoff sim on ffae1eb) | spur missed at ss; spur_stretch missed at ss (a stretch row: printed, gates nothing) |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -35.75 dBc at tt and -37.24 at ff over the ten locked periods of run B in the sign-off run of 4403fab (at tt -42.04 dBc by signoff sim on ffae1eb, with a walk of decisions LLLLLEEEEEE and 42.3 ps rms; ff not run again) (in-band line within 12.5 MHz -37.79 and -30.16 dBc, time-interval error 6.6 and 12.7 ps rms, deterministic: the run has no device noise). At ss -29.93 dBc by signoff sim on ffae1eb, where the characteriser measures the injection's advance (in-band -23.42 dBc, 26.0 ps rms), as in the sign-off run. Run B starts at run A's settled e (-156.8 ps), below the transistors' flip (-149.15 ps with the word held), because the model's flip is the middle of a bracket 17.4 ps wide, and the preset walk then steps the word down five LSB and back within the ten periods (signoff/pending, spur). On the 2.8 um drawing the sign-off run of bef5e83 read -33.35 / -33.24 / -34.14 dBc | extracted ring, run B of the loop bench (tt and ff in the sign-off run of 4403fab, ss by signoff sim on ffae1eb) | spur missed at ss; spur_stretch missed at ss (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.485 T over the entry and the exit, restart e -346.3 ps (the restart word's slip at its reset value 0, since the bench asks for no trim). At ss and ff on the 2.8 um drawing and the logic before the restart word (`make standby-corners` on 00e198d, notes/standby-corners.md): 7.59 and 9.63 µW, 0.460 and 0.497 T, no edge in standby | extracted ring, standby bench in the sign-off run of 4403fab at tt | met |
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 135.98 / 105.31 / 172.29 MHz, fmax 846.56 / 637.34 / 1097.16 MHz at tt / ss / ff, with tri-state group 3's nfets at 2.1 um | extracted ring, ring bench in the sign-off run of 4403fab (the same figures by signoff sim on 24abd71) | met |
 | band_overlap (≥ 20% of a step) | 51.3 / 22.7 / 49.0% at tt / ss / ff, the least at the seams of bands 12 and 13, 14 and 15, and 9 and 10. With group 3 at 2.8 um the seam of bands 14 and 15 read 7.7% at ss (sign-off run of bef5e83, notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run of 4403fab | met |

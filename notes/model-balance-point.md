@@ -97,4 +97,6 @@ five decisions read early and the preset walk steps the word down five LSB and b
 is the middle of the inject run's bracket between its nearest early and late decisions, which is 17.4 ps
 wide at ss (12.2 at tt, 6.9 at ff), and so it lies 4.8 ps early of the bisected flip. A flip found by
 bisection in the characteriser needs a further table chain and is not built yet.
-
+At tt the loop bench by signoff sim on ffae1eb reads -42.04 dBc (met), but run B walks there too, late first
+(decisions LLLLLEEEEEE, e -97.8 to -209.6 ps, 42.3 ps rms of time-interval error). The loop bench at ff
+was not run on these tables.
