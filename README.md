@@ -138,7 +138,7 @@ bench's relock cases (the ring moved 0.2% in a 40-period nap, N = 12, 18 and 24,
 committed tables) LOCK returns 12 to 20 periods after the exit, but the phase error settles inside its
 limit cycle only 58 to 253 cycles after it in the model bench, because the walk lands one to four LSB
 off the balance point and the phase then relaxes from the late side at the tracking loop's pace
-(notes/relock-walk-direct.md, eleven trials recorded).
+(notes/relock-walk-direct.md, fifteen trials recorded).
 
 A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI). The d_cosim
 wrapper writes the restart word's slip that the logic's trim finds on the model's tables of the same run

@@ -50,9 +50,20 @@ hand per case to put the first e 130 ps late of theta, before the trim was built
 | 12. as 8, up to two early decisions let pass after the step back, ended by the first late one | 12 to 20, 14 of 18 pass | 61 / 126 / 68 |
 | 13. as 8, the walk's pace one LSB from its third late decision, a step back of 3 after it (7 before) | 12 to 23, 13 of 18 pass | 65 / 68 / 34 |
 | 14. as 13, the eighth-LSB gear held until a turn of sign | 12 to 23, 13 of 18 pass | 109 / 166 / 83 |
+| 15. as 8, on the tables with the measured injection advance (c2c12c0), step backs of 7 (built), 6, 5 and 4 | 14 to 22 at 7 and 6, 14 to 24 at 5 and 4 | 134 / 309 / 86 at 7, 134 / 309 / 68 at 6, 344 / 72 / 86 at 5, 344 / 72 / 86 at 4 |
 
 Rows 12 to 14 ran on the committed tables of the last table chain (24abd71), where row 8 reads 61 / 60 /
-77. The rows above them ran on the tables before it.
+77, and row 15 on the tables made with the measured injection advance. The rows above them ran on the
+tables before 24abd71. On the new tables the walk's first early decision comes 4 to 6 LSB past the word
+the loop settles on in 16 of the 18 cases (in the other two the first injected decision already reads
+early), so a step back of 5 lands within one LSB, yet the worst case moves rather than falls. The
+traces of the slowest cases with the built step back show three mechanisms. At ss, N = 12, 0.2% slow,
+the step back lands 2 LSB slow and e relaxes from -80 to -150 ps over 40 late decisions at the k = 5
+pace. At ff, N = 12, 0.2% fast, e reaches the balance by the 20th period, but 17 early decisions in a row
+just early of it pass RUN_LIMIT, the probe steps the word down 3 LSB and e goes back late by 100 ps. At
+tt, N = 18, 0.2% slow, e lies within -99 to -108 ps from the 25th period, and the figure counts later
+excursions of the limit cycle (-86 ps at the 42nd) that the last 50 periods of the run, over which the
+envelope is taken, do not hold.
 
 Row 8 is built. With two decisions let pass after the step back, the same hand-over read 92, 123 and 88
 at worst for step backs of 6, 7 and 8, and a hand-over that stays at half an LSB until its first turn
