@@ -148,10 +148,14 @@ ring restarted at e = +37.7 ps, about 140 ps late of the detector's threshold (-
 restart on 00e198d), and the walk took the word from 172 to 182 in five decisions, stepped back to 175 at
 the first early one and climbed to 178, with e within 10 ps of -100 ps from the 27th period after STANDBY
 fell. Every period counted 24. LOCK did not return within the run's bound of 32 periods, because it had
-not risen before the nap. The run gave it eight periods from the preset start, in which the held word
-read early every period (the transistors' balance lies early of the model's, notes/model-balance-point.md),
-and the logic gives warm LOCK only to codes locked at the N in force. The bench now raises STANDBY
-eighteen periods after the start. The plot below sets the earlier transistor run, on 00e198d, beside
+not risen before the nap, and the logic gives warm LOCK only to codes locked at the N in force. The run
+on the merge of the measured injection advance with that logic (try-relock at 7178135, 54.2 CPU-minutes,
+STANDBY eighteen periods after the start, slip 26) repeated the relock (restart e -26.4 ps, the walk to
+182 and back to 175, e within 10 ps of -100 ps from the 26th period) and LOCK again stayed low before the
+nap. The walk that every load of codes starts stepped the preset word up one LSB a decision to 182 and
+back two to 180 at its first early decision, about 2.5 LSB fast of the transistors' balance, and the ring
+sat held by the pulse's trailing edge (e -197 to -230 ps) for the rest of the 18 periods. With LOCK low
+no probe starts, and the shift-k loop moves 1/32 LSB a decision. The plot below sets the earlier transistor run, on 00e198d, beside
 the model's two cases of that commit (`scripts/plots.py`); it was not drawn again.
 
 ![relock tt](data/relock_tt_025C_1v80.png)
