@@ -562,7 +562,9 @@ CI run on a clean clone, on 8 cores, named in the README.
        balance point); the recorded naps of 0.5% raise LOCK 17 to 39 periods after the exit. On
        transistors at tt (make relock-tt on 7ff5c25, the slip from the model's trim) the ring restarted at
        e = +37.7 ps and the walk brought e within 10 ps of -100 ps by the 27th period, but LOCK had not
-       risen in the eight periods before the nap, so no warm LOCK followed it.
+       risen in the eight periods before the nap, so no warm LOCK followed it. With eighteen periods
+       before the nap and the measured injection advance the relock repeated, and LOCK stayed low before
+       the nap because the load's walk left the preset word 2.5 LSB fast, held by the pulse's trailing edge.
    * - R37
      - On the extraction the least band overlap at ss is 7.7% of a step (bands 14 and 15), against 20%,
        because each group-3 tri-state steps about 16% at ss against a fine span of 16 to 17.5%.
