@@ -35,3 +35,18 @@ balance point, with e at -167 to -151 ps and every decision early, and the shift
 word by the end, so LOCK did not rise within the 50 periods. The schematic's run with the 4 LSB step back
 also ended with LOCK low. Lock over a longer time is the logic bench's to show, where the cold starts
 lock at every N and corner on the model.
+
+**Seen again.** On the drawing with group 3 at 2.1 um the same walk takes run B at ss off its start. Run B
+starts 4.8 ps early of the transistors' flip (loop bench by signoff sim at ss on ffae1eb, the model with
+the measured injection advance), its first five decisions read early and step the word down one LSB each,
+and e swings late to -59.7 ps and back (decisions EEEEELLLLLL), so the spur reads -29.93 dBc. In the
+transistor relock at tt (try-relock at 7178135, eighteen periods before the nap) the walk from the preset
+stepped the word up from 177 to 182 before its first early decision, because e lags the lines by about
+four periods there, and its step back of 2 left the ring 2.5 LSB fast of the transistors' balance. The
+ring was then held by the pulse's trailing edge (e -197 to -230 ps) until the nap, every decision early
+and the word moving 1/32 LSB a decision, and LOCK never rose.
+
+**Fix, not built.** Both runs start in lock, as the specification's ten-period run asks. The plan's other
+way fits them: a start from the override codes taken as locked, straight into the shift-k loop with the
+walk disarmed, chosen by a register bit that the d_cosim wrapper sets for these benches only. The walk
+stays for every other load, where the phase is not known.
