@@ -31,28 +31,28 @@ on that netlist, with the other blocks as hand-written cells carrying junction a
 loads; "model" is the C++ loop model on tables that its characterisation measured through the same
 netlists at that corner. Each run is named: "signoff sim" is `signoff sim signoff/posring.toml BENCH
 --corner CORNER` on the committed cells and logic, and "the sign-off run" is the whole `.ci/run` on a clean
-clone of 4403fab (below) unless another commit is named.
+clone of 7e252b7 (below) unless another commit is named.
 
 | row (limit) | figure | source and run | status |
 |---|---|---|---|
-| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 178, e -102.6 to -99.5 ps; ss band 15 word 252, e -155.3 to -150.7 ps; ff band 11 word 69, e -87.2 to -83.4 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner). In those ten periods the logic's walk from the preset steps the word on the first decisions, so e runs from -101.5 to -133.5 ps at tt, -152.8 to -59.7 at ss and -79.4 to -126.7 at ff | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run of 4403fab | met |
+| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 177, e -101.3 to -92.8 ps; ss band 15 word 252, e -162.6 to -151.8 ps; ff band 11 word 69, e -91.0 to -81.9 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner). In those ten periods the walk that the logic starts at every load of codes steps the word on the first decisions, so e runs from -209.6 to -72.0 ps at tt, -152.7 to -59.7 at ss and -126.7 to -79.6 at ff (notes/loop-walk-preset-start.md) | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run of 7e252b7 | met |
 | lock_count (0 cycles) | 0 at tt, ss and ff | extracted ring, run B of the same loop runs | met |
-| lock_start_error (≥ 200 ps) | 510.3 ps at tt, 426.8 at ss, 598.6 at ff, all early | extracted ring, run B1 of the same loop runs | met |
-| power (≤ 15 mW at tt) | 1.569 mW, analog blocks, CLKOUT into 200 fF (1.482 at ss, 1.712 at ff) | extracted ring, run B of the same loop runs | met |
-| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -35.75 dBc at tt and -37.24 at ff over the ten locked periods of run B in the sign-off run of 4403fab (at tt -42.04 dBc by signoff sim on ffae1eb, with a walk of decisions LLLLLEEEEEE and 42.3 ps rms; ff not run again) (in-band line within 12.5 MHz -37.79 and -30.16 dBc, time-interval error 6.6 and 12.7 ps rms, deterministic: the run has no device noise). At ss -29.93 dBc by signoff sim on ffae1eb, where the characteriser measures the injection's advance (in-band -23.42 dBc, 26.0 ps rms), as in the sign-off run. Run B starts at run A's settled e (-156.8 ps), below the transistors' flip (-149.15 ps with the word held), because the model's flip is the middle of a bracket 17.4 ps wide, and the preset walk then steps the word down five LSB and back within the ten periods (signoff/pending, spur). On the 2.8 um drawing the sign-off run of bef5e83 read -33.35 / -33.24 / -34.14 dBc | extracted ring, run B of the loop bench (tt and ff in the sign-off run of 4403fab, ss by signoff sim on ffae1eb) | spur missed at ss; spur_stretch missed at ss (a stretch row: printed, gates nothing) |
-| standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.485 T over the entry and the exit, restart e -346.3 ps (the restart word's slip at its reset value 0, since the bench asks for no trim). At ss and ff on the 2.8 um drawing and the logic before the restart word (`make standby-corners` on 00e198d, notes/standby-corners.md): 7.59 and 9.63 µW, 0.460 and 0.497 T, no edge in standby | extracted ring, standby bench in the sign-off run of 4403fab at tt | met |
-| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 135.98 / 105.31 / 172.29 MHz, fmax 846.56 / 637.34 / 1097.16 MHz at tt / ss / ff, with tri-state group 3's nfets at 2.1 um | extracted ring, ring bench in the sign-off run of 4403fab (the same figures by signoff sim on 24abd71) | met |
-| band_overlap (≥ 20% of a step) | 51.3 / 22.7 / 49.0% at tt / ss / ff, the least at the seams of bands 12 and 13, 14 and 15, and 9 and 10. With group 3 at 2.8 um the seam of bands 14 and 15 read 7.7% at ss (sign-off run of bef5e83, notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run of 4403fab | met |
-| fine_step (≤ 0.4%) | 0.152 / 0.125 / 0.181% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.002% at tt, -0.037% at ss in band 11 and +0.037% at ff) | extracted ring, ring bench in the sign-off run of 4403fab, with the encoder table measured on the 2.1 um drawing | met |
-| fine_step_mismatch (≤ 0.4%) | 0.165, 0.072, 0.131, 0.126 and 0.186% over the five tt samples, with the one encoder table measured at tt on the 2.1 um drawing's extraction | extracted ring, ring bench with its samples in the sign-off run of 4403fab | met |
-| detector_threshold (0 to 50 ps) | 21.36 to 29.75 ps at tt, 3.71 to 12.15 at ss, 23.76 to 34.55 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables, with the SCLK trim at 12 fF (notes/detector-extracted-mismatch.md). The least, ss at N = 24, is 3.71 ps over the row | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench in the sign-off run of 4403fab (the same figures by signoff sim on 44eb5f6) | met |
-| detector_threshold_mismatch (0 to 50 ps) | 13.04 to 35.71 ps over the ten tt samples and N = 12, 18, 24 with the 12 fF trim; sample 2 reads the most (35.71 ps at N = 12). With the trim at 17 fF and group 3 at 2.8 um the sign-off run of bef5e83 read 22.42 to 57.96 ps, three samples over 50 ps at N = 12 | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench with its samples in the sign-off run of 4403fab | met |
-| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 2.995 ps at tt: a random part of 2.83 ps (an estimate from impulse-sensitivity functions and .noise, high-passed by the slope of the measured advance) and 0.98 ps deterministic from the model's limit cycle and sigma-delta (deterministic alone 2.302 ps at ss and 0.557 at ff, where no row reads the jitter; the noise runs at ss and ff, `make jitter-corners`, were not run on the new tables). The sign-off run of 4403fab, before the advance run, read 2.898 ps | model bench by signoff sim in `make model-tables` on ffae1eb, on tables characterised through the extracted ring | met |
-| relock (≤ 20 cycles) | From the exit until LOCK is up and e stays within 10 ps of the envelope it keeps to the run's end, the ring moved 0.2% either way in the nap: 32 to 51 cycles at tt, 38 to 317 at ss (317 at N = 12 for a ring moved 0.2% slow, the rest 38 to 68) and 25 to 105 at ff, over N = 12, 18 and 24 (the sign-off run of 4403fab read 18 to 61, 26 to 253 and 21 to 58 on the tables before the advance run). LOCK itself returns 12 to 20 periods after the exit in every case of the logic bench's relock in the sign-off run of 4403fab, and 17 to 39 for the recorded naps of 0.5%. The restart word, the walk on lines from clk_ref and the hand-over are built (below, notes/relock-walk-direct.md) | model bench by signoff sim in `make model-tables` on ffae1eb; logic bench cases in the sign-off run of 4403fab | missed |
-| track_bandwidth (≤ 1 MHz) | 0.4153 MHz at tt, 0.3103 at ss and ff (k = 5). The sign-off run of 4403fab read 0.415 / 0.157 / 0.303 | model bench by signoff sim in `make model-tables` on ffae1eb (at ss and ff without the noise runs) | met |
-| model_agreement (≤ 20%) | 2.40% at ss (16.14% in the sign-off run of 4403fab, before the advance run), 5.09% at tt, 8.22% at ff | agree bench by signoff sim on ffae1eb at ss, and in the sign-off run of 4403fab at tt and ff (not run again), the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
-| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run of 4403fab | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 96 cases run to the end (78, and the 18 recorded relocks of 0.5%), 34 failed checks in 15 of them (four relock cases, the one-period reference stop at N = 12, the 0.2% step fast while locked at each corner, five hop ramps and the two drift cases), each failing case listed by name in `signoff/pending`. The sign-off run of 4403fab read 30 in 16 on the tables before the advance run | logic bench by signoff sim on c2c12c0: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
+| lock_start_error (≥ 200 ps) | 490.3 ps at tt, 426.8 at ss, 598.6 at ff, all early | extracted ring, run B1 of the same loop runs | met |
+| power (≤ 15 mW at tt) | 1.567 mW, analog blocks, CLKOUT into 200 fF (1.482 at ss, 1.712 at ff) | extracted ring, run B of the same loop runs | met |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -42.04 dBc at tt, -29.93 at ss and -37.23 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -19.17 / -23.42 / -30.22 dBc, time-interval error 42.3 / 26.0 / 12.6 ps rms, deterministic: the run has no device noise). At ss run B starts at run A's settled e (-156.8 ps), below the transistors' flip (-149.15 ps with the word held), because the model's flip is the middle of a bracket 17.4 ps wide, and the walk of the override start then steps the word down five LSB and back within the ten periods (decisions EEEEELLLLLL); at tt the same walk runs LLLLLEEEEEE (signoff/pending, spur; notes/loop-walk-preset-start.md). The sign-off run of 4403fab read -35.75 / -29.93 / -37.24 dBc, and that of bef5e83 on the 2.8 um drawing -33.35 / -33.24 / -34.14 | extracted ring, run B of the loop bench in the sign-off run of 7e252b7 | spur missed at ss; spur_stretch missed at ss (a stretch row: printed, gates nothing) |
+| standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.485 T over the entry and the exit, restart e -346.3 ps (the restart word's slip at its reset value 0, since the bench asks for no trim). At ss and ff on the 2.8 um drawing and the logic before the restart word (`make standby-corners` on 00e198d, notes/standby-corners.md): 7.59 and 9.63 µW, 0.460 and 0.497 T, no edge in standby | extracted ring, standby bench in the sign-off run of 7e252b7 at tt | met |
+| range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 135.98 / 105.31 / 172.29 MHz, fmax 846.56 / 637.34 / 1097.16 MHz at tt / ss / ff, with tri-state group 3's nfets at 2.1 um | extracted ring, ring bench in the sign-off run of 7e252b7 (the same figures by signoff sim on 24abd71) | met |
+| band_overlap (≥ 20% of a step) | 51.3 / 22.7 / 49.0% at tt / ss / ff, the least at the seams of bands 12 and 13, 14 and 15, and 9 and 10. With group 3 at 2.8 um the seam of bands 14 and 15 read 7.7% at ss (sign-off run of bef5e83, notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run of 7e252b7 | met |
+| fine_step (≤ 0.4%) | 0.152 / 0.125 / 0.181% at tt / ss / ff (the largest step in size over the bands that hold part of 300 to 600 MHz; the least step is +0.002% at tt, -0.037% at ss in band 11 and +0.037% at ff) | extracted ring, ring bench in the sign-off run of 7e252b7, with the encoder table measured on the 2.1 um drawing | met |
+| fine_step_mismatch (≤ 0.4%) | 0.165, 0.072, 0.131, 0.126 and 0.186% over the five tt samples, with the one encoder table measured at tt on the 2.1 um drawing's extraction | extracted ring, ring bench with its samples in the sign-off run of 7e252b7 | met |
+| detector_threshold (0 to 50 ps) | 21.36 to 29.75 ps at tt, 3.71 to 12.15 at ss, 23.76 to 34.55 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables, with the SCLK trim at 12 fF (notes/detector-extracted-mismatch.md). The least, ss at N = 24, is 3.71 ps over the row | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench in the sign-off run of 7e252b7 (the same figures by signoff sim on 44eb5f6) | met |
+| detector_threshold_mismatch (0 to 50 ps) | 13.04 to 35.71 ps over the ten tt samples and N = 12, 18, 24 with the 12 fF trim; sample 2 reads the most (35.71 ps at N = 12). With the trim at 17 fF and group 3 at 2.8 um the sign-off run of bef5e83 read 22.42 to 57.96 ps, three samples over 50 ps at N = 12 | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench with its samples in the sign-off run of 7e252b7 | met |
+| jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 2.995 ps at tt: a random part of 2.830 ps (an estimate from impulse-sensitivity functions and .noise, high-passed by the slope of the measured advance) and 0.980 ps deterministic from the model's limit cycle and sigma-delta (deterministic alone 2.302 ps at ss and 0.557 at ff, where no row reads the jitter; the noise runs at ss and ff, `make jitter-corners`, were not run on the new tables). The sign-off run of 4403fab, before the advance run, read 2.898 ps | model bench in the sign-off run of 7e252b7 at tt, on tables characterised through the extracted ring | met |
+| relock (≤ 20 cycles) | From the exit until LOCK is up and e stays within 10 ps of the envelope it keeps to the run's end, the ring moved 0.2% either way in the nap: 32 to 51 cycles at tt, 38 to 317 at ss (317 at N = 12 for a ring moved 0.2% slow, the rest 38 to 68) and 25 to 105 at ff, over N = 12, 18 and 24 (the sign-off run of 4403fab read 18 to 61, 26 to 253 and 21 to 58 on the tables before the advance run). LOCK itself returns 12 to 20 periods after the exit in the logic bench's relock cases of 0.2% on the committed tables, and four of the 18 hold locked periods off the balance point. The restart word, the walk on lines from clk_ref and the hand-over are built (below, notes/relock-walk-direct.md, fifteen trials) | model bench in the sign-off run of 7e252b7; logic bench cases in the same run | missed |
+| track_bandwidth (≤ 1 MHz) | 0.4153 MHz at tt, 0.3103 at ss and ff (k = 5). The sign-off run of 4403fab read 0.415 / 0.157 / 0.303 | model bench in the sign-off run of 7e252b7 (at ss and ff without the noise runs) | met |
+| model_agreement (≤ 20%) | 4.52% at tt, 2.40% at ss, 5.31% at ff (5.09 / 16.14 / 8.22% in the sign-off run of 4403fab, before the advance run) | agree bench in the sign-off run of 7e252b7, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
+| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run of 7e252b7 | met |
+| logic_cases (≥ 6), logic_bench (0 failures) | 96 cases run to the end (78, and the 18 recorded relocks of 0.5%), 34 failed checks in 15 of them (four relock cases, the one-period reference stop at N = 12, the 0.2% step fast while locked at each corner, five hop ramps and the two drift cases), each failing case listed by name in `signoff/pending`. The sign-off run of 4403fab read 30 in 16 on the tables before the advance run | logic bench in the sign-off run of 7e252b7 (the same 34 in 15 by signoff sim on c2c12c0): the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
 | flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack -1.685 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.248 ns at the fast one, worst hold slack 0.312 and 0.108 ns. The slow corner's misses were the ring lines at the ports ctrl[*], from u_lines.use_pre through the line multiplexer, against clk_pre's 5 ns less its 2 ns output delay. Each line now has a port cell of its own, a select register and the line's clk_pre copy one and two gates from the port (notes/flow-posring-ctrl.md). On 64cb444, at 45% and a density of 0.55 with the outputs unbuffered, the flow's own estimate read -0.004 ns at the ports after global routing, but the flow bench stopped at its 60-minute limit in the antenna repair after detailed routing, so no routed figure exists for the port cells. The committed floorplan is back at 35% and 0.45, as in the sign-off run, with the pins and the unbuffered outputs kept. Run to the clock tree alone it reads -0.044 ns at the ports at ss after CTS's repair, against -0.038 ns at 45% and 0.55 and -0.183 ns at 35% with free pins and port buffers; it was not run whole. The flow took 41.2 minutes of wall and 81.6 CPU-minutes in the sign-off run beside the other benches, and 24.4 minutes alone on 53e973f | flow bench in the sign-off run of 4403fab, routed layout; the flow bench by signoff sim on 64cb444, the flow's estimates | violations and hold met; setup missed |
 
 The logic's power at 600 MHz out is 2.83 mW at tt, from the switching of 25 µs of locked periods at
@@ -136,8 +136,9 @@ clk_ref, steps back seven LSB at the first early decision and hands over to trac
 decisions of a half, a quarter and an eighth LSB (doc/registers.md, "Restart after a nap"). In the logic
 bench's relock cases (the ring moved 0.2% in a 40-period nap, N = 12, 18 and 24, every corner, on the
 committed tables) LOCK returns 12 to 20 periods after the exit, but the phase error settles inside its
-limit cycle only 58 to 253 cycles after it in the model bench, because the walk lands one to four LSB
-off the balance point and the phase then relaxes from the late side at the tracking loop's pace
+limit cycle only 25 to 317 cycles after it in the model bench of the sign-off run, because the walk
+lands off the balance point and the phase then relaxes at the tracking loop's pace, or a run of early
+decisions near the balance starts the probe
 (notes/relock-walk-direct.md, fifteen trials recorded).
 
 A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI). The d_cosim

@@ -130,10 +130,10 @@ is the whole CI run on a clean clone, recorded in the README.
 | least band overlap over 300 to 600 MHz | 51.3 | 22.7 | 49.0 | % of a band step | extracted, ring bench |
 | largest fine step over 300 to 600 MHz | 0.152 | 0.125 | 0.181 | % of f | extracted, ring bench |
 | supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running), on the drawing with group 3 at 2.8 um and its presets, not run again |
-| reference spur at 600 MHz | -35.75 | -29.93 | -37.24 | dBc | extracted, loop bench run B (missed at ss) |
-| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 2.90 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
-| tracking bandwidth (k = 5) | 0.415 | 0.157 | 0.303 | MHz | model bench |
-| power at 600 MHz, analog blocks, 200 fF load | 1.569 | 1.482 | 1.712 | mW | extracted, loop bench run B |
+| reference spur at 600 MHz | -42.04 | -29.93 | -37.23 | dBc | extracted, loop bench run B (missed at ss) |
+| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.00 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
+| tracking bandwidth (k = 5) | 0.415 | 0.310 | 0.310 | MHz | model bench |
+| power at 600 MHz, analog blocks, 200 fF load | 1.567 | 1.482 | 1.712 | mW | extracted, loop bench run B |
 | power at 600 MHz, logic, locked at N = 24 | 2.83 | | | mW | extracted layout of the logic, `make flow-power` (simulated activity) |
 | standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench (ss and ff by `make standby-corners` on the 2.8 um drawing and the logic before the restart word) |
 | narrowest CLKOUT pulse over standby entry and exit | 0.485 | 0.460 | 0.497 | T | as above |
@@ -145,7 +145,7 @@ the drawing with tri-state group 3 at 2.1 um and the SCLK trim at 12 fF. The sta
 `make standby-corners` on the earlier drawing and logic (notes/standby-corners.md). The largest fine step
 under mismatch, over five fixed-seed samples at tt, is 0.072 to 0.186% of f (extracted, ring bench).
 
-The tt jitter divides into a random part of 2.79 ps (an estimate) and a deterministic part of 0.80 ps from
+The tt jitter divides into a random part of 2.83 ps (an estimate) and a deterministic part of 0.98 ps from
 the tracking loop's limit cycle and the sigma-delta. The noise runs at ss and ff (`make jitter-corners`)
 were not run on the new drawing. The spur misses at ss because run B starts at the model's settled phase,
 which lies early of the transistors' balance point there, and the walk from the preset codes steps the
@@ -167,8 +167,8 @@ of that logic has ended, so the power above is from the logic of 53e973f.
 
 Relock from standby within 20 reference cycles is not met. After a nap in which the ring moved 0.2%
 either way, LOCK returns 12 to 20 reference periods after the exit at N = 12, 18 and 24 at every corner
-(model, the logic bench's cases), but the phase error settles within 10 ps of its final envelope only 18
-to 61 cycles after it at tt, 26 to 253 at ss and 21 to 58 at ff (model bench in the sign-off run). On
+(model, the logic bench's cases), but the phase error settles within 10 ps of its final envelope only 32
+to 51 cycles after it at tt, 38 to 317 at ss and 25 to 105 at ff (model bench in the sign-off run). On
 transistors at tt (`make relock-tt`, extracted) the restarted ring met its first injection 138 ps late of
 the threshold and the walk settled e, but LOCK had not risen before the nap in that run, so it did not
 return after it (README, relock).
