@@ -642,16 +642,16 @@ CI run on a clean clone, on 8 cores, named in the README.
      - The band's weights registered, the sigma-delta's carry a clk_pre cycle ahead, STATUS reading
        REF_LOST from its synchroniser.
      - Flow bench setup and hold slack at both corners; synthesis trials checked by OpenSTA at ss.
-     - Met for these paths, missed for the row. Registered weights made the greedy encoders compare
+     - Met. Registered weights made the greedy encoders compare
        against variable weights (-14.75 ns in synthesis), so the encoders keep their table and the
        tracking loop's rail is registered instead. The sum is kept a cycle ahead as a carry-select
        adder on registered fractions, and STATUS reads LOCK through lost_sync. The slow corner missed
        by 0.757 ns at the 24 ports ctrl[*] on 53e973f and by 1.685 ns in the sign-off run of 4403fab,
        from u_lines.use_pre against the 2 ns output delay after clk_pre's tree of 1.3 to 1.5 ns. Each
        line now has a port cell with its own select register, one gate from the port, and its clk_pre
-       copy two gates from it. By the flow's own estimate the ports read -0.004 ns at ss after global
-       routing on 64cb444, and that run did not end within the bench's 60 minutes, so no routed figure
-       exists (notes/flow-posring-ctrl.md).
+       copy two gates from it. In the sign-off run of 7e252b7 the routed logic meets setup by 0.124 ns at
+       the slow corner and 1.851 ns at the fast one, hold by 0.273 and 0.136 ns, with 0 DRC markers
+       and 0 antenna nets (notes/flow-posring-ctrl.md).
    * - R44
      - CI at 100 minutes on the developer's host would be about 240 on a host 2.4 times slower and
        about 255 core-minutes on 2 cores, and the faults' phase already takes 387 s against its 5

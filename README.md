@@ -53,7 +53,7 @@ clone of 7e252b7 (below) unless another commit is named.
 | model_agreement (≤ 20%) | 4.52% at tt, 2.40% at ss, 5.31% at ff (5.09 / 16.14 / 8.22% in the sign-off run of 4403fab, before the advance run) | agree bench in the sign-off run of 7e252b7, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run of 7e252b7 | met |
 | logic_cases (≥ 6), logic_bench (0 failures) | 96 cases run to the end (78, and the 18 recorded relocks of 0.5%), 34 failed checks in 15 of them (four relock cases, the one-period reference stop at N = 12, the 0.2% step fast while locked at each corner, five hop ramps and the two drift cases), each failing case listed by name in `signoff/pending`. The sign-off run of 4403fab read 30 in 16 on the tables before the advance run | logic bench in the sign-off run of 7e252b7 (the same 34 in 15 by signoff sim on c2c12c0): the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
-| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack -1.685 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.248 ns at the fast one, worst hold slack 0.312 and 0.108 ns. The slow corner's misses were the ring lines at the ports ctrl[*], from u_lines.use_pre through the line multiplexer, against clk_pre's 5 ns less its 2 ns output delay. Each line now has a port cell of its own, a select register and the line's clk_pre copy one and two gates from the port (notes/flow-posring-ctrl.md). On 64cb444, at 45% and a density of 0.55 with the outputs unbuffered, the flow's own estimate read -0.004 ns at the ports after global routing, but the flow bench stopped at its 60-minute limit in the antenna repair after detailed routing, so no routed figure exists for the port cells. The committed floorplan is back at 35% and 0.45, as in the sign-off run, with the pins and the unbuffered outputs kept. Run to the clock tree alone it reads -0.044 ns at the ports at ss after CTS's repair, against -0.038 ns at 45% and 0.55 and -0.183 ns at 35% with free pins and port buffers; it was not run whole. The flow took 41.2 minutes of wall and 81.6 CPU-minutes in the sign-off run beside the other benches, and 24.4 minutes alone on 53e973f | flow bench in the sign-off run of 4403fab, routed layout; the flow bench by signoff sim on 64cb444, the flow's estimates | violations and hold met; setup missed |
+| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack 0.124 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.851 ns at the fast one, worst hold slack 0.273 and 0.136 ns. Each ring line has a port cell of its own (posring_port), a select register and the line's clk_pre copy one and two gates from the port, the ring-facing pins sit on one edge and the outputs are unbuffered, on a floorplan of 35% and 0.45 (notes/flow-posring-ctrl.md); the sign-off run of 4403fab read -1.685 ns at the ports through the shared line multiplexer. The flow took 39.8 minutes of wall and 79.2 CPU-minutes beside the other benches, against the 20 minutes that flow-minutes asks (signoff/pending) | flow bench in the sign-off run of 7e252b7, routed layout | met |
 
 The logic's power at 600 MHz out is 2.83 mW at tt, from the switching of 25 µs of locked periods at
 N = 24: the model's decisions replayed in Icarus on the routed netlist, with 37,636 of 37,647 pins
@@ -273,18 +273,21 @@ noise runs and jitter estimate at ss and ff, recorded above).
 
 ## CI
 
-The whole `.ci/run` on a clean clone of commit 4403fab, with an empty HOME and 8 cores and nothing else
-running, took 4063 s (67.7 minutes) and 282 core-minutes (16287 s user and 648 s system) of CPU (from
-`/usr/bin/time -v`), and was green. Its spec phase took 3873 s and its faults' phase 145 s. The verdict for
-`signoff/posring.toml` was SIGNOFF OPEN: spec 20 of 24 items passed, and the four that failed (relock, spur,
-logic_bench and flow_setup) each stand in `signoff/pending`. The three faults (lockdet_no_reset,
-dco_rank1_varactor_long, div8_stage3_clock) were caught, each by its own test. `signoff/posring_dco.toml`
-read SIGNOFF PASS (DRC, LVS, the row at the three corners, the layout fault caught). The project's own
-tests passed 5 of 5, beside sign-off. The flow bench, new in the configuration, took 41.2 minutes of wall
-and 81.6 CPU-minutes of it on its 2 threads, and it started late among the rows, so the spec phase ends
-with it. The run of bef5e83, before the flow, took 74.0 minutes and 467 core-minutes; where the 185
-core-minutes fewer went was not analysed. A first clean-clone run of ff4b551 stopped at the flow bench (its make inherited `make
-test`'s jobserver flags) and was not timed to its end. The aim is 30 minutes and 120 core-minutes on this
+The whole `.ci/run` on a clean clone of commit 7e252b7, with an empty HOME and 8 cores and nothing else
+running, took 4213 s (70.2 minutes) and 312 core-minutes (18158 s user and 565 s system) of CPU (from
+`/usr/bin/time -v`), and was red. Its spec phase took 4038 s and its faults' phase 121 s. The verdict for
+`signoff/posring.toml` was SIGNOFF FAIL, for one reason beside the pending rows: flow_setup was met
+(0.124 ns at the slow corner) while `signoff/pending` still listed it, and signoff fails a pending row
+under which nothing fails. That row is now removed; the whole run was not made again. The other three
+items that failed (relock, spur and logic_bench) each stand in `signoff/pending`, so spec read 21 of 25.
+The three faults (lockdet_no_reset, dco_rank1_varactor_long, div8_stage3_clock) were caught, each by its
+own test. `signoff/posring_dco.toml` read SIGNOFF PASS, and `signoff run signoff/posring_dco.toml
+--release` on 7ff5c25 (the same cells and drawing) read SIGNOFF PASS as well. `signoff run
+signoff/posring.toml --release` was not run; with the rows of `signoff/pending` open it cannot pass. The
+project's own tests passed 5 of 5, beside sign-off. The flow bench took 39.8 minutes of wall and 79.2
+CPU-minutes of it on its 2 threads, and it started 28 minutes into the run, so the spec phase ends with
+it. The run of 4403fab took 67.7 minutes and 282 core-minutes (green), and that of bef5e83, before the
+flow, 74.0 minutes and 467 core-minutes. The aim is 30 minutes and 120 core-minutes on this
 host, with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still
 ends inside CI's 120 minutes; the run misses it, as listed in `signoff/pending` (notes/ci-budget.md). The
 100-minute bar for a landing holds here, but it does not cover a host 2.4 times slower or one with 2

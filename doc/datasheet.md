@@ -158,12 +158,10 @@ The logic, taken through the kit's stock OpenROAD flow (the flow bench by signof
 layout), holds 10,683 standard cells (709 registers) in 88,515 µm² of a 204,584 µm² core. Its power at
 600 MHz out is 2.83 mW at tt from the switching of a simulated locked stretch at N = 24 (`make
 flow-power`, 37,636 of 37,647 pins annotated), of which the clock tree takes 1.37 mW and the registers
-1.10 mW. OpenSTA's default activity on every input reads 43.7 mW on the same layout. The logic does not
-yet meet setup at the slow corner. The ring's lines at the ports miss by 1.685 ns in the sign-off run,
-with the relock logic's select in the line multiplexer (0.757 ns before it, notes/flow-posring-ctrl.md).
-Each line now has a port cell of its own, whose select register is one gate from the port. The flow's own
-estimate read -0.004 ns there at the slow corner after global routing at 45% and 0.55, and no routed run
-of that logic has ended, so the power above is from the logic of 53e973f.
+1.10 mW. OpenSTA's default activity on every input reads 43.7 mW on the same layout. The logic now meets
+setup and hold at both corners with the 5% derate (0.124 ns of setup slack at the slow corner, hold
+0.136 ns at the fast one, flow bench in the sign-off run), since each ring line has a port cell of its
+own. `make flow-power` was not run on that layout, so the power above is from the logic of 53e973f.
 
 Relock from standby within 20 reference cycles is not met. After a nap in which the ring moved 0.2%
 either way, LOCK returns 12 to 20 reference periods after the exit at N = 12, 18 and 24 at every corner

@@ -265,3 +265,13 @@ new one was not run, because no flow run of the logic with the relock and the po
 
 On 64cb444 the bench, alone, reached its 60-minute limit in the antenna repair after detailed routing
 (above). That run's floorplan, at 45% and 0.55, is not the committed one.
+
+## The port cells in the sign-off run
+
+In the clean-clone sign-off run of 7e252b7 the flow bench ran the committed floorplan (35% and 0.45,
+the ring-facing pins on one edge, outputs unbuffered, posring_port at each line) to its end: 0 routed
+DRC markers, 0 antenna nets, setup slack 0.124 ns at ss_100C_1v60 and 1.851 ns at ff_n40C_1v95, hold
+slack 0.273 and 0.136 ns, so flow_setup is met. The bench took 2388 s of wall and 4752 s of CPU beside
+the other benches, and started 28 minutes into the run. Global routing took 12 minutes with its repair
+of the paths into the banks, and detailed routing with the antenna repair's second pass 22 minutes.
+flow-minutes stays open.
