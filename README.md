@@ -260,9 +260,9 @@ noise runs and jitter estimate at ss and ff, recorded above).
 | path | what |
 |---|---|
 | `cells/` | the six blocks, one subcircuit a file, and `posring_top.sp`, which wires them (included by decks) |
-| `rtl/` | the logic: `posring_ctrl` (APB3 registers and the top), `posring_seq`, `posring_bandcal` and `posring_count`, `posring_track` with `posring_track_next` (the next state for a late and an early decision), `posring_trim` (the restart word's slip by trial naps), `posring_rail`, `posring_lines` (the clk_pre side and the sigma-delta, with `posring_add`), `posring_lockdet`, `posring_refmon`, `posring_standby`, `posring_cg`, `posring_enc` with its table and generator `scripts/gen_enc_table.py` |
-| `model/` | the C++ loop model, its characterisation (`model/characterise`) and its tests |
-| `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `relock/` (the relock from a nap, `make relock-tt`), `model/` (the model and agree benches), `logic/`, `stops/`, `cosim/` (the d_cosim wrapper and its build), `behavioural/`, `blocks/` (unit decks) |
+| `rtl/` | the logic: `posring_ctrl` (APB3 registers and the top), `posring_seq`, `posring_bandcal` and `posring_count`, `posring_track` with `posring_track_next` (the next state for a late and an early decision), `posring_trim` (the restart word's slip by trial naps), `posring_rail`, `posring_lines` (the clk_pre side and the sigma-delta, with `posring_add` and `posring_port`, one ring line at its port), `posring_lockdet`, `posring_refmon`, `posring_standby`, `posring_cg`, `posring_enc` with its table and generator `scripts/gen_enc_table.py` |
+| `model/` | the C++ loop model, its characterisation (`model/characterise`), `slip.cpp` (the trim's slip on given tables, for the transistor relock) and its tests |
+| `benches/` | `loop/` (the loop bench's two runs: `loop.py` with `inlock.sp`, and the logic's part `logic.sp`), `loop.sp` (+ `loop_post.py`, the whole transistor run, `make loop-full`), `ring/`, `detector/`, `standby.sp` (+ `standby_post.py`), `relock/` (the relock from a nap, `make relock-tt`), `model/` (the model and agree benches), `logic/`, `stops/` (with `stop_waves.py`, the stop decks' shared read), `cosim/` (the d_cosim wrapper and its build), `lib/` (with `printout.py`, the figure lines and the exit), `behavioural/`, `blocks/` (unit decks) |
 | `layout/` | `posring_dco.py`, the ring's drawing; `scripts/layout_png.py` draws its picture in `data/` |
 | `flow/` | `run.sh` (`make flow`), the logic through the stock sky130hd OpenROAD flow with its `config.mk`, `posring_ctrl.sdc`, `fastroute.tcl`, `pins.tcl`, corner and power scripts, `activity.sh` and `activity.sv` (`make flow-power`), and `layout_png.py` (`make flow-png`, doc/layout_posring_ctrl.png); `benches/flow/flow.py` reads its reports |
 | `signoff/` | `posring.toml` (cells, benches, faults), `posring_dco.toml` (the drawn ring: DRC, LVS, extraction and range_high), `posring.limits.toml` and `posring_dco.limits.toml` (the locked rows, copied, never edited), `pending` |
