@@ -3,8 +3,9 @@
 // and d_cosim lists a vector from its top bit down. The preset pins become APB writes after reset:
 // the override register (its PRESET bit from the preset pin), the shift k when it is not the reset
 // value, then RUN, and last the restart word's slip when the slip pins are not 0 (NAP with SLIP_WRITE,
-// the bound at its reset value, no trim), so that the ring starts on the same edge either way. W_OVERRIDE is encoded 0 because Verilator starts every variable at 0 and the
-// loop deck releases rst_n before the first clk_ref edge. STANDBY is the logic's own pin.
+// the bound at its reset value, no trim), so that the ring starts on the same edge either way.
+// W_OVERRIDE is encoded 0 because Verilator starts every variable at 0 and the loop deck releases
+// rst_n before the first clk_ref edge. STANDBY is the logic's own pin.
 module posring_cosim
   import posring_pkg::*;
 (
