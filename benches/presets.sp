@@ -9,7 +9,8 @@
 *   under its top word)
 .param pband = {vdd < 1.75 ? 15 : (vdd > 1.85 ? 11 : 13)}
 .param pfine = {vdd < 1.75 ? 253 : (vdd > 1.85 ? 68 : 177)}
-* the restart word's slip stays at its reset value in these benches
+* the restart word's slip stays at its reset value in these benches, and the preset codes start a walk
 .param pslip = 0
+.param plocked = 0
 * ring start (about 280 ns) + slide and capture + tracking + twenty periods for the settled test
 .param tstop = 2.0u

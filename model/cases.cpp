@@ -795,6 +795,52 @@ void relock(Bench& b, const Corner& c, int n, double moved) {
   k.report(b);
 }
 
+// ---- a start from codes taken as locked (OVERRIDE.LOCKED) ----
+
+constexpr int kOverrideLockedBit = 25;
+
+// Locked from the preset codes, the loop is restarted by a write of N from the codes it holds, with
+// PRESET and LOCKED set: tracking must start without the walk and LOCK return by the warm rule. The
+// ring starts early by T/2 - Wp - t_nand, as at every preset start, and slides into capture on the
+// held word, so LOCK takes tens of periods and has no bar here.
+void preset_locked(Bench& b, const Corner& c, int n) {
+  Case k(format("preset_locked_%s_n%d", c.name.c_str(), n));
+  if (!k.wanted()) return;
+  Loop loop(c.tables, preset_config(b, c, n));
+  Monitor mon(loop, c.tref);
+  if (k.check(preset_lock(loop, mon, c.tref), "not locked before the restart")) {
+    auto held = loop.logic_outputs();
+    uint32_t word = static_cast<uint32_t>(held.band) | (static_cast<uint32_t>(held.fine) << reg::kOverrideFineShift) |
+                    (1u << reg::kOverridePresetBit) | (1u << kOverrideLockedBit);
+    apb(loop, loop.apb_write(reg::kOverride, word), c.tref);
+    apb(loop, loop.apb_write(reg::kN, static_cast<uint32_t>(n)), c.tref);
+    double restart = loop.now();
+    mon.run(restart + 600 * c.tref);
+    for (auto& r : loop.periods())
+      if (r.t_inj > restart - c.tref && !r.lock) {
+        restart = r.t_inj;
+        break;
+      }
+
+    // the first 16 decisions on the restored codes
+    int far = 0, seen = 0;
+    for (auto& r : loop.periods()) {
+      if (r.t_inj < restart + 4 * c.tref || seen >= 16) continue;
+      ++seen;
+      if (r.band != held.band || std::abs(r.fine - held.fine) > 1) ++far;
+    }
+    k.check(seen == 16 && far == 0, format("%d of the first %d periods more than one word from the restored word %d",
+                                           far, seen, held.fine));
+    double t = lock_time(loop, restart);
+    int took = t > 0 ? static_cast<int>(std::ceil((t - restart) / c.tref)) : -1;
+    k.check(t > 0, "no LOCK after the write");
+    if (took >= 0) k.note(format("LOCK %d periods after it fell at the write, band %d word %d", took, held.band, held.fine));
+    check_locked_counts(loop, k, c, n, restart);
+    print_periods(loop);
+  }
+  k.report(b);
+}
+
 // ---- every N and divider phase through the clk_pre handshake (review R22) ----
 
 void handshake(Bench& b, const Corner& c, int n) {
@@ -1141,6 +1187,10 @@ int main(int argc, char** argv) {
       for (auto& c : b.corners)
         for (int n : {12, 18, 24})
           for (double moved : {+0.002, -0.002, +0.005, -0.005}) relock(b, c, n, moved);
+    current = "preset taken as locked";
+    if (wanted(b, "preset_locked"))
+      for (auto& c : b.corners)
+        for (int n : {12, 24}) preset_locked(b, c, n);
     current = "speed step";
     if (wanted(b, "step_fast"))
       for (auto& c : b.corners) step_fast(b, c);

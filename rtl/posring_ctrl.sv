@@ -47,6 +47,7 @@ module posring_ctrl
   // fields that are not at bit 0
   localparam int OVERRIDE_FINE   = 8;
   localparam int OVERRIDE_PRESET = 24;
+  localparam int OVERRIDE_LOCKED = 25;
   localparam int LOCKWIN_RUN     = 8;
   localparam int STATUS_BAND     = 8;
   localparam int STATUS_OVR_ERR  = 15;
@@ -78,7 +79,7 @@ module posring_ctrl
   assign rst_s_n = rst_sync[1];
 
   // registers
-  logic                 run_bit, sd_bit, freeze_bit, preset_bit;
+  logic                 run_bit, sd_bit, freeze_bit, preset_bit, locked_bit;
   logic [4:0]           n_reg;
   logic [BAND_BITS-1:0] override_band;
   logic [FINE_BITS-1:0] override_fine;
@@ -124,6 +125,7 @@ module posring_ctrl
       override_band <= '0;
       override_fine <= '0;
       preset_bit    <= 1'b0;
+      locked_bit    <= 1'b0;
       n_err         <= 1'b0;
       ovr_err       <= 1'b0;
       lost_flag     <= 1'b0;
@@ -157,6 +159,7 @@ module posring_ctrl
             override_band <= pwdata[BAND_BITS-1:0];
             override_fine <= pwdata[OVERRIDE_FINE +: FINE_BITS];
             preset_bit    <= pwdata[OVERRIDE_PRESET];
+            locked_bit    <= pwdata[OVERRIDE_LOCKED];
           end
           A_NAP: nap_bound <= pwdata[3:0];
           A_STATUS: begin
@@ -185,6 +188,7 @@ module posring_ctrl
           prdata[BAND_BITS-1:0]             = override_band;
           prdata[OVERRIDE_FINE +: FINE_BITS] = override_fine;
           prdata[OVERRIDE_PRESET]           = preset_bit;
+          prdata[OVERRIDE_LOCKED]           = locked_bit;
         end
         A_STATUS: begin
           prdata[7:0]                      = {n_err, lost_flag, cal_fail, status_lock, status_state};
@@ -411,6 +415,7 @@ module posring_ctrl
       .load_fine   (load_fine),
       .load_half   (load_half),
       .load_search (load_search),
+      .load_locked (load_override && locked_bit),
       .land_wait   (land_wait),
       .nap_exit    (nap_exit),
       .nap_bias    (nap_bias),

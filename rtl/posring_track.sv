@@ -8,6 +8,7 @@ module posring_track
     input  logic [FINE_BITS-1:0] load_fine,
     input  logic                 load_half,     // fraction at half an LSB, else 0
     input  logic                 load_search,   // a hop: search from the landing code
+    input  logic                 load_locked,   // codes known to be locked: no walk
     input  logic [1:0]           land_wait,     // decisions a hop's walk lets pass, made on the old lines
     input  logic                 nap_exit,      // a warm restart: the walk from the slow side
     input  logic                 nap_bias,      // and the word steps slow by the bias first
@@ -82,7 +83,7 @@ module posring_track
     loaded.odd       = 1'b1;
     loaded.last      = 1'b1;
     loaded.have_last = load_search;
-    loaded.walk      = 1'b1;
+    loaded.walk      = !load_locked;
     loaded.land      = load_search ? land_wait : 2'd0;
   end
 

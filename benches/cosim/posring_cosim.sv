@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 // The d_cosim shim takes ports in Verilator's order, so every signal travels in one vector each way,
 // and d_cosim lists a vector from its top bit down. The preset pins become APB writes after reset:
-// the override register (its PRESET bit from the preset pin), the shift k when it is not the reset
+// the override register (its PRESET and LOCKED bits from their pins), the shift k when it is not the reset
 // value, then RUN, and last the restart word's slip when the slip pins are not 0 (NAP with SLIP_WRITE,
 // the bound at its reset value, no trim), so that the ring starts on the same edge either way.
 // W_OVERRIDE is encoded 0 because Verilator starts every variable at 0 and the loop deck releases
@@ -9,11 +9,11 @@
 module posring_cosim
   import posring_pkg::*;
 (
-    input  logic [29:0] din,          // slip[6:0] standby clk_ref clk_pre rst_n late preset band[4:0] fine[8:0] shift_k[2:0]
+    input  logic [30:0] din,          // locked slip[6:0] standby clk_ref clk_pre rst_n late preset band[4:0] fine[8:0] shift_k[2:0]
     output logic [49:0] dout          // frac[6:0] ctrl[23:0] inj_en det_en run div_rstn lock band[4:0] fine[8:0]
 );
 
-  logic                 clk_ref, rst_n, preset;
+  logic                 clk_ref, rst_n, preset, locked;
   logic [BAND_BITS-1:0] preset_band;
   logic [FINE_BITS-1:0] preset_fine;
   logic [2:0]           shift_k;
@@ -26,6 +26,7 @@ module posring_cosim
   assign preset_fine = din[11:3];
   assign shift_k     = din[2:0];
   assign slip        = din[29:23];
+  assign locked      = din[30];
 
   // APB master: setup, access (held while pready is low, as it is in reset), next write
   typedef enum logic [2:0] {W_OVERRIDE, W_TRACK, W_NAP, W_RUN, W_DONE} write_t;
@@ -38,7 +39,7 @@ module posring_cosim
 
   always_comb begin
     case (write)
-      W_OVERRIDE: begin paddr = 8'h10; pwdata = {7'd0, preset, 7'd0, preset_fine, 3'd0, preset_band}; end
+      W_OVERRIDE: begin paddr = 8'h10; pwdata = {6'd0, locked, preset, 7'd0, preset_fine, 3'd0, preset_band}; end
       W_TRACK:    begin paddr = 8'h08; pwdata = {29'd0, shift_k}; end
       W_NAP:      begin paddr = 8'h20; pwdata = {6'd0, 1'b1, 10'd0, slip, 4'd0, 4'd5}; end
       W_RUN:      begin paddr = 8'h00; pwdata = 32'h3; end

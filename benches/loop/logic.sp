@@ -1,7 +1,8 @@
 * posring loop benches: the logic between the analog blocks, shared by benches/loop.sp and the decks of
 * benches/loop/loop.py. The deck that includes it gives the d_cosim model "logic" (the path of
-* build/cosim/posring_cosim.so), the parameters pband and pfine (the preset codes) and pslip (the
-* restart word's slip, written to the logic when not 0), the nodes refb,
+* build/cosim/posring_cosim.so), the parameters pband and pfine (the preset codes), pslip (the
+* restart word's slip, written to the logic when not 0) and plocked (1: the preset codes are taken as
+* locked, so tracking starts without the walk), the nodes refb,
 * clkpre and late from the analog blocks, vdrv, the bench drivers' supply, and standby, the logic's
 * STANDBY pin. It drives inj_en, det_en, run, div_rstn and the lines c0..c23, and gives the observation
 * nodes vlock, fine and frac.
@@ -45,6 +46,7 @@ Vpf8 pf8v 0 {vdd*pf8}
 .param psl5 = {floor(pslip/32) - 2*floor(pslip/64)}
 .param psl6 = {floor(pslip/64) - 2*floor(pslip/128)}
 Vpsl0 psl0v 0 {vdd*psl0}
+Vplock plockv 0 {vdd*plocked}
 Vpsl1 psl1v 0 {vdd*psl1}
 Vpsl2 psl2v 0 {vdd*psl2}
 Vpsl3 psl3v 0 {vdd*psl3}
@@ -57,10 +59,10 @@ Vsk0 sk0v 0 0
 
 * the logic: inputs read at 0.85 V and 0.95 V (half of every corner's supply lies between), one picosecond each way; d_cosim and its outputs given
 * their delays (XSPICE's default is 1 ns)
-aadc [psl6v psl5v psl4v psl3v psl2v psl1v psl0v standby refb clkpre rstn late presetv pb4v pb3v pb2v pb1v pb0v pf8v pf7v pf6v pf5v pf4v pf3v pf2v pf1v pf0v sk2v sk1v sk0v]
-+ [d_psl6v d_psl5v d_psl4v d_psl3v d_psl2v d_psl1v d_psl0v d_standby d_refb d_clkpre d_rstn d_late d_presetv d_pb4v d_pb3v d_pb2v d_pb1v d_pb0v d_pf8v d_pf7v d_pf6v d_pf5v d_pf4v d_pf3v d_pf2v d_pf1v d_pf0v d_sk2v d_sk1v d_sk0v] adc_in
+aadc [plockv psl6v psl5v psl4v psl3v psl2v psl1v psl0v standby refb clkpre rstn late presetv pb4v pb3v pb2v pb1v pb0v pf8v pf7v pf6v pf5v pf4v pf3v pf2v pf1v pf0v sk2v sk1v sk0v]
++ [d_plockv d_psl6v d_psl5v d_psl4v d_psl3v d_psl2v d_psl1v d_psl0v d_standby d_refb d_clkpre d_rstn d_late d_presetv d_pb4v d_pb3v d_pb2v d_pb1v d_pb0v d_pf8v d_pf7v d_pf6v d_pf5v d_pf4v d_pf3v d_pf2v d_pf1v d_pf0v d_sk2v d_sk1v d_sk0v] adc_in
 .model adc_in adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
-acos [d_psl6v d_psl5v d_psl4v d_psl3v d_psl2v d_psl1v d_psl0v d_standby d_refb d_clkpre d_rstn d_late d_presetv d_pb4v d_pb3v d_pb2v d_pb1v d_pb0v d_pf8v d_pf7v d_pf6v d_pf5v d_pf4v d_pf3v d_pf2v d_pf1v d_pf0v d_sk2v d_sk1v d_sk0v]
+acos [d_plockv d_psl6v d_psl5v d_psl4v d_psl3v d_psl2v d_psl1v d_psl0v d_standby d_refb d_clkpre d_rstn d_late d_presetv d_pb4v d_pb3v d_pb2v d_pb1v d_pb0v d_pf8v d_pf7v d_pf6v d_pf5v d_pf4v d_pf3v d_pf2v d_pf1v d_pf0v d_sk2v d_sk1v d_sk0v]
 + [o_fr6 o_fr5 o_fr4 o_fr3 o_fr2 o_fr1 o_fr0 o_c23 o_c22 o_c21 o_c20 o_c19 o_c18 o_c17 o_c16 o_c15 o_c14 o_c13 o_c12 o_c11 o_c10 o_c9 o_c8 o_c7 o_c6 o_c5 o_c4 o_c3 o_c2 o_c1 o_c0 o_inj o_det o_run o_div o_lock o_b4 o_b3 o_b2 o_b1 o_b0 o_f8 o_f7 o_f6 o_f5 o_f4 o_f3 o_f2 o_f1 o_f0] logic
 adac [o_fr6 o_fr5 o_fr4 o_fr3 o_fr2 o_fr1 o_fr0 o_c23 o_c22 o_c21 o_c20 o_c19 o_c18 o_c17 o_c16 o_c15 o_c14 o_c13 o_c12 o_c11 o_c10 o_c9 o_c8 o_c7 o_c6 o_c5 o_c4 o_c3 o_c2 o_c1 o_c0 o_inj o_det o_run o_div o_lock o_b4 o_b3 o_b2 o_b1 o_b0 o_f8 o_f7 o_f6 o_f5 o_f4 o_f3 o_f2 o_f1 o_f0]
 + [vr6 vr5 vr4 vr3 vr2 vr1 vr0 c23i c22i c21i c20i c19i c18i c17i c16i c15i c14i c13i c12i c11i c10i c9i c8i c7i c6i c5i c4i c3i c2i c1i c0i inji deti runi divi vlock vb4 vb3 vb2 vb1 vb0 vf8 vf7 vf6 vf5 vf4 vf3 vf2 vf1 vf0] dac_out

@@ -345,7 +345,8 @@ def run_a(work, vdd):
 def run_b(work, vdd, band, word, e_a):
     """Run B1 (the start) and run B (ten periods in lock), both on transistors, at run A's codes and e."""
     common = COMMON
-    params = {"pband": band, "pfine": word, "pslip": 0, "tsettle": f"{TSETTLE_NS:g}n", "tfine": f"{TFINE_NS:g}n"}
+    # started in lock: the codes are taken as locked, without the walk that a load of codes starts
+    params = {"pband": band, "pfine": word, "pslip": 0, "plocked": 1, "tsettle": f"{TSETTLE_NS:g}n", "tfine": f"{TFINE_NS:g}n"}
     wb1 = os.path.join(work, "start")
     deck(wb1, "inlock", common + ["benches/loop/logic.sp", "benches/loop/inlock.sp"],
          dict(params, tinlock=f"{B1_NS}n"), [ref_source(vdd, 1.0, 0.0, B1_NS * 1e-9)])

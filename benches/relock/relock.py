@@ -60,7 +60,7 @@ def nap_run(work, vdd, band, word, slip, t_next, shift):
     t_nap = edge(STANDBY_EDGE + 4, shift) + 8e-9
     t_back = edge(WAKE_EDGE + 5, shift) + 17e-9
     t_stop = t_wake + RELOCK_BOUND * T_REF + 15e-9
-    params = {"pband": band, "pfine": word, "pslip": slip, "tsettle": f"{lb.TSETTLE_NS:g}n",
+    params = {"pband": band, "pfine": word, "pslip": slip, "plocked": 1, "tsettle": f"{lb.TSETTLE_NS:g}n",
               "tfine": f"{lb.TFINE_NS:g}n", "tnap": f"{t_nap:.6g}", "tback": f"{t_back:.6g}", "tstop": f"{t_stop:.6g}"}
     standby = (f"Vstandby standbyi 0 pwl(0 0 {t_standby:.6e} 0 {t_standby + 1e-10:.6e} {vdd:g} {t_wake:.6e} "
                f"{vdd:g} {t_wake + 1e-10:.6e} 0)")
@@ -134,7 +134,7 @@ def main():
             raise lb.Fail(f"{path} is not built (make cosim model)")
     a = lb.run_a(work, vdd)
     slip = model_slip(work, vdd)
-    params = {"pband": a["band"], "pfine": a["word"], "pslip": slip, "tsettle": f"{lb.TSETTLE_NS:g}n",
+    params = {"pband": a["band"], "pfine": a["word"], "pslip": slip, "plocked": 1, "tsettle": f"{lb.TSETTLE_NS:g}n",
               "tfine": f"{lb.TFINE_NS:g}n", "tinlock": f"{lb.B1_NS}n"}
     wb1 = os.path.join(work, "start")
     lb.deck(wb1, "inlock", lb.COMMON + ["benches/loop/logic.sp", "benches/loop/inlock.sp"], params,

@@ -49,6 +49,7 @@ Vpf0 pf0_s 0 0
 Vsk2 sk2_s 0 0
 Vsk1 sk1_s 0 0
 Vsk0 sk0_s 0 0
+Vlk lk_s 0 0
 Vsl6 sl6_s 0 0
 Vsl5 sl5_s 0 0
 Vsl4 sl4_s 0 0
@@ -80,6 +81,7 @@ Xd_pf0 pf0_s pf0 vdd 0 tb_drv
 Xd_sk2 sk2_s sk2 vdd 0 tb_drv
 Xd_sk1 sk1_s sk1 vdd 0 tb_drv
 Xd_sk0 sk0_s sk0 vdd 0 tb_drv
+Xd_lk lk_s lk vdd 0 tb_drv
 Xd_sl6 sl6_s sl6 vdd 0 tb_drv
 Xd_sl5 sl5_s sl5 vdd 0 tb_drv
 Xd_sl4 sl4_s sl4 vdd 0 tb_drv
@@ -90,19 +92,19 @@ Xd_sl0 sl0_s sl0 vdd 0 tb_drv
 Xd_standby standby_s standby vdd 0 tb_drv
 
 Aadc [
-+ sl6 sl5 sl4 sl3 sl2 sl1 sl0
++ lk sl6 sl5 sl4 sl3 sl2 sl1 sl0
 + standby clk_ref clk_pre rst_n late preset pb4 pb3 pb2 pb1 pb0 pf8 pf7 pf6
 + pf5 pf4 pf3 pf2 pf1 pf0 sk2 sk1 sk0 ]
 + [
-+ sl6_d sl5_d sl4_d sl3_d sl2_d sl1_d sl0_d
++ lk_d sl6_d sl5_d sl4_d sl3_d sl2_d sl1_d sl0_d
 + standby_d clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf8_d pf7_d pf6_d
 + pf5_d pf4_d pf3_d pf2_d pf1_d pf0_d sk2_d sk1_d sk0_d ] adc_logic
 .model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
-* the logic, din = {slip, standby, clk_ref, clk_pre, rst_n, late, preset, preset_band, preset_fine, shift_k}
+* the logic, din = {locked, slip, standby, clk_ref, clk_pre, rst_n, late, preset, preset_band, preset_fine, shift_k}
 *                dout = {frac (observation only), ctrl[23:0], inj_en, det_en, run, div_rstn, lock, band, fine}
 Alogic [
-+ sl6_d sl5_d sl4_d sl3_d sl2_d sl1_d sl0_d
++ lk_d sl6_d sl5_d sl4_d sl3_d sl2_d sl1_d sl0_d
 + standby_d clk_ref_d clk_pre_d rst_n_d late_d preset_d pb4_d pb3_d pb2_d pb1_d pb0_d pf8_d pf7_d pf6_d
 + pf5_d pf4_d pf3_d pf2_d pf1_d pf0_d sk2_d sk1_d sk0_d ]
 + [

@@ -7,7 +7,7 @@ module tb_cosim_golden;
   wire [42:0] dout;
 
   posring_cosim dut (
-      .din({7'd0, 1'b0, clk_ref, clk_pre, rst_n, late, 1'b1, 5'd10, 9'd100, 3'd0}),
+      .din({1'b0, 7'd0, 1'b0, clk_ref, clk_pre, rst_n, late, 1'b1, 5'd10, 9'd100, 3'd0}),
       .dout(dout));
 
   initial begin

@@ -5,7 +5,7 @@ module tb_track;
   logic                 clk = 1'b0, rst_n = 1'b1;
   logic                 load = 1'b0, load_half = 1'b0, load_search = 1'b0, step = 1'b0, late = 1'b0;
   logic                 alarm = 1'b0, probe = 1'b0, walk_half = 1'b0, nap_exit = 1'b0, nap_bias = 1'b1;
-  logic                 restart = 1'b0, restore = 1'b0;
+  logic                 restart = 1'b0, restore = 1'b0, load_locked = 1'b0;
   logic [6:0]           slip = 7'd30;
   logic [3:0]           nap_bound = 4'd5;
   logic [2:0]           walk_back = 3'd4;
@@ -20,7 +20,7 @@ module tb_track;
 
   posring_track dut (
       .clk(clk), .rst_n(rst_n), .load(load), .load_fine(load_fine), .load_half(load_half),
-      .load_search(load_search), .land_wait(land_wait), .nap_exit(nap_exit), .nap_bias(nap_bias),
+      .load_search(load_search), .load_locked(load_locked), .land_wait(land_wait), .nap_exit(nap_exit), .nap_bias(nap_bias),
       .nap_bound(nap_bound), .restart(restart), .restore(restore), .slip(slip),
       .probe(probe), .alarm(alarm), .walk_back(walk_back),
       .walk_half(walk_half), .step(step),
@@ -78,7 +78,7 @@ module tb_track;
       acc = (longint'((load_fine > fine_max) ? fine_max : load_fine) << k) + (load_half ? half : 0);
       exp_now = 0; odd = 1;
       run = 0; last = 1; have_last = load_search; armed = 0; turned = 0;
-      walk = 1; walked = 0; early_exp = 0; probing = 0;
+      walk = !load_locked; walked = 0; early_exp = 0; probing = 0;
       land = load_search ? land_wait : 0;
       nap_walk = 0; hand = 0; held = 0;
     end else begin
@@ -173,7 +173,7 @@ module tb_track;
     expect_eq("walking", walking, walk);
     expect_eq("direct", direct, nap_walk || hand != 0);
     expect_eq("handing", handing, hand != 0);
-    load = 0; load_search = 0; alarm = 0; probe = 0; nap_exit = 0; restart = 0; restore = 0;
+    load = 0; load_search = 0; load_locked = 0; alarm = 0; probe = 0; nap_exit = 0; restart = 0; restore = 0;
   endtask
 
   int prior;
@@ -200,6 +200,15 @@ module tb_track;
     expect_eq("eight late decisions cross half an LSB", fine_q, 122);
     repeat (12) tick();
     expect_eq("a long run in tracking does not search", searching, 0);
+
+    // codes known to be locked: straight into the shift-k loop
+    load = 1; load_locked = 1; load_fine = FINE_BITS'(140); load_half = 1; late = 1; tick();
+    expect_eq("a locked load does not walk", walking, 0);
+    expect_eq("and leaves the sigma-delta on", searching, 0);
+    repeat (7) tick();
+    expect_eq("seven late decisions stay below the next word", fine_q, 140);
+    tick();
+    expect_eq("the eighth crosses it", fine_q, 141);
 
     // below N = 18 the walk steps half an LSB
     load = 1; load_fine = FINE_BITS'(100); load_half = 0; walk_half = 1; tick();
@@ -415,6 +424,7 @@ module tb_track;
       late = (rnd() % 2) != 0;
       if (rnd() % 500 == 0) begin
         load = 1; load_fine = FINE_BITS'(rnd()); load_half = (rnd() % 2) != 0; load_search = (rnd() % 2) != 0;
+        load_locked = !load_search && (rnd() % 4 == 0);
       end else if (rnd() % 700 == 0) begin
         restart = 1; slip = 7'(rnd());
       end else if (rnd() % 700 == 0) begin

@@ -21,6 +21,7 @@ that is not in the table, and such a transfer changes nothing. Unused bits read 
 | 0x10 | OVERRIDE | BAND | 4:0 | RW | 0 | preset band, 0 to 15 |
 | 0x10 | OVERRIDE | FINE | 16:8 | RW | 0 | preset fine word, 0 to the band's rail |
 | 0x10 | OVERRIDE | PRESET | 24 | RW | 0 | RUN starts from BAND and FINE with injection on, without calibration |
+| 0x10 | OVERRIDE | LOCKED | 25 | RW | 0 | with PRESET, BAND and FINE are taken as locked: tracking starts without the walk |
 | 0x14 | STATUS | STATE | 3:0 | RO | 0 | see below |
 | 0x14 | STATUS | LOCK | 4 | RO | 0 | LOCK |
 | 0x14 | STATUS | CAL_FAIL | 5 | RO | 0 | calibration failed, the ring is stopped and parked |
@@ -84,6 +85,12 @@ the same override codes and band search would discard them. LOCK then returns on
 nap or a lost reference in this mode restarts from the retained codes, and the warm rule applies after it
 only if LOCK has been high since the last count miss.
 
+With LOCKED set as well, the override codes are taken as a locked state, for codes read back from a
+loop that was locked at the same N and conditions. Tracking then starts in the shift-k loop without the
+walk, so a decision moves the word by 1/2^k LSB from the first one on. The ring still starts early by
+about T/2 and slides into capture on the held word before the warm rule can raise LOCK. Without LOCKED
+the codes start a walk, as every other load does.
+
 The band takes 16 values (0 to 15) and the fine word 9 bits. The fine word's top is the band's rail, the
 sum of the band's encoder weights (at most 511), so it differs from band to band. An override band above
 15 is loaded as 15 and an override fine word above the band's rail as the rail, and either sets OVR_ERR.
@@ -95,7 +102,7 @@ at 65535. A window whose clk_pre side does not answer within 16 reference cycles
 
 ## Tracking and hops
 
-Every load of codes (the end of calibration, a hop, a start from OVERRIDE) starts a walk. While the
+Every load of codes (the end of calibration, a hop, a start from OVERRIDE without LOCKED) starts a walk. While the
 decisions are late the fine word steps up one LSB a decision (half an LSB for N below 18). The first
 early decision after a late one steps the word back by 2 LSB (the loop delay plus one), sets the fraction
 at one half and hands over to the shift-k loop, so the loop enters lock from the slow side. A walk that
