@@ -28,6 +28,10 @@ struct Args {
   int band = -1;
   bool holding = false;
   double settle_us = 10, record_us = 56;
+  // design sweeps: the detector's threshold moved, every line's effect scaled, the logic's k and sigma-delta
+  double theta_shift_ps = 0, lsb_scale = 1;
+  int shift_k = 1;
+  bool sigma_delta = true;
 };
 
 [[noreturn]] void usage(const char* why) {
@@ -36,7 +40,9 @@ struct Args {
                "usage: posring_limit_cycle --tables FILE [--encoder FILE] --n N COMMAND\n"
                "  --holding                        the measured bands that hold N x fref\n"
                "  --band B [--settle-us U] [--record-us U]\n"
-               "                                   the tracking loop from band B's lock word\n",
+               "                                   the tracking loop from band B's lock word\n"
+               "  with --band: [--theta-shift PS] [--lsb-scale X] [--shift-k K] [--no-sigma-delta]\n"
+               "                                   theta moved, the lines' effects scaled, TRACK.SHIFT_K, CTRL.SD off\n",
                why);
   std::exit(2);
 }
@@ -63,11 +69,17 @@ Args parse(int argc, char** argv) {
     else if (k == "--holding") a.holding = true;
     else if (k == "--settle-us") a.settle_us = number(next("settling time"), "settling time");
     else if (k == "--record-us") a.record_us = number(next("record length"), "record length");
+    else if (k == "--theta-shift") a.theta_shift_ps = number(next("theta shift"), "theta shift");
+    else if (k == "--lsb-scale") a.lsb_scale = number(next("LSB scale"), "LSB scale");
+    else if (k == "--shift-k") a.shift_k = static_cast<int>(number(next("shift k"), "shift k"));
+    else if (k == "--no-sigma-delta") a.sigma_delta = false;
     else usage(("unknown argument " + k).c_str());
   }
   if (a.tables.empty()) usage("no --tables");
   if ((a.band < 0) == !a.holding) usage("one of --band and --holding");
   if (a.n < 12 || a.n > 24) usage("N out of 12..24");
+  if (a.shift_k < 0 || a.shift_k > 3) usage("shift k out of 0..3");
+  if (!(a.lsb_scale > 0.2 && a.lsb_scale < 5)) usage("LSB scale out of 0.2..5");
   return a;
 }
 
@@ -143,8 +155,26 @@ int cycle_length(const std::vector<PeriodRecord>& p, size_t first) {
   return -1;
 }
 
+// Every line's and pair's change times x, and the bend over x, since it multiplies the changes'
+// squares: each stage's shift from the band's base word, and so every step between words, scales
+// by x, as in a ring with x times the LSB.
+void scale_lines(Tables& t, double x) {
+  auto scale = [](StageValues& v, double by) {
+    for (auto& stage : v)
+      for (auto& edge : stage)
+        for (double& q : edge) q *= by;
+  };
+  for (auto& b : t.bands) {
+    for (auto& l : b.lines) scale(l.change, x);
+    for (auto& p : b.pairs) scale(p.change, x);
+    scale(b.bend, 1 / x);
+  }
+}
+
 int run(const Args& a) {
   Tables t = Tables::load(a.tables);
+  t.theta += a.theta_shift_ps * 1e-12;
+  if (a.lsb_scale != 1) scale_lines(t, a.lsb_scale);
   Encoder enc = Encoder::load(a.encoder);
   if (!t.has_path) throw std::runtime_error("the tables hold no timing path");
   const int n = a.n;
@@ -183,6 +213,8 @@ int run(const Args& a) {
   setup.n = n;
   setup.preset_band = a.band;
   setup.preset_fine = fine;
+  setup.shift_k = a.shift_k;
+  setup.sigma_delta = a.sigma_delta;
   LoopConfig c;
   c.n = n;
   c.logic = setup;

@@ -12,7 +12,7 @@ MODEL_LIB := $(filter-out model/main.cpp model/cases.cpp model/limit_cycle.cpp m
 MODEL_HDR := $(wildcard model/*.h)
 MODEL_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: model model-test model-tables model-limit-cycle model-balance model-advance model-top-band
+.PHONY: model model-test model-tables model-limit-cycle model-sweeps model-balance model-advance model-top-band
 
 model: $(MODEL_BIN) $(CASES_BIN) $(SLIP_BIN)
 
@@ -63,6 +63,11 @@ $(MODEL_TABLES): model-tables-%: $(MODEL_BIN)
 # words it visits, the span in LSB, e, the spur and the deterministic jitter. Stale tables fail.
 model-limit-cycle: $(MODEL_BIN) $(LIMIT_BIN)
 	python3 scripts/limit_cycle.py $(MODEL_CORNERS)
+
+# The design sweeps at the 600 MHz lock codes on the committed tables: theta against the LSB, k and
+# the sigma-delta, one at a time (scripts/sweeps.py). Stale tables fail.
+model-sweeps: $(MODEL_BIN) $(LIMIT_BIN)
+	python3 scripts/sweeps.py $(MODEL_CORNERS)
 
 # The balance point at each corner's lock code, the e where LATE flips with the word held, on transistors
 # beside the model (scripts/balance.py). It reads the model bench's run folders that make model-tables
