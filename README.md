@@ -39,7 +39,7 @@ clone of 7e252b7 (below) unless another commit is named.
 | lock_count (0 cycles) | 0 at tt, ss and ff | extracted ring, run B of the same loop runs | met |
 | lock_start_error (≥ 200 ps) | 490.3 ps at tt, 426.8 at ss, 598.6 at ff, all early | extracted ring, run B1 of the same loop runs | met |
 | power (≤ 15 mW at tt) | 1.567 mW, analog blocks, CLKOUT into 200 fF (1.482 at ss, 1.712 at ff) | extracted ring, run B of the same loop runs | met |
-| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -42.04 dBc at tt, -29.93 at ss and -37.23 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -19.17 / -23.42 / -30.22 dBc, time-interval error 42.3 / 26.0 / 12.6 ps rms, deterministic: the run has no device noise). At ss run B starts at run A's settled e (-156.8 ps), below the transistors' flip (-149.15 ps with the word held), because the model's flip is the middle of a bracket 17.4 ps wide, and the walk of the override start then steps the word down five LSB and back within the ten periods (decisions EEEEELLLLLL); at tt the same walk runs LLLLLEEEEEE (signoff/pending, spur; notes/loop-walk-preset-start.md). The sign-off run of 4403fab read -35.75 / -29.93 / -37.24 dBc, and that of bef5e83 on the 2.8 um drawing -33.35 / -33.24 / -34.14 | extracted ring, run B of the loop bench in the sign-off run of 7e252b7 | spur missed at ss; spur_stretch missed at ss (a stretch row: printed, gates nothing) |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -31.25 dBc at tt, -39.14 at ss and -34.29 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -43.09 / -38.99 / -40.89 dBc, time-interval error 3.2 / 4.8 / 4.0 ps rms, deterministic: the run has no device noise). Run B now starts from run A's codes taken as locked (OVERRIDE.LOCKED), so the walk of the override start no longer runs in it: its decisions read LLLLLLLLLLL at tt, EEEEEEEEEEE at ss and LLLEEEEEEEE at ff, the word moving 1/32 LSB a period (notes/loop-walk-preset-start.md). At tt and ss every decision has one sign because run B starts at the model's settled e, 6 ps late and 7.6 ps early of the transistors' flip. The sign-off run of 7e252b7, with the walk, read -42.04 / -29.93 / -37.23 dBc | extracted ring, run B of the loop bench by signoff sim at each corner on 963098c | met; spur_stretch missed at tt and ff (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.485 T over the entry and the exit, restart e -346.3 ps (the restart word's slip at its reset value 0, since the bench asks for no trim). At ss and ff on the 2.8 um drawing and the logic before the restart word (`make standby-corners` on 00e198d, notes/standby-corners.md): 7.59 and 9.63 µW, 0.460 and 0.497 T, no edge in standby | extracted ring, standby bench in the sign-off run of 7e252b7 at tt | met |
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 135.98 / 105.31 / 172.29 MHz, fmax 846.56 / 637.34 / 1097.16 MHz at tt / ss / ff, with tri-state group 3's nfets at 2.1 um | extracted ring, ring bench in the sign-off run of 7e252b7 (the same figures by signoff sim on 24abd71) | met |
 | band_overlap (≥ 20% of a step) | 51.3 / 22.7 / 49.0% at tt / ss / ff, the least at the seams of bands 12 and 13, 14 and 15, and 9 and 10. With group 3 at 2.8 um the seam of bands 14 and 15 read 7.7% at ss (sign-off run of bef5e83, notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run of 7e252b7 | met |
@@ -156,7 +156,12 @@ STANDBY eighteen periods after the start, slip 26) repeated the relock (restart 
 nap. The walk that every load of codes starts stepped the preset word up one LSB a decision to 182 and
 back two to 180 at its first early decision, about 2.5 LSB fast of the transistors' balance, and the ring
 sat held by the pulse's trailing edge (e -197 to -230 ps) for the rest of the 18 periods. With LOCK low
-no probe starts, and the shift-k loop moves 1/32 LSB a decision. The plot below sets the earlier transistor run, on 00e198d, beside
+no probe starts, and the shift-k loop moves 1/32 LSB a decision. On 963098c (38.1 CPU-minutes) the start
+takes run A's codes as locked (OVERRIDE.LOCKED), so no walk runs before the nap. The start is placed at
+the model's settled e (-97.6 ps), 6 ps late of the transistors' flip, so every one of the 24 decisions
+before the nap read late and the warm rule, which needs both signs, kept LOCK low. After the nap the
+relock repeated (slip 26, restart e +16.9 ps, the walk to 182 and back to 175, e within 10 ps of -100 ps
+from the 28th period). The plot below sets the earlier transistor run, on 00e198d, beside
 the model's two cases of that commit (`scripts/plots.py`); it was not drawn again.
 
 ![relock tt](data/relock_tt_025C_1v80.png)

@@ -130,7 +130,7 @@ is the whole CI run on a clean clone, recorded in the README.
 | least band overlap over 300 to 600 MHz | 51.3 | 22.7 | 49.0 | % of a band step | extracted, ring bench |
 | largest fine step over 300 to 600 MHz | 0.152 | 0.125 | 0.181 | % of f | extracted, ring bench |
 | supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running), on the drawing with group 3 at 2.8 um and its presets, not run again |
-| reference spur at 600 MHz | -42.04 | -29.93 | -37.23 | dBc | extracted, loop bench run B (missed at ss) |
+| reference spur at 600 MHz | -31.25 | -39.14 | -34.29 | dBc | extracted, loop bench run B from the codes taken as locked (signoff sim on 963098c) |
 | integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.00 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
 | tracking bandwidth (k = 5) | 0.415 | 0.310 | 0.310 | MHz | model bench |
 | power at 600 MHz, analog blocks, 200 fF load | 1.567 | 1.482 | 1.712 | mW | extracted, loop bench run B |
@@ -147,9 +147,10 @@ under mismatch, over five fixed-seed samples at tt, is 0.072 to 0.186% of f (ext
 
 The tt jitter divides into a random part of 2.83 ps (an estimate) and a deterministic part of 0.98 ps from
 the tracking loop's limit cycle and the sigma-delta. The noise runs at ss and ff (`make jitter-corners`)
-were not run on the new drawing. The spur misses at ss because run B starts at the model's settled phase,
-which lies early of the transistors' balance point there, and the walk from the preset codes steps the
-word down and back within the ten locked periods (notes/model-balance-point.md).
+were not run on the new drawing. The spur is read over the ten locked periods of run B, which start from
+the model's settled codes taken as locked. Its margin is least at tt, where the model's settled phase lies
+6 ps late of the transistors' balance point, so every decision of run B reads late and e drifts over 12 ps
+(notes/loop-walk-preset-start.md).
 
 Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
 bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables).

@@ -46,7 +46,16 @@ four periods there, and its step back of 2 left the ring 2.5 LSB fast of the tra
 ring was then held by the pulse's trailing edge (e -197 to -230 ps) until the nap, every decision early
 and the word moving 1/32 LSB a decision, and LOCK never rose.
 
-**Fix, not built.** Both runs start in lock, as the specification's ten-period run asks. The plan's other
-way fits them: a start from the override codes taken as locked, straight into the shift-k loop with the
-walk disarmed, chosen by a register bit that the d_cosim wrapper sets for these benches only. The walk
-stays for every other load, where the phase is not known.
+**Fix.** Both runs start in lock, as the specification's ten-period run asks, so they now start from the
+override codes taken as locked. OVERRIDE.LOCKED (bit 25) with PRESET loads the codes without the walk,
+straight into the shift-k loop, and the d_cosim wrapper sets it from its pin `plocked`, which run B of the
+loop bench and the relock bench drive high. The walk stays for every other load, the plain override start
+included, where the phase is not known. The logic bench's preset_locked cases restart a locked loop from
+its own codes with LOCKED set at N = 12 and 24 at every corner, and check that the word stays within one
+LSB over the first 16 periods.
+
+With the bit set (loop bench by signoff sim on 963098c) every decision of run B reads early at ss and the
+word steps down 1/32 LSB a period, from 252.5 to 252.19. e stays within -174.2 to -154.4 ps and the spur
+reads -39.14 dBc (time-interval error 4.8 ps rms). At ff the decisions read LLLEEEEEEEE, the word moves
+within 69.375 to 69.594, e within -97.7 to -80.1 ps, and the spur reads -34.29 dBc against -37.23 with
+the walk.
