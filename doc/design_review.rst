@@ -606,8 +606,9 @@ CI run on a clean clone, on 8 cores, named in the README.
        the model and -105.1 / -153.4 / -78.1 ps on transistors. The rest at tt and ff is the model's free
        period at the lock word, 0.008% slow. By signoff sim on ffae1eb the agree bench reads 2.40% at ss
        (16.14% before) and the loop bench's spur at ss still -29.93 dBc, because run B starts 7.6 ps
-       below the transistors' flip: the model's flip is the middle of a bracket 17.4 ps wide, and its
-       bisection in the characteriser is not built yet.
+       below the transistors' flip (the model's flip is the middle of a bracket 17.4 ps wide) and the
+       override start's walk then ran within its ten periods. With run B from the codes taken as locked
+       (OVERRIDE.LOCKED, signoff sim on 963098c) the spur reads -31.25 / -39.14 / -34.29 dBc.
    * - R40
      - After the walk's step back the word is up to about one LSB slow of the crossing, and the shift-k loop
        at k = 5 climbs 1/32 LSB a decision, so no early decision comes within warm LOCK's eight periods.
