@@ -2,7 +2,7 @@
 """The model's design sweeps at each corner's 600 MHz lock code (make model-sweeps).
 
 On the committed tables, the tracking loop is run from the lock word of the band that posring_model
---find-code picks at N = 24, as make model-limit-cycle runs it, with one thing changed at a time: the
+--find-code picks at N = 24, as make model-limit-cycle runs it but after 30 us of settling, with one thing changed at a time: the
 detector's threshold theta moved against the LSB scaled (every line's effect on the stages, so LSB_e
 scales with it), the tracking shift k, and the sigma-delta off. Each run prints the limit cycle's span,
 e, the spur and the deterministic jitter.
@@ -18,6 +18,9 @@ N = 24
 THETA_SHIFTS_PS = (-40, -20, 0, 20, 40)
 LSB_SCALES = (0.5, 1.0, 1.5, 2.0)
 SHIFT_KS = (0, 1, 2, 3)  # k = 4 + SHIFT_K; 1 is the reset value
+# The model's override start runs the trim's trial naps before its first LOCK, which at k = 7 ends
+# after 10 us, so every setting settles for 30 us before its record.
+SETTLE_US = 30
 # what the limit-cycle run reports when the loop itself fails under a setting: a result of the sweep
 LOOP_FAILURES = ("no ring edge near an injection in the record", "the band moved in the record",
                  "too few reference periods in the record")
@@ -58,7 +61,7 @@ def main(corners):
         band, _ = lc.lock_code(tables, N)
         for label, extra in settings():
             p = subprocess.run([lc.LIMIT, "--tables", tables, "--encoder", lc.ENCODER, "--n", str(N), "--band",
-                                str(band)] + extra, capture_output=True, text=True, cwd=lc.ROOT)
+                                str(band), "--settle-us", str(SETTLE_US)] + extra, capture_output=True, text=True, cwd=lc.ROOT)
             if p.returncode != 0:
                 why = p.stderr.strip().removeprefix("posring_limit_cycle: ")
                 if p.returncode != 1 or why not in LOOP_FAILURES:
