@@ -85,6 +85,14 @@ One limit cycle spans more than 2 LSB: ss N = 18 in band 13 (2.79 LSB), a case f
 measurement of the rank weights, which is not built (notes/model-lock-code-limit-cycle.md holds the
 figures of the wire-loaded schematic's tables).
 
+`make model-sweeps` runs the same loop with one setting changed at a time: theta moved from -40 to +40 ps,
+the LSB scaled from 0.5 to 2 times, k from 4 to 7 and the sigma-delta off (70 CPU-seconds on 654f120, the
+tables of c2c12c0, model, no noise). The spur follows theta, -41.16 / -42.89 / -40.37 dBc at tt / ss / ff
+with theta 40 ps early against -29.50 / -30.83 / -29.15 with it 40 ps late, and hardly moves with the
+LSB. The deterministic jitter grows with the LSB (1.86 / 5.17 / 2.68 ps at twice the LSB) and without the
+sigma-delta (5.64 / 15.85 / 4.00 ps), and k = 6 or 7 change it by under 0.5 ps
+(notes/model-sweeps.md).
+
 The loop's balance point, the e at which LATE flips with the word held at the lock code, is measured by a
 bisection on one reference edge's offset in the model and on transistors (`make model-balance` on the
 tables of c2c12c0; the transistor runs are the detector bench's deck with the extracted ring, about 6
