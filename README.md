@@ -265,7 +265,7 @@ windows at the three corners, recorded above), `make ring-history` (one fine ste
 notes/ring-step-history.md), `make ring-pushing` (the ring's supply pushing at the preset codes),
 `make flow` (the logic through the stock OpenROAD flow into build/flow, 24.4 minutes of wall and
 45 CPU-minutes on 2 threads on 53e973f, more than 60 at 45% and 0.55 on 64cb444), `make flow-power` (the logic's power from a locked stretch at N = 24 on
-the routed netlist of build/flow, below), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds), `make model-balance`, `make model-advance` and `make model-top-band` (the balance point and the injection's advance on transistors beside the model, and the model's top band away from its characterised word, recorded above) and `make jitter-corners` (the model bench's
+the routed netlist of build/flow, below), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds), `make model-sweeps` (the same loop against theta, the LSB, k and the sigma-delta, recorded above, 70 CPU-seconds), `make model-balance`, `make model-advance` and `make model-top-band` (the balance point and the injection's advance on transistors beside the model, and the model's top band away from its characterised word, recorded above) and `make jitter-corners` (the model bench's
 noise runs and jitter estimate at ss and ff, recorded above).
 
 ## Where things are
