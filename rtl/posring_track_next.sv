@@ -26,12 +26,12 @@ module posring_track_next
   localparam logic [3:0] SEARCH_EXP = 4'd3;
 
   // The nap's walk drives the lines straight from clk_ref, so its loop delay is one period at every
-  // N and it steps two LSB a decision. Its first early decision comes three to nine LSB past the
-  // balance, because e lags the lines there, so the step back is seven and the hand-over's steps
-  // of a half, a quarter and an eighth LSB take out what is left.
+  // N and it steps two LSB a decision. Its first early decision comes four to six LSB past the word
+  // the loop settles on, because e lags the lines there, so the step back is five and the hand-over's
+  // four steps of a quarter and four of an eighth LSB take out what is left.
   localparam logic [2:0] NAP_PACE  = 3'd2;
-  localparam logic [3:0] NAP_BACK  = 4'd7;
-  localparam logic [3:0] HAND_OVER = 4'd12;
+  localparam logic [3:0] NAP_BACK  = 4'd5;
+  localparam logic [3:0] HAND_OVER = 4'd8;
 
   logic [AW-1:0]        top, unit_mask, lsb, back, half, pace, bias, delta, shifted, tracked;
   logic [AW:0]          up;

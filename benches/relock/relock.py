@@ -3,7 +3,7 @@
 
 The nap run starts the ring in lock at the word and e where the loop bench's run A settles, with the
 reference edges moved once to meet that e as in run B. The logic takes the restart word's slip over APB
-after RUN, as the trim finds it on run A's tables (build/model/posring_slip). STANDBY rises eighteen
+after RUN, as the trim finds it on run A's tables (build/model/posring_slip). STANDBY rises thirty-two
 periods later and falls six periods after that, and the run goes on for RELOCK_BOUND reference periods
 from its fall.
 """
@@ -24,10 +24,11 @@ from waves import crossings  # noqa: E402
 N = lb.N
 T_REF = 1 / lb.FREF
 # reference edge k rises at 1 ns + k T_REF; the ring starts at edge 7 and meets edge 8 in lock.
-# STANDBY waits eighteen periods, because LOCK after the nap needs codes locked before it, and from
-# the preset LOCK comes only after the walk's hand-over and decisions of both signs within eight.
-STANDBY_EDGE = 26
-WAKE_EDGE = 32
+# STANDBY waits thirty-two periods, because LOCK after the nap needs codes locked before it, and the
+# warm rule needs decisions of both signs within eight, which a start a few ps off the transistors'
+# flip reaches only once the word has moved that far at 1/32 LSB a period.
+STANDBY_EDGE = 40
+WAKE_EDGE = 46
 RELOCK_BOUND = 32
 COLS = lb.B_COLS + ["vstandby", "vrun"]
 

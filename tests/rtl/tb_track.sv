@@ -70,7 +70,7 @@ module tb_track;
     top  = (longint'(fine_max) << k) + (longint'(1) << k) - 1;
     lsb  = longint'(1) << k;
     half = longint'(1) << (k - 1);
-    back = longint'(nap_walk ? 7 : walk_back) << k;
+    back = longint'(nap_walk ? 5 : walk_back) << k;
     bias = longint'(nap_bound + 1) << k;
     was_probing = probing;
     probing = probing && !alarm;
@@ -116,7 +116,7 @@ module tb_track;
         end else if (walked) begin
           acc = (acc < back) ? 0 : (((acc - back) >> k) << k) + half;
           walk = 0;
-          if (nap_walk) hand = 12;
+          if (nap_walk) hand = 8;
           nap_walk = 0;
         end else if (was_probing) begin
           acc = (acc < lsb) ? 0 : acc - lsb;
@@ -331,8 +331,8 @@ module tb_track;
     restore = 1; tick();
     expect_eq("and the word is back", fine_q, 12);
 
-    // the nap's walk: two LSB a late decision, seven back at the first early one, then a hand-over
-    // of four decisions at a half, four at a quarter and four at an eighth LSB
+    // the nap's walk: two LSB a late decision, five back at the first early one, then a hand-over
+    // of four decisions at a quarter and four at an eighth LSB
     load = 1; load_fine = FINE_BITS'(100); load_half = 0; tick();
     nap_bound = 4'd5; nap_exit = 1; tick();
     expect_eq("the nap's exit steps six LSB slow", fine_q, 94);
@@ -341,15 +341,12 @@ module tb_track;
     repeat (5) tick();
     expect_eq("five late decisions walk ten LSB", fine_q, 104);
     late = 0; tick();
-    expect_eq("the first early decision steps back seven", fine_q, 97);
+    expect_eq("the first early decision steps back five", fine_q, 99);
     expect_eq("the walk ends", walking, 0);
     expect_eq("the hand-over begins", handing, 1);
     late = 1;
     repeat (4) tick();
-    expect_eq("four decisions at half an LSB", acc, (longint'(97) << kk()) + (longint'(1) << (kk() - 1)) + 4 * (longint'(1) << (kk() - 1)));
-    prior = int'(acc);
-    repeat (4) tick();
-    expect_eq("four at a quarter", acc - prior, 4 * (longint'(1) << (kk() - 2)));
+    expect_eq("four decisions at a quarter LSB", acc, (longint'(99) << kk()) + (longint'(1) << (kk() - 1)) + 4 * (longint'(1) << (kk() - 2)));
     prior = int'(acc);
     repeat (4) tick();
     expect_eq("four at an eighth", acc - prior, 4 * (longint'(1) << (kk() - 3)));
@@ -380,7 +377,7 @@ module tb_track;
     expect_eq("a load that is no hop walks at once", fine_q, 79);
 
     // the model's decisions after a nap that moved the ring 0.2% slow (tests/rtl/gen_nap_decisions.sh):
-    // the walk runs to the stream's first early decision, steps back seven and hands over
+    // the walk runs to the stream's first early decision, steps back five and hands over
     begin
       int fd, got, lates;
       int stream [$];
@@ -410,10 +407,10 @@ module tb_track;
         tick();
         if (i == lates - 1) expect_eq("the walk's last late decision", fine_q, 179 + 2 * lates);
         if (i == lates) begin
-          expect_eq("the step back at the stream's first early decision", fine_q, 179 + 2 * lates - 7);
+          expect_eq("the step back at the stream's first early decision", fine_q, 179 + 2 * lates - 5);
           expect_eq("then the hand-over", handing, 1);
         end
-        if (i == lates + 12) expect_eq("the hand-over lasts twelve decisions", handing, 0);
+        if (i == lates + 8) expect_eq("the hand-over lasts eight decisions", handing, 0);
       end
       shift_k = '0; fine_max = FINE_BITS'(200);
     end

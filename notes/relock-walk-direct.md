@@ -51,6 +51,8 @@ hand per case to put the first e 130 ps late of theta, before the trim was built
 | 13. as 8, the walk's pace one LSB from its third late decision, a step back of 3 after it (7 before) | 12 to 23, 13 of 18 pass | 65 / 68 / 34 |
 | 14. as 13, the eighth-LSB gear held until a turn of sign | 12 to 23, 13 of 18 pass | 109 / 166 / 83 |
 | 15. as 8, on the tables with the measured injection advance (c2c12c0), step backs of 7 (built), 6, 5 and 4 | 14 to 22 at 7 and 6, 14 to 24 at 5 and 4 | 134 / 309 / 86 at 7, 134 / 309 / 68 at 6, 344 / 72 / 86 at 5, 344 / 72 / 86 at 4 |
+| 16. as 15, step back 5 and a hand-over of four quarter-LSB and four eighth-LSB decisions (built); on the same tables and on the model bench's own tables of the sign-off run of 7e252b7 | 14 to 23, 16 of 18 pass | 59 / 35 / 40 (7e252b7's own tables: 336 / 260 / 61, the tt and ss worst at N = 12) |
+| 17. as 16 over step backs of 4 to 6 and hand-overs of 6, 8 and 10 decisions, on the tables with the characteriser's bisection for theta and on the tables of their model bench runs | 4 to 6 cases over 20 at 4, 3 to 5 at 6 | 70 to 90 / 70 to 118 at 4, 106 to 154 / 81 to 91 at 6, 71 / 61 at 5 with 8 (the built 7 with 12: 140 / 100) |
 
 Rows 12 to 14 ran on the committed tables of the last table chain (24abd71), where row 8 reads 61 / 60 /
 77, and row 15 on the tables made with the measured injection advance. The rows above them ran on the
@@ -65,7 +67,7 @@ tt, N = 18, 0.2% slow, e lies within -99 to -108 ps from the 25th period, and th
 excursions of the limit cycle (-86 ps at the 42nd) that the last 50 periods of the run, over which the
 envelope is taken, do not hold.
 
-Row 8 is built. With two decisions let pass after the step back, the same hand-over read 92, 123 and 88
+Row 16 is built. Its step back of five fits the overshoot of four to six LSB that the traces of row 15 show, and the hand-over of eight decisions, from a quarter LSB, no longer starts at half an LSB while e is still coming back from the walk's overshoot, when its early decisions stepped the word slow. On the tables of row 17 the relock's worst falls from 140 to 71 cycles, and the logic bench's failing relock cases from six to four, each of them LOCK 21 to 24 periods after the exit with no locked period off the balance point. Row 8 was built before it. With two decisions let pass after the step back, the same hand-over read 92, 123 and 88
 at worst for step backs of 6, 7 and 8, and a hand-over that stays at half an LSB until its first turn
 read 81.
 
