@@ -48,7 +48,7 @@ clone of 7e252b7 (below) unless another commit is named.
 | detector_threshold (0 to 50 ps) | 21.36 to 29.75 ps at tt, 3.71 to 12.15 at ss, 23.76 to 34.55 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables, with the SCLK trim at 12 fF (notes/detector-extracted-mismatch.md). The least, ss at N = 24, is 3.71 ps over the row | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench in the sign-off run of 7e252b7 (the same figures by signoff sim on 44eb5f6) | met |
 | detector_threshold_mismatch (0 to 50 ps) | 13.04 to 35.71 ps over the ten tt samples and N = 12, 18, 24 with the 12 fF trim; sample 2 reads the most (35.71 ps at N = 12). With the trim at 17 fF and group 3 at 2.8 um the sign-off run of bef5e83 read 22.42 to 57.96 ps, three samples over 50 ps at N = 12 | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench with its samples in the sign-off run of 7e252b7 | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 2.995 ps at tt: a random part of 2.830 ps (an estimate from impulse-sensitivity functions and .noise, high-passed by the slope of the measured advance) and 0.980 ps deterministic from the model's limit cycle and sigma-delta (deterministic alone 2.302 ps at ss and 0.557 at ff, where no row reads the jitter; the noise runs at ss and ff, `make jitter-corners`, were not run on the new tables). The sign-off run of 4403fab, before the advance run, read 2.898 ps | model bench in the sign-off run of 7e252b7 at tt, on tables characterised through the extracted ring | met |
-| relock (≤ 20 cycles) | From the exit until LOCK is up and e stays within 10 ps of the envelope it keeps to the run's end, the ring moved 0.2% either way in the nap: 32 to 51 cycles at tt, 38 to 317 at ss (317 at N = 12 for a ring moved 0.2% slow, the rest 38 to 68) and 25 to 105 at ff, over N = 12, 18 and 24 (the sign-off run of 4403fab read 18 to 61, 26 to 253 and 21 to 58 on the tables before the advance run). LOCK itself returns 12 to 20 periods after the exit in the logic bench's relock cases of 0.2% on the committed tables, and four of the 18 hold locked periods off the balance point. The restart word, the walk on lines from clk_ref and the hand-over are built (below, notes/relock-walk-direct.md, fifteen trials) | model bench in the sign-off run of 7e252b7; logic bench cases in the same run | missed |
+| relock (≤ 20 cycles) | From the exit until LOCK is up and e stays within 10 ps of the envelope it keeps to the run's end, the ring moved 0.2% either way in the nap: 32 to 51 cycles at tt, 38 to 317 at ss (317 at N = 12 for a ring moved 0.2% slow, the rest 38 to 68) and 25 to 105 at ff, over N = 12, 18 and 24 (the sign-off run of 4403fab read 18 to 61, 26 to 253 and 21 to 58 on the tables before the advance run). LOCK itself returns 12 to 20 periods after the exit in the logic bench's relock cases of 0.2% on the committed tables, and four of the 18 hold locked periods off the balance point. The restart word, the walk on lines from clk_ref and the hand-over are built (below, notes/relock-walk-direct.md, seventeen trials) | model bench in the sign-off run of 7e252b7; logic bench cases in the same run | missed |
 | track_bandwidth (≤ 1 MHz) | 0.4153 MHz at tt, 0.3103 at ss and ff (k = 5). The sign-off run of 4403fab read 0.415 / 0.157 / 0.303 | model bench in the sign-off run of 7e252b7 (at ss and ff without the noise runs) | met |
 | model_agreement (≤ 20%) | 4.52% at tt, 2.40% at ss, 5.31% at ff (5.09 / 16.14 / 8.22% in the sign-off run of 4403fab, before the advance run) | agree bench in the sign-off run of 7e252b7, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run of 7e252b7 | met |
@@ -140,14 +140,14 @@ and phases_covered reads 8 of 8 at every corner.
 After a nap the ring's first period runs on a restart word, slower than the retained word by a slip
 that trial naps at the first LOCK trimmed, so that its first edge meets the first injection about 130 ps
 late of the detector's threshold. From there the word walks up two LSB a decision on lines driven from
-clk_ref, steps back seven LSB at the first early decision and hands over to tracking through twelve
-decisions of a half, a quarter and an eighth LSB (doc/registers.md, "Restart after a nap"). In the logic
+clk_ref, steps back five LSB at the first early decision and hands over to tracking through eight
+decisions of a quarter and an eighth LSB (doc/registers.md, "Restart after a nap"). In the logic
 bench's relock cases (the ring moved 0.2% in a 40-period nap, N = 12, 18 and 24, every corner, on the
-committed tables) LOCK returns 12 to 20 periods after the exit, but the phase error settles inside its
-limit cycle only 25 to 317 cycles after it in the model bench of the sign-off run, because the walk
-lands off the balance point and the phase then relaxes at the tracking loop's pace, or a run of early
-decisions near the balance starts the probe
-(notes/relock-walk-direct.md, fifteen trials recorded).
+committed tables) LOCK returns 14 to 23 periods after the exit, but the phase error settles inside its
+limit cycle only 16 to 59 cycles after it in the model bench on the same tables, because the walk
+lands up to a LSB off the balance point and the phase then relaxes at the tracking loop's pace, or a run
+of early decisions near the balance starts the probe
+(notes/relock-walk-direct.md, seventeen trials recorded).
 
 A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI). The d_cosim
 wrapper writes the restart word's slip that the logic's trim finds on the model's tables of the same run

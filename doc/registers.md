@@ -168,8 +168,8 @@ BOUND counts words of the encoder table, because the rank weights of the band in
 in the logic yet. A restart after a lost reference takes the same bias and walk.
 
 The walk then steps the word two LSB a late decision, with the lines driven from the clk_ref side so that
-no handshake adds to the loop delay. Its first early decision comes three to nine LSB past the balance
-point, because the phase error lags the lines, so it steps the word back seven LSB with the fraction at
-one half. For twelve decisions after that the tracking loop steps half an LSB (four decisions), a quarter
-(four) and an eighth (four), then 2^-k LSB. The warm rule (two late decisions, then both signs within
+no handshake adds to the loop delay. Its first early decision comes four to six LSB past the word that
+the loop settles on, because the phase error lags the lines, so it steps the word back five LSB with the
+fraction at one half. For eight decisions after that the tracking loop steps a quarter LSB (four
+decisions) and an eighth (four), then 2^-k LSB. The warm rule (two late decisions, then both signs within
 eight after the walk) raises LOCK.
