@@ -9,7 +9,7 @@ export SYNTH_HDL_FRONTEND  = slang
 export VERILOG_INCLUDE_DIRS = $(project)/rtl
 export VERILOG_FILES = $(addprefix $(project)/rtl/, \
     posring_pkg.sv posring_rail.sv posring_add.sv posring_enc.sv posring_count.sv posring_bandcal.sv \
-    posring_track_next.sv posring_track.sv posring_port.sv posring_lines.sv posring_lockdet.sv posring_refmon.sv \
+    posring_track_next.sv posring_track.sv posring_pick.sv posring_port.sv posring_lines.sv posring_lockdet.sv posring_refmon.sv \
     posring_seq.sv posring_trim.sv posring_standby.sv posring_cg.sv posring_ctrl.sv)
 export SDC_FILE = $(project)/flow/posring_ctrl.sdc
 

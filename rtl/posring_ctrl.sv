@@ -543,37 +543,52 @@ module posring_ctrl
   logic [LINES-1:0]      word_lo, word_hi;
   logic [FRAC_BITS-1:0]  frac;
 
+  // w + 1 is encoded by an encoder of its own from w, and at the rail, where w + 1 is w, the lines
+  // of w are taken. An incrementer and the rail's compare ahead of the encoder cost 3.8 ns at
+  // ss_100C_1v60 on the whole-period path into the banks.
   for (genvar h = 0; h < 2; h++) begin : g_word
-    logic [FINE_BITS-1:0] code_fine, fine_hi;
+    logic [FINE_BITS-1:0] code_fine;
+    logic [LINES-1:0]     above;
+    logic                 at_rail;
 
     assign code_fine = use_cal ? cal_fine : fine_next[h];
-    assign fine_hi   = (code_fine >= fine_max) ? fine_max : code_fine + 1'b1;
+    assign at_rail   = (code_fine >= fine_max);
 
-    (* keep_hierarchy *)
     posring_enc u_enc_lo (
         .band (code_band),
         .fine (code_fine),
         .ctrl (next_lo[h])
     );
 
-    (* keep_hierarchy *)
-    posring_enc u_enc_hi (
+    posring_enc #(.NEXT(1'b1)) u_enc_hi (
         .band (code_band),
-        .fine (fine_hi),
-        .ctrl (next_hi[h])
+        .fine (code_fine),
+        .ctrl (above)
     );
-  end
 
-  // Each encoder is kept a module of its own and the selection is an and-or. Flattened, synthesis
-  // merged the two candidates and put the decision back at the head of the path through the
-  // encoders, about 14 ns too long at ss_100C_1v60.
-  assign word_lo = ({LINES{late_q}} & next_lo[1]) | ({LINES{!late_q}} & next_lo[0]);
-  assign word_hi = ({LINES{late_q}} & next_hi[1]) | ({LINES{!late_q}} & next_hi[0]);
+    assign next_hi[h] = at_rail ? next_lo[h] : above;
+  end
 
   // the fraction means nothing while a search steps by more than one unit, so the lines then
   // carry w alone
-  assign frac = ({FRAC_BITS{late_q && sd_bit && !use_cal && !searching}} & frac_next[1]) |
-                ({FRAC_BITS{!late_q && sd_bit && !use_cal && !searching}} & frac_next[0]);
+  logic [1:0][FRAC_BITS-1:0] next_frac;
+
+  assign next_frac[0] = {FRAC_BITS{sd_bit && !use_cal && !searching}} & frac_next[0];
+  assign next_frac[1] = {FRAC_BITS{sd_bit && !use_cal && !searching}} & frac_next[1];
+
+  // The selection is a module of its own, kept in synthesis. Flattened with the encoders, synthesis
+  // merged the two candidates and put the decision back at the head of the path through them,
+  // about 14 ns too long at ss_100C_1v60.
+  (* keep_hierarchy *)
+  posring_pick u_pick (
+      .late      (late_q),
+      .next_lo   (next_lo),
+      .next_hi   (next_hi),
+      .next_frac (next_frac),
+      .word_lo   (word_lo),
+      .word_hi   (word_hi),
+      .frac      (frac)
+  );
 
   posring_lines u_lines (
       .clk       (gclk),

@@ -3,7 +3,9 @@
 // for benches and scripts, and rtl/posring_rail.sv holds each band's rail
 module posring_enc
   import posring_pkg::*;
-(
+#(
+    parameter bit NEXT = 1'b0   // encode fine + 1, for a fine word below its band's rail
+) (
     input  logic [BAND_BITS-1:0] band,      // above BAND_TOP taken as BAND_TOP
     input  logic [FINE_BITS-1:0] fine,
     output logic [LINES-1:0]     ctrl       // C0..C23
@@ -22,18 +24,20 @@ module posring_enc
   logic [INDEX_BITS-1:0] b;
   assign b = (band > BAND_MAX) ? INDEX_BITS'(BAND_TOP) : band[INDEX_BITS-1:0];
 
-  // thermometer enables, then the fine word greedily against the band's weights, top rank first
+  // Thermometer enables, then the fine word greedily against the band's weights, top rank first.
+  // With NEXT the rest is kept one below the word's and each rank is taken one below its weight,
+  // so that no incrementer stands ahead of the ranks. The rest can then reach -1.
   always_comb begin
-    logic [FINE_BITS-1:0] rest;
+    logic signed [FINE_BITS+1:0] rest;
     ctrl = '0;
     for (int t = 0; t < TRISTATES; t++) begin
       if (t < int'(b)) ctrl[tristate_line(t)] = 1'b1;
     end
-    rest = fine;
+    rest = $signed({2'b00, fine});
     for (int r = RANKS - 1; r >= 0; r--) begin
-      if (rest >= ENC_W[b][r]) begin
+      if (rest >= $signed({2'b00, ENC_W[b][r]}) - $signed({{(FINE_BITS+1){1'b0}}, NEXT})) begin
         ctrl[rank_line(r)] = 1'b1;
-        rest = rest - ENC_W[b][r];
+        rest = rest - $signed({2'b00, ENC_W[b][r]});
       end
     end
   end

@@ -96,7 +96,7 @@ module posring_seq
   logic [1:0] misses_q, misses_d;
   logic [1:0] tries_q, tries_d;
   logic       trial_q, trial_d, first_trial_q, first_trial_d, final_q, final_d, settle_q, settle_d;
-  logic       lost_rise, stopping, running, restart, missed;
+  logic       lost_rise, stopping, running, restart, missed, wake_walk;
 
   function automatic state_t resume(input next_t after);
     case (after)
@@ -105,6 +105,13 @@ module posring_seq
       default:   return IDLE;
     endcase
   endfunction
+
+  // The wake's next state, W_DIV for a walk, from registers alone: the tracking loop's next state
+  // reads nap_exit, and through state_d it waited for the hop and rail tests of the whole period.
+  assign wake_walk = hold ? (state_q == W_DIV) :
+                     stopping ? (after_q == NEXT_WARM || after_q == NEXT_TRIAL) :
+                     (state_q == TRACK || state_q == W_DIV || state_q == W_RUN || state_q == W_CAP ||
+                      state_q == T_CAP || state_q == P_CAP) && (locked_n_q || preset);
 
   assign lost_rise = lost && !lost_q;
   assign stopping  = (state_q == STOP1) || (state_q == STOP2) || (state_q == STOP3);
@@ -339,7 +346,7 @@ module posring_seq
     // Every warm restart walks from the slow side, and the one after the trials is retained
     // already. The first trial takes its bias once the ring has stopped, so that the lines, then
     // driven from clk_ref, do not move while the prescaler side drives them.
-    nap_exit = (wake && state_d == W_DIV) ||
+    nap_exit = (wake && wake_walk) ||
                (state_q == STOP3 && !wake && (after_q == NEXT_WARM || (after_q == NEXT_TRIAL && first_trial_q)));
     nap_bias = nap_exit && !(state_q == STOP3 && final_q);
 

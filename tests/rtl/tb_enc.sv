@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 // the encoder against benches/lib/posring_enc.py over every band and fine word, and the band words
-// above the top band, which the encoder takes as the top band
+// above the top band, which the encoder takes as the top band; the encoder of w + 1 below each rail
 module tb_enc;
   import posring_pkg::*;
 
@@ -9,10 +9,11 @@ module tb_enc;
 
   logic [BAND_BITS-1:0] band;
   logic [FINE_BITS-1:0] fine;
-  logic [LINES-1:0]     ctrl;
+  logic [LINES-1:0]     ctrl, ctrl_next;
   logic [FINE_BITS-1:0] fine_max, fine_max_q, fine_max_code;
 
   posring_enc dut (.band(band), .fine(fine), .ctrl(ctrl));
+  posring_enc #(.NEXT(1'b1)) dut_next (.band(band), .fine(fine), .ctrl(ctrl_next));
   posring_rail u_rail (
       .clk(1'b0), .rst_n(1'b1), .band_code(band), .band_next(band), .lookup(1'b1),
       .fine_max(fine_max), .fine_max_q(fine_max_q), .fine_max_code(fine_max_code));
@@ -79,6 +80,15 @@ module tb_enc;
         if (fails <= 10)
           $display("tb_enc: band %0d fine %0d: ctrl %h fine_max %0d, expected %h %0d",
                    bb, ff, ctrl, fine_max, exp_ctrl[eb][ff], exp_max[eb]);
+      end
+      if (ff < int'(exp_max[eb])) begin
+        checks++;
+        if (ctrl_next !== exp_ctrl[eb][ff + 1]) begin
+          fails++;
+          if (fails <= 10)
+            $display("tb_enc: band %0d fine %0d: the encoder of w + 1 gives %h, expected %h",
+                     bb, ff, ctrl_next, exp_ctrl[eb][ff + 1]);
+        end
       end
     end
     $display("tb_enc: %0d checks, %0d failures", checks, fails);
