@@ -12,6 +12,7 @@ module posring_bandcal
     input  logic [FINE_BITS-1:0] fine_max,     // of band
     input  logic                 lock_count,   // a 1024-cycle count of the tracking ring
     input  logic [BAND_BITS-1:0] band_now,     // band in force, for the hop table's entries
+    input  logic [BAND_BITS-1:0] band_next,    // band in force from the next edge
     output logic                 done,
     output logic                 fail_fast,
     output logic                 fail_slow,
@@ -21,6 +22,10 @@ module posring_bandcal
     output logic [FINE_BITS-1:0] up_code,
     output logic                 down_valid,
     output logic [FINE_BITS-1:0] down_code,
+    output logic                 next_up_valid,     // the entries for band_next
+    output logic [FINE_BITS-1:0] next_up_code,
+    output logic                 next_down_valid,
+    output logic [FINE_BITS-1:0] next_down_code,
     output logic                 lock_done,
     output logic                 lock_ok,
     output logic [15:0]          last_count,
@@ -131,15 +136,32 @@ module posring_bandcal
 
   assign upcoming = (phase == P_FINE) ? first_entry : after_entry;
 
-  // the entries for the band in force
-  logic [5:0] up_index, down_index;
+  // the entries for the band in force, and for the band of the next edge
+  logic [1:0][5:0]           up_index, down_index;
+  logic [1:0]                up_ok, down_ok;
+  logic [1:0][FINE_BITS-1:0] up_entry, down_entry;
+  logic [1:0][BAND_BITS-1:0] band_of;
 
-  assign up_index   = 6'(band_now) + 6'd2 - 6'(band_found);
-  assign down_index = 6'(band_now) + 6'd5 - 6'(band_found);
-  assign up_valid   = (up_index < 6'd4) && table_valid[up_index[2:0]];
-  assign up_code    = up_valid ? table_code[up_index[2:0]] : '0;
-  assign down_valid = (down_index >= 6'd4) && (down_index < 6'(ENTRIES)) && table_valid[down_index[2:0]];
-  assign down_code  = down_valid ? table_code[down_index[2:0]] : '0;
+  assign band_of = {band_next, band_now};
+
+  for (genvar i = 0; i < 2; i++) begin : g_hop
+    assign up_index[i]   = 6'(band_of[i]) + 6'd2 - 6'(band_found);
+    assign down_index[i] = 6'(band_of[i]) + 6'd5 - 6'(band_found);
+    assign up_ok[i]      = (up_index[i] < 6'd4) && table_valid[up_index[i][2:0]];
+    assign up_entry[i]   = up_ok[i] ? table_code[up_index[i][2:0]] : '0;
+    assign down_ok[i]    = (down_index[i] >= 6'd4) && (down_index[i] < 6'(ENTRIES)) &&
+                           table_valid[down_index[i][2:0]];
+    assign down_entry[i] = down_ok[i] ? table_code[down_index[i][2:0]] : '0;
+  end
+
+  assign up_valid        = up_ok[0];
+  assign up_code         = up_entry[0];
+  assign down_valid      = down_ok[0];
+  assign down_code       = down_entry[0];
+  assign next_up_valid   = up_ok[1];
+  assign next_up_code    = up_entry[1];
+  assign next_down_valid = down_ok[1];
+  assign next_down_code  = down_entry[1];
   assign fine  = at_max ? fine_max : fine_q;
 
   always_comb begin

@@ -98,8 +98,8 @@ module posring_ctrl
   logic [1:0]           cal_stage;
   logic                 lock_q, searching, walking, cal_fail_q;
   logic [15:0]          last_count;
-  logic                 up_valid, down_valid;
-  logic [FINE_BITS-1:0] up_code, down_code;
+  logic                 up_valid, down_valid, next_up_valid, next_down_valid;
+  logic [FINE_BITS-1:0] up_code, down_code, next_up_code, next_down_code;
   logic [3:0]           status_state;
 
   assign wr         = psel && penable && pwrite && pready;
@@ -304,8 +304,8 @@ module posring_ctrl
   logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall;
   logic                 use_cal, div_req, run_req, inj_req, det_req;
   logic                 fine_ok, near_lo, near_hi, probe, alarm, walk_probe, walk_alarm;
-  logic [FINE_BITS-1:0] hop_up, hop_down, up_land;
-  logic [9:0]           down_land;
+  logic [FINE_BITS-1:0] hop_up, hop_down;
+  logic                 hop_up_valid, hop_down_valid;
   logic [2:0]           walk_back;
   logic                 walk_half;
   logic [5:0]           probe_span;
@@ -331,9 +331,9 @@ module posring_ctrl
       .cal_fail_slow (fail_slow),
       .cal_band      (cal_band),
       .cal_fine      (cal_fine),
-      .up_valid      (up_valid),
+      .up_valid      (hop_up_valid),
       .up_code       (hop_up),
-      .down_valid    (down_valid),
+      .down_valid    (hop_down_valid),
       .down_code     (hop_down),
       .lock_done     (lock_done),
       .lock_ok       (lock_ok),
@@ -388,6 +388,7 @@ module posring_ctrl
       .fine_max   (fine_max),
       .lock_count (lock_count),
       .band_now   (seq_band),
+      .band_next  (band_d),
       .done       (cal_done),
       .fail_fast  (fail_fast),
       .fail_slow  (fail_slow),
@@ -397,6 +398,10 @@ module posring_ctrl
       .up_code    (up_code),
       .down_valid (down_valid),
       .down_code  (down_code),
+      .next_up_valid   (next_up_valid),
+      .next_up_code    (next_up_code),
+      .next_down_valid (next_down_valid),
+      .next_down_code  (next_down_code),
       .lock_done  (lock_done),
       .lock_ok    (lock_ok),
       .last_count (last_count),
@@ -480,11 +485,37 @@ module posring_ctrl
     end
   end
 
-  assign up_land   = FINE_BITS'(10'(up_code) - 10'(margin) - HOP_SLOW);
-  assign down_land = 10'(down_code) + 10'(margin) - HOP_SLOW;
-  assign hop_up    = (10'(up_code) < 10'(margin) + HOP_SLOW) ? '0 : up_land;
-  assign hop_down  = (10'(down_code) + 10'(margin) < HOP_SLOW) ? '0 :
-                     (down_land > 10'd511) ? '1 : down_land[FINE_BITS-1:0];
+  function automatic logic [FINE_BITS-1:0] land_up(input logic [FINE_BITS-1:0] code, input logic [7:0] window);
+    return (10'(code) < 10'(window) + HOP_SLOW) ? '0 : FINE_BITS'(10'(code) - 10'(window) - HOP_SLOW);
+  endfunction
+
+  function automatic logic [FINE_BITS-1:0] land_down(input logic [FINE_BITS-1:0] code, input logic [7:0] window);
+    logic [9:0] land;
+    land = 10'(code) + 10'(window) - HOP_SLOW;
+    return (10'(code) + 10'(window) < HOP_SLOW) ? '0 : (land > 10'd511) ? '1 : land[FINE_BITS-1:0];
+  endfunction
+
+  // The landings are registered for the band of the next edge, from MARGIN as the next edge leaves
+  // it, so they always equal those of the band in force: through the table and the margin they
+  // held the whole-period path into the banks 3 ns longer at ss_100C_1v60. The table itself
+  // changes only in calibration, when no hop is taken.
+  logic [7:0] margin_next;
+
+  assign margin_next = (wr && paddr == A_LOCKWIN) ? pwdata[7:0] : margin;
+
+  always_ff @(posedge gclk or negedge rst_s_n) begin
+    if (!rst_s_n) begin
+      hop_up         <= land_up('0, 8'd4);
+      hop_down       <= land_down('0, 8'd4);
+      hop_up_valid   <= 1'b0;
+      hop_down_valid <= 1'b0;
+    end else begin
+      hop_up         <= land_up(next_up_code, margin_next);
+      hop_down       <= land_down(next_down_code, margin_next);
+      hop_up_valid   <= next_up_valid;
+      hop_down_valid <= next_down_valid;
+    end
+  end
 
   // The walk overshoots by its loop delay, one period of handshake at N = 24 and two at N = 12, so
   // below N = 18 it steps half an LSB. The step back is that overshoot plus one LSB.

@@ -24,21 +24,36 @@ module posring_enc
   logic [INDEX_BITS-1:0] b;
   assign b = (band > BAND_MAX) ? INDEX_BITS'(BAND_TOP) : band[INDEX_BITS-1:0];
 
-  // Thermometer enables, then the fine word greedily against the band's weights, top rank first.
-  // With NEXT the rest is kept one below the word's and each rank is taken one below its weight,
-  // so that no incrementer stands ahead of the ranks. The rest can then reach -1.
+  // Thermometer enables, then the fine word greedily against the band's weights, top rank first,
+  // two ranks a step: the rest less each rank's weight and less both are formed side by side, so
+  // that a step costs one subtraction. With NEXT the rest is kept one below the word's and each
+  // rank is taken one below its weight, so that no incrementer stands ahead of the ranks.
+  localparam int REST_BITS = FINE_BITS + 2;
+
   always_comb begin
-    logic signed [FINE_BITS+1:0] rest;
+    logic signed [REST_BITS-1:0] rest, less_hi, less_lo, less_both, floor;
+    logic                        take_hi, take_lo;
     ctrl = '0;
     for (int t = 0; t < TRISTATES; t++) begin
       if (t < int'(b)) ctrl[tristate_line(t)] = 1'b1;
     end
-    rest = $signed({2'b00, fine});
-    for (int r = RANKS - 1; r >= 0; r--) begin
-      if (rest >= $signed({2'b00, ENC_W[b][r]}) - $signed({{(FINE_BITS+1){1'b0}}, NEXT})) begin
-        ctrl[rank_line(r)] = 1'b1;
-        rest = rest - $signed({2'b00, ENC_W[b][r]});
+    floor = -$signed(REST_BITS'(NEXT));
+    rest  = $signed(REST_BITS'(fine));
+    for (int r = RANKS - 1; r >= 0; r -= 2) begin
+      less_hi = rest - $signed(REST_BITS'(ENC_W[b][r]));
+      take_hi = (less_hi >= floor);
+      if (r == 0) begin
+        take_lo = 1'b0;
+        less_lo = rest;
+        less_both = less_hi;
+      end else begin
+        less_lo   = rest - $signed(REST_BITS'(ENC_W[b][r - 1]));
+        less_both = rest - $signed(REST_BITS'(ENC_W[b][r]) + REST_BITS'(ENC_W[b][r - 1]));
+        take_lo   = take_hi ? (less_both >= floor) : (less_lo >= floor);
+        if (take_lo) ctrl[rank_line(r - 1)] = 1'b1;
       end
+      if (take_hi) ctrl[rank_line(r)] = 1'b1;
+      rest = take_hi ? (take_lo ? less_both : less_hi) : (take_lo ? less_lo : rest);
     end
   end
 
