@@ -49,9 +49,11 @@ flow-png:
 	$(PYTHON_EXE) flow/layout_png.py
 
 # The logic's power from a locked stretch at N = 24 on the routed netlist of build/flow (make flow
-# first): the model's decisions replayed in Icarus, the switching read by OpenSTA (7_power.rpt)
+# first), or of the flow run that FLOW_WORK names: the model's decisions replayed in Icarus, the
+# switching read by OpenSTA (7_power.rpt)
+FLOW_WORK ?= build/flow
 flow-power: model
-	sh flow/activity.sh build/flow
+	sh flow/activity.sh $(FLOW_WORK)
 
 # The ring's fine steps over the 600 MHz windows, where the loop locks, at the three corners (8 to 10
 # CPU-minutes each): no row reads them, so they are not part of CI, and the README records what they print.

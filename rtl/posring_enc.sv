@@ -24,12 +24,12 @@ module posring_enc
   logic [INDEX_BITS-1:0] b;
   assign b = (band > BAND_MAX) ? INDEX_BITS'(BAND_TOP) : band[INDEX_BITS-1:0];
 
+  localparam int REST_BITS = FINE_BITS + 2;
+
   // Thermometer enables, then the fine word greedily against the band's weights, top rank first,
   // two ranks a step: the rest less each rank's weight and less both are formed side by side, so
   // that a step costs one subtraction. With NEXT the rest is kept one below the word's and each
   // rank is taken one below its weight, so that no incrementer stands ahead of the ranks.
-  localparam int REST_BITS = FINE_BITS + 2;
-
   always_comb begin
     logic signed [REST_BITS-1:0] rest, less_hi, less_lo, less_both, floor;
     logic                        take_hi, take_lo;
