@@ -525,15 +525,16 @@ CI run on a clean clone, on 8 cores, named in the README.
        minutes on 2 cores; clk_ref and clk_pre asynchronous in the SDC, every crossing through a
        synchroniser or a handshake, or named with its reason; the monitor's limit crossing safely.
      - The flow bench in `signoff/posring.toml`, timed; the SDC's exceptions read by the flow.
-     - Partly met. The flow runs at its defaults, 24.4 minutes of wall and 45 CPU-minutes on 2 threads
-       (flow bench by signoff sim on 53e973f, `/usr/bin/time -v`), 15.6 of them detailed routing from
-       3,439 markers, so the 20 minutes are missed. On 64cb444, at 45% and 0.55, the bench stopped at
-       its 60-minute limit: global routing took 16.7 minutes, 619 s of them repair on the whole-period
-       paths into the banks, and detailed routing about 26 minutes from 4,786 markers before the antenna
-       repair. The clocks are asynchronous in the SDC with the
+     - Partly met. The flow runs at its defaults in 26.9 minutes of wall and 48.7 CPU-minutes on 2
+       threads (flow bench by signoff sim on 29a5178, `/usr/bin/time -v`, the host's other work at a
+       load of 7 to 8), so the 20 minutes are missed. The whole-period paths into the banks are
+       shortened in the RTL (R43), and global routing's repair on them takes 56 s where it took most
+       of 12 minutes in the sign-off run of 7e252b7 (39.8 minutes beside the other benches). The time
+       left is pin access, run three times at 2.8 to 3.1 minutes, the first four iterations of
+       detailed routing at about 2.5 minutes each (3,927 markers to 0), and the second detailed route
+       that the antenna repair of 5 nets starts. The clocks are asynchronous in the SDC with the
        bounded crossings kept, the monitor's direct clear bounded with its reason, and the limit formed
-       on clk_ref and taken in clk_pre when two samples agree. In the clean-clone `.ci/run` of 4403fab
-       the flow bench took 41.2 minutes of wall beside the other benches.
+       on clk_ref and taken in clk_pre when two samples agree.
    * - R35
      - The logic's power, 19.4 mW at 600 MHz, came from OpenSTA's default activity on every input,
        over the power row's 15 mW for the whole IP if it stood.
@@ -651,7 +652,13 @@ CI run on a clean clone, on 8 cores, named in the README.
        line now has a port cell with its own select register, one gate from the port, and its clk_pre
        copy two gates from it. In the sign-off run of 7e252b7 the routed logic meets setup by 0.124 ns at
        the slow corner and 1.851 ns at the fast one, hold by 0.273 and 0.136 ns, with 0 DRC markers
-       and 0 antenna nets (notes/flow-posring-ctrl.md).
+       and 0 antenna nets, but global routing's repair started at -3.1 ns on the paths into the banks.
+       The encoders are now flattened behind a kept selection of the decision, take two ranks a step
+       and encode w + 1 without an incrementer, and the hop landings are registered, so the worst of
+       those paths reads 35.37 ns of the 39.59 allowed in synthesis at ss (39.65 before) and the repair
+       starts at -2.70 ns and takes 56 s. The flow bench by signoff sim on 29a5178 reads setup 0.107
+       and 1.876 ns, hold 0.282 and 0.130 ns, 0 DRC markers and 0 antenna nets, and the logic bench
+       prints every case line as before (notes/flow-posring-ctrl.md).
    * - R44
      - CI at 100 minutes on the developer's host would be about 240 on a host 2.4 times slower and
        about 255 core-minutes on 2 cores, and the faults' phase already takes 387 s against its 5

@@ -53,16 +53,16 @@ clone of 7e252b7 (below) unless another commit is named.
 | model_agreement (≤ 20%) | 4.52% at tt, 2.40% at ss, 5.31% at ff (5.09 / 16.14 / 8.22% in the sign-off run of 4403fab, before the advance run) | agree bench in the sign-off run of 7e252b7, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
 | logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run of 7e252b7 | met |
 | logic_cases (≥ 6), logic_bench (0 failures) | 96 cases run to the end (78, and the 18 recorded relocks of 0.5%), 34 failed checks in 15 of them (four relock cases, the one-period reference stop at N = 12, the 0.2% step fast while locked at each corner, five hop ramps and the two drift cases), each failing case listed by name in `signoff/pending`. The sign-off run of 4403fab read 30 in 16 on the tables before the advance run | logic bench in the sign-off run of 7e252b7 (the same 34 in 15 by signoff sim on c2c12c0): the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
-| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack 0.124 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.851 ns at the fast one, worst hold slack 0.273 and 0.136 ns. Each ring line has a port cell of its own (posring_port), a select register and the line's clk_pre copy one and two gates from the port, the ring-facing pins sit on one edge and the outputs are unbuffered, on a floorplan of 35% and 0.45 (notes/flow-posring-ctrl.md); the sign-off run of 4403fab read -1.685 ns at the ports through the shared line multiplexer. The flow took 39.8 minutes of wall and 79.2 CPU-minutes beside the other benches, against the 20 minutes that flow-minutes asks (signoff/pending) | flow bench in the sign-off run of 7e252b7, routed layout | met |
+| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack 0.107 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.876 ns at the fast one, worst hold slack 0.282 and 0.130 ns. Each ring line has a port cell of its own (posring_port), a select register and the line's clk_pre copy one and two gates from the port, the ring-facing pins sit on one edge and the outputs are unbuffered, on a floorplan of 35% and 0.45. The whole-period paths into the line banks are shortened in the RTL (the encoders flattened behind a kept selection, two ranks a step, w + 1 without an incrementer, the hop landings registered), so global routing's repair starts at -2.70 ns and takes 56 s (notes/flow-posring-ctrl.md). The sign-off run of 7e252b7 read 0.124 / 1.851 ns of setup and 0.273 / 0.136 ns of hold slack. The flow took 26.9 minutes of wall and 48.7 CPU-minutes alone, against the 20 minutes that flow-minutes asks (signoff/pending) | flow bench by signoff sim on 29a5178, routed layout | met |
 
-The logic's power at 600 MHz out is 2.83 mW at tt, from the switching of 25 µs of locked periods at
-N = 24: the model's decisions replayed in Icarus on the routed netlist, with 37,636 of 37,647 pins
-annotated (`make flow-power` on the layout of the flow bench's run on 53e973f, extracted layout). With
-the analog blocks' 1.580 mW the IP takes about 4.4 mW. OpenSTA's default activity on every input reads
-43.7 mW on the same layout, a figure that no simulated activity backs. Since that run the target replays the stretch from 10 to 35 µs of the model's run
-from the tt preset of the new drawing (band 13, word 177), after the trim that the model now runs with the
-override codes. It was not run again, because no flow run of the logic with the relock and the port cells
-has ended on this worktree (the flow bench on 64cb444 stopped at its limit).
+The logic's power at 600 MHz out is 3.00 mW at tt, from the switching of 25 µs of locked periods at
+N = 24 (10 to 35 µs of the model's settling run from the tt preset, band 13 word 177, LOCK high in all
+625 periods): the model's decisions replayed in Icarus on the routed netlist, with 42,340 of 42,363
+pins annotated (`make flow-power` on the layout of the flow bench's run on 29a5178, extracted layout).
+The clock tree takes 1.43 mW of it and the registers 1.22 mW. With the analog blocks' 1.567 mW the IP
+takes about 4.6 mW. OpenSTA's default activity on every input reads 37.0 mW on the same layout, a
+figure that no simulated activity backs. The run of 53e973f, before the relock logic and the port
+cells, read 2.83 mW.
 
 The model runs a simulated microsecond in 2.6 to 3.3 ms of wall time; the transistor deck of the agree bench
 with the extracted ring needs 2155 to 2336 CPU-seconds for the same, so the model is 6.7·10⁵ to 9.1·10⁵
@@ -250,9 +250,9 @@ tables at the three corners, for the tuning curves), `make plots` (the plots abo
 corners, about 35 CPU-minutes each, recorded below), `make ring-lsb` (the ring's steps over the 600 MHz
 windows at the three corners, recorded above), `make ring-history` (one fine step read three ways,
 notes/ring-step-history.md), `make ring-pushing` (the ring's supply pushing at the preset codes),
-`make flow` (the logic through the stock OpenROAD flow into build/flow, 24.4 minutes of wall and
-45 CPU-minutes on 2 threads on 53e973f, more than 60 at 45% and 0.55 on 64cb444), `make flow-power` (the logic's power from a locked stretch at N = 24 on
-the routed netlist of build/flow, below), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds), `make model-balance`, `make model-advance` and `make model-top-band` (the balance point and the injection's advance on transistors beside the model, and the model's top band away from its characterised word, recorded above) and `make jitter-corners` (the model bench's
+`make flow` (the logic through the stock OpenROAD flow into build/flow, 26.9 minutes of wall and
+48.7 CPU-minutes on 2 threads as the flow bench on 29a5178), `make flow-power` (the logic's power from a locked stretch at N = 24 on
+the routed netlist of build/flow, or of the run that FLOW_WORK names, below), `make model-limit-cycle` (the tracking loop at the lock codes on the committed tables, recorded above, 23 CPU-seconds), `make model-balance`, `make model-advance` and `make model-top-band` (the balance point and the injection's advance on transistors beside the model, and the model's top band away from its characterised word, recorded above) and `make jitter-corners` (the model bench's
 noise runs and jitter estimate at ss and ff, recorded above).
 
 ## Where things are

@@ -134,7 +134,7 @@ is the whole CI run on a clean clone, recorded in the README.
 | integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.00 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
 | tracking bandwidth (k = 5) | 0.415 | 0.310 | 0.310 | MHz | model bench |
 | power at 600 MHz, analog blocks, 200 fF load | 1.567 | 1.482 | 1.712 | mW | extracted, loop bench run B |
-| power at 600 MHz, logic, locked at N = 24 | 2.83 | | | mW | extracted layout of the logic, `make flow-power` (simulated activity) |
+| power at 600 MHz, logic, locked at N = 24 | 3.00 | | | mW | extracted layout of the logic, `make flow-power` on the flow bench's run on 29a5178 (simulated activity) |
 | standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench (ss and ff by `make standby-corners` on the 2.8 um drawing and the logic before the restart word) |
 | narrowest CLKOUT pulse over standby entry and exit | 0.485 | 0.460 | 0.497 | T | as above |
 | ring's first e after the standby exit, slip 0 | -346.3 | -301.4 | -473.5 | ps | as above |
@@ -154,14 +154,14 @@ word down and back within the ten locked periods (notes/model-balance-point.md).
 Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
 bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables).
 
-The logic, taken through the kit's stock OpenROAD flow (the flow bench by signoff sim on 53e973f, routed
-layout), holds 10,683 standard cells (709 registers) in 88,515 µm² of a 204,584 µm² core. Its power at
-600 MHz out is 2.83 mW at tt from the switching of a simulated locked stretch at N = 24 (`make
-flow-power`, 37,636 of 37,647 pins annotated), of which the clock tree takes 1.37 mW and the registers
-1.10 mW. OpenSTA's default activity on every input reads 43.7 mW on the same layout. The logic now meets
-setup and hold at both corners with the 5% derate (0.124 ns of setup slack at the slow corner, hold
-0.136 ns at the fast one, flow bench in the sign-off run), since each ring line has a port cell of its
-own. `make flow-power` was not run on that layout, so the power above is from the logic of 53e973f.
+The logic, taken through the kit's stock OpenROAD flow (the flow bench by signoff sim on 29a5178, routed
+layout), holds 12,029 standard cells without taps, fillers and its 23 antenna diodes (781 registers),
+in 98,856 µm² with the taps, of a 230,121 µm² core. It meets setup and hold at both corners with the 5%
+derate: 0.107 ns of setup slack at the slow corner (ss_100C_1v60) and 1.876 ns at the fast one
+(ff_n40C_1v95), hold 0.282 and 0.130 ns. Its power at 600 MHz out is 3.00 mW at tt from the switching
+of a simulated locked stretch at N = 24 (`make flow-power` on that layout, 42,340 of 42,363 pins
+annotated), of which the clock tree takes 1.43 mW and the registers 1.22 mW. OpenSTA's default
+activity on every input reads 37.0 mW on the same layout.
 
 Relock from standby within 20 reference cycles is not met. After a nap in which the ring moved 0.2%
 either way, LOCK returns 12 to 20 reference periods after the exit at N = 12, 18 and 24 at every corner

@@ -11,45 +11,58 @@ the fast one (ff_n40C_1v95), at the flow's own repair defaults.
 
 ## Figures
 
-The last whole run of the flow bench that ended is the one on 53e973f, before the relock logic and
-the port cells: `signoff sim signoff/posring.toml flow --corner tt_025C_1v80` under `/usr/bin/time -v`,
-with only short OpenSTA reads of its own intermediate results beside it.
+The last whole run of the flow bench is the one on 29a5178: `signoff sim signoff/posring.toml flow
+--corner tt_025C_1v80` under `/usr/bin/time -v`, alone in this host's share of 2 cores, while the
+host's other work held its load at 7 to 8 of its 8 cores.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| worst setup slack | -0.757 ns | 1.566 ns |
-| worst hold slack | 0.321 ns | 0.120 ns |
+| worst setup slack | 0.107 ns | 1.876 ns |
+| worst hold slack | 0.282 ns | 0.130 ns |
 
 | figure | value |
 |---|---|
-| violations, setup_slack_ns, hold_slack_ns as the bench prints them | 0, -0.7566, 0.1203 |
+| violations, setup_slack_ns, hold_slack_ns as the bench prints them | 0, 0.1067, 0.1304 |
 | routed DRC markers, nets with antenna violations | 0, 0 |
-| cells after synthesis (synth_stat) | 9,277 (72,083 um²) |
-| standard cells placed, without taps, fillers and the 11 antenna diodes | 10,683 (709 registers, 117 clock buffers, 60 clock inverters, 1,810 repair buffers) |
-| cell area with taps, core area, die area | 88,515 um², 204,584 um², 207,772 um² |
-| wall time, CPU time | 24.4 minutes, 45 CPU-minutes (2590 s user, 114 s system) |
+| cells after synthesis (synth_stat) | 10,393 (81,130 um²) |
+| standard cells placed, without taps, fillers and the 23 antenna diodes | 12,029 (781 registers, 120 clock buffers, 70 clock inverters, 2,116 buffers) |
+| cell area with taps, core area, die area | 98,856 um², 230,121 um², 233,729 um² |
+| global routing's use of the derated tracks, met1 to met3 | 78.6%, 53.4%, 41.9% |
+| wall time, CPU time | 26.9 minutes, 48.7 CPU-minutes (2840 s user, 82 s system) |
 
-The same bench on 64cb444 (the port cells, 45% and 0.55, the ring-facing pins on one edge, the
-outputs unbuffered), alone in this host's share of 2 cores, did not end within the bench's 60 minutes.
-Its stages took 57 s (synthesis), 22 s (floorplan), 2.6 minutes (placement), 2.3 minutes (CTS with its
-repair) and 16.7 minutes (global routing: 277 s of pin access, 619 s of repair), and detailed routing
-took 3.9 minutes of pin access and eight iterations from 4,786 markers (then 2,201, 1,800, 337, 50, 28,
-28 and 0) in about 26 minutes. The antenna repair's 8 diodes took five more iterations (247 markers to 0),
-and a second antenna pass was inserting 3 more when the bench stopped it. Global routing used 85.0% of
-met1's derated tracks, 59.7% of met2's and 50.3% of met3's. By the flow's own estimates the ports
-read -0.038 ns at ss at the end of CTS's repair (ctrl[0]) and -0.004 ns at the end of global
-routing's (ctrl[19]). No routed figure exists for that run.
+| stage | wall |
+|---|---|
+| synthesis | 0.8 min |
+| floorplan | 0.3 min |
+| placement | 1.7 min |
+| CTS with its repair (ended at -0.088 ns on ctrl[5], by the flow's estimate with its 0.1 ns margin) | 0.5 min |
+| global routing: pin access 174 s, repair 56 s from -2.703 ns at u_lines.bank_hi[16] (46 endpoints) to -0.101 ns at ctrl[5], antenna repair (19 nets, 17 diodes) | 4.8 min |
+| detailed routing: pin access 2.8 min, iterations from 3,927 markers (then 1,613, 1,392, 162, 33 and 0) in 10.0 min | 12.8 min |
+| antenna repair: 5 nets, 6 diodes, and a second detailed route with its own pin access (3.1 min) and 82 markers to 0 | 4.9 min |
+| fill, reports, corners and power | 1.1 min |
 
-In that run global routing's repair spent its 619 s on the whole-period paths into u_lines.bank_lo and bank_hi,
-from u_seq.band and the tracking state through a next state and an encoder: -3.1 ns at ss when it
-started, closed after 1,487 iterations (937 cells resized, 130 buffers inserted). The same paths read -1.0 to
--1.9 ns early in CTS's repair in the trials below, at 35% as at 45%, and closed there.
+The flow runs pin access three times, once in global routing and once in each detailed route, and
+detailed routing's first four iterations take about 2.5 minutes each, so a run of this logic at this
+floorplan stays near 25 minutes on 2 threads with hardly any repair. The utilisation and density were
+not tried again, since routing converges in five iterations here; the earlier trials at 45% and
+0.55, and at 0.50, routed slower. The antenna repair on the global
+routes leaves none there (19 nets, 17 diodes), yet the detailed routes break the ratio on 3 to 5 nets
+in every run here, and a second repair on the global routes with a 20% ratio margin (run 2 below)
+did not change that.
 
-In the synthesis statistics of 64cb444 the two next states of the tracking loop (`posring_track_next`) hold
-2,503 cells, the four encoders 2,581, the 24 port cells 144 and the sum's six adders 72. The rest of
-the logic, flattened, holds 5,495 (the calibration and its counter, the sequencer with the restart
-word's walk, the trim, the lines' clk_pre side, the lock detector and the registers), against 4,559
-before the relock logic.
+With every module kept (a synthesis on fbd9f1a for the statistics alone, 11,617 cells) the four
+encoders hold 3,490 cells (1,022 for each w + 1 and 723 for each w), the tracking loop 3,485 (its two
+next states 1,034 and 1,417, the rest of `posring_track` 1,034), the calibration with its counter
+1,731, the registers and glue of `posring_ctrl` 1,002, the lines with their ports and adders 854, the
+sequencer 389, the lock detector 219, the trim 142, the reference monitor 131, the rail 91 and the
+selection 61. Every part serves a row or a case: the four encoders give the lines of w and w + 1 for
+each decision, which the sigma-delta and the loop's timing need, so no block was shrunk.
+
+The bench on 53e973f, before the relock logic and the port cells, took 24.4 minutes and 45 CPU-minutes
+on 9,277 cells and read -0.757 ns at the ports at ss. The same bench on 64cb444 (the port cells, 45% and
+0.55) did not end within the bench's 60 minutes: global routing took 16.7 minutes (277 s of pin
+access, 619 s of repair on the paths into the banks from -3.1 ns), and detailed routing eight
+iterations from 4,786 markers in about 26 minutes before the antenna repair.
 
 ## Trials
 
@@ -60,6 +73,10 @@ before the relock logic.
 | bench run (signoff sim on 53e973f) | carry-select sum; 35%, 0.45; met1 derated 0.7 | 5.1 min | 15.6 min, 3,439 markers to 0 | -0.757 ns at ss, 24.4 min |
 | sign-off run of 4403fab | the relock logic; as 53e973f | | | -1.685 ns at ss, 41.2 min beside other benches |
 | bench run (signoff sim on 64cb444) | port cells; 45%, 0.55; ring-facing pins on one edge; outputs unbuffered | 16.7 min (repair 619 s on the banks) | 4,786 markers to 0 in eight iterations, about 26 min, then the antenna repair | stopped by the bench's limit at 60 min; -0.004 ns at ss after global routing, by the flow's estimate |
+| sign-off run of 7e252b7 | 35%, 0.45, as committed on 64cb444 | 12 min (repair on the banks from -3.1 ns) | 22 min with the antenna repair's second pass | 0.124 ns at ss, 39.8 min beside other benches |
+| run 1 (flow/run.sh on 821c1bd) | the encoders flattened behind posring_pick; 35%, 0.45 | 8.4 min (160 s pin access, repair 272 s from -3.495 ns at bank_hi[17]) | 15.7 min: 2.8 min pin access, 3,868, 1,655, 1,307, 140, 9, 1 and 0 markers in 11.2 min, then 3 antenna nets, 3 diodes and a second detailed route with its own pin access (3.1 min) | 0.070 ns at ss, 28.9 min, 51.7 CPU-minutes, beside the logic bench for its first 6 minutes |
+| run 2 (flow/run.sh on fbd9f1a) | two ranks a step, the hop landings registered; 35%, 0.45; a second antenna repair on the global routes with a 20% ratio margin | 4.2 min (149 s pin access, repair 40 s from -2.703 ns at bank_hi[16], 12 more diodes in 14 s) | 2.4 min pin access, 4,004, 1,573, 1,427, 167, 16, 3 and 0 markers in 11.6 min, then 5 antenna nets and a second detailed route | stopped in the second detailed route at 23 min to free the cores for the bench; the margin was not kept |
+| bench run (signoff sim on 29a5178) | as run 2, without the second antenna repair | 4.8 min (174 s pin access, repair 56 s from -2.703 ns) | 12.8 min from 3,927 markers, then 5 antenna nets and a second detailed route of 4.9 min | 0.107 ns at ss, 26.9 min, 48.7 CPU-minutes, alone |
 
 The port trials ran the flow to the clock tree alone on one thread each, two at a time
 (`make ... cts`), and read the ports at ss with OpenSTA on 4_cts.odb, its clocks propagated and its
@@ -93,22 +110,25 @@ clk_ref +1.49 ns).
 
 ## Power
 
-`make flow-power` (`flow/activity.sh`) reads the decisions of the model's settling run at N = 24 from
-the preset (band 13, fine 186, `build/model/posring_model --settle` on the committed tt tables, which
-has no noise and needs no seed), replays them in Icarus on the routed netlist (6_final.v with the
-kit's functional cell models, clk_ref at 25 MHz and clk_pre at 75 MHz, the ring locked as in the
-model), dumps 5 to 30 µs (625 reference periods, LOCK high in every one) and reads the VCD into
-OpenSTA on the flow's extraction at tt (`flow/power.tcl`).
+`make flow-power` (`flow/activity.sh`, `FLOW_WORK` naming the flow run) reads the decisions of the
+model's settling run at N = 24 from the tt preset (band 13, word 177, `build/model/posring_model
+--settle` on the committed tt tables, which has no noise and needs no seed), replays them in Icarus on
+the routed netlist (6_final.v with the kit's functional cell models, clk_ref at 25 MHz and clk_pre at
+75 MHz, the ring locked as in the model), dumps 10 to 35 µs (625 reference periods, LOCK high in every
+one, 862 decisions used) and reads the VCD into OpenSTA on the flow's extraction at tt
+(`flow/power.tcl`). The stretch starts after the trial naps of the restart word's trim, which the
+model runs with the override codes and the replayed logic does not ask for.
 
-| figure, routed logic of the bench run, tt_025C_1v80, 600 MHz out | value |
+| figure, routed logic of the bench run on 29a5178, tt_025C_1v80, 600 MHz out | value |
 |---|---|
-| power from the VCD | 2.83 mW (sequential 1.10, combinational 0.37, clock 1.37) |
-| pins annotated from the VCD | 37,636 of 37,647 |
-| power by OpenSTA's default activity on every input | 43.7 mW (sequential 1.42, combinational 40.9, clock 1.33) |
+| power from the VCD | 3.00 mW (sequential 1.22, combinational 0.35, clock 1.43) |
+| pins annotated from the VCD | 42,340 of 42,363 |
+| power by OpenSTA's default activity on every input | 37.0 mW (sequential 1.52, combinational 34.1, clock 1.39) |
 
 The default activity drives every input at once and propagates it through both next states and all
 four encoders, which switch only when a decision moves the word. The clock tree and the registers hold
-most of the simulated figure.
+most of the simulated figure. The run on 53e973f (5 to 30 µs from the earlier preset, band 13 word 186)
+read 2.83 mW, 43.7 mW by the default activity.
 
 ## Crossings and what the SDC does with them
 
@@ -167,10 +187,62 @@ at the start of a 34 ns path into the banks at ss (synthesis trial, OpenSTA on 1
 **Cause.** Synthesis merged the two candidates' logic and moved the selection forward, which saves
 area and, with every input at time 0 in ABC's view, costs no depth.
 
-**Fix.** The two `posring_track_next` instances and the four encoders carry `keep_hierarchy`, and the
-selections are and-ors. late_q then reaches the banks in 2.4 ns at tt. A kept module sees its inputs at
-time 0 as well, so the load's codes, which arrive late from the sequencer, are muxed in outside the
-kept instances.
+**Fix.** The two `posring_track_next` instances carry `keep_hierarchy`, and the selection of the
+lines and the fraction by late_q is a kept module of its own (`posring_pick`), so synthesis cannot
+move the decision ahead of it. late_q reaches the banks in 2.6 ns at ss. A kept module sees its
+inputs at time 0 as well, so the load's codes, which arrive late from the sequencer, are muxed in
+outside the kept instances. The four encoders were kept too until the paths below, and are now
+flattened with the logic ahead of them.
+
+## Failure: the whole-period paths into the banks held global routing's repair
+
+**Seen.** In the sign-off run of 7e252b7 global routing took 12 minutes, most of it the repair of
+the paths into u_lines.bank_lo and bank_hi from u_seq.band and the tracking state, which read
+-3.1 ns at ss_100C_1v60 when the repair started (-3.1 ns also on 64cb444, 619 s of repair). On
+d064ed7 the same paths read 39.65 ns against 39.59 in synthesis alone (OpenSTA at ss on
+1_synth.odb, no wires): from u_seq.band through the sequencer's next state into nap_exit, a next
+state of the tracking loop, the load's multiplexer, the incrementer and rail compare of w + 1 (3.8
+ns) and the greedy encoder of w + 1 (15.3 ns). From the tracking state the path through the restart
+word's move read 36.06 ns, and from the calibration's hop table through the landing's arithmetic
+39.57 ns. Wires add about 7 ns from synthesis to global routing's parasitics.
+
+**Cause.** The RTL. Each kept encoder saw its inputs at time 0, so synthesis built its nine compare
+and subtract steps in series behind logic that it did not know was late, and the inputs of the
+tracking loop's next state (nap_exit from state_d, the landings from the table) came through the
+sequencer's whole next state.
+
+**Fix.** Four changes, each with the lines at the same edges:
+
+- the encoders are flattened with the logic ahead of them and only the selection by late_q is kept
+  (`posring_pick`, above);
+- the encoder of w + 1 takes w and each rank one below its weight until a rank is taken, and at the
+  rail the lines of w are used, so no incrementer stands ahead of it;
+- the encoder takes two ranks a step, forming the rest less each weight and less both side by side;
+- nap_exit for a wake is formed from registers, and the hop landings and their valid flags are
+  registered for the band of the next edge (bandcal gives the entries for band_d as well) from
+  MARGIN as the next edge leaves it. The table changes only in calibration, when no hop is taken.
+
+tb_enc checks the encoder of w + 1 below every rail of every band, tests/rtl/run.sh passes 12 of 12,
+and the logic bench at tt prints every case line as on d064ed7 (34 failed checks in 15 cases, signoff
+sim on 821c1bd and on fbd9f1a).
+
+| synthesis trial (OpenSTA at ss on 1_synth.odb) | worst path into the banks | from u_seq.band | from the tracking state | cells |
+|---|---|---|---|---|
+| d064ed7 | 39.65 ns | 39.65 ns | 36.06 ns | 10,795 |
+| kept encoders, w + 1 without its incrementer, nap_exit from registers | 37.69 ns | 37.69 ns | 34.46 ns | 10,819 |
+| the encoders flattened behind posring_pick (821c1bd) | 36.40 ns | 36.40 ns | 33.12 ns | 9,983 |
+| as above, each rank's rest masked to its bound over the bands | 38.33 ns | 38.30 ns | 34.83 ns | 10,044 |
+| as above, with a flag for a spent w + 1 in place of the signed rest | 39.05 ns | 38.77 ns | 34.56 ns | 9,686 |
+| 821c1bd with two ranks a step | 34.58 ns | 34.57 ns | 31.64 ns | 9,908 |
+| and the hop landings registered (fbd9f1a) | 35.37 ns (u_seq.state through step) | 31.80 ns | 30.31 ns | 10,393 |
+| and step registered from the next state | 36.00 ns (u_seq.state through nap_exit) | 32.91 ns | 32.12 ns | 10,134 |
+
+The masked ranks and the registered step were not kept. Synthesis moves a path by a nanosecond or two
+from one change to the next, so a change was kept only where the worst path fell. The 39.59 ns
+required is the 40 ns period less the 0.1 ns uncertainty and the register's setup. On 821c1bd the
+paths read -0.17 ns after placement (3_place.odb, wires estimated) and +0.11 ns after CTS, and
+global routing's repair started at -3.495 ns on bank_hi[17] (46 endpoints) and took 272 s. On
+fbd9f1a it started at -2.703 ns on bank_hi[16] and took 40 s (trials below).
 
 ## Failure: registered weights made the encoders slower
 
@@ -245,9 +317,9 @@ same 30 checks in the same 16 cases (signoff sim on 64cb444). No routed figure e
 
 ## The bench in the configuration
 
-The flow bench is in `signoff/posring.toml` with a time-out of 60 minutes, sized from the bench run's
-24.4 minutes so that a host 2.4 times slower still ends. signoff counts it as one run, and it runs 2
-threads.
+The flow bench is in `signoff/posring.toml` with a time-out of 90 minutes, which the bench run's 26.9
+minutes alone leave for a host 2.4 times slower and for the run beside the other benches (39.8 minutes
+in the sign-off run of 7e252b7). signoff counts it as one run, and it runs 2 threads.
 
 In the clean-clone sign-off run of 4403fab, with the relock logic merged (the nap walk's select of the
 clk_ref lines is a third input of the same line multiplexer), the same ports miss by 1.685 ns at the slow
@@ -256,12 +328,6 @@ took 41.2 minutes of wall and 81.6 CPU-minutes there, beside the other benches. 
 on ff4b551, stopped at the floorplan: under `make test`'s `-j2` the flow's own make inherited the
 jobserver flags and started a step before the one it needs. flow/run.sh clears MAKEFLAGS, MFLAGS and
 MAKELEVEL before it calls the flow.
-
-`make flow-power` replays the model's settling run from the preset. With the restart word's trim the
-model runs trial naps with the override codes until about 8 us, while the replayed logic asks for no trim,
-so the target now dumps 10 to 35 us (25 us of locked periods, as before) from the tt preset of the drawing
-with group 3 at 2.1 um (band 13, word 177). The 2.83 mW above is from the earlier target on 53e973f; the
-new one was not run, because no flow run of the logic with the relock and the port cells has ended here.
 
 On 64cb444 the bench, alone, reached its 60-minute limit in the antenna repair after detailed routing
 (above). That run's floorplan, at 45% and 0.55, is not the committed one.
