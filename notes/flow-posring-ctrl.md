@@ -43,9 +43,12 @@ host's other work held its load at 7 to 8 of its 8 cores.
 
 The flow runs pin access three times, once in global routing and once in each detailed route, and
 detailed routing's first four iterations take about 2.5 minutes each, so a run of this logic at this
-floorplan stays near 25 minutes on 2 threads with hardly any repair. The utilisation and density were
-not tried again, since routing converges in five iterations here; the earlier trials at 45% and
-0.55, and at 0.50, routed slower. The antenna repair on the global
+floorplan stays near 25 minutes on 2 threads with hardly any repair. At 30% and 0.40 (run 3) detailed
+routing started from 3,486 markers against 3,927 and its first pass took 10.8 minutes against 12.8,
+and the flow took 22.1 minutes, but the host's load from other work was 3 to 5 there against 7 to 8
+in the bench run, so the share of the floorplan in that is not known; the committed floorplan stays
+at 35% and 0.45, and 30% and 0.40 was not run as the bench. The earlier trials at 45% and 0.55, and
+at 0.50, routed slower. The antenna repair on the global
 routes leaves none there (19 nets, 17 diodes), yet the detailed routes break the ratio on 3 to 5 nets
 in every run here, and a second repair on the global routes with a 20% ratio margin (run 2 below)
 did not change that.
@@ -77,6 +80,7 @@ iterations from 4,786 markers in about 26 minutes before the antenna repair.
 | run 1 (flow/run.sh on 821c1bd) | the encoders flattened behind posring_pick; 35%, 0.45 | 8.4 min (160 s pin access, repair 272 s from -3.495 ns at bank_hi[17]) | 15.7 min: 2.8 min pin access, 3,868, 1,655, 1,307, 140, 9, 1 and 0 markers in 11.2 min, then 3 antenna nets, 3 diodes and a second detailed route with its own pin access (3.1 min) | 0.070 ns at ss, 28.9 min, 51.7 CPU-minutes, beside the logic bench for its first 6 minutes |
 | run 2 (flow/run.sh on fbd9f1a) | two ranks a step, the hop landings registered; 35%, 0.45; a second antenna repair on the global routes with a 20% ratio margin | 4.2 min (149 s pin access, repair 40 s from -2.703 ns at bank_hi[16], 12 more diodes in 14 s) | 2.4 min pin access, 4,004, 1,573, 1,427, 167, 16, 3 and 0 markers in 11.6 min, then 5 antenna nets and a second detailed route | stopped in the second detailed route at 23 min to free the cores for the bench; the margin was not kept |
 | bench run (signoff sim on 29a5178) | as run 2, without the second antenna repair | 4.8 min (174 s pin access, repair 56 s from -2.703 ns) | 12.8 min from 3,927 markers, then 5 antenna nets and a second detailed route of 4.9 min | 0.107 ns at ss, 26.9 min, 48.7 CPU-minutes, alone |
+| run 3 (the flow's make on 2cc6714, CORE_UTILIZATION 30 and PLACE_DENSITY 0.40 on its command line) | as the bench run; 30%, 0.40 (core 268,395 um²) | 4.0 min (148 s pin access, repair 40 s from -2.560 ns at bank_hi[16]) | 14.6 min: 2.5 min pin access, 3,486, 1,509, 1,241, 114, 34, 6, 4, 4 and 0 markers in 10.8 min, then 4 antenna nets, 6 diodes and a second detailed route | 0.101 ns at ss by the flow's own report (no corner script), 22.1 min, 40.9 CPU-minutes, alone at a host load of 3 to 5 |
 
 The port trials ran the flow to the clock tree alone on one thread each, two at a time
 (`make ... cts`), and read the ports at ss with OpenSTA on 4_cts.odb, its clocks propagated and its
