@@ -99,8 +99,8 @@ module posring_ctrl
   logic [1:0]           cal_stage;
   logic                 lock_q, searching, walking, cal_fail_q;
   logic [15:0]          last_count;
-  logic                 up_valid, down_valid;
-  logic [FINE_BITS-1:0] up_code, down_code;
+  logic                 up_valid, down_valid, next_up_valid, next_down_valid;
+  logic [FINE_BITS-1:0] up_code, down_code, next_up_code, next_down_code;
   logic [3:0]           status_state;
 
   assign wr         = psel && penable && pwrite && pready;
@@ -308,8 +308,8 @@ module posring_ctrl
   logic                 lock_clear, count_used, decide, warm_arm, warm_ok, fall;
   logic                 use_cal, div_req, run_req, inj_req, det_req;
   logic                 fine_ok, near_lo, near_hi, probe, alarm, walk_probe, walk_alarm;
-  logic [FINE_BITS-1:0] hop_up, hop_down, up_land;
-  logic [9:0]           down_land;
+  logic [FINE_BITS-1:0] hop_up, hop_down;
+  logic                 hop_up_valid, hop_down_valid;
   logic [2:0]           walk_back;
   logic                 walk_half;
   logic [5:0]           probe_span;
@@ -335,9 +335,9 @@ module posring_ctrl
       .cal_fail_slow (fail_slow),
       .cal_band      (cal_band),
       .cal_fine      (cal_fine),
-      .up_valid      (up_valid),
+      .up_valid      (hop_up_valid),
       .up_code       (hop_up),
-      .down_valid    (down_valid),
+      .down_valid    (hop_down_valid),
       .down_code     (hop_down),
       .lock_done     (lock_done),
       .lock_ok       (lock_ok),
@@ -392,6 +392,7 @@ module posring_ctrl
       .fine_max   (fine_max),
       .lock_count (lock_count),
       .band_now   (seq_band),
+      .band_next  (band_d),
       .done       (cal_done),
       .fail_fast  (fail_fast),
       .fail_slow  (fail_slow),
@@ -401,6 +402,10 @@ module posring_ctrl
       .up_code    (up_code),
       .down_valid (down_valid),
       .down_code  (down_code),
+      .next_up_valid   (next_up_valid),
+      .next_up_code    (next_up_code),
+      .next_down_valid (next_down_valid),
+      .next_down_code  (next_down_code),
       .lock_done  (lock_done),
       .lock_ok    (lock_ok),
       .last_count (last_count),
@@ -485,11 +490,37 @@ module posring_ctrl
     end
   end
 
-  assign up_land   = FINE_BITS'(10'(up_code) - 10'(margin) - HOP_SLOW);
-  assign down_land = 10'(down_code) + 10'(margin) - HOP_SLOW;
-  assign hop_up    = (10'(up_code) < 10'(margin) + HOP_SLOW) ? '0 : up_land;
-  assign hop_down  = (10'(down_code) + 10'(margin) < HOP_SLOW) ? '0 :
-                     (down_land > 10'd511) ? '1 : down_land[FINE_BITS-1:0];
+  function automatic logic [FINE_BITS-1:0] land_up(input logic [FINE_BITS-1:0] code, input logic [7:0] window);
+    return (10'(code) < 10'(window) + HOP_SLOW) ? '0 : FINE_BITS'(10'(code) - 10'(window) - HOP_SLOW);
+  endfunction
+
+  function automatic logic [FINE_BITS-1:0] land_down(input logic [FINE_BITS-1:0] code, input logic [7:0] window);
+    logic [9:0] land;
+    land = 10'(code) + 10'(window) - HOP_SLOW;
+    return (10'(code) + 10'(window) < HOP_SLOW) ? '0 : (land > 10'd511) ? '1 : land[FINE_BITS-1:0];
+  endfunction
+
+  // The landings are registered for the band of the next edge, from MARGIN as the next edge leaves
+  // it, so they always equal those of the band in force: through the table and the margin they
+  // held the whole-period path into the banks 3 ns longer at ss_100C_1v60. The table itself
+  // changes only in calibration, when no hop is taken.
+  logic [7:0] margin_next;
+
+  assign margin_next = (wr && paddr == A_LOCKWIN) ? pwdata[7:0] : margin;
+
+  always_ff @(posedge gclk or negedge rst_s_n) begin
+    if (!rst_s_n) begin
+      hop_up         <= land_up('0, 8'd4);
+      hop_down       <= land_down('0, 8'd4);
+      hop_up_valid   <= 1'b0;
+      hop_down_valid <= 1'b0;
+    end else begin
+      hop_up         <= land_up(next_up_code, margin_next);
+      hop_down       <= land_down(next_down_code, margin_next);
+      hop_up_valid   <= next_up_valid;
+      hop_down_valid <= next_down_valid;
+    end
+  end
 
   // The walk overshoots by its loop delay, one period of handshake at N = 24 and two at N = 12, so
   // below N = 18 it steps half an LSB. The step back is that overshoot plus one LSB.
@@ -548,37 +579,52 @@ module posring_ctrl
   logic [LINES-1:0]      word_lo, word_hi;
   logic [FRAC_BITS-1:0]  frac;
 
+  // w + 1 is encoded by an encoder of its own from w, and at the rail, where w + 1 is w, the lines
+  // of w are taken. An incrementer and the rail's compare ahead of the encoder cost 3.8 ns at
+  // ss_100C_1v60 on the whole-period path into the banks.
   for (genvar h = 0; h < 2; h++) begin : g_word
-    logic [FINE_BITS-1:0] code_fine, fine_hi;
+    logic [FINE_BITS-1:0] code_fine;
+    logic [LINES-1:0]     above;
+    logic                 at_rail;
 
     assign code_fine = use_cal ? cal_fine : fine_next[h];
-    assign fine_hi   = (code_fine >= fine_max) ? fine_max : code_fine + 1'b1;
+    assign at_rail   = (code_fine >= fine_max);
 
-    (* keep_hierarchy *)
     posring_enc u_enc_lo (
         .band (code_band),
         .fine (code_fine),
         .ctrl (next_lo[h])
     );
 
-    (* keep_hierarchy *)
-    posring_enc u_enc_hi (
+    posring_enc #(.NEXT(1'b1)) u_enc_hi (
         .band (code_band),
-        .fine (fine_hi),
-        .ctrl (next_hi[h])
+        .fine (code_fine),
+        .ctrl (above)
     );
-  end
 
-  // Each encoder is kept a module of its own and the selection is an and-or. Flattened, synthesis
-  // merged the two candidates and put the decision back at the head of the path through the
-  // encoders, about 14 ns too long at ss_100C_1v60.
-  assign word_lo = ({LINES{late_q}} & next_lo[1]) | ({LINES{!late_q}} & next_lo[0]);
-  assign word_hi = ({LINES{late_q}} & next_hi[1]) | ({LINES{!late_q}} & next_hi[0]);
+    assign next_hi[h] = at_rail ? next_lo[h] : above;
+  end
 
   // the fraction means nothing while a search steps by more than one unit, so the lines then
   // carry w alone
-  assign frac = ({FRAC_BITS{late_q && sd_bit && !use_cal && !searching}} & frac_next[1]) |
-                ({FRAC_BITS{!late_q && sd_bit && !use_cal && !searching}} & frac_next[0]);
+  logic [1:0][FRAC_BITS-1:0] next_frac;
+
+  assign next_frac[0] = {FRAC_BITS{sd_bit && !use_cal && !searching}} & frac_next[0];
+  assign next_frac[1] = {FRAC_BITS{sd_bit && !use_cal && !searching}} & frac_next[1];
+
+  // The selection is a module of its own, kept in synthesis. Flattened with the encoders, synthesis
+  // merged the two candidates and put the decision back at the head of the path through them,
+  // about 14 ns too long at ss_100C_1v60.
+  (* keep_hierarchy *)
+  posring_pick u_pick (
+      .late      (late_q),
+      .next_lo   (next_lo),
+      .next_hi   (next_hi),
+      .next_frac (next_frac),
+      .word_lo   (word_lo),
+      .word_hi   (word_hi),
+      .frac      (frac)
+  );
 
   posring_lines u_lines (
       .clk       (gclk),
