@@ -100,3 +100,25 @@ bisection in the characteriser needs a further table chain and is not built yet.
 At tt the loop bench by signoff sim on ffae1eb reads -42.04 dBc (met), but run B walks there too, late first
 (decisions LLLLLEEEEEE, e -97.8 to -209.6 ps, 42.3 ps rms of time-interval error). The loop bench at ff
 was not run on these tables.
+
+## Tried: theta from a bisection in the characteriser, not adopted
+
+**Tried.** After the inject run the characteriser narrowed its bracket on transistors, with one reference
+edge placed inside it one period after the start's edge and bisected to 1 ps or less in at most eight runs
+(branch h-theta, 2accb9a, tables made again by make -j3 model-tables). theta read -97.36 / -141.08 /
+-81.75 ps at tt / ss / ff, and `make model-balance` on those tables put the model's flip 6.8 / 8.6 / 6.1 ps
+late of the transistors' (-104.12 / -149.72 / -87.89 ps), where the bracket's middle had been 3.3 to 4.8
+ps early. The bisection cost 3.3 to 4.5 CPU-minutes a characterisation, which the model, agree and loop
+benches each run at every corner.
+
+**Cause.** The detector's flip depends on its previous decision. The bisection's edge follows the start's
+own decision, which reads early. On the same deck at ss, with a captured injection read late one period
+before the measured edge, the flip came at -148.93 ps, within 0.8 ps of the detector bench, whose saved
+state holds LATE high. The flip after a late decision lies about 7.9 ps earlier than after an early one,
+and the tracking loop's limit cycle meets both.
+
+**Not adopted.** The tables stayed those of c2c12c0. A model that takes the flip after each sign of the
+previous decision, from two bisections, and picks by its last decision is not built. In the loop bench at
+ss on those tables (run B from the codes taken as locked) the spur read -44.36 dBc, but run B started at
+-140.8 ps, late of the transistors' flip, and its decisions LLLLEEEEEEE ended with the ring held by the
+pulse's trailing edge.

@@ -52,7 +52,7 @@ hand per case to put the first e 130 ps late of theta, before the trim was built
 | 14. as 13, the eighth-LSB gear held until a turn of sign | 12 to 23, 13 of 18 pass | 109 / 166 / 83 |
 | 15. as 8, on the tables with the measured injection advance (c2c12c0), step backs of 7 (built), 6, 5 and 4 | 14 to 22 at 7 and 6, 14 to 24 at 5 and 4 | 134 / 309 / 86 at 7, 134 / 309 / 68 at 6, 344 / 72 / 86 at 5, 344 / 72 / 86 at 4 |
 | 16. as 15, step back 5 and a hand-over of four quarter-LSB and four eighth-LSB decisions (built); on the same tables and on the model bench's own tables of the sign-off run of 7e252b7 | 14 to 23, 16 of 18 pass | 59 / 35 / 40 (7e252b7's own tables: 336 / 260 / 61, the tt and ss worst at N = 12) |
-| 17. as 16 over step backs of 4 to 6 and hand-overs of 6, 8 and 10 decisions, on the tables with the characteriser's bisection for theta and on the tables of their model bench runs | 4 to 6 cases over 20 at 4, 3 to 5 at 6 | 70 to 90 / 70 to 118 at 4, 106 to 154 / 81 to 91 at 6, 71 / 61 at 5 with 8 (the built 7 with 12: 140 / 100) |
+| 17. as 16 over step backs of 4 to 6 and hand-overs of 6, 8 and 10 decisions, on the tables of the trial that took theta from a bisection (not adopted, notes/model-balance-point.md) and on the tables of its model bench runs | 4 to 6 cases over 20 at 4, 3 to 5 at 6 | 70 to 90 / 70 to 118 at 4, 106 to 154 / 81 to 91 at 6, 71 / 61 at 5 with 8 (the built 7 with 12: 140 / 100) |
 
 Rows 12 to 14 ran on the committed tables of the last table chain (24abd71), where row 8 reads 61 / 60 /
 77, and row 15 on the tables made with the measured injection advance. The rows above them ran on the
