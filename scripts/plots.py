@@ -152,7 +152,13 @@ def relock(corner):
     if len(ours) < 10:
         raise Missing(f"{os.path.relpath(log, ROOT)} holds fewer than ten periods")
     ours = np.array(ours)
-    r = subprocess.run([MODEL, "--tables", model_tables(corner), "--encoder",
+    # the model on the committed tables of every band, which the logic bench runs on
+    tables = os.path.join(ROOT, "data", f"model_tables_{corner}.txt")
+    if not os.path.exists(tables):
+        raise Missing(f"{os.path.relpath(tables, ROOT)} is missing (make model-tables)")
+    if not os.access(MODEL, os.X_OK):
+        raise Missing(f"{os.path.relpath(MODEL, ROOT)} is not built (make model)")
+    r = subprocess.run([MODEL, "--tables", tables, "--encoder",
                         os.path.join(ROOT, "rtl", "posring_enc_table.json"), "--bench", "--trace"],
                        capture_output=True, text=True)
     if r.returncode != 0:
@@ -171,6 +177,8 @@ def relock(corner):
 
     fig, ax = plt.subplots(2, 1, figsize=SIZE, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
     ax[0].plot(ours[:, 0], ours[:, 1], "o-", ms=3, lw=1, color="black", label="transistors, no drift")
+    locked = ours[ours[:, 3] > 0]
+    ax[0].plot(locked[:, 0], locked[:, 1], "s", ms=5, mfc="none", color="black")
     for key, label, colour in (("-0.002", "model, ring 0.2% slow", "tab:blue"),
                                ("+0.002", "model, ring 0.2% fast", "tab:red")):
         m = np.array(cases[key])
@@ -181,15 +189,15 @@ def relock(corner):
     ax[1].plot(ours[:, 0], ours[:, 2], lw=1, drawstyle="steps-post", color="black")
     ax[0].axhline(0, color="grey", lw=0.5)
     ax[0].set_ylabel("e (ps)", fontsize=8)
-    ax[0].legend(fontsize=7, loc="lower right")
+    ax[0].legend(fontsize=7, loc="upper right")
     ax[1].set_ylabel("fine word", fontsize=8)
     ax[1].set_xlabel("reference periods after STANDBY fell", fontsize=8)
     for a in ax:
         a.tick_params(labelsize=7)
     ax[0].set_title(f"posring relock from a nap at N = {N}, {corner}: e at each injection\n"
-                    "transistors, extracted ring (make relock-tt); model on its bench's tables", fontsize=9)
-    caption(fig, "squares: LOCK high (the transistor run's stays low)\n"
-                 f"source: build/signoff/relock_nap and build/signoff/model_{corner}")
+                    "transistors, extracted ring (make relock-tt); model on the committed tables", fontsize=9)
+    caption(fig, "squares: LOCK high\n"
+                 f"source: build/signoff/relock_nap/spec/relock_nap/{corner} and data/model_tables_{corner}.txt")
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     return save(fig, f"relock_{corner}.png")
 

@@ -152,25 +152,17 @@ of early decisions near the balance starts the probe
 A relock from a nap at N = 24 runs on transistors at tt as `make relock-tt` (not part of CI). The d_cosim
 wrapper writes the restart word's slip that the logic's trim finds on the model's tables of the same run
 (build/model/posring_slip), because trial naps on transistors would cost about 60 more periods of the
-whole chip. In the run on 7ff5c25 (43.2 CPU-minutes, the drawn ring's extraction) the slip was 27 LSB, the
-ring restarted at e = +37.7 ps, about 140 ps late of the detector's threshold (-379.7 ps with the untimed
-restart on 00e198d), and the walk took the word from 172 to 182 in five decisions, stepped back to 175 at
-the first early one and climbed to 178, with e within 10 ps of -100 ps from the 27th period after STANDBY
-fell. Every period counted 24. LOCK did not return within the run's bound of 32 periods, because it had
-not risen before the nap, and the logic gives warm LOCK only to codes locked at the N in force. The run
-on the merge of the measured injection advance with that logic (try-relock at 7178135, 54.2 CPU-minutes,
-STANDBY eighteen periods after the start, slip 26) repeated the relock (restart e -26.4 ps, the walk to
-182 and back to 175, e within 10 ps of -100 ps from the 26th period) and LOCK again stayed low before the
-nap. The walk that every load of codes starts stepped the preset word up one LSB a decision to 182 and
-back two to 180 at its first early decision, about 2.5 LSB fast of the transistors' balance, and the ring
-sat held by the pulse's trailing edge (e -197 to -230 ps) for the rest of the 18 periods. With LOCK low
-no probe starts, and the shift-k loop moves 1/32 LSB a decision. On 963098c (38.1 CPU-minutes) the start
-takes run A's codes as locked (OVERRIDE.LOCKED), so no walk runs before the nap. The start is placed at
-the model's settled e (-97.6 ps), 6 ps late of the transistors' flip, so every one of the 24 decisions
-before the nap read late and the warm rule, which needs both signs, kept LOCK low. After the nap the
-relock repeated (slip 26, restart e +16.9 ps, the walk to 182 and back to 175, e within 10 ps of -100 ps
-from the 28th period). The plot below sets the earlier transistor run, on 00e198d, beside
-the model's two cases of that commit (`scripts/plots.py`); it was not drawn again.
+whole chip, and it starts the loop from run A's codes taken as locked (OVERRIDE.LOCKED), 32 periods before
+the nap. In the run on 83388ac (37.0 CPU-minutes, the drawn ring's extraction, the step back of five and
+the hand-over of eight) LOCK was high before the nap. The slip was 26 LSB and the ring restarted at
+e = +35.8 ps. The walk took the word from 171 to 183 in six decisions and stepped back to 178 at the first
+early one, and LOCK returned 19 periods after STANDBY fell, with every period counting 24 and e within 10 ps
+of -100 ps from the 24th period. The same bench with the logic of 963098c (the step back of seven and
+twelve decisions of hand-over) raised LOCK 17 periods after STANDBY fell (47.6 CPU-minutes). The earlier
+runs, on 7ff5c25 and on the merge of the measured injection advance, had no LOCK before the nap, because
+the walk that every load of codes starts left the preset word off the transistors' balance, and on
+963098c with 24 periods before the nap every decision read late (notes/relock-walk-direct.md). The plot
+sets the run on 83388ac beside the model's two cases on the committed tables (`scripts/plots.py`).
 
 ![relock tt](data/relock_tt_025C_1v80.png)
 
