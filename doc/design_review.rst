@@ -555,17 +555,15 @@ CI run on a clean clone, on 8 cores, named in the README.
        walk with a hand-over (R40); N = 12 the binding case, closed on the model.
      - Model relock at N = 12, 18 and 24 at every corner, ±0.2% (the row) and ±0.5% (recorded). The logic
        bench's relock cases. The transistor relock at tt.
-     - Built (notes/relock-walk-direct.md, trial 8). In the sign-off run of 4403fab (model bench, the ring
-       with group 3 at 2.1 um) the row's figure, the phase settled within 10 ps of its final envelope,
-       reads 18 to 61 cycles at tt, 26 to 253 at ss and 21 to 58 at ff, so the row is missed. LOCK returns
-       12 to 20 periods after the exit in every case of 0.2% of the logic bench, and 14 of its 18 relock
-       cases pass every check (the other four hold 3 to 6 locked periods more than 0.05 T late of the
-       balance point); the recorded naps of 0.5% raise LOCK 17 to 39 periods after the exit. On
-       transistors at tt (make relock-tt on 7ff5c25, the slip from the model's trim) the ring restarted at
-       e = +37.7 ps and the walk brought e within 10 ps of -100 ps by the 27th period, but LOCK had not
-       risen in the eight periods before the nap, so no warm LOCK followed it. With eighteen periods
-       before the nap and the measured injection advance the relock repeated, and LOCK stayed low before
-       the nap because the load's walk left the preset word 2.5 LSB fast, held by the pulse's trailing edge.
+     - Built (notes/relock-walk-direct.md, trial 16: a step back of five and a hand-over of eight
+       decisions at a quarter, then an eighth LSB). On the committed tables the row's figure, the phase
+       settled within 10 ps of its final envelope, reads 16 to 59 cycles (model bench, posring_model on
+       c41d7f3), so the row is missed; the figure of the sign-off run is in the README. LOCK returns 14 to
+       23 periods after the exit in the logic bench's cases of 0.2%, 16 of its 18 relock cases pass every
+       check, and no locked period lies off the balance point (two raise LOCK 23 periods after the exit).
+       On transistors at tt (make relock-tt on 83388ac, the slip from the model's trim, the start from run
+       A's codes taken as locked) LOCK was high before the nap, the ring restarted at e = +35.8 ps, and
+       LOCK returned 19 periods after STANDBY fell.
    * - R37
      - On the extraction the least band overlap at ss is 7.7% of a step (bands 14 and 15), against 20%,
        because each group-3 tri-state steps about 16% at ss against a fine span of 16 to 17.5%.
