@@ -31,15 +31,15 @@ on that netlist, with the other blocks as hand-written cells carrying junction a
 loads; "model" is the C++ loop model on tables that its characterisation measured through the same
 netlists at that corner. Each run is named: "signoff sim" is `signoff sim signoff/posring.toml BENCH
 --corner CORNER` on the committed cells and logic, and "the sign-off run" is the whole `.ci/run` on a clean
-clone of 7e252b7 (below) unless another commit is named.
+clone of 9b71dd1 (below) unless another commit is named.
 
 | row (limit) | figure | source and run | status |
 |---|---|---|---|
-| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 177, e -101.3 to -92.8 ps; ss band 15 word 252, e -162.6 to -151.8 ps; ff band 11 word 69, e -91.0 to -81.9 ps over the last ten periods of 20 µs), and the transistor loop started there counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner). In those ten periods the walk that the logic starts at every load of codes steps the word on the first decisions, so e runs from -209.6 to -72.0 ps at tt, -152.7 to -59.7 at ss and -126.7 to -79.6 at ff (notes/loop-walk-preset-start.md) | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run of 7e252b7 | met |
+| lock_tt, lock (locks at tt, at every corner) | locked at tt, ss and ff by the specification's two runs: the model, started from the preset codes, settles with LOCK held (tt band 13 word 177, e -101.2 to -92.8 ps; ss band 15 word 252, e -162.6 to -152.0 ps; ff band 11 word 69, e -87.0 to -81.2 ps over the last ten periods of 20 µs), and the transistor loop started there from the same codes taken as locked counts 24 in each of ten periods with every correction of the right sign (10 of 10 at each corner). e runs from -98.7 to -78.1 ps at tt, -174.1 to -153.9 at ss and -97.6 to -79.1 at ff, the word moving 1/32 LSB a period (notes/loop-walk-preset-start.md) | run A: model on tables characterised at the corner; run B: extracted ring with the other blocks' schematics; loop bench in the sign-off run | met |
 | lock_count (0 cycles) | 0 at tt, ss and ff | extracted ring, run B of the same loop runs | met |
 | lock_start_error (≥ 200 ps) | 490.3 ps at tt, 426.8 at ss, 598.6 at ff, all early | extracted ring, run B1 of the same loop runs | met |
 | power (≤ 15 mW at tt) | 1.567 mW, analog blocks, CLKOUT into 200 fF (1.482 at ss, 1.712 at ff) | extracted ring, run B of the same loop runs | met |
-| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -31.25 dBc at tt, -39.14 at ss and -34.29 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -43.09 / -38.99 / -40.89 dBc, time-interval error 3.2 / 4.8 / 4.0 ps rms, deterministic: the run has no device noise). Run B now starts from run A's codes taken as locked (OVERRIDE.LOCKED), so the walk of the override start no longer runs in it: its decisions read LLLLLLLLLLL at tt, EEEEEEEEEEE at ss and LLLEEEEEEEE at ff, the word moving 1/32 LSB a period (notes/loop-walk-preset-start.md). At tt and ss every decision has one sign because run B starts at the model's settled e, 6 ps late and 7.6 ps early of the transistors' flip. The sign-off run of 7e252b7, with the walk, read -42.04 / -29.93 / -37.23 dBc | extracted ring, run B of the loop bench by signoff sim at each corner on 963098c | met; spur_stretch missed at tt and ff (a stretch row: printed, gates nothing) |
+| spur (≤ -30 dBc), spur_stretch (≤ -35 dBc) | -31.26 dBc at tt, -39.14 at ss and -34.29 at ff over the ten locked periods of run B (in-band line within 12.5 MHz -43.21 / -38.77 / -40.43 dBc, time-interval error 3.2 / 4.9 / 4.3 ps rms, deterministic: the run has no device noise). Run B starts from run A's codes taken as locked (OVERRIDE.LOCKED), so the walk of the override start no longer runs in it: its decisions read LLLLLLLLLLL at tt, EEEEEEEEEEE at ss and LLLEEEEEEEE at ff. At tt and ss every decision has one sign because run B starts at the model's settled e, 6 ps late and 7.6 ps early of the transistors' flip (notes/model-balance-point.md). The sign-off run of 7e252b7, with the walk, read -42.04 / -29.93 / -37.23 dBc | extracted ring, run B of the loop bench in the sign-off run | met; spur_stretch missed at tt and ff (a stretch row: printed, gates nothing) |
 | standby_power (≤ 100 µW at tt) | 7.25 µW with the reference running, entry and exit by the logic's own sequence from the N = 24 preset start: no CLKOUT edge in standby, narrowest CLKOUT pulse 0.485 T over the entry and the exit, restart e -346.3 ps (the restart word's slip at its reset value 0, since the bench asks for no trim). At ss and ff on the 2.8 um drawing and the logic before the restart word (`make standby-corners` on 00e198d, notes/standby-corners.md): 7.59 and 9.63 µW, 0.460 and 0.497 T, no edge in standby | extracted ring, standby bench in the sign-off run of 7e252b7 at tt | met |
 | range_low (≤ 300 MHz), range_high (≥ 600 MHz) | fmin 135.98 / 105.31 / 172.29 MHz, fmax 846.56 / 637.34 / 1097.16 MHz at tt / ss / ff, with tri-state group 3's nfets at 2.1 um | extracted ring, ring bench in the sign-off run of 7e252b7 (the same figures by signoff sim on 24abd71) | met |
 | band_overlap (≥ 20% of a step) | 51.3 / 22.7 / 49.0% at tt / ss / ff, the least at the seams of bands 12 and 13, 14 and 15, and 9 and 10. With group 3 at 2.8 um the seam of bands 14 and 15 read 7.7% at ss (sign-off run of bef5e83, notes/ring-top-band-overlap.md) | extracted ring, ring bench in the sign-off run of 7e252b7 | met |
@@ -48,12 +48,12 @@ clone of 7e252b7 (below) unless another commit is named.
 | detector_threshold (0 to 50 ps) | 21.36 to 29.75 ps at tt, 3.71 to 12.15 at ss, 23.76 to 34.55 at ff, over N = 12, 18, 24, on the codes the bench takes from the committed tuning tables, with the SCLK trim at 12 fF (notes/detector-extracted-mismatch.md). The least, ss at N = 24, is 3.71 ps over the row | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench in the sign-off run of 7e252b7 (the same figures by signoff sim on 44eb5f6) | met |
 | detector_threshold_mismatch (0 to 50 ps) | 13.04 to 35.71 ps over the ten tt samples and N = 12, 18, 24 with the 12 fF trim; sample 2 reads the most (35.71 ps at N = 12). With the trim at 17 fF and group 3 at 2.8 um the sign-off run of bef5e83 read 22.42 to 57.96 ps, three samples over 50 ps at N = 12 | extracted ring with group 3 at 2.1 um and the detector's schematic, detector bench with its samples in the sign-off run of 7e252b7 | met |
 | jitter (≤ 12 ps at tt), jitter_stretch (≤ 9 ps) | 2.995 ps at tt: a random part of 2.830 ps (an estimate from impulse-sensitivity functions and .noise, high-passed by the slope of the measured advance) and 0.980 ps deterministic from the model's limit cycle and sigma-delta (deterministic alone 2.302 ps at ss and 0.557 at ff, where no row reads the jitter; the noise runs at ss and ff, `make jitter-corners`, were not run on the new tables). The sign-off run of 4403fab, before the advance run, read 2.898 ps | model bench in the sign-off run of 7e252b7 at tt, on tables characterised through the extracted ring | met |
-| relock (≤ 20 cycles) | From the exit until LOCK is up and e stays within 10 ps of the envelope it keeps to the run's end, the ring moved 0.2% either way in the nap: 32 to 51 cycles at tt, 38 to 317 at ss (317 at N = 12 for a ring moved 0.2% slow, the rest 38 to 68) and 25 to 105 at ff, over N = 12, 18 and 24 (the sign-off run of 4403fab read 18 to 61, 26 to 253 and 21 to 58 on the tables before the advance run). LOCK itself returns 12 to 20 periods after the exit in the logic bench's relock cases of 0.2% on the committed tables, and four of the 18 hold locked periods off the balance point. The restart word, the walk on lines from clk_ref and the hand-over are built (below, notes/relock-walk-direct.md, seventeen trials) | model bench in the sign-off run of 7e252b7; logic bench cases in the same run | missed |
-| track_bandwidth (≤ 1 MHz) | 0.4153 MHz at tt, 0.3103 at ss and ff (k = 5). The sign-off run of 4403fab read 0.415 / 0.157 / 0.303 | model bench in the sign-off run of 7e252b7 (at ss and ff without the noise runs) | met |
-| model_agreement (≤ 20%) | 4.52% at tt, 2.40% at ss, 5.31% at ff (5.09 / 16.14 / 8.22% in the sign-off run of 4403fab, before the advance run) | agree bench in the sign-off run of 7e252b7, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
-| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run of 7e252b7 | met |
-| logic_cases (≥ 6), logic_bench (0 failures) | 96 cases run to the end (78, and the 18 recorded relocks of 0.5%), 34 failed checks in 15 of them (four relock cases, the one-period reference stop at N = 12, the 0.2% step fast while locked at each corner, five hop ramps and the two drift cases), each failing case listed by name in `signoff/pending`. The sign-off run of 4403fab read 30 in 16 on the tables before the advance run | logic bench in the sign-off run of 7e252b7 (the same 34 in 15 by signoff sim on c2c12c0): the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
-| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack 0.107 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.876 ns at the fast one, worst hold slack 0.282 and 0.130 ns. Each ring line has a port cell of its own (posring_port), a select register and the line's clk_pre copy one and two gates from the port, the ring-facing pins sit on one edge and the outputs are unbuffered, on a floorplan of 35% and 0.45. The whole-period paths into the line banks are shortened in the RTL (the encoders flattened behind a kept selection, two ranks a step, w + 1 without an incrementer, the hop landings registered), so global routing's repair starts at -2.70 ns and takes 56 s (notes/flow-posring-ctrl.md). The sign-off run of 7e252b7 read 0.124 / 1.851 ns of setup and 0.273 / 0.136 ns of hold slack. The flow took 26.9 minutes of wall and 48.7 CPU-minutes alone, against the 20 minutes that flow-minutes asks (signoff/pending) | flow bench by signoff sim on 29a5178, routed layout | met |
+| relock (≤ 20 cycles) | From the exit until LOCK is up and e stays within 10 ps of the envelope it keeps to the run's end, the ring moved 0.2% either way in the nap: 25 to 37 cycles at tt at N = 18 and 24 and 26 and 336 at N = 12; 25 to 39 at ss at N = 18 and 24 and 22 and 260 at N = 12; 22 to 61 at ff. The two worst are N = 12 cases where the ring sits pinned on encoder words of the same lines and the limit cycle's excursions recur over more than the 50 periods over which the envelope is taken (signoff/pending, relock). The sign-off run of 7e252b7 read 32 to 51, 38 to 317 and 25 to 105. LOCK itself returns 14 to 23 periods after the exit in the logic bench's relock cases of 0.2% on the committed tables, with no locked period off the balance point. The restart word, the walk on lines from clk_ref, its step back of five and the hand-over of eight decisions are built (below, notes/relock-walk-direct.md, seventeen trials) | model bench in the sign-off run; logic bench cases in the same run | missed |
+| track_bandwidth (≤ 1 MHz) | 0.4153 MHz at tt, 0.2956 at ss and ff (k = 5). The sign-off run of 7e252b7 read 0.4153 / 0.3103 / 0.3103 | model bench in the sign-off run (at ss and ff without the noise runs) | met |
+| model_agreement (≤ 20%) | 4.52% at tt, 2.40% at ss, 5.31% at ff (5.09 / 16.14 / 8.22% in the sign-off run of 4403fab, before the advance run) | agree bench in the sign-off run, the model against the corner's transistor deck (extracted ring) under phase steps of ±50 and ±150 ps | met |
+| logic_reset (0 bits) | 0 unknown output bits after reset | Icarus reset test, logic bench in the sign-off run | met |
+| logic_cases (≥ 6), logic_bench (0 failures) | 102 cases run to the end (78, the 18 recorded relocks of 0.5% and six starts from codes taken as locked), 33 failed checks in 14 of them (two relock cases, the one-period reference stop at N = 12, the 0.2% step fast while locked at each corner, six hop ramps and the two drift cases), each failing case listed by name in `signoff/pending`. The sign-off run of 7e252b7 read 34 in 15 of 96 | logic bench in the sign-off run: the logic closed around the model on the committed tables of each corner (data/model_tables_CORNER.txt, `make model-tables` through the extracted ring, each with a digest of every input; a stale table fails the bench) | logic_cases met, logic_bench missed |
+| flow_violations, flow_setup, flow_hold | the logic routed by the stock sky130hd flow at its repair defaults with 0 routed DRC markers and 0 antenna nets; worst setup slack 0.127 ns at the slow corner (ss_100C_1v60, 5% derate) and 1.890 ns at the fast one, worst hold slack 0.335 and 0.115 ns. Each ring line has a port cell of its own (posring_port), a select register and the line's clk_pre copy one and two gates from the port, the ring-facing pins sit on one edge and the outputs are unbuffered, on a floorplan of 35% and 0.45. The whole-period paths into the line banks are shortened in the RTL (the encoders flattened behind a kept selection, two ranks a step, w + 1 without an incrementer, the hop landings registered), so global routing's repair starts at -2.70 ns and takes 56 s (notes/flow-posring-ctrl.md). The flow bench took 23.0 minutes of wall and 42.7 CPU-minutes in the sign-off run beside the other benches, and 26.9 minutes and 48.7 CPU-minutes alone by signoff sim on 29a5178 (0.107 / 1.876 ns of setup slack there), against the 20 minutes that flow-minutes asks (signoff/pending) | flow bench in the sign-off run, routed layout | met |
 
 The logic's power at 600 MHz out is 3.00 mW at tt, from the switching of 25 µs of locked periods at
 N = 24 (10 to 35 µs of the model's settling run from the tt preset, band 13 word 177, LOCK high in all
@@ -278,21 +278,19 @@ noise runs and jitter estimate at ss and ff, recorded above).
 
 ## CI
 
-The whole `.ci/run` on a clean clone of commit 7e252b7, with an empty HOME and 8 cores and nothing else
-running, took 4213 s (70.2 minutes) and 312 core-minutes (18158 s user and 565 s system) of CPU (from
-`/usr/bin/time -v`), and was red. Its spec phase took 4038 s and its faults' phase 121 s. The verdict for
-`signoff/posring.toml` was SIGNOFF FAIL, for one reason beside the pending rows: flow_setup was met
-(0.124 ns at the slow corner) while `signoff/pending` still listed it, and signoff fails a pending row
-under which nothing fails. That row is now removed; the whole run was not made again. The other three
-items that failed (relock, spur and logic_bench) each stand in `signoff/pending`, so spec read 21 of 25.
+The whole `.ci/run` on a clean clone of commit 9b71dd1, with an empty HOME and 8 cores, took 2857 s
+(47.6 minutes) and 226 core-minutes (13373 s user and 166 s system) of CPU (from `/usr/bin/time -v`), and
+was green. A transistor relock (`make relock-tt`, one thread) ran beside its first ten minutes. Its spec
+phase took 2717 s and its faults' phase 92 s. The verdict for `signoff/posring.toml` was SIGNOFF OPEN:
+spec passed 22 of 24 items, and the two that failed (relock and logic_bench) stand in `signoff/pending`.
 The three faults (lockdet_no_reset, dco_rank1_varactor_long, div8_stage3_clock) were caught, each by its
 own test. `signoff/posring_dco.toml` read SIGNOFF PASS, and `signoff run signoff/posring_dco.toml
 --release` on 7ff5c25 (the same cells and drawing) read SIGNOFF PASS as well. `signoff run
 signoff/posring.toml --release` was not run; with the rows of `signoff/pending` open it cannot pass. The
-project's own tests passed 5 of 5, beside sign-off. The flow bench took 39.8 minutes of wall and 79.2
-CPU-minutes of it on its 2 threads, and it started 28 minutes into the run, so the spec phase ends with
-it. The run of 4403fab took 67.7 minutes and 282 core-minutes (green), and that of bef5e83, before the
-flow, 74.0 minutes and 467 core-minutes. The aim is 30 minutes and 120 core-minutes on this
+project's own tests passed 5 of 5, beside sign-off. The flow bench took 23.0 minutes of wall and 42.7
+CPU-minutes of it on its 2 threads. The run of 7e252b7 took 70.2 minutes and 312 core-minutes (red, for a
+pending row under which nothing failed), that of 4403fab 67.7 minutes and 282 core-minutes, and that of
+bef5e83, before the flow, 74.0 minutes and 467 core-minutes. The aim is 30 minutes and 120 core-minutes on this
 host, with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a 2-core machine still
 ends inside CI's 120 minutes; the run misses it, as listed in `signoff/pending` (notes/ci-budget.md). The
 100-minute bar for a landing holds here, but it does not cover a host 2.4 times slower or one with 2
