@@ -132,7 +132,7 @@ is the whole CI run on a clean clone, recorded in the README.
 | supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running), on the drawing with group 3 at 2.8 um and its presets, not run again |
 | reference spur at 600 MHz | -31.25 | -39.14 | -34.29 | dBc | extracted, loop bench run B from the codes taken as locked (signoff sim on 963098c) |
 | integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.00 | | | ps rms | model, an estimate from impulse-sensitivity functions and .noise |
-| tracking bandwidth (k = 5) | 0.415 | 0.310 | 0.310 | MHz | model bench |
+| tracking bandwidth (k = 5) | 0.415 | 0.296 | 0.296 | MHz | model bench in the sign-off run of 9b71dd1 |
 | power at 600 MHz, analog blocks, 200 fF load | 1.567 | 1.482 | 1.712 | mW | extracted, loop bench run B |
 | power at 600 MHz, logic, locked at N = 24 | 3.00 | | | mW | extracted layout of the logic, `make flow-power` on the flow bench's run on 29a5178 (simulated activity) |
 | standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench (ss and ff by `make standby-corners` on the 2.8 um drawing and the logic before the restart word) |
@@ -159,18 +159,19 @@ The logic, taken through the kit's stock OpenROAD flow (the flow bench by signof
 layout), holds 12,029 standard cells without taps, fillers and its 23 antenna diodes (781 registers),
 in 98,856 µm² with the taps, of a 230,121 µm² core. It meets setup and hold at both corners with the 5%
 derate: 0.107 ns of setup slack at the slow corner (ss_100C_1v60) and 1.876 ns at the fast one
-(ff_n40C_1v95), hold 0.282 and 0.130 ns. Its power at 600 MHz out is 3.00 mW at tt from the switching
+(ff_n40C_1v95), hold 0.282 and 0.130 ns (0.127 / 1.890 ns and 0.335 / 0.115 ns in the sign-off run of
+9b71dd1). Its power at 600 MHz out is 3.00 mW at tt from the switching
 of a simulated locked stretch at N = 24 (`make flow-power` on that layout, 42,340 of 42,363 pins
 annotated), of which the clock tree takes 1.43 mW and the registers 1.22 mW. OpenSTA's default
 activity on every input reads 37.0 mW on the same layout.
 
 Relock from standby within 20 reference cycles is not met. After a nap in which the ring moved 0.2%
-either way, LOCK returns 12 to 20 reference periods after the exit at N = 12, 18 and 24 at every corner
-(model, the logic bench's cases), but the phase error settles within 10 ps of its final envelope only 32
-to 51 cycles after it at tt, 38 to 317 at ss and 25 to 105 at ff (model bench in the sign-off run). On
-transistors at tt (`make relock-tt`, extracted) the restarted ring met its first injection 138 ps late of
-the threshold and the walk settled e, but LOCK had not risen before the nap in that run, so it did not
-return after it (README, relock).
+either way, LOCK returns 14 to 23 reference periods after the exit at N = 12, 18 and 24 at every corner
+(model, the logic bench's cases), but the phase error settles within 10 ps of its final envelope only 22
+to 39 cycles after it at N = 18 and 24, and up to 336 cycles at N = 12, where the encoder's words hold gaps
+(model bench in the sign-off run of 9b71dd1). On transistors at tt (`make relock-tt` on 83388ac,
+extracted) LOCK returned 19 periods after STANDBY fell, and the restarted ring met its first injection at
+e = +35.8 ps (README, relock).
 
 ## Plots
 
