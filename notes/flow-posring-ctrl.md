@@ -345,3 +345,14 @@ slack 0.273 and 0.136 ns, so flow_setup is met. The bench took 2388 s of wall an
 the other benches, and started 28 minutes into the run. Global routing took 12 minutes with its repair
 of the paths into the banks, and detailed routing with the antenna repair's second pass 22 minutes.
 flow-minutes stays open.
+
+## The floorplan at 30% and 0.40 as the bench
+
+The flow bench with only the floorplan moved to 30% and 0.40 (signoff sim on 9d490e1, the host otherwise
+idle) took 21.8 minutes of wall and 40.8 CPU-minutes (2358 s user, 88 s system). The flow rows were met:
+0 routed DRC markers, 0 antenna nets, setup slack 0.171 ns at ss_100C_1v60 and 1.874 ns at ff_n40C_1v95,
+hold slack 0.268 and 0.088 ns. Detailed routing closed in five iterations. The run is still over the 20
+minutes that flow-minutes asks, and no run of 35% and 0.45 on an idle host exists to set it against, so
+the committed floorplan stays at 35% and 0.45. In the clean-clone sign-off run of 9b71dd1 that floorplan
+took 23.0 minutes of wall and 42.7 CPU-minutes beside the other benches, with setup 0.127 / 1.890 ns and
+hold 0.335 / 0.115 ns.
