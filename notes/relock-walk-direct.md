@@ -78,11 +78,21 @@ reached the balance 23 periods after the exit, then read early 15 times running 
 of theta while the k = 5 loop stepped 1/32 LSB a decision. That run passed RUN_LIMIT (12), the probe
 stepped the word down 3 LSB, and e settled 41 periods later.
 
-**What is left.** The row allows 20 cycles after the exit. LOCK returns within 12 to 20 periods in every
-case, but the phase error settles inside its limit cycle only 20 to 67 cycles after the exit. The walk's
-overshoot spreads over three to nine LSB with the drift and the corner, so any fixed step back lands one
-to four LSB off, and the phase error then relaxes from the late side at the pace of the tracking loop.
-The rule of the relock row stays with that settling, so the row stays unmet (`signoff/pending`).
+**What is left.** The row allows 20 cycles after the exit. With trial 16 LOCK returns within 14 to 23
+periods in every case of the logic bench, but in the model bench of the sign-off run of 9b71dd1 the phase
+error settles inside its limit cycle 22 to 55 cycles after the exit at N = 18 and 24, and 22 to 336 at
+N = 12. The walk's overshoot spreads over four to six LSB with the drift and the corner, so the fixed step
+back of five lands up to a LSB off, and the phase error then relaxes at the pace of the tracking loop. At
+N = 12 the bands that hold 300 MHz have gaps in the greedy encoder's words (band 7 words 85 to 88 drive
+one pattern at tt, band 9 words 260 and 261 at ss). After the hand-over the ring sits on such words with
+decisions of one sign for tens of periods, and the limit cycle's excursions recur over about 100 periods,
+more than the 50 over which the figure takes its envelope. The row stays unmet (`signoff/pending`).
+
+**On transistors.** `make relock-tt` on 83388ac (trial 16, the start from run A's codes taken as locked
+32 periods before the nap, the slip of 26 LSB from the model's trim) had LOCK high before the nap. The
+ring restarted at e = +35.8 ps, the walk climbed from 171 to 183 in six decisions and stepped back to 178,
+and LOCK returned 19 periods after STANDBY fell, every period counting 24. With the step back of seven
+the same bench raised LOCK 17 periods after STANDBY fell.
 
 **Side effects in the logic bench.** The trim's trial naps stop the ring before the first LOCK, and each
 stop's reset of the prescaler side hands the lines to clk_ref with the ring halted, which the handshake
