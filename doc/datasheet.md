@@ -68,7 +68,7 @@ The register map is in `doc/registers.md`. In short:
 | 0x04 | N | multiplication factor, 12 to 24 only |
 | 0x08 | TRACK | tracking shift k |
 | 0x0c | LOCKWIN | fine-word margin from the rails for cold LOCK |
-| 0x10 | OVERRIDE | preset band and fine word, PRESET |
+| 0x10 | OVERRIDE | preset band and fine word, PRESET, LOCKED (the codes taken as locked, no walk) |
 | 0x14 | STATUS | state, LOCK, CAL_FAIL, REF_LOST, N_ERR, OVR_ERR, band and fine word in force |
 | 0x18 | COUNT | clk_pre cycles of the last count window |
 | 0x1c | HOP | hop codes into the neighbour bands |
