@@ -2,9 +2,9 @@
 """The model's design sweeps at each corner's 600 MHz lock code (make model-sweeps).
 
 On the committed tables, the tracking loop is run from the lock word of the band that posring_model
---find-code picks at N = 24, as make model-limit-cycle runs it but after 30 us of settling, with one thing changed at a time: the
-detector's threshold theta moved against the LSB scaled (every line's effect on the stages, so LSB_e
-scales with it), the tracking shift k, and the sigma-delta off. Each run prints the limit cycle's span,
+--find-code picks at N = 24, as make model-limit-cycle runs it but after 30 us of settling, with one
+thing changed at a time: the detector's threshold theta moved against the LSB scaled (every line's
+effect on the stages, so LSB_e scales with it), the tracking shift k, and the sigma-delta off. Each run prints the limit cycle's span,
 e, the spur and the deterministic jitter.
 """
 import os
@@ -60,8 +60,9 @@ def main(corners):
                           "(make model-tables)")
         band, _ = lc.lock_code(tables, N)
         for label, extra in settings():
-            p = subprocess.run([lc.LIMIT, "--tables", tables, "--encoder", lc.ENCODER, "--n", str(N), "--band",
-                                str(band), "--settle-us", str(SETTLE_US)] + extra, capture_output=True, text=True, cwd=lc.ROOT)
+            cmd = [lc.LIMIT, "--tables", tables, "--encoder", lc.ENCODER, "--n", str(N), "--band", str(band),
+                   "--settle-us", str(SETTLE_US)] + extra
+            p = subprocess.run(cmd, capture_output=True, text=True, cwd=lc.ROOT)
             if p.returncode != 0:
                 why = p.stderr.strip().removeprefix("posring_limit_cycle: ")
                 if p.returncode != 1 or why not in LOOP_FAILURES:
