@@ -129,6 +129,22 @@ jitter-corners: deps model layout
 	  signoff sim signoff/posring.toml model_noise --corner $$c --out build/signoff/jitter/$$c
 	done
 
+# The specification's range at its extremes: every crossing of 1.71 and 1.89 V with -40 and 125 C at tt,
+# ss and ff, each run by signoff sim at the process's characterisation corner with the supply and
+# temperature set (make -j N runs N crossings side by side). Not part of CI: the datasheet records what
+# they print.
+CROSSINGS := $(foreach p,tt ss ff,$(foreach t,n40 125,$(foreach v,1v71 1v89,$(p)_$(t)C_$(v))))
+crossing_corner = $(word $(if $(filter tt,$(1)),1,$(if $(filter ss,$(1)),2,3)),tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89)
+crossing_at = --at temp=$(subst n,-,$(patsubst %C,%,$(word 2,$(subst _, ,$(1))))) --at vdd=$(subst v,.,$(word 3,$(subst _, ,$(1))))
+
+# The band ends and every seam's overlap at each crossing (bench ring_ends): about 5 CPU-minutes each
+RING_CROSSINGS := $(CROSSINGS:%=ring-crossing-%)
+.PHONY: ring-crossings $(RING_CROSSINGS)
+ring-crossings: $(RING_CROSSINGS)
+	for c in $(CROSSINGS); do printf '%s: ' $$c; grep -h "^overlap_pct\|^fmin\|^fmax\|least overlap" build/signoff/ring_ends/$$c/spec/ring_ends/*/command.log | tr '\n' ' '; echo; done
+$(RING_CROSSINGS): ring-crossing-%: deps layout
+	signoff sim signoff/posring.toml ring_ends --corner $(call crossing_corner,$(word 1,$(subst _, ,$*))) $(call crossing_at,$*) --out build/signoff/ring_ends/$*
+
 # The drawn ring's C-only extraction, as signoff extracts it for the benches
 RING_EXTRACTED := build/ring_ext/posring_dco.spice
 ring-extract: deps layout

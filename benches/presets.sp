@@ -7,6 +7,11 @@
 *   ss: band 15, word 318 (599.21 MHz), 600 MHz between words 320 and 321
 *   ff: band 11, word 142 (599.05 MHz), 600 MHz between words 145 and 146 (band 10's top lies under
 *   600 MHz)
+*   ss at -40 C (the row spur_ss_cold): band 15, word 277 (599.09 MHz, data/ring_n24_ss_n40C_1v71.csv),
+*   600 MHz between words 280 and 281. The decks take the three corners' codes; the loop bench takes
+*   these when SIGNOFF_PROCESS is ss and SIGNOFF_TEMP under 50 C.
+.param pband_ss_cold = 15
+.param pfine_ss_cold = 277
 .param pband = {vdd < 1.75 ? 15 : (vdd > 1.85 ? 11 : 13)}
 .param pfine = {vdd < 1.75 ? 318 : (vdd > 1.85 ? 142 : 236)}
 * the restart word's slip stays at its reset value in these benches, and the preset codes start a walk

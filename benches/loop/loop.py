@@ -313,7 +313,7 @@ COMMON = ["benches/lib/drivers.sp"]
 
 def run_a(work, vdd):
     """The settling run on the model: its figures and the codes and e where it ended."""
-    presets = read_presets(vdd)
+    presets = corner_presets(vdd)
     wa = os.path.join(work, "settle")
     os.makedirs(wa, exist_ok=True)
     env = dict(os.environ, SIGNOFF_DIR=wa)
@@ -396,18 +396,39 @@ def report(a, out):
     print(f"cpu_min = {(a['cpu_s'] + out['cpu_s']) / 60:.1f}")
 
 
-def read_presets(vdd):
-    """The preset band and word of benches/presets.sp for the corner's supply."""
+def read_presets(vdd, process=None, temp=None):
+    """The preset band and word of benches/presets.sp for the corner's supply, or its codes for slow
+    transistors cold when process is ss and temp under 50 C."""
     with open(os.path.join(ROOT, "benches", "presets.sp")) as f:
         text = f.read()
     out = {}
+    cold = process == "ss" and temp is not None and temp < 50
     for name in ("pband", "pfine"):
+        if cold:
+            m = re.search(rf"^\.param {name}_ss_cold = (\d+)$", text, re.M)
+            if not m:
+                raise Fail(f"benches/presets.sp: no {name}_ss_cold line of the expected form")
+            out[name] = int(m.group(1))
+            continue
         m = re.search(rf"^\.param {name} = \{{vdd < 1\.75 \? (\d+) : \(vdd > 1\.85 \? (\d+) : (\d+)\)\}}", text, re.M)
         if not m:
             raise Fail(f"benches/presets.sp: no {name} line of the expected form")
         lo, hi, mid = (int(x) for x in m.groups())
         out[name] = lo if vdd < 1.75 else (hi if vdd > 1.85 else mid)
     return out
+
+
+def corner_presets(vdd):
+    """The preset codes of this run: LOOP_PRESET=BAND:WORD where a sweep over the range gives its own
+    (scripts/spur_corners.py), else benches/presets.sp by the corner's supply, process and temperature."""
+    given = os.environ.get("LOOP_PRESET", "").strip()
+    if given:
+        m = re.fullmatch(r"(\d+):(\d+)", given)
+        if not m:
+            raise Fail(f"LOOP_PRESET={given!r} is not BAND:WORD")
+        return {"pband": int(m.group(1)), "pfine": int(m.group(2))}
+    temp = os.environ.get("SIGNOFF_TEMP")
+    return read_presets(vdd, os.environ.get("SIGNOFF_PROCESS"), float(temp) if temp else None)
 
 
 if __name__ == "__main__":

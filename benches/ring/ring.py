@@ -212,6 +212,38 @@ def fmax_only(header, netlist, vdd, work, proc):
     return 0
 
 
+def seam_overlaps(ends):
+    """[(overlap in % of the step, lower band)] for every seam that lies in 300..600 MHz: the lower band's
+    top less the upper band's base, over the upper band's base less the lower band's."""
+    ov = []
+    for b in sorted(ends):
+        if b + 1 not in ends:
+            continue
+        lo0, hi0, lo1 = ends[b][0], ends[b][1], ends[b + 1][0]
+        if in_range(min(lo1, hi0), max(lo1, hi0)):
+            ov.append(((hi0 - lo1) / (lo1 - lo0) * 100, b))
+    return ov
+
+
+def ends_main(header, netlist, vdd, work, proc):
+    """--ends (bench ring_ends): the band ends alone, at the nominal run's NPER_ENDS, with the range and
+    every seam's overlap, for sweeps over the specification's supply and temperature."""
+    ends = sample_bands(header, netlist, ringsim.F0_EST.get(proc, 120e6), vdd, work, NPER_ENDS,
+                        also=(0, enc.BANDS - 1))
+    for b in sorted(ends):
+        print(f"band {b:2d}: {ends[b][0] / 1e6:8.2f} .. {ends[b][1] / 1e6:8.2f} MHz")
+    ov = seam_overlaps(ends)
+    if not ov:
+        raise RuntimeError("no band seam lies in 300..600 MHz")
+    for x, b in ov:
+        print(f"seam of bands {b} and {b + 1}: overlap {x:.1f}% of the step")
+    least_ov = min(ov)
+    print(f"least overlap at the seam of bands {least_ov[1]} and {least_ov[1] + 1}")
+    print(f"fmin_mhz = {ends[0][0] / 1e6:.2f}")
+    print(f"fmax_mhz = {ends[enc.BANDS - 1][1] / 1e6:.2f}")
+    print(f"overlap_pct = {least_ov[0]:.1f}")
+
+
 def steps_main(header, netlist, vdd, work, proc, sample):
     table = enc.load_table()
     f0 = ringsim.F0_EST.get(proc, 120e6)
@@ -227,12 +259,7 @@ def steps_main(header, netlist, vdd, work, proc, sample):
         print(f"band {b:2d}: {ends[b][0] / 1e6:8.2f} .. {ends[b][1] / 1e6:8.2f} MHz")
     ov = []
     if not sample:
-        for b in sorted(ends):
-            if b + 1 not in ends:
-                continue
-            lo0, hi0, lo1 = ends[b][0], ends[b][1], ends[b + 1][0]
-            if in_range(min(lo1, hi0), max(lo1, hi0)):
-                ov.append(((hi0 - lo1) / (lo1 - lo0) * 100, b))
+        ov = seam_overlaps(ends)
         if not ov:
             raise RuntimeError("no band seam lies in 300..600 MHz")
 
@@ -427,6 +454,8 @@ def main():
     try:
         if "--lsb" in sys.argv[1:]:
             lsb_main(header, netlist, vdd, work, proc)
+        elif "--ends" in sys.argv[1:]:
+            ends_main(header, netlist, vdd, work, proc)
         else:
             steps_main(header, netlist, vdd, work, proc, sample)
     except (RuntimeError, ValueError) as err:

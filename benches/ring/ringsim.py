@@ -195,7 +195,7 @@ def _as_codes(job):
 
 
 def _chain_deck(header, netlist, codes, guesses, vdd, nper=NPER, fast=None, edge=60e-12,
-                spare=SPARE, steps=None):
+                spare=SPARE, steps=None, stagger=0.0):
     """One band: each line on its own tb_drv, stepping at the segment starts. A tb_drv shared by
     lines that hold one level over the run must not be used to save devices, because the ring's
     nodes couple into the lines through the band drivers and fine cells, and a shared output ties
@@ -217,7 +217,7 @@ def _chain_deck(header, netlist, codes, guesses, vdd, nper=NPER, fast=None, edge
         pts = [(0.0, levels[0])]
         for k in range(1, len(codes)):
             if levels[k] != levels[k - 1]:
-                pts += [(starts[k], levels[k - 1]), (starts[k] + edge, levels[k])]
+                pts += [(starts[k] + i * stagger, levels[k - 1]), (starts[k] + i * stagger + edge, levels[k])]
         if len(pts) == 1:
             L.append(f"Vc{i} c{i}_i 0 {vdd * levels[0]:g}")
         else:
@@ -255,6 +255,22 @@ def _chain_one(work, tag, header, netlist, codes, guesses, vdd, nper=NPER, fast=
                        capture_output=True, text=True)
     with open(os.path.join(work, f"{tag}.log"), "w") as f:
         f.write(r.stdout + r.stderr)
+    # one chain at ss, -40 C stopped with "timestep too small" at a carry, where many lines change at once,
+    # on KLU and on the sparse solver alike: it runs again with the lines' edges half a picosecond apart,
+    # line by line, well inside the settling time that no reading uses, and then also at 1.25 times the
+    # time steps a period
+    for attempt, more in ((1, 1.0), (2, 1.25)):
+        if (r.returncode == 0 and os.path.exists(wave)) or "timestep too small" not in (r.stdout + r.stderr).lower():
+            break
+        text = _chain_deck(header, netlist, codes, guesses, vdd, nper, fast, spare=spare,
+                           steps=(steps or STEPS) * more, stagger=0.5e-12)[0]
+        with open(deck, "w") as f:
+            f.write(text.replace("wrdata tap5.txt", f"wrdata {tag}.txt"))
+        r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=work,
+                           capture_output=True, text=True)
+        with open(os.path.join(work, f"{tag}.log"), "a") as f:
+            f.write(f"\n* run {attempt + 1}: the line edges staggered, {(steps or STEPS) * more:g} steps a period\n"
+                    + r.stdout + r.stderr)
     if r.returncode != 0 or not os.path.exists(wave):
         raise RuntimeError(f"ngspice failed on {deck} (its log is {tag}.log)")
     a = np.loadtxt(wave, ndmin=2)

@@ -218,6 +218,27 @@ class Reference(unittest.TestCase):
         self.assertEqual(loop.read_presets(1.71), {"pband": 15, "pfine": 318})
         self.assertEqual(loop.read_presets(1.89), {"pband": 11, "pfine": 142})
 
+    def test_presets_cold(self):
+        self.assertEqual(loop.read_presets(1.71, "ss", -40.0), {"pband": 15, "pfine": 277})
+        self.assertEqual(loop.read_presets(1.71, "ss", 125.0), loop.read_presets(1.71))
+
+    def test_given_preset(self):
+        saved = {k: os.environ.get(k) for k in ("LOOP_PRESET", "SIGNOFF_PROCESS", "SIGNOFF_TEMP")}
+        try:
+            os.environ.update(LOOP_PRESET="14:203", SIGNOFF_PROCESS="ss", SIGNOFF_TEMP="-40")
+            self.assertEqual(loop.corner_presets(1.71), {"pband": 14, "pfine": 203})
+            os.environ["LOOP_PRESET"] = "14,203"
+            with self.assertRaises(loop.Fail):
+                loop.corner_presets(1.71)
+            del os.environ["LOOP_PRESET"]
+            self.assertEqual(loop.corner_presets(1.71), loop.read_presets(1.71, "ss", -40.0))
+        finally:
+            for k, v in saved.items():
+                if v is None:
+                    os.environ.pop(k, None)
+                else:
+                    os.environ[k] = v
+
 
 class Inputs(unittest.TestCase):
     def test_missing_file(self):

@@ -312,3 +312,21 @@ class FaultTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SeamOverlap(unittest.TestCase):
+    def test_known_seams(self):
+        ends = {13: (404.1e6, 473.8e6), 14: (464.3e6, 542.1e6), 15: (537.4e6, 625.0e6)}
+        ov = ring.seam_overlaps(ends)
+        self.assertEqual([b for _, b in ov], [13, 14])
+        self.assertAlmostEqual(ov[0][0], 100 * 9.5 / 60.2, places=6)
+        self.assertAlmostEqual(ov[1][0], 100 * 4.7 / 73.1, places=6)
+        self.assertEqual(min(ov)[1], 14)
+
+    def test_gap_reads_negative(self):
+        ov = ring.seam_overlaps({4: (250e6, 290e6), 5: (300e6, 340e6)})
+        self.assertAlmostEqual(ov[0][0], -20.0, places=6)
+
+    def test_seams_outside_the_range(self):
+        ends = {2: (200e6, 230e6), 3: (220e6, 250e6), 12: (610e6, 700e6), 13: (690e6, 780e6)}
+        self.assertEqual(ring.seam_overlaps(ends), [])
