@@ -207,11 +207,10 @@ XMo2p o2p injl VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.24
 XMo3p EN sb o2p VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as XMo2p
 cw_o1 o1 VSS 1f
 cw_o2p o2p VSS 0.5f
-* SCLK: sc0 = not(gn.xdb + dsb), dsb = nand(detl, injl), then eight inverters and the trim cap
+* SCLK: sc0 = not(gn.xdb + dsb), dsb = nand(detl, injl), then a copy of the detector's input gate,
+* the trim resistor and two inverters
 * SCLK starts from the pulse itself. INJN through a replica of stage 5 would sample twice stage 5's delay
-* too late (notes/detector-sclk-replica.md). Each delay device is six fingers of minimum width, because
-* minimum devices matched too poorly and single wide ones slowed less at ss than the ring
-* (notes/detector-mismatch.md).
+* too late (notes/detector-sclk-replica.md).
 XMq1n dsb detl q1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: a static level
 XMq2n q1 injl VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min
 XMq1p dsb detl VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min
@@ -224,103 +223,63 @@ cw_q1 q1 VSS 0.5f
 XMs1n sc0 gn s1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: with XMh1n, resets the clock a delay after REFB's fall
 XMh1n s1n xdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: a slow reset costs nothing
 XMs2n sc0 dsb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: holds SCLK low with the detector off
-XMs1p s1p dsb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ static, as wide as its partner
-XMs2p sc0 gn s1p VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the sampling edge starts here: drives the six-finger stage
+XMs1p s1p dsb VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ static, as wide as its partner
+XMs2p sc0 gn s1p VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the sampling edge starts here: 4 um for the four copies' gates
 XMh1p sc0 xdb s1p VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min: only holds sc0, and xdb falls before gn rises
 cw_s1p s1p VSS 0.5f
 cw_s1n s1n VSS 0.5f
-cw_sc0 sc0 VSS 1f
-XMs3na sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ with the trim cap, sets the sampling instant; 6 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
-XMs3nb sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
-XMs3nc sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
-XMs3nd sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
-XMs3ne sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
-XMs3nf sc1 sc0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
-XMs3pa sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMs3pb sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
-XMs3pc sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
-XMs3pd sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
-XMs3pe sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
-XMs3pf sc1 sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
-cw_sc1 sc1 VSS 1f
-XCt sc1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.37 l=4.40  $ the trim: 12 fF puts the threshold near 21 ps at N = 24 and 30 at N = 12, tt, so the mismatch spread stays under 50 ps at N = 12 and ss stays over 0 at N = 24
-XMdl0na sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 6 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
-XMdl0nb sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
-XMdl0nc sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
-XMdl0nd sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
-XMdl0ne sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
-XMdl0nf sd0 sc1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
-XMdl0pa sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMdl0pb sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
-XMdl0pc sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
-XMdl0pd sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
-XMdl0pe sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
-XMdl0pf sd0 sc1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
-XMdl1na sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage
-XMdl1nb sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
-XMdl1nc sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
-XMdl1nd sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
-XMdl1ne sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
-XMdl1nf sd1 sd0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
-XMdl1pa sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMdl1pb sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
-XMdl1pc sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
-XMdl1pd sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
-XMdl1pe sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
-XMdl1pf sd1 sd0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
-cw_sd0 sd0 VSS 1f
-cw_sd1 sd1 VSS 1f
-XMdl2na sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 6 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
-XMdl2nb sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
-XMdl2nc sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
-XMdl2nd sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
-XMdl2ne sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
-XMdl2nf sd2 sd1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
-XMdl2pa sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMdl2pb sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
-XMdl2pc sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
-XMdl2pd sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
-XMdl2pe sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
-XMdl2pf sd2 sd1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
-XMdl3na sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage
-XMdl3nb sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
-XMdl3nc sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
-XMdl3nd sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
-XMdl3ne sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
-XMdl3nf sd3 sd2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
-XMdl3pa sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMdl3pb sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
-XMdl3pc sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
-XMdl3pd sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
-XMdl3pe sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
-XMdl3pf sd3 sd2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
-cw_sd2 sd2 VSS 1f
-cw_sd3 sd3 VSS 1f
-XMdl4na sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage; 6 fingers of minimum width: narrow like the ring's, so it slows with the corner as the ring does; area for matching
-XMdl4nb sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
-XMdl4nc sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
-XMdl4nd sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
-XMdl4ne sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
-XMdl4nf sd4 sd3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
-XMdl4pa sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMdl4pb sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
-XMdl4pc sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
-XMdl4pd sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
-XMdl4pe sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
-XMdl4pf sd4 sd3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
-XMdl5na sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage
-XMdl5nb sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
-XMdl5nc sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
-XMdl5nd sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
-XMdl5ne sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
-XMdl5nf sd5 sd4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
-XMdl5pa sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
-XMdl5pb sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
-XMdl5pc sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
-XMdl5pd sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
-XMdl5pe sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
-XMdl5pf sd5 sd4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
-cw_sd4 sd4 VSS 1f
+cw_sc0 sc0 VSS 2f
+* the bbpd's input gate a falls through weak lvt nfets, about 65 ps slower at 125 C than at -40 C at ss,
+* and the flip moved with it. A copy of the gate here moves the sampling instant by as much, which holds
+* the threshold over temperature and process (notes/detector-cold-threshold.md). The copy is four of the
+* gate side by side, each with its own dp load, because one copy moved the threshold of a mismatch
+* sample by 17 ps.
+XMy1n0 sa sc0 sa1_0 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the bbpd's XMa1n: the slow fall that sets the temperature trend
+XMy2n0 sa1_0 VDDA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XMa2n, its gate high as DET_EN is in lock
+XMy1p0 sa sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as XMa1p: the same high threshold
+XMy2p0 sa VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XMa2p, held off: only its junction on sa
+XMz1n0 sdp sa VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the bbpd's dp inverter, one for each copy
+XMz1p0 sdp sa VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 2x the nfet
+cw_sa1_0 sa1_0 VSS 0.5f
+XMy1n1 sa sc0 sa1_1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy 2 of 4
+XMy2n1 sa1_1 VDDA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy 2 of 4
+XMy1p1 sa sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy 2 of 4
+XMy2p1 sa VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy 2 of 4
+XMz1n1 sdp sa VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy 2 of 4
+XMz1p1 sdp sa VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ copy 2 of 4
+cw_sa1_1 sa1_1 VSS 0.5f
+XMy1n2 sa sc0 sa1_2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy 3 of 4
+XMy2n2 sa1_2 VDDA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy 3 of 4
+XMy1p2 sa sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy 3 of 4
+XMy2p2 sa VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy 3 of 4
+XMz1n2 sdp sa VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy 3 of 4
+XMz1p2 sdp sa VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ copy 3 of 4
+cw_sa1_2 sa1_2 VSS 0.5f
+XMy1n3 sa sc0 sa1_3 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy 4 of 4
+XMy2n3 sa1_3 VDDA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy 4 of 4
+XMy1p3 sa sc0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ copy 4 of 4
+XMy2p3 sa VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy 4 of 4
+XMz1n3 sdp sa VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy 4 of 4
+XMz1p3 sdp sa VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ copy 4 of 4
+cw_sa1_3 sa1_3 VSS 0.5f
+cw_sa sa VSS 4f
+cw_sdp sdp VSS 4f
+* the trim: an RC of the poly resistor and sd5's gates, which moves with the res/cap corner alone, so the
+* threshold spreads less over the corners than with a MIM cap on a gate
+XRt sdp src VSS sky130_fd_pr__res_xhigh_po_0p69 l=1.7  $ about 5.3 kohm: +20 ps at tt, the threshold near 22 ps at N = 24 and 27 at N = 12, the middle of the mismatch spread
+cw_src src VSS 1f
+XMdl5na sd5 src VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage
+XMdl5nb sd5 src VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6
+XMdl5nc sd5 src VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 3 of 6
+XMdl5nd sd5 src VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 4 of 6
+XMdl5ne sd5 src VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 5 of 6
+XMdl5nf sd5 src VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 6 of 6
+XMdl5pa sd5 src VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2x the nfet
+XMdl5pb sd5 src VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 2 of 6
+XMdl5pc sd5 src VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 3 of 6
+XMdl5pd sd5 src VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 4 of 6
+XMdl5pe sd5 src VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 5 of 6
+XMdl5pf sd5 src VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ finger 6 of 6
 cw_sd5 sd5 VSS 1f
 XMs4n SCLK sd5 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the bbpd's tail and precharge gates
 XMs4p SCLK sd5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2x the nfet: the sampling edge
