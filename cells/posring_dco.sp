@@ -43,8 +43,8 @@ XMPT2_12 S1 eb12 tp12 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.75
 * tri-state 3 of stage 1, enable C3
 XMNE13 eb13 C3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE13 eb13 C3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-XMNT1_13 tn13 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ group 3: strongest, sets fmax (stage 4 has none: its line carries coarse rank 8); nfets at 2.1 um: the fall sets band 15's top at ss on the drawn ring, and 2.8 um stepped the top bands past the fine span
-XMNT2_13 S1 C3 tn13 VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XMNT1_13
+XMNT1_13 tn13 S5 VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ group 3: strongest, sets fmax (stage 4 has none: its line carries coarse rank 8). Graded 2.5 / 1.8 / 1.3 um over stages 1 to 3: each switches on after the one before, when its own node holds more of the period, and equal sizes stepped bands 14 and 15 past the fine span with slow devices cold at 1.71 V (notes/ring-cold-band-overlap.md)
+XMNT2_13 S1 C3 tn13 VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XMNT1_13
 XMPT1_13 tp13 S5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 XMPT2_13 S1 eb13 tp13 VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
 
@@ -85,10 +85,10 @@ XMPT2_22 S2 eb22 tp22 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.75
 * tri-state 3 of stage 2, enable C7
 XMNE23 eb23 C7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE23 eb23 C7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-XMNT1_23 tn23 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XMNT1_13
-XMNT2_23 S2 C7 tn23 VSS sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XMNT1_13
-XMPT1_23 tp23 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-XMPT2_23 S2 eb23 tp23 VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
+XMNT1_23 tn23 S1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ group 3 of stage 2 at 1.8 um, graded as XMNT1_13
+XMNT2_23 S2 C7 tn23 VSS sky130_fd_pr__nfet_01v8 W=1.8 L=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ as XMNT1_23
+XMPT1_23 tp23 S1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=5.1 L=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78 $ 0.85x stage 1's group 3 pfets, as XMNT1_23
+XMPT2_23 S2 eb23 tp23 VDDA sky130_fd_pr__pfet_01v8 W=5.1 L=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78 $ as XMPT1_23
 
 * stage 3: AOI222 S2 -> S3, A2 = VDDA, B2 = VDDA
 XMNC1_3 S3 S2 nc3 VSS sky130_fd_pr__nfet_01v8 W=1.25 L=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ branch C 1.25x the other stages': S3 carries the tracking bank, and a slower S3 gave the tri-states on it steps too large for the bands' overlap (notes/ring-bank-band-ladder.md)
@@ -127,10 +127,10 @@ XMPT2_32 S3 eb32 tp32 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.75
 * tri-state 3 of stage 3, enable C11
 XMNE33 eb33 C11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE33 eb33 C11 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-XMNT1_33 tn33 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.7 L=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ group 3 on S3 at 1.7 um, 0.8x the others: band 15's step, on the bank's node, stays within the fine span with 20% to spare
-XMNT2_33 S3 C11 tn33 VSS sky130_fd_pr__nfet_01v8 W=1.7 L=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ group 3 on S3 at 1.7 um, 0.8x the others: band 15's step, on the bank's node, stays within the fine span with 20% to spare
-XMPT1_33 tp33 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 0.8x the group's other pfets, as XMNT1_33
-XMPT2_33 S3 eb33 tp33 VDDA sky130_fd_pr__pfet_01v8 W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 0.8x the group's other pfets, as XMNT1_33
+XMNT1_33 tn33 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ group 3 on S3, the bank's node, at 1.3 um, graded as XMNT1_13: it switches on last and steps the most
+XMNT2_33 S3 C11 tn33 VSS sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XMNT1_33
+XMPT1_33 tp33 S2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 0.6x stage 1's group 3 pfets, as XMNT1_33
+XMPT2_33 S3 eb33 tp33 VDDA sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ as XMPT1_33
 
 * stage 4: AOI222 S3 -> S4, A2 = VDDA, B2 = VDDA
 XMNC1_4 S4 S3 nc4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMNC2_1
@@ -162,10 +162,10 @@ XMPT2_41 S4 eb41 tp41 VDDA sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ad=0.377 as=0.37
 * tri-state 2 of stage 4, enable C14
 XMNE42 eb42 C14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNT1_11
 XMPE42 eb42 C14 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
-XMNT1_42 tn42 S3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XMNT1_12
-XMNT2_42 S4 C14 tn42 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XMNT1_12
-XMPT1_42 tp42 S3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
-XMPT2_42 S4 eb42 tp42 VDDA sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ the group's pfets, 2x to 4x its nfets for the rise, as XMPT1_10
+XMNT1_42 tn42 S3 VSS VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ group 2 of stage 4 at 1.5x the other groups 2: S4 has no group 3, so this adds to fmax and widens mostly the step into band 12, whose seam has room
+XMNT2_42 S4 C14 tn42 VSS sky130_fd_pr__nfet_01v8 W=1.05 L=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as XMNT1_42
+XMPT1_42 tp42 S3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3.9 L=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ 1.5x the other groups 2's pfets, as XMNT1_42
+XMPT2_42 S4 eb42 tp42 VDDA sky130_fd_pr__pfet_01v8 W=3.9 L=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ as XMPT1_42
 
 * coarse ranks: a line high takes its load off the ring, so the ring runs faster
 * ranks 8 to 6 put the same number of varactor cells on each of S1..S4, so their weights stay binary in
@@ -176,115 +176,115 @@ XMFN8 fg8 C15 VSS VSS sky130_fd_pr__nfet_01v8 W=6.72 L=0.15 ad=1.949 as=1.949 pd
 XMFP8 fg8 C15 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.72 L=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFI8_0 fx8_0 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cell inverter: holds the varactor's channel low (line low, load on) or high; one a cell, so no two ring nodes share a driver
 XMFJ8_0 fx8_0 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0, pfet
-XMFV8_0 fx8_0 S1 fx8_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ varactor, gate on the ring node: 0.42/1 um is about 0.6% of the period a cell at 600 MHz (tt); no switch's threshold sets its swing, so the carries of ranks 7 and 8 hold under mismatch
+XMFV8_0 fx8_0 S1 fx8_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ varactor, gate on the ring node: 0.42/1.1 um, 1.1 um long because the fine span shrinks with slow devices cold at 1.71 V and must still cover the top band steps; no switch's threshold sets its swing, so the carries of ranks 7 and 8 hold under mismatch
 XMFI8_1 fx8_1 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_1 fx8_1 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_1 fx8_1 S1 fx8_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_1 fx8_1 S1 fx8_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_2 fx8_2 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_2 fx8_2 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_2 fx8_2 S1 fx8_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_2 fx8_2 S1 fx8_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_3 fx8_3 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_3 fx8_3 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_3 fx8_3 S1 fx8_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_3 fx8_3 S1 fx8_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_4 fx8_4 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_4 fx8_4 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_4 fx8_4 S2 fx8_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_4 fx8_4 S2 fx8_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_5 fx8_5 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_5 fx8_5 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_5 fx8_5 S2 fx8_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_5 fx8_5 S2 fx8_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_6 fx8_6 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_6 fx8_6 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_6 fx8_6 S2 fx8_6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_6 fx8_6 S2 fx8_6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_7 fx8_7 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_7 fx8_7 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_7 fx8_7 S2 fx8_7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_7 fx8_7 S2 fx8_7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_8 fx8_8 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_8 fx8_8 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_8 fx8_8 S3 fx8_8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_8 fx8_8 S3 fx8_8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_9 fx8_9 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_9 fx8_9 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_9 fx8_9 S3 fx8_9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_9 fx8_9 S3 fx8_9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_10 fx8_10 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_10 fx8_10 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_10 fx8_10 S3 fx8_10 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_10 fx8_10 S3 fx8_10 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_11 fx8_11 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_11 fx8_11 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_11 fx8_11 S3 fx8_11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_11 fx8_11 S3 fx8_11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_12 fx8_12 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_12 fx8_12 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_12 fx8_12 S4 fx8_12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_12 fx8_12 S4 fx8_12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_13 fx8_13 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_13 fx8_13 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_13 fx8_13 S4 fx8_13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_13 fx8_13 S4 fx8_13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_14 fx8_14 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_14 fx8_14 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_14 fx8_14 S4 fx8_14 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_14 fx8_14 S4 fx8_14 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI8_15 fx8_15 fg8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ8_15 fx8_15 fg8 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV8_15 fx8_15 S4 fx8_15 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV8_15 fx8_15 S4 fx8_15 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 * coarse rank 7, line C20: 8 varactor cells
 XMFN7 fg7 C20 VSS VSS sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFP7 fg7 C20 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFI7_0 fx7_0 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_0 fx7_0 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV7_0 fx7_0 S1 fx7_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV7_0 fx7_0 S1 fx7_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI7_1 fx7_1 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_1 fx7_1 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV7_1 fx7_1 S1 fx7_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV7_1 fx7_1 S1 fx7_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI7_2 fx7_2 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_2 fx7_2 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV7_2 fx7_2 S2 fx7_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV7_2 fx7_2 S2 fx7_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI7_3 fx7_3 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_3 fx7_3 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV7_3 fx7_3 S2 fx7_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV7_3 fx7_3 S2 fx7_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI7_4 fx7_4 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_4 fx7_4 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV7_4 fx7_4 S3 fx7_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV7_4 fx7_4 S3 fx7_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI7_5 fx7_5 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_5 fx7_5 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV7_5 fx7_5 S3 fx7_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV7_5 fx7_5 S3 fx7_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI7_6 fx7_6 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_6 fx7_6 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV7_6 fx7_6 S4 fx7_6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV7_6 fx7_6 S4 fx7_6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI7_7 fx7_7 fg7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ7_7 fx7_7 fg7 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV7_7 fx7_7 S4 fx7_7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV7_7 fx7_7 S4 fx7_7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 * coarse rank 6, line C19: 4 varactor cells
 XMFN6 fg6 C19 VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFP6 fg6 C19 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFI6_0 fx6_0 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ6_0 fx6_0 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV6_0 fx6_0 S1 fx6_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV6_0 fx6_0 S1 fx6_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI6_1 fx6_1 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ6_1 fx6_1 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV6_1 fx6_1 S2 fx6_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV6_1 fx6_1 S2 fx6_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI6_2 fx6_2 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ6_2 fx6_2 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV6_2 fx6_2 S3 fx6_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV6_2 fx6_2 S3 fx6_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI6_3 fx6_3 fg6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ6_3 fx6_3 fg6 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV6_3 fx6_3 S4 fx6_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV6_3 fx6_3 S4 fx6_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 * coarse rank 5, line C18: 2 varactor cells
 XMFN5 fg5 C18 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFP5 fg5 C18 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ line inverter, as XMFN8: its width halves with the rank, as the cells it drives
 XMFI5_0 fx5_0 fg5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ5_0 fx5_0 fg5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV5_0 fx5_0 S2 fx5_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV5_0 fx5_0 S2 fx5_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 XMFI5_1 fx5_1 fg5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ5_1 fx5_1 fg5 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV5_1 fx5_1 S3 fx5_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV5_1 fx5_1 S3 fx5_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 * coarse rank 4, line C17: 1 varactor cell
 XMFN4 fg4 C17 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ line inverter, one finger for its one cell, as XMFN8
 XMFP4 fg4 C17 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
 XMFI4_0 fx4_0 fg4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ4_0 fx4_0 fg4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV4_0 fx4_0 S4 fx4_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
+XMFV4_0 fx4_0 S4 fx4_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFV8_0
 * coarse rank 3, line C16: 1 varactor cell, half rank 4
 XMFN3 fg3 C16 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFN4
 XMFP3 fg3 C16 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPB2_1
 XMFI3_0 fx3_0 fg3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFI8_0
 XMFJ3_0 fx3_0 fg3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMFJ8_0
-XMFV3_0 fx3_0 S4 fx3_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ varactor 0.42/0.5 um beside rank 4's on S4: 0.47 to 0.49 of it in every band and corner
+XMFV3_0 fx3_0 S4 fx3_0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ varactor 0.42/0.55 um beside rank 4's on S4: half its length, so about half its weight
 
 * tracking bank, lines C21..C56: 36 unit cells on S3, thermometer-coded by the logic
 * a unit line high puts its load on, so the ring runs slower; the unit has no line inverter
@@ -401,8 +401,8 @@ XMUV35 ux35 S3 ux35 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMN5A S5 S4 n5a VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ S4 input of the 3-high stack: wide so stage 5 stays under 15% of the period at the top band
 XMN5B n5a INJN n5b VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ INJN input, as MN5A
 XMN5C n5b EN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ EN input, as MN5A
-XMP5A S5 S4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ free-running rise of S5 (S4 falling): matched to the stages' rise at the top band
-XMP5B S5 INJN VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ injection: INJN falling lifts S5 as fast as S4 would
+XMP5A S5 S4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=5.8 L=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ free-running rise of S5 (S4 falling): 5.8 um buys back the fmax that the graded groups 3 cost, at little cost in band step
+XMP5B S5 INJN VDDA VDDA sky130_fd_pr__pfet_01v8 W=5.8 L=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ injection: INJN falling lifts S5 as fast as S4 would, so as XMP5A
 XMP5C S5 EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN = 0 holds S5 high at rest; static, so small
 
 * taps: one identical inverter on each node, TAPk = NOT Sk

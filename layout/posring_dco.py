@@ -473,7 +473,7 @@ def nand3(r, x):
             d.rect("li", cols[c] - CUT / 2, y - CUT / 2, cols[c] + CUT / 2, yb + 0.5, net)
         d.rect("li", cols[i] - CUT / 2, y - CUT / 2, cols[j] + CUT / 2, y + CUT / 2, net)
     xp = x1 + 0.6
-    _, x2 = r.strip(xp, "p", 2.25, [
+    _, x2 = r.strip(xp, "p", NAND_P / 2, [
         ("c", "VDDA"), ("g", "S4", 0.15, (0, 0)), ("c", "S5"), ("g", "S4", 0.15, None),
         ("c", "VDDA"), ("g", "INJN", 0.15, (4, 0)), ("c", "S5"), ("g", "INJN", 0.15, None),
         ("c", "VDDA")])
@@ -564,8 +564,10 @@ def jumper(r, xa, xb, net, width):
 
 # stage data from cells/posring_dco.sp
 GROUPS = [(0.42, 0.84, 0.2), (0.42, 1.3, 0.15), (0.7, 2.6, 0.15), (2.1, 6.0, 0.15)]
-# stage 3 drives the tracking bank on S3: its AOI 1.25x, its group 3 at 0.8x (band 15's step)
-STAGE_GROUPS = {(3, 3): (1.7, 4.8, 0.15)}
+# stage 3 drives the tracking bank on S3: its AOI 1.25x. Groups 3 are graded down from stage 1 to
+# stage 3, which switch on in that order, and stage 4's group 2 is 1.5x for fmax (the cold band ladder)
+STAGE_GROUPS = {(1, 3): (2.5, 6.0, 0.15), (2, 3): (1.8, 5.1, 0.15), (3, 3): (1.3, 3.6, 0.15),
+                (4, 2): (1.05, 3.9, 0.15)}
 AOI_SCALE = {3: 1.25}
 LINES = {1: [0, 1, 2, 3], 2: [4, 5, 6, 7], 3: [8, 9, 10, 11], 4: [12, 13, 14]}
 ORDER = [1, 2, 5, 3, 4]      # stages left to right: the longest ring node spans three slices
@@ -573,7 +575,9 @@ RANK_LINES = {8: ("C15", 6.72), 7: ("C20", 3.36), 6: ("C19", 1.68), 5: ("C18", 0
               4: ("C17", 0.42), 3: ("C16", 0.42)}
 CELLS = {8: [1, 1, 1, 1, 2, 2, 2, 2, 3, 3, 3, 3, 4, 4, 4, 4], 7: [1, 1, 2, 2, 3, 3, 4, 4],
          6: [1, 2, 3, 4], 5: [2, 3], 4: [4], 3: [4]}
-VARACTOR_L = {3: 0.5}        # the others are 0.42/1 um
+NAND_P = 5.8                 # stage 5's pmos S4 and INJN, each in two fingers
+VARACTOR_LENGTH = 1.1        # coarse varactors 0.42/1.1 um, rank 3's at half that length
+VARACTOR_L = {3: 0.55}
 UNITS = 36
 UNIT_PITCH = 1.88            # a pair of units: its strip and the diffusion spacing
 FINE_NODES = [1, 2, 3, 4]    # S5 carries no fine load
@@ -626,17 +630,19 @@ def build():
     for k in ORDER:
         cells = [(rank, [i for i, node in enumerate(CELLS[rank]) if node == k])
                  for rank in (8, 7, 6, 5, 4, 3)]
-        width = sum(2.75 * (len(c) // 2) + 2.3 * (len(c) % 2) for _, c in cells)
+        grow = {rank: VARACTOR_L.get(rank, VARACTOR_LENGTH) - 1.0 for rank, _ in cells}
+        width = sum((2.75 + grow[rank]) * (len(c) // 2) + (2.3 + grow[rank]) * (len(c) % 2)
+                    for rank, c in cells)
         x = max(x, risers[k] - width / 2)
         for rank, index in cells:
-            length = VARACTOR_L.get(rank, 1.0)
+            length = VARACTOR_L.get(rank, VARACTOR_LENGTH)
             while len(index) >= 2:
                 a, b = index[:2]
                 index = index[2:]
-                x = varactor_stack(fine, place(x, 2.6), f"fg{rank}", f"fx{rank}_{a}", f"fx{rank}_{b}",
-                                  f"S{k}", length) + 0.27
+                x = varactor_stack(fine, place(x, 1.6 + length), f"fg{rank}", f"fx{rank}_{a}",
+                                   f"fx{rank}_{b}", f"S{k}", length) + 0.27
             for i in index:
-                x = varactor_cell(fine, place(x, 2.1), f"fg{rank}", f"fx{rank}_{i}", f"S{k}",
+                x = varactor_cell(fine, place(x, 1.1 + length), f"fg{rank}", f"fx{rank}_{i}", f"S{k}",
                                   length) + 0.3
     end = max(ring_end, x) + 1.0
 
