@@ -266,7 +266,7 @@ cw_sa sa VSS 4f
 cw_sdp sdp VSS 4f
 * the trim: an RC of the poly resistor and sd5's gates, which moves with the res/cap corner alone, so the
 * threshold spreads less over the corners than with a MIM cap on a gate
-XRt sdp src VSS sky130_fd_pr__res_xhigh_po_0p69 l=1.7  $ about 5.3 kohm: +20 ps at tt, the threshold near 22 ps at N = 24 and 27 at N = 12, the middle of the mismatch spread
+XRt sdp src VSS sky130_fd_pr__res_xhigh_po_0p69 l=2  $ about 6.2 kohm: the threshold near 19 ps at tt at N = 24, about 10 ps over the lowest of the ten mismatch samples
 cw_src src VSS 1f
 XMdl5na sd5 src VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a delay stage
 XMdl5nb sd5 src VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ finger 2 of 6

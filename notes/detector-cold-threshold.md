@@ -53,12 +53,17 @@ N = 12, 18, 24):
 | four copies, sc0's pull-up at 2 um, 3.0 kohm | 83.31 | 91.74 | | 71.87 | samples 1 and 2 within 3.5 ps of nominal |
 | four copies, sc0's pull-up at 8 um, 3.0 kohm | -40.76 | -54.85 | | -32.39 | |
 | four copies, 4 um, 3.0 kohm | 8.51, 3.78, 2.52 | 4.04, -2.15, -3.32 | -0.20 | 5.24, 3.95, 2.69 | |
-| four copies, 4 um, 5.3 kohm (built) | 27.26, 23.69, 22.47 | 28.60, 23.66, 22.48 | 25.62 | 21.62, 19.39, 17.88 | 11.92 to 33.30 |
+| four copies, 4 um, 5.3 kohm | 27.26, 23.69, 22.47 | 28.60, 23.66, 22.48 | 25.62 | 21.62, 19.39, 17.88 | 11.92 to 33.30 |
 
 A MIM trim on a gate spreads the threshold over the corners by the gate's own ratio (ss 1.7 and ff
 0.64 times tt on sd5), and the poly RC by about 1.26 and 0.74. With one copy, mismatch sample 2 read 17
 ps under nominal, the copy's weak nfets being its largest source; four copies brought that sample within
 1.1 ps of nominal. With the one-copy RC path and the committed ring, the loop bench at ss, -40 °C and
 1.71 V read -32.26 dBc (run B's e -127.0 to -114.4 ps, signoff sim on a copy of 212f5b2 with that
-pulse generator), against -27.37 before. The figures of the built design, on the ring as now drawn, are
-in the datasheet.
+pulse generator), against -27.37 before.
+
+The ring as now drawn (notes/ring-cold-band-overlap.md) has a wider pmos in stage 5, which moved the
+onset of injection 10 to 22 ps later in e while the flip moved less: with the 5.3 kohm trim its
+extraction read 9.57 ps at tt and 1.67 to 16.54 ps over the crossings at N = 24 (ff, 125 °C, 1.71 V the
+least), too close to the mismatch row's floor. The trim resistor is therefore 6.2 kohm (l = 2 um): 6.9
+and 7.8 kohm read 24.84 and 33.07 ps at tt. The figures of the built design are in the datasheet.
