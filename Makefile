@@ -113,10 +113,14 @@ test: deps cosim model layout
 own-tests:
 	bash tests/run.sh
 
+# The configurations run side by side, so that the loop run of signoff/posring_range.toml does not wait
+# for signoff/posring.toml to end.
 signoff:
 	signoff lock
+	pids=""
+	for c in $(CONFIGS); do signoff run $$c & pids="$$pids $$!"; done
 	status=0
-	for c in $(CONFIGS); do signoff run $$c || status=1; done
+	for p in $$pids; do wait $$p || status=1; done
 	echo "---- signoff/pending (open items) ----"
 	cat signoff/pending
 	exit $$status
@@ -144,6 +148,15 @@ ring-crossings: $(RING_CROSSINGS)
 	for c in $(CROSSINGS); do printf '%s: ' $$c; grep -h "^overlap_pct\|^fmin\|^fmax\|least overlap" build/signoff/ring_ends/$$c/spec/ring_ends/*/command.log | tr '\n' ' '; echo; done
 $(RING_CROSSINGS): ring-crossing-%: deps layout
 	signoff sim signoff/posring.toml ring_ends --corner $(call crossing_corner,$(word 1,$(subst _, ,$*))) $(call crossing_at,$*) --out build/signoff/ring_ends/$*
+
+# The loop bench at each crossing from N = 24 codes found there (scripts/spur_crossings.py): about 60
+# CPU-minutes each, for the spur at every corner
+SPUR_CROSSINGS := $(CROSSINGS:%=spur-crossing-%)
+.PHONY: spur-crossings $(SPUR_CROSSINGS)
+spur-crossings: $(SPUR_CROSSINGS)
+	for c in $(CROSSINGS); do printf '%s: ' $$c; grep -h "^spur_dbc\|^locked\|^e_min\|^e_max" build/signoff/loop_crossings/$$c/spec/loop/*/command.log | tr '\n' ' '; echo; done
+$(SPUR_CROSSINGS): spur-crossing-%: deps cosim model ring-extract
+	python3 scripts/spur_crossings.py $*
 
 # The drawn ring's C-only extraction, as signoff extracts it for the benches
 RING_EXTRACTED := build/ring_ext/posring_dco.spice
