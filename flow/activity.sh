@@ -1,6 +1,6 @@
 #!/bin/sh
 # The logic's power at 600 MHz out from a simulated locked stretch: the model's settling run at
-# N = 24 from the tt preset (band 13, fine 236, benches/presets.sp) on the committed tt tables gives the decisions, Icarus
+# N = 24 from the tt preset (band 13, fine 190, benches/presets.sp) on the committed tt tables gives the decisions, Icarus
 # replays them on the routed netlist of a flow run, and OpenSTA reads the switching.
 # Usage: flow/activity.sh [FLOW_WORK]   (default build/flow; needs build/model/posring_model)
 set -eu
@@ -13,7 +13,7 @@ cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 mkdir -p "$out"
 
 "$root/build/model/posring_model" --tables "$root/data/model_tables_tt_025C_1v80.txt" \
-    --encoder "$root/rtl/posring_enc_table.json" --settle --code 13 236 --run-us 37 |
+    --encoder "$root/rtl/posring_enc_table.json" --settle --code 13 190 --run-us 37 |
     awk '/^period/ { print $4 }' > "$out/decisions.txt"
 
 # 10 to 35 us: the model's run asks for the restart word's trim with the override codes, and its

@@ -17,10 +17,10 @@ import ringsim  # noqa: E402
 
 # band: first and last fine word at each corner, about 600 MHz in every band that holds it
 WINDOWS = {
-    "tt_025C_1v80": {13: (234, 258)},
-    "ss_125C_1v71": {15: (317, 341)},
-    "ff_n40C_1v89": {11: (141, 165)},
-    "ss_n40C_1v71": {15: (262, 286)},
+    "tt_025C_1v80": {13: (189, 213)},
+    "ss_125C_1v71": {15: (309, 333)},
+    "ff_n40C_1v89": {11: (180, 204)},
+    "ss_n40C_1v71": {15: (271, 295)},
 }
 
 def main(argv):

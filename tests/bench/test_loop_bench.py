@@ -214,12 +214,12 @@ class Reference(unittest.TestCase):
         self.assertAlmostEqual(times[4] - times[3], 40e-9, delta=1e-15)
 
     def test_presets(self):
-        self.assertEqual(loop.read_presets(1.8), {"pband": 13, "pfine": 236})
-        self.assertEqual(loop.read_presets(1.71), {"pband": 15, "pfine": 318})
-        self.assertEqual(loop.read_presets(1.89), {"pband": 11, "pfine": 142})
+        self.assertEqual(loop.read_presets(1.8), {"pband": 13, "pfine": 190})
+        self.assertEqual(loop.read_presets(1.71), {"pband": 15, "pfine": 310})
+        self.assertEqual(loop.read_presets(1.89), {"pband": 11, "pfine": 181})
 
     def test_presets_cold(self):
-        self.assertEqual(loop.read_presets(1.71, "ss", -40.0), {"pband": 15, "pfine": 277})
+        self.assertEqual(loop.read_presets(1.71, "ss", -40.0), {"pband": 15, "pfine": 272})
         self.assertEqual(loop.read_presets(1.71, "ss", 125.0), loop.read_presets(1.71))
 
     def test_given_preset(self):

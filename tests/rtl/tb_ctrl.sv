@@ -237,12 +237,12 @@ module tb_ctrl;
     wait_periods(3000);
     expect_true("LOCK holds", lock);
 
-    // drift: the ring slows by 12% over 12000 periods, past the top of its band (at k = 5 the loop
-    // follows at most one LSB, 0.05%, in 32 periods; a band of the measured table spans 250 to 380
-    // units above its base, so 8% left a lock near the band's middle short of the rail)
+    // drift: the ring slows by 8% over 12000 periods, past the top of its band (at k = 5 the loop
+    // follows at most one LSB, 0.05%, in 32 periods). The cold lock lies 38 units under band 9's top
+    // with the measured table, whose bands span 315 to 460 units, and 12% ran through two bands
     lock_drops = 0;
     for (int i = 0; i < 12000; i++) begin
-      scale = 1.0 - 0.12 * i / 12000.0;
+      scale = 1.0 - 0.08 * i / 12000.0;
       @(posedge clk_ref);
       if (!lock) lock_drops++;
     end
@@ -256,7 +256,7 @@ module tb_ctrl;
     // a second hop up, from the band the first one reached
     lock_drops = 0;
     for (int i = 0; i < 12000; i++) begin
-      scale = 0.88 - 0.12 * i / 12000.0;
+      scale = 0.92 - 0.08 * i / 12000.0;
       @(posedge clk_ref);
       if (!lock) lock_drops++;
     end

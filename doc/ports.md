@@ -53,10 +53,10 @@ therefore stay high for longer than a decision near the threshold takes to compl
 | coarse 8, 7, 6 | `C15`, `C20`, `C19` | 16, 8 and 4 varactor cells | S1..S4 alike |
 | coarse 5 | `C18` | 2 varactor cells | S2, S3 |
 | coarse 4 | `C17` | 1 varactor cell | S4 |
-| coarse 3 | `C16` | 1 varactor cell with a 0.42/0.5 um varactor, about half rank 4 | S4 |
+| coarse 3 | `C16` | 1 varactor cell with a 0.42/0.55 um varactor, about half rank 4 | S4 |
 | unit k | `C(21+k)` | a minimum varactor (0.42/0.15 um) on a minimum inverter of its own | S3 |
 
-- A varactor cell is an nfet of 0.42/1 um with its gate on the node and its channel on an inverter of its
+- A varactor cell is an nfet of 0.42/1.1 um with its gate on the node and its channel on an inverter of its
   own, which the rank's line inverter drives. A coarse line high drives the channel high, so the varactor
   sees less of the node's swing and the node's load falls. A unit has no line inverter, so its line high
   drives its channel low and its load is on.
