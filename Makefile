@@ -149,6 +149,15 @@ ring-crossings: $(RING_CROSSINGS)
 $(RING_CROSSINGS): ring-crossing-%: deps layout
 	signoff sim signoff/posring.toml ring_ends --corner $(call crossing_corner,$(word 1,$(subst _, ,$*))) $(call crossing_at,$*) --out build/signoff/ring_ends/$*
 
+# The detector's threshold and flip at each crossing (bench detector, N = 12, 18 and 24): about 15
+# CPU-minutes each
+DETECTOR_CROSSINGS := $(CROSSINGS:%=detector-crossing-%)
+.PHONY: detector-crossings $(DETECTOR_CROSSINGS)
+detector-crossings: $(DETECTOR_CROSSINGS)
+	for c in $(CROSSINGS); do printf '%s: ' $$c; grep -h "^threshold_ps\|LATE flips" build/signoff/detector_crossings/$$c/spec/detector/*/command.log | cut -c1-110 | tr '\n' ' '; echo; done
+$(DETECTOR_CROSSINGS): detector-crossing-%: deps layout
+	signoff sim signoff/posring.toml detector --corner $(call crossing_corner,$(word 1,$(subst _, ,$*))) $(call crossing_at,$*) --samples 0 --out build/signoff/detector_crossings/$*
+
 # The loop bench at each crossing from N = 24 codes found there (scripts/spur_crossings.py): about 60
 # CPU-minutes each, for the spur at every corner
 SPUR_CROSSINGS := $(CROSSINGS:%=spur-crossing-%)
