@@ -44,10 +44,14 @@ Xdrun runi run vdda 0 tb_drv
 Xdinj inji inj vdda 0 tb_drv
 Xddet deti det vdda 0 tb_drv
 Xdut refb inj det run injn sclk en tap1 vpg 0 posring_pulsegen
-* the ring at band 0, fine 0: every control line low through its driver
+* the ring at band 0, fine 0 through the lines' drivers: C0..C20 (tri-states and coarse ranks) low,
+* C21..C56 (the tracking bank's units) high, every unit's load on
 Vlo lo 0 0
+Vhi hi 0 {vdd}
 Xdc lo clo vdda 0 tb_drv
-Xdco en injn clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo
+Xdh hi chi vdda 0 tb_drv
+Xdco en injn clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo clo
++ chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi chi
 + tap1 tap2 tap3 tap4 tap5 vdda 0 posring_dco
 Xbbpd sclk tap4 det late vdda 0 posring_bbpd
 cw_refb refb 0 4f

@@ -409,8 +409,11 @@ def lsb_main(header, netlist, vdd, work, proc):
     # every unit step at each lock code's coarse pattern
     for n in LOCK_N:
         found[n]["mask"] = pattern_of(table, found[n]["band"], found[n]["F"])[0]
+    # six periods a code: at three, ff's N = 12 code (band 4) read its unit steps with a scatter of about
+    # 0.3 of the median that moved with the runs' layout (unit 30 at 1.51 and at 1.32 of the median in
+    # two layouts), and at six within 0.86 to 1.18
     wanted = [(found[n]["band"], [(found[n]["mask"], u) for u in range(enc.UNITS + 1)]) for n in LOCK_N]
-    f = measure_patterns(header, netlist, vdd, work, table, wanted, ends, "units", nper=3)
+    f = measure_patterns(header, netlist, vdd, work, table, wanted, ends, "units", nper=6)
 
     ok = True
     for n in LOCK_N:

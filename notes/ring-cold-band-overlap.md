@@ -107,7 +107,8 @@ found for every band with condition (a) met, the table now in rtl/), the ring be
 
 ## The tracking bank
 
-The bank's bench (ring_lsb, with that table) reads, on the new extraction:
+The bank's bench (ring_lsb, with that table) read, on the new extraction at three periods a code (six
+periods: notes/ring-lsb-unit-step-scatter.md):
 
 | corner | unit steps at the lock codes N = 12, 18, 24 (least and largest, of the median) | condition (a) | condition (b) |
 |---|---|---|---|
@@ -116,8 +117,9 @@ The bank's bench (ring_lsb, with that table) reads, on the new extraction:
 | tt_025C_1v80 | 0.889 / 1.093, 0.891 / 1.089, 0.902 / 1.102 | met in every band | met in every band, 32.41 of 36 units at most (band 0) |
 | ff_n40C_1v89 | 0.716 / 1.506, 0.880 / 1.172, 0.924 / 1.084 | met in every band | met in every band, 32.25 of 36 units at most (band 0) |
 
-At ff_n40C_1v89 the lock code of N = 12 (band 4, coarse pattern 62) steps by 0.716 to 1.506 of its
-median, unit 30's step just past 1.5. The steps there alternate about the median, as they did on the
+At ff_n40C_1v89 the lock code of N = 12 (band 4, coarse pattern 62) read 0.716 to 1.506 of its
+median at three periods a code, unit 30's step just past 1.5; at six periods a code, which the bench now
+measures, 0.688 to 1.356 (notes/ring-lsb-unit-step-scatter.md). The steps there alternate about the median, as they did on the
 drawing before this change (0.59 to 1.46, README), and the units were not changed.
 
 Bands 0 and 1 run at 96.5 to 126.1 MHz with slow devices cold, far below 300 MHz, and every band that
