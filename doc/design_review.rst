@@ -5,7 +5,9 @@ The architecture was reviewed five times against the specification: before any c
 R12), after the first transistor loop (R13 to R24), after the logic, the model and the three corners
 (R25 to R29), on the varactor-cell DAC (R30 to R32), after the drawn ring's landings (R33 to R44), and on
 the results of the drawn ring with its plan for a tracking bank (R45 to R52, of which R45, R47, R49 and
-R51 are closed with the bank in the ring; R46, R48, R50 and R52 wait for the loop on the bank).
+R51 are closed with the bank in the ring; R46, R48, R50 and R52 wait for the loop on the bank). R53 and
+R54 are faults that runs over the specification's whole range of supply and temperature showed, beyond
+the three characterisation corners.
 Every finding is a failing case worked through
 the architecture, and the architecture was changed for each one. The table keeps, for every finding, the case, its severity, the fix, the test or run
 that covers it and its result on the cells as they stand.
@@ -37,11 +39,10 @@ CI run on a clean clone, on 8 cores, named in the README.
        strong NAND3, and the wire-loaded schematic must reach fmin ≤ 255 MHz at ff and fmax ≥ 700 MHz
        at ss (the architecture, section The ring).
      - Ring bench: the ends of all 17 bands at every corner.
-     - Met. On the drawn ring's extraction with group 3's nfets at 2.1 um fmin is 135.98, 105.31 and
-       172.29 MHz and fmax 846.56, 637.34 and 1097.16 MHz at tt, ss and ff, and adjacent bands over 300
-       to 600 MHz overlap by at least 51.3, 22.7 and 49.0% of a step (ring bench by signoff sim on
-       24abd71). At 2.8 um the top band steps of about 16% outgrew the fine span at ss (R37,
-       notes/ring-top-band-overlap.md).
+     - Met. On the extraction of the drawing of 4de0aa2 fmin is 132.40, 102.75 and 167.61 MHz and fmax
+       816.28, 615.43 and 1055.36 MHz at tt, ss and ff, and adjacent bands over 300 to 600 MHz overlap by
+       at least 51.9, 49.7 and 49.0% of a step (ring bench in the sign-off run of 0270e90); over every
+       crossing of the supply and temperature range by 31.3% at the least (R54).
    * - R2
      - Binary fine weights spread over the stages are not monotonic. At ff in band 0 the code 63 to 64
        lowers f by about 1.2%, and in band 1 a carry steps 17 to 20 LSB.
@@ -77,14 +78,11 @@ CI run on a clean clone, on 8 cores, named in the README.
        because a replica of stage 5 samples twice its delay too late (the note "detector: SCLK through a
        replica of stage 5 samples far too late").
      - Detector bench at the N = 12, 18 and 24 codes, every corner, and ten tt mismatch samples.
-     - Met at the corners, missed under mismatch. On the drawn ring's extraction the threshold is 29.5 to
-       38.0 ps at tt, 20.1 to 30.9 at ss and 31.9 to 39.2 at ff over the three codes, and 23.62 to 56.71 ps
-       over the ten tt samples, two of them over 50 ps at N = 12 (detector bench, sign-off run of d13bcab;
-       17.5 to 35.6 ps on the schematic before). The extracted ring moves the flip point later and widens
-       the spread, and the window must also hold the threshold's rise of 8.5 to 10.7 ps from N = 24 to
-       N = 12. A trim of 12 fF in place of 17 reads 14.24 to 45.00 ps over the samples and 6.05 to 15.63
-       ps at ss (detector bench by signoff sim), and waits for the model tables made again
-       (notes/detector-extracted-mismatch.md).
+     - Met at the corners and under mismatch. On the extraction of the drawing of 4de0aa2, with the
+       pulse generator's SCLK through a copy of the detector's input gate (R53), the threshold is 18.97
+       to 20.40 ps at tt, 17.81 to 20.25 at ss and 12.05 to 19.75 at ff over the three codes, and 7.23
+       to 31.77 ps over the ten tt samples (detector bench in the sign-off run of 0270e90), 9.88 to
+       27.15 ps at N = 24 over the crossings of the range.
    * - R5
      - With e near θ and below the NAND's own delay, both PMOS of stage 5 conduct and the correction is
        about half of e. A model with an either/or injection rule answers a 40 ps step in one period where
@@ -270,13 +268,9 @@ CI run on a clean clone, on 8 cores, named in the README.
        codes (R20), the ΣΔ at clk_pre (steps of LSB_e·8/N, R22) and θ of 20 to 30 ps, all sized with the
        model.
      - Loop bench spur at the three corners. Model sweep of θ, LSB_e and the ΣΔ.
-     - Met on the drawn ring: -33.35, -33.24 and -34.14 dBc at tt, ss and ff (run B of the loop bench by
-       signoff sim on e9c9b08), with the walk's step back at the plan's loop delay plus one LSB. With a step
-       back of 4 LSB the slow-side walk inside run B's ten periods read -29.38, -29.19 and -33.03 dBc
-       (sign-off run of d13bcab, notes/loop-walk-preset-start.md). Before the walk and the drawing: -46.18 dBc at tt, -43.80 at ss and -34.47 at ff (run B of the loop bench by signoff sim: ten reference periods on transistors started in
-       lock at the model's word and e). The whole 2 µs runs read -38.11, -38.36 and -29.15 dBc, the ff run
-       ending before e reached the threshold. θ is 24.5 to 34.2 ps at tt with the trim at 17 fF
-       (notes/detector-trim-dac.md).
+     - Met on the extraction of the drawing of 4de0aa2: -36.07, -34.29 and -34.39 dBc at tt, ss and ff
+       (run B of the loop bench in the sign-off run of 0270e90, from run A's codes taken as locked), and
+       -32.29 to -37.98 dBc over the crossings of the supply and temperature range (R53).
    * - R19
      - A clean-clone CI run took 79 minutes on 8 cores and 376 core-minutes and failed, because the standby
        bench hit its 10-minute time-out beside a loop run. The ring bench costs about 180 core-minutes and
@@ -573,10 +567,9 @@ CI run on a clean clone, on 8 cores, named in the README.
      - Group 3's nfets at 2.1 um in the schematic and the drawing, and every ring table made again from
        that extraction.
      - Ring bench: band_overlap at every corner. ``signoff run signoff/posring_dco.toml`` for the range.
-     - Met at ss by signoff sim on the ring bench: 22.7% at the seam of bands 14 and 15, fmax 637.34 MHz
-       (extracted). The drawn ring's configuration reads SIGNOFF PASS with fmax 846.56 / 637.34 /
-       1097.16 MHz at tt / ss / ff, 6.2% over the row at ss. At tt and ff the band ends of ``make
-       ring-tables`` overlap by 51.3% and 49.0% at the least over 300 to 600 MHz (notes/ring-top-band-overlap.md).
+     - Met: on the drawing of 4de0aa2, with the groups 3 graded (R54), the ring bench in the sign-off run
+       of 0270e90 reads 51.9 / 49.7 / 49.0% at tt / ss / ff, and the drawn ring's configuration reads
+       SIGNOFF PASS with fmax 816.28 / 615.43 / 1055.36 MHz, 2.6% over the row at ss.
    * - R38
      - On the extraction the detector's threshold spreads to 22.42 to 57.96 ps over the ten tt samples,
        three samples over 50 ps at N = 12.
@@ -584,9 +577,8 @@ CI run on a clean clone, on 8 cores, named in the README.
      - The SCLK trim at 12 fF, in the same table chain as R37, with the model tables made from both.
      - Detector bench: detector_threshold at every corner and detector_threshold_mismatch over the ten tt
        samples.
-     - Met by signoff sim on the committed tables: 13.04 to 35.71 ps over the ten tt samples, 21.36 to
-       29.75 ps at tt, 3.71 to 12.15 ps at ss and 23.76 to 34.55 ps at ff (extracted ring with the
-       detector's schematic). The bottom margin, ss at N = 24, is 3.71 ps (notes/detector-extracted-mismatch.md).
+     - Met: 7.23 to 31.77 ps over the ten tt samples in the sign-off run of 0270e90, with the sampling
+       path of R53 in place of the trim capacitor; samples 2 and 9 read the least (7.23 and 7.39 ps).
    * - R39
      - Run B, started on transistors at the model's settled state, leaves it at every corner: at tt and
        ss every decision after the first reads early and e moves about 35 and 30 ps earlier, and at ff
@@ -597,19 +589,18 @@ CI run on a clean clone, on 8 cores, named in the README.
        transistors beside the model's, the cause found, and the model fixed where it is wrong.
      - ``make model-balance``: both flips at each corner's lock code, and the held word's e over eight
        periods from the model's settled e on both.
-     - Fixed for the injection; the flip's resolution stays open. On transistors with reference edges 40 ns
-       apart and the word held (scripts/advance.py, extracted ring) an injection at the balance advances
+     - Fixed: the injection's advance here, the flip's bisection after each sign in R49. On transistors
+       with reference edges 40 ns apart and the word held (scripts/advance.py, extracted ring) an injection at the balance advances
        the ring 23.0 / 26.7 / 40.3 ps at tt / ss / ff, nearly all of it at stage 1 on the injected S5 edge,
        where the earlier model gave 10.8 / 6.8 / 37.8 ps through its slope rule. Stage 5's own edge matched
        the inject run, so the spacing of its edges was not the cause. The characteriser now measures the
-       advance and the model takes it (notes/model-balance-point.md). On the new tables (``make
-       model-balance`` on c2c12c0) the held word's e after seven periods reads -99.2 / -151.4 / -70.3 ps in
-       the model and -105.1 / -153.4 / -78.1 ps on transistors. The rest at tt and ff is the model's free
-       period at the lock word, 0.008% slow. By signoff sim on ffae1eb the agree bench reads 2.40% at ss
-       (16.14% before) and the loop bench's spur at ss still -29.93 dBc, because run B starts 7.6 ps
-       below the transistors' flip (the model's flip is the middle of a bracket 17.4 ps wide) and the
-       override start's walk then ran within its ten periods. With run B from the codes taken as locked
-       (OVERRIDE.LOCKED, signoff sim on 963098c) the spur reads -31.25 / -39.14 / -34.29 dBc.
+       advance and the model takes it (notes/model-balance-point.md). On the tables of 660c691 (``make
+       model-balance``) the held word's e after seven periods reads -66.6 / -73.1 / -50.0 ps at tt / ss /
+       ff in the model and -66.4 / -76.4 / -53.3 ps on transistors, and the model's flips lie within
+       0.7 ps of the transistors' (R49). Run B starts from the codes taken as locked (OVERRIDE.LOCKED) at
+       the model's settled e; in the sign-off run of 0270e90 its decisions read ELLLEEEEEEE /
+       LLLLLLLLLLE / ELLLLLLLLLL, e stays within -100.8 to -61.1 ps, and the spur reads -36.07 / -34.29 /
+       -34.39 dBc.
    * - R40
      - After the walk's step back the word is up to about one LSB slow of the crossing, and the shift-k loop
        at k = 5 climbs 1/32 LSB a decision, so no early decision comes within warm LOCK's eight periods.
@@ -686,12 +677,15 @@ CI run on a clean clone, on 8 cores, named in the README.
        so stage 3's pull-up and branch C are 1.25x and its group 3 0.8x (notes/ring-bank-band-ladder.md).
      - `make ring-lsb` (bench ring_lsb): every unit step at the lock codes of N = 12, 18 and 24 at each
        corner and over five samples; `make model-limit-cycle`; relock at N = 12 in the model bench.
-     - Met on the extraction (`make ring-lsb` at each corner, signoff sim on the committed drawing and
-       encoder table): every unit step at the lock codes of N = 12, 18 and 24 is positive and within
-       0.88 to 1.11 times its median at tt, 0.89 to 1.13 at ss and 0.59 to 1.46 at ff, and 0.76 to
-       1.30 over mismatch samples 1 to 4 at tt (notes/ring-lock-code-steps.md; sample 5 not ended yet). The model bench's relock at N = 12 reads 120, 35 and 39 cycles at
-       tt, ss and ff (336, 260 and 61 before); the limit cycles are in the README. The ring's other rows
-       are those of the sign-off run in the README.
+     - Met on the extraction of the drawing of 4de0aa2 with the encoder table of 660c691 (bench ring_lsb
+       by signoff sim at each corner, six periods a code): every unit step at the lock codes of N = 12,
+       18 and 24 is positive and within 0.922 to 1.056 times its median at tt, 0.897 to 1.062 at ss and
+       0.688 to 1.356 at ff (0.913 to 1.068 there at N = 18 and 24), and 0.843 to 1.203 with slow
+       devices at -40 °C and 1.71 V. At three periods a code ff's N = 12 code read up to 1.506, a
+       scatter of the reading (notes/ring-lsb-unit-step-scatter.md). The mismatch samples were not run
+       on this drawing. The model bench's relock at N = 12 reads 39, 326 and 67 cycles at tt, ss and ff
+       (the relock row, pending); the limit cycles are in the README. The ring's other rows are those
+       of the sign-off run in the README.
    * - R47
      - The lock transients did not show the design as it stood: the ss and ff plots were from the
        varactor-DAC ring before it was drawn, and the tt plot showed LOCK low through its 2 µs.
@@ -700,9 +694,9 @@ CI run on a clean clone, on 8 cores, named in the README.
        committed tables (band search, fine search, tracking and LOCK, read from STATUS) beside the loop
        bench's run B on transistors from the sign-off run's folders.
      - `make plots SIGNOFF_BUILD=CLONE/build` after the sign-off run; each plot names its run.
-     - Open. `make plots` draws the lock plot of every corner from the committed tables and a sign-off
-       run's folders (scripts/plots.py); the committed tt plot is of the design before the bank, and the
-       ss and ff plots are still the schematic runs, until a sign-off run of the design with the bank.
+     - Met. ``make plots`` on the sign-off run of 0270e90 drew the lock plot of every corner from the
+       committed tables (the model's cold start at N = 24, LOCK at 7595.3 / 3976.1 / 7547.4 µs) and that
+       run's loop benches (run B, 24 in each of its ten periods at every corner).
    * - R49
      - Run B's spur at tt, -31.26 dBc, stood 1.26 dB inside its row with every decision late, because
        run B started 6 ps late of the transistors' flip: the model's flip was the middle of a 12 to 17 ps
@@ -716,17 +710,13 @@ CI run on a clean clone, on 8 cores, named in the README.
        lie within 0.6 ps of each other (notes/detector-previous-decision.md).
      - `make model-balance` at every corner; `make detector-previous`; run B's decisions in the sign-off
        run.
-     - Met in the model's characterisation (model bench by signoff sim at each corner on da36d44): the
-       flips after a late and an early decision read -93.43 / -92.75 ps at tt, -134.42 / -132.87 ps at
-       ss and -77.69 / -76.88 ps at ff, against 5.85 / 8.19 / 3.50 ps apart before the detector's fix.
-       `make model-balance` on the committed tables at tt (band 13 word 237): the transistors flip at
-       -92.56 ps after a late decision and -92.55 ps after an early one, the model's held ring at -93.45
-       and -92.77 ps, within 0.9 ps. At ss (band 15 word 317) the transistors flip at -133.71 and
-       -133.12 ps against the tables' -134.42 and -132.87 ps (0.70 and -0.25 ps apart), and at ff (band 11
-       word 144) at -77.77 and -77.19 ps against -77.69 and -76.88 ps (-0.08 and -0.30 ps), so the model's
-       theta lies within 2 ps of the transistors' flip at every corner (on the model bench runs of
-       da36d44; the characteriser made again since reads the same flips to 0.01 fs at tt). Run B's
-       decisions in a sign-off run are not recorded yet.
+     - Met (``make model-balance`` on 660c691, on the model bench runs of ``make model-tables``, the
+       extraction of the drawing of 4de0aa2): at tt (band 13 word 191) the transistors flip at -77.07 ps
+       after a late decision and -76.50 ps after an early one, against the tables' -77.68 and -77.04 ps;
+       at ss (band 15 word 309) at -97.61 and -97.03 ps against -97.57 and -96.41 ps; at ff (band 11 word
+       183) at -77.74 ps after either sign against -77.92 and -77.30 ps. The model's theta lies within
+       0.7 ps of the transistors' flip at every corner. Run B's decisions in the sign-off run are in the
+       README.
    * - R51
      - With U = 32 and guards of the nap bound plus D at each end, the bank between its guards spanned
        13 to 15 units, less than the step between neighbouring coarse patterns (12 to 19 units), so a
@@ -737,11 +727,46 @@ CI run on a clean clone, on 8 cores, named in the README.
        the bank plus the ranks under it less 4 units, which the encoder table's generator enforces.
      - `make ring-lsb`: the coarse steps against U and both sizing conditions in every band at every
        corner and sample.
-     - Met on the extraction (`make ring-lsb`): in every band at every corner the 36 units cover each
-       coarse rank with at least 26.70 units of room (ss band 0, rank 7) and span both guards plus the
-       largest neighbouring coarse step plus 4 units, needing 33.49 units at the most (ss band 0; band
-       15 at ss 32.98), and over mismatch samples 1 to 4 at tt at most 32.93 (sample 5 not ended yet). The re-centring rule is the
-       loop on the bank's, not built yet.
+     - Met at tt, ss and ff on the extraction of the drawing of 4de0aa2 (bench ring_lsb by signoff sim at
+       each corner): in every band the 36 units cover each coarse rank with at least 27.28 units of
+       room (ss band 4) and span both guards plus the largest neighbouring coarse step plus 4 units,
+       needing 32.96 units at the most (ss band 0). With slow devices at -40 °C and 1.71 V bands 0 and
+       1, which run below 130 MHz there, need 37.58 and 37.03 units and miss; every band that holds part
+       of 300 to 600 MHz there needs 34.48 at most (signoff/pending, ring-bank-span-cold). The
+       mismatch samples were not run on this drawing. The re-centring rule is the loop on the bank's,
+       not built yet.
+   * - R53
+     - With slow transistors at -40 °C and 1.71 V the detector's flip lay 62 ps later in e than at
+       125 °C, the onset of injection unmoved, so the threshold read 67.95 ps at N = 24 and the loop
+       balanced deep in the injection's pull: spur -27.37 dBc against -30. The threshold ran from -8.78
+       ps (ff, 125 °C, 1.89 V) to 77.44 ps over the crossings of the range, while the characterisation
+       corners gave 4.88 to 31.78 ps.
+     - high
+     - The detector's input gate discharges through weak lvt nfets whose current falls with temperature.
+       The sampling path carries four copies of that gate with their dp loads, and a poly RC into its
+       last inverter sets the threshold's level (notes/detector-cold-threshold.md).
+     - posring_range.toml: spur_ss_cold (loop bench at ss, -40 °C, 1.71 V). Detector bench at each
+       crossing and ``make spur-crossings`` for the spur at each crossing.
+     - Met on the extraction. In the sign-off run spur_ss_cold reads -35.14 dBc at ss, -40 °C and
+       1.71 V (run B's e -121.4 to -86.8 ps). ``make spur-crossings`` on 660c691 reads -32.29 to
+       -37.98 dBc over the other crossings (the least at tt, -40 °C, 1.71 V), and the detector's
+       threshold at N = 24 over the crossings reads 9.88 to 27.15 ps, its flip at -95.60 to -65.16 ps
+       (the datasheet's table over the range); the three corners' figures are the sign-off run's.
+   * - R54
+     - With slow transistors at -40 °C and 1.71 V the seams of bands 13/14 and 14/15 overlapped by 15.8%
+       and 6.2% of a step, against 20%: the coarse varactors' span shrinks cold while the top groups 3,
+       switched on in stage order, step more each time. Stage 3's sizes had been chosen at ss and 125 °C
+       alone.
+     - high
+     - Groups 3 graded (2.5, 1.8 and 1.3 um in stages 1, 2 and 3), stage 4's group 2 and stage 5's pmos
+       wider for fmax, the coarse varactors 0.42/1.1 um (notes/ring-cold-band-overlap.md).
+     - posring_range.toml: band_overlap_ss_cold (the band ends at ss, -40 °C, 1.71 V). ``make
+       ring-crossings`` at every crossing, ``signoff run signoff/posring_dco.toml`` for the range.
+     - Met on the extraction. In the sign-off run band_overlap_ss_cold reads 31.3% at ss, -40 °C and
+       1.71 V (the seam of bands 10 and 11; bands 13/14 and 14/15 at 33.4 and 34.5%). ``make
+       ring-crossings`` on the drawing of 4de0aa2 reads 31.3 to 64.6% over the twelve crossings and
+       51.9 / 49.7 / 49.0% at tt / ss / ff; range_high reads 816.28 / 615.43 / 1055.36 MHz
+       (``signoff run signoff/posring_dco.toml``).
 
 Both reviews also checked and found sound the spur relation 20·log10(ē/T), the count arithmetic of the
 64-, 1024- and 4096-cycle windows, Wp against T/2 at 600 MHz and against the NAND's delay, the power and

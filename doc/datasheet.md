@@ -32,7 +32,9 @@ The pulse generator makes INJN low for about 350 ps after each buffered referenc
 clock SCLK of the detector from the same edge through a trimmed delay. SCLK stays high until shortly after
 the reference falls, so a decision near the threshold always completes. The detector is a
 StrongARM latch that compares TAP4 with its own complement and reports LATE when the free-running edge
-came after its threshold. The divide-by-8 prescaler clocks the logic's fast side (clk_pre).
+came late of its flip. The flip lies at a negative e = t(S4 falls) - t(INJN falls), about -77 ps at tt,
+so in lock INJN falls after S4, while stage 5's rise is under way, and the injection speeds the rest of
+that rise (the threshold, under electrical characteristics). The divide-by-8 prescaler clocks the logic's fast side (clk_pre).
 
 The logic runs on the buffered reference (clk_ref) and on clk_pre. At start it searches the band by
 counting clk_pre over 64 reference cycles, finds the fine word by 1024-cycle counts, parks it a few LSB
@@ -83,7 +85,13 @@ table, and tracking with injection on. LOCK is raised by the cold rule. A write 
 and restarts the loop from band search.
 
 **Tracking.** The detector's decisions step the fine word. Near a rail of the fine word the loop hops
-into the neighbour band at the code of the hop table, on the slow side, and searches from there.
+into the neighbour band at the code of the hop table, on the slow side, and searches from there. Every
+load of codes (the end of calibration, a hop, an OVERRIDE start without LOCKED) starts a walk up from the
+slow side. Its first early decision comes several LSB past the balance word, so its step back of 2 LSB
+leaves the word fast, and the tracking loop must bring the word back at 2^-k LSB a decision before LOCK
+can rise. On transistors at N = 24 (runs on e48d335, the drawing before the present one) an OVERRIDE
+start 4 LSB below the word that runs free just under 600 MHz did not raise LOCK within 34 reference
+periods at tt, ss or ff (posring registers, "Tracking and hops"): a case seen failing.
 
 **Standby.** STANDBY high stops the ring: RUN falls, EN follows while stage 5 is high so that no
 shortened cycle reaches CLKOUT or the prescaler, then the detector stops, the prescaler is reset and the
@@ -120,69 +128,93 @@ The corners of characterisation are tt at 25 °C and 1.80 V (tt_025C_1v80), ss a
 ## Electrical characteristics
 
 Every figure names its source. "Extracted" is ngspice on the drawn ring's C-only extraction beside the
-other blocks' hand-written cells, which carry junction areas and estimated wire loads. "Schematic" is
-ngspice on the hand-written cells alone, before the ring was drawn. "Model" is the C++ loop model on
-tables that its own characterisation measured through the same netlists at that corner. "Sign-off run"
-is the whole CI run on a clean clone, recorded in the README.
+other blocks' hand-written cells, which carry junction areas and estimated wire loads. "Model" is the C++
+loop model on tables that its own characterisation measured through the same netlists at that corner.
+"Sign-off run" is the whole CI run on a clean clone of 0270e90, recorded in the README: the drawing of
+4de0aa2, the pulse generator of e2a7c75 and the tables of 660c691.
 
 | parameter | tt | ss | ff | unit | source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 | 135.15 | 104.89 | 171.00 | MHz | extracted, ring bench at ss; tuning tables (`make ring-tables`) at tt and ff |
-| highest frequency, band 15 | 809.32 | 610.36 | 1046.67 | MHz | extracted, ring bench (`signoff run signoff/posring_dco.toml`) |
-| least band overlap over 300 to 600 MHz | 45 | 22.6 | 40 | % of a band step | extracted, ring bench at ss; tuning tables at tt and ff (every 32nd word) |
-| largest fine step over 300 to 600 MHz | | 0.085 | | % of f | extracted, ring bench at ss (tt and ff not run on the drawing with the bank) |
-| tracking bank's unit step at the lock codes, N = 12 to 24 | 0.0450 to 0.0573 | 0.0432 to 0.0554 | 0.0444 to 0.0489 | % of f (median) | extracted, `make ring-lsb`; every step within 0.59 to 1.46 of its median |
-| supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running), on the drawing with group 3 at 2.8 um and its presets, not run again |
-| reference spur at 600 MHz | -31.25 | -39.14 | -34.29 | dBc | extracted, loop bench run B from the codes taken as locked (signoff sim on 963098c) |
-| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.46 | | | ps rms | model bench by signoff sim on da36d44; its random part an estimate from impulse-sensitivity functions and .noise |
-| tracking bandwidth (k = 5) | 0.275 | 0.334 | 0.326 | MHz | model bench by signoff sim on da36d44 |
-| power at 600 MHz, analog blocks, 200 fF load | 1.567 | 1.482 | 1.712 | mW | extracted, loop bench run B |
-| power at 600 MHz, logic, locked at N = 24 | 3.00 | | | mW | extracted layout of the logic, `make flow-power` on the flow bench's run on 29a5178 (simulated activity) |
-| standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench (ss and ff by `make standby-corners` on the 2.8 um drawing and the logic before the restart word) |
+| lowest frequency, band 0 | 132.40 | 102.75 | 167.61 | MHz | extracted, ring bench in the sign-off run |
+| highest frequency, band 15 | 816.28 | 615.43 | 1055.36 | MHz | extracted, ring bench in the sign-off run and `signoff run signoff/posring_dco.toml` |
+| least band overlap over 300 to 600 MHz | 51.9 | 49.7 | 49.0 | % of a band step | extracted, ring bench in the sign-off run; 31.3 to 64.6 over the range (below) |
+| largest fine step over 300 to 600 MHz | 0.080 | 0.073 | 0.073 | % of f | extracted, ring bench in the sign-off run; 0.069 to 0.128 over five mismatch samples at tt |
+| tracking bank's unit step at the lock codes, N = 12 to 24 | 0.0441 to 0.0563 | 0.0470 to 0.0549 | 0.0441 to 0.0468 | % of f (median) | extracted, `make ring-lsb` on 4de0aa2 with the table of 660c691, six periods a code; every step within 0.922 to 1.056 / 0.897 to 1.062 / 0.688 to 1.356 of its median |
+| supply pushing of VDDA at the N = 24 preset code | 103.9 | 103.7 | 96.0 | %/V | extracted, `make ring-pushing` (±20 mV, the ring free-running) on an earlier drawing (group 3 at 2.8 um), not run on the present one |
+| reference spur at 600 MHz | -36.07 | -34.29 | -34.39 | dBc | extracted, loop bench run B in the sign-off run; -32.29 to -37.98 over the range (below) |
+| integrated jitter, 10 kHz to 12.5 MHz, 600 MHz | 3.017 | 3.729 | 2.875 | ps rms | model bench in the sign-off run at tt, `make jitter-corners` at ss and ff; its random part an estimate from impulse-sensitivity functions and .noise |
+| tracking bandwidth (k = 5) | 0.359 | 0.368 | 0.334 | MHz | model bench in the sign-off run |
+| power at 600 MHz, analog blocks, 200 fF load | 1.615 | 1.495 | 1.740 | mW | extracted, loop bench run B in the sign-off run |
+| power at 600 MHz, logic, locked at N = 24 | 3.00 | | | mW | extracted layout of the logic before the tracking bank, `make flow-power` on the flow bench's run on 29a5178 (simulated activity), not run on the present logic |
+| standby power, analog blocks, reference running | 7.25 | 7.59 | 9.63 | µW | extracted, standby bench in the sign-off run at tt; ss and ff by `make standby-corners` on an earlier drawing and logic, not run again |
 | narrowest CLKOUT pulse over standby entry and exit | 0.485 | 0.460 | 0.497 | T | as above |
-| ring's first e after the standby exit, slip 0 | -346.3 | -301.4 | -473.5 | ps | as above |
-| detector threshold over N = 12, 18, 24 | 21.4 to 29.8 | 3.7 to 12.2 | 23.8 to 34.6 | ps | extracted, detector bench |
+| ring's first e after the standby exit, slip 0 | -264.5 | -301.4 | -473.5 | ps | as above |
+| detector threshold over N = 12, 18, 24: the flip's e less the e at which injection starts to move stage 5's rise | 18.97 to 20.40 | 17.81 to 20.25 | 12.05 to 19.75 | ps | extracted, detector bench in the sign-off run; 7.23 to 31.77 over ten mismatch samples at tt |
+| the flip's e at N = 24 (e = t(S4 falls) - t(INJN falls)) | -77.44 | -100.70 | -78.44 | ps | as above; at the loop's lock codes -77.07 / -97.61 / -77.74 after a late decision (`make model-balance` on 660c691) |
 
-The ring's range, overlap and fine-step figures, the unit steps and the jitter and tracking bandwidth are
-from the drawing with the tracking bank and stage 3 resized (runs named in the table). The spur, power,
-standby and detector figures are from the sign-off run named in the README, on the drawing before the
-bank, with tri-state group 3 at 2.1 um and the SCLK trim at 12 fF, and have not been run again. The standby bench at ss and ff is
-`make standby-corners` on the earlier drawing and logic (notes/standby-corners.md). The largest fine step
-under mismatch, over five fixed-seed samples at tt, is 0.072 to 0.186% of f (extracted, ring bench).
+The threshold row gives the flip relative to the onset of injection, which is what the detector bench
+measures: the e at which LATE turns high, less the e at which an injection starts to move stage 5's
+rise. In e itself the flip is negative, so the loop balances with INJN falling after S4, while stage 5's
+rise is under way. The spur is read over the ten locked periods of run B, which start from the model's
+settled codes taken as locked (OVERRIDE.LOCKED) at the model's settled e.
 
-The tt jitter divides into a random part of 2.73 ps (an estimate) and a deterministic part of 2.13 ps from
-the tracking loop's limit cycle and the sigma-delta. The noise runs at ss and ff (`make jitter-corners`)
-were not run on the new drawing. The spur is read over the ten locked periods of run B, which start from
-the model's settled codes taken as locked. Its margin is least at tt, where the model's settled phase lies
-6 ps late of the transistors' balance point, so every decision of run B reads late and e drifts over 12 ps
-(notes/loop-walk-preset-start.md).
+The tt jitter divides into a random part of 2.715 ps (an estimate) and a deterministic part of 1.317 ps
+from the tracking loop's limit cycle and the sigma-delta. At ss and ff the deterministic part reads 2.021
+and 1.675 ps (model bench in the sign-off run, without its noise runs, where no row reads the jitter),
+and `make jitter-corners` (the model bench with its noise runs by signoff sim on 0270e90, not part of CI)
+estimates the random part at 3.133 and 2.337 ps, 3.729 and 2.875 ps in all.
 
-Cold start takes 7.5 to 7.6 ms of the model's time at every N, mostly the hop table's counts over five
-bands (logic bench in the sign-off run of bb544b8, on the wire-loaded schematic's tables).
+### Over the supply and temperature range
 
-With the tracking bank's 57 lines and the encoder table measured on it, the logic (10,948 cells after
-synthesis) routes through the stock flow with 0 DRC markers and 0 antenna nets, but misses setup at the
-slow corner by 0.151 ns at the port ctrl[20] (flow/run.sh on d1cf6d8, routed layout; 1.789 ns at the
-fast corner, hold 0.247 and 0.084 ns); that row stands in signoff/pending. The figures that follow are
-of the logic before the bank.
+The rows hold at every crossing of 1.71 and 1.89 V with -40 and 125 °C at tt, ss and ff, as well as at
+the three corners of characterisation. Each figure is extracted: the drawn ring's C-only extraction of
+4de0aa2 beside the other blocks' cells of 660c691. The overlap is the least over the seams in 300 to
+600 MHz, from the band ends of bench ring_ends (`make ring-crossings`). The spur is that of the loop
+bench's run B at the balance that its run A finds, from N = 24 codes found at the crossing (`make
+spur-crossings` on 660c691). The detector's threshold at N = 24 is the e of its flip less the e at
+which injection starts to move stage 5's rise, and the flip's e is given beside it (the detector bench's
+N = 24 case by signoff sim at each crossing on a copy of 660c691's tree; `make detector-crossings` runs
+N = 12, 18 and 24). The three corners of characterisation are the sign-off run's figures, and so are the
+overlap and the spur at ss, -40 °C and 1.71 V (signoff/posring_range.toml). The least spur margin is at
+tt, -40 °C, 1.71 V, 2.29 dB inside the row, and the least overlap at ss, -40 °C, 1.71 V.
 
-The logic, taken through the kit's stock OpenROAD flow (the flow bench by signoff sim on 29a5178, routed
-layout), holds 12,029 standard cells without taps, fillers and its 23 antenna diodes (781 registers),
-in 98,856 µm² with the taps, of a 230,121 µm² core. It meets setup and hold at both corners with the 5%
-derate: 0.107 ns of setup slack at the slow corner (ss_100C_1v60) and 1.876 ns at the fast one
-(ff_n40C_1v95), hold 0.282 and 0.130 ns (0.127 / 1.890 ns and 0.335 / 0.115 ns in the sign-off run of
-9b71dd1). Its power at 600 MHz out is 3.00 mW at tt from the switching
-of a simulated locked stretch at N = 24 (`make flow-power` on that layout, 42,340 of 42,363 pins
-annotated), of which the clock tree takes 1.43 mW and the registers 1.22 mW. OpenSTA's default
-activity on every input reads 37.0 mW on the same layout.
+| transistors, temperature, supply | fmin (MHz) | fmax (MHz) | least overlap (seam) | spur (dBc) | detector threshold at N = 24 (flip e) |
+|---|---|---|---|---|---|
+| tt, -40 °C, 1.71 V | 115.70 | 744.29 | 36.9% (10/11) | -32.29 | 19.93 ps (-86.79 ps) |
+| tt, -40 °C, 1.89 V | 146.13 | 919.16 | 45.8% (10/11) | -32.95 | 22.56 ps (-65.16 ps) |
+| tt, 25 °C, 1.80 V (tt_025C_1v80) | 132.40 | 816.28 | 51.9% (11/12) | -36.07 | 18.97 ps (-77.44 ps) |
+| tt, 125 °C, 1.71 V | 121.09 | 727.51 | 56.1% (13/14) | -34.66 | 14.52 ps (-92.04 ps) |
+| tt, 125 °C, 1.89 V | 141.74 | 851.46 | 62.1% (11/12) | -35.61 | 21.72 ps (-74.43 ps) |
+| ss, -40 °C, 1.71 V | 96.57 | 624.11 | 31.3% (10/11) | -35.14 | 23.35 ps (-95.60 ps) |
+| ss, -40 °C, 1.89 V | 124.24 | 784.71 | 39.6% (13/14) | -34.50 | 27.15 ps (-82.79 ps) |
+| ss, 125 °C, 1.71 V (ss_125C_1v71) | 102.75 | 615.43 | 49.7% (13/14) | -34.29 | 17.81 ps (-100.70 ps) |
+| ss, 125 °C, 1.89 V | 121.42 | 727.43 | 53.4% (13/14) | -35.60 | 25.11 ps (-84.22 ps) |
+| ff, -40 °C, 1.71 V | 135.88 | 870.99 | 40.5% (10/11) | -34.61 | 10.66 ps (-82.58 ps) |
+| ff, -40 °C, 1.89 V (ff_n40C_1v89) | 167.61 | 1055.36 | 49.0% (10/11) | -34.39 | 12.05 ps (-78.44 ps) |
+| ff, 125 °C, 1.71 V | 140.34 | 843.26 | 60.8% (11/12) | -34.05 | 9.88 ps (-83.51 ps) |
+| ff, 125 °C, 1.89 V | 162.68 | 976.15 | 64.6% (11/12) | -37.98 | 15.92 ps (-68.87 ps) |
+
+Cold start takes 7.53 to 7.60 ms of the model's time, and 3.98 ms in the two cases at ss at N = 24 (the
+logic bench's cold starts at N = 12, 18 and 24 at every corner, in the sign-off run).
+
+With the tracking bank's 57 lines and the encoder table measured on it, the logic, taken through the
+kit's stock OpenROAD flow at its repair defaults (the flow bench in the sign-off run, routed layout),
+holds 113,669 µm² of cells (43%) in a 261,806 µm² core and routes with 0 DRC markers and 0 antenna nets.
+It meets setup and hold at both corners with the 5% derate: 0.018 ns of setup slack at the slow corner
+(ss_100C_1v60) and 1.802 ns at the fast one (ff_n40C_1v95), hold 0.372 and 0.137 ns.
+
+The logic's power figure is of the logic before the tracking bank: 3.00 mW at tt from the switching of a
+simulated locked stretch at N = 24 (`make flow-power` on the layout of the flow bench's run on 29a5178,
+42,340 of 42,363 pins annotated), of which the clock tree takes 1.43 mW and the registers 1.22 mW.
+OpenSTA's default activity on every input reads 37.0 mW on the same layout.
 
 Relock from standby within 20 reference cycles is not met. After a nap in which the ring moved 0.2%
-either way, LOCK returns 14 to 23 reference periods after the exit at N = 12, 18 and 24 at every corner
-(model, the logic bench's cases), but the phase error settles within 10 ps of its final envelope only 22
-to 39 cycles after it at N = 18 and 24, and up to 336 cycles at N = 12, where the encoder's words hold gaps
-(model bench in the sign-off run of 9b71dd1). On transistors at tt (`make relock-tt` on 83388ac,
-extracted) LOCK returned 19 periods after STANDBY fell, and the restarted ring met its first injection at
-e = +35.8 ps (README, relock).
+either way, LOCK returns 14 to 22 reference periods after the exit at N = 12, 18 and 24 at every corner
+(the logic bench's cases in the sign-off run; five of the eighteen over 20), but the phase error settles
+within 10 ps of its final envelope only 39 / 326 / 67 cycles after the exit at worst, each at N = 12
+(model bench in the sign-off run; N = 18 and 24 read 21 to 32 cycles). On transistors at tt (`make
+relock-tt` on 83388ac, on an earlier drawing, not run on the present one) LOCK returned 19 periods after
+STANDBY fell.
 
 ## Plots
 
@@ -190,12 +222,11 @@ Tuning curves (extracted, band ends and every 32nd fine word, `make ring-tables`
 
 ![tuning tt](../data/tuning_tt_025C_1v80.png)
 
-Lock at tt (`make plots`): the logic bench's cold start at N = 24 on the model, on the committed tables
-of every band, through band search, fine search, the hop table and tracking to LOCK at 7594.3 µs from
-reset, beside run B of the loop bench on transistors (the extracted ring with the other blocks'
-schematics, from the settled codes taken as locked). Run B counts 24 in each of its ten periods with
-every decision late, and LOCK stays low through them, since the warm rule raises it only after decisions
-of both signs.
+Lock at tt (`make plots` on the sign-off run): the logic bench's cold start at N = 24 on the model, on the
+committed tables of every band, through band search, fine search, the hop table and tracking to LOCK at
+7595.3 µs from reset, beside run B of the loop bench on transistors (the extracted ring with the other
+blocks' schematics, from the settled codes taken as locked). Run B counts 24 in each of its ten periods,
+its decisions ELLLEEEEEEE, and LOCK is high in 6 of its 11 periods.
 
 ![lock tt](../data/lock_tt_025C_1v80.png)
 
@@ -204,11 +235,11 @@ from simulated sensitivities and device noise):
 
 ![phase noise tt](../data/phase_noise_tt_025C_1v80.png)
 
-Relock from a nap at tt (transistor run of `make relock-tt` on the extracted ring beside the model's two
-relock cases at N = 24):
+Relock from a nap at tt (transistor run of `make relock-tt` on 83388ac, on an earlier drawing, beside the
+model's two relock cases at N = 24 on that run's tables; not run on the present drawing):
 
 ![relock tt](../data/relock_tt_025C_1v80.png)
 
-The drawn ring (layout/posring_dco.py, 96.2 × 17.7 µm, `scripts/layout_png.py`):
+The drawn ring (layout/posring_dco.py, 92.3 × 23.9 µm, `scripts/layout_png.py`):
 
 ![layout](../data/layout_posring_dco.png)

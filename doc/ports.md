@@ -12,9 +12,16 @@ architecture's (section "Blocks"), and the node names and the control-line map a
   the pulse generator's stop latch (one minimum NOR input). `TAP3` carries only its wire stub in
   `posring_top`. The ring bench loads `TAP1` and `TAP3` with a dummy equal to the bbpd input.
 - At rest (`EN` = 0) `S5` is high, `S1` low, `S2` high, `S3` low and `S4` high.
-- The free-running edge is `S4` falling. Injection is `INJN` falling while `S4` is still high, which makes
-  `S5` rise early. The phase error e of a reference period is t(`S4` falls) − t(`INJN` falls), both at 50%
-  of the supply at the NAND3's inputs. It is 0 when both inputs move together.
+- The free-running edge is `S4` falling; either `S4` or `INJN` falling makes `S5` rise. The phase error e
+  of a reference period is t(`S4` falls) − t(`INJN` falls), both at 50% of the supply at the NAND3's
+  inputs. It is 0 when both inputs move together.
+- The loop does not balance near e = 0: it balances at a negative e, where the detector's decision flips,
+  about -77 ps at tt, -97 ps at ss and -78 ps at ff on the extracted ring (`make model-balance` on
+  660c691, after either sign of the previous decision). In lock `INJN` therefore falls after `S4`, while
+  stage 5's rise is under way, and the injection's pull-up speeds the rest of that rise; an `INJN` falling
+  while `S4` is still high is an injection early of the ring, as at a start, not the locked state.
+  Injection starts to move stage 5's rise at about -96 ps at tt at N = 24 (the detector bench), and the detector's
+  threshold is measured from that e (the datasheet).
 
 ## Pulse generator (`posring_pulsegen`)
 
@@ -71,7 +78,7 @@ therefore stay high for longer than a decision near the threshold takes to compl
 | `clk_ref` | in | `REFB`, the buffered reference, 25 MHz |
 | `clk_pre` | in | `posring_div8.Q`, fout/8 |
 | `rst_n` | in | reset, active low: asserted at once, released on `clk_ref` |
-| `late` | in | `posring_bbpd.LATE`; 1 when the free-running edge came after the threshold. It changes just after each `REFB` rise and is captured on the falling edge of `clk_ref` |
+| `late` | in | `posring_bbpd.LATE`; 1 when the free-running edge came late, at an e above the flip (about -77 ps at tt in lock; the loop's balance, above). It changes just after each `REFB` rise and is captured on the falling edge of `clk_ref` |
 | `ctrl[56:0]` | out | `C0`..`C56`: the band's tri-state enables, the coarse ranks and the tracking bank's units, from the encoder of the band and fine word (`doc/registers.md`). From reset until the first codes they carry band 0 and fine word 0, every unit's load on |
 | `inj_en`, `det_en`, `run` | out | `posring_pulsegen.INJ_EN`, `DET_EN`, `RUN` |
 | `div_rstn` | out | `posring_div8.RSTN` |

@@ -113,12 +113,21 @@ fine word 0, with every unit's load on.
 
 ## Tracking and hops
 
-Every load of codes (the end of calibration, a hop, a start from OVERRIDE without LOCKED) starts a walk. While the
-decisions are late the fine word steps up one LSB a decision (half an LSB for N below 18). The first
-early decision after a late one steps the word back by 2 LSB (the loop delay plus one), sets the fraction
-at one half and hands over to the shift-k loop, so the loop enters lock from the slow side. A walk that
-starts with early decisions steps the word down one LSB a decision, doubling every second decision of a
-run longer than 8, up to 8 LSB. The sigma-delta is held off while a walk runs.
+Every load of codes (the end of calibration, a hop, a start from OVERRIDE without LOCKED) starts a walk.
+While the decisions are late the fine word steps up one LSB a decision (half an LSB for N below 18). The
+first early decision after a late one steps the word back by 2 LSB (the loop delay plus one), sets the
+fraction at one half and hands over to the shift-k loop. Because the phase error lags the lines, that
+first early decision comes several LSB past the balance word, so the step back of 2 LSB leaves the word
+fast, and the shift-k loop must bring it back at 2^-k LSB a decision before LOCK can rise. This case
+fails on transistors. On the extracted ring inside posring_top with this logic at N = 24 (runs on
+e48d335, on the drawing before the present one), started by OVERRIDE with PRESET and without LOCKED 4 LSB below the word that runs free just
+under 600 MHz (at band 13 word 232, band 15 word 311 and band 11 word 140 at tt, ss and ff), the first
+early decision came at words 242, 324 and 148, 6, 9 and 4 LSB past that word (236, 315 and 144). After
+the step back the word stood 4, 7 and 2 LSB above it, every later decision read early, and LOCK was not
+raised within the 34 reference periods run, although every period counted 24. The 2 µs transistor run
+from the preset codes (`make loop-full` on e9c9b08) shows the same walk with LOCK low. A walk that starts with early
+decisions steps the word down one LSB a decision, doubling every second decision of a run longer than 8,
+up to 8 LSB. The sigma-delta is held off while a walk runs.
 
 When the fine word comes within MARGIN of a rail and the hop table holds the neighbour's code, the band
 moves to that neighbour at its code for the word in force, 2 LSB slow (UP_CODE less MARGIN and 2 going
@@ -164,7 +173,7 @@ SLIP is set by the trim. At the first LOCK after a cold start, or after a write 
 codes, LOCK is held low and the loop runs trial naps: each stops the ring by the stop sequence and starts
 it again as a nap exit does, and its first injected decision steps a binary search of SLIP (six bits from
 N = 16 up, seven below), from 32 or 64. The search ends on the largest slip whose first decision is
-early, the slip that lands the first edge at the detector's threshold, and SLIP is that plus 8 LSB, about
+early, the slip that lands the first edge at the detector's flip, and SLIP is that plus 8 LSB, about
 130 ps late. A nap that moves the ring by 0.2% either way then still lands the first edge inside the
 pulse. After the search the ring is restarted once more on the slip found and relocks as after a nap, and
 LOCK waits for the hand-over below. The trim takes about 60 reference periods. A nap, or a lost

@@ -94,3 +94,24 @@ changes what a run measures or how the characteriser plans its runs:
   (-35.8, -35.6, -35.5 ps in an agree bench run by signoff sim at tt), the model's by edge 5, so the
   model's drift would enter the figure; about 4 minutes a corner;
 - the ring bench's mismatch samples and whole-bank sweep at two periods a code.
+
+**The run of 0270e90.** The clean-clone `.ci/run` of 0270e90 (the drawing of 4de0aa2, the pulse
+generator of e2a7c75, the tables of 660c691, and signoff/posring_range.toml run beside posring.toml
+from the start) took 6936 s and 829 core-minutes and was green; the CI run of 660c691 took 7131 s.
+From a monitor that looked every minute: the first eight runs of posring.toml took 49 to 65 minutes
+(the standby bench 21), the ring bench and its samples started 57 to 78 minutes in, the detector runs
+79 to 89, the logic and flow benches 90 and 91. Every run but the flow's had ended 97 minutes in; the
+flow bench ended 112 minutes in (21.5 minutes of wall, 102 CPU-minutes on 8 threads), and the faults'
+phase took 227 s after it, the bank fault's test on the clean and on the patched drawing one after the
+other. posring_range.toml's two runs (its loop bench 50.4 CPU-minutes, ring_ends 9 minutes) ended 62
+minutes in.
+
+Two cuts were tried on that run's times and not adopted. The bank fault's steps in eight chained runs in
+place of four took 90 s against 109 s for one invocation on an idle host, and moved the steps' ratios to
+the median by up to 0.01, for 40 s of the run. The flow's floorplan at 30% and 0.40, side by side with
+the committed 35% and 0.45 (flow/run.sh on 2 threads each on the RTL of 660c691), read global routing
+in 12.8 against 11.3 minutes and the first iteration of detailed routing in 4.6 against 5.1 minutes.
+A schedule with more runs side by side (signoff run -j) would start the flow bench earlier. A
+processor-sharing estimate from these runs' times gains about 1 minute at -j 9 to 12 and about 9 at
+-j 14, where 17 runs share the 8 cores from the start, so that each takes about twice its wall time
+here, past the model bench's 75-minute time-out; it was not tried.
