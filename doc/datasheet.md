@@ -123,7 +123,9 @@ parked where the calibration gave up. Only a write of N or a reset leaves this s
 | output load | | 200 | | fF |
 
 The corners of characterisation are tt at 25 °C and 1.80 V (tt_025C_1v80), ss at 125 °C and 1.71 V
-(ss_125C_1v71) and ff at -40 °C and 1.89 V (ff_n40C_1v89).
+(ss_125C_1v71) and ff at -40 °C and 1.89 V (ff_n40C_1v89). The figures below are given at those corners, and
+the band ends, the overlap, the spur and the detector's threshold also at every crossing of 1.71 and
+1.89 V with -40 and 125 °C at tt, ss and ff (over the supply and temperature range, below).
 
 ## Electrical characteristics
 
