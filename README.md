@@ -313,32 +313,33 @@ noise runs and jitter estimate at ss and ff, recorded above), and `make ring-cro
 `signoff run` on each configuration in `signoff/` (posring.toml, posring_dco.toml and posring_range.toml,
 side by side), and then prints `signoff/pending`.
 
-The whole `.ci/run` on a clean clone of 0270e90, with an empty HOME and 8 cores, took 6936 s (115.6
-minutes) and 829 core-minutes (49326 s user and 436 s system, from `/usr/bin/time -v`), and was green. A
-one-thread unit deck of the pulse generator (`benches/blocks/pulsegen.sp`, 9 minutes) ran beside its
-first 12 minutes. The clone lay outside the folder that holds the shared lock, so signoff's lock check
-read N/A in it; `signoff lock` in the project passes. The verdicts:
+The whole `.ci/run` on a clean clone of f13132f, with an empty HOME and 8 cores and nothing beside it,
+took 3581 s (59.7 minutes) and 435 core-minutes (25843 s user and 239 s system, from `/usr/bin/time -v`),
+and was green. The clone lay in the folder that holds the shared lock, and signoff's lock check passed in
+it. The verdicts:
 
-- `signoff/posring.toml`: SIGNOFF OPEN. Spec passed 22 of 24 items in 6626 s; the two that failed,
+- `signoff/posring.toml`: SIGNOFF OPEN. Spec passed 22 of 24 items in 3438 s; the two that failed,
   relock and logic_bench, stand in `signoff/pending`. The three faults (lockdet_no_reset,
-  dco_unit_varactor_long, div8_stage3_clock) were caught, each by its own test, in 227 s.
-- `signoff/posring_range.toml`: SIGNOFF PASS, its two rows in 3626 s, beside posring.toml from the start.
-- `signoff/posring_dco.toml`: SIGNOFF PASS, its spec phase in 70 s.
+  dco_unit_varactor_long, div8_stage3_clock) were caught, each by its own test, in 92 s.
+- `signoff/posring_range.toml`: SIGNOFF PASS, its two rows in 2186 s, beside posring.toml from the start.
+- `signoff/posring_dco.toml`: SIGNOFF PASS, its spec phase in 31 s.
 - The project's own tests passed 5 of 5, beside sign-off.
 
-posring.toml's runs started in the order of its locked rows, eight at a time: the loop bench at three
-corners, the standby bench, the agree bench at three corners and the model bench at tt held the cores
-for 49 to 65 minutes (the standby bench 21), each but the standby bench with its own characterisation
-at the corner of about 28 CPU-minutes; the ring bench and its samples started 57 to 78 minutes in, the detector runs 79 to 89, the
-logic bench and the flow bench 90 and 91. Every run but the flow's had ended 97 minutes in; the flow
-bench took 21.5 minutes of wall and 102 CPU-minutes on its 8 threads and ended 112 minutes in, and the
-faults' phase followed (the times of a monitor that looked every minute). posring_range.toml costs about
-60 CPU-minutes (its loop bench 50.4 CPU-minutes at ss, -40 °C and 1.71 V, and ring_ends 9 minutes of
-wall), all inside posring.toml's first hour.
+posring.toml's runs started in the order of its locked rows, eight at a time (the times of the files that
+each run wrote): the loop bench at three corners, the standby bench, the agree bench at three corners and
+the model bench at tt held the cores for 34 to 38 minutes (the standby bench 11, the model bench at tt
+29.5), each but the standby bench with its own characterisation at the corner; the model bench at ss and
+ff followed, the ring bench and its samples ran 34 to 47 minutes in, the detector runs 42 to 47, the
+logic bench 46 to 50 and the flow bench 46 to 57 (11.1 minutes of wall on its 8 threads), and the faults'
+phase followed. posring_range.toml's loop bench and ring_ends ran inside posring.toml's first 37 minutes.
 
-The run is over the 100 minutes that a landing may take, and far over the aim of 30 minutes and 120
-core-minutes on this host, with the faults' phase at most 5 minutes, so that a host 2.4 times slower or a
-2-core machine still ends inside CI's 120 minutes (signoff/pending, ci-core-minutes, with its attempts;
+The same runs on a clean clone of 0270e90, on a host of this kind about 1.9 times slower (the same
+figures in every row), took 6936 s (115.6 minutes) and 829 core-minutes, with the flow bench 21.5
+minutes of wall and 102 CPU-minutes.
+
+The run is inside the 100 minutes that a landing may take on this host, but not on the slower host of
+0270e90, and far over the aim of 30 minutes and 120 core-minutes on this host, with the faults' phase at
+most 5 minutes, so that a host 2.4 times slower or a 2-core machine still ends inside CI's 120 minutes (signoff/pending, ci-core-minutes, with its attempts;
 notes/ci-budget.md, notes/ci-bank-cost.md). The CI run of 660c691 took 7131 s and failed for a pending
 row under which nothing failed (flow_setup, met there). The model bench leaves out its noise runs at ss
 and ff, and the ring bench its 600 MHz windows, where no row reads them (`make jitter-corners`, `make

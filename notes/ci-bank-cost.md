@@ -115,3 +115,14 @@ A schedule with more runs side by side (signoff run -j) would start the flow ben
 processor-sharing estimate from these runs' times gains about 1 minute at -j 9 to 12 and about 9 at
 -j 14, where 17 runs share the 8 cores from the start, so that each takes about twice its wall time
 here, past the model bench's 75-minute time-out; it was not tried.
+
+**The run of f13132f.** The clean-clone `.ci/run` of f13132f (the drawing, tables and benches of 0270e90;
+since then only the ring bench's unit-step runs, a unit deck and a make target's script changed, none
+of which a CI row runs) took 3581 s and
+435 core-minutes and was green, on a host of this kind about 1.9 times faster than that of 0270e90, with
+the same figures in every row. From the times of the files each run wrote: the first eight runs of
+posring.toml took 34 to 38 minutes (the standby bench 11), the ring bench and its samples ran 34 to 47
+minutes in, the detector runs 42 to 47, the logic bench 46 to 50 and the flow bench 46 to 57 (11.1
+minutes of wall), and the faults' phase took 92 s. So the whole run is inside the 100 minutes a landing
+may take on the faster host and over it on the slower; on a host 2.4 times slower than the faster one it
+would be about 143 minutes, past CI's 120.
