@@ -20,8 +20,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDDS = {"tt_025C_1v80": 1.8, "ss_125C_1v71": 1.71, "ff_n40C_1v89": 1.89}
-# the N = 24 lock codes where the model settles on the tables of 660c691 (make model-balance)
-# and make model-limit-cycle; the note's figures before the bank were taken at (13, 178), (15, 250), (11, 69)
+# the N = 24 lock codes where the model settles on the tables of 660c691 (make model-balance and make
+# model-limit-cycle read the same codes); the note's figures before the bank were taken at (13, 178),
+# (15, 250), (11, 69)
 CODES = {"tt_025C_1v80": (13, 191), "ss_125C_1v71": (15, 309), "ff_n40C_1v89": (11, 183)}
 PRECEDE_E = {"late": 120.0, "early": -220.0}
 SIGNS = ("late", "early")

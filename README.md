@@ -33,7 +33,8 @@ characterisation measured through the same netlists at that corner. "The sign-of
 `.ci/run` on a clean clone of 0270e90 (the CI section): the drawing of 4de0aa2, with its top groups 3
 graded for the seams with slow devices cold, the pulse generator of e2a7c75, whose SCLK runs through a
 copy of the detector's input gate so that the threshold holds over temperature, and the tables of
-660c691 measured on that extraction. "signoff sim" is `signoff sim signoff/posring.toml BENCH --corner
+660c691 measured on that extraction; the later clean-clone run of f13132f, on the same drawing, tables
+and benches, read the same figure in every row. "signoff sim" is `signoff sim signoff/posring.toml BENCH --corner
 CORNER` on the committed cells and logic. Figures are at tt / ss / ff unless named.
 
 | row (limit) | figure in the sign-off run | run | status |
